@@ -1,0 +1,45 @@
+CORNER ?= tt
+CONFIG := signoff/portem.toml
+RTL := rtl/modulator.sv rtl/portem_cosim.sv
+
+.PHONY: all rtl test loop bench plots tables clean
+
+all: rtl
+
+# Logic: compile for co-simulation and check that it synthesises
+rtl: build/rtl/portem_cosim.vvp build/rtl/synth.log
+
+build/rtl/portem_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+build/rtl/synth.log: $(RTL)
+	mkdir -p build/rtl
+	yosys -q -l $@ -p "read_slang $(RTL) --top portem_cosim; synth -top portem_cosim; stat"
+
+# The test command: measurement tests, sign-off, open items
+test:
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+# One bench at one corner, e.g. make bench BENCH=ring CORNER=ss
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The closed loop at one corner, with its figures
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Committed plots at typical
+plots:
+	mkdir -p doc
+	PORTEM_PLOTS=$(CURDIR)/doc signoff sim $(CONFIG) ring --corner tt
+	PORTEM_PLOTS=$(CURDIR)/doc signoff sim $(CONFIG) loop --corner tt
+
+tables:
+	python3 tools/tables.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan, working concrete cases by hand. The table keeps
+each fault they could show, how the plan was changed, and the bench or run
+that now covers it. A case marked *not built yet* names the bench that will
+cover it; that bench does not exist yet, and the case stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ring's control device is a PMOS header, so frequency falls as
+       ctrl rises. With the detector's up wired to the pump's source, a
+       leading reference drives ctrl up and the ring slows, so ctrl runs to
+       a rail within 0.2 us.
+     - blocks lock
+     - Kvco is negative. The pump sinks current from ctrl on up and sources
+       it on dn.
+     - ``correction_sign`` of the loop bench on transistors (rows
+       correction_typical, correction_corners)
+   * - R2
+     - With ivco a voltage over an ideal resistor, the fast corner's 0.8
+       resistor and capacitor scales lift the bottom band from 3.6 to about
+       4.9 GHz, so N = 18 has no band.
+     - misses range_low
+     - The ring's fixed current comes from a switched-capacitor reference
+       (I = C V fref), so the ring's I/C ignores cap_scale. The pump keeps
+       Vref/R, so Icp R ignores res_scale.
+     - ring bench at ss and ff. The ring bench feeds ivco with 50 uA times
+       cap_scale, the reference's defining property; the crossing runs with
+       the bias block driving the ring are not built yet.
+   * - R3
+     - At ss the cascoded pump holds only 0.23 to 0.43 V, and a 10% fine
+       range over that window leaves gaps between the fastest bands.
+     - misses band_overlap
+     - Control window 0.25 to 0.42 V, fine range over 15% per band inside
+       it, Icp R cut to about 0.12 V.
+     - ring bench, which sweeps ctrl over the window only
+       (``band_overlap_pct``)
+   * - R4
+     - A 2 mW ring needs FoM -160.5 dB for its 1.2 ps share; at -150 dB the
+       total reaches 4.9 ps at ss.
+     - no jitter margin
+     - Ring budgeted at 8 mW, total 2.6 ps.
+     - model jitter row and ring phase-noise estimate, not built yet
+   * - R5
+     - Two DTC stages differ by about 6% at one sigma of mismatch, leaving a
+       3.1 ps fundamental after one gain fit (about -27 dBc at 4.5 GHz).
+     - misses fractional_spur
+     - One LMS gain for each loaded DTC stage, a 0.6 ps budget for the
+       nonlinearity's fundamental.
+     - dtc bench mismatch seeds and model spur row, not built yet
+   * - R6
+     - The monitor bench at 4096 cycles is about 16 hours of transistor
+       time, the transistor settling run 45 to 60 minutes a corner.
+     - breaks the CI limit
+     - Monitor bench at mon_length 32. Settling run with one behavioural
+       edge source for ring and divider and a step of about 10 ps between
+       reference edges.
+     - wall times of CI and of each bench in the README
+   * - R7
+     - The binary search never counts the band it ends on, so at ss with
+       N = 26.4 it ends 9% away on band 0.
+     - blocks lock
+     - A fifth count of the neighbouring band, keep the nearer,
+       search_fail beyond the kept band's fine range.
+     - logic bench search cases, not built yet
+   * - R8
+     - The sampler's static offset makes early one-sided, and at an integer
+       or near-integer fraction every update pushes the gain to a limit.
+     - false cal_fail
+     - early is debiased by its running mean, updates pause within 2^-6 of
+       an integer, cal_fail only at a limit while the residue excites.
+     - logic bench with a sampler offset, not built yet
+   * - R9
+     - early changes tens of ps after ref_d, where the next div_clk edge
+       can land, so LMS pairs early with the wrong code (254 of 256 cycles
+       at a fraction of 1/2 + 1/256).
+     - misses lms_convergence
+     - A second flop on ref_d resolves early, read on the falling edge of
+       div_clk (divider output high for at least 1 ns), paired with the
+       code that served that edge.
+     - logic bench at 1/2 + 1/256 and model LMS row, not built yet. The
+       divider's high time is printed by the mmd bench (``high_ns``).
+   * - R10
+     - The search probes the band above the target, up to 11% faster. A
+       first divider cell rated only for 7.25 GHz drops cycles there and
+       steers the search the wrong way.
+     - blocks lock at ss
+     - Every divider cell is rated for the ring's top band with ctrl at its
+       limit, plus 10%, at every corner.
+     - mmd bench (``speed_margin_pct``, project row divider_speed)

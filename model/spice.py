@@ -1,0 +1,78 @@
+"""ngspice runs for the command benches, on the header and netlist that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ABORTS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|"
+                    r".*interrupted due to error|.*no such vector|.*unable to open|.*singular matrix)")
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationFailed(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def corner():
+    """The corner's name, supply, temperature and parameters as signoff sets them."""
+    return {
+        "name": environment("SIGNOFF_CORNER"),
+        "vdd": float(environment("SIGNOFF_VDD")),
+        "temp": float(environment("SIGNOFF_TEMP")),
+        "res_scale": float(environment("SIGNOFF_RES_SCALE")),
+        "cap_scale": float(environment("SIGNOFF_CAP_SCALE")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def preamble():
+    """Lines that load the corner's models and parameters, then the cells under test."""
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    return f'.include "{header}"\n.include "{netlist}"\n'
+
+
+def run(deck, name, minutes=30):
+    """Run one deck in the bench folder and return its log. Any abort raises, since ngspice still exits 0."""
+    place = folder()
+    path = place / f"{name}.sp"
+    log = place / f"{name}.log"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=place, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationFailed(f"{name}: ngspice failed ({bad[:2] or 'exit code ' + str(done.returncode)}); see {log}")
+    return text
+
+
+def read_table(path, columns):
+    """Columns written by wrdata (value pairs of scale and vector). Fails on a missing, short or ragged file."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationFailed(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationFailed(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationFailed(f"{path} holds {data.shape} values, not {columns} vectors")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,304 @@
+import numpy as np
+import pytest
+
+from model.measure import (MeasureError, band_overlap_pct, edges, frequency, mean_abs_error,
+                           mean_power, phase_errors, fractional_gain, rms_jitter)
+
+PERIOD = 200e-12
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    # pytest's default absolute tolerance of 1e-12 would pass any picosecond answer
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def clock(rises, width, step=0.5e-12, stop=None):
+    """0 to 0.7 V clock with 1 ps linear edges, crossing 0.35 V at each rise and rise + width."""
+    corners_t, corners_v = [], []
+    for rise in rises:
+        for moment, level in ((-0.5e-12, 0), (0.5e-12, 0.7), (width - 0.5e-12, 0.7), (width + 0.5e-12, 0)):
+            corners_t.append(rise + moment)
+            corners_v.append(level)
+    stop = rises[-1] + 2 * width if stop is None else stop
+    t = np.arange(round(stop / step) + 1) * step
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def square(cycles=10, delay=30e-12, duty=0.3):
+    return clock(delay + PERIOD * np.arange(cycles), duty * PERIOD, stop=cycles * PERIOD)
+
+
+def sine(frequency_hz=5.3e9, phase=0.4, cycles=12, points=100):
+    t = np.linspace(0, cycles / frequency_hz, cycles * points + 1)
+    return t, 0.35 + 0.3 * np.sin(2 * np.pi * frequency_hz * t + phase)
+
+
+# edges
+
+def test_square_edges_rising_and_falling():
+    t, v = square()
+    rising = edges(t, v, 0.35)
+    falling = edges(t, v, 0.35, rising=False)
+    expected = 30e-12 + PERIOD * np.arange(10)
+    assert rising.size == 10
+    assert np.allclose(rising, expected, atol=1e-15)
+    assert np.allclose(falling, expected + 0.3 * PERIOD, atol=1e-15)
+
+
+def test_sine_edges_match_phase():
+    f, phase = 5.3e9, 0.4
+    t, v = sine(f, phase)
+    rising = edges(t, v, 0.35)
+    falling = edges(t, v, 0.35, rising=False)
+    first_rise = (2 * np.pi - phase) / (2 * np.pi * f)
+    assert rising[0] == approx(first_rise, abs=0.2e-12)
+    assert falling[0] == approx((np.pi - phase) / (2 * np.pi * f), abs=0.2e-12)
+
+
+def test_edges_interpolate_between_samples():
+    assert edges([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.25) == approx([0.25])
+    assert edges([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.25, rising=False) == approx([1.75])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+    ([0.0, np.inf, 2.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], None),
+    ([0.0, 1.0, 2.0], ["0", "1", "x"]),
+])
+def test_edges_reject_garbled_waveforms(t, v):
+    with pytest.raises(MeasureError):
+        edges(t, v, 0.5)
+
+
+# frequency
+
+def test_frequency_of_sine_and_square():
+    t, v = sine(5.3e9)
+    assert frequency(t, v, 0.35) == approx(5.3e9, rel=1e-4)
+    t, v = square()
+    assert frequency(t, v, 0.35) == approx(1 / PERIOD, rel=1e-6)
+
+
+def test_frequency_skips_start_up():
+    # two slow start-up cycles at 1 ns, then 5 GHz
+    rises = np.concatenate(([50e-12, 1050e-12], 2050e-12 + PERIOD * np.arange(8)))
+    t, v = clock(rises, 80e-12)
+    assert frequency(t, v, 0.35, skip=2) == approx(1 / PERIOD, rel=1e-6)
+    assert frequency(t, v, 0.35, skip=0) == approx(9 / (rises[-1] - rises[0]), rel=1e-6)
+
+
+def test_frequency_needs_three_edges():
+    t, v = square(cycles=4)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.35, skip=2)
+    with pytest.raises(MeasureError):
+        frequency(t[:1], v[:1], 0.35)
+
+
+def test_frequency_of_truncated_waveform_raises():
+    t, v = square()
+    v = v.copy()
+    v[len(v) // 2:] = np.nan
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.35)
+
+
+# phase errors
+
+@pytest.mark.parametrize("offset", [13e-12, -13e-12, 0.0])
+def test_phase_errors_keep_sign(offset):
+    ref = 1e-9 + 4e-9 * np.arange(20)
+    fb = ref + offset
+    assert np.allclose(phase_errors(ref, fb), offset, atol=1e-18)
+
+
+def test_phase_errors_pair_nearest_edge():
+    ref = 4e-9 * np.arange(10)
+    fb = np.concatenate(([-3.5e-9], ref[:5] + 0.3e-9, ref[5:] - 0.2e-9, [40e-9 + 3.9e-9]))
+    assert np.allclose(phase_errors(ref, fb), [0.3e-9] * 5 + [-0.2e-9] * 5, atol=1e-18)
+
+
+def test_phase_errors_partner_beyond_half_period_raises():
+    ref = 4e-9 * np.arange(5)
+    fb = np.array([0.1e-9, 4.1e-9, 10.3e-9, 12.1e-9, 16.1e-9])
+    with pytest.raises(MeasureError):
+        phase_errors(ref, fb)
+
+
+def test_phase_errors_missing_partner_raises():
+    ref = 4e-9 * np.arange(10)
+    fb = np.delete(ref + 0.1e-9, 6)
+    with pytest.raises(MeasureError):
+        phase_errors(ref, fb)
+
+
+def test_phase_errors_shared_partner_raises():
+    ref = np.array([0.0, 4e-9, 5e-9, 8e-9, 12e-9, 16e-9])
+    fb = np.array([0.0, 4.6e-9, 8e-9, 12e-9, 16e-9])
+    with pytest.raises(MeasureError):
+        phase_errors(ref, fb)
+
+
+@pytest.mark.parametrize("ref, fb", [
+    ([1e-9], [1e-9]),
+    ([], []),
+    ([0.0, 4e-9, 8e-9], []),
+    ([0.0, 4e-9, np.nan], [0.0, 4e-9, 8e-9]),
+    ([0.0, 8e-9, 4e-9], [0.0, 4e-9, 8e-9]),
+    ([0.0, 4e-9, 8e-9], None),
+])
+def test_phase_errors_reject_garbled_edges(ref, fb):
+    with pytest.raises(MeasureError):
+        phase_errors(ref, fb)
+
+
+# power
+
+def test_mean_power_of_pulsed_current():
+    # 1 mA for the first quarter of each 1 ns cycle, 0.2 mA otherwise
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.where(np.mod(t, 1e-9) < 0.25e-9, 1e-3, 0.2e-3)
+    power = mean_power(t, current, 0.7, 2e-9, 6e-9)
+    assert power == approx(0.7 * 0.4e-3, rel=2e-3)
+
+
+def test_mean_power_weights_by_time_and_interpolates_window():
+    t = np.array([0.0, 1.0, 4.0])
+    current = np.array([1.0, 3.0, 3.0])
+    assert mean_power(t, current, 2.0, 0.0, 4.0) == approx(2.0 * (2.0 + 9.0) / 4)
+    assert mean_power(t, current, 2.0, 0.5, 1.0) == approx(2.0 * 2.5)
+
+
+def test_mean_power_keeps_sign_of_supply_current():
+    t = np.linspace(0, 1e-9, 11)
+    assert mean_power(t, np.full(11, 1e-3), 0.7, 0, 1e-9) == approx(0.7e-3)
+    assert mean_power(t, np.full(11, -1e-3), 0.7, 0, 1e-9) == approx(-0.7e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 5e-9), (2e-9, 11e-9), (3e-9, 3e-9), (4e-9, 3e-9)])
+def test_mean_power_rejects_bad_window(start, stop):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        mean_power(t, np.ones(101), 0.7, start, stop)
+
+
+def test_mean_power_rejects_garbled_current():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.ones(101)
+    current[50] = np.nan
+    with pytest.raises(MeasureError):
+        mean_power(t, current, 0.7, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        mean_power(t, current[:50], 0.7, 1e-9, 4e-9)
+
+
+# bands
+
+def test_band_overlap_known_value():
+    # 5.0-5.4 and 5.2-5.8 GHz overlap by 0.2 GHz around 5.3 GHz
+    assert band_overlap_pct([5.0e9, 5.2e9], [5.4e9, 5.8e9]) == approx(0.2 / 5.3 * 100)
+
+
+def test_band_gap_is_negative():
+    assert band_overlap_pct([5.0e9, 5.5e9], [5.4e9, 6.0e9]) == approx(-0.1 / 5.45 * 100)
+
+
+def test_band_overlap_picks_smallest_in_either_order():
+    highs = [5.0e9, 5.6e9, 6.5e9]
+    smallest_first = [4.0e9, 4.9e9, 5.3e9]
+    smallest_last = [4.0e9, 4.7e9, 5.5e9]
+    assert band_overlap_pct(smallest_first, highs) == approx(0.1 / 4.95 * 100)
+    assert band_overlap_pct(smallest_last, highs) == approx(0.1 / 5.55 * 100)
+    assert band_overlap_pct([4.0e9, 5.1e9, 5.5e9], highs) == approx(-0.1 / 5.05 * 100)
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([5.0e9], [5.5e9]),
+    ([5.0e9, 5.2e9], [5.5e9]),
+    ([5.0e9, 5.9e9], [5.5e9, 5.8e9]),
+    ([5.0e9, np.nan], [5.5e9, 6.0e9]),
+    ([], []),
+])
+def test_band_overlap_rejects_bad_bands(lows, highs):
+    with pytest.raises(MeasureError):
+        band_overlap_pct(lows, highs)
+
+
+# oscillator gain
+
+def test_fractional_gain_of_line():
+    controls = np.linspace(0.2, 0.5, 7)
+    freqs = 5e9 + 2e9 * (controls - 0.35)
+    assert fractional_gain(controls, freqs) == approx(2e9 / 5e9)
+    assert fractional_gain(controls, freqs[::-1]) == approx(-2e9 / 5e9)
+
+
+def test_fractional_gain_fits_noisy_points():
+    controls = np.array([0.2, 0.3, 0.4, 0.5])
+    freqs = 6e9 + 1e9 * controls + np.array([1e6, -1e6, -1e6, 1e6])
+    assert fractional_gain(controls, freqs) == approx(1e9 / (6e9 + 0.35e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("controls, freqs", [
+    ([0.3], [5e9]),
+    ([], []),
+    ([0.3, 0.4], [5e9, np.inf]),
+    ([0.3, 0.4, 0.5], [5e9, 5.1e9]),
+])
+def test_fractional_gain_rejects_bad_points(controls, freqs):
+    with pytest.raises(MeasureError):
+        fractional_gain(controls, freqs)
+
+
+# settled error
+
+def test_mean_abs_error_uses_last_entries():
+    errors = [5.0, -4.0, 1.0, -2.0, 3.0]
+    assert mean_abs_error(errors, 3) == approx(2.0)
+    assert mean_abs_error(errors, 5) == approx(3.0)
+
+
+def test_mean_abs_error_needs_enough_entries():
+    with pytest.raises(MeasureError):
+        mean_abs_error([1.0, 2.0], 3)
+    with pytest.raises(MeasureError):
+        mean_abs_error([], 1)
+    with pytest.raises(MeasureError):
+        mean_abs_error([1.0, np.nan, 2.0], 2)
+
+
+# jitter
+
+@pytest.mark.parametrize("amplitude", [0.5e-12, 2e-12])
+def test_sinusoidal_jitter_gives_amplitude_over_root_two(amplitude):
+    period = 1 / 5.5e9
+    k = np.arange(3700)
+    times = 3e-12 + k * period + amplitude * np.sin(2 * np.pi * k / 37 + 0.3)
+    assert rms_jitter(times, period) == approx(amplitude / np.sqrt(2), rel=2e-3)
+
+
+def test_jitter_of_clean_grid_is_zero_and_survives_missing_edge():
+    period = 200e-12
+    times = 17e-12 + period * np.arange(100)
+    assert rms_jitter(times, period) == approx(0, abs=1e-18)
+    times = np.delete(times + 1e-12 * (np.arange(100) % 2 * 2 - 1), 40)
+    assert rms_jitter(times, period) == approx(1e-12, rel=2e-2)
+
+
+@pytest.mark.parametrize("times, period", [
+    ([], 1e-9),
+    ([1e-9], 1e-9),
+    ([0.0, 1e-9, np.nan], 1e-9),
+    ([0.0, 2e-9, 1e-9], 1e-9),
+    ([0.0, 1e-9, 2e-9], 0.0),
+    ([0.0, 0.1e-9, 1e-9], 1e-9),
+])
+def test_rms_jitter_rejects_bad_edges(times, period):
+    with pytest.raises(MeasureError):
+        rms_jitter(times, period)

@@ -102,3 +102,72 @@ First review
      - Every divider cell is rated for the ring's top band with ctrl at its
        limit, plus 10%, at every corner.
      - mmd bench (``speed_margin_pct``, project row divider_speed)
+
+Second review
+-------------
+
+A second reading of the plan and the specification, again without
+simulation, gave four more cases. Each held for the plan as written. None of
+the parts they concern (LMS, sequencer, band search, lock detector, the
+model's jitter) is built yet, so each rule below is carried into the part's
+description here and the case stands in ``signoff/pending`` until its bench
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 15 mV offset in a pump mirror makes UP and DN differ by about 15%,
+       so the loop settles about 12 ps off zero, and the sampler's setup
+       time adds its own offset. At 4.5 GHz a 1% gain error moves edges by
+       only 1.1 ps against 2.6 ps rms jitter, so early never changes, its
+       debiased mean is zero, LMS stops about 5% off, and cal_fail stays
+       low because no gain limit is reached.
+     - misses lms_convergence
+     - A trimmable delay ahead of the sampler is adjusted until early
+       averages near one half, before and during LMS. cal_fail is raised
+       when early stays constant over a set number of updates.
+     - not built yet: pump mismatch seeds on the cp bench, sampler offset
+       on the pfd bench, and a logic bench case with a 12 ps static offset
+   * - S2
+     - Cold start at N = 20 and a fraction of 2^-7 with the gain 10% off.
+       The fraction lies within 2^-6 of an integer, so LMS stays paused
+       and the gain is still 10% off at 200 us, leaving a sawtooth whose
+       fundamental gives about -20 dBc at 1.95 MHz. About 3% of all
+       fractions behave so, and a model bench at any other fraction passes.
+     - misses fractional_spur
+     - For such channels the sequencer calibrates first at a fraction
+       about 1/16 away, scales the gain to the target period, then moves
+       to the target fraction and holds the gain.
+     - not built yet: cold start at 2^-7 in the model's spur and LMS rows
+   * - S3
+     - The ring's frequency follows the fixed current from ivco, yet the
+       model takes noise only from the ring, DTC, detector and pump. One
+       100 uA reference device at 125 C with gm/ID = 10/V gives a relative
+       current noise of 2.2e-15 /Hz, and with 80% of the ring current fixed
+       a 4 MHz loop leaves about 3.7 ps rms, 5.9 ps in all against 5 ps.
+     - misses jitter
+     - A bias noise bench at each corner feeds ivco and ibias noise into
+       the model's jitter, with its own budget line. ivco is filtered well
+       below the loop bandwidth where that is needed.
+     - not built yet: bias noise bench and the model's jitter row
+   * - S4
+     - A ring that tops out at 7.15 GHz asked for 7.22 GHz. The search
+       misses by 8%, under the 15% fine range, so search_fail stays low,
+       yet only half the fine range lies above mid-control. The loop rails
+       ctrl and slips cycles, each 64-cycle window counts 63 or 64, and lock
+       is reported while loss of lock, needing an error of two, never comes.
+       A dead pump after a close search looks the same.
+     - false lock
+     - The lock detector carries the count difference across windows and
+       requires the running total to stay within one count. The search
+       compares its miss with the reach from mid-control, half the fine
+       range, before it keeps a band.
+     - not built yet: logic bench cases with a request above the top band
+       and with a dead pump

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ABORTS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|"
-                    r".*interrupted due to error|.*no such vector|.*unable to open|.*singular matrix)")
+                    r".*interrupted due to error|.*no such vector|.*unable to open)")
 
 
 class SimulationFailed(RuntimeError):

@@ -1,0 +1,81 @@
+* vco: three-stage current-starved ring with a 4-bit capacitor bank
+.subckt vco ctrl b0 b1 b2 b3 ivco out vdd vss
+
+* split header: fixed part mirrored from ivco, fine range on ctrl
+Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06 $ 50 uA at 1.6 uA a fin, near weak inversion so the header mirrors within 10% down to 0.17 V of drop at ss
+Nf vring ivco vdd vdd pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456 $ 200 x ivco, about 9.5 mA of the ring's 10 mA at tt
+Nc vring ctrl vdd vdd pmos_lvt l=40n nfin=850 asej=6.196e-13 adej=6.196e-13 psej=4.59e-05 pdej=4.59e-05 $ 0.2 to 3 mA over ctrl 0.42 to 0.25 V, fine range 29% at tt and 11% at ss
+Cvring vring vss {cwire}
+
+* band bits, inverted so a larger code switches in less capacitance
+Nbn0 bb0 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static, drives switch gates only
+Nbp0 bb0 b0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
+Cbb0 bb0 vss {cwire}
+Nbn1 bb1 b1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static, drives switch gates only
+Nbp1 bb1 b1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
+Cbb1 bb1 vss {cwire}
+Nbn2 bb2 b2 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static, drives switch gates only
+Nbp2 bb2 b2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
+Cbb2 bb2 vss {cwire}
+Nbn3 bb3 b3 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static, drives switch gates only
+Nbp3 bb3 b3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
+Cbb3 bb3 vss {cwire}
+
+* stage 1
+Nrn1 n1 n3 vss vss nmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ twice minimum length for flicker noise, 23 ps a stage at 7.25 GHz
+Nrp1 n1 n3 vring vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ 1.5 x nmos fins, holds vring near 0.45 V at 10 mA so the header stays saturated
+Cn1 n1 vss {cwire}
+Cf1 n1 vss {410f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
+Cb10 n1 s10 {54f*cap_scale} $ bank bit 0, 1 x 54 fF, about 5% a step at the top band
+Ns10 s10 bb0 vss vss nmos_lvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ 66 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
+Cs10 s10 vss {cwire}
+Cb11 n1 s11 {108f*cap_scale} $ bank bit 1, 2 x 54 fF, about 5% a step at the top band
+Ns11 s11 bb1 vss vss nmos_lvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ 66 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
+Cs11 s11 vss {cwire}
+Cb12 n1 s12 {216f*cap_scale} $ bank bit 2, 4 x 54 fF, about 5% a step at the top band
+Ns12 s12 bb2 vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 66 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
+Cs12 s12 vss {cwire}
+Cb13 n1 s13 {432f*cap_scale} $ bank bit 3, 8 x 54 fF, about 5% a step at the top band
+Ns13 s13 bb3 vss vss nmos_lvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ 66 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
+Cs13 s13 vss {cwire}
+
+* stage 2
+Nrn2 n2 n1 vss vss nmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ twice minimum length for flicker noise, 23 ps a stage at 7.25 GHz
+Nrp2 n2 n1 vring vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ 1.5 x nmos fins, holds vring near 0.45 V at 10 mA so the header stays saturated
+Cn2 n2 vss {cwire}
+Cf2 n2 vss {410f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
+Cb20 n2 s20 {54f*cap_scale} $ bank bit 0, 1 x 54 fF, about 5% a step at the top band
+Ns20 s20 bb0 vss vss nmos_lvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ 66 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
+Cs20 s20 vss {cwire}
+Cb21 n2 s21 {108f*cap_scale} $ bank bit 1, 2 x 54 fF, about 5% a step at the top band
+Ns21 s21 bb1 vss vss nmos_lvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ 66 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
+Cs21 s21 vss {cwire}
+Cb22 n2 s22 {216f*cap_scale} $ bank bit 2, 4 x 54 fF, about 5% a step at the top band
+Ns22 s22 bb2 vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 66 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
+Cs22 s22 vss {cwire}
+Cb23 n2 s23 {432f*cap_scale} $ bank bit 3, 8 x 54 fF, about 5% a step at the top band
+Ns23 s23 bb3 vss vss nmos_lvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ 66 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
+Cs23 s23 vss {cwire}
+
+* stage 3
+Nrn3 n3 n2 vss vss nmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ twice minimum length for flicker noise, 23 ps a stage at 7.25 GHz
+Nrp3 n3 n2 vring vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ 1.5 x nmos fins, holds vring near 0.45 V at 10 mA so the header stays saturated
+Cn3 n3 vss {cwire}
+Cf3 n3 vss {410f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
+Cb30 n3 s30 {54f*cap_scale} $ bank bit 0, 1 x 54 fF, about 5% a step at the top band
+Ns30 s30 bb0 vss vss nmos_lvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ 66 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
+Cs30 s30 vss {cwire}
+Cb31 n3 s31 {108f*cap_scale} $ bank bit 1, 2 x 54 fF, about 5% a step at the top band
+Ns31 s31 bb1 vss vss nmos_lvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ 66 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
+Cs31 s31 vss {cwire}
+Cb32 n3 s32 {216f*cap_scale} $ bank bit 2, 4 x 54 fF, about 5% a step at the top band
+Ns32 s32 bb2 vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 66 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
+Cs32 s32 vss {cwire}
+Cb33 n3 s33 {432f*cap_scale} $ bank bit 3, 8 x 54 fF, about 5% a step at the top band
+Ns33 s33 bb3 vss vss nmos_lvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ 66 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
+Cs33 s33 vss {cwire}
+
+* level restorer on vdd, ring node swings 0 to vring
+Non out n3 vss vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ outbuf and the TSPC clock input, about 3 fF, 8 ps edges
+Nop out n3 vdd vdd pmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ matches Non, and leaks a little while n3 sits at vring
+.ends vco

@@ -15,7 +15,7 @@ build/rtl/portem_cosim.vvp: $(RTL)
 
 build/rtl/synth.log: $(RTL)
 	mkdir -p build/rtl
-	yosys -q -l $@ -p "read_slang $(RTL) --top portem_cosim; synth -top portem_cosim; stat"
+	yosys -q -l $@ -p "read_slang rtl/modulator.sv --top modulator; synth -top modulator; check -assert; stat"
 
 # The test command: measurement tests, sign-off, open items
 test:

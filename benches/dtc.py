@@ -12,76 +12,52 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import measure, spice  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
-KIT_CELLS = ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L")
 BITS = 8
 CODES = 2 ** BITS
 
-# clock: in rises at RISE from the settled low state; the power run goes on for a whole period
-RISE = 0.05e-9
+# in rises at RISE, late enough for every node left out of the initial levels to settle;
+# the power run goes on for a whole period
+RISE = 0.4e-9
 PERIOD = 4e-9
 EDGE = 12e-12
 WINDOW = {"tt": 1.0e-9, "ss": 1.6e-9, "ff": 0.8e-9}
 STEP = 0.5e-12
-
-
-def kit_cells(names):
-    """The kit cells with their parasitic subcircuits, devices renamed from M to N as signoff does."""
-    text = KIT.read_text()
-    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)
-    starts = [match.start() for match in re.finditer(r"(?im)^\.subckt\s+", text)]
-    wanted = []
-    for start, name in zip(starts, blocks):
-        if any(name == cell or name.startswith(f"PM_{cell}%") for cell in names):
-            end = re.compile(r"(?im)^\.ends\b[^\n]*").search(text, start).end()
-            wanted.append(text[start:end])
-    found = {re.match(r"(?i)\.subckt\s+(\S+)", block)[1] for block in wanted}
-    if missing := [cell for cell in names if cell not in found]:
-        raise spice.SimulationFailed(f"{KIT} lacks {missing}")
-    text = re.sub(r"(?m)^M(\w+)", r"NM\1", "\n\n".join(wanted))
-    # BSIM-CMG takes no W: the fin count sets the width
-    return re.sub(r"(?im)(^NM.*?)\s+W=\S+", r"\1", text) + "\n"
-
-
-def pfd_load(netlist):
-    """The phase detector's ref input when the bench netlist holds pfd, else a kit flip-flop clock."""
-    if re.search(r"(?im)^\.subckt\s+pfd\b", netlist.read_text()):
-        return ["Xpfd out fb up upb dn dnb early vdd 0 pfd", "Vfb fb 0 0"]
-    # stand-in for the ref input of pfd: CLK of DFFHQNx1_ASAP7_75t_L, 0.49 fF in the LVT TT Liberty
-    return ["Cload out 0 0.49f"]
+FB_LAG = 0.3e-9
 
 
 def rest_levels(vdd, code, netlist):
-    """Every dtc node at rest (in low) for one code. Newton from zero fails on this chain, and the gmin
-    stepping that follows can report a singular internal node of a switch, so each run starts here."""
+    """Every dtc node at rest (in low) for one code. The operating point of dtc and detector together
+    fails often enough (a singular switch node, or the detector's mid-rail state), so each run starts
+    from these levels with uic instead and settles before RISE."""
+    text = netlist.read_text()
     levels = {"in": 0, "clkb": vdd, "out": 0}
-    chain = ("x1", "r1a", "r1b", "x2", "r2a", "r2b", "x3", "r3a", "r3b")
+    chain = ("a1", "a2", "x1", "r1", "x2", "r2", "x3", "r3a", "r3b")
     for index, node in enumerate(chain):
         levels[f"xdut.{node}"] = vdd * (1 - index % 2)
-    stage = {bit: "x1" if bit < 3 else "x2" if bit < 6 else "x3" for bit in range(BITS)}
-    units = set(re.findall(r"(?i)\by(\d)_(\d+)\b", netlist.read_text()))
+    units = set(re.findall(r"(?i)\by(\d)_(\d+)\b", text))
     for bit in range(BITS):
         on = code >> bit & 1
         levels[f"k{bit}"] = vdd * (1 - on)
         levels[f"c{bit}"] = vdd * on
         levels[f"xdut.cb{bit}"] = vdd * (1 - on)
-        if stage[bit] == "x2":
+        if re.search(rf"(?i)\bcp{bit}\b", text):
             levels[f"xdut.cp{bit}"] = vdd * on
-    # a unit in use follows its stage node; an unused one is held at the other rail
+
+    # a unit in use follows its stage node (high at rest); an unused one is clamped to vss
     for bit, unit in units:
-        node = levels[f"xdut.{stage[int(bit)]}"]
-        levels[f"xdut.y{bit}_{unit}"] = node if code >> int(bit) & 1 else vdd - node
+        levels[f"xdut.y{bit}_{unit}"] = vdd * (code >> int(bit) & 1)
     return levels
 
 
 def deck(vdd, code, table, stop, tstart):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    lines = [f"* dtc delay at code {code}", spice.preamble().rstrip(), '.include "kit.spice"', ""]
+    clock = f"pulse(0 {vdd} {{start:g}} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
+    lines = [f"* dtc delay at code {code}", spice.preamble().rstrip(), ""]
     lines += ["* supplies, the dtc on its own",
               "Vdd vdd 0 {vdd}",
               "Vdtc vdtc 0 {vdd}", "",
               "* reference clock through kit inverters",
-              f"Vclk clk 0 pulse(0 {vdd} {RISE - EDGE / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+              "Vclk clk 0 " + clock.format(start=RISE - EDGE / 2),
               "Xclk1 0 vdd clk clkb INVx1_ASAP7_75t_L",
               "Xclk2 0 vdd clkb in INVx2_ASAP7_75t_L",
               "Cclkb clkb 0 {cwire}", ""]
@@ -89,11 +65,19 @@ def deck(vdd, code, table, stop, tstart):
     for bit in range(BITS):
         lines += [f"Vk{bit} k{bit} 0 {vdd * (1 - (code >> bit & 1)):g}", f"Xk{bit} 0 vdd k{bit} c{bit} INVx1_ASAP7_75t_L"]
     lines += ["", "Xdut in out " + " ".join(f"c{bit}" for bit in range(BITS)) + " vdtc 0 dtc", ""]
-    lines += pfd_load(netlist) + [""]
-    levels = rest_levels(vdd, code, netlist)
-    lines += [".nodeset " + " ".join(f"v({node})={level:g}" for node, level in levels.items()), ""]
+
+    # The detector's fb edge comes FB_LAG after in, as a locked loop would bring it, so the
+    # detector is back at rest before every reference edge.
+    lines += ["* load: the phase detector, fb from the divider's side",
+              "Xpfd out fb up upb dn dnb early vdd 0 pfd",
+              "Vfbs fbs 0 " + clock.format(start=RISE + FB_LAG - EDGE / 2),
+              "Xfb1 0 vdd fbs fbb INVx1_ASAP7_75t_L",
+              "Xfb2 0 vdd fbb fb INVx1_ASAP7_75t_L",
+              "Cfbb fbb 0 {cwire}", ""]
+    levels = rest_levels(vdd, code, netlist) | {"fb": 0, "fbb": vdd, "up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
+    lines += [".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items()), ""]
     lines += [".control",
-              f"tran {STEP:g} {stop:g} {tstart:g} {STEP:g}",
+              f"tran {STEP:g} {stop:g} {tstart:g} {STEP:g} uic",
               f"wrdata {table} v(in) v(out) i(vdtc)", "quit", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -163,9 +147,13 @@ def plot(codes, delay, folder):
 
 
 def sweep_codes():
-    """Codes 0 to 7 (stage 1 alone), both sides of every carry into c3 and above, and 255."""
-    codes = set(range(8)) | {CODES - 1}
-    for step in range(8, CODES, 8):
+    """Codes 0 to 8, both sides of every carry into stage 2 with stage 3 empty, both sides of every carry
+    into stage 3, and 255. Restoring inverters isolate the stages, so a stage-2 carry looks the same at
+    every stage-3 code, and skipping those repeats keeps the slow corner inside its time."""
+    codes = set(range(9)) | {CODES - 1}
+    for step in range(16, 65, 8):
+        codes |= {step - 1, step}
+    for step in range(64, CODES, 64):
         codes |= {step - 1, step}
     return sorted(codes)
 
@@ -173,8 +161,6 @@ def sweep_codes():
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
-    folder = spice.folder()
-    (folder / "kit.spice").write_text(kit_cells(KIT_CELLS))
     began = time.monotonic()
 
     # the longest delay first, so the other runs stop just after their edge

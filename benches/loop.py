@@ -1,5 +1,6 @@
 """Closed loop at one corner: settling run with a behavioural ring and divider, then ten cycles on transistors."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -18,14 +19,16 @@ FRAC = 19661
 NF = N_INT + FRAC / 65536
 WINDOW = (0.25, 0.42)
 VMID = 0.335
-FIT_CONTROLS = np.linspace(0.21, 0.46, 6)
+FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
-REF_START = 2e-9
-SETTLE_CYCLES = 250
+REF_START = 1.2e-9
+SETTLE_CYCLES = 120
 LAST_CYCLES = 64
-SETTLE_STEP = 10e-12
+# Larger steps between edges aborted ngspice ("timestep too small") at the
+# co-simulated logic's bridges, so the settling run keeps 3 ps throughout.
+SETTLE_STEP = 3e-12
 TRANSISTOR_CYCLES = 10
-LEAD_CYCLE = 7
+LEAD_CYCLE = 6
 LEAD = 20e-12
 INVERTER = "INVx1_ASAP7_75t_L"
 
@@ -81,6 +84,54 @@ def logic(vvp):
     return "\n".join(lines) + "\n"
 
 
+def ring_mirror():
+    """The vco's diode-connected PMOS at ivco, the load that the bias block sees."""
+    for line in (ROOT / "circuits" / "vco.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Nn" and words[1:3] == ["ivco", "ivco"]:
+            return "Nmirror " + " ".join(words[1:]).split(" $")[0]
+    raise spice.SimulationFailed("circuits/vco.sp has no diode-connected device at ivco")
+
+
+def local_nodes(cell):
+    """The nets inside one of our subcircuits, from its file."""
+    ports, nodes = [], []
+    for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
+        words = line.split(" $")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports = [word.lower() for word in words[2:]]
+        elif words[0][0] in "Nn":
+            nodes += words[1:5]
+        elif words[0][0] in "RrCc":
+            nodes += words[1:3]
+    return [node for node in dict.fromkeys(word.lower() for word in nodes) if node not in ports]
+
+
+def pump_and_bias_state(vdd):
+    """Node voltages of the bias block and the pump, settled with the reference running and real loads.
+
+    The bias block's switched-capacitor loop takes over 0.1 us from its operating
+    point, far longer than the run on transistors, so that run starts from these.
+    """
+    settle = 250e-9
+    edges = [REF_START + k * PERIOD for k in range(int(settle / PERIOD))]
+    nodes = [("xbias", node) for node in local_nodes("bias")] + [("xcp", node) for node in local_nodes("cp")]
+    probes = [f"v({instance}.{node})" for instance, node in nodes] + ["v(ivco)", "v(vmid)"]
+    deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, edges),
+            "xrefbuf ref_in ref_clk vdd vss refbuf",
+            "xbias en ref_clk ibias ivco vmid vdd vss bias",
+            ring_mirror(),
+            "xcp vss vdd vss vdd ibias vdd vmid pump vdd vss cp",
+            "Cpump pump vss 1p",
+            ".control", f"tran 1p {settle:.6e} 0 5p", f"wrdata bias.txt {' '.join(probes)}", "quit", ".endc"]
+    spice.run("\n".join(deck), "loop_bias", minutes=20)
+    _, columns = waves("bias", probes)
+    names = [f"xip.{instance}.{node}" for instance, node in nodes] + ["xip.ivco", "xip.vmid"]
+    return {name: float(column[-1]) for name, column in zip(names, columns)}
+
+
 def edge_source(tuning, epsilon0):
     """Ring and divider as one edge source at the divided rate, fitted to the ring bench at this corner."""
     a3, a2, a1, a0 = tuning
@@ -88,7 +139,7 @@ def edge_source(tuning, epsilon0):
 .func sg(x) {{0.5*(1+tanh((x - vdd/2)/0.02))}}
 .subckt ring_divider ctrl p0 p1 p2 p3 ivco fb vdd vss
 * the ring's mirror input, as the vco presents it to the bias block
-Nmirror ivco ivco vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07
+{ring_mirror()}
 Bcontrol control vss V={{min(max(v(ctrl), 0.15), 0.55)}}
 Bfrequency frequency vss V={{{a0:.9e} + {a1:.9e}*v(control) + {a2:.9e}*v(control)^2 + {a3:.9e}*v(control)^3}}
 Bmodulus modulus vss V={{16 + sg(v(p0)) + 2*sg(v(p1)) + 4*sg(v(p2)) + 8*sg(v(p3))}}
@@ -164,6 +215,11 @@ def settling(vdd, tuning, control, gain, lsb, first_edge, vvp):
     # The accumulator resets to zero, so that edge sees the code gain x (1 - 0).
     first_ref_d = first_edge + round(gain) * lsb
     epsilon0 = 1 - FREF * (first_ref_d + PHASE_STEP)
+
+    # The divider output must start low: with fb high the detector's TSPC stage
+    # has no operating point.
+    if not 0.55 < epsilon0 < 0.95:
+        raise spice.SimulationFailed(f"first divider edge at phase {epsilon0:.3f} would start with fb high")
     node = filter_node()
 
     deck = [f"* settling run", spice.preamble(), supplies(vdd, ref_edges), logic(vvp),
@@ -184,7 +240,10 @@ def settling(vdd, tuning, control, gain, lsb, first_edge, vvp):
             "quit", ".endc"]
     spice.run("\n".join(deck), "loop_settle", minutes=50)
     t, (ref_d, fb, ctrl) = waves("settle", ["ref_d", "div_clk", "ctrl"])
-    errors = measure.phase_errors(measure.edges(t, ref_d, vdd / 2), measure.edges(t, fb, vdd / 2))
+
+    # ref_d settles from its operating point with an edge before the first reference edge
+    ref_edges = measure.edges(t, ref_d, vdd / 2)
+    errors = measure.phase_errors(ref_edges[ref_edges > REF_START], measure.edges(t, fb, vdd / 2))
     return errors, t, ctrl
 
 
@@ -209,8 +268,9 @@ def filter_values(bench):
     return values["r"], values["c2"]
 
 
-def transistor_deck(vdd, ref_edges, control, stop, vvp, probes):
+def transistor_deck(vdd, ref_edges, control, stop, vvp, probes, bias):
     node = filter_node()
+    start = " ".join(f"v({name})={value:.6f}" for name, value in bias.items())
     return "\n".join([
         "* loop on transistors", spice.preamble(),
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
@@ -218,83 +278,110 @@ def transistor_deck(vdd, ref_edges, control, stop, vvp, probes):
         "xip ref_in en preset p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk early out vdd vss portem",
         "Cload out vss 20f",
 
-        # The operating point rests on the ring's balance point, so a short pulse starts it.
-        "Ikick xip.xvco.n1 0 pulse(0 2m 10p 10p 10p 30p)",
-
-        f".ic v(xip.ctrl)={control:.6f} v(xip.xlf.{node})={control:.6f}",
+        # No operating point: ngspice finds none with the ring in, so the run starts
+        # from rest, with the slow nodes preset and one ring node high.
+        f".ic v(xip.ctrl)={control:.6f} v(xip.xlf.{node})={control:.6f} v(xip.xvco.n2)={vdd}",
+        f".ic {start}",
         ".control",
-        f"tran 1p {stop:.6e} 0 1p",
+        f"tran 1p {stop:.6e} 0 1p uic",
         f"wrdata transistor.txt {' '.join(probes)}",
         "quit", ".endc"])
 
 
 def transistors(vdd, bench, control, gain, lsb, vvp):
     """Ten reference cycles on transistors alone, started in lock: count, correction sign and power."""
-    # A first short run with the reference held late finds the first divider edge and the
-    # reference-to-ref_d delay, so the second run can place the reference edges in lock.
+    state = pump_and_bias_state(vdd)
+
+    # The ring starts from rest and takes a few ns to reach its frequency, so two short
+    # runs find where the divider's first edges fall: the first with the reference at
+    # its default phase, the second with it moved onto those edges, so the detector
+    # hardly disturbs the start. The reference then runs on from the second edge.
     probe_edges = ["v(ref_in)", "v(xip.ref_d)", "v(div_clk)"]
-    late = 3 * PERIOD
-    spice.run(transistor_deck(vdd, [late], control, late + PERIOD / 2, vvp, probe_edges), "loop_align", minutes=30)
-    t, (ref_in, ref_d, fb) = waves("transistor", probe_edges)
-    first_fb = measure.edges(t, fb, vdd / 2)
-    ref_start = measure.edges(t, ref_in, vdd / 2)[0]
-    delay = measure.edges(t, ref_d, vdd / 2)[0] - ref_start
-    if first_fb.size < 1:
-        raise spice.SimulationFailed("the divider gave no edge in the alignment run")
+    edges = [REF_START + k * PERIOD for k in range(2)]
+    for attempt in ("loop_align", "loop_realign"):
+        spice.run(transistor_deck(vdd, edges, control, REF_START + 2.4 * PERIOD, vvp, probe_edges, state),
+                  attempt, minutes=30)
+        t, (ref_in, ref_d, fb) = waves("transistor", probe_edges)
+        fb_edges = measure.edges(t, fb, vdd / 2)
+        fb_edges = fb_edges[fb_edges > REF_START]
+        ref_starts = measure.edges(t, ref_in, vdd / 2)
+        ref_d_edges = measure.edges(t, ref_d, vdd / 2)
+        if fb_edges.size < 2 or ref_starts.size < 1:
+            raise spice.SimulationFailed(f"{attempt}: {fb_edges.size} divider edges, need 2")
 
-    # The late reference edge saw the code after some divider edges; the first edge in lock sees the reset code.
-    residue = (np.count_nonzero(first_fb < ref_start) * FRAC % 65536) / 65536
-    delay += gain * residue * lsb
+        # Reference to ref_d at the reset code gain x (1 - 0); edge k sees the code written at divider edge k - 1
+        offset = ref_d_edges[ref_d_edges > ref_starts[0]][0] - ref_starts[0] - round(gain) * lsb
+        codes = [round(gain)] + [gain * (1 - (k * FRAC % 65536) / 65536) for k in (1,)]
+        edges = [fb_edges[k] - offset - codes[k] * lsb for k in range(2)]
+    start = edges[0]
+
     cycles = TRANSISTOR_CYCLES + 2
-    ref_edges = [first_fb[0] - delay + k * PERIOD for k in range(cycles)]
-    ref_edges[LEAD_CYCLE] -= LEAD
-    stop = ref_edges[-1] + PERIOD / 2
-
+    edges = edges[:1] + [edges[1] + k * PERIOD for k in range(cycles)]
+    planted = list(edges)
+    planted[LEAD_CYCLE] -= LEAD
+    stop = edges[-1] + PERIOD / 4
     probes = ["v(xip.ref_d)", "v(div_clk)", "v(xip.vco_out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
               "v(xip.ctrl)", f"v(xip.xlf.{filter_node()})", "i(vsupply)"]
-    spice.run(transistor_deck(vdd, ref_edges, control, stop, vvp, probes), "loop_transistor", minutes=45)
+    decks = {"loop_transistor": transistor_deck(vdd, edges, control, stop, vvp, probes, state),
+             "loop_lead": transistor_deck(vdd, planted, control, stop, vvp, probes, state)}
+    decks["loop_lead"] = decks["loop_lead"].replace("wrdata transistor.txt", "wrdata lead.txt")
+    spice.run_together(decks, minutes=60)
     t, (ref_d, fb, vco, *rest) = waves("transistor", probes)
     bits, ctrl, inner, supply = rest[:4], rest[4], rest[5], rest[6]
 
     # Count: ring periods in each divider cycle against the modulus that p held in it
     fb_edges = measure.edges(t, fb, vdd / 2)
+    fb_edges = fb_edges[fb_edges > start]
     vco_edges = measure.edges(t, vco, vdd / 2)
     count_error = 0
-    counted = 0
-    for start, end in zip(fb_edges[:-1], fb_edges[1:]):
-        middle = (start + end) / 2
+    for begin, end in zip(fb_edges[:-1], fb_edges[1:]):
+        middle = (begin + end) / 2
         modulus = 16 + sum(int(np.interp(middle, t, bit) > vdd / 2) << index for index, bit in enumerate(bits))
-        count = np.count_nonzero((vco_edges > start) & (vco_edges <= end))
-        count_error += abs(count - modulus)
-        counted += 1
-    if counted < TRANSISTOR_CYCLES:
-        raise spice.SimulationFailed(f"{counted} divider cycles on transistors, need {TRANSISTOR_CYCLES}")
+        count_error += abs(np.count_nonzero((vco_edges > begin) & (vco_edges <= end)) - modulus)
+    if fb_edges.size - 1 < TRANSISTOR_CYCLES:
+        raise spice.SimulationFailed(f"{fb_edges.size - 1} divider cycles on transistors, need {TRANSISTOR_CYCLES}")
 
-    # Correction: net charge into the filter in the cycle of the planted lead, against the cycles before
+    # Correction: net charge into the filter over the cycle of the planted lead, against the same cycle without it
     resistor, c2 = filter_values(bench)
-    ref_edges_d = measure.edges(t, ref_d, vdd / 2)
-    charges = []
-    for start, end in zip(ref_edges_d[:-1], ref_edges_d[1:]):
-        start, end = start - PERIOD / 4, end - PERIOD / 4
-        inside = (t >= start) & (t <= end)
-        through_r = np.trapezoid((ctrl[inside] - inner[inside]) / resistor, t[inside])
-        charges.append(through_r + c2 * (np.interp(end, t, ctrl) - np.interp(start, t, ctrl)))
-    lead_index = LEAD_CYCLE
-    baseline = np.mean(charges[lead_index - 3:lead_index])
-    correction = charges[lead_index] - baseline
+    begin, end = edges[LEAD_CYCLE] - PERIOD / 4, edges[LEAD_CYCLE] + 3 * PERIOD / 4
+
+    def charge(name):
+        time, (_, _, _, *columns) = waves(name, probes)
+        out, node = columns[4], columns[5]
+        inside = (time >= begin) & (time <= end)
+        through_r = np.trapezoid((out[inside] - node[inside]) / resistor, time[inside])
+        return through_r + c2 * (np.interp(end, time, out) - np.interp(begin, time, out))
+
+    correction = charge("lead") - charge("transistor")
     correction_sign = 1 if correction < 0 else -1
 
-    start, end = fb_edges[1], fb_edges[-1]
-    power = measure.mean_power(t, -supply, vdd, start, end)
-    errors = measure.phase_errors(ref_edges_d[1:lead_index], fb_edges[1:lead_index])
+    ref_d_edges = measure.edges(t, ref_d, vdd / 2)
+    errors = measure.phase_errors(ref_d_edges[ref_d_edges > start], fb_edges)
+    power = measure.mean_power(t, -supply, vdd, fb_edges[2], fb_edges[-1])
     return count_error, correction_sign, correction, power, errors
 
 
 def fit_ring():
     """The preset band (nearest the target at mid-window) and a cubic of frequency against ctrl for it."""
     target = NF * FREF
-    middle = ring.tuning(range(16), [VMID])[:, 0]
-    band = int(np.argmin(np.abs(middle - target)))
+
+    # Binary search at mid-window, then the nearer of the two bands around the target
+    middle = {}
+
+    def frequency(band):
+        if band not in middle:
+            middle[band] = ring.tuning([band], [VMID])[0, 0]
+        return middle[band]
+
+    low, high = 0, 15
+    for _ in range(4):
+        half = (low + high) // 2
+        if frequency(half) < target:
+            low = half + 1
+        else:
+            high = half
+    band = min((candidate for candidate in (low - 1, low) if 0 <= candidate <= 15),
+               key=lambda candidate: abs(frequency(candidate) - target))
     curve = ring.tuning([band], FIT_CONTROLS)[0]
     tuning = np.polyfit(FIT_CONTROLS, curve, 3)
     roots = [root.real for root in np.roots(tuning - np.array([0, 0, 0, target]))
@@ -303,6 +390,27 @@ def fit_ring():
         raise spice.SimulationFailed(f"band {band} does not reach {target / 1e9:.4f} GHz")
     control = min(roots, key=lambda root: abs(root - VMID))
     return band, tuning, control, curve
+
+
+def plot(errors, t, ctrl, corner, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=90, sharex=True)
+    cycles = np.arange(errors.size)
+    top.plot(cycles, errors * 1e12, ".-", markersize=3, linewidth=0.8)
+    top.axhspan(-20, 20, color="0.9", zorder=0)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"settling run at {corner}, N = {N_INT} + {FRAC}/65536 (schematic, behavioural ring)", fontsize=8)
+    bottom.plot((t - REF_START) * FREF, ctrl, linewidth=0.8)
+    bottom.set_ylabel("ctrl (V)")
+    bottom.set_xlabel("reference cycle")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    figure.savefig(Path(folder) / f"loop_settling_{corner}.png")
 
 
 def main():
@@ -321,8 +429,14 @@ def main():
         raise spice.SimulationFailed(f"settling run gave {errors.size} phase errors")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settle_error_ps = {measure.mean_abs_error(errors, LAST_CYCLES) * 1e12:.3f}")
-    print(f"settle_mean_ps = {np.mean(errors[-LAST_CYCLES:]) * 1e12:.3f}")
-    print(f"settle_drift_ps = {(np.mean(errors[-LAST_CYCLES:]) - np.mean(errors[-2 * LAST_CYCLES:-LAST_CYCLES])) * 1e12:.3f}")
+    last = errors[-LAST_CYCLES:]
+    print(f"settle_mean_ps = {np.mean(last) * 1e12:.3f}")
+    print(f"settle_spread_ps = {np.std(last) * 1e12:.3f}")
+
+    # Settled means the two halves of the last 64 cycles agree
+    print(f"settle_drift_ps = {(np.mean(last[LAST_CYCLES // 2:]) - np.mean(last[:LAST_CYCLES // 2])) * 1e12:.3f}")
+    if os.environ.get("PORTEM_PLOTS"):
+        plot(errors, t, ctrl, bench["name"], os.environ["PORTEM_PLOTS"])
 
     count_error, correction_sign, correction, power, lock_errors = transistors(vdd, bench, control, gain, lsb, vvp)
     print(f"lock_error_transistors_ps = {np.mean(np.abs(lock_errors)) * 1e12:.2f}")

@@ -2,9 +2,9 @@
 .subckt div23_tspc in pin modin out modout vdd vss
 
 * state flop, qb' = nand(qb, hb) so q' = nor(q, h)
-Nqa1 qp in vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ clock gate in series, wider so the pull-up settles in half of a 90 ps period
-Nqa2 qx qb qp vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ in series with qa1, same size
-Nqa3 qx hb qp vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ matches qa2
+Nqa1 qx in qp vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ clock device next to the output, so the data stack cannot share charge onto it while the clock is high
+Nqa2 qp qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ in series with qa1, same size
+Nqa3 qp hb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ matches qa2
 Nqa4 qx qb qn vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two in series, about 10 ps into stage 2 (FO4 9.6 ps at 2 fins, tt table)
 Nqa5 qn hb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ matches qa4
 Nqa6 qy in vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ precharge within the low half period into 3 gates
@@ -39,9 +39,9 @@ Chb hb vss {cwire}
 Chn hn vss {cwire}
 
 * modout flop, mb' = nand(q, modin)
-Nma1 mp in vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ as ha1
-Nma2 mx q mp vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ as ha2
-Nma3 mx modin mp vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ as ha2
+Nma1 mx in mp vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ clock device next to the output, so the data stack cannot share charge onto it while the clock is high
+Nma2 mp q vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ as ha2
+Nma3 mp modin vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ as ha2
 Nma4 mx q mn vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two in series, as qa4
 Nma5 mn modin vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ matches ma4
 Nma6 my in vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ precharge, as qa6

@@ -9,16 +9,20 @@ from model import measure, spice
 WINDOW = (0.25, 0.42)
 BANDS = range(16)
 IVCO = 50e-6
-SETTLE = 2.5e-9
-SPAN = 1.5e-9
 POINTS = 4
 
-ROOT = Path(__file__).resolve().parent.parent
+# The ivco mirror gate (about 1 pF on a 1.5 mS diode) settles with a 0.7 ns
+# time constant after the start from rest. Measured against 12 ns runs, a
+# 1.5 ns window that opens at 4.5 ns reads within 0.05% of the settled
+# frequency at tt, ss and ff, while one at 4 ns is still 0.1% low at ss.
+SETTLE = 4.5e-9
+SPAN = 1.5e-9
 
-# Next stages on their own supply, so the ring's current is read alone.
-# A cell not yet written is stood in for by an inverter of equal input
-# capacitance (outbuf's first stage, 4 fins a side; div23_tspc's clock gates,
-# about 20 fins in all, 10 a side).
+# Next stages on their own supply, so the ring's current is read alone. The
+# bench's cell list brings outbuf and div23_tspc in the netlist. A bench that
+# lacks one gets an inverter of equal input capacitance in its place
+# (outbuf's first stage, 4 fins a side; div23_tspc's clock gates, about 20
+# fins in all, 10 a side).
 LOADS = {
     "outbuf": ("Xoutbuf out outbuf_out vddload vss outbuf\nCoutbuf outbuf_out vss 20f", 4),
     "div23_tspc": ("Xdiv out vss vss div_out div_modout vddload vss div23_tspc", 10),
@@ -36,11 +40,8 @@ def load(netlist_text=""):
     """The ring's next stages: output buffer into 20 fF, and the divider's first cell."""
     lines = []
     for name, (instance, fins) in LOADS.items():
-        source = ROOT / "circuits" / f"{name}.sp"
         if f".subckt {name} " in netlist_text.lower():
             lines.append(instance)
-        elif source.exists() and f".subckt {name} " in source.read_text().lower():
-            lines += [f'.include "{source}"', instance]
         else:
             lines.append(stand_in(name, fins))
     return "\n".join(lines) + "\n"

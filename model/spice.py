@@ -47,21 +47,35 @@ def preamble():
 
 def run(deck, name, minutes=30):
     """Run one deck in the bench folder and return its log. Any abort raises, since ngspice still exits 0."""
+    return run_together({name: deck}, minutes)[name]
+
+
+def run_together(decks, minutes=30):
+    """Run a few decks {name: text} side by side, one ngspice process each, and return {name: log}."""
     place = folder()
-    path = place / f"{name}.sp"
-    log = place / f"{name}.log"
-    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=place, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationFailed(f"{name}: ngspice failed ({bad[:2] or 'exit code ' + str(done.returncode)}); see {log}")
-    return text
+    started = {}
+    for name, deck in decks.items():
+        path = place / f"{name}.sp"
+        path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+        started[name] = subprocess.Popen(["ngspice", "-b", str(path)], cwd=place, text=True,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    logs, failures = {}, []
+    for name, process in started.items():
+        try:
+            text, _ = process.communicate(timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            for other in started.values():
+                other.kill()
+            raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes") from None
+        log = place / f"{name}.log"
+        log.write_text(text)
+        bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]
+        if process.returncode != 0 or bad:
+            failures.append(f"{name}: ngspice failed ({bad[:2] or 'exit code ' + str(process.returncode)}); see {log}")
+        logs[name] = text
+    if failures:
+        raise SimulationFailed("; ".join(failures))
+    return logs
 
 
 def read_table(path, columns):

@@ -32,6 +32,10 @@ LEAD_CYCLE = 6
 LEAD = 20e-12
 INVERTER = "INVx1_ASAP7_75t_L"
 
+# A run on transistors that ended on a round time aborted in its last step, so
+# the stop time is moved off the grid of reference edges.
+STOP_OFFSET = 37.3e-12
+
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
 # so p written just after a divider edge sets the cycle that ends at the next
@@ -299,7 +303,7 @@ def transistors(vdd, bench, control, gain, lsb, vvp):
     probe_edges = ["v(ref_in)", "v(xip.ref_d)", "v(div_clk)"]
     edges = [REF_START + k * PERIOD for k in range(2)]
     for attempt in ("loop_align", "loop_realign"):
-        spice.run(transistor_deck(vdd, edges, control, REF_START + 2.4 * PERIOD, vvp, probe_edges, state),
+        spice.run(transistor_deck(vdd, edges, control, REF_START + 2.4 * PERIOD + STOP_OFFSET, vvp, probe_edges, state),
                   attempt, minutes=30)
         t, (ref_in, ref_d, fb) = waves("transistor", probe_edges)
         fb_edges = measure.edges(t, fb, vdd / 2)
@@ -315,11 +319,10 @@ def transistors(vdd, bench, control, gain, lsb, vvp):
         edges = [fb_edges[k] - offset - codes[k] * lsb for k in range(2)]
     start = edges[0]
 
-    cycles = TRANSISTOR_CYCLES + 2
-    edges = edges[:1] + [edges[1] + k * PERIOD for k in range(cycles)]
+    edges = edges[:1] + [edges[1] + k * PERIOD for k in range(TRANSISTOR_CYCLES)]
     planted = list(edges)
     planted[LEAD_CYCLE] -= LEAD
-    stop = edges[-1] + PERIOD / 4
+    stop = edges[-1] + PERIOD / 4 + STOP_OFFSET
     probes = ["v(xip.ref_d)", "v(div_clk)", "v(xip.vco_out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
               "v(xip.ctrl)", f"v(xip.xlf.{filter_node()})", "i(vsupply)"]
     decks = {"loop_transistor": transistor_deck(vdd, edges, control, stop, vvp, probes, state),

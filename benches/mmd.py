@@ -1,4 +1,5 @@
-"""Divider bench: the highest input frequency at which every ratio 16 to 31 counts right, against the ring's top frequency."""
+"""Divider bench: the highest input frequency at which every ratio 16 to 31 counts right, against the ring's top frequency,
+and every ratio at and below the ring's bottom frequency."""
 
 import sys
 from pathlib import Path
@@ -24,6 +25,15 @@ SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS = 1.0, 2.0, 3
 
 EDGE = 12e-12
 
+# Below the ring's bottom frequency, as a margin
+LOW_MARGIN = 0.9
+
+# Longest time step of the long walks at the bottom of the range, where the
+# clock spends most of its time flat. At 0.9 times the bottom frequency it
+# counts as a 1 ps run does and puts out's edges within 2.5 ps of it, at
+# about a third of the run time. Delay is not read from these walks.
+LOW_STEP = 4e-12
+
 # Input periods allowed for the start. From rest out rises at once and ends
 # its first cycle, set as 16, about 19 input periods later at every corner.
 START = 8
@@ -43,7 +53,7 @@ def states(values):
     return "\n".join(lines) + "\n"
 
 
-def deck(name, frequency, stop, values, hold, vdd):
+def deck(name, frequency, stop, values, hold, vdd, step=STEP):
     """One transient: a clock through a kit inverter, out loaded like the loop, and p written hold after each out rise."""
     period = 1 / frequency
     lines = [f"* divider at {frequency / 1e9:.4f} GHz", spice.preamble(), f'.include "{ROOT}/circuits/mmd.sp"',
@@ -76,7 +86,7 @@ def deck(name, frequency, stop, values, hold, vdd):
               # The divider's latches leave the operating point several solutions
               # and Newton finds none at ss, so every run starts from rest.
               ".control",
-              f"tran {STEP / 2:.3g} {stop:.6e} 0 {STEP:.3g} uic",
+              f"tran {step / 2:.3g} {stop:.6e} 0 {step:.3g} uic",
               "let supply = -i(vdut)",
               f"wrdata {name}.txt v(in) v(out) v(xmmd.div0) v(xmmd.div1) v(xmmd.div2) v(xmmd.div3) supply "
               "v(p0) v(p1) v(p2) v(p3)",
@@ -84,15 +94,23 @@ def deck(name, frequency, stop, values, hold, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, frequency, count, values, hold, vdd):
-    """Run through the start, a settling cycle and count cycles more, at the ratios that the states will ask."""
+def prepare(name, frequency, count, values, hold, vdd, step=STEP):
+    """Deck that runs through the start, a settling cycle and count cycles more, at the ratios that the states will ask."""
     ratios = [16 + values[(index + 1) % len(values)] for index in range(count + 1)]
     stop = (START + sum(ratios) + 2) / frequency
     (spice.folder() / f"{name}.states").write_text(states(values))
-    spice.run(deck(name, frequency, stop, values, hold, vdd), name)
+    return deck(name, frequency, stop, values, hold, vdd, step)
+
+
+def waves_of(name):
     t, columns = spice.read_table(spice.folder() / f"{name}.txt", 11)
     keep = np.concatenate(([True], np.diff(t) > 0))
     return t[keep], [column[keep] for column in columns]
+
+
+def simulate(name, frequency, count, values, hold, vdd):
+    spice.run(prepare(name, frequency, count, values, hold, vdd), name)
+    return waves_of(name)
 
 
 def cycles(t, waves, vdd):
@@ -122,6 +140,30 @@ def walk(frequency, hold, vdd, name):
     if sorted(result[4]) != list(range(16, 32)):
         raise measure.MeasureError(f"{name}: the walk asked {sorted(result[4])}, not every ratio once")
     return good, result
+
+
+def low_walks(frequencies, late, vdd):
+    """Every ratio once at each frequency, the walks side by side, and the cycles in all that miscount.
+
+    The count is taken against the p that the walk wrote, not the p read back,
+    so a divider that loses its count (divides by 1, or stops) still gives a
+    number here instead of stopping the bench. A cycle that never ends counts as wrong.
+    """
+    names = [f"low_{index}" for index in range(len(frequencies))]
+    spice.run_together({name: prepare(name, frequency, 16, WALK, late(frequency), vdd, LOW_STEP)
+                        for name, frequency in zip(names, frequencies)})
+    wanted = np.array([16 + value for value in WALK[2:]])
+    errors = 0
+    for name, frequency in zip(names, frequencies):
+        t, waves = waves_of(name)
+        rises, counted, _ = cycles(t, waves, vdd)
+        counted = counted[1:wanted.size + 1]
+        wrong = np.count_nonzero(counted != wanted[:counted.size]) + wanted.size - counted.size
+        errors += wrong
+        report = "counts right" if wrong == 0 else f"counts {counted} for {wanted}"
+        print(f"* every ratio at {frequency / 1e9:.3f} GHz, p written {late(frequency) * 1e9:.3f} ns after out rises: "
+              f"{report}", flush=True)
+    return errors
 
 
 def swing(frequency, vdd, name):
@@ -168,12 +210,20 @@ def ring_top():
     return float(np.asarray(ring.tuning([15], [0.25]))[0][0])
 
 
+def ring_bottom():
+    """Band 0 with ctrl at the top of the control window."""
+    from model import ring
+    return float(np.asarray(ring.tuning([0], [0.42]))[0][0])
+
+
 def main():
     vdd = spice.corner()["vdd"]
 
     ring_fmax = ring_top()
     rated = 1.1 * ring_fmax
     print(f"ring_fmax_ghz = {ring_fmax / 1e9:.4f}", flush=True)
+    ring_fmin = ring_bottom()
+    print(f"ring_fmin_ghz = {ring_fmin / 1e9:.4f}", flush=True)
 
     # Timing at the ring's top frequency
     good, (t, waves, rises, counted, asked) = swing(ring_fmax, vdd, "top")
@@ -192,6 +242,11 @@ def main():
     if not good:
         raise spice.SimulationFailed("the divider miscounts at 1.1 times the ring's top frequency")
     window = p_changes(t, waves, rises, vdd).min()
+
+    # Every ratio at the ring's bottom and below it, p written as late as in
+    # the walk above. A long clock-high phase is where a dynamic stage can lose
+    # its charge and let the cell divide by 1.
+    low_errors = low_walks([ring_fmin, LOW_MARGIN * ring_fmin], lambda frequency: 14 / frequency - delays.max(), vdd)
 
     # fmax: halving on short runs, then every ratio at the low end of the bracket
     low, high = SEARCH_LOW * rated, SEARCH_HIGH * rated
@@ -222,6 +277,7 @@ def main():
     print(f"delay_spread_ps = {np.ptp(delays) * 1e12:.3f}")
     print(f"p_window_ns = {window * 1e9:.4f}")  # checked directly, every ratio at 1.1 times the ring's top
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"low_errors = {low_errors}")
 
 
 if __name__ == "__main__":

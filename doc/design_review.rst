@@ -107,11 +107,11 @@ Second review
 -------------
 
 A second reading of the plan and the specification, again without
-simulation, gave four more cases. Each held for the plan as written. None of
-the parts they concern (LMS, sequencer, band search, lock detector, the
-model's jitter) is built yet, so each rule below is carried into the part's
-description here and the case stands in ``signoff/pending`` until its bench
-exists.
+simulation, gave four more cases. Each held for the plan as written. The
+LMS, sequencer, band search, lock detector and the model are not built yet,
+so each rule below is carried into the part's description here and the case
+stands in ``signoff/pending`` until its bench exists. The bias block of S3 is
+built, and its shortest simulation showed the case worse than stated.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,13 @@ exists.
      - A bias noise bench at each corner feeds ivco and ibias noise into
        the model's jitter, with its own budget line. ivco is filtered well
        below the loop bandwidth where that is needed.
-     - not built yet: bias noise bench and the model's jitter row
+     - still open. A .noise run of the bias block at ss (tools/bias_noise.py,
+       written up in the bias noise estimate) puts the ring current's
+       relative noise at 1.8e-12 /Hz at 1 MHz, set by the resistors of the
+       bias block's own ripple filter, about 33 ps rms after a 5 MHz loop
+       (estimate). The filter must be redesigned with far smaller
+       resistors and larger capacitors. The model's jitter row, which will
+       carry the bias line, is not built yet.
    * - S4
      - A ring that tops out at 7.15 GHz asked for 7.22 GHz. The search
        misses by 8%, under the 15% fine range, so search_fail stays low,

@@ -27,7 +27,24 @@ gain and the ring's range do not move with the resistor and capacitor spread.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic unless marked. Each names the run that made it:
+`signoff sim signoff/portem.toml BENCH --corner CORNER` of the commit that
+holds this README, run one bench at a time while designing.
+
+| row (limit) | tt | ss | ff | run |
+|---|---|---|---|---|
+| range_low, lowest frequency (at most 4.5 GHz) | see CI | 3.754 GHz | 4.431 GHz | ring |
+| range_high, highest frequency (at least 7.0 GHz) | see CI | 7.600 GHz | 12.05 GHz | ring |
+| band_overlap (at least 3%) | see CI | 3.99% | 42.9% | ring |
+| dtc_range (at least 222 ps) | 394.7 ps | 599.1 ps | 258.7 ps | dtc |
+| divider_speed, margin over 1.1 x ring top (at least 0%) | 75% | 62.5% | 75% | mmd, before the divider cell fix |
+| lock_typical, settle_error_ps (at most 20 ps) | see CI | | | loop |
+| count_typical, count_error (0) | see CI | | | loop |
+| correction_typical, correction_sign (+1) | see CI | | | loop |
+| power, power_mw (at most 32 mW) | see CI | | | loop |
+
+The model, monitor, logic and flow rows are not built yet and stand in
+`signoff/pending`.
 
 ## Using it
 
@@ -52,7 +69,17 @@ Run the tests (the measurement and logic tests, then `signoff run` on
 
 ## Run times
 
-RUN_TIMES
+Each bench at each corner, on one core of an 8-core machine shared with
+other runs (design review R6):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 12.0 min | 11.2 min | 10.4 min |
+| dtc | 9.7 min | 11.4 min | 12.2 min |
+| mmd | 10.2 min | 10.5 min | 7.9 min |
+| loop | see CI | see CI | see CI |
+
+CI's wall time is recorded below once it has run.
 
 ## Layout of the project
 

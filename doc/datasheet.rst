@@ -1,0 +1,112 @@
+Portem datasheet
+================
+
+Portem synthesises 4.5 to 7.0 GHz from a 250 MHz reference on ASAP7 at
+0.7 V. The ring oscillator runs at N + frac/65536 times the reference, with
+N from 18 to 28. A first-order accumulator sets the divider's ratio to N or
+N + 1 each cycle, and the DTC delays each reference edge by the accumulator's
+residue times the DTC gain, so the detector sees almost none of the divider's
+quantisation error. This issue of the datasheet covers the first closed loop:
+every analog block exists as a transistor circuit and the modulator exists as
+logic. Calibration, the monitor and the register block do not exist yet.
+
+Top level
+---------
+
+``circuits/portem.sp`` holds the analog blocks. The logic drives it through
+kit inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_in
+     - in
+     - 250 MHz reference
+   * - en
+     - in
+     - enables the bias block
+   * - preset
+     - in
+     - ties ctrl to vmid and steers the pump idle
+   * - p0 to p3
+     - in
+     - divider ratio 16 + p, from the modulator
+   * - c0 to c7
+     - in
+     - DTC code, from the modulator
+   * - b0 to b3
+     - in
+     - ring band, a larger code gives a higher frequency
+   * - ref_clk
+     - out
+     - buffered reference, the logic's reference clock
+   * - div_clk
+     - out
+     - divider output, the modulator's clock, high for 12 ring periods
+   * - early
+     - out
+     - bang-bang sampler, high when the divider edge came first
+   * - out
+     - out
+     - clock output, 20 fF load
+   * - vdd, vss
+     - supply
+     - 0.7 V (5% either way)
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+   * - refbuf
+     - four non-inverting stages of 2, 4, 10 and 24 fins, edges of 4 to 8 ps
+   * - dtc
+     - three falling-edge stages loaded by identical switched-capacitor
+       cells (bits 0 to 2, 3 to 5, 6 and 7), LSB 1.55 ps at tt
+   * - pfd
+     - TSPC tristate detector with a four-inverter reset delay (56 ps reset
+       pulse at tt), and two kit flip-flops on ref that sample and resolve fb
+   * - cp
+     - self-cascoded current-steering pump, 40 uA from 10 uA, up sinks and dn
+       sources because the ring's gain is negative, replica amplifier on the
+       idle node, preset switch to vmid
+   * - lf
+     - 3 kOhm in series with 50 pF, 4 pF across
+   * - vco
+     - three inverter stages with a 4-bit bank of 58 fF units, split PMOS
+       header (200 x ivco fixed, one control PMOS on ctrl)
+   * - mmd
+     - four 2/3 cells, the first in TSPC, and an output latch of two kit NOR2
+   * - bias
+     - Vref/R current for the pump, switched-capacitor current (C V fref)
+       for the ring, start-up, vmid divider
+   * - outbuf
+     - three tapered stages into 20 fF
+   * - modulator
+     - 16-bit first-order accumulator, p = N - 16 + carry, DTC code
+       gain x (1 - residue) with LFSR dither, code and p written on the same
+       div_clk edge
+
+Results
+-------
+
+The README holds the table of results, with the run that made each figure.
+Every figure comes from the schematic with junction areas and 0.15 fF of
+wire on each local net, unless it says estimate.
+
+Known limits of this issue
+--------------------------
+
+* The ring's fractional gain spans -0.52 to -3.0 /V over the corners (ring
+  bench), so the loop's bandwidth moves far more than the 3.5 to 7 MHz that
+  the specification allows. The model's bandwidth rows are not built yet.
+* The bias block's ripple filter adds an estimated 33 ps rms of jitter at ss
+  (bias noise estimate). The filter must be redesigned.
+* The DTC is not monotonic at ss and ff (dtc bench, one step at the 191 to
+  192 carry), which per-stage LMS does not correct.

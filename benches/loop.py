@@ -22,7 +22,7 @@ VMID = 0.335
 FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 REF_START = 1.2e-9
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = 100
 LAST_CYCLES = 64
 # Larger steps between edges aborted ngspice ("timestep too small") at the
 # co-simulated logic's bridges, so the settling run keeps 3 ps throughout.
@@ -242,7 +242,7 @@ def settling(vdd, tuning, control, gain, lsb, first_edge, vvp):
             f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
             "wrdata settle.txt v(ref_d) v(div_clk) v(ctrl)",
             "quit", ".endc"]
-    spice.run("\n".join(deck), "loop_settle", minutes=50)
+    spice.run("\n".join(deck), "loop_settle", minutes=90)
     t, (ref_d, fb, ctrl) = waves("settle", ["ref_d", "div_clk", "ctrl"])
 
     # ref_d settles from its operating point with an edge before the first reference edge

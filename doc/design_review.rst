@@ -101,7 +101,11 @@ First review
      - blocks lock at ss
      - Every divider cell is rated for the ring's top band with ctrl at its
        limit, plus 10%, at every corner.
-     - mmd bench (``speed_margin_pct``, project row divider_speed)
+     - mmd bench (``speed_margin_pct``, project row divider_speed). The
+       first loop on transistors found the first cell dividing by one at
+       5.7 GHz, below the range the bench had checked, so the bench also
+       walks every ratio at the ring's lowest frequency (project row
+       divider_low).
 
 Second review
 -------------

@@ -27,24 +27,48 @@ gain and the ring's range do not move with the resistor and capacitor spread.
 
 ## Results
 
-Figures from the schematic unless marked. Each names the run that made it:
-`signoff sim signoff/portem.toml BENCH --corner CORNER` of the commit that
-holds this README, run one bench at a time while designing.
+Every figure comes from the schematic (junction areas set, 0.15 fF of wire
+on each local net) in `signoff run signoff/portem.toml`, run whole by
+`.ci/run` in a fresh clone, unless it says estimate. The loop's settling run
+uses one behavioural edge source for ring and divider, fitted to the ring
+bench at the same corner; every other block is transistors.
 
-| row (limit) | tt | ss | ff | run |
+| row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| range_low, lowest frequency (at most 4.5 GHz) | see CI | 3.754 GHz | 4.431 GHz | ring |
-| range_high, highest frequency (at least 7.0 GHz) | see CI | 7.600 GHz | 12.05 GHz | ring |
-| band_overlap (at least 3%) | see CI | 3.99% | 42.9% | ring |
+| range_low, lowest frequency (at most 4.5 GHz) | 4.160 GHz | 3.754 GHz | 4.431 GHz | ring |
+| range_high, highest frequency (at least 7.0 GHz) | 9.434 GHz | 7.600 GHz | 12.05 GHz | ring |
+| band_overlap (at least 3%) | 18.8% | 3.99% | 42.9% | ring |
+| ring fractional gain | -1.40 to -1.51 /V | -0.52 to -0.59 /V | -2.82 to -3.00 /V | ring |
 | dtc_range (at least 222 ps) | 394.7 ps | 599.1 ps | 258.7 ps | dtc |
-| divider_speed, margin over 1.1 x ring top (at least 0%) | 75% | 62.5% | 75% | mmd, before the divider cell fix |
-| lock_typical, settle_error_ps (at most 20 ps) | see CI | | | loop |
-| count_typical, count_error (0) | see CI | | | loop |
-| correction_typical, correction_sign (+1) | see CI | | | loop |
-| power, power_mw (at most 32 mW) | see CI | | | loop |
+| DTC LSB | 1.548 ps | 2.349 ps | 1.015 ps | dtc |
+| divider_speed, margin over 1.1 x ring top (at least 0%) | 62.5% | 50.0% | 62.5% | mmd |
+| divider_low, miscounts at the ring's bottom (0) | 0 | 0 | 0 | mmd |
+| lock_typical, settle_error_ps (at most 20 ps) | 5.32 ps | 2.65 ps | not measured | loop, settling run |
+| count_typical, count_error (0) | LOOP_TT_COUNT | LOOP_SS_COUNT | not measured | loop, 10 cycles on transistors |
+| correction_typical, correction_sign (+1) | LOOP_TT_SIGN | LOOP_SS_SIGN | not measured | loop, 10 cycles on transistors |
+| power, power_mw (at most 32 mW) | LOOP_TT_POWER | | | loop, 10 cycles on transistors |
 
-The model, monitor, logic and flow rows are not built yet and stand in
-`signoff/pending`.
+At ff the loop bench aborts in its DTC preset run (ngspice stops with
+"timestep too small" at code 255), so the loop's corner rows stand in
+`signoff/pending`. The settling run starts with the divider edge set 100 ps
+behind the delayed reference; the first measured error is smaller (55.7 ps
+at tt) because the pump moves ctrl by about 14 mV from its operating point
+before the first edge. The last 64 cycles at tt hold a mean error of 5.3 ps
+with a spread of 1.1 ps rms, where the divider alone would leave a sawtooth
+of one ring period (172 ps). The model, monitor, logic and flow rows are not
+built yet and stand in `signoff/pending`.
+
+The plots below are drawn from the CI run's data: the ring bench at tt
+(every band over the control window) and the loop bench's settling run at
+tt (phase error at the detector's inputs and ctrl).
+
+![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
+![settling run at tt, loop bench, schematic with a behavioural ring and divider](doc/loop_settling.png)
+
+The bias block's ring current carries an estimated 33 ps rms of jitter at ss
+from its own ripple filter (estimate from simulated sensitivities and
+device noise, `tools/bias_noise.py`), far above the 5 ps limit. The filter
+must be redesigned before the jitter row can be met.
 
 ## Using it
 
@@ -69,17 +93,20 @@ Run the tests (the measurement and logic tests, then `signoff run` on
 
 ## Run times
 
-Each bench at each corner, on one core of an 8-core machine shared with
-other runs (design review R6):
+Wall time of each bench at each corner in the CI run, with `signoff run`
+using all 8 cores of the machine, so twelve benches ran side by side
+(design review R6). The loop bench runs its two final runs on transistors side
+by side, so it uses two cores at the end.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 12.0 min | 11.2 min | 10.4 min |
-| dtc | 9.7 min | 11.4 min | 12.2 min |
-| mmd | 10.2 min | 10.5 min | 7.9 min |
-| loop | see CI | see CI | see CI |
+| ring | 7.5 min | 7.6 min | 7.6 min |
+| dtc | 6.3 min | 7.5 min | 10.3 min |
+| mmd | 10.4 min | 11.7 min | 9.7 min |
+| loop | LOOP_TIME_TT | LOOP_TIME_SS | LOOP_TIME_FF |
 
-CI's wall time is recorded below once it has run.
+The whole of `.ci/run` took CI_TIME. On a machine with two cores the benches
+queue, and CI would take about three times as long.
 
 ## Layout of the project
 

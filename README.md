@@ -43,14 +43,21 @@ bench at the same corner; every other block is transistors.
 | DTC LSB | 1.548 ps | 2.349 ps | 1.015 ps | dtc |
 | divider_speed, margin over 1.1 x ring top (at least 0%) | 62.5% | 50.0% | 62.5% | mmd |
 | divider_low, miscounts at the ring's bottom (0) | 0 | 0 | 0 | mmd |
-| lock_typical, settle_error_ps (at most 20 ps) | 5.32 ps | 2.65 ps | not measured | loop, settling run |
-| count_typical, count_error (0) | LOOP_TT_COUNT | LOOP_SS_COUNT | not measured | loop, 10 cycles on transistors |
-| correction_typical, correction_sign (+1) | LOOP_TT_SIGN | LOOP_SS_SIGN | not measured | loop, 10 cycles on transistors |
-| power, power_mw (at most 32 mW) | LOOP_TT_POWER | | | loop, 10 cycles on transistors |
+| settling error, last 64 cycles (at most 20 ps) | 5.32 ps | 2.65 ps | not reached | loop, settling run |
+| count_typical, count_error (0) | not measured | not measured | not measured | loop, 10 cycles on transistors |
+| correction_typical, correction_sign (+1) | not measured | not measured | not measured | loop, 10 cycles on transistors |
+| power, power_mw (at most 32 mW) | not measured | | | loop, 10 cycles on transistors |
 
-At ff the loop bench aborts in its DTC preset run (ngspice stops with
-"timestep too small" at code 255), so the loop's corner rows stand in
-`signoff/pending`. The settling run starts with the divider edge set 100 ps
+The loop bench exits non-zero when any of its ngspice runs aborts, and in
+the CI run every corner had one: at tt and ss a run on transistors stopped
+with "timestep too small", at ff the DTC preset run did. So signoff took no
+figure from the loop at any corner, the settling errors above come from the
+bench's log, and lock_typical, count_typical, correction_typical and power
+stand in `signoff/pending` with the loop's corner rows (failure note on the
+loop's transistor runs). A development run of the same decks at tt, with an
+older ring preset, went through: nine divider cycles all counted right, the
+planted 20 ps reference lead moved the filter's charge by -0.78 fC against the
+same run without it (correction sign +1), and the IP drew 8.1 mW. The settling run starts with the divider edge set 100 ps
 behind the delayed reference; the first measured error is smaller (55.7 ps
 at tt) because the pump moves ctrl by about 14 mV from its operating point
 before the first edge. The last 64 cycles at tt hold a mean error of 5.3 ps
@@ -103,9 +110,9 @@ by side, so it uses two cores at the end.
 | ring | 7.5 min | 7.6 min | 7.6 min |
 | dtc | 6.3 min | 7.5 min | 10.3 min |
 | mmd | 10.4 min | 11.7 min | 9.7 min |
-| loop | LOOP_TIME_TT | LOOP_TIME_SS | LOOP_TIME_FF |
+| loop | 46 min, aborted near the end | 43 min, aborted | 6 min, aborted |
 
-The whole of `.ci/run` took CI_TIME. On a machine with two cores the benches
+The whole of `.ci/run` took 46.6 minutes. On a machine with two cores the benches
 queue, and CI would take about three times as long.
 
 ## Layout of the project

@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/portem.toml
 RTL := rtl/modulator.sv rtl/portem_cosim.sv
 
-.PHONY: all rtl test loop bench plots tables clean
+.PHONY: all rtl test loop bench hand plots tables clean
 
 all: rtl
 
@@ -27,6 +27,11 @@ test:
 # One bench at one corner, e.g. make bench BENCH=ring CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# A hand-check deck of benches/ at typical, e.g. make hand DECK=cp_compliance
+hand:
+	python3 -m model.kit build/hand tt
+	cd build/hand && ngspice -b $(CURDIR)/benches/$(DECK).sp
 
 # The closed loop at one corner, with its figures
 loop:

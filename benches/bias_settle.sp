@@ -1,5 +1,5 @@
 * bias settle: ivco from the operating point with ref running, tt, schematic
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include kit_models.sp
 .param res_scale=1.0 cap_scale=1.0 cwire=0.15e-15
 .temp 25
 .include ../circuits/refbuf.sp

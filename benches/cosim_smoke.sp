@@ -1,8 +1,8 @@
 Portem logic in d_cosim, 40 div_clk cycles at N = 23, FRAC = 19661, GAIN = 116.0
 * Runs in a folder that holds portem_cosim.vvp, kit_inverter.sp and .spiceinit,
-* as written by python3 -m model.cosim FOLDER.
+* as written by python3 -m model.cosim FOLDER, with kit_models.sp.
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include kit_models.sp
 .include kit_inverter.sp
 .temp 25
 

@@ -1,5 +1,5 @@
 * cp compliance: UP and DN current against out, tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include kit_models.sp
 .include ../circuits/cp.sp
 .temp 25
 .param res_scale=1.0 cap_scale=1.0 cwire=0.15e-15 mismatch_vt=0.015

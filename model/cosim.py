@@ -6,12 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "portem_cosim.sv", ROOT / "rtl" / "modulator.sv"]
-KIT_NETLIST = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_L.sp")
 INVERTER = "INVx1_ASAP7_75t_L"
-
-SPICEINIT = "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
 
 # d_in = [div_clk rst_n early], d_out = [p3..p0 c7..c0 b3..b0], MSB first.
 # Every delay is set here because XSPICE bridges and d_cosim default to 1 ns.
@@ -71,11 +70,12 @@ def cards(vvp):
 
 def kit_inverter(folder):
     """Write the kit's INVx1 with its parasitic subcircuits, M devices renamed to N for BSIM-CMG."""
-    text = KIT_NETLIST.read_text()
+    netlist = kit.cell_netlist()
+    text = netlist.read_text()
     blocks = re.findall(r"(?ims)^(\.subckt\s+(\S+).*?^\.ends)", text)
     kept = [body for body, name in blocks if name.startswith(f"PM_{INVERTER}%") or name == INVERTER]
     if len(kept) != 3:
-        raise CosimFailed(f"{INVERTER} not found whole in {KIT_NETLIST}")
+        raise CosimFailed(f"{INVERTER} not found whole in {netlist}")
     # BSIM-CMG takes nfin and has no W, and the $ annotations are extraction notes
     renamed = []
     for body in kept:
@@ -83,7 +83,7 @@ def kit_inverter(folder):
         body = re.sub(r"(?im)^(N\S+.*?)\s+W=\S+", r"\1", body)
         renamed.append(re.sub(r"(?m)\s+\$.*$", "", body))
     path = Path(folder) / "kit_inverter.sp"
-    path.write_text(f"* {INVERTER} from {KIT_NETLIST.name}, devices renamed\n" + "\n\n".join(renamed) + "\n")
+    path.write_text(f"* {INVERTER} from {netlist.name}, devices renamed\n" + "\n\n".join(renamed) + "\n")
     return path
 
 
@@ -99,7 +99,7 @@ def smoke(folder):
     folder = Path(folder)
     build(folder, 23, 19661, 0, 29696, 0)
     kit_inverter(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    kit.prepare(folder, "tt")
     deck = folder / "cosim_smoke.sp"
     shutil.copy(ROOT / "benches" / "cosim_smoke.sp", deck)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,

@@ -13,11 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ring, spice  # noqa: E402
+from model import kit, ring, spice  # noqa: E402
 
 WORK = ROOT / "build" / "bias_noise"
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-MODELS = OSDI.parent.parent / "ngspice"
 
 CORNER = "ss"
 FREF = 250e6
@@ -43,7 +41,7 @@ def set_up():
     wire_scale = limits["vars"]["wire_scale"]
     WORK.mkdir(parents=True, exist_ok=True)
 
-    header = [f"* {CORNER}", f".include {MODELS / ('7nm_' + corner['process'].upper() + '.pm')}",
+    header = [f"* {CORNER}", f".include {kit.models(corner['process'])}",
               ".option seed=1 method=trap", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     for name, setting in corner["params"].items():
         header.append(f".param {name}={str(setting).replace('$wire_scale', wire_scale)}")
@@ -54,7 +52,7 @@ def set_up():
 
     # One thread, and the default solver, because KLU breaks .noise
     (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                     f"osdi {OSDI}\n")
+                                     f"osdi {kit.osdi()}\n")
 
     os.environ.update({
         "SIGNOFF_CORNER": CORNER,

@@ -15,20 +15,26 @@ from model import measure, spice  # noqa: E402
 BITS = 8
 CODES = 2 ** BITS
 
-# in rises at RISE, late enough for every node left out of the initial levels to settle;
-# the power run goes on for a whole period
-RISE = 0.4e-9
+# Each run starts from a settled state (see settle_line), so in can rise early.
+RISE = 0.03e-9
 PERIOD = 4e-9
 EDGE = 12e-12
-WINDOW = {"tt": 1.0e-9, "ss": 1.6e-9, "ff": 0.8e-9}
 STEP = 0.5e-12
 FB_LAG = 0.3e-9
 
+# Every run stops as soon as out is high (code 255 on its second edge), so WINDOW only
+# bounds a run whose out never rises.
+WINDOW = {"tt": 1.0e-9, "ss": 1.6e-9, "ff": 0.8e-9}
+HIGH = 0.9
+
+# Settling ahead of each run, in coarse steps. Steps of 15 ps ended in NaN at ff (code 255)
+# and 20 ps at tt (code 0), so keep a wide margin.
+SETTLE = 1.5e-9
+SETTLE_STEP = 5e-12
+
 
 def rest_levels(vdd, code, netlist):
-    """Every dtc node at rest (in low) for one code. The operating point of dtc and detector together
-    fails often enough (a singular switch node, or the detector's mid-rail state), so each run starts
-    from these levels with uic instead and settles before RISE."""
+    """Every dtc node at rest (in low) for one code, where the settling starts."""
     text = netlist.read_text()
     levels = {"in": 0, "clkb": vdd, "out": 0}
     chain = ("a1", "a2", "x1", "r1", "x2", "r2", "x3", "r3a", "r3b")
@@ -49,8 +55,17 @@ def rest_levels(vdd, code, netlist):
     return levels
 
 
-def deck(vdd, code, table, stop, tstart):
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+def settle_line():
+    """Newton and gmin stepping fail on the operating point of dtc and detector together, and
+    source stepping takes about 3000 iterations at tt and ss and fails at ff. A uic start is no
+    better: every device's internal drain node starts at 0 V, which pulls x3 down by about 0.17 V
+    at ss, and its reset device needs about a nanosecond to restore it. So ngspice finds the
+    operating point by a transient from the rest levels in coarse steps (optran, with Newton,
+    gmin and source stepping off), and the run starts from its end."""
+    return f"optran 0 0 0 {SETTLE_STEP:g} {SETTLE:g} 0"
+
+
+def deck(vdd, code, table, window, whole, netlist):
     clock = f"pulse(0 {vdd} {{start:g}} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
     lines = [f"* dtc delay at code {code}", spice.preamble().rstrip(), ""]
     lines += ["* supplies, the dtc on its own",
@@ -76,67 +91,110 @@ def deck(vdd, code, table, stop, tstart):
               "Cfbb fbb 0 {cwire}", ""]
     levels = rest_levels(vdd, code, netlist) | {"fb": 0, "fbb": vdd, "up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
     lines += [".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items()), ""]
+    # out is low when the run starts, and low again well before the second edge
+    first = f"stop when v(out) > {HIGH * vdd:g}"
+    second = f"stop when time > {RISE + PERIOD:g} when v(out) > {HIGH * vdd:g}"
+    stop = RISE + PERIOD * whole + window
     lines += [".control",
-              f"tran {STEP:g} {stop:g} {tstart:g} {STEP:g} uic",
-              f"wrdata {table} v(in) v(out) i(vdtc)", "quit", ".endc"]
+              "save in out i(vdtc) up dn",
+              settle_line(),
+              second if whole else first,
+              f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+              f"wrdata {table} v(in) v(out) i(vdtc) v(up) v(dn)", "quit", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(vdd, codes, stop, tstart, name):
-    """One ngspice run a code; returns the (t, in, out, idd) columns of each."""
-    parts = []
-    for code in codes:
-        table = spice.folder() / f"{name}_{code:03d}.txt"
-        table.unlink(missing_ok=True)
-        spice.run(deck(vdd, code, table.name, stop, tstart), f"{name}_{code:03d}")
-        time_, columns = spice.read_table(table, 3)
-        parts.append(np.column_stack([time_, *columns]))
-    return parts
+def simulate(vdd, code, window, whole=False):
+    """One ngspice run, over a whole period if asked; returns the columns t, in, out, idd."""
+    name = f"dtc_code_{code:03d}"
+    table = spice.folder() / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    log = spice.run(deck(vdd, code, table.name, window, whole, Path(os.environ["SIGNOFF_NETLIST"])), name)
+    if "Transient op finished successfully" not in log:
+        raise spice.SimulationFailed(f"{name}: the settling ahead of the run did not finish")
+    time_, (vin, vout, idd, up, dn) = spice.read_table(table, 5)
+
+    # the settled detector must be at rest, or the dtc sees another load on its first edge
+    if max(up[0], dn[0]) > vdd / 2:
+        raise measure.MeasureError(f"code {code}: the detector starts with up or dn asserted")
+    return np.column_stack([time_, vin, vout, idd])
 
 
-def delays(parts, vdd, codes, near=RISE):
-    out = []
-    for code, part in zip(codes, parts):
-        t, vin, vout = part[:, 0], part[:, 1], part[:, 2]
-        start = measure.edges(t, vin, vdd / 2, rising=True)
-        start = start[np.abs(start - near) < 0.2e-9]
-        if start.size != 1:
-            raise measure.MeasureError(f"code {code}: no rising edge of in near {near * 1e9:.2f} ns")
-        ends = measure.edges(t, vout, vdd / 2, rising=True)
-        ends = ends[ends > start[0]]
-        if ends.size == 0:
-            raise measure.MeasureError(f"code {code}: out never rose within the run")
-        out.append(ends[0] - start[0])
-    return np.array(out)
+def delay(part, vdd, code, near=RISE):
+    t, vin, vout = part[:, 0], part[:, 1], part[:, 2]
+    start = measure.edges(t, vin, vdd / 2, rising=True)
+    start = start[np.abs(start - near) < 0.2e-9]
+    if start.size != 1:
+        raise measure.MeasureError(f"code {code}: no rising edge of in near {near * 1e9:.2f} ns")
+    ends = measure.edges(t, vout, vdd / 2, rising=True)
+    ends = ends[ends > start[0]]
+    if ends.size == 0:
+        raise measure.MeasureError(f"code {code}: out never rose within the run")
+    return ends[0] - start[0]
 
 
 def slew(part, vdd, low=0.2, high=0.8):
+    """20 to 80% rise of out on the first edge."""
     t, vout = part[:, 0], part[:, 2]
-    rise_low = measure.edges(t, vout, low * vdd)
-    rise_high = measure.edges(t, vout, high * vdd)
-    return rise_high[-1] - rise_low[-1]
+    begin = measure.edges(t, vout, low * vdd)
+    begin = begin[begin > RISE]
+    if begin.size == 0:
+        raise measure.MeasureError("out never rose within the run")
+    end = measure.edges(t, vout, high * vdd)
+    end = end[end > begin[0]]
+    if end.size == 0:
+        raise measure.MeasureError("out never reached 80% within the run")
+    return end[0] - begin[0]
 
 
-def power(vdd, window):
-    """Mean supply power over one whole period at codes 0 and 255, and how far the second rising edge's
-    delay moves from the first one's, which the sweep measures."""
-    codes = [0, CODES - 1]
-    parts = simulate(vdd, codes, RISE + PERIOD + window, 0, "dtc_power")
-    worst = 0.0
-    for part in parts:
-        t, current = part[:, 0], -part[:, 3]
-        worst = max(worst, measure.mean_power(t, current, vdd, RISE - 0.02e-9, RISE + PERIOD - 0.02e-9))
-    shift = delays(parts, vdd, codes, RISE + PERIOD) - delays(parts, vdd, codes)
-    return worst, np.max(np.abs(shift))
+def power(part, vdd):
+    """Mean supply power over one whole period."""
+    t, current = part[:, 0], -part[:, 3]
+    return measure.mean_power(t, current, vdd, RISE - 0.02e-9, RISE + PERIOD - 0.02e-9)
 
 
-def plot(codes, delay, folder):
+def sweep_codes():
+    """Codes 0 to 8, both sides of every carry into stage 2 with stage 3 empty, both sides of every carry
+    into stage 3, and 255. Restoring inverters isolate the stages, so a stage-2 carry looks the same at
+    every stage-3 code."""
+    codes = set(range(9)) | {CODES - 1}
+    for step in range(16, 65, 8):
+        codes |= {step - 1, step}
+    for step in range(64, CODES, 64):
+        codes |= {step - 1, step}
+    return sorted(codes)
+
+
+def figures(codes, delays):
+    """Linearity figures of the sweep, in the order the bench prints them."""
+    codes = list(codes)
+    delays = np.asarray(delays)
+    span = delays[-1] - delays[0]
+    lsb = span / (CODES - 1)
+    gaps = np.diff(codes)
+    steps = np.diff(delays) / lsb / gaps
+    line = delays[0] + lsb * np.array(codes)
+    result = {
+        "codes_measured": len(codes),
+        "delay0_ps": delays[0] * 1e12,
+        "range_ps": span * 1e12,
+        "lsb_ps": lsb * 1e12,
+        "dnl_max_lsb": np.max(np.abs(steps[gaps == 1] - 1)),
+        "inl_max_lsb": np.max(np.abs(delays - line)) / lsb,
+        "monotonic": int(np.all(np.diff(delays) > 0)),
+    }
+    for bit in range(BITS):
+        result[f"bit{bit}_ps"] = (delays[codes.index(2 ** bit)] - delays[0]) * 1e12
+    return result
+
+
+def plot(codes, delays, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=100)
-    axis.plot(codes, delay * 1e12, ".", markersize=3)
+    axis.plot(codes, delays * 1e12, ".", markersize=3)
     axis.set_xlabel("code")
     axis.set_ylabel("delay (ps)")
     axis.set_title(f"dtc at {spice.corner()['name']}")
@@ -146,54 +204,41 @@ def plot(codes, delay, folder):
     plt.close(figure)
 
 
-def sweep_codes():
-    """Codes 0 to 8, both sides of every carry into stage 2 with stage 3 empty, both sides of every carry
-    into stage 3, and 255. Restoring inverters isolate the stages, so a stage-2 carry looks the same at
-    every stage-3 code, and skipping those repeats keeps the slow corner inside its time."""
-    codes = set(range(9)) | {CODES - 1}
-    for step in range(16, 65, 8):
-        codes |= {step - 1, step}
-    for step in range(64, CODES, 64):
-        codes |= {step - 1, step}
-    return sorted(codes)
-
-
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     began = time.monotonic()
 
-    # the longest delay first, so the other runs stop just after their edge
-    last = simulate(vdd, [CODES - 1], RISE + WINDOW[corner["name"]], RISE - 0.03e-9, "dtc_code")
-    window = delays(last, vdd, [CODES - 1])[0] + 40e-12
+    # code 255 runs over a whole period for the reset and power figures
     codes = sweep_codes()
-    parts = simulate(vdd, codes[:-1], RISE + window, RISE - 0.03e-9, "dtc_code") + last
-    delay = delays(parts, vdd, codes)
+    window = WINDOW[corner["name"]]
+    parts = {code: simulate(vdd, code, window, whole=code == CODES - 1) for code in codes}
+    delays = np.array([delay(parts[code], vdd, code) for code in codes])
     sweep_s = time.monotonic() - began
+    zero, full = parts[0], parts[CODES - 1]
 
-    span = delay[-1] - delay[0]
-    lsb = span / (CODES - 1)
-    gaps = np.diff(codes)
-    steps = np.diff(delay) / lsb / gaps
-    line = delay[0] + lsb * np.array(codes)
-    print(f"codes_measured = {len(codes)}")
-    print(f"delay0_ps = {delay[0] * 1e12:.3f}")
-    print(f"range_ps = {span * 1e12:.3f}")
-    print(f"lsb_ps = {lsb * 1e12:.4f}")
-    print(f"dnl_max_lsb = {np.max(np.abs(steps[gaps == 1] - 1)):.4f}")
-    print(f"inl_max_lsb = {np.max(np.abs(delay - line)) / lsb:.4f}")
-    print(f"monotonic = {int(np.all(np.diff(delay) > 0))}")
-    print(f"out_rise_ps = {max(slew(part, vdd) for part in (parts[0], parts[-1])) * 1e12:.2f}")
+    result = figures(codes, delays)
+    print(f"codes_measured = {result['codes_measured']}")
+    print(f"delay0_ps = {result['delay0_ps']:.3f}")
+    print(f"range_ps = {result['range_ps']:.3f}")
+    print(f"lsb_ps = {result['lsb_ps']:.4f}")
+    print(f"dnl_max_lsb = {result['dnl_max_lsb']:.4f}")
+    print(f"inl_max_lsb = {result['inl_max_lsb']:.4f}")
+    print(f"monotonic = {result['monotonic']}")
+    print(f"out_rise_ps = {max(slew(zero, vdd), slew(full, vdd)) * 1e12:.2f}")
     for bit in range(BITS):
-        print(f"bit{bit}_ps = {(delay[codes.index(2 ** bit)] - delay[0]) * 1e12:.3f}")
-    watts, shift = power(vdd, window)
-    print(f"power_uw = {watts * 1e6:.2f}")
-    print(f"second_edge_shift_ps = {shift * 1e12:.3f}")
+        print(f"bit{bit}_ps = {result[f'bit{bit}_ps']:.3f}")
+
+    # Both figures below come from code 255 alone: it switches the most capacitance and leaves
+    # the most to reset, and code 0 gave a quarter of its power and no shift at any corner.
+    print(f"power_uw = {power(full, vdd) * 1e6:.2f}")
+    shift = delay(full, vdd, CODES - 1, RISE + PERIOD) - delays[-1]
+    print(f"second_edge_shift_ps = {abs(shift) * 1e12:.3f}")
     print(f"sweep_s = {sweep_s:.0f}")
 
     if os.environ.get("PORTEM_PLOTS"):
         Path(os.environ["PORTEM_PLOTS"]).mkdir(parents=True, exist_ok=True)
-        plot(codes, delay, os.environ["PORTEM_PLOTS"])
+        plot(codes, delays, os.environ["PORTEM_PLOTS"])
 
 
 if __name__ == "__main__":

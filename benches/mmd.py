@@ -14,9 +14,10 @@ from model import measure, spice  # noqa: E402
 # The logic writes p this long after out rises, at the latest.
 P_DELAY = 0.5e-9
 
-# p steps through these values, one for each rise of out. The first two
-# cover the start and a settling cycle at 16, and the walk proper has most
-# steps flip every bit (0 to 15, 7 to 8) or most of them.
+# p steps through these values, one for each rise of out, and wraps round.
+# The first stands during the start and the second sets the cycle from rest,
+# which is not counted. Most steps of the walk proper flip every bit (0 to 15,
+# 7 to 8) or most of them, and the wrap back to the first gives the cycle at 16.
 WALK = [0, 0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 SWING = [0, 0, 15]
 
@@ -28,16 +29,17 @@ EDGE = 12e-12
 # Below the ring's bottom frequency, as a margin
 LOW_MARGIN = 0.9
 
-# Longest time step of the long walks at the bottom of the range, where the
-# clock spends most of its time flat. At 0.9 times the bottom frequency it
-# counts as a 1 ps run does and puts out's edges within 2.5 ps of it, at
-# about a third of the run time. Delay is not read from these walks.
-LOW_STEP = 4e-12
+# Longest time step. Delay, high time and power are read from the run at the
+# ring's top alone, at 1 ps. Every other run only counts, at 4 ps: out's
+# edges come within 2.5 ps of a 1 ps run, and every walk and every fmax probe
+# counted as it did at 1 ps at tt, ss and ff. Longer steps abort
+# (doc/failure_mmd_long_steps.rst).
+STEP = 1e-12
+COUNT_STEP = 4e-12
 
 # Input periods allowed for the start. From rest out rises at once and ends
 # its first cycle, set as 16, about 19 input periods later at every corner.
 START = 8
-STEP = 1e-12
 
 
 def states(values):
@@ -53,7 +55,7 @@ def states(values):
     return "\n".join(lines) + "\n"
 
 
-def deck(name, frequency, stop, values, hold, vdd, step=STEP):
+def deck(name, frequency, stop, values, hold, vdd, step):
     """One transient: a clock through a kit inverter, out loaded like the loop, and p written hold after each out rise."""
     period = 1 / frequency
     lines = [f"* divider at {frequency / 1e9:.4f} GHz", spice.preamble(), f'.include "{ROOT}/circuits/mmd.sp"',
@@ -94,7 +96,12 @@ def deck(name, frequency, stop, values, hold, vdd, step=STEP):
     return "\n".join(lines) + "\n"
 
 
-def prepare(name, frequency, count, values, hold, vdd, step=STEP):
+def ratios_after_rest(values):
+    """Ratios of the cycles that follow the one from rest, up to the wrap back to the first value."""
+    return [16 + value for value in values[2:] + values[:1]]
+
+
+def prepare(name, frequency, count, values, hold, vdd, step):
     """Deck that runs through the start, a settling cycle and count cycles more, at the ratios that the states will ask."""
     ratios = [16 + values[(index + 1) % len(values)] for index in range(count + 1)]
     stop = (START + sum(ratios) + 2) / frequency
@@ -108,8 +115,8 @@ def waves_of(name):
     return t[keep], [column[keep] for column in columns]
 
 
-def simulate(name, frequency, count, values, hold, vdd):
-    spice.run(prepare(name, frequency, count, values, hold, vdd), name)
+def simulate(name, frequency, count, values, hold, vdd, step):
+    spice.run(prepare(name, frequency, count, values, hold, vdd, step), name)
     return waves_of(name)
 
 
@@ -125,9 +132,9 @@ def cycles(t, waves, vdd):
     return rises, counted, asked
 
 
-def run(name, frequency, values, count, hold, vdd):
+def run(name, frequency, values, count, hold, vdd, step):
     """Whether every cycle after the first counts the ratio asked; with the waves and the cycles checked."""
-    t, waves = simulate(name, frequency, count, values, hold, vdd)
+    t, waves = simulate(name, frequency, count, values, hold, vdd, step)
     rises, counted, asked = cycles(t, waves, vdd)
     if rises.size < count + 2:
         raise measure.MeasureError(f"{name}: out rose {rises.size} times, {count + 2} were needed; raise START")
@@ -135,8 +142,8 @@ def run(name, frequency, values, count, hold, vdd):
     return np.array_equal(counted, asked), (t, waves, rises[1:count + 2], counted, asked)
 
 
-def walk(frequency, hold, vdd, name):
-    good, result = run(name, frequency, WALK, 16, hold, vdd)
+def walk(frequency, hold, vdd, name, step):
+    good, result = run(name, frequency, WALK, 16, hold, vdd, step)
     if sorted(result[4]) != list(range(16, 32)):
         raise measure.MeasureError(f"{name}: the walk asked {sorted(result[4])}, not every ratio once")
     return good, result
@@ -150,9 +157,9 @@ def low_walks(frequencies, late, vdd):
     number here instead of stopping the bench. A cycle that never ends counts as wrong.
     """
     names = [f"low_{index}" for index in range(len(frequencies))]
-    spice.run_together({name: prepare(name, frequency, 16, WALK, late(frequency), vdd, LOW_STEP)
+    spice.run_together({name: prepare(name, frequency, 16, WALK, late(frequency), vdd, COUNT_STEP)
                         for name, frequency in zip(names, frequencies)})
-    wanted = np.array([16 + value for value in WALK[2:]])
+    wanted = np.array(ratios_after_rest(WALK))
     errors = 0
     for name, frequency in zip(names, frequencies):
         t, waves = waves_of(name)
@@ -166,9 +173,9 @@ def low_walks(frequencies, late, vdd):
     return errors
 
 
-def swing(frequency, vdd, name):
+def swing(frequency, vdd, name, step):
     """One cycle of 31 after one of 16, every bit of p flipping."""
-    return run(name, frequency, SWING, 1, P_DELAY, vdd)
+    return run(name, frequency, SWING, 1, P_DELAY, vdd, step)
 
 
 def chain_delay(t, waves, rises, vdd):
@@ -226,7 +233,7 @@ def main():
     print(f"ring_fmin_ghz = {ring_fmin / 1e9:.4f}", flush=True)
 
     # Timing at the ring's top frequency
-    good, (t, waves, rises, counted, asked) = swing(ring_fmax, vdd, "top")
+    good, (t, waves, rises, counted, asked) = swing(ring_fmax, vdd, "top", STEP)
     if not good:
         raise spice.SimulationFailed(f"the divider counts {counted} for {asked} at the ring's top frequency")
     delays = chain_delay(t, waves, rises, vdd)
@@ -236,7 +243,7 @@ def main():
     # Every ratio at 1.1 times the ring's top, p written one input period
     # before the window closes by the contract, so the window is checked directly.
     late = 14 / rated - delays.max()
-    good, (t, waves, rises, counted, asked) = walk(rated, late, vdd, "rated")
+    good, (t, waves, rises, counted, asked) = walk(rated, late, vdd, "rated", COUNT_STEP)
     print(f"* every ratio at {rated / 1e9:.3f} GHz, p written {late * 1e9:.3f} ns after out rises: "
           f"{'counts right' if good else f'counts {counted} for {asked}'}", flush=True)
     if not good:
@@ -253,14 +260,14 @@ def main():
     failed = False
     for step in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        good, (*_, counted, asked) = swing(middle, vdd, f"swing_{step}")
+        good, (*_, counted, asked) = swing(middle, vdd, f"swing_{step}", COUNT_STEP)
         print(f"* {asked[0]} at {middle / 1e9:.3f} GHz: {'counts right' if good else f'counts {counted[0]}'}",
               flush=True)
         low, high = (middle, high) if good else (low, middle)
         failed |= not good
     fmax = low
     if fmax > rated:
-        good, (*_, counted, asked) = walk(fmax, P_DELAY, vdd, "fmax")
+        good, (*_, counted, asked) = walk(fmax, P_DELAY, vdd, "fmax", COUNT_STEP)
         print(f"* every ratio at {fmax / 1e9:.3f} GHz: {'counts right' if good else f'counts {counted} for {asked}'}",
               flush=True)
         if not good:
@@ -278,6 +285,7 @@ def main():
     print(f"p_window_ns = {window * 1e9:.4f}")  # checked directly, every ratio at 1.1 times the ring's top
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"low_errors = {low_errors}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

@@ -10,13 +10,30 @@ WINDOW = (0.25, 0.42)
 BANDS = range(16)
 IVCO = 50e-6
 POINTS = 4
+EDGE = 20e-12
 
-# The ivco mirror gate (about 1 pF on a 1.5 mS diode) settles with a 0.7 ns
-# time constant after the start from rest. Measured against 12 ns runs, a
-# 1.5 ns window that opens at 4.5 ns reads within 0.05% of the settled
-# frequency at tt, ss and ff, while one at 4 ns is still 0.1% low at ss.
-SETTLE = 4.5e-9
-SPAN = 1.5e-9
+# One transient for each control voltage starts from rest and steps through
+# the bands in turn. The start is the slow part: the ivco mirror gate (about
+# 1 pF on a 1.5 mS diode) and the ring supply settle with a 0.7 ns time
+# constant. Against 10 ns runs, the frequency is within 0.03% of settled
+# 6 ns after the start at tt, ss and ff. A band step leaves ivco and vring
+# where they were, so the ring needs only a few cycles to recover from it.
+SETTLE = 5.5e-9
+
+# A band is read over its last two cycles. Before them it gets two cycles to
+# settle for every bit that the step turns over (the step from band 7 to 8,
+# all four bits, takes six cycles to come within 0.02%), and two spare cycles
+# for the phase of the step and the cycle length estimate. A band with fewer
+# cycles in front of its read is refused rather than read.
+READ = 2
+SPARE = 2
+CYCLES_PER_BIT = 2
+
+# Cycle length that the holds are sized for: bands 0 and 15 with ctrl at the
+# top of the window at ss (266 and 144 ps), with 5% to spare. The length
+# falls almost linearly with the code in between.
+PERIOD_BOTTOM = 280e-12
+PERIOD_TOP = 150e-12
 
 # Next stages on their own supply, so the ring's current is read alone. The
 # bench's cell list brings outbuf and div23_tspc in the netlist. A bench that
@@ -47,12 +64,38 @@ def load(netlist_text=""):
     return "\n".join(lines) + "\n"
 
 
+def settling(bands):
+    """Cycles that each band needs in front of its read: none for the first, which follows the start from rest."""
+    return [0] + [CYCLES_PER_BIT * bin(previous ^ band).count("1") for previous, band in zip(bands, bands[1:])]
+
+
+def schedule(bands):
+    """Start and end of each band's window, the first one after the settling from rest."""
+    windows, start = [], SETTLE
+    for band, cycles in zip(bands, settling(bands)):
+        period = PERIOD_BOTTOM + (PERIOD_TOP - PERIOD_BOTTOM) * band / 15
+        windows.append((start, start + (cycles + READ + SPARE) * period))
+        start = windows[-1][1]
+    return windows
+
+
+def bit_source(bit, bands, windows, vdd):
+    """Source of one band bit, stepping at the start of each band's window."""
+    levels = [vdd if band >> bit & 1 else 0 for band in bands]
+    points = [f"0 {levels[0]}"]
+    for previous, level, (start, _) in zip(levels, levels[1:], windows[1:]):
+        if level != previous:
+            points += [f"{start:.6e} {previous}", f"{start + EDGE:.6e} {level}"]
+    return f"Vb{bit} b{bit}source 0 pwl({' '.join(points)})"
+
+
 def deck(bands, controls, extra_load=None):
-    """One deck that runs every band and control voltage in turn and writes out and the ring's supply current."""
+    """One transient for each control voltage, stepping through the bands, with out and the ring's supply current."""
     bench = spice.corner()
     vdd = bench["vdd"]
     netlist = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
     loads = load(netlist) if extra_load is None else extra_load
+    windows = schedule(bands)
     bits = " ".join(f"b{bit}" for bit in range(4))
     text = [f"* ring tuning at {bench['name']}", spice.preamble(),
             f"Vsupply vddring 0 {vdd}", f"Vload vddload 0 {vdd}", "Vss vss 0 0",
@@ -64,24 +107,46 @@ def deck(bands, controls, extra_load=None):
             f"Vctrl ctrlsource 0 {controls[0]}",
             "Rctrl ctrlsource ctrl 300",
             "Cctrl ctrl 0 20f"]
+
+    # Band bits through 1 kOhm. They stand still within a band, and kit
+    # inverters in place of the resistors add 15% to the run time.
     for bit in range(4):
-        text.append(f"Vb{bit} b{bit} 0 0")
+        text += [bit_source(bit, bands, windows, vdd),
+                 f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}",
+                 f"Cb{bit} b{bit} vss {{cwire}}"]
+
     text += [f"Xvco ctrl {bits} ivco out vddring vss vco", loads,
-             # A ring's operating point is a high-gain balance point that Newton
-             # misses at ff, so each run starts from rest with one ring node high.
+
+             # Newton finds no operating point for the ring at ff (band 15,
+             # ctrl 0.42 V), even with one node held, so each run starts from
+             # rest with one ring node high.
              f".ic v(xvco.n2)={vdd}",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    for band in bands:
-        for bit in range(4):
-            text.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
-        for index, control in enumerate(controls):
-            text += [f"alter vctrl dc={control}",
-                     f"tran 1p {SETTLE + SPAN} {SETTLE} 1p uic",
-                     "let supply = -vsupply#branch",
-                     f"wrdata ring_{band}_{index}.txt v(out) supply",
-                     "destroy all"]
+             ".control"]
+    for index, control in enumerate(controls):
+        text += [f"alter vctrl dc={control}",
+                 f"tran 1p {windows[-1][1]:.6e} {SETTLE:.6e} 1p uic",
+                 "let supply = -vsupply#branch",
+                 f"wrdata ring_{index}.txt v(out) supply",
+                 "destroy all"]
     text += ["quit", ".endc", ".end"]
     return "\n".join(text) + "\n"
+
+
+def read_band(t, out, supply, window, cycles, vdd, label):
+    """Frequency and mean supply current over the last two cycles in the window."""
+    start, end = window
+    edges = measure.edges(t, out, vdd / 2)
+    edges = edges[(edges > start) & (edges < end)]
+
+    # Two cycles, because the divider's first cell loads out differently on
+    # alternate cycles and their lengths differ by about 0.3%.
+    if edges.size < cycles + READ + 1:
+        raise spice.SimulationFailed(f"{label}: {max(edges.size - 1, 0)} cycles in its "
+                                     f"{(end - start) * 1e9:.2f} ns window, too few to settle and read")
+    first, last = edges[-READ - 1], edges[-1]
+    frequency = READ / (last - first)
+    current = measure.mean_power(t, supply, vdd, first, last) / vdd
+    return frequency, current
 
 
 def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), extra_load=None):
@@ -90,16 +155,15 @@ def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), extra_load=None):
     spice.run(deck(bands, controls, extra_load), "ring")
     vdd = spice.corner()["vdd"]
     place = spice.folder()
+    windows = schedule(bands)
+    cycles = settling(bands)
     frequency = np.zeros((len(bands), len(controls)))
     current = np.zeros_like(frequency)
-    for row, band in enumerate(bands):
-        for column in range(len(controls)):
-            data = np.loadtxt(place / f"ring_{band}_{column}.txt", skiprows=1, ndmin=2)
-            if data.shape[0] < 100 or data.shape[1] != 3:
-                raise spice.SimulationFailed(f"ring_{band}_{column}.txt holds {data.shape} values")
-            t, out, supply = data.T
-            frequency[row, column] = measure.frequency(t, out, vdd / 2)
-            current[row, column] = measure.mean_power(t, supply, vdd, t[0], t[-1]) / vdd
+    for column, control in enumerate(controls):
+        t, (out, supply) = spice.read_table(place / f"ring_{column}.txt", 2)
+        for row, band in enumerate(bands):
+            label = f"band {band} at ctrl {control:.3f} V"
+            frequency[row, column], current[row, column] = read_band(t, out, supply, windows[row], cycles[row], vdd, label)
     return frequency, current
 
 

@@ -1,0 +1,132 @@
+Divider bench runs abort at time steps above 4 ps
+=================================================
+
+Most of the divider bench's time goes into the two walks at the bottom of
+the ring's range, about 4.3 of its 7.4 CPU minutes at tt. There the clock is
+flat for most of each period, and three time points in four sit at the
+longest step the run allows. We tried to lengthen that step to make the walks
+cheaper. Each longer step that we tried, from 6 to 20 ps, aborted with
+"timestep too small" at some corner, so the walks stay at 4 ps.
+
+The runs below are the walk at 0.9 times the ring's bottom frequency (3.744
+GHz at tt, 107 ns) unless the corner column says otherwise. Where the p
+column says fixed, the XSPICE walker is taken out of the deck and p is held
+by sources, so that no event-driven device is in the circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - longest step
+     - integration
+     - p
+     - corner and walk
+     - result
+   * - 4 ps
+     - trap
+     - walker
+     - tt, ss, ff, both walks
+     - complete (103k Newton iterations at tt)
+   * - 6 ps
+     - trap
+     - walker
+     - tt and ss, both walks
+     - complete, 22% fewer iterations
+   * - 6 ps
+     - trap
+     - walker
+     - ff, both walks
+     - abort at 9.1 and 10.1 ns
+   * - 8 ps
+     - trap
+     - walker
+     - tt
+     - abort at 4.70 ns, as out rises
+   * - 8 ps
+     - trap, xmu 0.4
+     - walker
+     - tt at 0.9, ss both walks
+     - complete, 30% fewer iterations
+   * - 8 ps
+     - trap, xmu 0.4
+     - walker
+     - tt at the bottom frequency
+     - abort at 11.7 ns, as out rises
+   * - 8 ps
+     - trap, xmu 0.4
+     - walker
+     - ff, both walks
+     - abort 11 ps after the start
+   * - 8 ps
+     - gear 2
+     - walker
+     - tt
+     - abort at 8.85 ns, as p0 changes
+   * - 8 ps
+     - trap
+     - fixed
+     - tt
+     - abort at 7.37 ns in xdrive.n_m0_d
+   * - 8 ps
+     - gear 2
+     - fixed
+     - tt
+     - complete, 30% fewer iterations
+   * - 8 ps
+     - gear 2
+     - fixed
+     - ff at the bottom frequency
+     - abort 10 ps after the start in xp2.n_m0_d
+   * - 12 and 20 ps
+     - gear 2
+     - fixed
+     - tt
+     - abort at 2.5 ns and 0.32 ns in xdrive.n_m0_d
+
+The aborts come where the circuit moves after a long flat stretch: as out
+rises and the walker's bridge reacts, as p changes, and in the drain
+networks of the kit inverters that drive the clock and p. Those networks hold
+resistors of 0.03 ohm on nodes of a few aF. With every integration method and
+with the walker taken out, some corner stopped, so we found no setting that
+lets the walks take longer steps. A sine clock in place of the pulse aborted
+70 ps after the start at 10 and 16 ps. The Newton work per time point did not
+fall with a looser reltol or vntol, with bypass, or with xtrtol set back to 7
+either, so the number of time points sets the run time.
+
+The bench therefore runs every walk and every fmax probe at 4 ps and keeps
+1 ps for the run at the ring's top, the only one whose delay, high time and
+power are read. At 4 ps out's edges come within 2.5 ps of a 1 ps run. We
+checked the counting at 4 ps against the 1 ps runs of the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt
+     - ss
+     - ff
+   * - every ratio at 1.1 times the ring's top
+     - counts right
+     - counts right
+     - counts right
+   * - fmax probe at 1.5 times that
+     - counts right
+     - counts right
+     - counts right
+   * - fmax probe at 1.75 times
+     - 32 for 31
+     - 32 for 31
+     - 32 for 31
+   * - fmax probe at 1.625 times
+     - counts right
+     - 32 for 31
+     - counts right
+   * - every ratio at the fmax found
+     - counts right
+     - counts right
+     - counts right
+
+These are the outcomes of the 1 ps runs as well, so the fmax bracket does
+not move. The p window read from the walk at 1.1 times the ring's top moves
+by at most 1.8 ps against the time at which p is written (tt 18.5 to 20.3
+ps, ss 19.9 to 20.3 ps, ff 17.1 to 16.3 ps), because out's rise and p's edges
+are read on a coarser grid.

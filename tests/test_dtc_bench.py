@@ -1,0 +1,161 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("dtc_bench", ROOT / "benches" / "dtc.py")
+dtc = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dtc)
+
+VDD = 0.7
+
+
+@pytest.fixture
+def netlist(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt dtc in out c0 c1 c2 c3 c4 c5 c6 c7 vdd vss\n"
+                     "Nc0_0 y0_0 cb0 vss vss nmos_lvt\nNj0n cp0 cb0 vss vss nmos_lvt\n"
+                     "Nc7_3 y7_3 cb7 vss vss nmos_lvt\nNj7n cp7 cb7 vss vss nmos_lvt\n.ends dtc\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return cells
+
+
+def control(text):
+    return text[text.index(".control"):].splitlines()
+
+
+# codes
+
+def test_sweep_covers_every_carry():
+    codes = dtc.sweep_codes()
+    assert len(codes) == 28
+    assert codes == sorted(set(codes))
+    assert set(range(9)) <= set(codes)
+    for carry in list(range(16, 65, 8)) + [64, 128, 192]:
+        assert {carry - 1, carry} <= set(codes)
+    assert {2 ** bit for bit in range(dtc.BITS)} <= set(codes)
+    assert codes[0] == 0 and codes[-1] == dtc.CODES - 1
+
+
+# figures
+
+def line(codes, first=150e-12, lsb=1.5e-12):
+    return first + lsb * np.array(codes, dtype=float)
+
+
+def test_figures_of_an_ideal_converter():
+    codes = dtc.sweep_codes()
+    result = dtc.figures(codes, line(codes))
+    assert result["range_ps"] == pytest.approx(255 * 1.5, rel=1e-9)
+    assert result["lsb_ps"] == pytest.approx(1.5, rel=1e-9)
+    assert result["delay0_ps"] == pytest.approx(150, rel=1e-9)
+    assert result["dnl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["inl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["monotonic"] == 1
+    assert result["bit7_ps"] == pytest.approx(128 * 1.5, rel=1e-9)
+
+
+def test_a_step_back_at_the_carry_shows():
+    codes = dtc.sweep_codes()
+    delays = line(codes)
+    delays[codes.index(192):-1] -= 3e-12
+    result = dtc.figures(codes, delays)
+    assert result["monotonic"] == 0
+    assert result["dnl_max_lsb"] == pytest.approx(2, rel=1e-6)
+
+
+def test_dnl_counts_unit_steps_alone():
+    # the jump from 64 to 127 spans 63 codes and must not count as one step
+    codes = dtc.sweep_codes()
+    delays = line(codes)
+    delays[codes.index(127):] += 6e-12
+    delays[-1] -= 6e-12
+    result = dtc.figures(codes, delays)
+    assert result["dnl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["inl_max_lsb"] > 3
+
+
+# deck
+
+def test_deck_settles_instead_of_uic(netlist):
+    text = dtc.deck(VDD, 192, "table.txt", 1e-9, False, netlist)
+    lines = control(text)
+    assert not any("uic" in entry for entry in lines)
+    settle = next(index for index, entry in enumerate(lines) if entry.startswith("optran 0 0 0 "))
+    tran = next(index for index, entry in enumerate(lines) if entry.startswith("tran "))
+    assert settle < tran
+    step, stop = (float(word) for word in lines[tran].split()[1:3])
+    assert step == dtc.STEP
+    assert lines[tran].split()[4] == lines[tran].split()[1]
+    assert stop == pytest.approx(dtc.RISE + 1e-9)
+
+
+def test_stop_conditions(netlist):
+    short = control(dtc.deck(VDD, 5, "table.txt", 1e-9, False, netlist))
+    whole = control(dtc.deck(VDD, 255, "table.txt", 1e-9, True, netlist))
+    assert f"stop when v(out) > {dtc.HIGH * VDD:g}" in short
+    assert f"stop when time > {dtc.RISE + dtc.PERIOD:g} when v(out) > {dtc.HIGH * VDD:g}" in whole
+    tran = next(entry for entry in whole if entry.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(dtc.RISE + dtc.PERIOD + 1e-9)
+
+
+def test_every_input_through_a_kit_inverter(netlist):
+    text = dtc.deck(VDD, 0b10100101, "table.txt", 1e-9, False, netlist)
+    for bit in range(dtc.BITS):
+        level = float(re.search(rf"(?m)^Vk{bit} k{bit} 0 (\S+)$", text).group(1))
+        assert level == pytest.approx(0 if 0b10100101 >> bit & 1 else VDD)
+        assert re.search(rf"(?m)^Xk{bit} 0 vdd k{bit} c{bit} INVx1_ASAP7_75t_L$", text)
+    assert re.search(r"(?m)^Xclk2 0 vdd clkb in INVx2_ASAP7_75t_L$", text)
+    assert re.search(r"(?m)^Xfb2 0 vdd fbb fb INVx1_ASAP7_75t_L$", text)
+    assert re.search(r"(?m)^Xdut in out c0 c1 c2 c3 c4 c5 c6 c7 vdtc 0 dtc$", text)
+
+
+def test_rest_levels_follow_the_code(netlist):
+    text = dtc.deck(VDD, 0b10000001, "table.txt", 1e-9, False, netlist)
+    levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"(?m)^\.ic .*$", text).group(0)))
+    assert float(levels["xdut.y0_0"]) == VDD and float(levels["xdut.y7_3"]) == VDD
+    assert float(levels["xdut.cp0"]) == VDD and float(levels["xdut.cb0"]) == 0
+    assert float(levels["up"]) == 0 and float(levels["dn"]) == 0
+    quiet = dtc.deck(VDD, 0, "table.txt", 1e-9, False, netlist)
+    levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"(?m)^\.ic .*$", quiet).group(0)))
+    assert float(levels["xdut.y7_3"]) == 0
+
+
+# measurements
+
+def ramp(t, at, rise=10e-12, fall_at=None):
+    wave = np.clip((t - at) / rise + 0.5, 0, 1)
+    if fall_at is not None:
+        wave = wave - np.clip((t - fall_at) / rise + 0.5, 0, 1)
+    return VDD * wave
+
+
+def part(delays):
+    t = np.arange(0, 4.6e-9, 0.5e-12)
+    rises = [dtc.RISE, dtc.RISE + dtc.PERIOD]
+    vin = sum(ramp(t, rise, fall_at=rise + dtc.PERIOD / 2) for rise in rises)
+    vout = sum(ramp(t, rise + late, fall_at=rise + dtc.PERIOD / 2 + 50e-12) for rise, late in zip(rises, delays))
+    return np.column_stack([t, vin, vout, np.zeros_like(t)])
+
+
+def test_delay_of_each_edge():
+    wave = part([300e-12, 301e-12])
+    assert dtc.delay(wave, VDD, 255) == pytest.approx(300e-12, abs=1e-15)
+    assert dtc.delay(wave, VDD, 255, dtc.RISE + dtc.PERIOD) == pytest.approx(301e-12, abs=1e-15)
+
+
+def test_slew_of_the_first_edge():
+    assert dtc.slew(part([300e-12, 301e-12]), VDD) == pytest.approx(6e-12, abs=1e-15)
+
+
+def test_no_edge_is_an_error():
+    wave = part([300e-12, 301e-12])
+    wave[:, 2] = 0
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc.delay(wave, VDD, 7)

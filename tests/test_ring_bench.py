@@ -1,0 +1,84 @@
+import re
+
+import numpy as np
+import pytest
+
+from model import ring, spice
+
+BANDS = list(range(16))
+
+
+def square(periods, vdd=0.7, ramp=5e-12):
+    """out with straight ramps, rising through vdd / 2 after each of the given periods, and a flat supply current."""
+    rises = np.concatenate(([0.0], np.cumsum(periods)))
+    lengths = np.append(periods, periods[-1])
+    t, out = [], []
+    for rise, length in zip(rises, lengths):
+        t += [rise - ramp / 2, rise + ramp / 2, rise + length / 2 - ramp / 2, rise + length / 2 + ramp / 2]
+        out += [0.0, vdd, vdd, 0.0]
+    t = np.array(t)
+    return t, np.array(out), np.full_like(t, 10e-3)
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco ctrl b0 b1 b2 b3 ivco out vdd vss\n.ends vco\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
+                        "SIGNOFF_RES_SCALE": "1", "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}.items():
+        monkeypatch.setenv(name, value)
+    return netlist
+
+
+def test_settling_follows_the_bits_turned_over():
+    assert ring.settling(BANDS) == [0, 2, 4, 2, 6, 2, 4, 2, 8, 2, 4, 2, 6, 2, 4, 2]
+    assert ring.settling([15]) == [0]
+
+
+def test_windows_follow_each_other_and_hold_every_cycle():
+    windows = ring.schedule(BANDS)
+    assert windows[0][0] == ring.SETTLE
+    for (_, end), (start, _) in zip(windows, windows[1:]):
+        assert start == end
+    for band, cycles, (start, end) in zip(BANDS, ring.settling(BANDS), windows):
+        slowest = ring.PERIOD_BOTTOM + (ring.PERIOD_TOP - ring.PERIOD_BOTTOM) * band / 15
+        assert end - start == pytest.approx((cycles + ring.READ + ring.SPARE) * slowest)
+
+
+def test_bit_sources_step_at_the_window_starts():
+    windows = ring.schedule(BANDS)
+    line = ring.bit_source(3, BANDS, windows, 0.7)
+    values = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    times, levels = values[0::2], values[1::2]
+
+    assert levels == [0.0, 0.0, 0.7]
+    assert times[1] == pytest.approx(windows[8][0])
+    assert times[2] == pytest.approx(windows[8][0] + ring.EDGE)
+
+
+def test_read_takes_the_last_pair_of_cycles():
+    periods = np.array([130e-12, 125e-12] + [100.3e-12, 100.0e-12] * 4)
+    t, out, supply = square(periods)
+    window = (t[0], t[-1])
+    frequency, current = ring.read_band(t, out, supply, window, 4, 0.7, "test")
+    assert frequency == pytest.approx(2 / 200.3e-12, rel=1e-4)
+    assert current == pytest.approx(10e-3)
+
+
+def test_read_refuses_a_short_window():
+    t, out, supply = square(np.full(6, 100e-12))
+    with pytest.raises(spice.SimulationFailed, match="too few"):
+        ring.read_band(t, out, supply, (t[0], t[-1]), 8, 0.7, "band 8 at ctrl 0.420 V")
+
+
+def test_deck_feeds_the_bits_through_resistors(bench):
+    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS))
+    for bit in range(4):
+        assert f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}" in text
+        assert not re.search(rf"(?m)^V\S* b{bit} ", text)
+    assert text.count(" uic") == ring.POINTS
+    controls = [float(value) for value in re.findall(r"alter vctrl dc=(\S+)", text)]
+    assert min(controls) >= ring.WINDOW[0] and max(controls) <= ring.WINDOW[1]

@@ -1,4 +1,4 @@
-"""Closed loop at one corner: settling run with a behavioural ring and divider, then ten cycles on transistors."""
+"""Closed loop at one corner: settling run with a behavioural ring and divider, and ten cycles on transistors."""
 
 import os
 import re
@@ -10,31 +10,47 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import cosim, measure, ring, spice  # noqa: E402
+from model import cosim, measure, spice  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
 N_INT = 23
 FRAC = 19661
 NF = N_INT + FRAC / 65536
-WINDOW = (0.25, 0.42)
-VMID = 0.335
 FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
-REF_START = 1.2e-9
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# Larger steps between edges aborted ngspice ("timestep too small") at the
-# co-simulated logic's bridges, so the settling run keeps 3 ps throughout.
+# Steps of 4 ps and more aborted the settling run ("timestep too small")
 SETTLE_STEP = 3e-12
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLE = 6
 LEAD = 20e-12
+LOCK_LIMIT = 20e-12
+TRANSISTOR_STEP = 2e-12
 INVERTER = "INVx1_ASAP7_75t_L"
 
-# A run on transistors that ended on a round time aborted in its last step, so
-# the stop time is moved off the grid of reference edges.
+# A run's state starts another only at the same point of the reference's
+# cycle. The block runs start with the reference low and its first rising
+# edge at REF_START; the runs on transistors carry the phase from one to the
+# next.
+REF_START = 1.2e-9
+BIAS_SETTLE = 62 * PERIOD
+RING_RUN = PERIOD
+PREROLL = 2 * PERIOD
+PREROLL_SEGMENTS = 4
+SETTLED = 1e-3
+
+# A run on transistors that stopped on a whole reference period aborted in its
+# last step, so stop times sit off that grid.
 STOP_OFFSET = 37.3e-12
+
+# The DTC's first edge from its operating point matches the next one within
+# 0.05 ps at tt, so its transfer is read from the first edge.
+DTC_WINDOW = 1.2e-9
+
+CONTROL_RESISTANCE = 1e3
+CONTROL_EDGE = 20e-12
 
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
@@ -56,12 +72,27 @@ def window(phase):
 WINDOW_AREA = float(np.mean(window(np.arange(200000) / 200000)))
 
 
+def reference_edges(stop, first=REF_START):
+    """Rising reference edges up to stop, the first at first (which may lie before 0 in a run that starts
+    with the reference high)."""
+    return [first + k * PERIOD for k in range(int((stop - first) / PERIOD) + 1)]
+
+
+def next_phase(first, stop):
+    """The first rising reference edge of a run that takes over at the stop time of one whose first edge was first."""
+    return first + np.ceil((stop - first) / PERIOD) * PERIOD - stop
+
+
 def supplies(vdd, ref_edges):
-    """Supplies, and the reference as a PWL source through 100 ohm with 60 ps edges."""
-    points = ["0 0"]
+    """Supplies, and the reference as a PWL source through 100 ohm with 60 ps edges.
+
+    A rising edge before 0 starts the run with the reference high."""
+    corners = []
     for edge in ref_edges:
-        points += [f"{edge - 30e-12:.6e} 0", f"{edge + 30e-12:.6e} {vdd}",
-                   f"{edge + PERIOD / 2 - 30e-12:.6e} {vdd}", f"{edge + PERIOD / 2 + 30e-12:.6e} 0"]
+        corners += [(edge - 30e-12, 0), (edge + 30e-12, vdd),
+                    (edge + PERIOD / 2 - 30e-12, vdd), (edge + PERIOD / 2 + 30e-12, 0)]
+    start = vdd if ref_edges and ref_edges[0] < 0 < ref_edges[0] + PERIOD / 2 else 0
+    points = [f"0 {start:g}"] + [f"{time:.6e} {level:g}" for time, level in corners if time > 0]
     body = "\n".join("+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8))
     return f"""
 Vsupply vdd 0 {vdd}
@@ -72,19 +103,50 @@ Vref ref_source 0 pwl(
 + )
 Rref ref_source ref_in 100
 Cref ref_in 0 5f
-Ven en 0 {vdd}
-Vpreset preset 0 0
-Vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})
 """
+
+
+def control_input(name, levels):
+    """A bench input through 1 kOhm with 20 ps edges; levels is [(time, volts)], the first at time 0."""
+    points = [f"0 {levels[0][1]:.4g}"]
+    for (_, before), (time, after) in zip(levels, levels[1:]):
+        points += [f"{time:.6e} {before:.4g}", f"{time + CONTROL_EDGE:.6e} {after:.4g}"]
+    return (f"V{name} {name}_source 0 pwl({' '.join(points)})\n"
+            f"R{name} {name}_source {name} {CONTROL_RESISTANCE:g}\n"
+            f"C{name} {name} 0 {{cwire}}\n")
 
 
 def logic(vvp):
     """Co-simulated logic; kit inverters restore its inverted bridge outputs."""
     # A relative path: ngspice lowers the case of sim_args
     lines = [cosim.cards(vvp).replace(str(Path(vvp).resolve()), "./" + Path(vvp).name)]
+
+    # With XSPICE devices in a deck ngspice cuts trtol from 7 to 1 for the
+    # whole deck, which shrinks every analog step; restore it. KLU solves these
+    # decks about a fifth faster than the default solver.
+    lines.append(".option xtrtol=7 klu")
     nets = [f"p{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
     for net in nets:
         lines.append(f"xrestore_{net} vss vdd_logic {net[0]}b{net[1:]} {net} {INVERTER}")
+    return "\n".join(lines) + "\n"
+
+
+def logic_build(name, frac, band, gain):
+    """The logic compiled with these settings, as portem_NAME.vvp in the bench folder.
+
+    gain is in DTC codes per ring period."""
+    built = cosim.build(spice.folder() / name, N_INT, frac, band, int(round(gain * 256)), 0)
+    vvp = spice.folder() / f"portem_{name}.vvp"
+    vvp.write_bytes(built.read_bytes())
+    return vvp
+
+
+def static_bits(prefix, value, count, vdd):
+    """Fixed bits through kit inverters, as the logic's restoring inverters drive them."""
+    lines = []
+    for bit in range(count):
+        lines.append(f"V{prefix}b{bit} {prefix}b{bit} 0 {0 if value >> bit & 1 else vdd}")
+        lines.append(f"xrestore_{prefix}{bit} vss vdd_logic {prefix}b{bit} {prefix}{bit} {INVERTER}")
     return "\n".join(lines) + "\n"
 
 
@@ -113,31 +175,192 @@ def local_nodes(cell):
     return [node for node in dict.fromkeys(word.lower() for word in nodes) if node not in ports]
 
 
-def pump_and_bias_state(vdd):
-    """Node voltages of the bias block and the pump, settled with the reference running and real loads.
+def filter_node():
+    """The loop filter's node between R and C1, so that both start at the preset control voltage."""
+    for line in (ROOT / "circuits" / "lf.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Rr" and "out" in words[1:3]:
+            return next(word for word in words[1:3] if word != "out")
+    raise spice.SimulationFailed("circuits/lf.sp has no resistor at out")
 
-    The bias block's switched-capacitor loop takes over 0.1 us from its operating
-    point, far longer than the run on transistors, so that run starts from these.
+
+def waves(name, vectors):
+    """wrdata of the given vectors, returned as time and a list of arrays."""
+    return spice.read_table(spice.folder() / f"{name}.txt", len(vectors))
+
+
+def within(values, prefix):
+    """A state {node: volts} of the blocks, named as inside the instance prefix (xip. or none)."""
+    return {prefix + node: value for node, value in values.items()}
+
+
+def bias_state(vdd, phase=REF_START, name="loop_bias"):
+    """Reference buffer, bias block and pump settled with the reference running, as node voltages at a time
+    whose next rising reference edge comes phase later.
+
+    The bias block's switched-capacitor loop takes about 0.1 us from its
+    operating point, far longer than the loop's runs, so they start from this.
+    A run must start from the state at its own reference phase: a jump of
+    0.6 ns in the reference's phase moved the ring's period by 1% within
+    14 ns through the bias block.
     """
-    settle = 250e-9
-    edges = [REF_START + k * PERIOD for k in range(int(settle / PERIOD))]
-    nodes = [("xbias", node) for node in local_nodes("bias")] + [("xcp", node) for node in local_nodes("cp")]
-    probes = [f"v({instance}.{node})" for instance, node in nodes] + ["v(ivco)", "v(vmid)"]
-    deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, edges),
+    blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
+    nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
+    nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
+    probes = [f"v({node})" for node in nodes]
+    stop = BIAS_SETTLE + REF_START - phase
+    deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
+            control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
+            control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
+            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
             "xbias en ref_clk ibias ivco vmid vdd vss bias",
             ring_mirror(),
-            "xcp vss vdd vss vdd ibias vdd vmid pump vdd vss cp",
-            "Cpump pump vss 1p",
-            ".control", f"tran 1p {settle:.6e} 0 5p", f"wrdata bias.txt {' '.join(probes)}", "quit", ".endc"]
-    spice.run("\n".join(deck), "loop_bias", minutes=20)
-    _, columns = waves("bias", probes)
-    names = [f"xip.{instance}.{node}" for instance, node in nodes] + ["xip.ivco", "xip.vmid"]
-    return {name: float(column[-1]) for name, column in zip(names, columns)}
+            "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
+            "Cpump pump vss 4p",
+            ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+    spice.run("\n".join(deck), name, minutes=20)
+    _, columns = waves(name, probes)
+    return {node: float(column[-1]) for node, column in zip(nodes, columns)}
+
+
+def ring_netlist(vdd, state, band, control, divider=False):
+    """The ring fed by the bias block as in the IP, loaded by the output buffer and the divider's first cell
+    (or the whole divider, counting N_INT), ctrl from the bench.
+
+    Top-level nets carry the names of the loop's transistor deck, so that the
+    ring's state at the end of a run can start that deck.
+    """
+    if divider:
+        load = [f'.include "{ROOT}/circuits/mmd.sp"', static_bits("p", N_INT - 16, 4, vdd),
+                "xmmd vco_out p0 p1 p2 p3 div_clk vdd vss mmd", "Cdiv_clk div_clk vss {cwire}"]
+    else:
+        load = ["xdivider vco_out vss vss divider_out divider_modout vdd vss div23_tspc"]
+    return "\n".join([
+        "* ring fed by the bias block", spice.preamble(), *load,
+        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]),
+        f"Vctrl ctrl_source 0 {control:.6f}", "Rctrl ctrl_source ctrl 300", "Cctrl ctrl 0 {cwire}",
+        static_bits("b", band, 4, vdd),
+        "xrefbuf ref_in ref_clk vdd vss refbuf",
+        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xvco ctrl b0 b1 b2 b3 ivco vco_out vdd vss vco",
+        "xoutbuf vco_out out vdd vss outbuf",
+        "Cload out vss 20f",
+        "Cvco_out vco_out vss {cwire}", "Civco ivco vss {cwire}",
+        spice.initial_conditions({k: v for k, v in state.items() if k.split(".")[0] in ("xrefbuf", "xbias")
+                                  or k in ("ref_clk", "ivco", "vmid")}),
+        # the ring starts with one node pulled low against its neighbours
+        f".ic v(xvco.vring)={0.7 * vdd:.4f} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)={0.7 * vdd:.4f} v(vco_out)=0",
+    ]) + "\n"
+
+
+def ring_frequency(vdd, name):
+    """Ring frequency over the second half of a ring run."""
+    t, (vco,) = waves(name, ["vco_out"])
+    rises = measure.edges(t, vco, vdd / 2)
+    rises = rises[rises > t[-1] / 2]
+    if rises.size < 4:
+        raise spice.SimulationFailed(f"{name}: the ring gave {rises.size} edges in the second half")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def ring_runs(vdd, state, band, controls, name, snapshot=False):
+    """Frequency of the bias-fed ring at each control voltage, one run each in one deck; with the snapshot,
+    the whole divider as its load and every node at the end of the last run."""
+    netlist = ring_netlist(vdd, state, band, controls[0], divider=snapshot)
+    lines = [netlist, ".control"]
+    for index, control in enumerate(controls):
+        lines += [f"alter vctrl dc={control:.6f}", f"tran 1p {RING_RUN:.6e} 0 1p{' uic' if snapshot else ''}",
+                  f"wrdata {name}_{index}.txt v(vco_out)"]
+        if snapshot and index == len(controls) - 1:
+            nodes = spice.node_names(netlist, f"{name}_nodes")
+            lines += spice.snapshot_lines(nodes, f"{name}_state.txt")
+        lines.append("destroy all")
+    lines += ["quit", ".endc"]
+    spice.run("\n".join(lines), name, minutes=20)
+    frequencies = [ring_frequency(vdd, f"{name}_{index}") for index in range(len(controls))]
+    if snapshot:
+        return frequencies, spice.read_snapshot(spice.folder() / f"{name}_state.txt", nodes)
+    return frequencies
+
+
+def fit_ring(vdd, state):
+    """The band nearest the target at vmid, a cubic of frequency against ctrl for it, the preset control
+    voltage, and the ring's state at vmid."""
+    target = NF * FREF
+    vmid = state["vmid"]
+
+    middle = {}
+
+    def frequency(band):
+        if band not in middle:
+            middle[band] = ring_runs(vdd, state, band, [vmid], f"ring_band{band}")[0]
+        return middle[band]
+
+    # Binary search at vmid, then the nearer of the two bands around the target
+    low, high = 0, 15
+    for _ in range(4):
+        half = (low + high) // 2
+        if frequency(half) < target:
+            low = half + 1
+        else:
+            high = half
+    band = min((candidate for candidate in (low - 1, low) if 0 <= candidate <= 15),
+               key=lambda candidate: abs(frequency(candidate) - target))
+
+    curve = ring_runs(vdd, state, band, FIT_CONTROLS, "ring_fit")
+    tuning = np.polyfit(FIT_CONTROLS, curve, 3)
+    roots = [root.real for root in np.roots(tuning - np.array([0, 0, 0, target]))
+             if abs(root.imag) < 1e-9 and FIT_CONTROLS[0] < root.real < FIT_CONTROLS[-1]]
+    if not roots:
+        raise spice.SimulationFailed(f"band {band} does not reach {target / 1e9:.4f} GHz inside the fit")
+    control = min(roots, key=lambda root: abs(root - vmid))
+
+    # The ring and divider at vmid, where preset holds ctrl, to start the runs on transistors
+    _, ring_state = ring_runs(vdd, state, band, [vmid], "ring_state", snapshot=True)
+    return band, tuning, control, float(np.polyval(tuning, vmid)), ring_state
+
+
+def dtc_transfer(vdd):
+    """Delay from ref_in to ref_d at codes 0 and 255, through the reference buffer and the DTC loaded by the
+    detector, and every node at the end, which starts the DTC and detector in the runs on transistors."""
+    stop = REF_START + DTC_WINDOW
+    deck = ["* dtc transfer for the loop preset", spice.preamble(), supplies(vdd, [REF_START]),
+            "xrefbuf ref_in ref_clk vdd vss refbuf",
+            "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
+            "xpfd ref_d vss up upb dn dnb early vdd vss pfd"]
+    for bit in range(8):
+        deck.append(f"Vcode{bit} cb{bit} 0 0")
+        deck.append(f"xrestore_c{bit} vss vdd_logic cb{bit} c{bit} {INVERTER}")
+    netlist = "\n".join(deck)
+    nodes = spice.node_names(netlist, "loop_dtc_nodes")
+    deck = [netlist, ".control"]
+    for code in (0, 255):
+        for bit in range(8):
+            deck.append(f"alter vcode{bit} dc={0 if code >> bit & 1 else vdd}")
+        deck += [f"tran 1p {stop:.6e} 0 1p", f"wrdata dtc_{code}.txt v(ref_in) v(ref_d)"]
+        if code == 255:
+            deck += spice.snapshot_lines(nodes, "dtc_state.txt")
+        deck.append("destroy all")
+    deck += ["quit", ".endc"]
+    spice.run("\n".join(deck), "loop_dtc")
+    delays = {}
+    for code in (0, 255):
+        t, (reference, delayed) = waves(f"dtc_{code}", ["ref_in", "ref_d"])
+        rise_in = measure.edges(t, reference, vdd / 2)
+        rise_out = measure.edges(t, delayed, vdd / 2)
+        if rise_in.size != 1 or np.count_nonzero(rise_out > rise_in[0]) != 1:
+            raise spice.SimulationFailed(f"dtc transfer at code {code}: {rise_in.size} reference and "
+                                         f"{rise_out.size} delayed edges, need one each")
+        delays[code] = rise_out[rise_out > rise_in[0]][0] - rise_in[0]
+    lsb = (delays[255] - delays[0]) / 255
+    if lsb <= 0:
+        raise spice.SimulationFailed(f"dtc delay falls with code: {lsb * 1e12:.3f} ps a code")
+    return delays[0], lsb, spice.read_snapshot(spice.folder() / "dtc_state.txt", nodes)
 
 
 def edge_source(tuning, epsilon0):
-    """Ring and divider as one edge source at the divided rate, fitted to the ring bench at this corner."""
+    """Ring and divider as one edge source at the divided rate, fitted to the bias-fed ring at this corner."""
     a3, a2, a1, a0 = tuning
     return f"""
 .func sg(x) {{0.5*(1+tanh((x - vdd/2)/0.02))}}
@@ -165,59 +388,13 @@ Nbuffer2p fb inverted vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-1
 """
 
 
-def filter_node():
-    """The loop filter's node between R and C1, so that both start at the preset control voltage."""
-    for line in (ROOT / "circuits" / "lf.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Rr" and "out" in words[1:3]:
-            return next(word for word in words[1:3] if word != "out")
-    raise spice.SimulationFailed("circuits/lf.sp has no resistor at out")
-
-
-def waves(name, vectors):
-    """wrdata of the given vectors, returned as time and a list of arrays."""
-    return spice.read_table(spice.folder() / f"{name}.txt", len(vectors))
-
-
-def dtc_gain(vdd):
-    """DTC codes per ring period at this corner from its delay at codes 0 and 255, and ref_d's first edge at code 0."""
-    deck = [f"* dtc transfer for the loop preset", spice.preamble(), supplies(vdd, [REF_START + k * PERIOD for k in range(3)])]
-    deck.append("xrefbuf ref_in ref_clk vdd vss refbuf")
-    deck.append("xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc")
-    deck.append("xpfd ref_d vss up upb dn dnb early vdd vss pfd")
-    for bit in range(8):
-        deck.append(f"Vcode{bit} cb{bit} 0 0")
-        deck.append(f"xrestore_c{bit} vss vdd_logic cb{bit} c{bit} {INVERTER}")
-    deck += [".control",]
-    delays = {}
-    for code in (0, 255):
-        for bit in range(8):
-            deck.append(f"alter vcode{bit} dc={0 if code >> bit & 1 else vdd}")
-        deck += [f"tran 1p {REF_START + 2.5 * PERIOD} 0 1p", f"wrdata dtc_{code}.txt v(ref_clk) v(ref_d)", "destroy all"]
-    deck += ["quit", ".endc"]
-    spice.run("\n".join(deck), "loop_dtc")
-    for code in (0, 255):
-        t, (clock, delayed) = waves(f"dtc_{code}", ["ref_clk", "ref_d"])
-        rise_in = measure.edges(t, clock, vdd / 2)
-        rise_out = measure.edges(t, delayed, vdd / 2)
-        if rise_in.size < 2 or rise_out.size < 2:
-            raise spice.SimulationFailed(f"dtc transfer at code {code}: too few edges")
-        delays[code] = (rise_out[1] - rise_in[1], rise_out[0])
-    lsb = (delays[255][0] - delays[0][0]) / 255
-    if lsb <= 0:
-        raise spice.SimulationFailed(f"dtc delay falls with code: {lsb * 1e12:.3f} ps a code")
-    return (1 / (NF * FREF)) / lsb, lsb, delays[0][1]
-
-
-def settling(vdd, tuning, control, gain, lsb, first_edge, vvp):
+def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
     """Settling run: transistor reference path, detector, pump, filter and bias; behavioural ring and divider."""
-    cycles = SETTLE_CYCLES
-    stop = REF_START + (cycles + 0.5) * PERIOD
-    ref_edges = [REF_START + k * PERIOD for k in range(cycles + 1)]
+    stop = REF_START + (SETTLE_CYCLES + 0.5) * PERIOD + STOP_OFFSET
 
     # The first divider edge trails the first delayed reference edge by the phase step.
     # The accumulator resets to zero, so that edge sees the code gain x (1 - 0).
-    first_ref_d = first_edge + round(gain) * lsb
+    first_ref_d = REF_START + delay0 + round(gain) * lsb
     epsilon0 = 1 - FREF * (first_ref_d + PHASE_STEP)
 
     # The divider output must start low: with fb high the detector's TSPC stage
@@ -225,24 +402,29 @@ def settling(vdd, tuning, control, gain, lsb, first_edge, vvp):
     if not 0.55 < epsilon0 < 0.95:
         raise spice.SimulationFailed(f"first divider edge at phase {epsilon0:.3f} would start with fb high")
     node = filter_node()
+    return "\n".join([
+        "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
+        control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
+        control_input("rst_n", [(0, 0), (1e-9, vdd)]),
+        logic(vvp), edge_source(tuning, epsilon0),
+        "xrefbuf ref_in ref_clk vdd vss refbuf",
+        "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
+        "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
+        "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
+        "xlf ctrl vss lf",
+        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
+        *(f"Cwire_{net} {net} vss {{cwire}}" for net in
+          ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
+        spice.initial_conditions({k: v for k, v in state.items() if not k.startswith("xcp.")}),
+        f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
+        ".control",
+        f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
+        "wrdata settle.txt v(ref_d) v(div_clk) v(ctrl)",
+        "quit", ".endc"])
 
-    deck = [f"* settling run", spice.preamble(), supplies(vdd, ref_edges), logic(vvp),
-            edge_source(tuning, epsilon0),
-            "xrefbuf ref_in ref_clk vdd vss refbuf",
-            "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
-            "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
-            "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
-            "xlf ctrl vss lf",
-            "xbias en ref_clk ibias ivco vmid vdd vss bias",
-            "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
-            *(f"Cwire_{net} {net} vss {{cwire}}" for net in
-              ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
-            f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
-            ".control",
-            f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
-            "wrdata settle.txt v(ref_d) v(div_clk) v(ctrl)",
-            "quit", ".endc"]
-    spice.run("\n".join(deck), "loop_settle", minutes=90)
+
+def settling_result(vdd):
     t, (ref_d, fb, ctrl) = waves("settle", ["ref_d", "div_clk", "ctrl"])
 
     # ref_d settles from its operating point with an edge before the first reference edge
@@ -272,127 +454,211 @@ def filter_values(bench):
     return values["r"], values["c2"]
 
 
-def transistor_deck(vdd, ref_edges, control, stop, vvp, probes, bias):
-    node = filter_node()
-    start = " ".join(f"v({name})={value:.6f}" for name, value in bias.items())
+TRANSISTOR_PROBES = ["ref_in", "xip.ref_d", "div_clk", "xip.vco_out", "p0", "p1", "p2", "p3",
+                     "xip.ctrl", f"xip.xlf.{filter_node()}"]
+
+
+def transistor_netlist(vdd, vvp, ref_edges, controls):
+    """The IP on transistors with the co-simulated logic; controls holds the en, preset and rst_n levels."""
     return "\n".join([
         "* loop on transistors", spice.preamble(),
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
+        *(control_input(name, levels) for name, levels in controls.items()),
         "xip ref_in en preset p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk early out vdd vss portem",
-        "Cload out vss 20f",
-
-        # No operating point: ngspice finds none with the ring in, so the run starts
-        # from rest, with the slow nodes preset and one ring node high.
-        f".ic v(xip.ctrl)={control:.6f} v(xip.xlf.{node})={control:.6f} v(xip.xvco.n2)={vdd}",
-        f".ic {start}",
-        ".control",
-        f"tran 1p {stop:.6e} 0 1p uic",
-        f"wrdata transistor.txt {' '.join(probes)}",
-        "quit", ".endc"])
+        "Cload out vss 20f"])
 
 
-def transistors(vdd, bench, control, gain, lsb, vvp):
-    """Ten reference cycles on transistors alone, started in lock: count, correction sign and power."""
-    state = pump_and_bias_state(vdd)
+def transistor_run(netlist, start, stop, name, nodes=None):
+    """One run from the given node voltages; with nodes, every node's voltage at its end.
 
-    # The ring starts from rest and takes a few ns to reach its frequency, so two short
-    # runs find where the divider's first edges fall: the first with the reference at
-    # its default phase, the second with it moved onto those edges, so the detector
-    # hardly disturbs the start. The reference then runs on from the second edge.
-    probe_edges = ["v(ref_in)", "v(xip.ref_d)", "v(div_clk)"]
-    edges = [REF_START + k * PERIOD for k in range(2)]
-    for attempt in ("loop_align", "loop_realign"):
-        spice.run(transistor_deck(vdd, edges, control, REF_START + 2.4 * PERIOD + STOP_OFFSET, vvp, probe_edges, state),
-                  attempt, minutes=30)
-        t, (ref_in, ref_d, fb) = waves("transistor", probe_edges)
-        fb_edges = measure.edges(t, fb, vdd / 2)
-        fb_edges = fb_edges[fb_edges > REF_START]
-        ref_starts = measure.edges(t, ref_in, vdd / 2)
-        ref_d_edges = measure.edges(t, ref_d, vdd / 2)
-        if fb_edges.size < 2 or ref_starts.size < 1:
-            raise spice.SimulationFailed(f"{attempt}: {fb_edges.size} divider edges, need 2")
+    The voltages hold every node while ngspice finds the operating point, and
+    the run starts from that. Under uic the devices' internal nodes would start
+    at 0 V and kick the ring, its bias and ctrl at every start.
+    """
+    lines = [netlist, spice.initial_conditions(start), ".control", f"tran 1p {stop:.6e} 0 {TRANSISTOR_STEP:.3g}",
+             f"wrdata {name}.txt {' '.join(f'v({probe})' for probe in TRANSISTOR_PROBES)} i(vsupply)"]
+    if nodes:
+        lines += spice.snapshot_lines(nodes, f"{name}_state.txt")
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
 
-        # Reference to ref_d at the reset code gain x (1 - 0); edge k sees the code written at divider edge k - 1
-        offset = ref_d_edges[ref_d_edges > ref_starts[0]][0] - ref_starts[0] - round(gain) * lsb
-        codes = [round(gain)] + [gain * (1 - (k * FRAC % 65536) / 65536) for k in (1,)]
-        edges = [fb_edges[k] - offset - codes[k] * lsb for k in range(2)]
-    start = edges[0]
 
-    edges = edges[:1] + [edges[1] + k * PERIOD for k in range(TRANSISTOR_CYCLES)]
-    planted = list(edges)
-    planted[LEAD_CYCLE] -= LEAD
-    stop = edges[-1] + PERIOD / 4 + STOP_OFFSET
-    probes = ["v(xip.ref_d)", "v(div_clk)", "v(xip.vco_out)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
-              "v(xip.ctrl)", f"v(xip.xlf.{filter_node()})", "i(vsupply)"]
-    decks = {"loop_transistor": transistor_deck(vdd, edges, control, stop, vvp, probes, state),
-             "loop_lead": transistor_deck(vdd, planted, control, stop, vvp, probes, state)}
-    decks["loop_lead"] = decks["loop_lead"].replace("wrdata transistor.txt", "wrdata lead.txt")
-    spice.run_together(decks, minutes=60)
-    t, (ref_d, fb, vco, *rest) = waves("transistor", probes)
-    bits, ctrl, inner, supply = rest[:4], rest[4], rest[5], rest[6]
+def ring_periods(t, vco, vdd):
+    rises = measure.edges(t, vco, vdd / 2)
+    return rises, np.diff(rises)
+
+
+def preroll(vdd, vvp, start, probe_name):
+    """Preset held and the logic in reset, in segments that each start from the last one's end, until the
+    ring's period in the second half of a segment is within SETTLED of the first half's.
+
+    Returns the last state, the ring's period, the last divider edge and the
+    first rising reference edge, both in the time of the run that takes over.
+    """
+    controls = {"en": [(0, vdd)], "preset": [(0, vdd)], "rst_n": [(0, 0)]}
+    phase = REF_START
+    stop = PREROLL + STOP_OFFSET
+    nodes = spice.node_names(transistor_netlist(vdd, vvp, [phase], controls), probe_name)
+    state = {node: start[node] for node in nodes if node in start}
+    print(f"* pre-roll starts from {len(state)} of {len(nodes)} node voltages, the rest from the operating point",
+          flush=True)
+    for segment in range(PREROLL_SEGMENTS):
+        name = f"loop_preroll{segment}"
+        netlist = transistor_netlist(vdd, vvp, reference_edges(stop + PERIOD, phase - PERIOD), controls)
+        spice.run(transistor_run(netlist, state, stop, name, nodes), name, minutes=30)
+        state = spice.read_snapshot(spice.folder() / f"{name}_state.txt", nodes)
+        phase = next_phase(phase, stop)
+        t, columns = waves(name, TRANSISTOR_PROBES + ["supply"])
+        rises, periods = ring_periods(t, columns[3], vdd)
+        first = periods[(rises[1:] > PREROLL / 4) & (rises[1:] <= PREROLL * 5 / 8)]
+        second = periods[rises[1:] > PREROLL * 5 / 8]
+        drift = np.mean(second) / np.mean(first) - 1
+        print(f"* pre-roll segment {segment}: ring period {np.mean(second) * 1e12:.3f} ps, "
+              f"drift {drift * 100:+.4f} % from the segment's first half", flush=True)
+        if abs(drift) < SETTLED:
+            fb = measure.edges(t, columns[2], vdd / 2)
+            return state, np.mean(second), fb[-1] - stop, segment + 1
+    raise spice.SimulationFailed(f"the ring's period still drifts {drift * 100:.3f} % after "
+                                 f"{PREROLL_SEGMENTS} pre-roll segments")
+
+
+def ten_cycle_plan(period_vco, last_edge, n_int, frac, gain, delay0, lsb):
+    """Divider edges after the pre-roll, the reference edges that put ref_d on them, and the times of release.
+
+    In reset the divider counts n_int. rst_n rises in the cycle after the first
+    divider edge; from the next edge on the accumulator adds frac, and the
+    code that it writes on edge k serves the reference edge of edge k + 1.
+    """
+    edges = [last_edge + n_int * period_vco]
+    while edges[-1] < 0.3e-9:
+        edges.append(edges[-1] + n_int * period_vco)
+    first = edges[-1]
+    accumulator, codes, moduli = 0, [gain], []
+    for _ in range(TRANSISTOR_CYCLES + 1):
+        total = accumulator + frac
+        carry, accumulator = total >> 16, total & 0xFFFF
+        moduli.append(n_int + carry)
+        codes.append(gain * (1 - accumulator / 65536))
+    divider = [first + n_int * period_vco]
+    for modulus in moduli:
+        divider.append(divider[-1] + modulus * period_vco)
+    divider = np.array(divider[:TRANSISTOR_CYCLES + 1])
+    wanted = divider - delay0 - np.array(codes[:divider.size]) * lsb
+    cycles = np.arange(divider.size)
+    offset = float(np.mean(wanted - cycles * PERIOD))
+    spread = float(np.ptp(wanted - cycles * PERIOD - offset))
+
+    # Whole reference periods before the first aligned edge, so that the first one comes after 0.3 ns
+    ahead = int(np.floor((offset - 0.3e-9) / PERIOD))
+    first_reference = offset - ahead * PERIOD
+    references = [first_reference + k * PERIOD for k in range(ahead + divider.size)]
+    return {"divider": divider, "references": references, "aligned": ahead, "spread": spread,
+            "rst": first + 0.3 * n_int * period_vco, "release": first + 0.6 * n_int * period_vco,
+            "moduli": moduli[:TRANSISTOR_CYCLES]}
+
+
+def start_state(state, ring_state, dtc_state):
+    """Node voltages of the IP deck from the blocks' own runs: bias and pump, ring and divider, DTC and detector.
+
+    ctrl and the filter start at vmid, where preset holds them.
+    """
+    blocks = [(state, {"xbias", "xcp", "xrefbuf", "ibias", "ivco", "vmid"}, {"ref_clk", "ref_in", "ref_source"}),
+              (dtc_state, {"xdtc", "xpfd", "ref_d", "up", "upb", "dn", "dnb"}, {"early", "c", "cb", "xrestore_c"}),
+              (ring_state, {"xvco", "xoutbuf", "xmmd", "vco_out"},
+               {"div_clk", "out", "p", "pb", "xrestore_p", "b", "bb", "xrestore_b"})]
+    start = {}
+    for source, inside, outside in blocks:
+        for name, value in source.items():
+            top = name.split(".")[0]
+            if top in inside:
+                start["xip." + name] = value
+            elif top.rstrip("0123456789") in outside:
+                start[name] = value
+    if "vmid" in state:
+        start["xip.ctrl"] = start[f"xip.xlf.{filter_node()}"] = state["vmid"]
+    return start
+
+
+def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state):
+    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error."""
+    start = start_state(state, ring_state, dtc_state)
+
+    # Pre-roll at the integer part of the ring's frequency at vmid, then the channel that it runs at
+    settled, period_vco, last_edge, segments = preroll(
+        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF))), start, "loop_nodes")
+    ratio = PERIOD / period_vco
+    frac = int(round((ratio - N_INT) * 65536))
+    if not 0 <= frac <= 65535:
+        raise spice.SimulationFailed(f"at vmid the ring runs at {ratio:.4f} times the reference, outside "
+                                     f"N = {N_INT} and its fraction")
+    gain = gain_vco(period_vco)
+    vvp = logic_build("transistor", frac, band, gain)
+    print(f"ten_cycle_frac = {frac}")
+    print(f"preroll_segments = {segments}")
+    print(f"preroll_period_ps = {period_vco * 1e12:.3f}")
+
+    plan = ten_cycle_plan(period_vco, last_edge, N_INT, frac, gain, delay0, lsb)
+    print(f"* ref_d placed on the divider edges within {plan['spread'] * 1e12:.2f} ps", flush=True)
+    references = list(plan["references"])
+    lead_index = plan["aligned"] + LEAD_CYCLE
+    references[lead_index] -= LEAD
+
+    # The reference takes a new phase here, so the bias block and reference buffer start from their own
+    # state at that phase, and every other block from the end of the pre-roll.
+    phase_state = bias_state(vdd, references[0], "loop_bias_phase")
+    for name, value in start_state(phase_state, {}, {}).items():
+        if name.split(".")[:2] in (["xip", "xbias"], ["xip", "xrefbuf"]) or name in ("ref_clk", "ref_in", "ref_source"):
+            settled[name] = value
+
+    stop = plan["divider"][-1] + PERIOD / 4 + STOP_OFFSET
+    controls = {"en": [(0, vdd)], "preset": [(0, vdd), (plan["release"], 0)],
+                "rst_n": [(0, 0), (plan["rst"], vdd)]}
+    netlist = transistor_netlist(vdd, vvp, [references[0] - PERIOD] + references, controls)
+    spice.run(transistor_run(netlist, settled, stop, "loop_transistor"), "loop_transistor", minutes=60)
+
+    t, columns = waves("loop_transistor", TRANSISTOR_PROBES + ["supply"])
+    ref_in, ref_d, fb, vco = columns[:4]
+    bits, ctrl, inner, supply = columns[4:8], columns[8], columns[9], -columns[10]
 
     # Count: ring periods in each divider cycle against the modulus that p held in it
     fb_edges = measure.edges(t, fb, vdd / 2)
-    fb_edges = fb_edges[fb_edges > start]
+    fb_edges = fb_edges[fb_edges > plan["release"]]
+    if fb_edges.size < TRANSISTOR_CYCLES + 1:
+        raise spice.SimulationFailed(f"{fb_edges.size - 1} divider cycles after the release, need {TRANSISTOR_CYCLES}")
+    fb_edges = fb_edges[:TRANSISTOR_CYCLES + 1]
     vco_edges = measure.edges(t, vco, vdd / 2)
     count_error = 0
     for begin, end in zip(fb_edges[:-1], fb_edges[1:]):
         middle = (begin + end) / 2
         modulus = 16 + sum(int(np.interp(middle, t, bit) > vdd / 2) << index for index, bit in enumerate(bits))
         count_error += abs(np.count_nonzero((vco_edges > begin) & (vco_edges <= end)) - modulus)
-    if fb_edges.size - 1 < TRANSISTOR_CYCLES:
-        raise spice.SimulationFailed(f"{fb_edges.size - 1} divider cycles on transistors, need {TRANSISTOR_CYCLES}")
 
-    # Correction: net charge into the filter over the cycle of the planted lead, against the same cycle without it
+    # Phase error of each reference edge after the release
+    ref_d_edges = measure.edges(t, ref_d, vdd / 2)
+    ref_d_edges = ref_d_edges[(ref_d_edges > plan["release"]) & (ref_d_edges < fb_edges[-1] + PERIOD / 2)]
+    errors = measure.phase_errors(ref_d_edges, fb_edges)
+    lead_position = int(np.searchsorted(ref_d_edges, references[lead_index]))
+
+    # Correction: net charge into the filter in the cycle of the planted lead, against the cycles before it
     resistor, c2 = filter_values(bench)
-    begin, end = edges[LEAD_CYCLE] - PERIOD / 4, edges[LEAD_CYCLE] + 3 * PERIOD / 4
-
-    def charge(name):
-        time, (_, _, _, *columns) = waves(name, probes)
-        out, node = columns[4], columns[5]
-        inside = (time >= begin) & (time <= end)
-        through_r = np.trapezoid((out[inside] - node[inside]) / resistor, time[inside])
-        return through_r + c2 * (np.interp(end, time, out) - np.interp(begin, time, out))
-
-    correction = charge("lead") - charge("transistor")
+    charges = []
+    for edge in ref_d_edges[ref_d_edges + 3 * PERIOD / 4 < t[-1]]:
+        begin, end = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+        inside = (t >= begin) & (t <= end)
+        through_r = np.trapezoid((ctrl[inside] - inner[inside]) / resistor, t[inside])
+        charges.append(through_r + c2 * (np.interp(end, t, ctrl) - np.interp(begin, t, ctrl)))
+    charges = np.array(charges)
+    baseline = float(np.median(charges[1:lead_position]))
+    correction = charges[lead_position] - baseline
     correction_sign = 1 if correction < 0 else -1
 
-    ref_d_edges = measure.edges(t, ref_d, vdd / 2)
-    errors = measure.phase_errors(ref_d_edges[ref_d_edges > start], fb_edges)
-    power = measure.mean_power(t, -supply, vdd, fb_edges[2], fb_edges[-1])
-    return count_error, correction_sign, correction, power, errors
-
-
-def fit_ring():
-    """The preset band (nearest the target at mid-window) and a cubic of frequency against ctrl for it."""
-    target = NF * FREF
-
-    # Binary search at mid-window, then the nearer of the two bands around the target
-    middle = {}
-
-    def frequency(band):
-        if band not in middle:
-            middle[band] = ring.tuning([band], [VMID])[0, 0]
-        return middle[band]
-
-    low, high = 0, 15
-    for _ in range(4):
-        half = (low + high) // 2
-        if frequency(half) < target:
-            low = half + 1
-        else:
-            high = half
-    band = min((candidate for candidate in (low - 1, low) if 0 <= candidate <= 15),
-               key=lambda candidate: abs(frequency(candidate) - target))
-    curve = ring.tuning([band], FIT_CONTROLS)[0]
-    tuning = np.polyfit(FIT_CONTROLS, curve, 3)
-    roots = [root.real for root in np.roots(tuning - np.array([0, 0, 0, target]))
-             if abs(root.imag) < 1e-9 and 0.1 < root.real < 0.6]
-    if not roots:
-        raise spice.SimulationFailed(f"band {band} does not reach {target / 1e9:.4f} GHz")
-    control = min(roots, key=lambda root: abs(root - VMID))
-    return band, tuning, control, curve
+    locked = np.delete(errors, lead_position)
+    power = measure.mean_power(t, supply, vdd, fb_edges[0], fb_edges[-1])
+    return {"count_error": count_error, "correction_sign": correction_sign, "correction": correction,
+            "charge_spread": float(np.std(charges[1:lead_position])), "power": power,
+            "lock_error": float(np.max(np.abs(locked))), "lead_error": float(errors[lead_position]),
+            "mean_error": float(np.mean(locked))}
 
 
 def plot(errors, t, ctrl, corner, folder):
@@ -419,15 +685,39 @@ def plot(errors, t, ctrl, corner, folder):
 def main():
     bench = spice.corner()
     vdd = bench["vdd"]
-    band, tuning, control, curve = fit_ring()
-    gain, lsb, first_edge = dtc_gain(vdd)
-    vvp = cosim.build(spice.folder(), N_INT, FRAC, band, int(round(gain * 256)), 0)
+    state = bias_state(vdd)
+    print(f"vmid_v = {state['vmid']:.4f}")
+    band, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state)
+    delay0, lsb, dtc_state = dtc_transfer(vdd)
+
+    def gain_vco(period):
+        return period / lsb
+
+    gain = gain_vco(1 / (NF * FREF))
     print(f"band = {band}")
     print(f"preset_ctrl_v = {control:.4f}")
+    print(f"ring_at_vmid_ghz = {vmid_frequency / 1e9:.4f}")
     print(f"dtc_gain_codes = {gain:.3f}")
     print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
 
-    errors, t, ctrl = settling(vdd, tuning, control, gain, lsb, first_edge, vvp)
+    # The settling run and the runs on transistors go side by side
+    vvp = logic_build("settle", FRAC, band, gain)
+    deck = settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state)
+    settle = spice.start(deck, "loop_settle")
+    try:
+        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state)
+    finally:
+        settle.wait(minutes=60)
+    print(f"lock_error_transistors_ps = {result['lock_error'] * 1e12:.2f}")
+    print(f"mean_error_transistors_ps = {result['mean_error'] * 1e12:.2f}")
+    print(f"lead_error_ps = {result['lead_error'] * 1e12:.2f}")
+    print(f"count_error = {result['count_error']}")
+    print(f"lead_charge_fc = {result['correction'] * 1e15:.3f}")
+    print(f"charge_spread_fc = {result['charge_spread'] * 1e15:.3f}")
+    print(f"correction_sign = {result['correction_sign']}")
+    print(f"power_mw = {result['power'] * 1e3:.3f}")
+
+    errors, t, ctrl = settling_result(vdd)
     if errors.size < LAST_CYCLES + 8:
         raise spice.SimulationFailed(f"settling run gave {errors.size} phase errors")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
@@ -438,15 +728,13 @@ def main():
 
     # Settled means the two halves of the last 64 cycles agree
     print(f"settle_drift_ps = {(np.mean(last[LAST_CYCLES // 2:]) - np.mean(last[:LAST_CYCLES // 2])) * 1e12:.3f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
     if os.environ.get("PORTEM_PLOTS"):
         plot(errors, t, ctrl, bench["name"], os.environ["PORTEM_PLOTS"])
 
-    count_error, correction_sign, correction, power, lock_errors = transistors(vdd, bench, control, gain, lsb, vvp)
-    print(f"lock_error_transistors_ps = {np.mean(np.abs(lock_errors)) * 1e12:.2f}")
-    print(f"count_error = {count_error}")
-    print(f"lead_charge_fc = {correction * 1e15:.3f}")
-    print(f"correction_sign = {correction_sign}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    # The ten-cycle run must start in lock, so a phase error beyond the limit fails the bench
+    if result["lock_error"] > LOCK_LIMIT:
+        raise spice.SimulationFailed(f"the run on transistors left lock: {result['lock_error'] * 1e12:.1f} ps")
 
 
 if __name__ == "__main__":

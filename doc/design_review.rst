@@ -181,3 +181,94 @@ built, and its shortest simulation showed the case worse than stated.
        range, before it keeps a band.
      - not built yet: logic bench cases with a request above the top band
        and with a dead pump
+
+Review after the first loop
+---------------------------
+
+The first loop on transistors was read as a design review reads a design
+(netlists, benches, failure notes and the ring's tuning data), and the plan
+was then reviewed again by hand and with a small script of the closed loop.
+The entries below use the review's numbering. The loop-gain trim (R11 to
+R14), the monitor bench (R15) and the bias filter (R17) come with the logic
+and the model, so they are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - kf runs from -0.46 to -0.63 /V at ss and from -2.4 to -3.3 /V at ff,
+       so with a fixed Icp R of 0.12 V the loop spans about 2 to 16 MHz.
+     - misses bandwidth and phase margin
+     - icp[3:0] trims the pump current after the band search from two
+       counts at two vmid levels.
+     - not built yet: cp bench (current against code), model bandwidth
+       rows, logic bench trim cases
+   * - R12
+     - A trim aimed at the crossover lands the closed-loop bandwidth at 1.6
+       times it, up to 7.5 MHz at ff, and one count at ss is 17% of the
+       count difference.
+     - misses bandwidth
+     - Icp R abs(kf) between 0.066 and 0.11 V on every channel, counts of
+       about 512 cycles, the model locking every integer channel.
+     - not built yet: model bandwidth rows
+   * - R13
+     - ctrl follows vmid through the preset switch and the filter with a
+       time constant of 150 to 500 ns, yet the second count started after
+       64 ns.
+     - misses bandwidth
+     - vmid's source near 300 Ohm and a trim_wait of five time constants.
+     - not built yet: cp or bias bench run through one vstep, logic bench
+   * - R14
+     - One band spans 9% at ss and 66% at ff, so a fixed search threshold
+       flags the ff low channel and passes a request that cannot lock at ss.
+     - false search_fail
+     - search_fail decided after the trim against the kept band's reach.
+     - not built yet: logic bench
+   * - R15
+     - Four bands off is inside one band's reach at tt and ff, so the loop
+       relocks and the monitor never flags.
+     - monitor bench cannot flag
+     - N = 18 with band 15 forced.
+     - not built yet: monitor bench
+   * - R16
+     - CI took about 175 CPU minutes, 95 of them in the loop bench, so on
+       two cores it would pass 120 minutes.
+     - breaks the CI limit
+     - Settling run and runs on transistors side by side, xtrtol=7 in the
+       co-simulated decks, KLU, starts from stored states instead of
+       settling from rest, shorter ring, dtc and mmd benches.
+     - CPU minutes of each bench in the README's run-time table
+   * - R17
+     - The ring current's ripple filter puts about 33 ps rms on the output
+       at ss (bias .noise, estimate).
+     - misses jitter
+     - A filter whose own noise fits a 0.8 ps line.
+     - not built yet: bias .noise in the model bench
+   * - R18
+     - The runs on transistors stopped with "timestep too small" at
+       vpreset#branch, at different times in different runs.
+     - blocks every loop row
+     - Every bench input through 1 kOhm, xtrtol=7, no start under uic (see
+       the failure note on the loop's transistor runs).
+     - loop bench at tt (count_typical, correction_typical, power)
+   * - R19
+     - The co-simulation build and three hand decks named the kit by an
+       absolute path.
+     - CI fails elsewhere
+     - Every kit file from PDK_ROOT through model/kit.py; a missing kit
+       fails with its name.
+     - tests/test_kit.py with the kit name nokit
+   * - R25
+     - The ten-cycle run started out of lock: its ring ran at 181 to 195 ps
+       against a 172 ps fit from an ideal ivco.
+     - count and sign from an unlocked loop
+     - Ring fit from the bias-fed ring, a pre-roll with preset held until
+       the period settles within 0.1%, ref_d placed on the divider edges,
+       and the bench fails when the run's phase error leaves 20 ps.
+     - loop bench at tt (``lock_error_transistors_ps``)

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -47,35 +49,108 @@ def preamble():
 
 def run(deck, name, minutes=30):
     """Run one deck in the bench folder and return its log. Any abort raises, since ngspice still exits 0."""
-    return run_together({name: deck}, minutes)[name]
+    return start(deck, name).wait(minutes)
 
 
 def run_together(decks, minutes=30):
     """Run a few decks {name: text} side by side, one ngspice process each, and return {name: log}."""
-    place = folder()
-    started = {}
-    for name, deck in decks.items():
-        path = place / f"{name}.sp"
-        path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-        started[name] = subprocess.Popen(["ngspice", "-b", str(path)], cwd=place, text=True,
-                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    runs = [start(deck, name) for name, deck in decks.items()]
     logs, failures = {}, []
-    for name, process in started.items():
+    for index, job in enumerate(runs):
         try:
-            text, _ = process.communicate(timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            for other in started.values():
-                other.kill()
-            raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes") from None
-        log = place / f"{name}.log"
-        log.write_text(text)
-        bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]
-        if process.returncode != 0 or bad:
-            failures.append(f"{name}: ngspice failed ({bad[:2] or 'exit code ' + str(process.returncode)}); see {log}")
-        logs[name] = text
+            logs[job.name] = job.wait(minutes)
+        except SimulationFailed as error:
+            if "ran past" in str(error):
+                for other in runs[index + 1:]:
+                    other.process.kill()
+                raise
+            failures.append(str(error))
     if failures:
         raise SimulationFailed("; ".join(failures))
     return logs
+
+
+class Run:
+    """One ngspice process working in the bench folder."""
+
+    def __init__(self, deck, name):
+        self.name = name
+        place = folder()
+        path = place / f"{name}.sp"
+        path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+        self.log = place / f"{name}.log"
+        self.began = time.monotonic()
+        self.process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=place, text=True,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        print(f"* ngspice {name} started", flush=True)
+
+    def wait(self, minutes=30):
+        try:
+            text, _ = self.process.communicate(timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            raise SimulationFailed(f"{self.name}: ngspice ran past {minutes} minutes") from None
+        self.log.write_text(text)
+        print(f"* ngspice {self.name} ended after {time.monotonic() - self.began:.0f} s", flush=True)
+        bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]
+        if self.process.returncode != 0 or bad:
+            raise SimulationFailed(f"{self.name}: ngspice failed "
+                                   f"({bad[:2] or 'exit code ' + str(self.process.returncode)}); see {self.log}")
+        return text
+
+
+def start(deck, name):
+    """Start one deck and return its Run, whose wait() gives the log."""
+    return Run(deck, name)
+
+
+def node_names(netlist, name):
+    """Every node voltage of a netlist (no .control, no .end), from a one-step run that lists them.
+
+    Device-internal nodes (with #) are left out, because .ic cannot set them.
+    """
+    text = run(netlist + "\n.control\ntran 1p 1p 0 1p uic\ndisplay\nquit\n.endc\n", name, minutes=10)
+    return listed_nodes(text, name)
+
+
+def listed_nodes(text, name):
+    """Node voltages in the vector list that ngspice's display prints, device-internal nodes left out."""
+    names = re.findall(r"(?m)^\s+(\S+)\s*: voltage, real", text)
+    names = [node for node in names if "#" not in node]
+    if not names:
+        raise SimulationFailed(f"{name}: ngspice listed no node voltages")
+    return names
+
+
+def snapshot_lines(nodes, table):
+    """.control lines that write every node's voltage at the last time point, one "v(node)[last] = value" a line."""
+    lines = ["let last = length(time) - 1"]
+    for index in range(0, len(nodes), 40):
+        chunk = " ".join(f"v({node})[last]" for node in nodes[index:index + 40])
+        lines.append(f"print {chunk} {'>' if index == 0 else '>>'} {table}")
+    return lines
+
+
+def read_snapshot(path, nodes):
+    """The node voltages that snapshot_lines wrote, as {node: volts}. Fails unless every node is there."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationFailed(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*v\((.+)\)\[last\]\s*=\s*(\S+)\s*", line)
+        if match:
+            values[match[1]] = float(match[2])
+    missing = [node for node in nodes if node.lower() not in {key.lower() for key in values}]
+    if missing:
+        raise SimulationFailed(f"{path} lacks {len(missing)} nodes, among them {missing[:3]}")
+    return values
+
+
+def initial_conditions(values, per_line=12):
+    """.ic lines for {node: volts}."""
+    items = [f"v({node})={value:.9g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line))
 
 
 def read_table(path, columns):
@@ -90,3 +165,9 @@ def read_table(path, columns):
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SimulationFailed(f"{path} holds {data.shape} values, not {columns} vectors")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def cpu_minutes():
+    """CPU time of every ngspice run of this bench so far, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

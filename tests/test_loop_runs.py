@@ -1,0 +1,102 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+PERIOD_VCO = 170.8e-12
+LSB = 1.55e-12
+DELAY0 = 174e-12
+
+# the fraction on which this ring period locks
+FRAC = round((loop.PERIOD / PERIOD_VCO - 23) * 65536)
+
+
+def plan(gain=PERIOD_VCO / LSB, frac=FRAC, last_edge=-2.9e-9):
+    return loop.ten_cycle_plan(PERIOD_VCO, last_edge, 23, frac, gain, DELAY0, LSB)
+
+
+def test_plan_puts_ref_d_on_the_divider_edges():
+    result = plan()
+    references = np.array(result["references"])
+    assert np.allclose(np.diff(references), loop.PERIOD)
+    aligned = references[result["aligned"]:result["aligned"] + result["divider"].size]
+    accumulator, codes = 0, [PERIOD_VCO / LSB]
+    for _ in range(result["divider"].size - 1):
+        accumulator = (accumulator + FRAC) & 0xFFFF
+        codes.append(PERIOD_VCO / LSB * (1 - accumulator / 65536))
+    ref_d = aligned + DELAY0 + np.array(codes) * LSB
+    assert np.max(np.abs(ref_d - result["divider"])) < 0.1e-12
+    assert result["spread"] < 0.1e-12
+
+
+def test_plan_spread_shows_a_wrong_dtc_gain():
+    assert plan(gain=1.05 * PERIOD_VCO / LSB)["spread"] > 3e-12
+
+
+def test_plan_moduli_follow_the_carries():
+    result = plan(frac=49152)
+    assert result["moduli"][:4] == [23, 24, 24, 24]
+    assert np.allclose(np.diff(result["divider"])[:4], np.array([23, 23, 24, 24]) * PERIOD_VCO)
+
+
+def test_plan_releases_before_the_first_aligned_edge():
+    result = plan()
+    assert result["references"][0] >= 0.3e-9
+    assert 0 < result["rst"] < result["release"] < result["divider"][0]
+
+
+def test_next_phase_carries_the_reference_across_runs():
+    assert loop.next_phase(1.2e-9, 8.0373e-9) == pytest.approx(1.2e-9 - 0.0373e-9)
+    assert loop.next_phase(0.5e-9, 4.6e-9) == pytest.approx(3.9e-9)
+
+
+def test_reference_that_starts_high():
+    text = loop.supplies(0.7, [-1.0e-9, 3.0e-9])
+    points = text.split("pwl(")[1]
+    assert points.split()[0:2] == ["+", "0"] and points.split()[2] == "0.7"
+    low = loop.supplies(0.7, [-3.0e-9, 1.0e-9]).split("pwl(")[1].split()
+    assert low[2] == "0"
+
+
+def test_control_input_goes_through_a_resistor():
+    text = loop.control_input("preset", [(0, 0.7), (3e-9, 0)])
+    assert "Rpreset preset_source preset 1000" in text
+    assert "pwl(0 0.7 3.000000e-09 0.7 3.020000e-09 0)" in text
+
+
+def test_listed_nodes_leave_out_internal_nodes():
+    text = ("Here are the vectors currently active:\n"
+            "    xip.xbias.x         : voltage, real, 23 long\n"
+            "    n.xip.xbias.namir#di: voltage, real, 23 long\n"
+            "    xip.xpfd.xsample.x_pm_dffhqnx1_asap7_75t_l%qn.9: voltage, real, 23 long\n"
+            "    vsupply#branch      : current, real, 23 long\n")
+    assert spice.listed_nodes(text, "deck") == ["xip.xbias.x", "xip.xpfd.xsample.x_pm_dffhqnx1_asap7_75t_l%qn.9"]
+    with pytest.raises(spice.SimulationFailed):
+        spice.listed_nodes("no vectors\n", "deck")
+
+
+def test_snapshot_round_trip(tmp_path):
+    table = tmp_path / "state.txt"
+    table.write_text("v(xip.ctrl)[last] = 3.355000e-01\nv(div_clk)[last] = 7.000000e-01\n")
+    values = spice.read_snapshot(table, ["xip.ctrl", "div_clk"])
+    assert values == {"xip.ctrl": 0.3355, "div_clk": 0.7}
+    assert spice.initial_conditions(values) == ".ic v(xip.ctrl)=0.3355 v(div_clk)=0.7"
+    lines = spice.snapshot_lines(["a"] * 41, "state.txt")
+    assert lines[1].endswith("> state.txt") and lines[2].endswith(">> state.txt")
+
+
+def test_snapshot_missing_a_node_fails(tmp_path):
+    table = tmp_path / "state.txt"
+    table.write_text("v(xip.ctrl)[last] = 3.355000e-01\ngarbled line\n")
+    with pytest.raises(spice.SimulationFailed, match="lacks 1 nodes"):
+        spice.read_snapshot(table, ["xip.ctrl", "div_clk"])
+    with pytest.raises(spice.SimulationFailed, match="was not written"):
+        spice.read_snapshot(tmp_path / "absent.txt", ["xip.ctrl"])

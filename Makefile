@@ -37,11 +37,14 @@ hand:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# Committed plots at typical
+# Committed plots at typical, drawn by the ring and loop benches. signoff sim
+# exits non-zero while a row of the bench is unbuilt, so only a missing plot stops here.
 plots:
-	mkdir -p doc
-	PORTEM_PLOTS=$(CURDIR)/doc signoff sim $(CONFIG) ring --corner tt
-	PORTEM_PLOTS=$(CURDIR)/doc signoff sim $(CONFIG) loop --corner tt
+	mkdir -p build/plots
+	-PORTEM_PLOTS=$(CURDIR)/build/plots signoff sim $(CONFIG) ring --corner tt
+	-PORTEM_PLOTS=$(CURDIR)/build/plots signoff sim $(CONFIG) loop --corner tt
+	cp build/plots/ring_tuning_tt.png doc/ring_tuning.png
+	cp build/plots/loop_settling_tt.png doc/loop_settling.png
 
 tables:
 	python3 tools/tables.py

@@ -9,7 +9,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import dtc as dtc_bench  # noqa: E402
 from model import cosim, measure, spice  # noqa: E402
 
 FREF = 250e6
@@ -21,8 +23,9 @@ FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# Steps of 4 ps and more aborted the settling run ("timestep too small")
-SETTLE_STEP = 3e-12
+# Steps of 3 ps and more aborted the settling run at some corner ("timestep
+# too small"); the runs on transistors never did at 2 ps.
+SETTLE_STEP = 2e-12
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLE = 6
 LEAD = 20e-12
@@ -45,7 +48,7 @@ SETTLED = 1e-3
 # last step, so stop times sit off that grid.
 STOP_OFFSET = 37.3e-12
 
-# The DTC's first edge from its operating point matches the next one within
+# The DTC's first edge from a settled start matches the next one within
 # 0.05 ps at tt, so its transfer is read from the first edge.
 DTC_WINDOW = 1.2e-9
 
@@ -189,11 +192,6 @@ def waves(name, vectors):
     return spice.read_table(spice.folder() / f"{name}.txt", len(vectors))
 
 
-def within(values, prefix):
-    """A state {node: volts} of the blocks, named as inside the instance prefix (xip. or none)."""
-    return {prefix + node: value for node, value in values.items()}
-
-
 def bias_state(vdd, phase=REF_START, name="loop_bias"):
     """Reference buffer, bias block and pump settled with the reference running, as node voltages at a time
     whose next rising reference edge comes phase later.
@@ -316,34 +314,57 @@ def fit_ring(vdd, state):
         raise spice.SimulationFailed(f"band {band} does not reach {target / 1e9:.4f} GHz inside the fit")
     control = min(roots, key=lambda root: abs(root - vmid))
 
-    # The ring and divider at vmid, where preset holds ctrl, to start the runs on transistors
+    # The ring and divider at vmid, where preset holds ctrl, to start the runs on transistors. Newton finds
+    # no operating point with the divider in, so this run starts under uic, and only its ring, output
+    # buffer and divider nodes are kept.
     _, ring_state = ring_runs(vdd, state, band, [vmid], "ring_state", snapshot=True)
     return band, tuning, control, float(np.polyval(tuning, vmid)), ring_state
 
 
+def dtc_rest(vdd, code):
+    """The dtc bench's rest levels for a code, named as in the loop's decks, the detector at rest."""
+    names = {"in": "ref_clk", "out": "ref_d"}
+    levels = {"up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
+    for name, level in dtc_bench.rest_levels(vdd, code, Path(spice.environment("SIGNOFF_NETLIST"))).items():
+        if name in names:
+            levels[names[name]] = level
+        elif name.startswith("xdut."):
+            levels["xdtc." + name[len("xdut."):]] = level
+        elif re.fullmatch(r"k\d", name):
+            levels["cb" + name[1:]] = level
+        elif re.fullmatch(r"c\d", name):
+            levels[name] = level
+    return levels
+
+
 def dtc_transfer(vdd):
     """Delay from ref_in to ref_d at codes 0 and 255, through the reference buffer and the DTC loaded by the
-    detector, and every node at the end, which starts the DTC and detector in the runs on transistors."""
+    detector, and every node at the end, which starts the DTC and detector in the runs on transistors.
+
+    Newton finds no operating point for the DTC and detector at ff, and a
+    settled start (optran) ran for minutes at ff, so each run starts from the
+    dtc bench's rest levels under uic and settles for REF_START before the
+    reference edge."""
     stop = REF_START + DTC_WINDOW
-    deck = ["* dtc transfer for the loop preset", spice.preamble(), supplies(vdd, [REF_START]),
-            "xrefbuf ref_in ref_clk vdd vss refbuf",
-            "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
-            "xpfd ref_d vss up upb dn dnb early vdd vss pfd"]
-    for bit in range(8):
-        deck.append(f"Vcode{bit} cb{bit} 0 0")
-        deck.append(f"xrestore_c{bit} vss vdd_logic cb{bit} c{bit} {INVERTER}")
-    netlist = "\n".join(deck)
-    nodes = spice.node_names(netlist, "loop_dtc_nodes")
-    deck = [netlist, ".control"]
+    decks, nodes = {}, None
     for code in (0, 255):
+        deck = ["* dtc transfer for the loop preset", spice.preamble(), supplies(vdd, [REF_START]),
+                "xrefbuf ref_in ref_clk vdd vss refbuf",
+                "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
+                "xpfd ref_d vss up upb dn dnb early vdd vss pfd"]
         for bit in range(8):
-            deck.append(f"alter vcode{bit} dc={0 if code >> bit & 1 else vdd}")
-        deck += [f"tran 1p {stop:.6e} 0 1p", f"wrdata dtc_{code}.txt v(ref_in) v(ref_d)"]
+            deck.append(f"Vcode{bit} cb{bit} 0 {0 if code >> bit & 1 else vdd}")
+            deck.append(f"xrestore_c{bit} vss vdd_logic cb{bit} c{bit} {INVERTER}")
+        netlist = "\n".join(deck)
+        if nodes is None:
+            nodes = spice.node_names(netlist, "loop_dtc_nodes")
+        control = [".control", f"tran 1p {stop:.6e} 0 1p uic",
+                   f"wrdata dtc_{code}.txt v(ref_in) v(ref_d)"]
         if code == 255:
-            deck += spice.snapshot_lines(nodes, "dtc_state.txt")
-        deck.append("destroy all")
-    deck += ["quit", ".endc"]
-    spice.run("\n".join(deck), "loop_dtc")
+            control += spice.snapshot_lines(nodes, "dtc_state.txt")
+        decks[f"loop_dtc{code}"] = "\n".join([netlist, spice.initial_conditions(dtc_rest(vdd, code)), *control,
+                                              "quit", ".endc"])
+    spice.run_together(decks)
     delays = {}
     for code in (0, 255):
         t, (reference, delayed) = waves(f"dtc_{code}", ["ref_in", "ref_d"])
@@ -584,7 +605,7 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_s
     """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error."""
     start = start_state(state, ring_state, dtc_state)
 
-    # Pre-roll at the integer part of the ring's frequency at vmid, then the channel that it runs at
+    # Pre-roll with the divider counting N_INT, then the channel on which the ring locks with ctrl at vmid
     settled, period_vco, last_edge, segments = preroll(
         vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF))), start, "loop_nodes")
     ratio = PERIOD / period_vco

@@ -6,8 +6,8 @@ Portem synthesises 4.5 to 7.0 GHz from a 250 MHz reference on ASAP7 at
 N from 18 to 28. A first-order accumulator sets the divider's ratio to N or
 N + 1 each cycle, and the DTC delays each reference edge by the accumulator's
 residue times the DTC gain, so the detector sees almost none of the divider's
-quantisation error. This issue of the datasheet covers the first closed loop:
-every analog block exists as a transistor circuit and the modulator exists as
+quantisation error. So far the datasheet covers the first closed loop: every
+analog block exists as a transistor circuit and the modulator exists as
 logic. Calibration, the monitor and the register block do not exist yet.
 
 Top level
@@ -100,13 +100,18 @@ The README holds the table of results, with the run that made each figure.
 Every figure comes from the schematic with junction areas and 0.15 fF of
 wire on each local net, unless it says estimate.
 
-Known limits of this issue
---------------------------
+Known limits
+------------
 
 * The ring's fractional gain spans -0.52 to -3.0 /V over the corners (ring
   bench), so the loop's bandwidth moves far more than the 3.5 to 7 MHz that
   the specification allows. The model's bandwidth rows are not built yet.
 * The bias block's ripple filter adds an estimated 33 ps rms of jitter at ss
   (bias noise estimate). The filter must be redesigned.
-* The DTC is not monotonic at ss and ff (dtc bench, one step at the 191 to
-  192 carry), which per-stage LMS does not correct.
+* The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff
+  (dtc bench), so it is not strictly monotonic there. At tt and ss it is.
+* The ring draws its fixed current from the bias block's switched-capacitor
+  reference, which takes about 0.1 us to recover from a disturbance. A jump
+  of 0.6 ns in the reference's phase moved the ring's period by 1% within
+  14 ns (loop bench development run at tt, schematic), so a reference that
+  jumps in phase will pull the loop.

@@ -43,13 +43,17 @@ steps violent, and it also explains the start out of lock:
 Fix
 ---
 
-* No run on transistors starts under ``uic``. The IP's first state is put
+* No run of the whole IP starts under ``uic``. Its first state is put
   together from the blocks' own runs: bias block, pump and reference buffer
   from a 248 ns settling at the reference phase of the run's start, the ring
   and divider from a run of the bias-fed ring, the DTC and detector from the
   DTC transfer run, ctrl and the filter at vmid. With all of them held,
   ngspice finds the operating point that it could not find from the bias
-  state alone.
+  state alone. The ring-and-divider run and the DTC runs themselves start
+  under ``uic`` (Newton finds no operating point for the divider, nor for
+  the DTC with its detector at ff), and only their own blocks' nodes are
+  kept. The DTC runs settle for 1.2 ns before the reference edge, and their
+  delay matches that of a run from a settled state within 0.01 ps at tt.
 * A pre-roll with preset held and the logic in reset runs from that state
   until the ring's period in the second half of a segment is within 0.1% of
   the first half's. Each segment and the ten-cycle run start from every node
@@ -65,11 +69,14 @@ Fix
 Settling run step
 -----------------
 
-The settling run keeps a 3 ps step. Larger steps aborted it with
-"timestep too small" at the first divider edge (1.6 ns) for 10 ps, at 11 to
-31 ns for 4 to 7 ps. At 10 ps the abort stayed with xtrtol 7 or 1, minbreak
-1e-13, the logic's inputs held still (no events), slower bridge edges, 20 fF
-on every bench input, a slower edge-source output, gear integration, xmu of
-0.45 and 0.3, rshunt and itl4=100; cshunt of 1e-17 only moved it to 5.6 ns.
-The cause is not found, so the step stays at the value that ran through at
-every corner.
+The settling run (behavioural ring and divider, everything else on
+transistors, the logic co-simulated) had used a 3 ps step. Larger steps
+aborted it with "timestep too small" at the first divider edge (1.6 ns) for
+10 ps, and at 11 to 31 ns for 4 to 7 ps. At 10 ps the abort stayed with
+xtrtol 7 or 1, minbreak 1e-13, the logic's inputs held still (no events),
+slower bridge edges, 20 fF on every bench input, a slower edge-source
+output, gear integration, xmu of 0.45 and 0.3, rshunt and itl4=100; cshunt of
+1e-17 only moved it to 5.6 ns, and a softer modulus input of the edge source
+to 3.4 ns. Then 4 ps aborted at tt at 293 ns, and 3 ps at ff at 185 ns. The
+cause is not found. The settling run now takes a 2 ps step, at which none of
+the runs on transistors has aborted.

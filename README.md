@@ -28,46 +28,44 @@ gain and the ring's range do not move with the resistor and capacitor spread.
 ## Results
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
-on each local net) in `signoff run signoff/portem.toml`, run whole by
-`.ci/run` in a fresh clone, unless it says estimate. The loop's settling run
-uses one behavioural edge source for ring and divider, fitted to the ring
-bench at the same corner; every other block is transistors.
+on each local net), from `signoff sim signoff/portem.toml BENCH --corner C`
+run for each bench at each corner on the code of this landing (the runs that
+`make bench` starts), unless it says estimate. `signoff run` in CI runs the
+same benches on the same code.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| range_low, lowest frequency (at most 4.5 GHz) | 4.160 GHz | 3.754 GHz | 4.431 GHz | ring |
-| range_high, highest frequency (at least 7.0 GHz) | 9.434 GHz | 7.600 GHz | 12.05 GHz | ring |
+| range_low, lowest frequency (at most 4.5 GHz) | 4.161 GHz | 3.757 GHz | 4.431 GHz | ring |
+| range_high, highest frequency (at least 7.0 GHz) | 9.434 GHz | 7.602 GHz | 12.05 GHz | ring |
 | band_overlap (at least 3%) | 18.8% | 3.99% | 42.9% | ring |
-| ring fractional gain | -1.40 to -1.51 /V | -0.52 to -0.59 /V | -2.82 to -3.00 /V | ring |
-| dtc_range (at least 222 ps) | 394.7 ps | 599.1 ps | 258.7 ps | dtc |
-| DTC LSB | 1.548 ps | 2.349 ps | 1.015 ps | dtc |
+| ring fractional gain | -1.40 to -1.51 /V | -0.53 to -0.59 /V | -2.82 to -3.00 /V | ring |
+| dtc_range (at least 222 ps) | 394.8 ps | 600.9 ps | 258.7 ps | dtc |
+| DTC LSB | 1.548 ps | 2.356 ps | 1.015 ps | dtc |
 | divider_speed, margin over 1.1 x ring top (at least 0%) | 62.5% | 50.0% | 62.5% | mmd |
 | divider_low, miscounts at the ring's bottom (0) | 0 | 0 | 0 | mmd |
-| settling error, last 64 cycles (at most 20 ps) | 5.32 ps | 2.65 ps | not reached | loop, settling run |
-| count_typical, count_error (0) | not measured | not measured | not measured | loop, 10 cycles on transistors |
-| correction_typical, correction_sign (+1) | not measured | not measured | not measured | loop, 10 cycles on transistors |
-| power, power_mw (at most 32 mW) | not measured | | | loop, 10 cycles on transistors |
+| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.07 ps | 5.38 ps | 3.15 ps | loop, settling run |
+| count_typical and count_corners, count error (0) | 0 | 0 | 0 | loop, ten cycles on transistors |
+| correction_typical and correction_corners, correction sign (+1) | +1 | +1 | +1 | loop, ten cycles on transistors |
+| power, power_mw (at most 32 mW, held at tt) | 8.73 mW | 8.15 mW | 8.85 mW | loop, ten cycles on transistors |
+| phase error on transistors, largest (bench fails above 20 ps) | 5.35 ps | 4.06 ps | 4.70 ps | loop, ten cycles on transistors |
 
-The loop bench exits non-zero when any of its ngspice runs aborts, and in
-the CI run every corner had one: at tt and ss a run on transistors stopped
-with "timestep too small", at ff the DTC preset run did. So signoff took no
-figure from the loop at any corner, the settling errors above come from the
-bench's log, and lock_typical, count_typical, correction_typical and power
-stand in `signoff/pending` with the loop's corner rows (failure note on the
-loop's transistor runs). A development run of the same decks at tt, with an
-older ring preset, went through: nine divider cycles all counted right, the
-planted 20 ps reference lead moved the filter's charge by -0.78 fC against the
-same run without it (correction sign +1), and the IP drew 8.1 mW. The settling run starts with the divider edge set 100 ps
-behind the delayed reference; the first measured error is smaller (55.7 ps
-at tt) because the pump moves ctrl by about 14 mV from its operating point
-before the first edge. The last 64 cycles at tt hold a mean error of 5.3 ps
-with a spread of 1.1 ps rms, where the divider alone would leave a sawtooth
-of one ring period (172 ps). The model, monitor, logic and flow rows are not
-built yet and stand in `signoff/pending`.
-
-The plots below are drawn from the CI run's data: the ring bench at tt
-(every band over the control window) and the loop bench's settling run at
-tt (phase error at the detector's inputs and ctrl).
+The loop bench makes two runs side by side at each corner. The settling run
+starts at N = 23 + 19661/65536 from the preset band, DTC gain, accumulator
+and ctrl with the divider edge 100 ps behind the delayed reference, and runs
+80 reference cycles. Ring and divider are one behavioural edge source fitted
+to the ring fed by the bias block at that corner; every other block is
+transistors and the modulator is co-simulated. The divider alone would leave
+a sawtooth of one ring period (171 ps), so the small errors above show the
+DTC cancelling it. The second run is ten reference cycles on transistors
+alone, started in lock. The IP starts from node voltages of its blocks' own
+runs, a pre-roll with preset held runs until the ring's period settles
+within 0.1%, and the ten cycles run on the channel on which the loop locks
+with ctrl at vmid, with ref_d placed on the divider's edges. A reference edge
+planted 20 ps early makes the pump pull ctrl down by 0.73 fC at tt
+against a spread of 0.029 fC in the cycles before it, which with the
+ring's negative gain raises the frequency. The failure note on the loop's
+transistor runs tells why the first loop's runs on transistors aborted and
+started out of lock.
 
 ![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
 ![settling run at tt, loop bench, schematic with a behavioural ring and divider](doc/loop_settling.png)
@@ -75,7 +73,9 @@ tt (phase error at the detector's inputs and ctrl).
 The bias block's ring current carries an estimated 33 ps rms of jitter at ss
 from its own ripple filter (estimate from simulated sensitivities and
 device noise, `tools/bias_noise.py`), far above the 5 ps limit. The filter
-must be redesigned before the jitter row can be met.
+must be redesigned before the jitter row can be met. The model, the
+loop-gain trim, the monitor, the logic beyond the modulator and the flow are
+not built yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -96,24 +96,33 @@ Run the tests (the measurement and logic tests, then `signoff run` on
     make test
 
 `.ci/run` installs what the project uses and then runs `make all` and
-`make test`. One bench at one corner is `make bench BENCH=ring CORNER=ss`.
+`make test`. One bench at one corner is `make bench BENCH=ring CORNER=ss`,
+and a hand deck of benches/ runs at typical with `make hand DECK=cp_compliance`.
 
 ## Run times
 
-Wall time of each bench at each corner in the CI run, with `signoff run`
-using all 8 cores of the machine, so twelve benches ran side by side
-(design review R6). The loop bench runs its two final runs on transistors side
-by side, so it uses two cores at the end.
+Wall and CPU minutes of each bench at each corner, from the runs of the
+results table on a machine of 8 cores that other runs shared. Every ngspice
+run is single-threaded; the mmd bench runs its two walks at the ring's bottom
+side by side, and the loop bench its settling run beside the runs on
+transistors. Every bench prints a line as each ngspice run starts and ends.
 
-| bench | tt | ss | ff |
+| bench | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring | 7.5 min | 7.6 min | 7.6 min |
-| dtc | 6.3 min | 7.5 min | 10.3 min |
-| mmd | 10.4 min | 11.7 min | 9.7 min |
-| loop | 46 min, aborted near the end | 43 min, aborted | 6 min, aborted |
+| ring | 2.1 / 2.1 | 2.1 / 2.1 | 2.3 / 2.3 |
+| dtc | 2.9 / 2.9 | 3.3 / 3.3 | 2.5 / 2.5 |
+| mmd | 5.3 / 7.4 | 6.1 / 8.3 | 5.1 / 7.2 |
+| loop | 41.6 / 40.1 | 40.6 / 39.2 | 42.9 / 41.4 |
 
-The whole of `.ci/run` took 46.6 minutes. On a machine with two cores the benches
-queue, and CI would take about three times as long.
+The three loop runs went side by side while the host took 29% of the
+machine's time away (steal, as top reported it), and CPU minutes here grow
+with such load: an earlier run of the loop bench, the same but for a 160 ns
+bias settling, took 25.5, 24.9 and 26.9 CPU minutes at tt, ss and ff. The
+loop bench's budget is 30 CPU minutes a corner, so the loaded runs above
+exceed it and the earlier ones do not. With the figures of the table the
+whole `signoff run` takes about 159 CPU minutes, under the 180 that keeps CI
+within 120 minutes on a machine of two cores, with little to spare when the
+host is loaded.
 
 ## Layout of the project
 
@@ -122,8 +131,8 @@ queue, and CI would take about three times as long.
 | circuits/ | one subcircuit a file; mmd.sp and portem.sp are the levels above |
 | benches/ | the benches that signoff runs, and plain decks for hand checks |
 | rtl/ | the modulator and the co-simulation wrapper |
-| model/ | measurement code, ngspice runs, the ring's tuning, the co-simulation build |
-| tools/ | the kit's gm/ID and delay tables (doc/tables/) |
+| model/ | measurement code, ngspice runs, the ring's tuning, the kit's files, the co-simulation build |
+| tools/ | the kit's gm/ID and delay tables (doc/tables/), the bias noise estimate |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the design review, failure notes, estimates and plots |
-| tests/ | measurement and logic tests |
+| doc/ | the datasheet, the design review, failure notes, estimates and plots |
+| tests/ | measurement, bench and logic tests |

@@ -84,3 +84,8 @@ checked before the stage-3 cell is trimmed again. Raising the stage-3 cell by
 about 1% would clear ff but raise the DNL at the 63 to 64 carry at tt above
 1 LSB, because the first stage-3 unit still weighs about 2% more than the
 third.
+
+The doubt is settled. Started from a settled state (note on the dtc bench's
+uic start), the bench gives at ss a range of 600.9 ps, an LSB of 2.356 ps, a
+DNL of 0.64 LSB and a step of +0.64 LSB at the 191 to 192 carry, so the DTC
+is monotonic at ss. At ff the step stays at -0.0065 LSB (6.6 fs).

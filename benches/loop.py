@@ -48,8 +48,9 @@ SETTLED = 1e-3
 # last step, so stop times sit off that grid.
 STOP_OFFSET = 37.3e-12
 
-# The DTC's first edge from a settled start matches the next one within
-# 0.05 ps at tt, so its transfer is read from the first edge.
+# The DTC's first edge, 1.2 ns after a start from its rest levels, matches the
+# edge of a settled start within 0.01 ps at tt, so its transfer is read from
+# the first edge.
 DTC_WINDOW = 1.2e-9
 
 CONTROL_RESISTANCE = 1e3
@@ -352,9 +353,7 @@ def dtc_transfer(vdd):
                 "xrefbuf ref_in ref_clk vdd vss refbuf",
                 "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
                 "xpfd ref_d vss up upb dn dnb early vdd vss pfd"]
-        for bit in range(8):
-            deck.append(f"Vcode{bit} cb{bit} 0 {0 if code >> bit & 1 else vdd}")
-            deck.append(f"xrestore_c{bit} vss vdd_logic cb{bit} c{bit} {INVERTER}")
+        deck.append(static_bits("c", code, 8, vdd))
         netlist = "\n".join(deck)
         if nodes is None:
             nodes = spice.node_names(netlist, "loop_dtc_nodes")
@@ -514,8 +513,8 @@ def preroll(vdd, vvp, start, probe_name):
     """Preset held and the logic in reset, in segments that each start from the last one's end, until the
     ring's period in the second half of a segment is within SETTLED of the first half's.
 
-    Returns the last state, the ring's period, the last divider edge and the
-    first rising reference edge, both in the time of the run that takes over.
+    Returns the last state, the ring's period, the last divider edge in the
+    time of the run that takes over, and the number of segments run.
     """
     controls = {"en": [(0, vdd)], "preset": [(0, vdd)], "rst_n": [(0, 0)]}
     phase = REF_START
@@ -639,7 +638,7 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_s
     spice.run(transistor_run(netlist, settled, stop, "loop_transistor"), "loop_transistor", minutes=60)
 
     t, columns = waves("loop_transistor", TRANSISTOR_PROBES + ["supply"])
-    ref_in, ref_d, fb, vco = columns[:4]
+    _, ref_d, fb, vco = columns[:4]
     bits, ctrl, inner, supply = columns[4:8], columns[8], columns[9], -columns[10]
 
     # Count: ring periods in each divider cycle against the modulus that p held in it

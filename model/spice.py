@@ -17,6 +17,10 @@ class SimulationFailed(RuntimeError):
     pass
 
 
+class TimedOut(SimulationFailed):
+    pass
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -59,11 +63,11 @@ def run_together(decks, minutes=30):
     for index, job in enumerate(runs):
         try:
             logs[job.name] = job.wait(minutes)
+        except TimedOut:
+            for other in runs[index + 1:]:
+                other.process.kill()
+            raise
         except SimulationFailed as error:
-            if "ran past" in str(error):
-                for other in runs[index + 1:]:
-                    other.process.kill()
-                raise
             failures.append(str(error))
     if failures:
         raise SimulationFailed("; ".join(failures))
@@ -89,7 +93,7 @@ class Run:
             text, _ = self.process.communicate(timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             self.process.kill()
-            raise SimulationFailed(f"{self.name}: ngspice ran past {minutes} minutes") from None
+            raise TimedOut(f"{self.name}: ngspice ran past {minutes} minutes") from None
         self.log.write_text(text)
         print(f"* ngspice {self.name} ended after {time.monotonic() - self.began:.0f} s", flush=True)
         bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]

@@ -272,3 +272,63 @@ and the model, so they are not built yet and stand in ``signoff/pending``.
        the period settles within 0.1%, ref_d placed on the divider edges,
        and the bench fails when the run's phase error leaves 20 ps.
      - loop bench at tt (``lock_error_transistors_ps``)
+
+Review of the phase-error monitor
+---------------------------------
+
+The phase-error monitor was added to the plan before its design, and one
+more reviewer worked cases by hand from the kit's cell netlists and timing
+tables. Of its five entries only R22's register clock and watchdog are
+built so far, in the logic. The monitor itself (``circuits/pem.sp``, its
+logic and its bench) is not built yet, so the rest stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The later edge reached 16 clock pins through an AND two taps after
+       the earlier edge entered the line, and the sign flop was clocked by
+       the first tap, so +5 ps and -5 ps both read +2 taps and any error
+       under one tap read 0.
+     - reading meaningless in lock
+     - One signed line started by up through an offset of eight taps and
+       sampled by dn through matched cells, the zero code measured at each
+       corner, and the sampling edge dithered in quarter taps.
+     - not built yet: pem bench, code against known errors of both signs
+   * - R21
+     - With one inverting stage a tap, the taps rest at 1010..., and every
+       flipped pair keeps the count of ones at 8.
+     - count stuck at 8
+     - Odd taps re-inverted, so the code is a true thermometer.
+     - not built yet: pem bench code sweep
+   * - R22
+     - With the reference stopped, everything on ref_clk freezes, lock
+       stays high and the registers cannot be read. With the divider
+       stopped, every read returns the last code from lock.
+     - lost reference or divider goes unseen
+     - Registers on bus_clk, a watchdog on div_clk that raises
+       loss_of_lock and ref_lost, and a fresh bit that toggles on every
+       sample of the monitor.
+     - logic bench case on loss and return of the reference; the fresh bit
+       is not built yet
+   * - R23
+     - The whole monitor, about 460 devices with its flip-flops, would
+       double the settling run's CPU time.
+     - breaks the CI limit
+     - Only its input gates and their first fan-out load up and dn in the
+       pfd and cp benches and the settling run.
+     - not built yet: README CPU table once the monitor exists
+   * - R24
+     - A loaded tap is 6.7 ps at ff and 11.7 ps at ss, so 16 taps span
+       95 ps at ff and a limit in taps has no fixed meaning.
+     - misses range at ff
+     - 24 taps, and a cal mode that runs the line as a ring counted by the
+       frequency monitor.
+     - not built yet: pem bench range at ff, logic bench cal case

@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/portem.toml
 RTL := rtl/modulator.sv rtl/portem_cosim.sv
 
-.PHONY: all rtl test loop bench hand plots tables clean
+.PHONY: all rtl test loop bench hand plots tables edge_rings clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ plots:
 
 tables:
 	python3 tools/tables.py
+
+# Ring cases of the logic bench (tests/cases/ring_C.json), from a ring bench run at each corner
+edge_rings:
+	for corner in tt ss ff; do signoff sim $(CONFIG) ring --corner $$corner --out build/edge_ring_$$corner || exit 1; done
+	python3 tools/edge_rings.py build/edge_ring_tt build/edge_ring_ss build/edge_ring_ff
 
 clean:
 	rm -rf build

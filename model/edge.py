@@ -1,0 +1,1037 @@
+"""Edge-by-edge loop: the analog loop in Python around portem_logic under cocotb."""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+TOPLEVEL = "edge_top"
+
+REFERENCE_PERIOD = 4e-9
+SETTLED_ERROR = 20e-12
+SETTLED_CYCLES = 64
+
+# Register addresses
+CONTROL, N_INT, FRAC, FORCE, TRIM_WAIT, GAIN_INIT, MU = 0, 1, 2, 3, 4, 5, 6
+MON_LENGTH, MON_LOW, MON_HIGH, TRIM_TARGET = 7, 8, 9, 10
+STATUS, SETTINGS, TRIM_COUNTS, MON_COUNT, GAINS = 16, 17, 18, 19, 20
+
+# Control and status bits
+ENABLE, BAND_FORCE, ICP_FORCE, LMS_ENABLE = 1, 2, 4, 8
+LOCK, LOSS_OF_LOCK, REF_LOST, CAL_FAIL, SEARCH_FAIL, TRIM_FAIL, MON_FLAG = 1, 2, 4, 8, 16, 32, 64
+
+
+ANALOG_OUTPUTS = ("band", "icp", "preset", "vstep", "bias_enable")
+
+
+class EdgeError(RuntimeError):
+    pass
+
+
+@dataclass
+class Parameters:
+    corner: str = "tt"
+    vdd: float = 0.7
+    res_scale: float = 1.0
+    cap_scale: float = 1.0
+    reference_period: float = REFERENCE_PERIOD
+
+    # Ring tuning, frequency[band][control] in Hz at the listed ctrl voltages
+    ring_controls: list = field(default_factory=lambda: [0.25, 0.30667, 0.36333, 0.42])
+    ring_frequency: list = field(default_factory=list)
+
+    # DTC delay of each code over code 0 (s); empty means ideal steps of dtc_lsb
+    dtc_delay: list = field(default_factory=list)
+    dtc_lsb: float = 1.55e-12
+    dtc_intrinsic: float = 40e-12
+
+    # Detector and pump
+    pump_unit: float = 8e-6
+    pump_step: float = 1.15
+    pump_scale: float = 1.0
+    pump_mismatch: float = 0.0
+    reset_pulse: float = 50e-12
+    dead_zone: float = 0.0
+    compliance_margin: float = 0.05
+
+    # Filter and preset
+    filter_resistance: float = 3e3
+    filter_c1: float = 50e-12
+    filter_c2: float = 4e-12
+    preset_resistance: float = 300.0
+    vmid_low: float = 0.30
+    vmid_high: float = 0.38
+
+    # Sampler
+    sampler_offset: float = 0.0
+    sampler_delay: float = 25e-12
+
+    # Divider output high time, in ring periods
+    divider_high: int = 8
+
+    bus_period: float = 10e-9
+
+    def to_json(self):
+        return json.dumps(asdict(self))
+
+    @classmethod
+    def from_dict(cls, values):
+        known = {item.name for item in fields(cls)}
+        unknown = set(values) - known
+        if unknown:
+            raise EdgeError(f"unknown parameters: {sorted(unknown)}")
+        return cls(**values)
+
+    def pump_current(self, icp):
+        """Icp(icp) = 8 uA x 1.15^icp, from vdd/2 over an ideal resistor, so Icp R holds over res_scale."""
+        return self.pump_unit * self.pump_step ** icp * (self.vdd / 0.7) / self.res_scale * self.pump_scale
+
+    def vmid(self, vstep):
+        return (self.vmid_high if vstep else self.vmid_low) * self.vdd / 0.7
+
+    def dtc(self, code):
+        if self.dtc_delay:
+            return self.dtc_intrinsic + self.dtc_delay[code]
+        return self.dtc_intrinsic + self.dtc_lsb * code
+
+
+def ring_case(path):
+    """Ring tuning and DTC table of a stored case (tests/cases/ring_*.json)."""
+    data = json.loads(Path(path).read_text())
+    for key in ("corner", "vdd", "res_scale", "cap_scale", "ring_controls", "ring_frequency"):
+        if key not in data:
+            raise EdgeError(f"{path}: no {key}")
+    frequency = np.asarray(data["ring_frequency"], dtype=float)
+    if frequency.shape != (16, len(data["ring_controls"])) or not np.all(frequency > 0):
+        raise EdgeError(f"{path}: ring_frequency must be 16 bands of positive frequencies")
+    keys = {"corner", "vdd", "res_scale", "cap_scale", "ring_controls", "ring_frequency", "dtc_lsb", "dtc_delay"}
+    return Parameters(**{key: value for key, value in data.items() if key in keys})
+
+
+class Ring:
+    """Frequency against ctrl for each band: a cubic through the measured points, straight beyond them."""
+
+    def __init__(self, controls, frequency):
+        self.low, self.high = float(controls[0]), float(controls[-1])
+        self.polynomials = []
+        degree = min(3, len(controls) - 1)
+        for row in frequency:
+            coefficients = np.polyfit(controls, row, degree)
+            slopes = np.polyder(coefficients)
+            ends = [(float(np.polyval(coefficients, x)), float(np.polyval(slopes, x))) for x in (self.low, self.high)]
+            self.polynomials.append(([float(c) for c in coefficients], [float(c) for c in slopes], ends))
+
+    def frequency(self, band, control):
+        """Frequency (Hz) and its slope (Hz/V)."""
+        coefficients, slopes, ends = self.polynomials[band]
+        if control < self.low:
+            value, slope = ends[0]
+            return max(value + slope * (control - self.low), 1e9), slope
+        if control > self.high:
+            value, slope = ends[1]
+            return max(value + slope * (control - self.high), 1e9), slope
+        value = 0.0
+        for c in coefficients:
+            value = value * control + c
+        slope = 0.0
+        for c in slopes:
+            slope = slope * control + c
+        return value, slope
+
+
+class Trajectory:
+    """v(t) = a + b t + sum of c exp(s t), for ctrl (v2) and the C1 node (v1), from the segment start."""
+
+    __slots__ = ("a2", "b2", "terms2", "a1", "b1", "terms1")
+
+    def value(self, t):
+        v2 = self.a2 + self.b2 * t
+        for c, s in self.terms2:
+            v2 += c * math.exp(s * t)
+        v1 = self.a1 + self.b1 * t
+        for c, s in self.terms1:
+            v1 += c * math.exp(s * t)
+        return v1, v2
+
+    def integral(self, t):
+        """Integral of ctrl from the segment start."""
+        total = self.a2 * t + 0.5 * self.b2 * t * t
+        for c, s in self.terms2:
+            total += c * math.expm1(s * t) / s
+        return total
+
+
+class Filter:
+    """Pump into ctrl: C2 to ground, R in series with C1, and the preset path to vmid."""
+
+    def __init__(self, parameters):
+        self.r = parameters.filter_resistance * parameters.res_scale
+        self.c1 = parameters.filter_c1 * parameters.cap_scale
+        self.c2 = parameters.filter_c2 * parameters.cap_scale
+        self.rs = parameters.preset_resistance
+        self.total = self.c1 + self.c2
+        self.tau = self.r * self.c1 * self.c2 / self.total
+
+        # Preset: two real poles of the R C1 C2 network loaded by Rs
+        a, b, g = 1 / (self.r * self.c1), 1 / (self.r * self.c2), 1 / (self.rs * self.c2)
+        trace, determinant = -(a + b + g), a * g
+        root = math.sqrt(trace * trace - 4 * determinant)
+        self.a = a
+        self.poles = ((trace + root) / 2, (trace - root) / 2)
+
+    def trajectory(self, v1, v2, current, preset, vmid):
+        path = Trajectory()
+        if not preset:
+            charge = self.c1 * v1 + self.c2 * v2
+            difference = v2 - v1
+            final = current * self.tau / self.c2
+            decay = difference - final
+            path.a2 = (charge + self.c1 * final) / self.total
+            path.a1 = (charge - self.c2 * final) / self.total
+            path.b2 = path.b1 = current / self.total
+            path.terms2 = ((self.c1 * decay / self.total, -1 / self.tau),)
+            path.terms1 = ((-self.c2 * decay / self.total, -1 / self.tau),)
+            return path
+
+        final = vmid + current * self.rs
+        e1, e2 = v1 - final, v2 - final
+        s1, s2 = self.poles
+        alpha1 = (e2 - e1 - s2 * e1 / self.a) / (s1 - s2)
+        alpha2 = e1 / self.a - alpha1
+        path.a1 = path.a2 = final
+        path.b1 = path.b2 = 0.0
+        path.terms2 = ((alpha1 * (self.a + s1), s1), (alpha2 * (self.a + s2), s2))
+        path.terms1 = ((alpha1 * self.a, s1), (alpha2 * self.a, s2))
+        return path
+
+
+@dataclass
+class Scenario:
+    name: str = "run"
+    duration: float = 20e-6
+    reset_release: float = 37e-9
+    registers: dict = field(default_factory=dict)
+    control: int = ENABLE | LMS_ENABLE
+    enable_at: float = 0.2e-6
+    writes: list = field(default_factory=list)
+    reads: list = field(default_factory=list)
+    reference_stops: list = field(default_factory=list)
+    changes: list = field(default_factory=list)
+    poll_interval: float = 256e-9
+    poll_addresses: list = field(default_factory=lambda: [STATUS, SETTINGS])
+    start_control: float = 0.0
+
+    @classmethod
+    def from_dict(cls, values):
+        values = dict(values)
+        values["registers"] = {int(key): value for key, value in values.get("registers", {}).items()}
+        return cls(**values)
+
+
+class Stimulus:
+    """Bit fields of edge_top's stimulus vector."""
+
+    REF, DIV, EARLY, RESET_N, SELECT, WRITE = 0, 1, 2, 3, 4, 5
+    ADDRESS, DATA = 6, 11
+    WIDTH = 43
+
+
+def observed(word):
+    """Fields of edge_top's observe vector: {lock, bias_enable, vstep, preset, icp, band, code, p}."""
+    return {
+        "p": word & 15,
+        "code": word >> 4 & 255,
+        "band": word >> 12 & 15,
+        "icp": word >> 16 & 15,
+        "preset": word >> 20 & 1,
+        "vstep": word >> 21 & 1,
+        "bias_enable": word >> 22 & 1,
+        "lock": word >> 23 & 1,
+    }
+
+
+class Loop:
+    """The analog loop, stepped from one edge that the logic sees to the next.
+
+    step(outputs) takes the logic's outputs as they stand after the last edge and returns
+    (time, stimulus, sample_bus) for the next edge, or None at the end of the run.
+    """
+
+    def __init__(self, parameters, scenario):
+        self.parameters = parameters
+        self.scenario = scenario
+        if len(parameters.ring_frequency) != 16:
+            raise EdgeError("the ring table needs 16 bands")
+        self.ring = Ring(parameters.ring_controls, parameters.ring_frequency)
+        self.filter = Filter(parameters)
+        self.period = parameters.reference_period
+        self.ceiling = parameters.vdd - parameters.compliance_margin
+        self.floor = parameters.compliance_margin
+
+        # Analog state
+        self.now = 0.0
+        self.v1 = self.v2 = scenario.start_control
+        self.phase = 0.0
+        self.cycles = 0.0
+        self.outputs = {"p": 7, "code": 0, "band": 0, "icp": 0, "preset": 0, "vstep": 0, "bias_enable": 0, "lock": 0}
+        self.pump_current = 0.0
+        self.pump_ceiling = False
+        self.segment_start = 0.0
+        self.path = None
+        self.frequency = 0.0
+        self.slope = 0.0
+        self.path_control = 0.0
+
+        # Divider
+        self.div_level = 0
+        self.modulus = 16 + self.outputs["p"]
+        self.last_div_rise = -1.0
+
+        # Detector and pump
+        self.up = self.dn = False
+        self.up_on = self.dn_on = False
+        self.up_set = self.dn_set = 0.0
+        self.resetting = False
+        self.pair_cycle = None
+
+        # Reference and sampler
+        self.reference_index = 0
+        self.next_reference = self._reference_after(0.0)
+        self.cycle = -1
+        self.samples = {}
+        self.early = 0
+        self.early_next = 0
+
+        # Internal events: name -> time
+        self.events = {"ref_rise": self.next_reference, "reset_release": scenario.reset_release}
+        self.changes = sorted(scenario.changes)
+
+        # Bus
+        self.stimulus = 0
+        self.bus_queue = []
+        self.bus_busy_until = 0.0
+        self.bus_steps = []
+        self.bus_pending_read = None
+        self.reads = []
+        self.enable_time = None
+        self.ratio = 23 + 0 / 65536
+        self.registers = {N_INT: 23, FRAC: 0}
+        for address, value in sorted(scenario.registers.items()):
+            self.write(scenario.reset_release + 20e-9, address, value)
+        self.write(scenario.enable_at, CONTROL, scenario.control, enable=True)
+        for moment, address, value in scenario.writes:
+            self.write(moment, address, value)
+        for moment, address in scenario.reads:
+            self.read(moment, address)
+        self.next_poll = scenario.enable_at + scenario.poll_interval if scenario.poll_interval > 0 else math.inf
+        self.status = -1
+        self.settings = -1
+
+        # Record, one row a reference cycle
+        self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "icp", "code", "p", "lock",
+                                             "preset", "status", "cycles", "ratio")}
+        self.unknowns = 0
+        self._new_segment()
+
+    # Reference
+
+    def _reference_after(self, moment):
+        """The first reference edge at or after moment that no stop holds back."""
+        index = max(math.ceil((moment - 1e-15) / self.period), 0)
+        edge = index * self.period
+        for start, end in self.scenario.reference_stops:
+            if start <= edge < end:
+                edge = math.ceil(end / self.period) * self.period
+        return edge
+
+    # Bus
+
+    def write(self, moment, address, value, enable=False):
+        self.bus_queue.append((moment, "write", address, value, enable))
+
+    def read(self, moment, address):
+        self.bus_queue.append((moment, "read", address, 0, False))
+
+    def _schedule_bus(self):
+        """Turn the first due operation into stimulus steps on falling edges of bus_clk."""
+        if self.bus_steps or not self.bus_queue:
+            return
+        self.bus_queue.sort(key=lambda item: item[0])
+        moment, kind, address, value, enable = self.bus_queue[0]
+        if moment > self.now:
+            return
+        self.bus_queue.pop(0)
+        bus = self.parameters.bus_period
+        first = math.floor(max(self.now, self.bus_busy_until) / bus + 1) * bus
+        select = 1 << Stimulus.SELECT | address << Stimulus.ADDRESS
+        if kind == "write":
+            select |= 1 << Stimulus.WRITE | (value & 0xFFFFFFFF) << Stimulus.DATA
+            self.bus_steps = [(first, select, None), (first + bus, 0, ("written", address, value, enable))]
+        else:
+            self.bus_steps = [(first, select, None), (first + bus, 0, None), (first + 2 * bus, None, address)]
+        self.bus_busy_until = self.bus_steps[-1][0] + bus
+
+    def bus_value(self, value):
+        """Read data sampled at the end of a read."""
+        moment, address = self.bus_pending_read
+        self.bus_pending_read = None
+        self.reads.append((moment, address, value))
+        if address == STATUS:
+            self.status = value
+        elif address == SETTINGS:
+            self.settings = value
+
+    # Analog segments
+
+    def _current(self):
+        p = self.parameters
+        icp = p.pump_current(self.outputs["icp"])
+        current = 0.0
+        if self.up_on:
+            current -= icp * (1 + p.pump_mismatch / 2)
+        if self.dn_on:
+            current += icp * (1 - p.pump_mismatch / 2)
+        if (current > 0 and self.v2 >= self.ceiling) or (current < 0 and self.v2 <= self.floor):
+            current = 0.0
+        return current
+
+    def _new_segment(self):
+        self.pump_current = self._current()
+        self.segment_start = self.now
+        self.path = self.filter.trajectory(self.v1, self.v2, self.pump_current, self.outputs["preset"],
+                                           self.parameters.vmid(self.outputs["vstep"]))
+        self.path_control = self.v2
+        if self.outputs["bias_enable"]:
+            self.frequency, self.slope = self.ring.frequency(self.outputs["band"], self.v2)
+        else:
+            self.frequency, self.slope = 0.0, 0.0
+
+        # Short segments while the pump runs, so ctrl stops near a rail
+        if self.pump_current != 0.0:
+            self.events["tick"] = self.now + 0.5e-9
+        else:
+            self.events.pop("tick", None)
+
+    def _phase_gain(self, t):
+        """Ring cycles from the segment start to t after it."""
+        return self.frequency * t + self.slope * (self.path.integral(t) - self.path_control * t)
+
+    def _crossing(self, target):
+        """Time after the segment start at which the ring gains target cycles."""
+        if self.frequency <= 0.0:
+            return math.inf
+        t = target / self.frequency
+        for _ in range(8):
+            _, v2 = self.path.value(t)
+            rate = self.frequency + self.slope * (v2 - self.path_control)
+            step = (self._phase_gain(t) - target) / max(rate, 1e8)
+            t -= step
+            if abs(step) < 1e-16:
+                break
+        return max(t, 0.0)
+
+    def _advance(self, moment):
+        t = moment - self.segment_start
+        gained = self._phase_gain(t)
+        self.phase += gained
+        self.cycles += gained
+        self.v1, self.v2 = self.path.value(t)
+        self.now = moment
+        self.segment_start = moment
+        self.path = self.filter.trajectory(self.v1, self.v2, self.pump_current, self.outputs["preset"],
+                                           self.parameters.vmid(self.outputs["vstep"]))
+        self.path_control = self.v2
+        if self.outputs["bias_enable"]:
+            self.frequency, self.slope = self.ring.frequency(self.outputs["band"], self.v2)
+
+    # Detector
+
+    def _detector(self, up_edge):
+        """A rising edge of ref_d (up_edge) or fb into the tristate detector."""
+        if self.resetting:
+            return
+        if up_edge:
+            self.up, self.up_set = True, self.now
+        else:
+            self.dn, self.dn_set = True, self.now
+        dead = self.parameters.dead_zone
+        name = "up_on" if up_edge else "dn_on"
+        if dead > 0:
+            self.events[name] = self.now + dead
+        elif up_edge:
+            self.up_on = True
+        else:
+            self.dn_on = True
+        if self.up and self.dn:
+            self.resetting = True
+            self.events["pfd_reset"] = self.now + self.parameters.reset_pulse
+            if self.pair_cycle is not None:
+                self.record["phase_error"][self.pair_cycle] = self.dn_set - self.up_set
+
+    # Events
+
+    def step(self, outputs):
+        """Take the logic's outputs, run to the next edge that the logic sees, and return it."""
+        if outputs != self.outputs:
+            previous = self.outputs
+            self.outputs = dict(outputs)
+            if self.outputs["bias_enable"] and not previous["bias_enable"]:
+                self.phase = 0.0
+                self.modulus = 16 + self.outputs["p"]
+            if any(outputs[key] != previous[key] for key in ANALOG_OUTPUTS):
+                self._new_segment()
+
+        while True:
+            self._schedule_bus()
+            name, moment = self._next_event()
+            if moment > self.scenario.duration:
+                return None
+            self._advance(moment)
+            visible = self._handle(name)
+            if visible:
+                return visible
+
+    def _next_event(self):
+        name, moment = min(self.events.items(), key=lambda item: item[1])
+        if self.bus_steps:
+            if self.bus_steps[0][0] < moment:
+                name, moment = "bus", self.bus_steps[0][0]
+        elif self.bus_queue:
+            due = min(item[0] for item in self.bus_queue)
+            if due < moment:
+                name, moment = "bus_due", max(due, self.now)
+        if self.next_poll < moment:
+            name, moment = "poll", self.next_poll
+        if self.changes and self.changes[0][0] < moment:
+            name, moment = "change", self.changes[0][0]
+        if self.frequency > 0.0:
+            target = (self.parameters.divider_high if self.div_level else self.modulus) - self.phase
+            crossing = self.now + self._crossing(max(target, 0.0))
+            if crossing < moment:
+                name, moment = "divider", crossing
+        return name, moment
+
+    def _handle(self, name):
+        p = self.parameters
+        if name == "divider":
+            if self.div_level:
+                self.div_level = 0
+                self.modulus = 16 + self.outputs["p"]
+                self._set(Stimulus.DIV, 0)
+            else:
+                self.div_level = 1
+                self.phase -= self.modulus
+                self.last_div_rise = self.now
+                self._detector(up_edge=False)
+                self._new_segment()
+                self._set(Stimulus.DIV, 1)
+            return self._visible()
+
+        if name == "ref_rise":
+            self._reference_rise()
+            self._set(Stimulus.REF, 1)
+            return self._visible()
+
+        if name == "ref_fall":
+            del self.events["ref_fall"]
+            self._set(Stimulus.REF, 0)
+            return self._visible()
+
+        if name == "ref_d":
+            del self.events["ref_d"]
+            self.pair_cycle = self.cycle
+            self._detector(up_edge=True)
+            self._new_segment()
+            resolved = self.samples.pop(self.cycle - 1, None)
+            if resolved is not None and resolved != self.early:
+                self.events["early"] = self.now + p.sampler_delay
+                self.early_next = resolved
+            return None
+
+        if name == "sample":
+            del self.events["sample"]
+            self.samples[self.cycle] = self.div_level
+            return None
+
+        if name == "early":
+            del self.events["early"]
+            self.early = self.early_next
+            self._set(Stimulus.EARLY, self.early)
+            return self._visible()
+
+        if name in ("up_on", "dn_on"):
+            del self.events[name]
+            if name == "up_on" and self.up:
+                self.up_on = True
+            if name == "dn_on" and self.dn:
+                self.dn_on = True
+            self._new_segment()
+            return None
+
+        if name == "pfd_reset":
+            del self.events["pfd_reset"]
+            self.up = self.dn = self.up_on = self.dn_on = self.resetting = False
+            self.events.pop("up_on", None)
+            self.events.pop("dn_on", None)
+            self._new_segment()
+            return None
+
+        if name == "tick":
+            self._new_segment()
+            return None
+
+        if name == "bus_due":
+            return None
+
+        if name == "reset_release":
+            del self.events["reset_release"]
+            self._set(Stimulus.RESET_N, 1)
+            return self._visible()
+
+        if name == "poll":
+            for address in self.scenario.poll_addresses:
+                self.read(self.now, address)
+            self.next_poll = self.now + self.scenario.poll_interval
+            return None
+
+        if name == "change":
+            _, key, value = self.changes.pop(0)
+            setattr(self.parameters, key, value)
+            self._new_segment()
+            return None
+
+        if name == "bus":
+            moment, stimulus, action = self.bus_steps.pop(0)
+            if stimulus is not None:
+                mask = (1 << Stimulus.WIDTH) - (1 << Stimulus.SELECT)
+                self.stimulus = (self.stimulus & ~mask) | stimulus
+            if isinstance(action, tuple):
+                _, address, value, enable = action
+                self.registers[address] = value
+                if address in (N_INT, FRAC):
+                    self.ratio = self.registers[N_INT] + self.registers[FRAC] / 65536
+                if enable and value & ENABLE and self.enable_time is None:
+                    self.enable_time = moment
+            if isinstance(action, int):
+                self.bus_pending_read = (moment, action)
+                return self.now, self.stimulus, True
+            return self._visible()
+
+        raise EdgeError(f"unknown event {name}")
+
+    def _reference_rise(self):
+        p = self.parameters
+        self.cycle += 1
+        self.events["ref_fall"] = self.now + self.period / 2
+        following = self._reference_after(self.now + self.period * 0.999)
+        self.events["ref_rise"] = following
+
+        code = self.outputs["code"]
+        delay = p.dtc(code)
+        self.events["ref_d"] = self.now + delay
+        self.events["sample"] = self.now + delay + p.sampler_offset
+
+        record = self.record
+        record["time"].append(self.now)
+        record["phase_error"].append(math.nan)
+        record["ctrl"].append(self.v2)
+        record["band"].append(self.outputs["band"])
+        record["icp"].append(self.outputs["icp"])
+        record["code"].append(code)
+        record["p"].append(self.outputs["p"])
+        record["lock"].append(self.outputs["lock"])
+        record["preset"].append(self.outputs["preset"])
+        record["status"].append(self.status)
+        record["cycles"].append(self.cycles)
+        record["ratio"].append(self.ratio)
+
+    def _set(self, bit, level):
+        if level:
+            self.stimulus |= 1 << bit
+        else:
+            self.stimulus &= ~(1 << bit)
+
+    def _visible(self):
+        return self.now, self.stimulus, False
+
+    def result(self, cpu_seconds=0.0, events=0):
+        arrays = {name: np.asarray(values, dtype=float) for name, values in self.record.items()}
+        reads = np.asarray(self.reads, dtype=float).reshape(-1, 3)
+        return Record(arrays=arrays, reads=reads, enable_time=self.enable_time if self.enable_time is not None else math.nan,
+                      unknowns=self.unknowns, cpu_seconds=cpu_seconds, events=events,
+                      parameters=asdict(self.parameters), name=self.scenario.name)
+
+
+@dataclass
+class Record:
+    arrays: dict
+    reads: np.ndarray
+    enable_time: float
+    unknowns: int = 0
+    cpu_seconds: float = 0.0
+    events: int = 0
+    parameters: dict = field(default_factory=dict)
+    name: str = ""
+
+    def __getattr__(self, name):
+        arrays = self.__dict__.get("arrays", {})
+        if name in arrays:
+            return arrays[name]
+        raise AttributeError(name)
+
+    def save(self, path):
+        meta = {"enable_time": self.enable_time, "unknowns": self.unknowns, "cpu_seconds": self.cpu_seconds,
+                "events": self.events, "parameters": self.parameters, "name": self.name}
+        np.savez(path, reads=self.reads, meta=json.dumps(meta), **self.arrays)
+
+    @classmethod
+    def load(cls, path):
+        with np.load(path) as data:
+            meta = json.loads(str(data["meta"]))
+            arrays = {name: data[name] for name in data.files if name not in ("reads", "meta")}
+            return cls(arrays=arrays, reads=data["reads"], **meta)
+
+    def read_values(self, address):
+        """(time, value) of every bus read of one register."""
+        rows = self.reads[self.reads[:, 1] == address] if self.reads.size else self.reads
+        return rows[:, 0], rows[:, 2].astype(np.int64)
+
+    def last(self, address):
+        times, values = self.read_values(address)
+        if values.size == 0:
+            raise EdgeError(f"{self.name}: register {address} was never read")
+        return int(values[-1])
+
+
+# Runs under cocotb
+
+def _simulation_folder(folder):
+    if folder is not None:
+        return Path(folder)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "edge"
+    return ROOT / "build" / "edge"
+
+
+def sources(rtl=None):
+    """The logic's modules (the co-simulation wrapper left out) and edge_top."""
+    folder = Path(rtl) if rtl is not None else ROOT / "rtl"
+    modules = [path for path in sorted(folder.glob("*.sv")) if path.name != "portem_cosim.sv"]
+    if not (folder / "portem_logic.sv").exists():
+        raise EdgeError(f"{folder} holds no portem_logic.sv")
+    return modules + [ROOT / "tb" / "edge_top.sv"]
+
+
+def build(folder=None, rtl=None):
+    """Compile edge_top and the logic into folder/sim, and return the runner."""
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("iverilog") is None:
+        raise EdgeError("iverilog is not installed")
+    folder = _simulation_folder(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    log = folder / "build.log"
+    try:
+        runner.build(sources=[str(path) for path in sources(rtl)], hdl_toplevel=TOPLEVEL,
+                     build_dir=str(folder / "sim"), timescale=("1ps", "1ps"), always=True, log_file=str(log))
+    except (subprocess.CalledProcessError, SystemExit, RuntimeError) as error:
+        text = log.read_text()[-2000:] if log.exists() else ""
+        raise EdgeError(f"the logic did not compile: {error}\n{text}") from None
+    return runner
+
+
+def run(parameters, scenario, folder=None, runner=None):
+    """Run one scenario of the loop with portem_logic in Icarus and return its Record."""
+    folder = _simulation_folder(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if runner is None:
+        runner = build(folder)
+    job = folder / f"{scenario.name}.json"
+    output = folder / f"{scenario.name}.npz"
+    if output.exists():
+        output.unlink()
+    job.write_text(json.dumps({"parameters": asdict(parameters), "scenario": asdict(scenario),
+                               "output": str(output)}))
+    environment = {"PORTEM_EDGE_JOB": str(job),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT)] + [entry for entry in sys.path if entry])}
+    log = folder / f"{scenario.name}.log"
+    runner.test(test_module="model.edge_cocotb", hdl_toplevel=TOPLEVEL, build_dir=str(folder / "sim"),
+                test_dir=str(folder), extra_env=environment, results_xml=str(folder / f"{scenario.name}.xml"),
+                log_file=str(log))
+    if not output.exists():
+        tail = log.read_text()[-3000:] if log.exists() else ""
+        raise EdgeError(f"{scenario.name}: the cocotb run left no record\n{tail}")
+    return Record.load(output)
+
+
+async def drive(dut, parameters, scenario):
+    """The cocotb side: one Timer a logic edge, outputs read once the edge has settled."""
+    from cocotb.triggers import ReadOnly, Timer
+
+    loop = Loop(parameters, scenario)
+    stimulus, observe, read_data = dut.stimulus, dut.observe, dut.bus_read_data
+    stimulus.value = 0
+    await ReadOnly()
+    outputs = dict(loop.outputs)
+    now = 0
+    events = 0
+    began = time.process_time()
+    while True:
+        step = loop.step(outputs)
+        if step is None:
+            break
+        moment, word, sample = step
+        target = max(round(moment * 1e12), now + 1)
+        await Timer(target - now, unit="ps")
+        now = target
+        stimulus.value = word
+        await ReadOnly()
+        events += 1
+        value = observe.value
+        if value.is_resolvable:
+            outputs = observed(value.to_unsigned())
+        else:
+            loop.unknowns += 1
+        if sample:
+            data = read_data.value
+            loop.bus_value(data.to_unsigned() if data.is_resolvable else -1)
+    return loop.result(time.process_time() - began, events)
+
+
+def run_python(parameters, scenario, logic):
+    """Run the loop against a logic written in Python (see IdealLogic), without a simulator."""
+    loop = Loop(parameters, scenario)
+    outputs = dict(loop.outputs)
+    events = 0
+    began = time.process_time()
+    while True:
+        step = loop.step(outputs)
+        if step is None:
+            break
+        moment, word, sample = step
+        outputs = logic.edge(moment, word)
+        events += 1
+        if sample:
+            loop.bus_value(logic.read_data)
+    return loop.result(time.process_time() - began, events)
+
+
+class IdealLogic:
+    """Modulator with a fixed band, icp and DTC gain: a stand-in for portem_logic in quick checks."""
+
+    def __init__(self, n_int, frac, band, icp, gain, acc=0):
+        self.n_int, self.frac, self.gain = n_int, frac, gain
+        self.acc = acc
+        self.carry = 0
+        self.previous = 0
+        self.read_data = 0
+        self.outputs = {"p": n_int - 16, "code": self._code(), "band": band, "icp": icp, "preset": 0,
+                        "vstep": 0, "bias_enable": 1, "lock": 1}
+
+    def _code(self):
+        return min(int(self.gain * (65536 - self.acc) / 65536 + 0.5), 255)
+
+    def edge(self, moment, word):
+        div = word >> Stimulus.DIV & 1
+        if div and not self.previous:
+            total = self.acc + self.frac
+            self.carry, self.acc = total >> 16, total & 0xFFFF
+            self.outputs = dict(self.outputs, p=self.n_int - 16 + self.carry, code=self._code())
+        self.previous = div
+        return dict(self.outputs)
+
+
+# Figures of a record
+
+def settled_windows(error, cycles=SETTLED_CYCLES):
+    """Mean abs phase error of every run of `cycles` consecutive cycles, NaN where a cycle has no pair."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < cycles:
+        raise EdgeError(f"phase-error record of {error.size} cycles is shorter than one window of {cycles}")
+    magnitude = np.abs(error)
+    sums = np.convolve(np.nan_to_num(magnitude, nan=np.inf), np.ones(cycles), mode="valid")
+    return sums / cycles
+
+
+def lock_time(time_s, error, start, released, limit=SETTLED_ERROR, cycles=SETTLED_CYCLES):
+    """Time from start to the end of the first window of `cycles` cycles after preset release
+    whose mean abs phase error is under limit, or NaN if none is."""
+    time_s = np.asarray(time_s, dtype=float)
+    error = np.asarray(error, dtype=float)
+    released = np.asarray(released, dtype=bool)
+    if time_s.shape != error.shape or time_s.shape != released.shape:
+        raise EdgeError("time, phase error and release flags differ in length")
+    if not np.all(np.diff(time_s) > 0):
+        raise EdgeError("reference times are not increasing")
+    means = settled_windows(error, cycles)
+    window_released = np.convolve(released.astype(float), np.ones(cycles), mode="valid") == cycles
+    good = np.flatnonzero((means < limit) & window_released & (time_s[:means.size] >= start))
+    if good.size == 0:
+        return math.nan
+    return time_s[good[0] + cycles - 1] - start
+
+
+def lock_time_us(record):
+    """Cold start: enable to a 64-cycle mean abs phase error under 20 ps, search and trim included."""
+    if not math.isfinite(record.enable_time):
+        raise EdgeError(f"{record.name}: the enable write never happened")
+    return lock_time(record.time, record.phase_error, record.enable_time, record.preset == 0) * 1e6
+
+
+def residues(p, ratio):
+    """Accumulator residue of each cycle, rebuilt from the carries in p."""
+    p = np.asarray(p, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    n_int = np.floor(ratio)
+    fraction = ratio - n_int
+    carries = p + 16 - n_int
+    if np.any((carries != 0) & (carries != 1)):
+        raise EdgeError("p holds moduli other than n_int and n_int + 1")
+    drift = np.cumsum(fraction - carries)
+    return drift - np.floor(drift.min() * 65536) / 65536
+
+
+def dtc_gain(record, parameters, cycles=4096):
+    """Least-squares slope of the DTC's delay against the delay that cancels the residue, (1 - r) Tvco."""
+    if record.time.size < cycles + 1:
+        raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} that the gain is fitted on")
+    codes = record.code[-cycles:].astype(int)
+    ratio = record.ratio[-cycles:]
+    if np.ptp(ratio) != 0:
+        raise EdgeError(f"{record.name}: the ratio changed inside the gain window")
+    period = parameters.reference_period / ratio[0]
+    delay = np.array([parameters.dtc(code) for code in codes])
+    wanted = (1 - residues(record.p[-cycles:], ratio)) * period
+    if np.ptp(wanted) < 0.25 * period:
+        raise EdgeError(f"{record.name}: the residue spans too little of a period to fit a gain")
+    slope = np.polyfit(wanted, delay, 1)[0]
+    return slope
+
+
+def lms_error_pct(record, parameters, cycles=4096):
+    """DTC gain error against the ideal at the end of the record, in percent."""
+    return (dtc_gain(record, parameters, cycles) - 1) * 100
+
+
+def spur_dbc(time_error, f0, lowest_bin=8):
+    """Worst tone of a time-error sequence sampled once a reference cycle, in dBc at the carrier f0.
+
+    A sinusoidal time error of amplitude A phase-modulates the carrier by beta = 2 pi f0 A, and each
+    sideband then stands at beta / 2 against it: spur_dbc = 20 log10(2 pi f0 A / 2). A flat-top window
+    keeps A within 0.01 dB wherever the tone falls between bins. Bins below lowest_bin hold the
+    window's own leakage from the removed mean and trend and are left out.
+    """
+    x = np.asarray(time_error, dtype=float)
+    if x.ndim != 1 or x.size < 1024:
+        raise EdgeError(f"time-error record of {x.size} samples is too short for a spur (at least 1024)")
+    if not np.all(np.isfinite(x)):
+        raise EdgeError("time-error record holds non-finite values")
+    if not (np.isfinite(f0) and f0 > 0):
+        raise EdgeError(f"carrier frequency {f0} is not positive")
+    n = np.arange(x.size)
+    x = x - np.polyval(np.polyfit(n, x, 1), n)
+    a = [0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368]
+    phase = 2 * np.pi * n / (x.size - 1)
+    window = sum((-1) ** k * a[k] * np.cos(k * phase) for k in range(5))
+    spectrum = np.abs(np.fft.rfft(x * window)) * 2 / window.sum()
+    amplitude = spectrum[lowest_bin:].max()
+    if amplitude <= 0:
+        return -math.inf
+    return 20 * math.log10(math.pi * f0 * amplitude)
+
+
+def output_time_error(record, cycles):
+    """Time error of the ring's output at the last `cycles` reference edges (s), from its phase there."""
+    if record.time.size < cycles:
+        raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} of the spur window")
+    ratio = record.ratio[-cycles:]
+    if np.ptp(ratio) != 0:
+        raise EdgeError(f"{record.name}: the ratio changed inside the spur window")
+    phase = record.cycles[-cycles:]
+    f0 = ratio[0] / record.parameters.get("reference_period", REFERENCE_PERIOD)
+    drift = phase - phase[0] - ratio[0] * np.arange(cycles)
+    return -drift / f0, f0
+
+
+def record_spur_dbc(record, cycles=8192):
+    """Worst fractional spur of the output over the last `cycles` reference cycles."""
+    error, f0 = output_time_error(record, cycles)
+    return spur_dbc(error, f0)
+
+
+def monitor_readings(record, mon_length, lock_start):
+    """mon_count readings whose whole window lay in lock after lock_start, and the mon_flag of each."""
+    times, counts = record.read_values(MON_COUNT)
+    status_times, status = record.read_values(STATUS)
+    span = mon_length * record.parameters.get("reference_period", REFERENCE_PERIOD)
+    readings = []
+    for index in range(1, counts.size):
+        if counts[index] != counts[index - 1] and times[index - 1] - span >= lock_start:
+            later = status_times >= times[index]
+            flag = bool(status[later][0] & MON_FLAG) if later.any() else False
+            readings.append((times[index], int(counts[index]), flag))
+    return readings
+
+
+def monitor_figures(record, mon_length=4096):
+    """monitor_error_pct (largest reading error against mon_length x the true ratio) and monitor_false_flags."""
+    locked = np.flatnonzero(record.lock > 0)
+    if locked.size == 0:
+        raise EdgeError(f"{record.name}: lock never asserted, so the monitor has no reading in lock")
+    readings = monitor_readings(record, mon_length, record.time[locked[0]])
+    if not readings:
+        raise EdgeError(f"{record.name}: no monitor reading fell wholly in lock")
+    true = mon_length * record.ratio[-1]
+    error = max(abs(count - true) / true * 100 for _, count, _ in readings)
+    flags = sum(flag for _, _, flag in readings)
+    return error, flags, len(readings)
+
+
+# Plans the model bench calls
+
+def cold_start_scenario(n_int, frac, duration, name="cold_start", mon_window_pct=0.05, registers=None):
+    """Reset, registers, enable, then run for duration after enable, with mon_count polled too."""
+    true = 4096 * (n_int + frac / 65536)
+    settings = {N_INT: n_int, FRAC: frac,
+                MON_LOW: int(math.floor(true * (1 - mon_window_pct / 100))),
+                MON_HIGH: int(math.ceil(true * (1 + mon_window_pct / 100)))}
+    settings.update(registers or {})
+    scenario = Scenario(name=name, registers=settings, poll_addresses=[STATUS, SETTINGS, MON_COUNT])
+    scenario.duration = scenario.enable_at + duration
+    return scenario
+
+
+def figures(parameters, n_int=23, frac=19661, folder=None):
+    """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds."""
+    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6), folder)
+    error, flags, readings = monitor_figures(record)
+    return {"lock_time_us": lock_time_us(record),
+            "lms_error_pct": lms_error_pct(record, parameters),
+            "spur_dbc": record_spur_dbc(record),
+            "monitor_error_pct": error,
+            "monitor_false_flags": flags,
+            "monitor_readings": readings,
+            "cpu_seconds": record.cpu_seconds,
+            "unknowns": record.unknowns}
+
+
+def channel_lock(parameters, n_int, frac=0, folder=None, duration=25e-6):
+    """Cold start on one channel: band and icp that the logic chose, ctrl at lock and the lock time."""
+    record = run(parameters, cold_start_scenario(n_int, frac, duration, name=f"channel_{n_int}_{frac}"), folder)
+    settings = record.last(SETTINGS)
+    tail = slice(-256, None)
+    return {"band": settings & 15, "icp": settings >> 4 & 15,
+            "ctrl": float(np.mean(record.ctrl[tail])),
+            "lock": bool(record.lock[-1]),
+            "lock_time_us": lock_time_us(record),
+            "status": record.last(STATUS),
+            "cpu_seconds": record.cpu_seconds}

@@ -1010,9 +1010,9 @@ def cold_start_scenario(n_int, frac, duration, name="cold_start", mon_window_pct
     return scenario
 
 
-def figures(parameters, n_int=23, frac=19661, folder=None):
+def figures(parameters, n_int=23, frac=19661, folder=None, runner=None):
     """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds."""
-    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6), folder)
+    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6), folder, runner)
     error, flags, readings = monitor_figures(record)
     return {"lock_time_us": lock_time_us(record),
             "lms_error_pct": lms_error_pct(record, parameters),
@@ -1024,9 +1024,10 @@ def figures(parameters, n_int=23, frac=19661, folder=None):
             "unknowns": record.unknowns}
 
 
-def channel_lock(parameters, n_int, frac=0, folder=None, duration=25e-6):
+def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6):
     """Cold start on one channel: band and icp that the logic chose, ctrl at lock and the lock time."""
-    record = run(parameters, cold_start_scenario(n_int, frac, duration, name=f"channel_{n_int}_{frac}"), folder)
+    scenario = cold_start_scenario(n_int, frac, duration, name=f"channel_{n_int}_{frac}")
+    record = run(parameters, scenario, folder, runner)
     settings = record.last(SETTINGS)
     tail = slice(-256, None)
     return {"band": settings & 15, "icp": settings >> 4 & 15,

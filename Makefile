@@ -1,21 +1,34 @@
 CORNER ?= tt
 CONFIG := signoff/portem.toml
-RTL := rtl/modulator.sv rtl/portem_cosim.sv
+RTL := $(wildcard rtl/*.sv)
+LOGIC := $(filter-out rtl/portem_cosim.sv,$(RTL))
 
-.PHONY: all rtl test loop bench hand plots tables clean
+.PHONY: all rtl reset_test test loop bench hand plots tables clean
 
 all: rtl
 
-# Logic: compile for co-simulation and check that it synthesises
-rtl: build/rtl/portem_cosim.vvp build/rtl/synth.log
+# Logic: compile the top and the co-simulation wrapper, and check that the top synthesises
+rtl: build/rtl/portem_logic.vvp build/rtl/portem_cosim.vvp build/rtl/synth.log
+
+build/rtl/portem_logic.vvp: $(LOGIC)
+	mkdir -p build/rtl
+	iverilog -g2012 -s portem_logic -o $@ $(LOGIC)
 
 build/rtl/portem_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s portem_cosim -o $@ $(RTL)
 
-build/rtl/synth.log: $(RTL)
+build/rtl/synth.log: $(LOGIC)
 	mkdir -p build/rtl
-	yosys -q -l $@ -p "read_slang rtl/modulator.sv --top modulator; synth -top modulator; check -assert; stat"
+	yosys -q -l $@ -p "read_slang $(LOGIC) --top portem_logic; synth -top portem_logic; check -assert; stat"
+
+# Unknown outputs after reset, printed as reset_unknowns = N; fails on any
+reset_test: build/rtl/reset_test.vvp
+	vvp -n $<
+
+build/rtl/reset_test.vvp: tb/reset_test.sv $(LOGIC)
+	mkdir -p build/rtl
+	iverilog -g2012 -s reset_test -o $@ tb/reset_test.sv $(LOGIC)
 
 # The test command: measurement tests, sign-off, open items
 test:

@@ -9,7 +9,7 @@ from pathlib import Path
 from model import kit
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "portem_cosim.sv", ROOT / "rtl" / "modulator.sv"]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 INVERTER = "INVx1_ASAP7_75t_L"
 
 # d_in = [div_clk rst_n early], d_out = [p3..p0 c7..c0 b3..b0], MSB first.

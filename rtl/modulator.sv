@@ -1,41 +1,50 @@
 // Fractional modulator for the multi-modulus divider and the DTC.
 //
-// A 16-bit first-order accumulator adds frac on every rising div_clk edge, and
-// its carry sets the next divider modulus, 16 + p = n_int + carry. The DTC code
-// for the matching reference edge is gain x (1 - residue), where the residue is
-// the accumulator content after the same add, requantised to 8 bits with an LFSR
-// dither below the LSB so that DTC quantisation makes no spurs. Code and p come
-// from the same update, so the DTC cancels the quantisation error of exactly the
-// divider edge that the carry moved.
+// A 16-bit first-order accumulator adds frac on every rising div_clk edge while
+// run is high, and its carry sets the next modulus, 16 + p = n_int + carry. The
+// DTC code for the matching reference edge delays it by gain x (1 - residue) DTC
+// LSB plus a dither below the LSB. The code is built MSB first from the stage
+// weights that the LMS keeps, each bit set when its weight still fits in what is
+// left, so a stage that is off its binary weight is not simply rounded away.
 //
 // With M_j = N + c_j and a locked reference period Tref = (N + frac/2^16) Tvco,
 // the sum of carries up to edge k is a0 + k frac/2^16 - r_k, so divider edge k
 // comes at k Tref + (a0 - r_k) Tvco. It is early by r_k Tvco, and delaying the
 // reference by (1 - r_k) Tvco (plus a constant) lines the two up.
 //
-// P_LATENCY = 1 is for a divider that loads p one div_clk cycle late: the code
-// is then taken from the previous update, which keeps code and modulus paired.
+// The code is registered on the edge that writes the accumulator, so the code
+// for reference edge k + 1 is out just after div_clk edge k. P_LATENCY = 1 is for
+// a divider that loads p one div_clk cycle late: the code then comes from the
+// previous update, which keeps code and modulus paired.
 
 `timescale 1ps / 1ps
 
 module modulator #(
     parameter logic [15:0] ACC_PRESET  = 16'd0,
     parameter int          P_LATENCY   = 0,
-    parameter logic [30:0] DITHER_SEED = 31'h2A5F_3C91
+    parameter logic [30:0] DITHER_SEED = 31'h2A5F_3C91,
+    parameter logic [15:0] GAIN_RESET  = 16'd29696
 ) (
-    input  logic        div_clk,
-    input  logic        rst_n,
-    input  logic [4:0]  n_int,
-    input  logic [15:0] frac,
-    input  logic [15:0] gain,
-    output logic [3:0]  p,
+    input  logic         div_clk,
+    input  logic         rst_n,
+    input  logic         active,
+    input  logic         run,
+    input  logic [4:0]   n_int,
+    input  logic [15:0]  frac,
+    input  logic [15:0]  gain,
+    input  logic [191:0] weights,
+    output logic [3:0]   p,
     output logic [7:0]  code
 );
 
-    logic [15:0] acc;
-    logic [15:0] acc_previous;
-    logic        carry;
-    logic [30:0] lfsr;
+    // Code held in reset, from the binary weights that the LMS resets to
+    function automatic logic [7:0] reset_code();
+        logic [33:0] dithered;
+        dithered = 34'(GAIN_RESET) * (34'h10000 - 34'(ACC_PRESET)) + {10'd0, DITHER_SEED[15:0], 8'd0};
+        return (dithered[33:32] != 2'd0) ? 8'hff : dithered[31:24];
+    endfunction
+
+    localparam logic [7:0] RESET_CODE = reset_code();
 
     // 16 steps of x^31 + x^28 + 1 a cycle, so successive dither words share no bits
     function automatic logic [30:0] lfsr_advance(input logic [30:0] state);
@@ -46,35 +55,70 @@ module modulator #(
         return next;
     endfunction
 
-    // Accumulator and dither
+    logic [15:0] acc;
+    logic        carry;
+    logic [30:0] lfsr;
+
+    // Next accumulator, dither and residue for the code
+    logic [16:0] sum;
+    logic [30:0] lfsr_next;
+    logic [15:0] residue;
+
+    assign sum       = {1'b0, acc} + {1'b0, frac};
+    assign lfsr_next = active ? lfsr_advance(lfsr) : DITHER_SEED;
+
+    always_comb begin
+        if (!active)                     residue = ACC_PRESET;
+        else if (!run || P_LATENCY == 1) residue = acc;
+        else                             residue = sum[15:0];
+    end
+
+    // Wanted delay in DTC LSB with 16 fraction bits
+    logic [16:0] complement;
+    logic [32:0] product;
+    logic [32:0] dithered;
+    logic [24:0] wanted;
+
+    assign complement = 17'h10000 - {1'b0, residue};
+    assign product    = 33'(gain) * 33'(complement);
+    assign dithered   = product + {9'd0, lfsr_next[15:0], 8'd0};
+    assign wanted     = dithered[32:8];
+
+    // Stage bits, MSB first
+    logic [7:0]  code_next;
+    logic [24:0] remaining;
+    logic [24:0] weight;
+
+    always_comb begin
+        remaining = wanted;
+        for (int stage = 7; stage >= 0; stage--) begin
+            weight = {1'b0, weights[stage * 24 +: 24]};
+            code_next[stage] = remaining >= weight;
+            if (code_next[stage]) remaining = remaining - weight;
+        end
+    end
+
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc          <= ACC_PRESET;
-            acc_previous <= ACC_PRESET;
-            carry        <= 1'b0;
-            lfsr         <= DITHER_SEED;
+            acc   <= ACC_PRESET;
+            carry <= 1'b0;
+            lfsr  <= DITHER_SEED;
+            code  <= RESET_CODE;
         end else begin
-            {carry, acc} <= {1'b0, acc} + {1'b0, frac};
-            acc_previous <= acc;
-            lfsr         <= lfsr_advance(lfsr);
+            lfsr <= lfsr_next;
+            code <= code_next;
+            if (!active) begin
+                acc   <= ACC_PRESET;
+                carry <= 1'b0;
+            end else if (run) begin
+                {carry, acc} <= sum;
+            end else begin
+                carry <= 1'b0;
+            end
         end
     end
 
     // Modulus
     assign p = 4'(n_int - 5'd16 + {4'd0, carry});
-
-    // DTC code
-    // The code is decoded from registers, so it holds a known value in reset and
-    // changes only after a rising div_clk edge (or when gain is written).
-    logic [15:0] residue;
-    logic [16:0] complement;
-    logic [32:0] product;
-    logic [33:0] dithered;
-
-    assign residue    = (P_LATENCY == 1) ? acc_previous : acc;
-    assign complement = 17'h10000 - {1'b0, residue};
-    assign product    = gain * complement;
-    assign dithered   = {1'b0, product} + {10'd0, lfsr[15:0], 8'd0};
-    assign code       = (dithered[33:32] != 2'd0) ? 8'hff : dithered[31:24];
 
 endmodule

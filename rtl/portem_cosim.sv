@@ -1,4 +1,4 @@
-// Logic wrapper for ngspice d_cosim, settings held as parameters
+// portem_logic for ngspice d_cosim, with its settings held as parameters
 
 `timescale 1ps / 1ps
 
@@ -6,6 +6,11 @@
 // and Verilator. d_cosim maps the first node of each [ ] list to the MSB.
 //   d_in  = {div_clk, rst_n, early}
 //   d_out = {p[3:0], code[7:0], band[3:0]}
+// The deck has no ref_clk or bus_clk, so the registers reset to the settings
+// below and the logic leaves reset in lock wait with the loop running on the
+// forced band and the binary stage weights. rst_n is released without a
+// synchroniser, so the first div_clk edge after it adds frac, as the loop
+// bench plans.
 module portem_cosim #(
     parameter int N          = 23,
     parameter int FRAC       = 0,
@@ -18,29 +23,43 @@ module portem_cosim #(
     output logic [15:0] d_out
 );
 
-    logic       div_clk;
-    logic       rst_n;
-    logic [3:0] p;
-    logic [7:0] code;
+    logic [31:0] bus_read_data;
+    logic        bias_enable, preset, vstep, lock;
+    logic [3:0]  icp, band, p;
+    logic [7:0]  code;
 
-    assign div_clk = d_in[2];
-    assign rst_n   = d_in[1];
-
-    // d_in[0] is the sampler's early bit, not used yet
-
-    modulator #(
-        .ACC_PRESET(16'(ACC_PRESET)),
-        .P_LATENCY (P_LATENCY)
-    ) modulator (
-        .div_clk(div_clk),
-        .rst_n  (rst_n),
-        .n_int  (5'(N)),
-        .frac   (16'(FRAC)),
-        .gain   (16'(GAIN)),
-        .p      (p),
-        .code   (code)
+    // enable, band_force and icp_force set, lms_enable clear
+    portem_logic #(
+        .CONTROL_RESET  (5'b0_0111),
+        .N_INT_RESET    (5'(N)),
+        .FRAC_RESET     (16'(FRAC)),
+        .FORCE_RESET    ({4'd0, 4'(BAND)}),
+        .GAIN_INIT_RESET(16'(GAIN)),
+        .ACC_PRESET     (16'(ACC_PRESET)),
+        .P_LATENCY      (P_LATENCY),
+        .RESET_STAGES   (0),
+        .PRESET_LOOP    (1'b1)
+    ) logic_core (
+        .ref_clk        (1'b0),
+        .div_clk        (d_in[2]),
+        .bus_clk        (1'b0),
+        .rst_n          (d_in[1]),
+        .early          (d_in[0]),
+        .bus_select     (1'b0),
+        .bus_write      (1'b0),
+        .bus_address    (5'd0),
+        .bus_write_data (32'd0),
+        .bus_read_data  (bus_read_data),
+        .bias_enable    (bias_enable),
+        .preset         (preset),
+        .vstep          (vstep),
+        .icp            (icp),
+        .band           (band),
+        .p              (p),
+        .code           (code),
+        .lock           (lock)
     );
 
-    assign d_out = {p, code, 4'(BAND)};
+    assign d_out = {p, code, band};
 
 endmodule

@@ -1,0 +1,109 @@
+// Sign-sign LMS of the DTC stage weights on div_clk.
+//
+// Each of the 8 stages has its own weight, its delay in DTC LSB with 24 fraction
+// bits, starting at 2^i. On every update the weight of stage i moves by
+// 2^-mu LSB times the early bit, less its running mean, with the sign of the
+// stage's centred bit (b_i - 1/2) in the code that served that reference edge.
+// Removing the mean keeps a sampler offset from walking the weights at
+// fractions where a bit hardly changes. Updates pause within 2^-6 of an integer
+// fraction, because the residue then hardly moves.
+
+`timescale 1ps / 1ps
+
+module lms (
+    input  logic         div_clk,
+    input  logic         div_rst_n,
+    input  logic         clear,
+    input  logic         run,
+    input  logic [15:0]  frac,
+    input  logic [3:0]   mu,
+    input  logic         early,
+    input  logic [7:0]   code,
+    output logic [191:0] weights,
+    output logic [127:0] gains,
+    output logic         cal_fail
+);
+
+    localparam logic [31:0] WEIGHT_MAX = 32'hffff_ffff;
+
+    // early is resolved on ref_d edge k + 1 for reference edge k, and we take it
+    // on the falling edge of div_clk, when it cannot be changing. It then pairs
+    // with the code written two rising edges before the update that uses it.
+    logic early_taken;
+
+    always_ff @(negedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) early_taken <= 1'b0;
+        else            early_taken <= early;
+
+    logic [7:0] code_served, code_paired, code_paired_before;
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            code_served        <= '0;
+            code_paired        <= '0;
+            code_paired_before <= '0;
+        end else begin
+            code_served        <= code;
+            code_paired        <= code_served;
+            code_paired_before <= code_paired;
+        end
+
+    // Debiased early bit, with 16 fraction bits
+    logic        [15:0] mean;
+    logic signed [17:0] error;
+    logic signed [33:0] step;
+    logic               paused, update;
+
+    assign paused = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
+    assign update = run && !paused;
+    assign error  = (early_taken ? 18'sd65536 : 18'sd0) - $signed({2'b0, mean});
+
+    always_comb begin
+        if (mu <= 4'd8) step = 34'(error) <<< (4'd8 - mu);
+        else            step = 34'(error) >>> (mu - 4'd8);
+    end
+
+    // Weights
+    logic [31:0] weight [8];
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        logic signed [34:0] moved;
+        logic               limited;
+
+        if (!div_rst_n) begin
+            for (int stage = 0; stage < 8; stage++) weight[stage] <= 32'd1 << (stage + 24);
+            mean     <= 16'h8000;
+            cal_fail <= 1'b0;
+        end else if (clear) begin
+            for (int stage = 0; stage < 8; stage++) weight[stage] <= 32'd1 << (stage + 24);
+            mean     <= 16'h8000;
+            cal_fail <= 1'b0;
+        end else if (update) begin
+            mean <= 16'($signed({2'b0, mean}) + (error >>> 8));
+            for (int stage = 0; stage < 8; stage++) begin
+                moved = $signed({3'b0, weight[stage]}) + (code_paired[stage] ? 35'(step) : -35'(step));
+                if (moved < 0) begin
+                    weight[stage] <= '0;
+                    limited = 1'b1;
+                end else if (moved > $signed({3'b0, WEIGHT_MAX})) begin
+                    weight[stage] <= WEIGHT_MAX;
+                    limited = 1'b1;
+                end else begin
+                    weight[stage] <= moved[31:0];
+                    limited = 1'b0;
+                end
+
+                // A limit counts only while the residue moves this stage's bit
+                if (limited && code_paired[stage] != code_paired_before[stage]) cal_fail <= 1'b1;
+            end
+        end
+    end
+
+    // Weights to the modulator (16 fraction bits) and to the registers (8)
+    always_comb
+        for (int stage = 0; stage < 8; stage++) begin
+            weights[stage * 24 +: 24] = weight[stage][31:8];
+            gains[stage * 16 +: 16]   = weight[stage][31:16];
+        end
+
+endmodule

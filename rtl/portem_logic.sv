@@ -1,0 +1,308 @@
+// Portem logic: registers, start-up sequence, modulator, DTC calibration and monitors.
+//
+// Settings live in a register block on bus_clk and are copied to the ref_clk and
+// div_clk domains through handshakes. The sequencer on ref_clk runs the bias wait,
+// band search and loop-gain trim with preset held, then releases the loop and lets
+// the modulator and the LMS run on div_clk. Status returns to bus_clk through
+// synchronisers and handshakes, so it stays readable when the reference stops.
+
+`timescale 1ps / 1ps
+
+module portem_logic #(
+    // Register reset values
+    parameter logic [4:0]  CONTROL_RESET     = 5'b0_1000,
+    parameter logic [4:0]  N_INT_RESET       = 5'd23,
+    parameter logic [15:0] FRAC_RESET        = 16'd0,
+    parameter logic [7:0]  FORCE_RESET       = 8'd0,
+    parameter logic [15:0] TRIM_WAIT_RESET   = 16'd250,
+    parameter logic [15:0] GAIN_INIT_RESET   = 16'd29696,
+    parameter logic [3:0]  MU_RESET          = 4'd8,
+    parameter logic [15:0] MON_LENGTH_RESET  = 16'd4096,
+    parameter logic [19:0] MON_LOW_RESET     = 20'd4094,
+    parameter logic [19:0] MON_HIGH_RESET    = 20'd4098,
+    parameter logic [15:0] TRIM_TARGET_RESET = 16'd72,
+
+    // Modulator
+    parameter logic [15:0] ACC_PRESET  = 16'd0,
+    parameter int          P_LATENCY   = 0,
+
+    // RESET_STAGES = 0 releases rst_n asynchronously in every domain, and
+    // PRESET_LOOP = 1 leaves reset in lock wait with the loop running on the
+    // forced band and icp and the preset gain. Both serve the co-simulation,
+    // which has neither ref_clk nor bus_clk.
+    parameter int          RESET_STAGES = 2,
+    parameter bit          PRESET_LOOP  = 1'b0
+) (
+    input  logic        ref_clk,
+    input  logic        div_clk,
+    input  logic        bus_clk,
+    input  logic        rst_n,
+    input  logic        early,
+
+    input  logic        bus_select,
+    input  logic        bus_write,
+    input  logic [4:0]  bus_address,
+    input  logic [31:0] bus_write_data,
+    output logic [31:0] bus_read_data,
+
+    output logic        bias_enable,
+    output logic        preset,
+    output logic        vstep,
+    output logic [3:0]  icp,
+    output logic [3:0]  band,
+    output logic [3:0]  p,
+    output logic [7:0]  code,
+    output logic        lock
+);
+
+    // Reset release in each domain
+    logic bus_rst_n, ref_rst_n, div_rst_n;
+
+    reset_sync #(.STAGES(RESET_STAGES)) bus_reset (.clk(bus_clk), .rst_n(rst_n), .rst_n_out(bus_rst_n));
+    reset_sync #(.STAGES(RESET_STAGES)) ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_out(ref_rst_n));
+    reset_sync #(.STAGES(RESET_STAGES)) div_reset (.clk(div_clk), .rst_n(rst_n), .rst_n_out(div_rst_n));
+
+    // Settings as seen in the ref_clk and div_clk domains
+    logic        enable, band_force, icp_force, lms_enable;
+    logic [4:0]  ref_n_int;
+    logic [15:0] ref_frac;
+    logic [7:0]  force_codes;
+    logic [15:0] trim_wait, mon_length, trim_target;
+    logic [19:0] mon_low, mon_high;
+
+    logic [4:0]  div_n_int;
+    logic [15:0] div_frac, gain_init;
+    logic [3:0]  mu;
+
+    // Status
+    logic [3:0]   state;
+    logic         lock_found, loss_of_lock, ref_lost, ref_lost_seen;
+    logic         cal_fail, search_fail, trim_fail, mon_flag;
+    logic [11:0]  trim_count_low, trim_count_high;
+    logic [19:0]  mon_count;
+    logic [127:0] gains;
+
+    regs #(
+        .CONTROL_RESET    (CONTROL_RESET),
+        .N_INT_RESET      (N_INT_RESET),
+        .FRAC_RESET       (FRAC_RESET),
+        .FORCE_RESET      (FORCE_RESET),
+        .TRIM_WAIT_RESET  (TRIM_WAIT_RESET),
+        .GAIN_INIT_RESET  (GAIN_INIT_RESET),
+        .MU_RESET         (MU_RESET),
+        .MON_LENGTH_RESET (MON_LENGTH_RESET),
+        .MON_LOW_RESET    (MON_LOW_RESET),
+        .MON_HIGH_RESET   (MON_HIGH_RESET),
+        .TRIM_TARGET_RESET(TRIM_TARGET_RESET)
+    ) regs (
+        .bus_clk        (bus_clk),
+        .bus_rst_n      (bus_rst_n),
+        .bus_select     (bus_select),
+        .bus_write      (bus_write),
+        .bus_address    (bus_address),
+        .bus_write_data (bus_write_data),
+        .bus_read_data  (bus_read_data),
+
+        .ref_clk        (ref_clk),
+        .ref_rst_n      (ref_rst_n),
+        .enable         (enable),
+        .band_force     (band_force),
+        .icp_force      (icp_force),
+        .lms_enable     (lms_enable),
+        .ref_n_int      (ref_n_int),
+        .ref_frac       (ref_frac),
+        .force_codes    (force_codes),
+        .trim_wait      (trim_wait),
+        .mon_length     (mon_length),
+        .mon_low        (mon_low),
+        .mon_high       (mon_high),
+        .trim_target    (trim_target),
+
+        .div_clk        (div_clk),
+        .div_rst_n      (div_rst_n),
+        .div_n_int      (div_n_int),
+        .div_frac       (div_frac),
+        .gain_init      (gain_init),
+        .mu             (mu),
+
+        .state          (state),
+        .lock           (lock_found),
+        .loss_of_lock   (loss_of_lock),
+        .ref_lost       (ref_lost),
+        .cal_fail       (cal_fail),
+        .search_fail    (search_fail),
+        .trim_fail      (trim_fail),
+        .mon_flag       (mon_flag),
+        .band           (band),
+        .icp            (icp),
+        .trim_count_low (trim_count_low),
+        .trim_count_high(trim_count_high),
+        .mon_count      (mon_count),
+        .gains          (gains)
+    );
+
+    // Divider edges counted on ref_clk
+    logic [7:0] div_edges;
+
+    divider_count divider_count (
+        .div_clk  (div_clk),
+        .div_rst_n(div_rst_n),
+        .ref_clk  (ref_clk),
+        .ref_rst_n(ref_rst_n),
+        .div_edges(div_edges)
+    );
+
+    // Reference watchdog
+    logic [1:0] ref_ticks;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) ref_ticks <= 2'b00;
+        else            ref_ticks <= {ref_ticks[0], ~ref_ticks[1]};
+
+    ref_watchdog ref_watchdog (
+        .div_clk   (div_clk),
+        .div_rst_n (div_rst_n),
+        .ref_ticks (ref_ticks),
+        .ref_lost  (ref_lost)
+    );
+
+    synchroniser ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_seen));
+
+    // Start-up sequence
+    logic       active, fraction_run, lms_run;
+    logic       search_start, search_done, trim_start, trim_done;
+    logic       detect_run, lock_lost;
+    logic [3:0] search_band, trim_icp;
+    logic       trim_vstep;
+
+    sequencer #(
+        .FORCE_RESET(FORCE_RESET),
+        .PRESET_LOOP(PRESET_LOOP)
+    ) sequencer (
+        .ref_clk      (ref_clk),
+        .ref_rst_n    (ref_rst_n),
+        .enable       (enable),
+        .band_force   (band_force),
+        .icp_force    (icp_force),
+        .lms_enable   (lms_enable),
+        .force_codes  (force_codes),
+        .ref_lost     (ref_lost_seen),
+        .search_start (search_start),
+        .search_done  (search_done),
+        .search_band  (search_band),
+        .trim_start   (trim_start),
+        .trim_done    (trim_done),
+        .trim_vstep   (trim_vstep),
+        .trim_icp     (trim_icp),
+        .detect_run   (detect_run),
+        .lock_found   (lock_found),
+        .lock_lost    (lock_lost),
+        .state        (state),
+        .active       (active),
+        .bias_enable  (bias_enable),
+        .preset       (preset),
+        .vstep        (vstep),
+        .band         (band),
+        .icp          (icp),
+        .fraction_run (fraction_run),
+        .lms_run      (lms_run),
+        .loss_of_lock (loss_of_lock)
+    );
+
+    band_search band_search (
+        .ref_clk    (ref_clk),
+        .ref_rst_n  (ref_rst_n),
+        .start      (search_start),
+        .n_int      (ref_n_int),
+        .frac       (ref_frac),
+        .div_edges  (div_edges),
+        .band       (search_band),
+        .done       (search_done)
+    );
+
+    pump_trim pump_trim (
+        .ref_clk        (ref_clk),
+        .ref_rst_n      (ref_rst_n),
+        .start          (trim_start),
+        .n_int          (ref_n_int),
+        .frac           (ref_frac),
+        .trim_wait      (trim_wait),
+        .trim_target    (trim_target),
+        .div_edges      (div_edges),
+        .vstep          (trim_vstep),
+        .icp            (trim_icp),
+        .count_low      (trim_count_low),
+        .count_high     (trim_count_high),
+        .search_fail    (search_fail),
+        .trim_fail      (trim_fail),
+        .done           (trim_done)
+    );
+
+    lock_detect lock_detect (
+        .ref_clk   (ref_clk),
+        .ref_rst_n (ref_rst_n),
+        .run       (detect_run),
+        .div_edges (div_edges),
+        .lock      (lock_found),
+        .lost      (lock_lost)
+    );
+
+    freq_monitor freq_monitor (
+        .ref_clk    (ref_clk),
+        .ref_rst_n  (ref_rst_n),
+        .run        (active),
+        .mon_length (mon_length),
+        .mon_low    (mon_low),
+        .mon_high   (mon_high),
+        .div_edges  (div_edges),
+        .mon_count  (mon_count),
+        .mon_flag   (mon_flag)
+    );
+
+    // Sequencer levels on div_clk
+    logic div_active, div_fraction_run, div_lms_run;
+
+    synchroniser #(.RESET_VALUE(PRESET_LOOP)) active_sync (
+        .clk(div_clk), .rst_n(div_rst_n), .d(active), .q(div_active));
+    synchroniser #(.RESET_VALUE(PRESET_LOOP)) fraction_sync (
+        .clk(div_clk), .rst_n(div_rst_n), .d(fraction_run), .q(div_fraction_run));
+    synchroniser lms_sync (
+        .clk(div_clk), .rst_n(div_rst_n), .d(lms_run), .q(div_lms_run));
+
+    // DTC stage weights and the modulator
+    logic [191:0] weights;
+
+    lms lms (
+        .div_clk  (div_clk),
+        .div_rst_n(div_rst_n),
+        .clear    (~div_active),
+        .run      (div_lms_run),
+        .frac     (div_frac),
+        .mu       (mu),
+        .early    (early),
+        .code     (code),
+        .weights  (weights),
+        .gains    (gains),
+        .cal_fail (cal_fail)
+    );
+
+    modulator #(
+        .ACC_PRESET (ACC_PRESET),
+        .P_LATENCY  (P_LATENCY),
+        .GAIN_RESET (GAIN_INIT_RESET)
+    ) modulator (
+        .div_clk  (div_clk),
+        .rst_n    (div_rst_n),
+        .active   (div_active),
+        .run      (div_fraction_run),
+        .n_int    (div_n_int),
+        .frac     (div_frac),
+        .gain     (gain_init),
+        .weights  (weights),
+        .p        (p),
+        .code     (code)
+    );
+
+    assign lock = lock_found & ~ref_lost;
+
+endmodule

@@ -60,7 +60,10 @@ class Parameters:
     pump_mismatch: float = 0.0
     reset_pulse: float = 50e-12
     dead_zone: float = 0.0
-    compliance_margin: float = 0.05
+
+    # The pump holds its current only inside its compliance (0.23 to 0.43 V at ss)
+    compliance_low: float = 0.23
+    compliance_high: float = 0.43
 
     # Filter and preset
     filter_resistance: float = 3e3
@@ -273,8 +276,8 @@ class Loop:
         self.ring = Ring(parameters.ring_controls, parameters.ring_frequency)
         self.filter = Filter(parameters)
         self.period = parameters.reference_period
-        self.ceiling = parameters.vdd - parameters.compliance_margin
-        self.floor = parameters.compliance_margin
+        self.ceiling = parameters.compliance_high
+        self.floor = parameters.compliance_low
 
         # Analog state
         self.now = 0.0
@@ -667,7 +670,7 @@ class Loop:
         reads = np.asarray(self.reads, dtype=float).reshape(-1, 3)
         return Record(arrays=arrays, reads=reads, enable_time=self.enable_time if self.enable_time is not None else math.nan,
                       unknowns=self.unknowns, cpu_seconds=cpu_seconds, events=events,
-                      parameters=asdict(self.parameters), name=self.scenario.name)
+                      parameters=asdict(self.parameters), scenario=asdict(self.scenario), name=self.scenario.name)
 
 
 @dataclass
@@ -679,6 +682,7 @@ class Record:
     cpu_seconds: float = 0.0
     events: int = 0
     parameters: dict = field(default_factory=dict)
+    scenario: dict = field(default_factory=dict)
     name: str = ""
 
     def __getattr__(self, name):
@@ -689,7 +693,7 @@ class Record:
 
     def save(self, path):
         meta = {"enable_time": self.enable_time, "unknowns": self.unknowns, "cpu_seconds": self.cpu_seconds,
-                "events": self.events, "parameters": self.parameters, "name": self.name}
+                "events": self.events, "parameters": self.parameters, "scenario": self.scenario, "name": self.name}
         np.savez(path, reads=self.reads, meta=json.dumps(meta), **self.arrays)
 
     @classmethod
@@ -750,11 +754,17 @@ def build(folder=None, rtl=None):
 
 
 def run(parameters, scenario, folder=None, runner=None):
-    """Run one scenario of the loop with portem_logic in Icarus and return its Record."""
+    """Run one scenario of the loop with portem_logic in Icarus and return its Record.
+
+    A runner from build() says that folder/sim is compiled. Each run gets a runner of its own,
+    so runs can go side by side in threads.
+    """
+    from cocotb_tools.runner import get_runner
+
     folder = _simulation_folder(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if runner is None:
-        runner = build(folder)
+        build(folder)
     job = folder / f"{scenario.name}.json"
     output = folder / f"{scenario.name}.npz"
     if output.exists():
@@ -764,9 +774,12 @@ def run(parameters, scenario, folder=None, runner=None):
     environment = {"PORTEM_EDGE_JOB": str(job),
                    "PYTHONPATH": os.pathsep.join([str(ROOT)] + [entry for entry in sys.path if entry])}
     log = folder / f"{scenario.name}.log"
-    runner.test(test_module="model.edge_cocotb", hdl_toplevel=TOPLEVEL, build_dir=str(folder / "sim"),
-                test_dir=str(folder), extra_env=environment, results_xml=str(folder / f"{scenario.name}.xml"),
-                log_file=str(log))
+    try:
+        get_runner("icarus").test(test_module="model.edge_cocotb", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+                                  build_dir=str(folder / "sim"), test_dir=str(folder), extra_env=environment,
+                                  results_xml=str(folder / f"{scenario.name}.xml"), log_file=str(log))
+    except RuntimeError as error:
+        raise EdgeError(f"{scenario.name}: the simulation failed ({error}); see {log}") from None
     if not output.exists():
         tail = log.read_text()[-3000:] if log.exists() else ""
         raise EdgeError(f"{scenario.name}: the cocotb run left no record\n{tail}")
@@ -968,45 +981,54 @@ def record_spur_dbc(record, cycles=8192):
     return spur_dbc(error, f0)
 
 
-def monitor_readings(record, mon_length, lock_start):
-    """mon_count readings whose whole window lay in lock after lock_start, and the mon_flag of each."""
-    times, counts = record.read_values(MON_COUNT)
-    status_times, status = record.read_values(STATUS)
-    span = mon_length * record.parameters.get("reference_period", REFERENCE_PERIOD)
-    readings = []
-    for index in range(1, counts.size):
-        if counts[index] != counts[index - 1] and times[index - 1] - span >= lock_start:
-            later = status_times >= times[index]
-            flag = bool(status[later][0] & MON_FLAG) if later.any() else False
-            readings.append((times[index], int(counts[index]), flag))
-    return readings
-
-
 def monitor_figures(record, mon_length=4096):
-    """monitor_error_pct (largest reading error against mon_length x the true ratio) and monitor_false_flags."""
+    """monitor_error_pct, monitor_false_flags and the number of readings, over readings wholly in lock.
+
+    The monitor counts divider edges over mon_length reference cycles, so the true reading is
+    mon_length times the divider's frequency over the reference's, taken here from the ring's phase.
+    A poll shows a reading whose window began at most two windows and one poll before it.
+    """
     locked = np.flatnonzero(record.lock > 0)
     if locked.size == 0:
         raise EdgeError(f"{record.name}: lock never asserted, so the monitor has no reading in lock")
-    readings = monitor_readings(record, mon_length, record.time[locked[0]])
-    if not readings:
+    reference = record.parameters.get("reference_period", REFERENCE_PERIOD)
+    poll = record.scenario["poll_interval"]
+    span = mon_length * reference
+    first = record.time[locked[0]] + 2 * span + 2 * poll
+    times, counts = record.read_values(MON_COUNT)
+    status_times, status = record.read_values(STATUS)
+    keep = times >= first
+    if not keep.any():
         raise EdgeError(f"{record.name}: no monitor reading fell wholly in lock")
-    true = mon_length * record.ratio[-1]
-    error = max(abs(count - true) / true * 100 for _, count, _ in readings)
-    flags = sum(flag for _, _, flag in readings)
-    return error, flags, len(readings)
+
+    inside = record.time >= first - 2 * span
+    cycles, ratio = record.cycles[inside], record.ratio[inside]
+    if np.ptp(ratio) != 0:
+        raise EdgeError(f"{record.name}: the ratio changed while the monitor read")
+    true = mon_length * (cycles[-1] - cycles[0]) / ratio[0] / (cycles.size - 1)
+    error = float(np.max(np.abs(counts[keep] - true)) / true * 100)
+
+    flagged = (status[status_times >= first] & MON_FLAG) != 0
+    runs = np.diff(np.concatenate(([0], flagged.astype(int), [0])))
+    lengths = np.flatnonzero(runs == -1) - np.flatnonzero(runs == 1)
+    flags = int(sum(math.ceil(length * poll / span) for length in lengths))
+    readings = int((times[keep][-1] - first) // span) + 1
+    return error, flags, readings
 
 
 # Plans the model bench calls
 
-def cold_start_scenario(n_int, frac, duration, name="cold_start", mon_window_pct=0.05, registers=None):
-    """Reset, registers, enable, then run for duration after enable, with mon_count polled too."""
-    true = 4096 * (n_int + frac / 65536)
-    settings = {N_INT: n_int, FRAC: frac,
-                MON_LOW: int(math.floor(true * (1 - mon_window_pct / 100))),
-                MON_HIGH: int(math.ceil(true * (1 + mon_window_pct / 100)))}
+def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None):
+    """Reset, the channel's registers, enable, then duration more, with mon_count polled beside status and settings.
+
+    The monitor's window is 4096 +- 2 divider edges, the specification's 0.05% of the reading.
+    """
+    settings = {N_INT: n_int, FRAC: frac, MON_LENGTH: 4096, MON_LOW: 4094, MON_HIGH: 4098}
     settings.update(registers or {})
     scenario = Scenario(name=name, registers=settings, poll_addresses=[STATUS, SETTINGS, MON_COUNT])
     scenario.duration = scenario.enable_at + duration
+    final = scenario.duration - 0.4e-6
+    scenario.reads = [(final, address) for address in (TRIM_COUNTS, GAINS, GAINS + 1, GAINS + 2, GAINS + 3)]
     return scenario
 
 

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Logic bench: portem_logic closed around the edge-by-edge loop, one self-checking case a line."""
+
+import math
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import edge  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FREF = 250e6
+WORKERS = 2
+
+# A channel locks within 15 us of enable; the runs leave a few more for the lock detector.
+ACQUIRE = 20e-6
+
+
+def ring(corner):
+    return edge.ring_case(CASES / f"ring_{corner}.json")
+
+
+def ratio(n_int, frac):
+    return n_int + frac / 65536
+
+
+# What the search and trim should choose, from the ring table
+
+def band_counts(parameters, n_int, frac, vstep=0):
+    """Search counts of every band over 128 cycles with ctrl at vmid, and the count that the channel asks."""
+    model = edge.Ring(parameters.ring_controls, parameters.ring_frequency)
+    control = parameters.vmid(vstep)
+    counts = np.array([128 * model.frequency(band, control)[0] / (n_int * FREF) for band in range(16)])
+    return counts, 128 * ratio(n_int, frac) / n_int
+
+
+def bands_for(parameters, n_int, frac):
+    """Bands that the search may keep: those nearest the channel's count once every count is
+    rounded either way, since the search counts whole divider edges."""
+    counts, target = band_counts(parameters, n_int, frac)
+    nearest = np.abs(np.floor(counts) - target), np.abs(np.ceil(counts) - target)
+    best, worst = np.minimum(*nearest), np.maximum(*nearest)
+    return {int(band) for band in np.flatnonzero(best <= worst.min())}
+
+
+def trim_codes(parameters, n_int, band, trim_target=72):
+    """icp codes that the trim rule gives on the band's two counts, each taken one count either way."""
+    model = edge.Ring(parameters.ring_controls, parameters.ring_frequency)
+    counts = [512 * model.frequency(band, parameters.vmid(vstep))[0] / (n_int * FREF) for vstep in (0, 1)]
+    k = trim_target / 256
+    codes = set()
+    for low in (math.floor(counts[0]), math.ceil(counts[0])):
+        for high in (math.floor(counts[1]), math.ceil(counts[1])):
+            difference, mean = low - high, (low + high) / 2
+            if difference <= 0:
+                continue
+            wanted = math.log(k * mean / difference) / math.log(parameters.pump_step)
+            codes.add(min(max(round(wanted), 0), 15))
+    return codes
+
+
+def weights(record):
+    """The eight stage weights in DTC LSB, from the last read of each gains word."""
+    values = []
+    for address in range(edge.GAINS, edge.GAINS + 4):
+        word = record.last(address)
+        values += [(word & 0xFFFF) / 256, (word >> 16) / 256]
+    return np.array(values)
+
+
+def ideal_weights(parameters, n_int, frac, gain_init=29696):
+    """Stage weights that cancel the residue exactly: each stage's delay scaled by gain_init over Tvco."""
+    period = 1 / (ratio(n_int, frac) * FREF)
+    scale = gain_init / 256 / period
+    return np.array([(parameters.dtc(1 << stage) - parameters.dtc(0)) * scale for stage in range(8)])
+
+
+def settled_error(record):
+    """Mean abs phase error of the last 64 cycles whose pair completed."""
+    error = record.phase_error
+    last = np.flatnonzero(np.isfinite(error))
+    if last.size == 0:
+        return math.nan
+    return float(np.mean(np.abs(error[last[-1] + 1 - edge.SETTLED_CYCLES:last[-1] + 1])))
+
+
+def status_flags(value):
+    names = ["lock", "loss_of_lock", "ref_lost", "cal_fail", "search_fail", "trim_fail", "mon_flag"]
+    return ",".join(name for bit, name in enumerate(names) if value >> bit & 1) or "none"
+
+
+def reads_between(record, address, start, end):
+    times, values = record.read_values(address)
+    return values[(times >= start) & (times < end)]
+
+
+# Cases. Each returns a list of (name, passed, figure).
+
+def acquisition(corner, n_int, frac):
+    def case(folder, runner):
+        parameters = ring(corner)
+        # The typical middle channel runs on until the monitor has a reading wholly in lock
+        duration = 60e-6 if (corner, n_int) == ("tt", 23) else ACQUIRE
+        scenario = edge.cold_start_scenario(n_int, frac, duration, name=f"acquire_{corner}_{n_int}_{frac}")
+        record = edge.run(parameters, scenario, folder, runner)
+        status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
+        band, icp = settings & 15, settings >> 4 & 15
+        wanted_band = bands_for(parameters, n_int, frac)
+        wanted_icp = trim_codes(parameters, n_int, band)
+        error = settled_error(record)
+        passed = (status & edge.LOCK and not status & (edge.SEARCH_FAIL | edge.TRIM_FAIL | edge.CAL_FAIL)
+                  and band in wanted_band and icp in wanted_icp and error < edge.SETTLED_ERROR)
+        figure = (f"band {band} (want {sorted(wanted_band)}), icp {icp} (want {sorted(wanted_icp)}), "
+                  f"settled error {error * 1e12:.2f} ps, lock time {edge.lock_time_us(record):.2f} us, "
+                  f"status {status_flags(status)}")
+        results = [(f"acquire {corner} N = {n_int} + {frac}", passed, figure)]
+        if corner == "ff" and n_int == 18 and frac == 0:
+            control = float(np.mean(record.ctrl[-256:]))
+            results.append(("R14 ff low channel passes the reach test", not status & edge.SEARCH_FAIL and bool(status & edge.LOCK),
+                            f"status {status_flags(status)}, ctrl at lock {control:.3f} V"))
+        if corner == "tt" and n_int == 23:
+            mon_error, flags, readings = edge.monitor_figures(record)
+            results.append(("monitor reading in lock", mon_error < 0.05 and flags == 0,
+                            f"error {mon_error:.4f}%, {flags} flags over {readings} readings"))
+        return results
+    return case
+
+
+def outside_every_band(folder, runner):
+    # ss tops out near 7.6 GHz, so 31 x 250 MHz lies beyond band 15
+    parameters = ring("ss")
+    record = edge.run(parameters, edge.cold_start_scenario(31, 0, ACQUIRE, name="outside_every_band"), folder, runner)
+    flagged = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
+    locked = bool(np.any(record.lock))
+    return [("R14 request outside every band (search_fail)", bool(flagged & edge.SEARCH_FAIL) and not locked,
+             f"status seen {status_flags(flagged)}, lock {'seen' if locked else 'never'}")]
+
+
+def uncalibratable_dtc(folder, runner):
+    # A DTC of 0.5 ps steps spans 128 ps, short of the 172 ps period at N = 23.3
+    parameters = replace(ring("tt"), dtc_lsb=0.5e-12)
+    scenario = edge.cold_start_scenario(23, 19661, 120e-6, name="uncalibratable_dtc")
+    record = edge.run(parameters, scenario, folder, runner)
+    status = record.last(edge.STATUS)
+    return [("cal_fail on a DTC that cannot calibrate", bool(status & edge.CAL_FAIL),
+             f"status {status_flags(status)}, weights {np.round(weights(record), 2).tolist()}")]
+
+
+def sampler_offset(frac, label):
+    # Without noise a static offset leaves early constant wherever the residual error stays
+    # under it, so the debiased bit is zero and the weights must stay where they started.
+    def case(folder, runner):
+        parameters = replace(ring("tt"), sampler_offset=12e-12)
+        scenario = edge.cold_start_scenario(23, frac, 100e-6, name=f"sampler_offset_{frac}")
+        record = edge.run(parameters, scenario, folder, runner)
+        status = record.last(edge.STATUS)
+        start = 2.0 ** np.arange(8)
+        drift = np.abs(weights(record) - start) / start
+        passed = not status & edge.CAL_FAIL and bool(status & edge.LOCK) and drift.max() < 0.05
+        return [(f"R8 sampler offset 12 ps at {label}", passed,
+                 f"largest weight drift from the start {drift.max() * 100:.2f}%, status {status_flags(status)}")]
+    return case
+
+
+def exercised(record, cycles=4096):
+    """Stages whose bit changes in the codes of the last cycles."""
+    codes = record.code[-cycles:].astype(int)
+    return np.array([np.ptp(codes >> stage & 1) > 0 for stage in range(8)])
+
+
+def half_plus(folder, runner):
+    frac = 32768 + 256
+    parameters = ring("tt")
+    record = edge.run(parameters, edge.cold_start_scenario(23, frac, 80e-6, name="half_plus"), folder, runner)
+    status = record.last(edge.STATUS)
+    error = edge.lms_error_pct(record, parameters)
+
+    # A stage whose bit never changes cannot be learned, and the code never needs it
+    used = exercised(record)
+    found, wanted = weights(record), ideal_weights(parameters, 23, frac)
+    off = np.abs(found - wanted)
+    allowed = np.maximum(0.02 * wanted, 0.1)
+    passed = abs(error) < 1 and bool(np.all(off[used] <= allowed[used])) and not status & edge.CAL_FAIL
+    worst = int(np.argmax(np.where(used, off / allowed, 0)))
+    return [("R9 fraction 1/2 + 1/256: LMS converges, weights right", passed,
+             f"gain error {error:+.3f}%, stages {np.flatnonzero(used).tolist()} in use, worst stage {worst} "
+             f"at {found[worst]:.3f} LSB against {wanted[worst]:.3f}, status {status_flags(status)}")]
+
+
+def fifth_count(folder, runner):
+    # ss at N = 26.4, where the binary search alone stops one band off
+    parameters = ring("ss")
+    frac = round(0.4 * 65536)
+    record = edge.run(parameters, edge.cold_start_scenario(26, frac, ACQUIRE, name="fifth_count"), folder, runner)
+    status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
+    wanted = bands_for(parameters, 26, frac)
+    return [("R7 fifth count at ss N = 26.4", settings & 15 in wanted and bool(status & edge.LOCK),
+             f"band {settings & 15} (want {sorted(wanted)}), status {status_flags(status)}")]
+
+
+def off_frequency(folder, runner):
+    # A ring whose top, at the pump's compliance limit, is 7.15 GHz asked for 7.22 GHz
+    parameters = ring("ss")
+    top = edge.Ring(parameters.ring_controls, parameters.ring_frequency).frequency(15, parameters.compliance_low)[0]
+    scale = 7.15e9 / top
+    parameters.ring_frequency = [[f * scale for f in row] for row in parameters.ring_frequency]
+    frac = round(0.88 * 65536)
+    record = edge.run(parameters, edge.cold_start_scenario(28, frac, 40e-6, name="off_frequency"), folder, runner)
+    seen = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
+    locked = bool(np.any(record.lock))
+    return [("S4 no lock while off frequency", not locked,
+             f"lock {'reported' if locked else 'never reported'}, status seen {status_flags(seen)}")]
+
+
+def dead_pump(folder, runner):
+    parameters = replace(ring("tt"), pump_scale=0.0)
+    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 40e-6, name="dead_pump"), folder, runner)
+    locked = bool(np.any(record.lock))
+    seen = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
+    return [("S4 no lock with a dead pump", not locked,
+             f"lock {'reported' if locked else 'never reported'}, status seen {status_flags(seen)}")]
+
+
+def gain_out_of_range(folder, runner):
+    # Every band's tuning squeezed to a tenth about its middle, so D needs more than icp 15
+    parameters = ring("tt")
+    squeezed = []
+    for row in parameters.ring_frequency:
+        middle = (row[0] + row[-1]) / 2
+        squeezed.append([middle + (f - middle) * 0.1 for f in row])
+    parameters.ring_frequency = squeezed
+    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 15e-6, name="trim_fail"), folder, runner)
+    seen = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
+    return [("trim_fail on a ring gain beyond the trim", bool(seen & edge.TRIM_FAIL),
+             f"status seen {status_flags(seen)}, icp {record.last(edge.SETTINGS) >> 4 & 15}")]
+
+
+def wanted_code(parameters, n_int, band, trim_target=72):
+    """The trim rule's icp before rounding, on the band's settled counts."""
+    low, high = 4 * band_counts(parameters, n_int, 0, 0)[0][band], 4 * band_counts(parameters, n_int, 0, 1)[0][band]
+    return math.log(trim_target / 256 * (low + high) / 2 / (low - high)) / math.log(parameters.pump_step)
+
+
+def trim_wait(folder, runner):
+    # With the 3 kOhm vmid source of the review's case, ctrl covers only R / (R + Rs) of a vmid
+    # step at once and the rest with (R + Rs) C1, near 400 ns at ss. A count that starts 4 cycles
+    # after the step then reads D about 9% short and icp more than half a code high, so the
+    # channel is the integer one whose settled code lies just under a rounding step.
+    parameters = replace(ring("ss"), preset_resistance=3e3)
+    resistance = parameters.filter_resistance * parameters.res_scale
+    tau = (resistance + parameters.preset_resistance) * parameters.filter_c1 * parameters.cap_scale
+    count_time = 512 * edge.REFERENCE_PERIOD
+    short = parameters.preset_resistance / (resistance + parameters.preset_resistance) * tau / count_time
+    shift = -math.log(1 - short) / math.log(parameters.pump_step)
+    choices = []
+    for n_int in range(18, 29):
+        band = min(bands_for(parameters, n_int, 0))
+        code = wanted_code(parameters, n_int, band)
+        choices.append((abs((code - math.floor(code)) - (0.5 - shift / 2)), n_int, band))
+    _, n_int, band = min(choices)
+    wanted = trim_codes(parameters, n_int, band)
+    settled = [4 * band_counts(parameters, n_int, 0, vstep)[0][band] for vstep in (0, 1)]
+
+    chosen, counts = {}, {}
+    for wait in (4, 250):
+        scenario = edge.cold_start_scenario(n_int, 0, 15e-6, name=f"trim_wait_{wait}",
+                                            registers={edge.TRIM_WAIT: wait})
+        record = edge.run(parameters, scenario, folder, runner)
+        chosen[wait] = record.last(edge.SETTINGS) >> 4 & 15
+        word = record.last(edge.TRIM_COUNTS)
+        counts[wait] = (word & 0xFFFF, word >> 16)
+    # The pump keeps running through the 3 kOhm source during the trim and lifts both counts
+    # alike, so D is the figure to hold against the settled ring.
+    short_d, default_d, settled_d = counts[4][0] - counts[4][1], counts[250][0] - counts[250][1], settled[0] - settled[1]
+    return [(f"R13 trim_wait of 4 cycles, 3 kOhm vmid source, ss N = {n_int}: D short and icp high",
+             short_d < default_d and chosen[4] > chosen[250],
+             f"D {short_d} against {default_d} with the default wait, icp {chosen[4]} against {chosen[250]}"),
+            (f"R13 default trim_wait, 3 kOhm vmid source, ss N = {n_int}: icp right",
+             chosen[250] in wanted and abs(default_d - settled_d) <= 1.5,
+             f"icp {chosen[250]} (settled rule gives {sorted(wanted)}), D {default_d} against {settled_d:.1f} settled")]
+
+
+def reference_loss(folder, runner):
+    parameters = ring("tt")
+    scenario = edge.cold_start_scenario(23, 19661, 50e-6, name="reference_loss")
+    stop = (scenario.enable_at + 20e-6, scenario.enable_at + 24e-6)
+    scenario.reference_stops = [stop]
+    record = edge.run(parameters, scenario, folder, runner)
+    during = reads_between(record, edge.STATUS, stop[0] + 1e-6, stop[1])
+    before = reads_between(record, edge.STATUS, stop[0] - 2e-6, stop[0])
+    flagged = np.bitwise_or.reduce(during) if during.size else 0
+    status = record.last(edge.STATUS)
+    results = [
+        ("R22 loss_of_lock and ref_lost while the reference is stopped",
+         bool(during.size) and bool(flagged & edge.LOSS_OF_LOCK) and bool(flagged & edge.REF_LOST),
+         f"{during.size} status reads while stopped, flags {status_flags(flagged)}"),
+        ("R22 registers readable on bus_clk while the reference is stopped",
+         during.size >= 4 and bool(before.size) and bool(before[-1] & edge.LOCK),
+         f"{during.size} reads while stopped, lock before the stop {bool(before.size and before[-1] & edge.LOCK)}"),
+        ("R22 relock after the reference returns", bool(status & edge.LOCK) and settled_error(record) < edge.SETTLED_ERROR,
+         f"status {status_flags(status)}, settled error {settled_error(record) * 1e12:.2f} ps"),
+    ]
+    return results
+
+
+def new_channel(folder, runner):
+    parameters = ring("tt")
+    scenario = edge.cold_start_scenario(23, 19661, 45e-6, name="new_channel")
+    scenario.writes = [(scenario.enable_at + 20e-6, edge.N_INT, 26)]
+    record = edge.run(parameters, scenario, folder, runner)
+    status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
+    model = edge.Ring(parameters.ring_controls, parameters.ring_frequency)
+    band = settings & 15
+    reach = (model.frequency(band, 0.42)[0], model.frequency(band, 0.25)[0])
+    target = ratio(26, 19661) * FREF
+    error = settled_error(record)
+    control = float(np.mean(record.ctrl[-256:]))
+    passed = (bool(status & edge.LOCK) and reach[0] <= target <= reach[1] and 0.25 <= control <= 0.42
+              and error < edge.SETTLED_ERROR)
+    return [("n_int written mid-run relocks", passed,
+             f"band {band} ({reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz over the window, "
+             f"want {target / 1e9:.3f}), ctrl {control:.3f} V, settled error {error * 1e12:.2f} ps, "
+             f"status {status_flags(status)}")]
+
+
+CASE_LIST = [acquisition(corner, n_int, frac)
+             for corner in ("ss", "tt", "ff") for n_int, frac in ((18, 0), (23, 19661), (28, 65535))]
+CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(0, "an integer fraction"),
+              sampler_offset(1100, "a near-integer fraction (frac 1100, just outside the pause)"), half_plus, fifth_count, off_frequency,
+              dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel]
+
+
+def reset_test():
+    """reset_unknowns from the logic's reset test in Icarus, or None when it did not run."""
+    done = subprocess.run(["make", "-s", "reset_test"], cwd=ROOT, capture_output=True, text=True)
+    found = re.findall(r"(?m)^reset_unknowns = (\d+)\s*$", done.stdout)
+    if not found:
+        print(f"reset test did not run (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
+        return None
+    return int(found[-1])
+
+
+def main():
+    began = time.process_time()
+    folder = edge._simulation_folder(None) / "logic"
+    try:
+        runner = edge.build(folder)
+    except edge.EdgeError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    def attempt(case):
+        try:
+            return case(folder, runner)
+        except (edge.EdgeError, ValueError, OSError) as error:
+            return [(getattr(case, "__qualname__", "case").split(".")[0], False, f"did not run: {error}")]
+
+    failures = cases = 0
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for results in pool.map(attempt, CASE_LIST):
+            for name, passed, figure in results:
+                cases += 1
+                failures += not passed
+                print(f"{'pass' if passed else 'FAIL'}  {name}: {figure}", flush=True)
+
+    unknowns = reset_test()
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"* CPU {time.process_time() - began + children.ru_utime + children.ru_stime:.1f} s")
+    return 0 if unknowns is not None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

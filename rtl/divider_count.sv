@@ -29,10 +29,8 @@ module divider_count (
         if (!ref_rst_n) {gray_seen, gray_meta} <= '0;
         else            {gray_seen, gray_meta} <= {gray_meta, gray};
 
-    always_comb begin
-        binary[7] = gray_seen[7];
-        for (int bit_index = 6; bit_index >= 0; bit_index--)
-            binary[bit_index] = binary[bit_index + 1] ^ gray_seen[bit_index];
+    for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : decode
+        assign binary[bit_index] = ^(gray_seen >> bit_index);
     end
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)

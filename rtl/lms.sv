@@ -100,10 +100,9 @@ module lms (
     end
 
     // Weights to the modulator (16 fraction bits) and to the registers (8)
-    always_comb
-        for (int stage = 0; stage < 8; stage++) begin
-            weights[stage * 24 +: 24] = weight[stage][31:8];
-            gains[stage * 16 +: 16]   = weight[stage][31:16];
-        end
+    for (genvar stage = 0; stage < 8; stage++) begin : outputs
+        assign weights[stage * 24 +: 24] = weight[stage][31:8];
+        assign gains[stage * 16 +: 16]   = weight[stage][31:16];
+    end
 
 endmodule

@@ -67,11 +67,8 @@ module modulator #(
     assign sum       = {1'b0, acc} + {1'b0, frac};
     assign lfsr_next = active ? lfsr_advance(lfsr) : DITHER_SEED;
 
-    always_comb begin
-        if (!active)                     residue = ACC_PRESET;
-        else if (!run || P_LATENCY == 1) residue = acc;
-        else                             residue = sum[15:0];
-    end
+    assign residue = !active                     ? ACC_PRESET :
+                     (!run || P_LATENCY == 1)    ? acc        : sum[15:0];
 
     // Wanted delay in DTC LSB with 16 fraction bits
     logic [16:0] complement;

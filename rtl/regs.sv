@@ -199,6 +199,12 @@ module regs #(
 
     // Read port
     logic [31:0] read_word;
+    logic [31:0] gains_word [4];
+
+    assign gains_word[0] = gains_seen[31:0];
+    assign gains_word[1] = gains_seen[63:32];
+    assign gains_word[2] = gains_seen[95:64];
+    assign gains_word[3] = gains_seen[127:96];
 
     always_comb begin
         case (bus_address)
@@ -219,10 +225,10 @@ module regs #(
             5'd17:   read_word = {24'd0, icp_seen, band_seen};
             5'd18:   read_word = {4'd0, count_high_seen, 4'd0, count_low_seen};
             5'd19:   read_word = {12'd0, mon_count_seen};
-            5'd20:   read_word = gains_seen[31:0];
-            5'd21:   read_word = gains_seen[63:32];
-            5'd22:   read_word = gains_seen[95:64];
-            5'd23:   read_word = gains_seen[127:96];
+            5'd20:   read_word = gains_word[0];
+            5'd21:   read_word = gains_word[1];
+            5'd22:   read_word = gains_word[2];
+            5'd23:   read_word = gains_word[3];
             default: read_word = 32'd0;
         endcase
     end

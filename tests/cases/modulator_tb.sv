@@ -16,15 +16,25 @@ module modulator_tb;
     logic [3:0] p;
     logic [7:0] code;
 
+    // Binary stage weights, 2^i LSB with 16 fraction bits
+    logic [191:0] weights;
+
+    always_comb
+        for (int stage = 0; stage < 8; stage++) weights[stage * 24 +: 24] = 24'd1 << (stage + 16);
+
     modulator #(
         .ACC_PRESET(16'(ACC_PRESET)),
-        .P_LATENCY (P_LATENCY)
+        .P_LATENCY (P_LATENCY),
+        .GAIN_RESET(16'(GAIN))
     ) dut (
         .div_clk(div_clk),
         .rst_n  (rst_n),
+        .active (1'b1),
+        .run    (1'b1),
         .n_int  (5'(N)),
         .frac   (16'(FRAC)),
         .gain   (16'(GAIN)),
+        .weights(weights),
         .p      (p),
         .code   (code)
     );

@@ -99,6 +99,24 @@ Run the tests (the measurement and logic tests, then `signoff run` on
 `make test`. One bench at one corner is `make bench BENCH=ring CORNER=ss`,
 and a hand deck of benches/ runs at typical with `make hand DECK=cp_compliance`.
 
+## Logic bench
+
+The logic bench (`signoff sim signoff/portem.toml logic`, command
+`python3 tb/logic.py`) closes portem_logic's loops around the edge-by-edge
+model of `model/edge.py`. Python computes every edge of the analog loop (the
+reference and its DTC delay, the ring's phase from its band and ctrl, the
+divider, the detector and pump, the filter, preset and the sampler) and
+Icarus, under cocotb, sees only the edges and the bus. The rings are the ring
+bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
+`make edge_rings`, with an ideal 1.55 ps DTC. Each case prints pass or FAIL
+with the figure it checked, and the bench ends with `failures`, `cases` and
+`reset_unknowns` (from `make reset_test`). Of its 26 cases, 25 pass. The dead
+pump case of the design review's S4 fails: the ring then runs 0.67% slow at
+tt on N = 23 + 19661/65536, which drifts only 1.7 counts over the lock
+detector's four windows of 64 cycles, so lock is asserted for a window at a
+time before loss of lock follows. The bench takes about 2.2 CPU minutes, and
+one loop of 1000 reference cycles about 0.5 CPU seconds with the logic.
+
 ## Run times
 
 Wall and CPU minutes of each bench at each corner, from the runs of the
@@ -135,4 +153,5 @@ host is loaded.
 | tools/ | the kit's gm/ID and delay tables (doc/tables/), the bias noise estimate |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the datasheet, the design review, failure notes, estimates and plots |
+| tb/ | the logic bench, its top for cocotb and the logic's reset test |
 | tests/ | measurement, bench and logic tests |

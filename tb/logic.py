@@ -156,12 +156,12 @@ def uncalibratable_dtc(folder, runner):
              f"status {status_flags(status)}, weights {np.round(weights(record), 2).tolist()}")]
 
 
-def sampler_offset(frac, label):
-    # Without noise a static offset leaves early constant wherever the residual error stays
-    # under it, so the debiased bit is zero and the weights must stay where they started.
+def sampler_offset(n_int, frac, label):
+    # The model has no noise, so a static offset leaves early constant wherever the residual
+    # error stays under it. The debiased bit is then zero and the weights must stay put.
     def case(folder, runner):
         parameters = replace(ring("tt"), sampler_offset=12e-12)
-        scenario = edge.cold_start_scenario(23, frac, 100e-6, name=f"sampler_offset_{frac}")
+        scenario = edge.cold_start_scenario(n_int, frac, 100e-6, name=f"sampler_offset_{n_int}_{frac}")
         record = edge.run(parameters, scenario, folder, runner)
         status = record.last(edge.STATUS)
         start = 2.0 ** np.arange(8)
@@ -170,6 +170,27 @@ def sampler_offset(frac, label):
         return [(f"R8 sampler offset 12 ps at {label}", passed,
                  f"largest weight drift from the start {drift.max() * 100:.2f}%, status {status_flags(status)}")]
     return case
+
+
+def static_offset(folder, runner):
+    # A 12 ps offset against a residual error of a few ps: early never changes, LMS learns
+    # nothing, and the gain must either calibrate or raise cal_fail
+    parameters = replace(ring("tt"), sampler_offset=12e-12)
+    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 100e-6, name="static_offset"), folder, runner)
+    status = record.last(edge.STATUS)
+    error = edge.lms_error_pct(record, parameters)
+    return [("S1 static offset of 12 ps: calibrates or raises cal_fail", abs(error) < 1 or bool(status & edge.CAL_FAIL),
+             f"gain error {error:+.2f}%, status {status_flags(status)}")]
+
+
+def near_integer_cold(folder, runner):
+    # N = 20 + 2^-7 lies inside the LMS pause, and gain_init is 10% short of its period
+    parameters = ring("tt")
+    record = edge.run(parameters, edge.cold_start_scenario(20, 512, 200e-6, name="near_integer_cold"), folder, runner)
+    status = record.last(edge.STATUS)
+    error = edge.lms_error_pct(record, parameters)
+    return [("S2 near-integer channel N = 20 + 2^-7 calibrated by 200 us", abs(error) < 1,
+             f"gain error {error:+.2f}%, status {status_flags(status)}")]
 
 
 def exercised(record, cycles=4096):
@@ -335,9 +356,10 @@ def new_channel(folder, runner):
 
 CASE_LIST = [acquisition(corner, n_int, frac)
              for corner in ("ss", "tt", "ff") for n_int, frac in ((18, 0), (23, 19661), (28, 65535))]
-CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(0, "an integer fraction"),
-              sampler_offset(1100, "a near-integer fraction (frac 1100, just outside the pause)"), half_plus, fifth_count, off_frequency,
-              dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel]
+CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N = 23, an integer"),
+              sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"), half_plus, fifth_count,
+              off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
+              near_integer_cold]
 
 
 def reset_test():

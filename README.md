@@ -110,12 +110,22 @@ Icarus, under cocotb, sees only the edges and the bus. The rings are the ring
 bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
 `make edge_rings`, with an ideal 1.55 ps DTC. Each case prints pass or FAIL
 with the figure it checked, and the bench ends with `failures`, `cases` and
-`reset_unknowns` (from `make reset_test`). Of its 26 cases, 25 pass. The dead
-pump case of the design review's S4 fails: the ring then runs 0.67% slow at
-tt on N = 23 + 19661/65536, which drifts only 1.7 counts over the lock
-detector's four windows of 64 cycles, so lock is asserted for a window at a
-time before loss of lock follows. The bench takes about 2.2 CPU minutes, and
-one loop of 1000 reference cycles about 0.5 CPU seconds with the logic.
+`reset_unknowns` (from `make reset_test`). Of its 28 cases, 25 pass, and
+three cases of the design review's second reading fail:
+
+| case | figure |
+|---|---|
+| S4, dead pump at tt, N = 23 + 19661/65536 | lock asserted, then loss of lock, twice in 40 us |
+| S1, sampler offset of 12 ps | gain 4.8% off at 100 us and no cal_fail |
+| S2, cold start at N = 20 + 2^-7 | gain 10.1% off at 200 us |
+
+With a dead pump the ring runs 0.67% slow, which drifts only 1.7 counts over
+the lock detector's four windows of 64 cycles, and the detector starts its
+total again from zero after each failed window, so lock comes back. The
+offset and the near-integer channel leave the LMS with nothing to learn, and
+neither the S1 flag on a constant early nor the S2 calibration at a nearby
+fraction is in the logic yet. The bench takes about 2.9 CPU minutes, and 1000
+reference cycles of the loop about 0.5 CPU seconds with the logic in Icarus.
 
 ## Run times
 

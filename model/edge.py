@@ -28,7 +28,6 @@ STATUS, SETTINGS, TRIM_COUNTS, MON_COUNT, GAINS = 16, 17, 18, 19, 20
 ENABLE, BAND_FORCE, ICP_FORCE, LMS_ENABLE = 1, 2, 4, 8
 LOCK, LOSS_OF_LOCK, REF_LOST, CAL_FAIL, SEARCH_FAIL, TRIM_FAIL, MON_FLAG = 1, 2, 4, 8, 16, 32, 64
 
-
 ANALOG_OUTPUTS = ("band", "icp", "preset", "vstep", "bias_enable")
 
 
@@ -53,7 +52,7 @@ class Parameters:
     dtc_lsb: float = 1.55e-12
     dtc_intrinsic: float = 40e-12
 
-    # Detector and pump
+    # Detector and pump, with pump_mismatch = (Iup - Idn) / Icp
     pump_unit: float = 8e-6
     pump_step: float = 1.15
     pump_scale: float = 1.0
@@ -77,13 +76,12 @@ class Parameters:
     sampler_offset: float = 0.0
     sampler_delay: float = 25e-12
 
-    # Divider output high time, in ring periods
+    # Divider output high time in ring periods. The divider takes the running cycle's modulus
+    # from p at its falling edge, well after the logic has written p on the rising one.
     divider_high: int = 8
 
+    # Must match BUS_HALF_PERIOD of edge_top
     bus_period: float = 10e-9
-
-    def to_json(self):
-        return json.dumps(asdict(self))
 
     @classmethod
     def from_dict(cls, values):
@@ -286,7 +284,6 @@ class Loop:
         self.cycles = 0.0
         self.outputs = {"p": 7, "code": 0, "band": 0, "icp": 0, "preset": 0, "vstep": 0, "bias_enable": 0, "lock": 0}
         self.pump_current = 0.0
-        self.pump_ceiling = False
         self.segment_start = 0.0
         self.path = None
         self.frequency = 0.0
@@ -296,7 +293,6 @@ class Loop:
         # Divider
         self.div_level = 0
         self.modulus = 16 + self.outputs["p"]
-        self.last_div_rise = -1.0
 
         # Detector and pump
         self.up = self.dn = False
@@ -306,15 +302,13 @@ class Loop:
         self.pair_cycle = None
 
         # Reference and sampler
-        self.reference_index = 0
-        self.next_reference = self._reference_after(0.0)
         self.cycle = -1
         self.samples = {}
         self.early = 0
         self.early_next = 0
 
         # Internal events: name -> time
-        self.events = {"ref_rise": self.next_reference, "reset_release": scenario.reset_release}
+        self.events = {"ref_rise": self._reference_after(0.0), "reset_release": scenario.reset_release}
         self.changes = sorted(scenario.changes)
 
         # Bus
@@ -336,7 +330,6 @@ class Loop:
             self.read(moment, address)
         self.next_poll = scenario.enable_at + scenario.poll_interval if scenario.poll_interval > 0 else math.inf
         self.status = -1
-        self.settings = -1
 
         # Record, one row a reference cycle
         self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "icp", "code", "p", "lock",
@@ -389,8 +382,6 @@ class Loop:
         self.reads.append((moment, address, value))
         if address == STATUS:
             self.status = value
-        elif address == SETTINGS:
-            self.settings = value
 
     # Analog segments
 
@@ -406,8 +397,8 @@ class Loop:
             current = 0.0
         return current
 
-    def _new_segment(self):
-        self.pump_current = self._current()
+    def _rebase(self):
+        """Filter and ring from now on, with ctrl's path and the ring's frequency taken afresh."""
         self.segment_start = self.now
         self.path = self.filter.trajectory(self.v1, self.v2, self.pump_current, self.outputs["preset"],
                                            self.parameters.vmid(self.outputs["vstep"]))
@@ -417,7 +408,11 @@ class Loop:
         else:
             self.frequency, self.slope = 0.0, 0.0
 
-        # Short segments while the pump runs, so ctrl stops near a rail
+    def _new_segment(self):
+        self.pump_current = self._current()
+        self._rebase()
+
+        # Short segments while the pump runs, so ctrl stops near its compliance limit
         if self.pump_current != 0.0:
             self.events["tick"] = self.now + 0.5e-9
         else:
@@ -448,12 +443,7 @@ class Loop:
         self.cycles += gained
         self.v1, self.v2 = self.path.value(t)
         self.now = moment
-        self.segment_start = moment
-        self.path = self.filter.trajectory(self.v1, self.v2, self.pump_current, self.outputs["preset"],
-                                           self.parameters.vmid(self.outputs["vstep"]))
-        self.path_control = self.v2
-        if self.outputs["bias_enable"]:
-            self.frequency, self.slope = self.ring.frequency(self.outputs["band"], self.v2)
+        self._rebase()
 
     # Detector
 
@@ -532,7 +522,6 @@ class Loop:
             else:
                 self.div_level = 1
                 self.phase -= self.modulus
-                self.last_div_rise = self.now
                 self._detector(up_edge=False)
                 self._new_segment()
                 self._set(Stimulus.DIV, 1)
@@ -1036,14 +1025,14 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None):
     """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds."""
     record = run(parameters, cold_start_scenario(n_int, frac, 200e-6), folder, runner)
     error, flags, readings = monitor_figures(record)
-    return {"lock_time_us": lock_time_us(record),
-            "lms_error_pct": lms_error_pct(record, parameters),
-            "spur_dbc": record_spur_dbc(record),
-            "monitor_error_pct": error,
-            "monitor_false_flags": flags,
-            "monitor_readings": readings,
-            "cpu_seconds": record.cpu_seconds,
-            "unknowns": record.unknowns}
+    return {"lock_time_us": float(lock_time_us(record)),
+            "lms_error_pct": float(lms_error_pct(record, parameters)),
+            "spur_dbc": float(record_spur_dbc(record)),
+            "monitor_error_pct": float(error),
+            "monitor_false_flags": int(flags),
+            "monitor_readings": int(readings),
+            "cpu_seconds": float(record.cpu_seconds),
+            "unknowns": int(record.unknowns)}
 
 
 def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6):
@@ -1055,6 +1044,6 @@ def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=2
     return {"band": settings & 15, "icp": settings >> 4 & 15,
             "ctrl": float(np.mean(record.ctrl[tail])),
             "lock": bool(record.lock[-1]),
-            "lock_time_us": lock_time_us(record),
+            "lock_time_us": float(lock_time_us(record)),
             "status": record.last(STATUS),
-            "cpu_seconds": record.cpu_seconds}
+            "cpu_seconds": float(record.cpu_seconds)}

@@ -5,8 +5,10 @@
 // 2^-mu LSB times the early bit, less its running mean, with the sign of the
 // stage's centred bit (b_i - 1/2) in the code that served that reference edge.
 // Removing the mean keeps a sampler offset from walking the weights at
-// fractions where a bit hardly changes. Updates pause within 2^-6 of an integer
-// fraction, because the residue then hardly moves.
+// fractions where a bit hardly changes. The mean learns alone for the first
+// 1024 updates after the LMS starts, so its start value does not move the
+// weights. Updates pause within 2^-6 of an integer fraction, because the residue
+// then hardly moves.
 
 `timescale 1ps / 1ps
 
@@ -35,17 +37,15 @@ module lms (
         if (!div_rst_n) early_taken <= 1'b0;
         else            early_taken <= early;
 
-    logic [7:0] code_served, code_paired, code_paired_before;
+    logic [7:0] code_served, code_paired;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            code_served        <= '0;
-            code_paired        <= '0;
-            code_paired_before <= '0;
+            code_served <= '0;
+            code_paired <= '0;
         end else begin
-            code_served        <= code;
-            code_paired        <= code_served;
-            code_paired_before <= code_paired;
+            code_served <= code;
+            code_paired <= code_served;
         end
 
     // Debiased early bit, with 16 fraction bits
@@ -53,9 +53,15 @@ module lms (
     logic signed [17:0] error;
     logic signed [33:0] step;
     logic               paused, update;
+    logic [10:0]        warm;
 
     assign paused = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
     assign update = run && !paused;
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n)                 warm <= '0;
+        else if (!run)                  warm <= '0;
+        else if (update && !warm[10])   warm <= warm + 11'd1;
     assign error  = (early_taken ? 18'sd65536 : 18'sd0) - $signed({2'b0, mean});
 
     always_comb begin
@@ -80,7 +86,7 @@ module lms (
             cal_fail <= 1'b0;
         end else if (update) begin
             mean <= 16'($signed({2'b0, mean}) + (error >>> 8));
-            for (int stage = 0; stage < 8; stage++) begin
+            if (warm[10]) for (int stage = 2; stage < 8; stage++) begin
                 moved = $signed({3'b0, weight[stage]}) + (code_paired[stage] ? 35'(step) : -35'(step));
                 if (moved < 0) begin
                     weight[stage] <= '0;
@@ -93,9 +99,10 @@ module lms (
                     limited = 1'b0;
                 end
 
-                // A limit counts only while the residue moves this stage's bit
-                if (limited && code_paired[stage] != code_paired_before[stage]) cal_fail <= 1'b1;
+                if (limited) cal_fail <= 1'b1;
             end
+            weight[1] <= weight[2] >> 1;
+            weight[0] <= weight[2] >> 2;
         end
     end
 

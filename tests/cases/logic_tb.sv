@@ -1,0 +1,129 @@
+// Open-loop testbench of portem_logic with a behavioural ring and divider, read by tests/test_logic.py
+
+`timescale 1ps / 1ps
+
+module logic_tb;
+
+    parameter int  N           = 23;
+    parameter int  FRAC        = 19661;
+    parameter real F_BASE      = 4.4e9;
+    parameter real BAND_STEP   = 1.056;
+    parameter real KF          = 1.45;
+    parameter int  CONTROL     = 9;
+    parameter int  FORCE       = 0;
+    parameter int  TRIM_TARGET = 72;
+    parameter int  TRIM_WAIT   = 250;
+    parameter int  CYCLES      = 5000;
+    parameter int  STOP_AT     = 0;
+
+    logic        ref_clk = 1'b0;
+    logic        div_clk = 1'b0;
+    logic        bus_clk = 1'b0;
+    logic        rst_n;
+    logic        early   = 1'b0;
+    logic        bus_select = 1'b0;
+    logic        bus_write  = 1'b0;
+    logic [4:0]  bus_address = 5'd0;
+    logic [31:0] bus_write_data = 32'd0;
+
+    logic [31:0] bus_read_data;
+    logic        bias_enable, preset, vstep, lock;
+    logic [3:0]  icp, band, p;
+    logic [7:0]  code;
+
+    portem_logic dut (.*);
+
+    // Reference, stopped after STOP_AT cycles when that is set
+    int ref_cycles = 0;
+    always begin
+        #2000 ref_clk = 1'b1;
+        ref_cycles++;
+        #2000 ref_clk = 1'b0;
+        while (STOP_AT != 0 && ref_cycles >= STOP_AT && ref_cycles < STOP_AT + 500) begin
+            #4000 ref_cycles++;
+        end
+    end
+
+    always #5000 bus_clk = ~bus_clk;
+
+    // Ring: vmid held by preset, else an ideal loop clamped to the control window
+    function automatic real ring_frequency(input logic [3:0] band_code, input real control);
+        return F_BASE * BAND_STEP ** band_code * (1.0 - KF * (control - 0.30));
+    endfunction
+
+    real frequency;
+
+    always @* begin
+        if (preset)
+            frequency = ring_frequency(band, vstep ? 0.38 : 0.30);
+        else begin
+            frequency = 250.0e6 * (N + FRAC / 65536.0);
+            if (frequency > ring_frequency(band, 0.25)) frequency = ring_frequency(band, 0.25);
+            if (frequency < ring_frequency(band, 0.42)) frequency = ring_frequency(band, 0.42);
+        end
+    end
+
+    // Divider: 16 + p ring periods, p taken at each rising edge
+    initial begin
+        real period;
+        #1000;
+        forever begin
+            period = (frequency > 1.0e9) ? (16 + p) * 1.0e12 / frequency : 4000.0;
+            div_clk = 1'b1;
+            #(period / 2) div_clk = 1'b0;
+            #(period / 2);
+        end
+    end
+
+    task automatic write(input logic [4:0] address, input logic [31:0] data);
+        @(negedge bus_clk);
+        {bus_select, bus_write, bus_address, bus_write_data} = {1'b1, 1'b1, address, data};
+        @(negedge bus_clk);
+        {bus_select, bus_write} = 2'b00;
+    endtask
+
+    task automatic read(input logic [4:0] address, output logic [31:0] data);
+        @(negedge bus_clk);
+        {bus_select, bus_write, bus_address} = {1'b1, 1'b0, address};
+        @(negedge bus_clk);
+        bus_select = 1'b0;
+        data = bus_read_data;
+    endtask
+
+    logic [31:0] word;
+    int          lock_cycle = -1;
+
+    always @(posedge ref_clk) if (lock && lock_cycle < 0) lock_cycle = ref_cycles;
+
+    // Status read while the reference is stopped
+    initial if (STOP_AT != 0) begin
+        wait (ref_cycles >= STOP_AT + 250);
+        read(5'd16, word);
+        $display("stopped %h", word);
+    end
+
+    initial begin
+        // rst_n starts unknown, so asserting it is a real negedge
+        #100 rst_n = 1'b0;
+        #20_000 rst_n = 1'b1;
+        repeat (4) @(posedge bus_clk);
+        write(5'd1, N);
+        write(5'd2, FRAC);
+        write(5'd3, FORCE);
+        write(5'd4, TRIM_WAIT);
+        write(5'd10, TRIM_TARGET);
+        write(5'd0, CONTROL);
+
+        repeat (CYCLES) @(posedge ref_clk);
+        repeat (20) @(posedge bus_clk);
+
+        for (int address = 16; address < 24; address++) begin
+            read(5'(address), word);
+            $display("register %0d %h", address, word);
+        end
+        $display("lock_cycle %0d", lock_cycle);
+        $display("outputs %b %b %b %0d %0d", bias_enable, preset, lock, band, icp);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,172 @@
+"""portem_logic in Icarus: start-up sequence against a behavioural ring, and the LMS against a DTC model."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LOGIC = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "portem_cosim.sv")
+FREF = 250e6
+
+
+def run(folder, top, sources, settings):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    name = top + "_" + "_".join(f"{key.lower()}{value}" for key, value in settings.items()).replace(".", "p")
+    vvp = Path(folder) / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)]
+    command += [f"-P{top}.{key}={value}" for key, value in settings.items()]
+    subprocess.run(command + [str(source) for source in sources], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(vvp), "-none"], check=True, capture_output=True, text=True,
+                          timeout=300)
+    return done.stdout
+
+
+def start_up(folder, **settings):
+    """Registers 16 to 23, the cycle at which lock rose, and the outputs at the end."""
+    text = run(folder, "logic_tb", [CASES / "logic_tb.sv"] + LOGIC, settings)
+    result = {"registers": {}}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[0] == "register":
+            result["registers"][int(fields[1])] = int(fields[2], 16)
+        elif fields[0] == "lock_cycle":
+            result["lock_cycle"] = int(fields[1])
+        elif fields[0] == "stopped":
+            result["stopped"] = int(fields[1], 16)
+        elif fields[0] == "outputs":
+            result["outputs"] = fields[1:]
+    status = result["registers"][16]
+    result["status"] = {name: bool(status >> bit & 1) for bit, name in enumerate(
+        ["lock", "loss_of_lock", "ref_lost", "cal_fail", "search_fail", "trim_fail", "mon_flag"])}
+    result["state"] = status >> 8 & 15
+    result["band"] = result["registers"][17] & 15
+    result["icp"] = result["registers"][17] >> 4 & 15
+    result["count_low"] = result["registers"][18] & 0xFFFF
+    result["count_high"] = result["registers"][18] >> 16
+    return result
+
+
+def ring(band, control, base=4.4e9, step=1.056, kf=1.45):
+    return base * step ** band * (1 - kf * (control - 0.30))
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("logic")
+
+
+@pytest.mark.parametrize("n, frac", [(23, 19661), (18, 1000), (21, 45000), (26, 26214), (28, 60000)])
+def test_search_keeps_the_nearest_band(folder, n, frac):
+    result = start_up(folder, N=n, FRAC=frac, CYCLES=2000)
+    target = 128 * (n + frac / 65536) / n
+    misses = [abs(128 * ring(band, 0.30) / (n * FREF) - target) for band in range(16)]
+    best = min(misses)
+    # counts are whole, so a band within one count of the best is as good
+    assert misses[result["band"]] <= best + 1, (result["band"], misses)
+
+
+def test_start_up_locks_with_the_trimmed_pump(folder):
+    result = start_up(folder, CYCLES=5000)
+    assert result["status"]["lock"] and result["state"] == 6
+    assert not any(result["status"][name] for name in ("search_fail", "trim_fail", "cal_fail", "loss_of_lock"))
+    # bias 256, search 720, trim 3 x 250 + 1024 + 17, acquire 128, four windows of 64
+    assert 3100 < result["lock_cycle"] < 3400
+
+    low, high = result["count_low"], result["count_high"]
+    band = result["band"]
+    assert abs(low - 512 * ring(band, 0.30) / (23 * FREF)) <= 1.5
+    assert abs(high - 512 * ring(band, 0.38) / (23 * FREF)) <= 1.5
+    wanted = math.log(72 / 256 * (low + high) / 2 / (low - high)) / math.log(1.15)
+    assert abs(result["icp"] - wanted) <= 0.5
+
+
+@pytest.mark.parametrize("kf, icp", [(0.55, None), (2.9, None), (0.05, 15)])
+def test_trim_over_the_spread_of_gain(folder, kf, icp):
+    result = start_up(folder, KF=kf, CYCLES=3200)
+    low, high = result["count_low"], result["count_high"]
+    if icp is None:
+        wanted = math.log(72 / 256 * (low + high) / 2 / (low - high)) / math.log(1.15)
+        assert abs(result["icp"] - wanted) <= 0.5 and not result["status"]["trim_fail"]
+    else:
+        assert result["icp"] == icp and result["status"]["trim_fail"]
+
+
+def test_request_outside_every_band(folder):
+    # band 15 reaches 6.8 GHz at the top of the window, against 7.15 GHz asked
+    result = start_up(folder, N=28, FRAC=39322, F_BASE=2.8e9, CYCLES=6000)
+    assert result["band"] == 15
+    assert result["status"]["search_fail"]
+    assert result["lock_cycle"] < 0 and not result["status"]["lock"]
+
+
+def test_slightly_out_of_reach_never_locks(folder):
+    # the loop rails about 0.4% short, which the carried difference must show
+    top = ring(15, 0.25, base=3.0e9)
+    frac = round((top * 1.004 / FREF - 28) * 65536)
+    result = start_up(folder, N=28, FRAC=frac, F_BASE=3.0e9, CYCLES=9000)
+    assert result["lock_cycle"] < 0
+
+
+def test_forced_band_and_icp(folder):
+    result = start_up(folder, CONTROL=0b01111, FORCE=0x9C, CYCLES=1500)
+    assert (result["band"], result["icp"]) == (12, 9)
+    assert result["outputs"][3:] == ["12", "9"]
+    assert result["count_low"] == 0 and result["count_high"] == 0
+
+
+def test_disabled_holds_reset(folder):
+    result = start_up(folder, CONTROL=0b01000, CYCLES=1000)
+    assert result["state"] == 0 and result["outputs"][:2] == ["0", "1"]
+
+
+def test_reference_loss_and_return(folder):
+    result = start_up(folder, STOP_AT=4000, CYCLES=9000)
+    stopped = result["stopped"]
+    assert stopped & 0b111 == 0b110, f"status while stopped {stopped:#x}"
+    # after the reference returns the search runs again and the loop relocks
+    assert result["status"]["lock"] and not result["status"]["ref_lost"]
+
+
+def lms(folder, **settings):
+    text = run(folder, "lms_tb", [CASES / "lms_tb.sv", ROOT / "rtl" / "lms.sv", ROOT / "rtl" / "modulator.sv"],
+               settings)
+    weights, ideal, cal_fail = [], [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[0] == "weight":
+            weights.append(int(fields[2]) / 256)
+            ideal.append(float(fields[3]))
+        elif fields[0] == "cal_fail":
+            cal_fail = fields[1] == "1"
+    return weights, ideal, cal_fail
+
+
+def test_lms_learns_uneven_stages(folder):
+    weights, ideal, cal_fail = lms(folder, LSB=1.474138, GAIN=33792, STAGE_ERROR_7=-0.06, STAGE_ERROR_6=0.05,
+                                   FRAC=40000, CYCLES=100000)
+    assert not cal_fail
+    for stage in range(2, 7):
+        assert abs(weights[stage] - ideal[stage]) < 0.03 * ideal[stage] + 0.1, (stage, weights, ideal)
+    assert abs(sum(weights[:7]) - sum(ideal[:7])) < 0.01 * sum(ideal[:7])
+
+
+def test_lms_pairing_at_half_plus(folder):
+    # a fraction of 1/2 + 1/256 pairs the wrong code on most cycles if early is read a cycle off
+    weights, ideal, cal_fail = lms(folder, LSB=1.35, FRAC=33024, CYCLES=60000)
+    assert not cal_fail
+    assert abs(sum(weights[:7]) - sum(ideal[:7])) < 0.01 * sum(ideal[:7])
+
+
+def test_lms_pauses_near_an_integer(folder):
+    weights, _, cal_fail = lms(folder, LSB=1.35, FRAC=500, OFFSET=8.0, CYCLES=30000)
+    assert weights == [2.0 ** stage for stage in range(8)] and not cal_fail
+
+
+def test_lms_cal_fail_on_a_dead_stage(folder):
+    _, _, cal_fail = lms(folder, LSB=1.474138, STAGE_ERROR_3=-1.0, CYCLES=60000)
+    assert cal_fail

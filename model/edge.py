@@ -657,7 +657,8 @@ class Loop:
     def result(self, cpu_seconds=0.0, events=0):
         arrays = {name: np.asarray(values, dtype=float) for name, values in self.record.items()}
         reads = np.asarray(self.reads, dtype=float).reshape(-1, 3)
-        return Record(arrays=arrays, reads=reads, enable_time=self.enable_time if self.enable_time is not None else math.nan,
+        enable_time = self.enable_time if self.enable_time is not None else math.nan
+        return Record(arrays=arrays, reads=reads, enable_time=enable_time,
                       unknowns=self.unknowns, cpu_seconds=cpu_seconds, events=events,
                       parameters=asdict(self.parameters), scenario=asdict(self.scenario), name=self.scenario.name)
 

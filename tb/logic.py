@@ -118,7 +118,7 @@ def acquisition(corner, n_int, frac):
         wanted_band = bands_for(parameters, n_int, frac)
         wanted_icp = trim_codes(parameters, n_int, band)
         error = settled_error(record)
-        passed = (status & edge.LOCK and not status & (edge.SEARCH_FAIL | edge.TRIM_FAIL | edge.CAL_FAIL)
+        passed = (bool(status & edge.LOCK) and not status & (edge.SEARCH_FAIL | edge.TRIM_FAIL | edge.CAL_FAIL)
                   and band in wanted_band and icp in wanted_icp and error < edge.SETTLED_ERROR)
         figure = (f"band {band} (want {sorted(wanted_band)}), icp {icp} (want {sorted(wanted_icp)}), "
                   f"settled error {error * 1e12:.2f} ps, lock time {edge.lock_time_us(record):.2f} us, "
@@ -126,7 +126,8 @@ def acquisition(corner, n_int, frac):
         results = [(f"acquire {corner} N = {n_int} + {frac}", passed, figure)]
         if corner == "ff" and n_int == 18 and frac == 0:
             control = float(np.mean(record.ctrl[-256:]))
-            results.append(("R14 ff low channel passes the reach test", not status & edge.SEARCH_FAIL and bool(status & edge.LOCK),
+            passed = not status & edge.SEARCH_FAIL and bool(status & edge.LOCK)
+            results.append(("R14 ff low channel passes the reach test", passed,
                             f"status {status_flags(status)}, ctrl at lock {control:.3f} V"))
         if corner == "tt" and n_int == 23:
             mon_error, flags, readings = edge.monitor_figures(record)
@@ -302,7 +303,8 @@ def trim_wait(folder, runner):
         counts[wait] = (word & 0xFFFF, word >> 16)
     # The pump keeps running through the 3 kOhm source during the trim and lifts both counts
     # alike, so D is the figure to hold against the settled ring.
-    short_d, default_d, settled_d = counts[4][0] - counts[4][1], counts[250][0] - counts[250][1], settled[0] - settled[1]
+    short_d, default_d = counts[4][0] - counts[4][1], counts[250][0] - counts[250][1]
+    settled_d = settled[0] - settled[1]
     return [(f"R13 trim_wait of 4 cycles, 3 kOhm vmid source, ss N = {n_int}: D short and icp high",
              short_d < default_d and chosen[4] > chosen[250],
              f"D {short_d} against {default_d} with the default wait, icp {chosen[4]} against {chosen[250]}"),
@@ -328,7 +330,8 @@ def reference_loss(folder, runner):
         ("R22 registers readable on bus_clk while the reference is stopped",
          during.size >= 4 and bool(before.size) and bool(before[-1] & edge.LOCK),
          f"{during.size} reads while stopped, lock before the stop {bool(before.size and before[-1] & edge.LOCK)}"),
-        ("R22 relock after the reference returns", bool(status & edge.LOCK) and settled_error(record) < edge.SETTLED_ERROR,
+        ("R22 relock after the reference returns",
+         bool(status & edge.LOCK) and settled_error(record) < edge.SETTLED_ERROR,
          f"status {status_flags(status)}, settled error {settled_error(record) * 1e12:.2f} ps"),
     ]
     return results

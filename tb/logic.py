@@ -25,6 +25,9 @@ WORKERS = 2
 # A channel locks within 15 us of enable; the runs leave a few more for the lock detector.
 ACQUIRE = 20e-6
 
+# Each learned stage within the DTC nonlinearity's budget of the ideal delay
+WEIGHT_ERROR = 0.6e-12
+
 
 def ring(corner):
     return edge.ring_case(CASES / f"ring_{corner}.json")
@@ -194,6 +197,16 @@ def near_integer_cold(folder, runner):
              f"gain error {error:+.2f}%, status {status_flags(status)}")]
 
 
+def weight_errors(record, parameters, n_int, frac):
+    """Delay error of each stage weight against the ideal (s), and the stages that the codes use.
+
+    A stage whose bit never changes cannot be learned, and the code never needs it.
+    """
+    period = edge.REFERENCE_PERIOD / ratio(n_int, frac)
+    unit = period / (29696 / 256)
+    return np.abs(weights(record) - ideal_weights(parameters, n_int, frac)) * unit, exercised(record)
+
+
 def exercised(record, cycles=4096):
     """Stages whose bit changes in the codes of the last cycles."""
     codes = record.code[-cycles:].astype(int)
@@ -207,16 +220,35 @@ def half_plus(folder, runner):
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
 
-    # A stage whose bit never changes cannot be learned, and the code never needs it
-    used = exercised(record)
-    found, wanted = weights(record), ideal_weights(parameters, 23, frac)
-    off = np.abs(found - wanted)
-    allowed = np.maximum(0.02 * wanted, 0.1)
-    passed = abs(error) < 1 and bool(np.all(off[used] <= allowed[used])) and not status & edge.CAL_FAIL
-    worst = int(np.argmax(np.where(used, off / allowed, 0)))
+    off, used = weight_errors(record, parameters, 23, frac)
+    worst = int(np.argmax(np.where(used, off, 0)))
+    passed = abs(error) < 1 and off[used].max() < WEIGHT_ERROR and not status & edge.CAL_FAIL
     return [("R9 fraction 1/2 + 1/256: LMS converges, weights right", passed,
              f"gain error {error:+.3f}%, stages {np.flatnonzero(used).tolist()} in use, worst stage {worst} "
-             f"at {found[worst]:.3f} LSB against {wanted[worst]:.3f}, status {status_flags(status)}")]
+             f"off by {off[worst] * 1e12:.2f} ps, status {status_flags(status)}")]
+
+
+def stage_mismatch(folder, runner):
+    # Stage delays off their binary weights by a few percent, as 15 mV of threshold mismatch gives
+    parameters = ring("tt")
+    errors = [0.06, -0.06, 0.04, -0.05, 0.03, -0.04, 0.06, -0.03]
+    stages = [parameters.dtc_lsb * (1 << stage) * (1 + error) for stage, error in enumerate(errors)]
+    parameters.dtc_delay = [sum(delay for stage, delay in enumerate(stages) if code >> stage & 1) for code in range(256)]
+    frac = 19661
+    record = edge.run(parameters, edge.cold_start_scenario(23, frac, 100e-6, name="stage_mismatch"), folder, runner)
+    status = record.last(edge.STATUS)
+    error = edge.lms_error_pct(record, parameters)
+    spur = edge.record_spur_dbc(record)
+
+    # The logic learns stages 2 to 7 and sets stages 0 and 1 to a half and a quarter of stage 2,
+    # so stage 2 also takes up their mismatch
+    off, used = weight_errors(record, parameters, 23, frac)
+    worst = int(np.argmax(np.where(used, off, 0)))
+    passed = (abs(error) < 1 and off[used].max() < WEIGHT_ERROR and spur < -35
+              and not status & edge.CAL_FAIL)
+    return [("R5 per-stage LMS on a DTC with stage mismatch", passed,
+             f"gain error {error:+.3f}%, worst stage {worst} off by {off[worst] * 1e12:.2f} ps, "
+             f"spur {spur:.1f} dBc, status {status_flags(status)}")]
 
 
 def fifth_count(folder, runner):
@@ -360,7 +392,8 @@ def new_channel(folder, runner):
 CASE_LIST = [acquisition(corner, n_int, frac)
              for corner in ("ss", "tt", "ff") for n_int, frac in ((18, 0), (23, 19661), (28, 65535))]
 CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N = 23, an integer"),
-              sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"), half_plus, fifth_count,
+              sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"), half_plus, stage_mismatch,
+              fifth_count,
               off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
               near_integer_cold]
 

@@ -110,7 +110,7 @@ Icarus, under cocotb, sees only the edges and the bus. The rings are the ring
 bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
 `make edge_rings`, with an ideal 1.55 ps DTC. Each case prints pass or FAIL
 with the figure it checked, and the bench ends with `failures`, `cases` and
-`reset_unknowns` (from `make reset_test`). Of its 28 cases, 25 pass, and
+`reset_unknowns` (from `make reset_test`). Of its 29 cases, 26 pass, and
 three cases of the design review's second reading fail:
 
 | case | figure |

@@ -122,9 +122,10 @@ three cases of the design review's second reading fail:
 With a dead pump the ring runs 0.67% slow, which drifts only 1.7 counts over
 the lock detector's four windows of 64 cycles, and the detector starts its
 total again from zero after each failed window, so lock comes back. The
-offset and the near-integer channel leave the LMS with nothing to learn, and
-neither the S1 flag on a constant early nor the S2 calibration at a nearby
-fraction is in the logic yet. The bench takes about 2.9 CPU minutes, and 1000
+model carries no jitter, so the offset holds early constant, and the
+near-integer channel sits in the LMS pause. Neither the S1 flag on a
+constant early nor the S2 calibration at a nearby fraction is in the logic
+yet. The bench takes about 2.9 CPU minutes, and 1000
 reference cycles of the loop about 0.5 CPU seconds with the logic in Icarus.
 
 ## Run times

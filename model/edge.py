@@ -1022,9 +1022,12 @@ def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None
     return scenario
 
 
-def figures(parameters, n_int=23, frac=19661, folder=None, runner=None):
-    """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds."""
-    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6), folder, runner)
+def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, registers=None):
+    """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds.
+
+    registers ({address: value}) are written before enable, e.g. {GAIN_INIT: ...} for a corner's DTC.
+    """
+    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6, registers=registers), folder, runner)
     error, flags, readings = monitor_figures(record)
     return {"lock_time_us": float(lock_time_us(record)),
             "lms_error_pct": float(lms_error_pct(record, parameters)),
@@ -1036,9 +1039,9 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None):
             "unknowns": int(record.unknowns)}
 
 
-def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6):
+def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6, registers=None):
     """Cold start on one channel: band and icp that the logic chose, ctrl at lock and the lock time."""
-    scenario = cold_start_scenario(n_int, frac, duration, name=f"channel_{n_int}_{frac}")
+    scenario = cold_start_scenario(n_int, frac, duration, name=f"channel_{n_int}_{frac}", registers=registers)
     record = run(parameters, scenario, folder, runner)
     settings = record.last(SETTINGS)
     tail = slice(-256, None)

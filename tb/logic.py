@@ -251,6 +251,18 @@ def stage_mismatch(folder, runner):
              f"spur {spur:.1f} dBc, status {status_flags(status)}")]
 
 
+def short_lsb(folder, runner):
+    # The dtc bench's ff LSB of 1.015 ps spans 259 ps, enough for the 172 ps period at N = 23.3,
+    # but the default gain_init of 116 LSB asks for only 118 ps at the start
+    parameters = replace(ring("ff"), dtc_lsb=1.015e-12)
+    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 100e-6, name="short_lsb"), folder, runner)
+    status = record.last(edge.STATUS)
+    error = edge.lms_error_pct(record, parameters)
+    return [("LMS from the default gain_init on the ff DTC (1.015 ps LSB)",
+             bool(abs(error) < 1) and not status & edge.CAL_FAIL,
+             f"gain error {error:+.2f}%, weights {np.round(weights(record), 2).tolist()}, status {status_flags(status)}")]
+
+
 def fifth_count(folder, runner):
     # ss at N = 26.4, where the binary search alone stops one band off
     parameters = ring("ss")
@@ -393,7 +405,7 @@ CASE_LIST = [acquisition(corner, n_int, frac)
              for corner in ("ss", "tt", "ff") for n_int, frac in ((18, 0), (23, 19661), (28, 65535))]
 CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N = 23, an integer"),
               sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"), half_plus, stage_mismatch,
-              fifth_count,
+              short_lsb, fifth_count,
               off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
               near_integer_cold]
 

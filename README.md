@@ -129,7 +129,7 @@ constant early nor the S2 calibration at a nearby fraction is in the logic
 yet. On the ff DTC the default gain_init (116 LSB) asks for at most 118 ps,
 so the top stage (128 LSB) is never set and never learns, while the seven
 below it add up to 129 ps, short of the 172 ps period, and their weights run
-away. The bench takes about 3.1 CPU minutes, and 1000 reference cycles of the
+away. The bench takes about 2.9 CPU minutes, and 1000 reference cycles of the
 loop about 0.5 CPU seconds with the logic in Icarus.
 
 ## Run times

@@ -25,9 +25,17 @@ module divider_count (
     // Sampled on ref_clk
     logic [7:0] gray_meta, gray_seen, binary, binary_previous;
 
+    // The first flop takes the count on the falling edge of ref_clk. In lock the
+    // divider edge follows the reference edge by the DTC delay, well under half a
+    // reference period, so the sampled count never straddles an edge and a locked
+    // loop counts exactly one edge a cycle.
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) gray_meta <= '0;
+        else            gray_meta <= gray;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) {gray_seen, gray_meta} <= '0;
-        else            {gray_seen, gray_meta} <= {gray_meta, gray};
+        if (!ref_rst_n) gray_seen <= '0;
+        else            gray_seen <= gray_meta;
 
     for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : decode
         assign binary[bit_index] = ^(gray_seen >> bit_index);

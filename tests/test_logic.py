@@ -112,6 +112,15 @@ def test_slightly_out_of_reach_never_locks(folder):
     assert result["lock_cycle"] < 0
 
 
+@pytest.mark.parametrize("offset", [0.0067, 0.005, 0.012])
+def test_dead_pump_never_locks(folder, offset):
+    # ctrl stays at vmid low, so the ring runs at band 5's search frequency, just off the request
+    frac = round((ring(5, 0.30) * (1 + offset) / FREF - 23) * 65536)
+    result = start_up(folder, N=23, FRAC=frac, DEAD_PUMP=1, CYCLES=9000)
+    assert result["band"] == 5
+    assert result["lock_cycle"] < 0
+
+
 def test_forced_band_and_icp(folder):
     result = start_up(folder, CONTROL=0b01111, FORCE=0x9C, CYCLES=1500)
     assert (result["band"], result["icp"]) == (12, 9)

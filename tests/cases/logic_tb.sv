@@ -15,6 +15,7 @@ module logic_tb;
     parameter int  TRIM_WAIT   = 250;
     parameter int  CYCLES      = 5000;
     parameter int  STOP_AT     = 0;
+    parameter bit  DEAD_PUMP   = 1'b0;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
@@ -46,7 +47,8 @@ module logic_tb;
 
     always #5000 bus_clk = ~bus_clk;
 
-    // Ring: vmid held by preset, else an ideal loop clamped to the control window
+    // Ring: vmid held by preset, else an ideal loop clamped to the control window,
+    // or ctrl left at vmid low by a dead pump
     function automatic real ring_frequency(input logic [3:0] band_code, input real control);
         return F_BASE * BAND_STEP ** band_code * (1.0 - KF * (control - 0.30));
     endfunction
@@ -54,7 +56,7 @@ module logic_tb;
     real frequency;
 
     always @* begin
-        if (preset)
+        if (preset || DEAD_PUMP)
             frequency = ring_frequency(band, vstep ? 0.38 : 0.30);
         else begin
             frequency = 250.0e6 * (N + FRAC / 65536.0);

@@ -1,0 +1,305 @@
+Portem logic and register map
+=============================
+
+The logic (``rtl/``, top ``portem_logic``) runs in three clock domains. The
+register block sits on the system's ``bus_clk``, so status stays readable when
+the reference stops. The sequencer, band search, pump trim, lock detector and
+frequency monitor run on ``ref_clk``. The modulator and the LMS run on
+``div_clk``, because the DTC code for reference edge k + 1 must be written on
+divider edge k. Settings reach ``ref_clk`` and ``div_clk`` through toggle
+handshakes, and each domain's copy resets to the register's reset value, so
+the logic can run on reset settings without a single bus access. Status flags
+return through two-flop synchronisers and the wider status words through
+handshakes. ``rst_n`` is asserted asynchronously and released through a
+two-flop synchroniser in each domain.
+
+Bus
+---
+
+A write takes one ``bus_clk`` cycle with ``bus_select`` and ``bus_write``
+high. A read is a cycle with ``bus_select`` high and ``bus_write`` low, and
+``bus_read_data`` holds the word from the next rising edge of ``bus_clk``
+until the next read. Because the reset is released two ``bus_clk`` edges after
+``rst_n`` rises, the first access must come at least three cycles later. A
+setting reaches the other domains within a few cycles of the slower clock, and
+a status word is at most about ten cycles old.
+
+Registers
+---------
+
+Words are 32 bits wide, bits not listed read as 0, and addresses 11 to 15 are
+reserved for the phase monitor (they read as 0 and ignore writes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 50 20
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0
+     - control
+     - rw
+     - [0] enable, [1] band_force, [2] icp_force, [3] lms_enable,
+       [4] pe_cal (held for the phase monitor)
+     - 0x08
+   * - 1
+     - n_int
+     - rw
+     - [4:0] integer part of the ratio, 18 to 28
+     - 23
+   * - 2
+     - frac
+     - rw
+     - [15:0] fraction of the ratio in units of 1/65536
+     - 0
+   * - 3
+     - force
+     - rw
+     - [3:0] band, [7:4] icp, used while band_force or icp_force is set
+     - 0
+   * - 4
+     - trim_wait
+     - rw
+     - [15:0] reference cycles before each trim count
+     - 250
+   * - 5
+     - gain_init
+     - rw
+     - [15:0] DTC LSB per ring period, 8 fraction bits
+     - 29696 (116.0)
+   * - 6
+     - mu
+     - rw
+     - [3:0] LMS step 2^-mu LSB
+     - 8
+   * - 7
+     - mon_length
+     - rw
+     - [15:0] reference cycles per monitor reading (0 reads as 1)
+     - 4096
+   * - 8
+     - mon_low
+     - rw
+     - [19:0] lowest count that does not flag
+     - 4094
+   * - 9
+     - mon_high
+     - rw
+     - [19:0] highest count that does not flag
+     - 4098
+   * - 10
+     - trim_target
+     - rw
+     - [15:0] K of the trim, 8 fraction bits
+     - 72 (0.281)
+   * - 16
+     - status
+     - ro
+     - [0] lock, [1] loss_of_lock, [2] ref_lost, [3] cal_fail,
+       [4] search_fail, [5] trim_fail, [6] mon_flag, [11:8] sequencer state
+     - 0
+   * - 17
+     - settings
+     - ro
+     - [3:0] band in use, [7:4] icp in use
+     - force
+   * - 18
+     - trim_counts
+     - ro
+     - [15:0] count at vstep 0, [31:16] count at vstep 1
+     - 0
+   * - 19
+     - mon_count
+     - ro
+     - [19:0] last complete monitor reading
+     - 0
+   * - 20 to 23
+     - gains
+     - ro
+     - stage weights, 8 fraction bits, two a word, stage 0 in word 20
+       bits 15:0 and stage 7 in word 23 bits 31:16
+     - 2^i
+
+The status flags behave as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Flag
+     - Set and cleared
+   * - lock
+     - set after four lock windows that count exactly 64, cleared on loss of
+       lock, on a lost reference and when the sequence restarts
+   * - loss_of_lock
+     - set when lock is lost or the reference stops, cleared when lock is
+       found again or enable is cleared
+   * - ref_lost
+     - set when ``ref_clk`` has not toggled for about 34 divider cycles, cleared
+       64 divider cycles after it returns
+   * - cal_fail
+     - set when an LMS update would take a stage weight below 0 or above
+       255.996, cleared when enable is cleared
+   * - search_fail, trim_fail
+     - decided at the end of each trim, cleared when the next trim starts
+   * - mon_flag
+     - the last monitor reading lies outside mon_low to mon_high
+
+The ``lock`` output is the lock flag gated by ``ref_lost``, so it falls
+within about 35 divider cycles when the reference stops.
+
+Start-up sequence
+-----------------
+
+Setting enable starts the sequence below, and clearing it returns to state 0
+from any state. Durations are in reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 30 22 30
+
+   * - State
+     - Name
+     - Outputs
+     - Duration
+     - Next
+   * - 0
+     - reset
+     - bias_enable low, preset high, modulator and LMS held
+     - while enable is low
+     - 1
+   * - 1
+     - bias wait
+     - bias_enable and preset high, vstep low
+     - 256
+     - 2
+   * - 2
+     - search
+     - band from the search (band_force: from the force register)
+     - 5 x (16 + 128) = 720 (band_force: 1)
+     - 3
+   * - 3
+     - trim
+     - vstep from the trim (icp_force: icp from the force register)
+     - 3 x trim_wait + 1027 (icp_force: 1)
+     - 4
+   * - 4
+     - acquire
+     - preset low, modulator adds frac
+     - 128
+     - 5
+   * - 5
+     - lock wait
+     - lock detector runs
+     - until lock, at most 4096
+     - 6 (7 without lms_enable), 2 after 4096
+   * - 6
+     - LMS
+     - LMS runs
+     - 65536
+     - 7, or 2 on loss of lock
+   * - 7
+     - locked
+     - LMS runs while lms_enable is set
+     - until loss of lock
+     - 2 on loss of lock
+
+With the reset settings, lock is reported about 3140 cycles (12.6 us) after
+enable, of which 1777 are the trim. A lost reference sends every state from 2
+on back to the search once ``ref_clk`` runs again. search_fail and trim_fail
+do not stop the sequence, so a forced band that cannot reach the ratio keeps
+cycling through the lock wait, and the monitor goes on reading.
+
+Band search
+-----------
+
+While the search runs, the divider divides by n_int. For a wanted ratio
+R = n_int + frac/65536 the count over 128 reference cycles is
+128 R / n_int, so we compare count x n_int x 512 with
+n_int x 65536 + frac and need no divider. The binary search starts at band 8
+(band 0 is the slowest, band 15 the fastest) and clears a trial bit whenever
+the count is above the target. A binary search never counts the band it ends
+on, so a fifth count takes whichever of that band and the band above it was
+not counted (band 14 when it ends on 15), and the band whose count is nearer
+the target is kept. For example, at N = 18 + 1000/65536 the target is 128.11
+counts. If band 1 counts 131 and the search ends on band 0, band 0 is counted
+fifth, reads 126, and is kept.
+
+Pump trim
+---------
+
+With preset still held, the trim counts the divider over 512 reference cycles
+with vstep low (count C0) and again with vstep high (C1), each after
+trim_wait cycles. The ring slows as ctrl rises, so D = C0 - C1 is positive.
+The trim picks the icp whose 1.15^icp x D is nearest K x (C0 + C1)/2 on a
+geometric scale, with K = trim_target/256. It compares D against the 17
+thresholds 1.15^(j - 1/2) for j = 0 to 16, one a cycle, and icp is the number
+of thresholds at or below the wanted product less one. trim_fail is raised
+when that needs an icp below 0 or above 15, and icp is then clamped (D of 0 or
+less always gives 15 and trim_fail). vstep then returns low for a third
+trim_wait before the loop is released, because acquisition starts at v_low.
+
+search_fail uses the same counts. Extended linearly to the control window's
+edges, the kept band reaches counts from C0 - 1.5 D to C0 + 0.625 D, and the
+flag is raised when the target count 512 R / n_int lies outside that span.
+
+Modulator and LMS
+-----------------
+
+The accumulator adds frac on each divider edge from the acquire state on, and
+p = n_int - 16 + carry. The wanted delay is gain_init x (1 - residue) DTC LSB
+plus a dither below the LSB. The code is built MSB first from the stage
+weights: a bit is set when its weight fits in what is left of the wanted
+delay. Weights are in units of the nominal LSB, one ring period over
+gain_init/256, so a stage 7 weight of 121.0 with gain_init at 116.0 says that
+stage 7 delays by 121/116 of a ring period.
+
+The LMS runs in states 6 and 7 when lms_enable is set. It reads ``early`` on
+the falling edge of ``div_clk`` and pairs it with the code written two rising
+edges earlier, which is the code that served that reference edge. Each weight
+moves by 2^-mu LSB times (early less its running mean), signed by the stage's
+bit in that code. The mean alone learns for the first 1024 updates. Updates
+pause while frac is within 1024 of a multiple of 65536. Stages 0 and 1 are not
+adapted on their own: they follow stage 2 at a quarter and a half. Adapted
+alone, the lowest stage's weight only moves the rounding threshold of the
+code, the loop cannot see it, and in simulation it walked up to twice its
+value.
+
+Note that at a fraction with a short period, such as 1/2, only a few codes
+are used. The weights then satisfy those codes but can wander apart from each
+other, which is harmless until the channel changes.
+
+Lock detector and monitor
+-------------------------
+
+The divider count is sampled on the falling edge of ``ref_clk``. In lock the
+divider edge follows the reference edge by the DTC delay, well under half a
+reference period, so a locked loop counts exactly one edge a cycle. Lock
+follows four windows of 64 cycles in a row that count exactly 64. After
+lock, each window adds (count - 64) to a running total that is carried
+across windows, and a total of two or more is a loss of lock. A ring 0.67%
+off frequency, as with a dead pump at N = 23 + 19661/65536, moves the count
+within every three windows and never locks. Offsets under about 0.4% can pass
+four windows, and the carried total then raises loss of lock within a few
+microseconds.
+
+The frequency monitor runs in every state but 0. It counts divider edges
+over mon_length reference cycles and raises mon_flag when the count lies
+outside mon_low to mon_high. In lock the count is mon_length within one.
+
+Co-simulation wrapper
+---------------------
+
+``rtl/portem_cosim.sv`` wraps ``portem_logic`` for ngspice ``d_cosim`` with
+one input vector {div_clk, rst_n, early} and one output vector {p[3:0],
+code[7:0], band[3:0]}, because Verilator reorders ports. Its parameters N,
+FRAC, BAND, GAIN, ACC_PRESET and P_LATENCY become the register reset values.
+The deck has no ``ref_clk`` or ``bus_clk``, so the wrapper sets
+PRESET_LOOP, which starts the logic in the lock wait with the loop running on
+the forced band and icp, and sets RESET_STAGES to 0, so that the first
+divider edge after ``rst_n`` rises already adds frac, as the loop bench
+plans. The LMS stays off and the weights stay binary, so the code is exactly
+that of a plain gain x (1 - residue) modulator.

@@ -1,14 +1,12 @@
 // Sign-sign LMS of the DTC stage weights on div_clk.
 //
-// Each of the 8 stages has its own weight, its delay in DTC LSB with 24 fraction
-// bits, starting at 2^i. On every update the weight of stage i moves by
-// 2^-mu LSB times the early bit, less its running mean, with the sign of the
-// stage's centred bit (b_i - 1/2) in the code that served that reference edge.
-// Removing the mean keeps a sampler offset from walking the weights at
-// fractions where a bit hardly changes. The mean learns alone for the first
-// 1024 updates after the LMS starts, so its start value does not move the
-// weights. Updates pause within 2^-6 of an integer fraction, because the residue
-// then hardly moves.
+// Each stage weight, in nominal DTC LSB with 24 fraction bits, moves by 2^-mu
+// LSB times the early bit less its running mean, signed by the stage's bit in
+// the code that served that reference edge. Stages 0 and 1 follow stage 2 at a
+// quarter and a half, because the lowest adapted stage only shifts the code's
+// rounding, which the loop cannot see, and on its own it drifts upwards.
+// Updates pause within 2^-6 of an integer fraction, where the residue hardly
+// moves.
 
 `timescale 1ps / 1ps
 
@@ -26,7 +24,18 @@ module lms (
     output logic         cal_fail
 );
 
-    localparam logic [31:0] WEIGHT_MAX = 32'hffff_ffff;
+    // Weight limits: a quarter of the binary weight and four times it, within
+    // the 8-bit register field. A DTC whose stages need less than a quarter spans
+    // under 64 nominal LSB, too short for any gain_init of 64 or more.
+    function automatic logic [31:0] lowest(input int stage);
+        return 32'd1 << (stage + 22);
+    endfunction
+
+    function automatic logic [31:0] highest(input int stage);
+        return (stage >= 6) ? 32'hffff_ffff : 32'd1 << (stage + 26);
+    endfunction
+
+    localparam int STUCK_UPDATES = 16384;
 
     // early is resolved on ref_d edge k + 1 for reference edge k, and we take it
     // on the falling edge of div_clk, when it cannot be changing. It then pairs
@@ -48,7 +57,8 @@ module lms (
             code_paired <= code_served;
         end
 
-    // Debiased early bit, with 16 fraction bits
+    // Debiased early bit, with 16 fraction bits. The mean learns alone for the
+    // first 1024 updates, so that its start value does not move the weights.
     logic        [15:0] mean;
     logic signed [17:0] error;
     logic signed [33:0] step;
@@ -69,6 +79,28 @@ module lms (
         else            step = 34'(error) >>> (mu - 4'd8);
     end
 
+    // An early bit that stays put over many updates teaches nothing, as with a
+    // static loop offset larger than the residual error, so it also fails the
+    // calibration rather than leaving the gain where it started.
+    logic        early_before;
+    logic [13:0] unchanged;
+    logic        stuck;
+
+    assign stuck = unchanged == 14'(STUCK_UPDATES - 1);
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            early_before <= 1'b0;
+            unchanged    <= '0;
+        end else if (clear || !run) begin
+            early_before <= early_taken;
+            unchanged    <= '0;
+        end else if (update && warm[10]) begin
+            early_before <= early_taken;
+            if (early_taken != early_before) unchanged <= '0;
+            else if (!stuck)                 unchanged <= unchanged + 14'd1;
+        end
+
     // Weights
     logic [31:0] weight [8];
 
@@ -86,13 +118,14 @@ module lms (
             cal_fail <= 1'b0;
         end else if (update) begin
             mean <= 16'($signed({2'b0, mean}) + (error >>> 8));
+            if (stuck) cal_fail <= 1'b1;
             if (warm[10]) for (int stage = 2; stage < 8; stage++) begin
                 moved = $signed({3'b0, weight[stage]}) + (code_paired[stage] ? 35'(step) : -35'(step));
-                if (moved < 0) begin
-                    weight[stage] <= '0;
+                if (moved < $signed({3'b0, lowest(stage)})) begin
+                    weight[stage] <= lowest(stage);
                     limited = 1'b1;
-                end else if (moved > $signed({3'b0, WEIGHT_MAX})) begin
-                    weight[stage] <= WEIGHT_MAX;
+                end else if (moved > $signed({3'b0, highest(stage)})) begin
+                    weight[stage] <= highest(stage);
                     limited = 1'b1;
                 end else begin
                     weight[stage] <= moved[31:0];

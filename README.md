@@ -110,26 +110,19 @@ Icarus, under cocotb, sees only the edges and the bus. The rings are the ring
 bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
 `make edge_rings`, with an ideal 1.55 ps DTC. Each case prints pass or FAIL
 with the figure it checked, and the bench ends with `failures`, `cases` and
-`reset_unknowns` (from `make reset_test`). Of its 30 cases, 26 pass, and
-four fail:
+`reset_unknowns` (from `make reset_test`). Of its 30 cases, 28 pass, and
+two fail:
 
 | case | figure |
 |---|---|
-| S4, dead pump at tt, N = 23 + 19661/65536 | lock asserted, then loss of lock, twice in 40 us |
-| S1, sampler offset of 12 ps | gain 4.8% off at 100 us and no cal_fail |
 | S2, cold start at N = 20 + 2^-7 | gain 10.1% off at 200 us |
-| ff DTC of 1.015 ps from the default gain_init | gain 17% off at 100 us, 40% and cal_fail at 200 us |
+| ff DTC of 1.015 ps from the default gain_init | gain 17% off and cal_fail at 100 us |
 
-With a dead pump the ring runs 0.67% slow, which drifts only 1.7 counts over
-the lock detector's four windows of 64 cycles, and the detector starts its
-total again from zero after each failed window, so lock comes back. The
-model carries no jitter, so the offset holds early constant, and the
-near-integer channel sits in the LMS pause. Neither the S1 flag on a
-constant early nor the S2 calibration at a nearby fraction is in the logic
-yet. On the ff DTC the default gain_init (116 LSB) asks for at most 118 ps,
-so the top stage (128 LSB) is never set and never learns, while the seven
-below it add up to 129 ps, short of the 172 ps period, and their weights run
-away. The bench takes about 2.9 CPU minutes, and 1000 reference cycles of the
+N = 20 + 2^-7 sits in the LMS pause, and the S2 calibration at a nearby
+fraction is not in the logic yet. On the ff DTC the default gain_init (116
+LSB) asks for at most 118 ps, so the top stage (128 LSB) is never set and
+never learns, while the seven below it add up to 129 ps, short of the 172 ps
+period, and their weights run to their limits. The bench takes about 2.9 CPU minutes, and 1000 reference cycles of the
 loop about 0.5 CPU seconds with the logic in Icarus.
 
 ## Run times

@@ -122,8 +122,9 @@ N = 20 + 2^-7 sits in the LMS pause, and the S2 calibration at a nearby
 fraction is not in the logic yet. On the ff DTC the default gain_init (116
 LSB) asks for at most 118 ps, so the top stage (128 LSB) is never set and
 never learns, while the seven below it add up to 129 ps, short of the 172 ps
-period, and their weights run to their limits. The bench takes about 2.9 CPU minutes, and 1000 reference cycles of the
-loop about 0.5 CPU seconds with the logic in Icarus.
+period, and their weights run to their limits. The bench takes about 2.9
+CPU minutes, and 1000 reference cycles of the loop about 0.5 CPU seconds with
+the logic in Icarus.
 
 ## Run times
 

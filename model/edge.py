@@ -189,6 +189,12 @@ class Filter:
         self.poles = ((trace + root) / 2, (trace - root) / 2)
 
     def trajectory(self, v1, v2, current, preset, vmid):
+        """ctrl and the C1 node from (v1, v2) on, with a constant pump current into ctrl.
+
+        Without preset the charge Q = C1 v1 + C2 v2 grows as I t, and the difference d = v2 - v1
+        settles to I tau / C2 with tau = R C1 C2 / (C1 + C2). With preset both nodes settle to
+        vmid + I Rs through the network's two real poles.
+        """
         path = Trajectory()
         if not preset:
             charge = self.c1 * v1 + self.c2 * v2
@@ -262,8 +268,11 @@ def observed(word):
 class Loop:
     """The analog loop, stepped from one edge that the logic sees to the next.
 
-    step(outputs) takes the logic's outputs as they stand after the last edge and returns
-    (time, stimulus, sample_bus) for the next edge, or None at the end of the run.
+    Between events ctrl follows the filter's closed form and the ring's phase its integral of
+    f(band, ctrl), with f taken linear about ctrl at the last event. Events are the reference
+    and divider edges, ref_d, the sampler, the detector's pulses and reset, bus steps and polls.
+    step(outputs) takes the logic's outputs as they stand after its last edge and returns
+    (time, stimulus, sample_bus) for the next edge that the logic sees, or None at the end.
     """
 
     def __init__(self, parameters, scenario):

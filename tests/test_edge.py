@@ -279,3 +279,19 @@ def test_cold_start_with_the_logic(tmp_path):
     settings = record.last(edge.SETTINGS)
     assert settings & 15 == 5
     assert replace(parameters).vmid(0) == pytest.approx(0.30)
+
+
+def test_reference_stop_leaves_a_gap_and_dn_drives_ctrl_to_its_limit():
+    parameters = tt_parameters()
+    period = PERIOD / (23 + 19661 / 65536)
+    logic = edge.IdealLogic(23, 19661, band=5, icp=6, gain=period / parameters.dtc_lsb)
+    scenario = edge.Scenario(name="stop", duration=4e-6, reset_release=1e-9, enable_at=1.0, poll_interval=0,
+                             start_control=0.30, reference_stops=[(2e-6, 3e-6)])
+    record = edge.run_python(parameters, scenario, logic)
+    gaps = np.diff(record.time)
+    assert gaps.max() == pytest.approx(1e-6 + PERIOD, abs=1e-12)
+    assert np.sum(gaps > 1.5 * PERIOD) == 1
+
+    # Only fb edges reach the detector, so dn holds the pump on ctrl up to the compliance limit
+    last = np.flatnonzero(record.time < 2e-6)[-1]
+    assert record.ctrl[last + 1] == pytest.approx(parameters.compliance_high, abs=0.01)

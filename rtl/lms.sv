@@ -21,7 +21,8 @@ module lms (
     input  logic [7:0]   code,
     output logic [191:0] weights,
     output logic [127:0] gains,
-    output logic         cal_fail
+    output logic         cal_fail,
+    output logic         learning
 );
 
     // Weight limits: a quarter of the binary weight and four times it, within
@@ -67,6 +68,7 @@ module lms (
 
     assign paused = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
     assign update = run && !paused;
+    assign learning = update && warm[10];
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n)                 warm <= '0;

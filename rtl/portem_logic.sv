@@ -169,7 +169,7 @@ module portem_logic #(
     synchroniser ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_seen));
 
     // Start-up sequence
-    logic       active, fraction_run, lms_run;
+    logic       active, fraction_run, lms_run, offset_run;
     logic       search_start, search_done, trim_start, trim_done;
     logic       detect_run, lock_lost;
     logic [3:0] search_band, trim_icp;
@@ -185,6 +185,7 @@ module portem_logic #(
         .band_force   (band_force),
         .icp_force    (icp_force),
         .lms_enable   (lms_enable),
+        .frac         (ref_frac),
         .force_codes  (force_codes),
         .ref_lost     (ref_lost_seen),
         .search_start (search_start),
@@ -206,6 +207,7 @@ module portem_logic #(
         .icp          (icp),
         .fraction_run (fraction_run),
         .lms_run      (lms_run),
+        .fraction_offset(offset_run),
         .loss_of_lock (loss_of_lock)
     );
 
@@ -260,7 +262,7 @@ module portem_logic #(
     );
 
     // Sequencer levels on div_clk
-    logic div_active, div_fraction_run, div_lms_run;
+    logic div_active, div_fraction_run, div_lms_run, div_offset_run;
 
     synchroniser #(.RESET_VALUE(PRESET_LOOP)) active_sync (
         .clk(div_clk), .rst_n(div_rst_n), .d(active), .q(div_active));
@@ -268,6 +270,28 @@ module portem_logic #(
         .clk(div_clk), .rst_n(div_rst_n), .d(fraction_run), .q(div_fraction_run));
     synchroniser lms_sync (
         .clk(div_clk), .rst_n(div_rst_n), .d(lms_run), .q(div_lms_run));
+    synchroniser offset_sync (
+        .clk(div_clk), .rst_n(div_rst_n), .d(offset_run), .q(div_offset_run));
+
+    // Fraction and gain in use, 1/16 away on near-integer channels while they calibrate
+    logic [15:0] frac_used, gain_used;
+    logic        learning;
+
+    fraction_offset #(
+        .FRAC_RESET(FRAC_RESET),
+        .GAIN_RESET(GAIN_INIT_RESET)
+    ) fraction_offset (
+        .div_clk  (div_clk),
+        .div_rst_n(div_rst_n),
+        .clear    (~div_active),
+        .offset   (div_offset_run),
+        .learning (learning),
+        .n_int    (div_n_int),
+        .frac     (div_frac),
+        .gain_init(gain_init),
+        .frac_used(frac_used),
+        .gain_used(gain_used)
+    );
 
     // DTC stage weights and the modulator
     logic [191:0] weights;
@@ -277,13 +301,14 @@ module portem_logic #(
         .div_rst_n(div_rst_n),
         .clear    (~div_active),
         .run      (div_lms_run),
-        .frac     (div_frac),
+        .frac     (frac_used),
         .mu       (mu),
         .early    (early),
         .code     (code),
         .weights  (weights),
         .gains    (gains),
-        .cal_fail (cal_fail)
+        .cal_fail (cal_fail),
+        .learning (learning)
     );
 
     modulator #(
@@ -296,8 +321,8 @@ module portem_logic #(
         .active   (div_active),
         .run      (div_fraction_run),
         .n_int    (div_n_int),
-        .frac     (div_frac),
-        .gain     (gain_init),
+        .frac     (frac_used),
+        .gain     (gain_used),
         .weights  (weights),
         .p        (p),
         .code     (code)

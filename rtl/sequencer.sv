@@ -18,6 +18,7 @@ module sequencer #(
     input  logic       band_force,
     input  logic       icp_force,
     input  logic       lms_enable,
+    input  logic [15:0] frac,
     input  logic [7:0] force_codes,
     input  logic       ref_lost,
 
@@ -42,6 +43,7 @@ module sequencer #(
     output logic [3:0] icp,
     output logic       fraction_run,
     output logic       lms_run,
+    output logic       fraction_offset,
     output logic       loss_of_lock
 );
 
@@ -59,7 +61,7 @@ module sequencer #(
     localparam int BIAS_CYCLES    = 256;
     localparam int ACQUIRE_CYCLES = 128;
     localparam int LOCK_TIMEOUT   = 4096;
-    localparam int LMS_CYCLES     = 65536;
+    localparam int LMS_CYCLES     = 32768;
 
     localparam state_type START = PRESET_LOOP ? LOCK_WAIT : RESET;
 
@@ -172,5 +174,10 @@ module sequencer #(
     assign detect_run   = current == LOCK_WAIT || current == LMS || current == LOCKED;
     assign fraction_run = current == ACQUIRE || detect_run;
     assign lms_run      = lms_enable && (current == LMS || current == LOCKED);
+
+    // A channel within 2^-6 of an integer, but not on it, is locked and
+    // calibrated 1/16 away, then moved to its own fraction when the LMS state ends
+    assign fraction_offset = lms_enable && (frac[15:10] == 6'd0 || frac[15:10] == 6'h3f) && frac != 16'd0
+                             && (current == ACQUIRE || current == LOCK_WAIT || current == LMS);
 
 endmodule

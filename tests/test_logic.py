@@ -40,6 +40,8 @@ def start_up(folder, **settings):
             result["stopped"] = int(fields[1], 16)
         elif fields[0] == "outputs":
             result["outputs"] = fields[1:]
+        elif fields[0] in ("calibrating", "fraction"):
+            result[fields[0]] = (int(fields[1]), int(fields[2]))
     status = result["registers"][16]
     result["status"] = {name: bool(status >> bit & 1) for bit, name in enumerate(
         ["lock", "loss_of_lock", "ref_lost", "cal_fail", "search_fail", "trim_fail", "mon_flag"])}
@@ -105,11 +107,12 @@ def test_request_outside_every_band(folder):
 
 
 def test_slightly_out_of_reach_never_locks(folder):
-    # the loop rails about 0.4% short, which the carried difference must show
-    top = ring(15, 0.25, base=3.0e9)
-    frac = round((top * 1.004 / FREF - 28) * 65536)
-    result = start_up(folder, N=28, FRAC=frac, F_BASE=3.0e9, CYCLES=9000)
-    assert result["lock_cycle"] < 0
+    # the loop rails 0.8% short of the request and counts 63 or 64 a window
+    top = ring(15, 0.25, base=2.92e9)
+    frac = round((top * 1.008 / FREF - 28) * 65536)
+    assert 0 < frac < 65536
+    result = start_up(folder, N=28, FRAC=frac, F_BASE=2.92e9, CYCLES=9000)
+    assert result["band"] == 15 and result["lock_cycle"] < 0
 
 
 @pytest.mark.parametrize("offset", [0.0067, 0.005, 0.012])
@@ -119,6 +122,21 @@ def test_dead_pump_never_locks(folder, offset):
     result = start_up(folder, N=23, FRAC=frac, DEAD_PUMP=1, CYCLES=9000)
     assert result["band"] == 5
     assert result["lock_cycle"] < 0
+
+
+@pytest.mark.parametrize("n, frac, cal_frac", [(20, 512, 4608), (26, 65000, 60904)])
+def test_near_integer_calibrates_away(folder, n, frac, cal_frac):
+    # the LMS state runs 32768 cycles 1/16 away, then the channel returns with the gain scaled by (N + f_cal) / (N + f)
+    result = start_up(folder, N=n, FRAC=frac, CYCLES=40000)
+    assert result["calibrating"] == (cal_frac, 29696)
+    assert result["fraction"][0] == frac
+    assert result["status"]["lock"] and result["state"] == 7
+    assert abs(29696 * (n + cal_frac / 65536) / (n + frac / 65536) - result["fraction"][1]) < 1.5
+
+
+def test_integer_channel_stays(folder):
+    result = start_up(folder, N=20, FRAC=0, CYCLES=5000)
+    assert result["calibrating"] == (0, 29696) and result["state"] == 6
 
 
 def test_forced_band_and_icp(folder):

@@ -47,7 +47,7 @@ module logic_tb;
 
     always #5000 bus_clk = ~bus_clk;
 
-    // Ring: vmid held by preset, else an ideal loop clamped to the control window,
+    // Ring: vmid held by preset, else an ideal loop on the fraction in use clamped to the control window,
     // or ctrl left at vmid low by a dead pump
     function automatic real ring_frequency(input logic [3:0] band_code, input real control);
         return F_BASE * BAND_STEP ** band_code * (1.0 - KF * (control - 0.30));
@@ -59,21 +59,24 @@ module logic_tb;
         if (preset || DEAD_PUMP)
             frequency = ring_frequency(band, vstep ? 0.38 : 0.30);
         else begin
-            frequency = 250.0e6 * (N + FRAC / 65536.0);
+            frequency = 250.0e6 * (N + dut.frac_used / 65536.0);
             if (frequency > ring_frequency(band, 0.25)) frequency = ring_frequency(band, 0.25);
             if (frequency < ring_frequency(band, 0.42)) frequency = ring_frequency(band, 0.42);
         end
     end
 
-    // Divider: 16 + p ring periods, p taken at each rising edge
+    // Divider: 16 + p ring periods, p taken at each rising edge. Edges are
+    // placed on absolute times, so rounding to 1 ps does not add up.
     initial begin
-        real period;
+        real period, rise;
+        rise = 1000.0;
         #1000;
         forever begin
             period = (frequency > 1.0e9) ? (16 + p) * 1.0e12 / frequency : 4000.0;
             div_clk = 1'b1;
-            #(period / 2) div_clk = 1'b0;
-            #(period / 2);
+            #(rise + period / 2 - $realtime) div_clk = 1'b0;
+            rise += period;
+            #(rise - $realtime);
         end
     end
 
@@ -96,6 +99,13 @@ module logic_tb;
     int          lock_cycle = -1;
 
     always @(posedge ref_clk) if (lock && lock_cycle < 0) lock_cycle = ref_cycles;
+
+    // Fraction in use while the LMS state runs
+    initial begin
+        wait (dut.state == 4'd6);
+        repeat (1000) @(posedge ref_clk);
+        $display("calibrating %0d %0d", dut.frac_used, dut.gain_used);
+    end
 
     // Status read while the reference is stopped
     initial if (STOP_AT != 0) begin
@@ -124,6 +134,7 @@ module logic_tb;
             $display("register %0d %h", address, word);
         end
         $display("lock_cycle %0d", lock_cycle);
+        $display("fraction %0d %0d", dut.frac_used, dut.gain_used);
         $display("outputs %b %b %b %0d %0d", bias_enable, preset, lock, band, icp);
         $finish(0);
     end

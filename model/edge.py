@@ -912,21 +912,34 @@ def residues(p, ratio):
     return drift - np.floor(drift.min() * 65536) / 65536
 
 
+def running_ratio(record, cycles):
+    """The ratio that the divider ran over the last cycles, from the ring's phase, to 1/65536.
+
+    It differs from the written one while the logic calibrates a near-integer channel at a
+    fraction nearby, and it must agree with the carries in p.
+    """
+    phase = record.cycles[-cycles:]
+    ratio = round((phase[-1] - phase[0]) / (cycles - 1) * 65536) / 65536
+    carries = record.p[-cycles:] + 16 - math.floor(ratio)
+    if abs(carries.mean() - (ratio - math.floor(ratio))) > 2 / cycles:
+        raise EdgeError(f"{record.name}: the ring's ratio {ratio:.5f} and the carries in p disagree, "
+                        "so the loop is not locked in the window")
+    return ratio
+
+
 def dtc_gain(record, parameters, cycles=4096):
     """Least-squares slope of the DTC's delay against the delay that cancels the residue, (1 - r) Tvco."""
     if record.time.size < cycles + 1:
         raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} that the gain is fitted on")
-    codes = record.code[-cycles:].astype(int)
-    ratio = record.ratio[-cycles:]
-    if np.ptp(ratio) != 0:
+    if np.ptp(record.ratio[-cycles:]) != 0:
         raise EdgeError(f"{record.name}: the ratio changed inside the gain window")
-    period = parameters.reference_period / ratio[0]
-    delay = np.array([parameters.dtc(code) for code in codes])
-    wanted = (1 - residues(record.p[-cycles:], ratio)) * period
+    ratio = running_ratio(record, cycles)
+    period = parameters.reference_period / ratio
+    delay = np.array([parameters.dtc(code) for code in record.code[-cycles:].astype(int)])
+    wanted = (1 - residues(record.p[-cycles:], np.full(cycles, ratio))) * period
     if np.ptp(wanted) < 0.25 * period:
         raise EdgeError(f"{record.name}: the residue spans too little of a period to fit a gain")
-    slope = np.polyfit(wanted, delay, 1)[0]
-    return slope
+    return np.polyfit(wanted, delay, 1)[0]
 
 
 def lms_error_pct(record, parameters, cycles=4096):

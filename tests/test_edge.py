@@ -117,8 +117,9 @@ def modulated_record(gain_scale, frac=19661, n_int=23, cycles=6000):
     acc = (frac * np.arange(1, cycles + 1)) % 65536
     carry = ((frac * np.arange(1, cycles + 1)) // 65536) - ((frac * np.arange(cycles)) // 65536)
     code = np.minimum(np.round(gain * (65536 - acc) / 65536), 255)
+    ratio = n_int + frac / 65536
     arrays = {"time": np.arange(cycles) * PERIOD, "code": code.astype(float), "p": (n_int - 16 + carry).astype(float),
-              "ratio": np.full(cycles, n_int + frac / 65536)}
+              "ratio": np.full(cycles, ratio), "cycles": ratio * np.arange(cycles)}
     record = edge.Record(arrays=arrays, reads=np.zeros((0, 3)), enable_time=0.0, name="synthetic")
     return record, parameters
 
@@ -128,6 +129,20 @@ def test_lms_error_of_a_known_gain(scale):
     # Rounding the code to whole LSB leaves up to about 0.2% in the fit
     record, parameters = modulated_record(scale)
     assert edge.lms_error_pct(record, parameters) == pytest.approx((scale - 1) * 100, abs=0.25)
+
+
+def test_lms_error_follows_the_fraction_that_the_divider_runs():
+    # A near-integer channel calibrates 1/16 away, so the written ratio is not the one that runs
+    record, parameters = modulated_record(1.02, frac=4096)
+    record.arrays["ratio"][:] = 23 + 1 / 65536
+    assert edge.lms_error_pct(record, parameters) == pytest.approx(2.0, abs=0.25)
+
+
+def test_lms_error_refuses_a_record_out_of_lock():
+    record, parameters = modulated_record(1.0)
+    record.arrays["cycles"] *= 1.001
+    with pytest.raises(edge.EdgeError):
+        edge.lms_error_pct(record, parameters)
 
 
 def test_lms_error_refuses_a_short_or_changed_record():

@@ -171,8 +171,13 @@ def sampler_offset(n_int, frac, label):
         start = 2.0 ** np.arange(8)
         drift = np.abs(weights(record) - start) / start
         passed = not status & edge.CAL_FAIL and bool(status & edge.LOCK) and drift.max() < 0.05
+        try:
+            gain = f"gain error {edge.lms_error_pct(record, parameters):+.2f}% at the running ratio"
+        except edge.EdgeError:
+            gain = "no gain fit, the residue stands still"
         return [(f"R8 sampler offset 12 ps at {label}", passed,
-                 f"largest weight drift from the start {drift.max() * 100:.2f}%, status {status_flags(status)}")]
+                 f"largest weight drift from the start {drift.max() * 100:.2f}%, {gain}, "
+                 f"status {status_flags(status)}")]
     return case
 
 

@@ -118,15 +118,15 @@ two fail:
 | R8, sampler offset of 12 ps at N = 28 + 65535/65536 | weights 20% from their start, gain 18.5% off at 100 us, no cal_fail |
 | ff DTC of 1.015 ps from the default gain_init | gain 17% off and cal_fail at 100 us |
 
-The near-integer channel now calibrates 1/16 away (N = 28.9375), where the
-residue moves slowly and its error of a few tens of ps straddles the 12 ps
-offset, so early is not constant and the sign-sign updates walk the weights
-without reaching a limit. The model carries no jitter. On the ff DTC the
-default gain_init (116 LSB) asks for at most 118 ps, so the top stage (128
-LSB) is never set and never learns, while the seven below it add up to 129
-ps, short of the 172 ps period, and their weights run to their limits. The bench takes about 2.9
-CPU minutes, and 1000 reference cycles of the loop about 0.5 CPU seconds with
-the logic in Icarus.
+The near-integer channel now calibrates 1/16 away (N = 28.9375). There the
+default gain_init starts the DTC 30% long, and the residual error of a few
+tens of ps straddles the 12 ps offset, so early is not constant and the
+sign-sign updates walk the weights without reaching a limit. The model
+carries no jitter. On the ff DTC the default gain_init (116 LSB) asks for at
+most 118 ps, so the top stage (128 LSB) is never set and never learns, while
+the seven below it add up to 129 ps, short of the 172 ps period, and their
+weights run to their limits. The bench takes about 3 CPU minutes, and 1000
+reference cycles of the loop about 0.5 CPU seconds with the logic in Icarus.
 
 ## Run times
 

@@ -141,8 +141,8 @@ The status flags behave as follows.
      - set when ``ref_clk`` has not toggled for about 34 divider cycles, cleared
        64 divider cycles after it returns
    * - cal_fail
-     - set when an LMS update would take a stage weight below 0 or above
-       255.996, cleared when enable is cleared
+     - set when an LMS update meets a weight limit, or when early has not
+       changed over 16384 updates, cleared when enable is cleared
    * - search_fail, trim_fail
      - decided at the end of each trim, cleared when the next trim starts
    * - mon_flag
@@ -199,7 +199,7 @@ from any state. Durations are in reference cycles.
    * - 6
      - LMS
      - LMS runs
-     - 65536
+     - 32768
      - 7, or 2 on loss of lock
    * - 7
      - locked
@@ -268,9 +268,31 @@ alone, the lowest stage's weight only moves the rounding threshold of the
 code, the loop cannot see it, and in simulation it walked up to twice its
 value.
 
-Note that at a fraction with a short period, such as 1/2, only a few codes
-are used. The weights then satisfy those codes but can wander apart from each
-other, which is harmless until the channel changes.
+Each weight is held between a quarter and four times its binary value (and
+at most 255.996), and an update that meets a limit raises cal_fail. A DTC
+whose stages need less than a quarter spans under 64 nominal LSB, too short
+for any gain_init of 64 or more. cal_fail is also raised when early has not
+changed over 16384 updates, because a static loop offset larger than the
+residual error then leaves the LMS nothing to learn from.
+
+A channel within 2^-6 of an integer, but not on one, would keep gain_init
+because its updates pause. For such a channel (for example N = 20 +
+512/65536) the modulator runs 4096/65536 towards the middle of the interval
+from the acquire state to the end of the LMS state, so the loop locks and
+calibrates there (at 20 + 4608/65536). The channel then returns to its own
+fraction, and the wanted delay is scaled by (N + f_cal)/(N + f), here
+1.0031, because the weights hold delays in units of the calibration period.
+An exact integer has no residue to cancel and stays where it is.
+
+Note that the weights start binary, so stage 7 is never used while gain_init
+is below 128. If the DTC's real LSB is much shorter than one ring period over
+gain_init/256, the codes saturate before stage 7 comes in and the lower
+weights shrink towards their limits. gain_init must therefore start within
+about 10% of the real gain.
+
+At a fraction with a short period, such as 1/2, only a few codes are used.
+The weights then satisfy those codes but can wander apart from each other,
+which is harmless until the channel changes.
 
 Lock detector and monitor
 -------------------------

@@ -11,14 +11,14 @@
 `timescale 1ps / 1ps
 
 module band_search (
-    input  logic       ref_clk,
-    input  logic       ref_rst_n,
-    input  logic       start,
-    input  logic [4:0] n_int,
+    input  logic        ref_clk,
+    input  logic        ref_rst_n,
+    input  logic        start,
+    input  logic [4:0]  n_int,
     input  logic [15:0] frac,
-    input  logic [7:0] div_edges,
-    output logic [3:0] band,
-    output logic       done
+    input  logic [7:0]  div_edges,
+    output logic [3:0]  band,
+    output logic        done
 );
 
     localparam int SETTLE_CYCLES = 16;

@@ -207,7 +207,7 @@ module portem_logic #(
         .icp          (icp),
         .fraction_run (fraction_run),
         .lms_run      (lms_run),
-        .fraction_offset(offset_run),
+        .offset_run   (offset_run),
         .loss_of_lock (loss_of_lock)
     );
 

@@ -12,39 +12,39 @@ module sequencer #(
     parameter logic [7:0] FORCE_RESET = 8'd0,
     parameter bit         PRESET_LOOP = 1'b0
 ) (
-    input  logic       ref_clk,
-    input  logic       ref_rst_n,
-    input  logic       enable,
-    input  logic       band_force,
-    input  logic       icp_force,
-    input  logic       lms_enable,
+    input  logic        ref_clk,
+    input  logic        ref_rst_n,
+    input  logic        enable,
+    input  logic        band_force,
+    input  logic        icp_force,
+    input  logic        lms_enable,
     input  logic [15:0] frac,
-    input  logic [7:0] force_codes,
-    input  logic       ref_lost,
+    input  logic [7:0]  force_codes,
+    input  logic        ref_lost,
 
-    output logic       search_start,
-    input  logic       search_done,
-    input  logic [3:0] search_band,
-    output logic       trim_start,
-    input  logic       trim_done,
-    input  logic       trim_vstep,
-    input  logic [3:0] trim_icp,
+    output logic        search_start,
+    input  logic        search_done,
+    input  logic [3:0]  search_band,
+    output logic        trim_start,
+    input  logic        trim_done,
+    input  logic        trim_vstep,
+    input  logic [3:0]  trim_icp,
 
-    output logic       detect_run,
-    input  logic       lock_found,
-    input  logic       lock_lost,
+    output logic        detect_run,
+    input  logic        lock_found,
+    input  logic        lock_lost,
 
-    output logic [3:0] state,
-    output logic       active,
-    output logic       bias_enable,
-    output logic       preset,
-    output logic       vstep,
-    output logic [3:0] band,
-    output logic [3:0] icp,
-    output logic       fraction_run,
-    output logic       lms_run,
-    output logic       fraction_offset,
-    output logic       loss_of_lock
+    output logic [3:0]  state,
+    output logic        active,
+    output logic        bias_enable,
+    output logic        preset,
+    output logic        vstep,
+    output logic [3:0]  band,
+    output logic [3:0]  icp,
+    output logic        fraction_run,
+    output logic        lms_run,
+    output logic        offset_run,
+    output logic        loss_of_lock
 );
 
     typedef enum logic [3:0] {
@@ -65,7 +65,7 @@ module sequencer #(
 
     localparam state_type START = PRESET_LOOP ? LOCK_WAIT : RESET;
 
-    state_type  current;
+    state_type   current;
     logic [16:0] timer;
     logic        running;
 
@@ -177,7 +177,7 @@ module sequencer #(
 
     // A channel within 2^-6 of an integer, but not on it, is locked and
     // calibrated 1/16 away, then moved to its own fraction when the LMS state ends
-    assign fraction_offset = lms_enable && (frac[15:10] == 6'd0 || frac[15:10] == 6'h3f) && frac != 16'd0
-                             && (current == ACQUIRE || current == LOCK_WAIT || current == LMS);
+    assign offset_run = lms_enable && (frac[15:10] == 6'd0 || frac[15:10] == 6'h3f) && frac != 16'd0
+                        && (current == ACQUIRE || current == LOCK_WAIT || current == LMS);
 
 endmodule

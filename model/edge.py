@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import random
 import shutil
 import subprocess
 import sys
@@ -72,9 +73,11 @@ class Parameters:
     vmid_low: float = 0.30
     vmid_high: float = 0.38
 
-    # Sampler
+    # Sampler, with random timing noise on its decision (rms) drawn from a fixed seed
     sampler_offset: float = 0.0
+    sampler_jitter: float = 0.0
     sampler_delay: float = 25e-12
+    seed: int = 1
 
     # Divider output high time in ring periods. The divider takes the running cycle's modulus
     # from p at its falling edge, well after the logic has written p on the rising one.
@@ -313,6 +316,7 @@ class Loop:
         # Reference and sampler
         self.cycle = -1
         self.samples = {}
+        self.noise = random.Random(parameters.seed)
         self.early = 0
         self.early_next = 0
 
@@ -638,7 +642,8 @@ class Loop:
         code = self.outputs["code"]
         delay = p.dtc(code)
         self.events["ref_d"] = self.now + delay
-        self.events["sample"] = self.now + delay + p.sampler_offset
+        jitter = self.noise.gauss(0.0, p.sampler_jitter) if p.sampler_jitter > 0 else 0.0
+        self.events["sample"] = self.now + delay + p.sampler_offset + jitter
 
         record = self.record
         record["time"].append(self.now)

@@ -160,12 +160,22 @@ def uncalibratable_dtc(folder, runner):
              f"status {status_flags(status)}, weights {np.round(weights(record), 2).tolist()}")]
 
 
+def channel_gain(n_int, frac, lsb=1.55e-12):
+    """gain_init for a channel, one ring period in nominal DTC LSB with 8 fraction bits."""
+    return round(256 * edge.REFERENCE_PERIOD / ratio(n_int, frac) / lsb)
+
+
+# Jitter of the early decision, near the loop's total jitter budget
+JITTER = 2.6e-12
+
+
 def sampler_offset(n_int, frac, label):
-    # The model has no noise, so a static offset leaves early constant wherever the residual
-    # error stays under it. The debiased bit is then zero and the weights must stay put.
+    # A few ps of offset against the jitter makes early one-sided without holding it constant,
+    # and gain_init is written for the channel, as the register map asks
     def case(folder, runner):
-        parameters = replace(ring("tt"), sampler_offset=12e-12)
-        scenario = edge.cold_start_scenario(n_int, frac, 100e-6, name=f"sampler_offset_{n_int}_{frac}")
+        parameters = replace(ring("tt"), sampler_offset=4e-12, sampler_jitter=JITTER)
+        scenario = edge.cold_start_scenario(n_int, frac, 100e-6, name=f"sampler_offset_{n_int}_{frac}",
+                                            registers={edge.GAIN_INIT: channel_gain(n_int, frac)})
         record = edge.run(parameters, scenario, folder, runner)
         status = record.last(edge.STATUS)
         start = 2.0 ** np.arange(8)
@@ -175,21 +185,21 @@ def sampler_offset(n_int, frac, label):
             gain = f"gain error {edge.lms_error_pct(record, parameters):+.2f}% at the running ratio"
         except edge.EdgeError:
             gain = "no gain fit, the residue stands still"
-        return [(f"R8 sampler offset 12 ps at {label}", passed,
+        return [(f"R8 sampler offset 4 ps, jitter 2.6 ps rms, at {label}", passed,
                  f"largest weight drift from the start {drift.max() * 100:.2f}%, {gain}, "
                  f"status {status_flags(status)}")]
     return case
 
 
 def static_offset(folder, runner):
-    # A 12 ps offset against a residual error of a few ps: early never changes, LMS learns
-    # nothing, and the gain must either calibrate or raise cal_fail
-    parameters = replace(ring("tt"), sampler_offset=12e-12)
+    # A 12 ps offset against a residual error of a few ps and 2.6 ps of jitter: early hardly
+    # ever changes, LMS learns nothing, and the gain must either calibrate or raise cal_fail
+    parameters = replace(ring("tt"), sampler_offset=12e-12, sampler_jitter=JITTER)
     record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 100e-6, name="static_offset"), folder, runner)
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
-    return [("S1 static offset of 12 ps: calibrates or raises cal_fail", abs(error) < 1 or bool(status & edge.CAL_FAIL),
-             f"gain error {error:+.2f}%, status {status_flags(status)}")]
+    return [("S1 static offset of 12 ps, jitter 2.6 ps rms: calibrates or raises cal_fail",
+             abs(error) < 1 or bool(status & edge.CAL_FAIL), f"gain error {error:+.2f}%, status {status_flags(status)}")]
 
 
 def near_integer_cold(folder, runner):
@@ -258,12 +268,14 @@ def stage_mismatch(folder, runner):
 
 def short_lsb(folder, runner):
     # The dtc bench's ff LSB of 1.015 ps spans 259 ps, enough for the 172 ps period at N = 23.3,
-    # but the default gain_init of 116 LSB asks for only 118 ps at the start
+    # but gain_init, written for the channel from the nominal 1.55 ps, asks for only 113 ps
     parameters = replace(ring("ff"), dtc_lsb=1.015e-12)
-    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 100e-6, name="short_lsb"), folder, runner)
+    scenario = edge.cold_start_scenario(23, 19661, 100e-6, name="short_lsb",
+                                        registers={edge.GAIN_INIT: channel_gain(23, 19661)})
+    record = edge.run(parameters, scenario, folder, runner)
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
-    return [("LMS from the default gain_init on the ff DTC (1.015 ps LSB)",
+    return [("LMS on the ff DTC (1.015 ps LSB) from gain_init for the nominal 1.55 ps",
              bool(abs(error) < 1) and not status & edge.CAL_FAIL,
              f"gain error {error:+.2f}%, weights {np.round(weights(record), 2).tolist()}, status {status_flags(status)}")]
 

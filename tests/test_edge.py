@@ -310,3 +310,10 @@ def test_reference_stop_leaves_a_gap_and_dn_drives_ctrl_to_its_limit():
     # Only fb edges reach the detector, so dn holds the pump on ctrl up to the compliance limit
     last = np.flatnonzero(record.time < 2e-6)[-1]
     assert record.ctrl[last + 1] == pytest.approx(parameters.compliance_high, abs=0.01)
+
+
+def test_sampler_jitter_repeats_with_its_seed():
+    parameters = replace(tt_parameters(), sampler_jitter=2.6e-12, seed=7)
+    first = stand_in_run(parameters, 0.33, cycles=400)
+    second = stand_in_run(replace(parameters), 0.33, cycles=400)
+    assert np.array_equal(first.phase_error, second.phase_error, equal_nan=True)

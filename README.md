@@ -110,23 +110,25 @@ Icarus, under cocotb, sees only the edges and the bus. The rings are the ring
 bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
 `make edge_rings`, with an ideal 1.55 ps DTC. Each case prints pass or FAIL
 with the figure it checked, and the bench ends with `failures`, `cases` and
-`reset_unknowns` (from `make reset_test`). Of its 30 cases, 28 pass, and
-two fail:
+`reset_unknowns` (from `make reset_test`). The sampler cases add 2.6 ps rms
+of jitter to the early decision from a fixed seed, and the other cases carry
+none. Of the 30 cases, 28 pass, and two fail:
 
 | case | figure |
 |---|---|
-| R8, sampler offset of 12 ps at N = 28 + 65535/65536 | weights 20% from their start, gain 18.5% off at 100 us, no cal_fail |
-| ff DTC of 1.015 ps from the default gain_init | gain 17% off and cal_fail at 100 us |
+| S1, sampler offset of 12 ps with 2.6 ps rms jitter | gain 4.8% off at 100 us and no cal_fail |
+| ff DTC of 1.015 ps, gain_init for the nominal 1.55 ps | gain 16% off and cal_fail at 100 us |
 
-The near-integer channel now calibrates 1/16 away (N = 28.9375). There the
-default gain_init starts the DTC 30% long, and the residual error of a few
-tens of ps straddles the 12 ps offset, so early is not constant and the
-sign-sign updates walk the weights without reaching a limit. The model
-carries no jitter. On the ff DTC the default gain_init (116 LSB) asks for at
-most 118 ps, so the top stage (128 LSB) is never set and never learns, while
-the seven below it add up to 129 ps, short of the 172 ps period, and their
-weights run to their limits. The bench takes about 3 CPU minutes, and 1000
-reference cycles of the loop about 0.5 CPU seconds with the logic in Icarus.
+With a 12 ps offset, early stays at one level almost always. The rare change
+that the jitter brings restarts the logic's count of 16384 unchanged
+updates, so cal_fail never comes while the LMS learns next to nothing. The
+register map asks for gain_init within about 10% of the real gain, and
+software can only write it for the channel from the nominal LSB, while the
+DTC's LSB runs from 1.015 ps at ff to 2.356 ps at ss. At ff gain_init then
+asks for at most 113 ps, so the top stage (128 LSB) is never set and never
+learns, and the seven below it, 129 ps in all, cannot reach the 172 ps
+period. The bench takes about 3 CPU minutes, and 1000 reference cycles of the
+loop about 0.5 CPU seconds with the logic in Icarus.
 
 ## Run times
 

@@ -99,6 +99,37 @@ Run the tests (the measurement and logic tests, then `signoff run` on
 `make test`. One bench at one corner is `make bench BENCH=ring CORNER=ss`,
 and a hand deck of benches/ runs at typical with `make hand DECK=cp_compliance`.
 
+## Logic bench
+
+The logic bench (`signoff sim signoff/portem.toml logic`, command
+`python3 tb/logic.py`) closes portem_logic's loops around the edge-by-edge
+model of `model/edge.py`. Python computes every edge of the analog loop (the
+reference and its DTC delay, the ring's phase from its band and ctrl, the
+divider, the detector and pump, the filter, preset and the sampler) and
+Icarus, under cocotb, sees only the edges and the bus. The rings are the ring
+bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
+`make edge_rings`, with an ideal 1.55 ps DTC. Each case prints pass or FAIL
+with the figure it checked, and the bench ends with `failures`, `cases` and
+`reset_unknowns` (from `make reset_test`). The sampler cases add 2.6 ps rms
+of jitter to the early decision from a fixed seed, and the other cases carry
+none. Of the 30 cases, 28 pass, and two fail:
+
+| case | figure |
+|---|---|
+| S1, sampler offset of 12 ps with 2.6 ps rms jitter | gain 4.8% off at 100 us and no cal_fail |
+| ff DTC of 1.015 ps, gain_init for the nominal 1.55 ps | gain 16% off and cal_fail at 100 us |
+
+With a 12 ps offset, early stays at one level almost always. The rare change
+that the jitter brings restarts the logic's count of 16384 unchanged
+updates, so cal_fail never comes while the LMS learns next to nothing. The
+register map asks for gain_init within about 10% of the real gain, and
+software can only write it for the channel from the nominal LSB, while the
+DTC's LSB runs from 1.015 ps at ff to 2.356 ps at ss. At ff gain_init then
+asks for at most 113 ps, so the top stage (128 LSB) is never set and never
+learns, and the seven below it, 129 ps in all, cannot reach the 172 ps
+period. The bench takes about 3 CPU minutes, and 1000 reference cycles of the
+loop about 0.5 CPU seconds with the logic in Icarus.
+
 ## Run times
 
 Wall and CPU minutes of each bench at each corner, from the runs of the
@@ -135,4 +166,5 @@ host is loaded.
 | tools/ | the kit's gm/ID and delay tables (doc/tables/), the bias noise estimate |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the datasheet, the design review, failure notes, estimates and plots |
+| tb/ | the logic bench, its top for cocotb and the logic's reset test |
 | tests/ | measurement, bench and logic tests |

@@ -1,0 +1,218 @@
+"""DTC bit weights under threshold mismatch drawn from fixed seeds, and the nonlinearity left after per-stage gains."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+
+import dtc as dtc_bench  # noqa: E402
+
+SEEDS = (1, 2, 3)
+BITS = dtc_bench.BITS
+STAGES = ((0, 1, 2), (3, 4, 5), (6, 7))
+FULL = 2 ** BITS - 1
+PERIOD = 1 / 4.5e9
+BUDGET = 0.6e-12
+
+
+# Netlist with mismatch
+
+def mismatched_netlist(text, seed, sigma, cell="dtc"):
+    """The netlist with every device of `cell` given its own DELVTRAND, drawn from the seed. Returns text and draws."""
+    lines = text.splitlines()
+    opening = re.compile(rf"(?i)^\s*\.subckt\s+{cell}\s")
+    begin = next((index for index, line in enumerate(lines) if opening.match(line)), None)
+    if begin is None:
+        raise spice.SimulationFailed(f"the netlist holds no subcircuit {cell}")
+    end = next((index for index in range(begin, len(lines)) if lines[index].strip().lower().startswith(".ends")), None)
+    if end is None:
+        raise spice.SimulationFailed(f"subcircuit {cell} has no .ends")
+    generator = np.random.default_rng(seed)
+    draws = {}
+    for index in range(begin + 1, end):
+        line = lines[index]
+        if not line[:1].upper() == "N":
+            continue
+        body, _, _ = line.partition("$")
+        if "delvtrand" in body.lower():
+            raise spice.SimulationFailed(f"{body.split()[0]} already carries a DELVTRAND")
+        shift = float(generator.normal(0, sigma))
+        draws[body.split()[0]] = shift
+        lines[index] = f"{body.rstrip()} delvtrand={shift:.6g}"
+    if not draws:
+        raise spice.SimulationFailed(f"subcircuit {cell} has no devices to draw for")
+    return "\n".join(lines) + "\n", draws
+
+
+def mismatch_sigma():
+    return float(spice.environment("SIGNOFF_MISMATCH_VT"))
+
+
+# One seed on transistors
+
+def seed_delays(seed, codes, sigma=None):
+    """First-edge delay (s) of each code with the seed's mismatch, through the dtc bench's own runs."""
+    bench = spice.corner()
+    vdd = bench["vdd"]
+    sigma = mismatch_sigma() if sigma is None else sigma
+    original = os.environ["SIGNOFF_NETLIST"]
+    text, draws = mismatched_netlist(Path(original).read_text(), seed, sigma)
+    path = spice.folder() / f"netlist_seed{seed}.spice"
+    path.write_text(text)
+    window = dtc_bench.WINDOW[bench["name"]]
+
+    # The bench reads the netlist from the environment, so the seed's copy
+    # stands in for it while its runs go.
+    os.environ["SIGNOFF_NETLIST"] = str(path)
+    try:
+        delays = {}
+        for code in codes:
+            part = dtc_bench.simulate(vdd, code, window)
+            delays[code] = dtc_bench.delay(part, vdd, code)
+    finally:
+        os.environ["SIGNOFF_NETLIST"] = original
+    return delays, draws
+
+
+# Analysis
+
+def bit_weights(delays):
+    """Delay of each single bit over code 0, from {code: delay}."""
+    missing = [code for code in [0] + [1 << bit for bit in range(BITS)] if code not in delays]
+    if missing:
+        raise measure.MeasureError(f"delays lack codes {missing}")
+    values = np.array([delays[0]] + [delays[1 << bit] for bit in range(BITS)], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("delays hold non-finite values")
+    return values[1:] - values[0]
+
+
+def transfer(weights, codes=None):
+    """Delay over code 0 of each code, as the sum of its bits' weights."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (BITS,):
+        raise measure.MeasureError(f"need {BITS} bit weights, got {weights.shape}")
+    codes = np.arange(FULL + 1) if codes is None else np.asarray(codes)
+    bits = (codes[:, None] >> np.arange(BITS)) & 1
+    return bits @ weights
+
+
+def stage_codes(codes):
+    """Each stage's own code, the bits of the stage read as a binary number."""
+    codes = np.asarray(codes)
+    return np.column_stack([sum(((codes >> bit) & 1) << place for place, bit in enumerate(stage))
+                            for stage in STAGES])
+
+
+def span_codes(weights, period=PERIOD):
+    """Codes that one period of the output spans, at the mean LSB of the weights."""
+    lsb = np.sum(weights) / FULL
+    if not lsb > 0:
+        raise measure.MeasureError("bit weights do not add up to a positive range")
+    span = int(round(period / lsb))
+    if span > FULL:
+        raise measure.MeasureError(f"one period spans {span} codes, beyond the DTC's {FULL}")
+    return span
+
+
+def residual_inl(delays, codes, per_stage=True):
+    """What is left of the delays over the codes after the best fit of one gain per stage (or one gain)."""
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != codes.shape or codes.ndim != 1:
+        raise measure.MeasureError("delays and codes must match")
+    if not np.all(np.isfinite(delays)):
+        raise measure.MeasureError("delays hold non-finite values")
+    if per_stage:
+        basis = np.column_stack([np.ones(codes.size), stage_codes(codes) * (8 ** np.arange(len(STAGES)))])
+    else:
+        basis = np.column_stack([np.ones(codes.size), codes])
+    keep = np.any(basis[:, 1:] != basis[0, 1:], axis=0)
+    basis = np.column_stack([basis[:, 0], basis[:, 1:][:, keep]])
+    coefficients, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    return delays - basis @ coefficients
+
+
+def fundamental(values, residues):
+    """Amplitude of the first harmonic of values sampled at residues spread evenly over one cycle."""
+    values = np.asarray(values, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    if values.shape != residues.shape or values.ndim != 1:
+        raise measure.MeasureError("values and residues must match")
+    if values.size < 4:
+        raise measure.MeasureError(f"{values.size} points are too few for a harmonic")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(residues))):
+        raise measure.MeasureError("values or residues hold non-finite values")
+    if np.any(residues < 0) or np.any(residues >= 1):
+        raise measure.MeasureError("residues must lie in [0, 1)")
+    spacing = np.diff(np.sort(residues))
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-9 * max(1.0, spacing.mean()) + 1e-12:
+        raise measure.MeasureError("residues must be evenly spaced and distinct")
+    return float(2 * np.abs(np.mean(values * np.exp(-2j * np.pi * residues))))
+
+
+def nonlinearity(weights, period=PERIOD, per_stage=True):
+    """Fundamental (s) of the residual INL against the residue, over the codes that one period spans."""
+    span = span_codes(weights, period)
+    codes = np.arange(span)
+    residues = codes / span
+    residual = residual_inl(transfer(weights, codes), codes, per_stage)
+    return fundamental(residual, residues)
+
+
+def worst(values):
+    """Largest magnitude, with its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to pick the worst from")
+    index = int(np.argmax(np.abs(values)))
+    return float(abs(values[index])), index
+
+
+def over_seeds(seeds=SEEDS, period=PERIOD):
+    """Bit weights, transfer and fundamental for each seed at the corner that signoff sets."""
+    codes = [0] + [1 << bit for bit in range(BITS)] + [FULL]
+    results = []
+    for seed in seeds:
+        print(f"* dtc mismatch seed {seed}", flush=True)
+        delays, draws = seed_delays(seed, codes)
+        weights = bit_weights(delays)
+        predicted = delays[0] + transfer(weights, [FULL])[0]
+        results.append({
+            "seed": seed,
+            "delay0": delays[0],
+            "weights": weights,
+            "superposition_error": delays[FULL] - predicted,
+            "fundamental": nonlinearity(weights, period),
+            "fundamental_one_gain": nonlinearity(weights, period, per_stage=False),
+            "devices": len(draws),
+        })
+    weights = np.array([result["weights"] for result in results])
+    if len(results) > 1 and np.allclose(weights, weights[0], rtol=0, atol=1e-16):
+        raise measure.MeasureError("every seed gave the same weights, so the threshold offsets did not act")
+    largest, index = worst([result["fundamental"] for result in results])
+    return {"seeds": results, "period": period, "sigma": mismatch_sigma(),
+            "worst_fundamental": largest, "worst_seed": results[index]["seed"], "budget": BUDGET}
+
+
+def summary(result):
+    rows = {}
+    for entry in result["seeds"]:
+        rows[f"seed{entry['seed']}"] = {
+            "delay0_ps": entry["delay0"] * 1e12,
+            "weights_ps": [round(value * 1e12, 3) for value in entry["weights"]],
+            "fundamental_ps": entry["fundamental"] * 1e12,
+            "fundamental_one_gain_ps": entry["fundamental_one_gain"] * 1e12,
+            "superposition_error_ps": entry["superposition_error"] * 1e12,
+        }
+    rows["worst_fundamental_ps"] = result["worst_fundamental"] * 1e12
+    rows["worst_seed"] = result["worst_seed"]
+    return rows

@@ -21,6 +21,8 @@ STAGES = ((0, 1, 2), (3, 4, 5), (6, 7))
 FULL = 2 ** BITS - 1
 PERIOD = 1 / 4.5e9
 BUDGET = 0.6e-12
+STEP = 1e-12
+SETTLE = 1e-9
 
 
 # Netlist with mismatch
@@ -70,8 +72,13 @@ def seed_delays(seed, codes, sigma=None):
     window = dtc_bench.WINDOW[bench["name"]]
 
     # The bench reads the netlist from the environment, so the seed's copy
-    # stands in for it while its runs go.
+    # stands in for it while its runs go. The runs are made shorter than the
+    # bench's own: a 1 ps step limit moved code 128's delay by 0.06 ps against
+    # 0.5 ps, and 0.75 ns of settling moved code 192's by 0.002 ps against
+    # 1.5 ns, both at tt, so these runs take 1 ps and 1 ns.
     os.environ["SIGNOFF_NETLIST"] = str(path)
+    kept = dtc_bench.STEP, dtc_bench.SETTLE
+    dtc_bench.STEP, dtc_bench.SETTLE = STEP, SETTLE
     try:
         delays = {}
         for code in codes:
@@ -79,30 +86,43 @@ def seed_delays(seed, codes, sigma=None):
             delays[code] = dtc_bench.delay(part, vdd, code)
     finally:
         os.environ["SIGNOFF_NETLIST"] = original
+        dtc_bench.STEP, dtc_bench.SETTLE = kept
     return delays, draws
 
 
 # Analysis
 
-def bit_weights(delays):
-    """Delay of each single bit over code 0, from {code: delay}."""
-    missing = [code for code in [0] + [1 << bit for bit in range(BITS)] if code not in delays]
+def stage_code_list():
+    """Code 0 and every code of one stage with the others at zero."""
+    codes = [0]
+    for stage in STAGES:
+        codes += [value << stage[0] for value in range(1, 2 ** len(stage))]
+    return codes
+
+
+def stage_tables(delays):
+    """Each stage's delay over code 0 against its own code, from {code: delay} of stage_code_list()."""
+    missing = [code for code in stage_code_list() if code not in delays]
     if missing:
-        raise measure.MeasureError(f"delays lack codes {missing}")
-    values = np.array([delays[0]] + [delays[1 << bit] for bit in range(BITS)], dtype=float)
-    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"delays lack codes {missing[:4]}")
+    if not all(np.isfinite(delays[code]) for code in stage_code_list()):
         raise measure.MeasureError("delays hold non-finite values")
-    return values[1:] - values[0]
+    return [np.array([delays[value << stage[0]] - delays[0] for value in range(2 ** len(stage))])
+            for stage in STAGES]
 
 
-def transfer(weights, codes=None):
-    """Delay over code 0 of each code, as the sum of its bits' weights."""
+def tables_from_weights(weights):
+    """Stage tables of a DTC whose bits add exactly."""
     weights = np.asarray(weights, dtype=float)
     if weights.shape != (BITS,):
         raise measure.MeasureError(f"need {BITS} bit weights, got {weights.shape}")
-    codes = np.arange(FULL + 1) if codes is None else np.asarray(codes)
-    bits = (codes[:, None] >> np.arange(BITS)) & 1
-    return bits @ weights
+    return [np.array([sum(weights[bit] for place, bit in enumerate(stage) if value >> place & 1)
+                      for value in range(2 ** len(stage))]) for stage in STAGES]
+
+
+def bit_weights(tables):
+    """Delay of each single bit over code 0."""
+    return np.array([table[1 << place] for stage, table in zip(STAGES, tables) for place in range(len(stage))])
 
 
 def stage_codes(codes):
@@ -112,11 +132,21 @@ def stage_codes(codes):
                             for stage in STAGES])
 
 
-def span_codes(weights, period=PERIOD):
-    """Codes that one period of the output spans, at the mean LSB of the weights."""
-    lsb = np.sum(weights) / FULL
+def transfer(tables, codes=None):
+    """Delay over code 0 of each code, as the sum of its stages' delays. Restoring inverters
+    isolate the stages, so their delays add (within 0.2 ps over the nominal dtc bench's codes)."""
+    if len(tables) != len(STAGES) or any(len(table) != 2 ** len(stage) for table, stage in zip(tables, STAGES)):
+        raise measure.MeasureError("one table of the right length is needed for each stage")
+    codes = np.arange(FULL + 1) if codes is None else np.asarray(codes)
+    split = stage_codes(codes)
+    return sum(np.asarray(table, dtype=float)[split[:, index]] for index, table in enumerate(tables))
+
+
+def span_codes(tables, period=PERIOD):
+    """Codes that one period of the output spans, at the mean LSB of the DTC."""
+    lsb = transfer(tables, [FULL])[0] / FULL
     if not lsb > 0:
-        raise measure.MeasureError("bit weights do not add up to a positive range")
+        raise measure.MeasureError("the stages do not add up to a positive range")
     span = int(round(period / lsb))
     if span > FULL:
         raise measure.MeasureError(f"one period spans {span} codes, beyond the DTC's {FULL}")
@@ -132,11 +162,11 @@ def residual_inl(delays, codes, per_stage=True):
     if not np.all(np.isfinite(delays)):
         raise measure.MeasureError("delays hold non-finite values")
     if per_stage:
-        basis = np.column_stack([np.ones(codes.size), stage_codes(codes) * (8 ** np.arange(len(STAGES)))])
+        regressors = stage_codes(codes)
     else:
-        basis = np.column_stack([np.ones(codes.size), codes])
-    keep = np.any(basis[:, 1:] != basis[0, 1:], axis=0)
-    basis = np.column_stack([basis[:, 0], basis[:, 1:][:, keep]])
+        regressors = codes[:, None]
+    regressors = regressors[:, np.any(regressors != regressors[0], axis=0)]
+    basis = np.column_stack([np.ones(codes.size), regressors])
     coefficients, *_ = np.linalg.lstsq(basis, delays, rcond=None)
     return delays - basis @ coefficients
 
@@ -154,18 +184,17 @@ def fundamental(values, residues):
     if np.any(residues < 0) or np.any(residues >= 1):
         raise measure.MeasureError("residues must lie in [0, 1)")
     spacing = np.diff(np.sort(residues))
-    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-9 * max(1.0, spacing.mean()) + 1e-12:
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-9 * spacing.mean():
         raise measure.MeasureError("residues must be evenly spaced and distinct")
     return float(2 * np.abs(np.mean(values * np.exp(-2j * np.pi * residues))))
 
 
-def nonlinearity(weights, period=PERIOD, per_stage=True):
+def nonlinearity(tables, period=PERIOD, per_stage=True):
     """Fundamental (s) of the residual INL against the residue, over the codes that one period spans."""
-    span = span_codes(weights, period)
+    span = span_codes(tables, period)
     codes = np.arange(span)
-    residues = codes / span
-    residual = residual_inl(transfer(weights, codes), codes, per_stage)
-    return fundamental(residual, residues)
+    residual = residual_inl(transfer(tables, codes), codes, per_stage)
+    return fundamental(residual, codes / span)
 
 
 def worst(values):
@@ -178,27 +207,31 @@ def worst(values):
 
 
 def over_seeds(seeds=SEEDS, period=PERIOD):
-    """Bit weights, transfer and fundamental for each seed at the corner that signoff sets."""
-    codes = [0] + [1 << bit for bit in range(BITS)] + [FULL]
+    """Stage tables, bit weights and fundamental for each seed at the corner that signoff sets."""
     results = []
-    for seed in seeds:
+    for number, seed in enumerate(seeds):
         print(f"* dtc mismatch seed {seed}", flush=True)
+
+        # The first seed also runs code 255, to check that the stages add.
+        codes = stage_code_list() + ([FULL] if number == 0 else [])
         delays, draws = seed_delays(seed, codes)
-        weights = bit_weights(delays)
-        predicted = delays[0] + transfer(weights, [FULL])[0]
-        results.append({
+        tables = stage_tables(delays)
+        entry = {
             "seed": seed,
             "delay0": delays[0],
-            "weights": weights,
-            "superposition_error": delays[FULL] - predicted,
-            "fundamental": nonlinearity(weights, period),
-            "fundamental_one_gain": nonlinearity(weights, period, per_stage=False),
+            "tables": tables,
+            "weights": bit_weights(tables),
+            "fundamental": nonlinearity(tables, period),
+            "fundamental_one_gain": nonlinearity(tables, period, per_stage=False),
             "devices": len(draws),
-        })
-    weights = np.array([result["weights"] for result in results])
+        }
+        if FULL in delays:
+            entry["addition_error"] = delays[FULL] - delays[0] - transfer(tables, [FULL])[0]
+        results.append(entry)
+    weights = np.array([entry["weights"] for entry in results])
     if len(results) > 1 and np.allclose(weights, weights[0], rtol=0, atol=1e-16):
         raise measure.MeasureError("every seed gave the same weights, so the threshold offsets did not act")
-    largest, index = worst([result["fundamental"] for result in results])
+    largest, index = worst([entry["fundamental"] for entry in results])
     return {"seeds": results, "period": period, "sigma": mismatch_sigma(),
             "worst_fundamental": largest, "worst_seed": results[index]["seed"], "budget": BUDGET}
 
@@ -206,13 +239,16 @@ def over_seeds(seeds=SEEDS, period=PERIOD):
 def summary(result):
     rows = {}
     for entry in result["seeds"]:
-        rows[f"seed{entry['seed']}"] = {
+        row = {
             "delay0_ps": entry["delay0"] * 1e12,
             "weights_ps": [round(value * 1e12, 3) for value in entry["weights"]],
+            "stage_tables_ps": [[round(value * 1e12, 3) for value in table] for table in entry["tables"]],
             "fundamental_ps": entry["fundamental"] * 1e12,
             "fundamental_one_gain_ps": entry["fundamental_one_gain"] * 1e12,
-            "superposition_error_ps": entry["superposition_error"] * 1e12,
         }
+        if "addition_error" in entry:
+            row["addition_error_ps"] = entry["addition_error"] * 1e12
+        rows[f"seed{entry['seed']}"] = row
     rows["worst_fundamental_ps"] = result["worst_fundamental"] * 1e12
     rows["worst_seed"] = result["worst_seed"]
     return rows

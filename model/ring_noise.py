@@ -11,21 +11,26 @@ BAND = 8
 CONTROL = 0.335
 
 # Kicks into a ring node and into the ring's supply node vring, each a 2 ps
-# triangle. Their spacing is a golden-ratio number of cycles, so the kicks
-# land at phases spread over the cycle whatever the period at the corner.
-RING_KICKS = 24
-SUPPLY_KICKS = 16
+# triangle about four cycles apart. Kick k lands at phase k x 0.618 of a
+# cycle (modulo 1), so any number of kicks covers the cycle evenly.
+RING_KICKS = 20
+SUPPLY_KICKS = 12
 CHARGE = 5e-15
 KICK_WIDTH = 2e-12
-PERIOD_GUESS = 165e-12
-SPACING = 5.618 * PERIOD_GUESS
+CYCLES_BETWEEN = 4
+GOLDEN = 0.618034
 HARMONICS = 5
 
 # The ivco mirror gate settles with a 0.7 ns time constant (see model/ring.py),
-# so the first kick waits 6 ns. One clean cycle after that gives the bias
+# so a first run settles for 6 ns and measures the period, and the kick run
+# starts from its node voltages. That start goes through an operating point
+# with the nodes held, not uic, because uic leaves the devices' internal
+# nodes at 0 V and the ring then needs 2 ns to recover. The kicks still wait
+# 1 ns, and three clean cycles after that give the period, power and bias
 # points for .noise.
 SETTLE = 6e-9
-FIRST_KICK = SETTLE + 1.2e-9
+RESTART = 1e-9
+CLEAN_CYCLES = 3
 STEP = 0.8e-12
 
 # An edge within this many cycles after a kick is left out of the fit,
@@ -239,8 +244,10 @@ def kick_phases(kicks, rising, period):
 
 # Decks
 
-def kick_times(count, first):
-    return first + SPACING * np.arange(count)
+def kick_times(count, first, period, start_number=0):
+    """Kicks CYCLES_BETWEEN cycles apart, kick k at phase k x GOLDEN after a rising edge at `first`."""
+    numbers = start_number + np.arange(count)
+    return first + (numbers * CYCLES_BETWEEN + np.mod(numbers * GOLDEN, 1)) * period
 
 
 def kick_source(name, node, times, charge):
@@ -269,15 +276,27 @@ def fixture(vdd, band, control, netlist):
     return lines
 
 
-def kick_deck(vdd, band, control, netlist, ring_kicks, supply_kicks, stop):
+def settle_deck(vdd, band, control, netlist, nodes):
+    lines = [f"* ring settling, band {band}, ctrl {control} V"]
+    lines += fixture(vdd, band, control, netlist)
+    lines += [f".ic v(xvco.n2)={vdd}",
+              ".control",
+              f"tran {STEP:g} {SETTLE:.6e} 0 {STEP:g} uic",
+              *spice.snapshot_lines(nodes, "settled.txt"),
+              "wrdata settle.txt v(xvco.n1)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_deck(vdd, band, control, netlist, state, ring_kicks, supply_kicks, stop):
     lines = [f"* ring impulse sensitivity, band {band}, ctrl {control} V"]
     lines += fixture(vdd, band, control, netlist)
     lines += [kick_source("kickring", "xvco.n1", ring_kicks, CHARGE),
               kick_source("kicksupply", "xvco.vring", supply_kicks, CHARGE),
-              f".ic v(xvco.n2)={vdd}",
+              spice.initial_conditions(state),
               ".control",
               "save xvco.n1 xvco.n2 xvco.n3 xvco.vring vsupply#branch",
-              f"tran {STEP:g} {stop:.6e} 0 {STEP:g} uic",
+              f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
               "let supply = -vsupply#branch",
               "wrdata kicks.txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vring) supply",
               "quit", ".endc", ".end"]
@@ -353,24 +372,42 @@ def estimate(band=BAND, control=CONTROL):
     netlist = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
     place = spice.folder()
 
-    ring_kicks = kick_times(RING_KICKS, FIRST_KICK)
-    supply_kicks = kick_times(SUPPLY_KICKS, ring_kicks[-1] + SPACING)
-    stop = supply_kicks[-1] + SPACING
-    (place / "kicks.txt").unlink(missing_ok=True)
-    spice.run(kick_deck(vdd, band, control, netlist, ring_kicks, supply_kicks, stop), "ring_kicks")
+    # Settling run: period and node voltages to start the kicks from
+    body = "\n".join(fixture(vdd, band, control, netlist))
+    names = spice.node_names(f"* ring nodes\n{body}", "ring_nodes")
+    for table in ("settle.txt", "settled.txt", "kicks.txt"):
+        (place / table).unlink(missing_ok=True)
+    spice.run(settle_deck(vdd, band, control, netlist, names), "ring_settle")
+    state = spice.read_snapshot(place / "settled.txt", names)
+    t, (n1,) = spice.read_table(place / "settle.txt", 1)
+    late = t > SETTLE / 2
+    rising = measure.edges(t, n1, (n1[late].min() + n1[late].max()) / 2)
+    rising = rising[rising > SETTLE / 2]
+    if rising.size < 4:
+        raise measure.MeasureError("the ring made fewer than three cycles in the second half of its settling")
+    guess = float(np.mean(np.diff(rising[-4:])))
+
+    # Kick run, its rising edges of n1 expected where the settling run's would fall
+    edge = rising[-1] - SETTLE
+    first = edge + math.ceil((RESTART + CLEAN_CYCLES * guess - edge) / guess) * guess
+    ring_kicks = kick_times(RING_KICKS, first + guess, guess)
+    supply_kicks = kick_times(SUPPLY_KICKS, first + guess, guess, RING_KICKS)
+    stop = supply_kicks[-1] + (CYCLES_BETWEEN + 1) * guess
+    spice.run(kick_deck(vdd, band, control, netlist, state, ring_kicks, supply_kicks, stop), "ring_kicks")
     t, (n1, n2, n3, vring, supply) = spice.read_table(place / "kicks.txt", 5)
     if t[-1] < stop * 0.999:
         raise spice.SimulationFailed(f"ring_kicks stopped at {t[-1]:.4g} s, short of {stop:.4g} s")
 
     # Clean cycles ahead of the first kick: carrier, power and bias points
-    clean = (t > SETTLE) & (t < FIRST_KICK - KICK_WIDTH)
+    quiet = ring_kicks[0] - KICK_WIDTH
+    clean = (t > RESTART) & (t < quiet)
     threshold = (n1[clean].min() + n1[clean].max()) / 2
     nodes = {"n1": n1, "n2": n2, "n3": n3, "vring": vring}
-    points, _ = cycle_points(t, nodes, threshold, SETTLE, FIRST_KICK - KICK_WIDTH, PHASES)
+    points, _ = cycle_points(t, nodes, threshold, RESTART, quiet, PHASES)
     rising = measure.edges(t, n1, threshold)
-    settled = rising[(rising > SETTLE) & (rising < FIRST_KICK - KICK_WIDTH)]
-    if settled.size < 4:
-        raise measure.MeasureError("fewer than three clean cycles ahead of the first kick")
+    settled = rising[(rising > RESTART) & (rising < quiet)]
+    if settled.size < CLEAN_CYCLES:
+        raise measure.MeasureError(f"fewer than {CLEAN_CYCLES - 1} clean cycles ahead of the first kick")
     period = (settled[-1] - settled[0]) / (settled.size - 1)
     power = measure.mean_power(t, supply, vdd, settled[0], settled[-1])
     charge_swing = power / vdd * period / 3

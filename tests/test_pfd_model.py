@@ -1,8 +1,12 @@
+from functools import partial
 import numpy as np
 import pytest
 
 from model import pfd
 from model.measure import MeasureError
+
+# seconds and noise densities are tiny, so no absolute tolerance
+approx = partial(pytest.approx, rel=1e-6, abs=0)
 
 RESET = 56e-12
 VDD = 0.7
@@ -26,16 +30,16 @@ STEPS = np.array([0, 0.5, -0.5, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20]) * 1e-12
 def test_ideal_detector():
     up, dn, overlap = ideal_widths(STEPS)
     figures = pfd.pulse_figures(STEPS, up, dn, overlap)
-    assert figures["reset_pulse"] == pytest.approx(RESET)
-    assert figures["gain"] == pytest.approx(1)
-    assert figures["offset"] == pytest.approx(0, abs=1e-16)
+    assert figures["reset_pulse"] == approx(RESET)
+    assert figures["gain"] == approx(1)
+    assert figures["offset"] == approx(0, abs=1e-16)
     assert figures["dead_zone"] == 0
 
 
 def test_offset_of_a_skewed_detector():
     up, dn, overlap = ideal_widths(STEPS, offset=3e-12)
     figures = pfd.pulse_figures(STEPS, up, dn, overlap)
-    assert figures["offset"] == pytest.approx(3e-12)
+    assert figures["offset"] == approx(3e-12)
     assert figures["dead_zone"] == 0
 
 
@@ -45,14 +49,14 @@ def test_dead_zone_of_a_detector_that_loses_small_steps():
     up[small] = RESET
     dn[small] = RESET
     figures = pfd.pulse_figures(STEPS, up, dn, overlap)
-    assert figures["dead_zone"] == pytest.approx(1e-12, rel=0.05)
+    assert figures["dead_zone"] == approx(1e-12, rel=0.05)
 
 
 @pytest.mark.parametrize("place", [0, -1])
 def test_shortest_reset_pulse_in_either_place(place):
     up, dn, overlap = ideal_widths(STEPS)
     overlap[place] = 40e-12
-    assert pfd.pulse_figures(STEPS, up, dn, overlap)["reset_pulse_shortest"] == pytest.approx(40e-12)
+    assert pfd.pulse_figures(STEPS, up, dn, overlap)["reset_pulse_shortest"] == approx(40e-12)
 
 
 def test_garbled_widths_fail():
@@ -72,8 +76,8 @@ def test_garbled_widths_fail():
 def test_flip_brackets_the_threshold_in_either_order():
     steps = np.array([-10, -6, -4, -3, -2, 0, 4]) * 1e-12
     decisions = (steps < -3.5e-12).astype(int)
-    assert pfd.flip(steps, decisions) == pytest.approx((-4e-12, -3e-12))
-    assert pfd.flip(steps[::-1], decisions[::-1]) == pytest.approx((-4e-12, -3e-12))
+    assert pfd.flip(steps, decisions) == approx((-4e-12, -3e-12))
+    assert pfd.flip(steps[::-1], decisions[::-1]) == approx((-4e-12, -3e-12))
 
 
 def test_flip_refuses_a_bad_decision():
@@ -119,8 +123,8 @@ def test_cycles_reads_widths_and_decisions():
     t, waves, ref_times = waveforms(steps, pfd.WARM_UP + len(steps) + pfd.TRAILING)
     rows = pfd.cycles(t, waves, ref_times, VDD, len(steps))
     assert [row["early"] for row in rows] == [0, 1]
-    assert rows[0]["up"][1] - rows[0]["up"][0] == pytest.approx(RESET + 5e-12, abs=1e-12)
-    assert rows[1]["step"] == pytest.approx(-5e-12, abs=1e-12)
+    assert rows[0]["up"][1] - rows[0]["up"][0] == approx(RESET + 5e-12, abs=1e-12)
+    assert rows[1]["step"] == approx(-5e-12, abs=1e-12)
 
 
 def test_truncated_waveform_fails():

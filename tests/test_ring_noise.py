@@ -1,10 +1,14 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from model import ring_noise
 from model.measure import MeasureError
+
+# seconds and noise densities are tiny, so no absolute tolerance
+approx = partial(pytest.approx, rel=1e-6, abs=0)
 
 Q_MAX = 1e-12
 OFFSETS = np.array([1e5, 1e6, 1e7])
@@ -24,8 +28,8 @@ def test_sinusoidal_isf_gives_the_hand_computed_level():
 
     # Gamma_rms^2 = 1/2, so L = 0.5 i^2 / (2 q^2 (2 pi f)^2)
     expected = 0.5 * 1e-22 / (2 * Q_MAX ** 2 * (2 * np.pi * OFFSETS) ** 2)
-    assert level == pytest.approx(expected, rel=1e-9)
-    assert 10 * math.log10(level[1]) == pytest.approx(10 * math.log10(0.5e-22 / (2e-24 * (2 * np.pi * 1e6) ** 2)))
+    assert level == approx(expected, rel=1e-9)
+    assert 10 * math.log10(level[1]) == approx(10 * math.log10(0.5e-22 / (2e-24 * (2 * np.pi * 1e6) ** 2)))
 
 
 def test_nodes_add_in_power():
@@ -34,7 +38,7 @@ def test_nodes_add_in_power():
     flicker = np.zeros((gamma.size, OFFSETS.size))
     one = ring_noise.phase_noise(OFFSETS, gamma / Q_MAX, white, flicker)
     three = ring_noise.phase_noise(OFFSETS, gamma / Q_MAX, white, flicker, nodes=3)
-    assert three == pytest.approx(3 * one)
+    assert three == approx(3 * one)
 
 
 def test_flicker_is_weighted_by_the_dc_value_only():
@@ -44,7 +48,7 @@ def test_flicker_is_weighted_by_the_dc_value_only():
     flicker = np.tile(excess, (gamma.size, 1))
     level = ring_noise.phase_noise(OFFSETS, gamma / Q_MAX, white, flicker)
     expected = 0.3 ** 2 * excess / (2 * Q_MAX ** 2 * (2 * np.pi * OFFSETS) ** 2)
-    assert level == pytest.approx(expected, rel=1e-9)
+    assert level == approx(expected, rel=1e-9)
 
     # a zero-mean ISF rejects low-frequency noise
     level = ring_noise.phase_noise(OFFSETS, np.cos(2 * np.pi * phases()) / Q_MAX, white, flicker)
@@ -68,8 +72,8 @@ def test_garbled_noise_fails(change):
 
 def test_fom_of_a_known_profile():
     # -100 dBc/Hz at 1 MHz from 1 GHz on 1 mW
-    assert ring_noise.fom_osc(-100, 1e9, 1e-3) == pytest.approx(-160)
-    assert ring_noise.fom_osc(-90, 6e9, 8e-3) == pytest.approx(-90 - 20 * math.log10(6000) + 10 * math.log10(8))
+    assert ring_noise.fom_osc(-100, 1e9, 1e-3) == approx(-160)
+    assert ring_noise.fom_osc(-90, 6e9, 8e-3) == approx(-90 - 20 * math.log10(6000) + 10 * math.log10(8))
     with pytest.raises(MeasureError):
         ring_noise.fom_osc(-100, 0, 1e-3)
 
@@ -77,9 +81,9 @@ def test_fom_of_a_known_profile():
 def test_table_interpolates_and_extends():
     offsets = np.array([1e4, 1e5, 1e6])
     level = 1e-8 * (1e4 / offsets) ** 2
-    assert ring_noise.l_of_f(3e4, offsets, level) == pytest.approx(1e-8 / 9, rel=1e-9)
-    assert ring_noise.l_of_f(1e7, offsets, level) == pytest.approx(level[-1] / 100, rel=1e-9)
-    assert ring_noise.l_of_f(1e3, offsets, level) == pytest.approx(level[0] * 1000, rel=1e-9)
+    assert ring_noise.l_of_f(3e4, offsets, level) == approx(1e-8 / 9, rel=1e-9)
+    assert ring_noise.l_of_f(1e7, offsets, level) == approx(level[-1] / 100, rel=1e-9)
+    assert ring_noise.l_of_f(1e3, offsets, level) == approx(level[0] * 1000, rel=1e-9)
     with pytest.raises(MeasureError):
         ring_noise.l_of_f(-1, offsets, level)
 
@@ -88,7 +92,7 @@ def test_cubic_corner_of_a_known_profile():
     offsets = np.logspace(3, 9, 61)
     level = 1e-10 / offsets ** 2 * (1 + 2e5 / offsets)
     corner = ring_noise.cubic_corner(offsets, level)
-    assert corner == pytest.approx(2e5, rel=0.15)
+    assert corner == approx(2e5, rel=0.15)
     assert ring_noise.cubic_corner(offsets, 1e-10 / offsets ** 2) == 0.0
 
 
@@ -99,9 +103,9 @@ def test_fourier_fit_recovers_rms_and_dc():
     values = 0.4 + 0.8 * np.cos(2 * np.pi * points) - 0.3 * np.sin(4 * np.pi * points)
     coefficients = ring_noise.fourier_fit(points, values, 4)
     rms, dc = ring_noise.rms_and_dc(coefficients)
-    assert dc == pytest.approx(0.4)
-    assert rms == pytest.approx(math.sqrt(0.16 + 0.32 + 0.045))
-    assert ring_noise.fourier_value(coefficients, [0.25]) == pytest.approx([0.4])
+    assert dc == approx(0.4)
+    assert rms == approx(math.sqrt(0.16 + 0.32 + 0.045))
+    assert ring_noise.fourier_value(coefficients, [0.25]) == approx([0.4])
 
 
 def test_fourier_fit_refuses_too_few_points():
@@ -110,8 +114,8 @@ def test_fourier_fit_refuses_too_few_points():
 
 
 def test_largest_gap_wraps_round_the_cycle():
-    assert ring_noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
-    assert ring_noise.largest_gap([0.9, 0.2, 0.1]) == pytest.approx(0.7)
+    assert ring_noise.largest_gap([0.1, 0.2, 0.9]) == approx(0.7)
+    assert ring_noise.largest_gap([0.9, 0.2, 0.1]) == approx(0.7)
 
 
 # Edge shifts from kicks
@@ -134,14 +138,14 @@ def test_kick_steps_recovers_each_step():
     stop = kicks[-1] + 1e-9
     series = [ring_edges(kicks, steps, stop), ring_edges(kicks, steps, stop, 0.5 * PERIOD)]
     found, residual = ring_noise.kick_steps(series, kicks, PERIOD)
-    assert found == pytest.approx(steps, abs=2e-16)
+    assert found == approx(steps, abs=2e-16)
     assert residual < 1e-16
 
 
 def test_kick_phases():
     rising = 1e-9 + PERIOD * np.arange(20)
     kicks = rising[[3, 7]] + np.array([0.25, 0.8]) * PERIOD
-    assert ring_noise.kick_phases(kicks, rising, PERIOD) == pytest.approx([0.25, 0.8])
+    assert ring_noise.kick_phases(kicks, rising, PERIOD) == approx([0.25, 0.8])
     with pytest.raises(MeasureError):
         ring_noise.kick_phases([0.5e-9], rising, PERIOD)
 

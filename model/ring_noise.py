@@ -51,15 +51,14 @@ HEADER = ("nd", "nf", "nc")
 
 
 class RingNoise:
-    """L(f) of the free-running ring, its frequency and supply power (an estimate)."""
+    """L(f) of the free-running ring as a ratio, with its carrier (Hz) and supply power (W). An estimate."""
 
-    def __init__(self, f0, power, offsets, level, white, flicker, details):
+    def __init__(self, f0, power, offsets, level, white, details):
         self.f0 = f0
         self.power = power
         self.offsets = np.asarray(offsets, dtype=float)
         self.level = np.asarray(level, dtype=float)
-        self.white = white
-        self.flicker = np.asarray(flicker, dtype=float)
+        self.white = np.asarray(white, dtype=float)
         self.details = details
 
     def __call__(self, offset):
@@ -94,30 +93,31 @@ def fom_osc(l_dbc, f0, power):
 
 # ISF to phase noise
 
-def phase_noise(offsets, sensitivity, white, flicker, nodes=1):
-    """L(f) from the ISF rule summed over equal nodes.
+def phase_noise(offsets, sensitivity, white, low, nodes=1):
+    """L(f) from the ISF rule, summed over equal nodes.
 
     sensitivity is h = Gamma / q_max (rad/C) at the bias phases, white the
-    white current noise (A^2/Hz) there, and flicker[phase][offset] the noise
-    above the white level at each offset. The white term is the mean of
-    h^2 i^2 over the cycle, the flicker term the square of the mean of
-    h sqrt(i^2), which is the dc value of the effective ISF.
+    current noise (A^2/Hz) near the carrier there, and low[phase][offset]
+    the noise above that level at each offset (flicker, and anything below
+    a pole of the bias). The white term is the mean of h^2 i^2 over the
+    cycle. The low-frequency term is the square of the mean of h sqrt(i^2),
+    the dc value of the effective ISF.
     """
     sensitivity = np.asarray(sensitivity, dtype=float)
     white = np.asarray(white, dtype=float)
-    flicker = np.asarray(flicker, dtype=float)
+    low = np.asarray(low, dtype=float)
     offsets = np.asarray(offsets, dtype=float)
     if sensitivity.ndim != 1 or sensitivity.shape != white.shape:
         raise measure.MeasureError("sensitivity and white noise must be given at the same phases")
-    if flicker.shape != (sensitivity.size, offsets.size):
-        raise measure.MeasureError(f"flicker noise must be {sensitivity.size} phases by {offsets.size} offsets")
-    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(white)) and np.all(np.isfinite(flicker))):
+    if low.shape != (sensitivity.size, offsets.size):
+        raise measure.MeasureError(f"low-frequency noise must be {sensitivity.size} phases by {offsets.size} offsets")
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(white)) and np.all(np.isfinite(low))):
         raise measure.MeasureError("sensitivity or noise holds non-finite values")
-    if np.any(white < 0) or np.any(flicker < 0) or np.any(offsets <= 0):
+    if np.any(white < 0) or np.any(low < 0) or np.any(offsets <= 0):
         raise measure.MeasureError("noise densities and offsets must not be negative")
     white_term = np.mean(sensitivity ** 2 * white)
-    flicker_term = np.mean(sensitivity[:, None] * np.sqrt(flicker), axis=0) ** 2
-    return nodes * (white_term + flicker_term) / (2 * (2 * np.pi * offsets) ** 2)
+    low_term = np.mean(sensitivity[:, None] * np.sqrt(low), axis=0) ** 2
+    return nodes * (white_term + low_term) / (2 * (2 * np.pi * offsets) ** 2)
 
 
 def fourier_fit(phases, values, harmonics=HARMONICS):
@@ -303,15 +303,21 @@ def kick_deck(vdd, band, control, netlist, state, ring_kicks, supply_kicks, stop
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(vdd, band, control, netlist, points):
+def noise_deck(vdd, band, control, netlist, points, state):
     """One .noise for each bias point with the ring nodes and vring held, output the current of a holding source.
 
     Each analysis lists the contributions of its devices, so the pull-up of
     n1 and the header can be told apart.
     """
     first = points[0]
+    held = {f"xvco.{name}" for name in ("n1", "n2", "n3", "vring")}
     lines = [f"* ring device noise at {len(points)} points of the cycle"]
     lines += fixture(vdd, band, control, netlist)
+
+    # Newton found no operating point at ff from its own start (singular at
+    # the ivco diode), so the free nodes start from the settled ring.
+    free = {node: value for node, value in state.items() if node.lower() not in held}
+    lines += [line.replace(".ic ", ".nodeset ", 1) for line in spice.initial_conditions(free).splitlines()]
     lines += [f"Vhold1 xvco.n1 0 dc {first['n1']:.6f} ac 1",
               f"Vhold2 xvco.n2 0 dc {first['n2']:.6f}",
               f"Vhold3 xvco.n3 0 dc {first['n3']:.6f}",
@@ -347,7 +353,7 @@ def cycle_points(t, nodes, threshold, start, stop, count):
     for phase in np.arange(count) / count:
         moment = begin + phase * (end - begin)
         points.append({name: float(np.interp(moment, t, values)) for name, values in nodes.items()})
-    return points, end - begin
+    return points
 
 
 def read_spectra(path, columns):
@@ -403,13 +409,16 @@ def estimate(band=BAND, control=CONTROL):
     clean = (t > RESTART) & (t < quiet)
     threshold = (n1[clean].min() + n1[clean].max()) / 2
     nodes = {"n1": n1, "n2": n2, "n3": n3, "vring": vring}
-    points, _ = cycle_points(t, nodes, threshold, RESTART, quiet, PHASES)
+    points = cycle_points(t, nodes, threshold, RESTART, quiet, PHASES)
     rising = measure.edges(t, n1, threshold)
     settled = rising[(rising > RESTART) & (rising < quiet)]
     if settled.size < CLEAN_CYCLES:
         raise measure.MeasureError(f"fewer than {CLEAN_CYCLES - 1} clean cycles ahead of the first kick")
     period = (settled[-1] - settled[0]) / (settled.size - 1)
     power = measure.mean_power(t, supply, vdd, settled[0], settled[-1])
+
+    # q_max is taken as the charge that the supply gives one stage in a
+    # cycle. It only scales Gamma for the report, since L(f) uses h itself.
     charge_swing = power / vdd * period / 3
 
     # Edge shifts of every kick
@@ -431,7 +440,7 @@ def estimate(band=BAND, control=CONTROL):
         fits[name] = fourier_fit(phases[chosen], sensitivity[chosen], min(HARMONICS, (len(phases[chosen]) - 2) // 2))
 
     # Device noise at the bias points
-    spice.run(noise_deck(vdd, band, control, netlist, points), "ring_noise")
+    spice.run(noise_deck(vdd, band, control, netlist, points, state), "ring_noise")
     node_rows, pull_up_rows, header_rows = [], [], []
     for index in range(PHASES):
         frequency, (total, pull_up) = read_spectra(place / f"noise_node_{index:02d}.txt", 2)
@@ -454,10 +463,10 @@ def estimate(band=BAND, control=CONTROL):
               "header": (supply_h, header_rows, 1)}
     carrier = 1 / period
     parts, white_parts = {}, {}
-    for name, (sensitivity, rows, count) in groups.items():
+    for name, (weight, rows, count) in groups.items():
         white, low = split_noise(frequency, rows, carrier, OFFSETS)
-        parts[name] = phase_noise(OFFSETS, sensitivity, white, low, count)
-        white_parts[name] = phase_noise(OFFSETS, sensitivity, white, np.zeros_like(low), count)
+        parts[name] = phase_noise(OFFSETS, weight, white, low, count)
+        white_parts[name] = phase_noise(OFFSETS, weight, white, np.zeros_like(low), count)
     level = sum(parts.values())
     white_l = sum(white_parts.values())
 
@@ -472,7 +481,7 @@ def estimate(band=BAND, control=CONTROL):
         "kick_phases": phases, "sensitivity": sensitivity,
         "parts": parts, "flicker_corner": flicker_corner,
     }
-    return RingNoise(1 / period, power, OFFSETS, level, white_l, level - white_l, details)
+    return RingNoise(1 / period, power, OFFSETS, level, white_l, details)
 
 
 def summary(result):

@@ -134,7 +134,10 @@ def stage_codes(codes):
 
 def transfer(tables, codes=None):
     """Delay over code 0 of each code, as the sum of its stages' delays. Restoring inverters
-    isolate the stages, so their delays add (within 0.2 ps over the nominal dtc bench's codes)."""
+    isolate the stages, so their delays add (within 0.2 ps over the nominal dtc bench's codes
+    at tt). Eight bit weights in place of the tables are taken as a DTC whose bits add."""
+    if len(tables) == BITS and np.ndim(tables) == 1:
+        tables = tables_from_weights(tables)
     if len(tables) != len(STAGES) or any(len(table) != 2 ** len(stage) for table, stage in zip(tables, STAGES)):
         raise measure.MeasureError("one table of the right length is needed for each stage")
     codes = np.arange(FULL + 1) if codes is None else np.asarray(codes)
@@ -221,6 +224,7 @@ def over_seeds(seeds=SEEDS, period=PERIOD):
             "delay0": delays[0],
             "tables": tables,
             "weights": bit_weights(tables),
+            "transfer": transfer(tables),
             "fundamental": nonlinearity(tables, period),
             "fundamental_one_gain": nonlinearity(tables, period, per_stage=False),
             "devices": len(draws),

@@ -143,3 +143,7 @@ def test_period_beyond_the_range_fails():
 @pytest.mark.parametrize("values, index", [([0.1, -0.5, 0.3], 1), ([0.5, 0.1, -0.3], 0), ([0.1, 0.3, -0.5], 2)])
 def test_worst_in_any_place(values, index):
     assert dtc_mismatch.worst(values) == (0.5, index)
+
+
+def test_weights_stand_for_tables_that_add():
+    assert dtc_mismatch.transfer(IDEAL, [0, 7, 200]) == approx([0, 7 * 1.5e-12, 200 * 1.5e-12])

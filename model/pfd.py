@@ -10,8 +10,8 @@ from model import measure, spice
 PERIOD = 0.4e-9
 START = 0.3e-9
 EDGE = 12e-12
-# A 2 ps step limit moves the widths by under 0.1 ps against 0.5 ps and
-# takes a quarter of the time.
+# Against a 0.5 ps step limit, 2 ps moved the net pulse width by under
+# 0.1 ps and the reset pulse by 0.2 ps at tt, in a quarter of the time.
 STEP = 2e-12
 WARM_UP = 1
 TRAILING = 1

@@ -33,7 +33,8 @@ makes three ngspice runs.
    is the current of the holding source, read through a 1 Ohm CCVS, from
    1 kHz to 10 GHz. ngspice lists each device's contribution, which lets us
    take the pull-up of n1 (Nrp1) and the header (Nd, Nf, Nc) apart from the
-   rest.
+   rest. The free nodes start from the settled ring's voltages (.nodeset),
+   because at ff Newton found no operating point from its own start.
 
 The edge shift of every kick comes from one least-squares fit of all
 crossings of n1, n2 and n3 in both directions. Each crossing is its series'

@@ -258,7 +258,7 @@ def kick_source(name, node, times, charge):
     return f"I{name} 0 {node} pwl({' '.join(points)})"
 
 
-def fixture(vdd, band, control, netlist):
+def fixture(vdd, band, control, netlist, loaded=True):
     """The ring as the ring bench runs it, ivco from an ideal 50 uA source, bench resistors noiseless."""
     lines = [spice.preamble(),
              f"Vsupply vddring 0 {vdd}", f"Vload vddload 0 {vdd}", "Vss vss 0 0",
@@ -272,7 +272,7 @@ def fixture(vdd, band, control, netlist):
         lines += [f"Vb{bit} b{bit}source 0 {vdd if band >> bit & 1 else 0}",
                   f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}} noisy=0",
                   f"Cb{bit} b{bit} vss {{cwire}}"]
-    lines += ["Xvco ctrl b0 b1 b2 b3 ivco out vddring vss vco", ring.load(netlist)]
+    lines += ["Xvco ctrl b0 b1 b2 b3 ivco out vddring vss vco", ring.load(netlist) if loaded else ""]
     return lines
 
 
@@ -312,11 +312,14 @@ def noise_deck(vdd, band, control, netlist, points, state):
     first = points[0]
     held = {f"xvco.{name}" for name in ("n1", "n2", "n3", "vring")}
     lines = [f"* ring device noise at {len(points)} points of the cycle"]
-    lines += fixture(vdd, band, control, netlist)
 
-    # Newton found no operating point at ff from its own start (singular at
-    # the ivco diode), so the free nodes start from the settled ring.
-    free = {node: value for node, value in state.items() if node.lower() not in held}
+    # The loads go, because their noise never reaches the held nodes and the
+    # divider's dynamic latch left Newton without an operating point at some
+    # bias points. Newton also found none at ff from its own start (singular
+    # at the ivco diode), so the ring's free nodes start from the settled ring.
+    lines += fixture(vdd, band, control, netlist, loaded=False)
+    free = {node: value for node, value in state.items()
+            if node.lower() not in held and (node.lower().startswith("xvco.") or node.lower() == "ivco")}
     lines += [line.replace(".ic ", ".nodeset ", 1) for line in spice.initial_conditions(free).splitlines()]
     lines += [f"Vhold1 xvco.n1 0 dc {first['n1']:.6f} ac 1",
               f"Vhold2 xvco.n2 0 dc {first['n2']:.6f}",

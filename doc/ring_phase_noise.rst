@@ -33,8 +33,11 @@ makes three ngspice runs.
    is the current of the holding source, read through a 1 Ohm CCVS, from
    1 kHz to 10 GHz. ngspice lists each device's contribution, which lets us
    take the pull-up of n1 (Nrp1) and the header (Nd, Nf, Nc) apart from the
-   rest. The free nodes start from the settled ring's voltages (.nodeset),
-   because at ff Newton found no operating point from its own start.
+   rest. The loads are left out of this run, since their noise never
+   reaches the held nodes and the divider's dynamic latch left Newton
+   without an operating point at some points. The ring's free nodes start
+   from the settled ring's voltages (.nodeset), because at ff Newton found
+   no operating point from its own start.
 
 The edge shift of every kick comes from one least-squares fit of all
 crossings of n1, n2 and n3 in both directions. Each crossing is its series'
@@ -154,9 +157,9 @@ the schematic. All are estimates.
      - -148.4
      - -144.8
    * - CPU minutes
-     - 0.99
-     - 0.97
-     - 1.10
+     - 0.61
+     - 0.67
+     - 0.55
 
 What sets the noise
 -------------------
@@ -187,7 +190,7 @@ Limits of the estimate
 ----------------------
 
 - It is one band and one control voltage (band 8, 0.335 V). Other points
-  can be asked for, at about 1 CPU minute each.
+  can be asked for, at about 0.6 CPU minutes each.
 - The kicks measure a linear sensitivity. With 5 fC against a q_max of
   about 700 fC the largest edge shift is about 0.35 ps, and the fit's
   residual is 3 to 5 fs.

@@ -57,7 +57,7 @@ nodes its current flows between.
      - current flows
      - weight
      - stages
-   * - rest of n1 (pull-down, bank switches, loads)
+   * - rest of n1 (pull-down, bank switches, next gates)
      - into n1
      - h of n1
      - 3
@@ -80,7 +80,7 @@ low-frequency noise. Then
 The first term is Gamma_rms^2 i_n^2 / (2 q_max^2 (2 pi f)^2) with the noise
 allowed to change over the cycle. The second is the upconversion of
 low-frequency noise through the dc value of the effective ISF, which sets
-the 1/f^3 region. The corner printed below is the offset at which L(f) f^2
+the 1/f^3 region. The corner in the table below is the offset at which L(f) f^2
 lies 3 dB over its value between 1 and 100 MHz. Gamma is quoted against
 q_max taken as the charge that the supply gives one stage in a cycle. L(f)
 uses h itself, so that choice only scales Gamma. The figure of merit is

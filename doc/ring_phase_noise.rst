@@ -193,7 +193,9 @@ Limits of the estimate
   can be asked for, at about 0.6 CPU minutes each.
 - The kicks measure a linear sensitivity. With 5 fC against a q_max of
   about 700 fC the largest edge shift is about 0.35 ps, and the fit's
-  residual is 3 to 5 fs.
+  residual is 3 to 6 fs. Runs at tt with kicks of 2.5 and 10 fC gave
+  L(1 MHz) of -78.8 and -79.0 dBc/Hz against -78.9, and Gamma_rms within
+  0.3%.
 - The ASAP7 model card gives no noise parameters, so flicker noise comes
   from the BSIM-CMG defaults. The header's noise is mostly thermal, so the
   1 MHz figures depend little on them.

@@ -157,9 +157,9 @@ the schematic. All are estimates.
      - -148.4
      - -144.8
    * - CPU minutes
-     - 0.61
-     - 0.67
-     - 0.55
+     - 0.63
+     - 0.70
+     - 0.65
 
 What sets the noise
 -------------------

@@ -399,6 +399,9 @@ class Loop:
     # Analog segments
 
     def _current(self):
+        # Preset forces both pump legs idle, as in the transistor pump
+        if self.outputs["preset"]:
+            return 0.0
         p = self.parameters
         icp = p.pump_current(self.outputs["icp"])
         current = 0.0

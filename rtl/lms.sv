@@ -19,6 +19,8 @@ module lms (
     input  logic [3:0]   mu,
     input  logic         early,
     input  logic [7:0]   code,
+    input  logic         code_saturated,
+    input  logic         code_upper,
     output logic [191:0] weights,
     output logic [127:0] gains,
     output logic         cal_fail,
@@ -48,14 +50,24 @@ module lms (
         else            early_taken <= early;
 
     logic [7:0] code_served, code_paired;
+    logic       saturated_served, saturated_paired;
+    logic       upper_served, upper_paired;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            code_served <= '0;
-            code_paired <= '0;
+            code_served  <= '0;
+            code_paired  <= '0;
+            saturated_served <= 1'b0;
+            saturated_paired <= 1'b0;
+            upper_served <= 1'b0;
+            upper_paired <= 1'b0;
         end else begin
-            code_served <= code;
-            code_paired <= code_served;
+            code_served  <= code;
+            code_paired  <= code_served;
+            saturated_served <= code_saturated;
+            saturated_paired <= saturated_served;
+            upper_served <= code_upper;
+            upper_paired <= upper_served;
         end
 
     // Debiased early bit, with 16 fraction bits. The mean learns alone for the
@@ -81,27 +93,45 @@ module lms (
         else            step = 34'(error) >>> (mu - 4'd8);
     end
 
-    // An early bit that stays put over many updates teaches nothing, as with a
-    // static loop offset larger than the residual error, so it also fails the
-    // calibration rather than leaving the gain where it started.
-    logic        early_before;
-    logic [13:0] unchanged;
+    // Static offset. A running mean of early held within 1/64 of 0 or 1 says that the
+    // sampler sits outside the loop's residual error, so the LMS has nothing to learn
+    // from. We count updates on the mean rather than on early itself, because a rare
+    // flip from sampler jitter moves the mean by only 1/256 and must not restart the count.
+    logic        one_sided;
+    logic [13:0] held;
     logic        stuck;
 
-    assign stuck = unchanged == 14'(STUCK_UPDATES - 1);
+    assign one_sided = mean[15:10] == 6'h3f || mean[15:10] == 6'h00;
+    assign stuck     = held == 14'(STUCK_UPDATES - 1);
 
     always_ff @(posedge div_clk or negedge div_rst_n)
-        if (!div_rst_n) begin
-            early_before <= 1'b0;
-            unchanged    <= '0;
-        end else if (clear || !run) begin
-            early_before <= early_taken;
-            unchanged    <= '0;
-        end else if (update && warm[10]) begin
-            early_before <= early_taken;
-            if (early_taken != early_before) unchanged <= '0;
-            else if (!stuck)                 unchanged <= unchanged + 14'd1;
+        if (!div_rst_n)               held <= '0;
+        else if (clear || !run)       held <= '0;
+        else if (update && warm[10]) begin
+            if (!one_sided)   held <= '0;
+            else if (!stuck)  held <= held + 14'd1;
         end
+
+    // Scale. For the first 8192 updates after the warm-up every stage moves instead by
+    // 2^-(mu + 3) of its binary weight times early less its mean, signed by whether the
+    // wanted delay lay in the upper half of its span. This corrects an LSB far from
+    // nominal as one gain before the stages learn one by one.
+    logic [13:0]        scaled;
+    logic               coarse;
+    logic signed [47:0] widened;
+
+    assign coarse  = !scaled[13];
+    assign widened = 48'(error) <<< 12;
+
+    function automatic logic signed [34:0] scale_step(input logic signed [47:0] value, input int stage,
+                                                      input logic [3:0] shift);
+        return 35'(value >>> (5'(shift) + 5'd7 - 5'(stage)));
+    endfunction
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n)                             scaled <= '0;
+        else if (clear || !run)                     scaled <= '0;
+        else if (update && warm[10] && coarse)      scaled <= scaled + 14'd1;
 
     // Weights
     logic [31:0] weight [8];
@@ -120,9 +150,14 @@ module lms (
             cal_fail <= 1'b0;
         end else if (update) begin
             mean <= 16'($signed({2'b0, mean}) + (error >>> 8));
-            if (stuck) cal_fail <= 1'b1;
+            if (stuck || warm[10] && saturated_paired) cal_fail <= 1'b1;
             if (warm[10]) for (int stage = 2; stage < 8; stage++) begin
-                moved = $signed({3'b0, weight[stage]}) + (code_paired[stage] ? 35'(step) : -35'(step));
+                if (coarse)
+                    moved = $signed({3'b0, weight[stage]}) + (upper_paired ? scale_step(widened, stage, mu)
+                                                                           : -scale_step(widened, stage, mu));
+                else
+                    moved = $signed({3'b0, weight[stage]}) + (code_paired[stage] ? 35'(step) : -35'(step));
+
                 if (moved < $signed({3'b0, lowest(stage)})) begin
                     weight[stage] <= lowest(stage);
                     limited = 1'b1;

@@ -6,6 +6,9 @@
 // LSB plus a dither below the LSB. The code is built MSB first from the stage
 // weights that the LMS keeps, each bit set when its weight still fits in what is
 // left, so a stage that is off its binary weight is not simply rounded away.
+// code_saturated marks a code with every bit set that still falls short of the
+// wanted delay by more than stage 0, and code_upper one whose wanted delay lies in
+// the upper half of its span. The LMS uses both.
 //
 // With M_j = N + c_j and a locked reference period Tref = (N + frac/2^16) Tvco,
 // the sum of carries up to edge k is a0 + k frac/2^16 - r_k, so divider edge k
@@ -34,7 +37,9 @@ module modulator #(
     input  logic [15:0]  gain,
     input  logic [191:0] weights,
     output logic [3:0]   p,
-    output logic [7:0]  code
+    output logic [7:0]   code,
+    output logic         code_saturated,
+    output logic         code_upper
 );
 
     // Code held in reset, from the binary weights that the LMS resets to
@@ -83,8 +88,12 @@ module modulator #(
 
     // Stage bits, MSB first
     logic [7:0]  code_next;
+    logic        saturated_next;
     logic [24:0] remaining;
     logic [24:0] weight;
+    logic [24:0] lowest_weight;
+
+    assign lowest_weight = {1'b0, weights[23:0]};
 
     always_comb begin
         remaining = wanted;
@@ -93,6 +102,7 @@ module modulator #(
             code_next[stage] = remaining >= weight;
             if (code_next[stage]) remaining = remaining - weight;
         end
+        saturated_next = code_next == 8'hff && remaining >= lowest_weight;
     end
 
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -101,9 +111,13 @@ module modulator #(
             carry <= 1'b0;
             lfsr  <= DITHER_SEED;
             code  <= RESET_CODE;
+            code_saturated <= 1'b0;
+            code_upper <= 1'b0;
         end else begin
             lfsr <= lfsr_next;
             code <= code_next;
+            code_saturated <= saturated_next;
+            code_upper <= !residue[15];
             if (!active) begin
                 acc   <= ACC_PRESET;
                 carry <= 1'b0;

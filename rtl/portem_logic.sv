@@ -295,6 +295,7 @@ module portem_logic #(
 
     // DTC stage weights and the modulator
     logic [191:0] weights;
+    logic         code_saturated, code_upper;
 
     lms lms (
         .div_clk  (div_clk),
@@ -305,6 +306,8 @@ module portem_logic #(
         .mu       (mu),
         .early    (early),
         .code     (code),
+        .code_saturated(code_saturated),
+        .code_upper(code_upper),
         .weights  (weights),
         .gains    (gains),
         .cal_fail (cal_fail),
@@ -325,7 +328,9 @@ module portem_logic #(
         .gain     (gain_used),
         .weights  (weights),
         .p        (p),
-        .code     (code)
+        .code     (code),
+        .code_saturated(code_saturated),
+        .code_upper(code_upper)
     );
 
     assign lock = lock_found & ~ref_lost;

@@ -21,17 +21,20 @@ module lms_tb;
     logic         early = 1'b0;
     logic [3:0]   p;
     logic [7:0]   code;
+    logic         code_saturated, code_upper;
     logic [191:0] weights;
     logic [127:0] gains;
     logic         cal_fail;
 
     lms lms (
         .div_clk(div_clk), .div_rst_n(rst_n), .clear(1'b0), .run(1'b1), .frac(16'(FRAC)), .mu(4'd8),
-        .early(early), .code(code), .weights(weights), .gains(gains), .cal_fail(cal_fail));
+        .early(early), .code(code), .code_saturated(code_saturated), .code_upper(code_upper),
+        .weights(weights), .gains(gains), .cal_fail(cal_fail));
 
     modulator #(.GAIN_RESET(16'(GAIN))) modulator (
         .div_clk(div_clk), .rst_n(rst_n), .active(1'b1), .run(1'b1), .n_int(5'(N)), .frac(16'(FRAC)),
-        .gain(16'(GAIN)), .weights(weights), .p(p), .code(code));
+        .gain(16'(GAIN)), .weights(weights), .p(p), .code(code), .code_saturated(code_saturated),
+        .code_upper(code_upper));
 
     // DTC stage delays in ps
     real stage_delay [8];

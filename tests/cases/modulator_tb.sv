@@ -36,7 +36,9 @@ module modulator_tb;
         .gain   (16'(GAIN)),
         .weights(weights),
         .p      (p),
-        .code   (code)
+        .code   (code),
+        .code_saturated(),
+        .code_upper()
     );
 
     initial begin

@@ -274,6 +274,19 @@ def test_uncorrected_gain_leaves_a_sawtooth():
     assert spread_right < 0.2 * spread_off
 
 
+def test_preset_holds_the_pump_idle():
+    # A band far off the ratio keeps the detector busy, yet ctrl must sit on vmid with no Icp Rs lift
+    parameters = tt_parameters()
+    period = PERIOD / (23 + 19661 / 65536)
+    logic = edge.IdealLogic(23, 19661, band=9, icp=15, gain=period / parameters.dtc_lsb)
+    logic.outputs["preset"] = 1
+    scenario = edge.Scenario(name="preset", duration=1000 * PERIOD, reset_release=1e-9, enable_at=1.0,
+                             poll_interval=0, start_control=0.33)
+    record = edge.run_python(parameters, scenario, logic)
+    assert np.sum(np.isfinite(record.phase_error[-100:])) > 50
+    assert np.max(np.abs(record.ctrl[-100:] - parameters.vmid(0))) < 1e-6
+
+
 def test_ring_case_refuses_a_garbled_table(tmp_path):
     bad = tmp_path / "ring_bad.json"
     bad.write_text('{"corner": "tt", "vdd": 0.7, "res_scale": 1, "cap_scale": 1, '

@@ -197,3 +197,25 @@ def test_lms_pauses_near_an_integer(folder):
 def test_lms_cal_fail_on_a_dead_stage(folder):
     _, _, cal_fail = lms(folder, LSB=1.474138, STAGE_ERROR_3=-1.0, CYCLES=60000)
     assert cal_fail
+
+
+def test_lms_scales_a_short_lsb(folder):
+    # An LSB 35% under the one that gain_init assumes, as on the ff DTC: the scale step must bring
+    # stage 7 into the codes before the stages learn one by one
+    weights, ideal, cal_fail = lms(folder, LSB=0.966, CYCLES=40000)
+    assert not cal_fail
+    for stage in range(2, 8):
+        assert abs(weights[stage] - ideal[stage]) < 0.03 * ideal[stage] + 0.1, (stage, weights, ideal)
+
+
+def test_lms_cal_fail_on_a_static_offset(folder):
+    # 8 ps of sampler offset against 2.6 ps of noise: early is one-sided but flips every few
+    # hundred cycles
+    _, _, cal_fail = lms(folder, LSB=1.474138, OFFSET=8.0, NOISE=2.6, CYCLES=30000)
+    assert cal_fail
+
+
+def test_lms_cal_fail_on_a_dtc_short_of_a_period(folder):
+    # 255 steps of 0.5 ps span 128 ps against a ring period of 171 ps
+    _, _, cal_fail = lms(folder, LSB=0.5, CYCLES=30000)
+    assert cal_fail

@@ -14,6 +14,7 @@ module lms_tb;
     parameter real STAGE_ERROR_6 = 0.0;
     parameter real STAGE_ERROR_7 = 0.0;
     parameter real OFFSET   = 0.0;
+    parameter real NOISE    = 1.0;
     parameter int  CYCLES   = 100000;
 
     logic         div_clk = 1'b0;
@@ -75,7 +76,7 @@ module lms_tb;
             // for that edge comes out after edge k + 2.
             divider_time += (16 + p) * T_VCO;
             error = divider_time + phase - (edge_index * reference_period + delay_of(code))
-                    + $dist_normal(seed, 0, 1000) / 1000.0;
+                    + NOISE * $dist_normal(seed, 0, 1000) / 1000.0;
             early_pipe = {early_pipe[0], error + OFFSET < 0.0};
             phase += (error < 0.0) ? 0.05 : -0.05;
 

@@ -141,8 +141,10 @@ The status flags behave as follows.
      - set when ``ref_clk`` has not toggled for about 34 divider cycles, cleared
        64 divider cycles after it returns
    * - cal_fail
-     - set when an LMS update meets a weight limit, or when early has not
-       changed over 16384 updates, cleared when enable is cleared
+     - set when an LMS update meets a weight limit, when a code with every
+       stage set falls short of the wanted delay by more than stage 0, or when
+       the mean of early stays within 1/64 of 0 or 1 over 16384 updates,
+       cleared when enable is cleared
    * - search_fail, trim_fail
      - decided at the end of each trim, cleared when the next trim starts
    * - mon_flag
@@ -259,21 +261,39 @@ stage 7 delays by 121/116 of a ring period.
 
 The LMS runs in states 6 and 7 when lms_enable is set. It reads ``early`` on
 the falling edge of ``div_clk`` and pairs it with the code written two rising
-edges earlier, which is the code that served that reference edge. Each weight
-moves by 2^-mu LSB times (early less its running mean), signed by the stage's
-bit in that code. The mean alone learns for the first 1024 updates. Updates
-pause while frac is within 1024 of a multiple of 65536. Stages 0 and 1 are not
-adapted on their own: they follow stage 2 at a quarter and a half. Adapted
-alone, the lowest stage's weight only moves the rounding threshold of the
-code, the loop cannot see it, and in simulation it walked up to twice its
-value.
+edges earlier, which is the code that served that reference edge. The first
+1024 updates only learn the running mean of early. Updates pause while frac is
+within 1024 of a multiple of 65536.
+
+The next 8192 updates learn the DTC's LSB as a single scale. Every weight moves
+by 2^-(mu + 3) of its binary value times (early less its mean), upwards when
+the code's wanted delay lay in the upper half of its span (residue below 1/2)
+and downwards otherwise. We need this step because the DTC's LSB runs from
+1.015 ps at ff to 2.356 ps at ss, so no single gain_init is close at every
+corner. For example, with gain_init written for the nominal 1.55 ps the ff DTC
+needs weights of 0.655 times binary. Stage 7 (128) then lies above every wanted
+delay and is never used, and stages 0 to 6 alone span only 129 ps of the 172 ps
+period. The scale step shrinks all eight stages together, so stage 7 enters the
+codes. In the logic bench's ff case every weight stands within 1% of 0.655
+times binary 24 us after enable.
+
+From then on each weight moves by 2^-mu LSB times (early less its mean),
+signed by the stage's bit in the code. Stages 0 and 1 are not adapted on their
+own: they follow stage 2 at a quarter and a half. Adapted alone, the lowest
+stage's weight only moves the rounding threshold of the code, the loop cannot
+see it, and in simulation it walked up to twice its value.
 
 Each weight is held between a quarter and four times its binary value (and
-at most 255.996), and an update that meets a limit raises cal_fail. A DTC
-whose stages need less than a quarter spans under 64 nominal LSB, too short
-for any gain_init of 64 or more. cal_fail is also raised when early has not
-changed over 16384 updates, because a static loop offset larger than the
-residual error then leaves the LMS nothing to learn from.
+at most 255.996), and an update that meets a limit raises cal_fail. cal_fail
+is also raised in two other cases.
+
+* A code with every stage set still falls short of the wanted delay by more
+  than stage 0. The DTC then spans less than a ring period.
+* The mean of early stays within 1/64 of 0 or 1 over 16384 updates. A static
+  loop offset larger than the residual error (for example a sampler offset of
+  12 ps) leaves the LMS nothing to learn from. The test uses the mean rather
+  than early itself, because sampler jitter flips early now and then, and each
+  flip moves the mean by only 1/256.
 
 A channel within 2^-6 of an integer, but not on one, would keep gain_init
 because its updates pause. For such a channel (for example N = 20 +
@@ -283,12 +303,6 @@ calibrates there (at 20 + 4608/65536). The channel then returns to its own
 fraction, and the wanted delay is scaled by (N + f_cal)/(N + f), here
 1.0031, because the weights hold delays in units of the calibration period.
 An exact integer has no residue to cancel and stays where it is.
-
-Note that the weights start binary, so stage 7 is never used while gain_init
-is below 128. If the DTC's real LSB is much shorter than one ring period over
-gain_init/256, the codes saturate before stage 7 comes in and the lower
-weights shrink towards their limits. gain_init must therefore start within
-about 10% of the real gain.
 
 At a fraction with a short period, such as 1/2, only a few codes are used.
 The weights then satisfy those codes but can wander apart from each other,

@@ -1,12 +1,12 @@
-// Sign-sign LMS of the DTC stage weights on div_clk.
+// LMS of the DTC stage weights on div_clk.
 //
-// Each stage weight, in nominal DTC LSB with 24 fraction bits, moves by 2^-mu
-// LSB times the early bit less its running mean, signed by the stage's bit in
-// the code that served that reference edge. Stages 0 and 1 follow stage 2 at a
-// quarter and a half, because the lowest adapted stage only shifts the code's
-// rounding, which the loop cannot see, and on its own it drifts upwards.
-// Updates pause within 2^-6 of an integer fraction, where the residue hardly
-// moves.
+// The first 8192 updates after a warm-up learn the DTC's LSB as one scale, moving
+// every weight by the same fraction of its binary value, so the calibration reaches
+// the right gain from the nominal gain_init at every corner. After that each stage
+// moves by 2^-mu LSB times the early bit less its running mean, signed by its own
+// bit in the code that served that reference edge. cal_fail is raised when a weight
+// meets a limit, when a code with every bit set still falls short of the wanted
+// delay, and when the mean of early stays one-sided, as with a static sampler offset.
 
 `timescale 1ps / 1ps
 
@@ -55,19 +55,19 @@ module lms (
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            code_served  <= '0;
-            code_paired  <= '0;
+            code_served      <= '0;
+            code_paired      <= '0;
             saturated_served <= 1'b0;
             saturated_paired <= 1'b0;
-            upper_served <= 1'b0;
-            upper_paired <= 1'b0;
+            upper_served     <= 1'b0;
+            upper_paired     <= 1'b0;
         end else begin
-            code_served  <= code;
-            code_paired  <= code_served;
+            code_served      <= code;
+            code_paired      <= code_served;
             saturated_served <= code_saturated;
             saturated_paired <= saturated_served;
-            upper_served <= code_upper;
-            upper_paired <= upper_served;
+            upper_served     <= code_upper;
+            upper_paired     <= upper_served;
         end
 
     // Debiased early bit, with 16 fraction bits. The mean learns alone for the
@@ -78,6 +78,7 @@ module lms (
     logic               paused, update;
     logic [10:0]        warm;
 
+    // No updates within 2^-6 of an integer fraction, where the residue hardly moves
     assign paused = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
     assign update = run && !paused;
     assign learning = update && warm[10];
@@ -86,6 +87,7 @@ module lms (
         if (!div_rst_n)                 warm <= '0;
         else if (!run)                  warm <= '0;
         else if (update && !warm[10])   warm <= warm + 11'd1;
+
     assign error  = (early_taken ? 18'sd65536 : 18'sd0) - $signed({2'b0, mean});
 
     always_comb begin
@@ -93,10 +95,10 @@ module lms (
         else            step = 34'(error) >>> (mu - 4'd8);
     end
 
-    // Static offset. A running mean of early held within 1/64 of 0 or 1 says that the
-    // sampler sits outside the loop's residual error, so the LMS has nothing to learn
-    // from. We count updates on the mean rather than on early itself, because a rare
-    // flip from sampler jitter moves the mean by only 1/256 and must not restart the count.
+    // Static offset. A mean of early within 1/64 of 0 or 1 means that the sampler sits
+    // outside the loop's residual error and the LMS has nothing to learn from. We count
+    // updates on the mean rather than on early itself, because a rare flip from sampler
+    // jitter moves the mean by only 1/256 and must not restart the count.
     logic        one_sided;
     logic [13:0] held;
     logic        stuck;
@@ -112,10 +114,11 @@ module lms (
             else if (!stuck)  held <= held + 14'd1;
         end
 
-    // Scale. For the first 8192 updates after the warm-up every stage moves instead by
-    // 2^-(mu + 3) of its binary weight times early less its mean, signed by whether the
-    // wanted delay lay in the upper half of its span. This corrects an LSB far from
-    // nominal as one gain before the stages learn one by one.
+    // Scale. Each stage moves by 2^-(mu + 3) of its binary weight times early less its
+    // mean, upwards when early is high on a code whose wanted delay lies in the upper
+    // half of its span. Moving every stage in proportion lets the top stage shrink with
+    // the others, although no code uses it while the weights are binary and gain_init is
+    // under 128.
     logic [13:0]        scaled;
     logic               coarse;
     logic signed [47:0] widened;
@@ -171,6 +174,9 @@ module lms (
 
                 if (limited) cal_fail <= 1'b1;
             end
+
+            // Stages 0 and 1 follow stage 2, because the lowest adapted stage only shifts
+            // the code's rounding, which the loop cannot see, and on its own drifts upwards.
             weight[1] <= weight[2] >> 1;
             weight[0] <= weight[2] >> 2;
         end

@@ -6,9 +6,6 @@
 // LSB plus a dither below the LSB. The code is built MSB first from the stage
 // weights that the LMS keeps, each bit set when its weight still fits in what is
 // left, so a stage that is off its binary weight is not simply rounded away.
-// code_saturated marks a code with every bit set that still falls short of the
-// wanted delay by more than stage 0, and code_upper one whose wanted delay lies in
-// the upper half of its span. The LMS uses both.
 //
 // With M_j = N + c_j and a locked reference period Tref = (N + frac/2^16) Tvco,
 // the sum of carries up to edge k is a0 + k frac/2^16 - r_k, so divider edge k
@@ -102,6 +99,8 @@ module modulator #(
             code_next[stage] = remaining >= weight;
             if (code_next[stage]) remaining = remaining - weight;
         end
+
+        // Every bit set and still more than stage 0 short of the wanted delay
         saturated_next = code_next == 8'hff && remaining >= lowest_weight;
     end
 
@@ -112,12 +111,12 @@ module modulator #(
             lfsr  <= DITHER_SEED;
             code  <= RESET_CODE;
             code_saturated <= 1'b0;
-            code_upper <= 1'b0;
+            code_upper     <= 1'b0;
         end else begin
             lfsr <= lfsr_next;
             code <= code_next;
             code_saturated <= saturated_next;
-            code_upper <= !residue[15];
+            code_upper     <= !residue[15];
             if (!active) begin
                 acc   <= ACC_PRESET;
                 carry <= 1'b0;

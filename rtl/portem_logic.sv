@@ -298,39 +298,39 @@ module portem_logic #(
     logic         code_saturated, code_upper;
 
     lms lms (
-        .div_clk  (div_clk),
-        .div_rst_n(div_rst_n),
-        .clear    (~div_active),
-        .run      (div_lms_run),
-        .frac     (frac_used),
-        .mu       (mu),
-        .early    (early),
-        .code     (code),
+        .div_clk       (div_clk),
+        .div_rst_n     (div_rst_n),
+        .clear         (~div_active),
+        .run           (div_lms_run),
+        .frac          (frac_used),
+        .mu            (mu),
+        .early         (early),
+        .code          (code),
         .code_saturated(code_saturated),
-        .code_upper(code_upper),
-        .weights  (weights),
-        .gains    (gains),
-        .cal_fail (cal_fail),
-        .learning (learning)
+        .code_upper    (code_upper),
+        .weights       (weights),
+        .gains         (gains),
+        .cal_fail      (cal_fail),
+        .learning      (learning)
     );
 
     modulator #(
-        .ACC_PRESET (ACC_PRESET),
-        .P_LATENCY  (P_LATENCY),
-        .GAIN_RESET (GAIN_INIT_RESET)
+        .ACC_PRESET    (ACC_PRESET),
+        .P_LATENCY     (P_LATENCY),
+        .GAIN_RESET    (GAIN_INIT_RESET)
     ) modulator (
-        .div_clk  (div_clk),
-        .rst_n    (div_rst_n),
-        .active   (div_active),
-        .run      (div_fraction_run),
-        .n_int    (div_n_int),
-        .frac     (frac_used),
-        .gain     (gain_used),
-        .weights  (weights),
-        .p        (p),
-        .code     (code),
+        .div_clk       (div_clk),
+        .rst_n         (div_rst_n),
+        .active        (div_active),
+        .run           (div_fraction_run),
+        .n_int         (div_n_int),
+        .frac          (frac_used),
+        .gain          (gain_used),
+        .weights       (weights),
+        .p             (p),
+        .code          (code),
         .code_saturated(code_saturated),
-        .code_upper(code_upper)
+        .code_upper    (code_upper)
     );
 
     assign lock = lock_found & ~ref_lost;

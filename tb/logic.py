@@ -362,8 +362,7 @@ def trim_wait(folder, runner):
         chosen[wait] = record.last(edge.SETTINGS) >> 4 & 15
         word = record.last(edge.TRIM_COUNTS)
         counts[wait] = (word & 0xFFFF, word >> 16)
-    # The pump keeps running through the 3 kOhm source during the trim and lifts both counts
-    # alike, so D is the figure to hold against the settled ring.
+    # D is the figure that the trim rule uses, so it is held against the settled ring.
     short_d, default_d = counts[4][0] - counts[4][1], counts[250][0] - counts[250][1]
     settled_d = settled[0] - settled[1]
     return [(f"R13 trim_wait of 4 cycles, 3 kOhm vmid source, ss N = {n_int}: D short and icp high",

@@ -112,23 +112,11 @@ bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
 with the figure it checked, and the bench ends with `failures`, `cases` and
 `reset_unknowns` (from `make reset_test`). The sampler cases add 2.6 ps rms
 of jitter to the early decision from a fixed seed, and the other cases carry
-none. Of the 30 cases, 28 pass, and two fail:
-
-| case | figure |
-|---|---|
-| S1, sampler offset of 12 ps with 2.6 ps rms jitter | gain 4.8% off at 100 us and no cal_fail |
-| ff DTC of 1.015 ps, gain_init for the nominal 1.55 ps | gain 16% off and cal_fail at 100 us |
-
-With a 12 ps offset, early stays at one level almost always. The rare change
-that the jitter brings restarts the logic's count of 16384 unchanged
-updates, so cal_fail never comes while the LMS learns next to nothing. The
-register map asks for gain_init within about 10% of the real gain, and
-software can only write it for the channel from the nominal LSB, while the
-DTC's LSB runs from 1.015 ps at ff to 2.356 ps at ss. At ff gain_init then
-asks for at most 113 ps, so the top stage (128 LSB) is never set and never
-learns, and the seven below it, 129 ps in all, cannot reach the 172 ps
-period. The bench takes about 3 CPU minutes, and 1000 reference cycles of the
-loop about 0.5 CPU seconds with the logic in Icarus.
+none. All 30 cases pass. With a 12 ps sampler offset (S1) the logic raises
+cal_fail, and on the ff DTC of 1.015 ps, from the gain_init written for the
+nominal 1.55 ps, the gain ends 0.31% off. The bench takes about 3 CPU
+minutes, and 1000 reference cycles of the loop about 0.5 CPU seconds with the
+logic in Icarus.
 
 ## Run times
 

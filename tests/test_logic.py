@@ -209,8 +209,7 @@ def test_lms_scales_a_short_lsb(folder):
 
 
 def test_lms_cal_fail_on_a_static_offset(folder):
-    # 8 ps of sampler offset against 2.6 ps of noise: early is one-sided but flips every few
-    # hundred cycles
+    # 8 ps of sampler offset against 2.6 ps of noise: early is one-sided but flips now and then
     _, _, cal_fail = lms(folder, LSB=1.474138, OFFSET=8.0, NOISE=2.6, CYCLES=30000)
     assert cal_fail
 

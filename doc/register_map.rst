@@ -141,10 +141,8 @@ The status flags behave as follows.
      - set when ``ref_clk`` has not toggled for about 34 divider cycles, cleared
        64 divider cycles after it returns
    * - cal_fail
-     - set when an LMS update meets a weight limit, when a code with every
-       stage set falls short of the wanted delay by more than stage 0, or when
-       the mean of early stays within 1/64 of 0 or 1 over 16384 updates,
-       cleared when enable is cleared
+     - set on a weight limit, a DTC short of a period or a one-sided early
+       (see Modulator and LMS), cleared when enable is cleared
    * - search_fail, trim_fail
      - decided at the end of each trim, cleared when the next trim starts
    * - mon_flag

@@ -34,7 +34,9 @@ module modulator #(
     input  logic [15:0]  gain,
     input  logic [191:0] weights,
     output logic [3:0]   p,
-    output logic [7:0]  code
+    output logic [7:0]   code,
+    output logic         code_saturated,
+    output logic         code_upper
 );
 
     // Code held in reset, from the binary weights that the LMS resets to
@@ -83,8 +85,12 @@ module modulator #(
 
     // Stage bits, MSB first
     logic [7:0]  code_next;
+    logic        saturated_next;
     logic [24:0] remaining;
     logic [24:0] weight;
+    logic [24:0] lowest_weight;
+
+    assign lowest_weight = {1'b0, weights[23:0]};
 
     always_comb begin
         remaining = wanted;
@@ -93,6 +99,9 @@ module modulator #(
             code_next[stage] = remaining >= weight;
             if (code_next[stage]) remaining = remaining - weight;
         end
+
+        // Every bit set and still more than stage 0 short of the wanted delay
+        saturated_next = code_next == 8'hff && remaining >= lowest_weight;
     end
 
     always_ff @(posedge div_clk or negedge rst_n) begin
@@ -101,9 +110,13 @@ module modulator #(
             carry <= 1'b0;
             lfsr  <= DITHER_SEED;
             code  <= RESET_CODE;
+            code_saturated <= 1'b0;
+            code_upper     <= 1'b0;
         end else begin
             lfsr <= lfsr_next;
             code <= code_next;
+            code_saturated <= saturated_next;
+            code_upper     <= !residue[15];
             if (!active) begin
                 acc   <= ACC_PRESET;
                 carry <= 1'b0;

@@ -14,6 +14,7 @@ module lms_tb;
     parameter real STAGE_ERROR_6 = 0.0;
     parameter real STAGE_ERROR_7 = 0.0;
     parameter real OFFSET   = 0.0;
+    parameter real NOISE    = 1.0;
     parameter int  CYCLES   = 100000;
 
     logic         div_clk = 1'b0;
@@ -21,17 +22,20 @@ module lms_tb;
     logic         early = 1'b0;
     logic [3:0]   p;
     logic [7:0]   code;
+    logic         code_saturated, code_upper;
     logic [191:0] weights;
     logic [127:0] gains;
     logic         cal_fail;
 
     lms lms (
         .div_clk(div_clk), .div_rst_n(rst_n), .clear(1'b0), .run(1'b1), .frac(16'(FRAC)), .mu(4'd8),
-        .early(early), .code(code), .weights(weights), .gains(gains), .cal_fail(cal_fail));
+        .early(early), .code(code), .code_saturated(code_saturated), .code_upper(code_upper),
+        .weights(weights), .gains(gains), .cal_fail(cal_fail));
 
     modulator #(.GAIN_RESET(16'(GAIN))) modulator (
         .div_clk(div_clk), .rst_n(rst_n), .active(1'b1), .run(1'b1), .n_int(5'(N)), .frac(16'(FRAC)),
-        .gain(16'(GAIN)), .weights(weights), .p(p), .code(code));
+        .gain(16'(GAIN)), .weights(weights), .p(p), .code(code), .code_saturated(code_saturated),
+        .code_upper(code_upper));
 
     // DTC stage delays in ps
     real stage_delay [8];
@@ -72,7 +76,7 @@ module lms_tb;
             // for that edge comes out after edge k + 2.
             divider_time += (16 + p) * T_VCO;
             error = divider_time + phase - (edge_index * reference_period + delay_of(code))
-                    + $dist_normal(seed, 0, 1000) / 1000.0;
+                    + NOISE * $dist_normal(seed, 0, 1000) / 1000.0;
             early_pipe = {early_pipe[0], error + OFFSET < 0.0};
             phase += (error < 0.0) ? 0.05 : -0.05;
 

@@ -23,9 +23,21 @@ FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# Steps of 3 ps and more aborted the settling run at some corner ("timestep
-# too small"); the runs on transistors never did at 2 ps.
-SETTLE_STEP = 2e-12
+# The settling run's step grows to 10 ps between edges. The default chgtol
+# (1e-14 C) is above every charge in these circuits, which left the step at its
+# maximum through every edge, so the run sets 1e-17 C. Its trtol of 4 instead
+# of 7 keeps the step near 2 ps inside the divider guard below.
+SETTLE_STEP = 10e-12
+SETTLE_TRTOL = 4
+SETTLE_CHGTOL = 1e-17
+
+# The error test cannot see a divider edge coming, because the edge source's
+# inverters switch late on a slow input. A guard node that swings only near
+# each divider edge holds the step near 2 ps there, from 40 ps before the edge
+# to 100 ps after it.
+GUARD_PERIOD = 14e-12
+GUARD_HALF_WIDTH = 70e-12
+GUARD_DELAY = 30e-12
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLE = 6
 LEAD = 20e-12
@@ -120,7 +132,7 @@ def control_input(name, levels):
             f"C{name} {name} 0 {{cwire}}\n")
 
 
-def logic(vvp):
+def logic(vvp, trtol=7):
     """Co-simulated logic; kit inverters restore its inverted bridge outputs."""
     # A relative path: ngspice lowers the case of sim_args
     lines = [cosim.cards(vvp).replace(str(Path(vvp).resolve()), "./" + Path(vvp).name)]
@@ -128,7 +140,7 @@ def logic(vvp):
     # With XSPICE devices in a deck ngspice cuts trtol from 7 to 1 for the
     # whole deck, which shrinks every analog step; restore it. KLU solves these
     # decks about a fifth faster than the default solver.
-    lines.append(".option xtrtol=7 klu")
+    lines.append(f".option xtrtol={trtol} klu")
     nets = [f"p{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
     for net in nets:
         lines.append(f"xrestore_{net} vss vdd_logic {net[0]}b{net[1:]} {net} {INVERTER}")
@@ -394,6 +406,8 @@ Bphase phase vss V={{{FREF}*time + v(epsilon)}}
 Bwindow window vss V={{0.5*(1+tanh({WINDOW_SHARPNESS}*(cos(6.283185307179586*(v(phase)-{WINDOW_CENTRE})) - {np.cos(2 * np.pi * WINDOW_HALF):.12f})))}}
 Brate vss epsilon I={{(v(frequency) / ({NF:.12f} + v(window)*(v(modulus)-{NF:.12f})/{WINDOW_AREA:.12f}) - {FREF})*1e-9}}
 Cepsilon epsilon vss 1e-9
+Bguard guard vss V={{max(0, 1 - (sin(12.566370614359172*(v(phase)-{GUARD_DELAY * FREF:.6f}))/{4 * np.pi * FREF * GUARD_HALF_WIDTH:.6f})^2)^3 * sin(6.283185307179586*time/{GUARD_PERIOD:g})}}
+Cguard guard vss {{10e-15*cap_scale}}
 * A gentle edge, squared by two inverters of our own: a steep B-source edge
 * into a kit cell's parasitic network stalled ngspice's time step.
 Bout raw vss V={{vdd/2*(1+tanh(10*sin(6.283185307179586*v(phase))))}}
@@ -426,7 +440,7 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
         control_input("rst_n", [(0, 0), (1e-9, vdd)]),
-        logic(vvp), edge_source(tuning, epsilon0),
+        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
         "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
         "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
@@ -438,6 +452,7 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in state.items() if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
+        ".save v(ref_d) v(div_clk) v(ctrl)",
         ".control",
         f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
         "wrdata settle.txt v(ref_d) v(div_clk) v(ctrl)",

@@ -406,7 +406,7 @@ Bphase phase vss V={{{FREF}*time + v(epsilon)}}
 Bwindow window vss V={{0.5*(1+tanh({WINDOW_SHARPNESS}*(cos(6.283185307179586*(v(phase)-{WINDOW_CENTRE})) - {np.cos(2 * np.pi * WINDOW_HALF):.12f})))}}
 Brate vss epsilon I={{(v(frequency) / ({NF:.12f} + v(window)*(v(modulus)-{NF:.12f})/{WINDOW_AREA:.12f}) - {FREF})*1e-9}}
 Cepsilon epsilon vss 1e-9
-Bguard guard vss V={{max(0, 1 - (sin(12.566370614359172*(v(phase)-{GUARD_DELAY * FREF:.6f}))/{4 * np.pi * FREF * GUARD_HALF_WIDTH:.6f})^2)^3 * sin(6.283185307179586*time/{GUARD_PERIOD:g})}}
+Bguard guard vss V={{max(0, 1 - (sin(6.283185307179586*(v(phase)-{GUARD_DELAY * FREF:.6f}))/{np.sin(2 * np.pi * FREF * GUARD_HALF_WIDTH):.6f})^2)^3 * sin(6.283185307179586*time/{GUARD_PERIOD:g})}}
 Cguard guard vss {{10e-15*cap_scale}}
 * A gentle edge, squared by two inverters of our own: a steep B-source edge
 * into a kit cell's parasitic network stalled ngspice's time step.

@@ -100,3 +100,40 @@ def test_snapshot_missing_a_node_fails(tmp_path):
         spice.read_snapshot(table, ["xip.ctrl", "div_clk"])
     with pytest.raises(spice.SimulationFailed, match="was not written"):
         spice.read_snapshot(tmp_path / "absent.txt", ["xip.ctrl"])
+
+
+def settling_deck(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    tuning = np.polyfit(loop.FIT_CONTROLS, 5.8e9 - 1e9 * (loop.FIT_CONTROLS - 0.34), 3)
+    return loop.settling_deck(0.7, tuning, 0.34, PERIOD_VCO / LSB, DELAY0, LSB, tmp_path / "portem.vvp",
+                              {"vmid": 0.335})
+
+
+def test_settling_deck_takes_its_own_step_options(monkeypatch, tmp_path):
+    deck = settling_deck(monkeypatch, tmp_path)
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert [line for line in options if "xtrtol" in line] == [f".option xtrtol={loop.SETTLE_TRTOL} klu"]
+    assert f".option chgtol={loop.SETTLE_CHGTOL:g}" in options
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[-1]) == pytest.approx(10e-12)
+
+
+def test_settling_deck_saves_what_it_writes(monkeypatch, tmp_path):
+    deck = settling_deck(monkeypatch, tmp_path)
+    saved = next(line for line in deck.splitlines() if line.startswith(".save")).split()[1:]
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert saved == written
+
+
+def test_guard_swings_only_near_the_divider_edges(monkeypatch, tmp_path):
+    deck = settling_deck(monkeypatch, tmp_path)
+    guard = next(line for line in deck.splitlines() if line.startswith("Bguard"))
+    window = guard.split("V={")[1].split(" * sin(")[0]
+    phase = np.linspace(0, 1, 40001)
+    values = eval(window.replace("^", "**").replace("v(phase)", "phase"),
+                  {"max": np.maximum, "sin": np.sin, "phase": phase})
+    delay = (phase - loop.GUARD_DELAY * loop.FREF + 0.25) % 0.5 - 0.25
+    inside = np.abs(delay) < loop.GUARD_HALF_WIDTH * loop.FREF * 1.0001
+    assert np.all(values[~inside] == 0)
+    assert np.all(values[np.abs(delay) < 0.5 * loop.GUARD_HALF_WIDTH * loop.FREF] > 0.4)

@@ -1,82 +1,196 @@
 Loop runs on transistors: aborts and a start out of lock
 =========================================================
 
-The first loop bench ran its ten cycles on transistors from a start under
-``uic``: supplies full at t = 0, the bias block, pump, ctrl and filter set by
-``.ic``, and every other node at 0 V. In CI these runs stopped with
-"timestep too small" (tt at 43.6 ns, "trouble with node vpreset#branch"; ss
-at 15.1 ns), and a rerun at tt found that the run that did finish was out of
-lock, its ring at 181 to 195 ps against a 172 ps fit.
+The loop bench makes two runs at each corner. The settling run has a
+behavioural edge source for the ring and divider, every other block on
+transistors and the modulator co-simulated through d_cosim. The ten-cycle run
+has the whole IP on transistors. Both stopped with "timestep too small" at one
+time or another, and the first ten-cycle runs also started out of lock. This
+note covers both problems. The second one, the settling run's time step, took
+most of the work, because its 2 ps step made the loop bench miss its budget of
+30 CPU minutes a corner.
 
-What the runs showed
---------------------
+Ten-cycle runs started under uic
+--------------------------------
 
-The aborting deck (tt, planted lead) was rerun unchanged in this work and
-stopped again at 43.57 ns at vpreset#branch. Two reruns, each with one
-change, both ran to their end:
+Symptom
+~~~~~~~
 
-* ``.option xtrtol=7`` (ngspice had cut trtol to 1 for the whole deck
-  because of the co-simulation's XSPICE devices), preset still an ideal
-  source.
-* preset through 1 kOhm, trtol still 1.
+The first ten-cycle runs started under ``uic``, with the supplies full at
+t = 0, the bias block, pump, ctrl and filter set by ``.ic`` and every other
+node at 0 V. In CI they stopped with "timestep too small" (tt at 43.6 ns,
+"trouble with node vpreset#branch", and ss at 15.1 ns). A rerun at tt that
+did finish was out of lock, with its ring at 181 to 195 ps against a 172 ps
+fit.
 
-So neither change alone is the cause. The abort is a fragile numerical event
-that moves with any small change of the step sequence, and a run is only as
-safe as its step sequence is gentle. The start under ``uic`` is what made the
-steps violent, and it also explains the start out of lock:
+Runs
+~~~~
+
+We reran the aborting deck (tt, planted lead) unchanged, and it stopped again
+at 43.57 ns at vpreset#branch. Two reruns with one change each ran to their
+end: ``.option xtrtol=7`` with preset still an ideal source, and preset
+through 1 kOhm with trtol still 1. So neither change alone is the cause, and
+the abort moves with any small change of the step sequence.
+
+Three more runs showed what the start under ``uic`` does:
 
 * ``.ic`` cannot set a device's internal nodes, so under ``uic`` every
   BSIM-CMG device starts with its internal drain and source at 0 V. A run
-  started under ``uic`` from a complete set of node voltages, taken at the
-  end of an earlier run of the same deck, still lost its first ring periods
-  (312 to 367 ps against 171 ps) and kicked ctrl up by 2.6 mV.
-* The same start without ``uic`` (the node voltages hold every node while
-  ngspice finds the operating point, and the run starts from that point)
-  went on smoothly, the ring at 170.81 to 170.83 ps.
-* Every kick reaches the bias block. A kick on ivco couples into the gate of
-  its output mirror, and the block's switched-capacitor loop takes about
-  0.1 us to recover, so the ring's current and period drift long after the
-  start. A jump of the reference's phase does the same: a run whose
-  reference moved 0.6 ns against the state it started from had its ring
-  speed up by 1% within 14 ns, with ctrl held still by preset.
+  started under ``uic`` from a complete set of node voltages, taken at the end
+  of an earlier run of the same deck, still lost its first ring periods (312
+  to 367 ps against 171 ps) and kicked ctrl up by 2.6 mV.
+* The same start without ``uic`` went on smoothly, with the ring at 170.81
+  to 170.83 ps. The node voltages hold every node while ngspice finds the
+  operating point, and the run starts from that point.
+* Every kick reaches the bias block, whose switched-capacitor loop takes
+  about 0.1 us to recover. A run whose reference moved 0.6 ns against the
+  state it started from had its ring speed up by 1% within 14 ns, with ctrl
+  held still by preset.
 
 Fix
----
+~~~
 
-* No run of the whole IP starts under ``uic``. Its first state is put
-  together from the blocks' own runs: bias block, pump and reference buffer
-  from a 248 ns settling at the reference phase of the run's start, the ring
-  and divider from a run of the bias-fed ring, the DTC and detector from the
-  DTC transfer run, ctrl and the filter at vmid. With all of them held,
-  ngspice finds the operating point that it could not find from the bias
-  state alone. The ring-and-divider run and the DTC runs themselves start
-  under ``uic`` (Newton finds no operating point for the divider, nor for
-  the DTC with its detector at ff), and only their own blocks' nodes are
-  kept. The DTC runs settle for 1.2 ns before the reference edge, and their
-  delay matches that of a run from a settled state within 0.01 ps at tt.
-* A pre-roll with preset held and the logic in reset runs from that state
-  until the ring's period in the second half of a segment is within 0.1% of
-  the first half's. Each segment and the ten-cycle run start from every node
-  voltage at the end of the one before.
-* The ten-cycle run places the reference so that ref_d meets the divider's
-  edges. Since that moves the reference's phase, its bias block and
-  reference buffer start from their own settled state at the new phase.
-* Every bench input (en, preset, rst_n, the DTC code in the transfer run)
-  goes through 1 kOhm with 20 ps edges, the co-simulated decks set
-  ``xtrtol=7``, and stop times sit 37 ps off the reference grid, since runs
-  that stopped on it aborted in their last step.
+No run of the whole IP starts under ``uic``. Its first state is put together
+from the blocks' own runs: bias block, pump and reference buffer from a
+248 ns settling at the reference phase of the run's start, the ring and
+divider from a run of the bias-fed ring, the DTC and detector from the DTC
+transfer run, and ctrl and the filter at vmid. The ring-and-divider run and
+the DTC runs start under ``uic``, since Newton finds no operating point for
+the divider, nor for the DTC with its detector at ff, and only their own
+blocks' nodes are kept. The DTC runs settle for 1.2 ns before the reference
+edge, and their delay matches that of a settled start within 0.01 ps at tt.
 
-Settling run step
------------------
+A pre-roll with preset held and the logic in reset then runs until the ring's
+period in the second half of a segment is within 0.1% of the first half's.
+The ten-cycle run places the reference so that ref_d meets the divider's
+edges, and its bias block and reference buffer start from their own settled
+state at that new phase. Every bench input (en, preset, rst_n and the DTC
+code in the transfer run) goes through 1 kOhm with 20 ps edges, the
+co-simulated decks set ``xtrtol=7``, and stop times sit 37 ps off the
+reference grid, since runs that stopped on it aborted in their last step.
 
-The settling run (behavioural ring and divider, everything else on
-transistors, the logic co-simulated) had used a 3 ps step. Larger steps
-aborted it with "timestep too small" at the first divider edge (1.6 ns) for
-10 ps, and at 11 to 31 ns for 4 to 7 ps. At 10 ps the abort stayed with
-xtrtol 7 or 1, minbreak 1e-13, the logic's inputs held still (no events),
-slower bridge edges, 20 fF on every bench input, a slower edge-source
-output, gear integration, xmu of 0.45 and 0.3, rshunt and itl4=100; cshunt of
-1e-17 only moved it to 5.6 ns, and a softer modulus input of the edge source
-to 3.4 ns. Then 4 ps aborted at tt at 293 ns, and 3 ps at ff at 185 ns. The
-cause is not found. The settling run now takes a 2 ps step, at which none of
-the runs on transistors has aborted.
+Settling run time step
+----------------------
+
+Symptom
+~~~~~~~
+
+The design wants the settling run's step to grow to about 10 ps between
+edges. Every step of 3 ps and more aborted with "timestep too small" at some
+corner: 10 ps at the first divider edge (1.6 ns), 4 ps at tt at 293 ns and
+3 ps at ff at 185 ns. The run therefore took a 2 ps step, which cost 17 CPU
+minutes at tt and most of the loop bench's 30.4 to 31.6 CPU minutes a corner
+in CI.
+
+Runs
+~~~~
+
+Earlier work had tried these at 10 ps, and none of them stopped the abort:
+xtrtol 7 and 1, minbreak 1e-13, the logic's inputs held still, slower bridge
+edges, 20 fF on every bench input, a slower edge-source output, gear
+integration, xmu of 0.45 and 0.3, rshunt and itl4=100. A cshunt of 1e-17
+moved the abort to 5.6 ns and a softer modulus input of the edge source
+moved it to 3.4 ns.
+
+We cut the settling deck at tt down to its first 6 to 20 ns, where it aborts
+within seconds, and changed one thing at a time. The longest step is 10 ps
+in every run unless the change says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the settling deck
+     - result
+   * - none
+     - abort at 1.635 ns as the first divider edge rises; every step from
+       1.245 ns on is 10 ps, through the rise of ref_d, the detector's reset
+       and the divider edge
+   * - default solver instead of KLU
+     - abort at 1.625 ns
+   * - gear 2 instead of trap
+     - abort at 1.635 ns, the same time point
+   * - edge source's phase integrator held at its start, so that its window,
+       modulus and frequency do nothing
+     - abort at 3.415 ns as ref_d falls
+   * - edge source's frequency node in GHz instead of Hz
+     - abort at 1.635 ns
+   * - adc_bridge inputs taken away (early held low, the logic clocked by
+       its own pulse source instead of div_clk)
+     - abort at 3.415 ns, "trouble with node en"
+   * - the kit flip-flop alone, 60 ps clock and 120 ps data edges, 40 ns
+     - no abort
+   * - chgtol 1e-17
+     - no abort in 6 ns; abort at 11.49 ns in 20 ns, on a falling divider
+       edge entered with a 10 ps step
+   * - xtrtol 1
+     - abort at 5.66 ns
+   * - chgtol 1e-17 with xtrtol 1, 2, 3 or 4
+     - no abort in 20 ns; at the edges the step falls to 0.6 to 3.5 ps
+   * - chgtol 1e-17 and xtrtol 4, whole run
+     - no abort at tt and ss (9.8 and 7.4 CPU minutes, against 17 at 2 ps);
+       abort at 43.5 ns at ff, on a falling divider edge entered with a
+       10 ps step
+   * - a guard that holds the step near 2 ps at the divider edges, default
+       chgtol
+     - abort at 11.49 ns on a falling divider edge, with steps of 1.7 to
+       2.2 ps through it
+   * - the guard, chgtol 1e-16, xtrtol 4 (ff)
+     - abort at 7.48 ns on a falling divider edge, steps of 1.3 to 2.3 ps
+   * - the guard, chgtol 1e-17, xtrtol 4 (ff)
+     - no abort in 50 ns; the steps through the same edge are 0.5 to 0.9 ps
+   * - the guard, chgtol 1e-17, xtrtol 7 (ff)
+     - abort at 3.54 ns; the guard only brings the step down to 7 ps
+
+When the matrix goes singular at an abort, KLU names nodes inside the
+detector's two kit flip-flops (xpfd.xsample and xpfd.xresolve), and every
+abort falls on an edge that reaches them: the divider edge at their D input
+or ref_d at their clock. A change of the adc_bridge (10 ps delays, or
+thresholds of 0.3 and 0.4 V) let the guarded run with the default chgtol
+pass 12 ns, yet did not help at a plain 10 ps step nor with chgtol 1e-16, so
+the bridges only move the abort.
+
+Cause
+~~~~~
+
+The abort comes from two things together.
+
+First, the time step never followed the circuit. ngspice's truncation-error
+test compares the charge error with chgtol, 1e-14 C by default, but no node
+here holds that much charge (1 fF at 0.7 V is 7e-16 C). The test passes for
+every step, so every step is the longest step the run allows, straight
+through the edges. In the 2 ps run, 9943 of the first 10093 steps are
+exactly 2 ps, and the others fall at the corners of the reference source.
+
+Second, a Newton failure is never recovered. When a step lands in the fast
+part of an edge at a kit flip-flop, Newton can fail, and ngspice retries with
+an eighth of the step. BSIM-CMG comes through OSDI, which evaluates the
+devices at the last iterate of the failed attempt, while ngspice's own
+device models start a retry from a prediction off the last accepted point.
+So every retry starts from the same wrong place and fails again. In every
+abort above the step falls from its last value to 1.25e-23 s in eleven cuts,
+below delmin (1e-22 s at a 10 ps maximum), and the run stops with "timestep
+too small". This is why itl4, gear, rshunt and the bridge settings only moved
+the abort.
+
+A longer step makes a failure on an edge more likely, and a long run has
+hundreds of edges, so 3 and 4 ps lasted some 200 to 300 ns and 10 ps did
+not reach the first divider edge. The divider edge is the hardest case. The
+edge source's two inverters switch late on a slow ramp, so even a working
+error test sees that edge only once the step is already inside it.
+
+Fix
+~~~
+
+The settling deck sets ``chgtol=1e-17`` and ``xtrtol=4``, and its longest
+step is 10 ps. With that chgtol the error test sees every node, and the step
+falls to 0.5 to 1 ps in the fast part of each edge and grows to 10 ps
+between edges. The edge source also carries a guard node, a B-source that
+swings a 14 ps sine into 10 fF only within 70 ps of each divider edge,
+delayed by 30 ps. The error test follows that sine and holds the step near
+2 ps from 40 ps before each divider edge to 100 ps after it. At xtrtol 7 the same guard allows 7 ps,
+which is why the deck keeps 4. The guard is connected to nothing else. The
+deck also saves only ref_d, div_clk and ctrl, since ngspice otherwise keeps
+every node of every time point (about 1 GB at tt).
+
+The fix is in the bench only. The other runs on transistors keep their 2 ps
+step and ``xtrtol=7``.

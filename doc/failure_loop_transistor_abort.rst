@@ -194,3 +194,53 @@ every node of every time point (about 1 GB at tt).
 
 The fix is in the bench only. The other runs on transistors keep their 2 ps
 step and ``xtrtol=7``.
+
+Results
+~~~~~~~
+
+The whole loop bench ran once at each corner with this deck, one corner at a
+time on a machine of 8 cores that other runs shared. The settling run took
+63k, 59k and 68k time points at tt, ss and ff, against 163k at 2 ps, and ran
+to its end at every corner. The 2 ps figures at tt come from the old deck run
+on the same machine, and those at ss and ff from CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 2 ps
+     - tt, new
+     - ss, 2 ps
+     - ss, new
+     - ff, 2 ps
+     - ff, new
+   * - settle_error_ps
+     - 3.066
+     - 3.104
+     - 5.38
+     - 5.359
+     - 3.15
+     - 3.202
+   * - settle_mean_ps
+     - 1.279
+     - 1.284
+     -
+     - -0.432
+     -
+     - 3.202
+   * - loop bench CPU minutes
+     - 31.0 (CI)
+     - 19.3
+     - 30.4 (CI)
+     - 17.5
+     - 31.6 (CI)
+     - 24.7
+
+The settling error is the mean of the error's size over 64 cycles whose
+errors spread by 3.3 ps at tt, so it carries about 0.2 ps of sampling noise
+and settle_mean about 0.4 ps. Every change above is inside that. At tt the
+two runs' errors agree within 0.44 ps in each of the last 64 cycles (0.16 ps
+rms), and ctrl agrees within 0.03 mV over the whole run. The first cycle's
+error differs by 1.4 ps, which the loop has settled out within a few cycles.
+The runs on transistors are unchanged, and their figures (count error 0,
+correction sign +1, power and lock error) match CI.

@@ -201,8 +201,8 @@ Results
 The whole loop bench ran once at each corner with this deck, one corner at a
 time on a machine of 8 cores that other runs shared. The settling run took
 63k, 59k and 68k time points at tt, ss and ff, against 163k at 2 ps, and ran
-to its end at every corner. The 2 ps figures at tt come from the old deck run
-on the same machine, and those at ss and ff from CI.
+to its end at every corner. The 2 ps figures come from the old deck run on
+the same machine, which gave CI's settling errors again.
 
 .. list-table::
    :header-rows: 1
@@ -217,14 +217,14 @@ on the same machine, and those at ss and ff from CI.
    * - settle_error_ps
      - 3.066
      - 3.104
-     - 5.38
+     - 5.384
      - 5.359
      - 3.15
      - 3.202
    * - settle_mean_ps
      - 1.279
      - 1.284
-     -
+     - -0.493
      - -0.432
      -
      - 3.202
@@ -237,9 +237,10 @@ on the same machine, and those at ss and ff from CI.
      - 24.7
 
 The settling error is the mean of the error's size over 64 cycles whose
-errors spread by 3.3 ps at tt, so it carries about 0.2 ps of sampling noise
-and settle_mean about 0.4 ps. Every change above is inside that. At tt the
-two runs' errors agree within 0.44 ps in each of the last 64 cycles (0.16 ps
+errors spread by 3.3 ps at tt and 7.2 ps at ss, so it carries about 0.2 ps of
+sampling noise at tt and 0.6 ps at ss, and settle_mean about twice that.
+Every change above is inside that. In each of the last 64 cycles the two
+runs' errors agree within 0.44 ps at tt and 0.22 ps at ss (0.16 and 0.09 ps
 rms), and ctrl agrees within 0.03 mV over the whole run. The first cycle's
 error differs by 1.4 ps, which the loop has settled out within a few cycles.
 The runs on transistors are unchanged, and their figures (count error 0,

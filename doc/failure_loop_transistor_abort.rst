@@ -219,14 +219,14 @@ the same machine, which gave CI's settling errors again.
      - 3.104
      - 5.384
      - 5.359
-     - 3.15
+     - 3.149
      - 3.202
    * - settle_mean_ps
      - 1.279
      - 1.284
      - -0.493
      - -0.432
-     -
+     - 3.149
      - 3.202
    * - loop bench CPU minutes
      - 31.0 (CI)
@@ -237,11 +237,16 @@ the same machine, which gave CI's settling errors again.
      - 24.7
 
 The settling error is the mean of the error's size over 64 cycles whose
-errors spread by 3.3 ps at tt and 7.2 ps at ss, so it carries about 0.2 ps of
-sampling noise at tt and 0.6 ps at ss, and settle_mean about twice that.
+errors spread by 3.3, 7.2 and 1.2 ps at tt, ss and ff, so it carries about
+0.2, 0.6 and 0.15 ps of sampling noise, and settle_mean as much or more.
 Every change above is inside that. In each of the last 64 cycles the two
-runs' errors agree within 0.44 ps at tt and 0.22 ps at ss (0.16 and 0.09 ps
-rms), and ctrl agrees within 0.03 mV over the whole run. The first cycle's
-error differs by 1.4 ps, which the loop has settled out within a few cycles.
-The runs on transistors are unchanged, and their figures (count error 0,
-correction sign +1, power and lock error) match CI.
+runs' errors agree within 0.44, 0.22 and 0.33 ps (0.16, 0.09 and 0.11 ps
+rms), and ctrl agrees within 0.04 mV over the whole run at every corner.
+The first cycle's error differs by up to 1.4 ps, and the difference is gone
+within a few cycles. The runs on transistors are unchanged, and their
+figures (count error 0, correction sign +1, power and lock error) match CI.
+
+On that machine the old settling run alone took 17.1, 20.9 and 23.8 CPU
+minutes at tt, ss and ff. The loop bench now spends about half of its time
+in the settling run and half in the block runs and the runs on transistors,
+of which the ten-cycle run is the largest (4 to 5 CPU minutes).

@@ -249,4 +249,5 @@ figures (count error 0, correction sign +1, power and lock error) match CI.
 On that machine the old settling run alone took 17.1, 20.9 and 23.8 CPU
 minutes at tt, ss and ff. The loop bench now spends about half of its time
 in the settling run and half in the block runs and the runs on transistors,
-of which the ten-cycle run is the largest (4 to 5 CPU minutes).
+of which the ten-cycle run is the largest (5 to 6 minutes of wall time in
+these runs).

@@ -141,9 +141,9 @@ in every run unless the change says otherwise.
    * - the guard, chgtol 1e-17, xtrtol 7 (ff)
      - abort at 3.54 ns; the guard only brings the step down to 7 ps
 
-When the matrix goes singular at an abort, KLU names nodes inside the
-detector's two kit flip-flops (xpfd.xsample and xpfd.xresolve), and every
-abort falls on an edge that reaches them: the divider edge at their D input
+When the matrix goes singular at an abort, the first nodes that KLU names
+lie inside the detector's two kit flip-flops (xpfd.xsample and
+xpfd.xresolve), and every abort falls on an edge that reaches them: the divider edge at their D input
 or ref_d at their clock. A change of the adc_bridge (10 ps delays, or
 thresholds of 0.3 and 0.4 V) let the guarded run with the default chgtol
 pass 12 ns, yet did not help at a plain 10 ps step nor with chgtol 1e-16, so

@@ -6,8 +6,9 @@ synthesises 4.5 to 7.0 GHz from a 250 MHz reference on ASAP7 FinFETs at
 by a multi-modulus divider that a first-order accumulator dithers between N
 and N + 1. A digital-to-time converter (DTC) in the reference path delays
 each reference edge by the accumulator's residue, so the phase detector sees
-almost none of the divider's quantisation error. The DTC gain will be trimmed
-by sign-sign LMS, and a frequency and lock monitor will serve production test.
+almost none of the divider's quantisation error. Sign-sign LMS trims one
+weight for each DTC stage, and a frequency monitor and a lock detector serve
+production test.
 
 ```
  ref_in -> refbuf --+--> dtc --ref_d--> pfd --up/dn--> cp --ctrl--+--> vco --+--> outbuf -> out (20 fF)
@@ -28,10 +29,9 @@ gain and the ring's range do not move with the resistor and capacitor spread.
 ## Results
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
-on each local net), from `signoff sim signoff/portem.toml BENCH --corner C`
-run for each bench at each corner on the code of this landing (the runs that
-`make bench` starts), unless it says estimate. `signoff run` in CI runs the
-same benches on the same code.
+on each local net) and from the CI run of this landing (`.ci/run` in a fresh
+clone, which runs `signoff run signoff/portem.toml` whole), unless it says
+estimate.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -73,15 +73,25 @@ started out of lock.
 The bias block's ring current carries an estimated 33 ps rms of jitter at ss
 from its own ripple filter (estimate from simulated sensitivities and
 device noise, `tools/bias_noise.py`), far above the 5 ps limit. The filter
-must be redesigned before the jitter row can be met. The model, the
-loop-gain trim, the monitor, the logic beyond the modulator and the flow are
-not built yet and stand in `signoff/pending`.
+must be redesigned before the jitter row can be met.
+
+The logic is built (`rtl/`, top `portem_logic`, register map in
+`doc/register_map.rst`) and closed around the edge-by-edge model in the logic
+bench below. The loop-gain trim's circuits (icp[3:0] and vstep in the bias
+block) are not in the design yet. With a first cut of them the loop bench's
+ten cycles on transistors came out with a correction of the wrong sign at tt
+and ss, where the trimmed loop sat near the bottom of the control window
+(0.298 and 0.284 V), so the pump must be mended first. The model bench waits
+for them, and the model rows, the monitor bench and the flow stand in
+`signoff/pending`.
 
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with OSDI, Icarus
 Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command (`signoff help`). `signoff run` prints a verdict as
+project's sign-off command (`signoff help`), and the Python packages of
+`requirements.txt` (NumPy, Matplotlib, pytest and cocotb, which runs the
+logic bench on Icarus). `signoff run` prints a verdict as
 its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the list of open items in `signoff/pending`, and
 no release is cut while that list holds a row.
@@ -149,8 +159,8 @@ host is loaded.
 |---|---|
 | circuits/ | one subcircuit a file; mmd.sp and portem.sp are the levels above |
 | benches/ | the benches that signoff runs, and plain decks for hand checks |
-| rtl/ | the modulator and the co-simulation wrapper |
-| model/ | measurement code, ngspice runs, the ring's tuning, the kit's files, the co-simulation build |
+| rtl/ | the logic, top portem_logic, and the co-simulation wrapper |
+| model/ | measurement code, ngspice runs, the ring's tuning, the kit's files, the co-simulation build, the edge-by-edge loop, and the ring noise, detector and DTC mismatch measurements |
 | tools/ | the kit's gm/ID and delay tables (doc/tables/), the bias noise estimate |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the datasheet, the design review, failure notes, estimates and plots |

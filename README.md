@@ -43,11 +43,14 @@ estimate.
 | DTC LSB | 1.548 ps | 2.356 ps | 1.015 ps | dtc |
 | divider_speed, margin over 1.1 x ring top (at least 0%) | 62.5% | 50.0% | 62.5% | mmd |
 | divider_low, miscounts at the ring's bottom (0) | 0 | 0 | 0 | mmd |
-| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.07 ps | 5.38 ps | 3.15 ps | loop, settling run |
+| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.10 ps | 5.36 ps | 3.20 ps | loop, settling run |
 | count_typical and count_corners, count error (0) | 0 | 0 | 0 | loop, ten cycles on transistors |
 | correction_typical and correction_corners, correction sign (+1) | +1 | +1 | +1 | loop, ten cycles on transistors |
 | power, power_mw (at most 32 mW, held at tt) | 8.73 mW | 8.15 mW | 8.85 mW | loop, ten cycles on transistors |
 | phase error on transistors, largest (bench fails above 20 ps) | 5.35 ps | 4.06 ps | 4.70 ps | loop, ten cycles on transistors |
+| logic_bench, failed checks (0) | 0 | | | logic, no corners |
+| logic_cases, cases run (at least 8) | 30 | | | logic, no corners |
+| logic_reset, unknown outputs after reset (0) | 0 | | | logic, no corners (Icarus) |
 
 The loop bench makes two runs side by side at each corner. The settling run
 starts at N = 23 + 19661/65536 from the preset band, DTC gain, accumulator
@@ -68,7 +71,7 @@ transistor runs tells why the first loop's runs on transistors aborted and
 started out of lock.
 
 ![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
-![settling run at tt, loop bench, schematic with a behavioural ring and divider](doc/loop_settling.png)
+![settling run at tt, loop bench of this landing's CI run (drawn by its plot function, as `make plots` does), schematic with a behavioural ring and divider](doc/loop_settling.png)
 
 The bias block's ring current carries an estimated 33 ps rms of jitter at ss
 from its own ripple filter (estimate from simulated sensitivities and
@@ -130,28 +133,31 @@ logic in Icarus.
 
 ## Run times
 
-Wall and CPU minutes of each bench at each corner, from the runs of the
-results table on a machine of 8 cores that other runs shared. Every ngspice
-run is single-threaded; the mmd bench runs its two walks at the ring's bottom
-side by side, and the loop bench its settling run beside the runs on
-transistors. Every bench prints a line as each ngspice run starts and ends.
+Wall and CPU minutes of each bench at each corner in the CI run of this
+landing (`.ci/run` in a fresh clone on a machine of 8 cores, where signoff
+runs benches side by side). Every ngspice run is single-threaded. The mmd
+bench runs its two walks at the ring's bottom side by side, and the loop
+bench its settling run beside the runs on transistors, so their CPU minutes
+exceed their wall minutes. CPU minutes are the benches' own count of their
+ngspice runs and, for the logic bench, of its Python and Icarus process.
+Every bench prints a line as each ngspice run starts and ends.
 
 | bench | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring | 2.1 / 2.1 | 2.1 / 2.1 | 2.3 / 2.3 |
-| dtc | 2.9 / 2.9 | 3.3 / 3.3 | 2.5 / 2.5 |
-| mmd | 5.3 / 7.4 | 6.1 / 8.3 | 5.1 / 7.2 |
-| loop | 41.6 / 40.1 | 40.6 / 39.2 | 42.9 / 41.4 |
+| ring | 2.3 / 2.3 | 2.3 / 2.3 | 2.5 / 2.5 |
+| dtc | 3.1 / 3.1 | 4.1 / 4.1 | 2.8 / 2.8 |
+| mmd | 8.1 / 8.9 | 8.8 / 9.6 | 7.5 / 8.3 |
+| loop | 17.8 / 25.8 | 16.7 / 24.3 | 18.4 / 26.5 |
+| logic (no corners) | 2.3 / 3.6 | | |
 
-The three loop runs went side by side while the host took 29% of the
-machine's time away (steal, as top reported it), and CPU minutes here grow
-with such load: an earlier run of the loop bench, the same but for a 160 ns
-bias settling, took 25.5, 24.9 and 26.9 CPU minutes at tt, ss and ff. The
-loop bench's budget is 30 CPU minutes a corner, so the loaded runs above
-exceed it and the earlier ones do not. With the figures of the table the
-whole `signoff run` takes about 159 CPU minutes, under the 180 that keeps CI
-within 120 minutes on a machine of two cores, with little to spare when the
-host is loaded.
+The ring and dtc benches run their ngspice runs one after another, so their
+CPU minutes are taken equal to their wall minutes. With the logic fault's
+rerun of the logic bench (1.9 minutes) the whole `signoff run` took about
+126 CPU minutes and CI 27 minutes of wall time, under the 180 CPU minutes
+that keep CI within 120 minutes on a machine of two cores. The loop bench
+stays under its 30 CPU minutes a corner since the settling run steps at up to
+10 ps between edges (failure note on the loop's transistor runs). CPU minutes
+on this machine grow with the host's load, by up to a third in earlier runs.
 
 ## Layout of the project
 

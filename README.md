@@ -82,11 +82,15 @@ The logic is built (`rtl/`, top `portem_logic`, register map in
 `doc/register_map.rst`) and closed around the edge-by-edge model in the logic
 bench below. The loop-gain trim's circuits (icp[3:0] and vstep in the bias
 block) are not in the design yet. With a first cut of them the loop bench's
-ten cycles on transistors came out with a correction of the wrong sign at tt
-and ss, where the trimmed loop sat near the bottom of the control window
-(0.298 and 0.284 V), so the pump must be mended first. The model bench waits
-for them, and the model rows, the monitor bench and the flow stand in
-`signoff/pending`.
+ten cycles on transistors read a correction of the wrong sign at tt and ss.
+The pump alone was right there, and the error lay in the bench's charge
+measurement: ctrl carries a ripple of about 0.2 mV at a third of the ring
+period, which the 20 ps shift of the lead cycle's window turns into about
+0.7 fC, more than the trimmed pump's correction. Averaging ctrl over one
+ring period at each end of the window gives the right sign at every corner,
+but that change and the trim's circuits have not been through CI yet. The
+model bench waits for them, and the model rows, the monitor bench and the
+flow stand in `signoff/pending`.
 
 ## Using it
 

@@ -50,6 +50,13 @@ def prepare(folder, corner="tt"):
     return folder
 
 
+
+def junctions(fins):
+    """Source and drain junction areas and perimeters of a device with this many fins, as the circuits write them."""
+    return (f"asej={fins * 7.29e-16:.4g} adej={fins * 7.29e-16:.4g} "
+            f"psej={fins * 5.4e-08:.4g} pdej={fins * 5.4e-08:.4g}")
+
+
 if __name__ == "__main__":
     import sys
 

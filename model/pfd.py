@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from model import kit, measure, spice
 
 PERIOD = 0.4e-9
 START = 0.3e-9
@@ -42,7 +42,7 @@ def edge_pwl(name, node, times, vdd):
 
 
 def gate_load(node, fins):
-    geometry = f"asej={fins * 7.29e-16:.4g} adej={fins * 7.29e-16:.4g} psej={fins * 5.4e-08:.4g} pdej={fins * 5.4e-08:.4g}"
+    geometry = kit.junctions(fins)
     return (f"N{node}loadn {node}_load {node} 0 0 nmos_lvt l=20n nfin={fins} {geometry}\n"
             f"N{node}loadp {node}_load {node} vdd vdd pmos_lvt l=20n nfin={fins} {geometry}\n"
             f"C{node}load {node}_load 0 {{cwire}}")

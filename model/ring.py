@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from model import kit, measure, spice
 
 WINDOW = (0.25, 0.42)
 BANDS = range(16)
@@ -47,7 +47,7 @@ LOADS = {
 
 
 def stand_in(name, fins):
-    geometry = f"asej={fins * 7.29e-16:.4g} adej={fins * 7.29e-16:.4g} psej={fins * 5.4e-08:.4g} pdej={fins * 5.4e-08:.4g}"
+    geometry = kit.junctions(fins)
     return (f"N{name}n {name}_in out vss vss nmos_lvt l=20n nfin={fins} {geometry}\n"
             f"N{name}p {name}_in out vddload vddload pmos_lvt l=20n nfin={fins} {geometry}\n"
             f"C{name} {name}_in vss 1f\n")

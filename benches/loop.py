@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
 from model import cosim, measure, spice  # noqa: E402
+from model import loop as loop_model, settling  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -702,6 +703,24 @@ def plot(errors, t, ctrl, corner, folder):
     figure.savefig(Path(folder) / f"loop_settling_{corner}.png")
 
 
+# The pump's nominal current, four copies of the bias block's 10 uA
+MODEL_PUMP_CURRENT = 40e-6
+
+
+def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors):
+    """The model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
+
+    The model uses the run's fitted ring, the filter at this corner, the nominal
+    pump current and an ideal modulator.
+    """
+    preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=icp,
+                             filter=loop_model.Filter.at_corner(bench["res_scale"], bench["cap_scale"]),
+                             delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=PHASE_STEP,
+                             first_reference=REF_START)
+    predicted = settling.settle(preset, errors.size)
+    return settling.step_error_pct(predicted, errors, PHASE_STEP), predicted
+
+
 def main():
     bench = spice.corner()
     vdd = bench["vdd"]
@@ -752,6 +771,10 @@ def main():
     if os.environ.get("PORTEM_PLOTS"):
         plot(errors, t, ctrl, bench["name"], os.environ["PORTEM_PLOTS"])
 
+    # Model against the settling run
+    step_error, _ = model_step_error(bench, tuning, control, MODEL_PUMP_CURRENT, gain, delay0, lsb, errors)
+    print(f"step_error_pct = {step_error:.2f}")
+
     # The ten-cycle run must start in lock, so a phase error beyond the limit fails the bench
     if result["lock_error"] > LOCK_LIMIT:
         raise spice.SimulationFailed(f"the run on transistors left lock: {result['lock_error'] * 1e12:.1f} ps")
@@ -760,6 +783,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed) as error:
+    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed, settling.SettlingError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

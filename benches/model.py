@@ -1,0 +1,213 @@
+"""Model bench: the blocks measured at this corner, then the loop model over every integer channel."""
+
+import math
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import loop, measure, noise, ring, spice  # noqa: E402
+
+FIGURES = ["jitter_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "spur_dbc", "lock_time_us",
+           "lms_error_pct", "monitor_error_pct", "monitor_false_flags", "fom_osc_db", "fom_pll_db"]
+
+# Power of the blocks other than the ring, from the architecture's power budget (mW): divider, DTC,
+# output buffer, reference buffer with detector, pump and bias, and the logic.
+OTHER_POWER = {"mmd": 1.0, "dtc": 0.3, "outbuf": 0.5, "refbuf_pfd_cp_bias": 0.5, "logic": 0.5}
+
+# Pump noise, when the pump bench gives none: the thermal noise of the up and dn output devices,
+# 4kT gamma gm each, at gm/ID = 10 /V (the kit's tables put the pump's sources near it) and gamma = 1.
+PUMP_GM_OVER_ID = 10.0
+
+# The DTC's and reference path's own jitter is estimated from the ring's, as an inverter chain
+# of the same technology: sigma^2 = c tau for a delay tau, with c = L(df) df^2 / f0^2 from the
+# ring at 1 MHz. We take four times that variance, because their capacitor-loaded stages have
+# slower edges than the ring's.
+CHAIN_NOISE_FACTOR = 4.0
+
+# The ivco step that gives the ring's current sensitivity
+IVCO_STEP = 0.05
+
+
+class Missing(RuntimeError):
+    pass
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return spice.cpu_minutes() + (own.ru_utime + own.ru_stime) / 60
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def ring_tuning():
+    """Every band over the window from model/ring.py, with its ideal 50 uA x cap_scale ivco."""
+    controls = np.linspace(*ring.WINDOW, ring.POINTS)
+    frequency, current = ring.sweep(ring.BANDS, controls)
+    return controls, frequency, current
+
+
+def current_sensitivity(band, control):
+    """(df/f) / (dI/I) of the ring at one band and ctrl, from two short runs of model/ring.py."""
+    nominal = ring.IVCO
+    readings = []
+    try:
+        for scale in (1.0, 1 + IVCO_STEP):
+            ring.IVCO = nominal * scale
+            readings.append(ring.sweep([band], [control])[0][0, 0])
+    finally:
+        ring.IVCO = nominal
+    return (readings[1] / readings[0] - 1) / IVCO_STEP
+
+
+def blocks(bench, curves, attempt):
+    """Detector, pump, bias, DTC and ring noise at this corner, then the edge model fed by them."""
+    measured = {}
+    attempt("ring_noise", lambda: measured.update(ring_noise_estimate()))
+    attempt("detector", lambda: measured.update(detector()))
+    attempt("pump", lambda: measured.update(pump(bench)))
+    attempt("bias_noise", lambda: measured.update(bias_noise()))
+    attempt("dtc", lambda: measured.update(dtc_spread()))
+    attempt("edge model", lambda: measured.update(edge_model(bench, curves, measured)))
+    return measured
+
+
+def jitter(bench, curves, ring_current, controls, channels, measured, computed):
+    """Closed-loop jitter of every channel, the worst printed by source, and FoM_PLL at that channel."""
+    vdd = bench["vdd"]
+    missing = [name for name in ("ring_noise", "bias_noise", "pump_duty", "dtc_delays") if name not in measured]
+    if missing:
+        raise Missing(f"no {', '.join(missing)} for the noise estimate")
+    ring_noise, bias_noise = measured["ring_noise"], measured["bias_noise"]
+
+    # Current sensitivity at the lowest and highest channel's lock point; the larger serves every channel
+    ends = [channels[0][0], channels[-1][0]]
+    sensitivity = max(abs(current_sensitivity(entry.band, entry.control)) for entry in ends)
+    report("ring_current_sensitivity", sensitivity)
+
+    # Chain jitter from the ring's diffusion constant
+    diffusion = 10 ** (ring_noise["ssb_db"](np.array([1e6]))[0] / 10) * 1e6 ** 2 / ring_noise["carrier"] ** 2
+    delays = measured["dtc_delays"]
+    dtc_sigma = math.sqrt(CHAIN_NOISE_FACTOR * diffusion * delays["mean_code_delay"])
+    reference_sigma = math.sqrt(CHAIN_NOISE_FACTOR * diffusion * delays["reference_delay"])
+    report("dtc_jitter_fs", dtc_sigma * 1e15, 2)
+    report("reference_jitter_fs", reference_sigma * 1e15, 2)
+
+    temperature = bench["temp"] + 273.15
+    results = []
+    for channel, channel_loop in channels:
+        pump = measured.get("pump_noise") or (
+            lambda f, amps=channel.icp_amps: np.full_like(f, 2 * 4 * noise.BOLTZMANN * temperature
+                                                          * PUMP_GM_OVER_ID * amps))
+        sources = noise.Sources(
+            ring_ssb_db=ring_noise["ssb_db"], ring_carrier=ring_noise["carrier"],
+            ivco_density=bias_noise["ivco_density"], ivco_current=bias_noise["ivco_current"],
+            ring_current_sensitivity=sensitivity,
+            ibias_density=bias_noise["ibias_density"], ibias_current=bias_noise["ibias_current"],
+            pump_density=pump, pump_duty=measured["pump_duty"], temperature=temperature,
+            dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"])
+        total, by_source = noise.channel_jitter(channel_loop, channel.n * loop.FREF, sources)
+        results.append((total, channel, by_source))
+        report(f"jitter_n{channel.n}_ps", total * 1e12, 3)
+
+    total, channel, by_source = max(results, key=lambda entry: entry[0])
+    computed["jitter_ps"] = total * 1e12
+    report("jitter_worst_channel", channel.n)
+    for name, value in by_source.items():
+        report(f"jitter_{name}_ps", value * 1e12, 3)
+
+    # Power: the ring's own supply current at the worst channel's lock point, and the other blocks' budgets
+    ring_power = vdd * float(np.interp(channel.control, controls, ring_current[channel.band]))
+    power = ring_power + sum(OTHER_POWER.values()) * 1e-3
+    report("ring_power_mw", ring_power * 1e3, 3)
+    report("power_estimate_mw", power * 1e3, 3)
+    computed["fom_pll_db"] = noise.fom_pll_db(total, power)
+
+
+def main():
+    bench = spice.corner()
+    vdd = bench["vdd"]
+    computed, missing = {}, {}
+
+    def attempt(name, work):
+        try:
+            return work()
+        except Exception as error:  # noqa: BLE001 - every failure is reported and fails the bench
+            missing[name] = f"{type(error).__name__}: {error}"
+            traceback.print_exc(file=sys.stderr)
+            return None
+
+    # Ring tuning
+    controls, frequency, ring_current = ring_tuning()
+    curves = loop.RingCurves(controls, frequency)
+    for band, row in enumerate(frequency):
+        report(f"kf_b{band:02d}", measure.fractional_gain(controls, row))
+
+    # Blocks of the other benches, then the edge model
+    measured = blocks(bench, curves, attempt)
+
+    # Channels: the logic's band and icp where the edge model ran them, else the trim rule
+    chosen = measured.get("cold_starts")
+    current = measured.get("pump_current")
+    delay = measured.get("loop_delay", 0.0)
+    channels = []
+    for n in loop.CHANNELS:
+        pick = chosen.get(n) if chosen else None
+        result = attempt(f"channel {n}", lambda: loop.lock_channel(curves, n, vdd, bench["res_scale"],
+                                                                   bench["cap_scale"], current, pick, delay))
+        if result:
+            channels.append(result)
+    for channel, _ in channels:
+        print(f"channel_{channel.n}: band {channel.band} counts {channel.count_low} {channel.count_high} "
+              f"(one count {channel.count_resolution_pct:.1f}% of D) icp {channel.icp} ({channel.source}) "
+              f"ctrl {channel.control:.4f} V kf {channel.kf:.3f} /V (measured {-channel.kf_measured:.3f}) "
+              f"product {channel.product_v:.4f} V bandwidth {channel.bandwidth_hz / 1e6:.3f} MHz "
+              f"margin {channel.phase_margin_deg:.2f} deg", flush=True)
+        report(f"icp_code_n{channel.n}", channel.icp)
+    if len(channels) == len(loop.CHANNELS):
+        computed["bandwidth_min_mhz"] = loop.worst([c for c, _ in channels], lambda c: c.bandwidth_hz).bandwidth_hz / 1e6
+        computed["bandwidth_max_mhz"] = loop.worst([c for c, _ in channels], lambda c: c.bandwidth_hz,
+                                                   highest=True).bandwidth_hz / 1e6
+        computed["phase_margin_deg"] = loop.worst([c for c, _ in channels],
+                                                  lambda c: c.phase_margin_deg).phase_margin_deg
+
+    # Noise
+    if channels:
+        attempt("jitter_ps", lambda: jitter(bench, curves, ring_current, controls, channels, measured, computed))
+
+    # Edge model
+    for name in ("spur_dbc", "lock_time_us", "lms_error_pct", "monitor_error_pct", "monitor_false_flags"):
+        if name in measured:
+            computed[name] = measured[name]
+    if "fom_osc_db" in measured:
+        computed["fom_osc_db"] = measured["fom_osc_db"]
+
+    for name in FIGURES:
+        if name in computed:
+            value = computed[name]
+            report(name, value if isinstance(value, int) else float(value))
+    report("cpu_minutes", cpu_minutes(), 2)
+
+    lost = [name for name in FIGURES if name not in computed]
+    if lost or missing:
+        for name, reason in missing.items():
+            print(f"model bench: {name} failed: {reason}", file=sys.stderr)
+        print(f"model bench: no figure for {' '.join(lost) or 'none'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationFailed, measure.MeasureError, loop.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

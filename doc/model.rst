@@ -1,0 +1,136 @@
+Loop model
+==========
+
+The model turns block measurements at one corner into the loop's bandwidth,
+phase margin and jitter. The linear part is in model/loop.py, the noise in
+model/noise.py, and a small edge-by-edge loop for the phase step in
+model/settling.py. The model bench (benches/model.py) measures the blocks,
+runs these at its corner, and runs the edge-by-edge loop with the logic
+under cocotb (model/edge.py) for lock time, LMS, spur and monitor.
+
+Linear loop
+-----------
+
+The ring's gain comes from its fractional gain kf (1/V), measured on the
+ring bench's curves. kf is negative because the ring slows as ctrl rises::
+
+    Kvco = 2 pi kf f0                                       (rad/s/V)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+    G(s) = Icp Z(s) abs(Kvco) / (2 pi N s)
+    H(s) = G / (1 + G)
+
+The pump runs the right way for the negative gain (up sinks), so the loop
+uses abs(Kvco). The bandwidth is the first frequency above the peaking where
+abs(H) falls through 1/sqrt(2), and the phase margin is 180 degrees plus the
+phase of G where abs(G) = 1. Between the zero and the pole the crossover is
+Icp R abs(kf) fref / 2 pi, so N drops out, and the closed-loop bandwidth is
+about 1.55 times the crossover with this filter.
+
+We leave out a sampling delay of half a reference period. The pump delivers
+its charge as a pulse at each reference edge and holds nothing, so the
+sampled loop has no hold delay, and the continuous model is close while the
+crossover stays under a tenth of fref. The detector's own delay (its reset
+pulse, tens of ps) is kept as a pure delay, and costs well under 0.1 degree.
+
+.. list-table:: Filter and pump (nominal, scaled by res_scale and cap_scale)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - R
+     - 3 kOhm
+   * - C1, C2
+     - 50 pF, 4 pF
+   * - zero, pole
+     - 1.06 MHz, 14.3 MHz
+   * - Icp(icp)
+     - 8 uA x 1.15^icp x (vdd / 0.7) / res_scale
+
+Loop-gain trim on the measured curves
+-------------------------------------
+
+Each band's frequency against ctrl is a cubic through the ring bench's four
+points in the window (0.25 to 0.42 V). For every integer channel N = 18 to
+28 the model does what the logic does:
+
+1. A binary search of the band at v_low (0.30 V x vdd / 0.7), counting the
+   divider over 128 reference cycles, then a count of the band above. The
+   band whose count is nearer 128 is kept.
+2. Two counts of 512 reference cycles at v_low and v_high (0.38 V x vdd /
+   0.7), floored to whole divider edges. D is their difference and Cmean
+   their mean, and one count is 1/D of the measured gain.
+3. The icp code whose 1.15^icp x D is nearest K x Cmean on a log scale, with
+   K = trim_target / 256 = 0.28125. This aims at Icp R abs(kf) = 0.085 V.
+4. The ctrl where the band runs at N fref, and the local kf there, which
+   sets the loop's real gain.
+
+Where the edge model has run the channel's cold start with the logic, its
+band and icp replace steps 1 to 3, and the bench says which it used. A
+channel whose band cannot reach N fref inside the window fails the bench.
+
+As an example at tt (ring bench curves), N = 23 keeps band 5 with counts
+515 and 454, so D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6.
+The loop locks at 0.304 V where kf is -1.68 /V, 7% above the measured 1.57
+/V, and the product comes to 0.093 V, a bandwidth of 5.4 MHz.
+
+Noise
+-----
+
+Every line is an estimate from simulated sensitivities and device noise.
+Each source is shaped by its own transfer function, and the jitter is::
+
+    sigma^2 = 2 integral L(f) df / (2 pi f0)^2,   10 kHz to 125 MHz
+
+with L(f) the single-sideband density. It is computed for every channel,
+and the worst channel gives jitter_ps.
+
+.. list-table:: Sources
+   :header-rows: 1
+
+   * - line
+     - input
+     - shaping
+   * - ring
+     - the ring's free-running L(f) from the ring noise estimate, scaled by
+       (f0 / f_ring)^2
+     - 1 / (1 + G)
+   * - bias
+     - ivco noise from the bias block's .noise, times the ring's current
+       sensitivity (two short ring runs 5% apart in ivco); ibias noise
+       mirrored into the pump for the reset pulse
+     - 1 / (1 + G) as frequency noise, and N H as pump noise
+   * - pump
+     - the pump's current noise, let through for the reset pulse
+     - N H, referred as 2 pi / Icp per amp
+   * - resistor
+     - 4kTR of the filter resistor
+     - Kvco T_R / s / (1 + G), T_R the divider from R to ctrl
+   * - dtc, reference
+     - white timing noise on each reference edge
+     - H, L = (2 pi f0)^2 sigma^2 H^2 / fref
+   * - residue
+     - the DTC code's dithered requantisation, LSB^2 / 6
+     - as dtc
+
+Without a measurement of their own, the DTC and the reference path take
+the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a
+delay tau adds c tau of variance. We take four times that for their
+capacitor-loaded stages. A pump without a noise measurement is given the
+thermal noise of its two output devices at gm/ID = 10 /V.
+
+FoM_PLL is 10 log10((sigma / 1 s)^2 (P / 1 mW)). P is the ring's supply
+current at the worst channel's lock point (ring bench sweep) times vdd,
+plus the budgets of the other blocks (2.8 mW). FoM_osc comes from the
+ring noise estimate.
+
+Phase step against the loop bench
+---------------------------------
+
+model/settling.py steps the loop from the loop bench's preset: the fitted
+ring cubic, the preset ctrl on both capacitors, the filter at the corner,
+the nominal pump current, the DTC's delay and LSB with an ideal modulator,
+and the first divider edge 100 ps behind the delayed reference. The pump's
+charge lands on C2 at the end of each pulse, and the filter is solved
+exactly between kicks while the ring's phase is integrated. The loop bench
+prints step_error_pct, the largest gap between this trajectory and the
+settling run's, as a share of the step.

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+# This file's own folder would come first on the path and shadow the model package with itself
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from model import loop, measure, noise, ring, spice  # noqa: E402
 
@@ -55,17 +55,19 @@ def ring_tuning():
     return controls, frequency, current
 
 
-def current_sensitivity(band, control):
-    """(df/f) / (dI/I) of the ring at one band and ctrl, from two short runs of model/ring.py."""
+def current_sensitivity(controls, frequency, points):
+    """(df/f) / (dI/I) of the ring at (band, control index) points, from one sweep of model/ring.py with ivco
+    raised by IVCO_STEP against the tuning sweep's own readings."""
+    bands = sorted({band for band, _ in points})
+    columns = sorted({column for _, column in points})
     nominal = ring.IVCO
-    readings = []
     try:
-        for scale in (1.0, 1 + IVCO_STEP):
-            ring.IVCO = nominal * scale
-            readings.append(ring.sweep([band], [control])[0][0, 0])
+        ring.IVCO = nominal * (1 + IVCO_STEP)
+        raised = ring.sweep(bands, [controls[column] for column in columns])[0]
     finally:
         ring.IVCO = nominal
-    return (readings[1] / readings[0] - 1) / IVCO_STEP
+    return [(raised[bands.index(band), columns.index(column)] / frequency[band][column] - 1) / IVCO_STEP
+            for band, column in points]
 
 
 def blocks(bench, curves, attempt):
@@ -80,7 +82,94 @@ def blocks(bench, curves, attempt):
     return measured
 
 
-def jitter(bench, curves, ring_current, controls, channels, measured, computed):
+def ring_noise_estimate():
+    """The free-running ring's L(f) and FoM_osc from charge kicks and .noise (estimate)."""
+    from model import ring_noise
+
+    estimate = ring_noise.estimate()
+    fom = estimate.fom_osc() if callable(estimate.fom_osc) else estimate.fom_osc
+    report("ring_noise_carrier_ghz", estimate.f0 / 1e9)
+    report("ring_noise_power_mw", estimate.power * 1e3, 3)
+    report("ring_l_1mhz_dbc", float(estimate.dbc(np.array([1e6]))[0]), 2)
+    return {"ring_noise": {"ssb_db": estimate.dbc, "carrier": estimate.f0}, "fom_osc_db": float(fom)}
+
+
+def detector():
+    """Reset pulse, dead zone and sampler offset of the pfd cell loaded by the pump's inputs."""
+    from model import pfd
+
+    result = pfd.characterise()
+    for name, value in pfd.summary(result).items():
+        if isinstance(value, (int, float)):
+            report(f"pfd_{name}", float(value), 3)
+    return {"reset_pulse": result["reset_pulse"], "dead_zone": result["dead_zone"],
+            "sampler_offset": result["sampler_offset"], "pump_duty": result["reset_pulse"] * loop.FREF,
+            "loop_delay": result["reset_pulse"]}
+
+
+def dtc_spread():
+    """DTC delay against code over mismatch seeds; the seed with the largest fundamental feeds the model."""
+    from model import dtc_mismatch
+
+    result = dtc_mismatch.over_seeds()
+    for name, value in dtc_mismatch.summary(result).items():
+        if isinstance(value, (int, float)):
+            report(f"dtc_{name}", float(value), 3)
+    seed = next(entry for entry in result["seeds"] if entry["seed"] == result["worst_seed"])
+    table = dtc_mismatch.transfer(seed["weights"], list(range(256)))
+    lsb = float(table[-1] / 255)
+    return {"dtc_table": [float(value) for value in table], "dtc_delay0": float(seed["delay0"]),
+            "dtc_delays": {"lsb": lsb, "reference_delay": float(seed["delay0"]),
+                           "mean_code_delay": float(table[-1]) / 2}}
+
+
+def pump(bench):
+    """Pump current against icp code and its up/dn mismatch at this corner, from the pump bench's functions."""
+    raise Missing("the pump bench's functions are not in this tree")
+
+
+def bias_noise():
+    """Noise of ivco and ibias from the bias block's .noise at its settled operating point."""
+    raise Missing("the bias block's noise function is not in this tree")
+
+
+def edge_model(bench, curves, measured):
+    """The edge-by-edge loop with the logic under cocotb: one cold start with 200 us of LMS, then every channel."""
+    from model import edge
+
+    values = dict(corner=bench["name"], vdd=bench["vdd"], res_scale=bench["res_scale"], cap_scale=bench["cap_scale"],
+                  ring_controls=[float(value) for value in curves.controls],
+                  ring_frequency=curves.frequency.tolist())
+    for name, key in (("dtc_table", "dtc_delay"), ("dtc_delay0", "dtc_intrinsic"), ("reset_pulse", "reset_pulse"),
+                      ("dead_zone", "dead_zone"), ("sampler_offset", "sampler_offset"),
+                      ("pump_mismatch", "pump_mismatch"), ("pump_scale", "pump_scale")):
+        if name in measured:
+            values[key] = measured[name]
+    if "dtc_table" in measured:
+        values["dtc_lsb"] = measured["dtc_delays"]["lsb"]
+    parameters = edge.Parameters(**values)
+    place = spice.folder() / "edge"
+    runner = edge.build(place)
+
+    figures = edge.figures(parameters, folder=place, runner=runner)
+    report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
+    if figures["unknowns"]:
+        raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
+    result = {name: figures[name] for name in ("lock_time_us", "lms_error_pct", "spur_dbc", "monitor_error_pct",
+                                               "monitor_false_flags")}
+
+    chosen = {}
+    for n in loop.CHANNELS:
+        channel = edge.channel_lock(parameters, n, folder=place, runner=runner)
+        print(f"edge_channel_{n}: band {channel['band']} icp {channel['icp']} ctrl {channel['ctrl']:.4f} V "
+              f"lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us", flush=True)
+        if channel["lock"]:
+            chosen[n] = (channel["band"], channel["icp"])
+    result["cold_starts"] = chosen
+    return result
+
+
+def jitter(bench, frequency, ring_current, controls, channels, measured, computed):
     """Closed-loop jitter of every channel, the worst printed by source, and FoM_PLL at that channel."""
     vdd = bench["vdd"]
     missing = [name for name in ("ring_noise", "bias_noise", "pump_duty", "dtc_delays") if name not in measured]
@@ -88,10 +177,14 @@ def jitter(bench, curves, ring_current, controls, channels, measured, computed):
         raise Missing(f"no {', '.join(missing)} for the noise estimate")
     ring_noise, bias_noise = measured["ring_noise"], measured["bias_noise"]
 
-    # Current sensitivity at the lowest and highest channel's lock point; the larger serves every channel
-    ends = [channels[0][0], channels[-1][0]]
-    sensitivity = max(abs(current_sensitivity(entry.band, entry.control)) for entry in ends)
-    report("ring_current_sensitivity", sensitivity)
+    # Current sensitivity at the measured point nearest the lowest and highest channel's lock point; the
+    # larger serves every channel
+    points = [(entry.band, int(np.argmin(np.abs(controls - entry.control)))) for entry in
+              (channels[0][0], channels[-1][0])]
+    sensitivities = current_sensitivity(controls, frequency, points)
+    for (band, column), value in zip(points, sensitivities):
+        report(f"ring_current_sensitivity_b{band:02d}_c{column}", value)
+    sensitivity = max(abs(value) for value in sensitivities)
 
     # Chain jitter from the ring's diffusion constant
     diffusion = 10 ** (ring_noise["ssb_db"](np.array([1e6]))[0] / 10) * 1e6 ** 2 / ring_noise["carrier"] ** 2
@@ -181,7 +274,7 @@ def main():
 
     # Noise
     if channels:
-        attempt("jitter_ps", lambda: jitter(bench, curves, ring_current, controls, channels, measured, computed))
+        attempt("jitter_ps", lambda: jitter(bench, frequency, ring_current, controls, channels, measured, computed))
 
     # Edge model
     for name in ("spur_dbc", "lock_time_us", "lms_error_pct", "monitor_error_pct", "monitor_false_flags"):

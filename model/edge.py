@@ -28,7 +28,6 @@ STATUS, SETTINGS, TRIM_COUNTS, MON_COUNT, GAINS = 16, 17, 18, 19, 20
 ENABLE, BAND_FORCE, ICP_FORCE, LMS_ENABLE = 1, 2, 4, 8
 LOCK, LOSS_OF_LOCK, REF_LOST, CAL_FAIL, SEARCH_FAIL, TRIM_FAIL, MON_FLAG = 1, 2, 4, 8, 16, 32, 64
 
-
 ANALOG_OUTPUTS = ("band", "icp", "preset", "vstep", "bias_enable")
 
 
@@ -53,14 +52,17 @@ class Parameters:
     dtc_lsb: float = 1.55e-12
     dtc_intrinsic: float = 40e-12
 
-    # Detector and pump
+    # Detector and pump, with pump_mismatch = (Iup - Idn) / Icp
     pump_unit: float = 8e-6
     pump_step: float = 1.15
     pump_scale: float = 1.0
     pump_mismatch: float = 0.0
     reset_pulse: float = 50e-12
     dead_zone: float = 0.0
-    compliance_margin: float = 0.05
+
+    # The pump holds its current only inside its compliance (0.23 to 0.43 V at ss)
+    compliance_low: float = 0.23
+    compliance_high: float = 0.43
 
     # Filter and preset
     filter_resistance: float = 3e3
@@ -74,13 +76,12 @@ class Parameters:
     sampler_offset: float = 0.0
     sampler_delay: float = 25e-12
 
-    # Divider output high time, in ring periods
+    # Divider output high time in ring periods. The divider takes the running cycle's modulus
+    # from p at its falling edge, well after the logic has written p on the rising one.
     divider_high: int = 8
 
+    # Must match BUS_HALF_PERIOD of edge_top
     bus_period: float = 10e-9
-
-    def to_json(self):
-        return json.dumps(asdict(self))
 
     @classmethod
     def from_dict(cls, values):
@@ -273,8 +274,8 @@ class Loop:
         self.ring = Ring(parameters.ring_controls, parameters.ring_frequency)
         self.filter = Filter(parameters)
         self.period = parameters.reference_period
-        self.ceiling = parameters.vdd - parameters.compliance_margin
-        self.floor = parameters.compliance_margin
+        self.ceiling = parameters.compliance_high
+        self.floor = parameters.compliance_low
 
         # Analog state
         self.now = 0.0
@@ -283,7 +284,6 @@ class Loop:
         self.cycles = 0.0
         self.outputs = {"p": 7, "code": 0, "band": 0, "icp": 0, "preset": 0, "vstep": 0, "bias_enable": 0, "lock": 0}
         self.pump_current = 0.0
-        self.pump_ceiling = False
         self.segment_start = 0.0
         self.path = None
         self.frequency = 0.0
@@ -293,7 +293,6 @@ class Loop:
         # Divider
         self.div_level = 0
         self.modulus = 16 + self.outputs["p"]
-        self.last_div_rise = -1.0
 
         # Detector and pump
         self.up = self.dn = False
@@ -303,15 +302,13 @@ class Loop:
         self.pair_cycle = None
 
         # Reference and sampler
-        self.reference_index = 0
-        self.next_reference = self._reference_after(0.0)
         self.cycle = -1
         self.samples = {}
         self.early = 0
         self.early_next = 0
 
         # Internal events: name -> time
-        self.events = {"ref_rise": self.next_reference, "reset_release": scenario.reset_release}
+        self.events = {"ref_rise": self._reference_after(0.0), "reset_release": scenario.reset_release}
         self.changes = sorted(scenario.changes)
 
         # Bus
@@ -333,7 +330,6 @@ class Loop:
             self.read(moment, address)
         self.next_poll = scenario.enable_at + scenario.poll_interval if scenario.poll_interval > 0 else math.inf
         self.status = -1
-        self.settings = -1
 
         # Record, one row a reference cycle
         self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "icp", "code", "p", "lock",
@@ -386,8 +382,6 @@ class Loop:
         self.reads.append((moment, address, value))
         if address == STATUS:
             self.status = value
-        elif address == SETTINGS:
-            self.settings = value
 
     # Analog segments
 
@@ -403,8 +397,8 @@ class Loop:
             current = 0.0
         return current
 
-    def _new_segment(self):
-        self.pump_current = self._current()
+    def _rebase(self):
+        """Filter and ring from now on, with ctrl's path and the ring's frequency taken afresh."""
         self.segment_start = self.now
         self.path = self.filter.trajectory(self.v1, self.v2, self.pump_current, self.outputs["preset"],
                                            self.parameters.vmid(self.outputs["vstep"]))
@@ -414,7 +408,11 @@ class Loop:
         else:
             self.frequency, self.slope = 0.0, 0.0
 
-        # Short segments while the pump runs, so ctrl stops near a rail
+    def _new_segment(self):
+        self.pump_current = self._current()
+        self._rebase()
+
+        # Short segments while the pump runs, so ctrl stops near its compliance limit
         if self.pump_current != 0.0:
             self.events["tick"] = self.now + 0.5e-9
         else:
@@ -445,12 +443,7 @@ class Loop:
         self.cycles += gained
         self.v1, self.v2 = self.path.value(t)
         self.now = moment
-        self.segment_start = moment
-        self.path = self.filter.trajectory(self.v1, self.v2, self.pump_current, self.outputs["preset"],
-                                           self.parameters.vmid(self.outputs["vstep"]))
-        self.path_control = self.v2
-        if self.outputs["bias_enable"]:
-            self.frequency, self.slope = self.ring.frequency(self.outputs["band"], self.v2)
+        self._rebase()
 
     # Detector
 
@@ -529,7 +522,6 @@ class Loop:
             else:
                 self.div_level = 1
                 self.phase -= self.modulus
-                self.last_div_rise = self.now
                 self._detector(up_edge=False)
                 self._new_segment()
                 self._set(Stimulus.DIV, 1)
@@ -665,9 +657,10 @@ class Loop:
     def result(self, cpu_seconds=0.0, events=0):
         arrays = {name: np.asarray(values, dtype=float) for name, values in self.record.items()}
         reads = np.asarray(self.reads, dtype=float).reshape(-1, 3)
-        return Record(arrays=arrays, reads=reads, enable_time=self.enable_time if self.enable_time is not None else math.nan,
+        enable_time = self.enable_time if self.enable_time is not None else math.nan
+        return Record(arrays=arrays, reads=reads, enable_time=enable_time,
                       unknowns=self.unknowns, cpu_seconds=cpu_seconds, events=events,
-                      parameters=asdict(self.parameters), name=self.scenario.name)
+                      parameters=asdict(self.parameters), scenario=asdict(self.scenario), name=self.scenario.name)
 
 
 @dataclass
@@ -679,6 +672,7 @@ class Record:
     cpu_seconds: float = 0.0
     events: int = 0
     parameters: dict = field(default_factory=dict)
+    scenario: dict = field(default_factory=dict)
     name: str = ""
 
     def __getattr__(self, name):
@@ -689,7 +683,7 @@ class Record:
 
     def save(self, path):
         meta = {"enable_time": self.enable_time, "unknowns": self.unknowns, "cpu_seconds": self.cpu_seconds,
-                "events": self.events, "parameters": self.parameters, "name": self.name}
+                "events": self.events, "parameters": self.parameters, "scenario": self.scenario, "name": self.name}
         np.savez(path, reads=self.reads, meta=json.dumps(meta), **self.arrays)
 
     @classmethod
@@ -750,11 +744,17 @@ def build(folder=None, rtl=None):
 
 
 def run(parameters, scenario, folder=None, runner=None):
-    """Run one scenario of the loop with portem_logic in Icarus and return its Record."""
+    """Run one scenario of the loop with portem_logic in Icarus and return its Record.
+
+    A runner from build() says that folder/sim is compiled. Each run gets a runner of its own,
+    so runs can go side by side in threads.
+    """
+    from cocotb_tools.runner import get_runner
+
     folder = _simulation_folder(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if runner is None:
-        runner = build(folder)
+        build(folder)
     job = folder / f"{scenario.name}.json"
     output = folder / f"{scenario.name}.npz"
     if output.exists():
@@ -764,9 +764,12 @@ def run(parameters, scenario, folder=None, runner=None):
     environment = {"PORTEM_EDGE_JOB": str(job),
                    "PYTHONPATH": os.pathsep.join([str(ROOT)] + [entry for entry in sys.path if entry])}
     log = folder / f"{scenario.name}.log"
-    runner.test(test_module="model.edge_cocotb", hdl_toplevel=TOPLEVEL, build_dir=str(folder / "sim"),
-                test_dir=str(folder), extra_env=environment, results_xml=str(folder / f"{scenario.name}.xml"),
-                log_file=str(log))
+    try:
+        get_runner("icarus").test(test_module="model.edge_cocotb", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+                                  build_dir=str(folder / "sim"), test_dir=str(folder), extra_env=environment,
+                                  results_xml=str(folder / f"{scenario.name}.xml"), log_file=str(log))
+    except RuntimeError as error:
+        raise EdgeError(f"{scenario.name}: the simulation failed ({error}); see {log}") from None
     if not output.exists():
         tail = log.read_text()[-3000:] if log.exists() else ""
         raise EdgeError(f"{scenario.name}: the cocotb run left no record\n{tail}")
@@ -968,45 +971,54 @@ def record_spur_dbc(record, cycles=8192):
     return spur_dbc(error, f0)
 
 
-def monitor_readings(record, mon_length, lock_start):
-    """mon_count readings whose whole window lay in lock after lock_start, and the mon_flag of each."""
-    times, counts = record.read_values(MON_COUNT)
-    status_times, status = record.read_values(STATUS)
-    span = mon_length * record.parameters.get("reference_period", REFERENCE_PERIOD)
-    readings = []
-    for index in range(1, counts.size):
-        if counts[index] != counts[index - 1] and times[index - 1] - span >= lock_start:
-            later = status_times >= times[index]
-            flag = bool(status[later][0] & MON_FLAG) if later.any() else False
-            readings.append((times[index], int(counts[index]), flag))
-    return readings
-
-
 def monitor_figures(record, mon_length=4096):
-    """monitor_error_pct (largest reading error against mon_length x the true ratio) and monitor_false_flags."""
+    """monitor_error_pct, monitor_false_flags and the number of readings, over readings wholly in lock.
+
+    The monitor counts divider edges over mon_length reference cycles, so the true reading is
+    mon_length times the divider's frequency over the reference's, taken here from the ring's phase.
+    A poll shows a reading whose window began at most two windows and one poll before it.
+    """
     locked = np.flatnonzero(record.lock > 0)
     if locked.size == 0:
         raise EdgeError(f"{record.name}: lock never asserted, so the monitor has no reading in lock")
-    readings = monitor_readings(record, mon_length, record.time[locked[0]])
-    if not readings:
+    reference = record.parameters.get("reference_period", REFERENCE_PERIOD)
+    poll = record.scenario["poll_interval"]
+    span = mon_length * reference
+    first = record.time[locked[0]] + 2 * span + 2 * poll
+    times, counts = record.read_values(MON_COUNT)
+    status_times, status = record.read_values(STATUS)
+    keep = times >= first
+    if not keep.any():
         raise EdgeError(f"{record.name}: no monitor reading fell wholly in lock")
-    true = mon_length * record.ratio[-1]
-    error = max(abs(count - true) / true * 100 for _, count, _ in readings)
-    flags = sum(flag for _, _, flag in readings)
-    return error, flags, len(readings)
+
+    inside = record.time >= first - 2 * span
+    cycles, ratio = record.cycles[inside], record.ratio[inside]
+    if np.ptp(ratio) != 0:
+        raise EdgeError(f"{record.name}: the ratio changed while the monitor read")
+    true = mon_length * (cycles[-1] - cycles[0]) / ratio[0] / (cycles.size - 1)
+    error = float(np.max(np.abs(counts[keep] - true)) / true * 100)
+
+    flagged = (status[status_times >= first] & MON_FLAG) != 0
+    runs = np.diff(np.concatenate(([0], flagged.astype(int), [0])))
+    lengths = np.flatnonzero(runs == -1) - np.flatnonzero(runs == 1)
+    flags = int(sum(math.ceil(length * poll / span) for length in lengths))
+    readings = int((times[keep][-1] - first) // span) + 1
+    return error, flags, readings
 
 
 # Plans the model bench calls
 
-def cold_start_scenario(n_int, frac, duration, name="cold_start", mon_window_pct=0.05, registers=None):
-    """Reset, registers, enable, then run for duration after enable, with mon_count polled too."""
-    true = 4096 * (n_int + frac / 65536)
-    settings = {N_INT: n_int, FRAC: frac,
-                MON_LOW: int(math.floor(true * (1 - mon_window_pct / 100))),
-                MON_HIGH: int(math.ceil(true * (1 + mon_window_pct / 100)))}
+def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None):
+    """Reset, the channel's registers, enable, then duration more, with mon_count polled beside status and settings.
+
+    The monitor's window is 4096 +- 2 divider edges, the specification's 0.05% of the reading.
+    """
+    settings = {N_INT: n_int, FRAC: frac, MON_LENGTH: 4096, MON_LOW: 4094, MON_HIGH: 4098}
     settings.update(registers or {})
     scenario = Scenario(name=name, registers=settings, poll_addresses=[STATUS, SETTINGS, MON_COUNT])
     scenario.duration = scenario.enable_at + duration
+    final = scenario.duration - 0.4e-6
+    scenario.reads = [(final, address) for address in (TRIM_COUNTS, GAINS, GAINS + 1, GAINS + 2, GAINS + 3)]
     return scenario
 
 
@@ -1014,14 +1026,14 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None):
     """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds."""
     record = run(parameters, cold_start_scenario(n_int, frac, 200e-6), folder, runner)
     error, flags, readings = monitor_figures(record)
-    return {"lock_time_us": lock_time_us(record),
-            "lms_error_pct": lms_error_pct(record, parameters),
-            "spur_dbc": record_spur_dbc(record),
-            "monitor_error_pct": error,
-            "monitor_false_flags": flags,
-            "monitor_readings": readings,
-            "cpu_seconds": record.cpu_seconds,
-            "unknowns": record.unknowns}
+    return {"lock_time_us": float(lock_time_us(record)),
+            "lms_error_pct": float(lms_error_pct(record, parameters)),
+            "spur_dbc": float(record_spur_dbc(record)),
+            "monitor_error_pct": float(error),
+            "monitor_false_flags": int(flags),
+            "monitor_readings": int(readings),
+            "cpu_seconds": float(record.cpu_seconds),
+            "unknowns": int(record.unknowns)}
 
 
 def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6):
@@ -1033,6 +1045,6 @@ def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=2
     return {"band": settings & 15, "icp": settings >> 4 & 15,
             "ctrl": float(np.mean(record.ctrl[tail])),
             "lock": bool(record.lock[-1]),
-            "lock_time_us": lock_time_us(record),
+            "lock_time_us": float(lock_time_us(record)),
             "status": record.last(STATUS),
-            "cpu_seconds": record.cpu_seconds}
+            "cpu_seconds": float(record.cpu_seconds)}

@@ -713,12 +713,15 @@ def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors):
     The model uses the run's fitted ring, the filter at this corner, the nominal
     pump current and an ideal modulator.
     """
+    # The run's first error starts the model and serves as the step, because the run's first edges
+    # do not land exactly where the preset planned them (72 ps at tt against PHASE_STEP).
+    step = float(errors[0])
     preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=icp,
                              filter=loop_model.Filter.at_corner(bench["res_scale"], bench["cap_scale"]),
-                             delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=PHASE_STEP,
+                             delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=step,
                              first_reference=REF_START)
     predicted = settling.settle(preset, errors.size)
-    return settling.step_error_pct(predicted, errors, PHASE_STEP), predicted
+    return settling.step_error_pct(predicted, errors, step), predicted
 
 
 def main():

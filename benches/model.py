@@ -116,7 +116,7 @@ def dtc_spread():
         if isinstance(value, (int, float)):
             report(f"dtc_{name}", float(value), 3)
     seed = next(entry for entry in result["seeds"] if entry["seed"] == result["worst_seed"])
-    table = dtc_mismatch.transfer(seed["weights"], list(range(256)))
+    table = np.asarray(seed["transfer"], dtype=float)
     lsb = float(table[-1] / 255)
     return {"dtc_table": [float(value) for value in table], "dtc_delay0": float(seed["delay0"]),
             "dtc_delays": {"lsb": lsb, "reference_delay": float(seed["delay0"]),
@@ -211,7 +211,7 @@ def jitter(bench, frequency, ring_current, controls, channels, measured, compute
         results.append((total, channel, by_source))
         report(f"jitter_n{channel.n}_ps", total * 1e12, 3)
 
-    total, channel, by_source = max(results, key=lambda entry: entry[0])
+    total, channel, by_source = loop.worst(results, lambda entry: entry[0], highest=True)
     computed["jitter_ps"] = total * 1e12
     report("jitter_worst_channel", channel.n)
     for name, value in by_source.items():
@@ -266,11 +266,11 @@ def main():
               f"margin {channel.phase_margin_deg:.2f} deg", flush=True)
         report(f"icp_code_n{channel.n}", channel.icp)
     if len(channels) == len(loop.CHANNELS):
-        computed["bandwidth_min_mhz"] = loop.worst([c for c, _ in channels], lambda c: c.bandwidth_hz).bandwidth_hz / 1e6
-        computed["bandwidth_max_mhz"] = loop.worst([c for c, _ in channels], lambda c: c.bandwidth_hz,
+        locked = [entry for entry, _ in channels]
+        computed["bandwidth_min_mhz"] = loop.worst(locked, lambda entry: entry.bandwidth_hz).bandwidth_hz / 1e6
+        computed["bandwidth_max_mhz"] = loop.worst(locked, lambda entry: entry.bandwidth_hz,
                                                    highest=True).bandwidth_hz / 1e6
-        computed["phase_margin_deg"] = loop.worst([c for c, _ in channels],
-                                                  lambda c: c.phase_margin_deg).phase_margin_deg
+        computed["phase_margin_deg"] = loop.worst(locked, lambda entry: entry.phase_margin_deg).phase_margin_deg
 
     # Noise
     if channels:

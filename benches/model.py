@@ -76,7 +76,6 @@ def blocks(bench, curves, attempt):
     attempt("ring_noise", lambda: measured.update(ring_noise_estimate()))
     attempt("detector", lambda: measured.update(detector()))
     attempt("pump", lambda: measured.update(pump(bench)))
-    attempt("bias_noise", lambda: measured.update(bias_noise()))
     attempt("dtc", lambda: measured.update(dtc_spread()))
     attempt("edge model", lambda: measured.update(edge_model(bench, curves, measured)))
     return measured
@@ -128,9 +127,15 @@ def pump(bench):
     raise Missing("the pump bench's functions are not in this tree")
 
 
-def bias_noise():
-    """Noise of ivco and ibias from the bias block's .noise at its settled operating point."""
-    raise Missing("the bias block's noise function is not in this tree")
+def bias_noise(code):
+    """Noise of ivco and ibias from the bias block's .noise at its settled operating point, at one icp code."""
+    from model import bias
+
+    result = bias.noise(icp=code, vstep=0)
+    report("bias_ivco_ua", result.ivco_current * 1e6, 3)
+    report("bias_ibias_ua", result.ibias_current * 1e6, 3)
+    return {"ivco_density": result.ivco_density, "ivco_current": result.ivco_current,
+            "ibias_density": result.ibias_density, "ibias_current": result.ibias_current}
 
 
 def edge_model(bench, curves, measured):
@@ -155,8 +160,10 @@ def edge_model(bench, curves, measured):
     report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
     if figures["unknowns"]:
         raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
-    result = {name: figures[name] for name in ("lock_time_us", "lms_error_pct", "spur_dbc", "monitor_error_pct",
-                                               "monitor_false_flags")}
+    result = {name: figures[name] for name in ("lock_time_us", "spur_dbc", "monitor_error_pct", "monitor_false_flags")}
+
+    # The edge model gives the gain error with its sign, and the row bounds its size
+    result["lms_error_pct"] = abs(figures["lms_error_pct"])
 
     chosen = {}
     for n in loop.CHANNELS:
@@ -172,10 +179,14 @@ def edge_model(bench, curves, measured):
 def jitter(bench, frequency, ring_current, controls, channels, measured, computed):
     """Closed-loop jitter of every channel, the worst printed by source, and FoM_PLL at that channel."""
     vdd = bench["vdd"]
-    missing = [name for name in ("ring_noise", "bias_noise", "pump_duty", "dtc_delays") if name not in measured]
+    missing = [name for name in ("ring_noise", "pump_duty", "dtc_delays") if name not in measured]
     if missing:
         raise Missing(f"no {', '.join(missing)} for the noise estimate")
-    ring_noise, bias_noise = measured["ring_noise"], measured["bias_noise"]
+    ring_noise = measured["ring_noise"]
+
+    # The bias block's noise at the icp code that most channels chose
+    codes = [entry.icp for entry, _ in channels]
+    bias = bias_noise(max(set(codes), key=codes.count))
 
     # Current sensitivity at the measured point nearest the lowest and highest channel's lock point; the
     # larger serves every channel
@@ -202,9 +213,9 @@ def jitter(bench, frequency, ring_current, controls, channels, measured, compute
                                                           * PUMP_GM_OVER_ID * amps))
         sources = noise.Sources(
             ring_ssb_db=ring_noise["ssb_db"], ring_carrier=ring_noise["carrier"],
-            ivco_density=bias_noise["ivco_density"], ivco_current=bias_noise["ivco_current"],
+            ivco_density=bias["ivco_density"], ivco_current=bias["ivco_current"],
             ring_current_sensitivity=sensitivity,
-            ibias_density=bias_noise["ibias_density"], ibias_current=bias_noise["ibias_current"],
+            ibias_density=bias["ibias_density"], ibias_current=bias["ibias_current"],
             pump_density=pump, pump_duty=measured["pump_duty"], temperature=temperature,
             dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"])
         total, by_source = noise.channel_jitter(channel_loop, channel.n * loop.FREF, sources)

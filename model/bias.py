@@ -1,0 +1,163 @@
+"""Noise of the bias block's pump reference and ring current, from .noise at the settled operating point."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FREF = 250e6
+SPAN = (10e3, 100e6)
+POINTS_PER_DECADE = 20
+CONTROL_RESISTANCE = 1e3
+REFERENCE_RESISTANCE = 100
+EDGE = 60e-12
+CLOCKED_STOP = 400e-9
+CLOCKED_READ = 100e-9
+SWITCHED_CAPACITANCE = 133e-15
+MATCH = 1e-5
+PROBE_STEP = 0.005
+
+
+@dataclass
+class Noise:
+    """Output current noise in A/rtHz at each frequency, and the DC currents it rides on."""
+    corner: str
+    icp: int
+    frequency: np.ndarray
+    ivco: np.ndarray
+    ibias: np.ndarray
+    ivco_current: float
+    ibias_current: float
+    gate: float
+
+    def ivco_density(self, frequency):
+        """ivco noise in A^2/Hz at any frequency, interpolated on log scales and held beyond the ends."""
+        return _interpolate(self.frequency, self.ivco ** 2, frequency)
+
+    def ibias_density(self, frequency):
+        return _interpolate(self.frequency, self.ibias ** 2, frequency)
+
+
+def _interpolate(frequency, density, wanted):
+    wanted = np.clip(np.asarray(wanted, dtype=float), frequency[0], frequency[-1])
+    return np.exp(np.interp(np.log(wanted), np.log(frequency), np.log(np.maximum(density, 1e-60))))
+
+
+def diode_line(name="Nload", node="ivcoload"):
+    """The vco's diode at ivco, as drawn in circuits/vco.sp, on its own node so a sense source can sit in series."""
+    for line in (ROOT / "circuits" / "vco.sp").read_text().splitlines():
+        words = line.split(" $")[0].split()
+        if words and words[0][0] in "Nn" and words[1:3] == ["ivco", "ivco"]:
+            return " ".join([name, node, node] + words[3:])
+    raise spice.SimulationFailed("circuits/vco.sp has no diode-connected device at ivco")
+
+
+def bits(prefix, value, count, vdd):
+    """Static control bits, each through 1 kOhm."""
+    lines = []
+    for bit in range(count):
+        level = vdd if value >> bit & 1 else 0
+        lines += [f"V{prefix}{bit} {prefix}{bit}_source 0 {level:g}",
+                  f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} {CONTROL_RESISTANCE:g}"]
+    return "\n".join(lines)
+
+
+def deck(vdd, title, icp, vstep, reference, injected, control):
+    """Bias block loaded as in the IP: the vco's diode at ivco and the pump's reference at ibias, preset held."""
+    lines = [f"* {title}", spice.preamble(),
+             f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
+             bits("icp", icp, 4, vdd), bits("vstep", vstep, 1, vdd).replace("vstep0", "vstep"),
+             bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 1, 1, vdd).replace("preset0", "preset"),
+             reference,
+             "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+             "Vring ivco ivcoload 0 ac 1", diode_line(), "Iprobe ivco vss 0",
+             "Vpump ibias pumpload 0 ac 1", "Hpump pumpsense 0 Vpump 1",
+             "Xcp vss vdd vss vdd pumpload preset vmid ctrl vdd vss cp",
+             "Xlf ctrl vss lf",
+             *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrl", "pumpload", "ivcoload"))]
+    if injected:
+        lines.append(f"Iinject vdd xbias.x {injected:.9e}")
+    return "\n".join(lines + [".control", *control, "quit", ".endc", ".end"]) + "\n"
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise spice.SimulationFailed(f"{name} missing from the log")
+    return float(found[-1])
+
+
+def clocked(vdd, icp, vstep):
+    """Mean of the ring loop's gate and of ibias with the reference running at 250 MHz."""
+    period = 1 / FREF
+    reference = (f"Vref ref_source 0 pulse(0 {vdd} 1n {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} {period:.6g})\n"
+                 f"Rref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}")
+    log = spice.run(deck(vdd, "bias clocked", icp, vstep, reference, 0, [
+        f"tran 5p {CLOCKED_STOP:.4g} 0 5p",
+        f"meas tran gate_mean avg v(xbias.gate) from={CLOCKED_STOP - CLOCKED_READ:.4g} to={CLOCKED_STOP:.4g}",
+        f"meas tran ibias_mean avg i(vpump) from={CLOCKED_STOP - CLOCKED_READ:.4g} to={CLOCKED_STOP:.4g}"]),
+        "bias_clocked", minutes=15)
+    return value(log, "gate_mean"), value(log, "ibias_mean")
+
+
+def held_deck(vdd, icp, vstep, injected, control):
+    """The switched capacitors held, with a DC current into x in place of their mean."""
+    reference = f"Vref ref_source 0 {vdd}\nRref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}"
+    return deck(vdd, "bias held", icp, vstep, reference, injected, control)
+
+
+def operating_point(vdd, icp, vstep, gate):
+    """The injected current that puts the held block's gate where the clocked run had it (secant steps)."""
+    corner = spice.corner()
+    guesses = [SWITCHED_CAPACITANCE * corner["cap_scale"] * vdd * FREF]
+    guesses.append(guesses[0] * 1.05)
+    readings = []
+    for step in range(8):
+        current = guesses[-1] if step >= 2 else guesses[step]
+        log = spice.run(held_deck(vdd, icp, vstep, current, ["op", "print v(xbias.gate) i(vring)"]),
+                        "bias_held_op", minutes=5)
+        readings.append((current, value(log, "v(xbias.gate)")))
+        if abs(readings[-1][1] - gate) < MATCH:
+            return current, abs(value(log, "i(vring)"))
+        if len(readings) >= 2:
+            (first, low), (second, high) = readings[-2:]
+            if high == low:
+                break
+            guesses.append(second + (gate - high) * (second - first) / (high - low))
+    raise spice.SimulationFailed(f"no injected current puts the gate at {gate:.5f} V (last {readings[-1]})")
+
+
+def noise(icp=8, vstep=0):
+    """.noise of ivco and ibias at the corner that signoff sets, at the operating point of a clocked run."""
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    gate, _ = clocked(vdd, icp, vstep)
+    injected, ring_current = operating_point(vdd, icp, vstep, gate)
+    span = f"dec {POINTS_PER_DECADE} {SPAN[0]:g} {SPAN[1]:g}"
+    tables = {name: spice.folder() / f"bias_noise_{name}.txt" for name in ("ring", "pump")}
+
+    # The ring mirrors the voltage at ivco, and the 100 pF there filters the diode's own current noise too, so
+    # ivco's noise is read as a voltage and referred to a current through the diode's gm, from a 0.5% step.
+    # The solver is named because KLU breaks .noise.
+    log = spice.run(held_deck(vdd, icp, vstep, injected, [
+        "option sparse", "op", "print i(vring) i(vpump) v(xbias.gate) v(ivco)",
+        f"alter iprobe dc={PROBE_STEP * ring_current:.6e}", "op", "print v(ivco)", "alter iprobe dc=0",
+        "set wr_singlescale",
+        f"noise v(ivco) vring {span}", "setplot previous", f"wrdata {tables['ring']} onoise_spectrum",
+        f"noise v(pumpsense) vpump {span}", "setplot previous", f"wrdata {tables['pump']} onoise_spectrum"]),
+        "bias_noise", minutes=10)
+    ring, pump = (np.loadtxt(tables[name], ndmin=2) for name in ("ring", "pump"))
+    if ring.shape != pump.shape or ring.shape[0] < 2 or ring.shape[1] != 2:
+        raise spice.SimulationFailed(f"bias noise tables hold {ring.shape} and {pump.shape} values")
+    levels = [float(found) for found in re.findall(r"(?m)^\s*v\(ivco\)\s*=\s*([-+0-9.eE]+)", log)]
+    if len(levels) != 2 or levels[0] <= levels[1]:
+        raise spice.SimulationFailed(f"ivco did not fall under the probe step: {levels}")
+    gm = PROBE_STEP * ring_current / (levels[0] - levels[1])
+    return Noise(corner=corner["name"], icp=icp, frequency=ring[:, 0], ivco=gm * ring[:, 1], ibias=pump[:, 1],
+                 ivco_current=abs(value(log, "i(vring)")), ibias_current=abs(value(log, "i(vpump)")),
+                 gate=value(log, "v(xbias.gate)"))

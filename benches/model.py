@@ -123,8 +123,26 @@ def dtc_spread():
 
 
 def pump(bench):
-    """Pump current against icp code and its up/dn mismatch at this corner, from the pump bench's functions."""
-    raise Missing("the pump bench's functions are not in this tree")
+    """Pump current against icp code and output voltage and its up/dn mismatch, from the pump bench's functions."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("cp_bench", ROOT / "benches" / "cp.py")
+    cp_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cp_bench)
+    currents = cp_bench.pump_currents()
+    mean = currents.mean()
+    voltages = np.asarray(currents.voltages, dtype=float)
+    nominal = np.array([loop.pump_current(code, bench["vdd"], bench["res_scale"]) for code in currents.codes])
+    middle = currents.at(cp_bench.MIDDLE)
+    mismatch = currents.mismatch()
+    report("pump_scale", float(np.mean(middle / nominal)))
+    report("pump_mismatch_max_pct", float(np.max(np.abs(mismatch)) * 100), 3)
+
+    def current(code, control):
+        return float(np.interp(control, voltages, mean[currents.codes.index(code)]))
+
+    return {"pump_current": current, "pump_scale": float(np.mean(middle / nominal)),
+            "pump_mismatch": float(np.mean(mismatch[:, int(np.argmin(np.abs(voltages - cp_bench.MIDDLE)))]))}
 
 
 def bias_noise(code):

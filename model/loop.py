@@ -231,8 +231,8 @@ class Channel:
 def lock_channel(ring, n, vdd, res_scale, cap_scale, current=None, chosen=None, delay=0.0):
     """Search, trim and lock one integer channel on the measured ring curves.
 
-    current(code) gives Icp at the corner (the nominal scaled current when
-    None). chosen is the (band, icp) that the logic picked, which replaces
+    current(code, ctrl) gives Icp at the corner (the nominal scaled current
+    when None). chosen is the (band, icp) that the logic picked, which replaces
     the rule's own choice.
     """
     scale = vdd / NOMINAL_VDD
@@ -252,7 +252,7 @@ def lock_channel(ring, n, vdd, res_scale, cap_scale, current=None, chosen=None, 
 
     kf = ring.fractional_gain(band, control)
     kf_measured = (count_low - count_high) / ((count_low + count_high) / 2) / (high - low)
-    amps = current(code) if current else pump_current(code, vdd, res_scale)
+    amps = current(code, control) if current else pump_current(code, vdd, res_scale)
     loop_filter = Filter.at_corner(res_scale, cap_scale)
     loop = Loop(amps, kvco(kf, target), n, loop_filter, delay)
     return Channel(n, band, count_low, count_high, code, amps, control, kf, kf_measured,

@@ -138,6 +138,15 @@ def test_lock_channel_takes_the_logic_choice():
     assert (channel.band, channel.icp, channel.source) == (channel_band, 3, "logic")
 
 
+def test_lock_channel_takes_the_measured_current_at_its_ctrl():
+    ring = linear_ring()
+    nominal, _ = lock_channel(ring, 23, 0.7, 1.0, 1.0)
+    measured, _ = lock_channel(ring, 23, 0.7, 1.0, 1.0, current=lambda code, control: 2 * pump_current(code))
+    assert measured.icp == nominal.icp
+    assert measured.product_v == pytest.approx(2 * nominal.product_v)
+    assert measured.bandwidth_hz > nominal.bandwidth_hz
+
+
 def test_lock_channel_fails_out_of_reach():
     ring = linear_ring(bottom=6e9)
     with pytest.raises(LoopError):

@@ -43,7 +43,7 @@ Nfollowoff follow enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 
 * pump current, vdd/2 over R
 Nref refmid pbias vdd vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 10 uA, 0.62 uA a fin
 Nrefc sense pbias refmid vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06 $ self-cascode, as on every pump scaling leg
-Rsense sense vss {35.9e3*res_scale}
+Rsense sense vss {36.0e3*res_scale}
 Ntailcopy nbias pbias vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ 2.5 uA for the amplifier tails
 Nbias nbias nbias vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ tail reference diode, 2.5 uA
 Cdecouplep pbias vdd {200e-15*cap_scale}
@@ -59,12 +59,12 @@ Nicpbp3 icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 pse
 Nicpbn3 icpb3 icp3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 
 * pump scaling, icp0 and icp1
-* Four PMOS legs on pbias feed nscale, weighted 39 : 6 : 13 : 2 so that codes 0 to 3 give 39, 45, 52 and 60.
+* Four PMOS legs on pbias feed nscale, weighted 38 : 6 : 13 : 2 so that codes 0 to 3 give 38, 44, 51 and 59.
 * The last leg takes its gate from glo0 through a gate of its own, so it is on only with icp0 and icp1 both.
 * We switch the gates rather than the drains, which leaves no switch drop in an on leg. Every leg has a
 * slvt device of twice its fins on top (self-cascode), because nscale moves with the code.
-Nlo lomid pbias vdd vdd pmos_lvt l=20n nfin=39 asej=2.843e-14 adej=2.843e-14 psej=2.106e-06 pdej=2.106e-06 $ 39 fins
-Nloc nscale pbias lomid vdd pmos_slvt l=20n nfin=78 asej=5.686e-14 adej=5.686e-14 psej=4.212e-06 pdej=4.212e-06
+Nlo lomid pbias vdd vdd pmos_lvt l=20n nfin=38 asej=2.77e-14 adej=2.77e-14 psej=2.052e-06 pdej=2.052e-06 $ 38 fins
+Nloc nscale pbias lomid vdd pmos_slvt l=20n nfin=76 asej=5.54e-14 adej=5.54e-14 psej=4.104e-06 pdej=4.104e-06
 Nlo0 lo0mid glo0 vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ 6 fins
 Nlo0c nscale glo0 lo0mid vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07
 Nlo0sn pbias icp0 glo0 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
@@ -82,26 +82,26 @@ Nlo01sp glo0 icpb1 glo01 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 p
 Nlo01off glo01 icp1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 
 * pump scaling, icp2 and icp3
-* NMOS legs on nscale into pscale, weighted 17 : 13 : 36 : 28 for 1, 1.76, 3.12 and 5.53. Both stages aim
-* at 1.153 a step rather than 1.15, which makes up the 3% that the mirrors lose over the codes at ss.
-* Bottoms are l=100n and tops slvt with four times the fins, so pscale's 0.15 V swing moves a ratio by
-* under 1%.
+* NMOS legs on nscale into pscale, weighted 19 : 15 : 42 : 34 for 1, 1.79, 3.21 and 5.79. Both stages aim
+* at 1.157 a step rather than 1.15, which makes up the 4% that the bias and pump mirrors lose over the
+* codes at ss and keeps 8:1 there. Bottoms are l=100n and tops slvt with four times the fins, so pscale's
+* 0.15 V swing moves a ratio by under 1%.
 Nscale nsmid nscale vss vss nmos_lvt l=100n nfin=64 asej=4.666e-14 adej=4.666e-14 psej=3.456e-06 pdej=3.456e-06 $ about 0.2 to 0.3 uA a fin
 Nscalec nscale nscale nsmid vss nmos_slvt l=20n nfin=256 asej=1.866e-13 adej=1.866e-13 psej=1.382e-05 pdej=1.382e-05
-Nhi himid nscale vss vss nmos_lvt l=100n nfin=17 asej=1.239e-14 adej=1.239e-14 psej=9.18e-07 pdej=9.18e-07 $ 17 fins
-Nhic pscale nscale himid vss nmos_slvt l=20n nfin=68 asej=4.957e-14 adej=4.957e-14 psej=3.672e-06 pdej=3.672e-06
-Nhi2 hi2mid ghi2 vss vss nmos_lvt l=100n nfin=13 asej=9.477e-15 adej=9.477e-15 psej=7.02e-07 pdej=7.02e-07 $ 13 fins
-Nhi2c pscale ghi2 hi2mid vss nmos_slvt l=20n nfin=52 asej=3.791e-14 adej=3.791e-14 psej=2.808e-06 pdej=2.808e-06
+Nhi himid nscale vss vss nmos_lvt l=100n nfin=19 asej=1.385e-14 adej=1.385e-14 psej=1.026e-06 pdej=1.026e-06 $ 19 fins
+Nhic pscale nscale himid vss nmos_slvt l=20n nfin=76 asej=5.54e-14 adej=5.54e-14 psej=4.104e-06 pdej=4.104e-06
+Nhi2 hi2mid ghi2 vss vss nmos_lvt l=100n nfin=15 asej=1.093e-14 adej=1.093e-14 psej=8.1e-07 pdej=8.1e-07 $ 15 fins
+Nhi2c pscale ghi2 hi2mid vss nmos_slvt l=20n nfin=60 asej=4.374e-14 adej=4.374e-14 psej=3.24e-06 pdej=3.24e-06
 Nhi2sn nscale icp2 ghi2 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi2sp nscale icpb2 ghi2 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi2off ghi2 icpb2 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
-Nhi3 hi3mid ghi3 vss vss nmos_lvt l=100n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ 36 fins
-Nhi3c pscale ghi3 hi3mid vss nmos_slvt l=20n nfin=144 asej=1.05e-13 adej=1.05e-13 psej=7.776e-06 pdej=7.776e-06
+Nhi3 hi3mid ghi3 vss vss nmos_lvt l=100n nfin=42 asej=3.062e-14 adej=3.062e-14 psej=2.268e-06 pdej=2.268e-06 $ 42 fins
+Nhi3c pscale ghi3 hi3mid vss nmos_slvt l=20n nfin=168 asej=1.225e-13 adej=1.225e-13 psej=9.072e-06 pdej=9.072e-06
 Nhi3sn nscale icp3 ghi3 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi3sp nscale icpb3 ghi3 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi3off ghi3 icpb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
-Nhi23 hi23mid ghi23 vss vss nmos_lvt l=100n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=1.512e-06 pdej=1.512e-06 $ 28 fins
-Nhi23c pscale ghi23 hi23mid vss nmos_slvt l=20n nfin=112 asej=8.165e-14 adej=8.165e-14 psej=6.048e-06 pdej=6.048e-06
+Nhi23 hi23mid ghi23 vss vss nmos_lvt l=100n nfin=34 asej=2.479e-14 adej=2.479e-14 psej=1.836e-06 pdej=1.836e-06 $ 34 fins
+Nhi23c pscale ghi23 hi23mid vss nmos_slvt l=20n nfin=136 asej=9.914e-14 adej=9.914e-14 psej=7.344e-06 pdej=7.344e-06
 Nhi23sn ghi2 icp3 ghi23 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi23sp ghi2 icpb3 ghi23 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi23off ghi23 icpb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
@@ -109,8 +109,8 @@ Nhi23off ghi23 icpb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 p
 * pump reference out
 Npscale psmid pscale vdd vdd pmos_lvt l=100n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
 Npscalec pscale pscale psmid vdd pmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06
-Nibias ibmid pscale vdd vdd pmos_lvt l=100n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ 10/32 of pscale, 2 uA at code 0
-Nibiasc ibias pscale ibmid vdd pmos_slvt l=20n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.16e-06 pdej=2.16e-06
+Nibias ibmid pscale vdd vdd pmos_lvt l=100n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ 9/32 of pscale, 2 uA at code 0
+Nibiasc ibias pscale ibmid vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06
 
 * pump loop amplifier, input common mode vdd/2
 Nasense amir sense atail vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ slvt for tail headroom at ff, gm/ID 25

@@ -40,8 +40,8 @@ Ndnoffpa dnoffmid dnb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 
 Ndnoffpb dngate preset dnoffmid vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Ndnoffna dngate dnb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ fast fall
 Ndnoffnb dngate preset vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
-Npresetbp presetb preset vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
-Npresetbn presetb preset vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Npresetbp presetb preset vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the 40-fin switch and the drivers
+Npresetbn presetb preset vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 
 * replica amplifier, idle follows out
 Ntail tail ibias vss vss nmos_lvt l=60n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ 60 uA so the idle node can absorb a full leg
@@ -53,8 +53,8 @@ Nloado idle amirror vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 
 Chold idle vss {5e-13*cap_scale} $ absorbs a leg for 100 ps with under 10 mV
 
 * preset ties out to vmid
-Npresetn out preset vmid vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ 4 fins each, 1.9 kOhm near vmid at tt
-Npresetp out presetb vmid vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npresetn out preset vmid vss nmos_lvt l=20n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.16e-06 pdej=2.16e-06 $ 40 fins each, about 200 Ohm near vmid at tt
+Npresetp out presetb vmid vdd pmos_lvt l=20n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.16e-06 pdej=2.16e-06
 
 * wire load
 Cnref nref vss {cwire}

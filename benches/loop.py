@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
-from model import cosim, measure, spice  # noqa: E402
+from model import bias as bias_model, cosim, measure, spice  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -55,6 +55,15 @@ DTC_WINDOW = 1.2e-9
 
 CONTROL_RESISTANCE = 1e3
 CONTROL_EDGE = 20e-12
+
+# Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
+# as the trim reads it. The bias runs before the fit use icp_code's first value.
+TRIM_TARGET = 0.085
+PUMP_UNIT = 8e-6
+PUMP_STEP = 1.15
+FILTER_R = 3e3
+VMID_LEVELS = (0.30, 0.38)
+icp_code = 8
 
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
@@ -193,6 +202,11 @@ def waves(name, vectors):
     return spice.read_table(spice.folder() / f"{name}.txt", len(vectors))
 
 
+def bias_inputs(vdd):
+    """vstep held low through 1 kOhm and the icp code through kit inverters."""
+    return control_input("vstep", [(0, 0)]) + static_bits("icp", icp_code, 4, vdd)
+
+
 def bias_state(vdd, phase=REF_START, name="loop_bias"):
     """Reference buffer, bias block and pump settled with the reference running, as node voltages at a time
     whose next rising reference edge comes phase later.
@@ -201,7 +215,9 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     operating point, far longer than the loop's runs, so they start from this.
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
-    14 ns through the bias block.
+    14 ns through the bias block. ivco's 100 pF would take a microsecond
+    from the operating point, so ivco is set where the mean of the ring
+    loop's gate over the last periods puts it.
     """
     blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
     nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
@@ -211,16 +227,19 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
             control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
             control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
-            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]),
+            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
-            "xbias en ref_clk ibias ivco vmid vdd vss bias",
+            "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
             ring_mirror(),
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
             "Cpump pump vss 4p",
             ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run("\n".join(deck), name, minutes=20)
-    _, columns = waves(name, probes)
-    return {node: float(column[-1]) for node, column in zip(nodes, columns)}
+    t, columns = waves(name, probes)
+    state = {node: float(column[-1]) for node, column in zip(nodes, columns)}
+    gate = columns[nodes.index("xbias.gate")]
+    state["ivco"] = bias_model.settled_ivco(vdd, float(np.mean(gate[t > t[-1] - 16 * PERIOD])), icp_code)
+    return state
 
 
 def ring_netlist(vdd, state, band, control, divider=False):
@@ -237,11 +256,11 @@ def ring_netlist(vdd, state, band, control, divider=False):
         load = ["xdivider vco_out vss vss divider_out divider_modout vdd vss div23_tspc"]
     return "\n".join([
         "* ring fed by the bias block", spice.preamble(), *load,
-        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]),
+        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]), bias_inputs(vdd),
         f"Vctrl ctrl_source 0 {control:.6f}", "Rctrl ctrl_source ctrl 300", "Cctrl ctrl 0 {cwire}",
         static_bits("b", band, 4, vdd),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
-        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
         "xvco ctrl b0 b1 b2 b3 ivco vco_out vdd vss vco",
         "xoutbuf vco_out out vdd vss outbuf",
         "Cload out vss 20f",
@@ -425,14 +444,14 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
     return "\n".join([
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
-        control_input("rst_n", [(0, 0), (1e-9, vdd)]),
+        control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
         logic(vvp), edge_source(tuning, epsilon0),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
         "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
         "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
         "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
         "xlf ctrl vss lf",
-        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
@@ -484,8 +503,9 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
         "* loop on transistors", spice.preamble(),
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
-        *(control_input(name, levels) for name, levels in controls.items()),
-        "xip ref_in en preset p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk early out vdd vss portem",
+        *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
+        "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk "
+        "early out vdd vss portem",
         "Cload out vss 20f"])
 
 
@@ -702,12 +722,33 @@ def plot(errors, t, ctrl, corner, folder):
     figure.savefig(Path(folder) / f"loop_settling_{corner}.png")
 
 
+def trim_code(vdd, tuning):
+    """The icp code that the pump trim picks for the fitted ring, its product Icp R abs(kf) in volts, and kf.
+
+    Icp R follows vdd but not res_scale, and the code is the nearest on a
+    geometric scale, as in the logic."""
+    low, high = (level * vdd / 0.7 for level in VMID_LEVELS)
+    f_low, f_high = np.polyval(tuning, [low, high])
+    kf = (f_high - f_low) / ((f_high + f_low) / 2 * (high - low))
+    products = PUMP_UNIT * PUMP_STEP ** np.arange(16) * vdd / 0.7 * FILTER_R * abs(kf)
+    code = int(np.argmin(np.abs(np.log(products / TRIM_TARGET))))
+    return code, float(products[code]), float(kf)
+
+
 def main():
+    global icp_code
     bench = spice.corner()
     vdd = bench["vdd"]
     state = bias_state(vdd)
     print(f"vmid_v = {state['vmid']:.4f}")
     band, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state)
+    code, product, kf = trim_code(vdd, tuning)
+    print(f"trim_kf_per_v = {kf:.4f}")
+    print(f"icp_code = {code}")
+    print(f"loop_gain_v = {product:.4f}")
+    if code != icp_code:
+        icp_code = code
+        state = bias_state(vdd)
     delay0, lsb, dtc_state = dtc_transfer(vdd)
 
     def gain_vco(period):

@@ -119,11 +119,11 @@ def operating_point(vdd, icp, vstep, gate):
     readings = []
     for step in range(8):
         current = guesses[-1] if step >= 2 else guesses[step]
-        log = spice.run(held_deck(vdd, icp, vstep, current, ["op", "print v(xbias.gate) i(vring)"]),
+        log = spice.run(held_deck(vdd, icp, vstep, current, ["op", "print v(xbias.gate) i(vring) v(ivco)"]),
                         "bias_held_op", minutes=5)
         readings.append((current, value(log, "v(xbias.gate)")))
         if abs(readings[-1][1] - gate) < MATCH:
-            return current, abs(value(log, "i(vring)"))
+            return current, abs(value(log, "i(vring)")), value(log, "v(ivco)")
         if len(readings) >= 2:
             (first, low), (second, high) = readings[-2:]
             if high == low:
@@ -132,12 +132,22 @@ def operating_point(vdd, icp, vstep, gate):
     raise spice.SimulationFailed(f"no injected current puts the gate at {gate:.5f} V (last {readings[-1]})")
 
 
+def settled_ivco(vdd, gate, icp=8, vstep=0):
+    """ivco once the 100 pF at it has settled, for a given mean of the ring loop's gate.
+
+    A clocked run from the operating point leaves ivco far from settled,
+    because Nivco charges the capacitor at 50 uA, so runs that start from a
+    settled bias take ivco from here.
+    """
+    return operating_point(vdd, icp, vstep, gate)[2]
+
+
 def noise(icp=8, vstep=0):
     """.noise of ivco and ibias at the corner that signoff sets, at the operating point of a clocked run."""
     corner = spice.corner()
     vdd = corner["vdd"]
     gate, _ = clocked(vdd, icp, vstep)
-    injected, ring_current = operating_point(vdd, icp, vstep, gate)
+    injected, ring_current, _ = operating_point(vdd, icp, vstep, gate)
     span = f"dec {POINTS_PER_DECADE} {SPAN[0]:g} {SPAN[1]:g}"
     tables = {name: spice.folder() / f"bias_noise_{name}.txt" for name in ("ring", "pump")}
 

@@ -127,13 +127,15 @@ def trim_steps(currents):
 
 
 def settling(t, wave, start, final, band=SETTLE_BAND):
-    """Time after start at which wave last left final within band of the step, and the time constant of the
-    tail between TAU_WINDOW of the step."""
-    after = t >= start
-    t, wave = t[after], wave[after]
-    step = final - wave[0]
+    """Time after start from which wave stays within band of its step (taken from the last point before start),
+    and the time constant of the tail between TAU_WINDOW of the step."""
+    before = t < start
+    if not np.any(before):
+        raise measure.MeasureError("the wave has no point before the step")
+    step = final - wave[before][-1]
     if abs(step) <= 0:
         raise measure.MeasureError("the wave did not step")
+    t, wave = t[~before], wave[~before]
     error = np.abs(wave - final) / abs(step)
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:

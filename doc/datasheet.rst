@@ -31,6 +31,12 @@ kit inverters.
    * - preset
      - in
      - ties ctrl to vmid and steers the pump idle
+   * - vstep
+     - in
+     - vmid level, low 0.30 V and high 0.38 V at 0.7 V (both scale with vdd)
+   * - icp0 to icp3
+     - in
+     - pump current code, 8 uA x 1.15^icp at 0.7 V (8.0 to 65 uA)
    * - p0 to p3
      - in
      - divider ratio 16 + p, from the modulator
@@ -73,9 +79,10 @@ Blocks
      - TSPC tristate detector with a four-inverter reset delay (56 ps reset
        pulse at tt), and two kit flip-flops on ref that sample and resolve fb
    * - cp
-     - self-cascoded current-steering pump, 40 uA from 10 uA, up sinks and dn
-       sources because the ring's gain is negative, replica amplifier on the
-       idle node, preset switch to vmid
+     - self-cascoded current-steering pump, four times ibias (8 to 69 uA over
+       the icp codes at tt), up sinks and dn sources because the ring's gain
+       is negative, replica amplifier on the idle node, 40-fin preset switch
+       to vmid
    * - lf
      - 3 kOhm in series with 50 pF, 4 pF across
    * - vco
@@ -84,8 +91,10 @@ Blocks
    * - mmd
      - four 2/3 cells, the first in TSPC, and an output latch of two kit NOR2
    * - bias
-     - Vref/R current for the pump, switched-capacitor current (C V fref)
-       for the ring, start-up, vmid divider
+     - Vref/R current for the pump scaled by icp[3:0] in two stages of
+       switched mirror legs, switched-capacitor current (C V fref) for the
+       ring filtered by 100 pF at ivco, start-up, vmid at two levels from a
+       buffered divider (source under 300 Ohm with the preset switch)
    * - outbuf
      - three tapered stages into 20 fF
    * - modulator
@@ -104,10 +113,14 @@ Known limits
 ------------
 
 * The ring's fractional gain spans -0.52 to -3.0 /V over the corners (ring
-  bench), so the loop's bandwidth moves far more than the 3.5 to 7 MHz that
-  the specification allows. The model's bandwidth rows are not built yet.
-* The bias block's ripple filter adds an estimated 33 ps rms of jitter at ss
-  (bias noise estimate). The filter must be redesigned.
+  bench), so the pump current is trimmed against it through icp[3:0]. The
+  logic's trim and the model's bandwidth rows, which judge it, are not built
+  yet.
+* ivco charges its 100 pF filter capacitor at 50 uA, so the ring current
+  needs about 1 us to settle after en rises, about the length of the
+  sequencer's bias wait.
+* The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
+  high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff
   (dtc bench), so it is not strictly monotonic there. At tt and ss it is.
 * The ring draws its fixed current from the bias block's switched-capacitor

@@ -49,8 +49,10 @@ pulse, tens of ps) is kept as a pure delay, and costs well under 0.1 degree.
 Loop-gain trim on the measured curves
 -------------------------------------
 
-Each band's frequency against ctrl is a cubic through the ring bench's four
-points in the window (0.25 to 0.42 V). For every integer channel N = 18 to
+Each band's frequency against ctrl is a cubic through the four points of
+model/ring.py's sweep in the window (0.25 to 0.42 V). The sweep feeds the
+ring an ideal ivco of 50 uA x cap_scale, as the ring bench does, and not
+the bias block. For every integer channel N = 18 to
 28 the model does what the logic does:
 
 1. A binary search of the band at v_low (0.30 V x vdd / 0.7), counting the
@@ -65,8 +67,10 @@ points in the window (0.25 to 0.42 V). For every integer channel N = 18 to
    sets the loop's real gain.
 
 Where the edge model has run the channel's cold start with the logic, its
-band and icp replace steps 1 to 3, and the bench says which it used. A
-channel whose band cannot reach N fref inside the window fails the bench.
+band and icp replace steps 1 to 3, and the bench prints "(logic)" or
+"(rule)" beside each channel. Icp is the pump bench's mean of up and dn at
+the chosen code, interpolated to the lock point's ctrl. A channel whose band
+cannot reach N fref inside the window fails the bench.
 
 As an example at tt (ring bench curves), N = 23 keeps band 5 with counts
 515 and 454, so D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6.
@@ -96,8 +100,9 @@ and the worst channel gives jitter_ps.
      - 1 / (1 + G)
    * - bias
      - ivco noise from the bias block's .noise, times the ring's current
-       sensitivity (two short ring runs 5% apart in ivco); ibias noise
-       mirrored into the pump for the reset pulse
+       sensitivity (a ring sweep with ivco 5% up against the tuning sweep);
+       ibias noise mirrored into the pump for the reset pulse, at the icp
+       code that most channels chose
      - 1 / (1 + G) as frequency noise, and N H as pump noise
    * - pump
      - the pump's current noise, let through for the reset pulse
@@ -111,6 +116,9 @@ and the worst channel gives jitter_ps.
    * - residue
      - the DTC code's dithered requantisation, LSB^2 / 6
      - as dtc
+
+The mirrored ibias noise is counted in one pump branch, which ignores the
+cancellation between up and dn and overstates it.
 
 Without a measurement of their own, the DTC and the reference path take
 the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a

@@ -177,9 +177,9 @@ Nsink x gate vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.
 Ngateoff gate enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
 * ring current out
-* The 100 pF at ivco and the vco's 1 mS diode put the noise corner near 1.5 MHz, well under the loop's
-* 5 MHz, and filter the switched capacitors' ripple. There is no resistor in the path, because at 2 MHz
-* a 20 kOhm gate filter was the largest source on ivco.
+* The 100 pF at ivco against the vco's diode (0.85 mS at tt) puts the noise corner near 1.3 MHz at tt and
+* 0.9 MHz at ss, well under the loop's 5 MHz, and filters the switched capacitors' ripple. There is no
+* resistor in the path, because at 2 MHz even a 20 kOhm gate filter was the largest source on ivco.
 Nivco ivco gate vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 2x Nsink, 50 uA
 Cring ivco vdd {100e-12*cap_scale}
 

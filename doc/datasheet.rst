@@ -117,8 +117,9 @@ Known limits
   logic's trim and the model's bandwidth rows, which judge it, are not built
   yet.
 * ivco charges its 100 pF filter capacitor at 50 uA, so the ring current
-  needs about 1 us to settle after en rises, about the length of the
-  sequencer's bias wait.
+  is still 1.1% short of its final value 1 us after the bias block starts
+  from its operating point (benches/bias_settle.sp at tt, schematic). The
+  sequencer's bias wait is 256 reference cycles (1.02 us).
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
   high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff

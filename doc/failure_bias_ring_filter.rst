@@ -9,9 +9,9 @@ switched-capacitor loop's amplifier, whose 5 uA tail slews it at about
 found its operating point at 16 uA of ivco instead of 50 uA (model/bias.py,
 clocked run at tt, schematic).
 
-The filter is now 100 pF from ivco to vdd. With the vco's diode (about 1 mS)
-it puts the noise corner near 1.5 MHz, and it filters Nivco's and Nsink's own
-noise as well as the amplifier's. The gate of Nivco is driven directly, since
+The filter is now 100 pF from ivco to vdd. With the vco's diode (0.85 mS at
+tt) it puts the noise corner near 1.3 MHz, and it filters Nivco's and Nsink's
+own noise as well as the amplifier's. The gate of Nivco is driven directly, since
 at 2 MHz even a 20 kOhm gate resistor was the largest source on ivco.
 Charging 100 pF at 50 uA takes about 0.6 us, so the loop bench sets ivco from
 the mean of the ring loop's gate instead of waiting for it.

@@ -144,11 +144,11 @@ def logic(vvp):
     return "\n".join(lines) + "\n"
 
 
-def logic_build(name, frac, band, gain):
+def logic_build(name, frac, band, gain, n_int=N_INT):
     """The logic compiled with these settings, as portem_NAME.vvp in the bench folder.
 
     gain is in DTC codes per ring period."""
-    built = cosim.build(spice.folder() / name, N_INT, frac, band, int(round(gain * 256)), 0)
+    built = cosim.build(spice.folder() / name, n_int, frac, band, int(round(gain * 256)), 0)
     vvp = spice.folder() / f"portem_{name}.vvp"
     vvp.write_bytes(built.read_bytes())
     return vvp
@@ -620,25 +620,29 @@ def start_state(state, ring_state, dtc_state):
     return start
 
 
-def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state):
-    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error."""
+def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state, n_int=N_INT):
+    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error.
+
+    n_int is the integer part of the ring's ratio at vmid, which need not be
+    N_INT now that vmid sits at the low level of the trim."""
     start = start_state(state, ring_state, dtc_state)
 
-    # Pre-roll with the divider counting N_INT, then the channel on which the ring locks with ctrl at vmid
+    # Pre-roll with the divider counting n_int, then the channel on which the ring locks with ctrl at vmid
     settled, period_vco, last_edge, segments = preroll(
-        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF))), start, "loop_nodes")
+        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF)), n_int), start, "loop_nodes")
     ratio = PERIOD / period_vco
-    frac = int(round((ratio - N_INT) * 65536))
+    frac = int(round((ratio - n_int) * 65536))
     if not 0 <= frac <= 65535:
         raise spice.SimulationFailed(f"at vmid the ring runs at {ratio:.4f} times the reference, outside "
-                                     f"N = {N_INT} and its fraction")
+                                     f"N = {n_int} and its fraction")
     gain = gain_vco(period_vco)
-    vvp = logic_build("transistor", frac, band, gain)
+    vvp = logic_build("transistor", frac, band, gain, n_int)
+    print(f"ten_cycle_n = {n_int}")
     print(f"ten_cycle_frac = {frac}")
     print(f"preroll_segments = {segments}")
     print(f"preroll_period_ps = {period_vco * 1e12:.3f}")
 
-    plan = ten_cycle_plan(period_vco, last_edge, N_INT, frac, gain, delay0, lsb)
+    plan = ten_cycle_plan(period_vco, last_edge, n_int, frac, gain, delay0, lsb)
     print(f"* ref_d placed on the divider edges within {plan['spread'] * 1e12:.2f} ps", flush=True)
     references = list(plan["references"])
     lead_index = plan["aligned"] + LEAD_CYCLE
@@ -766,7 +770,8 @@ def main():
     deck = settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state)
     settle = spice.start(deck, "loop_settle")
     try:
-        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state)
+        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state,
+                            int(vmid_frequency // FREF))
     finally:
         settle.wait(minutes=60)
     print(f"lock_error_transistors_ps = {result['lock_error'] * 1e12:.2f}")

@@ -77,6 +77,47 @@ must be redesigned before the jitter row can be met. The model, the
 loop-gain trim, the monitor, the logic beyond the modulator and the flow are
 not built yet and stand in `signoff/pending`.
 
+### Model
+
+The model bench (`benches/model.py`) measures the blocks at its own corner
+and runs the loop model over every integer channel N = 18 to 28 (equations
+and method in `doc/model.rst`). Its inputs are the ring sweep of
+`model/ring.py` (ideal 50 uA x cap_scale ivco), the ring noise estimate,
+the detector, the DTC over three mismatch seeds, the pump currents of the
+pump bench and the bias block's .noise. Lock time, LMS, spur and monitor
+come from one cold start at N = 23 + 19661/65536 with 200 us of LMS in the
+edge-by-edge loop with the logic under cocotb. Bandwidth and phase margin
+use the band and icp that the logic chose in each channel's own cold start.
+Every row below is from `signoff sim signoff/portem.toml model --corner C`
+on the code of this landing. Rows marked estimate come from simulated
+sensitivities and device noise.
+
+| row (limit) | tt | ss | ff | kind |
+|---|---|---|---|---|
+| jitter, worst channel (at most 5 ps) | 5.67 ps | 3.53 ps | FF_JITTER | model, estimate |
+| bandwidth_low (at least 3.5 MHz) | 5.05 MHz | 4.90 MHz | FF_BWMIN | model |
+| bandwidth_high (at most 7 MHz) | 5.61 MHz | 5.68 MHz | FF_BWMAX | model |
+| phase_margin (at least 50 deg) | 59.1 deg | 58.6 deg | FF_PM | model |
+| fractional_spur (at most -35 dBc) | -55.8 dBc | -54.1 dBc | FF_SPUR | model |
+| lock_time (at most 15 us) | 11.7 us | 32.6 us | FF_LOCK | model |
+| lms_convergence (at most 1%) | 3.39% | 13.5% | FF_LMS | model |
+| monitor_accuracy (at most 0.05%) | 0% | 0% | FF_MON | model |
+| monitor_false_flags (0) | 0 | 0 | FF_FLAGS | model |
+| fom_osc (stretch, -150 dB or better) | -145.3 dB | -148.4 dB | FF_FOMOSC | estimate |
+| fom_pll | -214.5 dB | -218.4 dB | FF_FOMPLL | model, estimate |
+
+The icp code that the logic chose was 6 on every channel at tt, 13 at ss
+(14 at N = 27) and FF_CODES at ff.
+
+The jitter at tt misses its limit. At the worst channel (N = 18) it splits
+into the bias block's ring current 4.51 ps, the ring 3.23 ps, the filter
+resistor 1.15 ps, and 0.17 ps or less from each of the pump, DTC,
+reference path and DTC requantisation. The ring's current sensitivity is
+0.47 to 0.56 (df/f over dI/I) at tt, against 0.32 to 0.36 at ss, which is
+why tt is the worst corner. FoM_PLL takes the ring's supply current at the
+worst channel's lock point and 2.8 mW of budget for the other blocks.
+The LMS misses 1% at every corner, and the cold start at ss takes 32.6 us.
+
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with OSDI, Icarus
@@ -142,6 +183,7 @@ transistors. Every bench prints a line as each ngspice run starts and ends.
 | dtc | 2.9 / 2.9 | 3.3 / 3.3 | 2.5 / 2.5 |
 | mmd | 5.3 / 7.4 | 6.1 / 8.3 | 5.1 / 7.2 |
 | loop | 41.6 / 40.1 | 40.6 / 39.2 | 42.9 / 41.4 |
+| model | 8.8 / 8.8 | 9.1 / 9.1 | FF_WALL / FF_CPU |
 
 The three loop runs went side by side while the host took 29% of the
 machine's time away (steal, as top reported it), and CPU minutes here grow

@@ -98,12 +98,14 @@ and the worst channel gives jitter_ps.
      - the ring's free-running L(f) from the ring noise estimate, scaled by
        (f0 / f_ring)^2
      - 1 / (1 + G)
-   * - bias
+   * - bias_ivco
      - ivco noise from the bias block's .noise, times the ring's current
-       sensitivity (a ring sweep with ivco 5% up against the tuning sweep);
-       ibias noise mirrored into the pump for the reset pulse, at the icp
-       code that most channels chose
-     - 1 / (1 + G) as frequency noise, and N H as pump noise
+       sensitivity (a ring sweep with ivco 5% up against the tuning sweep)
+     - 1 / (1 + G), as frequency noise
+   * - bias_ibias
+     - ibias noise mirrored into the pump for the reset pulse, from the same
+       .noise at the icp code that most channels chose
+     - N H, as pump noise
    * - pump
      - the pump's current noise, let through for the reset pulse
      - N H, referred as 2 pi / Icp per amp

@@ -119,9 +119,9 @@ def ssb_by_source(loop, carrier, sources, frequency):
     residue = sources.dtc_lsb / math.sqrt(6)
     return {
         "ring": ring_ssb(loop, frequency, ring_free),
-        "bias": ring_current_ssb(loop, frequency, np.asarray(sources.ivco_density(frequency), dtype=float),
-                                 sensitivity)
-                + pump_current_ssb(loop, frequency, mirrored, sources.pump_duty),
+        "bias_ivco": ring_current_ssb(loop, frequency, np.asarray(sources.ivco_density(frequency), dtype=float),
+                                      sensitivity),
+        "bias_ibias": pump_current_ssb(loop, frequency, mirrored, sources.pump_duty),
         "pump": pump_current_ssb(loop, frequency, np.asarray(sources.pump_density(frequency), dtype=float),
                                  sources.pump_duty),
         "resistor": resistor_ssb(loop, frequency, sources.temperature),

@@ -72,28 +72,29 @@ def levels(name, value, vdd):
 
 
 def pump_deck(vdd, name, sweep, codes):
-    """Three copies of bias and pump: up alone, dn alone, both on; the output held by the sweep source."""
+    """Bias and pump with the output held by the sweep source, swept with up alone, dn alone and both on.
+
+    One copy of the two blocks, because three side by side found no
+    operating point at ff."""
     lines = [f"* {name}", spice.preamble(), f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
              levels("en", 1, vdd), levels("vstep", 0, vdd), levels("preset", 0, vdd),
              f"Vref ref_source 0 {vdd}", f"Rref ref_source ref {REFERENCE_RESISTANCE}", "Cref ref 0 {cwire}",
              f"Vout out 0 {VOLTAGES[0]}"]
-    for bit in range(4):
-        lines.append(f"Vicp{bit} icp{bit}_source 0 0")
-        lines.append(f"Ricp{bit} icp{bit}_source icp{bit} {CONTROL_RESISTANCE:g}")
-        lines.append(f"Cicp{bit} icp{bit} 0 {{cwire}}")
-    legs = {"sink": ("vdd", "vss", "vss", "vdd"), "source": ("vss", "vdd", "vdd", "vss"),
-            "net": ("vdd", "vss", "vdd", "vss")}
-    for leg, (up, upb, dn, dnb) in legs.items():
-        lines += [f"Xbias_{leg} en ref vstep icp0 icp1 icp2 icp3 ibias_{leg} ivco_{leg} vmid_{leg} vdd vss bias",
-                  f"Vivco_{leg} ivco_{leg} vss 0.4",
-                  f"Xcp_{leg} {up} {upb} {dn} {dnb} ibias_{leg} preset vmid_{leg} out_{leg} vdd vss cp",
-                  f"Vmeter_{leg} out out_{leg} 0",
-                  *(f"C{net}_{leg} {net}_{leg} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "out"))]
+    for net in ("up", "upb", "dn", "dnb") + tuple(f"icp{bit}" for bit in range(4)):
+        lines.append(levels(net, 0, vdd))
+    lines += ["Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+              "Vivco ivco vss 0.4",
+              "Xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
+              "Vmeter out pump 0",
+              *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "pump"))]
+    legs = {"sink": (1, 0, 0, 1), "source": (0, 1, 1, 0), "net": (1, 0, 1, 0)}
     control = [".control"]
     for code in codes:
         control += [f"alter vicp{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
-        control += [f"dc vout {sweep[0]:g} {sweep[1]:g} {SWEEP_STEP:g}",
-                    f"wrdata {name}_{code}.txt i(vmeter_sink) i(vmeter_source) i(vmeter_net)", "destroy all"]
+        for leg, states in legs.items():
+            control += [f"alter v{net} dc={vdd if state else 0:g}" for net, state in zip(("up", "upb", "dn", "dnb"), states)]
+            control += [f"dc vout {sweep[0]:g} {sweep[1]:g} {SWEEP_STEP:g}",
+                        f"wrdata {name}_{code}_{leg}.txt i(vmeter)", "destroy all"]
     return "\n".join(lines + control + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -105,13 +106,12 @@ def pump_currents(codes=CODES, voltages=VOLTAGES, name="cp_dc"):
     spice.run(pump_deck(vdd, name, sweep, codes), name, minutes=10)
     rows = {"sink": [], "source": [], "net": []}
     for code in codes:
-        swept, (sink, source, net) = spice.read_table(spice.folder() / f"{name}_{code}.txt", 3)
-        for wanted in voltages:
-            if np.min(np.abs(swept - wanted)) > SWEEP_STEP / 10:
-                raise measure.MeasureError(f"{name}_{code}: the sweep misses {wanted} V")
-        rows["sink"].append(np.interp(voltages, swept, sink))
-        rows["source"].append(np.interp(voltages, swept, -source))
-        rows["net"].append(np.interp(voltages, swept, net))
+        for leg, sign in (("sink", 1), ("source", -1), ("net", 1)):
+            swept, (current,) = spice.read_table(spice.folder() / f"{name}_{code}_{leg}.txt", 1)
+            for wanted in voltages:
+                if np.min(np.abs(swept - wanted)) > SWEEP_STEP / 10:
+                    raise measure.MeasureError(f"{name}_{code}_{leg}: the sweep misses {wanted} V")
+            rows[leg].append(sign * np.interp(voltages, swept, current))
     result = PumpCurrents(tuple(codes), voltages, *(np.array(rows[key]) for key in ("sink", "source", "net")))
     if np.any(result.sink <= 0) or np.any(result.source <= 0):
         raise measure.MeasureError(f"{name}: a pump leg gave no current")

@@ -203,8 +203,13 @@ def waves(name, vectors):
 
 
 def bias_inputs(vdd):
-    """vstep held low through 1 kOhm and the icp code through kit inverters."""
-    return control_input("vstep", [(0, 0)]) + static_bits("icp", icp_code, 4, vdd)
+    """vstep held low and the icp code, each through 1 kOhm.
+
+    The code goes in through plain sources rather than kit inverters, whose
+    parasitic nodes would add a hundred lines to every run's listing of its
+    initial solution."""
+    return control_input("vstep", [(0, 0)]) + "".join(
+        control_input(f"icp{bit}", [(0, vdd if icp_code >> bit & 1 else 0)]) for bit in range(4))
 
 
 def bias_state(vdd, phase=REF_START, name="loop_bias"):

@@ -153,21 +153,23 @@ def noise(icp=8, vstep=0):
 
     # The ring mirrors the voltage at ivco, and the 100 pF there filters the diode's own current noise too, so
     # ivco's noise is read as a voltage and referred to a current through the diode's gm, from a 0.5% step.
-    # The solver is named because KLU breaks .noise.
+    # The diode is the vco's, and the ring's own noise carries it, so its share is taken out. The solver is
+    # named because KLU breaks .noise.
     log = spice.run(held_deck(vdd, icp, vstep, injected, [
         "option sparse", "op", "print i(vring) i(vpump) v(xbias.gate) v(ivco)",
         f"alter iprobe dc={PROBE_STEP * ring_current:.6e}", "op", "print v(ivco)", "alter iprobe dc=0",
         "set wr_singlescale",
-        f"noise v(ivco) vring {span}", "setplot previous", f"wrdata {tables['ring']} onoise_spectrum",
+        f"noise v(ivco) vring {span} 1", "setplot previous", f"wrdata {tables['ring']} onoise_spectrum onoise_nload",
         f"noise v(pumpsense) vpump {span}", "setplot previous", f"wrdata {tables['pump']} onoise_spectrum"]),
         "bias_noise", minutes=10)
     ring, pump = (np.loadtxt(tables[name], ndmin=2) for name in ("ring", "pump"))
-    if ring.shape != pump.shape or ring.shape[0] < 2 or ring.shape[1] != 2:
+    if ring.shape[0] < 2 or ring.shape != (pump.shape[0], 3) or pump.shape[1] != 2:
         raise spice.SimulationFailed(f"bias noise tables hold {ring.shape} and {pump.shape} values")
+    own = np.sqrt(np.maximum(ring[:, 1] ** 2 - ring[:, 2] ** 2, 0))
     levels = [float(found) for found in re.findall(r"(?m)^\s*v\(ivco\)\s*=\s*([-+0-9.eE]+)", log)]
     if len(levels) != 2 or levels[0] <= levels[1]:
         raise spice.SimulationFailed(f"ivco did not fall under the probe step: {levels}")
     gm = PROBE_STEP * ring_current / (levels[0] - levels[1])
-    return Noise(corner=corner["name"], icp=icp, frequency=ring[:, 0], ivco=gm * ring[:, 1], ibias=pump[:, 1],
+    return Noise(corner=corner["name"], icp=icp, frequency=ring[:, 0], ivco=gm * own, ibias=pump[:, 1],
                  ivco_current=abs(value(log, "i(vring)")), ibias_current=abs(value(log, "i(vpump)")),
                  gate=value(log, "v(xbias.gate)"))

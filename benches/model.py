@@ -31,6 +31,12 @@ PUMP_GM_OVER_ID = 10.0
 # slower edges than the ring's.
 CHAIN_NOISE_FACTOR = 4.0
 
+BIAS_NOISE_CODE = 8
+
+# Each channel's cold start runs long enough to lock (about 11.8 us at every corner), since only its band
+# and icp are kept
+CHANNEL_RUN = 15e-6
+
 # The ivco step that gives the ring's current sensitivity
 IVCO_STEP = 0.05
 
@@ -185,7 +191,7 @@ def edge_model(bench, curves, measured):
 
     chosen = {}
     for n in loop.CHANNELS:
-        channel = edge.channel_lock(parameters, n, folder=place, runner=runner)
+        channel = edge.channel_lock(parameters, n, folder=place, runner=runner, duration=CHANNEL_RUN)
         print(f"edge_channel_{n}: band {channel['band']} icp {channel['icp']} ctrl {channel['ctrl']:.4f} V "
               f"lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us", flush=True)
         if channel["lock"]:
@@ -202,9 +208,10 @@ def jitter(bench, frequency, ring_current, controls, channels, measured, compute
         raise Missing(f"no {', '.join(missing)} for the noise estimate")
     ring_noise = measured["ring_noise"]
 
-    # The bias block's noise at the icp code that most channels chose
-    codes = [entry.icp for entry, _ in channels]
-    bias = bias_noise(max(set(codes), key=codes.count))
+    # The bias block's noise is taken at icp 8 at every corner, because its clocked run at ff found no
+    # operating point at icp 1, the code that the channels chose there. The ibias line is scaled to each
+    # channel's own pump current.
+    bias = bias_noise(BIAS_NOISE_CODE)
 
     # Current sensitivity at the measured point nearest the lowest and highest channel's lock point; the
     # larger serves every channel

@@ -104,7 +104,7 @@ and the worst channel gives jitter_ps.
      - 1 / (1 + G), as frequency noise
    * - bias_ibias
      - ibias noise mirrored into the pump for the reset pulse, from the same
-       .noise at the icp code that most channels chose
+       .noise at icp 8, scaled to each channel's pump current
      - N H, as pump noise
    * - pump
      - the pump's current noise, let through for the reset pulse

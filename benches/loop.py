@@ -760,19 +760,23 @@ def trim_code(vdd, tuning):
     return code, float(products[code]), float(kf)
 
 
-def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors):
+def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors, t, ctrl):
     """The model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
 
     The model uses the run's fitted ring, the filter at this corner, the nominal
     pump current and an ideal modulator.
     """
     # The run's first error starts the model and serves as the step, because the run's first edges
-    # do not land exactly where the preset planned them (72 ps at tt against PHASE_STEP).
+    # do not land exactly where the preset planned them (65 to 72 ps at tt against PHASE_STEP).
     step = float(errors[0])
+
+    # ctrl also starts from the run's own value at the first divider edge. The run's blocks pull ctrl
+    # about 6 mV below the preset within its first 2 ns at tt, which sets the first cycles' frequency.
+    first_divider_edge = REF_START + delay0 + gain * lsb + step
     preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=icp,
                              filter=loop_model.Filter.at_corner(bench["res_scale"], bench["cap_scale"]),
                              delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=step,
-                             first_reference=REF_START)
+                             first_reference=REF_START, ripple=float(np.interp(first_divider_edge, t, ctrl)))
     predicted = settling.settle(preset, errors.size)
     return settling.step_error_pct(predicted, errors, step), predicted
 
@@ -839,7 +843,7 @@ def main():
     # Model against the settling run
     step_error, _ = model_step_error(bench, tuning, control,
                                      loop_model.pump_current(icp_code, vdd, bench["res_scale"]),
-                                     gain, delay0, lsb, errors)
+                                     gain, delay0, lsb, errors, t, ctrl)
     print(f"step_error_pct = {step_error:.2f}")
 
     # The ten-cycle run must start in lock, so a phase error beyond the limit fails the bench

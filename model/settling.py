@@ -17,7 +17,8 @@ class SettlingError(ValueError):
 @dataclass
 class Preset:
     """The loop bench's starting point: ring tuning (cubic of Hz against ctrl), ctrl, pump current, filter,
-    DTC delay at code 0 and LSB, DTC gain in codes per ring period, channel and the phase step."""
+    DTC delay at code 0 and LSB, DTC gain in codes per ring period, channel and the phase step. ripple,
+    when given, starts C2 apart from C1."""
     tuning: np.ndarray
     control: float
     icp: float
@@ -29,6 +30,7 @@ class Preset:
     frac: int
     step: float
     first_reference: float = 0.0
+    ripple: float = None
 
 
 class FilterState:
@@ -79,6 +81,8 @@ def settle(preset, cycles):
         accumulator = total & 0xFFFF
 
     state = FilterState(preset.filter, preset.control)
+    if preset.ripple is not None:
+        state.ripple = preset.ripple
     feedback = references[0] + preset.step
     state.time = feedback
     errors = []

@@ -50,3 +50,12 @@ def test_truncated_or_garbled_trajectory_fails():
         step_error_pct(np.zeros(5), np.zeros(5), 0.0)
     with pytest.raises(SettlingError):
         settle(preset(), 0)
+
+
+def test_ripple_start_moves_the_first_cycles():
+    lower = preset()
+    lower.ripple = lower.control - 5e-3
+    errors, plain = settle(lower, 10), settle(preset(), 10)
+
+    # ctrl below the preset speeds the ring, so the divider edge comes earlier at once
+    assert errors[1] < plain[1] - 10e-12

@@ -72,10 +72,11 @@ band and icp replace steps 1 to 3, and the bench prints "(logic)" or
 the chosen code, interpolated to the lock point's ctrl. A channel whose band
 cannot reach N fref inside the window fails the bench.
 
-As an example at tt (ring bench curves), N = 23 keeps band 5 with counts
-515 and 454, so D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6.
-The loop locks at 0.304 V where kf is -1.68 /V, 7% above the measured 1.57
-/V, and the product comes to 0.093 V, a bandwidth of 5.4 MHz.
+As an example at tt, N = 23 keeps band 5 with counts 515 and 454, so
+D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6. The loop locks at
+0.304 V where kf is -1.68 /V, 7% above the measured 1.57 /V. With the pump
+bench's 18.9 uA at code 6 the product comes to 0.096 V, a bandwidth of
+5.56 MHz with 59.4 degrees of margin.
 
 Noise
 -----

@@ -68,17 +68,20 @@ def bits(prefix, value, count, vdd):
 
 
 def deck(vdd, title, icp, vstep, reference, injected, control):
-    """Bias block loaded as in the IP: the vco's diode at ivco and the pump's reference at ibias, preset held."""
+    """Bias block loaded as in the IP: the vco's diode at ivco and the pump's reference at ibias.
+
+    The pump's output is held at vdd/2 by a source. With preset holding it
+    at vmid through the filter, no operating point was found at ff."""
     lines = [f"* {title}", spice.preamble(),
              f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
              bits("icp", icp, 4, vdd), bits("vstep", vstep, 1, vdd).replace("vstep0", "vstep"),
-             bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 1, 1, vdd).replace("preset0", "preset"),
+             bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 0, 1, vdd).replace("preset0", "preset"),
              reference,
              "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
              "Vring ivco ivcoload 0 ac 1", diode_line(), "Iprobe ivco vss 0",
              "Vpump ibias pumpload 0 ac 1", "Hpump pumpsense 0 Vpump 1",
              "Xcp vss vdd vss vdd pumpload preset vmid ctrl vdd vss cp",
-             "Xlf ctrl vss lf",
+             f"Vctrl ctrl vss {vdd / 2:g}",
              *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrl", "pumpload", "ivcoload"))]
     if injected:
         lines.append(f"Iinject vdd xbias.x {injected:.9e}")

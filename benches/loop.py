@@ -227,7 +227,7 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
     nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
     nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
-    probes = [f"v({node})" for node in nodes]
+    probes = [f"v({node})" for node in nodes] + ["i(vmirror)"]
     stop = BIAS_SETTLE + REF_START - phase
     deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
             control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
@@ -235,15 +235,20 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
             control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
             "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-            ring_mirror(),
+            ring_mirror().replace("Nmirror ivco ivco", "Nmirror mirrored mirrored"), "Vmirror mirrored ivco 0",
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
             "Cpump pump vss 4p",
             ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run("\n".join(deck), name, minutes=20)
     t, columns = waves(name, probes)
     state = {node: float(column[-1]) for node, column in zip(nodes, columns)}
-    gate = columns[nodes.index("xbias.gate")]
-    state["ivco"] = bias_model.settled_ivco(vdd, float(np.mean(gate[t > t[-1] - 16 * PERIOD])), icp_code)
+
+    # Nivco's mean current is the diode's less what charged the capacitor over the window
+    window = t > t[-1] - 16 * PERIOD
+    ivco, mirrored = columns[nodes.index("ivco")][window], columns[-1][window]
+    charging = bias_model.RING_FILTER * spice.corner()["cap_scale"] * (ivco[-1] - ivco[0]) / (t[window][-1] - t[window][0])
+    current = float(np.trapezoid(mirrored, t[window]) / (t[window][-1] - t[window][0])) - charging
+    state["ivco"] = bias_model.settled_ivco(vdd, current, icp_code)
     return state
 
 

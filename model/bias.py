@@ -19,6 +19,7 @@ EDGE = 60e-12
 CLOCKED_STOP = 400e-9
 CLOCKED_READ = 100e-9
 SWITCHED_CAPACITANCE = 133e-15
+RING_FILTER = 100e-12
 MATCH = 1e-5
 PROBE_STEP = 0.005
 
@@ -114,8 +115,9 @@ def held_deck(vdd, icp, vstep, injected, control):
     return deck(vdd, "bias held", icp, vstep, reference, injected, control)
 
 
-def operating_point(vdd, icp, vstep, gate):
-    """The injected current that puts the held block's gate where the clocked run had it (secant steps)."""
+def operating_point(vdd, icp, vstep, gate=None, ring=None):
+    """The injected current that puts the held block's gate where the clocked run had it, or its ring
+    current at ring (secant steps); with the ring current and ivco there."""
     corner = spice.corner()
     guesses = [SWITCHED_CAPACITANCE * corner["cap_scale"] * vdd * FREF]
     guesses.append(guesses[0] * 1.05)
@@ -124,25 +126,30 @@ def operating_point(vdd, icp, vstep, gate):
         current = guesses[-1] if step >= 2 else guesses[step]
         log = spice.run(held_deck(vdd, icp, vstep, current, ["op", "print v(xbias.gate) i(vring) v(ivco)"]),
                         "bias_held_op", minutes=5)
-        readings.append((current, value(log, "v(xbias.gate)")))
-        if abs(readings[-1][1] - gate) < MATCH:
+        if gate is not None:
+            reading, wanted, tolerance = value(log, "v(xbias.gate)"), gate, MATCH
+        else:
+            reading, wanted, tolerance = abs(value(log, "i(vring)")), ring, ring * MATCH
+        readings.append((current, reading))
+        if abs(reading - wanted) < tolerance:
             return current, abs(value(log, "i(vring)")), value(log, "v(ivco)")
         if len(readings) >= 2:
             (first, low), (second, high) = readings[-2:]
             if high == low:
                 break
-            guesses.append(second + (gate - high) * (second - first) / (high - low))
-    raise spice.SimulationFailed(f"no injected current puts the gate at {gate:.5f} V (last {readings[-1]})")
+            guesses.append(second + (wanted - high) * (second - first) / (high - low))
+    raise spice.SimulationFailed(f"no injected current matches {wanted:.6g} (last {readings[-1]})")
 
 
-def settled_ivco(vdd, gate, icp=8, vstep=0):
-    """ivco once the 100 pF at it has settled, for a given mean of the ring loop's gate.
+def settled_ivco(vdd, current, icp=8, vstep=0):
+    """ivco once the 100 pF at it has settled, for a given mean of Nivco's current.
 
     A clocked run from the operating point leaves ivco far from settled,
     because Nivco charges the capacitor at 50 uA, so runs that start from a
-    settled bias take ivco from here.
+    settled bias take ivco from here. The mean current, not the mean of the
+    loop's gate, sets it, because the gate's ripple raises Nivco's mean.
     """
-    return operating_point(vdd, icp, vstep, gate)[2]
+    return operating_point(vdd, icp, vstep, ring=current)[2]
 
 
 def noise(icp=8, vstep=0):

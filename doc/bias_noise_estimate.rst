@@ -1,135 +1,166 @@
-Bias noise on the ring's fixed current
-======================================
+Bias noise on the ring's fixed current and the pump reference
+=============================================================
 
 The ring takes most of its current through the 6400-fin header Nf, which
 mirrors ivco from the bias block. ivco is made by the switched-capacitor
-reference (C V fref into x, held by the loop amplifier at vdd/2 through
-Nsink), then copied twice over by Nivco, whose gate sits behind the three RC
-sections of the ripple filter. Any noise on that current moves the ring's
-frequency, and the loop removes it only below its 5 MHz bandwidth. Review
-case S3 put this at about 3.7 ps rms, from one 100 uA device at gm/ID =
-10/V. This note is an estimate from simulated sensitivities and device
-noise, at ss, and it finds the real figure about ten times larger, set by
-the ripple filter's own resistors.
+reference (C V fref into x, held at vdd/2 by the loop amplifier through
+Nsink) and copied twice over by Nivco, whose gate is the loop's own gate.
+The only filter is 100 pF from ivco to vdd. Against the vco's diode (0.85 mS
+at tt) it puts the noise corner near 1.3 MHz, well under the loop's 5 MHz,
+and it filters the noise of Nivco and Nsink, which a gate filter could not.
+The filter has no resistor of its own. The earlier three-section RC filter
+at Nivco's gate put an estimated 33 ps rms at ss on the output, almost all
+of it from its 360 kOhm last section.
 
-How it was run
---------------
+The pump's reference ibias is vdd/2 over Rsense, scaled by icp[3:0] in two
+stages of switched mirror legs. The pump passes its noise to ctrl only while
+it is on, for about the detector's reset pulse in each reference cycle.
 
-tools/bias_noise.py writes its decks and results under build/bias_noise and
-takes about 2.5 minutes on one core. Every step is at ss (0.665 V, 125 C,
-res_scale and cap_scale 1.2) on the schematic of circuits/bias.sp.
+All figures here are estimates from simulated sensitivities and device
+noise, on the schematic of circuits/bias.sp.
 
-1. A 400 ns transient with ref running at 250 MHz gives the settled ivco,
-   56.49 uA into the vco's ivco diode (Nd, copied from circuits/vco.sp), with
-   x at 0.3233 V.
-2. For .noise the SC phase is held, with ref tied high, so phase2 is on
-   (plate B shares with x, plate A charges from vdd). A DC current into x
-   stands in for the capacitors' mean current. It is scaled until the
-   operating point matches the clocked run (28.17 uA into x, 56.49 uA at
-   ivco, x at 0.3234 V).
-3. .noise from 10 kHz to 100 MHz gives the current in a 0 V source in
-   series with Nd, read through a unit CCVS. The default matrix solver is
-   used, because KLU breaks .noise.
-4. The ring's sensitivity comes from model/ring.py at ss, run once with
-   ivco at 50 uA x cap_scale and once 1% higher, at the two points nearest
-   4.5 GHz at each end of the control window.
-5. The relative noise is turned into fractional frequency noise
-   S_y = s^2 S_i/I^2 and phase noise L(f) = S_y f0^2 / (2 f^2) at
-   f0 = 4.5 GHz. The loop is modelled as a second-order Butterworth
-   high-pass at 5 MHz, |H|^2 = f^4 / (f^4 + 5 MHz^4), and the jitter is
-   sigma^2 = 2 integral(L |H|^2 df) / (2 pi f0)^2 from 10 kHz to 125 MHz.
-   Above 100 MHz the last simulated density is held, which overstates it a
-   little.
+How it is run
+-------------
+
+``python3 tools/bias_noise.py CORNER`` writes its decks and results under
+build/bias_noise/CORNER and takes about 4 CPU minutes. The noise itself
+comes from ``model.bias.noise()``, which the model bench calls at the corner
+that signoff sets.
+
+1. A 400 ns transient with ref running at 250 MHz (through 100 Ohm, 60 ps
+   edges) gives the mean of the ring loop's gate over its last 100 ns. The
+   block is loaded by the vco's diode at ivco and by the pump at ibias, at
+   icp 8.
+2. For .noise the switched capacitors are held, with ref high, and a DC
+   current into x stands in for their mean. It is scaled until the gate sits
+   where the clocked run had it.
+3. .noise from 10 kHz to 100 MHz gives the voltage at ivco, which is
+   referred to a current through the diode's gm (from a 0.5% current step),
+   and the current into the pump's reference. The vco's diode share is taken
+   out of the ivco line, because the ring's own noise carries it.
+4. The ring's sensitivity (df/f)/(dI/I) comes from model/ring.py, with ivco
+   1% above its nominal 50 uA, at the bottom and top of the window near the
+   lowest band's 4.5 GHz point. The larger of the two is used.
+5. The ivco line is sigma^2 = 2 integral(L |H|^2 df) / (2 pi f0)^2 from
+   10 kHz to 125 MHz, with L = s^2 S_i/I^2 f0^2 / (2 f^2), f0 = 4.5 GHz and
+   a second-order Butterworth high-pass at 5 MHz for the loop. The ibias
+   line takes the pump's noise as a phase of 2 pi sqrt(d S_i/I^2) at the
+   input, low-passed by the loop, which gives
+   sigma^2 = d integral(S_i/I^2 |H_lp|^2 df) / fref^2 with the duty cycle
+   d = 56 ps x 250 MHz (the reset pulse at tt, used at every corner).
 
 Results
 -------
 
-.. list-table:: Relative current noise at ivco (bias .noise, ss)
+.. list-table:: Relative current noise S_i/I^2 in 1/Hz (bias .noise, icp 8)
    :header-rows: 1
 
    * - offset
-     - S_i/I^2 (1/Hz)
+     - ivco tt
+     - ivco ss
+     - ivco ff
+     - ibias tt
+     - ibias ss
+     - ibias ff
    * - 10 kHz
-     - 2.5e-12
+     - 6.7e-13
+     - 7.9e-13
+     - 5.0e-13
+     - 5.9e-13
+     - 7.7e-13
+     - 4.2e-13
    * - 100 kHz
-     - 1.9e-12
-   * - 1 MHz
-     - 1.8e-12
-   * - 5 MHz
-     - 1.4e-12
-   * - 10 MHz
-     - 9.1e-13
-   * - 30 MHz
+     - 7.7e-14
+     - 8.8e-14
+     - 6.4e-14
+     - 2.0e-13
      - 2.6e-13
+     - 1.4e-13
+   * - 1 MHz
+     - 1.2e-14
+     - 8.4e-15
+     - 1.6e-14
+     - 1.6e-13
+     - 2.1e-13
+     - 1.1e-13
+   * - 5 MHz
+     - 1.3e-15
+     - 6.5e-16
+     - 2.6e-15
+     - 1.5e-13
+     - 1.9e-13
+     - 1.1e-13
+   * - 10 MHz
+     - 5.1e-16
+     - 2.6e-16
+     - 1.0e-15
+     - 1.5e-13
+     - 1.9e-13
+     - 1.1e-13
+   * - 30 MHz
+     - 1.3e-16
+     - 4.0e-17
+     - 3.0e-16
+     - 1.4e-13
+     - 1.8e-13
+     - 1.1e-13
    * - 100 MHz
-     - 4.0e-14
+     - 1.2e-17
+     - 3.1e-18
+     - 5.2e-17
+     - 1.4e-13
+     - 1.6e-13
+     - 1.1e-13
 
-.. list-table:: Ring sensitivity (model/ring.py, ss, 1% step of ivco)
+.. list-table:: Jitter lines, 10 kHz to 125 MHz, 5 MHz loop (estimate)
    :header-rows: 1
 
-   * - band
-     - ctrl (V)
-     - frequency (GHz)
-     - (df/f) / (dI/I)
-   * - 1
-     - 0.25
-     - 4.536
-     - 0.320
-   * - 4
-     - 0.42
-     - 4.549
-     - 0.458
+   * - corner
+     - ivco (uA)
+     - sensitivity used
+     - ivco line (ps)
+     - ibias (uA)
+     - ibias line (ps)
+   * - tt
+     - 49.6
+     - 0.634 (band 0, 0.42 V, 4.16 GHz)
+     - 1.49
+     - 6.25
+     - 0.44
+   * - ss
+     - 56.9
+     - 0.458 (band 4, 0.42 V, 4.30 GHz)
+     - 0.78
+     - 5.02
+     - 0.50
+   * - ff
+     - 40.8
+     - 0.661 (band 0, 0.42 V, 4.43 GHz)
+     - 2.15
+     - 8.20
+     - 0.38
 
-.. list-table:: Integrated jitter, 10 kHz to 125 MHz, 5 MHz loop (estimate)
-   :header-rows: 1
+At ss the ivco line now fits its 0.8 ps budget. At tt and ff it does not.
+At 2 MHz the largest sources on ivco are the channel noise of Nsink and of
+Nivco, both at about 50 uA with gm/ID near 18, ahead of the reference
+divider's resistors. At ff the capacitor is 80 pF, so the corner moves up,
+the current falls to 41 uA and the ring's sensitivity at the top of the
+window is 0.66. Source degeneration of Nsink and Nivco (2 and 1 kOhm, 50 mV)
+lowered the ss line from 0.83 to 0.74 ps with the diode's share still in
+(hand run of model.bias.noise on a copy of the block), so it alone does not
+close the gap. A larger capacitor would, but it
+lengthens the start of the ring current, which is already 1.1% short of its
+final value 1 us after the block starts (benches/bias_settle.sp, tt).
 
-   * - source
-     - rms jitter (ps)
-   * - whole bias block, s = 0.458 (ctrl 0.42 V)
-     - 33.2
-   * - whole bias block, s = 0.320 (ctrl 0.25 V)
-     - 23.2
-   * - Rripple3 alone
-     - 28.6
-   * - Rripple2 alone
-     - 14.2
-   * - Rripple1 alone
-     - 7.4
-   * - Nmirroroff (off-state leakage) alone
-     - 3.5
-   * - Nivco alone
-     - 2.0
-   * - Nsink alone
-     - 2.0
-   * - S3's inputs (2.2e-15 /Hz, s = 0.8) through the same integral
-     - 2.8
+What is left out
+----------------
 
-The relative noise is about 800 times S3's figure. The ripple filter keeps
-the amplifier's and Nsink's noise away from Nivco, as intended, but its own
-resistors (360 kOhm in the last section at ss) sit right at Nivco's gate.
-Their thermal noise is flat at about 89 nV/rtHz up to the filter's corner
-near 10 MHz, which is the kT/C of the last capacitor and Nivco's gate,
-roughly 0.5 mV rms. At Nivco's gm/ID of about 12.5/V that is 0.6% rms on ivco, and most of
-it lies above the loop bandwidth. The ring's sensitivity is lower than S3
-assumed (0.32 to 0.46 rather than 0.8), but that does not make up for it.
-The jitter limit for the whole PLL is 5 ps, so this needs a change in the
-bias block. The filter's noise above its corner falls as 1/(R C^2), so a
-much larger final capacitor with the corner well below 5 MHz would be the
-first thing to try.
-
-What was left out
------------------
-
-- The switched capacitors' own sampled noise. .noise sees the held phase
-  only, and the injected current is noiseless. A hand figure for the kT/C
-  of the 160 fF plates, two samples for each of the 500 M packets a second,
-  gives about 2e-15 /Hz relative, a thousandth of the filter's noise, and
-  the loop amplifier and the 1 pF hold capacitor filter it further.
-- Noise of the ring's own devices (Nd, Nf, Nc and the stages), and the pole
-  of Nf's 1 pF gate against Nd (near 240 MHz), which would lower the top of
-  the band a little.
-- The sensitivity was taken at the ring bench's ivco of 60 uA at ss, while
-  the bias block delivers 56.5 uA there.
+- The switched capacitors' own sampled noise, since .noise sees the held
+  phase and the injected current is noiseless. A hand figure for the kT/C of
+  the 160 fF plates gives about 2e-15 /Hz relative before the loop amplifier
+  and the capacitor filter it.
+- The gate ripple's effect on the noise, and the cyclostationary nature of
+  the pump's noise beyond its duty cycle.
 - Flicker noise uses the BSIM-CMG defaults, because the ASAP7 cards give no
-  noise parameters. It matters little here, since the loop removes it.
-- Other corners, and the loop's own peaking near its bandwidth.
+  noise parameters.
+- The pump's own devices, which its bench does not run through .noise yet.

@@ -120,6 +120,9 @@ Known limits
   is still 1.1% short of its final value 1 us after the bias block starts
   from its operating point (benches/bias_settle.sp at tt, schematic). The
   sequencer's bias wait is 256 reference cycles (1.02 us).
+* The bias block's noise on the ring current gives an estimated 1.49 ps
+  rms at tt, 0.78 ps at ss and 2.15 ps at ff after a 5 MHz loop (bias noise
+  estimate), against its 0.8 ps share of the jitter budget.
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
   high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff

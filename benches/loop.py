@@ -221,8 +221,8 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
     14 ns through the bias block. ivco's 100 pF would take a microsecond
-    from the operating point, so ivco is set where the mean of the ring
-    loop's gate over the last periods puts it.
+    from the operating point, so ivco is set where Nivco's mean current over
+    the last periods puts it.
     """
     blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
     nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
@@ -245,9 +245,10 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
 
     # Nivco's mean current is the diode's less what charged the capacitor over the window
     window = t > t[-1] - 16 * PERIOD
+    span = t[window][-1] - t[window][0]
     ivco, mirrored = columns[nodes.index("ivco")][window], columns[-1][window]
-    charging = bias_model.RING_FILTER * spice.corner()["cap_scale"] * (ivco[-1] - ivco[0]) / (t[window][-1] - t[window][0])
-    current = float(np.trapezoid(mirrored, t[window]) / (t[window][-1] - t[window][0])) - charging
+    charging = bias_model.RING_FILTER * spice.corner()["cap_scale"] * (ivco[-1] - ivco[0]) / span
+    current = float(np.trapezoid(mirrored, t[window]) / span) - charging
     state["ivco"] = bias_model.settled_ivco(vdd, current, icp_code)
     return state
 

@@ -65,6 +65,10 @@ FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)
 icp_code = 8
 
+# The bias run starts ivco near the vco diode's drop at 50 uA, so that Nivco's mean current over the run is read
+# near its settled drain voltage
+IVCO_DROP = 0.32
+
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
 # so p written just after a divider edge sets the cycle that ends at the next
@@ -237,7 +241,7 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
             "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
             ring_mirror().replace("Nmirror ivco ivco", "Nmirror mirrored mirrored"), "Vmirror mirrored ivco 0",
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
-            "Cpump pump vss 4p",
+            "Cpump pump vss 4p", f".ic v(ivco)={vdd - IVCO_DROP:.4f}",
             ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run("\n".join(deck), name, minutes=20)
     t, columns = waves(name, probes)

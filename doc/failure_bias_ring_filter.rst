@@ -13,5 +13,9 @@ The filter is now 100 pF from ivco to vdd. With the vco's diode (0.85 mS at
 tt) it puts the noise corner near 1.3 MHz, and it filters Nivco's and Nsink's
 own noise as well as the amplifier's. The gate of Nivco is driven directly, since
 at 2 MHz even a 20 kOhm gate resistor was the largest source on ivco.
-Charging 100 pF at 50 uA takes about 0.6 us, so the loop bench sets ivco from
-the mean of the ring loop's gate instead of waiting for it.
+Charging 100 pF at 50 uA takes about 0.6 us, so the loop bench starts its
+bias run with ivco near its settled level and then sets ivco where Nivco's
+mean current over the run puts it, instead of waiting. Setting it from the
+mean of the ring loop's gate left Nivco's current 2% low, because the gate's
+ripple raises the mean current, and the ring then sped up by 0.15% within the
+ten cycles on transistors (loop bench at tt, schematic).

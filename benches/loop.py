@@ -78,6 +78,10 @@ FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)
 icp_code = 8
 
+# The bias run starts ivco near the vco diode's drop at 50 uA, so that Nivco's mean current over the run is read
+# near its settled drain voltage
+IVCO_DROP = 0.32
+
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
 # so p written just after a divider edge sets the cycle that ends at the next
@@ -234,13 +238,13 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
     14 ns through the bias block. ivco's 100 pF would take a microsecond
-    from the operating point, so ivco is set where the mean of the ring
-    loop's gate over the last periods puts it.
+    from the operating point, so ivco is set where Nivco's mean current over
+    the last periods puts it.
     """
     blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
     nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
     nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
-    probes = [f"v({node})" for node in nodes]
+    probes = [f"v({node})" for node in nodes] + ["i(vmirror)"]
     stop = BIAS_SETTLE + REF_START - phase
     deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
             control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
@@ -248,15 +252,21 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
             control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
             "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-            ring_mirror(),
+            ring_mirror().replace("Nmirror ivco ivco", "Nmirror mirrored mirrored"), "Vmirror mirrored ivco 0",
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
-            "Cpump pump vss 4p",
+            "Cpump pump vss 4p", f".ic v(ivco)={vdd - IVCO_DROP:.4f}",
             ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run("\n".join(deck), name, minutes=20)
     t, columns = waves(name, probes)
     state = {node: float(column[-1]) for node, column in zip(nodes, columns)}
-    gate = columns[nodes.index("xbias.gate")]
-    state["ivco"] = bias_model.settled_ivco(vdd, float(np.mean(gate[t > t[-1] - 16 * PERIOD])), icp_code)
+
+    # Nivco's mean current is the diode's less what charged the capacitor over the window
+    window = t > t[-1] - 16 * PERIOD
+    span = t[window][-1] - t[window][0]
+    ivco, mirrored = columns[nodes.index("ivco")][window], columns[-1][window]
+    charging = bias_model.RING_FILTER * spice.corner()["cap_scale"] * (ivco[-1] - ivco[0]) / span
+    current = float(np.trapezoid(mirrored, t[window]) / span) - charging
+    state["ivco"] = bias_model.settled_ivco(vdd, current, icp_code)
     return state
 
 

@@ -19,6 +19,7 @@ EDGE = 60e-12
 CLOCKED_STOP = 400e-9
 CLOCKED_READ = 100e-9
 SWITCHED_CAPACITANCE = 133e-15
+RING_FILTER = 100e-12
 MATCH = 1e-5
 PROBE_STEP = 0.005
 
@@ -68,17 +69,20 @@ def bits(prefix, value, count, vdd):
 
 
 def deck(vdd, title, icp, vstep, reference, injected, control):
-    """Bias block loaded as in the IP: the vco's diode at ivco and the pump's reference at ibias, preset held."""
+    """Bias block loaded as in the IP: the vco's diode at ivco and the pump's reference at ibias.
+
+    The pump's output is held at vdd/2 by a source. With preset holding it
+    at vmid through the filter, no operating point was found at ff."""
     lines = [f"* {title}", spice.preamble(),
              f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
              bits("icp", icp, 4, vdd), bits("vstep", vstep, 1, vdd).replace("vstep0", "vstep"),
-             bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 1, 1, vdd).replace("preset0", "preset"),
+             bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 0, 1, vdd).replace("preset0", "preset"),
              reference,
              "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
              "Vring ivco ivcoload 0 ac 1", diode_line(), "Iprobe ivco vss 0",
              "Vpump ibias pumpload 0 ac 1", "Hpump pumpsense 0 Vpump 1",
              "Xcp vss vdd vss vdd pumpload preset vmid ctrl vdd vss cp",
-             "Xlf ctrl vss lf",
+             f"Vctrl ctrl vss {vdd / 2:g}",
              *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrl", "pumpload", "ivcoload"))]
     if injected:
         lines.append(f"Iinject vdd xbias.x {injected:.9e}")
@@ -111,8 +115,9 @@ def held_deck(vdd, icp, vstep, injected, control):
     return deck(vdd, "bias held", icp, vstep, reference, injected, control)
 
 
-def operating_point(vdd, icp, vstep, gate):
-    """The injected current that puts the held block's gate where the clocked run had it (secant steps)."""
+def operating_point(vdd, icp, vstep, gate=None, ring=None):
+    """The injected current that puts the held block's gate where the clocked run had it, or its ring
+    current at ring (secant steps); with the ring current and ivco there."""
     corner = spice.corner()
     guesses = [SWITCHED_CAPACITANCE * corner["cap_scale"] * vdd * FREF]
     guesses.append(guesses[0] * 1.05)
@@ -121,25 +126,30 @@ def operating_point(vdd, icp, vstep, gate):
         current = guesses[-1] if step >= 2 else guesses[step]
         log = spice.run(held_deck(vdd, icp, vstep, current, ["op", "print v(xbias.gate) i(vring) v(ivco)"]),
                         "bias_held_op", minutes=5)
-        readings.append((current, value(log, "v(xbias.gate)")))
-        if abs(readings[-1][1] - gate) < MATCH:
+        if gate is not None:
+            reading, wanted, tolerance = value(log, "v(xbias.gate)"), gate, MATCH
+        else:
+            reading, wanted, tolerance = abs(value(log, "i(vring)")), ring, ring * MATCH
+        readings.append((current, reading))
+        if abs(reading - wanted) < tolerance:
             return current, abs(value(log, "i(vring)")), value(log, "v(ivco)")
         if len(readings) >= 2:
             (first, low), (second, high) = readings[-2:]
             if high == low:
                 break
-            guesses.append(second + (gate - high) * (second - first) / (high - low))
-    raise spice.SimulationFailed(f"no injected current puts the gate at {gate:.5f} V (last {readings[-1]})")
+            guesses.append(second + (wanted - high) * (second - first) / (high - low))
+    raise spice.SimulationFailed(f"no injected current matches {wanted:.6g} (last {readings[-1]})")
 
 
-def settled_ivco(vdd, gate, icp=8, vstep=0):
-    """ivco once the 100 pF at it has settled, for a given mean of the ring loop's gate.
+def settled_ivco(vdd, current, icp=8, vstep=0):
+    """ivco once the 100 pF at it has settled, for a given mean of Nivco's current.
 
     A clocked run from the operating point leaves ivco far from settled,
     because Nivco charges the capacitor at 50 uA, so runs that start from a
-    settled bias take ivco from here.
+    settled bias take ivco from here. The mean current, not the mean of the
+    loop's gate, sets it, because the gate's ripple raises Nivco's mean.
     """
-    return operating_point(vdd, icp, vstep, gate)[2]
+    return operating_point(vdd, icp, vstep, ring=current)[2]
 
 
 def noise(icp=8, vstep=0):

@@ -83,40 +83,60 @@ The model bench (`benches/model.py`) measures the blocks at its own corner
 and runs the loop model over every integer channel N = 18 to 28 (equations
 and method in `doc/model.rst`). Its inputs are the ring sweep of
 `model/ring.py` (ideal 50 uA x cap_scale ivco), the ring noise estimate,
-the detector, the DTC over three mismatch seeds, the pump currents of the
-pump bench and the bias block's .noise. Lock time, LMS, spur and monitor
-come from one cold start at N = 23 + 19661/65536 with 200 us of LMS in the
-edge-by-edge loop with the logic under cocotb. Bandwidth and phase margin
-use the band and icp that the logic chose in each channel's own cold start.
-Every row below is from `signoff sim signoff/portem.toml model --corner C`
-on the code of this landing. Rows marked estimate come from simulated
-sensitivities and device noise.
+the detector, the DTC over three mismatch seeds, the pump bench's currents
+and the bias block's .noise. Lock time, LMS, spur and monitor come from one
+cold start at N = 23 + 19661/65536 with 200 us of LMS in the edge-by-edge
+loop with the logic under cocotb. Bandwidth and phase margin use the band
+and icp that the logic chose in each channel's own cold start. Every figure
+below is from `signoff sim signoff/portem.toml model --corner C` on the code
+of this landing. Rows marked estimate come from simulated sensitivities and
+device noise.
 
 | row (limit) | tt | ss | ff | kind |
 |---|---|---|---|---|
-| jitter, worst channel (at most 5 ps) | 5.67 ps | 3.53 ps | FF_JITTER | model, estimate |
-| bandwidth_low (at least 3.5 MHz) | 5.05 MHz | 4.90 MHz | FF_BWMIN | model |
-| bandwidth_high (at most 7 MHz) | 5.61 MHz | 5.68 MHz | FF_BWMAX | model |
-| phase_margin (at least 50 deg) | 59.1 deg | 58.6 deg | FF_PM | model |
-| fractional_spur (at most -35 dBc) | -55.8 dBc | -54.1 dBc | FF_SPUR | model |
-| lock_time (at most 15 us) | 11.7 us | 32.6 us | FF_LOCK | model |
-| lms_convergence (at most 1%) | 3.39% | 13.5% | FF_LMS | model |
-| monitor_accuracy (at most 0.05%) | 0% | 0% | FF_MON | model |
-| monitor_false_flags (0) | 0 | 0 | FF_FLAGS | model |
-| fom_osc (stretch, -150 dB or better) | -145.3 dB | -148.4 dB | FF_FOMOSC | estimate |
-| fom_pll | -214.5 dB | -218.4 dB | FF_FOMPLL | model, estimate |
+| jitter, worst channel (at most 5 ps) | 5.37 ps | 3.42 ps | 8.73 ps | model, estimate |
+| bandwidth_low (at least 3.5 MHz) | 5.05 MHz | 4.90 MHz | 3.88 MHz | model |
+| bandwidth_high (at most 7 MHz) | 5.61 MHz | 5.68 MHz | 5.84 MHz | model |
+| phase_margin (at least 50 deg) | 59.1 deg | 58.6 deg | 50.4 deg | model |
+| fractional_spur (at most -35 dBc) | -55.8 dBc | -54.1 dBc | -34.0 dBc | model |
+| lock_time (at most 15 us) | 11.7 us | 32.6 us | 11.6 us | model |
+| lms_convergence (at most 1%) | 3.39% | 13.55% | 33.38% | model |
+| monitor_accuracy (at most 0.05%) | 0% | 0% | 0% | model |
+| monitor_false_flags (0) | 0 | 0 | 0 | model |
+| fom_osc (stretch, -150 dB or better) | -145.3 dB | -148.4 dB | -144.8 dB | estimate |
+| fom_pll | -215.0 dB | -218.7 dB | -211.4 dB | model, estimate |
 
-The icp code that the logic chose was 6 on every channel at tt, 13 at ss
-(14 at N = 27) and FF_CODES at ff.
+The logic chose icp 6 on every channel at tt, 13 at ss on every channel
+but N = 27 (14), and 1 on every channel at ff. The product Icp R abs(kf) at
+the lock point lies between 0.086 and 0.097 V at tt, 0.085 and 0.099 V at
+ss, and 0.058 and 0.097 V at ff, where N = 18 locks near the top of the
+window and its gain falls.
 
-The jitter at tt misses its limit. At the worst channel (N = 18) it splits
-into the bias block's ring current 4.51 ps, the ring 3.23 ps, the filter
-resistor 1.15 ps, and 0.17 ps or less from each of the pump, DTC,
-reference path and DTC requantisation. The ring's current sensitivity is
-0.47 to 0.56 (df/f over dI/I) at tt, against 0.32 to 0.36 at ss, which is
-why tt is the worst corner. FoM_PLL takes the ring's supply current at the
-worst channel's lock point and 2.8 mW of budget for the other blocks.
-The LMS misses 1% at every corner, and the cold start at ss takes 32.6 us.
+The jitter misses its limit at tt and ff, and ff is the worst corner. At
+its worst channel (N = 18, band 0 locked at 0.41 V) it splits into the
+ring's fixed current from the bias block 7.65 ps, the ring 3.92 ps, the
+filter resistor 1.47 ps, the pump's reference 0.35 ps, and 0.15 ps or less
+from each of the pump, the DTC, the reference path and the DTC's
+requantisation. The ring's current sensitivity, (df/f) / (dI/I), is 0.39
+to 0.66 at ff, 0.47 to 0.56 at tt and 0.32 to 0.36 at ss. FoM_PLL takes
+the ring's supply current at the worst channel's lock point and 2.8 mW of
+budget for the other blocks. The spur at ff (-34.0 dBc) misses by 1 dB,
+the LMS misses 1% at every corner, and the cold start at ss takes 32.6 us.
+The bench took 11 to 14 CPU minutes a corner on the shared machine, over
+its budget of 10. The ring sweep, the DTC seeds and the bias block's
+clocked run took 4.3, 3.6 and 3.0 of the 13.7 minutes at ss.
+
+The loop bench's step_error_pct compares its settling run with the model's
+edge-by-edge settling (`model/settling.py`) from the same preset and the
+run's first phase error. The loop bench at tt on this landing printed 144%
+with the model started at the preset ctrl. That run's blocks pull ctrl 6 mV
+below the preset within its first 2 ns, so the comparison now starts the
+model from the run's ctrl at the first divider edge. On the same run's saved
+waveforms this gives 21.9% of the 65 ps step (the loop bench was not rerun
+with it). Most of what is left is a static +10 ps that the run settles to
+and the model, with an ideal pump, does not have. Against the settling run
+of the loop bench before the bias ports changed (preset band 7 at 0.340 V),
+the comparison from the run's first error gave 11.2%.
 
 ## Using it
 
@@ -185,7 +205,7 @@ transistors. Every bench prints a line as each ngspice run starts and ends.
 | dtc | 2.9 / 2.9 | 3.3 / 3.3 | 2.5 / 2.5 |
 | mmd | 5.3 / 7.4 | 6.1 / 8.3 | 5.1 / 7.2 |
 | loop | 41.6 / 40.1 | 40.6 / 39.2 | 42.9 / 41.4 |
-| model | 8.8 / 8.8 | 9.1 / 9.1 | FF_WALL / FF_CPU |
+| model | 11.1 / 11.1 | 13.9 / 13.7 | 11.6 / 11.7 |
 
 The three loop runs went side by side while the host took 29% of the
 machine's time away (steal, as top reported it), and CPU minutes here grow

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
-from model import cosim, measure, spice  # noqa: E402
+from model import bias as bias_model, cosim, measure, spice  # noqa: E402
+from model import loop as loop_model, settling  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -23,9 +24,21 @@ FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# Steps of 3 ps and more aborted the settling run at some corner ("timestep
-# too small"); the runs on transistors never did at 2 ps.
-SETTLE_STEP = 2e-12
+# The settling run's step grows to 10 ps between edges. The default chgtol
+# (1e-14 C) is above every charge in these circuits, which left the step at its
+# maximum through every edge, so the run sets 1e-17 C. Its trtol of 4 instead
+# of 7 keeps the step near 2 ps inside the divider guard below.
+SETTLE_STEP = 10e-12
+SETTLE_TRTOL = 4
+SETTLE_CHGTOL = 1e-17
+
+# The error test cannot see a divider edge coming, because the edge source's
+# inverters switch late on a slow input. A guard node that swings only near
+# each divider edge holds the step near 2 ps there, from 40 ps before the edge
+# to 100 ps after it.
+GUARD_PERIOD = 14e-12
+GUARD_HALF_WIDTH = 70e-12
+GUARD_DELAY = 30e-12
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLE = 6
 LEAD = 20e-12
@@ -55,6 +68,19 @@ DTC_WINDOW = 1.2e-9
 
 CONTROL_RESISTANCE = 1e3
 CONTROL_EDGE = 20e-12
+
+# Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
+# as the trim reads it. The bias runs before the fit use icp_code's first value.
+TRIM_TARGET = 0.085
+PUMP_UNIT = 8e-6
+PUMP_STEP = 1.15
+FILTER_R = 3e3
+VMID_LEVELS = (0.30, 0.38)
+icp_code = 8
+
+# The bias run starts ivco near the vco diode's drop at 50 uA, so that Nivco's mean current over the run is read
+# near its settled drain voltage
+IVCO_DROP = 0.32
 
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
@@ -120,7 +146,7 @@ def control_input(name, levels):
             f"C{name} {name} 0 {{cwire}}\n")
 
 
-def logic(vvp):
+def logic(vvp, trtol=7):
     """Co-simulated logic; kit inverters restore its inverted bridge outputs."""
     # A relative path: ngspice lowers the case of sim_args
     lines = [cosim.cards(vvp).replace(str(Path(vvp).resolve()), "./" + Path(vvp).name)]
@@ -128,18 +154,18 @@ def logic(vvp):
     # With XSPICE devices in a deck ngspice cuts trtol from 7 to 1 for the
     # whole deck, which shrinks every analog step; restore it. KLU solves these
     # decks about a fifth faster than the default solver.
-    lines.append(".option xtrtol=7 klu")
+    lines.append(f".option xtrtol={trtol} klu")
     nets = [f"p{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
     for net in nets:
         lines.append(f"xrestore_{net} vss vdd_logic {net[0]}b{net[1:]} {net} {INVERTER}")
     return "\n".join(lines) + "\n"
 
 
-def logic_build(name, frac, band, gain):
+def logic_build(name, frac, band, gain, n_int=N_INT):
     """The logic compiled with these settings, as portem_NAME.vvp in the bench folder.
 
     gain is in DTC codes per ring period."""
-    built = cosim.build(spice.folder() / name, N_INT, frac, band, int(round(gain * 256)), 0)
+    built = cosim.build(spice.folder() / name, n_int, frac, band, int(round(gain * 256)), 0)
     vvp = spice.folder() / f"portem_{name}.vvp"
     vvp.write_bytes(built.read_bytes())
     return vvp
@@ -193,6 +219,16 @@ def waves(name, vectors):
     return spice.read_table(spice.folder() / f"{name}.txt", len(vectors))
 
 
+def bias_inputs(vdd):
+    """vstep held low and the icp code, each through 1 kOhm.
+
+    The code goes in through plain sources rather than kit inverters, whose
+    parasitic nodes would add a hundred lines to every run's listing of its
+    initial solution."""
+    return control_input("vstep", [(0, 0)]) + "".join(
+        control_input(f"icp{bit}", [(0, vdd if icp_code >> bit & 1 else 0)]) for bit in range(4))
+
+
 def bias_state(vdd, phase=REF_START, name="loop_bias"):
     """Reference buffer, bias block and pump settled with the reference running, as node voltages at a time
     whose next rising reference edge comes phase later.
@@ -201,26 +237,37 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     operating point, far longer than the loop's runs, so they start from this.
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
-    14 ns through the bias block.
+    14 ns through the bias block. ivco's 100 pF would take a microsecond
+    from the operating point, so ivco is set where Nivco's mean current over
+    the last periods puts it.
     """
     blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
     nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
     nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
-    probes = [f"v({node})" for node in nodes]
+    probes = [f"v({node})" for node in nodes] + ["i(vmirror)"]
     stop = BIAS_SETTLE + REF_START - phase
     deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
             control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
             control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
-            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]),
+            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
-            "xbias en ref_clk ibias ivco vmid vdd vss bias",
-            ring_mirror(),
+            "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+            ring_mirror().replace("Nmirror ivco ivco", "Nmirror mirrored mirrored"), "Vmirror mirrored ivco 0",
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
-            "Cpump pump vss 4p",
+            "Cpump pump vss 4p", f".ic v(ivco)={vdd - IVCO_DROP:.4f}",
             ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run("\n".join(deck), name, minutes=20)
-    _, columns = waves(name, probes)
-    return {node: float(column[-1]) for node, column in zip(nodes, columns)}
+    t, columns = waves(name, probes)
+    state = {node: float(column[-1]) for node, column in zip(nodes, columns)}
+
+    # Nivco's mean current is the diode's less what charged the capacitor over the window
+    window = t > t[-1] - 16 * PERIOD
+    span = t[window][-1] - t[window][0]
+    ivco, mirrored = columns[nodes.index("ivco")][window], columns[-1][window]
+    charging = bias_model.RING_FILTER * spice.corner()["cap_scale"] * (ivco[-1] - ivco[0]) / span
+    current = float(np.trapezoid(mirrored, t[window]) / span) - charging
+    state["ivco"] = bias_model.settled_ivco(vdd, current, icp_code)
+    return state
 
 
 def ring_netlist(vdd, state, band, control, divider=False):
@@ -237,11 +284,11 @@ def ring_netlist(vdd, state, band, control, divider=False):
         load = ["xdivider vco_out vss vss divider_out divider_modout vdd vss div23_tspc"]
     return "\n".join([
         "* ring fed by the bias block", spice.preamble(), *load,
-        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]),
+        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]), bias_inputs(vdd),
         f"Vctrl ctrl_source 0 {control:.6f}", "Rctrl ctrl_source ctrl 300", "Cctrl ctrl 0 {cwire}",
         static_bits("b", band, 4, vdd),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
-        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
         "xvco ctrl b0 b1 b2 b3 ivco vco_out vdd vss vco",
         "xoutbuf vco_out out vdd vss outbuf",
         "Cload out vss 20f",
@@ -394,6 +441,8 @@ Bphase phase vss V={{{FREF}*time + v(epsilon)}}
 Bwindow window vss V={{0.5*(1+tanh({WINDOW_SHARPNESS}*(cos(6.283185307179586*(v(phase)-{WINDOW_CENTRE})) - {np.cos(2 * np.pi * WINDOW_HALF):.12f})))}}
 Brate vss epsilon I={{(v(frequency) / ({NF:.12f} + v(window)*(v(modulus)-{NF:.12f})/{WINDOW_AREA:.12f}) - {FREF})*1e-9}}
 Cepsilon epsilon vss 1e-9
+Bguard guard vss V={{max(0, 1 - (sin(6.283185307179586*(v(phase)-{GUARD_DELAY * FREF:.6f}))/{np.sin(2 * np.pi * FREF * GUARD_HALF_WIDTH):.6f})^2)^3 * sin(6.283185307179586*time/{GUARD_PERIOD:g})}}
+Cguard guard vss {{10e-15*cap_scale}}
 * A gentle edge, squared by two inverters of our own: a steep B-source edge
 * into a kit cell's parasitic network stalled ngspice's time step.
 Bout raw vss V={{vdd/2*(1+tanh(10*sin(6.283185307179586*v(phase))))}}
@@ -425,19 +474,20 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
     return "\n".join([
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
-        control_input("rst_n", [(0, 0), (1e-9, vdd)]),
-        logic(vvp), edge_source(tuning, epsilon0),
+        control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
+        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
         "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
         "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
         "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
         "xlf ctrl vss lf",
-        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in state.items() if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
+        ".save v(ref_d) v(div_clk) v(ctrl)",
         ".control",
         f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
         "wrdata settle.txt v(ref_d) v(div_clk) v(ctrl)",
@@ -484,8 +534,9 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
         "* loop on transistors", spice.preamble(),
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
-        *(control_input(name, levels) for name, levels in controls.items()),
-        "xip ref_in en preset p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk early out vdd vss portem",
+        *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
+        "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk "
+        "early out vdd vss portem",
         "Cload out vss 20f"])
 
 
@@ -600,25 +651,29 @@ def start_state(state, ring_state, dtc_state):
     return start
 
 
-def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state):
-    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error."""
+def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state, n_int=N_INT):
+    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error.
+
+    n_int is the integer part of the ring's ratio at vmid, which need not be
+    N_INT now that vmid sits at the low level of the trim."""
     start = start_state(state, ring_state, dtc_state)
 
-    # Pre-roll with the divider counting N_INT, then the channel on which the ring locks with ctrl at vmid
+    # Pre-roll with the divider counting n_int, then the channel on which the ring locks with ctrl at vmid
     settled, period_vco, last_edge, segments = preroll(
-        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF))), start, "loop_nodes")
+        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF)), n_int), start, "loop_nodes")
     ratio = PERIOD / period_vco
-    frac = int(round((ratio - N_INT) * 65536))
+    frac = int(round((ratio - n_int) * 65536))
     if not 0 <= frac <= 65535:
         raise spice.SimulationFailed(f"at vmid the ring runs at {ratio:.4f} times the reference, outside "
-                                     f"N = {N_INT} and its fraction")
+                                     f"N = {n_int} and its fraction")
     gain = gain_vco(period_vco)
-    vvp = logic_build("transistor", frac, band, gain)
+    vvp = logic_build("transistor", frac, band, gain, n_int)
+    print(f"ten_cycle_n = {n_int}")
     print(f"ten_cycle_frac = {frac}")
     print(f"preroll_segments = {segments}")
     print(f"preroll_period_ps = {period_vco * 1e12:.3f}")
 
-    plan = ten_cycle_plan(period_vco, last_edge, N_INT, frac, gain, delay0, lsb)
+    plan = ten_cycle_plan(period_vco, last_edge, n_int, frac, gain, delay0, lsb)
     print(f"* ref_d placed on the divider edges within {plan['spread'] * 1e12:.2f} ps", flush=True)
     references = list(plan["references"])
     lead_index = plan["aligned"] + LEAD_CYCLE
@@ -702,12 +757,54 @@ def plot(errors, t, ctrl, corner, folder):
     figure.savefig(Path(folder) / f"loop_settling_{corner}.png")
 
 
+def trim_code(vdd, tuning):
+    """The icp code that the pump trim picks for the fitted ring, its product Icp R abs(kf) in volts, and kf.
+
+    Icp R follows vdd but not res_scale, and the code is the nearest on a
+    geometric scale, as in the logic."""
+    low, high = (level * vdd / 0.7 for level in VMID_LEVELS)
+    f_low, f_high = np.polyval(tuning, [low, high])
+    kf = (f_high - f_low) / ((f_high + f_low) / 2 * (high - low))
+    products = PUMP_UNIT * PUMP_STEP ** np.arange(16) * vdd / 0.7 * FILTER_R * abs(kf)
+    code = int(np.argmin(np.abs(np.log(products / TRIM_TARGET))))
+    return code, float(products[code]), float(kf)
+
+
+def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors, t, ctrl):
+    """The model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
+
+    The model uses the run's fitted ring, the filter at this corner, the nominal
+    pump current and an ideal modulator.
+    """
+    # The run's first error starts the model and serves as the step, because the run's first edges
+    # do not land exactly where the preset planned them (65 to 72 ps at tt against PHASE_STEP).
+    step = float(errors[0])
+
+    # ctrl also starts from the run's own value at the first divider edge. The run's blocks pull ctrl
+    # about 6 mV below the preset within its first 2 ns at tt, which sets the first cycles' frequency.
+    first_divider_edge = REF_START + delay0 + gain * lsb + step
+    preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=icp,
+                             filter=loop_model.Filter.at_corner(bench["res_scale"], bench["cap_scale"]),
+                             delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=step,
+                             first_reference=REF_START, ripple=float(np.interp(first_divider_edge, t, ctrl)))
+    predicted = settling.settle(preset, errors.size)
+    return settling.step_error_pct(predicted, errors, step), predicted
+
+
 def main():
+    global icp_code
     bench = spice.corner()
     vdd = bench["vdd"]
     state = bias_state(vdd)
     print(f"vmid_v = {state['vmid']:.4f}")
     band, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state)
+    code, product, kf = trim_code(vdd, tuning)
+    print(f"trim_kf_per_v = {kf:.4f}")
+    print(f"icp_code = {code}")
+    print(f"loop_gain_v = {product:.4f}")
+    if code != icp_code:
+        icp_code = code
+        state = bias_state(vdd)
     delay0, lsb, dtc_state = dtc_transfer(vdd)
 
     def gain_vco(period):
@@ -725,7 +822,8 @@ def main():
     deck = settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state)
     settle = spice.start(deck, "loop_settle")
     try:
-        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state)
+        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state,
+                            int(vmid_frequency // FREF))
     finally:
         settle.wait(minutes=60)
     print(f"lock_error_transistors_ps = {result['lock_error'] * 1e12:.2f}")
@@ -752,6 +850,12 @@ def main():
     if os.environ.get("PORTEM_PLOTS"):
         plot(errors, t, ctrl, bench["name"], os.environ["PORTEM_PLOTS"])
 
+    # Model against the settling run
+    step_error, _ = model_step_error(bench, tuning, control,
+                                     loop_model.pump_current(icp_code, vdd, bench["res_scale"]),
+                                     gain, delay0, lsb, errors, t, ctrl)
+    print(f"step_error_pct = {step_error:.2f}")
+
     # The ten-cycle run must start in lock, so a phase error beyond the limit fails the bench
     if result["lock_error"] > LOCK_LIMIT:
         raise spice.SimulationFailed(f"the run on transistors left lock: {result['lock_error'] * 1e12:.1f} ps")
@@ -760,6 +864,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed) as error:
+    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed, settling.SettlingError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

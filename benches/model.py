@@ -1,0 +1,342 @@
+"""Model bench: the blocks measured at this corner, then the loop model over every integer channel."""
+
+import math
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+# This file's own folder would come first on the path and shadow the model package with itself
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+
+from model import loop, measure, noise, ring, spice  # noqa: E402
+
+FIGURES = ["jitter_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "spur_dbc", "lock_time_us",
+           "lms_error_pct", "monitor_error_pct", "monitor_false_flags", "fom_osc_db", "fom_pll_db"]
+
+# Power of the blocks other than the ring, from the architecture's power budget (mW): divider, DTC,
+# output buffer, reference buffer with detector, pump and bias, and the logic.
+OTHER_POWER = {"mmd": 1.0, "dtc": 0.3, "outbuf": 0.5, "refbuf_pfd_cp_bias": 0.5, "logic": 0.5}
+
+# Pump noise, when the pump bench gives none: the thermal noise of the up and dn output devices,
+# 4kT gamma gm each, at gm/ID = 10 /V (the kit's tables put the pump's sources near it) and gamma = 1.
+PUMP_GM_OVER_ID = 10.0
+
+# The DTC's and reference path's own jitter is estimated from the ring's, as an inverter chain
+# of the same technology: sigma^2 = c tau for a delay tau, with c = L(df) df^2 / f0^2 from the
+# ring at 1 MHz. We take four times that variance, because their capacitor-loaded stages have
+# slower edges than the ring's.
+CHAIN_NOISE_FACTOR = 4.0
+
+BIAS_NOISE_CODE = 8
+
+# Each channel's cold start runs long enough to lock (about 11.8 us at every corner), since only its band
+# and icp are kept
+CHANNEL_RUN = 15e-6
+
+# The ivco step that gives the ring's current sensitivity
+IVCO_STEP = 0.05
+
+
+class Missing(RuntimeError):
+    pass
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return spice.cpu_minutes() + (own.ru_utime + own.ru_stime) / 60
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def ring_tuning():
+    """Every band over the window from model/ring.py, with its ideal 50 uA x cap_scale ivco."""
+    controls = np.linspace(*ring.WINDOW, ring.POINTS)
+    frequency, current = ring.sweep(ring.BANDS, controls)
+    return controls, frequency, current
+
+
+def current_sensitivity(controls, frequency, points):
+    """(df/f) / (dI/I) of the ring at (band, control index) points, from one sweep of model/ring.py with ivco
+    raised by IVCO_STEP against the tuning sweep's own readings."""
+    bands = sorted({band for band, _ in points})
+    columns = sorted({column for _, column in points})
+    nominal = ring.IVCO
+    try:
+        ring.IVCO = nominal * (1 + IVCO_STEP)
+        raised = ring.sweep(bands, [controls[column] for column in columns])[0]
+    finally:
+        ring.IVCO = nominal
+    return [(raised[bands.index(band), columns.index(column)] / frequency[band][column] - 1) / IVCO_STEP
+            for band, column in points]
+
+
+def blocks(bench, curves, attempt):
+    """Detector, pump, bias, DTC and ring noise at this corner, then the edge model fed by them."""
+    measured = {}
+    attempt("ring_noise", lambda: measured.update(ring_noise_estimate()))
+    attempt("detector", lambda: measured.update(detector()))
+    attempt("pump", lambda: measured.update(pump(bench)))
+    attempt("dtc", lambda: measured.update(dtc_spread()))
+    attempt("edge model", lambda: measured.update(edge_model(bench, curves, measured)))
+    return measured
+
+
+def ring_noise_estimate():
+    """The free-running ring's L(f) and FoM_osc from charge kicks and .noise (estimate)."""
+    from model import ring_noise
+
+    estimate = ring_noise.estimate()
+    fom = estimate.fom_osc() if callable(estimate.fom_osc) else estimate.fom_osc
+    report("ring_noise_carrier_ghz", estimate.f0 / 1e9)
+    report("ring_noise_power_mw", estimate.power * 1e3, 3)
+    report("ring_l_1mhz_dbc", float(estimate.dbc(np.array([1e6]))[0]), 2)
+    return {"ring_noise": {"ssb_db": estimate.dbc, "carrier": estimate.f0}, "fom_osc_db": float(fom)}
+
+
+def detector():
+    """Reset pulse, dead zone and sampler offset of the pfd cell loaded by the pump's inputs."""
+    from model import pfd
+
+    result = pfd.characterise()
+    for name, value in pfd.summary(result).items():
+        if isinstance(value, (int, float)):
+            report(f"pfd_{name}", float(value), 3)
+    return {"reset_pulse": result["reset_pulse"], "dead_zone": result["dead_zone"],
+            "sampler_offset": result["sampler_offset"], "pump_duty": result["reset_pulse"] * loop.FREF,
+            "loop_delay": result["reset_pulse"]}
+
+
+def dtc_spread():
+    """DTC delay against code over mismatch seeds; the seed with the largest fundamental feeds the model."""
+    from model import dtc_mismatch
+
+    result = dtc_mismatch.over_seeds()
+    for name, value in dtc_mismatch.summary(result).items():
+        if isinstance(value, (int, float)):
+            report(f"dtc_{name}", float(value), 3)
+    seed = next(entry for entry in result["seeds"] if entry["seed"] == result["worst_seed"])
+    table = np.asarray(seed["transfer"], dtype=float)
+    lsb = float(table[-1] / 255)
+    return {"dtc_table": [float(value) for value in table], "dtc_delay0": float(seed["delay0"]),
+            "dtc_delays": {"lsb": lsb, "reference_delay": float(seed["delay0"]),
+                           "mean_code_delay": float(table[-1]) / 2}}
+
+
+def pump(bench):
+    """Pump current against icp code and output voltage and its up/dn mismatch, from the pump bench's functions."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("cp_bench", ROOT / "benches" / "cp.py")
+    cp_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cp_bench)
+    currents = cp_bench.pump_currents()
+    mean = currents.mean()
+    voltages = np.asarray(currents.voltages, dtype=float)
+    nominal = np.array([loop.pump_current(code, bench["vdd"], bench["res_scale"]) for code in currents.codes])
+    middle = currents.at(cp_bench.MIDDLE)
+    mismatch = currents.mismatch()
+    report("pump_scale", float(np.mean(middle / nominal)))
+    report("pump_mismatch_max_pct", float(np.max(np.abs(mismatch)) * 100), 3)
+
+    def current(code, control):
+        return float(np.interp(control, voltages, mean[currents.codes.index(code)]))
+
+    return {"pump_current": current, "pump_scale": float(np.mean(middle / nominal)),
+            "pump_mismatch": float(np.mean(mismatch[:, int(np.argmin(np.abs(voltages - cp_bench.MIDDLE)))]))}
+
+
+def bias_noise(code):
+    """Noise of ivco and ibias from the bias block's .noise at its settled operating point, at one icp code."""
+    from model import bias
+
+    result = bias.noise(icp=code, vstep=0)
+    report("bias_ivco_ua", result.ivco_current * 1e6, 3)
+    report("bias_ibias_ua", result.ibias_current * 1e6, 3)
+    return {"ivco_density": result.ivco_density, "ivco_current": result.ivco_current,
+            "ibias_density": result.ibias_density, "ibias_current": result.ibias_current}
+
+
+def edge_model(bench, curves, measured):
+    """The edge-by-edge loop with the logic under cocotb: one cold start with 200 us of LMS, then every channel."""
+    from model import edge
+
+    values = dict(corner=bench["name"], vdd=bench["vdd"], res_scale=bench["res_scale"], cap_scale=bench["cap_scale"],
+                  ring_controls=[float(value) for value in curves.controls],
+                  ring_frequency=curves.frequency.tolist())
+    for name, key in (("dtc_table", "dtc_delay"), ("dtc_delay0", "dtc_intrinsic"), ("reset_pulse", "reset_pulse"),
+                      ("dead_zone", "dead_zone"), ("sampler_offset", "sampler_offset"),
+                      ("pump_mismatch", "pump_mismatch"), ("pump_scale", "pump_scale")):
+        if name in measured:
+            values[key] = measured[name]
+    if "dtc_table" in measured:
+        values["dtc_lsb"] = measured["dtc_delays"]["lsb"]
+    parameters = edge.Parameters(**values)
+    place = spice.folder() / "edge"
+    runner = edge.build(place)
+
+    figures = edge.figures(parameters, folder=place, runner=runner)
+    report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
+    if figures["unknowns"]:
+        raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
+    result = {name: figures[name] for name in ("lock_time_us", "spur_dbc", "monitor_error_pct", "monitor_false_flags")}
+
+    # The edge model gives the gain error with its sign, and the row bounds its size
+    result["lms_error_pct"] = abs(figures["lms_error_pct"])
+
+    chosen = {}
+    for n in loop.CHANNELS:
+        channel = edge.channel_lock(parameters, n, folder=place, runner=runner, duration=CHANNEL_RUN)
+        print(f"edge_channel_{n}: band {channel['band']} icp {channel['icp']} ctrl {channel['ctrl']:.4f} V "
+              f"lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us", flush=True)
+        if channel["lock"]:
+            chosen[n] = (channel["band"], channel["icp"])
+    result["cold_starts"] = chosen
+    return result
+
+
+def jitter(bench, frequency, ring_current, controls, channels, measured, computed):
+    """Closed-loop jitter of every channel, the worst printed by source, and FoM_PLL at that channel."""
+    vdd = bench["vdd"]
+    missing = [name for name in ("ring_noise", "pump_duty", "dtc_delays") if name not in measured]
+    if missing:
+        raise Missing(f"no {', '.join(missing)} for the noise estimate")
+    ring_noise = measured["ring_noise"]
+
+    # The bias block's noise is taken at icp 8 at every corner, because its clocked run at ff found no
+    # operating point at icp 1, the code that the channels chose there. The ibias line is scaled to each
+    # channel's own pump current.
+    bias = bias_noise(BIAS_NOISE_CODE)
+
+    # Current sensitivity at the measured point nearest the lowest and highest channel's lock point; the
+    # larger serves every channel
+    points = [(entry.band, int(np.argmin(np.abs(controls - entry.control)))) for entry in
+              (channels[0][0], channels[-1][0])]
+    sensitivities = current_sensitivity(controls, frequency, points)
+    for (band, column), value in zip(points, sensitivities):
+        report(f"ring_current_sensitivity_b{band:02d}_c{column}", value)
+    sensitivity = max(abs(value) for value in sensitivities)
+
+    # Chain jitter from the ring's diffusion constant
+    diffusion = 10 ** (ring_noise["ssb_db"](np.array([1e6]))[0] / 10) * 1e6 ** 2 / ring_noise["carrier"] ** 2
+    delays = measured["dtc_delays"]
+    dtc_sigma = math.sqrt(CHAIN_NOISE_FACTOR * diffusion * delays["mean_code_delay"])
+    reference_sigma = math.sqrt(CHAIN_NOISE_FACTOR * diffusion * delays["reference_delay"])
+    report("dtc_jitter_fs", dtc_sigma * 1e15, 2)
+    report("reference_jitter_fs", reference_sigma * 1e15, 2)
+
+    temperature = bench["temp"] + 273.15
+    results = []
+    for channel, channel_loop in channels:
+        pump = measured.get("pump_noise") or (
+            lambda f, amps=channel.icp_amps: np.full_like(f, 2 * 4 * noise.BOLTZMANN * temperature
+                                                          * PUMP_GM_OVER_ID * amps))
+        sources = noise.Sources(
+            ring_ssb_db=ring_noise["ssb_db"], ring_carrier=ring_noise["carrier"],
+            ivco_density=bias["ivco_density"], ivco_current=bias["ivco_current"],
+            ring_current_sensitivity=sensitivity,
+            ibias_density=bias["ibias_density"], ibias_current=bias["ibias_current"],
+            pump_density=pump, pump_duty=measured["pump_duty"], temperature=temperature,
+            dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"])
+        total, by_source = noise.channel_jitter(channel_loop, channel.n * loop.FREF, sources)
+        results.append((total, channel, by_source))
+        report(f"jitter_n{channel.n}_ps", total * 1e12, 3)
+
+    total, channel, by_source = loop.worst(results, lambda entry: entry[0], highest=True)
+    computed["jitter_ps"] = total * 1e12
+    report("jitter_worst_channel", channel.n)
+    for name, value in by_source.items():
+        report(f"jitter_{name}_ps", value * 1e12, 3)
+
+    # Power: the ring's own supply current at the worst channel's lock point, and the other blocks' budgets
+    ring_power = vdd * float(np.interp(channel.control, controls, ring_current[channel.band]))
+    power = ring_power + sum(OTHER_POWER.values()) * 1e-3
+    report("ring_power_mw", ring_power * 1e3, 3)
+    report("power_estimate_mw", power * 1e3, 3)
+    computed["fom_pll_db"] = noise.fom_pll_db(total, power)
+
+
+def main():
+    bench = spice.corner()
+    vdd = bench["vdd"]
+    computed, missing = {}, {}
+
+    def attempt(name, work):
+        try:
+            return work()
+        except Exception as error:  # noqa: BLE001 - every failure is reported and fails the bench
+            missing[name] = f"{type(error).__name__}: {error}"
+            traceback.print_exc(file=sys.stderr)
+            return None
+
+    # Ring tuning
+    controls, frequency, ring_current = ring_tuning()
+    curves = loop.RingCurves(controls, frequency)
+    for band, row in enumerate(frequency):
+        report(f"kf_b{band:02d}", measure.fractional_gain(controls, row))
+
+    # Blocks of the other benches, then the edge model
+    measured = blocks(bench, curves, attempt)
+
+    # Channels: the logic's band and icp where the edge model ran them, else the trim rule
+    chosen = measured.get("cold_starts")
+    current = measured.get("pump_current")
+    delay = measured.get("loop_delay", 0.0)
+    channels = []
+    for n in loop.CHANNELS:
+        pick = chosen.get(n) if chosen else None
+        result = attempt(f"channel {n}", lambda: loop.lock_channel(curves, n, vdd, bench["res_scale"],
+                                                                   bench["cap_scale"], current, pick, delay))
+        if result:
+            channels.append(result)
+    for channel, _ in channels:
+        print(f"channel_{channel.n}: band {channel.band} counts {channel.count_low} {channel.count_high} "
+              f"(one count {channel.count_resolution_pct:.1f}% of D) icp {channel.icp} ({channel.source}) "
+              f"ctrl {channel.control:.4f} V kf {channel.kf:.3f} /V (measured {-channel.kf_measured:.3f}) "
+              f"product {channel.product_v:.4f} V bandwidth {channel.bandwidth_hz / 1e6:.3f} MHz "
+              f"margin {channel.phase_margin_deg:.2f} deg", flush=True)
+        report(f"icp_code_n{channel.n}", channel.icp)
+    if len(channels) == len(loop.CHANNELS):
+        locked = [entry for entry, _ in channels]
+        computed["bandwidth_min_mhz"] = loop.worst(locked, lambda entry: entry.bandwidth_hz).bandwidth_hz / 1e6
+        computed["bandwidth_max_mhz"] = loop.worst(locked, lambda entry: entry.bandwidth_hz,
+                                                   highest=True).bandwidth_hz / 1e6
+        computed["phase_margin_deg"] = loop.worst(locked, lambda entry: entry.phase_margin_deg).phase_margin_deg
+
+    # Noise
+    if channels:
+        attempt("jitter_ps", lambda: jitter(bench, frequency, ring_current, controls, channels, measured, computed))
+
+    # Edge model
+    for name in ("spur_dbc", "lock_time_us", "lms_error_pct", "monitor_error_pct", "monitor_false_flags"):
+        if name in measured:
+            computed[name] = measured[name]
+    if "fom_osc_db" in measured:
+        computed["fom_osc_db"] = measured["fom_osc_db"]
+
+    for name in FIGURES:
+        if name in computed:
+            value = computed[name]
+            report(name, value if isinstance(value, int) else float(value))
+    report("cpu_minutes", cpu_minutes(), 2)
+
+    lost = [name for name in FIGURES if name not in computed]
+    if lost or missing:
+        for name, reason in missing.items():
+            print(f"model bench: {name} failed: {reason}", file=sys.stderr)
+        print(f"model bench: no figure for {' '.join(lost) or 'none'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationFailed, measure.MeasureError, loop.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,20 @@
+Ten cycles on transistors drift off lock after the ivco filter
+==============================================================
+
+With 100 pF at ivco, the ring current relaxes with a time constant of about
+120 ns at tt. The loop bench's bias run lasts 62 reference periods and its
+pre-roll two, so neither shows a drift that small, and the ten cycles on
+transistors start from whatever ivco the bias run handed over.
+
+The first start took ivco from the mean of the ring loop's gate. In the ten
+cycles the ring ran 0.15% faster than in the pre-roll, and the phase error
+grew by 6 ps a cycle to 78 ps (loop bench at tt, schematic). The second start
+runs the bias block with ivco near its settled level and sets ivco where
+Nivco's mean current over the run puts it, 2% above the first estimate. The
+drift fell to about 1.5 ps a cycle, but the error still reached 23 ps in the
+last cycle, over the bench's 20 ps limit (loop bench at tt, schematic).
+
+Not fixed yet. A pre-roll long enough to see ivco's drift would cost several
+CPU minutes. A cheaper start is an operating point of the whole IP with the
+switched capacitors held and their mean current injected, as the bias noise
+function does for the bias block alone, which would settle ivco exactly.

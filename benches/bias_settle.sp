@@ -52,7 +52,7 @@ Cvmidload vmid 0 5f
 .control
 set num_threads=1
 save i(vibias) i(vivco) v(vmid) i(vddbias)
-* ivco charges the 100 pF at it from vdd, so the run covers the 1 us bias wait and more
+* the run covers the 1 us bias wait and more
 tran 1e-12 1.6e-6 0 5e-12
 meas tran ivco_final avg i(vivco) from=1.5e-6 to=1.6e-6
 meas tran ivco_early avg i(vivco) from=0.98e-6 to=1.02e-6

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
-from model import bias as bias_model, cosim, measure, spice  # noqa: E402
+from model import cosim, measure, spice  # noqa: E402
 from model import loop as loop_model, settling  # noqa: E402
 
 FREF = 250e6
@@ -77,10 +77,6 @@ PUMP_STEP = 1.15
 FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)
 icp_code = 8
-
-# The bias run starts ivco near the vco diode's drop at 50 uA, so that Nivco's mean current over the run is read
-# near its settled drain voltage
-IVCO_DROP = 0.32
 
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
@@ -237,14 +233,12 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     operating point, far longer than the loop's runs, so they start from this.
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
-    14 ns through the bias block. ivco's 100 pF would take a microsecond
-    from the operating point, so ivco is set where Nivco's mean current over
-    the last periods puts it.
+    14 ns through the bias block.
     """
     blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
     nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
     nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
-    probes = [f"v({node})" for node in nodes] + ["i(vmirror)"]
+    probes = [f"v({node})" for node in nodes]
     stop = BIAS_SETTLE + REF_START - phase
     deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
             control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
@@ -252,22 +246,13 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
             control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
             "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-            ring_mirror().replace("Nmirror ivco ivco", "Nmirror mirrored mirrored"), "Vmirror mirrored ivco 0",
+            ring_mirror(),
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
-            "Cpump pump vss 4p", f".ic v(ivco)={vdd - IVCO_DROP:.4f}",
+            "Cpump pump vss 4p",
             ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run("\n".join(deck), name, minutes=20)
-    t, columns = waves(name, probes)
-    state = {node: float(column[-1]) for node, column in zip(nodes, columns)}
-
-    # Nivco's mean current is the diode's less what charged the capacitor over the window
-    window = t > t[-1] - 16 * PERIOD
-    span = t[window][-1] - t[window][0]
-    ivco, mirrored = columns[nodes.index("ivco")][window], columns[-1][window]
-    charging = bias_model.RING_FILTER * spice.corner()["cap_scale"] * (ivco[-1] - ivco[0]) / span
-    current = float(np.trapezoid(mirrored, t[window]) / span) - charging
-    state["ivco"] = bias_model.settled_ivco(vdd, current, icp_code)
-    return state
+    _, columns = waves(name, probes)
+    return {node: float(column[-1]) for node, column in zip(nodes, columns)}
 
 
 def ring_netlist(vdd, state, band, control, divider=False):

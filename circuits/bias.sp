@@ -176,12 +176,15 @@ Cmiller comp x {0.5e-12*cap_scale}
 Nsink x gate vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ 25 uA, gm/ID 18, Vds matched to ivco
 Ngateoff gate enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
-* ring current out
-* The 100 pF at ivco against the vco's diode (0.85 mS at tt) puts the noise corner near 1.3 MHz at tt and
-* 0.9 MHz at ss, well under the loop's 5 MHz, and filters the switched capacitors' ripple. There is no
-* resistor in the path, because at 2 MHz even a 20 kOhm gate filter was the largest source on ivco.
-Nivco ivco gate vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 2x Nsink, 50 uA
-Cring ivco vdd {100e-12*cap_scale}
+* ripple filter and output mirror
+Rripple1 gate filter1 {30e3*res_scale}
+Cripple1 filter1 vss {200e-15*cap_scale}
+Rripple2 filter1 filter2 {100e3*res_scale}
+Cripple2 filter2 vss {60e-15*cap_scale}
+Rripple3 filter2 mirror {300e3*res_scale}
+Cripple3 mirror vss {20e-15*cap_scale}
+Nivco ivco mirror vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 2x Nsink, 50 uA
+Nmirroroff mirror enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
 * wire load
 Cenb enb vss {cwire}
@@ -242,5 +245,8 @@ Cx x vss {cwire}
 Cbmir bmir vss {cwire}
 Cbtail btail vss {cwire}
 Cgate gate vss {cwire}
+Cfilter1 filter1 vss {cwire}
+Cfilter2 filter2 vss {cwire}
+Cmirror mirror vss {cwire}
 Ccomp comp vss {cwire}
 .ends bias

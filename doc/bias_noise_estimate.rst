@@ -4,13 +4,21 @@ Bias noise on the ring's fixed current and the pump reference
 The ring takes most of its current through the 6400-fin header Nf, which
 mirrors ivco from the bias block. ivco is made by the switched-capacitor
 reference (C V fref into x, held at vdd/2 by the loop amplifier through
-Nsink) and copied twice over by Nivco, whose gate is the loop's own gate.
-The only filter is 100 pF from ivco to vdd. Against the vco's diode (0.85 mS
-at tt) it puts the noise corner near 1.3 MHz, well under the loop's 5 MHz,
-and it filters the noise of Nivco and Nsink, which a gate filter could not.
-The filter has no resistor of its own. The earlier three-section RC filter
-at Nivco's gate put an estimated 33 ps rms at ss on the output, almost all
-of it from its 360 kOhm last section.
+Nsink) and copied twice over by Nivco. Nivco's gate is fed from the loop's
+gate through the three-section RC filter of the first loop (30, 100 and
+300 kOhm). Its own resistors put an estimated 33 ps rms on the output at ss,
+almost all of it from the 300 kOhm section, so the jitter row cannot be met
+with it and the filter must be redesigned (design review R17).
+
+The first redesign, measured below, dropped the resistors and put 100 pF
+from ivco to vdd. It brings the ivco line to 1.49, 0.78 and 2.15 ps at tt,
+ss and ff, but ivco then relaxes with a time constant of about 120 ns at tt.
+The ring current was still 1.1% short 1 us after the block started
+(benches/bias_settle.sp, tt), which is the sequencer's bias wait, and the
+loop bench's ten cycles on transistors drifted to a 23 ps phase error (the
+failure note on the ivco start). The capacitor was taken out again and the
+RC filter restored until the start is solved, so every figure below is of
+that trial block, not of circuits/bias.sp as it stands.
 
 The pump's reference ibias is vdd/2 over Rsense, scaled by icp[3:0] in two
 stages of switched mirror legs. The pump passes its noise to ctrl only while

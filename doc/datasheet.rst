@@ -93,7 +93,7 @@ Blocks
    * - bias
      - Vref/R current for the pump scaled by icp[3:0] in two stages of
        switched mirror legs, switched-capacitor current (C V fref) for the
-       ring filtered by 100 pF at ivco, start-up, vmid at two levels from a
+       ring through a three-section RC filter, start-up, vmid at two levels from a
        buffered divider (source under 300 Ohm with the preset switch)
    * - outbuf
      - three tapered stages into 20 fF
@@ -113,16 +113,14 @@ Known limits
 ------------
 
 * The ring's fractional gain spans -0.52 to -3.0 /V over the corners (ring
-  bench), so the pump current is trimmed against it through icp[3:0]. The
-  logic's trim and the model's bandwidth rows, which judge it, are not built
-  yet.
-* ivco charges its 100 pF filter capacitor at 50 uA, so the ring current
-  is still 1.1% short of its final value 1 us after the bias block starts
-  from its operating point (benches/bias_settle.sp at tt, schematic). The
-  sequencer's bias wait is 256 reference cycles (1.02 us).
-* The bias block's noise on the ring current gives an estimated 1.49 ps
-  rms at tt, 0.78 ps at ss and 2.15 ps at ff after a 5 MHz loop (bias noise
-  estimate), against its 0.8 ps share of the jitter budget.
+  bench), so the pump current is trimmed against it through icp[3:0] by the
+  logic's pump_trim. The model's bandwidth and phase-margin rows judge it.
+* The ring current's RC filter carries an estimated 33 ps rms of jitter at
+  ss (bias noise estimate), far over its 0.8 ps share of the budget. A
+  100 pF filter at ivco gave 1.49, 0.78 and 2.15 ps at tt, ss and ff, but
+  its ring current was still 1.1% short of its final value 1 us after the
+  block started (benches/bias_settle.sp at tt, schematic), so it was taken
+  out again (failure note on the ivco start).
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
   high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff

@@ -54,14 +54,18 @@ First review
        total reaches 4.9 ps at ss.
      - no jitter margin
      - Ring budgeted at 8 mW, total 2.6 ps.
-     - model jitter row and ring phase-noise estimate, not built yet
+     - model bench: jitter row and the ring phase-noise estimate of
+       model/ring_noise.py (FoM_osc of -145 to -148 dB, estimate, so the
+       ring's share is above its 2.4 ps line)
    * - R5
      - Two DTC stages differ by about 6% at one sigma of mismatch, leaving a
        3.1 ps fundamental after one gain fit (about -27 dBc at 4.5 GHz).
      - misses fractional_spur
      - One LMS gain for each loaded DTC stage, a 0.6 ps budget for the
        nonlinearity's fundamental.
-     - dtc bench mismatch seeds and model spur row, not built yet
+     - model bench: DTC over three mismatch seeds (model/dtc_mismatch.py,
+       worst fundamental after a per-stage fit against the 0.6 ps budget)
+       and the spur row
    * - R6
      - The monitor bench at 4096 cycles is about 16 hours of transistor
        time, the transistor settling run 45 to 60 minutes a corner.
@@ -76,14 +80,16 @@ First review
      - blocks lock
      - A fifth count of the neighbouring band, keep the nearer,
        search_fail beyond the kept band's fine range.
-     - logic bench search cases, not built yet
+     - logic bench: fifth count at ss on N = 26.4, acquisition cases, and
+       the logic fault that drops the fifth count
    * - R8
      - The sampler's static offset makes early one-sided, and at an integer
        or near-integer fraction every update pushes the gain to a limit.
      - false cal_fail
      - early is debiased by its running mean, updates pause within 2^-6 of
        an integer, cal_fail only at a limit while the residue excites.
-     - logic bench with a sampler offset, not built yet
+     - logic bench: R8 cases at an integer and a near-integer fraction
+       with 2.6 ps of sampler jitter
    * - R9
      - early changes tens of ps after ref_d, where the next div_clk edge
        can land, so LMS pairs early with the wrong code (254 of 256 cycles
@@ -92,7 +98,7 @@ First review
      - A second flop on ref_d resolves early, read on the falling edge of
        div_clk (divider output high for at least 1 ns), paired with the
        code that served that edge.
-     - logic bench at 1/2 + 1/256 and model LMS row, not built yet. The
+     - logic bench at 1/2 + 1/256 and the model's LMS row. The
        divider's high time is printed by the mmd bench (``high_ns``).
    * - R10
      - The search probes the band above the target, up to 11% faster. A
@@ -113,9 +119,9 @@ Second review
 A second reading of the plan and the specification, again without
 simulation, gave four more cases. Each held for the plan as written. The
 LMS, sequencer, band search, lock detector and the model are not built yet,
-so each rule below is carried into the part's description here and the case
-stands in ``signoff/pending`` until its bench exists. The bias block of S3 is
-built, and its shortest simulation showed the case worse than stated.
+so each rule below was carried into the part's description and the case
+stood in ``signoff/pending`` until its bench existed. The logic now holds
+every fix below but S1's trimmable delay, and S3's filter is still open.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +143,12 @@ built, and its shortest simulation showed the case worse than stated.
      - A trimmable delay ahead of the sampler is adjusted until early
        averages near one half, before and during LMS. cal_fail is raised
        when early stays constant over a set number of updates.
-     - not built yet: pump mismatch seeds on the cp bench, sampler offset
-       on the pfd bench, and a logic bench case with a 12 ps static offset
+     - logic bench case S1 (12 ps offset with 2.6 ps of jitter): cal_fail
+       is raised on a one-sided mean of early. The trimmable delay ahead of
+       the sampler is not built, so the offset is flagged rather than
+       removed, and the case stands in ``signoff/pending``. The pfd's
+       sampler offset is measured by the model bench. Not yet built: pump
+       mismatch seeds on the cp bench.
    * - S2
      - Cold start at N = 20 and a fraction of 2^-7 with the gain 10% off.
        The fraction lies within 2^-6 of an integer, so LMS stays paused
@@ -149,7 +159,8 @@ built, and its shortest simulation showed the case worse than stated.
      - For such channels the sequencer calibrates first at a fraction
        about 1/16 away, scales the gain to the target period, then moves
        to the target fraction and holds the gain.
-     - not built yet: cold start at 2^-7 in the model's spur and LMS rows
+     - logic bench case S2: near-integer channels lock and calibrate 1/16
+       away, then return with the gain scaled to their own period
    * - S3
      - The ring's frequency follows the fixed current from ivco, yet the
        model takes noise only from the ring, DTC, detector and pump. One
@@ -164,9 +175,10 @@ built, and its shortest simulation showed the case worse than stated.
        written up in the bias noise estimate) puts the ring current's
        relative noise at 1.8e-12 /Hz at 1 MHz, set by the resistors of the
        bias block's own ripple filter, about 33 ps rms after a 5 MHz loop
-       (estimate). The filter must be redesigned with far smaller
-       resistors and larger capacitors. The model's jitter row, which will
-       carry the bias line, is not built yet.
+       (estimate). The model bench now carries the bias lines (ring
+       current and pump reference) in its jitter by source. A first
+       redesign, 100 pF at ivco, met the 0.8 ps line only at ss and started
+       too slowly, so the filter is still to be redesigned (R17).
    * - S4
      - A ring that tops out at 7.15 GHz asked for 7.22 GHz. The search
        misses by 8%, under the 15% fine range, so search_fail stays low,
@@ -179,8 +191,8 @@ built, and its shortest simulation showed the case worse than stated.
        requires the running total to stay within one count. The search
        compares its miss with the reach from mid-control, half the fine
        range, before it keeps a band.
-     - not built yet: logic bench cases with a request above the top band
-       and with a dead pump
+     - logic bench cases S4 (no lock 1% off frequency, no lock with a dead
+       pump) and R14 (request outside every band)
 
 Review after the first loop
 ---------------------------
@@ -188,9 +200,9 @@ Review after the first loop
 The first loop on transistors was read as a design review reads a design
 (netlists, benches, failure notes and the ring's tuning data), and the plan
 was then reviewed again by hand and with a small script of the closed loop.
-The entries below use the review's numbering. The loop-gain trim (R11 to
-R14), the monitor bench (R15) and the bias filter (R17) come with the logic
-and the model, so they are not built yet and stand in ``signoff/pending``.
+The entries below use the review's numbering. The monitor bench (R15) and
+the bias filter's noise (R17) are still open and stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +219,9 @@ and the model, so they are not built yet and stand in ``signoff/pending``.
      - misses bandwidth and phase margin
      - icp[3:0] trims the pump current after the band search from two
        counts at two vmid levels.
-     - not built yet: cp bench (current against code), model bandwidth
-       rows, logic bench trim cases
+     - cp bench (trim_ratio, trim_step_max, trim_step_min), the model's
+       bandwidth and phase-margin rows over every channel, logic bench trim
+       cases
    * - R12
      - A trim aimed at the crossover lands the closed-loop bandwidth at 1.6
        times it, up to 7.5 MHz at ff, and one count at ss is 17% of the
@@ -216,20 +229,22 @@ and the model, so they are not built yet and stand in ``signoff/pending``.
      - misses bandwidth
      - Icp R abs(kf) between 0.066 and 0.11 V on every channel, counts of
        about 512 cycles, the model locking every integer channel.
-     - not built yet: model bandwidth rows
+     - model bench, every integer channel N = 18 to 28 with the band and
+       icp that the logic chose (bandwidth_min_mhz, bandwidth_max_mhz)
    * - R13
      - ctrl follows vmid through the preset switch and the filter with a
        time constant of 150 to 500 ns, yet the second count started after
        64 ns.
      - misses bandwidth
      - vmid's source near 300 Ohm and a trim_wait of five time constants.
-     - not built yet: cp or bias bench run through one vstep, logic bench
+     - cp bench through one vstep at icp 0 (vstep_settle, own row), logic
+       bench trim_wait cases
    * - R14
      - One band spans 9% at ss and 66% at ff, so a fixed search threshold
        flags the ff low channel and passes a request that cannot lock at ss.
      - false search_fail
      - search_fail decided after the trim against the kept band's reach.
-     - not built yet: logic bench
+     - logic bench: request outside every band and the ff low channel
    * - R15
      - Four bands off is inside one band's reach at tt and ff, so the loop
        relocks and the monitor never flags.
@@ -249,7 +264,10 @@ and the model, so they are not built yet and stand in ``signoff/pending``.
        at ss (bias .noise, estimate).
      - misses jitter
      - A filter whose own noise fits a 0.8 ps line.
-     - not built yet: bias .noise in the model bench
+     - still open: the model bench takes the bias block's .noise at every
+       corner and shows the line. A 100 pF filter at ivco met 0.8 ps only
+       at ss and started too slowly (failure note on the ivco start), so
+       the RC filter is back
    * - R18
      - The runs on transistors stopped with "timestep too small" at
        vpreset#branch, at different times in different runs.

@@ -9,7 +9,7 @@ switched-capacitor loop's amplifier, whose 5 uA tail slews it at about
 found its operating point at 16 uA of ivco instead of 50 uA (model/bias.py,
 clocked run at tt, schematic).
 
-The filter is now 100 pF from ivco to vdd. With the vco's diode (0.85 mS at
+The filter was then made 100 pF from ivco to vdd. With the vco's diode (0.85 mS at
 tt) it puts the noise corner near 1.3 MHz, and it filters Nivco's and Nsink's
 own noise as well as the amplifier's. The gate of Nivco is driven directly, since
 at 2 MHz even a 20 kOhm gate resistor was the largest source on ivco.
@@ -19,3 +19,7 @@ mean current over the run puts it, instead of waiting. Setting it from the
 mean of the ring loop's gate left Nivco's current 2% low, because the gate's
 ripple raises the mean current, and the ring then sped up by 0.15% within the
 ten cycles on transistors (loop bench at tt, schematic).
+
+That filter was taken out again in its turn, because ivco relaxes too slowly
+for the sequencer's bias wait and the loop bench's start (failure note on the
+ivco start), and the three-section RC filter is back in place.

@@ -14,7 +14,13 @@ Nivco's mean current over the run puts it, 2% above the first estimate. The
 drift fell to about 1.5 ps a cycle, but the error still reached 23 ps in the
 last cycle, over the bench's 20 ps limit (loop bench at tt, schematic).
 
-Not fixed yet. A pre-roll long enough to see ivco's drift would cost several
+Not fixed. A pre-roll long enough to see ivco's drift would cost several
 CPU minutes. A cheaper start is an operating point of the whole IP with the
 switched capacitors held and their mean current injected, as the bias noise
 function does for the bias block alone, which would settle ivco exactly.
+
+The 100 pF was then taken out of circuits/bias.sp, the three-section RC
+filter at Nivco's gate restored, and the loop bench's bias run went back to
+ending on its simulated node voltages. The filter's noise (design review
+R17) stays open until a filter is found that also starts within the bias
+wait.

@@ -19,7 +19,6 @@ EDGE = 60e-12
 CLOCKED_STOP = 400e-9
 CLOCKED_READ = 100e-9
 SWITCHED_CAPACITANCE = 133e-15
-RING_FILTER = 100e-12
 MATCH = 1e-5
 PROBE_STEP = 0.005
 
@@ -141,17 +140,6 @@ def operating_point(vdd, icp, vstep, gate=None, ring=None):
     raise spice.SimulationFailed(f"no injected current matches {wanted:.6g} (last {readings[-1]})")
 
 
-def settled_ivco(vdd, current, icp=8, vstep=0):
-    """ivco once the 100 pF at it has settled, for a given mean of Nivco's current.
-
-    A clocked run from the operating point leaves ivco far from settled,
-    because Nivco charges the capacitor at 50 uA, so runs that start from a
-    settled bias take ivco from here. The mean current, not the mean of the
-    loop's gate, sets it, because the gate's ripple raises Nivco's mean.
-    """
-    return operating_point(vdd, icp, vstep, ring=current)[2]
-
-
 def noise(icp=8, vstep=0):
     """.noise of ivco and ibias at the corner that signoff sets, at the operating point of a clocked run."""
     corner = spice.corner()
@@ -161,10 +149,9 @@ def noise(icp=8, vstep=0):
     span = f"dec {POINTS_PER_DECADE} {SPAN[0]:g} {SPAN[1]:g}"
     tables = {name: spice.folder() / f"bias_noise_{name}.txt" for name in ("ring", "pump")}
 
-    # The ring mirrors the voltage at ivco, and the 100 pF there filters the diode's own current noise too, so
-    # ivco's noise is read as a voltage and referred to a current through the diode's gm, from a 0.5% step.
-    # The diode is the vco's, and the ring's own noise carries it, so its share is taken out. The solver is
-    # named because KLU breaks .noise.
+    # The ring mirrors the voltage at ivco, so ivco's noise is read as a voltage and referred to a current
+    # through the diode's gm, from a 0.5% step. The diode is the vco's, and the ring's own noise carries it,
+    # so its share is taken out. The solver is named because KLU breaks .noise.
     log = spice.run(held_deck(vdd, icp, vstep, injected, [
         "option sparse", "op", "print i(vring) i(vpump) v(xbias.gate) v(ivco)",
         f"alter iprobe dc={PROBE_STEP * ring_current:.6e}", "op", "print v(ivco)", "alter iprobe dc=0",

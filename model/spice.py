@@ -84,17 +84,21 @@ class Run:
         path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
         self.log = place / f"{name}.log"
         self.began = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=place, text=True,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+        # Output goes straight to the log, because a pipe read only at wait() stalls ngspice once it fills
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=place, text=True,
+                                            stdout=log, stderr=subprocess.STDOUT)
         print(f"* ngspice {name} started", flush=True)
 
     def wait(self, minutes=30):
         try:
-            text, _ = self.process.communicate(timeout=minutes * 60)
+            self.process.wait(timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             self.process.kill()
+            self.process.wait()
             raise TimedOut(f"{self.name}: ngspice ran past {minutes} minutes") from None
-        self.log.write_text(text)
+        text = self.log.read_text(errors="replace")
         print(f"* ngspice {self.name} ended after {time.monotonic() - self.began:.0f} s", flush=True)
         bad = [line.strip() for line in text.splitlines() if ABORTS.match(line)]
         if self.process.returncode != 0 or bad:

@@ -636,6 +636,28 @@ def start_state(state, ring_state, dtc_state):
     return start
 
 
+def ring_mean(t, wave, at, period):
+    """Mean of a wave over one ring period centred on a time."""
+    inside = (t >= at - period / 2) & (t <= at + period / 2)
+    return np.trapezoid(wave[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco):
+    """Net charge into the filter in each reference cycle, from a quarter period before ref_d to 3/4 after.
+
+    ctrl carries the ring's ripple (about 0.2 mV peak to peak, 0.8 fC on
+    the ripple capacitor), so we take it at each end of the window as its
+    mean over one ring period. A point sample moves with the ripple's phase,
+    which the planted lead shifts, and gave the lead cycle the wrong sign."""
+    charges = []
+    for edge in ref_d_edges[ref_d_edges + 3 * PERIOD / 4 + period_vco < t[-1]]:
+        begin, end = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+        inside = (t >= begin) & (t <= end)
+        through_r = np.trapezoid((ctrl[inside] - inner[inside]) / resistor, t[inside])
+        charges.append(through_r + c2 * (ring_mean(t, ctrl, end, period_vco) - ring_mean(t, ctrl, begin, period_vco)))
+    return np.array(charges)
+
+
 def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state, n_int=N_INT):
     """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error.
 
@@ -702,13 +724,7 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_s
 
     # Correction: net charge into the filter in the cycle of the planted lead, against the cycles before it
     resistor, c2 = filter_values(bench)
-    charges = []
-    for edge in ref_d_edges[ref_d_edges + 3 * PERIOD / 4 < t[-1]]:
-        begin, end = edge - PERIOD / 4, edge + 3 * PERIOD / 4
-        inside = (t >= begin) & (t <= end)
-        through_r = np.trapezoid((ctrl[inside] - inner[inside]) / resistor, t[inside])
-        charges.append(through_r + c2 * (np.interp(end, t, ctrl) - np.interp(begin, t, ctrl)))
-    charges = np.array(charges)
+    charges = cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco)
     baseline = float(np.median(charges[1:lead_position]))
     correction = charges[lead_position] - baseline
     correction_sign = 1 if correction < 0 else -1

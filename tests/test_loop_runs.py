@@ -137,3 +137,13 @@ def test_guard_swings_only_near_the_divider_edges(monkeypatch, tmp_path):
     inside = np.abs(delay) < loop.GUARD_HALF_WIDTH * loop.FREF * 1.0001
     assert np.all(values[~inside] == 0)
     assert np.all(values[np.abs(delay) < 0.5 * loop.GUARD_HALF_WIDTH * loop.FREF] > 0.4)
+
+
+def test_cycle_charge_ignores_the_ring_ripple_on_ctrl():
+    t = np.arange(0, 30e-9, 1e-12)
+    ctrl = 0.3 + 0.1e-3 * np.sin(2 * np.pi * t / PERIOD_VCO)
+    inner = np.full_like(t, 0.3)
+    edges = np.array([2e-9, 6e-9, 10e-9 - 20e-12, 14e-9])
+    charges = loop.cycle_charges(t, ctrl, inner, edges, 3e3, 4e-12, PERIOD_VCO)
+    assert charges.size == 4
+    assert np.max(np.abs(charges)) < 0.01e-15

@@ -213,7 +213,7 @@ host is loaded.
 | benches/ | the benches that signoff runs, and plain decks for hand checks |
 | rtl/ | the modulator and the co-simulation wrapper |
 | model/ | measurement code, ngspice runs, the ring's tuning, the kit's files, the co-simulation build |
-| tools/ | the kit's gm/ID and delay tables (doc/tables/), the bias noise estimate |
+| tools/ | the kit's gm/ID and delay tables (doc/tables/), the bias noise estimate, the pump's lead charge alone and its replay on loop bench waves |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the datasheet, the design review, failure notes, estimates and plots |
 | tb/ | the logic bench, its top for cocotb and the logic's reset test |

@@ -645,9 +645,9 @@ def ring_mean(t, wave, at, period):
 def cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco):
     """Net charge into the filter in each reference cycle, from a quarter period before ref_d to 3/4 after.
 
-    ctrl carries the ring's ripple (about 0.2 mV peak to peak, 0.8 fC on
-    the ripple capacitor), so we take it at each end of the window as its
-    mean over one ring period. A point sample moves with the ripple's phase,
+    ctrl carries the ring's ripple (three times a ring period, about 0.2 mV
+    peak to peak, 0.8 fC on C2), so we take it at each end of the window as
+    its mean over one ring period. A point sample follows the ripple's phase,
     which the planted lead shifts, and gave the lead cycle the wrong sign."""
     charges = []
     for edge in ref_d_edges[ref_d_edges + 3 * PERIOD / 4 + period_vco < t[-1]]:

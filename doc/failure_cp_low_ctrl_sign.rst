@@ -60,16 +60,16 @@ Cause
 -----
 
 ctrl drives the gate of the ring's 850-fin header, and the ring's ripple
-reaches ctrl through that gate. On the stored tt waves it is 0.19 mV peak to
-peak (0.16 mV at ss and 0.23 mV at ff), which is about 0.8 fC on the 4 pF of
-C2. The bench samples ctrl at two instants, so each end of the window can be
+reaches ctrl through that gate. On the stored tt waves it repeats three times
+a ring period (57.6 ps at tt) and is 0.19 mV peak to peak (0.16 mV at ss and
+0.23 mV at ff), which is about 0.8 fC on the 4 pF of C2. The bench samples ctrl at two instants, so each end of the window can be
 off by up to 0.4 fC.
 
 In lock, ref_d is tied to the divider edge, so both ends of the window fall
 at the same ring phase in every cycle. The error is then the same in each
 cycle and cancels against the median (the spread is 0.026 fC at tt). The
-planted lead moves the window 20 ps against the ring, about 40 degrees of a
-173 ps period, and both ends then sample the ripple at another phase. Near
+planted lead moves the window 20 ps against the ring, about a third of a
+ripple period, and both ends then sample the ripple at another phase. Near
 40 uA the true correction (about 0.8 fC) was larger than this error, while
 at 19 uA (0.4 fC at tt) it is not. The steady -0.52 fC per cycle at tt was the
 same artifact.
@@ -79,7 +79,8 @@ Fix
 
 The bench now takes ctrl at each end of the window as its mean over one ring
 period (the pre-roll's period) centred on that end, in cycle_charges of
-benches/loop.py. We replayed the stored ten-cycle waves of the three corners
+benches/loop.py. One ring period holds exactly three ripple periods, so the
+ripple averages out at any phase. We replayed the stored ten-cycle waves of the three corners
 through the old and new charge (tools/loop_lead_replay.py):
 
 ======  ==================  ==================  ====================  ====================

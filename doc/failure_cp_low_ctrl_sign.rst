@@ -34,13 +34,13 @@ output over the loop bench's window (tools/cp_lead_charge.py, about 1.6 CPU
 minutes a run).
 
 ==================================  ==============  ==============  ==============  ===============
-Setting                             Static (fC)     Lead 10 ps      Lead 20 ps      fb leads 10 ps
+Setting                             Static          Lead 10 ps      Lead 20 ps      fb leads 10 ps
 ==================================  ==============  ==============  ==============  ===============
 icp 6, ctrl 0.298 V, 40 fins        +0.103          -0.193          -0.381          +0.202
 icp 11, ctrl 0.343 V, 4 fins        +0.041          -0.394          -0.779          +0.411
 ==================================  ==============  ==============  ==============  ===============
 
-The lead columns are against the static charge. The pump has the right sign
+Every figure is in fC, and the lead columns are against the static charge. The pump has the right sign
 and is linear at the failing point, with 19 uA at icp 6 and 39 uA at icp 11.
 The candidates in the pump and bias were ruled out by the first run:
 
@@ -48,8 +48,9 @@ The candidates in the pump and bias were ruled out by the first run:
   doubles from 10 ps to 20 ps.
 * The replica amplifier holds idle at 0.303 V, 5 mV above ctrl, so the idle
   leg does not dump charge into ctrl when the legs swap.
-* The 40-fin preset switch raises the static charge from about 0.04 fC to
-  0.10 fC (5 ps of offset at 19 uA), which cannot turn a 0.38 fC correction.
+* The static charge is 0.10 fC at the failing point against 0.04 fC at the
+  old settings (5 ps of offset at 19 uA). Whatever share of it the 40-fin
+  preset switch adds, it cannot turn a 0.38 fC correction.
 * The switched capacitors of the bias block run in the deck, and the charge
   of the cycles without a lead agrees within 0.001 fC.
 

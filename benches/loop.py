@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
 from model import cosim, measure, spice  # noqa: E402
+from model import loop as loop_model, settling  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -67,6 +68,15 @@ DTC_WINDOW = 1.2e-9
 
 CONTROL_RESISTANCE = 1e3
 CONTROL_EDGE = 20e-12
+
+# Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
+# as the trim reads it. The bias runs before the fit use icp_code's first value.
+TRIM_TARGET = 0.085
+PUMP_UNIT = 8e-6
+PUMP_STEP = 1.15
+FILTER_R = 3e3
+VMID_LEVELS = (0.30, 0.38)
+icp_code = 8
 
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
@@ -147,11 +157,11 @@ def logic(vvp, trtol=7):
     return "\n".join(lines) + "\n"
 
 
-def logic_build(name, frac, band, gain):
+def logic_build(name, frac, band, gain, n_int=N_INT):
     """The logic compiled with these settings, as portem_NAME.vvp in the bench folder.
 
     gain is in DTC codes per ring period."""
-    built = cosim.build(spice.folder() / name, N_INT, frac, band, int(round(gain * 256)), 0)
+    built = cosim.build(spice.folder() / name, n_int, frac, band, int(round(gain * 256)), 0)
     vvp = spice.folder() / f"portem_{name}.vvp"
     vvp.write_bytes(built.read_bytes())
     return vvp
@@ -205,6 +215,16 @@ def waves(name, vectors):
     return spice.read_table(spice.folder() / f"{name}.txt", len(vectors))
 
 
+def bias_inputs(vdd):
+    """vstep held low and the icp code, each through 1 kOhm.
+
+    The code goes in through plain sources rather than kit inverters, whose
+    parasitic nodes would add a hundred lines to every run's listing of its
+    initial solution."""
+    return control_input("vstep", [(0, 0)]) + "".join(
+        control_input(f"icp{bit}", [(0, vdd if icp_code >> bit & 1 else 0)]) for bit in range(4))
+
+
 def bias_state(vdd, phase=REF_START, name="loop_bias"):
     """Reference buffer, bias block and pump settled with the reference running, as node voltages at a time
     whose next rising reference edge comes phase later.
@@ -223,9 +243,9 @@ def bias_state(vdd, phase=REF_START, name="loop_bias"):
     deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
             control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
             control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
-            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]),
+            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
             "xrefbuf ref_in ref_clk vdd vss refbuf",
-            "xbias en ref_clk ibias ivco vmid vdd vss bias",
+            "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
             ring_mirror(),
             "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
             "Cpump pump vss 4p",
@@ -249,11 +269,11 @@ def ring_netlist(vdd, state, band, control, divider=False):
         load = ["xdivider vco_out vss vss divider_out divider_modout vdd vss div23_tspc"]
     return "\n".join([
         "* ring fed by the bias block", spice.preamble(), *load,
-        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]),
+        supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]), bias_inputs(vdd),
         f"Vctrl ctrl_source 0 {control:.6f}", "Rctrl ctrl_source ctrl 300", "Cctrl ctrl 0 {cwire}",
         static_bits("b", band, 4, vdd),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
-        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
         "xvco ctrl b0 b1 b2 b3 ivco vco_out vdd vss vco",
         "xoutbuf vco_out out vdd vss outbuf",
         "Cload out vss 20f",
@@ -439,14 +459,14 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
     return "\n".join([
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
-        control_input("rst_n", [(0, 0), (1e-9, vdd)]),
+        control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
         logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
         "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
         "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
         "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
         "xlf ctrl vss lf",
-        "xbias en ref_clk ibias ivco vmid vdd vss bias",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
@@ -499,8 +519,9 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
         "* loop on transistors", spice.preamble(),
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
-        *(control_input(name, levels) for name, levels in controls.items()),
-        "xip ref_in en preset p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk early out vdd vss portem",
+        *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
+        "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk "
+        "early out vdd vss portem",
         "Cload out vss 20f"])
 
 
@@ -615,25 +636,51 @@ def start_state(state, ring_state, dtc_state):
     return start
 
 
-def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state):
-    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error."""
+def ring_mean(t, wave, at, period):
+    """Mean of a wave over one ring period centred on a time."""
+    inside = (t >= at - period / 2) & (t <= at + period / 2)
+    return np.trapezoid(wave[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco):
+    """Net charge into the filter in each reference cycle, from a quarter period before ref_d to 3/4 after.
+
+    ctrl carries the ring's ripple (three times a ring period, about 0.2 mV
+    peak to peak, 0.8 fC on C2), so we take it at each end of the window as
+    its mean over one ring period. A point sample follows the ripple's phase,
+    which the planted lead shifts, and gave the lead cycle the wrong sign."""
+    charges = []
+    for edge in ref_d_edges[ref_d_edges + 3 * PERIOD / 4 + period_vco < t[-1]]:
+        begin, end = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+        inside = (t >= begin) & (t <= end)
+        through_r = np.trapezoid((ctrl[inside] - inner[inside]) / resistor, t[inside])
+        charges.append(through_r + c2 * (ring_mean(t, ctrl, end, period_vco) - ring_mean(t, ctrl, begin, period_vco)))
+    return np.array(charges)
+
+
+def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state, n_int=N_INT):
+    """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error.
+
+    n_int is the integer part of the ring's ratio at vmid, which need not be
+    N_INT now that vmid sits at the low level of the trim."""
     start = start_state(state, ring_state, dtc_state)
 
-    # Pre-roll with the divider counting N_INT, then the channel on which the ring locks with ctrl at vmid
+    # Pre-roll with the divider counting n_int, then the channel on which the ring locks with ctrl at vmid
     settled, period_vco, last_edge, segments = preroll(
-        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF))), start, "loop_nodes")
+        vdd, logic_build("preroll", 0, band, gain_vco(1 / (NF * FREF)), n_int), start, "loop_nodes")
     ratio = PERIOD / period_vco
-    frac = int(round((ratio - N_INT) * 65536))
+    frac = int(round((ratio - n_int) * 65536))
     if not 0 <= frac <= 65535:
         raise spice.SimulationFailed(f"at vmid the ring runs at {ratio:.4f} times the reference, outside "
-                                     f"N = {N_INT} and its fraction")
+                                     f"N = {n_int} and its fraction")
     gain = gain_vco(period_vco)
-    vvp = logic_build("transistor", frac, band, gain)
+    vvp = logic_build("transistor", frac, band, gain, n_int)
+    print(f"ten_cycle_n = {n_int}")
     print(f"ten_cycle_frac = {frac}")
     print(f"preroll_segments = {segments}")
     print(f"preroll_period_ps = {period_vco * 1e12:.3f}")
 
-    plan = ten_cycle_plan(period_vco, last_edge, N_INT, frac, gain, delay0, lsb)
+    plan = ten_cycle_plan(period_vco, last_edge, n_int, frac, gain, delay0, lsb)
     print(f"* ref_d placed on the divider edges within {plan['spread'] * 1e12:.2f} ps", flush=True)
     references = list(plan["references"])
     lead_index = plan["aligned"] + LEAD_CYCLE
@@ -677,13 +724,7 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_s
 
     # Correction: net charge into the filter in the cycle of the planted lead, against the cycles before it
     resistor, c2 = filter_values(bench)
-    charges = []
-    for edge in ref_d_edges[ref_d_edges + 3 * PERIOD / 4 < t[-1]]:
-        begin, end = edge - PERIOD / 4, edge + 3 * PERIOD / 4
-        inside = (t >= begin) & (t <= end)
-        through_r = np.trapezoid((ctrl[inside] - inner[inside]) / resistor, t[inside])
-        charges.append(through_r + c2 * (np.interp(end, t, ctrl) - np.interp(begin, t, ctrl)))
-    charges = np.array(charges)
+    charges = cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco)
     baseline = float(np.median(charges[1:lead_position]))
     correction = charges[lead_position] - baseline
     correction_sign = 1 if correction < 0 else -1
@@ -717,12 +758,54 @@ def plot(errors, t, ctrl, corner, folder):
     figure.savefig(Path(folder) / f"loop_settling_{corner}.png")
 
 
+def trim_code(vdd, tuning):
+    """The icp code that the pump trim picks for the fitted ring, its product Icp R abs(kf) in volts, and kf.
+
+    Icp R follows vdd but not res_scale, and the code is the nearest on a
+    geometric scale, as in the logic."""
+    low, high = (level * vdd / 0.7 for level in VMID_LEVELS)
+    f_low, f_high = np.polyval(tuning, [low, high])
+    kf = (f_high - f_low) / ((f_high + f_low) / 2 * (high - low))
+    products = PUMP_UNIT * PUMP_STEP ** np.arange(16) * vdd / 0.7 * FILTER_R * abs(kf)
+    code = int(np.argmin(np.abs(np.log(products / TRIM_TARGET))))
+    return code, float(products[code]), float(kf)
+
+
+def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors, t, ctrl):
+    """The model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
+
+    The model uses the run's fitted ring, the filter at this corner, the nominal
+    pump current and an ideal modulator.
+    """
+    # The run's first error starts the model and serves as the step, because the run's first edges
+    # do not land exactly where the preset planned them (65 to 72 ps at tt against PHASE_STEP).
+    step = float(errors[0])
+
+    # ctrl also starts from the run's own value at the first divider edge. The run's blocks pull ctrl
+    # about 6 mV below the preset within its first 2 ns at tt, which sets the first cycles' frequency.
+    first_divider_edge = REF_START + delay0 + gain * lsb + step
+    preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=icp,
+                             filter=loop_model.Filter.at_corner(bench["res_scale"], bench["cap_scale"]),
+                             delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=step,
+                             first_reference=REF_START, ripple=float(np.interp(first_divider_edge, t, ctrl)))
+    predicted = settling.settle(preset, errors.size)
+    return settling.step_error_pct(predicted, errors, step), predicted
+
+
 def main():
+    global icp_code
     bench = spice.corner()
     vdd = bench["vdd"]
     state = bias_state(vdd)
     print(f"vmid_v = {state['vmid']:.4f}")
     band, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state)
+    code, product, kf = trim_code(vdd, tuning)
+    print(f"trim_kf_per_v = {kf:.4f}")
+    print(f"icp_code = {code}")
+    print(f"loop_gain_v = {product:.4f}")
+    if code != icp_code:
+        icp_code = code
+        state = bias_state(vdd)
     delay0, lsb, dtc_state = dtc_transfer(vdd)
 
     def gain_vco(period):
@@ -740,7 +823,8 @@ def main():
     deck = settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state)
     settle = spice.start(deck, "loop_settle")
     try:
-        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state)
+        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state,
+                            int(vmid_frequency // FREF))
     finally:
         settle.wait(minutes=60)
     print(f"lock_error_transistors_ps = {result['lock_error'] * 1e12:.2f}")
@@ -767,6 +851,12 @@ def main():
     if os.environ.get("PORTEM_PLOTS"):
         plot(errors, t, ctrl, bench["name"], os.environ["PORTEM_PLOTS"])
 
+    # Model against the settling run
+    step_error, _ = model_step_error(bench, tuning, control,
+                                     loop_model.pump_current(icp_code, vdd, bench["res_scale"]),
+                                     gain, delay0, lsb, errors, t, ctrl)
+    print(f"step_error_pct = {step_error:.2f}")
+
     # The ten-cycle run must start in lock, so a phase error beyond the limit fails the bench
     if result["lock_error"] > LOCK_LIMIT:
         raise spice.SimulationFailed(f"the run on transistors left lock: {result['lock_error'] * 1e12:.1f} ps")
@@ -775,6 +865,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed) as error:
+    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed, settling.SettlingError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

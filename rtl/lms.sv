@@ -1,12 +1,15 @@
 // LMS of the DTC stage weights on div_clk.
 //
-// The first 8192 updates after a warm-up learn the DTC's LSB as one scale, moving
-// every weight by the same fraction of its binary value, so the calibration reaches
-// the right gain from the nominal gain_init at every corner. After that each stage
-// moves by 2^-mu LSB times the early bit less its running mean, signed by its own
-// bit in the code that served that reference edge. cal_fail is raised when a weight
-// meets a limit, when a code with every bit set still falls short of the wanted
-// delay, and when the mean of early stays one-sided, as with a static sampler offset.
+// The sampler's threshold sits a few ps away from the loop's own zero (its offset and
+// the pump's mismatch), so early alone would stay one-sided once the gain is close.
+// We lift the DTC delay on every other reference edge by twice a learned offset and
+// take only the edges on one side, whose threshold the offset moves onto the loop's
+// zero. On those edges the first 8192 updates after a warm-up learn the DTC's LSB
+// as one scale, and from then on the scale keeps learning beside one weight for
+// each stage, moved by 2^-mu LSB times the early bit less its running mean and
+// signed by its own bit. cal_fail is raised when a weight meets a limit, when a
+// code with every bit set still falls short of the wanted delay, and when the mean
+// of early stays one-sided, as with an offset beyond the lift's reach.
 
 `timescale 1ps / 1ps
 
@@ -21,7 +24,10 @@ module lms (
     input  logic [7:0]   code,
     input  logic         code_saturated,
     input  logic         code_upper,
+    input  logic         code_high,
+    input  logic         code_low,
     output logic [191:0] weights,
+    output logic [21:0]  lift,
     output logic [127:0] gains,
     output logic         cal_fail,
     output logic         learning
@@ -39,6 +45,11 @@ module lms (
     endfunction
 
     localparam int STUCK_UPDATES = 16384;
+    localparam int WARM_UPDATES  = 64;
+
+    // Offset in LSB with 16 fraction bits, its step and its limit of 16 LSB
+    localparam logic signed [21:0] OFFSET_STEP  = 22'sd2048;
+    localparam logic signed [21:0] OFFSET_LIMIT = 22'sd1048576;
 
     // early is resolved on ref_d edge k + 1 for reference edge k, and we take it
     // on the falling edge of div_clk, when it cannot be changing. It then pairs
@@ -52,6 +63,8 @@ module lms (
     logic [7:0] code_served, code_paired;
     logic       saturated_served, saturated_paired;
     logic       upper_served, upper_paired;
+    logic       high_served, high_paired;
+    logic       low_served, low_paired;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
@@ -61,6 +74,10 @@ module lms (
             saturated_paired <= 1'b0;
             upper_served     <= 1'b0;
             upper_paired     <= 1'b0;
+            high_served      <= 1'b0;
+            high_paired      <= 1'b0;
+            low_served       <= 1'b0;
+            low_paired       <= 1'b0;
         end else begin
             code_served      <= code;
             code_paired      <= code_served;
@@ -68,25 +85,49 @@ module lms (
             saturated_paired <= saturated_served;
             upper_served     <= code_upper;
             upper_paired     <= upper_served;
+            high_served      <= code_high;
+            high_paired      <= high_served;
+            low_served       <= code_low;
+            low_paired       <= low_served;
         end
 
-    // Debiased early bit, with 16 fraction bits. The mean learns alone for the
-    // first 1024 updates, so that its start value does not move the weights.
+    // Offset. The modulator lifts codes by 0, 1 or 2 times abs(offset), 1 on average, so
+    // the sampler's threshold moves by +abs(offset) against the loop's zero on the codes
+    // lifted by 2 and by -abs(offset) on those lifted by 0. We learn on the first while the
+    // offset is positive and on the second while it is negative, and the offset steps down
+    // when early is high there, until early is high on half of them.
+    logic signed [21:0] offset, offset_moved;
+    logic               useful;
+
+    assign useful       = offset[21] ? low_paired : high_paired;
+    assign offset_moved = early_taken ? offset - OFFSET_STEP : offset + OFFSET_STEP;
+    assign lift         = offset[21] ? 22'(-offset) : 22'(offset);
+
+    // Debiased early bit, with 16 fraction bits. The mean and the offset learn alone
+    // for the first WARM_UPDATES updates, so that their start values do not move the weights.
     logic        [15:0] mean;
     logic signed [17:0] error;
     logic signed [33:0] step;
     logic               paused, update;
-    logic [10:0]        warm;
+    logic [7:0]         warm;
+    logic               warmed;
 
     // No updates within 2^-6 of an integer fraction, where the residue hardly moves
-    assign paused = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
-    assign update = run && !paused;
-    assign learning = update && warm[10];
+    assign paused   = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
+    assign update   = run && !paused && useful;
+    assign warmed   = warm == 8'(WARM_UPDATES);
+    assign learning = update && warmed;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
-        if (!div_rst_n)                 warm <= '0;
-        else if (!run)                  warm <= '0;
-        else if (update && !warm[10])   warm <= warm + 11'd1;
+        if (!div_rst_n)               warm <= '0;
+        else if (!run)                warm <= '0;
+        else if (update && !warmed)   warm <= warm + 8'd1;
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n)                             offset <= '0;
+        else if (clear)                             offset <= '0;
+        else if (update && offset_moved >= -OFFSET_LIMIT && offset_moved <= OFFSET_LIMIT)
+                                                    offset <= offset_moved;
 
     assign error  = (early_taken ? 18'sd65536 : 18'sd0) - $signed({2'b0, mean});
 
@@ -109,32 +150,35 @@ module lms (
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n)               held <= '0;
         else if (clear || !run)       held <= '0;
-        else if (update && warm[10]) begin
+        else if (learning) begin
             if (!one_sided)   held <= '0;
             else if (!stuck)  held <= held + 14'd1;
         end
 
-    // Scale. Each stage moves by 2^-(mu + 3) of its binary weight times early less its
-    // mean, upwards when early is high on a code whose wanted delay lies in the upper
-    // half of its span. Moving every stage in proportion lets the top stage shrink with
-    // the others, although no code uses it while the weights are binary and gain_init is
-    // under 128.
+    // Scale. Each stage moves by 2^-(mu + 2) of its binary weight times early less its
+    // mean while coarse and by 2^-(mu + 3) after it, upwards when early is high on a code
+    // whose wanted delay lies in the upper half of its span. Moving every stage in
+    // proportion lets the top stage shrink with the others, although no code uses it
+    // while the weights are binary and gain_init is under 128. The scale goes on learning
+    // after the coarse updates because a fraction such as 0.3 visits only ten residues at
+    // a time, and the stage weights alone can then wander off the gain between them.
     logic [13:0]        scaled;
     logic               coarse;
     logic signed [47:0] widened;
 
-    assign coarse  = !scaled[13];
+    assign coarse  = !scaled[11];
     assign widened = 48'(error) <<< 12;
 
     function automatic logic signed [34:0] scale_step(input logic signed [47:0] value, input int stage,
                                                       input logic [3:0] shift);
-        return 35'(value >>> (5'(shift) + 5'd7 - 5'(stage)));
+        return 35'(value >>> (5'(shift) + 5'd5 - 5'(stage)));
     endfunction
+
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n)                             scaled <= '0;
         else if (clear || !run)                     scaled <= '0;
-        else if (update && warm[10] && coarse)      scaled <= scaled + 14'd1;
+        else if (learning && coarse)              scaled <= scaled + 14'd1;
 
     // Weights
     logic [31:0] weight [8];
@@ -153,8 +197,8 @@ module lms (
             cal_fail <= 1'b0;
         end else if (update) begin
             mean <= 16'($signed({2'b0, mean}) + (error >>> 8));
-            if (stuck || warm[10] && saturated_paired) cal_fail <= 1'b1;
-            if (warm[10]) for (int stage = 2; stage < 8; stage++) begin
+            if (stuck || warmed && saturated_paired) cal_fail <= 1'b1;
+            if (warmed) for (int stage = 2; stage < 8; stage++) begin
                 if (coarse)
                     moved = $signed({3'b0, weight[stage]}) + (upper_paired ? scale_step(widened, stage, mu)
                                                                            : -scale_step(widened, stage, mu));

@@ -16,6 +16,11 @@
 // for reference edge k + 1 is out just after div_clk edge k. P_LATENCY = 1 is for
 // a divider that loads p one div_clk cycle late: the code then comes from the
 // previous update, which keeps code and modulus paired.
+//
+// While the fraction runs, each code is also lifted by 0, 1 or 2 times the LMS's
+// lift, as lift x (u_k + 1 - u_(k-1)) for a random bit u, so the lift carries no
+// power near DC and no pattern that a fraction could line up with. code_high and
+// code_low mark the codes lifted by 2 and by 0 from a 0 then 1 and a 1 then 0 in u.
 
 `timescale 1ps / 1ps
 
@@ -33,10 +38,13 @@ module modulator #(
     input  logic [15:0]  frac,
     input  logic [15:0]  gain,
     input  logic [191:0] weights,
+    input  logic [21:0]  lift,
     output logic [3:0]   p,
     output logic [7:0]   code,
     output logic         code_saturated,
-    output logic         code_upper
+    output logic         code_upper,
+    output logic         code_high,
+    output logic         code_low
 );
 
     // Code held in reset, from the binary weights that the LMS resets to
@@ -60,6 +68,7 @@ module modulator #(
     logic [15:0] acc;
     logic        carry;
     logic [30:0] lfsr;
+    logic        toss;
 
     // Next accumulator, dither and residue for the code
     logic [16:0] sum;
@@ -77,11 +86,15 @@ module modulator #(
     logic [32:0] product;
     logic [32:0] dithered;
     logic [24:0] wanted;
+    logic        toss_next, high_next, low_next;
 
+    assign toss_next  = active && run && lfsr_next[16];
+    assign high_next  = toss_next && !toss;
+    assign low_next   = !toss_next && toss;
     assign complement = 17'h10000 - {1'b0, residue};
     assign product    = 33'(gain) * 33'(complement);
     assign dithered   = product + {9'd0, lfsr_next[15:0], 8'd0};
-    assign wanted     = dithered[32:8];
+    assign wanted     = dithered[32:8] + (toss_next ? {3'd0, lift} : 25'd0) + (!toss ? {3'd0, lift} : 25'd0);
 
     // Stage bits, MSB first
     logic [7:0]  code_next;
@@ -112,8 +125,14 @@ module modulator #(
             code  <= RESET_CODE;
             code_saturated <= 1'b0;
             code_upper     <= 1'b0;
+            code_high      <= 1'b0;
+            code_low       <= 1'b0;
+            toss           <= 1'b0;
         end else begin
             lfsr <= lfsr_next;
+            toss           <= toss_next;
+            code_high      <= high_next;
+            code_low       <= low_next;
             code <= code_next;
             code_saturated <= saturated_next;
             code_upper     <= !residue[15];

@@ -295,7 +295,8 @@ module portem_logic #(
 
     // DTC stage weights and the modulator
     logic [191:0] weights;
-    logic         code_saturated, code_upper;
+    logic [21:0]  lift;
+    logic         code_saturated, code_upper, code_high, code_low;
 
     lms lms (
         .div_clk       (div_clk),
@@ -308,7 +309,10 @@ module portem_logic #(
         .code          (code),
         .code_saturated(code_saturated),
         .code_upper    (code_upper),
+        .code_high     (code_high),
+        .code_low      (code_low),
         .weights       (weights),
+        .lift          (lift),
         .gains         (gains),
         .cal_fail      (cal_fail),
         .learning      (learning)
@@ -327,10 +331,13 @@ module portem_logic #(
         .frac          (frac_used),
         .gain          (gain_used),
         .weights       (weights),
+        .lift          (lift),
         .p             (p),
         .code          (code),
         .code_saturated(code_saturated),
-        .code_upper    (code_upper)
+        .code_upper    (code_upper),
+        .code_high     (code_high),
+        .code_low      (code_low)
     );
 
     assign lock = lock_found & ~ref_lost;

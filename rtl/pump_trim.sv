@@ -1,13 +1,13 @@
 // Loop-gain trim of the pump current, with preset holding ctrl at vmid.
 //
-// We count divider edges over 512 reference cycles at vmid low and again at vmid
-// high, each after trim_wait cycles for ctrl to follow. The ring slows as ctrl
-// rises, so D = count_low - count_high measures its gain, and we pick the icp
-// whose 1.15^icp x D is nearest trim_target x the mean count on a geometric
-// scale, by comparing D with 17 thresholds 1.15^(j - 1/2) one per cycle. The
-// same counts, extended linearly to the window edges (-0.625 and +1.5 steps from
-// vmid low), tell whether the kept band can reach the wanted ratio. vmid then
-// returns low for trim_wait cycles, because acquisition starts there.
+// We count divider edges over 512 reference cycles at vmid low, where preset has
+// held ctrl since reset, and again at vmid high after trim_wait cycles for ctrl to
+// follow. The ring slows as ctrl rises, so D = count_low - count_high measures its
+// gain, and we pick the icp whose 1.15^icp x D is nearest trim_target x the mean
+// count on a geometric scale, by comparing D with 17 thresholds 1.15^(j - 1/2) one
+// per cycle. The same counts, extended linearly to the window edges (-0.625 and
+// +1.5 steps from vmid low), tell whether the kept band can reach the wanted ratio.
+// The loop is released from vmid high as soon as icp is known.
 
 `timescale 1ps / 1ps
 
@@ -29,7 +29,8 @@ module pump_trim (
     output logic        done
 );
 
-    localparam int COUNT_CYCLES = 512;
+    localparam int COUNT_CYCLES  = 512;
+    localparam int SETTLE_CYCLES = 16;
 
     typedef enum logic [2:0] {
         IDLE       = 3'd0,
@@ -116,10 +117,17 @@ module pump_trim (
             cycle <= cycle + 16'd1;
 
             case (phase)
-                WAIT_LOW, WAIT_HIGH:
+                // ctrl already stands at vmid low, and the ring needs only the band's settling
+                WAIT_LOW:
+                    if (cycle >= 16'(SETTLE_CYCLES)) begin
+                        phase <= COUNT_LOW;
+                        cycle <= '0;
+                        count <= '0;
+                    end
+
+                WAIT_HIGH:
                     if (cycle >= trim_wait) begin
-                        if (phase == WAIT_LOW) phase <= COUNT_LOW;
-                        else                   phase <= COUNT_HIGH;
+                        phase <= COUNT_HIGH;
                         cycle <= '0;
                         count <= '0;
                     end
@@ -134,7 +142,6 @@ module pump_trim (
                             phase     <= WAIT_HIGH;
                         end else begin
                             count_high <= count_now;
-                            vstep      <= 1'b0;
                             phase      <= DECIDE;
                             j          <= '0;
                             below      <= '0;
@@ -162,10 +169,9 @@ module pump_trim (
                     end else begin
                         icp <= 4'(below - 5'd1);
                     end
-                    if (cycle >= trim_wait) begin
-                        phase <= IDLE;
-                        done  <= 1'b1;
-                    end
+                    vstep <= 1'b0;
+                    phase <= IDLE;
+                    done  <= 1'b1;
                 end
 
                 default: done <= 1'b0;

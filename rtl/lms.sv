@@ -1,15 +1,14 @@
 // LMS of the DTC stage weights on div_clk.
 //
-// The sampler's threshold sits a few ps away from the loop's own zero (its offset and
-// the pump's mismatch), so early alone would stay one-sided once the gain is close.
-// We lift the DTC delay on every other reference edge by twice a learned offset and
-// take only the edges on one side, whose threshold the offset moves onto the loop's
-// zero. On those edges the first 8192 updates after a warm-up learn the DTC's LSB
-// as one scale, and from then on the scale keeps learning beside one weight for
-// each stage, moved by 2^-mu LSB times the early bit less its running mean and
-// signed by its own bit. cal_fail is raised when a weight meets a limit, when a
-// code with every bit set still falls short of the wanted delay, and when the mean
-// of early stays one-sided, as with an offset beyond the lift's reach.
+// The sampler's threshold sits a few ps off the loop's own zero (its offset and the
+// pump's mismatch), so early alone would turn one-sided before the gain is right. The
+// modulator lifts each code by 0, 1 or 2 times a learned offset at random, and we learn
+// only on the edges whose lift moves the threshold onto the loop's zero. There a
+// warm-up learns the offset and the mean of early, 2048 updates learn the DTC's LSB as
+// one scale, and from then on each stage moves by 2^-mu LSB times early less its mean,
+// signed by its own bit. cal_fail is raised when a weight meets a limit, when a code
+// with every bit set still falls short of the wanted delay, and when the mean of early
+// stays one-sided, as with an offset beyond the lift's reach of 16 LSB.
 
 `timescale 1ps / 1ps
 
@@ -44,7 +43,7 @@ module lms (
         return (stage >= 6) ? 32'hffff_ffff : 32'd1 << (stage + 26);
     endfunction
 
-    localparam int STUCK_UPDATES = 16384;
+    localparam int STUCK_UPDATES = 4096;
     localparam int WARM_UPDATES  = 64;
 
     // Offset in LSB with 16 fraction bits, its step and its limit of 16 LSB
@@ -103,8 +102,8 @@ module lms (
     assign offset_moved = early_taken ? offset - OFFSET_STEP : offset + OFFSET_STEP;
     assign lift         = offset[21] ? 22'(-offset) : 22'(offset);
 
-    // Debiased early bit, with 16 fraction bits. The mean and the offset learn alone
-    // for the first WARM_UPDATES updates, so that their start values do not move the weights.
+    // Debiased early bit, with 16 fraction bits. The mean and the offset learn alone for
+    // the first WARM_UPDATES updates, so that their start values do not move the weights.
     logic        [15:0] mean;
     logic signed [17:0] error;
     logic signed [33:0] step;
@@ -155,13 +154,11 @@ module lms (
             else if (!stuck)  held <= held + 14'd1;
         end
 
-    // Scale. Each stage moves by 2^-(mu + 2) of its binary weight times early less its
-    // mean while coarse and by 2^-(mu + 3) after it, upwards when early is high on a code
-    // whose wanted delay lies in the upper half of its span. Moving every stage in
-    // proportion lets the top stage shrink with the others, although no code uses it
-    // while the weights are binary and gain_init is under 128. The scale goes on learning
-    // after the coarse updates because a fraction such as 0.3 visits only ten residues at
-    // a time, and the stage weights alone can then wander off the gain between them.
+    // Scale. Each stage moves by 2^-(mu + 1) of its binary weight times early less its
+    // mean, upwards when early is high on a code whose wanted delay lies in the upper
+    // half of its span. Moving every stage in proportion lets the top stage shrink with
+    // the others, although no code uses it while the weights are binary and gain_init is
+    // under 128.
     logic [13:0]        scaled;
     logic               coarse;
     logic signed [47:0] widened;
@@ -174,11 +171,10 @@ module lms (
         return 35'(value >>> (5'(shift) + 5'd5 - 5'(stage)));
     endfunction
 
-
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n)                             scaled <= '0;
         else if (clear || !run)                     scaled <= '0;
-        else if (learning && coarse)              scaled <= scaled + 14'd1;
+        else if (learning && coarse)                scaled <= scaled + 14'd1;
 
     // Weights
     logic [31:0] weight [8];

@@ -193,13 +193,39 @@ def sampler_offset(n_int, frac, label):
 
 def static_offset(folder, runner):
     # A 12 ps offset against a residual error of a few ps and 2.6 ps of jitter: early hardly
-    # ever changes, LMS learns nothing, and the gain must either calibrate or raise cal_fail
+    # ever changes until the lift takes up the offset, and the gain must either calibrate or
+    # raise cal_fail
     parameters = replace(ring("tt"), sampler_offset=12e-12, sampler_jitter=JITTER)
     record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 100e-6, name="static_offset"), folder, runner)
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
     return [("S1 static offset of 12 ps, jitter 2.6 ps rms: calibrates or raises cal_fail",
              abs(error) < 1 or bool(status & edge.CAL_FAIL), f"gain error {error:+.2f}%, status {status_flags(status)}")]
+
+
+def offset_and_mismatch(folder, runner):
+    # The model bench's ss blocks in short: a 2.37 ps DTC LSB against gain_init for the nominal
+    # 1.55 ps, the detector's sampler offset and the pump's mismatch. Without the lift, early
+    # turns one-sided with the gain still several percent off.
+    parameters = replace(ring("ss"), dtc_lsb=2.37e-12, sampler_offset=-6e-12, pump_mismatch=-0.018)
+    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 200e-6, name="offset_and_mismatch"),
+                      folder, runner)
+    status = record.last(edge.STATUS)
+    error = edge.lms_error_pct(record, parameters)
+    lock = edge.lock_time_us(record)
+    return [("sampler offset -6 ps and pump mismatch -1.8% at ss: gain within 1% by 200 us",
+             abs(error) < 1 and not status & edge.CAL_FAIL, f"gain error {error:+.2f}%, status {status_flags(status)}"),
+            ("cold start at ss on a 2.37 ps DTC LSB: lock within 15 us", lock < 15, f"lock time {lock:.2f} us")]
+
+
+def offset_beyond_reach(folder, runner):
+    # 40 ps lies beyond the lift's 16 LSB (24 ps at tt), so early stays one-sided
+    parameters = replace(ring("tt"), sampler_offset=40e-12, sampler_jitter=JITTER)
+    record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 120e-6, name="offset_beyond_reach"),
+                      folder, runner)
+    status = record.last(edge.STATUS)
+    return [("cal_fail on a sampler offset of 40 ps, beyond the lift", bool(status & edge.CAL_FAIL),
+             f"status {status_flags(status)}")]
 
 
 def near_integer_cold(folder, runner):
@@ -423,7 +449,7 @@ CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N =
               sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"), half_plus, stage_mismatch,
               short_lsb, fifth_count,
               off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
-              near_integer_cold]
+              near_integer_cold, offset_and_mismatch, offset_beyond_reach]
 
 
 def reset_test():

@@ -76,8 +76,8 @@ def test_start_up_locks_with_the_trimmed_pump(folder):
     result = start_up(folder, CYCLES=5000)
     assert result["status"]["lock"] and result["state"] == 6
     assert not any(result["status"][name] for name in ("search_fail", "trim_fail", "cal_fail", "loss_of_lock"))
-    # bias 256, search 720, trim 3 x 250 + 1024 + 17, acquire 128, four windows of 64
-    assert 3100 < result["lock_cycle"] < 3400
+    # bias 256, search 720, trim 16 + 512 + 250 + 512 + 17, acquire 128, four windows of 64
+    assert 2650 < result["lock_cycle"] < 2950
 
     low, high = result["count_low"], result["count_high"]
     band = result["band"]
@@ -208,9 +208,17 @@ def test_lms_scales_a_short_lsb(folder):
         assert abs(weights[stage] - ideal[stage]) < 0.03 * ideal[stage] + 0.1, (stage, weights, ideal)
 
 
-def test_lms_cal_fail_on_a_static_offset(folder):
-    # 8 ps of sampler offset against 2.6 ps of noise: early is one-sided but flips now and then
-    _, _, cal_fail = lms(folder, LSB=1.474138, OFFSET=8.0, NOISE=2.6, CYCLES=30000)
+def test_lms_lift_takes_up_a_static_offset(folder):
+    # 8 ps of sampler offset against 2.6 ps of noise: without the lift early is one-sided but
+    # flips now and then
+    weights, ideal, cal_fail = lms(folder, LSB=1.474138, OFFSET=8.0, NOISE=2.6, CYCLES=60000)
+    assert not cal_fail
+    assert abs(sum(weights[:7]) - sum(ideal[:7])) < 0.01 * sum(ideal[:7])
+
+
+def test_lms_cal_fail_on_an_offset_beyond_the_lift(folder):
+    # 40 ps lies beyond the lift's 16 LSB of 1.47 ps
+    _, _, cal_fail = lms(folder, LSB=1.474138, OFFSET=40.0, NOISE=2.6, CYCLES=60000)
     assert cal_fail
 
 

@@ -22,20 +22,22 @@ module lms_tb;
     logic         early = 1'b0;
     logic [3:0]   p;
     logic [7:0]   code;
-    logic         code_saturated, code_upper;
+    logic         code_saturated, code_upper, code_high, code_low;
     logic [191:0] weights;
+    logic [21:0]  lift;
     logic [127:0] gains;
     logic         cal_fail;
 
     lms lms (
         .div_clk(div_clk), .div_rst_n(rst_n), .clear(1'b0), .run(1'b1), .frac(16'(FRAC)), .mu(4'd8),
         .early(early), .code(code), .code_saturated(code_saturated), .code_upper(code_upper),
-        .weights(weights), .gains(gains), .cal_fail(cal_fail));
+        .code_high(code_high), .code_low(code_low), .weights(weights), .lift(lift), .gains(gains),
+        .cal_fail(cal_fail));
 
     modulator #(.GAIN_RESET(16'(GAIN))) modulator (
         .div_clk(div_clk), .rst_n(rst_n), .active(1'b1), .run(1'b1), .n_int(5'(N)), .frac(16'(FRAC)),
-        .gain(16'(GAIN)), .weights(weights), .p(p), .code(code), .code_saturated(code_saturated),
-        .code_upper(code_upper));
+        .gain(16'(GAIN)), .weights(weights), .lift(lift), .p(p), .code(code),
+        .code_saturated(code_saturated), .code_upper(code_upper), .code_high(code_high), .code_low(code_low));
 
     // DTC stage delays in ps
     real stage_delay [8];

@@ -35,10 +35,13 @@ module modulator_tb;
         .frac   (16'(FRAC)),
         .gain   (16'(GAIN)),
         .weights(weights),
+        .lift   (22'd0),
         .p      (p),
         .code   (code),
         .code_saturated(),
-        .code_upper()
+        .code_upper(),
+        .code_high(),
+        .code_low()
     );
 
     initial begin

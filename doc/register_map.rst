@@ -63,7 +63,8 @@ reserved for the phase monitor (they read as 0 and ignore writes).
    * - 4
      - trim_wait
      - rw
-     - [15:0] reference cycles before each trim count
+     - [15:0] reference cycles between the step to vmid high and the
+       trim's second count
      - 250
    * - 5
      - gain_init
@@ -184,7 +185,7 @@ from any state. Durations are in reference cycles.
    * - 3
      - trim
      - vstep from the trim (icp_force: icp from the force register)
-     - 3 x trim_wait + 1027 (icp_force: 1)
+     - trim_wait + 1060 (icp_force: 1)
      - 4
    * - 4
      - acquire
@@ -207,8 +208,8 @@ from any state. Durations are in reference cycles.
      - until loss of lock
      - 2 on loss of lock
 
-With the reset settings, lock is reported about 3140 cycles (12.6 us) after
-enable, of which 1777 are the trim. A lost reference sends every state from 2
+With the reset settings, lock is reported about 2730 cycles (10.9 us) after
+enable, of which 1310 are the trim. A lost reference sends every state from 2
 on back to the search once ``ref_clk`` runs again. search_fail and trim_fail
 do not stop the sequence, so a forced band that cannot reach the ratio keeps
 cycling through the lock wait, and the monitor goes on reading.
@@ -231,16 +232,18 @@ fifth, reads 126, and is kept.
 Pump trim
 ---------
 
-With preset still held, the trim counts the divider over 512 reference cycles
-with vstep low (count C0) and again with vstep high (C1), each after
-trim_wait cycles. The ring slows as ctrl rises, so D = C0 - C1 is positive.
-The trim picks the icp whose 1.15^icp x D is nearest K x (C0 + C1)/2 on a
-geometric scale, with K = trim_target/256. It compares D against the 17
+Preset has held ctrl at vmid low since reset, so the trim settles the ring on
+the kept band for 16 cycles and counts the divider over 512 reference cycles
+(count C0). It then steps vstep high, waits trim_wait cycles for ctrl to
+follow, and counts again (C1). The ring slows as ctrl rises, so D = C0 - C1 is
+positive. The trim picks the icp whose 1.15^icp x D is nearest K x (C0 + C1)/2
+on a geometric scale, with K = trim_target/256. It compares D against the 17
 thresholds 1.15^(j - 1/2) for j = 0 to 16, one a cycle, and icp is the number
 of thresholds at or below the wanted product less one. trim_fail is raised
 when that needs an icp below 0 or above 15, and icp is then clamped (D of 0 or
-less always gives 15 and trim_fail). vstep then returns low for a third
-trim_wait before the loop is released, because acquisition starts at v_low.
+less always gives 15 and trim_fail). The loop is released from vmid high in
+the next cycle. The lock point lies anywhere in the window, so a return to
+vmid low would only cost another trim_wait.
 
 search_fail uses the same counts. Extended linearly to the control window's
 edges, the kept band reaches counts from C0 - 1.5 D to C0 + 0.625 D, and the
@@ -251,29 +254,47 @@ Modulator and LMS
 
 The accumulator adds frac on each divider edge from the acquire state on, and
 p = n_int - 16 + carry. The wanted delay is gain_init x (1 - residue) DTC LSB
-plus a dither below the LSB. The code is built MSB first from the stage
-weights: a bit is set when its weight fits in what is left of the wanted
-delay. Weights are in units of the nominal LSB, one ring period over
-gain_init/256, so a stage 7 weight of 121.0 with gain_init at 116.0 says that
-stage 7 delays by 121/116 of a ring period.
+plus a dither below the LSB, plus the lift described below. The code is built
+MSB first from the stage weights: a bit is set when its weight fits in what is
+left of the wanted delay. Weights are in units of the nominal LSB, one ring
+period over gain_init/256, so a stage 7 weight of 121.0 with gain_init at
+116.0 says that stage 7 delays by 121/116 of a ring period.
 
 The LMS runs in states 6 and 7 when lms_enable is set. It reads ``early`` on
 the falling edge of ``div_clk`` and pairs it with the code written two rising
-edges earlier, which is the code that served that reference edge. The first
-1024 updates only learn the running mean of early. Updates pause while frac is
-within 1024 of a multiple of 65536.
+edges earlier, which is the code that served that reference edge. Updates
+pause while frac is within 1024 of a multiple of 65536.
 
-The next 8192 updates learn the DTC's LSB as a single scale. Every weight moves
-by 2^-(mu + 3) of its binary value times (early less its mean), upwards when
-the code's wanted delay lay in the upper half of its span (residue below 1/2)
-and downwards otherwise. We need this step because the DTC's LSB runs from
-1.015 ps at ff to 2.356 ps at ss, so no single gain_init is close at every
-corner. For example, with gain_init written for the nominal 1.55 ps the ff DTC
-needs weights of 0.655 times binary. Stage 7 (128) then lies above every wanted
-delay and is never used, and stages 0 to 6 alone span only 129 ps of the 172 ps
-period. The scale step shrinks all eight stages together, so stage 7 enters the
-codes. In the logic bench's ff case every weight stands within 1% of 0.655
-times binary 24 us after enable.
+The sampler does not decide at the loop's own zero. Its offset and the static
+phase error that the pump's mismatch leaves (mismatch times the reset pulse)
+put its threshold a few ps to one side, 7.5 ps at ss with the model bench's
+blocks. Once the gain is close, the residual error no longer reaches that
+threshold and early stays one-sided. The LMS therefore learns a signed offset
+O, and the modulator adds abs(O) x (u_k + 1 - u_(k-1)) to each wanted delay,
+where u is a random bit from the dither's LFSR. The lift is 0, 1 or 2 times
+abs(O) and 1 on average, so the loop settles one abs(O) later and the sampler's
+threshold moves by +abs(O) on the codes lifted by 2 and by -abs(O) on those
+lifted by 0. The LMS updates only on the codes lifted by 2 while O is positive
+and on those lifted by 0 while it is negative, a quarter of all edges, and O
+steps by 1/32 LSB towards a mean of early of one half there. O is held within
+16 LSB. The lift is a first difference of a random sequence, so it has no
+power near DC and adds little jitter inside the loop's bandwidth, and it
+cannot line up with the residue's own pattern. A lift on every other edge did,
+and at a fraction of 0.3 it left the LMS only five of the ten residues (see
+the failure note on the LMS's one-sided early bit).
+
+The first 64 updates learn only O and the running mean of early. The next 2048
+updates learn the DTC's LSB as a single scale. Every weight moves by
+2^-(mu + 1) of its binary value times (early less its mean), upwards when the
+code's wanted delay lay in the upper half of its span (residue below 1/2) and
+downwards otherwise. We need this step because the DTC's LSB runs from 1.015 ps
+at ff to 2.356 ps at ss, so no single gain_init is close at every corner. For
+example, with gain_init written for the nominal 1.55 ps the ff DTC needs
+weights of 0.655 times binary. Stage 7 (128) then lies above every wanted
+delay and is never used, and stages 0 to 6 alone span only 129 ps of the
+172 ps period. The scale step shrinks all eight stages together, so stage 7
+enters the codes. In the logic bench's ff case stage 7 ends at 0.654 times
+binary.
 
 From then on each weight moves by 2^-mu LSB times (early less its mean),
 signed by the stage's bit in the code. Stages 0 and 1 are not adapted on their
@@ -287,9 +308,9 @@ is also raised in two other cases.
 
 * A code with every stage set still falls short of the wanted delay by more
   than stage 0. The DTC then spans less than a ring period.
-* The mean of early stays within 1/64 of 0 or 1 over 16384 updates. A static
-  loop offset larger than the residual error (for example a sampler offset of
-  12 ps) leaves the LMS nothing to learn from. The test uses the mean rather
+* The mean of early stays within 1/64 of 0 or 1 over 4096 updates (about
+  65 us). With the lift this means a static offset beyond 16 LSB (24 ps at
+  tt), such as the logic bench's 40 ps case. The test uses the mean rather
   than early itself, because sampler jitter flips early now and then, and each
   flip moves the mean by only 1/256.
 

@@ -285,7 +285,7 @@ the failure note on the LMS's one-sided early bit).
 
 The first 64 updates learn only O and the running mean of early. The next 2048
 updates learn the DTC's LSB as a single scale. Every weight moves by
-2^-(mu + 1) of its binary value times (early less its mean), upwards when the
+2^-mu of its binary value times (early less its mean), upwards when the
 code's wanted delay lay in the upper half of its span (residue below 1/2) and
 downwards otherwise. We need this step because the DTC's LSB runs from 1.015 ps
 at ff to 2.356 ps at ss, so no single gain_init is close at every corner. For

@@ -154,7 +154,7 @@ module lms (
             else if (!stuck)  held <= held + 14'd1;
         end
 
-    // Scale. Each stage moves by 2^-(mu + 1) of its binary weight times early less its
+    // Scale. Each stage moves by 2^-mu of its binary weight times early less its
     // mean, upwards when early is high on a code whose wanted delay lies in the upper
     // half of its span. Moving every stage in proportion lets the top stage shrink with
     // the others, although no code uses it while the weights are binary and gain_init is
@@ -168,7 +168,7 @@ module lms (
 
     function automatic logic signed [34:0] scale_step(input logic signed [47:0] value, input int stage,
                                                       input logic [3:0] shift);
-        return 35'(value >>> (5'(shift) + 5'd5 - 5'(stage)));
+        return 35'(value >>> (5'(shift) + 5'd4 - 5'(stage)));
     endfunction
 
     always_ff @(posedge div_clk or negedge div_rst_n)

@@ -78,6 +78,57 @@ D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6. The loop locks at
 bench's 18.9 uA at code 6 the product comes to 0.096 V, a bandwidth of
 5.56 MHz with 59.4 degrees of margin.
 
+Cold start, lock time and LMS
+-----------------------------
+
+model/edge.py runs one cold start at N = 23 + 19661/65536 for 200 us after
+enable, with portem_logic in Icarus and the ring, DTC table, detector and
+pump measured at the bench's corner. The DTC table is that of the worst of
+three mismatch seeds, and the detector's sampler offset and the pump's
+up/dn mismatch are carried.
+
+lock_time_us is the time from the enable write to the end of the first 64
+reference cycles after preset release whose mean abs phase error is under
+20 ps. At ss this is set by the LMS rather than by the loop: the DTC's LSB is
+2.39 ps against the nominal 1.55 ps that gain_init assumes, and the phase
+error stays near 27 ps until the LMS's scale step has cut the gain error to
+about a third.
+
+lms_error_pct is the DTC's gain error at the end of the run. It is the
+least-squares slope of the delay that each code gave (the measured table)
+against the delay that cancels that cycle's residue, (1 - r) N_ratio Tvco
+with Tvco from the ring's own phase, over the last 4096 cycles, less one.
+The residues come from the carries in p, so code and residue pair by cycle.
+On the ss run a shift of one cycle between them gives a slope of -0.29
+instead of 1.003. The dither and the LMS's lift (register map, Modulator and
+LMS) do not depend on the residue, and they only scatter the fit.
+
+This fraction makes a hard case for the LMS. Ten times 19661 is 3 x 65536 + 2,
+so the residue visits ten values at a time, which move by 2/65536 every ten
+cycles and take 131 us to sweep the gaps between them. At ss these ten values
+lie 7.2 codes apart, so the low bits of all ten codes are nearly the same for
+tens of microseconds.
+
+.. list-table:: Cold start on the saved inputs of the model bench
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lock_time_us (at most 15)
+     - 10.0
+     - 12.8
+     - 10.1
+   * - lms_error_pct (at most 1)
+     - 0.24
+     - 0.20
+     - 0.79
+   * - spur_dbc (at most -35)
+     - -53.5
+     - -48.7
+     - -50.3
+
 Noise
 -----
 

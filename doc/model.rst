@@ -96,7 +96,7 @@ about a third.
 
 lms_error_pct is the DTC's gain error at the end of the run. It is the
 least-squares slope of the delay that each code gave (the measured table)
-against the delay that cancels that cycle's residue, (1 - r) N_ratio Tvco
+against the delay that cancels that cycle's residue, (1 - r) Tvco
 with Tvco from the ring's own phase, over the last 4096 cycles, less one.
 The residues come from the carries in p, so code and residue pair by cycle.
 On the ss run a shift of one cycle between them gives a slope of -0.29

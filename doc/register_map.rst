@@ -283,7 +283,7 @@ cannot line up with the residue's own pattern. A lift on every other edge did,
 and at a fraction of 0.3 it left the LMS only five of the ten residues (see
 the failure note on the LMS's one-sided early bit).
 
-The first 64 updates learn only O and the running mean of early. The next 2048
+The first 64 updates learn only O and the running mean of early. The next 1024
 updates learn the DTC's LSB as a single scale. Every weight moves by
 2^-mu of its binary value times (early less its mean), upwards when the
 code's wanted delay lay in the upper half of its span (residue below 1/2) and

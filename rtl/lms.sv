@@ -4,7 +4,7 @@
 // pump's mismatch), so early alone would turn one-sided before the gain is right. The
 // modulator lifts each code by 0, 1 or 2 times a learned offset at random, and we learn
 // only on the edges whose lift moves the threshold onto the loop's zero. There a
-// warm-up learns the offset and the mean of early, 2048 updates learn the DTC's LSB as
+// warm-up learns the offset and the mean of early, 1024 updates learn the DTC's LSB as
 // one scale, and from then on each stage moves by 2^-mu LSB times early less its mean,
 // signed by its own bit. cal_fail is raised when a weight meets a limit, when a code
 // with every bit set still falls short of the wanted delay, and when the mean of early
@@ -163,7 +163,7 @@ module lms (
     logic               coarse;
     logic signed [47:0] widened;
 
-    assign coarse  = !scaled[11];
+    assign coarse  = !scaled[10];
     assign widened = 48'(error) <<< 12;
 
     function automatic logic signed [34:0] scale_step(input logic signed [47:0] value, input int stage,

@@ -61,27 +61,27 @@ inside the loop's bandwidth.
 ===============================================  =======  =======  =======
 cold start, after the fix                        tt       ss       ff
 ===============================================  =======  =======  =======
-gain error                                       +0.24%   +0.20%   +0.79%
+gain error                                       +0.22%   +0.09%   +0.76%
 cal_fail                                         clear    clear    clear
-gain error, sampler offset and mismatch set to 0          -0.33%
+gain error, sampler offset and mismatch set to 0          -0.38%
 spur before                                      -53.1    -52.5    -56.1 dBc
-spur after                                       -53.5    -48.7    -50.3 dBc
+spur after                                       -54.1    -48.5    -50.6 dBc
 output time error, rms, before                   0.22     0.20     0.15 ps
-output time error, rms, after                    0.34     0.43     0.30 ps
+output time error, rms, after                    0.34     0.44     0.30 ps
 ===============================================  =======  =======  =======
 
 The output time error is the ring's phase at the reference edges over the
 last 8192 cycles, detrended, in a model without device noise. The lift adds
-about 0.38 ps rms to it at ss (0.26 ps at tt and ff), which the jitter
+about 0.39 ps rms to it at ss (0.26 ps at tt and ff), which the jitter
 estimate's residue line does not carry yet.
 
 At ff the gain error is the largest. There stages 0 to 3 end 10 to 40% above
 their single-bit delays, because the low codes of the ff DTC do not add up
-as stages, and the least-squares slope over the last 4096 cycles reads +0.79%
-(+0.60% over the last 16384).
+as stages, and the least-squares slope over the last 4096 cycles reads +0.76%
+(+0.58% over the last 16384).
 
 The logic bench holds the case: the ss ring with a DTC of 2.37 ps LSB,
 a sampler offset of -6 ps and a pump mismatch of -1.8% reads +6.83% with
 cal_fail on the old logic and +0.02% on the new one. The 12 ps offset of S1
-now calibrates (+0.02%) instead of raising cal_fail, and a 40 ps offset, beyond
+now calibrates (+0.17%) instead of raising cal_fail, and a 40 ps offset, beyond
 the lift's 16 LSB, raises cal_fail.

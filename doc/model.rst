@@ -121,13 +121,13 @@ tens of microseconds.
      - 12.8
      - 10.1
    * - lms_error_pct (at most 1)
-     - 0.24
-     - 0.20
-     - 0.79
+     - 0.22
+     - 0.09
+     - 0.76
    * - spur_dbc (at most -35)
-     - -53.5
-     - -48.7
-     - -50.3
+     - -54.1
+     - -48.5
+     - -50.6
 
 Noise
 -----

@@ -86,15 +86,16 @@ module modulator #(
     logic [32:0] product;
     logic [32:0] dithered;
     logic [24:0] wanted;
-    logic        toss_next, high_next, low_next;
+    logic        lifting, toss_next, high_next, low_next;
 
-    assign toss_next  = active && run && lfsr_next[16];
+    assign lifting    = active && run;
+    assign toss_next  = lifting && lfsr_next[16];
     assign high_next  = toss_next && !toss;
-    assign low_next   = !toss_next && toss;
+    assign low_next   = lifting && !toss_next && toss;
     assign complement = 17'h10000 - {1'b0, residue};
     assign product    = 33'(gain) * 33'(complement);
     assign dithered   = product + {9'd0, lfsr_next[15:0], 8'd0};
-    assign wanted     = dithered[32:8] + (toss_next ? {3'd0, lift} : 25'd0) + (!toss ? {3'd0, lift} : 25'd0);
+    assign wanted     = dithered[32:8] + (toss_next ? {3'd0, lift} : 25'd0) + (lifting && !toss ? {3'd0, lift} : 25'd0);
 
     // Stage bits, MSB first
     logic [7:0]  code_next;

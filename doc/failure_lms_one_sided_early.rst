@@ -80,8 +80,8 @@ their single-bit delays, because the low codes of the ff DTC do not add up
 as stages, and the least-squares slope over the last 4096 cycles reads +0.76%
 (+0.58% over the last 16384).
 
-The logic bench holds the case: the ss ring with a DTC of 2.37 ps LSB,
-a sampler offset of -6 ps and a pump mismatch of -1.8% reads +6.83% with
+The logic bench holds the case: the ss ring with a DTC of 2.37 ps LSB, a
+sampler offset of -6 ps and a pump mismatch of -1.8% reads +6.83% with
 cal_fail on the old logic and +0.01% on the new one. The 12 ps offset of S1
-now calibrates (+0.66% after 100 us) instead of raising cal_fail, and a 40 ps offset, beyond
-the lift's 16 LSB, raises cal_fail.
+now calibrates (+0.66% after 100 us) instead of raising cal_fail, and a 40 ps
+offset, beyond the lift's 16 LSB, raises cal_fail.

@@ -143,12 +143,15 @@ every fix below but S1's trimmable delay, and S3's filter is still open.
      - A trimmable delay ahead of the sampler is adjusted until early
        averages near one half, before and during LMS. cal_fail is raised
        when early stays constant over a set number of updates.
-     - logic bench case S1 (12 ps offset with 2.6 ps of jitter): cal_fail
-       is raised on a one-sided mean of early. The trimmable delay ahead of
-       the sampler is not built, so the offset is flagged rather than
-       removed, and the case stands in ``signoff/pending``. The pfd's
-       sampler offset is measured by the model bench. Not yet built: pump
-       mismatch seeds on the cp bench.
+     - The offset is taken up in the logic instead of a trimmable delay: the
+       LMS learns a signed offset and the modulator lifts the DTC code by it
+       on random edges, so the sampler decides at the loop's zero (failure
+       note on the one-sided early bit). Logic bench cases S1 (12 ps offset
+       with 2.6 ps of jitter, calibrates), the ss sampler offset with the
+       pump's mismatch (gain within 1% by 200 us), and a 40 ps offset beyond
+       the lift's 16 LSB (cal_fail); the model bench's LMS row with the
+       pfd's measured sampler offset and the pump's measured mismatch. Not
+       yet built: pump mismatch seeds on the cp bench.
    * - S2
      - Cold start at N = 20 and a fraction of 2^-7 with the gain 10% off.
        The fraction lies within 2^-6 of an integer, so LMS stays paused

@@ -16,9 +16,17 @@ POINTS_PER_DECADE = 20
 CONTROL_RESISTANCE = 1e3
 REFERENCE_RESISTANCE = 100
 EDGE = 60e-12
-CLOCKED_STOP = 400e-9
-CLOCKED_READ = 100e-9
 SWITCHED_CAPACITANCE = 133e-15
+
+# The clocked run starts from an operating point with the switched capacitors'
+# nominal mean current injected into x, which the first reference edge turns
+# off. It then reads the gate's mean over windows of whole reference cycles and
+# stops once two windows in a row agree within SETTLED, or fails after
+# CLOCKED_WINDOWS of them (100 cycles, the length of a run from rest).
+CLOCKED_START = 1e-9
+CLOCKED_WINDOW = 5
+CLOCKED_WINDOWS = 20
+SETTLED = 2e-6
 MATCH = 1e-5
 PROBE_STEP = 0.005
 
@@ -84,7 +92,7 @@ def deck(vdd, title, icp, vstep, reference, injected, control):
              f"Vctrl ctrl vss {vdd / 2:g}",
              *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrl", "pumpload", "ivcoload"))]
     if injected:
-        lines.append(f"Iinject vdd xbias.x {injected:.9e}")
+        lines.append(f"Iinject vdd xbias.x {injected if isinstance(injected, str) else f'{injected:.9e}'}")
     return "\n".join(lines + [".control", *control, "quit", ".endc", ".end"]) + "\n"
 
 
@@ -96,15 +104,43 @@ def value(log, name):
 
 
 def clocked(vdd, icp, vstep):
-    """Mean of the ring loop's gate and of ibias with the reference running at 250 MHz."""
+    """Mean of the ring loop's gate and of ibias with the reference running at 250 MHz, over the first
+    window of CLOCKED_WINDOW cycles that agrees with the one before it."""
     period = 1 / FREF
-    reference = (f"Vref ref_source 0 pulse(0 {vdd} 1n {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} {period:.6g})\n"
-                 f"Rref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}")
-    log = spice.run(deck(vdd, "bias clocked", icp, vstep, reference, 0, [
-        f"tran 5p {CLOCKED_STOP:.4g} 0 5p",
-        f"meas tran gate_mean avg v(xbias.gate) from={CLOCKED_STOP - CLOCKED_READ:.4g} to={CLOCKED_STOP:.4g}",
-        f"meas tran ibias_mean avg i(vpump) from={CLOCKED_STOP - CLOCKED_READ:.4g} to={CLOCKED_STOP:.4g}"]),
+    window = CLOCKED_WINDOW * period
+    reference = (f"Vref ref_source 0 pulse(0 {vdd} {CLOCKED_START:g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} "
+                 f"{period:.6g})\nRref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}")
+    nominal = SWITCHED_CAPACITANCE * spice.corner()["cap_scale"] * vdd * FREF
+    injected = f"pwl(0 {nominal:.9e} {CLOCKED_START:.6g} {nominal:.9e} {CLOCKED_START + EDGE:.6g} 0)"
+    stop = CLOCKED_START + CLOCKED_WINDOWS * window + period
+    log = spice.run(deck(vdd, "bias clocked", icp, vstep, reference, injected, [
+        f"stop when time > {CLOCKED_START + window:.6g}",
+        f"tran 5p {stop:.6g} 0 5p",
+        f"meas tran gate_mean avg v(xbias.gate) from={CLOCKED_START:.6g} to={CLOCKED_START + window:.6g}",
+        "let previous = gate_mean",
+        "let windows = 1",
+        "let settled = 0",
+        f"while windows < {CLOCKED_WINDOWS}",
+        "  let windows = windows + 1",
+        f"  let opening = {CLOCKED_START:.6g} + (windows - 1) * {window:.6g}",
+        f"  let closing = opening + {window:.6g}",
+        "  delete all",
+        "  stop when time > $&closing",
+        "  resume",
+        "  meas tran gate_mean avg v(xbias.gate) from=$&opening to=$&closing",
+        "  meas tran ibias_mean avg i(vpump) from=$&opening to=$&closing",
+        f"  if abs(gate_mean - previous) < {SETTLED:g}",
+        "    let settled = 1",
+        "    break",
+        "  end",
+        "  let previous = gate_mean",
+        "end",
+        "print windows settled gate_mean ibias_mean"]),
         "bias_clocked", minutes=15)
+    if value(log, "settled") != 1:
+        raise spice.SimulationFailed(f"bias_clocked: the gate's mean still moved by {SETTLED:g} V or more "
+                                     f"after {CLOCKED_WINDOWS * CLOCKED_WINDOW} reference cycles")
+    print(f"bias_clocked: gate settled in {value(log, 'windows') * CLOCKED_WINDOW:.0f} cycles", flush=True)
     return value(log, "gate_mean"), value(log, "ibias_mean")
 
 

@@ -33,9 +33,10 @@ CHAIN_NOISE_FACTOR = 4.0
 
 BIAS_NOISE_CODE = 8
 
-# Each channel's cold start runs long enough to lock (about 11.8 us at every corner), since only its band
-# and icp are kept
-CHANNEL_RUN = 15e-6
+# Each channel's cold start only has to show the band and icp that the logic chose and its lock. The
+# trim ends about 11.3 us after enable and the lock bit rises at 12.6 us on every channel, so the run
+# stops at 13.5 us.
+CHANNEL_RUN = 13.5e-6
 
 # The ivco step that gives the ring's current sensitivity
 IVCO_STEP = 0.05
@@ -62,18 +63,22 @@ def ring_tuning():
 
 
 def current_sensitivity(controls, frequency, points):
-    """(df/f) / (dI/I) of the ring at (band, control index) points, from one sweep of model/ring.py with ivco
-    raised by IVCO_STEP against the tuning sweep's own readings."""
-    bands = sorted({band for band, _ in points})
-    columns = sorted({column for _, column in points})
+    """(df/f) / (dI/I) of the ring at (band, control index) points, from runs of model/ring.py with ivco
+    raised by IVCO_STEP against the tuning sweep's own readings. Each control runs only the bands read there."""
+    wanted = {}
+    for band, column in points:
+        wanted.setdefault(column, set()).add(band)
+    raised = {}
     nominal = ring.IVCO
     try:
         ring.IVCO = nominal * (1 + IVCO_STEP)
-        raised = ring.sweep(bands, [controls[column] for column in columns])[0]
+        for column, bands in sorted(wanted.items()):
+            bands = sorted(bands)
+            readings = ring.sweep(bands, [controls[column]], name="ring_raised")[0]
+            raised.update({(band, column): readings[row, 0] for row, band in enumerate(bands)})
     finally:
         ring.IVCO = nominal
-    return [(raised[bands.index(band), columns.index(column)] / frequency[band][column] - 1) / IVCO_STEP
-            for band, column in points]
+    return [(raised[band, column] / frequency[band][column] - 1) / IVCO_STEP for band, column in points]
 
 
 def blocks(bench, curves, attempt):

@@ -24,6 +24,16 @@ BUDGET = 0.6e-12
 STEP = 1e-12
 SETTLE = 1e-9
 
+# Every seed first runs code 0 and the eight bits alone. The seed whose bits
+# give the largest fundamental then runs the rest of its stage codes. A stage
+# adds its bits with nearly the same excess on every seed (within 0.2 ps at
+# ff, where it is largest), so each other seed is estimated from its own bits
+# plus that seed's excess, which came within 10% of its whole tables' fundamental
+# at ff. A seed whose estimate comes within CONTENDER of the largest whole-table
+# fundamental also runs its stage codes, and the worst seed is picked on whole
+# tables alone.
+CONTENDER = 0.7
+
 
 # Netlist with mismatch
 
@@ -209,35 +219,74 @@ def worst(values):
     return float(abs(values[index])), index
 
 
+def bit_code_list():
+    """Code 0 and each bit alone."""
+    return [0] + [1 << bit for bit in range(BITS)]
+
+
+def seed_entry(seed, delays, draws, period):
+    """Tables, bit weights and fundamental of one seed, from whole stage tables where its delays hold them."""
+    complete = all(code in delays for code in stage_code_list())
+    if complete:
+        tables = stage_tables(delays)
+    else:
+        missing = [code for code in bit_code_list() if code not in delays]
+        if missing:
+            raise measure.MeasureError(f"seed {seed} lacks codes {missing[:4]}")
+        tables = tables_from_weights([delays[code] - delays[0] for code in bit_code_list()[1:]])
+    entry = {
+        "seed": seed,
+        "delay0": delays[0],
+        "tables": tables,
+        "weights": bit_weights(tables),
+        "transfer": transfer(tables),
+        "fundamental": nonlinearity(tables, period),
+        "fundamental_one_gain": nonlinearity(tables, period, per_stage=False),
+        "devices": len(draws),
+        "complete": complete,
+    }
+    if complete and FULL in delays:
+        entry["addition_error"] = delays[FULL] - delays[0] - transfer(tables, [FULL])[0]
+    return entry
+
+
 def over_seeds(seeds=SEEDS, period=PERIOD):
     """Stage tables, bit weights and fundamental for each seed at the corner that signoff sets."""
-    results = []
-    for number, seed in enumerate(seeds):
-        print(f"* dtc mismatch seed {seed}", flush=True)
-
-        # The first seed also runs code 255, to check that the stages add.
-        codes = stage_code_list() + ([FULL] if number == 0 else [])
-        delays, draws = seed_delays(seed, codes)
-        tables = stage_tables(delays)
-        entry = {
-            "seed": seed,
-            "delay0": delays[0],
-            "tables": tables,
-            "weights": bit_weights(tables),
-            "transfer": transfer(tables),
-            "fundamental": nonlinearity(tables, period),
-            "fundamental_one_gain": nonlinearity(tables, period, per_stage=False),
-            "devices": len(draws),
-        }
-        if FULL in delays:
-            entry["addition_error"] = delays[FULL] - delays[0] - transfer(tables, [FULL])[0]
-        results.append(entry)
-    weights = np.array([entry["weights"] for entry in results])
-    if len(results) > 1 and np.allclose(weights, weights[0], rtol=0, atol=1e-16):
+    measured, draws = {}, {}
+    for seed in seeds:
+        print(f"* dtc mismatch seed {seed}, bits", flush=True)
+        measured[seed], draws[seed] = seed_delays(seed, bit_code_list())
+    weights = np.array([[measured[seed][code] for code in bit_code_list()] for seed in seeds])
+    if len(seeds) > 1 and np.allclose(weights, weights[0], rtol=0, atol=1e-16):
         raise measure.MeasureError("every seed gave the same weights, so the threshold offsets did not act")
-    largest, index = worst([entry["fundamental"] for entry in results])
+
+    def complete(seed):
+        print(f"* dtc mismatch seed {seed}, stage codes", flush=True)
+        rest = [code for code in stage_code_list() if code not in measured[seed]]
+        measured[seed].update(seed_delays(seed, rest)[0])
+        return seed_entry(seed, measured[seed], draws[seed], period)
+
+    # Whole tables for the seed that its bits put first, then for every seed that its estimate puts near
+    bits_only = {seed: seed_entry(seed, measured[seed], draws[seed], period)["fundamental"] for seed in seeds}
+    first = max(seeds, key=bits_only.get)
+    whole = {first: complete(first)}
+    excess = [table - added for table, added in zip(whole[first]["tables"], tables_from_weights(whole[first]["weights"]))]
+    estimates = {}
+    for seed in seeds:
+        if seed != first:
+            bits = tables_from_weights(seed_entry(seed, measured[seed], draws[seed], period)["weights"])
+            estimates[seed] = nonlinearity([added + extra for added, extra in zip(bits, excess)], period)
+    for seed in sorted(estimates, key=estimates.get, reverse=True):
+        if estimates[seed] >= CONTENDER * max(entry["fundamental"] for entry in whole.values()):
+            whole[seed] = complete(seed)
+    worst_seed = max(whole, key=lambda seed: whole[seed]["fundamental"])
+    measured[worst_seed].update(seed_delays(worst_seed, [FULL])[0])
+
+    results = [seed_entry(seed, measured[seed], draws[seed], period) for seed in seeds]
+    chosen = next(entry for entry in results if entry["seed"] == worst_seed)
     return {"seeds": results, "period": period, "sigma": mismatch_sigma(),
-            "worst_fundamental": largest, "worst_seed": results[index]["seed"], "budget": BUDGET}
+            "worst_fundamental": chosen["fundamental"], "worst_seed": worst_seed, "budget": BUDGET,
+            "bits_only": bits_only, "estimates": estimates}
 
 
 def summary(result):
@@ -253,6 +302,10 @@ def summary(result):
         if "addition_error" in entry:
             row["addition_error_ps"] = entry["addition_error"] * 1e12
         rows[f"seed{entry['seed']}"] = row
+        if entry["complete"]:
+            rows[f"seed{entry['seed']}_fundamental_ps"] = entry["fundamental"] * 1e12
+        else:
+            rows[f"seed{entry['seed']}_estimate_ps"] = result["estimates"][entry["seed"]] * 1e12
     rows["worst_fundamental_ps"] = result["worst_fundamental"] * 1e12
     rows["worst_seed"] = result["worst_seed"]
     return rows

@@ -22,11 +22,14 @@ SETTLE = 5.5e-9
 
 # A band is read over its last two cycles. Before them it gets two cycles to
 # settle for every bit that the step turns over (the step from band 7 to 8,
-# all four bits, takes six cycles to come within 0.02%), and two spare cycles
-# for the phase of the step and the cycle length estimate. A band with fewer
-# cycles in front of its read is refused rather than read.
+# all four bits, takes six cycles to come within 0.02%), and one spare cycle
+# for the phase of the step. The cycle length estimate below has 5% to
+# spare, so every window still holds its settling cycles in full. A band with
+# fewer cycles in front of its read is refused rather than read. With two
+# spare cycles, a read one cycle earlier moved no band by more than 0.009% at
+# ss.
 READ = 2
-SPARE = 2
+SPARE = 1
 CYCLES_PER_BIT = 2
 
 # Cycle length that the holds are sized for: bands 0 and 15 with ctrl at the
@@ -89,7 +92,7 @@ def bit_source(bit, bands, windows, vdd):
     return f"Vb{bit} b{bit}source 0 pwl({' '.join(points)})"
 
 
-def deck(bands, controls, extra_load=None):
+def deck(bands, controls, extra_load=None, name="ring"):
     """One transient for each control voltage, stepping through the bands, with out and the ring's supply current."""
     bench = spice.corner()
     vdd = bench["vdd"]
@@ -122,11 +125,12 @@ def deck(bands, controls, extra_load=None):
              # rest with one ring node high.
              f".ic v(xvco.n2)={vdd}",
              ".control"]
+    text.append("save out vsupply#branch")
     for index, control in enumerate(controls):
         text += [f"alter vctrl dc={control}",
                  f"tran 1p {windows[-1][1]:.6e} {SETTLE:.6e} 1p uic",
                  "let supply = -vsupply#branch",
-                 f"wrdata ring_{index}.txt v(out) supply",
+                 f"wrdata {name}_{index}.txt v(out) supply",
                  "destroy all"]
     text += ["quit", ".endc", ".end"]
     return "\n".join(text) + "\n"
@@ -149,10 +153,10 @@ def read_band(t, out, supply, window, cycles, vdd, label):
     return frequency, current
 
 
-def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), extra_load=None):
+def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), extra_load=None, name="ring"):
     """Frequency (Hz) and mean ring supply current (A), each [band][control]."""
     bands, controls = list(bands), list(controls)
-    spice.run(deck(bands, controls, extra_load), "ring")
+    spice.run(deck(bands, controls, extra_load, name), name)
     vdd = spice.corner()["vdd"]
     place = spice.folder()
     windows = schedule(bands)
@@ -160,7 +164,7 @@ def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), extra_load=None):
     frequency = np.zeros((len(bands), len(controls)))
     current = np.zeros_like(frequency)
     for column, control in enumerate(controls):
-        t, (out, supply) = spice.read_table(place / f"ring_{column}.txt", 2)
+        t, (out, supply) = spice.read_table(place / f"{name}_{column}.txt", 2)
         for row, band in enumerate(bands):
             label = f"band {band} at ctrl {control:.3f} V"
             frequency[row, column], current[row, column] = read_band(t, out, supply, windows[row], cycles[row], vdd, label)

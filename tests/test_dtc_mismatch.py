@@ -147,3 +147,58 @@ def test_worst_in_any_place(values, index):
 
 def test_weights_stand_for_tables_that_add():
     assert dtc_mismatch.transfer(IDEAL, [0, 7, 200]) == approx([0, 7 * 1.5e-12, 200 * 1.5e-12])
+
+
+# Seeds
+
+def seed_tables(seed):
+    """Stage tables of three made-up seeds: seed 1 and 2 close, seed 2 with a stage 2 that does not add."""
+    weights = IDEAL.copy()
+    weights[4] *= {1: 1.05, 2: 1.045, 3: 1.005}[seed]
+    tables = dtc_mismatch.tables_from_weights(weights)
+    if seed == 2:
+        tables[1][3] += 0.6e-12
+    return tables
+
+
+@pytest.fixture
+def seeds(monkeypatch):
+    runs = []
+
+    def seed_delays(seed, codes, sigma=None):
+        runs.append((seed, list(codes)))
+        values = dtc_mismatch.transfer(seed_tables(seed), codes)
+        return {code: 100e-12 + value for code, value in zip(codes, values)}, {"Na1n": 0.001 * seed}
+
+    monkeypatch.setattr(dtc_mismatch, "seed_delays", seed_delays)
+    monkeypatch.setattr(dtc_mismatch, "mismatch_sigma", lambda: 0.015)
+    return runs
+
+
+def test_worst_seed_is_picked_on_whole_tables(seeds):
+    result = dtc_mismatch.over_seeds()
+    whole = {seed: dtc_mismatch.nonlinearity(seed_tables(seed)) for seed in dtc_mismatch.SEEDS}
+    assert result["worst_seed"] == max(whole, key=whole.get) == 2
+    assert result["worst_fundamental"] == approx(whole[2])
+    worst = next(entry for entry in result["seeds"] if entry["seed"] == 2)
+    assert worst["transfer"] == approx(dtc_mismatch.transfer(seed_tables(2)))
+
+
+def test_only_contenders_run_their_stage_codes(seeds):
+    result = dtc_mismatch.over_seeds()
+    codes = {seed: sorted(code for number, listed in seeds if number == seed for code in listed)
+             for seed in dtc_mismatch.SEEDS}
+    assert codes[3] == dtc_mismatch.bit_code_list()
+    assert codes[1] == sorted(dtc_mismatch.stage_code_list())
+    assert codes[2] == sorted(dtc_mismatch.stage_code_list() + [dtc_mismatch.FULL])
+    complete = {entry["seed"]: entry["complete"] for entry in result["seeds"]}
+    assert complete == {1: True, 2: True, 3: False}
+    assert "addition_error" in result["seeds"][1]
+    assert result["seeds"][1]["addition_error"] == pytest.approx(0, abs=1e-18)
+
+
+def test_seeds_that_do_not_differ_fail(seeds, monkeypatch):
+    monkeypatch.setattr(dtc_mismatch, "seed_delays", lambda seed, codes, sigma=None: (
+        {code: 100e-12 + code * 1.5e-12 for code in codes}, {"Na1n": 0.0}))
+    with pytest.raises(MeasureError, match="same weights"):
+        dtc_mismatch.over_seeds()

@@ -82,3 +82,9 @@ def test_deck_feeds_the_bits_through_resistors(bench):
     assert text.count(" uic") == ring.POINTS
     controls = [float(value) for value in re.findall(r"alter vctrl dc=(\S+)", text)]
     assert min(controls) >= ring.WINDOW[0] and max(controls) <= ring.WINDOW[1]
+
+
+def test_deck_saves_only_what_it_reads(bench):
+    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS))
+    assert "save out vsupply#branch" in text
+    assert text.index("save out") < text.index("tran ")

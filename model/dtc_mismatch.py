@@ -24,15 +24,16 @@ BUDGET = 0.6e-12
 STEP = 1e-12
 SETTLE = 1e-9
 
-# Every seed first runs code 0 and the eight bits alone. The seed whose bits
-# give the largest fundamental then runs the rest of its stage codes. A stage
-# adds its bits with nearly the same excess on every seed (within 0.2 ps at
-# ff, where it is largest), so each other seed is estimated from its own bits
-# plus that seed's excess, which came within 10% of its whole tables' fundamental
-# at ff. A seed whose estimate comes within CONTENDER of the largest whole-table
-# fundamental also runs its stage codes, and the worst seed is picked on whole
-# tables alone.
-CONTENDER = 0.7
+# Every seed first runs code 0 and the eight bits alone, and the seed whose
+# bits give the largest fundamental then runs the rest of its stage codes. A
+# stage's codes exceed the sum of its bits by nearly the same amount on every
+# seed (within about 0.2 ps at ff, where it is largest), so each other seed is
+# estimated from its own bits plus that seed's excess. On three seeds at tt
+# and ff these estimates came within 10% of the whole tables' fundamental. A
+# seed whose estimate reaches CONTENDER of the largest whole-table fundamental
+# also runs its stage codes, which leaves room for an estimate 20% low, and
+# the worst seed is picked on whole tables alone.
+CONTENDER = 0.8
 
 
 # Netlist with mismatch

@@ -134,6 +134,46 @@ current at the worst channel's lock point (ring bench sweep) times vdd,
 plus the budgets of the other blocks (2.8 mW). FoM_osc comes from the
 ring noise estimate.
 
+Block measurements
+------------------
+
+The bench measures its inputs on transistors at its own corner, one block
+after another. Run plainly, the ring sweep, the DTC seeds and the bias
+block's clocked run would take most of its time, so each is cut to the runs
+that its reading needs.
+
+The ring sweep runs one transient for each of the four controls. It starts
+from rest, settles for 7 ns and then steps through the 16 bands, reading
+each over its last two cycles. In front of that read a band gets two cycles
+for every bit that its step turns over and one spare cycle. The current
+sensitivity is read at two points, near the lowest and the highest
+channel's lock point, so the sweep with ivco 5% up runs only those bands at
+those controls.
+
+The DTC table comes from three mismatch seeds. Every seed runs code 0 and
+its eight bits alone, and the seed whose bits give the largest fundamental
+runs the rest of its 18 stage codes. A stage's codes exceed the sum of its
+bits by nearly the same amount on every seed, so every other seed is
+estimated from its own bits plus that seed's excess. On three seeds at tt
+and ff the estimate came within 10% of the fundamental of the whole tables.
+A seed whose estimate reaches 80% of the worst whole-table fundamental runs
+its stage codes as well, and the worst seed is picked on whole tables
+alone. Its table feeds the edge model, and it also runs code 255 to check
+that the stages add.
+
+The bias block's .noise needs the operating point at which the switched
+capacitors' mean current holds the ring loop's gate. A clocked run at
+250 MHz finds the gate's mean. It starts from an operating point with the
+capacitors' nominal mean current (133 fF x cap_scale x vdd x 250 MHz)
+injected into x, which the first reference edge turns off. The gate is
+then averaged over windows of five reference cycles, and the run stops when
+two windows in a row agree within 2 uV, or fails after 100 cycles.
+
+Each channel's cold start runs for 13.5 us after enable, since only the
+band and icp that the logic chose and its lock bit are kept. The trim ends
+11.3 us after enable, and the lock bit rises 12.6 us after enable on every
+channel.
+
 Phase step against the loop bench
 ---------------------------------
 

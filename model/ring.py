@@ -16,9 +16,12 @@ EDGE = 20e-12
 # the bands in turn. The start is the slow part: the ivco mirror gate (about
 # 1 pF on a 1.5 mS diode) and the ring supply settle with a 0.7 ns time
 # constant. Against 10 ns runs, the frequency is within 0.03% of settled
-# 6 ns after the start at tt, ss and ff. A band step leaves ivco and vring
-# where they were, so the ring needs only a few cycles to recover from it.
-SETTLE = 5.5e-9
+# 6 ns after the start at tt, ss and ff, and within 0.003% 7.5 ns after it
+# at ss (band 0, ctrl 0.25 V). The first band is read right after the start,
+# and the current sensitivity divides such a reading by its 5% step in ivco,
+# so the ring settles for 7 ns. A band step leaves ivco and vring where they
+# were, so the ring needs only a few cycles to recover from it.
+SETTLE = 7e-9
 
 # A band is read over its last two cycles. Before them it gets two cycles to
 # settle for every bit that the step turns over (the step from band 7 to 8,

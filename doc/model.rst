@@ -154,11 +154,11 @@ The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental
 runs the rest of its 18 stage codes. A stage's codes exceed the sum of its
 bits by nearly the same amount on every seed, so every other seed is
-estimated from its own bits plus that seed's excess. On three seeds at tt
-and ff the estimate came within 10% of the fundamental of the whole tables.
-A seed whose estimate reaches 80% of the worst whole-table fundamental runs
-its stage codes as well, and the worst seed is picked on whole tables
-alone. Its table feeds the edge model, and it also runs code 255 to check
+estimated from its own bits plus that seed's excess. On the seeds checked
+(three at tt and ff, one at ss) the estimate lay between 9% under and 15%
+over the fundamental of the whole tables. A seed whose estimate reaches 80%
+of the worst whole-table fundamental runs its stage codes as well, and the
+worst seed is picked on whole tables alone. Its table feeds the edge model, and it also runs code 255 to check
 that the stages add.
 
 The bias block's .noise needs the operating point at which the switched

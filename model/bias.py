@@ -114,6 +114,7 @@ def clocked(vdd, icp, vstep):
     injected = f"pwl(0 {nominal:.9e} {CLOCKED_START:.6g} {nominal:.9e} {CLOCKED_START + EDGE:.6g} 0)"
     stop = CLOCKED_START + CLOCKED_WINDOWS * window + period
     log = spice.run(deck(vdd, "bias clocked", icp, vstep, reference, injected, [
+        "save xbias.gate vpump#branch",
         f"stop when time > {CLOCKED_START + window:.6g}",
         f"tran 5p {stop:.6g} 0 5p",
         f"meas tran gate_mean avg v(xbias.gate) from={CLOCKED_START:.6g} to={CLOCKED_START + window:.6g}",

@@ -28,11 +28,12 @@ SETTLE = 1e-9
 # bits give the largest fundamental then runs the rest of its stage codes. A
 # stage's codes exceed the sum of its bits by nearly the same amount on every
 # seed (within about 0.2 ps at ff, where it is largest), so each other seed is
-# estimated from its own bits plus that seed's excess. On three seeds at tt
-# and ff these estimates came within 10% of the whole tables' fundamental. A
-# seed whose estimate reaches CONTENDER of the largest whole-table fundamental
-# also runs its stage codes, which leaves room for an estimate 20% low, and
-# the worst seed is picked on whole tables alone.
+# estimated from its own bits plus that seed's excess. On the seeds checked
+# (three at tt and ff, one at ss) the estimate lay between 9% under and 15%
+# over the whole tables' fundamental. A seed whose estimate reaches
+# CONTENDER of the largest whole-table fundamental also runs its stage codes,
+# which leaves room for an estimate 20% low, and the worst seed is picked on
+# whole tables alone.
 CONTENDER = 0.8
 
 

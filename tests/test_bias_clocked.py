@@ -67,3 +67,11 @@ def test_clocked_run_without_its_readings_fails(corner, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run("windows = 2.0\n", []))
     with pytest.raises(spice.SimulationFailed, match="missing"):
         bias.clocked(0.665, 8, 0)
+
+
+def test_clocked_run_keeps_only_what_it_averages(corner, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run", fake_run(SETTLED_LOG, decks))
+    bias.clocked(0.665, 8, 0)
+    assert "save xbias.gate vpump#branch" in decks[0]
+    assert decks[0].index("save xbias.gate") < decks[0].index("tran 5p")

@@ -64,18 +64,18 @@ def ring_tuning():
 
 def current_sensitivity(controls, frequency, points):
     """(df/f) / (dI/I) of the ring at (band, control index) points, from runs of model/ring.py with ivco
-    raised by IVCO_STEP against the tuning sweep's own readings. Each control runs only the bands read there."""
-    wanted = {}
-    for band, column in points:
-        wanted.setdefault(column, set()).add(band)
+    raised by IVCO_STEP against the tuning sweep's own readings.
+
+    Each point runs alone, right after the ring's settling from rest. A step between two bands far apart
+    takes longer to settle than the sweep's one-band steps, and a 0.01% error in frequency moves the reading
+    by 0.002.
+    """
     raised = {}
     nominal = ring.IVCO
     try:
         ring.IVCO = nominal * (1 + IVCO_STEP)
-        for column, bands in sorted(wanted.items()):
-            bands = sorted(bands)
-            readings = ring.sweep(bands, [controls[column]], name="ring_raised")[0]
-            raised.update({(band, column): readings[row, 0] for row, band in enumerate(bands)})
+        for band, column in dict.fromkeys(points):
+            raised[band, column] = ring.sweep([band], [controls[column]], name="ring_raised")[0][0, 0]
     finally:
         ring.IVCO = nominal
     return [(raised[band, column] / frequency[band][column] - 1) / IVCO_STEP for band, column in points]

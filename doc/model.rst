@@ -147,8 +147,9 @@ from rest, settles for 7 ns and then steps through the 16 bands, reading
 each over its last two cycles. In front of that read a band gets two cycles
 for every bit that its step turns over and one spare cycle. The current
 sensitivity is read at two points, near the lowest and the highest
-channel's lock point, so the sweep with ivco 5% up runs only those bands at
-those controls.
+channel's lock point. Each of them runs alone with ivco 5% up, right after
+the settling from rest, because a step between two bands far apart settles
+more slowly than the sweep's steps of one band.
 
 The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental

@@ -45,8 +45,8 @@ def test_sensitivity_runs_only_the_points_it_reads(raised_runs):
     assert ring.IVCO == 50e-6
 
 
-def test_sensitivity_points_at_one_control_share_a_run(raised_runs):
+def test_sensitivity_runs_each_point_alone(raised_runs):
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
     frequency = np.array([[5e9 * 1.01 ** band for _ in controls] for band in range(16)])
-    bench.current_sensitivity(controls, frequency, [(14, 1), (3, 1)])
-    assert [bands for bands, _, _ in raised_runs] == [[3, 14]]
+    bench.current_sensitivity(controls, frequency, [(14, 1), (3, 1), (14, 1)])
+    assert [bands for bands, _, _ in raised_runs] == [[14], [3]]

@@ -34,9 +34,9 @@ CHAIN_NOISE_FACTOR = 4.0
 BIAS_NOISE_CODE = 8
 
 # Each channel's cold start only has to show the band and icp that the logic chose and its lock. The
-# trim ends about 11.3 us after enable and the lock bit rises at 12.6 us on every channel, so the run
-# stops at 13.5 us.
-CHANNEL_RUN = 13.5e-6
+# trim ends 11.3 us after enable and the lock bit rises 12.6 us after it (12.9 us for N = 18 at ff), so
+# the run stops at 14 us. A channel without its lock bit at the end falls back to the trim rule.
+CHANNEL_RUN = 14e-6
 
 # The ivco step that gives the ring's current sensitivity
 IVCO_STEP = 0.05

@@ -159,8 +159,32 @@ estimated from its own bits plus that seed's excess. On the seeds checked
 (three at tt and ff, one at ss) the estimate lay between 9% under and 15%
 over the fundamental of the whole tables. A seed whose estimate reaches 80%
 of the worst whole-table fundamental runs its stage codes as well, and the
-worst seed is picked on whole tables alone. Its table feeds the edge model, and it also runs code 255 to check
-that the stages add.
+worst seed is picked on whole tables alone. Its table feeds the edge model,
+and it also runs code 255 to check that the stages add.
+
+.. list-table:: DTC seeds in the model bench runs of this branch
+   :header-rows: 1
+
+   * - corner
+     - whole tables
+     - estimated
+     - worst seed
+     - DTC runs (55 before)
+   * - tt
+     - seeds 2 and 1
+     - seed 3, 0.194 ps
+     - 2, 0.260 ps
+     - 46
+   * - ss
+     - seed 2
+     - seeds 1 and 3, 0.190 and 0.206 ps
+     - 2, 0.343 ps
+     - 37
+   * - ff
+     - seeds 3, 2 and 1
+     - none
+     - 2, 0.481 ps
+     - 55
 
 The bias block's .noise needs the operating point at which the switched
 capacitors' mean current holds the ring loop's gate. A clocked run at
@@ -168,12 +192,14 @@ capacitors' mean current holds the ring loop's gate. A clocked run at
 capacitors' nominal mean current (133 fF x cap_scale x vdd x 250 MHz)
 injected into x, which the first reference edge turns off. The gate is
 then averaged over windows of five reference cycles, and the run stops when
-two windows in a row agree within 2 uV, or fails after 100 cycles.
+two windows in a row agree within 2 uV, or fails after 100 cycles. It
+stopped after 25 cycles at ss and 20 at ff, with the gate within 0.5 uV of
+the mean over the last 100 ns of a 400 ns run from rest.
 
-Each channel's cold start runs for 13.5 us after enable, since only the
+Each channel's cold start runs for 14 us after enable, since only the
 band and icp that the logic chose and its lock bit are kept. The trim ends
 11.3 us after enable, and the lock bit rises 12.6 us after enable on every
-channel.
+channel at tt, ss and ff but N = 18 at ff (12.9 us).
 
 Phase step against the loop bench
 ---------------------------------

@@ -26,11 +26,13 @@ SETTLE = 7e-9
 # A band is read over its last two cycles. Before them it gets two cycles to
 # settle for every bit that the step turns over (the step from band 7 to 8,
 # all four bits, takes six cycles to come within 0.02%), and one spare cycle
-# for the phase of the step. The cycle length estimate below has 5% to
-# spare, so every window still holds its settling cycles in full. A band with
-# fewer cycles in front of its read is refused rather than read. With two
-# spare cycles, a read one cycle earlier moved no band by more than 0.009% at
-# ss.
+# for the phase of the step. The cycle length estimate below has 4 to 6% to
+# spare in its slowest case, which holds the settling cycles of a step of one
+# band in full, though not those of a jump across many bands. A band with
+# fewer cycles in front of its read is refused rather than read. Against the
+# sweep with two spare cycles and 5.5 ns of settling, no band at ss moved by
+# more than 0.011%, save band 0, which reads 0.01 to 0.016% higher after its
+# longer settling.
 READ = 2
 SPARE = 1
 CYCLES_PER_BIT = 2

@@ -214,6 +214,7 @@ Every bench prints a line as each ngspice run starts and ends.
 | mmd | 8.1 / 8.9 | 8.8 / 9.6 | 7.5 / 8.3 |
 | loop | 17.8 / 25.8 | 16.7 / 24.3 | 18.4 / 26.5 |
 | logic (no corners) | 2.3 / 3.6 | | |
+| model (`signoff sim ... model --corner C` of branch h/mspeed at 4454fd2, not CI) | 8.0 / 7.9 | 8.3 / 8.2 | 9.0 / 8.9 |
 
 The ring and dtc benches run their ngspice runs one after another, so their
 CPU minutes are taken equal to their wall minutes. With the logic fault's

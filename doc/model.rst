@@ -169,7 +169,7 @@ and it also runs code 255 to check that the stages add.
      - whole tables
      - estimated
      - worst seed
-     - DTC runs (55 before)
+     - DTC runs (of 55)
    * - tt
      - seeds 2 and 1
      - seed 3, 0.194 ps

@@ -33,9 +33,10 @@ CHAIN_NOISE_FACTOR = 4.0
 
 BIAS_NOISE_CODE = 8
 
-# Each channel's cold start runs long enough to lock (about 11.8 us at every corner), since only its band
-# and icp are kept
-CHANNEL_RUN = 15e-6
+# Each channel's cold start only has to show the band and icp that the logic chose and its lock. The
+# trim ends 11.3 us after enable and the lock bit rises 12.6 us after it (12.9 us for N = 18 at ff), so
+# the run stops at 14 us. A channel without its lock bit at the end falls back to the trim rule.
+CHANNEL_RUN = 14e-6
 
 # The ivco step that gives the ring's current sensitivity
 IVCO_STEP = 0.05
@@ -62,18 +63,22 @@ def ring_tuning():
 
 
 def current_sensitivity(controls, frequency, points):
-    """(df/f) / (dI/I) of the ring at (band, control index) points, from one sweep of model/ring.py with ivco
-    raised by IVCO_STEP against the tuning sweep's own readings."""
-    bands = sorted({band for band, _ in points})
-    columns = sorted({column for _, column in points})
+    """(df/f) / (dI/I) of the ring at (band, control index) points, from runs of model/ring.py with ivco
+    raised by IVCO_STEP against the tuning sweep's own readings.
+
+    Each point runs alone, right after the ring's settling from rest. A step between two bands far apart
+    takes longer to settle than the sweep's one-band steps, and a 0.01% error in frequency moves the reading
+    by 0.002.
+    """
+    raised = {}
     nominal = ring.IVCO
     try:
         ring.IVCO = nominal * (1 + IVCO_STEP)
-        raised = ring.sweep(bands, [controls[column] for column in columns])[0]
+        for band, column in dict.fromkeys(points):
+            raised[band, column] = ring.sweep([band], [controls[column]], name="ring_raised")[0][0, 0]
     finally:
         ring.IVCO = nominal
-    return [(raised[bands.index(band), columns.index(column)] / frequency[band][column] - 1) / IVCO_STEP
-            for band, column in points]
+    return [(raised[band, column] / frequency[band][column] - 1) / IVCO_STEP for band, column in points]
 
 
 def blocks(bench, curves, attempt):

@@ -185,6 +185,73 @@ current at the worst channel's lock point (ring bench sweep) times vdd,
 plus the budgets of the other blocks (2.8 mW). FoM_osc comes from the
 ring noise estimate.
 
+Block measurements
+------------------
+
+The bench measures its inputs on transistors at its own corner, one block
+after another. Run plainly, the ring sweep, the DTC seeds and the bias
+block's clocked run would take most of its time, so each is cut to the runs
+that its reading needs.
+
+The ring sweep runs one transient for each of the four controls. It starts
+from rest, settles for 7 ns and then steps through the 16 bands, reading
+each over its last two cycles. In front of that read a band gets two cycles
+for every bit that its step turns over and one spare cycle. The current
+sensitivity is read at two points, near the lowest and the highest
+channel's lock point. Each of them runs alone with ivco 5% up, right after
+the settling from rest, because a step between two bands far apart settles
+more slowly than the sweep's steps of one band.
+
+The DTC table comes from three mismatch seeds. Every seed runs code 0 and
+its eight bits alone, and the seed whose bits give the largest fundamental
+runs the rest of its 18 stage codes. A stage's codes exceed the sum of its
+bits by nearly the same amount on every seed, so every other seed is
+estimated from its own bits plus that seed's excess. On the seeds checked
+(three at tt and ff, one at ss) the estimate lay between 9% under and 15%
+over the fundamental of the whole tables. A seed whose estimate reaches 80%
+of the worst whole-table fundamental runs its stage codes as well, and the
+worst seed is picked on whole tables alone. Its table feeds the edge model,
+and it also runs code 255 to check that the stages add.
+
+.. list-table:: DTC seeds in the model bench runs of this branch
+   :header-rows: 1
+
+   * - corner
+     - whole tables
+     - estimated
+     - worst seed
+     - DTC runs (of 55)
+   * - tt
+     - seeds 2 and 1
+     - seed 3, 0.194 ps
+     - 2, 0.260 ps
+     - 46
+   * - ss
+     - seed 2
+     - seeds 1 and 3, 0.190 and 0.206 ps
+     - 2, 0.343 ps
+     - 37
+   * - ff
+     - seeds 3, 2 and 1
+     - none
+     - 2, 0.481 ps
+     - 55
+
+The bias block's .noise needs the operating point at which the switched
+capacitors' mean current holds the ring loop's gate. A clocked run at
+250 MHz finds the gate's mean. It starts from an operating point with the
+capacitors' nominal mean current (133 fF x cap_scale x vdd x 250 MHz)
+injected into x, which the first reference edge turns off. The gate is
+then averaged over windows of five reference cycles, and the run stops when
+two windows in a row agree within 2 uV, or fails after 100 cycles. It
+stopped after 25 cycles at ss and 20 at ff, with the gate within 0.5 uV of
+the mean over the last 100 ns of a 400 ns run from rest.
+
+Each channel's cold start runs for 14 us after enable, since only the
+band and icp that the logic chose and its lock bit are kept. The trim ends
+11.3 us after enable, and the lock bit rises 12.6 us after enable on every
+channel at tt, ss and ff but N = 18 at ff (12.9 us).
+
 Phase step against the loop bench
 ---------------------------------
 

@@ -52,6 +52,11 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # next.
 REF_START = 1.2e-9
 BIAS_SETTLE = 62 * PERIOD
+# The icp code moves only the pump's share of the bias block, which settles within a few reference periods,
+# so a new code goes on from the settled state of the first
+BIAS_TRIM = 8 * PERIOD
+# The runs on transistors place their first reference edge at least this far after their start
+PHASE_EARLIEST = 0.3e-9
 RING_RUN = PERIOD
 PREROLL = 2 * PERIOD
 PREROLL_SEGMENTS = 4
@@ -60,6 +65,14 @@ SETTLED = 1e-3
 # A run on transistors that stopped on a whole reference period aborted in its
 # last step, so stop times sit off that grid.
 STOP_OFFSET = 37.3e-12
+
+# Pump transfer: fb's lag against ref_d in each cycle, on top of TRANSFER_CENTRE, and the delay of the edge
+# source's output buffer, which the centre allows for. The first cycles start the pump's own nodes and are
+# left out of the line.
+TRANSFER_PATTERN = tuple(value * 1e-12 for value in (0, 0, 0, 20, 0, -20, 40, 0))
+TRANSFER_CENTRE = 10e-12
+TRANSFER_BUFFER = 12e-12
+TRANSFER_WARM_UP = 2
 
 # The DTC's first edge, 1.2 ns after a start from its rest levels, matches the
 # edge of a settled start within 0.01 ps at tt, so its transfer is read from
@@ -225,34 +238,45 @@ def bias_inputs(vdd):
         control_input(f"icp{bit}", [(0, vdd if icp_code >> bit & 1 else 0)]) for bit in range(4))
 
 
-def bias_state(vdd, phase=REF_START, name="loop_bias"):
-    """Reference buffer, bias block and pump settled with the reference running, as node voltages at a time
-    whose next rising reference edge comes phase later.
+class BiasRun:
+    """Reference buffer, bias block and pump settled with the reference running, read back at any reference phase.
 
     The bias block's switched-capacitor loop takes about 0.1 us from its
     operating point, far longer than the loop's runs, so they start from this.
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
-    14 ns through the bias block.
+    14 ns through the bias block. The run goes on for a reference period past
+    its settling time, so the state at every phase comes from one run.
     """
-    blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
-    nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
-    nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
-    probes = [f"v({node})" for node in nodes]
-    stop = BIAS_SETTLE + REF_START - phase
-    deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
-            control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
-            control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
-            control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
-            "xrefbuf ref_in ref_clk vdd vss refbuf",
-            "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-            ring_mirror(),
-            "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
-            "Cpump pump vss 4p",
-            ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
-    spice.run("\n".join(deck), name, minutes=20)
-    _, columns = waves(name, probes)
-    return {node: float(column[-1]) for node, column in zip(nodes, columns)}
+
+    def __init__(self, vdd, name="loop_bias", start=None):
+        blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
+        self.nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
+        self.nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
+        self.settle = BIAS_SETTLE if start is None else BIAS_TRIM
+        probes = [f"v({node})" for node in self.nodes]
+        stop = self.settle + REF_START - PHASE_EARLIEST
+        deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
+                control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
+                control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
+                control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
+                "xrefbuf ref_in ref_clk vdd vss refbuf",
+                "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+                ring_mirror(),
+                "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
+                "Cpump pump vss 4p"]
+        if start is not None:
+            deck.append(spice.initial_conditions({node: start[node] for node in self.nodes if node != "ref_source"}))
+        deck += [".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+        spice.run("\n".join(deck), name, minutes=20)
+        self.t, self.columns = waves(name, probes)
+
+    def at(self, phase=REF_START):
+        """Node voltages at a time whose next rising reference edge comes phase later."""
+        if not PHASE_EARLIEST <= phase <= REF_START + PERIOD:
+            raise spice.SimulationFailed(f"bias state asked for at reference phase {phase * 1e9:.3f} ns")
+        time = self.settle + REF_START - phase
+        return {node: float(np.interp(time, self.t, column)) for node, column in zip(self.nodes, self.columns)}
 
 
 def ring_netlist(vdd, state, band, control, divider=False):
@@ -411,6 +435,109 @@ def dtc_transfer(vdd):
     return delays[0], lsb, spice.read_snapshot(spice.folder() / "dtc_state.txt", nodes)
 
 
+def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
+    """Charge that the detector and pump put into the filter in each reference cycle against the phase error,
+    with the settling run's own edges: ref_d from the reference buffer and DTC, fb from the edge source's
+    output buffer.
+
+    fb runs open loop at the reference rate and moves by TRANSFER_PATTERN
+    against ref_d. A line through charge against error over every cycle but the
+    first two gives the gain (A) and the error at which the pump's net charge is
+    zero. Also returns the detector's delay from the later input edge to the
+    later of up and dn, and the reset pulse.
+    """
+    cycles = len(TRANSFER_PATTERN)
+    stop = REF_START + cycles * PERIOD + STOP_OFFSET
+    ref_d = REF_START + delay0 + code * lsb
+    base = -FREF * (ref_d + TRANSFER_CENTRE - TRANSFER_BUFFER)
+    if not 0.55 < base % 1 < 0.95:
+        raise spice.SimulationFailed(f"fb would start at phase {base % 1:.3f}, with fb high")
+    points = [f"0 {base:.9f}"]
+    for index in range(1, cycles):
+        change = REF_START + index * PERIOD - PERIOD / 4
+        points += [f"{change - 50e-12:.6e} {base - FREF * TRANSFER_PATTERN[index - 1]:.9f}",
+                   f"{change + 50e-12:.6e} {base - FREF * TRANSFER_PATTERN[index]:.9f}"]
+    node = filter_node()
+    deck = [
+        "* pump transfer with the settling run's edges", spice.preamble(), supplies(vdd, reference_edges(stop)),
+        control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]), bias_inputs(vdd),
+        static_bits("c", code, 8, vdd),
+        ".subckt fb_source fb vdd vss",
+        f"Voffset offset vss pwl({' '.join(points)})",
+        f"Bphase phase vss V={{{FREF}*time + v(offset)}}",
+        guard(), EDGE_BUFFER,
+        ".ends fb_source",
+        "xfb div_clk vdd vss fb_source",
+        "xrefbuf ref_in ref_clk vdd vss refbuf",
+        "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
+        "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
+        "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
+        "xlf ctrl vss lf",
+        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+        ring_mirror(),
+        *(f"Cwire_{net} {net} vss {{cwire}}" for net in
+          ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
+        spice.initial_conditions({k: v for k, v in bias_state.items() if not k.startswith("xcp.")}),
+        f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
+        f".option chgtol={SETTLE_CHGTOL:g} trtol={SETTLE_TRTOL} klu",
+        f".save v(ref_d) v(div_clk) v(ctrl) v(xlf.{node}) v(up) v(dn)",
+        ".control",
+        f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
+        f"wrdata pump_transfer.txt v(ref_d) v(div_clk) v(ctrl) v(xlf.{node}) v(up) v(dn)",
+        "quit", ".endc"]
+    spice.run("\n".join(deck), "loop_pump_transfer", minutes=20)
+
+    t, (ref_wave, fb_wave, ctrl, inner, up, dn) = waves("pump_transfer", ["ref_d", "div_clk", "ctrl", node, "up", "dn"])
+    ref_edges = measure.edges(t, ref_wave, vdd / 2)
+    ref_edges = ref_edges[ref_edges > REF_START]
+    fb_edges = measure.edges(t, fb_wave, vdd / 2)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    parts = filter_parts(bench)
+    charges = cycle_charges(t, ctrl, inner, ref_edges, parts["r"], parts["c2"], 1 / (NF * FREF))
+    count = min(charges.size, errors.size, cycles)
+    if count < cycles - 1:
+        raise spice.SimulationFailed(f"pump transfer: {count} cycles of charge, need {cycles - 1}")
+    used = slice(TRANSFER_WARM_UP, count)
+    slope, intercept = np.polyfit(errors[used], charges[used], 1)
+    if not slope < 0:
+        raise spice.SimulationFailed(f"pump transfer: the charge rises with fb's lag ({slope * 1e3:.3g} fC/ps)")
+
+    # Detector delay and reset pulse, from up and dn around each pair of input edges
+    up_rises, dn_rises = measure.edges(t, up, vdd / 2), measure.edges(t, dn, vdd / 2)
+    up_falls, dn_falls = (measure.edges(t, wave, vdd / 2, rising=False) for wave in (up, dn))
+    delays, pulses = [], []
+    for reference, feedback in zip(ref_edges[used], fb_edges[np.searchsorted(fb_edges, ref_edges[used] - PERIOD / 2)]):
+        later = max(reference, feedback)
+        window = (later - PERIOD / 4, later + PERIOD / 4)
+        rises = [edges[(edges > window[0]) & (edges < window[1])] for edges in (up_rises, dn_rises)]
+        falls = [edges[(edges > window[0]) & (edges < window[1])] for edges in (up_falls, dn_falls)]
+        if any(edges.size != 1 for edges in rises + falls):
+            raise spice.SimulationFailed(f"pump transfer: up and dn do not pulse once each near {later * 1e9:.3f} ns")
+        delays.append(max(rises[0][0], rises[1][0]) - later)
+        pulses.append(min(falls[0][0], falls[1][0]) - max(rises[0][0], rises[1][0]))
+    return {"gain": -float(slope), "offset": float(-intercept / slope), "delay": float(np.mean(delays)),
+            "reset_pulse": float(np.mean(pulses)),
+            "residual": float(np.std(charges[used] - (slope * errors[used] + intercept)))}
+
+
+# A gentle edge, squared by two inverters of our own: a steep B-source edge into a kit cell's parasitic
+# network stalled ngspice's time step.
+EDGE_BUFFER = """Bout raw vss V={vdd/2*(1+tanh(10*sin(6.283185307179586*v(phase))))}
+Rout raw buffered 200
+Nbuffer1n inverted buffered vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nbuffer1p inverted buffered vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Cinverted inverted vss {cwire}
+Nbuffer2n fb inverted vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07
+Nbuffer2p fb inverted vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07"""
+
+
+def guard():
+    """The guard node of an edge source whose phase node is phase."""
+    return (f"Bguard guard vss V={{max(0, 1 - (sin(6.283185307179586*(v(phase)-{GUARD_DELAY * FREF:.6f}))"
+            f"/{np.sin(2 * np.pi * FREF * GUARD_HALF_WIDTH):.6f})^2)^3 * sin(6.283185307179586*time/{GUARD_PERIOD:g})}}\n"
+            "Cguard guard vss {10e-15*cap_scale}")
+
+
 def edge_source(tuning, epsilon0):
     """Ring and divider as one edge source at the divided rate, fitted to the bias-fed ring at this corner."""
     a3, a2, a1, a0 = tuning
@@ -426,17 +553,8 @@ Bphase phase vss V={{{FREF}*time + v(epsilon)}}
 Bwindow window vss V={{0.5*(1+tanh({WINDOW_SHARPNESS}*(cos(6.283185307179586*(v(phase)-{WINDOW_CENTRE})) - {np.cos(2 * np.pi * WINDOW_HALF):.12f})))}}
 Brate vss epsilon I={{(v(frequency) / ({NF:.12f} + v(window)*(v(modulus)-{NF:.12f})/{WINDOW_AREA:.12f}) - {FREF})*1e-9}}
 Cepsilon epsilon vss 1e-9
-Bguard guard vss V={{max(0, 1 - (sin(6.283185307179586*(v(phase)-{GUARD_DELAY * FREF:.6f}))/{np.sin(2 * np.pi * FREF * GUARD_HALF_WIDTH):.6f})^2)^3 * sin(6.283185307179586*time/{GUARD_PERIOD:g})}}
-Cguard guard vss {{10e-15*cap_scale}}
-* A gentle edge, squared by two inverters of our own: a steep B-source edge
-* into a kit cell's parasitic network stalled ngspice's time step.
-Bout raw vss V={{vdd/2*(1+tanh(10*sin(6.283185307179586*v(phase))))}}
-Rout raw buffered 200
-Nbuffer1n inverted buffered vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nbuffer1p inverted buffered vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Cinverted inverted vss {{cwire}}
-Nbuffer2n fb inverted vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07
-Nbuffer2p fb inverted vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07
+{guard()}
+{EDGE_BUFFER}
 .ends ring_divider
 .ic v(xring.epsilon)={epsilon0:.9f}
 """
@@ -488,8 +606,9 @@ def settling_result(vdd):
     return errors, t, ctrl
 
 
-def filter_values(bench):
-    """The loop filter's resistor and its C2 (the capacitor at out) at this corner, from circuits/lf.sp."""
+def filter_parts(bench):
+    """The loop filter's resistor, C1 (in series with it) and C2 (at out) at this corner, from circuits/lf.sp."""
+    node = filter_node()
     values = {}
     for line in (ROOT / "circuits" / "lf.sp").read_text().splitlines():
         words = line.split()
@@ -502,11 +621,19 @@ def filter_values(bench):
         value = float(match[1]) * scale * bench[f"{match[3]}_scale"]
         if words[0][0] in "Rr":
             values["r"] = value
-        elif "out" in words[1:3] and "vss" in words[1:3]:
+        elif "vss" in words[1:3] and "out" in words[1:3]:
             values["c2"] = value
-    if set(values) != {"r", "c2"}:
-        raise spice.SimulationFailed(f"circuits/lf.sp: found {sorted(values)}, need its resistor and C2")
-    return values["r"], values["c2"]
+        elif "vss" in words[1:3] and node in words[1:3]:
+            values["c1"] = value
+    if set(values) != {"r", "c1", "c2"}:
+        raise spice.SimulationFailed(f"circuits/lf.sp: found {sorted(values)}, need its resistor, C1 and C2")
+    return values
+
+
+def filter_values(bench):
+    """The loop filter's resistor and its C2 at this corner."""
+    parts = filter_parts(bench)
+    return parts["r"], parts["c2"]
 
 
 TRANSISTOR_PROBES = ["ref_in", "xip.ref_d", "div_clk", "xip.vco_out", "p0", "p1", "p2", "p3",
@@ -606,7 +733,7 @@ def ten_cycle_plan(period_vco, last_edge, n_int, frac, gain, delay0, lsb):
     spread = float(np.ptp(wanted - cycles * PERIOD - offset))
 
     # Whole reference periods before the first aligned edge, so that the first one comes after 0.3 ns
-    ahead = int(np.floor((offset - 0.3e-9) / PERIOD))
+    ahead = int(np.floor((offset - PHASE_EARLIEST) / PERIOD))
     first_reference = offset - ahead * PERIOD
     references = [first_reference + k * PERIOD for k in range(ahead + divider.size)]
     return {"divider": divider, "references": references, "aligned": ahead, "spread": spread,
@@ -658,12 +785,12 @@ def cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco):
     return np.array(charges)
 
 
-def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state, n_int=N_INT):
+def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, bias, dtc_state, n_int=N_INT):
     """Ten reference cycles on transistors alone, started in lock: count, correction sign, power, phase error.
 
     n_int is the integer part of the ring's ratio at vmid, which need not be
     N_INT now that vmid sits at the low level of the trim."""
-    start = start_state(state, ring_state, dtc_state)
+    start = start_state(bias.at(), ring_state, dtc_state)
 
     # Pre-roll with the divider counting n_int, then the channel on which the ring locks with ctrl at vmid
     settled, period_vco, last_edge, segments = preroll(
@@ -688,8 +815,7 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_s
 
     # The reference takes a new phase here, so the bias block and reference buffer start from their own
     # state at that phase, and every other block from the end of the pre-roll.
-    phase_state = bias_state(vdd, references[0], "loop_bias_phase")
-    for name, value in start_state(phase_state, {}, {}).items():
+    for name, value in start_state(bias.at(references[0]), {}, {}).items():
         if name.split(".")[:2] in (["xip", "xbias"], ["xip", "xrefbuf"]) or name in ("ref_clk", "ref_in", "ref_source"):
             settled[name] = value
 
@@ -771,11 +897,12 @@ def trim_code(vdd, tuning):
     return code, float(products[code]), float(kf)
 
 
-def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors, t, ctrl):
+def model_step_error(bench, tuning, control, pump, gain, delay0, lsb, errors, t, ctrl):
     """The model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
 
-    The model uses the run's fitted ring, the filter at this corner, the nominal
-    pump current and an ideal modulator.
+    The model uses the run's fitted ring, the filter of circuits/lf.sp at this
+    corner, the gain, offset and delay of the pump transfer run and an ideal
+    modulator.
     """
     # The run's first error starts the model and serves as the step, because the run's first edges
     # do not land exactly where the preset planned them (65 to 72 ps at tt against PHASE_STEP).
@@ -784,10 +911,12 @@ def model_step_error(bench, tuning, control, icp, gain, delay0, lsb, errors, t, 
     # ctrl also starts from the run's own value at the first divider edge. The run's blocks pull ctrl
     # about 6 mV below the preset within its first 2 ns at tt, which sets the first cycles' frequency.
     first_divider_edge = REF_START + delay0 + gain * lsb + step
-    preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=icp,
-                             filter=loop_model.Filter.at_corner(bench["res_scale"], bench["cap_scale"]),
+    parts = filter_parts(bench)
+    preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=pump["gain"],
+                             filter=loop_model.Filter(parts["r"], parts["c1"], parts["c2"]),
                              delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=step,
-                             first_reference=REF_START, ripple=float(np.interp(first_divider_edge, t, ctrl)))
+                             first_reference=REF_START, ripple=float(np.interp(first_divider_edge, t, ctrl)),
+                             offset=pump["offset"], delay=pump["delay"])
     predicted = settling.settle(preset, errors.size)
     return settling.step_error_pct(predicted, errors, step), predicted
 
@@ -796,7 +925,8 @@ def main():
     global icp_code
     bench = spice.corner()
     vdd = bench["vdd"]
-    state = bias_state(vdd)
+    bias = BiasRun(vdd)
+    state = bias.at()
     print(f"vmid_v = {state['vmid']:.4f}")
     band, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state)
     code, product, kf = trim_code(vdd, tuning)
@@ -805,7 +935,8 @@ def main():
     print(f"loop_gain_v = {product:.4f}")
     if code != icp_code:
         icp_code = code
-        state = bias_state(vdd)
+        bias = BiasRun(vdd, "loop_bias_trim", state)
+        state = bias.at()
     delay0, lsb, dtc_state = dtc_transfer(vdd)
 
     def gain_vco(period):
@@ -823,8 +954,9 @@ def main():
     deck = settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state)
     settle = spice.start(deck, "loop_settle")
     try:
-        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, state, dtc_state,
+        result = ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, bias, dtc_state,
                             int(vmid_frequency // FREF))
+        pump = pump_transfer(vdd, state, control, int(round(gain / 2)), delay0, lsb, bench)
     finally:
         settle.wait(minutes=60)
     print(f"lock_error_transistors_ps = {result['lock_error'] * 1e12:.2f}")
@@ -835,6 +967,11 @@ def main():
     print(f"charge_spread_fc = {result['charge_spread'] * 1e15:.3f}")
     print(f"correction_sign = {result['correction_sign']}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
+    print(f"pump_gain_ua = {pump['gain'] * 1e6:.3f}")
+    print(f"pump_offset_ps = {pump['offset'] * 1e12:.3f}")
+    print(f"pump_delay_ps = {pump['delay'] * 1e12:.2f}")
+    print(f"reset_pulse_ps = {pump['reset_pulse'] * 1e12:.2f}")
+    print(f"pump_residual_fc = {pump['residual'] * 1e15:.4f}")
 
     errors, t, ctrl = settling_result(vdd)
     if errors.size < LAST_CYCLES + 8:
@@ -852,9 +989,7 @@ def main():
         plot(errors, t, ctrl, bench["name"], os.environ["PORTEM_PLOTS"])
 
     # Model against the settling run
-    step_error, _ = model_step_error(bench, tuning, control,
-                                     loop_model.pump_current(icp_code, vdd, bench["res_scale"]),
-                                     gain, delay0, lsb, errors, t, ctrl)
+    step_error, _ = model_step_error(bench, tuning, control, pump, gain, delay0, lsb, errors, t, ctrl)
     print(f"step_error_pct = {step_error:.2f}")
 
     # The ten-cycle run must start in lock, so a phase error beyond the limit fails the bench

@@ -18,7 +18,11 @@ class SettlingError(ValueError):
 class Preset:
     """The loop bench's starting point: ring tuning (cubic of Hz against ctrl), ctrl, pump current, filter,
     DTC delay at code 0 and LSB, DTC gain in codes per ring period, channel and the phase step. ripple,
-    when given, starts C2 apart from C1."""
+    when given, starts C2 apart from C1.
+
+    offset is the phase error at which the detector and pump put no net
+    charge into the filter, and delay the time from the later of the two
+    edges to the end of the pump's net charge."""
     tuning: np.ndarray
     control: float
     icp: float
@@ -31,6 +35,8 @@ class Preset:
     step: float
     first_reference: float = 0.0
     ripple: float = None
+    offset: float = 0.0
+    delay: float = 0.0
 
 
 class FilterState:
@@ -65,9 +71,10 @@ class FilterState:
 def settle(preset, cycles):
     """Phase error t_fb - t_ref_d (s) at each of cycles reference edges, from the preset.
 
-    The pump's charge, -Icp times the error, lands on C2 at the end of its
-    pulse. The ring's phase is integrated with the tuning at ctrl between
-    kicks, and a divider edge falls when it has run 16 + p periods.
+    The pump's charge, -Icp times the error less the offset, lands on C2
+    at the end of its pulse. The ring's phase is integrated with the tuning
+    at ctrl between kicks, and a divider edge falls when it has run 16 + p
+    periods.
     """
     if cycles < 1:
         raise SettlingError(f"cycles must be at least 1, got {cycles}")
@@ -91,7 +98,7 @@ def settle(preset, cycles):
         reference = references[index]
         error = feedback - reference
         errors.append(error)
-        pending.append((max(reference, feedback), -preset.icp * error))
+        pending.append((max(reference, feedback) + preset.delay, -preset.icp * (error - preset.offset)))
         if index == cycles - 1:
             break
         feedback = next_edge(state, preset.tuning, feedback, moduli[index], pending)

@@ -147,3 +147,28 @@ def test_cycle_charge_ignores_the_ring_ripple_on_ctrl():
     charges = loop.cycle_charges(t, ctrl, inner, edges, 3e3, 4e-12, PERIOD_VCO)
     assert charges.size == 4
     assert np.max(np.abs(charges)) < 0.01e-15
+
+
+def test_filter_parts_at_a_corner():
+    parts = loop.filter_parts({"res_scale": 1.2, "cap_scale": 0.8})
+    assert parts == pytest.approx({"r": 3.6e3, "c1": 40e-12, "c2": 3.2e-12})
+    assert loop.filter_values({"res_scale": 1.0, "cap_scale": 1.0}) == pytest.approx((3e3, 4e-12))
+
+
+def test_transfer_pattern_steps_between_edges():
+    # fb moves at least a quarter period away from every edge, and the line has errors on both sides
+    assert loop.TRANSFER_PATTERN[:loop.TRANSFER_WARM_UP] == (0,) * loop.TRANSFER_WARM_UP
+    used = np.array(loop.TRANSFER_PATTERN[loop.TRANSFER_WARM_UP:])
+    assert np.min(used) < 0 < np.max(used) and np.count_nonzero(used == 0) >= 2
+    assert np.max(np.abs(used)) + loop.TRANSFER_CENTRE < loop.PERIOD / 4 - 50e-12
+
+
+def test_bias_run_reads_back_the_state_at_each_phase():
+    bias = loop.BiasRun.__new__(loop.BiasRun)
+    bias.settle, bias.nodes = loop.BIAS_SETTLE, ["ramp"]
+    bias.t = np.linspace(0, loop.BIAS_SETTLE + 2e-9, 1001)
+    bias.columns = [bias.t * 1e9]
+    assert bias.at()["ramp"] == pytest.approx(loop.BIAS_SETTLE * 1e9)
+    assert bias.at(loop.PHASE_EARLIEST)["ramp"] == pytest.approx((loop.BIAS_SETTLE + 0.9e-9) * 1e9)
+    with pytest.raises(spice.SimulationFailed):
+        bias.at(0.1e-9)

@@ -59,3 +59,17 @@ def test_ripple_start_moves_the_first_cycles():
 
     # ctrl below the preset speeds the ring, so the divider edge comes earlier at once
     assert errors[1] < plain[1] - 10e-12
+
+
+def test_pump_offset_sets_the_settled_error():
+    shifted = preset()
+    shifted.offset = 10e-12
+    errors = settle(shifted, 300)
+    assert errors[-1] == pytest.approx(10e-12, abs=0.5e-12)
+    assert np.max(np.abs(settle(preset(), 300)[-20:])) < 1e-12
+
+
+def test_pump_delay_leaves_the_settling_close():
+    late = preset()
+    late.delay = 40e-12
+    assert np.max(np.abs(settle(late, 40) - settle(preset(), 40))) < 1e-12

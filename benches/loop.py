@@ -67,12 +67,12 @@ SETTLED = 1e-3
 STOP_OFFSET = 37.3e-12
 
 # Pump transfer: fb's lag against ref_d in each cycle, on top of TRANSFER_CENTRE, and the delay of the edge
-# source's output buffer, which the centre allows for. The first cycles start the pump's own nodes and are
-# left out of the line.
-TRANSFER_PATTERN = tuple(value * 1e-12 for value in (0, 0, 0, 20, 0, -20, 40, 0))
+# source's output buffer (16 to 27 ps from ff to ss), which the centre allows for. The first cycle starts the
+# pump's own nodes and is left out of the line.
+TRANSFER_PATTERN = tuple(value * 1e-12 for value in (0, 0, 20, 0, -20, 40, 0))
 TRANSFER_CENTRE = 10e-12
-TRANSFER_BUFFER = 12e-12
-TRANSFER_WARM_UP = 2
+TRANSFER_BUFFER = 20e-12
+TRANSFER_WARM_UP = 1
 
 # The DTC's first edge, 1.2 ns after a start from its rest levels, matches the
 # edge of a settled start within 0.01 ps at tt, so its transfer is read from
@@ -562,7 +562,7 @@ Cepsilon epsilon vss 1e-9
 
 def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
     """Settling run: transistor reference path, detector, pump, filter and bias; behavioural ring and divider."""
-    stop = REF_START + (SETTLE_CYCLES + 0.5) * PERIOD + STOP_OFFSET
+    stop = REF_START + (SETTLE_CYCLES - 0.5) * PERIOD + STOP_OFFSET
 
     # The first divider edge trails the first delayed reference edge by the phase step.
     # The accumulator resets to zero, so that edge sees the code gain x (1 - 0).

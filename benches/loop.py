@@ -69,7 +69,7 @@ STOP_OFFSET = 37.3e-12
 # Pump transfer: fb's lag against ref_d in each cycle, on top of TRANSFER_CENTRE, and the delay of the edge
 # source's output buffer (16 to 27 ps from ff to ss), which the centre allows for. The first cycle starts the
 # pump's own nodes and is left out of the line.
-TRANSFER_PATTERN = tuple(value * 1e-12 for value in (0, 0, 20, 0, -20, 40, 0))
+TRANSFER_PATTERN = tuple(value * 1e-12 for value in (0, 0, 20, -20, 40))
 TRANSFER_CENTRE = 10e-12
 TRANSFER_BUFFER = 20e-12
 TRANSFER_WARM_UP = 1
@@ -441,9 +441,9 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
     output buffer.
 
     fb runs open loop at the reference rate and moves by TRANSFER_PATTERN
-    against ref_d. A line through charge against error over every cycle but the
-    first two gives the gain (A) and the error at which the pump's net charge is
-    zero. Also returns the detector's delay from the later input edge to the
+    against ref_d. A line through charge against error over the cycles after
+    the warm-up gives the gain (A) and the error at which the pump's net charge
+    is zero. Also returns the detector's delay from the later input edge to the
     later of up and dn, and the reset pulse.
     """
     cycles = len(TRANSFER_PATTERN)
@@ -562,7 +562,7 @@ Cepsilon epsilon vss 1e-9
 
 def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
     """Settling run: transistor reference path, detector, pump, filter and bias; behavioural ring and divider."""
-    stop = REF_START + (SETTLE_CYCLES - 0.5) * PERIOD + STOP_OFFSET
+    stop = REF_START + (SETTLE_CYCLES + 0.5) * PERIOD + STOP_OFFSET
 
     # The first divider edge trails the first delayed reference edge by the phase step.
     # The accumulator resets to zero, so that edge sees the code gain x (1 - 0).

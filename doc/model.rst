@@ -138,10 +138,38 @@ Phase step against the loop bench
 ---------------------------------
 
 model/settling.py steps the loop from the loop bench's preset: the fitted
-ring cubic, the preset ctrl on both capacitors, the filter at the corner,
-the nominal pump current, the DTC's delay and LSB with an ideal modulator,
-and the first divider edge 100 ps behind the delayed reference. The pump's
-charge lands on C2 at the end of each pulse, and the filter is solved
-exactly between kicks while the ring's phase is integrated. The loop bench
-prints step_error_pct, the largest gap between this trajectory and the
-settling run's, as a share of the step.
+ring cubic, the filter of circuits/lf.sp at the corner, the DTC's delay and
+LSB with an ideal modulator, and the run's first phase error and its ctrl
+at the first divider edge. The pump comes from the loop bench's pump
+transfer run, an open-loop run of the reference buffer, DTC, detector, pump,
+bias block and filter with fb from the edge source's buffer, at the preset
+ctrl. It gives three figures:
+
+.. list-table:: Pump transfer figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - tt, ss, ff
+   * - gain
+     - charge per second of phase error, which the model takes as Icp
+     - 18.8, 35.5, 12.0 uA
+   * - offset
+     - the error at which the net charge of a cycle is zero
+     - 10.5, 11.6, 10.4 ps
+   * - delay
+     - from the later input edge to the later of up and dn
+     - 33, 40, 27 ps
+
+In each reference cycle the pump's charge is -Icp times the error less the
+offset, and it lands on C2 the delay after the later of the two edges. The
+filter is solved exactly between kicks while the ring's phase is
+integrated. The loop bench prints step_error_pct, the largest gap between
+this trajectory and the settling run's, as a share of the step.
+
+The offset matters most. A loop with an ideal pump settles at zero error,
+while the detector and pump settle the real loop some 11 ps late. Of that,
+about 3 ps is the detector's own offset and 1.2 to 1.7 ps the pump's up and
+down mismatch over the reset pulse, and the rest is charge that the switches
+move as they swap. The failure note on the model against the settling run
+has the runs.

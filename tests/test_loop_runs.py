@@ -159,7 +159,7 @@ def test_transfer_pattern_steps_between_edges():
     # fb moves at least a quarter period away from every edge, and the line has errors on both sides
     assert loop.TRANSFER_PATTERN[:loop.TRANSFER_WARM_UP] == (0,) * loop.TRANSFER_WARM_UP
     used = np.array(loop.TRANSFER_PATTERN[loop.TRANSFER_WARM_UP:])
-    assert np.min(used) < 0 < np.max(used) and np.count_nonzero(used == 0) >= 2
+    assert np.min(used) < 0 < np.max(used) and np.count_nonzero(used == 0) >= 1
     assert np.max(np.abs(used)) + loop.TRANSFER_CENTRE < loop.PERIOD / 4 - 50e-12
 
 

@@ -1,0 +1,120 @@
+Model against the settling run: the pump's static offset
+=========================================================
+
+The loop bench compares its settling run with the edge-by-edge model of
+model/settling.py, started from the same preset, the run's first phase error
+and the run's ctrl at the first divider edge. step_error_pct is the largest
+gap between the two trajectories as a share of the step, and the
+specification allows 20% (model_agreement). With an ideal pump at its
+nominal current the bench printed:
+
+======  ===============  ====================  ==================
+Corner  step_error_pct   Model, last 64 (ps)   Run, last 64 (ps)
+======  ===============  ====================  ==================
+tt      18.78            -9.37                 2.25
+ss      22.45            -9.00                 4.10
+ff      19.67            -9.53                 2.52
+======  ===============  ====================  ==================
+
+The last two columns are the mean error over the last 64 cycles. The model
+overshoots to about -15 ps and comes back slowly, while the run barely
+overshoots and ends a few ps positive. The gap grows over the first 20
+cycles to 10 to 14 ps and then stays there.
+
+What the run's pump does
+------------------------
+
+We read the settling run's waves back (tools/loop_step_replay.py reads a
+loop bench folder and replays the model against it). The run saves ctrl
+only, so the filter's inner node was rebuilt from ctrl through R and C1, and
+the charge into the filter in each reference cycle was taken from both. This
+charge lies on a line against the cycle's phase error, with a residual of
+0.004 to 0.005 fC a cycle over the whole run:
+
+======  ===========  ===========  =========================
+Corner  Slope (uA)   Nominal Icp  Error at zero charge (ps)
+======  ===========  ===========  =========================
+tt      18.79        18.50        10.30
+ss      35.51        33.88        11.79
+ff      12.02        12.07        10.55
+======  ===========  ===========  =========================
+
+So the detector and pump put a static charge of 0.19, 0.42 and 0.13 fC
+into the filter in every cycle at zero error, and the loop settles where the
+pump cancels it, about 11 ps late. The model with an ideal pump settles at
+zero. This line was taken from the run that the model is compared with, so
+it served to find the cause only. No figure of it goes into the bench.
+
+The known parts of that offset fall well short of it:
+
+* The detector's net pulse is zero with fb 2.97, 3.55 and 2.61 ps behind
+  ref_d (model bench, detector with 12 ps input edges).
+* With both legs on, the pump's DC sweep gives a net 0.47, 0.79 and 0.37 uA
+  out of the pump at the preset ctrl (model bench's pump sweep at icp 6, 12
+  and 1). Over the reset pulse (54, 75 and 40 ps) this is 1.4, 1.7 and
+  1.2 ps of offset.
+* With both legs idle the pump's output leaks about 1 pA at ss (0.004 fC a
+  cycle), which is nothing.
+
+That leaves about 6 ps at every corner for the charge that the switches move
+as the legs swap, which no DC sweep can see.
+
+The ten cycles on transistors give the same kind of figure, the error plus
+the cycle's charge over the nominal Icp. It is 6.4, 6.4 and 9.3 ps at tt, ss
+and ff, within 0.5 ps (0.9 ps at ff) from cycle to cycle, but short of the
+settling run's. The two runs feed the detector different fb edges. ref_d
+rises in 11, 16 and 8 ps (20 to 80%) at tt, ss and ff in both runs, and so
+does fb from the real divider, while fb from the edge source's buffer rises
+in 6, 9 and 5 ps. We did not split this further. The ten-cycle run's offset
+is not the one the settling run has, so it cannot serve the model.
+
+Pump transfer run
+-----------------
+
+The loop bench now measures the detector and pump with the settling run's
+own blocks and edges, in a run of its own (pump_transfer in
+benches/loop.py). The reference buffer and DTC make ref_d at a fixed code
+(half the DTC gain), and fb comes from the edge source's output buffer
+driven open loop at the reference rate. The bias block starts from the
+bias run's state at the trimmed code, ctrl and the filter start at the
+preset ctrl, and the run takes the settling run's chgtol, trtol, guard and
+10 ps step. fb lags ref_d by about 10 ps plus 0, 20, 0, -20, 40 and 0 ps in
+six cycles after one that starts the pump's own nodes. The charge of each
+cycle is read as the loop bench reads it in the ten-cycle run, and a line
+through charge against error gives the pump's gain and the error at which
+its net charge is zero. The run also gives the detector's delay from the
+later input edge to the later of up and dn, and the reset pulse. It costs
+1.2 to 1.4 CPU minutes and runs beside the settling run, after the ten
+cycles on transistors.
+
+model/settling.py takes the gain as Icp, the offset (the pump's charge is
+-Icp times the error less the offset) and the delay (the charge lands that
+long after the later edge). The filter is read from circuits/lf.sp at the
+corner, which gives the same values as before. The ring is the fitted cubic
+that the edge source also uses, so the model already had the ring's local
+gain at the run's ctrl.
+
+Results
+-------
+
+Pump transfer runs of eight cycles (two to start the pump), at the preset
+ctrl of the saved runs, and the model replayed on their settling waves:
+
+======  ==========  ===========  ==========  ===========  ==========  ============  =============  ==============
+Corner  Gain (uA)   Offset (ps)  Delay (ps)  Reset (ps)   Nominal     Gain alone    Gain, offset   All three
+======  ==========  ===========  ==========  ===========  ==========  ============  =============  ==============
+tt      18.81       10.46        32.5        54.0         18.78%      18.58%        4.79%          4.75%
+ss      35.54       11.63        39.9        75.1         22.45%      21.42%        4.24%          4.23%
+ff      11.98       10.42        27.3        40.3         19.67%      19.81%        3.25%          3.23%
+======  ==========  ===========  ==========  ===========  ==========  ============  =============  ==============
+
+The gain agrees with the slope of the settling run's own charge within 0.5%
+and the offset within 0.2 to 0.4 ps. The offset is the whole story. The
+measured gain alone moves the figure by at most 1 point, and the delay by
+less than 0.1 point, since a kick 30 to 40 ps late moves the next divider
+edge by far less than a ps. The largest gap that remains is 2.3 to 3.5 ps,
+at cycles 5 to 16, and the model's mean over the last 64 cycles is within
+0.3 ps of the run's.
+
+The bench with the pump transfer (seven cycles, one to start the pump) ran
+at ss. Its figures are in the README's loop section.

@@ -479,6 +479,10 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in bias_state.items() if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
+        # Newton's operating point for the DTC and detector at ff came and went with a shift of fb's phase
+        # by 0.003 of a cycle, so both are held at rest while ngspice finds it
+        spice.initial_conditions({k: v for k, v in dtc_rest(vdd, code).items() if k.startswith("xdtc.") or k == "ref_d"}),
+        f".ic v(up)=0 v(dn)=0 v(upb)={vdd:g} v(dnb)={vdd:g} v(div_clk)=0",
         f".option chgtol={SETTLE_CHGTOL:g} trtol={SETTLE_TRTOL} klu",
         f".save v(ref_d) v(div_clk) v(ctrl) v(xlf.{node}) v(up) v(dn)",
         ".control",

@@ -68,7 +68,9 @@ planted 20 ps early makes the pump pull ctrl down by 0.73 fC at tt
 against a spread of 0.029 fC in the cycles before it, which with the
 ring's negative gain raises the frequency. The failure note on the loop's
 transistor runs tells why the first loop's runs on transistors aborted and
-started out of lock.
+started out of lock. After the ten cycles a short run of the detector and
+pump with the settling run's edges measures the pump's gain and offset for
+the model's phase step (Model, below).
 
 ![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
 ![settling run at tt, loop bench of this landing's CI run (drawn by its plot function, as `make plots` does), schematic with a behavioural ring and divider](doc/loop_settling.png)
@@ -142,16 +144,31 @@ its budget of 10. The ring sweep, the DTC seeds and the bias block's
 clocked run took 4.3, 3.6 and 3.0 of the 13.7 minutes at ss.
 
 The loop bench's step_error_pct compares its settling run with the model's
-edge-by-edge settling (`model/settling.py`) from the same preset and the
-run's first phase error. The loop bench at tt on this landing printed 144%
-with the model started at the preset ctrl. That run's blocks pull ctrl 6 mV
-below the preset within its first 2 ns, so the comparison now starts the
-model from the run's ctrl at the first divider edge. On the same run's saved
-waveforms this gives 21.9% of the 65 ps step (the loop bench was not rerun
-with it). Most of what is left is a static +10 ps that the run settles to
-and the model, with an ideal pump, does not have. Against the settling run
-of the loop bench before the bias ports changed (preset band 7 at 0.340 V),
-the comparison from the run's first error gave 11.2%.
+edge-by-edge settling (`model/settling.py`) from the same preset, the run's
+first phase error and the run's ctrl at the first divider edge. With an ideal
+pump at its nominal current the model missed by 18.78%, 22.45% and 19.67% at
+tt, ss and ff, because the detector and pump settle the real loop about
+11 ps late (failure note on the model against the settling run). The bench
+now measures the detector and pump in a pump transfer run of their own, with
+the settling run's edges, and the model takes the pump's gain, the error at
+which its net charge is zero (pump_offset_ps) and its delay from there:
+
+| figure (limit) | tt | ss | ff |
+|---|---|---|---|
+| step_error_pct, model_agreement (at most 20%) | TT_STEP | 4.38 | FF_STEP |
+| pump_gain_ua | TT_GAIN | 35.79 | FF_GAIN |
+| pump_offset_ps | TT_OFFSET | 11.80 | FF_OFFSET |
+| pump_delay_ps | TT_DELAY | 41.3 | FF_DELAY |
+| settle_error_ps (at most 20 ps) | TT_SETTLE | 4.336 | FF_SETTLE |
+| count_error, correction_sign | TT_COUNT | 0, +1 | FF_COUNT |
+| lock_error_transistors_ps | TT_LOCK | 3.57 | FF_LOCK |
+| power_mw | TT_POWER | 8.445 | FF_POWER |
+| CPU minutes (budget 30) | TT_CPU | 25.1 | FF_CPU |
+
+These come from `signoff sim signoff/portem.toml loop --corner C --out
+build/dev/b_loop_C` on the code of this branch, one corner at a time on the
+shared machine. They are not yet the CI run's, so the results table above
+keeps the CI figures.
 
 ## Using it
 
@@ -212,7 +229,7 @@ Every bench prints a line as each ngspice run starts and ends.
 | ring | 2.3 / 2.3 | 2.3 / 2.3 | 2.5 / 2.5 |
 | dtc | 3.1 / 3.1 | 4.1 / 4.1 | 2.8 / 2.8 |
 | mmd | 8.1 / 8.9 | 8.8 / 9.6 | 7.5 / 8.3 |
-| loop | 17.8 / 25.8 | 16.7 / 24.3 | 18.4 / 26.5 |
+| loop | TT_WALL / TT_CPU | 16.6 / 25.1 | FF_WALL / FF_CPU |
 | logic (no corners) | 2.3 / 3.6 | | |
 
 The ring and dtc benches run their ngspice runs one after another, so their
@@ -221,8 +238,13 @@ rerun of the logic bench (1.9 minutes) the whole `signoff run` took about
 126 CPU minutes and CI 27 minutes of wall time, under the 180 CPU minutes
 that keep CI within 120 minutes on a machine of two cores. The loop bench
 stays under its 30 CPU minutes a corner since the settling run steps at up to
-10 ps between edges (failure note on the loop's transistor runs). CPU minutes
-on this machine grow with the host's load, by up to a third in earlier runs.
+10 ps between edges (failure note on the loop's transistor runs). Its row
+comes from the loop bench runs of this branch (build/dev/b_loop_C), not from
+CI. With the loop-gain trim the bias block ran three times for 62 reference
+periods, which a short run on from the settled state and one run read at
+every reference phase replace (failure note on the loop bench's CPU budget),
+and the pump transfer run adds about 1 CPU minute. CPU minutes on this
+machine grow with the host's load, by up to a third in earlier runs.
 
 ## Layout of the project
 

@@ -245,8 +245,9 @@ class BiasRun:
     operating point, far longer than the loop's runs, so they start from this.
     A run must start from the state at its own reference phase: a jump of
     0.6 ns in the reference's phase moved the ring's period by 1% within
-    14 ns through the bias block. The run goes on for a reference period past
-    its settling time, so the state at every phase comes from one run.
+    14 ns through the bias block. The state at every phase comes from one
+    run, a reference period earlier where the phase's time falls after its
+    end.
     """
 
     def __init__(self, vdd, name="loop_bias", start=None):
@@ -255,7 +256,7 @@ class BiasRun:
         self.nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
         self.settle = BIAS_SETTLE if start is None else BIAS_TRIM
         probes = [f"v({node})" for node in self.nodes]
-        stop = self.settle + REF_START - PHASE_EARLIEST
+        stop = self.settle
         deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
                 control_input("en", [(0, vdd)]), control_input("preset", [(0, vdd)]),
                 control_input("up", [(0, 0)]), control_input("upb", [(0, vdd)]),
@@ -276,6 +277,8 @@ class BiasRun:
         if not PHASE_EARLIEST <= phase <= REF_START + PERIOD:
             raise spice.SimulationFailed(f"bias state asked for at reference phase {phase * 1e9:.3f} ns")
         time = self.settle + REF_START - phase
+        if time > self.t[-1]:
+            time -= PERIOD
         return {node: float(np.interp(time, self.t, column)) for node, column in zip(self.nodes, self.columns)}
 
 

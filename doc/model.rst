@@ -153,13 +153,13 @@ ctrl. It gives three figures:
      - tt, ss, ff
    * - gain
      - charge per second of phase error, which the model takes as Icp
-     - 18.8, 35.5, 12.0 uA
+     - 18.9, 35.8, FF_GAIN uA
    * - offset
      - the error at which the net charge of a cycle is zero
-     - 10.5, 11.6, 10.4 ps
+     - 10.4, 11.8, FF_OFFSET ps
    * - delay
      - from the later input edge to the later of up and dn
-     - 33, 40, 27 ps
+     - 33, 41, FF_DELAY ps
 
 In each reference cycle the pump's charge is -Icp times the error less the
 offset, and it lands on C2 the delay after the later of the two edges. The

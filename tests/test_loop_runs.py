@@ -166,9 +166,10 @@ def test_transfer_pattern_steps_between_edges():
 def test_bias_run_reads_back_the_state_at_each_phase():
     bias = loop.BiasRun.__new__(loop.BiasRun)
     bias.settle, bias.nodes = loop.BIAS_SETTLE, ["ramp"]
-    bias.t = np.linspace(0, loop.BIAS_SETTLE + 2e-9, 1001)
+    bias.t = np.linspace(0, loop.BIAS_SETTLE, 1001)
     bias.columns = [bias.t * 1e9]
     assert bias.at()["ramp"] == pytest.approx(loop.BIAS_SETTLE * 1e9)
-    assert bias.at(loop.PHASE_EARLIEST)["ramp"] == pytest.approx((loop.BIAS_SETTLE + 0.9e-9) * 1e9)
+    assert bias.at(2.2e-9)["ramp"] == pytest.approx((loop.BIAS_SETTLE - 1e-9) * 1e9)
+    assert bias.at(loop.PHASE_EARLIEST)["ramp"] == pytest.approx((loop.BIAS_SETTLE + 0.9e-9 - loop.PERIOD) * 1e9)
     with pytest.raises(spice.SimulationFailed):
         bias.at(0.1e-9)

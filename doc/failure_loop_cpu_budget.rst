@@ -36,13 +36,21 @@ Fix
 ---
 
 The first bias run is unchanged. At a new icp code the bench goes on from
-its state for 8 more periods, and each bias run lasts 0.9 ns more than
-before, so that its waves hold the state at every reference phase from
-0.3 ns to 4.3 ns. The ten cycles take their bias state from the last run at
-the phase of their first reference edge. Against a fresh 62-period run at
-icp 12 (ss), the 8-period run on from icp 8 ends within 0.004 mV on every
-node of the reference buffer, bias block and pump, and it took 0.28 CPU
-minutes against about 1.8.
+its state for 8 more periods. The ten cycles take their bias state from the
+last run's waves at the phase of their first reference edge (0.3 to 4.3 ns),
+and one reference period earlier where that time falls after the run's end,
+since the settled bias block repeats every reference period. Against a
+fresh 62-period run at icp 12 (ss), the 8-period run on from icp 8 ends
+within 0.004 mV on every node of the reference buffer, bias block and pump,
+and it took 0.28 CPU minutes against about 1.8.
+
+A first version ran each bias run 0.9 ns longer and read the settled state
+between time points. The state moved by under 0.1 uV, and yet the ring deck
+of band 7 at ff lost its operating point ("trouble with node xdivider.qx")
+where the same deck had found it before. The runs therefore stop where they
+did, and the ring decks are again the same as before, character for
+character. Note that this operating point hangs on a hair, and any change of
+the bias block may meet it again.
 
 Looked at and left
 ------------------

@@ -166,9 +166,12 @@ which its net charge is zero (pump_offset_ps) and its delay from there:
 | CPU minutes (budget 30) | 27.2 | 25.1 | FF_CPU |
 
 These come from `signoff sim signoff/portem.toml loop --corner C --out
-build/dev/b_loop_C` on the code of this branch, one corner at a time on the
-shared machine. They are not yet the CI run's, so the results table above
-keeps the CI figures.
+build/dev/b_loop_C` (tt, ss) and `build/dev/c_loop_ff` (ff), one corner at a
+time on the shared machine. The tt and ss runs read the bias state between
+time points of a bias run 0.9 ns longer, which moved it by under 0.1 uV, and
+the ff run is on the final code (failure note on the loop bench's CPU
+budget). They are not yet the CI run's, so the results table above keeps
+the CI figures.
 
 ## Using it
 
@@ -239,11 +242,11 @@ rerun of the logic bench (1.9 minutes) the whole `signoff run` took about
 that keep CI within 120 minutes on a machine of two cores. The loop bench
 stays under its 30 CPU minutes a corner since the settling run steps at up to
 10 ps between edges (failure note on the loop's transistor runs). Its row
-comes from the loop bench runs of this branch (build/dev/b_loop_C), not from
-CI. With the loop-gain trim the bias block ran three times for 62 reference
-periods, which a short run on from the settled state and one run read at
-every reference phase replace (failure note on the loop bench's CPU budget),
-and the pump transfer run adds about 1 CPU minute. CPU minutes on this
+comes from the loop bench runs of this branch named above, not from CI.
+With the loop-gain trim the bias block ran three times for 62 reference
+periods. A short run on from the settled state and one run read at every
+reference phase now replace two of them (failure note on the loop bench's
+CPU budget), and the pump transfer run adds about 1 CPU minute. CPU minutes on this
 machine grow with the host's load, by up to a third in earlier runs.
 
 ## Layout of the project

@@ -118,15 +118,15 @@ at cycles 5 to 16, and the model's mean over the last 64 cycles is within
 
 The bench itself takes a pump transfer run of five cycles, one to start the
 pump, and fb 0, 20, -20 and 40 ps off its centre in the other four. It ran
-once at each corner (`signoff sim signoff/portem.toml loop --corner C --out
-build/dev/b_loop_C`):
+once at each corner (`signoff sim signoff/portem.toml loop --corner C`,
+folders build/dev/b_loop_tt, b_loop_ss and c_loop_ff):
 
 ======  ===============  ==========  ===========  ===============  ===============
 Corner  step_error_pct   Gain (uA)   Offset (ps)  settle_error_ps  Nominal pump
 ======  ===============  ==========  ===========  ===============  ===============
 tt      5.03             18.94       10.37        3.528            18.83%
 ss      4.38             35.79       11.80        4.336            22.34%
-ff      FF_STEP          FF_GAIN     FF_OFFSET    FF_SETTLE        FF_NOMINAL
+ff      3.76             12.18       10.77        4.629            19.62%
 ======  ===============  ==========  ===========  ===============  ===============
 
 The last column is the same run's waves replayed with the nominal pump, no

@@ -155,15 +155,15 @@ which its net charge is zero (pump_offset_ps) and its delay from there:
 
 | figure (limit) | tt | ss | ff |
 |---|---|---|---|
-| step_error_pct, model_agreement (at most 20%) | 5.03 | 4.38 | FF_STEP |
-| pump_gain_ua | 18.94 | 35.79 | FF_GAIN |
-| pump_offset_ps | 10.37 | 11.80 | FF_OFFSET |
-| pump_delay_ps | 32.8 | 41.3 | FF_DELAY |
-| settle_error_ps (at most 20 ps) | 3.528 | 4.336 | FF_SETTLE |
-| count_error, correction_sign | 0, +1 | 0, +1 | FF_COUNT |
-| lock_error_transistors_ps | 3.13 | 3.57 | FF_LOCK |
-| power_mw | 9.488 | 8.445 | FF_POWER |
-| CPU minutes (budget 30) | 27.2 | 25.1 | FF_CPU |
+| step_error_pct, model_agreement (at most 20%) | 5.03 | 4.38 | 3.76 |
+| pump_gain_ua | 18.94 | 35.79 | 12.18 |
+| pump_offset_ps | 10.37 | 11.80 | 10.77 |
+| pump_delay_ps | 32.8 | 41.3 | 27.5 |
+| settle_error_ps (at most 20 ps) | 3.528 | 4.336 | 4.629 |
+| count_error, correction_sign | 0, +1 | 0, +1 | 0, +1 |
+| lock_error_transistors_ps | 3.13 | 3.57 | 6.12 |
+| power_mw | 9.488 | 8.445 | 10.397 |
+| CPU minutes (budget 30) | 27.2 | 25.1 | 25.0 |
 
 These come from `signoff sim signoff/portem.toml loop --corner C --out
 build/dev/b_loop_C` (tt, ss) and `build/dev/c_loop_ff` (ff), one corner at a
@@ -232,7 +232,7 @@ Every bench prints a line as each ngspice run starts and ends.
 | ring | 2.3 / 2.3 | 2.3 / 2.3 | 2.5 / 2.5 |
 | dtc | 3.1 / 3.1 | 4.1 / 4.1 | 2.8 / 2.8 |
 | mmd | 8.1 / 8.9 | 8.8 / 9.6 | 7.5 / 8.3 |
-| loop | 18.5 / 27.2 | 16.6 / 25.1 | FF_WALL / FF_CPU |
+| loop | 18.5 / 27.2 | 16.6 / 25.1 | 16.9 / 25.0 |
 | logic (no corners) | 2.3 / 3.6 | | |
 
 The ring and dtc benches run their ngspice runs one after another, so their

@@ -153,13 +153,13 @@ ctrl. It gives three figures:
      - tt, ss, ff
    * - gain
      - charge per second of phase error, which the model takes as Icp
-     - 18.9, 35.8, 12.18 uA
+     - 18.9, 35.8, 12.2 uA
    * - offset
      - the error at which the net charge of a cycle is zero
-     - 10.4, 11.8, 10.77 ps
+     - 10.4, 11.8, 10.8 ps
    * - delay
      - from the later input edge to the later of up and dn
-     - 33, 41, 27.5 ps
+     - 33, 41, 28 ps
 
 In each reference cycle the pump's charge is -Icp times the error less the
 offset, and it lands on C2 the delay after the later of the two edges. The

@@ -177,12 +177,10 @@ Nsink x gate vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.
 Ngateoff gate enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
 * ripple filter and output mirror
-Rripple1 gate filter1 {30e3*res_scale}
-Cripple1 filter1 vss {200e-15*cap_scale}
-Rripple2 filter1 filter2 {100e3*res_scale}
-Cripple2 filter2 vss {60e-15*cap_scale}
-Rripple3 filter2 mirror {300e3*res_scale}
-Cripple3 mirror vss {20e-15*cap_scale}
+* One section takes the reference's ripple down tenfold, so that ivco's ripple shifts the mean that the
+* vco's filter settles to by well under 0.1%. The noise filter for ivco is in the vco, behind its diode.
+Rripple gate mirror {30e3*res_scale} $ its noise reaches the ring through the vco's filter only
+Cripple mirror vss {200e-15*cap_scale} $ 26 MHz with Rripple, under a tenth of the 250 MHz ripple
 Nivco ivco mirror vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 2x Nsink, 50 uA
 Nmirroroff mirror enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
@@ -245,8 +243,6 @@ Cx x vss {cwire}
 Cbmir bmir vss {cwire}
 Cbtail btail vss {cwire}
 Cgate gate vss {cwire}
-Cfilter1 filter1 vss {cwire}
-Cfilter2 filter2 vss {cwire}
 Cmirror mirror vss {cwire}
 Ccomp comp vss {cwire}
 .ends bias

@@ -3,9 +3,35 @@
 
 * split header: fixed part mirrored from ivco, fine range on ctrl
 Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06 $ 50 uA at 1.6 uA a fin, near weak inversion so the header mirrors within 10% down to 0.17 V of drop at ss
-Nf vring ivco vdd vdd pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456 $ 200 x ivco, about 9.5 mA of the ring's 10 mA at tt
+Nf vring hold vdd vdd pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456 $ 200 x ivco, about 9.5 mA of the ring's 10 mA at tt
 Nc vring ctrl vdd vdd pmos_lvt l=40n nfin=850 asej=6.196e-13 adej=6.196e-13 psej=4.59e-05 pdej=4.59e-05 $ 0.2 to 3 mA over ctrl 0.42 to 0.25 V, fine range 29% at tt and 11% at ss
 Cvring vring vss {cwire}
+
+* header filter
+* Nd's channel noise and the bias block's reach Nf's gate through a 66 kHz low-pass (tt). Nf's gate
+* takes no DC but 1 to 5 nA of gate leakage, which would leave hold up to 0.6% of ring current off
+* ivco through Rhold. Ncomp's channel sits on hold with its gate at vss and draws most of it back out.
+Rhold ivco hold {80e3*res_scale} $ its own noise, about 0.65 ps at ff after a 5 MHz loop, sets R C
+Chold hold vdd {30e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together
+Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ gate leakage of the same kind as Nf's, sized to leave under 0.15% at every corner
+Cwirehold hold vss {cwire}
+
+* fast start
+* Rhold alone would take 15 us to settle hold. Nbypassn and Nbypassp short it while a timer, started
+* when ivco first sinks current, ramps to an inverter's threshold, and Nd's gm then settles hold in
+* about 60 ns. When ivco rests at vdd (bias off) Rclear empties the timer again.
+Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ with Nbypassp about 0.5 kOhm at 0.38 V
+Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07
+Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA
+Ctimer timer vss {2e-12*cap_scale} $ threshold about 0.75 us after en
+Rclear timer vss {2e6*res_scale} $ takes 0.2 uA from the ramp, clears it in 4 us when the bias is off
+Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nfastn fast timer vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nslowp slow fast vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nslown slow fast vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Cwiretimer timer vss {cwire}
+Cfast fast vss {cwire}
+Cslow slow vss {cwire}
 
 * band bits, inverted so a larger code switches in less capacitance
 Nbn0 bb0 b0 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static, drives switch gates only

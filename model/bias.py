@@ -20,7 +20,6 @@ CLOCKED_STOP = 400e-9
 CLOCKED_READ = 100e-9
 SWITCHED_CAPACITANCE = 133e-15
 MATCH = 1e-5
-PROBE_STEP = 0.005
 
 
 @dataclass
@@ -48,13 +47,68 @@ def _interpolate(frequency, density, wanted):
     return np.exp(np.interp(np.log(wanted), np.log(frequency), np.log(np.maximum(density, 1e-60))))
 
 
-def diode_line(name="Nload", node="ivcoload"):
-    """The vco's diode at ivco, as drawn in circuits/vco.sp, on its own node so a sense source can sit in series."""
-    for line in (ROOT / "circuits" / "vco.sp").read_text().splitlines():
+# The vco's nets on the ring's side of its header, which the copy of the header leaves out
+RING_SIDE = {"vring", "ctrl", "out", "b0", "b1", "b2", "b3"}
+
+# Nf's drain is held where the ring holds vring at the lock point (0.45 V at tt)
+VRING_SHARE = 0.64
+
+# Nf's own noise is the ring's, and the ring's noise estimate counts it. Nd's reaches Nf only through the
+# vco's filter, which that estimate may hold still, so it stays on the ivco line.
+RING_COUNTED = ("nf",)
+
+
+def _elements(cell):
+    """Element lines of a cell in circuits/ as (name, nodes, rest), nodes being the first four words of a
+    device and the first two of an R or C."""
+    found = []
+    for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
         words = line.split(" $")[0].split()
-        if words and words[0][0] in "Nn" and words[1:3] == ["ivco", "ivco"]:
-            return " ".join([name, node, node] + words[3:])
-    raise spice.SimulationFailed("circuits/vco.sp has no diode-connected device at ivco")
+        if not words or words[0][0] not in "NnRrCc":
+            continue
+        count = 4 if words[0][0] in "Nn" else 2
+        found.append((words[0], words[1:1 + count], words[1 + count:]))
+    return found
+
+
+def header_lines(drain="headerdrain", port="ivcoload", suffix="_vco"):
+    """The vco's header as drawn in circuits/vco.sp: the diode at ivco, its filter and fast start, and Nf
+    with its drain on its own node. ivco becomes port, and every net inside gets the suffix."""
+    elements = _elements("vco")
+    inside = {"ivco"}
+    grown = True
+    while grown:
+        grown = False
+        for _, nodes, _ in elements:
+            if set(nodes) & inside and not set(nodes) & RING_SIDE:
+                new = {node for node in nodes if node not in ("vdd", "vss")} - inside
+                if new:
+                    inside |= new
+                    grown = True
+
+    def net(node):
+        return port if node == "ivco" else node if node in ("vdd", "vss") else node + suffix
+
+    lines, mirror = [], None
+    for name, nodes, rest in elements:
+        if not set(nodes) & RING_SIDE and set(nodes) <= inside | {"vdd", "vss"}:
+            lines.append(" ".join([name + suffix] + [net(node) for node in nodes] + rest))
+        elif name[0] in "Nn" and nodes[0] == "vring" and nodes[1] in inside - {"ivco"}:
+            mirror = " ".join([name + suffix, drain] + [net(node) for node in nodes[1:]] + rest)
+    if mirror is None or not any(nodes[:2] == ["ivco", "ivco"] for _, nodes, _ in elements):
+        raise spice.SimulationFailed("circuits/vco.sp has no diode at ivco and filtered mirror into vring")
+    return lines + [mirror]
+
+
+def header_level(vdd, current):
+    """The voltage at which the vco's filter holds Nf's gate with the given current into ivco, from an
+    operating point of the header alone. Benches that start the ring under uic from an ideal ivco need it,
+    because the filter takes microseconds to settle."""
+    deck = "\n".join([f"* vco header at {current * 1e6:.3f} uA", spice.preamble(),
+                      f"Vsupply vdd 0 {vdd}", "Vss vss 0 0", f"Iivco ivcoload vss {current:.6e}",
+                      *header_lines(), f"Vheader headerdrain 0 {VRING_SHARE * vdd:.4f}",
+                      ".control", "op", "print v(hold_vco)", "quit", ".endc", ".end"]) + "\n"
+    return value(spice.run(deck, "header_level", minutes=2), "v(hold_vco)")
 
 
 def bits(prefix, value, count, vdd):
@@ -68,7 +122,7 @@ def bits(prefix, value, count, vdd):
 
 
 def deck(vdd, title, icp, vstep, reference, injected, control):
-    """Bias block loaded as in the IP: the vco's diode at ivco and the pump's reference at ibias.
+    """Bias block loaded as in the IP: the vco's header at ivco and the pump's reference at ibias.
 
     The pump's output is held at vdd/2 by a source. With preset holding it
     at vmid through the filter, no operating point was found at ff."""
@@ -78,7 +132,9 @@ def deck(vdd, title, icp, vstep, reference, injected, control):
              bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 0, 1, vdd).replace("preset0", "preset"),
              reference,
              "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-             "Vring ivco ivcoload 0 ac 1", diode_line(), "Iprobe ivco vss 0",
+             "Vring ivco ivcoload 0 ac 1", *header_lines(),
+             "Vheader headerdrain headerfixed 0", f"Vheaderfixed headerfixed 0 {VRING_SHARE * vdd:.4f}",
+             "Hheader headersense 0 Vheader 1",
              "Vpump ibias pumpload 0 ac 1", "Hpump pumpsense 0 Vpump 1",
              "Xcp vss vdd vss vdd pumpload preset vmid ctrl vdd vss cp",
              f"Vctrl ctrl vss {vdd / 2:g}",
@@ -141,32 +197,32 @@ def operating_point(vdd, icp, vstep, gate=None, ring=None):
 
 
 def noise(icp=8, vstep=0):
-    """.noise of ivco and ibias at the corner that signoff sets, at the operating point of a clocked run."""
+    """.noise of ivco and ibias at the corner that signoff sets, at the operating point of a clocked run.
+
+    ivco's line is read where the ring takes it, as the current of the vco's Nf behind its filter, and
+    given as the current at ivco that would carry the same relative noise."""
     corner = spice.corner()
     vdd = corner["vdd"]
     gate, _ = clocked(vdd, icp, vstep)
-    injected, ring_current, _ = operating_point(vdd, icp, vstep, gate)
+    injected, _, _ = operating_point(vdd, icp, vstep, gate)
     span = f"dec {POINTS_PER_DECADE} {SPAN[0]:g} {SPAN[1]:g}"
     tables = {name: spice.folder() / f"bias_noise_{name}.txt" for name in ("ring", "pump")}
 
-    # The ring mirrors the voltage at ivco, so ivco's noise is read as a voltage and referred to a current
-    # through the diode's gm, from a 0.5% step. The diode is the vco's, and the ring's own noise carries it,
-    # so its share is taken out. The solver is named because KLU breaks .noise.
+    # Nd and Nf are the vco's own and the ring's noise estimate carries them, so their shares come out.
+    # The solver is named because KLU breaks .noise.
+    counted = [f"onoise_{name}_vco" for name in RING_COUNTED]
     log = spice.run(held_deck(vdd, icp, vstep, injected, [
-        "option sparse", "op", "print i(vring) i(vpump) v(xbias.gate) v(ivco)",
-        f"alter iprobe dc={PROBE_STEP * ring_current:.6e}", "op", "print v(ivco)", "alter iprobe dc=0",
+        "option sparse", "op", "print i(vring) i(vpump) i(vheader) v(xbias.gate) v(ivco)",
         "set wr_singlescale",
-        f"noise v(ivco) vring {span} 1", "setplot previous", f"wrdata {tables['ring']} onoise_spectrum onoise_nload",
+        f"noise v(headersense) vring {span} 1", "setplot previous",
+        f"wrdata {tables['ring']} onoise_spectrum {' '.join(counted)}",
         f"noise v(pumpsense) vpump {span}", "setplot previous", f"wrdata {tables['pump']} onoise_spectrum"]),
         "bias_noise", minutes=10)
     ring, pump = (np.loadtxt(tables[name], ndmin=2) for name in ("ring", "pump"))
-    if ring.shape[0] < 2 or ring.shape != (pump.shape[0], 3) or pump.shape[1] != 2:
+    if ring.shape[0] < 2 or ring.shape != (pump.shape[0], 2 + len(counted)) or pump.shape[1] != 2:
         raise spice.SimulationFailed(f"bias noise tables hold {ring.shape} and {pump.shape} values")
-    own = np.sqrt(np.maximum(ring[:, 1] ** 2 - ring[:, 2] ** 2, 0))
-    levels = [float(found) for found in re.findall(r"(?m)^\s*v\(ivco\)\s*=\s*([-+0-9.eE]+)", log)]
-    if len(levels) != 2 or levels[0] <= levels[1]:
-        raise spice.SimulationFailed(f"ivco did not fall under the probe step: {levels}")
-    gm = PROBE_STEP * ring_current / (levels[0] - levels[1])
-    return Noise(corner=corner["name"], icp=icp, frequency=ring[:, 0], ivco=gm * own, ibias=pump[:, 1],
-                 ivco_current=abs(value(log, "i(vring)")), ibias_current=abs(value(log, "i(vpump)")),
+    own = np.sqrt(np.maximum(ring[:, 1] ** 2 - np.sum(ring[:, 2:] ** 2, axis=1), 0))
+    ivco_current, header_current = abs(value(log, "i(vring)")), abs(value(log, "i(vheader)"))
+    return Noise(corner=corner["name"], icp=icp, frequency=ring[:, 0], ivco=own * ivco_current / header_current,
+                 ibias=pump[:, 1], ivco_current=ivco_current, ibias_current=abs(value(log, "i(vpump)")),
                  gate=value(log, "v(xbias.gate)"))

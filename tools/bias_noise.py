@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bias, kit, ring  # noqa: E402
+from model import bias, kit, ring, spice  # noqa: E402
 
 FREF = 250e6
 F0 = 4.5e9
@@ -60,15 +60,23 @@ def set_up(corner_name):
 
 
 def sensitivity(points):
-    """d f / f per d I / I of the ring's fixed current at each ring point."""
+    """d f / f per d I / I of the ring's fixed current at each ring point.
+
+    The ring sweep starts from rest, where the vco's filter would take microseconds to settle, so Nf's
+    gate is held at the level that the filter settles to with each current."""
+    corner = spice.corner()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     results = []
     nominal = ring.IVCO
     try:
         for band, control in points:
-            ring.IVCO = nominal
-            base = ring.tuning([band], [control])[0][0]
-            ring.IVCO = nominal * STEP
-            raised = ring.tuning([band], [control])[0][0]
+            readings = []
+            for scale in (1, STEP):
+                ring.IVCO = nominal * scale
+                level = bias.header_level(corner["vdd"], ring.IVCO * corner["cap_scale"])
+                held = ring.load(netlist) + f"Vhold xvco.hold 0 {level:.6f}\n"
+                readings.append(ring.sweep([band], [control], held)[0][0][0])
+            base, raised = readings
             results.append((band, control, base, (raised / base - 1) / (STEP - 1)))
     finally:
         ring.IVCO = nominal

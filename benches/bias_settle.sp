@@ -1,14 +1,41 @@
-* bias settle: ivco from the operating point with ref running, tt, schematic, icp 8, vstep low
+* bias settle: ivco and the ring's fixed current after en rises, tt, schematic, icp 8, vstep low
 .include kit_models.sp
 .param res_scale=1.0 cap_scale=1.0 cwire=0.15e-15
 .temp 25
 .include ../circuits/refbuf.sp
 .include ../circuits/bias.sp
 
+* The vco's header as drawn in circuits/vco.sp (diode, filter, fast start and Nf), with Nf's drain held
+* where the ring holds vring. A ring running here would cost ten times the run time.
+.subckt header ivco vring vdd vss
+Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
+Nf vring hold vdd vdd pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456
+Rhold ivco hold {80e3*res_scale}
+Chold hold vdd {30e-12*cap_scale}
+Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162
+Cwirehold hold vss {cwire}
+Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07
+Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07
+Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Ctimer timer vss {2e-12*cap_scale}
+Rclear timer vss {2e6*res_scale}
+Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nfastn fast timer vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nslowp slow fast vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nslown slow fast vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Cwiretimer timer vss {cwire}
+Cfast fast vss {cwire}
+Cslow slow vss {cwire}
+.ends header
+
 vdd vdd 0 0.7
 vddbias vddbias 0 0.7
 vddring vddring 0 0.7
-ven en 0 0.7
+
+* en rises at 20 ns through 1 kOhm with a 20 ps edge
+ven ensource 0 pwl(0 0 20n 0 20.02n 0.7)
+ren ensource en 1k
+cen en 0 0.15f
 
 * vstep and icp through 1 kOhm
 vvstep vstepin 0 0
@@ -38,10 +65,9 @@ Npumpbot pumpstack pumpdiode 0 0 nmos_lvt l=60n nfin=6 asej=4.374e-15 adej=4.374
 Npumptop pumpdiode pumpdiode pumpstack 0 nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07
 Npumpgates 0 pumpdiode 0 0 nmos_lvt l=40n nfin=110 asej=8.019e-14 adej=8.019e-14 psej=5.94e-06 pdej=5.94e-06
 
-* ring header: the vco's diode and its 200x copy into a fixed ring supply
-Vivco ringdiode ivco 0
-Nringdiode ringdiode ringdiode vddring vddring pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
-Nringcopy ringsupply ringdiode vddring vddring pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456
+* ring header into a fixed ring supply
+Vivco ivcoport ivco 0
+Xheader ivcoport ringsupply vddring 0 header
 Vringsupply ringsupply 0 0.45
 
 * preset switch and replica input on vmid
@@ -51,16 +77,19 @@ Cvmidload vmid 0 5f
 .options method=trap
 .control
 set num_threads=1
-save i(vibias) i(vivco) v(vmid) i(vddbias)
-* the run covers the 1 us bias wait and more
-tran 1e-12 1.6e-6 0 5e-12
-meas tran ivco_final avg i(vivco) from=1.5e-6 to=1.6e-6
-meas tran ivco_early avg i(vivco) from=0.98e-6 to=1.02e-6
-meas tran ibias_final avg i(vibias) from=1.5e-6 to=1.6e-6
-meas tran vmid_final avg v(vmid) from=1.5e-6 to=1.6e-6
-meas tran supply avg i(vddbias) from=1.5e-6 to=1.6e-6
-let settle_error = abs(ivco_early/ivco_final - 1)
+save i(vivco) i(vringsupply) v(ivco) v(xheader.hold) v(xheader.fast) i(vddbias)
+* 1 us of bias wait after en and 0.28 us more
+tran 1e-12 1.3e-6 0 5e-12
+* ring current at the bias wait and at the end, each over one reference period
+meas tran ring_wait avg i(vringsupply) from=1.016e-6 to=1.020e-6
+meas tran ring_end avg i(vringsupply) from=1.296e-6 to=1.3e-6
+meas tran ivco_end avg i(vivco) from=1.296e-6 to=1.3e-6
+meas tran hold_end avg v(xheader.hold) from=1.296e-6 to=1.3e-6
+meas tran ivco_level avg v(ivco) from=1.296e-6 to=1.3e-6
+meas tran bypass_open when v(xheader.fast)=0.35 fall=1
+meas tran supply avg i(vddbias) from=1.296e-6 to=1.3e-6
 let supply_current = -supply
-print ivco_final ibias_final vmid_final supply_current settle_error
+let wait_error = ring_wait/ring_end - 1
+print ring_wait ring_end ivco_end hold_end ivco_level bypass_open supply_current wait_error
 .endc
 .end

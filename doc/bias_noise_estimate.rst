@@ -101,7 +101,119 @@ that signoff sets.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+.. list-table:: Relative current noise S_i/I^2 in 1/Hz (ivco: as seen at Nf, without Nf's own; ibias: icp 8)
+   :header-rows: 1
+
+   * - offset
+     - ivco tt
+     - ivco ss
+     - ivco ff
+     - ibias tt
+     - ibias ss
+     - ibias ff
+   * - 10 kHz
+     - 1.1e-12
+     - 1.0e-12
+     - 1.1e-12
+     - 5.9e-13
+     - 7.7e-13
+     - 4.2e-13
+   * - 100 kHz
+     - 1.6e-13
+     - 7.1e-14
+     - 3.4e-13
+     - 2.0e-13
+     - 2.6e-13
+     - 1.4e-13
+   * - 1 MHz
+     - 2.1e-15
+     - 7.3e-16
+     - 6.2e-15
+     - 1.6e-13
+     - 2.1e-13
+     - 1.1e-13
+   * - 5 MHz
+     - 8.2e-17
+     - 2.9e-17
+     - 2.5e-16
+     - 1.5e-13
+     - 1.9e-13
+     - 1.1e-13
+   * - 10 MHz
+     - 2.0e-17
+     - 7.0e-18
+     - 6.2e-17
+     - 1.5e-13
+     - 1.9e-13
+     - 1.1e-13
+   * - 30 MHz
+     - 1.7e-18
+     - 5.4e-19
+     - 5.9e-18
+     - 1.4e-13
+     - 1.8e-13
+     - 1.1e-13
+   * - 100 MHz
+     - 1.5e-19
+     - 4.9e-20
+     - 4.7e-19
+     - 1.4e-13
+     - 1.6e-13
+     - 1.1e-13
+
+.. list-table:: Jitter lines, 10 kHz to 125 MHz, 5 MHz loop (estimate, tools/bias_noise.py)
+   :header-rows: 1
+
+   * - corner
+     - ivco (uA)
+     - sensitivity used
+     - ivco line (ps)
+     - ibias (uA)
+     - ibias line (ps)
+   * - tt
+     - 49.9
+     - 0.637 (band 0, 0.42 V, 4.13 GHz)
+     - 0.43
+     - 6.25
+     - 0.44
+   * - ss
+     - 57.0
+     - 0.460 (band 4, 0.42 V, 4.29 GHz)
+     - 0.18
+     - 5.02
+     - 0.50
+   * - ff
+     - 41.4
+     - 0.601 (band 0, 0.42 V, 4.40 GHz)
+     - 0.70
+     - 8.20
+     - 0.38
+
+The ivco line fits its 0.8 ps budget at every corner, with ff the worst
+because Nf's gm/ID is 22 there (16 at tt, 11 at ss) and the filter's corner
+sits at 104 kHz. Nearly all of what is left is Rhold's own noise: a hand
+.noise of the header alone with an ideal ivco put it at about 0.65 ps at ff.
+Nd's channel noise, which reached the ring unfiltered before (1.49, 0.74 and
+2.18 ps at tt, ss and ff on the same measure), is down to under 0.1 ps.
+
+.. list-table:: Start after en rises (hand runs of the bias settle deck at each corner, schematic)
+   :header-rows: 1
+
+   * - corner
+     - bypass opens after en
+     - ring current at the bias wait (1 us after en), against its settled value
+   * - tt
+     - START_TT
+   * - ss
+     - START_SS
+   * - ff
+     - START_FF
+
+The settled value is the header's operating point at the ivco that the run
+ends with, because the filter's last 0.1% settles with its 2.4 us time
+constant. Nd and the bias block start together: the ring current is within
+0.5% of its final value 0.6 us after en and within 0.1% from the moment
+the bypass opens.
 
 What is left out
 ----------------

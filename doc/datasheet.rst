@@ -93,8 +93,9 @@ Blocks
    * - bias
      - Vref/R current for the pump scaled by icp[3:0] in two stages of
        switched mirror legs, switched-capacitor current (C V fref) for the
-       ring through a three-section RC filter, start-up, vmid at two levels from a
-       buffered divider (source under 300 Ohm with the preset switch)
+       ring through one ripple section (the noise filter is at Nf's gate in the
+       vco), start-up, vmid at two levels from a buffered divider (source under
+       300 Ohm with the preset switch)
    * - outbuf
      - three tapered stages into 20 fF
    * - modulator
@@ -115,12 +116,14 @@ Known limits
 * The ring's fractional gain spans -0.52 to -3.0 /V over the corners (ring
   bench), so the pump current is trimmed against it through icp[3:0] by the
   logic's pump_trim. The model's bandwidth and phase-margin rows judge it.
-* The ring current's RC filter carries an estimated 33 ps rms of jitter at
-  ss (bias noise estimate), far over its 0.8 ps share of the budget. A
-  100 pF filter at ivco gave 1.49, 0.78 and 2.15 ps at tt, ss and ff, but
-  its ring current was still 1.1% short of its final value 1 us after the
-  block started (benches/bias_settle.sp at tt, schematic), so it was taken
-  out again (failure note on the ivco start).
+* The ring current is filtered at Nf's gate (80 kOhm, 30 pF) behind the
+  vco's diode, and its line is an estimated IVCO_LINES ps at tt, ss and ff
+  against a 0.8 ps share of the budget (bias noise estimate). A timer in the
+  vco shorts the resistor for 0.75 to 0.8 us after en, and the ring current
+  is then within 0.1% of its settled value at the end of the bias wait
+  (benches/bias_settle.sp and its copies at ss and ff, schematic). If en falls
+  and rises again within about 4 us, the timer has not cleared and the filter
+  can take a few us to settle.
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
   high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff

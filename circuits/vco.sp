@@ -11,15 +11,15 @@ Cvring vring vss {cwire}
 * Nd's channel noise and the bias block's reach Nf's gate through a 66 kHz low-pass (tt). Nf's gate
 * takes no DC but 1 to 5 nA of gate leakage, which would leave hold up to 0.6% of ring current off
 * ivco through Rhold. Ncomp's channel sits on hold with its gate at vss and draws most of it back out.
-Rhold ivco hold {80e3*res_scale} $ its own noise, about 0.65 ps at ff after a 5 MHz loop, sets R C
-Chold hold vdd {30e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together
-Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ gate leakage of the same kind as Nf's, sized to leave under 0.15% at every corner
+Rhold ivco hold {80e3*res_scale} $ the largest noise left on the ring current, kept down by the leakage's drop
+Chold hold vdd {30e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together; largest that settles within the bias wait
+Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ gate leakage of the same kind as Nf's, leaves under 0.15% at every corner
 Cwirehold hold vss {cwire}
 
 * fast start
 * Rhold alone would take 15 us to settle hold. Nbypassn and Nbypassp short it while a timer, started
-* when ivco first sinks current, ramps to an inverter's threshold, and Nd's gm then settles hold in
-* about 60 ns. When ivco rests at vdd (bias off) Rclear empties the timer again.
+* when ivco first sinks current, ramps to an inverter's threshold, and Nd's gm settles hold in the
+* meantime. When ivco rests at vdd (bias off) Rclear empties the timer again.
 Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06 $ with Nbypassp about 0.6 kOhm at ss, under half of Nd's 1/gm
 Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
 Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA

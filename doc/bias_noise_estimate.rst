@@ -203,17 +203,68 @@ Nd's channel noise, which reached the ring unfiltered before (1.49, 0.74 and
      - bypass opens after en
      - ring current at the bias wait (1 us after en), against its settled value
    * - tt
-     - START_TT
+     - 0.75 us
+     - -0.04%
    * - ss
-     - START_SS
+     - 0.78 us
+     - +0.09%
    * - ff
-     - START_FF
+     - 0.59 us (16-fin bypass, 2 pF timer)
+     - -0.10% (16-fin bypass, 2 pF timer)
 
 The settled value is the header's operating point at the ivco that the run
 ends with, because the filter's last 0.1% settles with its 2.4 us time
-constant. Nd and the bias block start together: the ring current is within
-0.5% of its final value 0.6 us after en and within 0.1% from the moment
-the bypass opens.
+constant. The ring current comes within 0.4% of its settled value about
+0.6 us after en and stays within 0.1% once the bypass opens. The ff row is
+of the cut before the last, whose bypass was half as wide and whose timer
+ran 20% shorter. The run of the final cut at ff stopped in its operating
+point with en low ("timestep too small" on en), and was not repeated.
+
+In the model bench the ivco line comes out larger than above, because the
+loop's filter zero (3 kOhm and 50 pF, about 1 MHz) makes 1/(1 + G) a
+first-order high-pass between the zero and the crossover, where the
+Butterworth of step 5 falls as f^2. Between the filter's corner and the
+zero, the filter's 1/f^2 and the loop's f^2 cancel, so Rhold's noise there
+sets the line, which goes as 1/(R C^2). The model bench at ff (worst channel
+N = 18, band 0, icp 1, 4.1 MHz) printed the following, with the ring sweep
+and the ring noise estimate holding hold at ``header_level()``:
+
+.. list-table:: Model bench at ff, worst channel (estimate)
+   :header-rows: 1
+
+   * - source
+     - this filter (ps)
+     - 100 pF at ivco, the README's landing (ps)
+   * - ring
+     - 0.45
+     - 3.92
+   * - bias_ivco
+     - 3.55
+     - 7.65
+   * - resistor
+     - 1.52
+     - 1.47
+   * - bias_ibias
+     - 0.36
+     - 0.35
+   * - pump
+     - 0.16
+     - 0.15
+   * - total
+     - 3.91
+     - 8.73
+
+With the three-section RC filter the same bench gave 154 ps at ff, almost
+all on the bias_ivco line.
+
+The ring line fell from 3.92 to 0.45 ps (FoM_osc from -144.8 to -163.1 dB)
+because almost all of the free-running ring's noise was Nd's channel noise,
+copied 200:1 into the ring. The ring noise estimate now holds Nf's gate, so
+that share sits on the bias_ivco line behind the filter. The bias_ivco line
+is over its 0.8 ps budget but the total is under the 5 ps limit. Bringing
+the line to 0.8 ps needs R C^2 about twenty times larger, which the start
+(C is limited by Nd's gm within the bias wait) and the gate leakage (R)
+do not allow in this form.
 
 What is left out
 ----------------

@@ -14,8 +14,8 @@ Rhold ivco hold {80e3*res_scale}
 Chold hold vdd {30e-12*cap_scale}
 Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162
 Cwirehold hold vss {cwire}
-Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
-Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
+Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06
+Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06
 Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Ctimer timer vss {2.5e-12*cap_scale}
 Rclear timer vss {2e6*res_scale}

@@ -117,13 +117,16 @@ Known limits
   bench), so the pump current is trimmed against it through icp[3:0] by the
   logic's pump_trim. The model's bandwidth and phase-margin rows judge it.
 * The ring current is filtered at Nf's gate (80 kOhm, 30 pF) behind the
-  vco's diode, and its line is an estimated IVCO_LINES ps at tt, ss and ff
-  against a 0.8 ps share of the budget (bias noise estimate). A timer in the
-  vco shorts the resistor for 0.75 to 0.8 us after en, and the ring current
-  is then within 0.1% of its settled value at the end of the bias wait
-  (benches/bias_settle.sp and its copies at ss and ff, schematic). If en falls
-  and rises again within about 4 us, the timer has not cleared and the filter
-  can take a few us to settle.
+  vco's diode. Its line is an estimated 0.43, 0.18 and 0.70 ps at tt, ss
+  and ff behind a 5 MHz second-order high-pass (bias noise estimate), but
+  3.55 ps at ff in the model bench, whose loop passes more of the filter's
+  own noise between its corner and the loop's zero. It is the largest
+  line at ff, and the total there is 3.91 ps against the 5 ps limit. A timer
+  in the vco shorts the resistor for 0.75 to 0.8 us after en, and the ring
+  current is within 0.1% of its settled value at the end of the bias wait
+  (hand runs of benches/bias_settle.sp at tt and ss, schematic). If en falls
+  and rises again within about 4 us, the timer has not cleared and the
+  filter can take a few us to settle.
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
   high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff

@@ -24,3 +24,13 @@ filter at Nivco's gate restored, and the loop bench's bias run went back to
 ending on its simulated node voltages. The filter's noise (design review
 R17) stays open until a filter is found that also starts within the bias
 wait.
+
+The ring current's noise filter now sits at Nf's gate inside the vco, with a
+timer that shorts its resistor for the first 0.75 us after en, so the bias
+block and ivco start as fast as with the RC filter (bias noise estimate).
+The loop bench's ring runs must then hold Nf's gate where the filter
+settles, with a source at the bias run's ivco, because a start under uic
+leaves the filter's capacitor to vdd charged to the wrong side. A run of the
+loop bench at tt with that change met every row: the largest phase error of
+the ten cycles on transistors was 3.69 ps, the correction sign +1 and the
+count error 0, in 28.6 CPU minutes.

@@ -23,7 +23,7 @@ Cwirehold hold vss {cwire}
 Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ with Nbypassp about 0.8 kOhm at ss, half of Nd's 1/gm; 32 fins lost the operating point at ff with the bias off
 Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06
 Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA
-Ctimer timer vss {2.5e-12*cap_scale} $ threshold 0.7 to 0.8 us after en, after hold settles at ss
+Ctimer timer vss {2.5e-12*cap_scale} $ opens the bypass 0.72 to 0.78 us after en, once hold has settled at ss
 Rclear timer vss {2e6*res_scale} $ takes 0.2 uA from the ramp, clears it in 4 us when the bias is off
 Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nfastn fast timer vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08

@@ -28,12 +28,12 @@ which draws no DC.
      - draws back most of Nf's gate leakage (1 to 5 nA), which would otherwise
        drop up to 0.6 mV across Rhold
    * - Nbypassn, Nbypassp
-     - transmission gate across Rhold, 32 fins a side
+     - transmission gate across Rhold, 24 fins a side
      - fast start, closed while the timer runs
    * - Ntimer, Ctimer, Rclear
      - one fin of Nd into 2.5 pF, 2 MOhm to vss
      - timer that starts when ivco first sinks current and opens the bypass
-       0.7 to 0.8 us after en; Rclear empties it when the bias is off
+       0.72 to 0.78 us after en; Rclear empties it when the bias is off
 
 In normal operation the bypass is open and hold follows ivco's mean through
 Rhold and Chold. Above the corner Rhold's own noise falls as 1/f^2, and it is
@@ -203,22 +203,22 @@ Nd's channel noise, which reached the ring unfiltered before (1.49, 0.74 and
      - bypass opens after en
      - ring current at the bias wait (1 us after en), against its settled value
    * - tt
-     - 0.75 us
-     - -0.04%
+     - 0.75 us (32-fin bypass)
+     - -0.04% (32-fin bypass)
    * - ss
      - 0.78 us
-     - +0.09%
+     - +0.06%
    * - ff
-     - 0.59 us (16-fin bypass, 2 pF timer)
-     - -0.10% (16-fin bypass, 2 pF timer)
+     - 0.72 us
+     - -0.12%
 
 The settled value is the header's operating point at the ivco that the run
 ends with, because the filter's last 0.1% settles with its 2.4 us time
-constant. The ring current comes within 0.4% of its settled value about
-0.6 us after en and stays within 0.1% once the bypass opens. The ff row is
-of the cut before the last, whose bypass was half as wide and whose timer
-ran 20% shorter. The run of the final cut at ff stopped in its operating
-point with en low ("timestep too small" on en), and was not repeated.
+constant. The ring current comes within 0.7% of its settled value about
+0.6 us after en and stays within 0.15% once the bypass opens. The tt row is
+of a cut whose bypass had 32 fins a side. That cut lost the operating point
+with en low at ff ("timestep too small" on en) and was narrowed to 24 fins,
+which settles hold before the bypass opens at ss and ff as well.
 
 In the model bench the ivco line comes out larger than above, because the
 loop's filter zero (3 kOhm and 50 pF, about 1 MHz) makes 1/(1 + G) a

@@ -122,9 +122,9 @@ Known limits
   3.55 ps at ff in the model bench, whose loop passes more of the filter's
   own noise between its corner and the loop's zero. It is the largest
   line at ff, and the total there is 3.91 ps against the 5 ps limit. A timer
-  in the vco shorts the resistor for 0.75 to 0.8 us after en, and the ring
-  current is within 0.1% of its settled value at the end of the bias wait
-  (hand runs of benches/bias_settle.sp at tt and ss, schematic). If en falls
+  in the vco shorts the resistor for 0.72 to 0.78 us after en, and the ring
+  current is within 0.12% of its settled value at the end of the bias wait
+  (hand runs of the bias settle deck at tt, ss and ff, schematic). If en falls
   and rises again within about 4 us, the timer has not cleared and the
   filter can take a few us to settle.
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a

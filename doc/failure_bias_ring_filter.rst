@@ -32,10 +32,11 @@ of the start (benches/bias_settle.sp with en rising, schematic):
 
 - Nf's gate leaks 2.2 nA at tt and 5.2 nA at ss, which a 250 kOhm resistor
   turns into a hold voltage 0.5 to 1.6 mV off ivco. With the bypass closed
-  hold sits on ivco, and after it opens the ring current drifted by 0.9% at
-  tt and 1.8% at ss with the filter's 6 us time constant. The resistor is
-  now 80 kOhm and Ncomp draws most of the leakage back out, which leaves
-  0.15% or less at every corner.
+  hold sits on ivco, so after it opens the ring current drifts with the
+  filter's 6 us time constant to a value 0.9% (tt) and 1.8% (ss) lower, by
+  operating points of the header with and without the resistor. The
+  resistor is now 80 kOhm and Ncomp draws most of the leakage back out,
+  which leaves 0.15% or less at every corner.
 - With Nivco's gate driven directly, ivco carried about 20 mV of the
   reference's ripple. The bypass is a nonlinear conductance and settled hold
   0.8 mV below ivco's mean, so the ring current fell by 1.3% over the first

@@ -203,8 +203,8 @@ Nd's channel noise, which reached the ring unfiltered before (1.49, 0.74 and
      - bypass opens after en
      - ring current at the bias wait (1 us after en), against its settled value
    * - tt
-     - 0.75 us (32-fin bypass)
-     - -0.04% (32-fin bypass)
+     - 0.75 us
+     - -0.04%
    * - ss
      - 0.78 us
      - +0.06%
@@ -215,10 +215,13 @@ Nd's channel noise, which reached the ring unfiltered before (1.49, 0.74 and
 The settled value is the header's operating point at the ivco that the run
 ends with, because the filter's last 0.1% settles with its 2.4 us time
 constant. The ring current comes within 0.7% of its settled value about
-0.6 us after en and stays within 0.15% once the bypass opens. The tt row is
-of a cut whose bypass had 32 fins a side. That cut lost the operating point
-with en low at ff ("timestep too small" on en) and was narrowed to 24 fins,
-which settles hold before the bypass opens at ss and ff as well.
+0.6 us after en and stays within 0.15% once the bypass opens. The tt row
+is the committed deck itself (``make hand DECK=bias_settle``, which prints
+wait_error against the run's end, -0.004%), the other two are copies of it
+at the corner's supply, temperature and scales. A cut whose bypass had 32
+fins a side lost the operating point with en low at ff ("timestep too
+small" on en), so it is 24 fins, which still settles hold before the
+bypass opens at ss.
 
 In the model bench the ivco line comes out larger than above, because the
 loop's filter zero (3 kOhm and 50 pF, about 1 MHz) makes 1/(1 + G) a

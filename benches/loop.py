@@ -309,6 +309,8 @@ def ring_netlist(vdd, state, band, control, divider=False):
                                   or k in ("ref_clk", "ivco", "vmid")}),
         # the ring starts with one node pulled low against its neighbours
         f".ic v(xvco.vring)={0.7 * vdd:.4f} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)={0.7 * vdd:.4f} v(vco_out)=0",
+        # the header filter settles over microseconds, so its gate is held at ivco with the bypass open
+        f"Vhold xvco.hold 0 {state['ivco']:.6f}", f".ic v(xvco.timer)={vdd:.4f}",
     ]) + "\n"
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit, measure, spice
+from model import bias, kit, measure, spice
 
 WINDOW = (0.25, 0.42)
 BANDS = range(16)
@@ -111,6 +111,7 @@ def deck(bands, controls, extra_load=None, name="ring"):
             # The bias block makes ivco as C V fref from a switched-capacitor
             # reference, so the bench sinks 50 uA times cap_scale in its place.
             f"Iivco ivco 0 {{{IVCO}*cap_scale}}",
+            f"Vhold xvco.hold 0 {bias.header_level(vdd, IVCO * bench['cap_scale']):.6f}",
 
             f"Vctrl ctrlsource 0 {controls[0]}",
             "Rctrl ctrlsource ctrl 300",

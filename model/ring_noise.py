@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, ring, spice
+from model import bias, measure, ring, spice
 
 BAND = 8
 CONTROL = 0.335
@@ -263,6 +263,7 @@ def fixture(vdd, band, control, netlist, loaded=True):
     lines = [spice.preamble(),
              f"Vsupply vddring 0 {vdd}", f"Vload vddload 0 {vdd}", "Vss vss 0 0",
              f"Iivco ivco 0 {{{ring.IVCO}*cap_scale}}",
+             f"Vhold xvco.hold 0 {bias.header_level(vdd, ring.IVCO * spice.corner()['cap_scale']):.6f}",
              f"Vctrl ctrlsource 0 {control}",
              "Rctrl ctrlsource ctrl 300 noisy=0",
              "Cctrl ctrl 0 20f"]

@@ -30,6 +30,9 @@ def bench(tmp_path, monkeypatch):
                         "SIGNOFF_RES_SCALE": "1", "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_DIR": str(tmp_path),
                         "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}.items():
         monkeypatch.setenv(name, value)
+
+    # the header filter's level comes from an operating point of the real vco, which this netlist lacks
+    monkeypatch.setattr("model.bias.header_level", lambda vdd, current: 0.4)
     return netlist
 
 
@@ -80,6 +83,7 @@ def test_deck_feeds_the_bits_through_resistors(bench):
         assert f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}" in text
         assert not re.search(rf"(?m)^V\S* b{bit} ", text)
     assert text.count(" uic") == ring.POINTS
+    assert "Vhold xvco.hold 0 0.400000" in text
     controls = [float(value) for value in re.findall(r"alter vctrl dc=(\S+)", text)]
     assert min(controls) >= ring.WINDOW[0] and max(controls) <= ring.WINDOW[1]
 

@@ -73,9 +73,7 @@ def sensitivity(points):
             readings = []
             for scale in (1, STEP):
                 ring.IVCO = nominal * scale
-                level = bias.header_level(corner["vdd"], ring.IVCO * corner["cap_scale"])
-                held = ring.load(netlist) + f"Vhold xvco.hold 0 {level:.6f}\n"
-                readings.append(ring.sweep([band], [control], held)[0][0][0])
+                readings.append(ring.sweep([band], [control])[0][0][0])
             base, raised = readings
             results.append((band, control, base, (raised / base - 1) / (STEP - 1)))
     finally:

@@ -15,7 +15,8 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 from model import loop, measure, noise, ring, spice  # noqa: E402
 
 FIGURES = ["jitter_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "spur_dbc", "lock_time_us",
-           "lms_error_pct", "monitor_error_pct", "monitor_false_flags", "fom_osc_db", "fom_pll_db"]
+           "lms_error_pct", "monitor_error_pct", "monitor_false_flags", "fom_osc_db", "fom_pll_db",
+           "product_min_v", "product_max_v"]
 
 # Power of the blocks other than the ring, from the architecture's power budget (mW): divider, DTC,
 # output buffer, reference buffer with detector, pump and bias, and the logic.
@@ -312,6 +313,8 @@ def main():
         computed["bandwidth_max_mhz"] = loop.worst(locked, lambda entry: entry.bandwidth_hz,
                                                    highest=True).bandwidth_hz / 1e6
         computed["phase_margin_deg"] = loop.worst(locked, lambda entry: entry.phase_margin_deg).phase_margin_deg
+        computed["product_min_v"] = loop.worst(locked, lambda entry: entry.product_v).product_v
+        computed["product_max_v"] = loop.worst(locked, lambda entry: entry.product_v, highest=True).product_v
 
     # Noise
     if channels:

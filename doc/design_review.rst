@@ -174,14 +174,12 @@ every fix below but S1's trimmable delay, and S3's filter is still open.
      - A bias noise bench at each corner feeds ivco and ibias noise into
        the model's jitter, with its own budget line. ivco is filtered well
        below the loop bandwidth where that is needed.
-     - still open. A .noise run of the bias block at ss (tools/bias_noise.py,
-       written up in the bias noise estimate) puts the ring current's
-       relative noise at 1.8e-12 /Hz at 1 MHz, set by the resistors of the
-       bias block's own ripple filter, about 33 ps rms after a 5 MHz loop
-       (estimate). The model bench now carries the bias lines (ring
-       current and pump reference) in its jitter by source. A first
-       redesign, 100 pF at ivco, met the 0.8 ps line only at ss and started
-       too slowly, so the filter is still to be redesigned (R17).
+     - The model bench takes ivco's and ibias's noise from the bias
+       block's .noise at its corner and carries them as the bias_ivco and
+       bias_ibias lines of its jitter by source. ivco is filtered at 66 to
+       104 kHz behind the vco's diode (R17). The jitter row is met at every
+       corner, and the ring current's own line misses its 0.8 ps at tt and
+       ff (R17).
    * - S4
      - A ring that tops out at 7.15 GHz asked for 7.22 GHz. The search
        misses by 8%, under the 15% fine range, so search_fail stays low,
@@ -267,10 +265,14 @@ the bias filter's noise (R17) are still open and stand in
        at ss (bias .noise, estimate).
      - misses jitter
      - A filter whose own noise fits a 0.8 ps line.
-     - still open: the model bench takes the bias block's .noise at every
-       corner and shows the line. A 100 pF filter at ivco met 0.8 ps only
-       at ss and started too slowly (failure note on the ivco start), so
-       the RC filter is back
+     - The ring current is filtered behind the vco's diode, at Nf's gate
+       (80 kOhm and 30 pF, 66 to 104 kHz), with a self-timed bypass that
+       starts it within the bias wait (bias noise estimate, failure note on
+       the ring-current filter). The model bench takes the bias block's
+       .noise at every corner and prints the line: 1.56, 0.73 and 3.55 ps
+       at tt, ss and ff, so the 0.8 ps line is met only at ss, while the
+       jitter row is met at every corner. Four filters have been tried and
+       recorded, and the line stays open in ``signoff/pending``
    * - R18
      - The runs on transistors stopped with "timestep too small" at
        vpreset#branch, at different times in different runs.

@@ -172,6 +172,10 @@ def read_table(path, columns):
         raise SimulationFailed(f"{path} is garbled: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SimulationFailed(f"{path} holds {data.shape} values, not {columns} vectors")
+
+    # wrdata prints time to numdgt digits, so two steps closer than that print the same time; the later is kept
+    keep = np.append(data[1:, 0] != data[:-1, 0], True)
+    data = data[keep]
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 

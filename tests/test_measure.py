@@ -302,3 +302,13 @@ def test_jitter_of_clean_grid_is_zero_and_survives_missing_edge():
 def test_rms_jitter_rejects_bad_edges(times, period):
     with pytest.raises(MeasureError):
         rms_jitter(times, period)
+
+
+def test_table_drops_a_time_printed_twice(tmp_path):
+    from model import spice
+
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    t, (v,) = spice.read_table(path, 1)
+    assert list(t) == [0, 1e-9, 2e-9]
+    assert list(v) == [1, 3, 4]

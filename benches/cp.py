@@ -76,7 +76,7 @@ def pump_deck(vdd, name, sweep, codes):
 
     One copy of the two blocks, because three side by side found no
     operating point at ff."""
-    lines = [f"* {name}", spice.preamble(), f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
+    lines = [f"* {name}", spice.preamble(), spice.BIAS_NEWTON, f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
              levels("en", 1, vdd), levels("vstep", 0, vdd), levels("preset", 0, vdd),
              f"Vref ref_source 0 {vdd}", f"Rref ref_source ref {REFERENCE_RESISTANCE}", "Cref ref 0 {cwire}",
              f"Vout out 0 {VOLTAGES[0]}"]
@@ -156,7 +156,7 @@ def settling(t, wave, start, final, band=SETTLE_BAND):
 
 def step_deck(vdd, code, name):
     """Bias, pump and filter with preset held, vstep rising once; a DC probe first for vmid's source resistance."""
-    lines = [f"* {name}", spice.preamble(), f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
+    lines = [f"* {name}", spice.preamble(), spice.BIAS_NEWTON, f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
              levels("en", 1, vdd), levels("preset", 1, vdd),
              f"Vref ref_source 0 {vdd}", f"Rref ref_source ref {REFERENCE_RESISTANCE}", "Cref ref 0 {cwire}",
              f"Vvstep vstep_source 0 pwl(0 0 {STEP_TIME:.6e} 0 {STEP_TIME + CONTROL_EDGE:.6e} {vdd:g})",

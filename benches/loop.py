@@ -265,10 +265,7 @@ class BiasRun:
                 "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
                 ring_mirror(),
                 "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
-                "Cpump pump vss 4p",
-                # Newton needs more than its default 100 iterations for this operating point at ff, where
-                # ref rests low and the switched-capacitor node x is held only by junctions
-                ".option itl1=500"]
+                "Cpump pump vss 4p", spice.BIAS_NEWTON]
         if start is not None:
             deck.append(spice.initial_conditions({node: start[node] for node in self.nodes if node != "ref_source"}))
         deck += [".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]

@@ -51,6 +51,11 @@ def preamble():
     return f'.include "{header}"\n.include "{netlist}"\n'
 
 
+# Newton needs more than its default 100 iterations for the bias block's operating point at ff, where ref
+# rests and the switched-capacitor node x is held only by junctions
+BIAS_NEWTON = ".option itl1=500"
+
+
 def run(deck, name, minutes=30):
     """Run one deck in the bench folder and return its log. Any abort raises, since ngspice still exits 0."""
     return start(deck, name).wait(minutes)

@@ -17,7 +17,7 @@ production test.
                     +--> logic (ref_clk, div_clk) <----+--+------------------+
                           | p[3:0]       |
                           v              |
-                          mmd <----------+---- vco out        bias -> ibias, ivco, vmid
+                          mmd <----------+---- vco out        bias -> ibias, ivco, vmid (icp[3:0], vstep from logic)
 ```
 
 The ring's gain is negative (frequency falls as ctrl rises), so the pump
@@ -30,29 +30,57 @@ gain and the ring's range do not move with the resistor and capacitor spread.
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
 on each local net) and from the CI run of this landing (`.ci/run` in a fresh
-clone, which runs `signoff run signoff/portem.toml` whole), unless it says
-estimate.
+clone, which runs `signoff run signoff/portem.toml` whole). Model rows come
+from the model bench on the blocks measured at that corner, and rows marked
+estimate from simulated sensitivities and device noise.
 
-| row (limit) | tt | ss | ff | bench |
+| row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
-| range_low, lowest frequency (at most 4.5 GHz) | 4.161 GHz | 3.757 GHz | 4.431 GHz | ring |
-| range_high, highest frequency (at least 7.0 GHz) | 9.434 GHz | 7.602 GHz | 12.05 GHz | ring |
-| band_overlap (at least 3%) | 18.8% | 3.99% | 42.9% | ring |
-| ring fractional gain | -1.40 to -1.51 /V | -0.53 to -0.59 /V | -2.82 to -3.00 /V | ring |
-| dtc_range (at least 222 ps) | 394.8 ps | 600.9 ps | 258.7 ps | dtc |
-| DTC LSB | 1.548 ps | 2.356 ps | 1.015 ps | dtc |
-| divider_speed, margin over 1.1 x ring top (at least 0%) | 62.5% | 50.0% | 62.5% | mmd |
-| divider_low, miscounts at the ring's bottom (0) | 0 | 0 | 0 | mmd |
-| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.10 ps | 5.36 ps | 3.20 ps | loop, settling run |
+| range_low, lowest frequency (at most 4.5 GHz) | 4.132 GHz | 3.741 GHz | 4.393 GHz | ring, schematic |
+| range_high, highest frequency (at least 7.0 GHz) | 9.41 GHz | 7.58 GHz | 12.03 GHz | ring, schematic |
+| band_overlap (at least 3%) | 18.92% | 4.06% | 43.13% | ring, schematic |
+| dtc_range (at least 222 ps) | 394.8 ps | 600.9 ps | 258.7 ps | dtc, schematic |
+| DTC LSB | 1.548 ps | 2.356 ps | 1.014 ps | dtc, schematic |
+| divider_speed, margin over 1.1 x ring top (at least 0%) | 62.5% | 50.0% | 62.5% | mmd, schematic |
+| divider_low, miscounts at the ring's bottom (0) | 0 | 0 | 0 | mmd, schematic |
+| trim_ratio, icp 15 over icp 0 (at least 8) | 8.63 | 8.26 | 8.66 | cp, schematic |
+| trim_step_max and trim_step_min (13.5 to 16.5%) | 15.10 to 15.95% | 13.97 to 16.30% | 15.19 to 15.94% | cp, schematic |
+| pump_mismatch, largest over 0.25 to 0.42 V (at most 10%) | 4.43% | 5.13% | 4.83% | cp, schematic |
+| vstep_settle (at most 1000 ns) | 323 ns | 505 ns | 186 ns | cp, schematic |
+| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.55 ps | 4.20 ps | 4.63 ps | loop, settling run |
 | count_typical and count_corners, count error (0) | 0 | 0 | 0 | loop, ten cycles on transistors |
 | correction_typical and correction_corners, correction sign (+1) | +1 | +1 | +1 | loop, ten cycles on transistors |
-| power, power_mw (at most 32 mW, held at tt) | 8.73 mW | 8.15 mW | 8.85 mW | loop, ten cycles on transistors |
-| phase error on transistors, largest (bench fails above 20 ps) | 5.35 ps | 4.06 ps | 4.70 ps | loop, ten cycles on transistors |
+| power, power_mw (at most 32 mW, held at tt) | 9.52 mW | 8.48 mW | 10.55 mW | loop, ten cycles on transistors |
+| phase error on transistors, largest (bench fails above 20 ps) | 3.75 ps | 2.68 ps | 9.67 ps | loop, ten cycles on transistors |
+| model_agreement, step_error_pct (at most 20%) | 4.97% | 4.34% | 3.74% | loop, model against the settling run |
+| jitter, worst channel (at most 5 ps) | 2.07 ps | 1.25 ps | 3.91 ps | model, estimate |
+| bandwidth_low (at least 3.5 MHz) | 5.18 MHz | 4.66 MHz | 4.11 MHz | model |
+| bandwidth_high (at most 7 MHz) | 5.66 MHz | 5.42 MHz | 5.88 MHz | model |
+| phase_margin (at least 50 deg) | 59.2 deg | 58.8 deg | 51.5 deg | model |
+| fractional_spur (at most -35 dBc) | -52.6 dBc | -50.3 dBc | -51.3 dBc | model |
+| lock_time (at most 15 us) | 10.0 us | 12.9 us | 10.1 us | model |
+| lms_convergence (at most 1%) | 0.39% | 0.13% | 0.59% | model |
+| monitor_accuracy (at most 0.05%) | 0% | 0% | 0% | model |
+| monitor_false_flags (0) | 0 | 0 | 0 | model |
+| trim_product_low and trim_product_high, Icp R abs(kf) (0.066 to 0.11 V) | 0.089 to 0.097 V | 0.081 to 0.095 V | 0.063 to 0.098 V | model |
+| fom_osc (stretch, -150 dB or better) | -163.3 dB | -163.6 dB | -163.1 dB | estimate |
+| fom_pll | -223.3 dB | -227.5 dB | -218.3 dB | model, estimate |
 | logic_bench, failed checks (0) | 0 | | | logic, no corners |
-| logic_cases, cases run (at least 8) | 30 | | | logic, no corners |
+| logic_cases, cases run (at least 8) | 33 | | | logic, no corners |
 | logic_reset, unknown outputs after reset (0) | 0 | | | logic, no corners (Icarus) |
 
-The loop bench makes two runs side by side at each corner. The settling run
+Every row is met but trim_product_low at ff, where N = 18 locks in band 0
+at 0.408 V, near the top of the window, and the ring's gain there has
+fallen to -2.17 /V against the -3.10 /V that the trim measured between the
+two vmid levels. The product comes to 0.0629 V, under 0.066 V, and the
+channel's bandwidth (4.11 MHz) and margin (51.5 deg) still meet their rows.
+The design review's fix is a more linear fine path or a lower zero (R12),
+and the row stands in `signoff/pending`.
+
+The ring's fractional gain is -1.41 to -1.52 /V at tt, -0.53 to -0.60 /V
+at ss and -2.84 to -3.02 /V at ff over its sixteen bands (ring bench).
+
+The loop bench makes its runs side by side at each corner. The settling run
 starts at N = 23 + 19661/65536 from the preset band, DTC gain, accumulator
 and ctrl with the divider edge 100 ps behind the delayed reference, and runs
 80 reference cycles. Ring and divider are one behavioural edge source fitted
@@ -64,114 +92,80 @@ alone, started in lock. The IP starts from node voltages of its blocks' own
 runs, a pre-roll with preset held runs until the ring's period settles
 within 0.1%, and the ten cycles run on the channel on which the loop locks
 with ctrl at vmid, with ref_d placed on the divider's edges. A reference edge
-planted 20 ps early makes the pump pull ctrl down by 0.73 fC at tt
-against a spread of 0.029 fC in the cycles before it, which with the
-ring's negative gain raises the frequency. The failure note on the loop's
-transistor runs tells why the first loop's runs on transistors aborted and
-started out of lock. After the ten cycles a short run of the detector and
-pump with the settling run's edges measures the pump's gain and offset for
-the model's phase step (Model, below).
+planted 20 ps early makes the pump pull ctrl down by 0.41 fC at tt against a
+spread of 0.033 fC in the cycles before it (0.82 and 0.040 fC at ss, 0.30
+and 0.025 fC at ff), which with the ring's negative gain raises the
+frequency. ctrl is averaged over one ring period at each end of the charge
+window, because its ripple at a third of the ring period once turned the
+reading's sign with the trimmed pump (failure note on the lead-cycle
+charge of the wrong sign). The failure note on the loop's transistor runs tells why the first
+loop's runs on transistors aborted and started out of lock.
 
-![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
-![settling run at tt, loop bench of this landing's CI run (drawn by its plot function, as `make plots` does), schematic with a behavioural ring and divider](doc/loop_settling.png)
+A third run, of the detector and pump alone with the settling run's edges,
+measures the pump's gain, the phase error at which its net charge is zero
+and its delay. The model's phase step (`model/settling.py`) takes these and
+starts from the settling run's preset, its first phase error and its ctrl at
+the first divider edge. With an ideal pump the model missed by 18.8, 22.5
+and 19.7% at tt, ss and ff (loop bench on branch held/trim-model), because the detector and pump settle the real
+loop about 11 ps late (failure note on the model against the settling run).
 
-The bias block's ring current carries an estimated 33 ps rms of jitter at ss
-from its own ripple filter (estimate from simulated sensitivities and
-device noise, `tools/bias_noise.py`), far above the 5 ps limit. The filter
-must be redesigned before the jitter row can be met.
+![ring tuning at tt, ring bench of this landing's CI run, schematic](doc/ring_tuning.png)
+![settling run at tt, loop bench of this landing's CI run, schematic with a behavioural ring and divider](doc/loop_settling.png)
 
-The logic is built (`rtl/`, top `portem_logic`, register map in
-`doc/register_map.rst`) and closed around the edge-by-edge model in the logic
-bench below. The loop-gain trim's circuits (icp[3:0] and vstep in the bias
-block) are not in the design yet. With a first cut of them the loop bench's
-ten cycles on transistors read a correction of the wrong sign at tt and ss.
-The pump alone was right there, and the error lay in the bench's charge
-measurement: ctrl carries a ripple of about 0.2 mV at a third of the ring
-period, which the 20 ps shift of the lead cycle's window turns into about
-0.7 fC, more than the trimmed pump's correction. Averaging ctrl over one
-ring period at each end of the window gives the right sign at every corner,
-but that change and the trim's circuits have not been through CI yet. The
-model bench waits for them, and the model rows, the monitor bench and the
-flow stand in `signoff/pending`.
+Both plots were drawn from the CI run's saved waveforms by the benches' own
+plot functions, which `make plots` calls on a fresh run.
 
 ### Model
 
 The model bench (`benches/model.py`) measures the blocks at its own corner
 and runs the loop model over every integer channel N = 18 to 28 (equations
 and method in `doc/model.rst`). Its inputs are the ring sweep of
-`model/ring.py` (ideal 50 uA x cap_scale ivco), the ring noise estimate,
-the detector, the DTC over three mismatch seeds, the pump bench's currents
-and the bias block's .noise. Lock time, LMS, spur and monitor come from one
-cold start at N = 23 + 19661/65536 with 200 us of LMS in the edge-by-edge
-loop with the logic under cocotb. Bandwidth and phase margin use the band
-and icp that the logic chose in each channel's own cold start. Every figure
-below is from `signoff sim signoff/portem.toml model --corner C` on the code
-of this landing. Rows marked estimate come from simulated sensitivities and
-device noise.
+`model/ring.py` (ideal 50 uA x cap_scale ivco, the header filter's gate held
+at its settled level), the ring noise estimate, the detector, the DTC over
+three mismatch seeds, the pump bench's currents and the bias block's .noise.
+Lock time, LMS, spur and monitor come from one cold start at
+N = 23 + 19661/65536 with 200 us of LMS in the edge-by-edge loop with the
+logic under cocotb. Bandwidth and phase margin use the band and icp that the
+logic chose in each channel's own cold start.
 
-| row (limit) | tt | ss | ff | kind |
-|---|---|---|---|---|
-| jitter, worst channel (at most 5 ps) | 5.37 ps | 3.42 ps | 8.73 ps | model, estimate |
-| bandwidth_low (at least 3.5 MHz) | 5.05 MHz | 4.90 MHz | 3.88 MHz | model |
-| bandwidth_high (at most 7 MHz) | 5.61 MHz | 5.68 MHz | 5.84 MHz | model |
-| phase_margin (at least 50 deg) | 59.1 deg | 58.6 deg | 50.4 deg | model |
-| fractional_spur (at most -35 dBc) | -55.8 dBc | -54.1 dBc | -34.0 dBc | model |
-| lock_time (at most 15 us) | 11.7 us | 32.6 us | 11.6 us | model |
-| lms_convergence (at most 1%) | 3.39% | 13.55% | 33.38% | model |
-| monitor_accuracy (at most 0.05%) | 0% | 0% | 0% | model |
-| monitor_false_flags (0) | 0 | 0 | 0 | model |
-| fom_osc (stretch, -150 dB or better) | -145.3 dB | -148.4 dB | -144.8 dB | estimate |
-| fom_pll | -215.0 dB | -218.7 dB | -211.4 dB | model, estimate |
+The logic chose icp 6 on every channel at tt, 13 at ss on every channel but
+N = 18 (12), and 1 on every channel at ff. The product Icp R abs(kf) at the
+lock point lies between 0.089 and 0.097 V at tt, 0.081 and 0.095 V at ss,
+and 0.063 and 0.098 V at ff.
 
-The logic chose icp 6 on every channel at tt, 13 at ss on every channel
-but N = 27 (14), and 1 on every channel at ff. The product Icp R abs(kf) at
-the lock point lies between 0.086 and 0.097 V at tt, 0.085 and 0.099 V at
-ss, and 0.058 and 0.097 V at ff, where N = 18 locks near the top of the
-window and its gain falls.
+The worst corner for jitter is ff, at N = 18 (3.91 ps). There it splits into
+the ring's fixed current 3.55 ps (bias_ivco, which now carries the vco's
+diode, the header filter's resistor and the bias block), the filter
+resistor 1.52 ps, the ring 0.45 ps, the pump's reference 0.36 ps, the
+pump 0.16 ps, the DTC's requantisation 0.10 ps, and under 0.02 ps each
+from the DTC and the reference path. The ring current's line is over its
+0.8 ps budget line at tt (1.56 ps) and ff while the whole row is met; at ss
+it is 0.73 ps. The ring's FoM_osc is taken with the header filter's gate
+held, so its own devices only: the vco's diode, copied 200:1 into the ring,
+was almost all of the free-running ring's noise before the filter, and that
+share now sits on the bias_ivco line behind the filter. FoM_PLL takes the
+ring's supply current at the worst channel's lock point and 2.8 mW of budget
+for the other blocks. The lift that the LMS puts on the DTC code to take up
+the sampler's offset adds 0.26 to 0.39 ps rms of time error in the
+noise-free edge model (failure note on the one-sided early bit), which the
+jitter estimate does not carry yet.
 
-The jitter misses its limit at tt and ff, and ff is the worst corner. At
-its worst channel (N = 18, band 0 locked at 0.41 V) it splits into the
-ring's fixed current from the bias block 7.65 ps, the ring 3.92 ps, the
-filter resistor 1.47 ps, the pump's reference 0.35 ps, and 0.15 ps or less
-from each of the pump, the DTC, the reference path and the DTC's
-requantisation. The ring's current sensitivity, (df/f) / (dI/I), is 0.39
-to 0.66 at ff, 0.47 to 0.56 at tt and 0.32 to 0.36 at ss. FoM_PLL takes
-the ring's supply current at the worst channel's lock point and 2.8 mW of
-budget for the other blocks. The spur at ff (-34.0 dBc) misses by 1 dB,
-the LMS misses 1% at every corner, and the cold start at ss takes 32.6 us.
-The bench took 11 to 14 CPU minutes a corner on the shared machine, over
-its budget of 10. The ring sweep, the DTC seeds and the bias block's
-clocked run took 4.3, 3.6 and 3.0 of the 13.7 minutes at ss.
+The ring's fixed current is filtered behind the vco's diode: an 80 kOhm,
+30 pF section at the header's gate (66 to 104 kHz), with a transmission
+gate across the resistor that a timer started by ivco's first current holds
+closed for 0.72 to 0.78 us after en, so the ring current is within 0.12% of
+its settled value at the sequencer's bias wait (bias noise estimate, hand
+runs of `benches/bias_settle.sp`). Runs that start the ring from rest under
+uic (the ring sweep, the ring noise estimate, the loop bench's ring runs)
+hold the filter's gate at its settled level with a source, because the
+filter takes microseconds to settle.
 
-The loop bench's step_error_pct compares its settling run with the model's
-edge-by-edge settling (`model/settling.py`) from the same preset, the run's
-first phase error and the run's ctrl at the first divider edge. With an ideal
-pump at its nominal current the model missed by 18.78%, 22.45% and 19.67% at
-tt, ss and ff, because the detector and pump settle the real loop about
-11 ps late (failure note on the model against the settling run). The bench
-now measures the detector and pump in a pump transfer run of their own, with
-the settling run's edges, and the model takes the pump's gain, the error at
-which its net charge is zero (pump_offset_ps) and its delay from there:
-
-| figure (limit) | tt | ss | ff |
-|---|---|---|---|
-| step_error_pct, model_agreement (at most 20%) | 5.03 | 4.38 | 3.76 |
-| pump_gain_ua | 18.94 | 35.79 | 12.18 |
-| pump_offset_ps | 10.37 | 11.80 | 10.77 |
-| pump_delay_ps | 32.8 | 41.3 | 27.5 |
-| settle_error_ps (at most 20 ps) | 3.528 | 4.336 | 4.629 |
-| count_error, correction_sign | 0, +1 | 0, +1 | 0, +1 |
-| lock_error_transistors_ps | 3.13 | 3.57 | 6.12 |
-| power_mw | 9.488 | 8.445 | 10.397 |
-| CPU minutes (budget 30) | 27.2 | 25.1 | 25.0 |
-
-These come from `signoff sim signoff/portem.toml loop --corner C --out
-build/dev/b_loop_C` (tt, ss) and `build/dev/c_loop_ff` (ff), one corner at a
-time on the shared machine. The tt and ss runs read the bias state between
-time points of a bias run 0.9 ns longer, which moved it by under 0.1 uV, and
-the ff run is on the final code (failure note on the loop bench's CPU
-budget). They are not yet the CI run's, so the results table above keeps
-the CI figures.
+What is not built or not met stands in `signoff/pending` with its figure
+and reason, and CI prints it: trim_product_low at ff, the ring current's own
+noise line over its 0.8 ps budget at tt and ff (design review R17 and S3),
+the monitor bench, the flow, the phase-error monitor, the second circuit
+fault and the layout fault, the pump mismatch seeds, the crossings, the
+rerun with wires doubled and the datasheet's rows.
 
 ## Using it
 
@@ -210,45 +204,62 @@ bench's tuning at tt, ss and ff, stored in `tests/cases/ring_C.json` by
 with the figure it checked, and the bench ends with `failures`, `cases` and
 `reset_unknowns` (from `make reset_test`). The sampler cases add 2.6 ps rms
 of jitter to the early decision from a fixed seed, and the other cases carry
-none. All 30 cases pass. With a 12 ps sampler offset (S1) the logic raises
-cal_fail, and on the ff DTC of 1.015 ps, from the gain_init written for the
-nominal 1.55 ps, the gain ends 0.31% off. The bench takes about 3 CPU
-minutes, and 1000 reference cycles of the loop about 0.5 CPU seconds with the
-logic in Icarus.
+none. All 33 cases pass in the CI run of this landing. The LMS takes up a
+sampler offset by lifting the DTC code on random edges (failure note on the
+one-sided early bit): a 12 ps offset (S1) and the ss case with a -6 ps
+offset and -1.8% of pump mismatch calibrate, and a 40 ps offset, beyond the
+lift's 16 LSB, raises cal_fail. 1000 reference cycles of the loop take
+about 0.5 CPU seconds with the logic in Icarus.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a
+copy of the project, and the row it names must go from pass to fail.
+
+| fault | patch | caught by |
+|---|---|---|
+| band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic_bench (acquisition cases miss) |
+| icp3_leg_weight | the icp3 leg of the pump scaling gets the 15 fins of the icp2 leg | trim_step_min (cp bench); it also moves the model's bandwidth at ss |
 
 ## Run times
 
 Wall and CPU minutes of each bench at each corner in the CI run of this
-landing (`.ci/run` in a fresh clone on a machine of 8 cores, where signoff
-runs benches side by side). Every ngspice run is single-threaded. The mmd
-bench runs its two walks at the ring's bottom side by side, and the loop
-bench its settling run beside the runs on transistors, so their CPU minutes
-exceed their wall minutes. CPU minutes are the benches' own count of their
-ngspice runs and, for the logic bench, of its Python and Icarus process.
-Every bench prints a line as each ngspice run starts and ends.
+landing (`.ci/run` in a fresh clone on a virtual machine of 8 cores, where
+signoff runs benches side by side). Every ngspice run is single-threaded.
+The mmd bench runs its two walks at the ring's bottom side by side, and the
+loop bench its settling run beside the runs on transistors, so their CPU
+minutes exceed their wall minutes. CPU minutes are the benches' own count
+of their ngspice runs and, for the logic and model benches, of their Python
+and Icarus processes. The ring and dtc benches print no count, and their
+ngspice runs go one after another, so their CPU minutes are taken equal to
+their wall minutes. Every bench prints a line as each ngspice run starts
+and ends. Wall minutes run from the bench's start to its last line.
 
-| bench | tt wall / CPU | ss wall / CPU | ff wall / CPU |
+| bench (budget, CPU minutes) | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring | 2.3 / 2.3 | 2.3 / 2.3 | 2.5 / 2.5 |
-| dtc | 3.1 / 3.1 | 4.1 / 4.1 | 2.8 / 2.8 |
-| mmd | 8.1 / 8.9 | 8.8 / 9.6 | 7.5 / 8.3 |
-| loop | 18.5 / 27.2 | 16.6 / 25.1 | 16.9 / 25.0 |
-| logic (no corners) | 2.3 / 3.6 | | |
-| model (`signoff sim ... model --corner C` of branch h/mspeed at 4454fd2, not CI) | 8.0 / 7.9 | 8.3 / 8.2 | 9.0 / 8.9 |
+| ring (10) | 3.1 / 3.1 | 2.9 / 2.9 | 3.2 / 3.2 |
+| dtc (10) | 4.0 / 4.0 | 4.8 / 4.8 | 3.5 / 3.5 |
+| mmd (10) | 8.6 / 9.3 | 9.2 / 10.0 | 7.4 / 8.0 |
+| cp (10) | 1.3 / 0.9 | 1.2 / 0.8 | 2.1 / 1.4 |
+| loop (30) | 21.8 / 28.9 | 19.9 / 27.0 | 23.0 / 30.5 |
+| model (10) | 11.1 / 10.1 | 11.5 / 10.3 | 13.3 / 10.7 |
+| logic (10, no corners) | 2.9 / 5.2 | | |
+| fault band_search_no_fifth_count (logic) | 2.0 / 3.9 | | |
+| fault icp3_leg_weight (cp) | 0.7 / 0.7 | 0.7 / 0.7 | 1.2 / 1.2 |
 
-The ring and dtc benches run their ngspice runs one after another, so their
-CPU minutes are taken equal to their wall minutes. With the logic fault's
-rerun of the logic bench (1.9 minutes) the whole `signoff run` took about
-126 CPU minutes and CI 27 minutes of wall time, under the 180 CPU minutes
-that keep CI within 120 minutes on a machine of two cores. The loop bench
-stays under its 30 CPU minutes a corner since the settling run steps at up to
-10 ps between edges (failure note on the loop's transistor runs). Its row
-comes from the loop bench runs of this branch named above, not from CI.
-With the loop-gain trim the bias block ran three times for 62 reference
-periods. A short run on from the settled state and one run read at every
-reference phase now replace two of them (failure note on the loop bench's
-CPU budget), and the pump transfer run adds about 1 CPU minute. CPU minutes on this
-machine grow with the host's load, by up to a third in earlier runs.
+The whole `signoff run` took about 181 CPU minutes by this count and CI 31
+minutes of wall time. That is over the 180 CPU minutes that keep CI within
+120 minutes on a machine of two cores, and the model bench at every corner,
+the mmd bench at ss and the loop bench at ff are at or over their budgets.
+The same benches took less when the machine was quiet: the model bench 7.3
+to 8.0 CPU minutes a corner (`signoff sim` at tt, ss and ff on this landing's blocks,
+one corner at a time), and the loop bench 25.0 to 27.2 (`signoff sim` on
+branch h/agree, before the header filter).
+A CI run half an hour earlier, on the commit before this one (which failed
+only on the icp3_leg_weight fault, mended here), took about 169 CPU minutes, with the model
+bench at 8.8 to 9.3 and the loop bench at 27.2 to 30.1. CPU minutes on this
+machine grow with the load that other virtual machines put on the host, and
+the benches have too little margin for it. Cutting them further is open.
 
 ## Layout of the project
 

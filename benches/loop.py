@@ -440,6 +440,17 @@ def dtc_transfer(vdd):
     return delays[0], lsb, spice.read_snapshot(spice.folder() / "dtc_state.txt", nodes)
 
 
+# The IP's blocks from the reference to ctrl, with the bias block, as the settling and pump transfer runs hold them
+REFERENCE_PATH = (
+    "xrefbuf ref_in ref_clk vdd vss refbuf",
+    "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
+    "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
+    "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
+    "xlf ctrl vss lf",
+    "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+)
+
+
 def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
     """Charge that the detector and pump put into the filter in each reference cycle against the phase error,
     with the settling run's own edges: ref_d from the reference buffer and DTC, fb from the edge source's
@@ -473,12 +484,7 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
         guard(), EDGE_BUFFER,
         ".ends fb_source",
         "xfb div_clk vdd vss fb_source",
-        "xrefbuf ref_in ref_clk vdd vss refbuf",
-        "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
-        "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
-        "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
-        "xlf ctrl vss lf",
-        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+        *REFERENCE_PATH,
         ring_mirror(),
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
@@ -588,12 +594,7 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
         control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
         logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
-        "xrefbuf ref_in ref_clk vdd vss refbuf",
-        "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
-        "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
-        "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
-        "xlf ctrl vss lf",
-        "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+        *REFERENCE_PATH,
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),

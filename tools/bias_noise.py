@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import bias, kit, ring, spice  # noqa: E402
+from model import bias, kit, ring  # noqa: E402
 
 FREF = 250e6
 F0 = 4.5e9
@@ -64,17 +64,14 @@ def sensitivity(points):
 
     The ring sweep starts from rest, where the vco's filter would take microseconds to settle, so Nf's
     gate is held at the level that the filter settles to with each current."""
-    corner = spice.corner()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     results = []
     nominal = ring.IVCO
     try:
         for band, control in points:
-            readings = []
-            for scale in (1, STEP):
-                ring.IVCO = nominal * scale
-                readings.append(ring.sweep([band], [control])[0][0][0])
-            base, raised = readings
+            ring.IVCO = nominal
+            base = ring.tuning([band], [control])[0][0]
+            ring.IVCO = nominal * STEP
+            raised = ring.tuning([band], [control])[0][0]
             results.append((band, control, base, (raised / base - 1) / (STEP - 1)))
     finally:
         ring.IVCO = nominal

@@ -301,7 +301,8 @@ def ring_netlist(vdd, state, band, control, divider=False):
         static_bits("b", band, 4, vdd),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
         "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-        "xvco ctrl b0 b1 b2 b3 ivco vco_out vdd vss vco",
+        control_input("stepup", [(0, 0)]), control_input("stepdown", [(0, 0)]),
+        "xvco ctrl b0 b1 b2 b3 stepup stepdown ivco vco_out vdd vss vco",
         "xoutbuf vco_out out vdd vss outbuf",
         "Cload out vss 20f",
         "Cvco_out vco_out vss {cwire}", "Civco ivco vss {cwire}",
@@ -657,7 +658,9 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
         *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
-        "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk "
+        control_input("stepup", [(0, 0)]), control_input("stepdown", [(0, 0)]),
+        "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 stepup stepdown "
+        "ref_clk div_clk "
         "early out vdd vss portem",
         "Cload out vss 20f"])
 

@@ -1,11 +1,11 @@
 * Portem clock generator, analog top level
-.subckt portem ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 ref_clk div_clk early out vdd vss
+.subckt portem ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 stepup stepdown ref_clk div_clk early out vdd vss
 xrefbuf ref_in ref_clk vdd vss refbuf
 xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc
 xpfd ref_d div_clk up upb dn dnb early vdd vss pfd
 xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp
 xlf ctrl vss lf
-xvco ctrl b0 b1 b2 b3 ivco vco_out vdd vss vco
+xvco ctrl b0 b1 b2 b3 stepup stepdown ivco vco_out vdd vss vco
 xmmd vco_out p0 p1 p2 p3 div_clk vdd vss mmd
 xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias
 xoutbuf vco_out out vdd vss outbuf

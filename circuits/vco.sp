@@ -1,9 +1,21 @@
 * vco: three-stage current-starved ring with a 4-bit capacitor bank
-.subckt vco ctrl b0 b1 b2 b3 ivco out vdd vss
+.subckt vco ctrl b0 b1 b2 b3 stepup stepdown ivco out vdd vss
 
 * split header: fixed part mirrored from ivco, fine range on ctrl
 Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06 $ 50 uA at 1.6 uA a fin, near weak inversion so the header mirrors within 10% down to 0.17 V of drop at ss
-Nf vring hold vdd vdd pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456 $ 200 x ivco, about 9.5 mA of the ring's 10 mA at tt
+Nf vring hold vdd vdd pmos_lvt l=40n nfin=5120 asej=3.732e-12 adej=3.732e-12 psej=0.0002765 pdej=0.0002765 $ 160 x ivco, the part that no step switches
+
+* coarse step of the fixed current
+* Legs on hold with a switch in the drain, so a step moves no charge onto the filter and settles in a few ns.
+Nfdown downmid hold vdd vdd pmos_lvt l=40n nfin=1280 asej=9.331e-13 adej=9.331e-13 psej=6.912e-05 pdej=6.912e-05 $ 40 x ivco, on unless stepdown: nominal 200 x, down 20%
+Nswdown vring stepdown downmid vdd pmos_lvt l=20n nfin=1280 asej=9.331e-13 adej=9.331e-13 psej=6.912e-05 pdej=6.912e-05 $ about 10 mV of drop at 2 mA
+Nfup upmid hold vdd vdd pmos_lvt l=40n nfin=1600 asej=1.166e-12 adej=1.166e-12 psej=8.64e-05 pdej=8.64e-05 $ 50 x ivco, up 25%
+Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1600 asej=1.166e-12 adej=1.166e-12 psej=8.64e-05 pdej=8.64e-05
+Nstepupbp stepupb stepup vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
+Nstepupbn stepupb stepup vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
+Cdownmid downmid vss {cwire}
+Cupmid upmid vss {cwire}
+Cstepupb stepupb vss {cwire}
 Nc vring ctrl vdd vdd pmos_lvt l=40n nfin=850 asej=6.196e-13 adej=6.196e-13 psej=4.59e-05 pdej=4.59e-05 $ 0.2 to 3 mA over ctrl 0.42 to 0.25 V, fine range 29% at tt and 11% at ss
 Cvring vring vss {cwire}
 

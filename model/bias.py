@@ -56,7 +56,10 @@ def _interpolate(frequency, density, wanted):
 
 
 # The vco's nets on the ring's side of its header, which the copy of the header leaves out
-RING_SIDE = {"vring", "ctrl", "out", "b0", "b1", "b2", "b3"}
+RING_SIDE = {"vring", "ctrl", "out", "b0", "b1", "b2", "b3", "stepup", "stepdown", "stepupb", "upmid", "downmid"}
+
+# Drains of the header legs that conduct with the coarse step off; the step's switches are left out
+NOMINAL_DRAINS = ("vring", "downmid")
 
 # Nf's drain is held where the ring holds vring at the lock point (0.45 V at tt)
 VRING_SHARE = 0.64
@@ -97,15 +100,15 @@ def header_lines(drain="headerdrain", port="ivcoload", suffix="_vco"):
     def net(node):
         return port if node == "ivco" else node if node in ("vdd", "vss") else node + suffix
 
-    lines, mirror = [], None
+    lines, mirrors = [], []
     for name, nodes, rest in elements:
         if not set(nodes) & RING_SIDE and set(nodes) <= inside | {"vdd", "vss"}:
             lines.append(" ".join([name + suffix] + [net(node) for node in nodes] + rest))
-        elif name[0] in "Nn" and nodes[0] == "vring" and nodes[1] in inside - {"ivco"}:
-            mirror = " ".join([name + suffix, drain] + [net(node) for node in nodes[1:]] + rest)
-    if mirror is None or not any(nodes[:2] == ["ivco", "ivco"] for _, nodes, _ in elements):
+        elif name[0] in "Nn" and nodes[0] in NOMINAL_DRAINS and nodes[1] in inside - {"ivco"}:
+            mirrors.append(" ".join([name + suffix, drain] + [net(node) for node in nodes[1:]] + rest))
+    if not mirrors or not any(nodes[:2] == ["ivco", "ivco"] for _, nodes, _ in elements):
         raise spice.SimulationFailed("circuits/vco.sp has no diode at ivco and filtered mirror into vring")
-    return lines + [mirror]
+    return lines + mirrors
 
 
 def header_level(vdd, current):

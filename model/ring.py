@@ -124,7 +124,12 @@ def deck(bands, controls, extra_load=None, name="ring"):
                  f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}",
                  f"Cb{bit} b{bit} vss {{cwire}}"]
 
-    text += [f"Xvco ctrl {bits} ivco out vddring vss vco", loads,
+    # Coarse step off, each bit through 1 kOhm
+    text += ["Vstep stepsource 0 0", "Rstepup stepsource stepup {1000*res_scale}",
+             "Rstepdown stepsource stepdown {1000*res_scale}",
+             "Cstepup stepup vss {cwire}", "Cstepdown stepdown vss {cwire}"]
+
+    text += [f"Xvco ctrl {bits} stepup stepdown ivco out vddring vss vco", loads,
 
              # Newton finds no operating point for the ring at ff (band 15,
              # ctrl 0.42 V), even with one node held, so each run starts from

@@ -273,7 +273,8 @@ def fixture(vdd, band, control, netlist, loaded=True):
         lines += [f"Vb{bit} b{bit}source 0 {vdd if band >> bit & 1 else 0}",
                   f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}} noisy=0",
                   f"Cb{bit} b{bit} vss {{cwire}}"]
-    lines += ["Xvco ctrl b0 b1 b2 b3 ivco out vddring vss vco", ring.load(netlist) if loaded else ""]
+    lines += ["Vstep stepsource 0 0", "Rstepup stepsource stepup 1000 noisy=0", "Rstepdown stepsource stepdown 1000 noisy=0"]
+    lines += ["Xvco ctrl b0 b1 b2 b3 stepup stepdown ivco out vddring vss vco", ring.load(netlist) if loaded else ""]
     return lines
 
 

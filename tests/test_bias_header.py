@@ -13,9 +13,11 @@ def test_header_holds_the_diode_filter_and_fast_start():
 
 
 def test_header_mirror_drives_its_own_drain_from_the_filter():
-    mirror = header()["Nf_vco"]
-    assert mirror[1:4] == ["headerdrain", "hold_vco", "vdd"]
-    assert "nfin=6400" in mirror
+    devices = header()
+    legs = [devices[name] for name in ("Nf_vco", "Nfdown_vco")]
+    assert all(leg[1:4] == ["headerdrain", "hold_vco", "vdd"] for leg in legs)
+    assert sum(int(word.split("=")[1]) for leg in legs for word in leg if word.startswith("nfin=")) == 6400
+    assert "Nfup_vco" not in devices
 
 
 def test_header_leaves_the_ring_and_band_bits_out():

@@ -23,7 +23,7 @@ def square(periods, vdd=0.7, ramp=5e-12):
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vco ctrl b0 b1 b2 b3 ivco out vdd vss\n.ends vco\n")
+    netlist.write_text(".subckt vco ctrl b0 b1 b2 b3 stepup stepdown ivco out vdd vss\n.ends vco\n")
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",

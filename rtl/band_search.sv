@@ -18,6 +18,8 @@ module band_search (
     input  logic [15:0] frac,
     input  logic [7:0]  div_edges,
     output logic [3:0]  band,
+    output logic        step_up,
+    output logic        step_down,
     output logic        done
 );
 
@@ -37,6 +39,8 @@ module band_search (
     logic [23:0] miss, miss_counted;
     logic [3:0]  fifth_band;
     logic [9:0]  count_now;
+    logic        closer;
+    logic [3:0]  kept;
 
     assign target    = {1'b0, n_int, 16'd0} + {6'd0, frac};
     assign count_now = count + 10'(div_edges);
@@ -45,6 +49,10 @@ module band_search (
     assign miss         = (measured > {2'b0, target}) ? measured - {2'b0, target} : {2'b0, target} - measured;
     assign miss_counted = (measured_counted > {2'b0, target}) ? measured_counted - {2'b0, target}
                                                              : {2'b0, target} - measured_counted;
+
+    // A tie keeps the held count, which is the lower band or the band without the step
+    assign closer = miss < miss_counted || (miss == miss_counted && band < counted_band);
+    assign kept   = closer ? band : counted_band;
 
     // Band that the binary search ends on, and the one the fifth count takes
     logic [3:0] ended;
@@ -67,15 +75,19 @@ module band_search (
             cycle         <= '0;
             count         <= '0;
             band          <= 4'd8;
+            step_up       <= 1'b0;
+            step_down     <= 1'b0;
             counted_band  <= '0;
             counted_count <= '0;
         end else if (start) begin
-            busy    <= 1'b1;
-            done    <= 1'b0;
-            step    <= '0;
-            cycle   <= '0;
-            count   <= '0;
-            band    <= 4'd8;
+            busy      <= 1'b1;
+            done      <= 1'b0;
+            step      <= '0;
+            cycle     <= '0;
+            count     <= '0;
+            band      <= 4'd8;
+            step_up   <= 1'b0;
+            step_down <= 1'b0;
         end else if (busy) begin
             cycle <= cycle + 8'd1;
             if (cycle >= 8'(SETTLE_CYCLES)) count <= count_now;
@@ -95,11 +107,18 @@ module band_search (
                 end else begin
                     // Fifth count: keep the nearer of the two
                     if (miss < miss_counted || (miss == miss_counted && band < counted_band))
-                        band <= band;
+                        {counted_band, counted_count} <= {band, count_now};
                     else
-                        band <= counted_band;
-                    busy <= 1'b0;
-                    done <= 1'b1;
+                        {band, step_up, step_down} <= {counted_band, 2'b00};
+
+                    // End band: count it again with the step, which settles within the same 16 cycles
+                    if (step == 3'd4 && (kept == 4'd0 || kept == 4'd15)) begin
+                        step_down <= kept == 4'd0;
+                        step_up   <= kept == 4'd15;
+                    end else begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                    end
                 end
             end
         end

@@ -5,27 +5,29 @@
 // One input and one output vector keep the port order fixed under both Icarus
 // and Verilator. d_cosim maps the first node of each [ ] list to the MSB.
 //   d_in  = {div_clk, rst_n, early}
-//   d_out = {p[3:0], code[7:0], band[3:0]}
+//   d_out = {p[3:0], code[7:0], band[3:0], step_up, step_down}
 // The deck has no ref_clk or bus_clk, so the registers reset to the settings
 // below and the logic leaves reset in lock wait with the loop running on the
-// forced band and the binary stage weights. rst_n is released without a
+// forced band and step and the binary stage weights. rst_n is released without a
 // synchroniser, so the first div_clk edge after it adds frac, as the loop
 // bench plans.
 module portem_cosim #(
     parameter int N          = 23,
     parameter int FRAC       = 0,
     parameter int BAND       = 0,
+    parameter int STEP       = 0,
     parameter int GAIN       = 29696,
     parameter int ACC_PRESET = 0,
     parameter int P_LATENCY  = 0
 ) (
     input  logic [2:0]  d_in,
-    output logic [15:0] d_out
+    output logic [17:0] d_out
 );
 
     logic [31:0] bus_read_data;
     logic        bias_enable, preset, vstep, lock;
     logic [3:0]  icp, band, p;
+    logic        step_up, step_down;
     logic [7:0]  code;
 
     // enable, band_force and icp_force set, lms_enable clear
@@ -33,7 +35,7 @@ module portem_cosim #(
         .CONTROL_RESET  (5'b0_0111),
         .N_INT_RESET    (5'(N)),
         .FRAC_RESET     (16'(FRAC)),
-        .FORCE_RESET    ({4'd0, 4'(BAND)}),
+        .FORCE_RESET    ({2'(STEP), 4'd0, 4'(BAND)}),
         .GAIN_INIT_RESET(16'(GAIN)),
         .ACC_PRESET     (16'(ACC_PRESET)),
         .P_LATENCY      (P_LATENCY),
@@ -55,11 +57,13 @@ module portem_cosim #(
         .vstep          (vstep),
         .icp            (icp),
         .band           (band),
+        .step_up        (step_up),
+        .step_down      (step_down),
         .p              (p),
         .code           (code),
         .lock           (lock)
     );
 
-    assign d_out = {p, code, band};
+    assign d_out = {p, code, band, step_up, step_down};
 
 endmodule

@@ -13,7 +13,7 @@ module portem_logic #(
     parameter logic [4:0]  CONTROL_RESET     = 5'b0_1000,
     parameter logic [4:0]  N_INT_RESET       = 5'd23,
     parameter logic [15:0] FRAC_RESET        = 16'd0,
-    parameter logic [7:0]  FORCE_RESET       = 8'd0,
+    parameter logic [9:0]  FORCE_RESET       = 10'd0,
     parameter logic [15:0] TRIM_WAIT_RESET   = 16'd250,
     parameter logic [15:0] GAIN_INIT_RESET   = 16'd29696,
     parameter logic [3:0]  MU_RESET          = 4'd8,
@@ -50,6 +50,8 @@ module portem_logic #(
     output logic        vstep,
     output logic [3:0]  icp,
     output logic [3:0]  band,
+    output logic        step_up,
+    output logic        step_down,
     output logic [3:0]  p,
     output logic [7:0]  code,
     output logic        lock
@@ -66,7 +68,7 @@ module portem_logic #(
     logic        enable, band_force, icp_force, lms_enable;
     logic [4:0]  ref_n_int;
     logic [15:0] ref_frac;
-    logic [7:0]  force_codes;
+    logic [9:0]  force_codes;
     logic [15:0] trim_wait, mon_length, trim_target;
     logic [19:0] mon_low, mon_high;
 
@@ -134,6 +136,8 @@ module portem_logic #(
         .trim_fail      (trim_fail),
         .mon_flag       (mon_flag),
         .band           (band),
+        .step_up        (step_up),
+        .step_down      (step_down),
         .icp            (icp),
         .trim_count_low (trim_count_low),
         .trim_count_high(trim_count_high),
@@ -173,6 +177,7 @@ module portem_logic #(
     logic       search_start, search_done, trim_start, trim_done;
     logic       detect_run, lock_lost;
     logic [3:0] search_band, trim_icp;
+    logic       search_step_up, search_step_down;
     logic       trim_vstep;
 
     sequencer #(
@@ -191,6 +196,8 @@ module portem_logic #(
         .search_start (search_start),
         .search_done  (search_done),
         .search_band  (search_band),
+        .search_step_up  (search_step_up),
+        .search_step_down(search_step_down),
         .trim_start   (trim_start),
         .trim_done    (trim_done),
         .trim_vstep   (trim_vstep),
@@ -204,12 +211,19 @@ module portem_logic #(
         .preset       (preset),
         .vstep        (vstep),
         .band         (band),
+        .step_up      (step_up),
+        .step_down    (step_down),
         .icp          (icp),
         .fraction_run (fraction_run),
         .lms_run      (lms_run),
         .offset_run   (offset_run),
         .loss_of_lock (loss_of_lock)
     );
+
+    // The trim's fail flags hold through retries until lock or enable low
+    logic trim_clear;
+
+    assign trim_clear = lock_found || !enable;
 
     band_search band_search (
         .ref_clk    (ref_clk),
@@ -219,6 +233,8 @@ module portem_logic #(
         .frac       (ref_frac),
         .div_edges  (div_edges),
         .band       (search_band),
+        .step_up    (search_step_up),
+        .step_down  (search_step_down),
         .done       (search_done)
     );
 
@@ -226,6 +242,7 @@ module portem_logic #(
         .ref_clk        (ref_clk),
         .ref_rst_n      (ref_rst_n),
         .start          (trim_start),
+        .clear          (trim_clear),
         .n_int          (ref_n_int),
         .frac           (ref_frac),
         .trim_wait      (trim_wait),

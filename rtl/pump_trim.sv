@@ -7,7 +7,9 @@
 // count on a geometric scale, by comparing D with 17 thresholds 1.15^(j - 1/2) one
 // per cycle. The same counts, extended linearly to the window edges (-0.625 and
 // +1.5 steps from vmid low), tell whether the kept band can reach the wanted ratio.
-// The loop is released from vmid high as soon as icp is known.
+// The loop is released from vmid high as soon as icp is known. search_fail and
+// trim_fail stay set through retries until clear (lock found or enable low), so
+// that a failing request still reads as failed between two trims.
 
 `timescale 1ps / 1ps
 
@@ -15,6 +17,7 @@ module pump_trim (
     input  logic        ref_clk,
     input  logic        ref_rst_n,
     input  logic        start,
+    input  logic        clear,
     input  logic [4:0]  n_int,
     input  logic [15:0] frac,
     input  logic [15:0] trim_wait,
@@ -106,13 +109,11 @@ module pump_trim (
             trim_fail   <= 1'b0;
             done        <= 1'b0;
         end else if (start) begin
-            phase       <= WAIT_LOW;
-            cycle       <= '0;
-            count       <= '0;
-            vstep       <= 1'b0;
-            search_fail <= 1'b0;
-            trim_fail   <= 1'b0;
-            done        <= 1'b0;
+            phase <= WAIT_LOW;
+            cycle <= '0;
+            count <= '0;
+            vstep <= 1'b0;
+            done  <= 1'b0;
         end else begin
             cycle <= cycle + 16'd1;
 
@@ -154,7 +155,7 @@ module pump_trim (
                     j <= j + 5'd1;
                     if (j == 5'd16) begin
                         phase <= RETURN;
-                        search_fail <= target > reach_top || target < reach_bottom;
+                        if (target > reach_top || target < reach_bottom) search_fail <= 1'b1;
                     end
                 end
 
@@ -176,6 +177,11 @@ module pump_trim (
 
                 default: done <= 1'b0;
             endcase
+
+            if (clear) begin
+                search_fail <= 1'b0;
+                trim_fail   <= 1'b0;
+            end
         end
     end
 

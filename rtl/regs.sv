@@ -13,7 +13,7 @@ module regs #(
     parameter logic [4:0]  CONTROL_RESET     = 5'b0_1000,
     parameter logic [4:0]  N_INT_RESET       = 5'd23,
     parameter logic [15:0] FRAC_RESET        = 16'd0,
-    parameter logic [7:0]  FORCE_RESET       = 8'd0,
+    parameter logic [9:0]  FORCE_RESET       = 10'd0,
     parameter logic [15:0] TRIM_WAIT_RESET   = 16'd250,
     parameter logic [15:0] GAIN_INIT_RESET   = 16'd29696,
     parameter logic [3:0]  MU_RESET          = 4'd8,
@@ -39,7 +39,7 @@ module regs #(
     output logic         lms_enable,
     output logic [4:0]   ref_n_int,
     output logic [15:0]  ref_frac,
-    output logic [7:0]   force_codes,
+    output logic [9:0]   force_codes,
     output logic [15:0]  trim_wait,
     output logic [15:0]  mon_length,
     output logic [19:0]  mon_low,
@@ -62,6 +62,8 @@ module regs #(
     input  logic         trim_fail,
     input  logic         mon_flag,
     input  logic [3:0]   band,
+    input  logic         step_up,
+    input  logic         step_down,
     input  logic [3:0]   icp,
     input  logic [11:0]  trim_count_low,
     input  logic [11:0]  trim_count_high,
@@ -73,14 +75,14 @@ module regs #(
     input  logic [127:0] gains
 );
 
-    localparam int REF_WIDTH = 4 + 5 + 16 + 8 + 16 + 16 + 20 + 20 + 16;
+    localparam int REF_WIDTH = 4 + 5 + 16 + 10 + 16 + 16 + 20 + 20 + 16;
     localparam int DIV_WIDTH = 5 + 16 + 16 + 4;
 
     // Writable registers
     logic [4:0]  control;
     logic [4:0]  n_int;
     logic [15:0] frac;
-    logic [7:0]  force_word;
+    logic [9:0]  force_word;
     logic [15:0] trim_wait_word;
     logic [15:0] gain_init_word;
     logic [3:0]  mu_word;
@@ -112,7 +114,7 @@ module regs #(
                     5'd0:  control          <= bus_write_data[4:0];
                     5'd1:  n_int            <= bus_write_data[4:0];
                     5'd2:  frac             <= bus_write_data[15:0];
-                    5'd3:  force_word       <= bus_write_data[7:0];
+                    5'd3:  force_word       <= bus_write_data[9:0];
                     5'd4:  trim_wait_word   <= bus_write_data[15:0];
                     5'd5:  gain_init_word   <= bus_write_data[15:0];
                     5'd6:  mu_word          <= bus_write_data[3:0];
@@ -172,18 +174,21 @@ module regs #(
 
     // Status words
     logic [3:0]   state_seen, band_seen, icp_seen;
+    logic [1:0]   step_seen;
     logic [11:0]  count_low_seen, count_high_seen;
     logic [19:0]  mon_count_seen;
     logic [127:0] gains_seen;
 
-    handshake #(.WIDTH(56)) ref_status (
+    // The step goes as a signed field: 2'b01 up, 2'b11 down
+    handshake #(.WIDTH(58)) ref_status (
         .source_clk       (ref_clk),
         .source_rst_n     (ref_rst_n),
         .update           (1'b1),
-        .source_data      ({state, band, icp, trim_count_low, trim_count_high, mon_count}),
+        .source_data      ({state, band, step_down, step_up | step_down, icp, trim_count_low, trim_count_high,
+                            mon_count}),
         .destination_clk  (bus_clk),
         .destination_rst_n(bus_rst_n),
-        .destination_data ({state_seen, band_seen, icp_seen, count_low_seen, count_high_seen,
+        .destination_data ({state_seen, band_seen, step_seen, icp_seen, count_low_seen, count_high_seen,
                             mon_count_seen})
     );
 
@@ -211,7 +216,7 @@ module regs #(
             5'd0:    read_word = {27'd0, control};
             5'd1:    read_word = {27'd0, n_int};
             5'd2:    read_word = {16'd0, frac};
-            5'd3:    read_word = {24'd0, force_word};
+            5'd3:    read_word = {22'd0, force_word};
             5'd4:    read_word = {16'd0, trim_wait_word};
             5'd5:    read_word = {16'd0, gain_init_word};
             5'd6:    read_word = {28'd0, mu_word};
@@ -222,7 +227,7 @@ module regs #(
             5'd16:   read_word = {20'd0, state_seen, 1'b0, mon_flag_seen, trim_fail_seen, search_fail_seen,
                                   cal_fail_seen, ref_lost_seen, loss_seen | ref_lost_seen,
                                   lock_seen & ~ref_lost_seen};
-            5'd17:   read_word = {24'd0, icp_seen, band_seen};
+            5'd17:   read_word = {22'd0, step_seen, icp_seen, band_seen};
             5'd18:   read_word = {4'd0, count_high_seen, 4'd0, count_low_seen};
             5'd19:   read_word = {12'd0, mon_count_seen};
             5'd20:   read_word = gains_word[0];

@@ -4,12 +4,13 @@
 // loop-gain trim run with preset holding ctrl at vmid. The loop is then released
 // with the modulator running, and the lock detector decides when the LMS may
 // start. Loss of lock or of the reference sends the sequence back to the search,
-// and enable = 0 holds it in reset with the bias off.
+// and enable = 0 holds it in reset with the bias off. band_force puts the forced
+// band and step on the ring in every state, so a forced band can be set from lock.
 
 `timescale 1ps / 1ps
 
 module sequencer #(
-    parameter logic [7:0] FORCE_RESET = 8'd0,
+    parameter logic [9:0] FORCE_RESET = 10'd0,
     parameter bit         PRESET_LOOP = 1'b0
 ) (
     input  logic        ref_clk,
@@ -19,12 +20,14 @@ module sequencer #(
     input  logic        icp_force,
     input  logic        lms_enable,
     input  logic [15:0] frac,
-    input  logic [7:0]  force_codes,
+    input  logic [9:0]  force_codes,
     input  logic        ref_lost,
 
     output logic        search_start,
     input  logic        search_done,
     input  logic [3:0]  search_band,
+    input  logic        search_step_up,
+    input  logic        search_step_down,
     output logic        trim_start,
     input  logic        trim_done,
     input  logic        trim_vstep,
@@ -40,6 +43,8 @@ module sequencer #(
     output logic        preset,
     output logic        vstep,
     output logic [3:0]  band,
+    output logic        step_up,
+    output logic        step_down,
     output logic [3:0]  icp,
     output logic        fraction_run,
     output logic        lms_run,
@@ -77,89 +82,101 @@ module sequencer #(
             timer        <= '0;
             running      <= 1'b0;
             band         <= FORCE_RESET[3:0];
+            step_up      <= FORCE_RESET[9:8] == 2'b01;
+            step_down    <= FORCE_RESET[9:8] == 2'b11;
             icp          <= FORCE_RESET[7:4];
             loss_of_lock <= 1'b0;
-        end else if (!enable) begin
-            current      <= RESET;
-            timer        <= '0;
-            running      <= 1'b0;
-            loss_of_lock <= 1'b0;
         end else begin
-            timer <= timer + 17'd1;
+            if (!enable) begin
+                current      <= RESET;
+                timer        <= '0;
+                running      <= 1'b0;
+                loss_of_lock <= 1'b0;
+            end else begin
+                timer <= timer + 17'd1;
 
-            case (current)
-                RESET: begin
-                    current <= BIAS_WAIT;
-                    timer   <= '0;
-                end
-
-                BIAS_WAIT:
-                    if (timer == 17'(BIAS_CYCLES - 1)) begin
-                        current <= SEARCH;
-                        running <= 1'b0;
+                case (current)
+                    RESET: begin
+                        current <= BIAS_WAIT;
+                        timer   <= '0;
                     end
 
-                SEARCH:
-                    if (band_force) begin
-                        band    <= force_codes[3:0];
-                        current <= TRIM;
-                        running <= 1'b0;
-                    end else if (!running) begin
-                        running <= 1'b1;
-                    end else begin
-                        band <= search_band;
-                        if (search_done) begin
-                            current <= TRIM;
+                    BIAS_WAIT:
+                        if (timer == 17'(BIAS_CYCLES - 1)) begin
+                            current <= SEARCH;
                             running <= 1'b0;
                         end
-                    end
 
-                TRIM:
-                    if (icp_force) begin
-                        icp     <= force_codes[7:4];
-                        current <= ACQUIRE;
-                        timer   <= '0;
-                    end else if (!running) begin
-                        running <= 1'b1;
-                    end else if (trim_done) begin
-                        icp     <= trim_icp;
-                        current <= ACQUIRE;
-                        running <= 1'b0;
-                        timer   <= '0;
-                    end
+                    SEARCH:
+                        if (band_force) begin
+                            current <= TRIM;
+                            running <= 1'b0;
+                        end else if (!running) begin
+                            running <= 1'b1;
+                        end else begin
+                            band      <= search_band;
+                            step_up   <= search_step_up;
+                            step_down <= search_step_down;
+                            if (search_done) begin
+                                current <= TRIM;
+                                running <= 1'b0;
+                            end
+                        end
 
-                ACQUIRE:
-                    if (timer == 17'(ACQUIRE_CYCLES - 1)) begin
-                        current <= LOCK_WAIT;
-                        timer   <= '0;
-                    end
+                    TRIM:
+                        if (icp_force) begin
+                            icp     <= force_codes[7:4];
+                            current <= ACQUIRE;
+                            timer   <= '0;
+                        end else if (!running) begin
+                            running <= 1'b1;
+                        end else if (trim_done) begin
+                            icp     <= trim_icp;
+                            current <= ACQUIRE;
+                            running <= 1'b0;
+                            timer   <= '0;
+                        end
 
-                LOCK_WAIT:
-                    if (lock_found) begin
-                        if (lms_enable) current <= LMS;
-                        else            current <= LOCKED;
-                        timer        <= '0;
-                        loss_of_lock <= 1'b0;
-                    end else if (timer == 17'(LOCK_TIMEOUT - 1)) begin
-                        current <= SEARCH;
-                    end
+                    ACQUIRE:
+                        if (timer == 17'(ACQUIRE_CYCLES - 1)) begin
+                            current <= LOCK_WAIT;
+                            timer   <= '0;
+                        end
 
-                LMS:
-                    if (timer == 17'(LMS_CYCLES - 1)) current <= LOCKED;
+                    LOCK_WAIT:
+                        if (lock_found) begin
+                            if (lms_enable) current <= LMS;
+                            else            current <= LOCKED;
+                            timer        <= '0;
+                            loss_of_lock <= 1'b0;
+                        end else if (timer == 17'(LOCK_TIMEOUT - 1)) begin
+                            current <= SEARCH;
+                        end
 
-                default: ;
-            endcase
+                    LMS:
+                        if (timer == 17'(LMS_CYCLES - 1)) current <= LOCKED;
 
-            // Back to the search on a lost lock or reference
-            if ((current == LMS || current == LOCKED) && lock_lost) begin
-                current      <= SEARCH;
-                running      <= 1'b0;
-                loss_of_lock <= 1'b1;
+                    default: ;
+                endcase
+
+                // Back to the search on a lost lock or reference
+                if ((current == LMS || current == LOCKED) && lock_lost) begin
+                    current      <= SEARCH;
+                    running      <= 1'b0;
+                    loss_of_lock <= 1'b1;
+                end
+                if (ref_lost && current != RESET && current != BIAS_WAIT) begin
+                    current <= SEARCH;
+                    running <= 1'b0;
+                    if (current == LMS || current == LOCKED) loss_of_lock <= 1'b1;
+                end
             end
-            if (ref_lost && current != RESET && current != BIAS_WAIT) begin
-                current <= SEARCH;
-                running <= 1'b0;
-                if (current == LMS || current == LOCKED) loss_of_lock <= 1'b1;
+
+            // Forced band and step in every state (2'b10 in the step field reads as no step)
+            if (band_force) begin
+                band      <= force_codes[3:0];
+                step_up   <= force_codes[9:8] == 2'b01;
+                step_down <= force_codes[9:8] == 2'b11;
             end
         end
     end

@@ -6,7 +6,7 @@ module edge_top #(
     parameter int BUS_HALF_PERIOD = 5000
 ) (
     input  logic [42:0] stimulus,
-    output logic [23:0] observe,
+    output logic [25:0] observe,
     output logic [31:0] bus_read_data
 );
 
@@ -16,6 +16,7 @@ module edge_top #(
 
     logic       bias_enable, preset, vstep, lock;
     logic [3:0] icp, band, p;
+    logic       step_up, step_down;
     logic [7:0] code;
 
     portem_logic logic_under_test (
@@ -34,11 +35,13 @@ module edge_top #(
         .vstep          (vstep),
         .icp            (icp),
         .band           (band),
+        .step_up        (step_up),
+        .step_down      (step_down),
         .p              (p),
         .code           (code),
         .lock           (lock)
     );
 
-    assign observe = {lock, bias_enable, vstep, preset, icp, band, code, p};
+    assign observe = {step_down, step_up, lock, bias_enable, vstep, preset, icp, band, code, p};
 
 endmodule

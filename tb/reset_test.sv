@@ -17,6 +17,7 @@ module reset_test;
     logic [31:0] bus_read_data;
     logic        bias_enable, preset, vstep, lock;
     logic [3:0]  icp, band, p;
+    logic        step_up, step_down;
     logic [7:0]  code;
 
     portem_logic dut (.*);
@@ -27,12 +28,12 @@ module reset_test;
     always #5000 bus_clk = ~bus_clk;
     always @(negedge div_clk) early = ~early;
 
-    logic [55:0] outputs, unknown;
+    logic [57:0] outputs, unknown;
 
-    assign outputs = {bus_read_data, bias_enable, preset, vstep, lock, icp, band, p, code};
+    assign outputs = {bus_read_data, bias_enable, preset, vstep, lock, icp, band, step_up, step_down, p, code};
 
     task automatic check();
-        for (int bit_index = 0; bit_index < 56; bit_index++)
+        for (int bit_index = 0; bit_index < 58; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown[bit_index] = 1'b1;
     endtask
 

@@ -42,19 +42,26 @@ def start_up(folder, **settings):
             result["outputs"] = fields[1:]
         elif fields[0] in ("calibrating", "fraction"):
             result[fields[0]] = (int(fields[1]), int(fields[2]))
+        elif fields[0] == "late_state":
+            result["late_state"] = int(fields[1])
+        elif fields[0] == "late_outputs":
+            result["late_outputs"] = [int(field) for field in fields[1:]]
     status = result["registers"][16]
     result["status"] = {name: bool(status >> bit & 1) for bit, name in enumerate(
         ["lock", "loss_of_lock", "ref_lost", "cal_fail", "search_fail", "trim_fail", "mon_flag"])}
     result["state"] = status >> 8 & 15
     result["band"] = result["registers"][17] & 15
     result["icp"] = result["registers"][17] >> 4 & 15
+    field = result["registers"][17] >> 8 & 3
+    result["step"] = {0: 0, 1: 1, 3: -1}[field]
     result["count_low"] = result["registers"][18] & 0xFFFF
     result["count_high"] = result["registers"][18] >> 16
     return result
 
 
-def ring(band, control, base=4.4e9, step=1.056, kf=1.45):
-    return base * step ** band * (1 - kf * (control - 0.30))
+def ring(band, control, base=4.4e9, step=1.056, kf=1.45, coarse=0):
+    scale = {-1: 0.8, 0: 1.0, 1: 1.25}[coarse]
+    return scale * base * step ** band * (1 - kf * (control - 0.30))
 
 
 @pytest.fixture(scope="module")
@@ -89,7 +96,9 @@ def test_start_up_locks_with_the_trimmed_pump(folder):
 
 @pytest.mark.parametrize("kf, icp", [(0.55, None), (2.9, None), (0.05, 15)])
 def test_trim_over_the_spread_of_gain(folder, kf, icp):
-    result = start_up(folder, KF=kf, CYCLES=3200)
+    # read in the acquire state, since a lock clears trim_fail
+    result = start_up(folder, KF=kf, CYCLES=2330)
+    assert result["state"] == 4
     low, high = result["count_low"], result["count_high"]
     if icp is None:
         wanted = math.log(72 / 256 * (low + high) / 2 / (low - high)) / math.log(1.15)
@@ -99,20 +108,45 @@ def test_trim_over_the_spread_of_gain(folder, kf, icp):
 
 
 def test_request_outside_every_band(folder):
-    # band 15 reaches 6.8 GHz at the top of the window, against 7.15 GHz asked
-    result = start_up(folder, N=28, FRAC=39322, F_BASE=2.8e9, CYCLES=6000)
-    assert result["band"] == 15
+    # band 15 stepped up reaches 6.9 GHz at the top of the window, against 7.15 GHz asked. The
+    # read falls in the retry's trim, where a flag cleared at each trim's start would read 0.
+    result = start_up(folder, N=28, FRAC=39322, F_BASE=2.24e9, CYCLES=8000)
+    assert (result["band"], result["step"]) == (15, 1)
+    assert result["state"] == 3
     assert result["status"]["search_fail"]
     assert result["lock_cycle"] < 0 and not result["status"]["lock"]
 
 
 def test_slightly_out_of_reach_never_locks(folder):
     # the loop rails 0.8% short of the request and counts 63 or 64 a window
-    top = ring(15, 0.25, base=2.92e9)
+    top = ring(15, 0.25, base=2.336e9, coarse=1)
     frac = round((top * 1.008 / FREF - 28) * 65536)
     assert 0 < frac < 65536
-    result = start_up(folder, N=28, FRAC=frac, F_BASE=2.92e9, CYCLES=9000)
-    assert result["band"] == 15 and result["lock_cycle"] < 0
+    result = start_up(folder, N=28, FRAC=frac, F_BASE=2.336e9, CYCLES=9000)
+    assert (result["band"], result["step"]) == (15, 1) and result["lock_cycle"] < 0
+
+
+def test_search_steps_down_at_band_0(folder):
+    # band 0 spans 4.63 to 6.0 GHz over the window, so 4.5 GHz needs the step
+    result = start_up(folder, N=18, FRAC=0, F_BASE=5.6e9, CYCLES=5000)
+    assert (result["band"], result["step"]) == (0, -1)
+    assert result["status"]["lock"] and not result["status"]["search_fail"]
+    # one more count of 16 + 128 cycles than a search that keeps a middle band
+    assert 2650 + 144 < result["lock_cycle"] < 2950 + 144
+
+
+def test_search_steps_up_at_band_15(folder):
+    # band 15 tops out at 6.3 GHz, and 7.2 GHz lies inside its stepped range of 6.1 to 7.9 GHz
+    result = start_up(folder, N=28, FRAC=52429, F_BASE=2.6e9, CYCLES=5000)
+    assert (result["band"], result["step"]) == (15, 1)
+    assert result["status"]["lock"] and not result["status"]["search_fail"]
+
+
+def test_search_keeps_band_0_without_the_step(folder):
+    # band 0 counts 4.4 GHz at vmid low against 4.5 GHz asked, and stepped down it counts 3.5 GHz
+    result = start_up(folder, N=18, FRAC=0, CYCLES=5000)
+    assert (result["band"], result["step"]) == (0, 0)
+    assert result["status"]["lock"]
 
 
 @pytest.mark.parametrize("offset", [0.0067, 0.005, 0.012])
@@ -141,9 +175,25 @@ def test_integer_channel_stays(folder):
 
 def test_forced_band_and_icp(folder):
     result = start_up(folder, CONTROL=0b01111, FORCE=0x9C, CYCLES=1500)
-    assert (result["band"], result["icp"]) == (12, 9)
-    assert result["outputs"][3:] == ["12", "9"]
+    assert (result["band"], result["icp"], result["step"]) == (12, 9, 0)
+    assert result["outputs"][3:] == ["12", "9", "0", "0"]
     assert result["count_low"] == 0 and result["count_high"] == 0
+
+
+@pytest.mark.parametrize("field, step, outputs", [(1, 1, ["1", "0"]), (3, -1, ["0", "1"]), (2, 0, ["0", "0"])])
+def test_forced_step(folder, field, step, outputs):
+    result = start_up(folder, CONTROL=0b01111, FORCE=field << 8 | 0x90, CYCLES=1500)
+    assert (result["band"], result["step"]) == (0, step)
+    assert result["outputs"][5:] == outputs
+
+
+def test_band_force_from_lock(folder):
+    # band 15 stepped up, written once the loop has locked, reaches the ring at once
+    result = start_up(folder, LATE_AT=3500, LATE_FORCE=0x10F, CYCLES=3700)
+    assert result["late_state"] == 6
+    state, band, step_up, step_down = result["late_outputs"]
+    assert (band, step_up, step_down) == (15, 1, 0)
+    assert (result["band"], result["step"]) == (15, 1)
 
 
 def test_disabled_holds_reset(folder):

@@ -9,6 +9,8 @@ module logic_tb;
     parameter real F_BASE      = 4.4e9;
     parameter real BAND_STEP   = 1.056;
     parameter real KF          = 1.45;
+    parameter real STEP_DOWN   = 0.8;
+    parameter real STEP_UP     = 1.25;
     parameter int  CONTROL     = 9;
     parameter int  FORCE       = 0;
     parameter int  TRIM_TARGET = 72;
@@ -16,6 +18,8 @@ module logic_tb;
     parameter int  CYCLES      = 5000;
     parameter int  STOP_AT     = 0;
     parameter bit  DEAD_PUMP   = 1'b0;
+    parameter int  LATE_AT     = 0;
+    parameter int  LATE_FORCE  = 0;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
@@ -30,6 +34,7 @@ module logic_tb;
     logic [31:0] bus_read_data;
     logic        bias_enable, preset, vstep, lock;
     logic [3:0]  icp, band, p;
+    logic        step_up, step_down;
     logic [7:0]  code;
 
     portem_logic dut (.*);
@@ -49,19 +54,24 @@ module logic_tb;
 
     // Ring: vmid held by preset, else an ideal loop on the fraction in use clamped to the control window,
     // or ctrl left at vmid low by a dead pump
-    function automatic real ring_frequency(input logic [3:0] band_code, input real control);
-        return F_BASE * BAND_STEP ** band_code * (1.0 - KF * (control - 0.30));
+    function automatic real ring_frequency(input logic [3:0] band_code, input logic up, input logic down,
+                                           input real control);
+        real scale;
+        scale = up ? STEP_UP : down ? STEP_DOWN : 1.0;
+        return scale * F_BASE * BAND_STEP ** band_code * (1.0 - KF * (control - 0.30));
     endfunction
 
-    real frequency;
+    real frequency, fastest, slowest;
 
     always @* begin
+        fastest = ring_frequency(band, step_up, step_down, 0.25);
+        slowest = ring_frequency(band, step_up, step_down, 0.42);
         if (preset || DEAD_PUMP)
-            frequency = ring_frequency(band, vstep ? 0.38 : 0.30);
+            frequency = ring_frequency(band, step_up, step_down, vstep ? 0.38 : 0.30);
         else begin
             frequency = 250.0e6 * (N + dut.frac_used / 65536.0);
-            if (frequency > ring_frequency(band, 0.25)) frequency = ring_frequency(band, 0.25);
-            if (frequency < ring_frequency(band, 0.42)) frequency = ring_frequency(band, 0.42);
+            if (frequency > fastest) frequency = fastest;
+            if (frequency < slowest) frequency = slowest;
         end
     end
 
@@ -107,6 +117,16 @@ module logic_tb;
         $display("calibrating %0d %0d", dut.frac_used, dut.gain_used);
     end
 
+    // Forced band and step written late, from lock when LATE_AT lies after it
+    initial if (LATE_AT != 0) begin
+        wait (ref_cycles >= LATE_AT);
+        $display("late_state %0d", dut.state);
+        write(5'd3, LATE_FORCE);
+        write(5'd0, CONTROL | 2);
+        repeat (100) @(posedge ref_clk);
+        $display("late_outputs %0d %0d %0d %0d", dut.state, band, step_up, step_down);
+    end
+
     // Status read while the reference is stopped
     initial if (STOP_AT != 0) begin
         wait (ref_cycles >= STOP_AT + 250);
@@ -135,7 +155,7 @@ module logic_tb;
         end
         $display("lock_cycle %0d", lock_cycle);
         $display("fraction %0d %0d", dut.frac_used, dut.gain_used);
-        $display("outputs %b %b %b %0d %0d", bias_enable, preset, lock, band, icp);
+        $display("outputs %b %b %b %0d %0d %b %b", bias_enable, preset, lock, band, icp, step_up, step_down);
         $finish(0);
     end
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 INVERTER = "INVx1_ASAP7_75t_L"
 
-# d_in = [div_clk rst_n early], d_out = [p3..p0 c7..c0 b3..b0], MSB first.
+# d_in = [div_clk rst_n early], d_out = [p3..p0 c7..c0 b3..b0 stepup stepdown], MSB first.
 # Every delay is set here because XSPICE bridges and d_cosim default to 1 ns.
 # The outputs are inverted (~) so that the kit inverters behind the DACs restore them.
 CARDS = """\
@@ -21,9 +21,9 @@ CARDS = """\
 .model logic_out dac_bridge out_low=0 out_high=0.7 out_undef=0.35 t_rise=15p t_fall=15p
 alogic_in [div_clk rst_n early] [d_div_clk d_rst_n d_early] logic_in
 alogic [d_div_clk d_rst_n d_early] [~d_p3 ~d_p2 ~d_p1 ~d_p0 ~d_c7 ~d_c6 ~d_c5 ~d_c4 ~d_c3 ~d_c2 ~d_c1 ~d_c0
-+ ~d_b3 ~d_b2 ~d_b1 ~d_b0] portem_logic
-alogic_out [d_p3 d_p2 d_p1 d_p0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_b3 d_b2 d_b1 d_b0]
-+ [pb3 pb2 pb1 pb0 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 bb3 bb2 bb1 bb0] logic_out
++ ~d_b3 ~d_b2 ~d_b1 ~d_b0 ~d_stepup ~d_stepdown] portem_logic
+alogic_out [d_p3 d_p2 d_p1 d_p0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_b3 d_b2 d_b1 d_b0 d_stepup d_stepdown]
++ [pb3 pb2 pb1 pb0 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 bb3 bb2 bb1 bb0 stepupb stepdownb] logic_out
 """
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|"
@@ -35,14 +35,15 @@ class CosimFailed(RuntimeError):
     pass
 
 
-def build(folder, n, frac, band, gain, acc_preset, p_latency=0):
+def build(folder, n, frac, band, gain, acc_preset, p_latency=0, step=0):
     """Compile the wrapper with these settings into folder and return the .vvp file.
 
-    gain is in DTC codes per VCO period with 8 fractional bits (116.0 codes = 29696).
+    gain is in DTC codes per VCO period with 8 fractional bits (116.0 codes = 29696), and
+    step is the coarse step of the ring's fixed current (-1 down, 0 off, +1 up).
     """
-    settings = {"N": n, "FRAC": frac, "BAND": band, "GAIN": gain, "ACC_PRESET": acc_preset,
+    settings = {"N": n, "FRAC": frac, "BAND": band, "STEP": step, "GAIN": gain, "ACC_PRESET": acc_preset,
                 "P_LATENCY": p_latency}
-    limits = {"N": (18, 28), "FRAC": (0, 65535), "BAND": (0, 15), "GAIN": (0, 65535),
+    limits = {"N": (18, 28), "FRAC": (0, 65535), "BAND": (0, 15), "STEP": (-1, 1), "GAIN": (0, 65535),
               "ACC_PRESET": (0, 65535), "P_LATENCY": (0, 1)}
     for name, value in settings.items():
         low, high = limits[name]

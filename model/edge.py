@@ -29,7 +29,10 @@ STATUS, SETTINGS, TRIM_COUNTS, MON_COUNT, GAINS = 16, 17, 18, 19, 20
 ENABLE, BAND_FORCE, ICP_FORCE, LMS_ENABLE = 1, 2, 4, 8
 LOCK, LOSS_OF_LOCK, REF_LOST, CAL_FAIL, SEARCH_FAIL, TRIM_FAIL, MON_FLAG = 1, 2, 4, 8, 16, 32, 64
 
-ANALOG_OUTPUTS = ("band", "icp", "preset", "vstep", "bias_enable")
+ANALOG_OUTPUTS = ("band", "step_up", "step_down", "icp", "preset", "vstep", "bias_enable")
+
+# Coarse step of the ring's fixed current: the one band each step is stored for
+STEPPED_BANDS = {-1: 0, 1: 15}
 
 
 class EdgeError(RuntimeError):
@@ -44,9 +47,14 @@ class Parameters:
     cap_scale: float = 1.0
     reference_period: float = REFERENCE_PERIOD
 
-    # Ring tuning, frequency[band][control] in Hz at the listed ctrl voltages
+    # Ring tuning, frequency[band][control] in Hz at the listed ctrl voltages, and the end
+    # bands with the coarse step (band 0 stepped down, band 15 stepped up) at their own
+    # controls, which are ring_controls when none are given
     ring_controls: list = field(default_factory=lambda: [0.25, 0.30667, 0.36333, 0.42])
     ring_frequency: list = field(default_factory=list)
+    ring_step_controls: list = field(default_factory=list)
+    ring_step_down: list = field(default_factory=list)
+    ring_step_up: list = field(default_factory=list)
 
     # DTC delay of each code over code 0 (s); empty means ideal steps of dtc_lsb
     dtc_delay: list = field(default_factory=list)
@@ -108,7 +116,11 @@ class Parameters:
 
 
 def ring_case(path):
-    """Ring tuning and DTC table of a stored case (tests/cases/ring_*.json)."""
+    """Ring tuning and DTC table of a stored case (tests/cases/ring_*.json).
+
+    A case without the stepped end bands still loads, and a run that puts the step on the
+    ring then stops with an EdgeError.
+    """
     data = json.loads(Path(path).read_text())
     for key in ("corner", "vdd", "res_scale", "cap_scale", "ring_controls", "ring_frequency"):
         if key not in data:
@@ -116,32 +128,51 @@ def ring_case(path):
     frequency = np.asarray(data["ring_frequency"], dtype=float)
     if frequency.shape != (16, len(data["ring_controls"])) or not np.all(frequency > 0):
         raise EdgeError(f"{path}: ring_frequency must be 16 bands of positive frequencies")
-    keys = {"corner", "vdd", "res_scale", "cap_scale", "ring_controls", "ring_frequency", "dtc_lsb", "dtc_delay"}
+    step_controls = data.get("ring_step_controls") or data["ring_controls"]
+    if len(step_controls) < 2 or np.any(np.diff(step_controls) <= 0):
+        raise EdgeError(f"{path}: ring_step_controls must rise through at least two controls")
+    for key in ("ring_step_down", "ring_step_up"):
+        row = np.asarray(data.get(key, []), dtype=float)
+        if row.size and (row.shape != (len(step_controls),) or not np.all(row > 0)):
+            raise EdgeError(f"{path}: {key} must hold one positive frequency a control")
+    keys = {"corner", "vdd", "res_scale", "cap_scale", "ring_controls", "ring_frequency", "ring_step_controls",
+            "ring_step_down", "ring_step_up", "dtc_lsb", "dtc_delay"}
     return Parameters(**{key: value for key, value in data.items() if key in keys})
 
 
 class Ring:
-    """Frequency against ctrl for each band: a cubic through the measured points, straight beyond them."""
+    """Frequency against ctrl for each band and step: a cubic through the measured points, straight beyond them."""
 
-    def __init__(self, controls, frequency):
-        self.low, self.high = float(controls[0]), float(controls[-1])
-        self.polynomials = []
-        degree = min(3, len(controls) - 1)
-        for row in frequency:
-            coefficients = np.polyfit(controls, row, degree)
-            slopes = np.polyder(coefficients)
-            ends = [(float(np.polyval(coefficients, x)), float(np.polyval(slopes, x))) for x in (self.low, self.high)]
-            self.polynomials.append(([float(c) for c in coefficients], [float(c) for c in slopes], ends))
+    def __init__(self, controls, frequency, step_down=(), step_up=(), step_controls=()):
+        self.polynomials = {(band, 0): self._fit(controls, row) for band, row in enumerate(frequency)}
+        for step, row in ((-1, step_down), (1, step_up)):
+            if len(row):
+                self.polynomials[(STEPPED_BANDS[step], step)] = self._fit(step_controls or controls, row)
 
-    def frequency(self, band, control):
+    @classmethod
+    def of(cls, parameters):
+        return cls(parameters.ring_controls, parameters.ring_frequency, parameters.ring_step_down,
+                   parameters.ring_step_up, parameters.ring_step_controls)
+
+    @staticmethod
+    def _fit(controls, row):
+        coefficients = np.polyfit(controls, row, min(3, len(controls) - 1))
+        slopes = np.polyder(coefficients)
+        low, high = float(controls[0]), float(controls[-1])
+        ends = [(float(np.polyval(coefficients, x)), float(np.polyval(slopes, x))) for x in (low, high)]
+        return [float(c) for c in coefficients], [float(c) for c in slopes], ends, low, high
+
+    def frequency(self, band, control, step=0):
         """Frequency (Hz) and its slope (Hz/V)."""
-        coefficients, slopes, ends = self.polynomials[band]
-        if control < self.low:
+        if (band, step) not in self.polynomials:
+            raise EdgeError(f"the ring case holds no curve of band {band} with step {step:+d}")
+        coefficients, slopes, ends, low, high = self.polynomials[(band, step)]
+        if control < low:
             value, slope = ends[0]
-            return max(value + slope * (control - self.low), 1e9), slope
-        if control > self.high:
+            return max(value + slope * (control - low), 1e9), slope
+        if control > high:
             value, slope = ends[1]
-            return max(value + slope * (control - self.high), 1e9), slope
+            return max(value + slope * (control - high), 1e9), slope
         value = 0.0
         for c in coefficients:
             value = value * control + c
@@ -255,7 +286,7 @@ class Stimulus:
 
 
 def observed(word):
-    """Fields of edge_top's observe vector: {lock, bias_enable, vstep, preset, icp, band, code, p}."""
+    """Fields of edge_top's observe vector: {step_down, step_up, lock, bias_enable, vstep, preset, icp, band, code, p}."""
     return {
         "p": word & 15,
         "code": word >> 4 & 255,
@@ -265,7 +296,17 @@ def observed(word):
         "vstep": word >> 21 & 1,
         "bias_enable": word >> 22 & 1,
         "lock": word >> 23 & 1,
+        "step_up": word >> 24 & 1,
+        "step_down": word >> 25 & 1,
     }
+
+
+def settings_step(word):
+    """The coarse step in use from the settings register (bits 9:8, signed): -1, 0 or +1."""
+    field = word >> 8 & 3
+    if field == 2:
+        raise EdgeError(f"settings word {word:#x} holds step field 2, which the logic never reports")
+    return field - 4 if field & 2 else field
 
 
 class Loop:
@@ -283,7 +324,7 @@ class Loop:
         self.scenario = scenario
         if len(parameters.ring_frequency) != 16:
             raise EdgeError("the ring table needs 16 bands")
-        self.ring = Ring(parameters.ring_controls, parameters.ring_frequency)
+        self.ring = Ring.of(parameters)
         self.filter = Filter(parameters)
         self.period = parameters.reference_period
         self.ceiling = parameters.compliance_high
@@ -294,7 +335,8 @@ class Loop:
         self.v1 = self.v2 = scenario.start_control
         self.phase = 0.0
         self.cycles = 0.0
-        self.outputs = {"p": 7, "code": 0, "band": 0, "icp": 0, "preset": 0, "vstep": 0, "bias_enable": 0, "lock": 0}
+        self.outputs = {"p": 7, "code": 0, "band": 0, "step_up": 0, "step_down": 0, "icp": 0, "preset": 0,
+                        "vstep": 0, "bias_enable": 0, "lock": 0}
         self.pump_current = 0.0
         self.segment_start = 0.0
         self.path = None
@@ -345,7 +387,7 @@ class Loop:
         self.status = -1
 
         # Record, one row a reference cycle
-        self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "icp", "code", "p", "lock",
+        self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "step", "icp", "code", "p", "lock",
                                              "preset", "status", "cycles", "ratio")}
         self.unknowns = 0
         self._new_segment()
@@ -420,9 +462,14 @@ class Loop:
                                            self.parameters.vmid(self.outputs["vstep"]))
         self.path_control = self.v2
         if self.outputs["bias_enable"]:
-            self.frequency, self.slope = self.ring.frequency(self.outputs["band"], self.v2)
+            self.frequency, self.slope = self.ring.frequency(self.outputs["band"], self.v2, self._step())
         else:
             self.frequency, self.slope = 0.0, 0.0
+
+    def _step(self):
+        if self.outputs["step_up"] and self.outputs["step_down"]:
+            raise EdgeError("the logic drives step_up and step_down together")
+        return self.outputs["step_up"] - self.outputs["step_down"]
 
     def _new_segment(self):
         self.pump_current = self._current()
@@ -653,6 +700,7 @@ class Loop:
         record["phase_error"].append(math.nan)
         record["ctrl"].append(self.v2)
         record["band"].append(self.outputs["band"])
+        record["step"].append(self.outputs["step_up"] - self.outputs["step_down"])
         record["icp"].append(self.outputs["icp"])
         record["code"].append(code)
         record["p"].append(self.outputs["p"])
@@ -854,7 +902,8 @@ class IdealLogic:
         self.carry = 0
         self.previous = 0
         self.read_data = 0
-        self.outputs = {"p": n_int - 16, "code": self._code(), "band": band, "icp": icp, "preset": 0,
+        self.outputs = {"p": n_int - 16, "code": self._code(), "band": band, "step_up": 0, "step_down": 0,
+                        "icp": icp, "preset": 0,
                         "vstep": 0, "bias_enable": 1, "lock": 1}
 
     def _code(self):
@@ -1070,12 +1119,12 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, register
 
 
 def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6, registers=None):
-    """Cold start on one channel: band and icp that the logic chose, ctrl at lock and the lock time."""
+    """Cold start on one channel: band, coarse step and icp that the logic chose, ctrl at lock and the lock time."""
     scenario = cold_start_scenario(n_int, frac, duration, name=f"channel_{n_int}_{frac}", registers=registers)
     record = run(parameters, scenario, folder, runner)
     settings = record.last(SETTINGS)
     tail = slice(-256, None)
-    return {"band": settings & 15, "icp": settings >> 4 & 15,
+    return {"band": settings & 15, "icp": settings >> 4 & 15, "step": settings_step(settings),
             "ctrl": float(np.mean(record.ctrl[tail])),
             "lock": bool(record.lock[-1]),
             "lock_time_us": float(lock_time_us(record)),

@@ -1,5 +1,6 @@
 """Edge-by-edge loop: its figures on records with known answers, its filter and a closed loop."""
 
+import json
 import math
 from dataclasses import replace
 
@@ -330,3 +331,88 @@ def test_sampler_jitter_repeats_with_its_seed():
     first = stand_in_run(parameters, 0.33, cycles=400)
     second = stand_in_run(replace(parameters), 0.33, cycles=400)
     assert np.array_equal(first.phase_error, second.phase_error, equal_nan=True)
+
+
+# Coarse step of the ring's fixed current
+
+def stepped_parameters():
+    parameters = tt_parameters()
+    parameters.ring_step_down = [f * 0.8 for f in parameters.ring_frequency[0]]
+    parameters.ring_step_up = [f * 1.25 for f in parameters.ring_frequency[15]]
+    return parameters
+
+
+def test_ring_takes_the_stored_stepped_curves():
+    parameters = stepped_parameters()
+    ring = edge.Ring.of(parameters)
+    control = parameters.ring_controls[1]
+    plain = [ring.frequency(band, control)[0] for band in (0, 15)]
+    assert ring.frequency(0, control, -1)[0] == pytest.approx(0.8 * plain[0], rel=1e-6)
+    assert ring.frequency(15, control, 1)[0] == pytest.approx(1.25 * plain[1], rel=1e-6)
+    for band, step in ((0, 1), (15, -1), (7, 1)):
+        with pytest.raises(edge.EdgeError):
+            ring.frequency(band, control, step)
+
+
+def test_stepped_curves_on_their_own_controls():
+    parameters = tt_parameters()
+    parameters.ring_step_controls = [0.25, 0.42]
+    parameters.ring_step_down = [5.0e9, 4.0e9]
+    parameters.ring_step_up = []
+    ring = edge.Ring.of(parameters)
+    assert ring.frequency(0, 0.335, -1)[0] == pytest.approx(4.5e9, rel=1e-9)
+    assert ring.frequency(0, 0.335, -1)[1] == pytest.approx(-1e9 / 0.17, rel=1e-9)
+
+
+@pytest.mark.parametrize("word, step", [(0x05, 0), (0x1F5, 1), (0x3F0, -1)])
+def test_settings_step_of_known_words(word, step):
+    assert edge.settings_step(word) == step
+
+
+def test_settings_step_refuses_the_unused_field():
+    with pytest.raises(edge.EdgeError):
+        edge.settings_step(0x200)
+
+
+def test_observe_vector_carries_the_step():
+    word = 1 << 25 | 9 << 12
+    fields = edge.observed(word)
+    assert (fields["band"], fields["step_up"], fields["step_down"]) == (9, 0, 1)
+    assert edge.observed(1 << 24)["step_up"] == 1
+
+
+def held_ring_cycles(parameters, band, step_up=0, step_down=0, cycles=400):
+    """Ring cycles a reference cycle with preset holding ctrl at vmid low."""
+    logic = edge.IdealLogic(23, 0, band=band, icp=6, gain=100)
+    logic.outputs.update(preset=1, step_up=step_up, step_down=step_down)
+    scenario = edge.Scenario(name="held", duration=cycles * PERIOD, reset_release=1e-9, enable_at=1.0,
+                             poll_interval=0, start_control=parameters.vmid(0))
+    record = edge.run_python(parameters, scenario, logic)
+    assert np.all(record.step[-10:] == step_up - step_down)
+    return (record.cycles[-1] - record.cycles[-201]) / 200
+
+
+@pytest.mark.parametrize("band, up, down, scale", [(0, 0, 1, 0.8), (15, 1, 0, 1.25)])
+def test_loop_runs_the_stepped_ring(band, up, down, scale):
+    parameters = stepped_parameters()
+    plain = held_ring_cycles(parameters, band)
+    stepped = held_ring_cycles(parameters, band, up, down)
+    assert stepped / plain == pytest.approx(scale, rel=2e-3)
+
+
+def test_loop_refuses_a_step_that_the_case_does_not_hold():
+    with pytest.raises(edge.EdgeError):
+        held_ring_cycles(stepped_parameters(), 15, step_down=1)
+    with pytest.raises(edge.EdgeError):
+        held_ring_cycles(stepped_parameters(), 0, step_up=1, step_down=1)
+
+
+def test_ring_case_refuses_a_garbled_stepped_row(tmp_path):
+    data = json.loads((ROOT / "tests" / "cases" / "ring_tt.json").read_text())
+    for key, value in (("ring_step_down", [5e9, 4e9]), ("ring_step_up", [-1.0] * len(data["ring_controls"])),
+                       ("ring_step_controls", [0.42, 0.25])):
+        bad = dict(data, **{key: value})
+        path = tmp_path / f"ring_{key}.json"
+        path.write_text(json.dumps(bad))
+        with pytest.raises(edge.EdgeError):
+            edge.ring_case(path)

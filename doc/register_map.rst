@@ -13,6 +13,46 @@ return through two-flop synchronisers and the wider status words through
 handshakes. ``rst_n`` is asserted asynchronously and released through a
 two-flop synchroniser in each domain.
 
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Domain
+     - Function
+   * - bias_enable
+     - ref_clk
+     - bias block on, low only in state 0
+   * - preset
+     - ref_clk
+     - ties ctrl to vmid through the pump during reset, bias wait, search
+       and trim
+   * - vstep
+     - ref_clk
+     - vmid at its high level during the trim's second count
+   * - band[3:0]
+     - ref_clk
+     - capacitor bank of the ring, band 0 the slowest
+   * - step_up, step_down
+     - ref_clk
+     - coarse step of the ring's fixed current (step_up more current, a
+       faster ring), never both high
+   * - icp[3:0]
+     - ref_clk
+     - pump current code
+   * - p[3:0]
+     - div_clk
+     - divider modulus less 16
+   * - code[7:0]
+     - div_clk
+     - DTC code for the next reference edge
+   * - lock
+     - ref_clk
+     - lock flag gated by ref_lost
+
 Bus
 ---
 
@@ -58,7 +98,9 @@ reserved for the phase monitor (they read as 0 and ignore writes).
    * - 3
      - force
      - rw
-     - [3:0] band, [7:4] icp, used while band_force or icp_force is set
+     - [3:0] band, [7:4] icp, [9:8] coarse step (1 up, 3 down, 0 and 2
+       off), band and step used while band_force is set and icp while
+       icp_force is set
      - 0
    * - 4
      - trim_wait
@@ -105,7 +147,8 @@ reserved for the phase monitor (they read as 0 and ignore writes).
    * - 17
      - settings
      - ro
-     - [3:0] band in use, [7:4] icp in use
+     - [3:0] band in use, [7:4] icp in use, [9:8] coarse step in use
+       (1 up, 3 down, 0 off)
      - force
    * - 18
      - trim_counts
@@ -145,7 +188,9 @@ The status flags behave as follows.
      - set on a weight limit, a DTC short of a period or a one-sided early
        (see Modulator and LMS), cleared when enable is cleared
    * - search_fail, trim_fail
-     - decided at the end of each trim, cleared when the next trim starts
+     - set at the end of a trim that finds the request out of reach or the
+       gain outside the code's range, held through every retry, cleared
+       when lock is found or enable is cleared
    * - mon_flag
      - the last monitor reading lies outside mon_low to mon_high
 
@@ -179,8 +224,9 @@ from any state. Durations are in reference cycles.
      - 2
    * - 2
      - search
-     - band from the search (band_force: from the force register)
-     - 5 x (16 + 128) = 720 (band_force: 1)
+     - band and step from the search (band_force: from the force register)
+     - 5 x (16 + 128) = 720, 864 when it ends on band 0 or 15
+       (band_force: 1)
      - 3
    * - 3
      - trim
@@ -209,10 +255,18 @@ from any state. Durations are in reference cycles.
      - 2 on loss of lock
 
 With the reset settings, lock is reported about 2730 cycles (10.9 us) after
-enable, of which 1310 are the trim. A lost reference sends every state from 2
-on back to the search once ``ref_clk`` runs again. search_fail and trim_fail
-do not stop the sequence, so a forced band that cannot reach the ratio keeps
-cycling through the lock wait, and the monitor goes on reading.
+enable, of which 1310 are the trim, and 144 cycles (0.58 us) later when the
+search ends on an end band. A lost reference sends every state from 2 on back
+to the search once ``ref_clk`` runs again. search_fail and trim_fail do not
+stop the sequence, so a request that no band reaches keeps cycling through the
+lock wait and the search, and the monitor goes on reading.
+
+band_force acts in every state, not only in the search. Writing it from lock
+puts the forced band and step on the ring within a few reference cycles of the
+write, which is how a test forces band 15 to check the monitor's flag. The
+loop then usually loses lock and returns to the search state, which passes
+straight to the trim because the band is forced. Clearing band_force leaves
+the forced band in place until the next search.
 
 Band search
 -----------
@@ -228,6 +282,20 @@ not counted (band 14 when it ends on 15), and the band whose count is nearer
 the target is kept. For example, at N = 18 + 1000/65536 the target is 128.11
 counts. If band 1 counts 131 and the search ends on band 0, band 0 is counted
 fifth, reads 126, and is kept.
+
+Offsets on the pairs that carry ivco can move the whole range so far that the
+end bands no longer reach the ratio. When the fifth count keeps band 0, we
+count band 0 once more with step_down asserted, and when it keeps band 15 we
+count band 15 with step_up asserted. The step switches the ring's fixed
+current at the vco's header and settles within the same 16 cycles as a band
+change. The nearer of the two counts is kept, and a tie keeps the band without
+the step. For example, if band 0 counts 139 against the 128 wanted and 117
+with the step, band 0 is kept with step_down. The extra count costs 144
+cycles (0.58 us).
+Note that both counts are taken at vmid low, while the band's reach over the
+control window lies mostly below that count (see Pump trim). A step much
+larger than a band's tuning span can therefore keep the side that the trim
+then finds out of reach.
 
 Pump trim
 ---------
@@ -248,6 +316,11 @@ vmid low would only cost another trim_wait.
 search_fail uses the same counts. Extended linearly to the control window's
 edges, the kept band reaches counts from C0 - 1.5 D to C0 + 0.625 D, and the
 flag is raised when the target count 512 R / n_int lies outside that span.
+The search has already tried the coarse step whenever it keeps an end band,
+so search_fail means that the step has been used and the request is still out
+of reach. Both flags are held through the retries that follow, so every
+status read after the first failing trim shows them until the loop locks or
+enable is cleared.
 
 Modulator and LMS
 -----------------
@@ -350,8 +423,11 @@ Co-simulation wrapper
 
 ``rtl/portem_cosim.sv`` wraps ``portem_logic`` for ngspice ``d_cosim`` with
 one input vector {div_clk, rst_n, early} and one output vector {p[3:0],
-code[7:0], band[3:0]}, because Verilator reorders ports. Its parameters N,
-FRAC, BAND, GAIN, ACC_PRESET and P_LATENCY become the register reset values.
+code[7:0], band[3:0], step_up, step_down}, because Verilator reorders ports.
+Its parameters N, FRAC, BAND, STEP (-1, 0 or +1), GAIN, ACC_PRESET and
+P_LATENCY become the register reset values. ``model/cosim.py`` bridges the two
+step bits to the nets stepupb and stepdownb, inverted like every other output,
+so a deck restores them with kit inverters onto stepup and stepdown.
 The deck has no ``ref_clk`` or ``bus_clk``, so the wrapper sets
 PRESET_LOOP, which starts the logic in the lock wait with the loop running on
 the forced band and icp, and sets RESET_STAGES to 0, so that the first

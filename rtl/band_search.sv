@@ -7,6 +7,9 @@
 // no divider. A binary search never counts the band it ends on, so a fifth count
 // takes whichever of that band and the one above it was not counted, and we keep
 // the band whose count is nearer the target (band 14 stands in above band 15).
+// When that leaves band 0 or band 15, one more count takes the same band with the
+// coarse step of the ring's fixed current (down at band 0, up at band 15), and we
+// keep whichever of the two lies nearer over the control window.
 
 `timescale 1ps / 1ps
 
@@ -36,7 +39,9 @@ module band_search (
     // Comparisons against the target ratio
     logic [21:0] target;
     logic [23:0] measured, measured_counted;
-    logic [23:0] miss, miss_counted;
+    logic [23:0] error, error_counted;
+    logic [27:0] miss, miss_counted;
+    logic        weighted;
     logic [3:0]  fifth_band;
     logic [9:0]  count_now;
     logic        closer;
@@ -46,9 +51,18 @@ module band_search (
     assign count_now = count + 10'(div_edges);
     assign measured  = 24'(count_now) * 24'(n_int) * 24'd512;
     assign measured_counted = 24'(counted_count) * 24'(n_int) * 24'd512;
-    assign miss         = (measured > {2'b0, target}) ? measured - {2'b0, target} : {2'b0, target} - measured;
-    assign miss_counted = (measured_counted > {2'b0, target}) ? measured_counted - {2'b0, target}
-                                                             : {2'b0, target} - measured_counted;
+    assign error         = (measured > {2'b0, target}) ? measured - {2'b0, target} : {2'b0, target} - measured;
+    assign error_counted = (measured_counted > {2'b0, target}) ? measured_counted - {2'b0, target}
+                                                              : {2'b0, target} - measured_counted;
+
+    // The stepped count is judged by the reach on its side of vmid low: the trim extends a band
+    // 1.5 steps of vmid below its count and 0.625 above, so a count above the target has its miss
+    // scaled by 5 and one below by 12. The plain nearer count can keep band 15 without the step
+    // when only the stepped band reaches, since a band reaches mostly below its count.
+    assign weighted     = step == 3'd5;
+    assign miss         = 28'(error) * (!weighted ? 28'd1 : measured > {2'b0, target} ? 28'd5 : 28'd12);
+    assign miss_counted = 28'(error_counted)
+                          * (!weighted ? 28'd1 : measured_counted > {2'b0, target} ? 28'd5 : 28'd12);
 
     // A tie keeps the held count, which is the lower band or the band without the step
     assign closer = miss < miss_counted || (miss == miss_counted && band < counted_band);

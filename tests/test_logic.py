@@ -135,9 +135,12 @@ def test_search_steps_down_at_band_0(folder):
     assert 2650 + 144 < result["lock_cycle"] < 2950 + 144
 
 
-def test_search_steps_up_at_band_15(folder):
-    # band 15 tops out at 6.3 GHz, and 7.2 GHz lies inside its stepped range of 6.1 to 7.9 GHz
-    result = start_up(folder, N=28, FRAC=52429, F_BASE=2.6e9, CYCLES=5000)
+@pytest.mark.parametrize("base", [2.6e9, 2.923e9])
+def test_search_steps_up_at_band_15(folder, base):
+    # 7.2 GHz lies above band 15 (tops out at 6.3 or 7.1 GHz) and inside its stepped range (6.1 to
+    # 7.9 or 6.8 to 8.9 GHz). With the second ring the plain count at vmid low lies nearer without
+    # the step (6.6 against 8.3 GHz), and only the miss scaled by the reach keeps the step.
+    result = start_up(folder, N=28, FRAC=52429, F_BASE=base, CYCLES=5000)
     assert (result["band"], result["step"]) == (15, 1)
     assert result["status"]["lock"] and not result["status"]["search_fail"]
 

@@ -29,8 +29,9 @@ ACQUIRE = 20e-6
 WEIGHT_ERROR = 0.6e-12
 
 
-def ring(corner):
-    return edge.ring_case(CASES / f"ring_{corner}.json")
+def ring(corner, offset=False):
+    """A stored ring case; offset takes the end-band case's ring with 15 mV on every pair that carries ivco."""
+    return edge.ring_case(CASES / (f"ring_{corner}_offset.json" if offset else f"ring_{corner}.json"))
 
 
 def ratio(n_int, frac):
@@ -39,27 +40,63 @@ def ratio(n_int, frac):
 
 # What the search and trim should choose, from the ring table
 
+def settings_choice(settings):
+    """(band, step) in use from a settings word."""
+    return settings & 15, edge.settings_step(settings)
+
+
+def choices(parameters):
+    """Every (band, step) that the search can keep: the sixteen bands, and the stepped end bands
+    that the case stores."""
+    model = edge.Ring.of(parameters)
+    return [choice for choice in [(band, 0) for band in range(16)] + [(0, -1), (15, 1)]
+            if choice in model.polynomials]
+
+
 def band_counts(parameters, n_int, frac, vstep=0):
-    """Search counts of every band over 128 cycles with ctrl at vmid, and the count that the channel asks."""
-    model = edge.Ring(parameters.ring_controls, parameters.ring_frequency)
+    """Search counts over 128 cycles with ctrl at vmid for every choice of choices(), and the count
+    that the channel asks."""
+    model = edge.Ring.of(parameters)
     control = parameters.vmid(vstep)
-    counts = np.array([128 * model.frequency(band, control)[0] / (n_int * FREF) for band in range(16)])
+    counts = np.array([128 * model.frequency(band, control, step)[0] / (n_int * FREF)
+                       for band, step in choices(parameters)])
     return counts, 128 * ratio(n_int, frac) / n_int
 
 
+def reach_miss(count, target):
+    """A count's miss scaled by the reach on its side: the trim extends a band 1.5 vmid steps
+    below its count and 0.625 above, so a miss above the target counts 5 and one below 12."""
+    return abs(count - target) * (5 if count > target else 12)
+
+
 def bands_for(parameters, n_int, frac):
-    """Bands that the search may keep: those nearest the channel's count once every count is
-    rounded either way, since the search counts whole divider edges."""
+    """(band, step) choices that the search may keep: the bands nearest the channel's count once
+    every count is rounded either way, since the search counts whole divider edges, and at an end
+    band whichever of it and its stepped count lies nearer over the control window."""
     counts, target = band_counts(parameters, n_int, frac)
-    nearest = np.abs(np.floor(counts) - target), np.abs(np.ceil(counts) - target)
+    plain = counts[:16]
+    nearest = np.abs(np.floor(plain) - target), np.abs(np.ceil(plain) - target)
     best, worst = np.minimum(*nearest), np.maximum(*nearest)
-    return {int(band) for band in np.flatnonzero(best <= worst.min())}
+    options = choices(parameters)
+    kept = set()
+    for band in np.flatnonzero(best <= worst.min()):
+        band = int(band)
+        step = {0: -1, 15: 1}.get(band)
+        if (band, step) not in options:
+            kept.add((band, 0))
+            continue
+        stepped = counts[options.index((band, step))]
+        for unstepped_count in (math.floor(plain[band]), math.ceil(plain[band])):
+            for stepped_count in (math.floor(stepped), math.ceil(stepped)):
+                closer = reach_miss(stepped_count, target) < reach_miss(unstepped_count, target)
+                kept.add((band, step) if closer else (band, 0))
+    return kept
 
 
-def trim_codes(parameters, n_int, band, trim_target=72):
+def trim_codes(parameters, n_int, band, trim_target=72, step=0):
     """icp codes that the trim rule gives on the band's two counts, each taken one count either way."""
-    model = edge.Ring(parameters.ring_controls, parameters.ring_frequency)
-    counts = [512 * model.frequency(band, parameters.vmid(vstep))[0] / (n_int * FREF) for vstep in (0, 1)]
+    model = edge.Ring.of(parameters)
+    counts = [512 * model.frequency(band, parameters.vmid(vstep), step)[0] / (n_int * FREF) for vstep in (0, 1)]
     k = trim_target / 256
     codes = set()
     for low in (math.floor(counts[0]), math.ceil(counts[0])):
@@ -109,6 +146,30 @@ def reads_between(record, address, start, end):
 
 # Cases. Each returns a list of (name, passed, figure).
 
+def seen_flags(record):
+    """OR of every status read."""
+    return int(np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf)))
+
+
+def locks_on_choice(parameters, record, n_int, frac):
+    """(passed, figure) of a cold start that must lock on the search's choice and the trim's icp,
+    with search_fail and trim_fail never read."""
+    status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
+    choice = settings_choice(settings)
+    icp = settings >> 4 & 15
+    wanted_choice = bands_for(parameters, n_int, frac)
+    wanted_icp = trim_codes(parameters, n_int, choice[0], step=choice[1])
+    seen = seen_flags(record)
+    error = settled_error(record)
+    passed = (bool(status & edge.LOCK) and not status & edge.CAL_FAIL and not seen & (edge.SEARCH_FAIL | edge.TRIM_FAIL)
+              and choice in wanted_choice and icp in wanted_icp and error < edge.SETTLED_ERROR)
+    figure = (f"band {choice[0]} step {choice[1]:+d} (want {sorted(wanted_choice)}), icp {icp} "
+              f"(want {sorted(wanted_icp)}), settled error {error * 1e12:.2f} ps, "
+              f"lock time {edge.lock_time_us(record):.2f} us, status {status_flags(status)}, "
+              f"seen {status_flags(seen)}")
+    return passed, figure
+
+
 def acquisition(corner, n_int, frac):
     def case(folder, runner):
         parameters = ring(corner)
@@ -116,22 +177,15 @@ def acquisition(corner, n_int, frac):
         duration = 60e-6 if (corner, n_int) == ("tt", 23) else ACQUIRE
         scenario = edge.cold_start_scenario(n_int, frac, duration, name=f"acquire_{corner}_{n_int}_{frac}")
         record = edge.run(parameters, scenario, folder, runner)
-        status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
-        band, icp = settings & 15, settings >> 4 & 15
-        wanted_band = bands_for(parameters, n_int, frac)
-        wanted_icp = trim_codes(parameters, n_int, band)
-        error = settled_error(record)
-        passed = (bool(status & edge.LOCK) and not status & (edge.SEARCH_FAIL | edge.TRIM_FAIL | edge.CAL_FAIL)
-                  and band in wanted_band and icp in wanted_icp and error < edge.SETTLED_ERROR)
-        figure = (f"band {band} (want {sorted(wanted_band)}), icp {icp} (want {sorted(wanted_icp)}), "
-                  f"settled error {error * 1e12:.2f} ps, lock time {edge.lock_time_us(record):.2f} us, "
-                  f"status {status_flags(status)}")
+        passed, figure = locks_on_choice(parameters, record, n_int, frac)
         results = [(f"acquire {corner} N = {n_int} + {frac}", passed, figure)]
         if corner == "ff" and n_int == 18 and frac == 0:
+            # Lock clears search_fail, so the reach test is judged on every read
             control = float(np.mean(record.ctrl[-256:]))
-            passed = not status & edge.SEARCH_FAIL and bool(status & edge.LOCK)
+            status, seen = record.last(edge.STATUS), seen_flags(record)
+            passed = not seen & edge.SEARCH_FAIL and bool(status & edge.LOCK)
             results.append(("R14 ff low channel passes the reach test", passed,
-                            f"status {status_flags(status)}, ctrl at lock {control:.3f} V"))
+                            f"status {status_flags(status)}, seen {status_flags(seen)}, ctrl at lock {control:.3f} V"))
         if corner == "tt" and n_int == 23:
             mon_error, flags, readings = edge.monitor_figures(record)
             results.append(("monitor reading in lock", mon_error < 0.05 and flags == 0,
@@ -140,14 +194,75 @@ def acquisition(corner, n_int, frac):
     return case
 
 
+def end_band(corner, n_int, frac, band, step, label):
+    """A channel that only the coarse step reaches on the offset ring: locks with the step, within 15 us."""
+    def case(folder, runner):
+        parameters = ring(corner, offset=True)
+        unstepped = edge.Ring.of(parameters)
+        reach = sorted(unstepped.frequency(band, control)[0] for control in (0.25, 0.42))
+        scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"end_band_{corner}_{n_int}_{frac}")
+        record = edge.run(parameters, scenario, folder, runner)
+        passed, figure = locks_on_choice(parameters, record, n_int, frac)
+        choice = settings_choice(record.last(edge.SETTINGS))
+        lock = edge.lock_time_us(record)
+        passed = passed and choice == (band, step) and lock < 15
+        figure += f"; band {band} without the step spans {reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz"
+        return [(f"R42 {label} on the offset ring locks with step {step:+d}", passed, figure)]
+    return case
+
+
+def beyond_request(parameters, margin=1.04, top_ratio=31):
+    """A request margin above the fastest the ring reaches (band 15 stepped up at the window's low
+    edge), and the scale that puts the ring under it when no 5-bit n_int lies that high."""
+    model = edge.Ring.of(parameters)
+    fastest = max(model.frequency(15, 0.25, step)[0] for step in (0, 1) if (15, step) in model.polynomials)
+    wanted = margin * fastest / FREF
+    if wanted <= top_ratio:
+        return math.floor(wanted), round((wanted - math.floor(wanted)) * 65536) % 65536, 1.0
+    return top_ratio, 0, top_ratio * FREF / (margin * fastest)
+
+
+def scaled(parameters, scale):
+    """The ring case with every curve scaled."""
+    return replace(parameters, ring_frequency=[[f * scale for f in row] for row in parameters.ring_frequency],
+                   ring_step_down=[f * scale for f in parameters.ring_step_down],
+                   ring_step_up=[f * scale for f in parameters.ring_step_up])
+
+
+def beyond_stepped_range(folder, runner):
+    # The run lasts into the second trim, where a flag cleared at each trim's start read 0
+    parameters = ring("ss", offset=True)
+    n_int, frac, scale = beyond_request(parameters)
+    parameters = scaled(parameters, scale)
+    scenario = edge.cold_start_scenario(n_int, frac, 33e-6, name="beyond_stepped_range")
+    record = edge.run(parameters, scenario, folder, runner)
+    times, status = record.read_values(edge.STATUS)
+    flagged = np.flatnonzero(status & edge.SEARCH_FAIL)
+    held = flagged.size > 0 and bool(np.all(status[flagged[0]:] & edge.SEARCH_FAIL))
+    _, settings = record.read_values(edge.SETTINGS)
+    stepped = bool(np.any((settings & 15 == 15) & (settings >> 8 & 3 == 1)))
+    locked = bool(np.any(record.lock))
+    passed = bool(status.size) and bool(status[-1] & edge.SEARCH_FAIL) and held and stepped and not locked
+    first = f"{(times[flagged[0]] - record.enable_time) * 1e6:.1f} us" if flagged.size else "never"
+    return [("R35 R42 request beyond the stepped range at ss with the offset: search_fail on the last read",
+             passed, f"N = {n_int} + {frac}, ring x {scale:.3f}, last status {status_flags(status[-1]) if status.size else 'none'}, "
+                     f"search_fail first read {first} after enable and held {held}, band 15 stepped up "
+                     f"{'seen' if stepped else 'never seen'}, lock {'seen' if locked else 'never'}")]
+
+
 def outside_every_band(folder, runner):
-    # ss tops out near 7.6 GHz, so 31 x 250 MHz lies beyond band 15
+    # ss band 15 stepped up can reach past 31 x 250 MHz, the highest 5-bit request, and the
+    # ring is then scaled under it
     parameters = ring("ss")
-    record = edge.run(parameters, edge.cold_start_scenario(31, 0, ACQUIRE, name="outside_every_band"), folder, runner)
-    flagged = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
+    n_int, frac, scale = beyond_request(parameters)
+    parameters = scaled(parameters, scale)
+    scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name="outside_every_band")
+    record = edge.run(parameters, scenario, folder, runner)
+    flagged = seen_flags(record)
     locked = bool(np.any(record.lock))
     return [("R14 request outside every band (search_fail)", bool(flagged & edge.SEARCH_FAIL) and not locked,
-             f"status seen {status_flags(flagged)}, lock {'seen' if locked else 'never'}")]
+             f"N = {n_int} + {frac}, ring x {scale:.3f}, status seen {status_flags(flagged)}, "
+             f"lock {'seen' if locked else 'never'}")]
 
 
 def uncalibratable_dtc(folder, runner):
@@ -313,16 +428,18 @@ def fifth_count(folder, runner):
     record = edge.run(parameters, edge.cold_start_scenario(26, frac, ACQUIRE, name="fifth_count"), folder, runner)
     status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
     wanted = bands_for(parameters, 26, frac)
-    return [("R7 fifth count at ss N = 26.4", settings & 15 in wanted and bool(status & edge.LOCK),
-             f"band {settings & 15} (want {sorted(wanted)}), status {status_flags(status)}")]
+    choice = settings_choice(settings)
+    return [("R7 fifth count at ss N = 26.4", choice in wanted and bool(status & edge.LOCK),
+             f"band {choice[0]} step {choice[1]:+d} (want {sorted(wanted)}), status {status_flags(status)}")]
 
 
 def off_frequency(folder, runner):
-    # A ring whose top, at the pump's compliance limit, is 7.15 GHz asked for 7.22 GHz
+    # A ring whose top, at the pump's compliance limit and with the step, is 7.15 GHz asked for 7.22 GHz
     parameters = ring("ss")
-    top = edge.Ring(parameters.ring_controls, parameters.ring_frequency).frequency(15, parameters.compliance_low)[0]
-    scale = 7.15e9 / top
-    parameters.ring_frequency = [[f * scale for f in row] for row in parameters.ring_frequency]
+    model = edge.Ring.of(parameters)
+    top = max(model.frequency(15, parameters.compliance_low, step)[0] for step in (0, 1)
+              if (15, step) in model.polynomials)
+    parameters = scaled(parameters, 7.15e9 / top)
     frac = round(0.88 * 65536)
     record = edge.run(parameters, edge.cold_start_scenario(28, frac, 40e-6, name="off_frequency"), folder, runner)
     seen = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
@@ -373,7 +490,9 @@ def trim_wait(folder, runner):
     shift = -math.log(1 - short) / math.log(parameters.pump_step)
     choices = []
     for n_int in range(18, 29):
-        band = min(bands_for(parameters, n_int, 0))
+        band, step = min(bands_for(parameters, n_int, 0))
+        if step:
+            continue
         code = wanted_code(parameters, n_int, band)
         choices.append((abs((code - math.floor(code)) - (0.5 - shift / 2)), n_int, band))
     _, n_int, band = min(choices)
@@ -429,16 +548,16 @@ def new_channel(folder, runner):
     scenario.writes = [(scenario.enable_at + 20e-6, edge.N_INT, 26)]
     record = edge.run(parameters, scenario, folder, runner)
     status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
-    model = edge.Ring(parameters.ring_controls, parameters.ring_frequency)
-    band = settings & 15
-    reach = (model.frequency(band, 0.42)[0], model.frequency(band, 0.25)[0])
+    model = edge.Ring.of(parameters)
+    band, step = settings_choice(settings)
+    reach = (model.frequency(band, 0.42, step)[0], model.frequency(band, 0.25, step)[0])
     target = ratio(26, 19661) * FREF
     error = settled_error(record)
     control = float(np.mean(record.ctrl[-256:]))
     passed = (bool(status & edge.LOCK) and reach[0] <= target <= reach[1] and 0.25 <= control <= 0.42
               and error < edge.SETTLED_ERROR)
     return [("n_int written mid-run relocks", passed,
-             f"band {band} ({reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz over the window, "
+             f"band {band} step {step:+d} ({reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz over the window, "
              f"want {target / 1e9:.3f}), ctrl {control:.3f} V, settled error {error * 1e12:.2f} ps, "
              f"status {status_flags(status)}")]
 
@@ -450,6 +569,12 @@ CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N =
               short_lsb, fifth_count,
               off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
               near_integer_cold, offset_and_mismatch, offset_beyond_reach]
+CASE_LIST += [end_band("ff", 18, 0, 0, -1, "ff N = 18"), end_band("ss", 28, 65535, 15, 1, "ss N = 28 + 65535/65536"),
+              beyond_stepped_range]
+
+# Cases that fail today, each with its reason. A listed case that fails prints as a miss and
+# is not counted in failures; every other failing case is.
+KNOWN_MISSES = {}
 
 
 def reset_test():
@@ -477,15 +602,22 @@ def main():
         except (edge.EdgeError, ValueError, OSError) as error:
             return [(getattr(case, "__qualname__", "case").split(".")[0], False, f"did not run: {error}")]
 
-    failures = cases = 0
+    failures = cases = misses = 0
     with ThreadPoolExecutor(WORKERS) as pool:
         for results in pool.map(attempt, CASE_LIST):
             for name, passed, figure in results:
                 cases += 1
-                failures += not passed
-                print(f"{'pass' if passed else 'FAIL'}  {name}: {figure}", flush=True)
+                if passed:
+                    print(f"pass  {name}: {figure}", flush=True)
+                elif name in KNOWN_MISSES:
+                    misses += 1
+                    print(f"miss  {name}: {figure} (known miss: {KNOWN_MISSES[name]})", flush=True)
+                else:
+                    failures += 1
+                    print(f"FAIL  {name}: {figure}", flush=True)
 
     unknowns = reset_test()
+    print(f"* known misses {misses} of {len(KNOWN_MISSES)} listed")
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     if unknowns is not None:

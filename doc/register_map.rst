@@ -288,14 +288,19 @@ end bands no longer reach the ratio. When the fifth count keeps band 0, we
 count band 0 once more with step_down asserted, and when it keeps band 15 we
 count band 15 with step_up asserted. The step switches the ring's fixed
 current at the vco's header and settles within the same 16 cycles as a band
-change. The nearer of the two counts is kept, and a tie keeps the band without
-the step. For example, if band 0 counts 139 against the 128 wanted and 117
-with the step, band 0 is kept with step_down. The extra count costs 144
-cycles (0.58 us).
-Note that both counts are taken at vmid low, while the band's reach over the
-control window lies mostly below that count (see Pump trim). A step much
-larger than a band's tuning span can therefore keep the side that the trim
-then finds out of reach.
+change. The extra count costs 144 cycles (0.58 us).
+
+Both counts are taken at vmid low, while a band's reach over the control
+window lies mostly below its count. The trim extends it by 1.5 D below and
+0.625 D above, D being the count's change over one vmid step (see Pump trim),
+so we keep the one that lies nearer over the window rather than the nearer
+count. A miss of a count above the target is
+multiplied by 5 and a miss below by 12, the smaller product is kept, and a tie
+keeps the band without the step. For example, if band 15 counts 130 and band
+15 stepped up counts 150 against 136 wanted, the plain misses are 6 and 14,
+but the scaled ones are 72 and 70, so band 15 is kept with step_up. Whenever
+exactly one of the two reaches the target, this rule keeps it, as long as the
+two have about the same D.
 
 Pump trim
 ---------

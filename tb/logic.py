@@ -518,6 +518,29 @@ def trim_wait(folder, runner):
              f"icp {chosen[250]} (settled rule gives {sorted(wanted)}), D {default_d} against {settled_d:.1f} settled")]
 
 
+def forced_from_lock(folder, runner):
+    # A 4-cycle monitor counts 4 in lock at N = 18 and about 8 on band 15 at tt
+    parameters = ring("tt")
+    registers = {edge.MON_LENGTH: 4, edge.MON_LOW: 3, edge.MON_HIGH: 5}
+    scenario = edge.cold_start_scenario(18, 0, 17e-6, name="forced_from_lock", registers=registers)
+    moment = scenario.enable_at + 14e-6
+    scenario.writes = [(moment, edge.FORCE, 15), (moment, edge.CONTROL, scenario.control | edge.BAND_FORCE)]
+    record = edge.run(parameters, scenario, folder, runner)
+    times, status = record.read_values(edge.STATUS)
+    setting_times, settings = record.read_values(edge.SETTINGS)
+    before = status[(times > moment - 1.5e-6) & (times < moment)]
+    after = status[times > moment]
+    forced = setting_times[(settings & 15 == 15) & (setting_times > moment)]
+    flagged = times[(status & edge.MON_FLAG > 0) & (times > moment)]
+    locked_clean = before.size > 0 and bool(np.all(before & edge.LOCK)) and not np.any(before & edge.MON_FLAG)
+    passed = locked_clean and forced.size > 0 and flagged.size > 0 and after.size > 0
+    delay = f"{(forced[0] - moment) * 1e9:.0f} ns" if forced.size else "never"
+    flag = f"{(flagged[0] - moment) * 1e9:.0f} ns" if flagged.size else "never"
+    return [("R44 band 15 forced from lock at tt N = 18 raises mon_flag", passed,
+             f"lock without mon_flag before the write {locked_clean}, band 15 read {delay} and mon_flag "
+             f"{flag} after it")]
+
+
 def reference_loss(folder, runner):
     parameters = ring("tt")
     scenario = edge.cold_start_scenario(23, 19661, 50e-6, name="reference_loss")
@@ -570,7 +593,7 @@ CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N =
               off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
               near_integer_cold, offset_and_mismatch, offset_beyond_reach]
 CASE_LIST += [end_band("ff", 18, 0, 0, -1, "ff N = 18"), end_band("ss", 28, 65535, 15, 1, "ss N = 28 + 65535/65536"),
-              beyond_stepped_range]
+              beyond_stepped_range, forced_from_lock]
 
 # Cases that fail today, each with its reason. A listed case that fails prints as a miss and
 # is not counted in failures; every other failing case is.

@@ -62,10 +62,17 @@ plots:
 tables:
 	python3 tools/tables.py
 
-# Ring cases of the logic bench (tests/cases/ring_C.json), from a ring bench run at each corner
+# Ring cases of the logic bench (tests/cases/ring_C.json and the end-band cases' offset rings), from
+# ring bench runs. A run may miss a row of its own, so the tool reads each fresh folder instead of
+# the exit status, and a run that left no table stops it.
+EDGE_RINGS := tt:0 ss:0 ff:0 ff:+1 ss:-1
+
 edge_rings:
-	for corner in tt ss ff; do signoff sim $(CONFIG) ring --corner $$corner --out build/edge_ring_$$corner || exit 1; done
-	python3 tools/edge_rings.py build/edge_ring_tt build/edge_ring_ss build/edge_ring_ff
+	for run in $(EDGE_RINGS); do \
+	  corner=$${run%:*}; offset=$${run#*:}; folder=build/edge_ring_$${corner}_$${offset#+}; rm -rf $$folder; \
+	  PORTEM_RING_OFFSET=$$offset signoff sim $(CONFIG) ring --corner $$corner --out $$folder; \
+	done
+	python3 tools/edge_rings.py $(foreach run,$(EDGE_RINGS),build/edge_ring_$(subst :,_,$(subst +,,$(run))))
 
 clean:
 	rm -rf build

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Ring cases of the logic bench, from the waveforms of ring bench runs (make edge_rings)."""
+"""Ring cases of the logic bench, from ring bench runs (make edge_rings)."""
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -16,56 +15,56 @@ from model import ring, spice  # noqa: E402
 
 DTC_LSB = 1.55e-12
 
-
-def header_values(path):
-    text = Path(path).read_text()
-    corner = text.splitlines()[0].lstrip("* ").strip()
-    values = {name: float(value) for name, value in re.findall(r"(?m)^\.param (\w+)=([-+0-9.eE]+)\s*$", text)}
-    for name in ("vdd", "res_scale", "cap_scale"):
-        if name not in values:
-            raise SystemExit(f"{path}: no .param {name}")
-    return corner, values
+# The end-band cases take the offset in the direction that hurts there: at ff it raises the
+# ring's fixed current (band 0 too fast for N = 18), at ss it lowers it (band 15 too slow)
+OFFSET_CORNERS = {"ff": 1, "ss": -1}
 
 
-def tuning(folder, vdd):
-    """frequency[band][control] from ring_0.txt .. ring_3.txt, read as the ring bench reads them."""
-    bands = list(ring.BANDS)
-    controls = np.linspace(*ring.WINDOW, ring.POINTS)
-    windows = ring.schedule(bands)
-    cycles = ring.settling(bands)
-    frequency = np.zeros((len(bands), len(controls)))
-    for column, control in enumerate(controls):
-        t, (out, supply) = spice.read_table(Path(folder) / f"ring_{column}.txt", 2)
-        for row, band in enumerate(bands):
-            label = f"band {band} at ctrl {control:.3f} V"
-            frequency[row, column], _ = ring.read_band(t, out, supply, windows[row], cycles[row], vdd, label)
-    return controls, frequency
+def describe(corner, offset):
+    command = f"signoff sim signoff/portem.toml ring --corner {corner}"
+    if not offset:
+        return f"ring tuning at {corner}", command
+    direction = "raises" if offset > 0 else "lowers"
+    return (f"ring tuning at {corner} with 15 mV on every pair that carries ivco, in the direction that "
+            f"{direction} the ring's fixed current", f"PORTEM_RING_OFFSET={offset:+d} {command}")
 
 
 def case(run_folder):
-    """The case of one ring bench output folder (signoff sim ... ring --corner C --out FOLDER)."""
-    benches = sorted(Path(run_folder).glob("spec/ring/*/header.spice"))
-    if len(benches) != 1:
-        raise SystemExit(f"{run_folder}: expected one ring run under spec/ring, found {len(benches)}")
-    corner, values = header_values(benches[0])
-    controls, frequency = tuning(benches[0].parent, values["vdd"])
+    """The case of one ring bench output folder, with the stepped end bands."""
+    try:
+        data = ring.read_folder(run_folder)
+    except spice.SimulationFailed as error:
+        raise SystemExit(f"{run_folder}: {error}") from None
+    corner, offset = data["corner"], data["offset"]
+    if offset and OFFSET_CORNERS.get(corner) != offset:
+        raise SystemExit(f"{run_folder}: offset {offset:+d} at {corner}, while the end-band cases take "
+                         f"{', '.join(f'{c} {o:+d}' for c, o in OFFSET_CORNERS.items())}")
+    title, command = describe(corner, offset)
     return {
-        "about": f"ring tuning at {corner} from tools/edge_rings.py on the ring bench's waveforms "
-                 f"(signoff sim signoff/portem.toml ring --corner {corner}), schematic; DTC ideal",
+        "about": f"{title}, from tools/edge_rings.py on the ring bench's waveforms ({command}), "
+                 f"schematic; band 0 stepped down and band 15 stepped up; DTC ideal",
         "corner": corner,
-        "vdd": values["vdd"],
-        "res_scale": values["res_scale"],
-        "cap_scale": values["cap_scale"],
-        "ring_controls": [round(float(c), 6) for c in controls],
-        "ring_frequency": [[round(float(f), 1) for f in row] for row in frequency],
+        "offset": offset,
+        "vdd": data["vdd"],
+        "res_scale": data["res_scale"],
+        "cap_scale": data["cap_scale"],
         "dtc_lsb": DTC_LSB,
+        "ring_controls": [round(float(c), 6) for c in data["controls"]],
+        "ring_frequency": [[round(float(f), 1) for f in row] for row in data["tuning"]],
+        "ring_step_down": [round(float(f), 1) for f in data["stepped"]["down"]],
+        "ring_step_up": [round(float(f), 1) for f in data["stepped"]["up"]],
     }
+
+
+def name(data):
+    return f"ring_{data['corner']}_offset.json" if data["offset"] else f"ring_{data['corner']}.json"
 
 
 def layout(data):
     """JSON with the generator on the first line and one band a line."""
     lines = [f'{{"about": {json.dumps(data["about"])},']
-    for key in ("corner", "vdd", "res_scale", "cap_scale", "dtc_lsb", "ring_controls"):
+    for key in ("corner", "offset", "vdd", "res_scale", "cap_scale", "dtc_lsb", "ring_controls", "ring_step_down",
+                "ring_step_up"):
         lines.append(f' "{key}": {json.dumps(data[key])},')
     rows = [f"  {json.dumps(row)}" for row in data["ring_frequency"]]
     lines.append(' "ring_frequency": [\n' + ",\n".join(rows) + "]")
@@ -79,10 +78,12 @@ def main():
     arguments = parser.parse_args()
     for folder in arguments.runs:
         data = case(folder)
-        path = Path(arguments.cases) / f"ring_{data['corner']}.json"
+        path = Path(arguments.cases) / name(data)
         path.write_text(layout(data))
-        lows, highs = np.min(data["ring_frequency"], axis=1), np.max(data["ring_frequency"], axis=1)
-        print(f"{path.name}: {lows.min() / 1e9:.3f} to {highs.max() / 1e9:.3f} GHz")
+        frequency = np.array(data["ring_frequency"])
+        print(f"{path.name}: {frequency.min() / 1e9:.3f} to {frequency.max() / 1e9:.3f} GHz, band 0 stepped down "
+              f"from {min(data['ring_step_down']) / 1e9:.3f} GHz, band 15 stepped up to "
+              f"{max(data['ring_step_up']) / 1e9:.3f} GHz")
     return 0
 
 

@@ -279,3 +279,54 @@ def test_lms_cal_fail_on_a_dtc_short_of_a_period(folder):
     # 255 steps of 0.5 ps span 128 ps against a ring period of 171 ps
     _, _, cal_fail = lms(folder, LSB=0.5, CYCLES=30000)
     assert cal_fail
+
+
+# The logic bench's expectations of the search, on a synthetic ring case
+
+def bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "tb" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def synthetic_case(top_scale):
+    from model import edge
+
+    controls = [0.25, 0.30, 0.38, 0.42]
+    frequency = [[ring(band, control) for control in controls] for band in range(16)]
+    return edge.Parameters(ring_controls=controls, ring_frequency=frequency,
+                           ring_step_down=[0.8 * f for f in frequency[0]],
+                           ring_step_up=[top_scale * f for f in frequency[15]])
+
+
+def test_reach_miss_weighs_each_side():
+    logic = bench()
+    assert logic.reach_miss(140, 136) == 20
+    assert logic.reach_miss(130, 136) == 72
+    assert logic.reach_miss(136, 136) == 0
+
+
+def test_bench_expects_the_step_where_only_it_reaches():
+    logic = bench()
+    # 4.5 GHz against band 0 counting 4.4 GHz at vmid low: plain band 0. With the ring 30% faster,
+    # band 0 bottoms out at 4.7 GHz and only the step reaches.
+    assert logic.bands_for(synthetic_case(1.25), 18, 0) == {(0, 0)}
+    fast = synthetic_case(1.25)
+    fast.ring_frequency = [[1.3 * f for f in row] for row in fast.ring_frequency]
+    fast.ring_step_down = [0.8 * f for f in fast.ring_frequency[0]]
+    assert logic.bands_for(fast, 18, 0) == {(0, -1)}
+    # 7.2 GHz at the top: band 15 counts 6.6 GHz and stepped up 8.3 GHz, nearer plain but reached only stepped
+    top = synthetic_case(1.25)
+    top.ring_frequency = [[f * 2.923e9 / 4.4e9 for f in row] for row in top.ring_frequency]
+    top.ring_step_up = [1.25 * f for f in top.ring_frequency[15]]
+    assert logic.bands_for(top, 28, 52429) == {(15, 1)}
+
+
+def test_bench_refuses_a_step_field_of_two():
+    from model import edge
+
+    with pytest.raises(edge.EdgeError):
+        bench().settings_choice(0x2F5)

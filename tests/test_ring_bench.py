@@ -24,6 +24,7 @@ def square(periods, vdd=0.7, ramp=5e-12):
 def bench(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco ctrl b0 b1 b2 b3 stepup stepdown ivco out vdd vss\n.ends vco\n")
+    monkeypatch.setenv("SIGNOFF_MISMATCH_VT", "0.015")
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
@@ -31,9 +32,12 @@ def bench(tmp_path, monkeypatch):
                         "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}.items():
         monkeypatch.setenv(name, value)
 
-    # the header filter's level comes from an operating point of the real vco, which this netlist lacks
-    monkeypatch.setattr("model.bias.header_level", lambda vdd, current: 0.4)
     return netlist
+
+
+def feed(netlist):
+    state = {"xbias.x": 0.35, "xbias.gate": 0.31, "ivco": 0.38, "hold_vco": 0.3795, "timer_vco": 0.68, "en": 0.7}
+    return ring.Condition(netlist=str(netlist), state=state, ivco=50e-6)
 
 
 def test_settling_follows_the_bits_turned_over():
@@ -78,17 +82,29 @@ def test_read_refuses_a_short_window():
 
 
 def test_deck_feeds_the_bits_through_resistors(bench):
-    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS))
+    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS), feed(bench))
     for bit in range(4):
         assert f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}" in text
         assert not re.search(rf"(?m)^V\S* b{bit} ", text)
-    assert text.count(" uic") == ring.POINTS
-    assert "Vhold xvco.hold 0 0.400000" in text
+    assert text.count("tran ") == ring.POINTS
     controls = [float(value) for value in re.findall(r"alter vctrl dc=(\S+)", text)]
     assert min(controls) >= ring.WINDOW[0] and max(controls) <= ring.WINDOW[1]
 
 
 def test_deck_saves_only_what_it_reads(bench):
-    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS))
-    assert "save out vsupply#branch" in text
+    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS), feed(bench))
+    assert "save out vsupply#branch xvco.hold ivco" in text
     assert text.index("save out") < text.index("tran ")
+
+
+def test_deck_feeds_the_ring_from_the_bias_block_with_the_filter_free(bench):
+    text = ring.deck(BANDS, [0.25], feed(bench))
+    assert re.search(r"(?m)^Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias$", text)
+    assert not re.search(r"(?im)^[VI]\S*\s+(xvco\.hold|ivco)\s", text)
+    assert "v(xvco.hold)=0.3795" in text and " uic" not in text
+
+
+def test_extra_ivco_is_drawn_from_ivco(bench):
+    extra = feed(bench)
+    extra.extra_ivco = 1e-6
+    assert re.search(r"(?m)^Iextra ivco 0 1\.000000e-06$", ring.deck([0], [0.25], extra))

@@ -20,10 +20,25 @@ PERIOD = 1 / FREF
 REFERENCE_EDGE = 60e-12
 ICP = 8
 
-# The bias state comes from an operating point, so the ring's own nodes are
-# all that settle at the start: vring and the ring nodes, with the ivco
-# diode and the header's gate already where the bias block holds them.
-SETTLE = 3e-9
+# Every ring run comes in two. A probe starts the ring from rest with the bias
+# block and the header's filter at their settled state, and the main run
+# starts from the probe's last ring node voltages with the filter settled
+# again. When vring falls from vdd to its running level (about 0.49 V at tt)
+# at the start, Nf's gate-drain capacitance pulls hold down by about 0.4% of
+# the fall (0.87 mV at tt, 1.7% of ring current), and the 2.4 us filter keeps
+# that for the whole run. The probe's hold starts higher by the kick that a
+# probe at mid-band measures, and the main run starts with vring already
+# running, its hold set off its settled level by the probe's ripple there.
+# The ring's period settles within 1 ns of a start from rest, and within a
+# few cycles of the main run's start.
+PROBE = 1.2e-9
+PROBE_READ = 0.6e-9
+SETTLE = 0.3e-9
+
+# Against 1 ps, a 2 ps step reads every band 0.02 to 0.05% low at tt (the
+# top band most) and halves the run time, which the budget needs. KLU gives
+# the same figures about 8% faster.
+STEP = 2e-12
 
 # A band is read over its last two cycles. Before them it gets two cycles to
 # settle for every bit that the step turns over (the step from band 7 to 8,
@@ -142,9 +157,9 @@ def ivco_pairs(text):
     sensed = by_name[reference][0][0]
     sense = only([name for name, (nodes, _) in by_name.items() if nodes[1] == sensed], f"amplifier input at {sensed}")
     tail = by_name[sense][0][2]
-    partner = only([name for name, (nodes, model) in by_name.items() if name != sense and nodes[2] == tail
-                    and nodes[1] != tail and model == by_name[sense][1] and nodes[1] not in ("vss", "vdd")],
-                   f"amplifier partner on {tail}")
+    only([name for name, (nodes, model) in by_name.items() if name != sense and nodes[2] == tail
+          and nodes[1] != tail and model == by_name[sense][1] and nodes[1] not in ("vss", "vdd")],
+         f"amplifier partner on {tail}")
 
     # Header: the diode at ivco, whose copies share its gate through the filter
     header, header_resistors, _ = subcircuit(text, "vco")
@@ -156,7 +171,6 @@ def ivco_pairs(text):
 
     # A stronger Nivco or sense input (lower x, more switched-capacitor current) raises the current, a stronger
     # diode lowers it. The partner, Nsink and the copies stay as drawn.
-    del partner
     return {("bias", output): 1, ("bias", sense): 1, ("vco", diode): -1}
 
 
@@ -275,18 +289,91 @@ def operating_values(log):
 
 @dataclass
 class Calibration:
-    """The switched capacitors' mean as a resistance from vdd to x, taken from a clocked run of the nominal block."""
+    """The switched capacitors' mean as a resistance from vdd to x, the held operating point that it gives,
+    and every node of the nominal block at the ring runs' reference phase in its clocked steady state."""
     resistance: float
     gate: float
-    ivco: float
+    nominal: dict
+    clocked: dict
 
 
 _calibrations = {}
 
 
+def clocked_state(vdd, netlist, injected, nodes):
+    """A clocked run of the nominal block from the operating point with injected into x, in windows of
+    CLOCKED_WINDOW reference periods until the gate's mean agrees with the window before. Returns the gate's
+    mean and every node at the end of that window, a whole number of periods after the start."""
+    window = bias.CLOCKED_WINDOW * PERIOD
+    stop = bias.CLOCKED_WINDOWS * window + PERIOD
+    log = spice.run(settle_deck(vdd, netlist, {}, 0.0, [
+        "save xbias.gate " + " ".join(nodes),
+        f"stop when time > {window:.6g}",
+        f"tran 5p {stop:.6g} 0 5p",
+        f"meas tran gate_mean avg v(xbias.gate) from=0 to={window:.6g}",
+        "let previous = gate_mean", "let windows = 1", "let settled = 0",
+        f"while windows < {bias.CLOCKED_WINDOWS}",
+        "  let windows = windows + 1",
+        f"  let opening = (windows - 1) * {window:.6g}",
+        f"  let closing = opening + {window:.6g}",
+        "  delete all", "  stop when time > $&closing", "  resume",
+        "  meas tran gate_mean avg v(xbias.gate) from=$&opening to=$&closing",
+        f"  if abs(gate_mean - previous) < {bias.SETTLED:g}", "    let settled = 1", "    break", "  end",
+        "  let previous = gate_mean",
+        "end",
+        "print windows settled gate_mean",
+
+        # The run stops one step past the window's end, so the last two points are kept for interpolation
+        "let last = length(time) - 1", "let before = last - 1",
+        "print time[last] time[before] > clocked_times.txt",
+        *chunked_print(nodes, "last", "clocked_last.txt"), *chunked_print(nodes, "before", "clocked_before.txt")],
+        ("current", injected)), "ring_bias_clocked", minutes=15)
+    if bias.value(log, "settled") != 1:
+        raise spice.SimulationFailed(f"ring_bias_clocked: the gate's mean still moved by {bias.SETTLED:g} V or more "
+                                     f"after {bias.CLOCKED_WINDOWS * bias.CLOCKED_WINDOW} reference cycles")
+    windows = bias.value(log, "windows")
+    print(f"* bias settled in {windows * bias.CLOCKED_WINDOW:.0f} reference cycles", flush=True)
+    place = spice.folder()
+    times = printed(place / "clocked_times.txt")
+    late, early = times["time[last]"], times["time[before]"]
+    target = windows * window
+    if not early <= target <= late or late == early:
+        raise spice.SimulationFailed(f"ring_bias_clocked: the window's end {target:.6g} s lies outside its last step")
+    share = (target - early) / (late - early)
+    last, before = printed(place / "clocked_last.txt"), printed(place / "clocked_before.txt")
+    state = {}
+    for node in nodes:
+        key = f"v({node})"
+        if f"{key}[last]" not in last or f"{key}[before]" not in before:
+            raise spice.SimulationFailed(f"ring_bias_clocked: {node} missing from the snapshot")
+        state[node] = before[f"{key}[before]"] + share * (last[f"{key}[last]"] - before[f"{key}[before]"])
+    return bias.value(log, "gate_mean"), state
+
+
+def chunked_print(nodes, index, table):
+    """print lines for v(node)[index] of every node, 40 a line."""
+    lines = []
+    for start in range(0, len(nodes), 40):
+        chunk = " ".join(f"v({node})[{index}]" for node in nodes[start:start + 40])
+        lines.append(f"print {chunk} {'>' if start == 0 else '>>'} {table}")
+    return lines
+
+
+def printed(path):
+    """{name: value} from lines "name = value" that ngspice's print wrote to a file."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationFailed(f"{path} was not written")
+    values = {}
+    for name, number in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()):
+        values[name.lower()] = float(number)
+    return values
+
+
 def calibration():
-    """One clocked run of the nominal bias block at this corner, then the resistance that puts its held
-    operating point's gate where the clocked mean was (secant steps on an injected current)."""
+    """The nominal block's clocked steady state at this corner, and the resistance that stands for its
+    switched capacitors in an operating point: the one that puts the held block's gate where the clocked
+    run's mean was (secant steps)."""
     corner = spice.corner()
     key = (corner["name"], spice.environment("SIGNOFF_NETLIST"))
     if key in _calibrations:
@@ -294,48 +381,25 @@ def calibration():
     vdd = corner["vdd"]
     netlist = spice.environment("SIGNOFF_NETLIST")
     nominal = bias.SWITCHED_CAPACITANCE * corner["cap_scale"] * vdd * FREF
-    window = bias.CLOCKED_WINDOW * PERIOD
-    start = PERIOD / 4
-    stop = start + bias.CLOCKED_WINDOWS * window + PERIOD
-    log = spice.run(settle_deck(vdd, netlist, {}, 0.0, [
-        "save xbias.gate",
-        f"stop when time > {start + window:.6g}",
-        f"tran 5p {stop:.6g} 0 5p",
-        f"meas tran gate_mean avg v(xbias.gate) from={start:.6g} to={start + window:.6g}",
-        "let previous = gate_mean", "let windows = 1", "let settled = 0",
-        f"while windows < {bias.CLOCKED_WINDOWS}",
-        "  let windows = windows + 1",
-        f"  let opening = {start:.6g} + (windows - 1) * {window:.6g}",
-        f"  let closing = opening + {window:.6g}",
-        "  delete all", "  stop when time > $&closing", "  resume",
-        "  meas tran gate_mean avg v(xbias.gate) from=$&opening to=$&closing",
-        f"  if abs(gate_mean - previous) < {bias.SETTLED:g}", "    let settled = 1", "    break", "  end",
-        "  let previous = gate_mean",
-        "end",
-        "print windows settled gate_mean"], ("current", nominal)), "ring_bias_clocked", minutes=15)
-    if bias.value(log, "settled") != 1:
-        raise spice.SimulationFailed(f"ring_bias_clocked: the gate's mean still moved by {bias.SETTLED:g} V or more "
-                                     f"after {bias.CLOCKED_WINDOWS * bias.CLOCKED_WINDOW} reference cycles")
-    gate = bias.value(log, "gate_mean")
-    print(f"* bias settled in {bias.value(log, 'windows') * bias.CLOCKED_WINDOW:.0f} reference cycles, "
-          f"gate {gate:.6f} V", flush=True)
-
-    # Secant on the resistance that stands for the switched capacitors
     guesses = [vdd / 2 / nominal, vdd / 2 / nominal * 1.05]
+    first = operating_point(vdd, netlist, {}, 0.0, guesses[0], "ring_bias_match")
+    nodes = [node for node in first if node != "i(vring)" and not node.endswith("_source")]
+    gate, clocked = clocked_state(vdd, netlist, nominal, nodes)
+
     readings = []
     for attempt in range(8):
         resistance = guesses[-1] if attempt >= 2 else guesses[attempt]
-        values = operating_point(vdd, netlist, {}, 0.0, resistance, "ring_bias_match")
+        values = first if attempt == 0 else operating_point(vdd, netlist, {}, 0.0, resistance, "ring_bias_match")
         readings.append((resistance, values["xbias.gate"]))
         if abs(values["xbias.gate"] - gate) < bias.MATCH:
-            found = Calibration(resistance, gate, values["i(vring)"])
+            found = Calibration(resistance, gate, values, clocked)
             _calibrations[key] = found
             return found
         if len(readings) >= 2:
-            (first, low), (second, high) = readings[-2:]
+            (low_resistance, low), (high_resistance, high) = readings[-2:]
             if high == low:
                 break
-            guesses.append(second + (gate - high) * (second - first) / (high - low))
+            guesses.append(high_resistance + (gate - high) * (high_resistance - low_resistance) / (high - low))
     raise spice.SimulationFailed(f"no switched-capacitor resistance puts the gate at {gate:.6f} V (last {readings[-1]})")
 
 
@@ -352,8 +416,8 @@ def operating_point(vdd, netlist, shifts, extra_ivco, resistance, name):
 
 @dataclass
 class Condition:
-    """What a ring run is fed with: threshold offset, seed and extra ivco, the netlist that carries them, and
-    the bias block's settled node voltages."""
+    """What a ring run is fed with: threshold offset, seed and extra ivco, the netlist that carries them, the
+    bias block's node voltages at the run's start and its current into the header."""
     offset: int = 0
     seed: object = None
     extra_ivco: float = 0.0
@@ -362,8 +426,24 @@ class Condition:
     ivco: float = 0.0
 
 
+def start_state(clocked, nominal, moved):
+    """The bias block's nodes at the ring runs' start: the nominal clocked state moved by what the operating
+    point moved, and the header's filter nodes from the operating point itself. The filter's gate must not
+    take the clocked run's value, which the run's own start from rest kicked by about 16 uV at tt."""
+    state = {}
+    for node, value in clocked.items():
+        if node.endswith("_vco"):
+            state[node] = moved[node]
+        elif node in moved and node in nominal:
+            state[node] = value + moved[node] - nominal[node]
+    missing = [node for node in clocked if node not in state]
+    if missing:
+        raise spice.SimulationFailed(f"the bias settle lacks {missing[:3]}")
+    return state
+
+
 def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
-    """The settled bias state for a run, from an operating point with the calibrated resistance."""
+    """The bias block's start for a run with this offset, seed and extra ivco."""
     vdd = spice.corner()["vdd"]
     found = calibration()
     original = Path(spice.environment("SIGNOFF_NETLIST"))
@@ -373,32 +453,39 @@ def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
     if shifts:
         netlist = spice.folder() / f"{name}_cells.spice"
         netlist.write_text(with_shifts(text, shifts))
-    values = operating_point(vdd, netlist, shifts, extra_ivco, found.resistance, f"{name}_bias")
-    return Condition(offset, seed, extra_ivco, str(netlist), values, values["i(vring)"])
+    if shifts or extra_ivco:
+        moved = operating_point(vdd, netlist, shifts, extra_ivco, found.resistance, f"{name}_bias")
+    else:
+        moved = found.nominal
+    return Condition(offset, seed, extra_ivco, str(netlist), start_state(found.clocked, found.nominal, moved),
+                     moved["i(vring)"])
 
 
-def initial_conditions(state, vdd):
-    """.ic lines for the bias block, ivco and the vco's header from the settled state, and one ring node high."""
-    header = {node[:-len("_vco")] for node in state if node.endswith("_vco")}
+BIAS_NODES = ("ivco", "ibias", "vmid", "ref", "nref_pump")
+
+
+def bias_conditions(state, hold_shift=0.0):
+    """{node: volts} for the bias block, ivco and the vco's header filter from the settled state, the filter's
+    gate moved by hold_shift."""
     values = {}
     for node, value in state.items():
-        if node.startswith("xbias.") or node in ("ivco", "ibias", "vmid", "ref", "nref_pump"):
+        if node.startswith("xbias.") or node in BIAS_NODES:
             values[node] = value
-        elif node.endswith("_vco") and node[:-len("_vco")] in header:
+        elif node.endswith("_vco"):
             values[f"xvco.{node[:-len('_vco')]}"] = value
-    values["xvco.n2"] = vdd
-    return spice.initial_conditions(values)
+    values["xvco.hold"] += hold_shift
+    return values
 
 
 # Band sweep
 
 def settling(bands):
-    """Cycles that each band needs in front of its read: none for the first, which follows the start."""
+    """Cycles that each band needs in front of its read: none for the first, which the probe has settled."""
     return [0] + [CYCLES_PER_BIT * bin(previous ^ band).count("1") for previous, band in zip(bands, bands[1:])]
 
 
 def schedule(bands, stretch=1.0):
-    """Start and end of each band's window, the first one after the settling from the start. stretch
+    """Start and end of each band's window, the first one after the main run's short settling. stretch
     lengthens the cycle that the windows are sized for."""
     windows, start = [], SETTLE
     for band, cycles in zip(bands, settling(bands)):
@@ -424,40 +511,43 @@ def step_levels(step, vdd):
     return (vdd if step > 0 else 0), (vdd if step < 0 else 0)
 
 
-def fixture(vdd, feed, step, control, extra_load=None):
-    """Everything but the band bits: supplies, reference, bias block, vco, loads and start."""
-    netlist = Path(feed.netlist).read_text()
-    loads = load(netlist) if extra_load is None else extra_load
-    up, down = step_levels(step, vdd)
-    bits = " ".join(f"b{bit}" for bit in range(4))
-    return [f"* ring fed by the bias block at {spice.corner()['name']}",
-            f'.include "{spice.environment("SIGNOFF_HEADER")}"', f'.include "{feed.netlist}"',
+@dataclass
+class Job:
+    """One control voltage of a sweep: a probe, then a main run through the bands."""
+    feed: Condition
+    bands: list
+    control: float
+    step: int = 0
+    name: str = "ring"
+    extra_load: str = None
+
+    @property
+    def stretch(self):
+        return cycle_stretch(self.step, self.feed.offset, self.feed.seed)
+
+    @property
+    def windows(self):
+        return schedule(self.bands, self.stretch)
+
+
+def circuit(job, vdd, bands, windows):
+    """The ring fed by the bias block, without its start and its analysis."""
+    netlist = Path(job.feed.netlist).read_text()
+    loads = load(netlist) if job.extra_load is None else job.extra_load
+    up, down = step_levels(job.step, vdd)
+    text = [f"* ring fed by the bias block at {spice.corner()['name']}",
+            f'.include "{spice.environment("SIGNOFF_HEADER")}"', f'.include "{job.feed.netlist}"',
             f"Vsupply vddring 0 {vdd}", f"Vbias vdd 0 {vdd}", f"Vload vddload 0 {vdd}", "Vss vss 0 0",
             reference(vdd), *inputs(vdd),
             "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias", *pump_replica(),
-            *extra_source(feed.extra_ivco),
+            *extra_source(job.feed.extra_ivco),
             "Civco ivco vss {cwire}", "Cibias ibias vss {cwire}", "Cvmid vmid vss {cwire}",
-            f"Vctrl ctrlsource 0 {control}", "Rctrl ctrlsource ctrl 300", "Cctrl ctrl 0 20f",
-            f"Vstepup stepupsource 0 {up}", "Rstepup stepupsource stepup {1000*res_scale}", "Cstepup stepup vss {cwire}",
+            f"Vctrl ctrlsource 0 {job.control}", "Rctrl ctrlsource ctrl 300", "Cctrl ctrl 0 20f",
+            f"Vstepup stepupsource 0 {up}", "Rstepup stepupsource stepup {1000*res_scale}",
+            "Cstepup stepup vss {cwire}",
             f"Vstepdown stepdownsource 0 {down}", "Rstepdown stepdownsource stepdown {1000*res_scale}",
             "Cstepdown stepdown vss {cwire}",
-            f"Xvco ctrl {bits} stepup stepdown ivco out vddring vss vco", loads,
-
-            # The header's gate and ivco start where the bias block holds them, from an operating point with
-            # these nodes held (uic would leave the devices' internal nodes at 0 V). Newton finds no
-            # operating point for the ring alone at ff, so one ring node is held high too.
-            initial_conditions(feed.state, vdd)]
-
-
-PROBES = "v(out) supply v(xvco.hold) v(ivco)"
-
-
-def deck(bands, controls, feed, step=0, extra_load=None, name="ring"):
-    """One transient for each control voltage, stepping through the bands, with out, the ring's supply
-    current, the header's gate and ivco."""
-    vdd = spice.corner()["vdd"]
-    windows = schedule(bands, cycle_stretch(step, feed.offset, feed.seed))
-    text = fixture(vdd, feed, step, controls[0], extra_load)
+            f"Xvco ctrl {' '.join(f'b{bit}' for bit in range(4))} stepup stepdown ivco out vddring vss vco", loads]
 
     # Band bits through 1 kOhm. They stand still within a band, and kit
     # inverters in place of the resistors add 15% to the run time.
@@ -465,15 +555,99 @@ def deck(bands, controls, feed, step=0, extra_load=None, name="ring"):
         text += [bit_source(bit, bands, windows, vdd),
                  f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}",
                  f"Cb{bit} b{bit} vss {{cwire}}"]
-    text += [spice.BIAS_NEWTON, ".control", "save out vsupply#branch xvco.hold ivco"]
-    for index, control in enumerate(controls):
-        text += [f"alter vctrl dc={control}",
-                 f"tran 1p {windows[-1][1]:.6e} 0 1p",
-                 "let supply = -vsupply#branch",
-                 f"wrdata {name}_{index}.txt {PROBES}",
-                 "destroy all"]
-    text += ["quit", ".endc", ".end"]
+    return text + [spice.BIAS_NEWTON + " klu"]
+
+
+_ring_nodes = {}
+
+
+def ring_nodes(job, vdd):
+    """The ring's side of the run's nodes (vco but its header filter, loads, inputs), which the probe hands to
+    the main run."""
+    key = (spice.corner()["name"], job.extra_load)
+    if key not in _ring_nodes:
+        text = "\n".join(circuit(job, vdd, job.bands[:1], schedule(job.bands[:1])))
+        listed = spice.node_names(text, "ring_nodes")
+        header = {f"xvco.{node[:-len('_vco')]}" for node in job.feed.state if node.endswith("_vco")}
+        _ring_nodes[key] = [node for node in listed if not node.startswith("xbias.") and node not in BIAS_NODES
+                            and node not in header and not node.endswith("source")]
+    return _ring_nodes[key]
+
+
+def probe_deck(job, vdd, hold_shift, nodes):
+    """The ring from rest in its first band, with the filter's gate raised by the kick it will get."""
+    starts = bias_conditions(job.feed.state, hold_shift)
+    starts["xvco.n2"] = vdd
+    text = circuit(job, vdd, job.bands[:1], schedule(job.bands[:1]))
+    text += [
+
+        # Newton finds no operating point for the ring alone at ff, so one ring node is held high. The
+        # start goes through an operating point with these nodes held, since uic would leave the devices'
+        # internal nodes at 0 V.
+        spice.initial_conditions(starts),
+        ".control", f"save out xvco.vring xvco.hold {' '.join(nodes)}",
+        f"tran {STEP:g} {PROBE:.6e} 0 {STEP:g}",
+        f"wrdata {job.name}_probe_waves.txt v(out) v(xvco.vring) v(xvco.hold)",
+        *spice.snapshot_lines(nodes, f"{job.name}_probe.txt"), "quit", ".endc", ".end"]
     return "\n".join(text) + "\n"
+
+
+def main_deck(job, vdd, ring_state, hold_shift):
+    """The bands in turn from the probe's ring state, with out, the ring's supply current, the header's
+    gate and ivco. hold starts off its settled level by the ripple that it had at the probe's end."""
+    windows = job.windows
+    text = circuit(job, vdd, job.bands, windows)
+    text += [spice.initial_conditions({**bias_conditions(job.feed.state, hold_shift), **ring_state}),
+             ".control", "save out vsupply#branch xvco.hold ivco",
+             f"tran {STEP:g} {windows[-1][1]:.6e} 0 {STEP:g}",
+             "let supply = -vsupply#branch",
+             f"wrdata {job.name}.txt {PROBES}", "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+PROBES = "v(out) supply v(xvco.hold) v(ivco)"
+
+
+def run_batches(decks, width=2):
+    """Run {name: deck} side by side, width at a time, and return {name: log}."""
+    names, logs = list(decks), {}
+    for start in range(0, len(names), width):
+        logs.update(spice.run_together({name: decks[name] for name in names[start:start + width]}))
+    return logs
+
+
+@dataclass
+class Probe:
+    """A probe's ring nodes at its end, and vring's and hold's means over its last whole cycles and hold's
+    last value."""
+    state: dict
+    vring: float
+    hold: float
+    hold_last: float
+
+
+def probe_levels(t, out, vring, hold, vdd, label):
+    """Means of vring and hold over the last READ + 1 whole cycles of out, and hold's last value."""
+    edges = measure.edges(t, out, vdd / 2)
+    if edges.size < READ + 2:
+        raise spice.SimulationFailed(f"{label}: the ring gave {edges.size} rising edges in its probe")
+    first, last = edges[-READ - 2], edges[-1]
+    return mean(t, vring, first, last), mean(t, hold, first, last), float(hold[-1])
+
+
+def probe_all(jobs, vdd, hold_shift, width=2):
+    """Each job's probe; returns {name: Probe}."""
+    if not jobs:
+        return {}
+    nodes = ring_nodes(jobs[0], vdd)
+    run_batches({f"{job.name}_probe": probe_deck(job, vdd, hold_shift, nodes) for job in jobs}, width)
+    found = {}
+    for job in jobs:
+        state = spice.read_snapshot(spice.folder() / f"{job.name}_probe.txt", nodes)
+        t, waves = spice.read_table(spice.folder() / f"{job.name}_probe_waves.txt", 3)
+        found[job.name] = Probe({node: state[node] for node in nodes},
+                                *probe_levels(t, *waves, vdd, f"{job.name} probe"))
+    return found
 
 
 def read_band(t, out, supply, window, cycles, vdd, label):
@@ -493,58 +667,105 @@ def read_band(t, out, supply, window, cycles, vdd, label):
     return frequency, current
 
 
-def drift(t, wave, start, stop):
-    """Change of a node's mean over one reference period, from the first period after start to the last before stop."""
-    if stop - start < 2 * PERIOD:
-        raise measure.MeasureError(f"a drift needs two reference periods, the run reads {(stop - start) * 1e9:.2f} ns")
-    early = measure.mean_power(t, wave, 1.0, start, start + PERIOD)
-    late = measure.mean_power(t, wave, 1.0, stop - PERIOD, stop)
-    return late - early
+def mean(t, wave, start, stop):
+    return measure.mean_power(t, wave, 1.0, start, stop)
+
+
+@dataclass
+class Reading:
+    """A main run's bands: frequency and supply current, and how far the filter's gate and ivco moved."""
+    frequency: np.ndarray
+    current: np.ndarray
+    hold_error: float
+    hold_drift: float = None
+    ivco_drift: float = None
+
+
+def read_job(folder, job, vdd):
+    """A main run's table: each band's frequency and current, hold's largest departure from its settled level
+    over the reads, and, in a run of two reference periods or more, the change of hold's and ivco's means
+    from the first reference period after the settling to the last."""
+    windows = job.windows
+    cycles = settling(job.bands)
+    t, (out, supply, hold, ivco) = spice.read_table(Path(folder) / f"{job.name}.txt", 4)
+    frequency, current = np.zeros(len(job.bands)), np.zeros(len(job.bands))
+    for row, band in enumerate(job.bands):
+        label = f"band {band} at ctrl {job.control:.3f} V, step {job.step:+d}"
+        frequency[row], current[row] = read_band(t, out, supply, windows[row], cycles[row], vdd, label)
+    settled = job.feed.state["hold_vco"]
+    errors = [mean(t, hold, start, end) - settled for start, end in windows]
+    reading = Reading(frequency, current, max(errors, key=abs))
+    start, stop = SETTLE, windows[-1][1]
+    if stop - start >= 2 * PERIOD:
+        reading.hold_drift = mean(t, hold, stop - PERIOD, stop) - mean(t, hold, start, start + PERIOD)
+        reading.ivco_drift = mean(t, ivco, stop - PERIOD, stop) - mean(t, ivco, start, start + PERIOD)
+    return reading
+
+
+def execute(jobs, width=2):
+    """Probe and main run of every job, width runs side by side; returns {name: Reading}."""
+    vdd = spice.corner()["vdd"]
+    share, running = coupling()
+    probes = probe_all(jobs, vdd, share * (vdd - running), width)
+    decks = {}
+    for job in jobs:
+        probe = probes[job.name]
+        decks[job.name] = main_deck(job, vdd, probe.state, probe.hold_last - probe.hold)
+    run_batches(decks, width)
+    return {job.name: read_job(spice.folder(), job, vdd) for job in jobs}
+
+
+_couplings = {}
+
+
+def coupling():
+    """The share of a step of vring that reaches hold, and vring's running level, from a probe of band 8 at
+    mid-window with the nominal feed."""
+    key = spice.corner()["name"]
+    if key not in _couplings:
+        vdd = spice.corner()["vdd"]
+        job = Job(condition(name="coupling"), [8], float(np.mean(WINDOW)), name="coupling")
+        probe = probe_all([job], vdd, 0.0)[job.name]
+        vring = probe.vring
+        share = (job.feed.state["hold_vco"] - probe.hold) / (vdd - vring)
+        if not 0 < share < 0.05:
+            raise spice.SimulationFailed(f"coupling probe: hold moved by {share * 100:.3f}% of vring's fall")
+        _couplings[key] = (share, vring)
+        print(f"* hold takes {share * 100:.3f}% of a step of vring, which runs at {vring:.4f} V", flush=True)
+    return _couplings[key]
 
 
 @dataclass
 class Sweep:
     frequency: np.ndarray
     current: np.ndarray
+    hold_error: float
     hold_drift: float
     ivco_drift: float
     ivco: float
 
 
-def read_sweep(folder, name, bands, controls, vdd, stretch=1.0):
-    """frequency and current [band][control] and the largest drifts of hold and ivco, from a sweep's tables."""
-    windows = schedule(bands, stretch)
-    cycles = settling(bands)
-    frequency = np.zeros((len(bands), len(controls)))
-    current = np.zeros_like(frequency)
-    drifts = []
-    for column, control in enumerate(controls):
-        t, (out, supply, hold, ivco) = spice.read_table(Path(folder) / f"{name}_{column}.txt", 4)
-        for row, band in enumerate(bands):
-            label = f"band {band} at ctrl {control:.3f} V"
-            frequency[row, column], current[row, column] = read_band(t, out, supply, windows[row], cycles[row], vdd,
-                                                                     label)
-        if windows[-1][1] - SETTLE >= 2 * PERIOD:
-            drifts.append((drift(t, hold, SETTLE, windows[-1][1]), drift(t, ivco, SETTLE, windows[-1][1])))
-    hold_drift = max((abs(pair[0]) for pair in drifts), default=0.0)
-    ivco_drift = max((abs(pair[1]) for pair in drifts), default=0.0)
-    return frequency, current, hold_drift, ivco_drift
+def gather(readings, feed):
+    """[band][control] arrays from the readings of one sweep's jobs, in order of control."""
+    frequency = np.array([reading.frequency for reading in readings]).T
+    current = np.array([reading.current for reading in readings]).T
+    drifts = [reading for reading in readings if reading.hold_drift is not None]
+    return Sweep(frequency, current, max((reading.hold_error for reading in readings), key=abs),
+                 max((reading.hold_drift for reading in drifts), key=abs, default=None),
+                 max((reading.ivco_drift for reading in drifts), key=abs, default=None), feed.ivco)
 
 
-def prepare(bands, controls, step=0, offset=0, seed=None, extra_ivco=0.0, extra_load=None, name="ring"):
-    """The settled bias state and the deck of a sweep, as (feed, deck text)."""
-    feed = condition(offset, seed, extra_ivco, name)
-    return feed, deck(list(bands), list(controls), feed, step, extra_load, name)
+def jobs_for(feed, bands, controls, step=0, extra_load=None, name="ring"):
+    return [Job(feed, list(bands), float(control), step, f"{name}_{index}", extra_load)
+            for index, control in enumerate(controls)]
 
 
 def run_sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), step=0, offset=0, seed=None, extra_ivco=0.0,
-              extra_load=None, name="ring"):
-    bands, controls = list(bands), list(controls)
-    feed, text = prepare(bands, controls, step, offset, seed, extra_ivco, extra_load, name)
-    spice.run(text, name)
-    frequency, current, hold_drift, ivco_drift = read_sweep(spice.folder(), name, bands, controls,
-                                                            spice.corner()["vdd"], cycle_stretch(step, offset, seed))
-    return Sweep(frequency, current, hold_drift, ivco_drift, feed.ivco)
+              extra_load=None, name="ring", width=2):
+    feed = condition(offset, seed, extra_ivco, name)
+    jobs = jobs_for(feed, bands, controls, step, extra_load, name)
+    readings = execute(jobs, width)
+    return gather([readings[job.name] for job in jobs], feed)
 
 
 def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), step=0, offset=0, seed=None, extra_ivco=0.0,

@@ -35,9 +35,9 @@ def bench(tmp_path, monkeypatch):
     return netlist
 
 
-def feed(netlist):
+def feed(netlist, extra_ivco=0.0):
     state = {"xbias.x": 0.35, "xbias.gate": 0.31, "ivco": 0.38, "hold_vco": 0.3795, "timer_vco": 0.68, "en": 0.7}
-    return ring.Condition(netlist=str(netlist), state=state, ivco=50e-6)
+    return ring.Condition(extra_ivco=extra_ivco, netlist=str(netlist), state=state, ivco=50e-6)
 
 
 def test_settling_follows_the_bits_turned_over():
@@ -81,30 +81,47 @@ def test_read_refuses_a_short_window():
         ring.read_band(t, out, supply, (t[0], t[-1]), 8, 0.7, "band 8 at ctrl 0.420 V")
 
 
-def test_deck_feeds_the_bits_through_resistors(bench):
-    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS), feed(bench))
+def job(netlist, bands=BANDS, control=0.25, step=0, extra_ivco=0.0):
+    return ring.Job(feed(netlist, extra_ivco), list(bands), control, step, "ring_0")
+
+
+def ring_state():
+    return {"xvco.vring": 0.49, "xvco.n1": 0.1, "out": 0.7}
+
+
+def test_main_deck_feeds_the_bits_through_resistors(bench):
+    text = ring.main_deck(job(bench), 0.7, ring_state(), 0.0)
     for bit in range(4):
         assert f"Rb{bit} b{bit}source b{bit} {{1000*res_scale}}" in text
         assert not re.search(rf"(?m)^V\S* b{bit} ", text)
-    assert text.count("tran ") == ring.POINTS
-    controls = [float(value) for value in re.findall(r"alter vctrl dc=(\S+)", text)]
-    assert min(controls) >= ring.WINDOW[0] and max(controls) <= ring.WINDOW[1]
-
-
-def test_deck_saves_only_what_it_reads(bench):
-    text = ring.deck(BANDS, np.linspace(*ring.WINDOW, ring.POINTS), feed(bench))
+    assert text.count("tran ") == 1
     assert "save out vsupply#branch xvco.hold ivco" in text
     assert text.index("save out") < text.index("tran ")
 
 
-def test_deck_feeds_the_ring_from_the_bias_block_with_the_filter_free(bench):
-    text = ring.deck(BANDS, [0.25], feed(bench))
+def test_main_deck_feeds_the_ring_from_the_bias_block_with_the_filter_free(bench):
+    text = ring.main_deck(job(bench), 0.7, ring_state(), 2e-6)
     assert re.search(r"(?m)^Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias$", text)
-    assert not re.search(r"(?im)^[VI]\S*\s+(xvco\.hold|ivco)\s", text)
-    assert "v(xvco.hold)=0.3795" in text and " uic" not in text
+    assert not re.search(r"(?im)^[VIBER]\S*\s+(\S+\s+)?(xvco\.hold|ivco)\s", text.replace("Civco", "*"))
+    assert "v(xvco.hold)=0.379502" in text and "v(xvco.vring)=0.49" in text and " uic" not in text
+
+
+def test_probe_deck_starts_hold_above_its_level_by_the_kick(bench):
+    text = ring.probe_deck(job(bench), 0.7, 870e-6, ["xvco.vring", "out"])
+    assert "v(xvco.hold)=0.38037" in text and "v(xvco.n2)=0.7" in text
+    assert "wrdata ring_0_probe_waves.txt v(out) v(xvco.vring) v(xvco.hold)" in text
 
 
 def test_extra_ivco_is_drawn_from_ivco(bench):
-    extra = feed(bench)
-    extra.extra_ivco = 1e-6
-    assert re.search(r"(?m)^Iextra ivco 0 1\.000000e-06$", ring.deck([0], [0.25], extra))
+    text = ring.main_deck(job(bench, extra_ivco=1e-6), 0.7, ring_state(), 0.0)
+    assert re.search(r"(?m)^Iextra ivco 0 1\.000000e-06$", text)
+    assert "Iextra" not in ring.main_deck(job(bench), 0.7, ring_state(), 0.0)
+
+
+def test_step_drives_one_leg_at_a_time(bench):
+    up = ring.main_deck(job(bench, step=1), 0.7, ring_state(), 0.0)
+    assert "Vstepup stepupsource 0 0.7" in up and "Vstepdown stepdownsource 0 0\n" in up
+    down = ring.main_deck(job(bench, step=-1), 0.7, ring_state(), 0.0)
+    assert "Vstepup stepupsource 0 0\n" in down and "Vstepdown stepdownsource 0 0.7" in down
+    with pytest.raises(ValueError):
+        ring.step_levels(2, 0.7)

@@ -212,24 +212,23 @@ def p_changes(t, waves, rises, vdd):
     return np.array(latest)
 
 
-def ring_top():
+def ring_ends():
+    """The ring's top and bottom frequency fed by the bias block, each with the step and the offset that
+    move it outwards: band 15 stepped up at ctrl 0.25 V with the offset that raises the ring's current, and
+    band 0 stepped down at ctrl 0.42 V with the offset that lowers it."""
     from model import ring
-    return float(np.asarray(ring.tuning([15], [0.25]))[0][0])
-
-
-def ring_bottom():
-    """Band 0 with ctrl at the top of the control window."""
-    from model import ring
-    return float(np.asarray(ring.tuning([0], [0.42]))[0][0])
+    top = ring.Job(ring.condition(offset=1, name="top_feed"), [15], ring.WINDOW[0], 1, "ring_top")
+    bottom = ring.Job(ring.condition(offset=-1, name="bottom_feed"), [0], ring.WINDOW[1], -1, "ring_bottom")
+    readings = ring.execute([top, bottom])
+    return float(readings["ring_top"].frequency[0]), float(readings["ring_bottom"].frequency[0])
 
 
 def main():
     vdd = spice.corner()["vdd"]
 
-    ring_fmax = ring_top()
+    ring_fmax, ring_fmin = ring_ends()
     rated = 1.1 * ring_fmax
     print(f"ring_fmax_ghz = {ring_fmax / 1e9:.4f}", flush=True)
-    ring_fmin = ring_bottom()
     print(f"ring_fmin_ghz = {ring_fmin / 1e9:.4f}", flush=True)
 
     # Timing at the ring's top frequency

@@ -1,5 +1,6 @@
 """Ring oscillator tuning and supply current on transistors, fed by the bias block, at the corner that signoff sets."""
 
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,14 +32,14 @@ ICP = 8
 # running, its hold set off its settled level by the probe's ripple there.
 # The ring's period settles within 1 ns of a start from rest, and within a
 # few cycles of the main run's start.
-PROBE = 1.2e-9
-PROBE_READ = 0.6e-9
+PROBE = 1e-9
 SETTLE = 0.3e-9
 
 # Against 1 ps, a 2 ps step reads every band 0.02 to 0.05% low at tt (the
 # top band most) and halves the run time, which the budget needs. KLU gives
 # the same figures about 8% faster.
 STEP = 2e-12
+CLOCKED_STEP = 5e-12
 
 # A band is read over its last two cycles. Before them it gets two cycles to
 # settle for every bit that the step turns over (the step from band 7 to 8,
@@ -51,22 +52,30 @@ READ = 2
 SPARE = 1
 CYCLES_PER_BIT = 2
 
-# Cycle length that the holds are sized for: bands 0 and 15 with ctrl at the
-# top of the window at ss (266 and 144 ps), with 5% to spare. The length
-# falls almost linearly with the code in between. The step down stretches
-# the cycle by about a quarter, which the end cases' longer reads allow for.
+# Cycle length of bands 0 and 15 with ctrl at the top of the window at ss
+# (266 and 144 ps), with 5% to spare. The length falls almost linearly with
+# the code in between. The main run's windows take this shape, scaled to the
+# cycle that the probe measured on the first band with MARGIN to spare (the
+# shape held within 3% at tt and ss).
 PERIOD_BOTTOM = 280e-12
 PERIOD_TOP = 150e-12
+MARGIN = 1.1
 
-# The step down and a threshold offset or seed can slow the ring well past
-# the cycle above (15 mV on the header's diode alone took band 0 at ff down
-# by 22% in the first design), so their windows are sized for longer cycles.
+# The probe, which measures that cycle, is sized for a step down and an
+# offset or seed that slow the ring well past it (the offset that lowers the
+# ring's current took band 0 stepped down at tt from 3.56 to 2.38 GHz in the
+# first design).
 STRETCH_STEP_DOWN = 1.35
 STRETCH_MISMATCH = 1.6
 
 
 def cycle_stretch(step, offset, seed):
     return (STRETCH_STEP_DOWN if step < 0 else 1.0) * (STRETCH_MISMATCH if offset or seed is not None else 1.0)
+
+
+def estimate(band):
+    """The cycle that the windows are shaped on, band 0 the longest."""
+    return PERIOD_BOTTOM + (PERIOD_TOP - PERIOD_BOTTOM) * band / 15
 
 # Next stages on their own supply, so the ring's current is read alone. The
 # bench's cell list brings outbuf and div23_tspc in the netlist. A bench that
@@ -309,7 +318,7 @@ def clocked_state(vdd, netlist, injected, nodes):
     log = spice.run(settle_deck(vdd, netlist, {}, 0.0, [
         "save xbias.gate " + " ".join(nodes),
         f"stop when time > {window:.6g}",
-        f"tran 5p {stop:.6g} 0 5p",
+        f"tran {CLOCKED_STEP:g} {stop:.6g} 0 {CLOCKED_STEP:g}",
         f"meas tran gate_mean avg v(xbias.gate) from=0 to={window:.6g}",
         "let previous = gate_mean", "let windows = 1", "let settled = 0",
         f"while windows < {bias.CLOCKED_WINDOWS}",
@@ -400,7 +409,8 @@ def calibration():
             if high == low:
                 break
             guesses.append(high_resistance + (gate - high) * (high_resistance - low_resistance) / (high - low))
-    raise spice.SimulationFailed(f"no switched-capacitor resistance puts the gate at {gate:.6f} V (last {readings[-1]})")
+    raise spice.SimulationFailed(f"no switched-capacitor resistance puts the gate at {gate:.6f} V "
+                                 f"(last {readings[-1]})")
 
 
 def operating_point(vdd, netlist, shifts, extra_ivco, resistance, name):
@@ -489,7 +499,7 @@ def schedule(bands, stretch=1.0):
     lengthens the cycle that the windows are sized for."""
     windows, start = [], SETTLE
     for band, cycles in zip(bands, settling(bands)):
-        period = stretch * (PERIOD_BOTTOM + (PERIOD_TOP - PERIOD_BOTTOM) * band / 15)
+        period = stretch * estimate(band)
         windows.append((start, start + (cycles + READ + SPARE) * period))
         start = windows[-1][1]
     return windows
@@ -520,14 +530,20 @@ class Job:
     step: int = 0
     name: str = "ring"
     extra_load: str = None
-
-    @property
-    def stretch(self):
-        return cycle_stretch(self.step, self.feed.offset, self.feed.seed)
+    period: float = None
 
     @property
     def windows(self):
-        return schedule(self.bands, self.stretch)
+        """The main run's windows, once the probe has measured the first band's cycle."""
+        if self.period is None:
+            raise spice.SimulationFailed(f"{self.name}: the main run's windows need the probe's cycle")
+        return schedule(self.bands, MARGIN * self.period / estimate(self.bands[0]))
+
+    @property
+    def probe_length(self):
+        """The probe settles for PROBE, then runs the cycles that its levels are read over, and one more."""
+        stretch = cycle_stretch(self.step, self.feed.offset, self.feed.seed)
+        return PROBE + (READ + 2) * stretch * estimate(self.bands[0])
 
 
 def circuit(job, vdd, bands, windows):
@@ -586,7 +602,7 @@ def probe_deck(job, vdd, hold_shift, nodes):
         # internal nodes at 0 V.
         spice.initial_conditions(starts),
         ".control", f"save out xvco.vring xvco.hold {' '.join(nodes)}",
-        f"tran {STEP:g} {PROBE:.6e} 0 {STEP:g}",
+        f"tran {STEP:g} {job.probe_length:.6e} 0 {STEP:g}",
         f"wrdata {job.name}_probe_waves.txt v(out) v(xvco.vring) v(xvco.hold)",
         *spice.snapshot_lines(nodes, f"{job.name}_probe.txt"), "quit", ".endc", ".end"]
     return "\n".join(text) + "\n"
@@ -618,21 +634,25 @@ def run_batches(decks, width=2):
 
 @dataclass
 class Probe:
-    """A probe's ring nodes at its end, and vring's and hold's means over its last whole cycles and hold's
-    last value."""
+    """A probe's ring nodes at its end, vring's and hold's means and the cycle over its last two cycles after
+    its settling, and hold's last value."""
     state: dict
     vring: float
     hold: float
+    period: float
     hold_last: float
 
 
 def probe_levels(t, out, vring, hold, vdd, label):
-    """Means of vring and hold over the last READ + 1 whole cycles of out, and hold's last value."""
+    """Means of vring and hold and the cycle over the last READ cycles of out after PROBE, and hold's last
+    value."""
     edges = measure.edges(t, out, vdd / 2)
-    if edges.size < READ + 2:
-        raise spice.SimulationFailed(f"{label}: the ring gave {edges.size} rising edges in its probe")
-    first, last = edges[-READ - 2], edges[-1]
-    return mean(t, vring, first, last), mean(t, hold, first, last), float(hold[-1])
+    edges = edges[edges > PROBE]
+    if edges.size < READ + 1:
+        raise spice.SimulationFailed(f"{label}: the ring gave {edges.size} rising edges after its probe's "
+                                     f"{PROBE * 1e9:.1f} ns of settling, {READ + 1} were needed")
+    first, last = edges[-READ - 1], edges[-1]
+    return mean(t, vring, first, last), mean(t, hold, first, last), (last - first) / READ, float(hold[-1])
 
 
 def probe_all(jobs, vdd, hold_shift, width=2):
@@ -650,21 +670,24 @@ def probe_all(jobs, vdd, hold_shift, width=2):
     return found
 
 
-def read_band(t, out, supply, window, cycles, vdd, label):
-    """Frequency and mean supply current over the last two cycles in the window."""
+def read_span(t, out, window, cycles, vdd, label):
+    """The first and last rising edge of the last two cycles in the window.
+
+    Two cycles, because the divider's first cell loads out differently on
+    alternate cycles and their lengths differ by about 0.3%."""
     start, end = window
     edges = measure.edges(t, out, vdd / 2)
     edges = edges[(edges > start) & (edges < end)]
-
-    # Two cycles, because the divider's first cell loads out differently on
-    # alternate cycles and their lengths differ by about 0.3%.
     if edges.size < cycles + READ + 1:
         raise spice.SimulationFailed(f"{label}: {max(edges.size - 1, 0)} cycles in its "
                                      f"{(end - start) * 1e9:.2f} ns window, too few to settle and read")
-    first, last = edges[-READ - 1], edges[-1]
-    frequency = READ / (last - first)
-    current = measure.mean_power(t, supply, vdd, first, last) / vdd
-    return frequency, current
+    return edges[-READ - 1], edges[-1]
+
+
+def read_band(t, out, supply, window, cycles, vdd, label):
+    """Frequency and mean supply current over the last two cycles in the window."""
+    first, last = read_span(t, out, window, cycles, vdd, label)
+    return READ / (last - first), measure.mean_power(t, supply, vdd, first, last) / vdd
 
 
 def mean(t, wave, start, stop):
@@ -689,11 +712,13 @@ def read_job(folder, job, vdd):
     cycles = settling(job.bands)
     t, (out, supply, hold, ivco) = spice.read_table(Path(folder) / f"{job.name}.txt", 4)
     frequency, current = np.zeros(len(job.bands)), np.zeros(len(job.bands))
+    errors = []
     for row, band in enumerate(job.bands):
         label = f"band {band} at ctrl {job.control:.3f} V, step {job.step:+d}"
-        frequency[row], current[row] = read_band(t, out, supply, windows[row], cycles[row], vdd, label)
-    settled = job.feed.state["hold_vco"]
-    errors = [mean(t, hold, start, end) - settled for start, end in windows]
+        first, last = read_span(t, out, windows[row], cycles[row], vdd, label)
+        frequency[row] = READ / (last - first)
+        current[row] = measure.mean_power(t, supply, vdd, first, last) / vdd
+        errors.append(mean(t, hold, first, last) - job.feed.state["hold_vco"])
     reading = Reading(frequency, current, max(errors, key=abs))
     start, stop = SETTLE, windows[-1][1]
     if stop - start >= 2 * PERIOD:
@@ -710,6 +735,7 @@ def execute(jobs, width=2):
     decks = {}
     for job in jobs:
         probe = probes[job.name]
+        job.period = probe.period
         decks[job.name] = main_deck(job, vdd, probe.state, probe.hold_last - probe.hold)
     run_batches(decks, width)
     return {job.name: read_job(spice.folder(), job, vdd) for job in jobs}
@@ -781,3 +807,38 @@ def sweep(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), step=0, offset=0, 
 
 def tuning(bands=BANDS, controls=np.linspace(*WINDOW, POINTS), **options):
     return sweep(bands, controls, **options)[0]
+
+
+# Ring bench folders
+
+TABLE = "ring_tuning.json"
+
+
+def read_folder(folder):
+    """The ring bench's tuning from its folder, or from a run folder that holds one ring bench run:
+    {"corner", "vdd", "res_scale", "cap_scale", "offset", "ivco", "controls": [points],
+    "tuning": [16][points], "stepped": {"down": [points], "up": [points]}} in V, A and Hz. "down" is
+    band 0 with the step down and "up" band 15 with the step up."""
+    folder = Path(folder)
+    path = folder / TABLE
+    if not path.exists():
+        found = sorted(folder.glob(f"spec/ring/*/{TABLE}"))
+        if len(found) != 1:
+            raise spice.SimulationFailed(f"{folder}: expected one ring bench table, found {len(found)}")
+        path = found[0]
+    try:
+        data = json.loads(path.read_text())
+        points = len(data["controls"])
+        tuning = np.asarray(data["tuning"], dtype=float)
+        stepped = {key: np.asarray(data["stepped"][key], dtype=float) for key in ("down", "up")}
+        numbers = [float(data[key]) for key in ("vdd", "res_scale", "cap_scale", "ivco")]
+    except (ValueError, KeyError, TypeError) as error:
+        raise spice.SimulationFailed(f"{path} is garbled: {error!r}") from None
+    if points < 2 or tuning.shape != (len(BANDS), points) or any(row.shape != (points,) for row in stepped.values()):
+        raise spice.SimulationFailed(f"{path} holds tuning {tuning.shape} for {points} controls")
+    if not (np.all(np.isfinite(tuning)) and np.all(tuning > 0) and all(np.all(row > 0) for row in stepped.values())
+            and all(np.isfinite(numbers))):
+        raise spice.SimulationFailed(f"{path} holds a frequency that is not positive and finite")
+    return {"corner": str(data["corner"]), "vdd": numbers[0], "res_scale": numbers[1], "cap_scale": numbers[2],
+            "offset": int(data.get("offset", 0)), "ivco": numbers[3], "controls": [float(c) for c in data["controls"]],
+            "tuning": tuning.tolist(), "stepped": {key: row.tolist() for key, row in stepped.items()}}

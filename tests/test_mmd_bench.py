@@ -119,3 +119,23 @@ def test_deck_takes_the_step_it_is_given(signoff_files):
 def test_counting_runs_stay_within_the_step_that_holds():
     # 6 ps and more abort at ff (doc/failure_mmd_long_steps.rst)
     assert mmd.STEP <= mmd.COUNT_STEP <= 4e-12
+
+
+def test_ring_ends_take_the_stepped_end_bands_with_the_offset_that_moves_them_out(monkeypatch):
+    from model import ring
+    asked = []
+
+    def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
+        return ring.Condition(offset=offset, seed=seed, extra_ivco=extra_ivco, netlist="cells.spice")
+
+    def execute(jobs, width=2):
+        asked.extend(jobs)
+        frequency = {"ring_top": 9.1e9, "ring_bottom": 3.9e9}
+        return {job.name: ring.Reading(np.array([frequency[job.name]]), np.array([0.01]), 0.0) for job in jobs}
+
+    monkeypatch.setattr(ring, "condition", condition)
+    monkeypatch.setattr(ring, "execute", execute)
+    assert mmd.ring_ends() == (9.1e9, 3.9e9)
+    top, bottom = asked
+    assert (top.bands, top.control, top.step, top.feed.offset) == ([15], 0.25, 1, 1)
+    assert (bottom.bands, bottom.control, bottom.step, bottom.feed.offset) == ([0], 0.42, -1, -1)

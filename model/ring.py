@@ -24,10 +24,10 @@ ICP = 8
 # Every ring run comes in two. A probe starts the ring from rest with the bias
 # block and the header's filter at their settled state, and the main run
 # starts from the probe's last ring node voltages with the filter settled
-# again. When vring falls from vdd to its running level (about 0.49 V at tt)
-# at the start, Nf's gate-drain capacitance pulls hold down by about 0.4% of
-# the fall (0.87 mV at tt, 1.7% of ring current), and the 2.4 us filter keeps
-# that for the whole run. The probe's hold starts higher by the kick that a
+# again. When vring moves from its start to its running level, Nf's
+# gate-drain capacitance moves hold by about 0.4% of vring's step (0.87 mV at
+# tt from a start at vdd, 1.7% of ring current), and the 2.4 us filter keeps
+# that for the whole run. The probe's hold starts off by the kick that a
 # probe at mid-band measures, and the main run starts with vring already
 # running, its hold set off its settled level by the probe's ripple there.
 # The ring's period settles within 1 ns of a start from rest, and within a
@@ -593,14 +593,14 @@ def ring_nodes(job, vdd):
 def probe_deck(job, vdd, hold_shift, nodes):
     """The ring from rest in its first band, with the filter's gate raised by the kick it will get."""
     starts = bias_conditions(job.feed.state, hold_shift)
-    starts["xvco.n2"] = vdd
     text = circuit(job, vdd, job.bands[:1], schedule(job.bands[:1]))
     text += [
 
-        # Newton finds no operating point for the ring alone at ff, so one ring node is held high. The
-        # start goes through an operating point with these nodes held, since uic would leave the devices'
-        # internal nodes at 0 V.
+        # The start goes through an operating point with these nodes held, since uic would leave the
+        # devices' internal nodes at 0 V. With one ring node held, Newton found none at ff (band 0, ctrl
+        # 0.36 V and above), so vring and every ring node are held, as the loop bench's ring runs do.
         spice.initial_conditions(starts),
+        f".ic v(xvco.vring)={0.7 * vdd:.4f} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)={0.7 * vdd:.4f} v(out)=0",
         ".control", f"save out xvco.vring xvco.hold {' '.join(nodes)}",
         f"tran {STEP:g} {job.probe_length:.6e} 0 {STEP:g}",
         f"wrdata {job.name}_probe_waves.txt v(out) v(xvco.vring) v(xvco.hold)",
@@ -730,8 +730,7 @@ def read_job(folder, job, vdd):
 def execute(jobs, width=2):
     """Probe and main run of every job, width runs side by side; returns {name: Reading}."""
     vdd = spice.corner()["vdd"]
-    share, running = coupling()
-    probes = probe_all(jobs, vdd, share * (vdd - running), width)
+    probes = probe_all(jobs, vdd, coupling(), width)
     decks = {}
     for job in jobs:
         probe = probes[job.name]
@@ -745,19 +744,16 @@ _couplings = {}
 
 
 def coupling():
-    """The share of a step of vring that reaches hold, and vring's running level, from a probe of band 8 at
-    mid-window with the nominal feed."""
+    """How far the ring's start from rest pulls hold down, from a probe of band 8 at mid-window with the
+    nominal feed."""
     key = spice.corner()["name"]
     if key not in _couplings:
         vdd = spice.corner()["vdd"]
         job = Job(condition(name="coupling"), [8], float(np.mean(WINDOW)), name="coupling")
         probe = probe_all([job], vdd, 0.0)[job.name]
-        vring = probe.vring
-        share = (job.feed.state["hold_vco"] - probe.hold) / (vdd - vring)
-        if not 0 < share < 0.05:
-            raise spice.SimulationFailed(f"coupling probe: hold moved by {share * 100:.3f}% of vring's fall")
-        _couplings[key] = (share, vring)
-        print(f"* hold takes {share * 100:.3f}% of a step of vring, which runs at {vring:.4f} V", flush=True)
+        _couplings[key] = job.feed.state["hold_vco"] - probe.hold
+        print(f"* the ring's start pulls hold down by {_couplings[key] * 1e6:.1f} uV, vring runs at "
+              f"{probe.vring:.4f} V", flush=True)
     return _couplings[key]
 
 

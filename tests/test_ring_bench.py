@@ -108,7 +108,8 @@ def test_main_deck_feeds_the_ring_from_the_bias_block_with_the_filter_free(bench
 
 def test_probe_deck_starts_hold_above_its_level_by_the_kick(bench):
     text = ring.probe_deck(job(bench), 0.7, 870e-6, ["xvco.vring", "out"])
-    assert "v(xvco.hold)=0.38037" in text and "v(xvco.n2)=0.7" in text
+    assert "v(xvco.hold)=0.38037" in text
+    assert ".ic v(xvco.vring)=0.4900 v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)=0.4900 v(out)=0" in text
     assert "wrdata ring_0_probe_waves.txt v(out) v(xvco.vring) v(xvco.hold)" in text
 
 

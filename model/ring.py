@@ -720,7 +720,8 @@ def read_job(folder, job, vdd):
         current[row] = measure.mean_power(t, supply, vdd, first, last) / vdd
         errors.append(mean(t, hold, first, last) - job.feed.state["hold_vco"])
     reading = Reading(frequency, current, max(errors, key=abs))
-    start, stop = SETTLE, windows[-1][1]
+    # The run's stop time is printed to seven digits, so the table can end a little before the last window
+    start, stop = SETTLE, min(windows[-1][1], t[-1])
     if stop - start >= 2 * PERIOD:
         reading.hold_drift = mean(t, hold, stop - PERIOD, stop) - mean(t, hold, start, start + PERIOD)
         reading.ivco_drift = mean(t, ivco, stop - PERIOD, stop) - mean(t, ivco, start, start + PERIOD)

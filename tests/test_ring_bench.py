@@ -418,6 +418,8 @@ def test_long_main_run_gives_the_drift_with_its_sign(bench, tmp_path):
     sweep.period = 250e-12
     end = sweep.windows[-1][1]
     t, out, _, hold, ivco = ramp_waves(np.full(int(end / 150e-12) + 4, 150e-12), level=0.3795, slope=-4e-6 / end)
+    keep = t <= float(f"{end:.6e}") - 1e-15
+    t, out, hold, ivco = t[keep], out[keep], hold[keep], ivco[keep]
     write_table(tmp_path / "ring_0.txt", t, [out, np.full_like(t, 1e-3), hold, ivco + 1e-6 * t / end])
     reading = ring.read_job(tmp_path, sweep, 0.7)
     span = end - ring.SETTLE - ring.PERIOD

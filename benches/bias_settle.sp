@@ -1,21 +1,21 @@
 * bias settle: ivco and the ring's fixed current after en rises, tt, schematic, icp 8, vstep low
 .include kit_models.sp
-.param res_scale=1.0 cap_scale=1.0 cwire=0.15e-15
+.param res_scale=1.0 cap_scale=1.0 cwire=0.15e-15 vsupply=0.7
 .temp 25
 .include ../circuits/refbuf.sp
 .include ../circuits/bias.sp
 
-* The vco's header as drawn in circuits/vco.sp (diode, filter, fast start and Nf), with Nf's drain held
-* where the ring holds vring. A ring running here would cost ten times the run time.
+* The vco's header as drawn in circuits/vco.sp (diode, filter, fast start, Nf and the leg that the step
+* down switches off), with the drains held where the ring holds vring. A ring running here would cost ten
+* times the run time. The copy is the one that model.bias.header_lines() gives.
 .subckt header ivco vring vdd vss
-Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06
-Nf vring hold vdd vdd pmos_lvt l=40n nfin=6400 asej=4.666e-12 adej=4.666e-12 psej=0.0003456 pdej=0.0003456
+Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=125 asej=9.113e-14 adej=9.113e-14 psej=6.75e-06 pdej=6.75e-06
 Rhold ivco hold {80e3*res_scale}
-Chold hold vdd {30e-12*cap_scale}
+Chold hold vdd {100e-12*cap_scale}
 Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162
 Cwirehold hold vss {cwire}
-Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06
-Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06
+Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06
+Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06
 Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Ctimer timer vss {2.5e-12*cap_scale}
 Rclear timer vss {2e6*res_scale}
@@ -26,21 +26,23 @@ Nslown slow fast vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=
 Cwiretimer timer vss {cwire}
 Cfast fast vss {cwire}
 Cslow slow vss {cwire}
+Nf vring hold vdd vdd pmos_lvt l=40n nfin=4250 asej=3.098e-12 adej=3.098e-12 psej=0.0002295 pdej=0.0002295
+Nfdown vring hold vdd vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108
 .ends header
 
-vdd vdd 0 0.7
-vddbias vddbias 0 0.7
-vddring vddring 0 0.7
+vdd vdd 0 {vsupply}
+vddbias vddbias 0 {vsupply}
+vddring vddring 0 {vsupply}
 
 * en rises at 20 ns through 1 kOhm with a 20 ps edge
-ven ensource 0 pwl(0 0 20n 0 20.02n 0.7)
+ven ensource 0 pwl(0 0 20n 0 20.02n {vsupply})
 ren ensource en 1k
 cen en 0 0.15f
 
 * vstep and icp through 1 kOhm
 vvstep vstepin 0 0
 rvstep vstepin vstep 1k
-vicp3 icp3in 0 0.7
+vicp3 icp3in 0 {vsupply}
 ricp3 icp3in icp3 1k
 vicp0 icp0in 0 0
 ricp0 icp0in icp0 1k
@@ -51,7 +53,7 @@ ricp2 icp2in icp2 1k
 
 * reference through 100 Ohm with 75 ps edges
 * A tanh edge avoids the breakpoints of a pulse source, where the kit model can abort with a tiny time step.
-Bsource source 0 V = 0.35 + 0.35*tanh(18.6*sin(2*3.14159265*250e6*time))
+Bsource source 0 V = {vsupply/2} + {vsupply/2}*tanh(18.6*sin(2*3.14159265*250e6*time))
 Rsource source refin 100
 Xrefbuf refin refclk vdd 0 refbuf
 * DTC input and logic clock bridge
@@ -68,7 +70,7 @@ Npumpgates 0 pumpdiode 0 0 nmos_lvt l=40n nfin=110 asej=8.019e-14 adej=8.019e-14
 * ring header into a fixed ring supply
 Vivco ivcoport ivco 0
 Xheader ivcoport ringsupply vddring 0 header
-Vringsupply ringsupply 0 0.45
+Vringsupply ringsupply 0 {0.64*vsupply}
 
 * preset switch and replica input on vmid
 Ivmid vmid 0 2u

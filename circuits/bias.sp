@@ -173,7 +173,8 @@ Nbout gate bmir vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej
 Nbtail btail nbias vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 5 uA tail, slews the Miller capacitor at 10 mV/ns
 Rzero gate comp {5e3*res_scale}
 Cmiller comp x {0.5e-12*cap_scale}
-Nsink x gate vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ 25 uA, gm/ID 18, Vds matched to ivco
+Nsink x gate sinksource vss nmos_lvt l=100n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ 25 uA, long so the degenerated pair copies within 12% under 15 mV at ff
+Rsink sinksource vss {4e3*res_scale} $ 0.1 V at tt, halves the mirror's error; more leaves the amplifier no room at ss
 Ngateoff gate enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
 * ripple filter and output mirror
@@ -181,7 +182,8 @@ Ngateoff gate enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej
 * vco's filter settles to by well under 0.1%. The noise filter for ivco is in the vco, behind its diode.
 Rripple gate mirror {30e3*res_scale} $ its noise reaches the ring through the vco's filter only
 Cripple mirror vss {200e-15*cap_scale} $ 26 MHz with Rripple, under a tenth of the 250 MHz ripple
-Nivco ivco mirror vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 2x Nsink, 50 uA
+Nivco ivco mirror ivcosource vss nmos_lvt l=100n nfin=64 asej=4.666e-14 adej=4.666e-14 psej=3.456e-06 pdej=3.456e-06 $ 8 x Nsink, 200 uA
+Rivco ivcosource vss {500*res_scale} $ Rsink over 8
 Nmirroroff mirror enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ disable
 
 * wire load
@@ -244,5 +246,7 @@ Cbmir bmir vss {cwire}
 Cbtail btail vss {cwire}
 Cgate gate vss {cwire}
 Cmirror mirror vss {cwire}
+Csinksource sinksource vss {cwire}
+Civcosource ivcosource vss {cwire}
 Ccomp comp vss {cwire}
 .ends bias

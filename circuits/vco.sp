@@ -2,19 +2,29 @@
 .subckt vco ctrl b0 b1 b2 b3 stepup stepdown ivco out vdd vss
 
 * split header: fixed part mirrored from ivco, fine range on ctrl
-Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.728e-06 pdej=1.728e-06 $ 50 uA at 1.6 uA a fin, near weak inversion so the header mirrors within 10% down to 0.17 V of drop at ss
-Nf vring hold vdd vdd pmos_lvt l=40n nfin=5120 asej=3.732e-12 adej=3.732e-12 psej=0.0002765 pdej=0.0002765 $ 160 x ivco, the part that no step switches
+* Every leg has its own source resistor at 300 Ohm over its ratio to Nd. The degeneration cuts the pair's
+* error under a 15 mV offset from 39% to 19% at ff, where gm/ID is near 25, for 5% of current at ss.
+Nd ivco ivco dsource vdd pmos_lvt l=40n nfin=125 asej=9.113e-14 adej=9.113e-14 psej=6.75e-06 pdej=6.75e-06 $ 200 uA at 1.6 uA a fin; denser would push Nf into triode at ss
+Rd vdd dsource {300*res_scale} $ 56 mV at tt
+Nf vring hold fsource vdd pmos_lvt l=40n nfin=4250 asej=3.098e-12 adej=3.098e-12 psej=0.0002295 pdej=0.0002295 $ 34 x Nd, the part that no step switches
+Rf vdd fsource {8.824*res_scale}
+Cfsource fsource vss {cwire}
+Cdsource dsource vss {cwire}
 
 * coarse step of the fixed current
 * Legs on hold with a switch in the drain, so a step moves no charge onto the filter and settles in a few ns.
-Nfdown downmid hold vdd vdd pmos_lvt l=40n nfin=1280 asej=9.331e-13 adej=9.331e-13 psej=6.912e-05 pdej=6.912e-05 $ 40 x ivco, on unless stepdown: nominal 200 x, down 20%
-Nswdown vring stepdown downmid vdd pmos_lvt l=20n nfin=1280 asej=9.331e-13 adej=9.331e-13 psej=6.912e-05 pdej=6.912e-05 $ about 10 mV of drop at 2 mA
-Nfup upmid hold vdd vdd pmos_lvt l=40n nfin=1600 asej=1.166e-12 adej=1.166e-12 psej=8.64e-05 pdej=8.64e-05 $ 50 x ivco, up 25%
-Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1600 asej=1.166e-12 adej=1.166e-12 psej=8.64e-05 pdej=8.64e-05
+Nfdown downmid hold downsource vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ 16 x Nd, on unless stepdown: nominal 50 x, down 32%
+Rfdown vdd downsource {18.75*res_scale}
+Nswdown vring stepdown downmid vdd pmos_lvt l=20n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ about 10 mV of drop at 3.2 mA
+Nfup upmid hold upsource vdd pmos_lvt l=40n nfin=1000 asej=7.29e-13 adej=7.29e-13 psej=5.4e-05 pdej=5.4e-05 $ 8 x Nd, up 16%: at ss a larger step would leave a gap under band 15 stepped
+Rfup vdd upsource {37.5*res_scale}
+Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1000 asej=7.29e-13 adej=7.29e-13 psej=5.4e-05 pdej=5.4e-05
 Nstepupbp stepupb stepup vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
 Nstepupbn stepupb stepup vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
 Cdownmid downmid vss {cwire}
 Cupmid upmid vss {cwire}
+Cdownsource downsource vss {cwire}
+Cupsource upsource vss {cwire}
 Cstepupb stepupb vss {cwire}
 Nc vring ctrl vdd vdd pmos_lvt l=40n nfin=850 asej=6.196e-13 adej=6.196e-13 psej=4.59e-05 pdej=4.59e-05 $ 0.2 to 3 mA over ctrl 0.42 to 0.25 V, fine range 29% at tt and 11% at ss
 Cvring vring vss {cwire}
@@ -24,7 +34,7 @@ Cvring vring vss {cwire}
 * takes no DC but 1 to 5 nA of gate leakage, which would leave hold up to 0.6% of ring current off
 * ivco through Rhold. Ncomp's channel sits on hold with its gate at vss and draws most of it back out.
 Rhold ivco hold {80e3*res_scale} $ the largest noise left on the ring current, kept down by the leakage's drop
-Chold hold vdd {30e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together; largest that settles within the bias wait
+Chold hold vdd {100e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together; largest that settles within the bias wait
 Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ gate leakage of the same kind as Nf's, leaves under 0.15% at every corner
 Cwirehold hold vss {cwire}
 
@@ -32,9 +42,11 @@ Cwirehold hold vss {cwire}
 * Rhold alone would take 15 us to settle hold. Nbypassn and Nbypassp short it while a timer, started
 * when ivco first sinks current, ramps to an inverter's threshold, and Nd's gm settles hold in the
 * meantime. When ivco rests at vdd (bias off) Rclear empties the timer again.
-Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ with Nbypassp about 0.8 kOhm at ss, half of Nd's 1/gm; 32 fins lost the operating point at ff with the bias off
-Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06
-Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA
+Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ with Nbypassp about 0.2 kOhm at ss, half of Nd's 1/gm
+Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06
+Ntimer timer ivco timersource vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA
+Rtimer vdd timersource {37.5e3*res_scale} $ Rd times Nd's fins
+Ctimersource timersource vss {cwire}
 Ctimer timer vss {2.5e-12*cap_scale} $ opens the bypass 0.72 to 0.78 us after en, once hold has settled at ss
 Rclear timer vss {2e6*res_scale} $ takes 0.2 uA from the ramp, clears it in 4 us when the bias is off
 Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08

@@ -100,12 +100,18 @@ def header_lines(drain="headerdrain", port="ivcoload", suffix="_vco"):
     def net(node):
         return port if node == "ivco" else node if node in ("vdd", "vss") else node + suffix
 
-    lines, mirrors = [], []
+    lines, mirrors, sources = [], [], set()
     for name, nodes, rest in elements:
         if not set(nodes) & RING_SIDE and set(nodes) <= inside | {"vdd", "vss"}:
             lines.append(" ".join([name + suffix] + [net(node) for node in nodes] + rest))
         elif name[0] in "Nn" and nodes[0] in NOMINAL_DRAINS and nodes[1] in inside - {"ivco"}:
             mirrors.append(" ".join([name + suffix, drain] + [net(node) for node in nodes[1:]] + rest))
+            sources.add(nodes[2])
+
+    # source resistors of the legs, and their wire
+    for name, nodes, rest in elements:
+        if name[0] in "RrCc" and set(nodes) & (sources - {"vdd", "vss"}) and set(nodes) <= sources | {"vdd", "vss"}:
+            mirrors.append(" ".join([name + suffix] + [net(node) for node in nodes] + rest))
     if not mirrors or not any(nodes[:2] == ["ivco", "ivco"] for _, nodes, _ in elements):
         raise spice.SimulationFailed("circuits/vco.sp has no diode at ivco and filtered mirror into vring")
     return lines + mirrors

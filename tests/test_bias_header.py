@@ -5,6 +5,10 @@ def header():
     return {line.split()[0]: line.split() for line in bias.header_lines()}
 
 
+def fins(device):
+    return next(int(word.split("=")[1]) for word in device if word.startswith("nfin="))
+
+
 def test_header_holds_the_diode_filter_and_fast_start():
     devices = header()
     assert devices["Nd_vco"][1:3] == ["ivcoload", "ivcoload"]
@@ -15,8 +19,8 @@ def test_header_holds_the_diode_filter_and_fast_start():
 def test_header_mirror_drives_its_own_drain_from_the_filter():
     devices = header()
     legs = [devices[name] for name in ("Nf_vco", "Nfdown_vco")]
-    assert all(leg[1:4] == ["headerdrain", "hold_vco", "vdd"] for leg in legs)
-    assert sum(int(word.split("=")[1]) for leg in legs for word in leg if word.startswith("nfin=")) == 6400
+    assert all(leg[1:3] == ["headerdrain", "hold_vco"] for leg in legs)
+    assert sum(fins(leg) for leg in legs) == 50 * fins(devices["Nd_vco"])
     assert "Nfup_vco" not in devices
 
 
@@ -33,3 +37,17 @@ def test_header_renames_every_inside_net():
         words = line.split()
         nets.update(words[1:5] if words[0][0] == "N" else words[1:3])
     assert {net for net in nets if not net.endswith("_vco")} == {"ivcoload", "headerdrain", "vdd", "vss"}
+
+
+def ohms(resistor):
+    return float(resistor[3].strip("{}").split("*")[0])
+
+
+def test_header_legs_keep_the_diode_degeneration():
+    devices = header()
+    resistors = {line[2]: line for name, line in devices.items() if name.startswith("R") and line[1] == "vdd"}
+    diode = devices["Nd_vco"]
+    for name in ("Nf_vco", "Nfdown_vco"):
+        leg = devices[name]
+        product = ohms(resistors[leg[3]]) * fins(leg)
+        assert abs(product / (ohms(resistors[diode[3]]) * fins(diode)) - 1) < 1e-3

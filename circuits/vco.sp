@@ -16,9 +16,9 @@ Cdsource dsource vss {cwire}
 Nfdown downmid hold downsource vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ 16 x Nd, on unless stepdown: nominal 50 x, down 32%
 Rfdown vdd downsource {18.75*res_scale}
 Nswdown vring stepdown downmid vdd pmos_lvt l=20n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ about 10 mV of drop at 3.2 mA
-Nfup upmid hold upsource vdd pmos_lvt l=40n nfin=1000 asej=7.29e-13 adej=7.29e-13 psej=5.4e-05 pdej=5.4e-05 $ 8 x Nd, up 16%: at ss a larger step would leave a gap under band 15 stepped
-Rfup vdd upsource {37.5*res_scale}
-Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1000 asej=7.29e-13 adej=7.29e-13 psej=5.4e-05 pdej=5.4e-05
+Nfup upmid hold upsource vdd pmos_lvt l=40n nfin=1500 asej=1.093e-12 adej=1.093e-12 psej=8.1e-05 pdej=8.1e-05 $ 12 x Nd, up 24% on the nominal, which gives 5 to 7% at ss where the legs are short of drain voltage
+Rfup vdd upsource {25*res_scale}
+Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1500 asej=1.093e-12 adej=1.093e-12 psej=8.1e-05 pdej=8.1e-05
 Nstepupbp stepupb stepup vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
 Nstepupbn stepupb stepup vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
 Cdownmid downmid vss {cwire}
@@ -75,54 +75,54 @@ Cbb3 bb3 vss {cwire}
 Nrn1 n1 n3 vss vss nmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ twice minimum length for flicker noise, 23 ps a stage at 7.25 GHz
 Nrp1 n1 n3 vring vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ 1.5 x nmos fins, holds vring near 0.45 V at 10 mA so the header stays saturated
 Cn1 n1 vss {cwire}
-Cf1 n1 vss {450f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
-Cb10 n1 s10 {58f*cap_scale} $ bank bit 0, 1 x 58 fF, about 5% a step at the top band
-Ns10 s10 bb0 vss vss nmos_lvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ 66 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
+Cf1 n1 vss {400f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
+Cb10 n1 s10 {64f*cap_scale} $ bank bit 0, 1 x 64 fF, about 5% a step at the top band
+Ns10 s10 bb0 vss vss nmos_lvt l=20n nfin=88 asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06 $ 60 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
 Cs10 s10 vss {cwire}
-Cb11 n1 s11 {116f*cap_scale} $ bank bit 1, 2 x 58 fF, about 5% a step at the top band
-Ns11 s11 bb1 vss vss nmos_lvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ 66 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
+Cb11 n1 s11 {128f*cap_scale} $ bank bit 1, 2 x 64 fF, about 5% a step at the top band
+Ns11 s11 bb1 vss vss nmos_lvt l=20n nfin=176 asej=1.283e-13 adej=1.283e-13 psej=9.504e-06 pdej=9.504e-06 $ 60 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
 Cs11 s11 vss {cwire}
-Cb12 n1 s12 {232f*cap_scale} $ bank bit 2, 4 x 58 fF, about 5% a step at the top band
-Ns12 s12 bb2 vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 66 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
+Cb12 n1 s12 {256f*cap_scale} $ bank bit 2, 4 x 64 fF, about 5% a step at the top band
+Ns12 s12 bb2 vss vss nmos_lvt l=20n nfin=352 asej=2.566e-13 adej=2.566e-13 psej=1.901e-05 pdej=1.901e-05 $ 60 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
 Cs12 s12 vss {cwire}
-Cb13 n1 s13 {464f*cap_scale} $ bank bit 3, 8 x 58 fF, about 5% a step at the top band
-Ns13 s13 bb3 vss vss nmos_lvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ 66 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
+Cb13 n1 s13 {512f*cap_scale} $ bank bit 3, 8 x 64 fF, about 5% a step at the top band
+Ns13 s13 bb3 vss vss nmos_lvt l=20n nfin=704 asej=5.132e-13 adej=5.132e-13 psej=3.802e-05 pdej=3.802e-05 $ 60 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
 Cs13 s13 vss {cwire}
 
 * stage 2
 Nrn2 n2 n1 vss vss nmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ twice minimum length for flicker noise, 23 ps a stage at 7.25 GHz
 Nrp2 n2 n1 vring vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ 1.5 x nmos fins, holds vring near 0.45 V at 10 mA so the header stays saturated
 Cn2 n2 vss {cwire}
-Cf2 n2 vss {450f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
-Cb20 n2 s20 {58f*cap_scale} $ bank bit 0, 1 x 58 fF, about 5% a step at the top band
-Ns20 s20 bb0 vss vss nmos_lvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ 66 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
+Cf2 n2 vss {400f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
+Cb20 n2 s20 {64f*cap_scale} $ bank bit 0, 1 x 64 fF, about 5% a step at the top band
+Ns20 s20 bb0 vss vss nmos_lvt l=20n nfin=88 asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06 $ 60 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
 Cs20 s20 vss {cwire}
-Cb21 n2 s21 {116f*cap_scale} $ bank bit 1, 2 x 58 fF, about 5% a step at the top band
-Ns21 s21 bb1 vss vss nmos_lvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ 66 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
+Cb21 n2 s21 {128f*cap_scale} $ bank bit 1, 2 x 64 fF, about 5% a step at the top band
+Ns21 s21 bb1 vss vss nmos_lvt l=20n nfin=176 asej=1.283e-13 adej=1.283e-13 psej=9.504e-06 pdej=9.504e-06 $ 60 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
 Cs21 s21 vss {cwire}
-Cb22 n2 s22 {232f*cap_scale} $ bank bit 2, 4 x 58 fF, about 5% a step at the top band
-Ns22 s22 bb2 vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 66 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
+Cb22 n2 s22 {256f*cap_scale} $ bank bit 2, 4 x 64 fF, about 5% a step at the top band
+Ns22 s22 bb2 vss vss nmos_lvt l=20n nfin=352 asej=2.566e-13 adej=2.566e-13 psej=1.901e-05 pdej=1.901e-05 $ 60 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
 Cs22 s22 vss {cwire}
-Cb23 n2 s23 {464f*cap_scale} $ bank bit 3, 8 x 58 fF, about 5% a step at the top band
-Ns23 s23 bb3 vss vss nmos_lvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ 66 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
+Cb23 n2 s23 {512f*cap_scale} $ bank bit 3, 8 x 64 fF, about 5% a step at the top band
+Ns23 s23 bb3 vss vss nmos_lvt l=20n nfin=704 asej=5.132e-13 adej=5.132e-13 psej=3.802e-05 pdej=3.802e-05 $ 60 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
 Cs23 s23 vss {cwire}
 
 * stage 3
 Nrn3 n3 n2 vss vss nmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ twice minimum length for flicker noise, 23 ps a stage at 7.25 GHz
 Nrp3 n3 n2 vring vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ 1.5 x nmos fins, holds vring near 0.45 V at 10 mA so the header stays saturated
 Cn3 n3 vss {cwire}
-Cf3 n3 vss {450f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
-Cb30 n3 s30 {58f*cap_scale} $ bank bit 0, 1 x 58 fF, about 5% a step at the top band
-Ns30 s30 bb0 vss vss nmos_lvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ 66 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
+Cf3 n3 vss {400f*cap_scale} $ fixed load, sets the top band with the devices' own 0.5 pF
+Cb30 n3 s30 {64f*cap_scale} $ bank bit 0, 1 x 64 fF, about 5% a step at the top band
+Ns30 s30 bb0 vss vss nmos_lvt l=20n nfin=88 asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06 $ 60 ohm / 1, so R C = 3.6 ps against a 25 ps stage delay
 Cs30 s30 vss {cwire}
-Cb31 n3 s31 {116f*cap_scale} $ bank bit 1, 2 x 58 fF, about 5% a step at the top band
-Ns31 s31 bb1 vss vss nmos_lvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ 66 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
+Cb31 n3 s31 {128f*cap_scale} $ bank bit 1, 2 x 64 fF, about 5% a step at the top band
+Ns31 s31 bb1 vss vss nmos_lvt l=20n nfin=176 asej=1.283e-13 adej=1.283e-13 psej=9.504e-06 pdej=9.504e-06 $ 60 ohm / 2, so R C = 3.6 ps against a 25 ps stage delay
 Cs31 s31 vss {cwire}
-Cb32 n3 s32 {232f*cap_scale} $ bank bit 2, 4 x 58 fF, about 5% a step at the top band
-Ns32 s32 bb2 vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 66 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
+Cb32 n3 s32 {256f*cap_scale} $ bank bit 2, 4 x 64 fF, about 5% a step at the top band
+Ns32 s32 bb2 vss vss nmos_lvt l=20n nfin=352 asej=2.566e-13 adej=2.566e-13 psej=1.901e-05 pdej=1.901e-05 $ 60 ohm / 4, so R C = 3.6 ps against a 25 ps stage delay
 Cs32 s32 vss {cwire}
-Cb33 n3 s33 {464f*cap_scale} $ bank bit 3, 8 x 58 fF, about 5% a step at the top band
-Ns33 s33 bb3 vss vss nmos_lvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ 66 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
+Cb33 n3 s33 {512f*cap_scale} $ bank bit 3, 8 x 64 fF, about 5% a step at the top band
+Ns33 s33 bb3 vss vss nmos_lvt l=20n nfin=704 asej=5.132e-13 adej=5.132e-13 psej=3.802e-05 pdej=3.802e-05 $ 60 ohm / 8, so R C = 3.6 ps against a 25 ps stage delay
 Cs33 s33 vss {cwire}
 
 * level restorer on vdd, ring node swings 0 to vring

@@ -610,6 +610,14 @@ def reset_test():
     return int(found[-1])
 
 
+def reason(error):
+    """The first line of an error and the last exception named in it. The simulator's log tail
+    stays out of the bench's output, since its "name = value" lines would read as figures."""
+    lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+    causes = [line for line in lines[1:] if "Error: " in line]
+    return (lines[0] if lines else repr(error)) + (f" ({causes[-1]})" if causes else "")
+
+
 def main():
     began = time.process_time()
     folder = edge._simulation_folder(None) / "logic"
@@ -623,7 +631,7 @@ def main():
         try:
             return case(folder, runner)
         except (edge.EdgeError, ValueError, OSError) as error:
-            return [(getattr(case, "__qualname__", "case").split(".")[0], False, f"did not run: {error}")]
+            return [(getattr(case, "__qualname__", "case").split(".")[0], False, f"did not run: {reason(error)}")]
 
     failures = cases = misses = 0
     with ThreadPoolExecutor(WORKERS) as pool:

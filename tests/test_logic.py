@@ -330,3 +330,12 @@ def test_bench_refuses_a_step_field_of_two():
 
     with pytest.raises(edge.EdgeError):
         bench().settings_choice(0x2F5)
+
+
+def test_bench_reason_keeps_the_cause_and_drops_the_log():
+    text = ("acquire_tt_18_0: the cocotb run left no record\n  step = loop.step(outputs)\n"
+            "  model.edge.EdgeError: the ring case holds no curve of band 0 with step -1\n  ** TESTS=1 PASS=0")
+    reason = bench().reason(RuntimeError(text))
+    assert reason == ("acquire_tt_18_0: the cocotb run left no record "
+                      "(model.edge.EdgeError: the ring case holds no curve of band 0 with step -1)")
+    assert "=" not in reason

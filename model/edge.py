@@ -141,13 +141,23 @@ def ring_case(path):
 
 
 class Ring:
-    """Frequency against ctrl for each band and step: a cubic through the measured points, straight beyond them."""
+    """Frequency against ctrl for each band and step: a cubic through the measured points, straight beyond them.
+
+    The stepped end bands may be measured at fewer controls (the ring bench takes the window's
+    ends), so a stepped band follows its own band's curve times the measured ratio of the two,
+    interpolated linearly between its controls.
+    """
 
     def __init__(self, controls, frequency, step_down=(), step_up=(), step_controls=()):
         self.polynomials = {(band, 0): self._fit(controls, row) for band, row in enumerate(frequency)}
+        measured = list(step_controls) or list(controls)
         for step, row in ((-1, step_down), (1, step_up)):
             if len(row):
-                self.polynomials[(STEPPED_BANDS[step], step)] = self._fit(step_controls or controls, row)
+                band = STEPPED_BANDS[step]
+                ratio = [f / self.frequency(band, control)[0] for f, control in zip(row, measured)]
+                shaped = [self.frequency(band, control)[0] * float(np.interp(control, measured, ratio))
+                          for control in controls]
+                self.polynomials[(band, step)] = self._fit(controls, shaped)
 
     @classmethod
     def of(cls, parameters):

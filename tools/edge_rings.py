@@ -51,6 +51,7 @@ def case(run_folder):
         "dtc_lsb": DTC_LSB,
         "ring_controls": [round(float(c), 6) for c in data["controls"]],
         "ring_frequency": [[round(float(f), 1) for f in row] for row in data["tuning"]],
+        "ring_step_controls": [round(float(c), 6) for c in data["stepped_controls"]],
         "ring_step_down": [round(float(f), 1) for f in data["stepped"]["down"]],
         "ring_step_up": [round(float(f), 1) for f in data["stepped"]["up"]],
     }
@@ -63,8 +64,8 @@ def name(data):
 def layout(data):
     """JSON with the generator on the first line and one band a line."""
     lines = [f'{{"about": {json.dumps(data["about"])},']
-    for key in ("corner", "offset", "vdd", "res_scale", "cap_scale", "dtc_lsb", "ring_controls", "ring_step_down",
-                "ring_step_up"):
+    for key in ("corner", "offset", "vdd", "res_scale", "cap_scale", "dtc_lsb", "ring_controls", "ring_step_controls",
+                "ring_step_down", "ring_step_up"):
         lines.append(f' "{key}": {json.dumps(data[key])},')
     rows = [f"  {json.dumps(row)}" for row in data["ring_frequency"]]
     lines.append(' "ring_frequency": [\n' + ",\n".join(rows) + "]")

@@ -87,6 +87,7 @@ def deck(name, frequency, stop, values, hold, vdd, step):
 
               # The divider's latches leave the operating point several solutions
               # and Newton finds none at ss, so every run starts from rest.
+              ".option klu",
               ".control",
               f"tran {step / 2:.3g} {stop:.6e} 0 {step:.3g} uic",
               "let supply = -i(vdut)",

@@ -23,7 +23,7 @@ LIMIT_PPM = 100
 HEADER_STEP = 0.01
 
 
-def plot(controls, frequency, stepped, folder):
+def plot(controls, frequency, ends, stepped, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -32,7 +32,7 @@ def plot(controls, frequency, stepped, folder):
     for band, row in enumerate(frequency):
         axes.plot(controls, row / 1e9, color=plt.cm.viridis(band / 15), linewidth=1)
     for row in stepped.values():
-        axes.plot(controls, row / 1e9, color="0.4", linewidth=1, linestyle="--")
+        axes.plot(ends, row / 1e9, color="0.4", linewidth=1, linestyle="--")
     axes.axhspan(4.5, 7.25, color="0.9", zorder=0)
     axes.set_xlabel("ctrl (V)")
     axes.set_ylabel("frequency (GHz)")
@@ -93,31 +93,32 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
+    ends = np.array(ring.WINDOW)
     bottom, top = ring.WINDOW[1], ring.WINDOW[0]
     offset = offset_option()
     extras = offset == 0
 
-    # Runs: every band at every control, the stepped end bands at every control,
-    # and with the nominal feed the stepped end bands' ends with the offset each
-    # way and, at tt, with each seed
+    # Runs: every band at every control, the stepped end bands at the window's
+    # ends (a stepped band's range lies between them), and with the nominal
+    # feed the stepped end bands' outer ends with the offset each way and, at
+    # tt, with each seed
     feed = ring.condition(offset=offset, name="ring")
     jobs = ring.jobs_for(feed, ring.BANDS, controls, name="ring")
-    jobs += ring.jobs_for(feed, [0], controls, -1, name="down") + ring.jobs_for(feed, [15], controls, 1, name="up")
-    ends = {}
+    jobs += ring.jobs_for(feed, [0], ends, -1, name="down") + ring.jobs_for(feed, [15], ends, 1, name="up")
+    shifted = {}
     if extras:
         for way in (1, -1):
-            shifted = ring.condition(offset=way, name=f"offset{way:+d}")
-            ends[f"offset{way:+d}"] = shifted
+            shifted[f"offset{way:+d}"] = ring.condition(offset=way, name=f"offset{way:+d}")
         if corner["name"] == SEED_CORNER:
             for seed in SEEDS:
-                ends[f"seed{seed}"] = ring.condition(seed=seed, name=f"seed{seed}")
-        for key, shifted in ends.items():
-            jobs += [ring.Job(shifted, [0], bottom, -1, f"{key}_down"), ring.Job(shifted, [15], top, 1, f"{key}_up")]
+                shifted[f"seed{seed}"] = ring.condition(seed=seed, name=f"seed{seed}")
+        for key, other in shifted.items():
+            jobs += [ring.Job(other, [0], bottom, -1, f"{key}_down"), ring.Job(other, [15], top, 1, f"{key}_up")]
     readings = ring.execute(jobs)
 
     sweep = ring.gather([readings[f"ring_{index}"] for index in range(len(controls))], feed)
-    down = np.array([readings[f"down_{index}"].frequency[0] for index in range(len(controls))])
-    up = np.array([readings[f"up_{index}"].frequency[0] for index in range(len(controls))])
+    down = np.array([readings[f"down_{index}"].frequency[0] for index in range(len(ends))])
+    up = np.array([readings[f"up_{index}"].frequency[0] for index in range(len(ends))])
     frequency = sweep.frequency
 
     # Range: band ends over the window, ctrl at its top for the bottom of a band
@@ -135,8 +136,8 @@ def main():
     print(f"fmax_step_ghz = {up.max() / 1e9:.4f}")
     for band, row in enumerate(frequency):
         print(f"kf_b{band:02d} = {measure.fractional_gain(controls, row):.4f}")
-    print(f"kf_down = {measure.fractional_gain(controls, down):.4f}")
-    print(f"kf_up = {measure.fractional_gain(controls, up):.4f}")
+    print(f"kf_down = {measure.fractional_gain(ends, down):.4f}")
+    print(f"kf_up = {measure.fractional_gain(ends, up):.4f}")
     print(f"ivco_ua = {feed.ivco * 1e6:.3f}")
 
     # Top band at the fast end of the window, the ring's highest draw without the step
@@ -159,15 +160,15 @@ def main():
 
     # Range ends with 15 mV on every pair that carries ivco, in the hurting direction and the other
     if extras:
-        for case, middle in (("down", readings["down_" + str(len(controls) - 1)]), ("up", readings["up_0"])):
+        for case, middle in (("down", readings["down_1"]), ("up", readings["up_0"])):
             ordered(readings[f"offset-1_{case}"].frequency[0], middle.frequency[0],
                     readings[f"offset+1_{case}"].frequency[0], f"band {0 if case == 'down' else 15} stepped {case}")
         print(f"fmin_offset_ghz = {readings['offset+1_down'].frequency[0] / 1e9:.4f}")
         print(f"fmax_offset_ghz = {readings['offset-1_up'].frequency[0] / 1e9:.4f}")
         print(f"fmin_offset_lowered_ghz = {readings['offset-1_down'].frequency[0] / 1e9:.4f}")
         print(f"fmax_offset_raised_ghz = {readings['offset+1_up'].frequency[0] / 1e9:.4f}")
-        print(f"ivco_offset_raised_ua = {ends['offset+1'].ivco * 1e6:.3f}")
-        print(f"ivco_offset_lowered_ua = {ends['offset-1'].ivco * 1e6:.3f}")
+        print(f"ivco_offset_raised_ua = {shifted['offset+1'].ivco * 1e6:.3f}")
+        print(f"ivco_offset_lowered_ua = {shifted['offset-1'].ivco * 1e6:.3f}")
 
     # Spread over seeds at tt
     if extras and corner["name"] == SEED_CORNER:
@@ -176,7 +177,7 @@ def main():
         for seed, bottom_frequency, top_frequency in zip(SEEDS, bottoms, tops):
             print(f"* seed {seed}: band 0 stepped down at {bottom:.2f} V {bottom_frequency / 1e9:.4f} GHz, "
                   f"band 15 stepped up at {top:.2f} V {top_frequency / 1e9:.4f} GHz, "
-                  f"ivco {ends[f'seed{seed}'].ivco * 1e6:.2f} uA")
+                  f"ivco {shifted[f'seed{seed}'].ivco * 1e6:.2f} uA")
         for name, values in (("fmin", bottoms), ("fmax", tops)):
             least, most, sigma = spread(values)
             print(f"seed_{name}_low_ghz = {least / 1e9:.4f}")
@@ -188,11 +189,12 @@ def main():
     table = {"corner": corner["name"], "vdd": vdd, "res_scale": corner["res_scale"],
              "cap_scale": corner["cap_scale"], "offset": offset, "ivco": feed.ivco,
              "controls": [float(control) for control in controls],
-             "tuning": frequency.tolist(), "stepped": {"down": down.tolist(), "up": up.tolist()}}
+             "tuning": frequency.tolist(), "stepped_controls": [float(control) for control in ends],
+             "stepped": {"down": down.tolist(), "up": up.tolist()}}
     (spice.folder() / ring.TABLE).write_text(json.dumps(table, indent=1) + "\n")
 
     if os.environ.get("PORTEM_PLOTS"):
-        plot(controls, frequency, {"down": down, "up": up}, os.environ["PORTEM_PLOTS"])
+        plot(controls, frequency, ends, {"down": down, "up": up}, os.environ["PORTEM_PLOTS"])
     print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
     return 0
 

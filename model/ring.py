@@ -578,15 +578,15 @@ _ring_nodes = {}
 
 
 def ring_nodes(job, vdd):
-    """The ring's side of the run's nodes (vco but its header filter, loads, inputs), which the probe hands to
-    the main run."""
+    """The vco's nodes but the filter's gate, and the loads' and inputs', which the probe hands to the main
+    run. The header's legs and their source nodes come from the probe too, since the bias settle's copy holds
+    their drains at a fixed level."""
     key = (spice.corner()["name"], job.extra_load)
     if key not in _ring_nodes:
         text = "\n".join(circuit(job, vdd, job.bands[:1], schedule(job.bands[:1])))
         listed = spice.node_names(text, "ring_nodes")
-        header = {f"xvco.{node[:-len('_vco')]}" for node in job.feed.state if node.endswith("_vco")}
         _ring_nodes[key] = [node for node in listed if not node.startswith("xbias.") and node not in BIAS_NODES
-                            and node not in header and not node.endswith("source")]
+                            and node != "xvco.hold" and not ("." not in node and node.endswith("source"))]
     return _ring_nodes[key]
 
 
@@ -814,8 +814,8 @@ TABLE = "ring_tuning.json"
 def read_folder(folder):
     """The ring bench's tuning from its folder, or from a run folder that holds one ring bench run:
     {"corner", "vdd", "res_scale", "cap_scale", "offset", "ivco", "controls": [points],
-    "tuning": [16][points], "stepped": {"down": [points], "up": [points]}} in V, A and Hz. "down" is
-    band 0 with the step down and "up" band 15 with the step up."""
+    "tuning": [16][points], "stepped_controls": [ends], "stepped": {"down": [ends], "up": [ends]}} in V, A
+    and Hz. "down" is band 0 with the step down and "up" band 15 with the step up, at the window's ends."""
     folder = Path(folder)
     path = folder / TABLE
     if not path.exists():
@@ -825,17 +825,19 @@ def read_folder(folder):
         path = found[0]
     try:
         data = json.loads(path.read_text())
-        points = len(data["controls"])
+        controls = [float(control) for control in data["controls"]]
+        ends = [float(control) for control in data["stepped_controls"]]
         tuning = np.asarray(data["tuning"], dtype=float)
         stepped = {key: np.asarray(data["stepped"][key], dtype=float) for key in ("down", "up")}
         numbers = [float(data[key]) for key in ("vdd", "res_scale", "cap_scale", "ivco")]
     except (ValueError, KeyError, TypeError) as error:
         raise spice.SimulationFailed(f"{path} is garbled: {error!r}") from None
-    if points < 2 or tuning.shape != (len(BANDS), points) or any(row.shape != (points,) for row in stepped.values()):
-        raise spice.SimulationFailed(f"{path} holds tuning {tuning.shape} for {points} controls")
+    if len(controls) < 2 or tuning.shape != (len(BANDS), len(controls)) or len(ends) < 2 \
+            or any(row.shape != (len(ends),) for row in stepped.values()):
+        raise spice.SimulationFailed(f"{path} holds tuning {tuning.shape} for {len(controls)} controls")
     if not (np.all(np.isfinite(tuning)) and np.all(tuning > 0) and all(np.all(row > 0) for row in stepped.values())
             and all(np.isfinite(numbers))):
         raise spice.SimulationFailed(f"{path} holds a frequency that is not positive and finite")
     return {"corner": str(data["corner"]), "vdd": numbers[0], "res_scale": numbers[1], "cap_scale": numbers[2],
-            "offset": int(data.get("offset", 0)), "ivco": numbers[3], "controls": [float(c) for c in data["controls"]],
-            "tuning": tuning.tolist(), "stepped": {key: row.tolist() for key, row in stepped.items()}}
+            "offset": int(data.get("offset", 0)), "ivco": numbers[3], "controls": controls, "tuning": tuning.tolist(),
+            "stepped_controls": ends, "stepped": {key: row.tolist() for key, row in stepped.items()}}

@@ -309,7 +309,7 @@ def table(points=4):
     return {"corner": "ff", "vdd": 0.735, "res_scale": 0.8, "cap_scale": 0.8, "offset": 1, "ivco": 4.1e-05,
             "controls": list(np.linspace(0.25, 0.42, points)),
             "tuning": [[6e9 + 1e8 * band - 1e8 * point for point in range(points)] for band in BANDS],
-            "stepped": {"down": [4.2e9] * points, "up": [9.9e9] * points}}
+            "stepped_controls": [0.25, 0.42], "stepped": {"down": [4.4e9, 4.2e9], "up": [9.9e9, 9.1e9]}}
 
 
 def test_folder_reader_finds_the_table_in_a_run_folder(tmp_path):
@@ -321,7 +321,7 @@ def test_folder_reader_finds_the_table_in_a_run_folder(tmp_path):
     assert data["corner"] == "ff" and data["offset"] == 1
     assert np.shape(data["tuning"]) == (16, 4)
     assert data["tuning"][15][0] == 7.5e9
-    assert data["stepped"]["down"] == [4.2e9] * 4
+    assert data["stepped"]["down"] == [4.4e9, 4.2e9] and data["stepped_controls"] == [0.25, 0.42]
     assert data == ring.read_folder(place)
 
 
@@ -332,7 +332,7 @@ def test_folder_reader_refuses_a_garbled_table(tmp_path, damage):
     if damage == "short":
         data["tuning"] = data["tuning"][:15]
     elif damage == "negative":
-        data["stepped"]["up"][2] = -1.0
+        data["stepped"]["up"][1] = -1.0
     elif damage == "missing":
         del data["stepped"]
     text = json.dumps(data) if damage != "text" else json.dumps(data)[:-40]
@@ -435,3 +435,70 @@ def test_a_garbled_main_table_fails(bench, tmp_path):
     (tmp_path / "ring_0.txt").unlink()
     with pytest.raises(spice.SimulationFailed):
         ring.read_job(tmp_path, sweep, 0.7)
+
+
+def fake_runs(monkeypatch, corner="tt"):
+    """The bench's runs replaced by a ring whose frequency is 4.6 GHz + 0.25 GHz a band, 8% lower at the
+    window's top, 5% lower stepped down and higher stepped up, and 10% higher with the offset +1."""
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+
+    def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
+        ivco = 50e-6 * (1 + 0.1 * offset) + extra_ivco
+        return ring.Condition(offset=offset, seed=seed, extra_ivco=extra_ivco, netlist="cells.spice",
+                              state={"hold_vco": 0.38 - 0.05 * extra_ivco / 50e-6}, ivco=ivco)
+
+    def execute(jobs, width=2):
+        readings = {}
+        for job in jobs:
+            scale = (1 - 0.08 * (job.control - 0.25) / 0.17) * (1 + 0.1 * job.feed.offset)
+            scale *= {0: 1.0, -1: 0.95, 1: 1.05}[job.step] * (1 + 0.01 * (job.feed.seed or 0))
+            frequency = np.array([(4.6e9 + 0.25e9 * band) * scale for band in job.bands])
+            readings[job.name] = ring.Reading(frequency, np.full(len(job.bands), 0.01), 1e-6, -2e-6, 0.5e-6)
+        return readings
+
+    monkeypatch.setattr(ring, "condition", condition)
+    monkeypatch.setattr(ring, "execute", execute)
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_bench_prints_the_range_ends_with_the_step_and_the_offsets(bench, monkeypatch, capsys):
+    fake_runs(monkeypatch)
+    module = bench_module()
+    monkeypatch.setattr(module.spice, "cpu_minutes", lambda: 1.0)
+    assert module.main() == 0
+    printed = figures(capsys.readouterr().out)
+    bottom, top = 4.6 * 0.92 * 0.95, (4.6 + 3.75) * 1.05
+    assert printed["fmin_ghz"] == pytest.approx(bottom, abs=1e-4)
+    assert printed["fmax_ghz"] == pytest.approx(top, abs=1e-4)
+    assert printed["fmin_nominal_ghz"] == pytest.approx(4.6 * 0.92, abs=1e-4)
+    assert printed["fmin_offset_ghz"] == pytest.approx(bottom * 1.1, abs=1e-4)
+    assert printed["fmax_offset_ghz"] == pytest.approx(top * 0.9, abs=1e-4)
+    assert printed["fmin_offset_lowered_ghz"] == pytest.approx(bottom * 0.9, abs=1e-4)
+    assert printed["kf_b00"] == pytest.approx(-0.08 / 0.17 / 0.96, rel=1e-3)
+    assert printed["seed_fmin_high_ghz"] == pytest.approx(bottom * 1.04, abs=1e-4)
+    assert printed["hold_drift_uv"] == -2.0 and printed["start_drift_ppm"] == pytest.approx(2e-6 * 20 * 1e6, rel=0.05)
+    assert printed["cpu_minutes"] == 1.0
+    data = ring.read_folder(bench.parent)
+    assert data["stepped"]["down"] == pytest.approx([4.6e9 * 0.95, 4.6e9 * 0.92 * 0.95])
+
+
+def test_bench_runs_no_seeds_away_from_tt(bench, monkeypatch, capsys):
+    fake_runs(monkeypatch, "ff")
+    module = bench_module()
+    assert module.main() == 0
+    text = capsys.readouterr().out
+    assert "seed_fmin_low_ghz" not in text and "the seed run is at tt only" in text
+
+
+def test_bench_fails_when_an_offset_moves_the_wrong_way(bench, monkeypatch, capsys):
+    fake_runs(monkeypatch)
+    original = ring.condition
+    def swapped(offset=0, seed=None, extra_ivco=0.0, name="ring"):
+        return original(-offset, seed, extra_ivco, name)
+
+    monkeypatch.setattr(ring, "condition", swapped)
+    with pytest.raises(spice.SimulationFailed, match="out of order"):
+        bench_module().main()

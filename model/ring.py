@@ -474,14 +474,26 @@ def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
 BIAS_NODES = ("ivco", "ibias", "vmid", "ref", "nref_pump")
 
 
+def leg_sources():
+    """The source nodes of the header's legs in the bias settle's copy, whose drains it holds fixed."""
+    found = set()
+    for line in bias.header_lines():
+        words = line.split()
+        if words[0][0] in "Nn" and words[1] == "headerdrain" and words[3].endswith("_vco"):
+            found.add(words[3])
+    return found
+
+
 def bias_conditions(state, hold_shift=0.0):
     """{node: volts} for the bias block, ivco and the vco's header filter from the settled state, the filter's
-    gate moved by hold_shift."""
+    gate moved by hold_shift. The legs' source nodes are left free, since the copy's legs conduct whatever
+    the step."""
     values = {}
+    legs = leg_sources()
     for node, value in state.items():
         if node.startswith("xbias.") or node in BIAS_NODES:
             values[node] = value
-        elif node.endswith("_vco"):
+        elif node.endswith("_vco") and node not in legs:
             values[f"xvco.{node[:-len('_vco')]}"] = value
     values["xvco.hold"] += hold_shift
     return values

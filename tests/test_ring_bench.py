@@ -502,3 +502,12 @@ def test_bench_fails_when_an_offset_moves_the_wrong_way(bench, monkeypatch, caps
     monkeypatch.setattr(ring, "condition", swapped)
     with pytest.raises(spice.SimulationFailed, match="out of order"):
         bench_module().main()
+
+
+def test_the_legs_source_nodes_stay_free(monkeypatch):
+    monkeypatch.setattr("model.bias.header_lines", lambda: [
+        "Nd_vco ivcoload ivcoload dsource_vco vdd pmos_lvt nfin=125",
+        "Nf_vco headerdrain hold_vco fsource_vco vdd pmos_lvt nfin=4250", "Rf_vco vdd fsource_vco 8.8"])
+    assert ring.leg_sources() == {"fsource_vco"}
+    values = ring.bias_conditions({"hold_vco": 0.32, "dsource_vco": 0.66, "fsource_vco": 0.64, "ivco": 0.3})
+    assert values == {"xvco.hold": 0.32, "xvco.dsource": 0.66, "ivco": 0.3}

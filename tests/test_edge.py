@@ -306,7 +306,7 @@ def test_cold_start_with_the_logic(tmp_path):
     assert record.lock[-1] == 1
     assert edge.lock_time_us(record) < 15
     settings = record.last(edge.SETTINGS)
-    assert settings & 15 == 5
+    assert settings & 15 == 6 and edge.settings_step(settings) == 0
     assert replace(parameters).vmid(0) == pytest.approx(0.30)
 
 
@@ -337,6 +337,7 @@ def test_sampler_jitter_repeats_with_its_seed():
 
 def stepped_parameters():
     parameters = tt_parameters()
+    parameters.ring_step_controls = []
     parameters.ring_step_down = [f * 0.8 for f in parameters.ring_frequency[0]]
     parameters.ring_step_up = [f * 1.25 for f in parameters.ring_frequency[15]]
     return parameters
@@ -414,7 +415,7 @@ def test_loop_refuses_a_step_that_the_case_does_not_hold():
 
 def test_ring_case_refuses_a_garbled_stepped_row(tmp_path):
     data = json.loads((ROOT / "tests" / "cases" / "ring_tt.json").read_text())
-    for key, value in (("ring_step_down", [5e9, 4e9]), ("ring_step_up", [-1.0] * len(data["ring_controls"])),
+    for key, value in (("ring_step_down", [5e9, 4.5e9, 4e9]), ("ring_step_up", [-1.0] * len(data["ring_step_controls"])),
                        ("ring_step_controls", [0.42, 0.25])):
         bad = dict(data, **{key: value})
         path = tmp_path / f"ring_{key}.json"

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
-from model import cosim, measure, spice  # noqa: E402
+from model import bias as bias_model, cosim, measure, spice  # noqa: E402
 from model import loop as loop_model, settling  # noqa: E402
 
 FREF = 250e6
@@ -51,13 +51,23 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # edge at REF_START; the runs on transistors carry the phase from one to the
 # next.
 REF_START = 1.2e-9
-BIAS_SETTLE = 62 * PERIOD
+BIAS_SETTLE = 40 * PERIOD
+
+# The bias run counts as settled when ivco, vmid and ibias, each averaged over a reference period, spread
+# by less than this over its last BIAS_CHECK periods. At ff they are within 1 ppm after 24 periods.
+BIAS_SETTLED = 20e-6
+BIAS_CHECK = 8
 # The icp code moves only the pump's share of the bias block, which settles within a few reference periods,
 # so a new code goes on from the settled state of the first
 BIAS_TRIM = 8 * PERIOD
 # The runs on transistors place their first reference edge at least this far after their start
 PHASE_EARLIEST = 0.3e-9
 RING_RUN = PERIOD
+
+# A ring run that starts vring at its running mean and hold where it settles is within the edges' own
+# scatter of its later period after 0.5 ns, so the measured runs stop after 2.4 ns and read the second
+# half, which holds four rising edges down to 3.3 GHz
+RING_MEASURE_RUN = 2.4e-9
 PREROLL = 2 * PERIOD
 PREROLL_SEGMENTS = 4
 SETTLED = 1e-3
@@ -82,6 +92,15 @@ DTC_WINDOW = 1.2e-9
 CONTROL_RESISTANCE = 1e3
 CONTROL_EDGE = 20e-12
 
+# The header filter's gate is free in the ring runs and starts at its settled
+# level. Its drift over a run, taken at the weak-inversion ceiling of Nf's
+# gm/ID (q/kT, which no MOSFET exceeds), may move the ring by at most this.
+HOLD_DRIFT_LIMIT = 1e-4
+
+# Ring runs side by side, within the bench's share of the machine
+RING_PARALLEL = 3
+BOLTZMANN_OVER_Q = 8.617333e-5
+
 # Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
 # as the trim reads it. The bias runs before the fit use icp_code's first value.
 TRIM_TARGET = 0.085
@@ -90,6 +109,9 @@ PUMP_STEP = 1.15
 FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)
 icp_code = 8
+
+# The coarse step that the band choice settles on, which the runs on transistors hold through their inputs
+coarse_step = 0
 
 # The edge source reads the modulus only inside a window of its divided
 # phase, from 0.2 to 0.9 of the cycle. The divider takes p late in its cycle,
@@ -155,6 +177,14 @@ def control_input(name, levels):
             f"C{name} {name} 0 {{cwire}}\n")
 
 
+def step_inputs(step, vdd):
+    """The coarse step of the ring's fixed current through the bench's control inputs: -1 down, 0 off, +1 up."""
+    if step not in (-1, 0, 1):
+        raise spice.SimulationFailed(f"coarse step {step} is not -1, 0 or +1")
+    return (control_input("stepup", [(0, vdd if step > 0 else 0)])
+            + control_input("stepdown", [(0, vdd if step < 0 else 0)]))
+
+
 def logic(vvp, trtol=7):
     """Co-simulated logic; kit inverters restore its inverted bridge outputs."""
     # A relative path: ngspice lowers the case of sim_args
@@ -189,13 +219,11 @@ def static_bits(prefix, value, count, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_mirror():
-    """The vco's diode-connected PMOS at ivco, the load that the bias block sees."""
-    for line in (ROOT / "circuits" / "vco.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Nn" and words[1:3] == ["ivco", "ivco"]:
-            return "Nmirror " + " ".join(words[1:]).split(" $")[0]
-    raise spice.SimulationFailed("circuits/vco.sp has no diode-connected device at ivco")
+def ring_mirror(vdd):
+    """The vco's header as the bias block sees it at ivco: the diode, its filter and fast start, and Nf with
+    its drain held where the ring holds vring."""
+    return "\n".join(bias_model.header_lines(port="ivco")
+                     + [f"Vheader headerdrain vss {bias_model.VRING_SHARE * vdd:.4f}"])
 
 
 def local_nodes(cell):
@@ -263,7 +291,7 @@ class BiasRun:
                 control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
                 "xrefbuf ref_in ref_clk vdd vss refbuf",
                 "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-                ring_mirror(),
+                ring_mirror(vdd),
                 "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
                 "Cpump pump vss 4p", spice.BIAS_NEWTON]
         if start is not None:
@@ -281,8 +309,65 @@ class BiasRun:
             time -= PERIOD
         return {node: float(np.interp(time, self.t, column)) for node, column in zip(self.nodes, self.columns)}
 
+    def drift(self):
+        """The largest spread of ivco, vmid and ibias over the last BIAS_CHECK reference periods, each
+        averaged over a period, as a share of its level."""
+        edges = self.settle - np.arange(BIAS_CHECK, -1, -1) * PERIOD
+        if edges[0] < self.t[0]:
+            raise spice.SimulationFailed(f"the bias run is shorter than {BIAS_CHECK} reference periods")
+        spreads = []
+        for node in ("ivco", "vmid", "ibias"):
+            means = ring_means(self.t, self.columns[self.nodes.index(node)], edges)
+            spreads.append(float(np.ptp(means) / abs(np.mean(means))))
+        if not np.all(np.isfinite(spreads)):
+            raise spice.SimulationFailed("the bias run's waves are not finite")
+        return max(spreads)
 
-def ring_netlist(vdd, state, band, control, divider=False):
+    def mean(self, node):
+        """A node's mean over the last reference period of the run."""
+        inside = self.t >= self.t[-1] - PERIOD
+        column = self.columns[self.nodes.index(node)]
+        return float(np.trapezoid(column[inside], self.t[inside]) / (self.t[inside][-1] - self.t[inside][0]))
+
+
+def settled_hold(vdd, ivco):
+    """The header filter's gate long after its bypass has opened, with ivco at the bias block's settled mean.
+
+    An operating point of the vco's header as drawn, with Nf's drain where the
+    ring holds vring, gives the small offset from ivco that the gate leakage
+    leaves across the filter resistor."""
+    deck = "\n".join(["* vco header settled", spice.preamble(), f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
+                      f"Vivco ivcoload 0 {ivco:.9f}", *bias_model.header_lines(),
+                      f"Vheader headerdrain 0 {bias_model.VRING_SHARE * vdd:.4f}",
+                      ".control", "op", "print v(hold_vco) v(timer_vco)", "quit", ".endc"])
+    log = spice.run(deck, "loop_hold", minutes=5)
+    levels = {name: float(value) for name, value in re.findall(r"(?m)^\s*v\((\w+)\)\s*=\s*(\S+)", log)}
+    if "hold_vco" not in levels or "timer_vco" not in levels:
+        raise spice.SimulationFailed("loop_hold: ngspice printed no level for the header filter")
+    if levels["timer_vco"] < vdd / 2:
+        raise spice.SimulationFailed(f"loop_hold: the header's timer rests at {levels['timer_vco']:.3f} V, "
+                                     "so its bypass would be closed")
+    return levels["hold_vco"]
+
+
+def ring_means(t, wave, rises):
+    """A wave's mean over each ring period between rising edges."""
+    area = np.concatenate([[0], np.cumsum(np.diff(t) * (wave[1:] + wave[:-1]) / 2)])
+    return np.diff(np.interp(rises, t, area)) / np.diff(rises)
+
+
+def hold_drift(t, hold, rises, temperature):
+    """The spread of the filter gate's mean over the ring periods of the measured half, and the most that it
+    can move the ring (a share), taking Nf's gm/ID at its ceiling of q/kT."""
+    if rises.size < 3:
+        raise measure.MeasureError(f"hold: {rises.size} ring edges in the measured half, need 3")
+    change = float(np.ptp(ring_means(t, hold, rises)))
+    if not np.isfinite(change):
+        raise measure.MeasureError("hold: the filter gate's wave is not finite")
+    return change, change / (BOLTZMANN_OVER_Q * (temperature + 273.15))
+
+
+def ring_netlist(vdd, state, band, control, hold, vring, step=0, divider=False):
     """The ring fed by the bias block as in the IP, loaded by the output buffer and the divider's first cell
     (or the whole divider, counting N_INT), ctrl from the bench.
 
@@ -290,10 +375,16 @@ def ring_netlist(vdd, state, band, control, divider=False):
     ring's state at the end of a run can start that deck.
     """
     if divider:
+        # This run starts under uic, which would start every capacitor to vdd (the header filter's among
+        # them) from vdd at 0 V unless vdd has its own initial level
         load = [f'.include "{ROOT}/circuits/mmd.sp"', static_bits("p", N_INT - 16, 4, vdd),
-                "xmmd vco_out p0 p1 p2 p3 div_clk vdd vss mmd", "Cdiv_clk div_clk vss {cwire}"]
+                "xmmd vco_out p0 p1 p2 p3 div_clk vdd vss mmd", "Cdiv_clk div_clk vss {cwire}",
+                f".ic v(vdd)={vdd:g} v(vdd_logic)={vdd:g}"]
     else:
-        load = ["xdivider vco_out vss vss divider_out divider_modout vdd vss div23_tspc"]
+        # With its clock low the first cell's qb and mb float, which left Newton on a hair at ff
+        # ("trouble with node xdivider.qx"), so they start where a low clock leaves them
+        load = ["xdivider vco_out vss vss divider_out divider_modout vdd vss div23_tspc",
+                f".ic v(xdivider.qb)={vdd:g} v(xdivider.mb)={vdd:g} v(xdivider.qp)=0 v(xdivider.qe)=0 v(xdivider.mn)=0"]
     return "\n".join([
         "* ring fed by the bias block", spice.preamble(), *load,
         supplies(vdd, reference_edges(RING_RUN)), control_input("en", [(0, vdd)]), bias_inputs(vdd),
@@ -301,62 +392,121 @@ def ring_netlist(vdd, state, band, control, divider=False):
         static_bits("b", band, 4, vdd),
         "xrefbuf ref_in ref_clk vdd vss refbuf",
         "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-        control_input("stepup", [(0, 0)]), control_input("stepdown", [(0, 0)]),
+        step_inputs(step, vdd),
         "xvco ctrl b0 b1 b2 b3 stepup stepdown ivco vco_out vdd vss vco",
         "xoutbuf vco_out out vdd vss outbuf",
         "Cload out vss 20f",
         "Cvco_out vco_out vss {cwire}", "Civco ivco vss {cwire}",
         spice.initial_conditions({k: v for k, v in state.items() if k.split(".")[0] in ("xrefbuf", "xbias")
                                   or k in ("ref_clk", "ivco", "vmid")}),
-        # the ring starts with one node pulled low against its neighbours
-        f".ic v(xvco.vring)={0.7 * vdd:.4f} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)={0.7 * vdd:.4f} v(vco_out)=0",
-        # the header filter settles over microseconds, so its gate is held at ivco with the bypass open
-        f"Vhold xvco.hold 0 {state['ivco']:.6f}", f".ic v(xvco.timer)={vdd:.4f}",
+        # The ring starts with one node pulled low against its neighbours, and vring at its running mean.
+        # vring's first move reaches hold through the header's gate-drain capacitance (3 uV a mV at ff),
+        # which the filter keeps for microseconds.
+        f".ic v(xvco.vring)={vring:.4f} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)={vring:.4f} v(vco_out)=0",
+        # The header filter settles over microseconds, so its gate starts where it settles, bypass open
+        f".ic v(xvco.hold)={hold:.9f} v(xvco.timer)={vdd:.4f}",
     ]) + "\n"
 
 
-def ring_frequency(vdd, name):
-    """Ring frequency over the second half of a ring run."""
-    t, (vco,) = waves(name, ["vco_out"])
+def ring_frequency(vdd, name, hold_start):
+    """Ring frequency over the second half of a ring run, with the filter gate's drift over that half and its
+    mean's offset from its start (volts), and vring's mean."""
+    t, (vco, hold, vring) = waves(name, ["vco_out", "xvco.hold", "xvco.vring"])
     rises = measure.edges(t, vco, vdd / 2)
     rises = rises[rises > t[-1] / 2]
     if rises.size < 4:
         raise spice.SimulationFailed(f"{name}: the ring gave {rises.size} edges in the second half")
-    return (rises.size - 1) / (rises[-1] - rises[0])
+    change, share = hold_drift(t, hold, rises, spice.corner()["temp"])
+    offset = float(np.mean(ring_means(t, hold, rises))) - hold_start
+    return {"frequency": (rises.size - 1) / (rises[-1] - rises[0]), "drift": change, "drift_share": share,
+            "offset": offset, "vring": float(np.mean(ring_means(t, vring, rises)))}
 
 
-def ring_runs(vdd, state, band, controls, name, snapshot=False):
-    """Frequency of the bias-fed ring at each control voltage, one run each in one deck; with the snapshot,
-    the whole divider as its load and every node at the end of the last run."""
-    netlist = ring_netlist(vdd, state, band, controls[0], divider=snapshot)
-    lines = [netlist, ".control"]
-    for index, control in enumerate(controls):
-        lines += [f"alter vctrl dc={control:.6f}", f"tran 1p {RING_RUN:.6e} 0 1p{' uic' if snapshot else ''}",
-                  f"wrdata {name}_{index}.txt v(vco_out)"]
-        if snapshot and index == len(controls) - 1:
-            nodes = spice.node_names(netlist, f"{name}_nodes")
-            lines += spice.snapshot_lines(nodes, f"{name}_state.txt")
-        lines.append("destroy all")
-    lines += ["quit", ".endc"]
-    spice.run("\n".join(lines), name, minutes=20)
-    frequencies = [ring_frequency(vdd, f"{name}_{index}") for index in range(len(controls))]
+# What the ring runs showed of the filter's gate, and vring's mean against ctrl, which starts later runs
+hold_record = {"drift": 0.0, "drift_share": 0.0, "offset": 0.0}
+vring_levels = {}
+
+
+def vring_start(control, vdd, step=0):
+    """vring's running mean at a control voltage, on a line through the levels seen so far at step 0 and
+    shifted to the mean of those seen at this step."""
+    nominal = {control: level for (seen_step, control), level in vring_levels.items() if seen_step == 0}
+    own = {control: level for (seen_step, control), level in vring_levels.items() if seen_step == step}
+    if not nominal:
+        return 0.7 * vdd
+    if len(nominal) == 1:
+        line = np.array([0.0, next(iter(nominal.values()))])
+    else:
+        controls = sorted(nominal)
+        line = np.polyfit(controls, [nominal[c] for c in controls], 1)
+    shift = np.mean([level - np.polyval(line, seen) for seen, level in own.items()]) if own else 0.0
+    return float(np.polyval(line, control) + shift)
+
+
+def ring_deck(vdd, state, band, control, name, hold, step, snapshot):
+    netlist = ring_netlist(vdd, state, band, control, hold, vring_start(control, vdd, step), step,
+                           divider=snapshot)
+    stop = RING_RUN if snapshot else RING_MEASURE_RUN
+    lines = [netlist, ".control", f"tran 1p {stop:.6e} 0 1p{' uic' if snapshot else ''}",
+             f"wrdata {name}.txt v(vco_out) v(xvco.hold) v(xvco.vring)"]
+    nodes = None
     if snapshot:
-        return frequencies, spice.read_snapshot(spice.folder() / f"{name}_state.txt", nodes)
+        nodes = spice.node_names(netlist, f"{name}_nodes")
+        lines += spice.snapshot_lines(nodes, f"{name}_state.txt")
+    return "\n".join(lines + ["quit", ".endc"]), nodes
+
+
+def learn_vring(vdd, state, band, hold):
+    """vring's running mean at both ends of the fit, from two short runs that only serve later starts."""
+    decks = {}
+    for index, control in enumerate((FIT_CONTROLS[0], FIT_CONTROLS[-1])):
+        deck, _ = ring_deck(vdd, state, band, control, f"ring_vring{index}", hold, 0, False)
+        decks[f"ring_vring{index}"] = deck
+    spice.run_together(decks)
+    for index, control in enumerate((FIT_CONTROLS[0], FIT_CONTROLS[-1])):
+        vring_levels[0, float(control)] = ring_frequency(vdd, f"ring_vring{index}", hold)["vring"]
+
+
+def ring_runs(vdd, state, band, controls, name, hold, step=0, snapshot=False):
+    """Frequency of the bias-fed ring at each control voltage, one deck each, side by side; with the snapshot,
+    the whole divider as its load and every node at the end of the last run.
+
+    The decks are separate because each starts vring at its own level."""
+    decks, nodes = {}, None
+    for index, control in enumerate(controls):
+        decks[f"{name}_{index}"], nodes = ring_deck(vdd, state, band, control, f"{name}_{index}", hold, step,
+                                                     snapshot and index == len(controls) - 1)
+    names = list(decks)
+    for first in range(0, len(names), RING_PARALLEL):
+        spice.run_together({key: decks[key] for key in names[first:first + RING_PARALLEL]}, minutes=20)
+    frequencies = []
+    for key, control in zip(names, controls):
+        run = ring_frequency(vdd, key, hold)
+        frequencies.append(run["frequency"])
+        if not snapshot:
+            vring_levels.setdefault((step, float(control)), run["vring"])
+            if run["drift_share"] > hold_record["drift_share"]:
+                hold_record.update(drift=run["drift"], drift_share=run["drift_share"])
+            hold_record["offset"] = max(hold_record["offset"], run["offset"], key=abs)
+    if snapshot:
+        return frequencies, spice.read_snapshot(spice.folder() / f"{names[-1]}_state.txt", nodes)
     return frequencies
 
 
-def fit_ring(vdd, state):
-    """The band nearest the target at vmid, a cubic of frequency against ctrl for it, the preset control
-    voltage, and the ring's state at vmid."""
+def fit_ring(vdd, state, hold):
+    """The band nearest the target at vmid and its coarse step, a cubic of frequency against ctrl for it, the
+    preset control voltage, and the ring's state at vmid."""
     target = NF * FREF
     vmid = state["vmid"]
+    learn_vring(vdd, state, 7, hold)
 
     middle = {}
 
-    def frequency(band):
-        if band not in middle:
-            middle[band] = ring_runs(vdd, state, band, [vmid], f"ring_band{band}")[0]
-        return middle[band]
+    def frequency(band, step=0):
+        if (band, step) not in middle:
+            name = f"ring_band{band}" + {-1: "_down", 0: "", 1: "_up"}[step]
+            middle[band, step] = ring_runs(vdd, state, band, [vmid], name, hold, step)[0]
+        return middle[band, step]
 
     # Binary search at vmid, then the nearer of the two bands around the target
     low, high = 0, 15
@@ -369,7 +519,13 @@ def fit_ring(vdd, state):
     band = min((candidate for candidate in (low - 1, low) if 0 <= candidate <= 15),
                key=lambda candidate: abs(frequency(candidate) - target))
 
-    curve = ring_runs(vdd, state, band, FIT_CONTROLS, "ring_fit")
+    # As in the logic's search, an end band is also counted with the step that extends the range
+    step = 0
+    if band in (0, 15):
+        stepped = -1 if band == 0 else 1
+        step = min((0, stepped), key=lambda candidate: abs(frequency(band, candidate) - target))
+
+    curve = ring_runs(vdd, state, band, FIT_CONTROLS, "ring_fit", hold, step)
     tuning = np.polyfit(FIT_CONTROLS, curve, 3)
     roots = [root.real for root in np.roots(tuning - np.array([0, 0, 0, target]))
              if abs(root.imag) < 1e-9 and FIT_CONTROLS[0] < root.real < FIT_CONTROLS[-1]]
@@ -380,8 +536,12 @@ def fit_ring(vdd, state):
     # The ring and divider at vmid, where preset holds ctrl, to start the runs on transistors. Newton finds
     # no operating point with the divider in, so this run starts under uic, and only its ring, output
     # buffer and divider nodes are kept.
-    _, ring_state = ring_runs(vdd, state, band, [vmid], "ring_state", snapshot=True)
-    return band, tuning, control, float(np.polyval(tuning, vmid)), ring_state
+    _, ring_state = ring_runs(vdd, state, band, [vmid], "ring_state", hold, step, snapshot=True)
+
+    # The uic start kicks hold through the header's gate capacitance, and the filter would keep that for
+    # microseconds of the runs on transistors, so they start it where it settles
+    ring_state["xvco.hold"] = hold
+    return band, step, tuning, control, float(np.polyval(tuning, vmid)), ring_state
 
 
 def dtc_rest(vdd, code):
@@ -486,7 +646,7 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
         ".ends fb_source",
         "xfb div_clk vdd vss fb_source",
         *REFERENCE_PATH,
-        ring_mirror(),
+        ring_mirror(vdd),
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in bias_state.items() if not k.startswith("xcp.")}),
@@ -554,14 +714,14 @@ def guard():
             "Cguard guard vss {10e-15*cap_scale}")
 
 
-def edge_source(tuning, epsilon0):
+def edge_source(tuning, epsilon0, vdd):
     """Ring and divider as one edge source at the divided rate, fitted to the bias-fed ring at this corner."""
     a3, a2, a1, a0 = tuning
     return f"""
 .func sg(x) {{0.5*(1+tanh((x - vdd/2)/0.02))}}
 .subckt ring_divider ctrl p0 p1 p2 p3 ivco fb vdd vss
 * the ring's mirror input, as the vco presents it to the bias block
-{ring_mirror()}
+{ring_mirror(vdd)}
 Bcontrol control vss V={{min(max(v(ctrl), 0.15), 0.55)}}
 Bfrequency frequency vss V={{{a0:.9e} + {a1:.9e}*v(control) + {a2:.9e}*v(control)^2 + {a3:.9e}*v(control)^3}}
 Bmodulus modulus vss V={{16 + sg(v(p0)) + 2*sg(v(p1)) + 4*sg(v(p2)) + 8*sg(v(p3))}}
@@ -594,7 +754,7 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
         control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
-        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
+        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0, vdd),
         *REFERENCE_PATH,
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
@@ -658,7 +818,7 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
         *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
-        control_input("stepup", [(0, 0)]), control_input("stepdown", [(0, 0)]),
+        step_inputs(coarse_step, vdd),
         "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 stepup stepdown "
         "ref_clk div_clk "
         "early out vdd vss portem",
@@ -935,13 +1095,26 @@ def model_step_error(bench, tuning, control, pump, gain, delay0, lsb, errors, t,
 
 
 def main():
-    global icp_code
+    global icp_code, coarse_step
     bench = spice.corner()
     vdd = bench["vdd"]
     bias = BiasRun(vdd)
     state = bias.at()
     print(f"vmid_v = {state['vmid']:.4f}")
-    band, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state)
+    print(f"bias_drift_ppm = {bias.drift() * 1e6:.2f}")
+    if bias.drift() > BIAS_SETTLED:
+        raise spice.SimulationFailed(f"the bias block still moves by {bias.drift() * 1e6:.1f} ppm a period "
+                                     f"after {BIAS_SETTLE / PERIOD:.0f} reference periods")
+    hold = settled_hold(vdd, bias.mean("ivco"))
+    print(f"ivco_mean_v = {bias.mean('ivco'):.6f}")
+    print(f"hold_start_v = {hold:.6f}")
+    band, coarse_step, tuning, control, vmid_frequency, ring_state = fit_ring(vdd, state, hold)
+    print(f"hold_drift_uv = {hold_record['drift'] * 1e6:.3f}")
+    print(f"hold_drift_ring_pct = {hold_record['drift_share'] * 100:.5f}")
+    print(f"hold_offset_uv = {hold_record['offset'] * 1e6:.3f}")
+    if hold_record["drift_share"] > HOLD_DRIFT_LIMIT:
+        raise spice.SimulationFailed(f"the header filter's gate drifts {hold_record['drift'] * 1e6:.1f} uV in a "
+                                     f"ring run, which can move the ring by {hold_record['drift_share'] * 100:.4f} %")
     code, product, kf = trim_code(vdd, tuning)
     print(f"trim_kf_per_v = {kf:.4f}")
     print(f"icp_code = {code}")
@@ -957,6 +1130,7 @@ def main():
 
     gain = gain_vco(1 / (NF * FREF))
     print(f"band = {band}")
+    print(f"coarse_step = {coarse_step}")
     print(f"preset_ctrl_v = {control:.4f}")
     print(f"ring_at_vmid_ghz = {vmid_frequency / 1e9:.4f}")
     print(f"dtc_gain_codes = {gain:.3f}")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import spice
+from model import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
@@ -173,3 +173,110 @@ def test_bias_run_reads_back_the_state_at_each_phase():
     assert bias.at(loop.PHASE_EARLIEST)["ramp"] == pytest.approx((loop.BIAS_SETTLE + 0.9e-9 - loop.PERIOD) * 1e9)
     with pytest.raises(spice.SimulationFailed):
         bias.at(0.1e-9)
+
+
+def bias_waves(ivco_slope=0.0):
+    bias = loop.BiasRun.__new__(loop.BiasRun)
+    bias.settle, bias.nodes = loop.BIAS_SETTLE, ["ivco", "vmid", "ibias"]
+    bias.t = np.linspace(0, loop.BIAS_SETTLE, 400001)
+    ripple = 0.01 * np.sin(2 * np.pi * bias.t / loop.PERIOD)
+    bias.columns = [0.4 + ivco_slope * bias.t + ripple, 0.3 + ripple, 0.35 + 0 * bias.t]
+    return bias
+
+
+def test_bias_drift_of_a_settled_and_a_moving_run():
+    assert bias_waves().drift() < 1e-9
+
+    # 40 uV a period on 0.4 V spreads by 7 periods over the last eight means
+    moving = bias_waves(40e-6 / loop.PERIOD).drift()
+    assert moving == pytest.approx(7 * 40e-6 / (0.4 + 40e-6 * (loop.BIAS_SETTLE / loop.PERIOD - 4)), rel=1e-3)
+    assert bias_waves(-40e-6 / loop.PERIOD).drift() == pytest.approx(moving, rel=1e-2)
+
+
+def test_bias_drift_of_a_short_or_garbled_run_fails():
+    bias = bias_waves()
+    bias.t = bias.t[bias.t > loop.BIAS_SETTLE - 3 * loop.PERIOD]
+    bias.columns = [column[-bias.t.size:] for column in bias.columns]
+    with pytest.raises(spice.SimulationFailed):
+        bias.drift()
+    bias = bias_waves()
+    bias.columns[1][-100] = np.nan
+    with pytest.raises(spice.SimulationFailed):
+        bias.drift()
+
+
+# Filter gate in the ring runs
+
+def ring_wave(level, slope=0.0, ripple=50e-6, period=100e-12, stop=4e-9):
+    t = np.linspace(0, stop, 40001)
+    return t, level + slope * t + ripple * np.sin(2 * np.pi * t / period)
+
+
+def test_ring_means_drop_the_ripple():
+    t, wave = ring_wave(0.41)
+    rises = np.arange(2e-9, 4e-9, 100e-12)
+    assert np.allclose(loop.ring_means(t, wave, rises), 0.41, atol=1e-9)
+
+
+def test_ring_means_follow_a_ramp():
+    t, wave = ring_wave(0.0, slope=1e6, ripple=0)
+    means = loop.ring_means(t, wave, np.array([1e-9, 2e-9, 4e-9]))
+    assert means == pytest.approx([1.5e-3, 3e-3])
+
+
+def test_hold_drift_at_the_weak_inversion_ceiling():
+    t, wave = ring_wave(0.41, slope=10e-6 / 2e-9)
+    rises = np.arange(2e-9, 4e-9 + 1e-15, 100e-12)
+    change, share = loop.hold_drift(t, wave, rises, 27)
+    assert change == pytest.approx(9.5e-6, rel=1e-3)
+    assert share == pytest.approx(9.5e-6 / 0.025864, rel=1e-3)
+
+    # the same drift counts for more when cold, because kT/q falls
+    assert loop.hold_drift(t, wave, rises, -40)[1] == pytest.approx(share * 300.15 / 233.15, rel=1e-6)
+
+    # a falling gate drifts as much as a rising one
+    assert loop.hold_drift(t, 0.82 - wave, rises, 27)[0] == pytest.approx(change, rel=1e-6)
+
+
+def test_hold_drift_of_a_short_or_garbled_run_fails():
+    t, wave = ring_wave(0.41)
+    with pytest.raises(measure.MeasureError):
+        loop.hold_drift(t, wave, np.array([2e-9, 2.1e-9]), 27)
+    wave[20000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.hold_drift(t, wave, np.arange(1.9e-9, 2.3e-9, 100e-12), 27)
+
+
+def test_vring_start_on_a_line_through_the_levels(monkeypatch):
+    monkeypatch.setattr(loop, "vring_levels", {})
+    assert loop.vring_start(0.3, 0.7) == pytest.approx(0.49)
+    monkeypatch.setattr(loop, "vring_levels", {(0, 0.21): 0.495})
+    assert loop.vring_start(0.46, 0.7) == pytest.approx(0.495)
+    monkeypatch.setattr(loop, "vring_levels", {(0, 0.21): 0.495, (0, 0.46): 0.405})
+    assert loop.vring_start(0.335, 0.7) == pytest.approx(0.45)
+    assert loop.vring_start(0.46, 0.7) < loop.vring_start(0.21, 0.7)
+
+    # a stepped ring keeps the line's slope through its own level
+    monkeypatch.setattr(loop, "vring_levels", {(0, 0.21): 0.495, (0, 0.46): 0.405, (-1, 0.335): 0.43})
+    assert loop.vring_start(0.21, 0.7, -1) == pytest.approx(0.475)
+    assert loop.vring_start(0.21, 0.7, 1) == pytest.approx(0.495)
+
+
+def test_step_inputs_drive_one_leg_at_a_time():
+    up = loop.step_inputs(1, 0.7)
+    assert "Vstepup stepup_source 0 pwl(0 0.7)" in up and "Vstepdown stepdown_source 0 pwl(0 0)" in up
+    down = loop.step_inputs(-1, 0.7)
+    assert "Vstepup stepup_source 0 pwl(0 0)" in down and "Vstepdown stepdown_source 0 pwl(0 0.7)" in down
+    assert "Rstepup stepup_source stepup 1000" in loop.step_inputs(0, 0.7)
+    with pytest.raises(spice.SimulationFailed):
+        loop.step_inputs(2, 0.7)
+
+
+def test_ring_deck_holds_no_internal_node(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    state = {"ivco": 0.41, "vmid": 0.335, "ref_clk": 0.0, "xbias.x": 0.2}
+    deck = loop.ring_netlist(0.7, state, 7, 0.335, 0.4117, 0.45)
+    assert not any(line.split()[0].lower().startswith("v") and "xvco." in line
+                   for line in deck.splitlines() if line.split())
+    assert "v(xvco.hold)=0.4117" in deck and "v(xvco.vring)=0.4500" in deck

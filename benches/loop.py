@@ -24,11 +24,11 @@ FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# The settling run's step grows to 10 ps between edges. The default chgtol
+# The settling run's step grows to 20 ps between edges. The default chgtol
 # (1e-14 C) is above every charge in these circuits, which left the step at its
 # maximum through every edge, so the run sets 1e-17 C. Its trtol of 4 instead
 # of 7 keeps the step near 2 ps inside the divider guard below.
-SETTLE_STEP = 10e-12
+SETTLE_STEP = 20e-12
 SETTLE_TRTOL = 4
 SETTLE_CHGTOL = 1e-17
 
@@ -110,7 +110,7 @@ FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)
 icp_code = 8
 
-# The coarse step that the band choice settles on, which the runs on transistors hold through their inputs
+# The coarse step that the band choice settles on, which the logic holds with the band in every co-simulated run
 coarse_step = 0
 
 # The edge source reads the modulus only inside a window of its divided
@@ -197,6 +197,8 @@ def logic(vvp, trtol=7):
     nets = [f"p{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
     for net in nets:
         lines.append(f"xrestore_{net} vss vdd_logic {net[0]}b{net[1:]} {net} {INVERTER}")
+    for net in ("stepup", "stepdown"):
+        lines.append(f"xrestore_{net} vss vdd_logic {net}b {net} {INVERTER}")
     return "\n".join(lines) + "\n"
 
 
@@ -204,7 +206,7 @@ def logic_build(name, frac, band, gain, n_int=N_INT):
     """The logic compiled with these settings, as portem_NAME.vvp in the bench folder.
 
     gain is in DTC codes per ring period."""
-    built = cosim.build(spice.folder() / name, n_int, frac, band, int(round(gain * 256)), 0)
+    built = cosim.build(spice.folder() / name, n_int, frac, band, int(round(gain * 256)), 0, step=coarse_step)
     vvp = spice.folder() / f"portem_{name}.vvp"
     vvp.write_bytes(built.read_bytes())
     return vvp
@@ -219,11 +221,23 @@ def static_bits(prefix, value, count, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_mirror(vdd):
-    """The vco's header as the bias block sees it at ivco: the diode, its filter and fast start, and Nf with
-    its drain held where the ring holds vring."""
-    return "\n".join(bias_model.header_lines(port="ivco")
-                     + [f"Vheader headerdrain vss {bias_model.VRING_SHARE * vdd:.4f}"])
+def ring_mirror():
+    """The vco's diode at ivco with its source resistor, if it has one: the load that the bias block sees
+    once the header filter has settled and its bypass is open."""
+    lines = [line.split(" $")[0].split() for line in (ROOT / "circuits" / "vco.sp").read_text().splitlines()]
+    diode = [words for words in lines if words and words[0][0] in "Nn" and words[1:3] == ["ivco", "ivco"]]
+    if len(diode) != 1:
+        raise spice.SimulationFailed(f"circuits/vco.sp has {len(diode)} diode-connected devices at ivco, not one")
+    source = diode[0][3]
+    if source == "vdd":
+        return "Nmirror " + " ".join(diode[0][1:])
+    parts = [words for words in lines if words and words[0][0] in "RrCc" and source in words[1:3]
+             and set(words[1:3]) <= {source, "vdd", "vss"}]
+    if not any(words[0][0] in "Rr" for words in parts):
+        raise spice.SimulationFailed(f"circuits/vco.sp: the diode's source {source} has no resistor to vdd")
+    rename = {source: "mirrorsource"}
+    return "\n".join(" ".join([f"{words[0]}mirror"] + [rename.get(word, word) for word in words[1:]])
+                     for words in [diode[0]] + parts)
 
 
 def local_nodes(cell):
@@ -291,7 +305,7 @@ class BiasRun:
                 control_input("dn", [(0, 0)]), control_input("dnb", [(0, vdd)]), bias_inputs(vdd),
                 "xrefbuf ref_in ref_clk vdd vss refbuf",
                 "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-                ring_mirror(vdd),
+                ring_mirror(),
                 "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
                 "Cpump pump vss 4p", spice.BIAS_NEWTON]
         if start is not None:
@@ -646,7 +660,7 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
         ".ends fb_source",
         "xfb div_clk vdd vss fb_source",
         *REFERENCE_PATH,
-        ring_mirror(vdd),
+        ring_mirror(),
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in bias_state.items() if not k.startswith("xcp.")}),
@@ -714,14 +728,14 @@ def guard():
             "Cguard guard vss {10e-15*cap_scale}")
 
 
-def edge_source(tuning, epsilon0, vdd):
+def edge_source(tuning, epsilon0):
     """Ring and divider as one edge source at the divided rate, fitted to the bias-fed ring at this corner."""
     a3, a2, a1, a0 = tuning
     return f"""
 .func sg(x) {{0.5*(1+tanh((x - vdd/2)/0.02))}}
 .subckt ring_divider ctrl p0 p1 p2 p3 ivco fb vdd vss
 * the ring's mirror input, as the vco presents it to the bias block
-{ring_mirror(vdd)}
+{ring_mirror()}
 Bcontrol control vss V={{min(max(v(ctrl), 0.15), 0.55)}}
 Bfrequency frequency vss V={{{a0:.9e} + {a1:.9e}*v(control) + {a2:.9e}*v(control)^2 + {a3:.9e}*v(control)^3}}
 Bmodulus modulus vss V={{16 + sg(v(p0)) + 2*sg(v(p1)) + 4*sg(v(p2)) + 8*sg(v(p3))}}
@@ -754,7 +768,7 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
         control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
-        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0, vdd),
+        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
         *REFERENCE_PATH,
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
@@ -818,7 +832,6 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
         f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
         *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
-        step_inputs(coarse_step, vdd),
         "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 stepup stepdown "
         "ref_clk div_clk "
         "early out vdd vss portem",

@@ -116,7 +116,7 @@ def test_settling_deck_takes_its_own_step_options(monkeypatch, tmp_path):
     assert [line for line in options if "xtrtol" in line] == [f".option xtrtol={loop.SETTLE_TRTOL} klu"]
     assert f".option chgtol={loop.SETTLE_CHGTOL:g}" in options
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[-1]) == pytest.approx(10e-12)
+    assert float(tran.split()[-1]) == pytest.approx(20e-12)
 
 
 def test_settling_deck_saves_what_it_writes(monkeypatch, tmp_path):

@@ -24,11 +24,11 @@ FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# The settling run's step grows to 20 ps between edges. The default chgtol
+# The settling run's step grows to 10 ps between edges. The default chgtol
 # (1e-14 C) is above every charge in these circuits, which left the step at its
 # maximum through every edge, so the run sets 1e-17 C. Its trtol of 4 instead
 # of 7 keeps the step near 2 ps inside the divider guard below.
-SETTLE_STEP = 20e-12
+SETTLE_STEP = 10e-12
 SETTLE_TRTOL = 4
 SETTLE_CHGTOL = 1e-17
 
@@ -442,19 +442,16 @@ vring_levels = {}
 
 
 def vring_start(control, vdd, step=0):
-    """vring's running mean at a control voltage, on a line through the levels seen so far at step 0 and
-    shifted to the mean of those seen at this step."""
-    nominal = {control: level for (seen_step, control), level in vring_levels.items() if seen_step == 0}
-    own = {control: level for (seen_step, control), level in vring_levels.items() if seen_step == step}
+    """vring's running mean at a control voltage, interpolated between the levels seen so far at step 0 and
+    shifted by the mean difference of those seen at this step."""
+    nominal = {seen: level for (seen_step, seen), level in vring_levels.items() if seen_step == 0}
+    own = {seen: level for (seen_step, seen), level in vring_levels.items() if seen_step == step}
     if not nominal:
         return 0.7 * vdd
-    if len(nominal) == 1:
-        line = np.array([0.0, next(iter(nominal.values()))])
-    else:
-        controls = sorted(nominal)
-        line = np.polyfit(controls, [nominal[c] for c in controls], 1)
-    shift = np.mean([level - np.polyval(line, seen) for seen, level in own.items()]) if own else 0.0
-    return float(np.polyval(line, control) + shift)
+    controls = sorted(nominal)
+    levels = [nominal[seen] for seen in controls]
+    shift = np.mean([level - np.interp(seen, controls, levels) for seen, level in own.items()]) if own else 0.0
+    return float(np.interp(control, controls, levels) + shift)
 
 
 def ring_deck(vdd, state, band, control, name, hold, step, snapshot):

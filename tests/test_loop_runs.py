@@ -116,7 +116,7 @@ def test_settling_deck_takes_its_own_step_options(monkeypatch, tmp_path):
     assert [line for line in options if "xtrtol" in line] == [f".option xtrtol={loop.SETTLE_TRTOL} klu"]
     assert f".option chgtol={loop.SETTLE_CHGTOL:g}" in options
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[-1]) == pytest.approx(20e-12)
+    assert float(tran.split()[-1]) == pytest.approx(10e-12)
 
 
 def test_settling_deck_saves_what_it_writes(monkeypatch, tmp_path):
@@ -255,6 +255,11 @@ def test_vring_start_on_a_line_through_the_levels(monkeypatch):
     monkeypatch.setattr(loop, "vring_levels", {(0, 0.21): 0.495, (0, 0.46): 0.405})
     assert loop.vring_start(0.335, 0.7) == pytest.approx(0.45)
     assert loop.vring_start(0.46, 0.7) < loop.vring_start(0.21, 0.7)
+
+    # vring bends with ctrl, so a level seen between the ends takes over near it
+    monkeypatch.setattr(loop, "vring_levels", {(0, 0.21): 0.495, (0, 0.46): 0.405, (0, 0.31): 0.448})
+    assert loop.vring_start(0.31, 0.7) == pytest.approx(0.448)
+    assert loop.vring_start(0.385, 0.7) == pytest.approx((0.448 + 0.405) / 2)
 
     # a stepped ring keeps the line's slope through its own level
     monkeypatch.setattr(loop, "vring_levels", {(0, 0.21): 0.495, (0, 0.46): 0.405, (-1, 0.335): 0.43})

@@ -49,3 +49,36 @@ Benches that start the ring from rest under uic with an ideal ivco
 wait for the filter. They must hold hold where the filter settles, either
 with a source at ``model.bias.header_level()`` or with an initial condition,
 and set the timer high.
+
+The larger diode
+----------------
+
+The filter's resistor set the ring current's noise line (3.55 ps at ff in
+the model bench), and the line goes as Nf's gm/ID over Chold times the
+square root of Rhold. The diode now carries about 200 uA through a
+degenerated mirror, and Nivco copies the switched-capacitor current 8:1
+instead of 2:1. With the bypass closed, hold settles against Nd's
+degenerated gm (about 1.7 mS at tt), so Chold grew from 30 to 100 pF and
+the bypass from 24 to 96 fins a side, and the degeneration halves Nf's
+effective gm/ID at ff. Rhold stays at 80 kOhm, so the gate leakage leaves
+the same drop as before. The timer copies one fin of Nd through its own
+37.5 kOhm, so it still ramps on 1.6 uA.
+
+Hand runs of benches/bias_settle.sp on this circuit (build/settle_tt and
+build/settle_ss, schematic) give the following.
+
+.. list-table:: Start of the ring's fixed current after en
+   :header-rows: 1
+
+   * - corner
+     - ivco
+     - bypass opens after en
+     - ring current at the bias wait against 1.3 us
+   * - tt
+     - 195.8 uA
+     - 0.75 us
+     - -0.002%
+   * - ss
+     - 215.2 uA
+     - 0.81 us
+     - +0.002%

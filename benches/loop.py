@@ -51,10 +51,10 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # edge at REF_START; the runs on transistors carry the phase from one to the
 # next.
 REF_START = 1.2e-9
-BIAS_SETTLE = 40 * PERIOD
+BIAS_SETTLE = 48 * PERIOD
 
 # The bias run counts as settled when ivco, vmid and ibias, each averaged over a reference period, spread
-# by less than this over its last BIAS_CHECK periods. At ff they are within 1 ppm after 24 periods.
+# by less than this over its last BIAS_CHECK periods. 20 ppm of ivco moves the ring by under 0.01%.
 BIAS_SETTLED = 20e-6
 BIAS_CHECK = 8
 # The icp code moves only the pump's share of the bias block, which settles within a few reference periods,

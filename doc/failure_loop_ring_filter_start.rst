@@ -98,5 +98,7 @@ it. Offset is hold's mean in that window against its settled level.
 
 The offsets of the fit runs were left by a line through vring's levels,
 which bends with ctrl by about 10 mV. The bench now interpolates between the
-levels it has seen, which should bring them near 10 uV, about 0.01% of the
-ring; the run at ff on the ring-path circuit shows what it gives.
+levels it has seen. On the ring-path circuit at ff (build/dev/loop_ff3,
+merged at commit ccc2e10, 100 pF filter) the largest offset over every
+measured ring run fell to -13 uV and the largest drift to 0.14 uV, at most
+0.0007% of the ring.

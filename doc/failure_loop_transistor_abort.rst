@@ -251,3 +251,69 @@ minutes at tt, ss and ff. The loop bench now spends about half of its time
 in the settling run and half in the block runs and the runs on transistors,
 of which the ten-cycle run is the largest (5 to 6 minutes of wall time in
 these runs).
+
+Where the time goes now
+-----------------------
+
+Symptom
+~~~~~~~
+
+With the header filter in the vco, the loop bench took 27.0 to 30.5 CPU
+minutes a corner in CI against its budget of 30. The bridges are not the
+cause this time. Their delays are all set (adc_bridge 1 ps, d_cosim 20 ps,
+dac_bridge ramps of 15 ps), so no 1 ns default is left in any deck, and the
+abort analysis above still stands. We did not rerun its experiments.
+
+Runs
+~~~~
+
+The settling run writes every time point of ref_d, div_clk and ctrl, so its
+step profile can be read from its table. At ff (build/dev/loop_ff1, 10 ps
+longest step) it took 68,124 points for 80 cycles, 851 a cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the reference cycle
+     - steps a cycle
+     - step
+   * - 0 to 400 ps after each reference edge (rising and falling)
+     - about 500
+     - 0.3 to 2 ps, set by chgtol at the DTC, detector, pump and switched
+       capacitors, and by the guard at the divider edge
+   * - the other 3.2 ns
+     - about 340
+     - 10 ps, the longest allowed
+
+Only the quiet part gains from a longer step, so we raised the longest step
+to 20 ps. The settling deck of that run, cut to 100 ns (25 cycles), ran to
+its end with 672 points a cycle, 21% fewer, and its phase errors agreed with
+the 10 ps run within 1.04 ps in the first cycles and 0.36 ps in the last
+ten, ctrl within 0.006 mV. The whole run at ff (build/dev/loop_ff2) then
+stopped with "timestep too small" at 77.19 ns, 19 ps into the rise of a
+reference edge, with the step cut to 2.5e-23 s. That is the failure
+described above, now met at a reference edge that a long step ran into.
+The settling run keeps its 10 ps.
+
+The pre-roll on transistors pins its step at the longest allowed (2 ps),
+like the settling run before chgtol was set. Its deck from build/dev/loop_ff2
+at 3 ps ran to its end in 97 CPU seconds with 33% fewer points, but its ring
+period came out 0.03% longer (164.588 against 164.537 ps), which is the
+integration error of 55 steps a ring period. The runs on transistors keep
+2 ps.
+
+Fix
+~~~
+
+The time was found outside the settling run, in runs whose length had been
+set when the ring runs still started with a kick:
+
+* The bias run settles for 48 reference periods instead of 62, and the
+  bench now fails if ivco, vmid or ibias still spread by 20 ppm over the
+  last eight (20 ppm of ivco moves the ring by under 0.01%). At ff their
+  spread after 40 periods was 0.05 ppm on the first cut and 6.9 ppm on the
+  ring-path circuit, whose degenerated mirror settles more slowly.
+* The ring runs start vring at its running mean and hold where it settles
+  (failure note on the ring runs with the filter's gate free), so the ring
+  is within the scatter of its edges after 0.5 ns. They stop after 2.4 ns
+  instead of 4 ns and run side by side, three at a time.

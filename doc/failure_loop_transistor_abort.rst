@@ -317,3 +317,45 @@ set when the ring runs still started with a kick:
   (failure note on the ring runs with the filter's gate free), so the ring
   is within the scatter of its edges after 0.5 ns. They stop after 2.4 ns
   instead of 4 ns and run side by side, three at a time.
+
+Results
+~~~~~~~
+
+The loop bench ran once at ff on the ring-path circuit (build/dev/loop_ff3,
+schematic, bias run of 40 periods; the committed 48 were not run). Every row
+was met with the figures of earlier runs: settle_error_ps 4.70 (4.65 on the
+first cut, build/dev/loop_ff1), count error 0, correction sign +1 with a lead
+charge of -0.237 fC against a spread of 0.006 fC, power 10.51 mW, a largest
+phase error on transistors of 4.11 ps and step_error_pct 3.64.
+
+Its own count was 41.5 CPU minutes, on a machine of 8 cores whose load
+average stayed at 7 to 8 from the other workers' runs, so that count says
+little about a quiet machine. The wall time of each run shows where the
+changes act:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - loop_ff1 (s)
+     - loop_ff3 (s)
+   * - bias run
+     - 157 (62 periods)
+     - 91 (40 periods)
+   * - ring runs (vring levels, band search, fit, snapshot)
+     - 347 (4 ns each)
+     - 246 (2.4 ns, snapshot 4 ns)
+   * - settling run (10 ps)
+     - 1118
+     - 1496
+   * - pre-roll and ten cycles on transistors
+     - 91 and not run
+     - 207 and 905
+
+The block runs before the settling run fell by about 170 s of wall time, some
+3 CPU minutes. On the CI run's 30.5 CPU minutes at ff that gives about 27.5,
+which is still over the aim of 24. The settling run (about half of the
+bench) and the ten cycles on transistors (about a quarter) are where the
+rest must come from, and neither took a longer step here without an abort or
+a loss of accuracy. The ten cycles at 3 ps took as much CPU time as at 2 ps
+on the same machine, so the 3 ps step was not kept.

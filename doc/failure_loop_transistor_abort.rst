@@ -357,5 +357,6 @@ The block runs before the settling run fell by about 170 s of wall time, some
 which is still over the aim of 24. The settling run (about half of the
 bench) and the ten cycles on transistors (about a quarter) are where the
 rest must come from, and neither took a longer step here without an abort or
-a loss of accuracy. The ten cycles at 3 ps took as much CPU time as at 2 ps
-on the same machine, so the 3 ps step was not kept.
+a loss of accuracy. The ten cycles at 3 ps, run from loop_ff3's own block
+runs beside its 2 ps run, had used as much CPU time (7.2 against 7.1
+minutes) when we stopped them, so the 3 ps step was not kept.

@@ -38,7 +38,8 @@ def main():
     log = (args.folder / "command.log").read_text()
 
     # Preset as the bench made it: ring fit, preset ctrl, DTC transfer
-    curve = [loop.ring_frequency(vdd, f"ring_fit_{index}") for index in range(len(loop.FIT_CONTROLS))]
+    hold = printed(log, "hold_start_v")
+    curve = [loop.ring_frequency(vdd, f"ring_fit_{index}", hold)["frequency"] for index in range(len(loop.FIT_CONTROLS))]
     tuning = np.polyfit(loop.FIT_CONTROLS, curve, 3)
     vmid = printed(log, "vmid_v")
     target = loop.NF * loop.FREF

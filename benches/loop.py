@@ -51,12 +51,16 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # edge at REF_START; the runs on transistors carry the phase from one to the
 # next.
 REF_START = 1.2e-9
-BIAS_SETTLE = 48 * PERIOD
+BIAS_SETTLE = 40 * PERIOD
 
 # The bias run counts as settled when ivco, vmid and ibias, each averaged over a reference period, spread
-# by less than this over its last BIAS_CHECK periods. 20 ppm of ivco moves the ring by under 0.01%.
+# by less than this over its last BIAS_CHECK periods. 20 ppm of ivco moves the ring by under 0.01%. A run
+# that is not settled goes on for BIAS_MORE periods at a time, since ivco slews for about 30 periods at ss
+# and then creeps.
 BIAS_SETTLED = 20e-6
 BIAS_CHECK = 8
+BIAS_MORE = 16 * PERIOD
+BIAS_EXTENSIONS = 6
 # The icp code moves only the pump's share of the bias block, which settles within a few reference periods,
 # so a new code goes on from the settled state of the first
 BIAS_TRIM = 8 * PERIOD
@@ -292,11 +296,11 @@ class BiasRun:
     end.
     """
 
-    def __init__(self, vdd, name="loop_bias", start=None):
+    def __init__(self, vdd, name="loop_bias", start=None, length=None):
         blocks = {"xrefbuf": "refbuf", "xbias": "bias", "xcp": "cp"}
         self.nodes = [f"{instance}.{node}" for instance, cell in blocks.items() for node in local_nodes(cell)]
         self.nodes += ["ref_source", "ref_in", "ref_clk", "ibias", "ivco", "vmid"]
-        self.settle = BIAS_SETTLE if start is None else BIAS_TRIM
+        self.settle = length or (BIAS_SETTLE if start is None else BIAS_TRIM)
         probes = [f"v({node})" for node in self.nodes]
         stop = self.settle
         deck = ["* bias and pump settling", spice.preamble(), supplies(vdd, reference_edges(stop + PERIOD)),
@@ -1109,12 +1113,18 @@ def main():
     bench = spice.corner()
     vdd = bench["vdd"]
     bias = BiasRun(vdd)
+    periods = BIAS_SETTLE / PERIOD
+    while bias.drift() > BIAS_SETTLED:
+        if periods >= (BIAS_SETTLE + BIAS_EXTENSIONS * BIAS_MORE) / PERIOD:
+            raise spice.SimulationFailed(f"the bias block still moves by {bias.drift() * 1e6:.1f} ppm after "
+                                         f"{periods:.0f} reference periods")
+        print(f"* bias still moves by {bias.drift() * 1e6:.1f} ppm after {periods:.0f} periods", flush=True)
+        bias = BiasRun(vdd, f"loop_bias_{periods + BIAS_MORE / PERIOD:.0f}", bias.at(), BIAS_MORE)
+        periods += BIAS_MORE / PERIOD
     state = bias.at()
     print(f"vmid_v = {state['vmid']:.4f}")
+    print(f"bias_periods = {periods:.0f}")
     print(f"bias_drift_ppm = {bias.drift() * 1e6:.2f}")
-    if bias.drift() > BIAS_SETTLED:
-        raise spice.SimulationFailed(f"the bias block still moves by {bias.drift() * 1e6:.1f} ppm a period "
-                                     f"after {BIAS_SETTLE / PERIOD:.0f} reference periods")
     hold = settled_hold(vdd, bias.mean("ivco"))
     print(f"ivco_mean_v = {bias.mean('ivco'):.6f}")
     print(f"hold_start_v = {hold:.6f}")

@@ -308,11 +308,15 @@ Fix
 The time was found outside the settling run, in runs whose length had been
 set when the ring runs still started with a kick:
 
-* The bias run settles for 48 reference periods instead of 62, and the
-  bench now fails if ivco, vmid or ibias still spread by 20 ppm over the
-  last eight (20 ppm of ivco moves the ring by under 0.01%). At ff their
-  spread after 40 periods was 0.05 ppm on the first cut and 6.9 ppm on the
-  ring-path circuit, whose degenerated mirror settles more slowly.
+* The bias run settles for 40 reference periods instead of 62 and goes on
+  16 periods at a time while ivco, vmid or ibias spread by 20 ppm or more
+  over its last eight (20 ppm of ivco moves the ring by under 0.01%). At ff
+  the spread after 40 periods was 0.05 ppm on the first cut and 6.9 ppm on
+  the ring-path circuit. At ss on the ring-path circuit ivco slews for about
+  30 periods and then creeps back, so the spread was 1250 ppm after 40
+  periods, 94 ppm after 56 and 0.6 ppm after 72 (hand run of the bench's
+  bias runs in build/dev/bias_ss, 2.4 CPU minutes). The 62 periods of the
+  old bench were therefore not enough at ss on that circuit.
 * The ring runs start vring at its running mean and hold where it settles
   (failure note on the ring runs with the filter's gate free), so the ring
   is within the scatter of its edges after 0.5 ns. They stop after 2.4 ns
@@ -322,7 +326,7 @@ Results
 ~~~~~~~
 
 The loop bench ran once at ff on the ring-path circuit (build/dev/loop_ff3,
-schematic, bias run of 40 periods; the committed 48 were not run). Every row
+schematic, bias run of 40 periods, which the check passed). Every row
 was met with the figures of earlier runs: settle_error_ps 4.70 (4.65 on the
 first cut, build/dev/loop_ff1), count error 0, correction sign +1 with a lead
 charge of -0.237 fC against a spread of 0.006 fC, power 10.51 mW, a largest

@@ -251,3 +251,116 @@ minutes at tt, ss and ff. The loop bench now spends about half of its time
 in the settling run and half in the block runs and the runs on transistors,
 of which the ten-cycle run is the largest (5 to 6 minutes of wall time in
 these runs).
+
+Where the time goes now
+-----------------------
+
+Symptom
+~~~~~~~
+
+With the header filter in the vco, the loop bench took 27.0 to 30.5 CPU
+minutes a corner in CI against its budget of 30. The bridges are not the
+cause this time. Their delays are all set (adc_bridge 1 ps, d_cosim 20 ps,
+dac_bridge ramps of 15 ps), so no 1 ns default is left in any deck, and the
+abort analysis above still stands. We did not rerun its experiments.
+
+Runs
+~~~~
+
+The settling run writes every time point of ref_d, div_clk and ctrl, so its
+step profile can be read from its table. At ff (build/dev/loop_ff1, 10 ps
+longest step) it took 68,124 points for 80 cycles, 851 a cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the reference cycle
+     - steps a cycle
+     - step
+   * - 0 to 400 ps after each reference edge (rising and falling)
+     - about 500
+     - 0.3 to 2 ps, set by chgtol at the DTC, detector, pump and switched
+       capacitors, and by the guard at the divider edge
+   * - the other 3.2 ns
+     - about 340
+     - 10 ps, the longest allowed
+
+Only the quiet part gains from a longer step, so we raised the longest step
+to 20 ps. The settling deck of that run, cut to 100 ns (25 cycles), ran to
+its end with 672 points a cycle, 21% fewer, and its phase errors agreed with
+the 10 ps run within 1.04 ps in the first cycles and 0.36 ps in the last
+ten, ctrl within 0.006 mV. The whole run at ff (build/dev/loop_ff2) then
+stopped with "timestep too small" at 77.19 ns, 19 ps into the rise of a
+reference edge, with the step cut to 2.5e-23 s. That is the failure
+described above, now met at a reference edge that a long step ran into.
+The settling run keeps its 10 ps.
+
+The pre-roll on transistors pins its step at the longest allowed (2 ps),
+like the settling run before chgtol was set. Its deck from build/dev/loop_ff2
+at 3 ps ran to its end in 97 CPU seconds with 33% fewer points, but its ring
+period came out 0.03% longer (164.588 against 164.537 ps), which is the
+integration error of 55 steps a ring period. The runs on transistors keep
+2 ps.
+
+Fix
+~~~
+
+The time was found outside the settling run, in runs whose length had been
+set when the ring runs still started with a kick:
+
+* The bias run settles for 40 reference periods instead of 62 and goes on
+  16 periods at a time while ivco, vmid or ibias spread by 20 ppm or more
+  over its last eight (20 ppm of ivco moves the ring by under 0.01%). At ff
+  the spread after 40 periods was 0.05 ppm on the first cut and 6.9 ppm on
+  the ring-path circuit. At ss on the ring-path circuit ivco slews for about
+  30 periods and then creeps back, so the spread was 1250 ppm after 40
+  periods, 94 ppm after 56 and 0.6 ppm after 72 (hand run of the bench's
+  bias runs in build/dev/bias_ss, 2.4 CPU minutes). The 62 periods of the
+  old bench were therefore not enough at ss on that circuit.
+* The ring runs start vring at its running mean and hold where it settles
+  (failure note on the ring runs with the filter's gate free), so the ring
+  is within the scatter of its edges after 0.5 ns. They stop after 2.4 ns
+  instead of 4 ns and run side by side, three at a time.
+
+Results
+~~~~~~~
+
+The loop bench ran once at ff on the ring-path circuit (build/dev/loop_ff3,
+schematic, bias run of 40 periods, which the check passed). Every row
+was met with the figures of earlier runs: settle_error_ps 4.70 (4.65 on the
+first cut, build/dev/loop_ff1), count error 0, correction sign +1 with a lead
+charge of -0.237 fC against a spread of 0.006 fC, power 10.51 mW, a largest
+phase error on transistors of 4.11 ps and step_error_pct 3.64.
+
+Its own count was 41.5 CPU minutes, on a machine of 8 cores whose load
+average stayed at 7 to 8 from the other workers' runs, so that count says
+little about a quiet machine. The wall time of each run shows where the
+changes act:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - loop_ff1 (s)
+     - loop_ff3 (s)
+   * - bias run
+     - 157 (62 periods)
+     - 91 (40 periods)
+   * - ring runs (vring levels, band search, fit, snapshot)
+     - 347 (4 ns each)
+     - 246 (2.4 ns, snapshot 4 ns)
+   * - settling run (10 ps)
+     - 1118
+     - 1496
+   * - pre-roll and ten cycles on transistors
+     - 91 and not run
+     - 207 and 905
+
+The block runs before the settling run fell by about 170 s of wall time, some
+3 CPU minutes. On the CI run's 30.5 CPU minutes at ff that gives about 27.5,
+which is still over the aim of 24. The settling run (about half of the
+bench) and the ten cycles on transistors (about a quarter) are where the
+rest must come from, and neither took a longer step here without an abort or
+a loss of accuracy. The ten cycles at 3 ps, run from loop_ff3's own block
+runs beside its 2 ps run, had used as much CPU time (7.2 against 7.1
+minutes) when we stopped them, so the 3 ps step was not kept.

@@ -67,3 +67,13 @@ At ff the probe's operating point failed with only one ring node held (band
 once did (failure note on the ring bench without an operating point at ff).
 Holding vring and all three ring nodes in the operating point, as the loop
 bench's ring runs do, converges there.
+
+On the ring-path circuit, whose header legs have source resistors, hold still
+departed by up to 59 uV (499 ppm of ring current through a gm/ID of 8.5) in
+a ring bench run at tt (``build/dev/rp_tt``). The runs took the legs' source
+nodes from the bias settle's copy of the header, whose legs conduct into a
+fixed drain whatever the step, so with the step down ``downsource`` started
+far from its level and pulled hold through the leg's gate-source
+capacitance. The worst case was band 0 stepped down at ctrl 0.25 V (61 uV
+over the second half of its main run). The probe now leaves those nodes
+free, and the main run takes them from the probe.

@@ -30,9 +30,9 @@ ICP = 8
 # that for the whole run. The probe's hold starts off by the kick that a
 # probe at mid-band measures, and the main run starts with vring already
 # running, its hold set off its settled level by the probe's ripple there.
-# The ring's period settles within 1 ns of a start from rest, and within a
-# few cycles of the main run's start.
-PROBE = 1e-9
+# From a start with vring near its running level the ring's period settles
+# within 0.5 ns, and within a few cycles of the main run's start.
+PROBE = 0.7e-9
 SETTLE = 0.3e-9
 
 # Against 1 ps, a 2 ps step reads every band 0.02 to 0.05% low at tt (the
@@ -62,11 +62,11 @@ PERIOD_TOP = 150e-12
 MARGIN = 1.1
 
 # The probe, which measures that cycle, is sized for a step down and an
-# offset or seed that slow the ring well past it (the offset that lowers the
-# ring's current took band 0 stepped down at tt from 3.56 to 2.38 GHz in the
-# first design).
-STRETCH_STEP_DOWN = 1.35
-STRETCH_MISMATCH = 1.6
+# offset or seed that slow the ring past it. On the ring-path circuit the
+# step down takes 32% of the fixed current, and the offset that lowers it
+# took band 0 stepped down at tt from 3.04 to 2.55 GHz.
+STRETCH_STEP_DOWN = 1.5
+STRETCH_MISMATCH = 1.3
 
 
 def cycle_stretch(step, offset, seed):

@@ -52,19 +52,18 @@ def offset_option():
 
 
 def range_ends(lows, highs, down, up):
-    """Lowest and highest frequency of the range, and the smallest overlap along it.
+    """Lowest and highest frequency of the range, and the overlaps of the stepped end bands with their
+    neighbours (negative for a gap), each as measure.band_overlap_pct gives it.
 
     Band 0 stepped down and band 15 stepped up extend the range only where they
     overlap their neighbour: the stepped band's top must reach band 0's bottom
-    (and band 15's top the stepped band's bottom). The overlap figure counts
-    the stepped bands as bands beyond the ends, so a step that leaves a gap or
-    too little overlap fails band_overlap."""
-    chain_lows = np.concatenate(([down[0]], lows, [up[0]]))
-    chain_highs = np.concatenate(([down[1]], highs, [up[1]]))
-    overlap = measure.band_overlap_pct(chain_lows, chain_highs)
-    low = down[0] if down[1] >= lows[0] else lows[0]
-    high = up[1] if up[0] <= highs[-1] else highs[-1]
-    return low, high, overlap
+    (and band 15's top the stepped band's bottom). A gap leaves the range at
+    the unstepped band's end."""
+    low_overlap = measure.band_overlap_pct([down[0], lows[0]], [down[1], highs[0]])
+    high_overlap = measure.band_overlap_pct([lows[-1], up[0]], [highs[-1], up[1]])
+    low = down[0] if low_overlap >= 0 else lows[0]
+    high = up[1] if high_overlap >= 0 else highs[-1]
+    return low, high, low_overlap, high_overlap
 
 
 def spread(values):
@@ -123,15 +122,16 @@ def main():
 
     # Range: band ends over the window, ctrl at its top for the bottom of a band
     lows, highs = frequency.min(axis=1), frequency.max(axis=1)
-    low, high, overlap = range_ends(lows, highs, (down.min(), down.max()), (up.min(), up.max()))
+    low, high, low_overlap, high_overlap = range_ends(lows, highs, (down.min(), down.max()), (up.min(), up.max()))
     if offset:
         print(f"* PORTEM_RING_OFFSET={offset:+d}: every run carries the offset, so these are not the ring's rows")
     print(f"fmin_ghz = {low / 1e9:.4f}")
     print(f"fmax_ghz = {high / 1e9:.4f}")
-    print(f"band_overlap_pct = {overlap:.3f}")
+    print(f"band_overlap_pct = {measure.band_overlap_pct(lows, highs):.3f}")
+    print(f"step_overlap_low_pct = {low_overlap:.3f}")
+    print(f"step_overlap_high_pct = {high_overlap:.3f}")
     print(f"fmin_nominal_ghz = {lows.min() / 1e9:.4f}")
     print(f"fmax_nominal_ghz = {highs.max() / 1e9:.4f}")
-    print(f"band_overlap_nominal_pct = {measure.band_overlap_pct(lows, highs):.3f}")
     print(f"fmin_step_ghz = {down.min() / 1e9:.4f}")
     print(f"fmax_step_ghz = {up.max() / 1e9:.4f}")
     for band, row in enumerate(frequency):

@@ -256,18 +256,19 @@ HIGHS = np.array([5.2, 5.7, 6.3]) * 1e9
 
 def test_stepped_bands_extend_the_range_where_they_overlap():
     bench = bench_module()
-    low, high, overlap = bench.range_ends(LOWS, HIGHS, (4.2e9, 4.75e9), (6.1e9, 7.4e9))
+    low, high, low_overlap, high_overlap = bench.range_ends(LOWS, HIGHS, (4.2e9, 4.75e9), (6.1e9, 7.4e9))
     assert (low, high) == (4.2e9, 7.4e9)
 
-    # overlap of each pair over the frequency where they meet, the smallest between the step down and band 0
-    assert overlap == pytest.approx(0.15 / 4.675 * 100, rel=1e-6)
+    # overlap over the frequency where the bands meet
+    assert low_overlap == pytest.approx(0.15 / 4.675 * 100, rel=1e-6)
+    assert high_overlap == pytest.approx(0.2 / 6.2 * 100, rel=1e-6)
 
 
-def test_a_stepped_band_with_a_gap_leaves_the_range_and_fails_the_overlap():
+def test_a_stepped_band_with_a_gap_leaves_the_range_at_the_band_end():
     bench = bench_module()
-    low, high, overlap = bench.range_ends(LOWS, HIGHS, (4.0e9, 4.5e9), (6.4e9, 7.6e9))
+    low, high, low_overlap, high_overlap = bench.range_ends(LOWS, HIGHS, (4.0e9, 4.5e9), (6.4e9, 7.6e9))
     assert (low, high) == (4.6e9, 6.3e9)
-    assert overlap < 0
+    assert low_overlap == pytest.approx(-0.1 / 4.55 * 100) and high_overlap < 0
 
 
 def test_a_stepped_band_on_the_wrong_side_is_refused():

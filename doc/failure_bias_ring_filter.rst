@@ -64,8 +64,8 @@ effective gm/ID at ff. Rhold stays at 80 kOhm, so the gate leakage leaves
 the same drop as before. The timer copies one fin of Nd through its own
 37.5 kOhm, so it still ramps on 1.6 uA.
 
-Hand runs of benches/bias_settle.sp on this circuit (build/settle_tt and
-build/settle_ss, schematic) give the following.
+Hand runs of benches/bias_settle.sp on this circuit (build/settle_tt,
+build/settle_ss and build/settle_ff, schematic) give the following.
 
 .. list-table:: Start of the ring's fixed current after en
    :header-rows: 1
@@ -82,3 +82,7 @@ build/settle_ss, schematic) give the following.
      - 215.2 uA
      - 0.81 us
      - +0.002%
+   * - ff
+     - 167.5 uA
+     - 0.68 us
+     - -0.007%

@@ -71,6 +71,15 @@ little drain voltage at ss, so extra fins on the same gate add little
 current there, and a step up of 16% of the fixed current gave only 4.6 to
 6.9% of frequency. We took the fixed load from 450 to 400 fF a stage and
 the bank unit from 58 to 64 fF, which lifts band 15 by about 5% and leaves
-band 0 where it was, and made the step up 24% of the fixed current. Band 15
-at ss then runs at 6.62 to 7.41 GHz, and 7.28 to 7.90 GHz stepped up, with
-adjacent bands overlapping by about 6% (same hand runs).
+band 0 where it was, and made the step up 24% of the fixed current. Fed by
+the bias block (model.ring.run_sweep, schematic, runs under
+build/bias_noise/ss/ends), band 15 at ss then runs at 6.62 to 7.41 GHz, and
+7.27 to 7.90 GHz stepped up. Adjacent bands overlap by about 6% at ss (the
+hand runs on an ideal ivco).
+
+The header is still short of drain voltage at ss. With band 15 at
+ctrl = 0.25 V the ring holds vring at 0.49 V, so the header has 0.17 V, of
+which Rf takes about 64 mV. Nf is left about 0.11 V against the 0.20 V that
+the model gives as its saturation voltage there, and it delivers 0.87 of
+the current that it would in saturation. The step up and the fixed current
+at ss both lose by this, which the sizes above allow for.

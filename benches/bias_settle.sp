@@ -1,4 +1,5 @@
 * bias settle: ivco and the ring's fixed current after en rises, tt, schematic, icp 8, vstep low
+* Other corners: swap the kit card, .temp and the .param line (res_scale, cap_scale, vsupply).
 .include kit_models.sp
 .param res_scale=1.0 cap_scale=1.0 cwire=0.15e-15 vsupply=0.7
 .temp 25

@@ -12,8 +12,9 @@ Cfsource fsource vss {cwire}
 Cdsource dsource vss {cwire}
 
 * coarse step of the fixed current
-* Legs on hold with a switch in the drain, so a step moves no charge onto the filter and settles in a few ns.
-Nfdown downmid hold downsource vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ 16 x Nd, on unless stepdown: nominal 50 x, down 32%
+* Legs on hold with a switch in the drain, so a step settles in a few ns. Opening a drain still moves about
+* 15 fC of gate charge onto hold (0.1% of ring current), which decays with the filter.
+Nfdown downmid hold downsource vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ 16 x Nd, on unless stepdown: nominal 50 x, down 32%, which brings band 0 at ff under 4.5 GHz with 15 mV on every pair
 Rfdown vdd downsource {18.75*res_scale}
 Nswdown vring stepdown downmid vdd pmos_lvt l=20n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ about 10 mV of drop at 3.2 mA
 Nfup upmid hold upsource vdd pmos_lvt l=40n nfin=1500 asej=1.093e-12 adej=1.093e-12 psej=8.1e-05 pdej=8.1e-05 $ 12 x Nd, up 24% on the nominal, which gives 5 to 7% at ss where the legs are short of drain voltage
@@ -30,16 +31,16 @@ Nc vring ctrl vdd vdd pmos_lvt l=40n nfin=850 asej=6.196e-13 adej=6.196e-13 psej
 Cvring vring vss {cwire}
 
 * header filter
-* Nd's channel noise and the bias block's reach Nf's gate through a 66 kHz low-pass (tt). Nf's gate
+* Nd's channel noise and the bias block's reach Nf's gate through a 20 kHz low-pass (tt). Nf's gate
 * takes no DC but 1 to 5 nA of gate leakage, which would leave hold up to 0.6% of ring current off
 * ivco through Rhold. Ncomp's channel sits on hold with its gate at vss and draws most of it back out.
 Rhold ivco hold {80e3*res_scale} $ the largest noise left on the ring current, kept down by the leakage's drop
-Chold hold vdd {100e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together; largest that settles within the bias wait
-Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ gate leakage of the same kind as Nf's, leaves under 0.15% at every corner
+Chold hold vdd {100e-12*cap_scale} $ to Nf's source, so supply noise moves gate and source together; settles against Nd's 1.7 mS while the bypass is closed
+Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162 $ gate leakage of the same kind as Nf's
 Cwirehold hold vss {cwire}
 
 * fast start
-* Rhold alone would take 15 us to settle hold. Nbypassn and Nbypassp short it while a timer, started
+* Rhold alone would take 50 us to settle hold. Nbypassn and Nbypassp short it while a timer, started
 * when ivco first sinks current, ramps to an inverter's threshold, and Nd's gm settles hold in the
 * meantime. When ivco rests at vdd (bias off) Rclear empties the timer again.
 Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ with Nbypassp about 0.2 kOhm at ss, half of Nd's 1/gm
@@ -47,7 +48,7 @@ Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14
 Ntimer timer ivco timersource vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA
 Rtimer vdd timersource {37.5e3*res_scale} $ Rd times Nd's fins
 Ctimersource timersource vss {cwire}
-Ctimer timer vss {2.5e-12*cap_scale} $ opens the bypass 0.72 to 0.78 us after en, once hold has settled at ss
+Ctimer timer vss {2.5e-12*cap_scale} $ opens the bypass 0.68 to 0.81 us after en, once hold has settled
 Rclear timer vss {2e6*res_scale} $ takes 0.2 uA from the ramp, clears it in 4 us when the bias is off
 Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nfastn fast timer vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08

@@ -10,14 +10,18 @@
 * down switches off), with the drains held where the ring holds vring. A ring running here would cost ten
 * times the run time. The copy is the one that model.bias.header_lines() gives.
 .subckt header ivco vring vdd vss
-Nd ivco ivco vdd vdd pmos_lvt l=40n nfin=125 asej=9.113e-14 adej=9.113e-14 psej=6.75e-06 pdej=6.75e-06
+Nd ivco ivco dsource vdd pmos_lvt l=40n nfin=125 asej=9.113e-14 adej=9.113e-14 psej=6.75e-06 pdej=6.75e-06
+Rd vdd dsource {300*res_scale}
+Cdsource dsource vss {cwire}
 Rhold ivco hold {80e3*res_scale}
 Chold hold vdd {100e-12*cap_scale}
 Ncomp hold vss hold vdd pmos_lvt l=40n nfin=3000 asej=2.187e-12 adej=2.187e-12 psej=0.000162 pdej=0.000162
 Cwirehold hold vss {cwire}
 Nbypassn ivco fast hold vss nmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06
 Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06
-Ntimer timer ivco vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Ntimer timer ivco timersource vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Rtimer vdd timersource {37.5e3*res_scale}
+Ctimersource timersource vss {cwire}
 Ctimer timer vss {2.5e-12*cap_scale}
 Rclear timer vss {2e6*res_scale}
 Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
@@ -27,8 +31,12 @@ Nslown slow fast vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=
 Cwiretimer timer vss {cwire}
 Cfast fast vss {cwire}
 Cslow slow vss {cwire}
-Nf vring hold vdd vdd pmos_lvt l=40n nfin=4250 asej=3.098e-12 adej=3.098e-12 psej=0.0002295 pdej=0.0002295
-Nfdown vring hold vdd vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108
+Nf vring hold fsource vdd pmos_lvt l=40n nfin=4250 asej=3.098e-12 adej=3.098e-12 psej=0.0002295 pdej=0.0002295
+Nfdown vring hold downsource vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108
+Rf vdd fsource {8.824*res_scale}
+Cfsource fsource vss {cwire}
+Rfdown vdd downsource {18.75*res_scale}
+Cdownsource downsource vss {cwire}
 .ends header
 
 vdd vdd 0 {vsupply}

@@ -51,3 +51,10 @@ def test_header_legs_keep_the_diode_degeneration():
         leg = devices[name]
         product = ohms(resistors[leg[3]]) * fins(leg)
         assert abs(product / (ohms(resistors[diode[3]]) * fins(diode)) - 1) < 1e-3
+
+
+def test_settle_deck_carries_the_header_as_drawn():
+    deck = (bias.ROOT / "benches" / "bias_settle.sp").read_text()
+    inside = deck.split(".subckt header ivco vring vdd vss\n")[1].split(".ends header")[0]
+    drawn = [line.split(" $")[0] for line in bias.header_lines(drain="vring", port="ivco", suffix="")]
+    assert inside.split("\n")[:-1] == drawn

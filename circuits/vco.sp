@@ -48,7 +48,7 @@ Nbypassp ivco slow hold vdd pmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14
 Ntimer timer ivco timersource vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin of Nd, 1.6 uA
 Rtimer vdd timersource {37.5e3*res_scale} $ Rd times Nd's fins
 Ctimersource timersource vss {cwire}
-Ctimer timer vss {2.5e-12*cap_scale} $ opens the bypass 0.68 to 0.81 us after en, once hold has settled
+Ctimer timer vss {2.5e-12*cap_scale} $ opens the bypass 0.72 to 0.89 us after en (ff to ss), once hold has settled
 Rclear timer vss {2e6*res_scale} $ takes 0.2 uA from the ramp, clears it in 4 us when the bias is off
 Nfastp fast timer vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nfastn fast timer vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08

@@ -62,7 +62,14 @@ degenerated gm (about 1.7 mS at tt), so Chold grew from 30 to 100 pF and
 the bypass from 24 to 96 fins a side, and the degeneration halves Nf's
 effective gm/ID at ff. Rhold stays at 80 kOhm, so the gate leakage leaves
 the same drop as before. The timer copies one fin of Nd through its own
-37.5 kOhm, so it still ramps on 1.6 uA.
+37.5 kOhm, and the degeneration slows it, so at ss the bypass opens
+0.89 us after en, 0.13 us before the bias wait ends.
+
+tools/bias_noise.py puts the ivco line at 0.154, 0.095 and 0.202 ps at tt,
+ss and ff (estimate, its ring sensitivity taken on an ideal ivco of the
+bias block's value), against 0.43, 0.18 and 0.70 ps for the 30 pF filter
+on the same measure. Its line still carries the noise of Nfdown and the
+legs' resistors, which belong to the ring.
 
 Hand runs of benches/bias_settle.sp on this circuit (build/settle_tt,
 build/settle_ss and build/settle_ff, schematic) give the following.
@@ -75,14 +82,14 @@ build/settle_ss and build/settle_ff, schematic) give the following.
      - bypass opens after en
      - ring current at the bias wait against 1.3 us
    * - tt
-     - 195.8 uA
-     - 0.75 us
-     - -0.002%
+     - 193.2 uA
+     - 0.80 us
+     - +0.001%
    * - ss
-     - 215.2 uA
-     - 0.81 us
-     - +0.002%
+     - 204.4 uA
+     - 0.89 us
+     - +0.001%
    * - ff
-     - 167.5 uA
-     - 0.68 us
-     - -0.007%
+     - 166.6 uA
+     - 0.72 us
+     - -0.002%

@@ -18,9 +18,10 @@ FIGURES = ["jitter_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_
            "lms_error_pct", "monitor_error_pct", "monitor_false_flags", "fom_osc_db", "fom_pll_db",
            "product_min_v", "product_max_v"]
 
-# Power of the blocks other than the ring, from the architecture's power budget (mW): divider, DTC,
-# output buffer, reference buffer with detector, pump and bias, and the logic.
-OTHER_POWER = {"mmd": 1.0, "dtc": 0.3, "outbuf": 0.5, "refbuf_pfd_cp_bias": 0.5, "logic": 0.5}
+# Power of the blocks other than the ring and the bias block, from the architecture's power budget (mW):
+# divider, DTC, output buffer, reference buffer with detector and pump, and the logic. The budget's 0.5 mW
+# for the reference buffer, detector, pump and bias is kept whole, although the bias block is now measured.
+OTHER_POWER = {"mmd": 1.0, "dtc": 0.3, "outbuf": 0.5, "refbuf_pfd_cp": 0.5, "logic": 0.5}
 
 # Pump noise, when the pump bench gives none: the thermal noise of the up and dn output devices,
 # 4kT gamma gm each, at gm/ID = 10 /V (the kit's tables put the pump's sources near it) and gamma = 1.
@@ -34,13 +35,20 @@ CHAIN_NOISE_FACTOR = 4.0
 
 BIAS_NOISE_CODE = 8
 
+# Pump currents are read at these output voltages (V), the window's ends and its middle among them
+PUMP_VOLTAGES = (0.25, 0.2925, 0.335, 0.3775, 0.42)
+
 # Each channel's cold start only has to show the band and icp that the logic chose and its lock. The
 # trim ends 11.3 us after enable and the lock bit rises 12.6 us after it (12.9 us for N = 18 at ff), so
 # the run stops at 14 us. A channel without its lock bit at the end falls back to the trim rule.
 CHANNEL_RUN = 14e-6
 
-# The ivco step that gives the ring's current sensitivity
+# The ivco step that gives the ring's current sensitivity, as a share of the bias block's ivco
 IVCO_STEP = 0.05
+
+# Sweep names and printed suffixes of the coarse step's settings
+STEP_NAMES = {-1: "ring_down", +1: "ring_up"}
+STEP_SUFFIX = {-1: "_down", 0: "", +1: "_up"}
 
 
 class Missing(RuntimeError):
@@ -57,29 +65,33 @@ def report(name, value, digits=4):
 
 
 def ring_tuning():
-    """Every band over the window from model/ring.py, with its ideal 50 uA x cap_scale ivco."""
+    """Every band over the window from model/ring.py, fed by the bias block, with its supply current, and the
+    end bands that the search steps (band 0 down, band 15 up), each as {(band, step): row}."""
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
     frequency, current = ring.sweep(ring.BANDS, controls)
-    return controls, frequency, current
+    stepped, stepped_current = {}, {}
+    for band, step in loop.END_STEPS.items():
+        rows = ring.sweep([band], controls, step=step, name=STEP_NAMES[step])
+        stepped[band, step], stepped_current[band, step] = rows[0][0], rows[1][0]
+    return controls, frequency, current, stepped, stepped_current
 
 
-def current_sensitivity(controls, frequency, points):
-    """(df/f) / (dI/I) of the ring at (band, control index) points, from runs of model/ring.py with ivco
-    raised by IVCO_STEP against the tuning sweep's own readings.
+def current_sensitivity(controls, readings, points, ivco):
+    """(df/f) / (dI/I) of the ring at (band, step, control index) points, from runs of model/ring.py with
+    IVCO_STEP of the bias block's ivco added at ivco's node, against the tuning sweep's own readings
+    (readings maps (band, step) to a row).
 
     Each point runs alone, right after the ring's settling from rest. A step between two bands far apart
     takes longer to settle than the sweep's one-band steps, and a 0.01% error in frequency moves the reading
     by 0.002.
     """
+    if not ivco > 0:
+        raise Missing(f"ivco of {ivco:g} A gives no current step")
     raised = {}
-    nominal = ring.IVCO
-    try:
-        ring.IVCO = nominal * (1 + IVCO_STEP)
-        for band, column in dict.fromkeys(points):
-            raised[band, column] = ring.sweep([band], [controls[column]], name="ring_raised")[0][0, 0]
-    finally:
-        ring.IVCO = nominal
-    return [(raised[band, column] / frequency[band][column] - 1) / IVCO_STEP for band, column in points]
+    for band, step, column in dict.fromkeys(points):
+        raised[band, step, column] = ring.sweep([band], [controls[column]], step=step, extra_ivco=IVCO_STEP * ivco,
+                                                name="ring_raised")[0][0, 0]
+    return [(raised[point] / readings[point[:2]][point[2]] - 1) / IVCO_STEP for point in points]
 
 
 def blocks(bench, curves, attempt):
@@ -94,15 +106,22 @@ def blocks(bench, curves, attempt):
 
 
 def ring_noise_estimate():
-    """The free-running ring's L(f) and FoM_osc from charge kicks and .noise (estimate)."""
+    """The free-running ring's L(f) and FoM_osc from charge kicks and .noise, the vco as drawn and fed by the
+    bias block (estimate)."""
     from model import ring_noise
 
     estimate = ring_noise.estimate()
-    fom = estimate.fom_osc() if callable(estimate.fom_osc) else estimate.fom_osc
     report("ring_noise_carrier_ghz", estimate.f0 / 1e9)
     report("ring_noise_power_mw", estimate.power * 1e3, 3)
+    report("ring_noise_ivco_ua", estimate.details["ivco"] * 1e6, 2)
+    report("ring_noise_hold_drift_uv", estimate.details["hold_drift"] * 1e6, 2)
     report("ring_l_1mhz_dbc", float(estimate.dbc(np.array([1e6]))[0]), 2)
-    return {"ring_noise": {"ssb_db": estimate.dbc, "carrier": estimate.f0}, "fom_osc_db": float(fom)}
+    for name in estimate.details["parts"]:
+        report(f"ring_l_{name}_1mhz_dbc", float(estimate.part_dbc(name, np.array([1e6]))[0]), 2)
+    return {"ring_noise": {"ssb_db": estimate.dbc, "carrier": estimate.f0,
+                           "header_db": lambda offset: estimate.part_dbc("fixed", offset),
+                           "bias_power": estimate.details["bias_power"]},
+            "fom_osc_db": float(estimate.fom_osc)}
 
 
 def detector():
@@ -141,7 +160,11 @@ def pump(bench):
     spec = importlib.util.spec_from_file_location("cp_bench", ROOT / "benches" / "cp.py")
     cp_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cp_bench)
-    currents = cp_bench.pump_currents()
+
+    # The pump bench sweeps in 5 mV steps to hit its five voltages. We take five evenly spaced points over
+    # the same window instead, one sweep step apart, which is a seventh of the runs.
+    cp_bench.SWEEP_STEP = (PUMP_VOLTAGES[-1] - PUMP_VOLTAGES[0]) / (len(PUMP_VOLTAGES) - 1)
+    currents = cp_bench.pump_currents(voltages=PUMP_VOLTAGES)
     mean = currents.mean()
     voltages = np.asarray(currents.voltages, dtype=float)
     nominal = np.array([loop.pump_current(code, bench["vdd"], bench["res_scale"]) for code in currents.codes])
@@ -206,7 +229,7 @@ def edge_model(bench, curves, measured):
     return result
 
 
-def jitter(bench, frequency, ring_current, controls, channels, measured, computed):
+def jitter(bench, readings, ring_current, controls, channels, measured, computed):
     """Closed-loop jitter of every channel, the worst printed by source, and FoM_PLL at that channel."""
     vdd = bench["vdd"]
     missing = [name for name in ("ring_noise", "pump_duty", "dtc_delays") if name not in measured]
@@ -221,11 +244,11 @@ def jitter(bench, frequency, ring_current, controls, channels, measured, compute
 
     # Current sensitivity at the measured point nearest the lowest and highest channel's lock point; the
     # larger serves every channel
-    points = [(entry.band, int(np.argmin(np.abs(controls - entry.control)))) for entry in
+    points = [(entry.band, entry.step, int(np.argmin(np.abs(controls - entry.control)))) for entry in
               (channels[0][0], channels[-1][0])]
-    sensitivities = current_sensitivity(controls, frequency, points)
-    for (band, column), value in zip(points, sensitivities):
-        report(f"ring_current_sensitivity_b{band:02d}_c{column}", value)
+    sensitivities = current_sensitivity(controls, readings, points, bias["ivco_current"])
+    for (band, step, column), value in zip(points, sensitivities):
+        report(f"ring_current_sensitivity_b{band:02d}{STEP_SUFFIX[step]}_c{column}", value)
     sensitivity = max(abs(value) for value in sensitivities)
 
     # Chain jitter from the ring's diffusion constant
@@ -244,6 +267,7 @@ def jitter(bench, frequency, ring_current, controls, channels, measured, compute
                                                           * PUMP_GM_OVER_ID * amps))
         sources = noise.Sources(
             ring_ssb_db=ring_noise["ssb_db"], ring_carrier=ring_noise["carrier"],
+            ring_header_ssb_db=ring_noise["header_db"],
             ivco_density=bias["ivco_density"], ivco_current=bias["ivco_current"],
             ring_current_sensitivity=sensitivity,
             ibias_density=bias["ibias_density"], ibias_current=bias["ibias_current"],
@@ -258,11 +282,14 @@ def jitter(bench, frequency, ring_current, controls, channels, measured, compute
     report("jitter_worst_channel", channel.n)
     for name, value in by_source.items():
         report(f"jitter_{name}_ps", value * 1e12, 3)
+    report("jitter_ring_current_ps", noise.ring_current_line(by_source) * 1e12, 3)
 
-    # Power: the ring's own supply current at the worst channel's lock point, and the other blocks' budgets
-    ring_power = vdd * float(np.interp(channel.control, controls, ring_current[channel.band]))
-    power = ring_power + sum(OTHER_POWER.values()) * 1e-3
+    # Power: the ring's own supply current at the worst channel's lock point (its diode's current included),
+    # the bias block's from the ring noise estimate's run, and the other blocks' budgets
+    ring_power = vdd * float(np.interp(channel.control, controls, ring_current[channel.band, channel.step]))
+    power = ring_power + ring_noise["bias_power"] + sum(OTHER_POWER.values()) * 1e-3
     report("ring_power_mw", ring_power * 1e3, 3)
+    report("bias_power_mw", ring_noise["bias_power"] * 1e3, 3)
     report("power_estimate_mw", power * 1e3, 3)
     computed["fom_pll_db"] = noise.fom_pll_db(total, power)
 
@@ -281,10 +308,15 @@ def main():
             return None
 
     # Ring tuning
-    controls, frequency, ring_current = ring_tuning()
-    curves = loop.RingCurves(controls, frequency)
+    controls, frequency, current_rows, stepped, stepped_current = ring_tuning()
+    curves = loop.RingCurves(controls, frequency, stepped)
+    readings = {**{(band, 0): row for band, row in enumerate(frequency)}, **stepped}
+    ring_current = {**{(band, 0): row for band, row in enumerate(current_rows)}, **stepped_current}
     for band, row in enumerate(frequency):
         report(f"kf_b{band:02d}", measure.fractional_gain(controls, row))
+    for (band, step), row in stepped.items():
+        report(f"kf_b{band:02d}{STEP_SUFFIX[step]}", measure.fractional_gain(controls, row))
+        print(f"band {band} step {step:+d}: {row[-1] / 1e9:.4f} to {row[0] / 1e9:.4f} GHz over the window", flush=True)
 
     # Blocks of the other benches, then the edge model
     measured = blocks(bench, curves, attempt)
@@ -301,12 +333,14 @@ def main():
         if result:
             channels.append(result)
     for channel, _ in channels:
-        print(f"channel_{channel.n}: band {channel.band} counts {channel.count_low} {channel.count_high} "
+        print(f"channel_{channel.n}: band {channel.band} step {channel.step:+d} "
+              f"counts {channel.count_low} {channel.count_high} "
               f"(one count {channel.count_resolution_pct:.1f}% of D) icp {channel.icp} ({channel.source}) "
               f"ctrl {channel.control:.4f} V kf {channel.kf:.3f} /V (measured {-channel.kf_measured:.3f}) "
               f"product {channel.product_v:.4f} V bandwidth {channel.bandwidth_hz / 1e6:.3f} MHz "
               f"margin {channel.phase_margin_deg:.2f} deg", flush=True)
         report(f"icp_code_n{channel.n}", channel.icp)
+        report(f"step_n{channel.n}", channel.step)
     if len(channels) == len(loop.CHANNELS):
         locked = [entry for entry, _ in channels]
         computed["bandwidth_min_mhz"] = loop.worst(locked, lambda entry: entry.bandwidth_hz).bandwidth_hz / 1e6
@@ -318,7 +352,7 @@ def main():
 
     # Noise
     if channels:
-        attempt("jitter_ps", lambda: jitter(bench, frequency, ring_current, controls, channels, measured, computed))
+        attempt("jitter_ps", lambda: jitter(bench, readings, ring_current, controls, channels, measured, computed))
 
     # Edge model
     for name in ("spur_dbc", "lock_time_us", "lms_error_pct", "monitor_error_pct", "monitor_false_flags"):

@@ -64,11 +64,6 @@ NOMINAL_DRAINS = ("vring", "downmid")
 # Nf's drain is held where the ring holds vring at the lock point (0.45 V at tt)
 VRING_SHARE = 0.64
 
-# Nf's own noise is the ring's, and the ring's noise estimate counts it. Nd's reaches Nf only through the
-# vco's filter, which that estimate may hold still, so it stays on the ivco line.
-RING_COUNTED = ("nf",)
-
-
 def _elements(cell):
     """Element lines of a cell in circuits/ as (name, nodes, rest), nodes being the first four words of a
     device and the first two of an R or C."""
@@ -132,26 +127,38 @@ def bits(prefix, value, count, vdd):
     return "\n".join(lines)
 
 
-def deck(vdd, title, icp, vstep, reference, injected, control):
-    """Bias block loaded as in the IP: the vco's header at ivco and the pump's reference at ibias.
+def block_lines(vdd, icp, vstep, reference, injected):
+    """The bias block as the IP runs it on the supply node vdd, ibias into the pump, with its ivco port left
+    to the caller.
 
     The pump's output is held at vdd/2 by a source. With preset holding it
-    at vmid through the filter, no operating point was found at ff."""
-    lines = [f"* {title}", spice.preamble(),
-             f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
-             bits("icp", icp, 4, vdd), bits("vstep", vstep, 1, vdd).replace("vstep0", "vstep"),
+    at vmid through the filter, no operating point was found at ff. The pump
+    has a supply of its own, so vdd's current is the bias block's."""
+    lines = [bits("icp", icp, 4, vdd), bits("vstep", vstep, 1, vdd).replace("vstep0", "vstep"),
              bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 0, 1, vdd).replace("preset0", "preset"),
              reference,
              "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
-             "Vring ivco ivcoload 0 ac 1", *header_lines(),
-             "Vheader headerdrain headerfixed 0", f"Vheaderfixed headerfixed 0 {VRING_SHARE * vdd:.4f}",
-             "Hheader headersense 0 Vheader 1",
              "Vpump ibias pumpload 0 ac 1", "Hpump pumpsense 0 Vpump 1",
-             "Xcp vss vdd vss vdd pumpload preset vmid ctrl vdd vss cp",
-             f"Vctrl ctrl vss {vdd / 2:g}",
-             *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrl", "pumpload", "ivcoload"))]
+             "Xcp vss vdd vss vdd pumpload preset vmid ctrlpump vddpump vss cp",
+             f"Vctrlpump ctrlpump vss {vdd / 2:g}", f"Vpumpsupply vddpump 0 {vdd}",
+             *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrlpump", "pumpload"))]
     if injected:
         lines.append(f"Iinject vdd xbias.x {injected if isinstance(injected, str) else f'{injected:.9e}'}")
+    return lines
+
+
+def held_reference(vdd):
+    return f"Vref ref_source 0 {vdd}\nRref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}"
+
+
+def deck(vdd, title, icp, vstep, reference, injected, control):
+    """Bias block loaded as in the IP: the vco's header at ivco and the pump's reference at ibias."""
+    lines = [f"* {title}", spice.preamble(),
+             f"Vsupply vdd 0 {vdd}", "Vss vss 0 0",
+             *block_lines(vdd, icp, vstep, reference, injected),
+             "Vring ivco ivcoload 0 ac 1", *header_lines(),
+             "Vheader headerdrain headerfixed 0", f"Vheaderfixed headerfixed 0 {VRING_SHARE * vdd:.4f}",
+             "Hheader headersense 0 Vheader 1", "Civcoload ivcoload vss {cwire}"]
     return "\n".join(lines + [".control", *control, "quit", ".endc", ".end"]) + "\n"
 
 
@@ -206,8 +213,7 @@ def clocked(vdd, icp, vstep):
 
 def held_deck(vdd, icp, vstep, injected, control):
     """The switched capacitors held, with a DC current into x in place of their mean."""
-    reference = f"Vref ref_source 0 {vdd}\nRref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}"
-    return deck(vdd, "bias held", icp, vstep, reference, injected, control)
+    return deck(vdd, "bias held", icp, vstep, held_reference(vdd), injected, control)
 
 
 def operating_point(vdd, icp, vstep, gate=None, ring=None):
@@ -236,22 +242,75 @@ def operating_point(vdd, icp, vstep, gate=None, ring=None):
     raise spice.SimulationFailed(f"no injected current matches {wanted:.6g} (last {readings[-1]})")
 
 
+@dataclass
+class Settled:
+    """The held block's operating point that matches a clocked run: the current injected into x in place
+    of the switched capacitors' mean, the gate it gives, and ivco there."""
+    icp: int
+    vstep: int
+    gate: float
+    injected: float
+    ivco_current: float
+    ivco_voltage: float
+
+
+_settled = {}
+
+
+def settled(icp=8, vstep=0):
+    """The clocked run and the matching held operating point, once for each setting in a bench's process,
+    because the ring noise estimate and the bias .noise start from the same point."""
+    corner = spice.corner()
+    key = (corner["name"], corner["vdd"], icp, vstep)
+    if key not in _settled:
+        vdd = corner["vdd"]
+        gate, _ = clocked(vdd, icp, vstep)
+        injected, ivco_current, ivco_voltage = operating_point(vdd, icp, vstep, gate)
+        _settled[key] = Settled(icp, vstep, gate, injected, ivco_current, ivco_voltage)
+    return _settled[key]
+
+
+def held_state(point):
+    """Every node voltage of the held block with the vco's header copy at a Settled point, and the same
+    voltages under the names that they take in a deck of the bias block feeding the vco itself."""
+    vdd = spice.corner()["vdd"]
+    log = spice.run(held_deck(vdd, point.icp, point.vstep, point.injected, ["op", "print all"]),
+                    "bias_held_state", minutes=5)
+    found = dict(re.findall(r"(?m)^\s*([^\s=#]+)\s*=\s*([-+0-9.eE]+)\s*$", log))
+    state = {name.lower(): float(volts) for name, volts in found.items() if not name.lower().endswith("branch")}
+    if "xbias.gate" not in state or "ivcoload" not in state:
+        raise spice.SimulationFailed("bias_held_state: no node voltages in the log")
+    ring_names = {}
+    for node, volts in state.items():
+        if node.startswith("xbias."):
+            ring_names[node] = volts
+        elif node.endswith("_vco"):
+            ring_names["xvco." + node[:-len("_vco")]] = volts
+    ring_names["ivco"] = state["ivcoload"]
+    return ring_names
+
+
+def header_copy_devices():
+    """Names of the elements of the vco's header copy, as ngspice lists their noise."""
+    return [line.split()[0].lower() for line in header_lines() if line.split()[0][0] in "NnRr"]
+
+
 def noise(icp=8, vstep=0):
     """.noise of ivco and ibias at the corner that signoff sets, at the operating point of a clocked run.
 
     ivco's line is read where the ring takes it, as the current of the vco's Nf behind its filter, and
-    given as the current at ivco that would carry the same relative noise."""
+    given as the current at ivco that would carry the same relative noise. Every device of the vco's
+    header copy comes out of it, since the ring noise estimate counts the vco as drawn, so the line is
+    the bias block's own."""
     corner = spice.corner()
     vdd = corner["vdd"]
-    gate, _ = clocked(vdd, icp, vstep)
-    injected, _, _ = operating_point(vdd, icp, vstep, gate)
+    point = settled(icp, vstep)
     span = f"dec {POINTS_PER_DECADE} {SPAN[0]:g} {SPAN[1]:g}"
     tables = {name: spice.folder() / f"bias_noise_{name}.txt" for name in ("ring", "pump")}
 
-    # Nd and Nf are the vco's own and the ring's noise estimate carries them, so their shares come out.
-    # The solver is named because KLU breaks .noise.
-    counted = [f"onoise_{name}_vco" for name in RING_COUNTED]
-    log = spice.run(held_deck(vdd, icp, vstep, injected, [
+    # The solver is named because KLU breaks .noise
+    counted = [f"onoise_{name}" for name in header_copy_devices()]
+    log = spice.run(held_deck(vdd, icp, vstep, point.injected, [
         "option sparse", "op", "print i(vring) i(vpump) i(vheader) v(xbias.gate) v(ivco)",
         "set wr_singlescale",
         f"noise v(headersense) vring {span} 1", "setplot previous",
@@ -261,8 +320,20 @@ def noise(icp=8, vstep=0):
     ring, pump = (np.loadtxt(tables[name], ndmin=2) for name in ("ring", "pump"))
     if ring.shape[0] < 2 or ring.shape != (pump.shape[0], 2 + len(counted)) or pump.shape[1] != 2:
         raise spice.SimulationFailed(f"bias noise tables hold {ring.shape} and {pump.shape} values")
-    own = np.sqrt(np.maximum(ring[:, 1] ** 2 - np.sum(ring[:, 2:] ** 2, axis=1), 0))
+    own = own_noise(ring[:, 1], ring[:, 2:].T)
     ivco_current, header_current = abs(value(log, "i(vring)")), abs(value(log, "i(vheader)"))
     return Noise(corner=corner["name"], icp=icp, frequency=ring[:, 0], ivco=own * ivco_current / header_current,
                  ibias=pump[:, 1], ivco_current=ivco_current, ibias_current=abs(value(log, "i(vpump)")),
                  gate=value(log, "v(xbias.gate)"))
+
+
+def own_noise(total, counted):
+    """The part of a total noise density (V/rtHz) that the counted contributions leave, in power."""
+    total = np.asarray(total, dtype=float)
+    counted = np.atleast_2d(np.asarray(counted, dtype=float))
+    if counted.shape[1] != total.size or not (np.all(np.isfinite(total)) and np.all(np.isfinite(counted))):
+        raise spice.SimulationFailed("noise contributions do not match the total")
+    left = total ** 2 - np.sum(counted ** 2, axis=0)
+    if np.any(left < -1e-3 * total ** 2):
+        raise spice.SimulationFailed("the counted noise contributions exceed the total")
+    return np.sqrt(np.maximum(left, 0))

@@ -130,38 +130,58 @@ def _crossing(function, sampled, level):
     return math.sqrt(low * high)
 
 
+# The coarse step that a search ending on an end band tries: band 0 stepped down, band 15 stepped up
+END_STEPS = {0: -1, 15: +1}
+
+
 class RingCurves:
     """Ring frequency against ctrl for each band, measured at a few control voltages in the window.
 
     Each band's curve is a polynomial through its points (a cubic through
-    four), so its slope gives the local fractional gain.
+    four), so its slope gives the local fractional gain. stepped maps
+    (band, step) to the curve of an end band with the coarse step set.
     """
 
-    def __init__(self, controls, frequency):
+    def __init__(self, controls, frequency, stepped=None):
         self.controls = np.asarray(controls, dtype=float)
         self.frequency = np.asarray(frequency, dtype=float)
         if self.frequency.ndim != 2 or self.frequency.shape[1] != self.controls.size:
             raise LoopError(f"ring table of shape {self.frequency.shape} for {self.controls.size} control points")
-        if self.controls.size < 2 or not np.all(np.isfinite(self.frequency)) or np.any(self.frequency <= 0):
+        self.stepped = {key: np.asarray(row, dtype=float) for key, row in (stepped or {}).items()}
+        rows = [self.frequency, *self.stepped.values()]
+        if self.controls.size < 2 or not all(np.all(np.isfinite(row)) and np.all(row > 0) for row in rows):
             raise LoopError("ring table needs two control points and positive finite frequencies")
+        for (band, step), row in self.stepped.items():
+            if step not in (-1, 1) or not 0 <= band < len(self.frequency) or row.shape != self.controls.shape:
+                raise LoopError(f"stepped curve of band {band}, step {step} does not fit the table")
         degree = min(3, self.controls.size - 1)
-        self.fits = [np.polyfit(self.controls, row, degree) for row in self.frequency]
+        self.fits = {(band, 0): np.polyfit(self.controls, row, degree) for band, row in enumerate(self.frequency)}
+        self.fits.update({key: np.polyfit(self.controls, row, degree) for key, row in self.stepped.items()})
 
     @property
     def bands(self):
-        return len(self.fits)
+        return len(self.frequency)
 
-    def at(self, band, control):
-        return float(np.polyval(self.fits[band], control))
+    def has(self, band, step=0):
+        return (band, step) in self.fits
 
-    def fractional_gain(self, band, control):
+    def _fit(self, band, step):
+        if (band, step) not in self.fits:
+            raise LoopError(f"no ring curve of band {band} with step {step:+d}")
+        return self.fits[band, step]
+
+    def at(self, band, control, step=0):
+        return float(np.polyval(self._fit(band, step), control))
+
+    def fractional_gain(self, band, control, step=0):
         """kf = (1/f) df/dctrl in 1/V at one control voltage."""
-        return float(np.polyval(np.polyder(self.fits[band]), control)) / self.at(band, control)
+        return float(np.polyval(np.polyder(self._fit(band, step)), control)) / self.at(band, control, step)
 
-    def control_for(self, band, frequency, window=WINDOW):
+    def control_for(self, band, frequency, window=WINDOW, step=0):
         """ctrl inside the window where the band runs at frequency, or None if it cannot reach it."""
+        fit = self._fit(band, step)
         grid = np.linspace(*window, 801)
-        offset = np.polyval(self.fits[band], grid) - frequency
+        offset = np.polyval(fit, grid) - frequency
         change = np.flatnonzero(np.sign(offset[:-1]) != np.sign(offset[1:]))
         if offset[-1] == 0:
             return float(grid[-1])
@@ -170,7 +190,7 @@ class RingCurves:
         low, high = grid[change[0]], grid[change[0] + 1]
         for _ in range(50):
             middle = (low + high) / 2
-            if np.sign(np.polyval(self.fits[band], middle) - frequency) == np.sign(offset[change[0]]):
+            if np.sign(np.polyval(fit, middle) - frequency) == np.sign(offset[change[0]]):
                 low = middle
             else:
                 high = middle
@@ -195,6 +215,18 @@ def search_band(ring, n, control):
         if abs(above - SEARCH_CYCLES) < abs(here - SEARCH_CYCLES):
             band += 1
     return band
+
+
+def search(ring, n, control):
+    """The band search with the coarse step: an end band is also counted stepped, and the nearer kept."""
+    band = search_band(ring, n, control)
+    step = END_STEPS.get(band, 0)
+    if step and ring.has(band, step):
+        here = divider_count(ring.at(band, control), n, SEARCH_CYCLES)
+        stepped = divider_count(ring.at(band, control, step), n, SEARCH_CYCLES)
+        if abs(stepped - SEARCH_CYCLES) < abs(here - SEARCH_CYCLES):
+            return band, step
+    return band, 0
 
 
 def trim_code(count_low, count_high, target=TRIM_TARGET):
@@ -222,6 +254,7 @@ class Channel:
     bandwidth_hz: float
     phase_margin_deg: float
     source: str
+    step: int = 0
 
     @property
     def count_resolution_pct(self):
@@ -232,32 +265,36 @@ def lock_channel(ring, n, vdd, res_scale, cap_scale, current=None, chosen=None, 
     """Search, trim and lock one integer channel on the measured ring curves.
 
     current(code, ctrl) gives Icp at the corner (the nominal scaled current
-    when None). chosen is the (band, icp) that the logic picked, which replaces
-    the rule's own choice.
+    when None). chosen is the (band, icp) or (band, icp, step) that the logic
+    picked, which replaces the rule's own choice.
     """
     scale = vdd / NOMINAL_VDD
     low, high = V_LOW * scale, V_HIGH * scale
     target = n * FREF
-    band = search_band(ring, n, low) if chosen is None else chosen[0]
-    count_low = divider_count(ring.at(band, low), n, TRIM_CYCLES)
-    count_high = divider_count(ring.at(band, high), n, TRIM_CYCLES)
+    if chosen is None:
+        band, step = search(ring, n, low)
+    else:
+        band, step = chosen[0], chosen[2] if len(chosen) > 2 else 0
+    count_low = divider_count(ring.at(band, low, step), n, TRIM_CYCLES)
+    count_high = divider_count(ring.at(band, high, step), n, TRIM_CYCLES)
     code = trim_code(count_low, count_high)
     if chosen is not None:
         code = chosen[1]
     if code is None:
-        raise LoopError(f"N = {n}: band {band} counts {count_low} and {count_high}, no gain to trim against")
-    control = ring.control_for(band, target)
+        raise LoopError(f"N = {n}: band {band} step {step:+d} counts {count_low} and {count_high}, "
+                        "no gain to trim against")
+    control = ring.control_for(band, target, step=step)
     if control is None:
-        raise LoopError(f"N = {n}: band {band} does not reach {target / 1e9:.3f} GHz inside the window")
+        raise LoopError(f"N = {n}: band {band} step {step:+d} does not reach {target / 1e9:.3f} GHz inside the window")
 
-    kf = ring.fractional_gain(band, control)
+    kf = ring.fractional_gain(band, control, step)
     kf_measured = (count_low - count_high) / ((count_low + count_high) / 2) / (high - low)
     amps = current(code, control) if current else pump_current(code, vdd, res_scale)
     loop_filter = Filter.at_corner(res_scale, cap_scale)
     loop = Loop(amps, kvco(kf, target), n, loop_filter, delay)
     return Channel(n, band, count_low, count_high, code, amps, control, kf, kf_measured,
                    amps * loop_filter.resistor * abs(kf), loop.bandwidth_hz(), loop.phase_margin_deg(),
-                   "logic" if chosen is not None else "rule"), loop
+                   "logic" if chosen is not None else "rule", step), loop
 
 
 def lock_channels(ring, vdd, res_scale, cap_scale, current=None, chosen=None, delay=0.0):

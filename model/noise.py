@@ -85,9 +85,12 @@ class Sources:
     """Inputs of the noise estimate at one corner.
 
     ring_ssb_db(f) is the free-running ring at ring_carrier, scaled to each
-    channel by 20 log10(f0 / ring_carrier). ivco_density and ibias_density
-    are functions of frequency in A^2/Hz. ring_current_sensitivity is the
-    fractional one, (df/f) / (dI/I), at ivco_current.
+    channel by 20 log10(f0 / ring_carrier), and ring_header_ssb_db(f), when
+    given, the part of it that the vco's own fixed-current path (diode,
+    filter and header legs) makes. ivco_density and ibias_density are
+    functions of frequency in A^2/Hz, the bias block's own noise.
+    ring_current_sensitivity is the fractional one, (df/f) / (dI/I), at
+    ivco_current.
     """
     ring_ssb_db: callable
     ring_carrier: float
@@ -102,13 +105,19 @@ class Sources:
     dtc_jitter: float
     reference_jitter: float
     dtc_lsb: float
+    ring_header_ssb_db: callable = None
     notes: dict = field(default_factory=dict)
 
 
 def ssb_by_source(loop, carrier, sources, frequency):
     """L(f) of each source at the output, linear, as {name: array}."""
-    ring_free = 10 ** (np.asarray(sources.ring_ssb_db(frequency), dtype=float) / 10) \
-        * (carrier / sources.ring_carrier) ** 2
+    scale = (carrier / sources.ring_carrier) ** 2
+    ring_free = 10 ** (np.asarray(sources.ring_ssb_db(frequency), dtype=float) / 10) * scale
+    header_free = np.zeros_like(ring_free)
+    if sources.ring_header_ssb_db is not None:
+        header_free = 10 ** (np.asarray(sources.ring_header_ssb_db(frequency), dtype=float) / 10) * scale
+        if np.any(header_free > ring_free * (1 + 1e-9)):
+            raise ValueError("the ring's header part exceeds the whole ring")
     sensitivity = sources.ring_current_sensitivity * carrier / sources.ivco_current
 
     # ibias sets Icp, so its noise reaches the pump in the ratio Icp / Ibias. It is counted in one
@@ -118,7 +127,8 @@ def ssb_by_source(loop, carrier, sources, frequency):
     # Dithered requantisation of the DTC code leaves LSB^2/12 of quantisation and as much of dither
     residue = sources.dtc_lsb / math.sqrt(6)
     return {
-        "ring": ring_ssb(loop, frequency, ring_free),
+        "ring": ring_ssb(loop, frequency, np.clip(ring_free - header_free, 0, None)),
+        "ring_header": ring_ssb(loop, frequency, header_free),
         "bias_ivco": ring_current_ssb(loop, frequency, np.asarray(sources.ivco_density(frequency), dtype=float),
                                       sensitivity),
         "bias_ibias": pump_current_ssb(loop, frequency, mirrored, sources.pump_duty),
@@ -129,6 +139,11 @@ def ssb_by_source(loop, carrier, sources, frequency):
         "reference": sampled_jitter_ssb(loop, frequency, sources.reference_jitter, carrier),
         "residue": sampled_jitter_ssb(loop, frequency, residue, carrier),
     }
+
+
+def ring_current_line(by_source):
+    """The ring's fixed current as one line: the vco's diode, filter and legs with the bias block's own."""
+    return math.sqrt(by_source["ring_header"] ** 2 + by_source["bias_ivco"] ** 2)
 
 
 def channel_jitter(loop, carrier, sources, frequency=None):

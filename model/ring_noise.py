@@ -1,6 +1,7 @@
 """Phase noise of the free-running ring from its impulse sensitivity and device noise (estimate)."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -21,17 +22,23 @@ CYCLES_BETWEEN = 4
 GOLDEN = 0.618034
 HARMONICS = 5
 
-# The ivco mirror gate settles with a 0.7 ns time constant (see model/ring.py),
-# so a first run settles for 6 ns and measures the period, and the kick run
-# starts from its node voltages. That start goes through an operating point
-# with the nodes held, not uic, because uic leaves the devices' internal
-# nodes at 0 V and the ring then needs 2 ns to recover. The kicks still wait
-# 1 ns, and three clean cycles after that give the period, power and bias
-# points for .noise.
-SETTLE = 6e-9
+# A first run from rest, with the bias block and the vco's filter started
+# from their held operating point, settles for 4 ns and measures the
+# period, and the kick run starts from its node voltages. That start goes
+# through an operating point with the nodes held, not uic, because uic
+# leaves the devices' internal nodes at 0 V and the ring then needs 2 ns to
+# recover. The kicks still wait 1 ns, and three clean cycles after that give
+# the period, power and bias points for .noise. The first run only has to
+# place the kicks, so it takes steps of up to 2 ps.
+SETTLE = 4e-9
+SETTLE_STEP = 2e-12
 RESTART = 1e-9
 CLEAN_CYCLES = 3
 STEP = 0.8e-12
+
+# The vco's filter node is free in the kick run. Against Nf's gm/ID under 25 and
+# a ring current sensitivity under 1, 100 uV moves the ring by 0.25% at most.
+HOLD_DRIFT = 100e-6
 
 # An edge within this many cycles after a kick is left out of the fit,
 # because the node's amplitude is still recovering.
@@ -44,10 +51,12 @@ FOM_AT = 1e6
 
 RING_NODES = ("n1", "n2", "n3")
 
-# Devices of the vco cell whose noise is followed on its own: the pull-up of
-# n1, whose current flows from vring into n1, and the header that feeds vring
+# The pull-up of n1 is followed on its own, because its current flows from
+# vring into n1. The header's devices are found in the netlist.
 PULL_UP = "nrp1"
-HEADER = ("nd", "nf", "nc")
+
+# The bias block feeds ivco from its held operating point (see bias.settled)
+BIAS_ICP = 8
 
 
 class RingNoise:
@@ -70,6 +79,10 @@ class RingNoise:
     @property
     def fom_osc(self):
         return fom_osc(self.dbc(FOM_AT), self.f0, self.power)
+
+    def part_dbc(self, name, offset):
+        """L(f) of one group of sources alone (node, pull_up, fixed or control), in dBc/Hz."""
+        return 10 * np.log10(l_of_f(offset, self.offsets, self.details["parts"][name]))
 
 
 def l_of_f(offset, offsets, level):
@@ -258,12 +271,40 @@ def kick_source(name, node, times, charge):
     return f"I{name} 0 {node} pwl({' '.join(points)})"
 
 
-def fixture(vdd, band, control, netlist, loaded=True):
-    """The ring as the ring bench runs it, ivco from an ideal 50 uA source, bench resistors noiseless."""
-    lines = [spice.preamble(),
-             f"Vsupply vddring 0 {vdd}", f"Vload vddload 0 {vdd}", "Vss vss 0 0",
-             f"Iivco ivco 0 {{{ring.IVCO}*cap_scale}}",
-             f"Vhold xvco.hold 0 {bias.header_level(vdd, ring.IVCO * spice.corner()['cap_scale']):.6f}",
+def vco_elements(netlist):
+    """(name, nodes) of every device and resistor in the vco subcircuit of a netlist, in lower case."""
+    match = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends", netlist)
+    if not match:
+        raise measure.MeasureError("the netlist has no vco subcircuit")
+    found = []
+    for line in match.group(0).splitlines()[1:]:
+        words = line.split("$")[0].lower().split()
+        if words and words[0][0] in "nr":
+            found.append((words[0], words[1:5] if words[0][0] == "n" else words[1:3]))
+    return found
+
+
+def header_devices(netlist):
+    """ngspice's names of the vco's devices that feed vring, split into the fixed-current path (diode,
+    filter, fast start, header legs and step) and the fine control on ctrl. Nothing that touches a ring
+    node is among them."""
+    groups = {"fixed": [], "control": []}
+    for name, nodes in vco_elements(netlist):
+        if set(nodes) & set(RING_NODES) or "out" in nodes:
+            continue
+        group = "control" if name[0] == "n" and nodes[1] == "ctrl" else "fixed"
+        groups[group].append(f"{name[0]}.xvco.{name}")
+    if not groups["control"] or not any(name == "n.xvco.nd" for name in groups["fixed"]):
+        raise measure.MeasureError("the vco has no diode Nd or no device on ctrl feeding vring")
+    return groups
+
+
+def fixture(vdd, band, control, netlist, point, loaded=True):
+    """The ring as the ring bench runs it, fed by the bias block from its held operating point, with
+    the bench's resistors noiseless."""
+    lines = [spice.preamble(), spice.BIAS_NEWTON,
+             f"Vsupply vddring 0 {vdd}", f"Vload vddload 0 {vdd}", f"Vbias vdd 0 {vdd}", "Vss vss 0 0",
+             *bias.block_lines(vdd, point.icp, point.vstep, bias.held_reference(vdd), point.injected),
              f"Vctrl ctrlsource 0 {control}",
              "Rctrl ctrlsource ctrl 300 noisy=0",
              "Cctrl ctrl 0 20f"]
@@ -278,38 +319,47 @@ def fixture(vdd, band, control, netlist, loaded=True):
     return lines
 
 
-def settle_deck(vdd, band, control, netlist, nodes):
+def settle_deck(vdd, band, control, netlist, nodes, point, start):
+    """From rest under uic, but for the bias block, ivco and the vco's filter and timer, which start where
+    the held bias block with the header copy has them, and vring, which starts near its level so that Nf's
+    gate capacitance moves no charge onto the filter.
+
+    The supplies are given too, because uic starts every capacitor from its nodes' initial conditions, and
+    a capacitor to a supply without one would lift its other node by vdd in the first step."""
+    supplies = {node: vdd for node in ("vddring", "vddload", "vdd")}
     lines = [f"* ring settling, band {band}, ctrl {control} V"]
-    lines += fixture(vdd, band, control, netlist)
-    lines += [f".ic v(xvco.n2)={vdd}",
+    lines += fixture(vdd, band, control, netlist, point)
+    lines += [spice.initial_conditions({**supplies, **start, "xvco.vring": bias.VRING_SHARE * vdd, "xvco.n2": vdd}),
               ".control",
-              f"tran {STEP:g} {SETTLE:.6e} 0 {STEP:g} uic",
+              f"tran {SETTLE_STEP:g} {SETTLE:.6e} 0 {SETTLE_STEP:g} uic",
               *spice.snapshot_lines(nodes, "settled.txt"),
-              "wrdata settle.txt v(xvco.n1)",
+              "wrdata settle.txt v(xvco.n1) v(xvco.hold)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def kick_deck(vdd, band, control, netlist, state, ring_kicks, supply_kicks, stop):
+def kick_deck(vdd, band, control, netlist, point, state, ring_kicks, supply_kicks, stop):
     lines = [f"* ring impulse sensitivity, band {band}, ctrl {control} V"]
-    lines += fixture(vdd, band, control, netlist)
+    lines += fixture(vdd, band, control, netlist, point)
     lines += [kick_source("kickring", "xvco.n1", ring_kicks, CHARGE),
               kick_source("kicksupply", "xvco.vring", supply_kicks, CHARGE),
               spice.initial_conditions(state),
               ".control",
-              "save xvco.n1 xvco.n2 xvco.n3 xvco.vring vsupply#branch",
+              "save xvco.n1 xvco.n2 xvco.n3 xvco.vring xvco.hold vsupply#branch vbias#branch",
               f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
               "let supply = -vsupply#branch",
-              "wrdata kicks.txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vring) supply",
+              "let biassupply = -vbias#branch",
+              "wrdata kicks.txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vring) supply v(xvco.hold) biassupply",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(vdd, band, control, netlist, points, state):
+def noise_deck(vdd, band, control, netlist, points, state, point, header):
     """One .noise for each bias point with the ring nodes and vring held, output the current of a holding source.
 
     Each analysis lists the contributions of its devices, so the pull-up of
-    n1 and the header can be told apart.
+    n1 and the header's groups can be told apart. The bias block's own
+    devices are in no group, because the model carries them on their own line.
     """
     first = points[0]
     held = {f"xvco.{name}" for name in ("n1", "n2", "n3", "vring")}
@@ -319,9 +369,9 @@ def noise_deck(vdd, band, control, netlist, points, state):
     # divider's dynamic latch left Newton without an operating point at some
     # bias points. Newton also found none at ff from its own start (singular
     # at the ivco diode), so the ring's free nodes start from the settled ring.
-    lines += fixture(vdd, band, control, netlist, loaded=False)
+    lines += fixture(vdd, band, control, netlist, point, loaded=False)
     free = {node: value for node, value in state.items()
-            if node.lower() not in held and (node.lower().startswith("xvco.") or node.lower() == "ivco")}
+            if node.lower() not in held and (node.lower().startswith(("xvco.", "xbias.")) or node.lower() == "ivco")}
     lines += [line.replace(".ic ", ".nodeset ", 1) for line in spice.initial_conditions(free).splitlines()]
     lines += [f"Vhold1 xvco.n1 0 dc {first['n1']:.6f} ac 1",
               f"Vhold2 xvco.n2 0 dc {first['n2']:.6f}",
@@ -331,7 +381,7 @@ def noise_deck(vdd, band, control, netlist, points, state):
               "Hsensering sensering 0 Vholdring 1",
               ".control"]
     node_vectors = " ".join(["onoise_spectrum", f"onoise_n.xvco.{PULL_UP}"])
-    header_vectors = " ".join(f"onoise_n.xvco.{device}" for device in HEADER)
+    header_vectors = " ".join(f"onoise_{device}" for device in header)
     for index, point in enumerate(points):
         lines += [f"alter vhold1 dc={point['n1']:.6f}", f"alter vhold2 dc={point['n2']:.6f}",
                   f"alter vhold3 dc={point['n3']:.6f}", f"alter vholdring dc={point['vring']:.6f}",
@@ -376,21 +426,27 @@ def split_noise(frequency, rows, carrier, offsets):
     return white, np.array([np.interp(np.log10(offsets), logs, row) for row in excess])
 
 
-def estimate(band=BAND, control=CONTROL):
-    """Run the kicks and the noise at the corner that signoff sets and return a RingNoise."""
+def estimate(band=BAND, control=CONTROL, point=None):
+    """Run the kicks and the noise at the corner that signoff sets and return a RingNoise.
+
+    point is the bias block's bias.Settled operating point, found here when not given."""
     bench = spice.corner()
     vdd = bench["vdd"]
     netlist = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
     place = spice.folder()
+    header = header_devices(netlist)
+    point = point or bias.settled(BIAS_ICP, 0)
+    start = bias.held_state(point)
 
     # Settling run: period and node voltages to start the kicks from
-    body = "\n".join(fixture(vdd, band, control, netlist))
+    body = "\n".join(fixture(vdd, band, control, netlist, point))
     names = spice.node_names(f"* ring nodes\n{body}", "ring_nodes")
+    start = {node: volts for node, volts in start.items() if node in {name.lower() for name in names}}
     for table in ("settle.txt", "settled.txt", "kicks.txt"):
         (place / table).unlink(missing_ok=True)
-    spice.run(settle_deck(vdd, band, control, netlist, names), "ring_settle")
+    spice.run(settle_deck(vdd, band, control, netlist, names, point, start), "ring_settle")
     state = spice.read_snapshot(place / "settled.txt", names)
-    t, (n1,) = spice.read_table(place / "settle.txt", 1)
+    t, (n1, _) = spice.read_table(place / "settle.txt", 2)
     late = t > SETTLE / 2
     rising = measure.edges(t, n1, (n1[late].min() + n1[late].max()) / 2)
     rising = rising[rising > SETTLE / 2]
@@ -404,10 +460,15 @@ def estimate(band=BAND, control=CONTROL):
     ring_kicks = kick_times(RING_KICKS, first + guess, guess)
     supply_kicks = kick_times(SUPPLY_KICKS, first + guess, guess, RING_KICKS)
     stop = supply_kicks[-1] + (CYCLES_BETWEEN + 1) * guess
-    spice.run(kick_deck(vdd, band, control, netlist, state, ring_kicks, supply_kicks, stop), "ring_kicks")
-    t, (n1, n2, n3, vring, supply) = spice.read_table(place / "kicks.txt", 5)
+    spice.run(kick_deck(vdd, band, control, netlist, point, state, ring_kicks, supply_kicks, stop), "ring_kicks")
+    t, (n1, n2, n3, vring, supply, hold, bias_supply) = spice.read_table(place / "kicks.txt", 7)
     if t[-1] < stop * 0.999:
         raise spice.SimulationFailed(f"ring_kicks stopped at {t[-1]:.4g} s, short of {stop:.4g} s")
+
+    # The filter node is free, so it must not wander over the kicks
+    drift = float(np.ptp(hold))
+    if drift > HOLD_DRIFT:
+        raise measure.MeasureError(f"the vco's filter node moved {drift * 1e6:.0f} uV over the kick run")
 
     # Clean cycles ahead of the first kick: carrier, power and bias points
     quiet = ring_kicks[0] - KICK_WIDTH
@@ -421,6 +482,7 @@ def estimate(band=BAND, control=CONTROL):
         raise measure.MeasureError(f"fewer than {CLEAN_CYCLES - 1} clean cycles ahead of the first kick")
     period = (settled[-1] - settled[0]) / (settled.size - 1)
     power = measure.mean_power(t, supply, vdd, settled[0], settled[-1])
+    bias_power = measure.mean_power(t, bias_supply, vdd, settled[0], settled[-1])
 
     # q_max is taken as the charge that the supply gives one stage in a
     # cycle. It only scales Gamma for the report, since L(f) uses h itself.
@@ -445,16 +507,18 @@ def estimate(band=BAND, control=CONTROL):
         fits[name] = fourier_fit(phases[chosen], sensitivity[chosen], min(HARMONICS, (len(phases[chosen]) - 2) // 2))
 
     # Device noise at the bias points
-    spice.run(noise_deck(vdd, band, control, netlist, points, state), "ring_noise")
-    node_rows, pull_up_rows, header_rows = [], [], []
+    devices = header["fixed"] + header["control"]
+    spice.run(noise_deck(vdd, band, control, netlist, points, state, point, devices), "ring_noise")
+    node_rows, pull_up_rows, fixed_rows, control_rows = [], [], [], []
     for index in range(PHASES):
         frequency, (total, pull_up) = read_spectra(place / f"noise_node_{index:02d}.txt", 2)
         node_rows.append(np.clip(total - pull_up, 0, None))
         pull_up_rows.append(pull_up)
-        header_frequency, header = read_spectra(place / f"noise_header_{index:02d}.txt", len(HEADER))
+        header_frequency, spectra = read_spectra(place / f"noise_header_{index:02d}.txt", len(devices))
         if not np.allclose(header_frequency, frequency):
             raise measure.MeasureError("the two noise analyses ran on different frequencies")
-        header_rows.append(np.sum(header, axis=0))
+        fixed_rows.append(np.sum(spectra[:len(header["fixed"])], axis=0))
+        control_rows.append(np.sum(spectra[len(header["fixed"]):], axis=0))
 
     # Three groups of sources, each with the sensitivity of the nodes its
     # current flows between. The pull-up's current leaves vring for n1, so
@@ -465,7 +529,8 @@ def estimate(band=BAND, control=CONTROL):
     supply_h = fourier_value(fits["supply"], bias_phases)
     groups = {"node": (node_h, node_rows, len(RING_NODES)),
               "pull_up": (node_h - supply_h, pull_up_rows, len(RING_NODES)),
-              "header": (supply_h, header_rows, 1)}
+              "fixed": (supply_h, fixed_rows, 1),
+              "control": (supply_h, control_rows, 1)}
     carrier = 1 / period
     parts, white_parts = {}, {}
     for name, (weight, rows, count) in groups.items():
@@ -479,7 +544,8 @@ def estimate(band=BAND, control=CONTROL):
     supply_rms, supply_dc = rms_and_dc(fits["supply"] * charge_swing)
     flicker_corner = cubic_corner(OFFSETS, level)
     details = {
-        "band": band, "control": control, "ivco": "ideal 50 uA source x cap_scale",
+        "band": band, "control": control, "ivco": point.ivco_current, "hold_drift": drift,
+        "bias_power": bias_power,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
         "supply_gamma_rms": supply_rms, "supply_gamma_dc": supply_dc,
         "q_max": charge_swing, "fit_residual": residual,
@@ -496,6 +562,9 @@ def summary(result):
     return {
         "f0_ghz": result.f0 / 1e9,
         "power_mw": result.power * 1e3,
+        "bias_power_mw": details["bias_power"] * 1e3,
+        "ivco_ua": details["ivco"] * 1e6,
+        "hold_drift_uv": details["hold_drift"] * 1e6,
         "l_1mhz_dbc": float(result.dbc(at)),
         **{f"l_{name}_1mhz_dbc": float(10 * np.log10(l_of_f(at, result.offsets, part)))
            for name, part in details["parts"].items()},

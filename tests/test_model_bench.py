@@ -21,32 +21,52 @@ bench = load("model")
 
 @pytest.fixture
 def raised_runs(monkeypatch):
-    """A ring whose frequency rises 1% a band and 2% with ivco 5% up, with every run listed."""
+    """A ring whose frequency rises 1% a band, 10% with the step up and 2% with ivco 5% up, with every run listed."""
     runs = []
 
-    def sweep(bands, controls, extra_load=None, name="ring"):
-        runs.append((list(bands), list(controls), ring.IVCO))
-        scale = 1.02 if ring.IVCO > 50e-6 else 1.0
+    def sweep(bands, controls, step=0, offset=0, seed=None, extra_ivco=0.0, name="ring"):
+        runs.append((list(bands), list(controls), step, extra_ivco))
+        scale = (1.02 if extra_ivco > 0 else 1.0) * (1 + 0.1 * step)
         frequency = np.array([[5e9 * 1.01 ** band * scale for _ in controls] for band in bands])
-        return frequency, np.zeros_like(frequency)
+        return frequency, np.full_like(frequency, 1e-3)
 
     monkeypatch.setattr(ring, "sweep", sweep)
     return runs
 
 
+def nominal_readings(controls):
+    readings = {(band, 0): np.array([5e9 * 1.01 ** band for _ in controls]) for band in range(16)}
+    readings[15, 1] = readings[15, 0] * 1.1
+    return readings
+
+
 def test_sensitivity_runs_only_the_points_it_reads(raised_runs):
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
-    frequency = np.array([[5e9 * 1.01 ** band for _ in controls] for band in range(16)])
-    values = bench.current_sensitivity(controls, frequency, [(3, 1), (14, 2)])
+    values = bench.current_sensitivity(controls, nominal_readings(controls), [(3, 0, 1), (15, 1, 2)], 400e-6)
     assert values == pytest.approx([0.4, 0.4])
-    assert [(bands, controls_run) for bands, controls_run, _ in raised_runs] == [([3], [controls[1]]),
-                                                                              ([14], [controls[2]])]
-    assert all(ivco == pytest.approx(50e-6 * 1.05) for _, _, ivco in raised_runs)
-    assert ring.IVCO == 50e-6
+    assert [(bands, controls_run, step) for bands, controls_run, step, _ in raised_runs] == [
+        ([3], [controls[1]], 0), ([15], [controls[2]], 1)]
+    assert all(extra == pytest.approx(0.05 * 400e-6) for *_, extra in raised_runs)
 
 
 def test_sensitivity_runs_each_point_alone(raised_runs):
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
-    frequency = np.array([[5e9 * 1.01 ** band for _ in controls] for band in range(16)])
-    bench.current_sensitivity(controls, frequency, [(14, 1), (3, 1), (14, 1)])
-    assert [bands for bands, _, _ in raised_runs] == [[14], [3]]
+    bench.current_sensitivity(controls, nominal_readings(controls), [(14, 0, 1), (3, 0, 1), (14, 0, 1)], 400e-6)
+    assert [bands for bands, *_ in raised_runs] == [[14], [3]]
+
+
+def test_sensitivity_without_an_ivco_fails(raised_runs):
+    controls = np.linspace(*ring.WINDOW, ring.POINTS)
+    with pytest.raises(bench.Missing):
+        bench.current_sensitivity(controls, nominal_readings(controls), [(3, 0, 1)], 0.0)
+    assert raised_runs == []
+
+
+def test_ring_tuning_sweeps_the_stepped_end_bands(raised_runs):
+    controls, frequency, current, stepped, stepped_current = bench.ring_tuning()
+    assert frequency.shape == (16, ring.POINTS)
+    assert set(stepped) == {(0, -1), (15, 1)}
+    assert stepped[0, -1] == pytest.approx(frequency[0] * 0.9)
+    assert stepped[15, 1] == pytest.approx(frequency[15] * 1.1)
+    assert [(bands, step) for bands, _, step, _ in raised_runs] == [(list(range(16)), 0), ([0], -1), ([15], 1)]
+    assert stepped_current[0, -1].shape == (ring.POINTS,)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.loop import (FREF, Channel, Filter, Loop, LoopError, RingCurves, divider_count, kvco, lock_channel,
-                        pump_current, search_band, trim_code, worst)
+                        pump_current, search, search_band, trim_code, worst)
 
 
 def type_two(natural_hz, damping):
@@ -168,3 +168,55 @@ def test_worst_picks_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(LoopError):
         worst([], lambda entry: entry)
+
+
+def stepped_ring(bottom=4.6e9, share=0.1):
+    """linear_ring with band 0 stepped down and band 15 stepped up by share."""
+    ring = linear_ring(bottom=bottom)
+    return RingCurves(ring.controls, ring.frequency,
+                      {(0, -1): ring.frequency[0] * (1 - share), (15, +1): ring.frequency[15] * (1 + share)})
+
+
+def test_search_steps_band_0_down_for_a_channel_below_it():
+    # Band 0 counts 137 at 0.30 V for N = 18, and stepped down 10% it counts 123
+    ring = stepped_ring()
+    assert search(ring, 18, 0.30) == (0, -1)
+    channel, _ = lock_channel(ring, 18, 0.7, 1.0, 1.0)
+    assert channel.step == -1
+    assert ring.at(0, channel.control, -1) == pytest.approx(18 * FREF, rel=1e-9)
+    assert channel.control == pytest.approx(0.335 - (4.5 / (4.6 * 0.9) - 1) / 1.45, abs=1e-6)
+
+
+def test_search_steps_band_15_up_for_a_channel_above_it():
+    # Band 15 runs at 6.45 GHz at 0.30 V, so N = 28 counts 118 on it and 129 stepped up
+    ring = stepped_ring(bottom=6.45e9 / (1 + 1.45 * 0.035) / 1.06 ** 15)
+    assert search(ring, 28, 0.30) == (15, +1)
+    assert search(ring, 24, 0.30)[1] == 0
+
+
+def test_search_keeps_an_end_band_unstepped_when_it_is_nearer():
+    ring = stepped_ring(bottom=18 * FREF / (1 + 1.45 * 0.035))
+    assert search(ring, 18, 0.30) == (0, 0)
+
+
+def test_search_without_stepped_curves_never_steps():
+    assert search(linear_ring(bottom=4.7e9), 18, 0.30) == (0, 0)
+
+
+def test_stepped_curve_of_the_wrong_shape_fails():
+    ring = linear_ring()
+    with pytest.raises(LoopError):
+        RingCurves(ring.controls, ring.frequency, {(0, -1): [4e9, 4e9]})
+    with pytest.raises(LoopError):
+        RingCurves(ring.controls, ring.frequency, {(0, 2): ring.frequency[0]})
+    with pytest.raises(LoopError):
+        RingCurves(ring.controls, ring.frequency, {(0, -1): [4e9, np.nan, 4e9, 4e9]})
+    with pytest.raises(LoopError):
+        ring.at(0, 0.3, -1)
+
+
+def test_lock_channel_takes_the_logic_step():
+    ring = stepped_ring()
+    channel, _ = lock_channel(ring, 18, 0.7, 1.0, 1.0, chosen=(0, 2, -1))
+    assert (channel.band, channel.icp, channel.step) == (0, 2, -1)
+    assert channel.kf == pytest.approx(ring.fractional_gain(0, channel.control, -1))

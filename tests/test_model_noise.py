@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.loop import FREF, Filter, Loop, kvco
-from model.noise import (Sources, channel_jitter, fom_osc_db, fom_pll_db, integrate, jitter_s, offsets,
+from model.noise import (Sources, channel_jitter, fom_osc_db, fom_pll_db, integrate, jitter_s, offsets, ring_current_line,
                          ring_ssb, sampled_jitter_ssb, table_density)
 
 
@@ -108,3 +108,29 @@ def test_table_density_interpolates_in_logs():
     assert density(np.array([1e3, 1e8])) == pytest.approx([1e-20, 1e-24])
     with pytest.raises(ValueError):
         table_density([1e4, 1e6], [1e-20, 0.0])
+
+
+def test_ring_header_part_moves_to_its_own_line():
+    loop = nominal_loop()
+    whole = lambda f: -100 - 20 * np.log10(f / 1e6)  # noqa: E731
+    quarter = lambda f: whole(f) + 10 * np.log10(0.25)  # noqa: E731
+    total_alone, alone = channel_jitter(loop, 23 * FREF, quiet_sources(ring_ssb_db=whole))
+    total, split = channel_jitter(loop, 23 * FREF, quiet_sources(ring_ssb_db=whole, ring_header_ssb_db=quarter))
+
+    # A quarter of the power is half the jitter, and the total does not change
+    assert split["ring_header"] == pytest.approx(alone["ring"] / 2, rel=1e-6)
+    assert split["ring"] == pytest.approx(alone["ring"] * math.sqrt(0.75), rel=1e-6)
+    assert total == pytest.approx(total_alone, rel=1e-9)
+    assert alone["ring_header"] == 0
+
+
+def test_ring_current_line_adds_the_header_and_the_bias_block():
+    assert ring_current_line({"ring_header": 3e-12, "bias_ivco": 4e-12, "ring": 1e-12}) == pytest.approx(5e-12)
+
+
+def test_header_part_larger_than_the_ring_fails():
+    loop = nominal_loop()
+    sources = quiet_sources(ring_ssb_db=lambda f: np.full_like(f, -120.0),
+                            ring_header_ssb_db=lambda f: np.full_like(f, -110.0))
+    with pytest.raises(ValueError):
+        channel_jitter(loop, 23 * FREF, sources)

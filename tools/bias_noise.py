@@ -59,22 +59,14 @@ def set_up(corner_name):
     return work
 
 
-def sensitivity(points):
-    """d f / f per d I / I of the ring's fixed current at each ring point.
-
-    The ring sweep starts from rest, where the vco's filter would take microseconds to settle, so Nf's
-    gate is held at the level that the filter settles to with each current."""
+def sensitivity(points, ivco):
+    """d f / f per d I / I of the ring's fixed current at each ring point, with (STEP - 1) of ivco added at
+    ivco's node of the bias-fed ring."""
     results = []
-    nominal = ring.IVCO
-    try:
-        for band, control in points:
-            ring.IVCO = nominal
-            base = ring.tuning([band], [control])[0][0]
-            ring.IVCO = nominal * STEP
-            raised = ring.tuning([band], [control])[0][0]
-            results.append((band, control, base, (raised / base - 1) / (STEP - 1)))
-    finally:
-        ring.IVCO = nominal
+    for band, control in points:
+        base = ring.tuning([band], [control])[0][0]
+        raised = ring.sweep([band], [control], extra_ivco=(STEP - 1) * ivco, name="ring_raised")[0][0][0]
+        results.append((band, control, base, (raised / base - 1) / (STEP - 1)))
     return results
 
 
@@ -109,7 +101,7 @@ def main(corner_name):
     result = bias.noise()
     ring_relative = result.ivco ** 2 / result.ivco_current ** 2
     pump_relative = result.ibias ** 2 / result.ibias_current ** 2
-    points = sensitivity(RING_POINTS[corner_name])
+    points = sensitivity(RING_POINTS[corner_name], result.ivco_current)
     slope = max(abs(point[3]) for point in points)
 
     lines = [f"corner = {corner_name}",

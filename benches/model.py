@@ -111,13 +111,9 @@ def ring_noise_estimate():
     from model import ring_noise
 
     estimate = ring_noise.estimate()
-    report("ring_noise_carrier_ghz", estimate.f0 / 1e9)
-    report("ring_noise_power_mw", estimate.power * 1e3, 3)
-    report("ring_noise_ivco_ua", estimate.details["ivco"] * 1e6, 2)
-    report("ring_noise_hold_drift_uv", estimate.details["hold_drift"] * 1e6, 2)
-    report("ring_l_1mhz_dbc", float(estimate.dbc(np.array([1e6]))[0]), 2)
-    for name in estimate.details["parts"]:
-        report(f"ring_l_{name}_1mhz_dbc", float(estimate.part_dbc(name, np.array([1e6]))[0]), 2)
+    for name, value in ring_noise.summary(estimate).items():
+        if isinstance(value, float):
+            report(f"ring_noise_{name}", value, 3)
     return {"ring_noise": {"ssb_db": estimate.dbc, "carrier": estimate.f0,
                            "header_db": lambda offset: estimate.part_dbc("fixed", offset),
                            "bias_power": estimate.details["bias_power"]},
@@ -197,7 +193,9 @@ def edge_model(bench, curves, measured):
 
     values = dict(corner=bench["name"], vdd=bench["vdd"], res_scale=bench["res_scale"], cap_scale=bench["cap_scale"],
                   ring_controls=[float(value) for value in curves.controls],
-                  ring_frequency=curves.frequency.tolist())
+                  ring_frequency=curves.frequency.tolist(),
+                  ring_step_down=[float(value) for value in curves.stepped[0, -1]],
+                  ring_step_up=[float(value) for value in curves.stepped[15, 1]])
     for name, key in (("dtc_table", "dtc_delay"), ("dtc_delay0", "dtc_intrinsic"), ("reset_pulse", "reset_pulse"),
                       ("dead_zone", "dead_zone"), ("sampler_offset", "sampler_offset"),
                       ("pump_mismatch", "pump_mismatch"), ("pump_scale", "pump_scale")):
@@ -221,10 +219,10 @@ def edge_model(bench, curves, measured):
     chosen = {}
     for n in loop.CHANNELS:
         channel = edge.channel_lock(parameters, n, folder=place, runner=runner, duration=CHANNEL_RUN)
-        print(f"edge_channel_{n}: band {channel['band']} icp {channel['icp']} ctrl {channel['ctrl']:.4f} V "
-              f"lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us", flush=True)
+        print(f"edge_channel_{n}: band {channel['band']} step {channel['step']:+d} icp {channel['icp']} "
+              f"ctrl {channel['ctrl']:.4f} V lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us", flush=True)
         if channel["lock"]:
-            chosen[n] = (channel["band"], channel["icp"])
+            chosen[n] = (channel["band"], channel["icp"], channel["step"])
     result["cold_starts"] = chosen
     return result
 

@@ -51,13 +51,17 @@ Loop-gain trim on the measured curves
 
 Each band's frequency against ctrl is a cubic through the four points of
 model/ring.py's sweep in the window (0.25 to 0.42 V). The sweep feeds the
-ring an ideal ivco of 50 uA x cap_scale, as the ring bench does, and not
-the bias block. For every integer channel N = 18 to
-28 the model does what the logic does:
+ring from the bias block, as the IP does, so ivco is C V fref at the
+corner's supply. Two more sweeps give the end bands with the coarse step
+set, band 0 stepped down and band 15 stepped up, over the same four
+points. For every integer channel N = 18 to 28 the model does what the
+logic does:
 
 1. A binary search of the band at v_low (0.30 V x vdd / 0.7), counting the
    divider over 128 reference cycles, then a count of the band above. The
-   band whose count is nearer 128 is kept.
+   band whose count is nearer 128 is kept. A search that ends on band 0
+   also counts band 0 stepped down, one that ends on band 15 counts band 15
+   stepped up, and the nearer count is kept with its step.
 2. Two counts of 512 reference cycles at v_low and v_high (0.38 V x vdd /
    0.7), floored to whole divider edges. D is their difference and Cmean
    their mean, and one count is 1/D of the measured gain.
@@ -67,8 +71,9 @@ the bias block. For every integer channel N = 18 to
    sets the loop's real gain.
 
 Where the edge model has run the channel's cold start with the logic, its
-band and icp replace steps 1 to 3, and the bench prints "(logic)" or
-"(rule)" beside each channel. Icp is the pump bench's mean of up and dn at
+band, step and icp replace steps 1 to 3, and the bench prints "(logic)" or
+"(rule)" beside each channel. The edge model carries the stepped curves
+too, and the cold start reads the step back from the settings register. Icp is the pump bench's mean of up and dn at
 the chosen code, interpolated to the lock point's ctrl. A channel whose band
 cannot reach N fref inside the window fails the bench.
 
@@ -148,11 +153,16 @@ and the worst channel gives jitter_ps.
      - shaping
    * - ring
      - the ring's free-running L(f) from the ring noise estimate, scaled by
-       (f0 / f_ring)^2
+       (f0 / f_ring)^2, less the ring_header part
+     - 1 / (1 + G)
+   * - ring_header
+     - the part of the same L(f) that the vco's fixed-current path makes
+       (diode, header filter, fast start, header legs and step)
      - 1 / (1 + G)
    * - bias_ivco
-     - ivco noise from the bias block's .noise, times the ring's current
-       sensitivity (a ring sweep with ivco 5% up against the tuning sweep)
+     - the bias block's own ivco noise from its .noise, times the ring's
+       current sensitivity (a ring sweep with 5% of ivco added at ivco's
+       node against the tuning sweep)
      - 1 / (1 + G), as frequency noise
    * - bias_ibias
      - ibias noise mirrored into the pump for the reset pulse, from the same
@@ -174,6 +184,12 @@ and the worst channel gives jitter_ps.
 The mirrored ibias noise is counted in one pump branch, which ignores the
 cancellation between up and dn and overstates it.
 
+The ring's fixed current shows on two lines. ring_header is the vco's own
+part, which FoM_osc includes because it is the vco cell as drawn, and
+bias_ivco is what the bias block adds through the same filter. The bench
+prints the two together as jitter_ring_current_ps, the line that the jitter
+budget gives 0.8 ps.
+
 Without a measurement of their own, the DTC and the reference path take
 the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a
 delay tau adds c tau of variance. We take four times that for their
@@ -181,9 +197,11 @@ capacitor-loaded stages. A pump without a noise measurement is given the
 thermal noise of its two output devices at gm/ID = 10 /V.
 
 FoM_PLL is 10 log10((sigma / 1 s)^2 (P / 1 mW)). P is the ring's supply
-current at the worst channel's lock point (ring bench sweep) times vdd,
-plus the budgets of the other blocks (2.8 mW). FoM_osc comes from the
-ring noise estimate.
+current at the worst channel's lock point (the ring sweep, its diode
+included) times vdd, the bias block's supply power from the ring noise
+estimate's run, and the budgets of the other blocks (2.8 mW, which still
+holds the 0.5 mW that the budget gives the reference buffer, detector,
+pump and bias together). FoM_osc comes from the ring noise estimate.
 
 Block measurements
 ------------------
@@ -193,14 +211,25 @@ after another. Run plainly, the ring sweep, the DTC seeds and the bias
 block's clocked run would take most of its time, so each is cut to the runs
 that its reading needs.
 
-The ring sweep runs one transient for each of the four controls. It starts
-from rest, settles for 7 ns and then steps through the 16 bands, reading
-each over its last two cycles. In front of that read a band gets two cycles
-for every bit that its step turns over and one spare cycle. The current
-sensitivity is read at two points, near the lowest and the highest
-channel's lock point. Each of them runs alone with ivco 5% up, right after
-the settling from rest, because a step between two bands far apart settles
-more slowly than the sweep's steps of one band.
+The ring sweep is model/ring.py's, which runs one transient for each of the
+four controls with the bias block feeding the ring, and steps through the 16
+bands, reading each over its last two cycles. The two stepped end bands run
+the same way with one band each. The current sensitivity is read at two
+points, near the lowest and the highest channel's lock point, on the curve
+(band and step) that the channel locks on. Each of them runs alone with 5%
+of the bias block's ivco added at ivco's node, right after the start,
+because a step between two bands far apart settles more slowly than the
+sweep's steps of one band.
+
+The pump's currents come from the pump bench's DC deck, swept over five
+evenly spaced points of the window (0.25 to 0.42 V in steps of 42.5 mV)
+rather than its own 5 mV steps, which is a seventh of the DC points. The
+model only interpolates the current at the lock point's ctrl and takes the
+mismatch at 0.335 V, which is one of the points.
+
+The bias block's clocked run and the matching held operating point serve
+both the ring noise estimate, which feeds the ring from the held block,
+and the bias .noise, so they run once a corner.
 
 The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental

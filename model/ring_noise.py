@@ -22,14 +22,14 @@ CYCLES_BETWEEN = 4
 GOLDEN = 0.618034
 HARMONICS = 5
 
-# A first run from rest, with the bias block and the vco's filter started
-# from their held operating point, settles for 4 ns and measures the
-# period, and the kick run starts from its node voltages. That start goes
-# through an operating point with the nodes held, not uic, because uic
-# leaves the devices' internal nodes at 0 V and the ring then needs 2 ns to
-# recover. The kicks still wait 1 ns, and three clean cycles after that give
-# the period, power and bias points for .noise. The first run only has to
-# place the kicks, so it takes steps of up to 2 ps.
+# A first run, with the bias block and the vco's filter started from their
+# held operating point, settles for 4 ns and measures the period, and the
+# kick run starts from its node voltages. Both starts go through an
+# operating point with the nodes held, not uic, because uic leaves the
+# devices' internal nodes at 0 V and the ring then needs 2 ns to recover.
+# The kicks still wait 1 ns, and three clean cycles after that give the
+# period, power and bias points for .noise. The first run only has to place
+# the kicks, so it takes steps of up to 2 ps.
 SETTLE = 4e-9
 SETTLE_STEP = 2e-12
 RESTART = 1e-9
@@ -37,7 +37,8 @@ CLEAN_CYCLES = 3
 STEP = 0.8e-12
 
 # The vco's filter node is free in the kick run. Against Nf's gm/ID under 25 and
-# a ring current sensitivity under 1, 100 uV moves the ring by 0.25% at most.
+# a ring current sensitivity under 1, 100 uV of drift in its mean moves the
+# ring by 0.25% at most.
 HOLD_DRIFT = 100e-6
 
 # An edge within this many cycles after a kick is left out of the fit,
@@ -320,18 +321,14 @@ def fixture(vdd, band, control, netlist, point, loaded=True):
 
 
 def settle_deck(vdd, band, control, netlist, nodes, point, start):
-    """From rest under uic, but for the bias block, ivco and the vco's filter and timer, which start where
-    the held bias block with the header copy has them, and vring, which starts near its level so that Nf's
-    gate capacitance moves no charge onto the filter.
-
-    The supplies are given too, because uic starts every capacitor from its nodes' initial conditions, and
-    a capacitor to a supply without one would lift its other node by vdd in the first step."""
-    supplies = {node: vdd for node in ("vddring", "vddload", "vdd")}
+    """From an operating point with the bias block, ivco and the vco's filter and timer held where the held
+    bias block with the header copy has them, and one ring node high. uic would start the devices' internal
+    nodes at 0 V, and their first step kicked the filter node by 2 mV at ff."""
     lines = [f"* ring settling, band {band}, ctrl {control} V"]
     lines += fixture(vdd, band, control, netlist, point)
-    lines += [spice.initial_conditions({**supplies, **start, "xvco.vring": bias.VRING_SHARE * vdd, "xvco.n2": vdd}),
+    lines += [spice.initial_conditions({**start, "xvco.n2": vdd}),
               ".control",
-              f"tran {SETTLE_STEP:g} {SETTLE:.6e} 0 {SETTLE_STEP:g} uic",
+              f"tran {SETTLE_STEP:g} {SETTLE:.6e} 0 {SETTLE_STEP:g}",
               *spice.snapshot_lines(nodes, "settled.txt"),
               "wrdata settle.txt v(xvco.n1) v(xvco.hold)",
               "quit", ".endc", ".end"]
@@ -396,6 +393,12 @@ def noise_deck(vdd, band, control, netlist, points, state, point, header):
 
 
 # Measurement
+
+def hold_drift(t, hold, first, last):
+    """Change of a node's mean between two windows (each a (start, stop) pair), in V."""
+    means = [measure.mean_power(t, hold, 1.0, *window) for window in (first, last)]
+    return abs(means[1] - means[0])
+
 
 def cycle_points(t, nodes, threshold, start, stop, count):
     """Node voltages at `count` equal phases of the last whole cycle of n1 in [start, stop]."""
@@ -465,10 +468,6 @@ def estimate(band=BAND, control=CONTROL, point=None):
     if t[-1] < stop * 0.999:
         raise spice.SimulationFailed(f"ring_kicks stopped at {t[-1]:.4g} s, short of {stop:.4g} s")
 
-    # The filter node is free, so it must not wander over the kicks
-    drift = float(np.ptp(hold))
-    if drift > HOLD_DRIFT:
-        raise measure.MeasureError(f"the vco's filter node moved {drift * 1e6:.0f} uV over the kick run")
 
     # Clean cycles ahead of the first kick: carrier, power and bias points
     quiet = ring_kicks[0] - KICK_WIDTH
@@ -483,6 +482,12 @@ def estimate(band=BAND, control=CONTROL, point=None):
     period = (settled[-1] - settled[0]) / (settled.size - 1)
     power = measure.mean_power(t, supply, vdd, settled[0], settled[-1])
     bias_power = measure.mean_power(t, bias_supply, vdd, settled[0], settled[-1])
+
+    # The filter node is free, so its mean over whole cycles must not wander from the clean cycles to the
+    # run's end
+    drift = hold_drift(t, hold, (settled[0], settled[-1]), (t[-1] - CLEAN_CYCLES * period, t[-1]))
+    if drift > HOLD_DRIFT:
+        raise measure.MeasureError(f"the vco's filter node moved {drift * 1e6:.0f} uV over the kick run")
 
     # q_max is taken as the charge that the supply gives one stage in a
     # cycle. It only scales Gamma for the report, since L(f) uses h itself.

@@ -164,3 +164,17 @@ def test_missing_cycle_fails():
     edges = ring_edges(kicks, steps, kicks[-1] + 1e-9)
     with pytest.raises(MeasureError):
         ring_noise.kick_steps([np.delete(edges, 30)], kicks, PERIOD)
+
+
+def test_hold_drift_compares_window_means_and_ignores_ripple():
+    t = np.linspace(0, 10e-9, 10001)
+    ripple = 1e-3 * np.sin(2 * np.pi * t / 0.1e-9)
+    hold = 0.4 + 20e-6 * t / 10e-9 + ripple
+    drift = ring_noise.hold_drift(t, hold, (0, 1e-9), (9e-9, 10e-9))
+    assert drift == pytest.approx(18e-6, rel=0.02)
+
+
+def test_hold_drift_outside_the_run_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        ring_noise.hold_drift(t, np.zeros_like(t), (0, 0.5e-9), (0.8e-9, 2e-9))

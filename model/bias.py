@@ -15,15 +15,12 @@ SPAN = (10e3, 100e6)
 POINTS_PER_DECADE = 20
 CONTROL_RESISTANCE = 1e3
 REFERENCE_RESISTANCE = 100
-EDGE = 60e-12
 SWITCHED_CAPACITANCE = 133e-15
 
-# The clocked run starts from an operating point with the switched capacitors'
-# nominal mean current injected into x, which the first reference edge turns
-# off. It then reads the gate's mean over windows of whole reference cycles and
-# stops once two windows in a row agree within SETTLED, or fails after
-# CLOCKED_WINDOWS of them (100 cycles, the length of a run from rest).
-CLOCKED_START = 1e-9
+# The clocked run of model/ring.py reads the gate's mean over windows of whole
+# reference cycles and stops once two windows in a row agree within SETTLED,
+# or fails after CLOCKED_WINDOWS of them (100 cycles, the length of a run
+# from rest). Its held operating point matches the gate within MATCH.
 CLOCKED_WINDOW = 5
 CLOCKED_WINDOWS = 20
 SETTLED = 2e-6
@@ -133,21 +130,28 @@ def bits(prefix, value, count, vdd):
     return "\n".join(lines)
 
 
-def block_lines(vdd, icp, vstep, reference, injected):
+def block_lines(vdd, icp, vstep, reference, injected, replica=False):
     """The bias block as the IP runs it on the supply node vdd, ibias into the pump, with its ivco port left
     to the caller.
 
     The pump's output is held at vdd/2 by a source. With preset holding it
     at vmid through the filter, no operating point was found at ff. The pump
-    has a supply of its own, so vdd's current is the bias block's."""
+    has a supply of its own, so vdd's current is the bias block's. With replica, ibias goes into a copy of
+    the pump's reference diode alone (model/ring.py's), which a run that reads no pump noise can take."""
     lines = [bits("icp", icp, 4, vdd), bits("vstep", vstep, 1, vdd).replace("vstep0", "vstep"),
              bits("en", 1, 1, vdd).replace("en0", "en"), bits("preset", 0, 1, vdd).replace("preset0", "preset"),
              reference,
              "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
              "Vpump ibias pumpload 0 ac 1", "Hpump pumpsense 0 Vpump 1",
-             "Xcp vss vdd vss vdd pumpload preset vmid ctrlpump vddpump vss cp",
-             f"Vctrlpump ctrlpump vss {vdd / 2:g}", f"Vpumpsupply vddpump 0 {vdd}",
-             *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "ctrlpump", "pumpload"))]
+             *(f"C{net} {net} vss {{cwire}}" for net in ("ibias", "ivco", "vmid", "pumpload"))]
+    if replica:
+        from model import ring
+
+        lines += [" ".join("pumpload" if word == "ibias" else word for word in line.split())
+                  for line in ring.pump_replica()]
+    else:
+        lines += ["Xcp vss vdd vss vdd pumpload preset vmid ctrlpump vddpump vss cp",
+                  f"Vctrlpump ctrlpump vss {vdd / 2:g}", f"Vpumpsupply vddpump 0 {vdd}", "Cctrlpump ctrlpump vss {cwire}"]
     if injected:
         lines.append(f"Iinject vdd xbias.x {injected if isinstance(injected, str) else f'{injected:.9e}'}")
     return lines
@@ -168,84 +172,16 @@ def deck(vdd, title, icp, vstep, reference, injected, control):
     return "\n".join(lines + [".control", *control, "quit", ".endc", ".end"]) + "\n"
 
 
-def value(log, name):
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-    if not found:
-        raise spice.SimulationFailed(f"{name} missing from the log")
-    return float(found[-1])
-
-
-def clocked(vdd, icp, vstep):
-    """Mean of the ring loop's gate and of ibias with the reference running at 250 MHz, over the first
-    window of CLOCKED_WINDOW cycles that agrees with the one before it."""
-    period = 1 / FREF
-    window = CLOCKED_WINDOW * period
-    reference = (f"Vref ref_source 0 pulse(0 {vdd} {CLOCKED_START:g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} "
-                 f"{period:.6g})\nRref ref_source ref {REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}")
-    nominal = SWITCHED_CAPACITANCE * spice.corner()["cap_scale"] * vdd * FREF
-    injected = f"pwl(0 {nominal:.9e} {CLOCKED_START:.6g} {nominal:.9e} {CLOCKED_START + EDGE:.6g} 0)"
-    stop = CLOCKED_START + CLOCKED_WINDOWS * window + period
-    log = spice.run(deck(vdd, "bias clocked", icp, vstep, reference, injected, [
-        "save xbias.gate vpump#branch",
-        f"stop when time > {CLOCKED_START + window:.6g}",
-        f"tran 5p {stop:.6g} 0 5p",
-        f"meas tran gate_mean avg v(xbias.gate) from={CLOCKED_START:.6g} to={CLOCKED_START + window:.6g}",
-        "let previous = gate_mean",
-        "let windows = 1",
-        "let settled = 0",
-        f"while windows < {CLOCKED_WINDOWS}",
-        "  let windows = windows + 1",
-        f"  let opening = {CLOCKED_START:.6g} + (windows - 1) * {window:.6g}",
-        f"  let closing = opening + {window:.6g}",
-        "  delete all",
-        "  stop when time > $&closing",
-        "  resume",
-        "  meas tran gate_mean avg v(xbias.gate) from=$&opening to=$&closing",
-        "  meas tran ibias_mean avg i(vpump) from=$&opening to=$&closing",
-        f"  if abs(gate_mean - previous) < {SETTLED:g}",
-        "    let settled = 1",
-        "    break",
-        "  end",
-        "  let previous = gate_mean",
-        "end",
-        "print windows settled gate_mean ibias_mean"]),
-        "bias_clocked", minutes=15)
-    if value(log, "settled") != 1:
-        raise spice.SimulationFailed(f"bias_clocked: the gate's mean still moved by {SETTLED:g} V or more "
-                                     f"after {CLOCKED_WINDOWS * CLOCKED_WINDOW} reference cycles")
-    print(f"bias_clocked: gate settled in {value(log, 'windows') * CLOCKED_WINDOW:.0f} cycles", flush=True)
-    return value(log, "gate_mean"), value(log, "ibias_mean")
-
-
 def held_deck(vdd, icp, vstep, injected, control):
     """The switched capacitors held, with a DC current into x in place of their mean."""
     return deck(vdd, "bias held", icp, vstep, held_reference(vdd), injected, control)
 
 
-def operating_point(vdd, icp, vstep, gate=None, ring=None):
-    """The injected current that puts the held block's gate where the clocked run had it, or its ring
-    current at ring (secant steps); with the ring current and ivco there."""
-    corner = spice.corner()
-    guesses = [SWITCHED_CAPACITANCE * corner["cap_scale"] * vdd * FREF]
-    guesses.append(guesses[0] * 1.05)
-    readings = []
-    for step in range(8):
-        current = guesses[-1] if step >= 2 else guesses[step]
-        log = spice.run(held_deck(vdd, icp, vstep, current, ["op", "print v(xbias.gate) i(vring) v(ivco)"]),
-                        "bias_held_op", minutes=5)
-        if gate is not None:
-            reading, wanted, tolerance = value(log, "v(xbias.gate)"), gate, MATCH
-        else:
-            reading, wanted, tolerance = abs(value(log, "i(vring)")), ring, ring * MATCH
-        readings.append((current, reading))
-        if abs(reading - wanted) < tolerance:
-            return current, abs(value(log, "i(vring)")), value(log, "v(ivco)")
-        if len(readings) >= 2:
-            (first, low), (second, high) = readings[-2:]
-            if high == low:
-                break
-            guesses.append(second + (wanted - high) * (second - first) / (high - low))
-    raise spice.SimulationFailed(f"no injected current matches {wanted:.6g} (last {readings[-1]})")
+def value(log, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise spice.SimulationFailed(f"{name} missing from the log")
+    return float(found[-1])
 
 
 @dataclass
@@ -264,15 +200,24 @@ _settled = {}
 
 
 def settled(icp=8, vstep=0):
-    """The clocked run and the matching held operating point, once for each setting in a bench's process,
-    because the ring noise estimate and the bias .noise start from the same point."""
+    """The held block's operating point at the calibration of model/ring.py, whose clocked run the ring
+    sweeps take their start from, so that the ring noise estimate and the bias .noise need no clocked run
+    of their own. The resistance that stands for the switched capacitors there becomes the current it
+    carries into x."""
+    from model import ring
+
     corner = spice.corner()
     key = (corner["name"], corner["vdd"], icp, vstep)
     if key not in _settled:
+        if (icp, vstep) != (ring.ICP, 0):
+            raise spice.SimulationFailed(f"the ring's calibration runs at icp {ring.ICP} with vstep low, "
+                                         f"not icp {icp} with vstep {vstep}")
         vdd = corner["vdd"]
-        gate, _ = clocked(vdd, icp, vstep)
-        injected, ivco_current, ivco_voltage = operating_point(vdd, icp, vstep, gate)
-        _settled[key] = Settled(icp, vstep, gate, injected, ivco_current, ivco_voltage)
+        found = ring.calibration()
+        values = ring.operating_point(vdd, spice.environment("SIGNOFF_NETLIST"), {}, 0.0, found.resistance,
+                                      "bias_calibrated")
+        injected = (vdd - values["xbias.x"]) / found.resistance
+        _settled[key] = Settled(icp, vstep, found.gate, injected, values["i(vring)"], values["ivco"])
     return _settled[key]
 
 

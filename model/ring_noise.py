@@ -305,7 +305,7 @@ def fixture(vdd, band, control, netlist, point, loaded=True):
     the bench's resistors noiseless."""
     lines = [spice.preamble(), spice.BIAS_NEWTON,
              f"Vsupply vddring 0 {vdd}", f"Vload vddload 0 {vdd}", f"Vbias vdd 0 {vdd}", "Vss vss 0 0",
-             *bias.block_lines(vdd, point.icp, point.vstep, bias.held_reference(vdd), point.injected),
+             *bias.block_lines(vdd, point.icp, point.vstep, bias.held_reference(vdd), point.injected, replica=True),
              f"Vctrl ctrlsource 0 {control}",
              "Rctrl ctrlsource ctrl 300 noisy=0",
              "Cctrl ctrl 0 20f"]

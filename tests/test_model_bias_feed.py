@@ -89,20 +89,16 @@ def test_held_state_without_voltages_fails(corner, monkeypatch):
         bias.held_state(bias.Settled(8, 0, 0.41, 12e-6, 400e-6, 0.31))
 
 
-def test_settled_runs_once_a_setting(corner, monkeypatch):
-    calls = []
-    monkeypatch.setattr(bias, "_settled", {})
-    monkeypatch.setattr(bias, "clocked", lambda vdd, icp, vstep: calls.append(icp) or (0.4, 5e-6))
-    monkeypatch.setattr(bias, "operating_point", lambda vdd, icp, vstep, gate: (11e-6, 300e-6, 0.3))
-    first = bias.settled(8, 0)
-    assert bias.settled(8, 0) is first
-    bias.settled(3, 0)
-    assert calls == [8, 3]
-    assert (first.gate, first.injected, first.ivco_current) == (0.4, 11e-6, 300e-6)
-
-
 def test_bias_block_lines_keep_the_pump_off_the_bias_supply():
     lines = bias.block_lines(0.7, 8, 0, bias.held_reference(0.7), 12e-6)
     pump = next(line for line in lines if line.startswith("Xcp "))
     assert pump.split()[9] == "vddpump"
     assert "Iinject vdd xbias.x 1.200000000e-05" in lines
+
+
+def test_bias_block_lines_with_the_pump_replica_load_ibias_through_its_meter():
+    lines = bias.block_lines(0.7, 8, 0, bias.held_reference(0.7), 12e-6, replica=True)
+    assert not any(line.startswith("Xcp ") for line in lines)
+    diode = [line for line in lines if line.lower().startswith("nref")]
+    assert diode and all(" ibias " not in f" {line} " for line in diode)
+    assert any(" pumpload " in f" {line} " for line in diode)

@@ -34,6 +34,7 @@ PUMP_GM_OVER_ID = 10.0
 CHAIN_NOISE_FACTOR = 4.0
 
 BIAS_NOISE_CODE = 8
+NOISE_OFFSETS = (1e4, 1e5, 1e6, 1e7)
 
 # Pump currents are read at these output voltages (V), the window's ends and its middle among them
 PUMP_VOLTAGES = (0.25, 0.2925, 0.335, 0.3775, 0.42)
@@ -183,6 +184,10 @@ def bias_noise(code):
     result = bias.noise(icp=code, vstep=0)
     report("bias_ivco_ua", result.ivco_current * 1e6, 3)
     report("bias_ibias_ua", result.ibias_current * 1e6, 3)
+    for offset in NOISE_OFFSETS:
+        ivco = result.ivco_density(np.array([offset]))[0] / result.ivco_current ** 2
+        ibias = result.ibias_density(np.array([offset]))[0] / result.ibias_current ** 2
+        print(f"bias relative noise at {offset:.0e} Hz: ivco {ivco:.3e} /Hz, ibias {ibias:.3e} /Hz", flush=True)
     return {"ivco_density": result.ivco_density, "ivco_current": result.ivco_current,
             "ibias_density": result.ibias_density, "ibias_current": result.ibias_current}
 

@@ -158,8 +158,8 @@ def pump(bench):
     cp_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cp_bench)
 
-    # The pump bench sweeps in 5 mV steps to hit its five voltages. We take five evenly spaced points over
-    # the same window instead, one sweep step apart, which is a seventh of the runs.
+    # The pump bench sweeps in 5 mV steps to hit its own five voltages. We sweep five evenly spaced points
+    # of the same window instead, a seventh of the DC points.
     cp_bench.SWEEP_STEP = (PUMP_VOLTAGES[-1] - PUMP_VOLTAGES[0]) / (len(PUMP_VOLTAGES) - 1)
     currents = cp_bench.pump_currents(voltages=PUMP_VOLTAGES)
     mean = currents.mean()

@@ -202,8 +202,8 @@ _settled = {}
 def settled(icp=8, vstep=0):
     """The held block's operating point at the calibration of model/ring.py, whose clocked run the ring
     sweeps take their start from, so that the ring noise estimate and the bias .noise need no clocked run
-    of their own. The resistance that stands for the switched capacitors there becomes the current it
-    carries into x."""
+    of their own. The resistance that stands for the switched capacitors there becomes the current that it
+    carries into x at the calibrated operating point."""
     from model import ring
 
     corner = spice.corner()
@@ -214,8 +214,7 @@ def settled(icp=8, vstep=0):
                                          f"not icp {icp} with vstep {vstep}")
         vdd = corner["vdd"]
         found = ring.calibration()
-        values = ring.operating_point(vdd, spice.environment("SIGNOFF_NETLIST"), {}, 0.0, found.resistance,
-                                      "bias_calibrated")
+        values = found.nominal
         injected = (vdd - values["xbias.x"]) / found.resistance
         _settled[key] = Settled(icp, vstep, found.gate, injected, values["i(vring)"], values["ivco"])
     return _settled[key]

@@ -17,13 +17,9 @@ def corner(tmp_path, monkeypatch):
 def calibrated(corner, monkeypatch):
     """A calibration of 10 kOhm whose operating point has x at 0.3325 V and 60 uA through the header."""
     runs = []
-    monkeypatch.setattr(ring, "calibration", lambda: runs.append("clocked") or ring.Calibration(10e3, 0.314, 60e-6))
-
-    def operating_point(vdd, netlist, shifts, extra_ivco, resistance, name):
-        runs.append((resistance, shifts, extra_ivco))
-        return {"xbias.x": 0.3325, "i(vring)": 60e-6, "ivco": 0.29, "xbias.gate": 0.314}
-
-    monkeypatch.setattr(ring, "operating_point", operating_point)
+    nominal = {"xbias.x": 0.3325, "i(vring)": 60e-6, "ivco": 0.29, "xbias.gate": 0.314}
+    monkeypatch.setattr(ring, "calibration",
+                        lambda: runs.append("clocked") or ring.Calibration(10e3, 0.314, nominal, {}))
     return runs
 
 
@@ -31,7 +27,7 @@ def test_settled_turns_the_calibrated_resistance_into_the_current_into_x(calibra
     point = bias.settled(8, 0)
     assert point.injected == pytest.approx((0.665 - 0.3325) / 10e3)
     assert (point.gate, point.ivco_current, point.ivco_voltage) == (0.314, 60e-6, 0.29)
-    assert calibrated == ["clocked", (10e3, {}, 0.0)]
+    assert calibrated == ["clocked"]
 
 
 def test_settled_runs_once_a_corner(calibrated):

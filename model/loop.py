@@ -217,14 +217,21 @@ def search_band(ring, n, control):
     return band
 
 
+def end_band_miss(count):
+    """A count's miss as band_search weighs it at the end bands. The trim extends a band 1.5 vmid steps
+    below its count and 0.625 above, so a miss above the target counts 5 times and one below 12 times."""
+    return 5 * (count - SEARCH_CYCLES) if count > SEARCH_CYCLES else 12 * (SEARCH_CYCLES - count)
+
+
 def search(ring, n, control):
-    """The band search with the coarse step: an end band is also counted stepped, and the nearer kept."""
+    """The band search with the coarse step: an end band is also counted stepped, and the one whose
+    weighted miss is smaller kept, the band without the step on a tie."""
     band = search_band(ring, n, control)
     step = END_STEPS.get(band, 0)
     if step and ring.has(band, step):
         here = divider_count(ring.at(band, control), n, SEARCH_CYCLES)
         stepped = divider_count(ring.at(band, control, step), n, SEARCH_CYCLES)
-        if abs(stepped - SEARCH_CYCLES) < abs(here - SEARCH_CYCLES):
+        if end_band_miss(stepped) < end_band_miss(here):
             return band, step
     return band, 0
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.loop import (FREF, Channel, Filter, Loop, LoopError, RingCurves, divider_count, kvco, lock_channel,
-                        pump_current, search, search_band, trim_code, worst)
+                        end_band_miss, pump_current, search, search_band, trim_code, worst)
 
 
 def type_two(natural_hz, damping):
@@ -177,18 +177,24 @@ def stepped_ring(bottom=4.6e9, share=0.1):
                       {(0, -1): ring.frequency[0] * (1 - share), (15, +1): ring.frequency[15] * (1 + share)})
 
 
+def test_end_band_miss_weighs_counts_below_the_target_more():
+    assert end_band_miss(130) == 10
+    assert end_band_miss(126) == 24
+    assert end_band_miss(128) == 0
+
+
 def test_search_steps_band_0_down_for_a_channel_below_it():
-    # Band 0 counts 137 at 0.30 V for N = 18, and stepped down 10% it counts 123
-    ring = stepped_ring()
+    # Band 0 counts 145 at 0.30 V for N = 18 (a miss of 85), and stepped down 10% it counts 130 (10)
+    ring = stepped_ring(bottom=4.87e9)
     assert search(ring, 18, 0.30) == (0, -1)
     channel, _ = lock_channel(ring, 18, 0.7, 1.0, 1.0)
     assert channel.step == -1
     assert ring.at(0, channel.control, -1) == pytest.approx(18 * FREF, rel=1e-9)
-    assert channel.control == pytest.approx(0.335 - (4.5 / (4.6 * 0.9) - 1) / 1.45, abs=1e-6)
+    assert channel.control == pytest.approx(0.335 - (4.5 / (4.87 * 0.9) - 1) / 1.45, abs=1e-6)
 
 
 def test_search_steps_band_15_up_for_a_channel_above_it():
-    # Band 15 runs at 6.45 GHz at 0.30 V, so N = 28 counts 118 on it and 129 stepped up
+    # Band 15 runs at 6.45 GHz at 0.30 V, so N = 28 counts 117 on it (a miss of 132) and 129 stepped up (5)
     ring = stepped_ring(bottom=6.45e9 / (1 + 1.45 * 0.035) / 1.06 ** 15)
     assert search(ring, 28, 0.30) == (15, +1)
     assert search(ring, 24, 0.30)[1] == 0
@@ -197,6 +203,16 @@ def test_search_steps_band_15_up_for_a_channel_above_it():
 def test_search_keeps_an_end_band_unstepped_when_it_is_nearer():
     ring = stepped_ring(bottom=18 * FREF / (1 + 1.45 * 0.035))
     assert search(ring, 18, 0.30) == (0, 0)
+
+
+def test_search_keeps_the_step_whose_miss_weighs_less_not_the_nearer_count():
+    # Band 15 counts 124 (a miss of 48) and stepped up 134 (30): the nearer plain count is without the step
+    top = 124.5 / 128 * 28 * FREF
+    ring = stepped_ring(bottom=top / (1 + 1.45 * 0.035) / 1.06 ** 15, share=134.5 / 124.5 - 1)
+    here = divider_count(ring.at(15, 0.30), 28, 128)
+    stepped = divider_count(ring.at(15, 0.30, 1), 28, 128)
+    assert (here, stepped) == (124, 134)
+    assert search(ring, 28, 0.30) == (15, 1)
 
 
 def test_search_without_stepped_curves_never_steps():

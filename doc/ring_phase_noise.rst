@@ -40,12 +40,12 @@ nodes, it makes three ngspice runs.
    0 V, and their first step kicked the filter node by 2 mV at ff.
 2. The kick run starts from those voltages through an operating point with
    the nodes held. After three clean cycles it injects 20 kicks of 5 fC into
-   n1 and then 12 into vring, each a 2 ps triangle, about four cycles
+   n1 and then 12 into vring, each a 2 ps triangle, three cycles
    apart. Kick k lands k x 0.618 of a cycle after a rising edge of n1, so
    the kicks cover the cycle evenly. The filter node is free in this run,
    and its mean over the last three cycles must lie within 100 uV of its
    mean over the clean cycles, or the estimate fails.
-3. A noise run holds n1, n2, n3 and vring with DC sources at 24 equally
+3. A noise run holds n1, n2, n3 and vring with DC sources at 12 equally
    spaced points of a clean cycle and runs .noise at each point. The output
    is the current of the holding source, read through a 1 Ohm CCVS, from
    1 kHz to 10 GHz. ngspice lists each device's contribution, which lets us

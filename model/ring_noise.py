@@ -12,13 +12,13 @@ BAND = 8
 CONTROL = 0.335
 
 # Kicks into a ring node and into the ring's supply node vring, each a 2 ps
-# triangle about four cycles apart. Kick k lands at phase k x 0.618 of a
+# triangle three cycles apart. Kick k lands at phase k x 0.618 of a
 # cycle (modulo 1), so any number of kicks covers the cycle evenly.
 RING_KICKS = 20
 SUPPLY_KICKS = 12
 CHARGE = 5e-15
 KICK_WIDTH = 2e-12
-CYCLES_BETWEEN = 4
+CYCLES_BETWEEN = 3
 GOLDEN = 0.618034
 HARMONICS = 5
 
@@ -45,7 +45,10 @@ HOLD_DRIFT = 100e-6
 # because the node's amplitude is still recovering.
 RECOVERY = 1.3
 
-PHASES = 24
+# The noise run's operating points dominate its time, since Ncomp's node on the free filter sends
+# Newton through gmin stepping at every point. Twelve points of the cycle serve, because the header's
+# noise and vring's sensitivity change little over it.
+PHASES = 12
 NOISE_GRID = "dec 5 1e3 1e10"
 OFFSETS = np.logspace(3, 9, 61)
 FOM_AT = 1e6

@@ -474,14 +474,26 @@ def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
 BIAS_NODES = ("ivco", "ibias", "vmid", "ref", "nref_pump")
 
 
+def leg_sources():
+    """The source nodes of the header's legs in the bias settle's copy, whose drains it holds fixed."""
+    found = set()
+    for line in bias.header_lines():
+        words = line.split()
+        if words[0][0] in "Nn" and words[1] == "headerdrain" and words[3].endswith("_vco"):
+            found.add(words[3])
+    return found
+
+
 def bias_conditions(state, hold_shift=0.0):
     """{node: volts} for the bias block, ivco and the vco's header filter from the settled state, the filter's
-    gate moved by hold_shift."""
+    gate moved by hold_shift. The legs' source nodes are left free, since the copy's legs conduct whatever
+    the step."""
     values = {}
+    legs = leg_sources()
     for node, value in state.items():
         if node.startswith("xbias.") or node in BIAS_NODES:
             values[node] = value
-        elif node.endswith("_vco"):
+        elif node.endswith("_vco") and node not in legs:
             values[f"xvco.{node[:-len('_vco')]}"] = value
     values["xvco.hold"] += hold_shift
     return values
@@ -578,15 +590,15 @@ _ring_nodes = {}
 
 
 def ring_nodes(job, vdd):
-    """The ring's side of the run's nodes (vco but its header filter, loads, inputs), which the probe hands to
-    the main run."""
+    """The vco's nodes but the filter's gate, and the loads' and inputs', which the probe hands to the main
+    run. The header's legs and their source nodes come from the probe too, since the bias settle's copy holds
+    their drains at a fixed level."""
     key = (spice.corner()["name"], job.extra_load)
     if key not in _ring_nodes:
         text = "\n".join(circuit(job, vdd, job.bands[:1], schedule(job.bands[:1])))
         listed = spice.node_names(text, "ring_nodes")
-        header = {f"xvco.{node[:-len('_vco')]}" for node in job.feed.state if node.endswith("_vco")}
         _ring_nodes[key] = [node for node in listed if not node.startswith("xbias.") and node not in BIAS_NODES
-                            and node not in header and not node.endswith("source")]
+                            and node != "xvco.hold" and not ("." not in node and node.endswith("source"))]
     return _ring_nodes[key]
 
 
@@ -720,7 +732,8 @@ def read_job(folder, job, vdd):
         current[row] = measure.mean_power(t, supply, vdd, first, last) / vdd
         errors.append(mean(t, hold, first, last) - job.feed.state["hold_vco"])
     reading = Reading(frequency, current, max(errors, key=abs))
-    start, stop = SETTLE, windows[-1][1]
+    # The run's stop time is printed to seven digits, so the table can end a little before the last window
+    start, stop = SETTLE, min(windows[-1][1], t[-1])
     if stop - start >= 2 * PERIOD:
         reading.hold_drift = mean(t, hold, stop - PERIOD, stop) - mean(t, hold, start, start + PERIOD)
         reading.ivco_drift = mean(t, ivco, stop - PERIOD, stop) - mean(t, ivco, start, start + PERIOD)
@@ -813,8 +826,8 @@ TABLE = "ring_tuning.json"
 def read_folder(folder):
     """The ring bench's tuning from its folder, or from a run folder that holds one ring bench run:
     {"corner", "vdd", "res_scale", "cap_scale", "offset", "ivco", "controls": [points],
-    "tuning": [16][points], "stepped": {"down": [points], "up": [points]}} in V, A and Hz. "down" is
-    band 0 with the step down and "up" band 15 with the step up."""
+    "tuning": [16][points], "stepped_controls": [ends], "stepped": {"down": [ends], "up": [ends]}} in V, A
+    and Hz. "down" is band 0 with the step down and "up" band 15 with the step up, at the window's ends."""
     folder = Path(folder)
     path = folder / TABLE
     if not path.exists():
@@ -824,17 +837,19 @@ def read_folder(folder):
         path = found[0]
     try:
         data = json.loads(path.read_text())
-        points = len(data["controls"])
+        controls = [float(control) for control in data["controls"]]
+        ends = [float(control) for control in data["stepped_controls"]]
         tuning = np.asarray(data["tuning"], dtype=float)
         stepped = {key: np.asarray(data["stepped"][key], dtype=float) for key in ("down", "up")}
         numbers = [float(data[key]) for key in ("vdd", "res_scale", "cap_scale", "ivco")]
     except (ValueError, KeyError, TypeError) as error:
         raise spice.SimulationFailed(f"{path} is garbled: {error!r}") from None
-    if points < 2 or tuning.shape != (len(BANDS), points) or any(row.shape != (points,) for row in stepped.values()):
-        raise spice.SimulationFailed(f"{path} holds tuning {tuning.shape} for {points} controls")
+    if len(controls) < 2 or tuning.shape != (len(BANDS), len(controls)) or len(ends) < 2 \
+            or any(row.shape != (len(ends),) for row in stepped.values()):
+        raise spice.SimulationFailed(f"{path} holds tuning {tuning.shape} for {len(controls)} controls")
     if not (np.all(np.isfinite(tuning)) and np.all(tuning > 0) and all(np.all(row > 0) for row in stepped.values())
             and all(np.isfinite(numbers))):
         raise spice.SimulationFailed(f"{path} holds a frequency that is not positive and finite")
     return {"corner": str(data["corner"]), "vdd": numbers[0], "res_scale": numbers[1], "cap_scale": numbers[2],
-            "offset": int(data.get("offset", 0)), "ivco": numbers[3], "controls": [float(c) for c in data["controls"]],
-            "tuning": tuning.tolist(), "stepped": {key: row.tolist() for key, row in stepped.items()}}
+            "offset": int(data.get("offset", 0)), "ivco": numbers[3], "controls": controls, "tuning": tuning.tolist(),
+            "stepped_controls": ends, "stepped": {key: row.tolist() for key, row in stepped.items()}}

@@ -126,7 +126,25 @@ RESULTS_TABLE
 What sets the noise
 -------------------
 
-WHAT_SETS
+The vco's fixed-current path sets the ring's phase noise at every corner,
+about 8 to 12 dB above the ring's own nodes at 1 MHz, and within it the
+header filter's resistor Rhold. At ff, of the noise current that the
+header's devices put into vring at 1 MHz, Rhold gives 80%, Nc on ctrl 8%,
+the legs' source resistors Rf and Rfdown 7% together, and Nf and Nfdown 5%.
+The diode Nd and its source resistor are under 1%, because the filter takes
+their noise down before Nf's gate. Rhold's noise rides on Nf's gate above
+the filter's corner and falls as 1/f^2 there, so it turns into phase noise
+that falls as 1/f^4 over the corner and 1/f^2 under it. That is why the
+1/f^3 corner of the table lies near 1 MHz, which here marks the filter
+rather than flicker noise.
+
+Before the header was resized and the estimate took the filter in, the
+printed FoM_osc held Nf's gate with a source and read -163 dB, while the
+filter's resistor alone would have given about -142 dB at ff (design
+review R28). With the vco as drawn now, the larger diode current (200 uA
+against 50 uA) lowers Nf's gm/ID, and the filter's capacitor has grown from
+30 to 100 pF, which together keep the estimate under the stretch row's
+-150 dB at every corner.
 
 Limits of the estimate
 ----------------------

@@ -20,6 +20,10 @@ CHARGE = 5e-15
 KICK_WIDTH = 2e-12
 CYCLES_BETWEEN = 3
 GOLDEN = 0.618034
+
+# The run goes on for this many cycles after the last kick, so that every edge series has its
+# recovery (RECOVERY) and two more cycles after it
+TAIL_CYCLES = 5
 HARMONICS = 5
 
 # A first run, with the bias block and the vco's filter started from their
@@ -465,7 +469,7 @@ def estimate(band=BAND, control=CONTROL, point=None):
     first = edge + math.ceil((RESTART + CLEAN_CYCLES * guess - edge) / guess) * guess
     ring_kicks = kick_times(RING_KICKS, first + guess, guess)
     supply_kicks = kick_times(SUPPLY_KICKS, first + guess, guess, RING_KICKS)
-    stop = supply_kicks[-1] + (CYCLES_BETWEEN + 1) * guess
+    stop = supply_kicks[-1] + TAIL_CYCLES * guess
     spice.run(kick_deck(vdd, band, control, netlist, point, state, ring_kicks, supply_kicks, stop), "ring_kicks")
     t, (n1, n2, n3, vring, supply, hold, bias_supply) = spice.read_table(place / "kicks.txt", 7)
     if t[-1] < stop * 0.999:

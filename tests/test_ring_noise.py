@@ -178,3 +178,8 @@ def test_hold_drift_outside_the_run_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
         ring_noise.hold_drift(t, np.zeros_like(t), (0, 0.5e-9), (0.8e-9, 2e-9))
+
+
+def test_kick_run_tail_leaves_every_series_its_recovery():
+    # The last edge of a series can fall up to one cycle before the run's end
+    assert ring_noise.TAIL_CYCLES - 1 >= ring_noise.RECOVERY + 2

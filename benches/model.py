@@ -240,7 +240,8 @@ def edge_model(bench, curves, measured):
     for n in loop.CHANNELS:
         channel = edge.channel_lock(parameters, n, folder=place, runner=runner, duration=CHANNEL_RUN)
         print(f"edge_channel_{n}: band {channel['band']} step {channel['step']:+d} icp {channel['icp']} "
-              f"ctrl {channel['ctrl']:.4f} V lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us", flush=True)
+              f"ctrl {channel['ctrl']:.4f} V lock {int(channel['lock'])} in {channel['lock_time_us']:.2f} us",
+              flush=True)
         if channel["lock"]:
             chosen[n] = (channel["band"], channel["icp"], channel["step"])
     result["cold_starts"] = chosen

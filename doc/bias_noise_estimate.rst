@@ -70,7 +70,88 @@ build/bias_noise/CORNER.
 Results
 -------
 
-RESULTS
+The figures come from the model bench runs of this branch at each corner
+(``signoff sim``, schematic of the ring-path circuit with the 200 uA
+diode). tt is the earlier run on the same circuit whose jitter step
+failed, so it has no jitter lines here.
+
+.. list-table:: The bias block's own relative current noise S_i/I^2 in 1/Hz (ivco as seen at Nf, ibias at icp 8)
+   :header-rows: 1
+
+   * - offset
+     - ivco tt
+     - ivco ss
+     - ivco ff
+     - ibias tt
+     - ibias ss
+     - ibias ff
+   * - 10 kHz
+     - 2.6e-14
+     - @SS_I4@
+     - 3.3e-14
+     - 5.9e-13
+     - @SS_B4@
+     - 4.2e-13
+   * - 100 kHz
+     - 6.5e-16
+     - @SS_I5@
+     - 2.1e-15
+     - 2.0e-13
+     - @SS_B5@
+     - 1.4e-13
+   * - 1 MHz
+     - 6.2e-18
+     - @SS_I6@
+     - 2.2e-17
+     - 1.6e-13
+     - @SS_B6@
+     - 1.1e-13
+   * - 10 MHz
+     - 1.5e-19
+     - @SS_I7@
+     - 3.3e-19
+     - 1.5e-13
+     - @SS_B7@
+     - 1.1e-13
+
+.. list-table:: The ring current's line at the worst channel (model bench, estimate)
+   :header-rows: 1
+
+   * - corner
+     - ivco (uA)
+     - sensitivity used
+     - bias_ivco (ps)
+     - ring_header (ps)
+     - ring current line (ps)
+   * - ss
+     - @SS_IVCO@
+     - @SS_SENS@
+     - @SS_BIAS@
+     - @SS_HEADER@
+     - @SS_LINE@
+   * - ff
+     - 166.6
+     - 0.492 (band 0 stepped down, 0.363 V)
+     - 0.095
+     - 0.290
+     - 0.306
+
+The line now lies well under its 0.8 ps budget, against 3.55 ps at ff in
+the README's landing. Two changes brought it down. The filter's capacitor
+grew from 30 to 100 pF within the same start-up, because the larger diode's
+gm settles it faster while the bypass is closed, and the line goes as
+gm/ID over C times the square root of R. The diode's current grew from
+about 50 to 200 uA with source resistors in every leg, which lowers Nf's
+gm/ID. What is left of the line is mostly Rhold's own noise inside the vco
+(ring_header), while the bias block's own part, filtered by the same
+section, is a third of it at ff.
+
+The larger diode current costs power. The ring's supply current at ff N = 18
+includes the diode's 167 uA (0.12 mW at 0.735 V, against 41 uA before), and
+the bias block as a whole draws 0.149 mW at ff and 0.111 mW at tt (its own
+supply in the ring noise estimate's run, held with its switched
+capacitors' mean as a DC current). The model bench adds the bias block's
+measured power to the ring's in FoM_PLL.
 
 What is left out
 ----------------

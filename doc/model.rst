@@ -77,11 +77,73 @@ too, and the cold start reads the step back from the settings register. Icp is t
 the chosen code, interpolated to the lock point's ctrl. A channel whose band
 cannot reach N fref inside the window fails the bench.
 
-As an example at tt, N = 23 keeps band 5 with counts 515 and 454, so
-D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6. The loop locks at
-0.304 V where kf is -1.68 /V, 7% above the measured 1.57 /V. With the pump
-bench's 18.9 uA at code 6 the product comes to 0.096 V, a bandwidth of
-5.56 MHz with 59.4 degrees of margin.
+As an example at tt, N = 23 keeps band 6 with counts 519 and 455, so
+D = 64 and K Cmean / D = 2.14, which lies between 1.15^5 and 1.15^6 and
+nearer the first on a log scale. The logic's cold start chose code 6, which
+the model takes. The loop locks at 0.308 V where kf is -1.76 /V, 7% above
+the measured 1.64 /V, and with the pump bench's current at code 6 the
+product comes to 0.100 V, a bandwidth of 5.81 MHz with 59.4 degrees of
+margin.
+
+Channels and the coarse step
+----------------------------
+
+The table below gives every channel as the logic chose it in the model
+bench runs of this branch (``signoff sim`` at each corner, schematic of the
+ring-path circuit with the 200 uA diode, model). The tt column comes from
+an earlier run on the same circuit with the ring sweep's version before the
+last one, whose jitter step failed on a reading of model/ring.py (mended
+since), so tt has no jitter figure here.
+
+At ff the search ends on band 0 for N = 18 to 24 and keeps band 0 stepped
+down for N = 18 to 21. The stepped curve is steeper (kf -3.86 /V over the
+window against -2.97 /V unstepped), so these channels lock at 0.307 to
+0.344 V, well inside the window, and the trim takes icp 0, the lowest code.
+Their products come to 0.104 to 0.108 V, under the 0.11 V row with about
+2% to spare, and the trim can go no lower at ff. In the README's landing,
+without the step, N = 18 locked at 0.408 V with kf -2.17 /V and a product
+of 0.063 V. With the step every channel at ff lies between 0.094 and
+0.108 V.
+
+.. list-table:: Channels: band, step, icp code, ctrl at lock, product Icp R abs(kf), bandwidth and margin
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ff
+   * - 18
+     - band 0, icp 5, 0.325 V, 0.086 V, 5.04 MHz, 59.1 deg
+     - band 0, down, icp 0, 0.344 V, 0.108 V, 6.43 MHz, 57.8 deg
+   * - 19
+     - band 0, icp 5, 0.295 V, 0.088 V, 5.14 MHz, 59.1 deg
+     - band 0, down, icp 0, 0.331 V, 0.108 V, 6.42 MHz, 57.8 deg
+   * - 20
+     - band 2, icp 5, 0.304 V, 0.088 V, 5.12 MHz, 59.1 deg
+     - band 0, down, icp 0, 0.319 V, 0.106 V, 6.35 MHz, 57.7 deg
+   * - 21
+     - band 3, icp 5, 0.296 V, 0.087 V, 5.11 MHz, 59.1 deg
+     - band 0, down, icp 0, 0.307 V, 0.104 V, 6.24 MHz, 57.5 deg
+   * - 22
+     - band 4, icp 5, 0.290 V, 0.087 V, 5.10 MHz, 59.1 deg
+     - band 0, icp 1, 0.339 V, 0.095 V, 5.76 MHz, 56.7 deg
+   * - 23
+     - band 6, icp 6, 0.308 V, 0.100 V, 5.81 MHz, 59.4 deg
+     - band 0, icp 1, 0.325 V, 0.096 V, 5.80 MHz, 56.7 deg
+   * - 24
+     - band 7, icp 6, 0.307 V, 0.100 V, 5.79 MHz, 59.4 deg
+     - band 0, icp 1, 0.312 V, 0.095 V, 5.78 MHz, 56.7 deg
+   * - 25
+     - band 8, icp 5, 0.308 V, 0.086 V, 5.03 MHz, 59.1 deg
+     - band 2, icp 1, 0.318 V, 0.096 V, 5.78 MHz, 56.7 deg
+   * - 26
+     - band 9, icp 6, 0.310 V, 0.099 V, 5.74 MHz, 59.4 deg
+     - band 3, icp 1, 0.316 V, 0.095 V, 5.75 MHz, 56.6 deg
+   * - 27
+     - band 9, icp 5, 0.289 V, 0.085 V, 5.00 MHz, 59.0 deg
+     - band 4, icp 1, 0.314 V, 0.095 V, 5.74 MHz, 56.6 deg
+   * - 28
+     - band 10, icp 6, 0.294 V, 0.098 V, 5.72 MHz, 59.4 deg
+     - band 5, icp 1, 0.313 V, 0.094 V, 5.72 MHz, 56.6 deg
 
 Cold start, lock time and LMS
 -----------------------------
@@ -190,6 +252,8 @@ bias_ivco is what the bias block adds through the same filter. The bench
 prints the two together as jitter_ring_current_ps, the line that the jitter
 budget gives 0.8 ps.
 
+JITTER_TABLE
+
 Without a measurement of their own, the DTC and the reference path take
 the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a
 delay tau adds c tau of variance. We take four times that for their
@@ -280,6 +344,36 @@ Each channel's cold start runs for 14 us after enable, since only the
 band and icp that the logic chose and its lock bit are kept. The trim ends
 11.3 us after enable, and the lock bit rises 12.6 us after enable on every
 channel at tt, ss and ff but N = 18 at ff (12.9 us).
+
+Run time
+--------
+
+The bench prints its own count of CPU minutes, its ngspice runs and its
+Python and Icarus processes together. On this branch it is over its budget
+of 10 at every corner we ran, because the ring sweeps now start the bias
+block and the ring's filter from their settled state and carry the bias
+block in every transient.
+
+RUN_TIME_TABLE
+
+At ff the ngspice runs took, in wall seconds summed over runs with the
+machine shared by other work: the ring sweeps 275 for the sixteen bands,
+50 and 50 for the two stepped end bands, 24 for the two current
+sensitivity points and 73 for the bias block's clocked run with its
+matching operating points, so about 470 s in all, which model/ring.py
+sets. The DTC's mismatch seeds took 140 s, the ring noise estimate 162 s
+(settle 17, kicks 64, noise 81), the pump's DC deck 73 s, the detector
+41 s and the bias .noise 7 s, and the edge model about 50 s of Python and
+Icarus.
+
+Three cuts were made in this bench's own runs. The pump's DC deck sweeps
+five points instead of 35, the bias block's clocked run is the ring
+sweep's own, and the ring noise estimate settles for 4 ns at steps of up
+to 2 ps, spaces its kicks three cycles apart and runs .noise at 12 points of
+the cycle. At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed
+group by under 0.01 dB against a run with four cycles between kicks and 24
+points. The pump's DC deck took 73 s against 101 s in that run, so its
+operating points rather than the sweep's points take its time.
 
 Phase step against the loop bench
 ---------------------------------

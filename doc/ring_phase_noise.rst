@@ -37,7 +37,8 @@ nodes, it makes three ngspice runs.
    starts from an operating point with the bias block, ivco and the vco's
    filter and timer held where the held block put them, and one ring node
    high. uic is not used, because it leaves the devices' internal nodes at
-   0 V, and their first step kicked the filter node by 2 mV at ff.
+   0 V, and their first step kicked the filter node by 2 mV at ff on the
+   first header.
 2. The kick run starts from those voltages through an operating point with
    the nodes held. After three clean cycles it injects 20 kicks of 5 fC into
    n1 and then 12 into vring, each a 2 ps triangle, three cycles
@@ -103,8 +104,8 @@ low-frequency noise. Then
 The first term is Gamma_rms^2 i_n^2 / (2 q_max^2 (2 pi f)^2) with the noise
 allowed to change over the cycle. The second is the upconversion of
 low-frequency noise through the dc value of the effective ISF, which sets
-the 1/f^3 region and, for the fixed group, carries the filter's noise below
-its corner. Gamma is quoted against q_max taken as the charge that the
+the 1/f^3 region and carries the filter's noise. The table's corner is the
+offset at which L(f) f^2 lies 3 dB over its value between 1 and 100 MHz. Gamma is quoted against q_max taken as the charge that the
 supply gives one stage in a cycle. L(f) uses h itself, so that choice only
 scales Gamma. The figure of merit is
 
@@ -121,7 +122,76 @@ also holds f0, P, ``fom_osc`` and the figures below in ``details``.
 Results
 -------
 
-RESULTS_TABLE
+Each column is the ring noise estimate at band 8 with ctrl at 0.335 V from
+the model bench run of this branch at that corner (``signoff sim``,
+schematic of the ring-path circuit with the 200 uA diode and the 100 pF
+filter). The tt column comes from an earlier run on the same circuit with
+four cycles between kicks and 24 noise points. At ff those settings gave
+FoM_osc 0.08 dB higher than the figure below. All are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - f0 (GHz)
+     - 5.972
+     - @SS_f0_ghz@
+     - 7.287
+   * - ring power P (mW), diode included
+     - 8.35
+     - @SS_power_mw@
+     - 9.33
+   * - ivco from the bias block (uA)
+     - 193.2
+     - @SS_ivco_ua@
+     - 166.6
+   * - Gamma_rms and Gamma_dc, ring node
+     - 1.16 and 0.64
+     - @SS_gamma@
+     - 1.18 and 0.67
+   * - Gamma_rms and Gamma_dc, vring (same q_max)
+     - 1.45 and 1.43
+     - @SS_supply_gamma@
+     - 1.53 and 1.49
+   * - q_max (fC)
+     - 666
+     - @SS_q_max_fc@
+     - 580
+   * - L(1 MHz), whole ring (dBc/Hz)
+     - -94.9
+     - @SS_l_1mhz_dbc@
+     - -90.8
+   * - L(1 MHz), fixed group
+     - -96.2
+     - @SS_l_fixed_1mhz_dbc@
+     - -91.4
+   * - L(1 MHz), control group (Nc)
+     - -105.8
+     - @SS_l_control_1mhz_dbc@
+     - -102.0
+   * - L(1 MHz), rest of the ring nodes
+     - -104.1
+     - @SS_l_node_1mhz_dbc@
+     - -104.6
+   * - L(1 MHz), pull-ups
+     - -106.4
+     - @SS_l_pull_up_1mhz_dbc@
+     - -106.8
+   * - corner of L(f) f^2 (MHz)
+     - 1.17
+     - @SS_flicker_corner_mhz@
+     - 1.98
+   * - filter node's drift over the kick run (uV)
+     - 0.9
+     - @SS_hold_drift_uv@
+     - 1.1
+   * - FoM_osc (dB)
+     - -161.2
+     - @SS_fom_osc_db@
+     - -158.3
 
 What sets the noise
 -------------------
@@ -151,9 +221,14 @@ Limits of the estimate
 
 - It is one band and one control voltage (band 8, 0.335 V).
 - The kicks measure a linear sensitivity. With 5 fC against a q_max of
-  several hundred fC the largest edge shift is a fraction of a ps. Earlier
-  runs at tt with kicks of 2.5 and 10 fC gave L(1 MHz) within 0.1 dB of
-  5 fC.
+  several hundred fC the largest edge shift is a fraction of a ps. Runs at
+  tt on the first header with kicks of 2.5 and 10 fC gave L(1 MHz) within
+  0.1 dB of 5 fC.
+- The ring's start moves the filter node through Nf's gate-drain
+  capacitance as vring settles, and the filter keeps that for microseconds,
+  so the estimate runs slightly off the settled point (1.3 mV at ff on the
+  first header, with 30 pF). The ring sweep of model/ring.py corrects its
+  start for this, and this estimate does not.
 - The ASAP7 model card gives no noise parameters, so flicker noise comes
   from the BSIM-CMG defaults.
 - Noise of different devices is taken as uncorrelated, apart from the

@@ -151,7 +151,8 @@ def block_lines(vdd, icp, vstep, reference, injected, replica=False):
                   for line in ring.pump_replica()]
     else:
         lines += ["Xcp vss vdd vss vdd pumpload preset vmid ctrlpump vddpump vss cp",
-                  f"Vctrlpump ctrlpump vss {vdd / 2:g}", f"Vpumpsupply vddpump 0 {vdd}", "Cctrlpump ctrlpump vss {cwire}"]
+                  f"Vctrlpump ctrlpump vss {vdd / 2:g}", f"Vpumpsupply vddpump 0 {vdd}",
+                  "Cctrlpump ctrlpump vss {cwire}"]
     if injected:
         lines.append(f"Iinject vdd xbias.x {injected if isinstance(injected, str) else f'{injected:.9e}'}")
     return lines

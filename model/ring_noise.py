@@ -330,7 +330,7 @@ def fixture(vdd, band, control, netlist, point, loaded=True):
 def settle_deck(vdd, band, control, netlist, nodes, point, start):
     """From an operating point with the bias block, ivco and the vco's filter and timer held where the held
     bias block with the header copy has them, and one ring node high. uic would start the devices' internal
-    nodes at 0 V, and their first step kicked the filter node by 2 mV at ff."""
+    nodes at 0 V, and their first step kicked the filter node by 2 mV at ff on the first header."""
     lines = [f"* ring settling, band {band}, ctrl {control} V"]
     lines += fixture(vdd, band, control, netlist, point)
     lines += [spice.initial_conditions({**start, "xvco.n2": vdd}),

@@ -87,31 +87,31 @@ failed, so it has no jitter lines here.
      - ibias ff
    * - 10 kHz
      - 2.6e-14
-     - @SS_I4@
+     - 1.3e-14
      - 3.3e-14
      - 5.9e-13
-     - @SS_B4@
+     - 7.7e-13
      - 4.2e-13
    * - 100 kHz
      - 6.5e-16
-     - @SS_I5@
+     - 1.5e-16
      - 2.1e-15
      - 2.0e-13
-     - @SS_B5@
+     - 2.6e-13
      - 1.4e-13
    * - 1 MHz
      - 6.2e-18
-     - @SS_I6@
+     - 1.4e-18
      - 2.2e-17
      - 1.6e-13
-     - @SS_B6@
+     - 2.1e-13
      - 1.1e-13
    * - 10 MHz
      - 1.5e-19
-     - @SS_I7@
+     - 2.5e-20
      - 3.3e-19
      - 1.5e-13
-     - @SS_B7@
+     - 1.9e-13
      - 1.1e-13
 
 .. list-table:: The ring current's line at the worst channel (model bench, estimate)
@@ -124,11 +124,11 @@ failed, so it has no jitter lines here.
      - ring_header (ps)
      - ring current line (ps)
    * - ss
-     - @SS_IVCO@
-     - @SS_SENS@
-     - @SS_BIAS@
-     - @SS_HEADER@
-     - @SS_LINE@
+     - 204.4
+     - 0.262 (band 6, column 1)
+     - 0.024
+     - 0.261
+     - 0.263
    * - ff
      - 166.6
      - 0.492 (band 0 stepped down, 0.363 V)

@@ -105,44 +105,65 @@ without the step, N = 18 locked at 0.408 V with kf -2.17 /V and a product
 of 0.063 V. With the step every channel at ff lies between 0.094 and
 0.108 V.
 
+At ss N = 28 (7.0 GHz) has no figures. The search ends between band 14,
+which runs at 6.989 GHz at the window's top (0.25 V), and band 15, which
+reaches 7.0 GHz near 0.33 V. At vmid low both counts miss the target by
+the same amount, and band_search keeps the lower band on a tie, so the
+logic keeps band 14 and the edge model's loop locks at 0.248 V, 2 mV
+outside the window. The model refuses a lock point outside the window, so
+the bench gives no bandwidth, margin or product at ss. The other ten
+channels at ss lie between 0.080 and 0.096 V.
+
 .. list-table:: Channels: band, step, icp code, ctrl at lock, product Icp R abs(kf), bandwidth and margin
    :header-rows: 1
 
    * - N
      - tt
+     - ss
      - ff
    * - 18
      - band 0, icp 5, 0.325 V, 0.086 V, 5.04 MHz, 59.1 deg
+     - band 6, icp 11, 0.304 V, 0.089 V, 5.13 MHz, 59.1 deg
      - band 0, down, icp 0, 0.344 V, 0.108 V, 6.43 MHz, 57.8 deg
    * - 19
      - band 0, icp 5, 0.295 V, 0.088 V, 5.14 MHz, 59.1 deg
+     - band 7, icp 11, 0.291 V, 0.089 V, 5.10 MHz, 59.1 deg
      - band 0, down, icp 0, 0.331 V, 0.108 V, 6.42 MHz, 57.8 deg
    * - 20
      - band 2, icp 5, 0.304 V, 0.088 V, 5.12 MHz, 59.1 deg
+     - band 8, icp 11, 0.284 V, 0.088 V, 5.04 MHz, 59.2 deg
      - band 0, down, icp 0, 0.319 V, 0.106 V, 6.35 MHz, 57.7 deg
    * - 21
      - band 3, icp 5, 0.296 V, 0.087 V, 5.11 MHz, 59.1 deg
+     - band 9, icp 11, 0.281 V, 0.087 V, 5.00 MHz, 59.2 deg
      - band 0, down, icp 0, 0.307 V, 0.104 V, 6.24 MHz, 57.5 deg
    * - 22
      - band 4, icp 5, 0.290 V, 0.087 V, 5.10 MHz, 59.1 deg
+     - band 10, icp 11, 0.285 V, 0.086 V, 4.98 MHz, 59.2 deg
      - band 0, icp 1, 0.339 V, 0.095 V, 5.76 MHz, 56.7 deg
    * - 23
      - band 6, icp 6, 0.308 V, 0.100 V, 5.81 MHz, 59.4 deg
+     - band 11, icp 11, 0.293 V, 0.086 V, 4.96 MHz, 59.2 deg
      - band 0, icp 1, 0.325 V, 0.096 V, 5.80 MHz, 56.7 deg
    * - 24
      - band 7, icp 6, 0.307 V, 0.100 V, 5.79 MHz, 59.4 deg
+     - band 12, icp 11, 0.306 V, 0.085 V, 4.92 MHz, 59.2 deg
      - band 0, icp 1, 0.312 V, 0.095 V, 5.78 MHz, 56.7 deg
    * - 25
      - band 8, icp 5, 0.308 V, 0.086 V, 5.03 MHz, 59.1 deg
+     - band 12, icp 11, 0.252 V, 0.080 V, 4.61 MHz, 59.4 deg
      - band 2, icp 1, 0.318 V, 0.096 V, 5.78 MHz, 56.7 deg
    * - 26
      - band 9, icp 6, 0.310 V, 0.099 V, 5.74 MHz, 59.4 deg
+     - band 13, icp 11, 0.273 V, 0.082 V, 4.72 MHz, 59.4 deg
      - band 3, icp 1, 0.316 V, 0.095 V, 5.75 MHz, 56.6 deg
    * - 27
      - band 9, icp 5, 0.289 V, 0.085 V, 5.00 MHz, 59.0 deg
+     - band 14, icp 12, 0.298 V, 0.096 V, 5.49 MHz, 58.8 deg
      - band 4, icp 1, 0.314 V, 0.095 V, 5.74 MHz, 56.6 deg
    * - 28
      - band 10, icp 6, 0.294 V, 0.098 V, 5.72 MHz, 59.4 deg
+     - band 14, icp 12, reaches 7.0 GHz only at 0.248 V
      - band 5, icp 1, 0.313 V, 0.094 V, 5.72 MHz, 56.6 deg
 
 Cold start, lock time and LMS
@@ -176,7 +197,7 @@ cycles and take 131 us to sweep the gaps between them. At ss these ten values
 lie 7.2 codes apart, so the low bits of all ten codes are nearly the same for
 tens of microseconds.
 
-.. list-table:: Cold start on the saved inputs of the model bench
+.. list-table:: Cold start in the model bench runs of this branch
    :header-rows: 1
 
    * - figure
@@ -185,16 +206,16 @@ tens of microseconds.
      - ff
    * - lock_time_us (at most 15)
      - 10.0
-     - 12.8
-     - 10.1
+     - 12.9
+     - 10.7
    * - lms_error_pct (at most 1)
-     - 0.22
-     - 0.09
-     - 0.76
+     - 0.15
+     - 0.13
+     - 0.62
    * - spur_dbc (at most -35)
-     - -54.1
-     - -48.5
-     - -50.6
+     - -53.6
+     - -51.5
+     - -50.9
 
 Noise
 -----
@@ -252,7 +273,55 @@ bias_ivco is what the bias block adds through the same filter. The bench
 prints the two together as jitter_ring_current_ps, the line that the jitter
 budget gives 0.8 ps.
 
-JITTER_TABLE
+.. list-table:: Jitter by source at each corner's worst channel (model bench, estimate, ps)
+   :header-rows: 1
+
+   * - line
+     - ss (N = 18)
+     - ff (N = 18)
+   * - ring
+     - 0.354
+     - 0.221
+   * - ring_header
+     - 0.261
+     - 0.290
+   * - bias_ivco
+     - 0.024
+     - 0.095
+   * - bias_ibias
+     - 0.657
+     - 0.425
+   * - pump
+     - 0.175
+     - 0.199
+   * - resistor
+     - 0.757
+     - 2.302
+   * - dtc
+     - 0.021
+     - 0.025
+   * - reference
+     - 0.017
+     - 0.023
+   * - residue
+     - 0.226
+     - 0.115
+   * - ring current line (ring_header with bias_ivco)
+     - 0.263
+     - 0.306
+   * - total
+     - 1.132
+     - 2.382
+
+ff is the worst corner. Its largest line is now the loop filter's
+resistor, 2.30 ps against the 0.7 ps that the budget gives it. N = 18 to
+21 lock on band 0 stepped down, whose kf of -4.3 /V at the lock point is
+the steepest of any channel, and the trim already sits at icp 0, so the
+filter resistor's noise on ctrl reaches the ring with the largest Kvco.
+The ring current's line is 0.31 ps, under its 0.8 ps, against 3.55 ps in
+the README's landing. At ss the jitter is over N = 18 to 27, since N = 28
+has no lock point inside the window. tt has no jitter figure from this
+branch (see the channel table).
 
 Without a measurement of their own, the DTC and the reference path take
 the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a
@@ -291,10 +360,6 @@ rather than its own 5 mV steps, which is a seventh of the DC points. The
 model only interpolates the current at the lock point's ctrl and takes the
 mismatch at 0.335 V, which is one of the points.
 
-The bias block's clocked run and the matching held operating point serve
-both the ring noise estimate, which feeds the ring from the held block,
-and the bias .noise, so they run once a corner.
-
 The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental
 runs the rest of its 18 stage codes. A stage's codes exceed the sum of its
@@ -331,19 +396,17 @@ and it also runs code 255 to check that the stages add.
      - 55
 
 The bias block's .noise needs the operating point at which the switched
-capacitors' mean current holds the ring loop's gate. A clocked run at
-250 MHz finds the gate's mean. It starts from an operating point with the
-capacitors' nominal mean current (133 fF x cap_scale x vdd x 250 MHz)
-injected into x, which the first reference edge turns off. The gate is
-then averaged over windows of five reference cycles, and the run stops when
-two windows in a row agree within 2 uV, or fails after 100 cycles. It
-stopped after 25 cycles at ss and 20 at ff, with the gate within 0.5 uV of
-the mean over the last 100 ns of a 400 ns run from rest.
+capacitors' mean current holds the ring loop's gate. model/ring.py finds it
+once a corner for its sweeps: a clocked run at 250 MHz gives the gate's
+mean, and a resistance from vdd to x that puts the held block's gate there
+stands for the capacitors. The bias .noise and the ring noise estimate take
+that operating point, with the resistance's current injected into x, so the
+bench makes one clocked run in all.
 
 Each channel's cold start runs for 14 us after enable, since only the
-band and icp that the logic chose and its lock bit are kept. The trim ends
-11.3 us after enable, and the lock bit rises 12.6 us after enable on every
-channel at tt, ss and ff but N = 18 at ff (12.9 us).
+band, step and icp that the logic chose and its lock bit are kept. In this
+branch's runs every channel had its lock bit by then, the stepped channels
+at ff included, whose search takes one more count of 144 cycles.
 
 Run time
 --------
@@ -352,9 +415,25 @@ The bench prints its own count of CPU minutes, its ngspice runs and its
 Python and Icarus processes together. On this branch it is over its budget
 of 10 at every corner we ran, because the ring sweeps now start the bias
 block and the ring's filter from their settled state and carry the bias
-block in every transient.
+block in every transient. The ss and ff runs had the machine shared with
+other work but no second model bench, and the tt run ran beside the first
+ff run, so its count is high.
 
-RUN_TIME_TABLE
+.. list-table:: CPU minutes of the model bench by its own count
+   :header-rows: 1
+
+   * - corner
+     - run
+     - CPU minutes
+   * - tt
+     - build/dev/model_tt_e1e0502
+     - 17.3
+   * - ss
+     - build/dev/model_ss
+     - 14.2
+   * - ff
+     - build/dev/model_ff
+     - 14.8
 
 At ff the ngspice runs took, in wall seconds summed over runs with the
 machine shared by other work: the ring sweeps 275 for the sixteen bands,

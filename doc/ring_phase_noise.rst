@@ -138,74 +138,76 @@ FoM_osc 0.08 dB higher than the figure below. All are estimates.
      - ff
    * - f0 (GHz)
      - 5.972
-     - @SS_f0_ghz@
+     - 4.804
      - 7.287
    * - ring power P (mW), diode included
      - 8.35
-     - @SS_power_mw@
+     - 7.11
      - 9.33
    * - ivco from the bias block (uA)
      - 193.2
-     - @SS_ivco_ua@
+     - 204.4
      - 166.6
    * - Gamma_rms and Gamma_dc, ring node
      - 1.16 and 0.64
-     - @SS_gamma@
+     - 1.14 and 0.50
      - 1.18 and 0.67
    * - Gamma_rms and Gamma_dc, vring (same q_max)
      - 1.45 and 1.43
-     - @SS_supply_gamma@
+     - 1.17 and 1.16
      - 1.53 and 1.49
    * - q_max (fC)
      - 666
-     - @SS_q_max_fc@
+     - 742
      - 580
    * - L(1 MHz), whole ring (dBc/Hz)
      - -94.9
-     - @SS_l_1mhz_dbc@
+     - -98.2
      - -90.8
    * - L(1 MHz), fixed group
      - -96.2
-     - @SS_l_fixed_1mhz_dbc@
+     - -102.0
      - -91.4
    * - L(1 MHz), control group (Nc)
      - -105.8
-     - @SS_l_control_1mhz_dbc@
+     - -109.7
      - -102.0
    * - L(1 MHz), rest of the ring nodes
      - -104.1
-     - @SS_l_node_1mhz_dbc@
+     - -103.4
      - -104.6
    * - L(1 MHz), pull-ups
      - -106.4
-     - @SS_l_pull_up_1mhz_dbc@
+     - -105.0
      - -106.8
    * - corner of L(f) f^2 (MHz)
      - 1.17
-     - @SS_flicker_corner_mhz@
+     - 0.51
      - 1.98
    * - filter node's drift over the kick run (uV)
      - 0.9
-     - @SS_hold_drift_uv@
+     - 0.6
      - 1.1
    * - FoM_osc (dB)
      - -161.2
-     - @SS_fom_osc_db@
+     - -163.3
      - -158.3
 
 What sets the noise
 -------------------
 
-The vco's fixed-current path sets the ring's phase noise at every corner,
-about 8 to 12 dB above the ring's own nodes at 1 MHz, and within it the
-header filter's resistor Rhold. At ff, of the noise current that the
-header's devices put into vring at 1 MHz, Rhold gives 80%, Nc on ctrl 8%,
+The vco's fixed-current path sets the ring's phase noise at tt and ff, 8
+and 13 dB above the ring's own nodes at 1 MHz, and within it the header
+filter's resistor Rhold. At ss, where Nf's gm/ID is lowest and the
+filter's corner lies lowest, the two come within 1.4 dB of each other. At
+ff, of the noise current that the header's devices put into vring at
+1 MHz, Rhold gives 80%, Nc on ctrl 8%,
 the legs' source resistors Rf and Rfdown 7% together, and Nf and Nfdown 5%.
 The diode Nd and its source resistor are under 1%, because the filter takes
 their noise down before Nf's gate. Rhold's noise rides on Nf's gate above
 the filter's corner and falls as 1/f^2 there, so it turns into phase noise
 that falls as 1/f^4 over the corner and 1/f^2 under it. That is why the
-1/f^3 corner of the table lies near 1 MHz, which here marks the filter
+corner of the table lies between 0.5 and 2 MHz, which here marks the filter
 rather than flicker noise.
 
 Before the header was resized and the estimate took the filter in, the
@@ -214,7 +216,7 @@ filter's resistor alone would have given about -142 dB at ff (design
 review R28). With the vco as drawn now, the larger diode current (200 uA
 against 50 uA) lowers Nf's gm/ID, and the filter's capacitor has grown from
 30 to 100 pF, which together keep the estimate under the stretch row's
--150 dB at every corner.
+-150 dB at every corner (-161.2, -163.3 and -158.3 dB at tt, ss and ff).
 
 Limits of the estimate
 ----------------------

@@ -56,21 +56,6 @@ class Missing(RuntimeError):
     pass
 
 
-def clipped_mean(t, wave, start, stop):
-    """model/ring.py's mean over a window, with an end that overshoots the data by less than the seven
-    digits that wrdata prints clipped to the data.
-
-    ring.py reads hold's drift over a window that ends at the run's stop time, and wrdata can print the
-    last time a few fs short of it, which failed the ss run. We clip such an end until ring.py does."""
-    t = np.asarray(t, dtype=float)
-    if t[-1] < stop <= t[-1] * (1 + 1e-6):
-        stop = t[-1]
-    return measure.mean_power(t, wave, 1.0, start, stop)
-
-
-ring.mean = clipped_mean
-
-
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     return spice.cpu_minutes() + (own.ru_utime + own.ru_stime) / 60

@@ -71,16 +71,3 @@ def test_ring_tuning_sweeps_the_stepped_end_bands(raised_runs):
     assert [(bands, step) for bands, _, step, _ in raised_runs] == [(list(range(16)), 0), ([0], -1), ([15], 1)]
     assert stepped_current[0, -1].shape == (ring.POINTS,)
 
-
-def test_clipped_mean_takes_an_end_within_print_precision():
-    t = np.array([0.0, 1e-9, 2.274102e-08])
-    wave = np.array([1.0, 1.0, 1.0])
-    assert bench.clipped_mean(t, wave, 1e-9, 2.274102245655515e-08) == pytest.approx(1.0)
-
-
-def test_clipped_mean_still_refuses_a_window_past_the_data():
-    from model import measure
-
-    t = np.array([0.0, 1e-9, 2e-9])
-    with pytest.raises(measure.MeasureError):
-        bench.clipped_mean(t, np.ones(3), 1e-9, 2.1e-9)

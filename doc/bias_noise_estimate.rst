@@ -125,7 +125,7 @@ failed, so it has no jitter lines here.
      - ring current line (ps)
    * - ss
      - 204.4
-     - 0.262 (band 6, column 1)
+     - 0.262 (band 6, 0.307 V)
      - 0.024
      - 0.261
      - 0.263

@@ -125,9 +125,7 @@ Results
 Each column is the ring noise estimate at band 8 with ctrl at 0.335 V from
 the model bench run of this branch at that corner (``signoff sim``,
 schematic of the ring-path circuit with the 200 uA diode and the 100 pF
-filter). The tt column comes from an earlier run on the same circuit with
-four cycles between kicks and 24 noise points. At ff those settings gave
-FoM_osc 0.08 dB higher than the figure below. All are estimates.
+filter). All are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +141,7 @@ FoM_osc 0.08 dB higher than the figure below. All are estimates.
    * - ring power P (mW), diode included
      - 8.35
      - 7.11
-     - 9.33
+     - 9.32
    * - ivco from the bias block (uA)
      - 193.2
      - 204.4
@@ -173,19 +171,19 @@ FoM_osc 0.08 dB higher than the figure below. All are estimates.
      - -109.7
      - -102.0
    * - L(1 MHz), rest of the ring nodes
-     - -104.1
+     - -104.4
      - -103.4
      - -104.6
    * - L(1 MHz), pull-ups
-     - -106.4
+     - -106.6
      - -105.0
      - -106.8
    * - corner of L(f) f^2 (MHz)
-     - 1.17
+     - 1.19
      - 0.51
      - 1.98
    * - filter node's drift over the kick run (uV)
-     - 0.9
+     - 0.7
      - 0.6
      - 1.1
    * - FoM_osc (dB)

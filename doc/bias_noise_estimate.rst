@@ -72,8 +72,7 @@ Results
 
 The figures come from the model bench runs of this branch at each corner
 (``signoff sim``, schematic of the ring-path circuit with the 200 uA
-diode). tt is the earlier run on the same circuit whose jitter step
-failed, so it has no jitter lines here.
+diode).
 
 .. list-table:: The bias block's own relative current noise S_i/I^2 in 1/Hz (ivco as seen at Nf, ibias at icp 8)
    :header-rows: 1
@@ -123,6 +122,12 @@ failed, so it has no jitter lines here.
      - bias_ivco (ps)
      - ring_header (ps)
      - ring current line (ps)
+   * - tt
+     - 193.2
+     - 0.447 (band 0, 0.307 V)
+     - 0.071
+     - 0.314
+     - 0.322
    * - ss
      - 204.4
      - 0.262 (band 6, 0.307 V)

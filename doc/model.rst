@@ -78,22 +78,18 @@ the chosen code, interpolated to the lock point's ctrl. A channel whose band
 cannot reach N fref inside the window fails the bench.
 
 As an example at tt, N = 23 keeps band 6 with counts 519 and 455, so
-D = 64 and K Cmean / D = 2.14, which lies between 1.15^5 and 1.15^6 and
-nearer the first on a log scale. The logic's cold start chose code 6, which
-the model takes. The loop locks at 0.308 V where kf is -1.76 /V, 7% above
-the measured 1.64 /V, and with the pump bench's current at code 6 the
-product comes to 0.100 V, a bandwidth of 5.81 MHz with 59.4 degrees of
-margin.
+D = 64 and K Cmean / D = 2.14, which is nearest 1.15^5 on a log scale, and
+the logic's cold start chose code 5 as well. The loop locks at 0.308 V where
+kf is -1.77 /V, 7% above the measured 1.64 /V, and with the pump bench's
+current at code 5 the product comes to 0.087 V, a bandwidth of 5.07 MHz
+with 59.1 degrees of margin.
 
 Channels and the coarse step
 ----------------------------
 
 The table below gives every channel as the logic chose it in the model
 bench runs of this branch (``signoff sim`` at each corner, schematic of the
-ring-path circuit with the 200 uA diode, model). The tt column comes from
-an earlier run on the same circuit with the ring sweep's version before the
-last one, whose jitter step failed on a reading of model/ring.py (mended
-since), so tt has no jitter figure here.
+ring-path circuit with the 200 uA diode, model). 
 
 At ff the search ends on band 0 for N = 18 to 24 and keeps band 0 stepped
 down for N = 18 to 21. The stepped curve is steeper (kf -3.86 /V over the
@@ -138,19 +134,19 @@ channels at ss lie between 0.080 and 0.096 V.
      - band 9, icp 11, 0.281 V, 0.087 V, 5.00 MHz, 59.2 deg
      - band 0, down, icp 0, 0.307 V, 0.104 V, 6.24 MHz, 57.5 deg
    * - 22
-     - band 4, icp 5, 0.290 V, 0.087 V, 5.10 MHz, 59.1 deg
+     - band 4, icp 5, 0.290 V, 0.087 V, 5.09 MHz, 59.1 deg
      - band 10, icp 11, 0.285 V, 0.086 V, 4.98 MHz, 59.2 deg
      - band 0, icp 1, 0.339 V, 0.095 V, 5.76 MHz, 56.7 deg
    * - 23
-     - band 6, icp 6, 0.308 V, 0.100 V, 5.81 MHz, 59.4 deg
+     - band 6, icp 5, 0.308 V, 0.087 V, 5.07 MHz, 59.1 deg
      - band 11, icp 11, 0.293 V, 0.086 V, 4.96 MHz, 59.2 deg
      - band 0, icp 1, 0.325 V, 0.096 V, 5.80 MHz, 56.7 deg
    * - 24
-     - band 7, icp 6, 0.307 V, 0.100 V, 5.79 MHz, 59.4 deg
+     - band 7, icp 5, 0.307 V, 0.086 V, 5.05 MHz, 59.1 deg
      - band 12, icp 11, 0.306 V, 0.085 V, 4.92 MHz, 59.2 deg
      - band 0, icp 1, 0.312 V, 0.095 V, 5.78 MHz, 56.7 deg
    * - 25
-     - band 8, icp 5, 0.308 V, 0.086 V, 5.03 MHz, 59.1 deg
+     - band 8, icp 5, 0.308 V, 0.086 V, 5.04 MHz, 59.1 deg
      - band 12, icp 11, 0.252 V, 0.080 V, 4.61 MHz, 59.4 deg
      - band 2, icp 1, 0.318 V, 0.096 V, 5.78 MHz, 56.7 deg
    * - 26
@@ -158,7 +154,7 @@ channels at ss lie between 0.080 and 0.096 V.
      - band 13, icp 11, 0.273 V, 0.082 V, 4.72 MHz, 59.4 deg
      - band 3, icp 1, 0.316 V, 0.095 V, 5.75 MHz, 56.6 deg
    * - 27
-     - band 9, icp 5, 0.289 V, 0.085 V, 5.00 MHz, 59.0 deg
+     - band 9, icp 5, 0.289 V, 0.086 V, 5.00 MHz, 59.0 deg
      - band 14, icp 12, 0.298 V, 0.096 V, 5.49 MHz, 58.8 deg
      - band 4, icp 1, 0.314 V, 0.095 V, 5.74 MHz, 56.6 deg
    * - 28
@@ -209,11 +205,11 @@ tens of microseconds.
      - 12.9
      - 10.7
    * - lms_error_pct (at most 1)
-     - 0.15
+     - 0.16
      - 0.13
      - 0.62
    * - spur_dbc (at most -35)
-     - -53.6
+     - -54.7
      - -51.5
      - -50.9
 
@@ -277,39 +273,51 @@ budget gives 0.8 ps.
    :header-rows: 1
 
    * - line
+     - tt (N = 19)
      - ss (N = 18)
      - ff (N = 18)
    * - ring
+     - 0.267
      - 0.354
      - 0.221
    * - ring_header
+     - 0.314
      - 0.261
      - 0.290
    * - bias_ivco
+     - 0.071
      - 0.024
      - 0.095
    * - bias_ibias
+     - 0.502
      - 0.657
      - 0.425
    * - pump
+     - 0.182
      - 0.175
      - 0.199
    * - resistor
+     - 1.343
      - 0.757
      - 2.302
    * - dtc
      - 0.021
+     - 0.021
      - 0.025
    * - reference
+     - 0.018
      - 0.017
      - 0.023
    * - residue
+     - 0.154
      - 0.226
      - 0.115
    * - ring current line (ring_header with bias_ivco)
+     - 0.322
      - 0.263
      - 0.306
    * - total
+     - 1.513
      - 1.132
      - 2.382
 
@@ -320,8 +328,8 @@ the steepest of any channel, and the trim already sits at icp 0, so the
 filter resistor's noise on ctrl reaches the ring with the largest Kvco.
 The ring current's line is 0.31 ps, under its 0.8 ps, against 3.55 ps in
 the README's landing. At ss the jitter is over N = 18 to 27, since N = 28
-has no lock point inside the window. tt has no jitter figure from this
-branch (see the channel table).
+has no lock point inside the window. At tt the worst channel is N = 19 at
+1.51 ps.
 
 Without a measurement of their own, the DTC and the reference path take
 the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a
@@ -415,9 +423,8 @@ The bench prints its own count of CPU minutes, its ngspice runs and its
 Python and Icarus processes together. On this branch it is over its budget
 of 10 at every corner we ran, because the ring sweeps now start the bias
 block and the ring's filter from their settled state and carry the bias
-block in every transient. The ss and ff runs had the machine shared with
-other work but no second model bench, and the tt run ran beside the first
-ff run, so its count is high.
+block in every transient. The runs had the machine shared with other work but no second model
+bench.
 
 .. list-table:: CPU minutes of the model bench by its own count
    :header-rows: 1
@@ -426,8 +433,8 @@ ff run, so its count is high.
      - run
      - CPU minutes
    * - tt
-     - build/dev/model_tt_e1e0502
-     - 17.3
+     - build/dev/model_tt
+     - 16.6
    * - ss
      - build/dev/model_ss
      - 14.2

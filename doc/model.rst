@@ -51,13 +51,17 @@ Loop-gain trim on the measured curves
 
 Each band's frequency against ctrl is a cubic through the four points of
 model/ring.py's sweep in the window (0.25 to 0.42 V). The sweep feeds the
-ring an ideal ivco of 50 uA x cap_scale, as the ring bench does, and not
-the bias block. For every integer channel N = 18 to
-28 the model does what the logic does:
+ring from the bias block, as the IP does, so ivco is C V fref at the
+corner's supply. Two more sweeps give the end bands with the coarse step
+set, band 0 stepped down and band 15 stepped up, over the same four
+points. For every integer channel N = 18 to 28 the model does what the
+logic does:
 
 1. A binary search of the band at v_low (0.30 V x vdd / 0.7), counting the
    divider over 128 reference cycles, then a count of the band above. The
-   band whose count is nearer 128 is kept.
+   band whose count is nearer 128 is kept. A search that ends on band 0
+   also counts band 0 stepped down, one that ends on band 15 counts band 15
+   stepped up, and the nearer count is kept with its step.
 2. Two counts of 512 reference cycles at v_low and v_high (0.38 V x vdd /
    0.7), floored to whole divider edges. D is their difference and Cmean
    their mean, and one count is 1/D of the measured gain.
@@ -67,16 +71,96 @@ the bias block. For every integer channel N = 18 to
    sets the loop's real gain.
 
 Where the edge model has run the channel's cold start with the logic, its
-band and icp replace steps 1 to 3, and the bench prints "(logic)" or
-"(rule)" beside each channel. Icp is the pump bench's mean of up and dn at
+band, step and icp replace steps 1 to 3, and the bench prints "(logic)" or
+"(rule)" beside each channel. The edge model carries the stepped curves
+too, and the cold start reads the step back from the settings register. Icp is the pump bench's mean of up and dn at
 the chosen code, interpolated to the lock point's ctrl. A channel whose band
 cannot reach N fref inside the window fails the bench.
 
-As an example at tt, N = 23 keeps band 5 with counts 515 and 454, so
-D = 61 and K Cmean / D = 2.23, which is nearest 1.15^6. The loop locks at
-0.304 V where kf is -1.68 /V, 7% above the measured 1.57 /V. With the pump
-bench's 18.9 uA at code 6 the product comes to 0.096 V, a bandwidth of
-5.56 MHz with 59.4 degrees of margin.
+As an example at tt, N = 23 keeps band 6 with counts 519 and 455, so
+D = 64 and K Cmean / D = 2.14, which is nearest 1.15^5 on a log scale, and
+the logic's cold start chose code 5 as well. The loop locks at 0.308 V where
+kf is -1.77 /V, 7% above the measured 1.64 /V, and with the pump bench's
+current at code 5 the product comes to 0.087 V, a bandwidth of 5.07 MHz
+with 59.1 degrees of margin.
+
+Channels and the coarse step
+----------------------------
+
+The table below gives every channel as the logic chose it in the model
+bench runs of this branch (``signoff sim`` at each corner, schematic of the
+ring-path circuit with the 200 uA diode, model). 
+
+At ff the search ends on band 0 for N = 18 to 24 and keeps band 0 stepped
+down for N = 18 to 21. The stepped curve is steeper (kf -3.86 /V over the
+window against -2.97 /V unstepped), so these channels lock at 0.307 to
+0.344 V, well inside the window, and the trim takes icp 0, the lowest code.
+Their products come to 0.104 to 0.108 V, under the 0.11 V row with about
+2% to spare, and the trim can go no lower at ff. In the README's landing,
+without the step, N = 18 locked at 0.408 V with kf -2.17 /V and a product
+of 0.063 V. With the step every channel at ff lies between 0.094 and
+0.108 V.
+
+At ss N = 28 (7.0 GHz) has no figures. The search ends between band 14,
+which runs at 6.989 GHz at the window's top (0.25 V), and band 15, which
+reaches 7.0 GHz near 0.33 V. At vmid low both counts miss the target by
+the same amount, and band_search keeps the lower band on a tie, so the
+logic keeps band 14 and the edge model's loop locks at 0.248 V, 2 mV
+outside the window. The model refuses a lock point outside the window, so
+the bench gives no bandwidth, margin or product at ss. The other ten
+channels at ss lie between 0.080 and 0.096 V.
+
+.. list-table:: Channels: band, step, icp code, ctrl at lock, product Icp R abs(kf), bandwidth and margin
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 18
+     - band 0, icp 5, 0.325 V, 0.086 V, 5.04 MHz, 59.1 deg
+     - band 6, icp 11, 0.304 V, 0.089 V, 5.13 MHz, 59.1 deg
+     - band 0, down, icp 0, 0.344 V, 0.108 V, 6.43 MHz, 57.8 deg
+   * - 19
+     - band 0, icp 5, 0.295 V, 0.088 V, 5.14 MHz, 59.1 deg
+     - band 7, icp 11, 0.291 V, 0.089 V, 5.10 MHz, 59.1 deg
+     - band 0, down, icp 0, 0.331 V, 0.108 V, 6.42 MHz, 57.8 deg
+   * - 20
+     - band 2, icp 5, 0.304 V, 0.088 V, 5.12 MHz, 59.1 deg
+     - band 8, icp 11, 0.284 V, 0.088 V, 5.04 MHz, 59.2 deg
+     - band 0, down, icp 0, 0.319 V, 0.106 V, 6.35 MHz, 57.7 deg
+   * - 21
+     - band 3, icp 5, 0.296 V, 0.087 V, 5.11 MHz, 59.1 deg
+     - band 9, icp 11, 0.281 V, 0.087 V, 5.00 MHz, 59.2 deg
+     - band 0, down, icp 0, 0.307 V, 0.104 V, 6.24 MHz, 57.5 deg
+   * - 22
+     - band 4, icp 5, 0.290 V, 0.087 V, 5.09 MHz, 59.1 deg
+     - band 10, icp 11, 0.285 V, 0.086 V, 4.98 MHz, 59.2 deg
+     - band 0, icp 1, 0.339 V, 0.095 V, 5.76 MHz, 56.7 deg
+   * - 23
+     - band 6, icp 5, 0.308 V, 0.087 V, 5.07 MHz, 59.1 deg
+     - band 11, icp 11, 0.293 V, 0.086 V, 4.96 MHz, 59.2 deg
+     - band 0, icp 1, 0.325 V, 0.096 V, 5.80 MHz, 56.7 deg
+   * - 24
+     - band 7, icp 5, 0.307 V, 0.086 V, 5.05 MHz, 59.1 deg
+     - band 12, icp 11, 0.306 V, 0.085 V, 4.92 MHz, 59.2 deg
+     - band 0, icp 1, 0.312 V, 0.095 V, 5.78 MHz, 56.7 deg
+   * - 25
+     - band 8, icp 5, 0.308 V, 0.086 V, 5.04 MHz, 59.1 deg
+     - band 12, icp 11, 0.252 V, 0.080 V, 4.61 MHz, 59.4 deg
+     - band 2, icp 1, 0.318 V, 0.096 V, 5.78 MHz, 56.7 deg
+   * - 26
+     - band 9, icp 6, 0.310 V, 0.099 V, 5.74 MHz, 59.4 deg
+     - band 13, icp 11, 0.273 V, 0.082 V, 4.72 MHz, 59.4 deg
+     - band 3, icp 1, 0.316 V, 0.095 V, 5.75 MHz, 56.6 deg
+   * - 27
+     - band 9, icp 5, 0.289 V, 0.086 V, 5.00 MHz, 59.0 deg
+     - band 14, icp 12, 0.298 V, 0.096 V, 5.49 MHz, 58.8 deg
+     - band 4, icp 1, 0.314 V, 0.095 V, 5.74 MHz, 56.6 deg
+   * - 28
+     - band 10, icp 6, 0.294 V, 0.098 V, 5.72 MHz, 59.4 deg
+     - band 14, icp 12, reaches 7.0 GHz only at 0.248 V
+     - band 5, icp 1, 0.313 V, 0.094 V, 5.72 MHz, 56.6 deg
 
 Cold start, lock time and LMS
 -----------------------------
@@ -109,7 +193,7 @@ cycles and take 131 us to sweep the gaps between them. At ss these ten values
 lie 7.2 codes apart, so the low bits of all ten codes are nearly the same for
 tens of microseconds.
 
-.. list-table:: Cold start on the saved inputs of the model bench
+.. list-table:: Cold start in the model bench runs of this branch
    :header-rows: 1
 
    * - figure
@@ -118,16 +202,16 @@ tens of microseconds.
      - ff
    * - lock_time_us (at most 15)
      - 10.0
-     - 12.8
-     - 10.1
+     - 12.9
+     - 10.7
    * - lms_error_pct (at most 1)
-     - 0.22
-     - 0.09
-     - 0.76
+     - 0.16
+     - 0.13
+     - 0.62
    * - spur_dbc (at most -35)
-     - -54.1
-     - -48.5
-     - -50.6
+     - -54.7
+     - -51.5
+     - -50.9
 
 Noise
 -----
@@ -148,11 +232,16 @@ and the worst channel gives jitter_ps.
      - shaping
    * - ring
      - the ring's free-running L(f) from the ring noise estimate, scaled by
-       (f0 / f_ring)^2
+       (f0 / f_ring)^2, less the ring_header part
+     - 1 / (1 + G)
+   * - ring_header
+     - the part of the same L(f) that the vco's fixed-current path makes
+       (diode, header filter, fast start, header legs and step)
      - 1 / (1 + G)
    * - bias_ivco
-     - ivco noise from the bias block's .noise, times the ring's current
-       sensitivity (a ring sweep with ivco 5% up against the tuning sweep)
+     - the bias block's own ivco noise from its .noise, times the ring's
+       current sensitivity (a ring sweep with 5% of ivco added at ivco's
+       node against the tuning sweep)
      - 1 / (1 + G), as frequency noise
    * - bias_ibias
      - ibias noise mirrored into the pump for the reset pulse, from the same
@@ -174,6 +263,74 @@ and the worst channel gives jitter_ps.
 The mirrored ibias noise is counted in one pump branch, which ignores the
 cancellation between up and dn and overstates it.
 
+The ring's fixed current shows on two lines. ring_header is the vco's own
+part, which FoM_osc includes because it is the vco cell as drawn, and
+bias_ivco is what the bias block adds through the same filter. The bench
+prints the two together as jitter_ring_current_ps, the line that the jitter
+budget gives 0.8 ps.
+
+.. list-table:: Jitter by source at each corner's worst channel (model bench, estimate, ps)
+   :header-rows: 1
+
+   * - line
+     - tt (N = 19)
+     - ss (N = 18)
+     - ff (N = 18)
+   * - ring
+     - 0.267
+     - 0.354
+     - 0.221
+   * - ring_header
+     - 0.314
+     - 0.261
+     - 0.290
+   * - bias_ivco
+     - 0.071
+     - 0.024
+     - 0.095
+   * - bias_ibias
+     - 0.502
+     - 0.657
+     - 0.425
+   * - pump
+     - 0.182
+     - 0.175
+     - 0.199
+   * - resistor
+     - 1.343
+     - 0.757
+     - 2.302
+   * - dtc
+     - 0.021
+     - 0.021
+     - 0.025
+   * - reference
+     - 0.018
+     - 0.017
+     - 0.023
+   * - residue
+     - 0.154
+     - 0.226
+     - 0.115
+   * - ring current line (ring_header with bias_ivco)
+     - 0.322
+     - 0.263
+     - 0.306
+   * - total
+     - 1.513
+     - 1.132
+     - 2.382
+
+ff is the worst corner. Its largest line is now the loop filter's
+resistor, 2.30 ps against the 0.7 ps that the budget gives it. N = 18 to
+21 lock on band 0 stepped down, whose kf of -4.3 /V at the lock point is
+the steepest of any channel, and the trim already sits at icp 0, so the
+filter resistor's noise on ctrl reaches the ring with the largest Kvco.
+The ring current's line is 0.31 ps, under its 0.8 ps, against 3.55 ps in
+the README's landing. At ss the jitter is over N = 18 to 27, since N = 28
+has no lock point inside the window. At tt the worst channel is N = 19 at
+1.51 ps.
+
 Without a measurement of their own, the DTC and the reference path take
 the ring's diffusion constant, c = L(1 MHz) (1 MHz)^2 / f0^2, so that a
 delay tau adds c tau of variance. We take four times that for their
@@ -181,9 +338,11 @@ capacitor-loaded stages. A pump without a noise measurement is given the
 thermal noise of its two output devices at gm/ID = 10 /V.
 
 FoM_PLL is 10 log10((sigma / 1 s)^2 (P / 1 mW)). P is the ring's supply
-current at the worst channel's lock point (ring bench sweep) times vdd,
-plus the budgets of the other blocks (2.8 mW). FoM_osc comes from the
-ring noise estimate.
+current at the worst channel's lock point (the ring sweep, its diode
+included) times vdd, the bias block's supply power from the ring noise
+estimate's run, and the budgets of the other blocks (2.8 mW, which still
+holds the 0.5 mW that the budget gives the reference buffer, detector,
+pump and bias together). FoM_osc comes from the ring noise estimate.
 
 Block measurements
 ------------------
@@ -193,14 +352,21 @@ after another. Run plainly, the ring sweep, the DTC seeds and the bias
 block's clocked run would take most of its time, so each is cut to the runs
 that its reading needs.
 
-The ring sweep runs one transient for each of the four controls. It starts
-from rest, settles for 7 ns and then steps through the 16 bands, reading
-each over its last two cycles. In front of that read a band gets two cycles
-for every bit that its step turns over and one spare cycle. The current
-sensitivity is read at two points, near the lowest and the highest
-channel's lock point. Each of them runs alone with ivco 5% up, right after
-the settling from rest, because a step between two bands far apart settles
-more slowly than the sweep's steps of one band.
+The ring sweep is model/ring.py's, which runs one transient for each of the
+four controls with the bias block feeding the ring, and steps through the 16
+bands, reading each over its last two cycles. The two stepped end bands run
+the same way with one band each. The current sensitivity is read at two
+points, near the lowest and the highest channel's lock point, on the curve
+(band and step) that the channel locks on. Each of them runs alone with 5%
+of the bias block's ivco added at ivco's node, right after the start,
+because a step between two bands far apart settles more slowly than the
+sweep's steps of one band.
+
+The pump's currents come from the pump bench's DC deck, swept over five
+evenly spaced points of the window (0.25 to 0.42 V in steps of 42.5 mV)
+rather than its own 5 mV steps, which is a seventh of the DC points. The
+model only interpolates the current at the lock point's ctrl and takes the
+mismatch at 0.335 V, which is one of the points.
 
 The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental
@@ -238,19 +404,62 @@ and it also runs code 255 to check that the stages add.
      - 55
 
 The bias block's .noise needs the operating point at which the switched
-capacitors' mean current holds the ring loop's gate. A clocked run at
-250 MHz finds the gate's mean. It starts from an operating point with the
-capacitors' nominal mean current (133 fF x cap_scale x vdd x 250 MHz)
-injected into x, which the first reference edge turns off. The gate is
-then averaged over windows of five reference cycles, and the run stops when
-two windows in a row agree within 2 uV, or fails after 100 cycles. It
-stopped after 25 cycles at ss and 20 at ff, with the gate within 0.5 uV of
-the mean over the last 100 ns of a 400 ns run from rest.
+capacitors' mean current holds the ring loop's gate. model/ring.py finds it
+once a corner for its sweeps: a clocked run at 250 MHz gives the gate's
+mean, and a resistance from vdd to x that puts the held block's gate there
+stands for the capacitors. The bias .noise and the ring noise estimate take
+that operating point, with the resistance's current injected into x, so the
+bench makes one clocked run in all.
 
 Each channel's cold start runs for 14 us after enable, since only the
-band and icp that the logic chose and its lock bit are kept. The trim ends
-11.3 us after enable, and the lock bit rises 12.6 us after enable on every
-channel at tt, ss and ff but N = 18 at ff (12.9 us).
+band, step and icp that the logic chose and its lock bit are kept. In this
+branch's runs every channel had its lock bit by then, the stepped channels
+at ff included, whose search takes one more count of 144 cycles.
+
+Run time
+--------
+
+The bench prints its own count of CPU minutes, its ngspice runs and its
+Python and Icarus processes together. On this branch it is over its budget
+of 10 at every corner we ran, because the ring sweeps now start the bias
+block and the ring's filter from their settled state and carry the bias
+block in every transient. The runs had the machine shared with other work but no second model
+bench.
+
+.. list-table:: CPU minutes of the model bench by its own count
+   :header-rows: 1
+
+   * - corner
+     - run
+     - CPU minutes
+   * - tt
+     - build/dev/model_tt
+     - 16.6
+   * - ss
+     - build/dev/model_ss
+     - 14.2
+   * - ff
+     - build/dev/model_ff
+     - 14.8
+
+At ff the ngspice runs took, in wall seconds summed over runs with the
+machine shared by other work: the ring sweeps 275 for the sixteen bands,
+50 and 50 for the two stepped end bands, 24 for the two current
+sensitivity points and 73 for the bias block's clocked run with its
+matching operating points, so about 470 s in all, which model/ring.py
+sets. The DTC's mismatch seeds took 140 s, the ring noise estimate 162 s
+(settle 17, kicks 64, noise 81), the pump's DC deck 73 s, the detector
+41 s and the bias .noise 7 s, and the edge model about 50 s of Python and
+Icarus.
+
+Three cuts were made in this bench's own runs. The pump's DC deck sweeps
+five points instead of 35, the bias block's clocked run is the ring
+sweep's own, and the ring noise estimate settles for 4 ns at steps of up
+to 2 ps, spaces its kicks three cycles apart and runs .noise at 12 points of
+the cycle. At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed
+group by under 0.01 dB against a run with four cycles between kicks and 24
+points. The pump's DC deck took 73 s against 101 s in that run, so its
+operating points rather than the sweep's points take its time.
 
 Phase step against the loop bench
 ---------------------------------

@@ -203,7 +203,7 @@ def divider_count(frequency, n, cycles):
 
 
 def search_band(ring, n, control):
-    """Binary search at vmid, then the neighbour above, keeping the count nearer the target."""
+    """Binary search at vmid, then the neighbour above, keeping the smaller weighted miss."""
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band | bit
@@ -212,14 +212,15 @@ def search_band(ring, n, control):
     if band + 1 < ring.bands:
         here = divider_count(ring.at(band, control), n, SEARCH_CYCLES)
         above = divider_count(ring.at(band + 1, control), n, SEARCH_CYCLES)
-        if abs(above - SEARCH_CYCLES) < abs(here - SEARCH_CYCLES):
+        if end_band_miss(above) < end_band_miss(here):
             band += 1
     return band
 
 
 def end_band_miss(count):
-    """A count's miss as band_search weighs it at the end bands. The trim extends a band 1.5 vmid steps
-    below its count and 0.625 above, so a miss above the target counts 5 times and one below 12 times."""
+    """A count's miss as band_search weighs it in the fifth and the stepped counts. The trim extends a
+    band 1.5 vmid steps below its count and 0.625 above, so a miss above the target counts 5 times and one
+    below 12 times."""
     return 5 * (count - SEARCH_CYCLES) if count > SEARCH_CYCLES else 12 * (SEARCH_CYCLES - count)
 
 

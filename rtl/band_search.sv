@@ -55,11 +55,12 @@ module band_search (
     assign error_counted = (measured_counted > {2'b0, target}) ? measured_counted - {2'b0, target}
                                                               : {2'b0, target} - measured_counted;
 
-    // The stepped count is judged by the reach on its side of vmid low: the trim extends a band
-    // 1.5 steps of vmid below its count and 0.625 above, so a count above the target has its miss
-    // scaled by 5 and one below by 12. The plain nearer count can keep band 15 without the step
-    // when only the stepped band reaches, since a band reaches mostly below its count.
-    assign weighted     = step == 3'd5;
+    // The fifth and the stepped counts are judged by the reach on their side of vmid low: the trim
+    // extends a band 1.5 steps of vmid below its count and 0.625 above, so a count above the target
+    // has its miss scaled by 5 and one below by 12. The plain nearer count can keep a band that
+    // does not reach, since a band reaches mostly below its count (band 14 tied with band 15 at ss
+    // on N = 28 and locked 2 mV above the window's fast end).
+    assign weighted     = step >= 3'd4;
     assign miss         = 28'(error) * (!weighted ? 28'd1 : measured > {2'b0, target} ? 28'd5 : 28'd12);
     assign miss_counted = 28'(error_counted)
                           * (!weighted ? 28'd1 : measured_counted > {2'b0, target} ? 28'd5 : 28'd12);

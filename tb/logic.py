@@ -70,12 +70,13 @@ def reach_miss(count, target):
 
 
 def bands_for(parameters, n_int, frac):
-    """(band, step) choices that the search may keep: the bands nearest the channel's count once
+    """(band, step) choices that the search may keep: the bands of smallest reach-weighted miss once
     every count is rounded either way, since the search counts whole divider edges, and at an end
     band whichever of it and its stepped count lies nearer over the control window."""
     counts, target = band_counts(parameters, n_int, frac)
     plain = counts[:16]
-    nearest = np.abs(np.floor(plain) - target), np.abs(np.ceil(plain) - target)
+    nearest = (np.array([reach_miss(math.floor(count), target) for count in plain]),
+               np.array([reach_miss(math.ceil(count), target) for count in plain]))
     best, worst = np.minimum(*nearest), np.maximum(*nearest)
     options = choices(parameters)
     kept = set()

@@ -70,13 +70,14 @@ def folder(tmp_path_factory):
 
 
 @pytest.mark.parametrize("n, frac", [(23, 19661), (18, 1000), (21, 45000), (26, 26214), (28, 60000)])
-def test_search_keeps_the_nearest_band(folder, n, frac):
+def test_search_keeps_the_band_of_smallest_weighted_miss(folder, n, frac):
     result = start_up(folder, N=n, FRAC=frac, CYCLES=2000)
     target = 128 * (n + frac / 65536) / n
-    misses = [abs(128 * ring(band, 0.30) / (n * FREF) - target) for band in range(16)]
+    counts = [128 * ring(band, 0.30) / (n * FREF) for band in range(16)]
+    misses = [abs(count - target) * (5 if count > target else 12) for count in counts]
     best = min(misses)
-    # counts are whole, so a band within one count of the best is as good
-    assert misses[result["band"]] <= best + 1, (result["band"], misses)
+    # counts are whole, so a band within one count (12 at most once weighted) of the best is as good
+    assert misses[result["band"]] <= best + 12, (result["band"], misses)
 
 
 def test_start_up_locks_with_the_trimmed_pump(folder):
@@ -146,8 +147,8 @@ def test_search_steps_up_at_band_15(folder, base):
 
 
 def test_search_keeps_band_0_without_the_step(folder):
-    # band 0 counts 4.4 GHz at vmid low against 4.5 GHz asked, and stepped down it counts 3.5 GHz
-    result = start_up(folder, N=18, FRAC=0, CYCLES=5000)
+    # band 0 counts 4.55 GHz at vmid low against 4.5 GHz asked, and stepped down it counts 3.6 GHz
+    result = start_up(folder, N=18, FRAC=0, F_BASE=4.55e9, CYCLES=5000)
     assert (result["band"], result["step"]) == (0, 0)
     assert result["status"]["lock"]
 
@@ -311,9 +312,10 @@ def test_reach_miss_weighs_each_side():
 
 def test_bench_expects_the_step_where_only_it_reaches():
     logic = bench()
-    # 4.5 GHz against band 0 counting 4.4 GHz at vmid low: plain band 0. With the ring 30% faster,
-    # band 0 bottoms out at 4.7 GHz and only the step reaches.
-    assert logic.bands_for(synthetic_case(1.25), 18, 0) == {(0, 0)}
+    # 4.5 GHz against band 0 counting 4.4 GHz and band 1 4.65 GHz at vmid low: either plain band, whose
+    # weighted misses lie within a count. With the ring 30% faster, band 0 bottoms out at 4.7 GHz and
+    # only the step reaches.
+    assert logic.bands_for(synthetic_case(1.25), 18, 0) == {(0, 0), (1, 0)}
     fast = synthetic_case(1.25)
     fast.ring_frequency = [[1.3 * f for f in row] for row in fast.ring_frequency]
     fast.ring_step_down = [0.8 * f for f in fast.ring_frequency[0]]

@@ -113,11 +113,11 @@ def test_ring_curves_refuse_a_short_table():
         RingCurves([0.25, 0.3], [[5e9, np.nan]])
 
 
-def test_search_keeps_the_band_nearest_the_target():
+def test_search_keeps_the_band_of_smallest_weighted_miss():
     ring = linear_ring()
     for n in range(18, 29):
         band = search_band(ring, n, 0.30)
-        counts = [abs(divider_count(ring.at(other, 0.30), n, 128) - 128) for other in range(16)]
+        counts = [end_band_miss(divider_count(ring.at(other, 0.30), n, 128)) for other in range(16)]
         assert counts[band] == min(counts)
 
 

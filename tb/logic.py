@@ -607,7 +607,7 @@ KNOWN_MISSES = {
         "pump and ring, and the loop-gain product is the model bench's to judge",
     "R42 ff N = 18 on the offset ring locks with step -1":
         "tests/cases/ring_ff_offset.json is not generated, because the ring bench under PORTEM_RING_OFFSET=+1 "
-        "at ff stops on band 8 at 0.25 V (9 cycles in its 1.14 ns window, too few to settle and read)",
+        "at ff stops on its drift check (hold or ivco moved by 473 ppm of ring current over the reads)",
     "R42 ss N = 28 + 65535/65536 on the offset ring locks with step +1":
         "tests/cases/ring_ss_offset.json is not generated, because the ring bench under PORTEM_RING_OFFSET=-1 "
         "at ss stops on its drift check (hold or ivco moved by 104 ppm of ring current over the reads)",

@@ -86,8 +86,10 @@ def deck(name, frequency, stop, values, hold, vdd, step):
               "Cbridgeb bridgeb vss {cwire}",
 
               # The divider's latches leave the operating point several solutions
-              # and Newton finds none at ss, so every run starts from rest.
-              ".option klu",
+              # and Newton finds none at ss, so every run starts from rest. These
+              # decks keep the default solver: under KLU the fmax probe at 13.35 GHz
+              # at ss stopped with "timestep too small" at 4.27 ns, and ran clean
+              # without it.
               ".control",
               f"tran {step / 2:.3g} {stop:.6e} 0 {step:.3g} uic",
               "let supply = -i(vdut)",

@@ -130,3 +130,14 @@ not move. The p window read from the walk at 1.1 times the ring's top moves
 by at most 1.8 ps against the time at which p is written (tt 18.5 to 20.3
 ps, ss 19.9 to 20.3 ps, ff 17.1 to 16.3 ps), because out's rise and p's edges
 are read on a coarser grid.
+
+KLU and the fmax probe
+----------------------
+
+With the ring fed by the bias block, the divider's decks were switched to
+the KLU solver to save time. In the CI run of the change that did so, the
+first fmax probe at ss (13.35 GHz, 4 ps longest step) stopped with "timestep
+too small" at 4.27 ns, so the bench gave no figure at ss. The same deck with
+the default solver ran to its end in 12 s (hand run of the saved deck). The
+divider's decks keep the default solver, and the ring sweep, whose runs
+were checked under KLU at every corner, keeps KLU.

@@ -176,10 +176,11 @@ every fix below but S1's trimmable delay, and S3's filter is still open.
        below the loop bandwidth where that is needed.
      - The model bench takes ivco's and ibias's noise from the bias
        block's .noise at its corner and carries them as the bias_ivco and
-       bias_ibias lines of its jitter by source. ivco is filtered at 66 to
-       104 kHz behind the vco's diode (R17). The jitter row is met at every
-       corner, and the ring current's own line misses its 0.8 ps at tt and
-       ff (R17).
+       bias_ibias lines of its jitter by source, and the vco's header and
+       filter as the ring_header line. ivco is filtered behind the vco's
+       200 uA diode (R17, R41). The jitter row is met at every corner, and
+       the ring current's line (ring_header with bias_ivco) is under its
+       0.8 ps at tt, ss and ff.
    * - S4
      - A ring that tops out at 7.15 GHz asked for 7.22 GHz. The search
        misses by 8%, under the 15% fine range, so search_fail stays low,

@@ -42,13 +42,7 @@ CONTENDER = 0.8
 def mismatched_netlist(text, seed, sigma, cell="dtc"):
     """The netlist with every device of `cell` given its own DELVTRAND, drawn from the seed. Returns text and draws."""
     lines = text.splitlines()
-    opening = re.compile(rf"(?i)^\s*\.subckt\s+{cell}\s")
-    begin = next((index for index, line in enumerate(lines) if opening.match(line)), None)
-    if begin is None:
-        raise spice.SimulationFailed(f"the netlist holds no subcircuit {cell}")
-    end = next((index for index in range(begin, len(lines)) if lines[index].strip().lower().startswith(".ends")), None)
-    if end is None:
-        raise spice.SimulationFailed(f"subcircuit {cell} has no .ends")
+    begin, end = spice.subcircuit_span(lines, cell)
     generator = np.random.default_rng(seed)
     draws = {}
     for index in range(begin + 1, end):

@@ -111,13 +111,7 @@ def load(netlist_text=""):
 def subcircuit(text, cell):
     """Device lines of one subcircuit as (index, name, nodes, model) over the netlist's lines."""
     lines = text.splitlines()
-    opening = re.compile(rf"(?i)^\s*\.subckt\s+{cell}\s")
-    begin = next((index for index, line in enumerate(lines) if opening.match(line)), None)
-    if begin is None:
-        raise spice.SimulationFailed(f"the netlist holds no subcircuit {cell}")
-    end = next((index for index in range(begin, len(lines)) if lines[index].strip().lower().startswith(".ends")), None)
-    if end is None:
-        raise spice.SimulationFailed(f"subcircuit {cell} has no .ends")
+    begin, end = spice.subcircuit_span(lines, cell)
     devices, resistors = [], []
     for index in range(begin + 1, end):
         words = lines[index].split("$")[0].split()

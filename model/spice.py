@@ -188,3 +188,15 @@ def cpu_minutes():
     """CPU time of every ngspice run of this bench so far, in minutes."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def subcircuit_span(lines, cell):
+    """First and last line index of subcircuit cell in a netlist's lines (its .subckt and .ends)."""
+    opening = re.compile(rf"(?i)^\s*\.subckt\s+{cell}\s")
+    begin = next((index for index, line in enumerate(lines) if opening.match(line)), None)
+    if begin is None:
+        raise SimulationFailed(f"the netlist holds no subcircuit {cell}")
+    end = next((index for index in range(begin, len(lines)) if lines[index].strip().lower().startswith(".ends")), None)
+    if end is None:
+        raise SimulationFailed(f"subcircuit {cell} has no .ends")
+    return begin, end

@@ -7,7 +7,7 @@
 Nd ivco ivco dsource vdd pmos_lvt l=40n nfin=125 asej=9.113e-14 adej=9.113e-14 psej=6.75e-06 pdej=6.75e-06 $ 200 uA at 1.6 uA a fin; denser would push Nf into triode at ss
 Rd vdd dsource {300*res_scale} $ 56 mV at tt
 Nf vring hold fsource vdd pmos_lvt l=40n nfin=4250 asej=3.098e-12 adej=3.098e-12 psej=0.0002295 pdej=0.0002295 $ 34 x Nd, the part that no step switches
-Rf vdd fsource {8.824*res_scale}
+Rf vdd fsource {8.824*res_scale} $ 300 Ohm / 34
 Cfsource fsource vss {cwire}
 Cdsource dsource vss {cwire}
 
@@ -15,11 +15,11 @@ Cdsource dsource vss {cwire}
 * Legs on hold with a switch in the drain, so a step settles in a few ns. Opening a drain still moves about
 * 15 fC of gate charge onto hold (0.1% of ring current), which decays with the filter.
 Nfdown downmid hold downsource vdd pmos_lvt l=40n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ 16 x Nd, on unless stepdown: nominal 50 x, down 32%, which brings band 0 at ff under 4.5 GHz with 15 mV on every pair
-Rfdown vdd downsource {18.75*res_scale}
+Rfdown vdd downsource {18.75*res_scale} $ 300 Ohm / 16
 Nswdown vring stepdown downmid vdd pmos_lvt l=20n nfin=2000 asej=1.458e-12 adej=1.458e-12 psej=0.000108 pdej=0.000108 $ about 10 mV of drop at 3.2 mA
 Nfup upmid hold upsource vdd pmos_lvt l=40n nfin=1500 asej=1.093e-12 adej=1.093e-12 psej=8.1e-05 pdej=8.1e-05 $ 12 x Nd, up 24% on the nominal, which gives 5 to 7% at ss where the legs are short of drain voltage
-Rfup vdd upsource {25*res_scale}
-Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1500 asej=1.093e-12 adej=1.093e-12 psej=8.1e-05 pdej=8.1e-05
+Rfup vdd upsource {25*res_scale} $ 300 Ohm / 12
+Nswup vring stepupb upmid vdd pmos_lvt l=20n nfin=1500 asej=1.093e-12 adej=1.093e-12 psej=8.1e-05 pdej=8.1e-05 $ about 10 mV of drop at 2.4 mA
 Nstepupbp stepupb stepup vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
 Nstepupbn stepupb stepup vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ static
 Cdownmid downmid vss {cwire}

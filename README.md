@@ -45,7 +45,8 @@ band 0 stepped down near the middle of the window, and the range holds with
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
 on each local net) and from the CI run of this landing (`.ci/run` in a fresh
-clone, which runs `signoff run signoff/portem.toml` whole). Every ring
+clone of commit 2d7c368, the last before these documents, which runs
+`signoff run signoff/portem.toml` whole, exit 0 and SIGNOFF OPEN). Every ring
 figure is of the ring fed by the bias block, as in the IP. Model rows come
 from the model bench on the blocks measured at that corner, and rows marked
 estimate from simulated sensitivities and device noise.
@@ -295,40 +296,39 @@ copy of the project, and the row it names must go from pass to fail.
 Wall and CPU minutes of each bench at each corner in the CI run of this
 landing (`.ci/run` in a fresh clone on a virtual machine of 8 cores, where
 signoff runs benches side by side). Every ngspice run is single-threaded.
-The mmd bench runs its two walks at the ring's bottom side by side, and the
-loop bench its settling run beside the runs on transistors, so their CPU
-minutes exceed their wall minutes. CPU minutes are the benches' own count
-of their ngspice runs and, for the logic and model benches, of their Python
-and Icarus processes. The ring and dtc benches print no count, and their
-ngspice runs go one after another, so their CPU minutes are taken equal to
-their wall minutes. Every bench prints a line as each ngspice run starts
-and ends. Wall minutes run from the bench's start to its last line.
+Several benches run two or three ngspice runs side by side (the ring sweep's
+runs, the mmd bench's walks at the ring's bottom, the loop bench's settling
+run beside the runs on transistors), so their CPU minutes can exceed their
+wall minutes. CPU minutes are the benches' own count of their ngspice runs
+and, for the logic and model benches, of their Python and Icarus processes.
+The dtc bench prints no count and runs its ngspice runs one after another,
+so its CPU minutes are taken equal to its wall minutes. Every bench prints a
+line as each ngspice run starts and ends. Wall minutes run from the bench's
+start to its last line.
 
 | bench (budget, CPU minutes) | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring (10) | 3.1 / 3.1 | 2.9 / 2.9 | 3.2 / 3.2 |
-| dtc (10) | 4.0 / 4.0 | 4.8 / 4.8 | 3.5 / 3.5 |
-| mmd (10) | 8.6 / 9.3 | 9.2 / 10.0 | 7.4 / 8.0 |
-| cp (10) | 1.3 / 0.9 | 1.2 / 0.8 | 2.1 / 1.4 |
-| loop (30) | 21.8 / 28.9 | 19.9 / 27.0 | 23.0 / 30.5 |
-| model (10) | 11.1 / 10.1 | 11.5 / 10.3 | 13.3 / 10.7 |
-| logic (10, no corners) | 2.9 / 5.2 | | |
-| fault band_search_no_fifth_count (logic) | 2.0 / 3.9 | | |
-| fault icp3_leg_weight (cp) | 0.7 / 0.7 | 0.7 / 0.7 | 1.2 / 1.2 |
+| ring (10) | 9.4 / 11.0 | 7.6 / 8.9 | 7.1 / 8.0 |
+| dtc (10) | 7.4 / 7.4 | 8.7 / 8.7 | 6.5 / 6.5 |
+| mmd (10) | 18.3 / 18.2 | 17.5 / 18.6 | 13.9 / 15.4 |
+| cp (10) | 2.6 / 1.5 | 1.8 / 1.3 | 2.3 / 1.6 |
+| loop (30) | 32.4 / 41.4 | 31.0 / 39.3 | 33.7 / 43.1 |
+| model (10) | 21.2 / 18.7 | 20.8 / 18.7 | 23.0 / 19.2 |
+| logic (10, no corners) | 4.1 / 6.3 |  |  |
+| fault band_search_no_fifth_count (logic) | 2.5 / 5.0 |  |  |
+| fault icp3_leg_weight (cp) | 1.1 / 1.1 | 0.9 / 0.9 | 1.5 / 1.5 |
 
-The whole `signoff run` took about 181 CPU minutes by this count and CI 31
-minutes of wall time. That is over the 180 CPU minutes that keep CI within
-120 minutes on a machine of two cores, and the model bench at every corner,
-the mmd bench at ss and the loop bench at ff are at or over their budgets.
-The same benches took less when the machine was quiet: the model bench 7.3
-to 8.0 CPU minutes a corner (`signoff sim` at tt, ss and ff on this landing's blocks,
-one corner at a time), and the loop bench 25.0 to 27.2 (`signoff sim` on
-branch h/agree, before the header filter).
-A CI run half an hour earlier, on the commit before this one (which failed
-only on the icp3_leg_weight fault, mended here), took about 169 CPU minutes, with the model
-bench at 8.8 to 9.3 and the loop bench at 27.2 to 30.1. CPU minutes on this
-machine grow with the load that other virtual machines put on the host, and
-the benches have too little margin for it. Cutting them further is open.
+The whole `signoff run` took about 302 CPU minutes by this count and
+CI 47 minutes of wall time, against 180 CPU minutes. Every bench but
+dtc, cp and logic is over its budget. Feeding the ring from the bias block
+added a clocked bias run and two runs for each ring reading to the ring,
+mmd and model benches, and the mmd bench's walks at the ring's new bottom
+(2.4 to 2.6 GHz with step and offset) take longer. The loop bench was at 27 to 30.5
+CPU minutes a corner before this change and is at 39 to 43 now. Its ring
+runs now start the header filter free and learn vring's start from two
+short runs, and its bias run goes on until it has settled. How much of the
+rise comes from the host's load was not measured. The budget
+stands in `signoff/pending`.
 
 ## Layout of the project
 

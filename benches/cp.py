@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
+from model.loop import ICP_UNIT  # noqa: E402
 
 CODES = tuple(range(16))
 VOLTAGES = (0.25, 0.30, 0.335, 0.38, 0.42)
@@ -210,7 +211,7 @@ def main():
     mismatch = np.abs(currents.mismatch()) * 100
     print(f"icp_min_ua = {middle.min() * 1e6:.3f}")
     print(f"icp_max_ua = {middle.max() * 1e6:.3f}")
-    print(f"icp_nominal_ratio = {middle[0] / (8e-6 * vdd / 0.7 / bench['res_scale']):.4f}")
+    print(f"icp_nominal_ratio = {middle[0] / (ICP_UNIT * vdd / 0.7 / bench['res_scale']):.4f}")
     print(f"trim_ratio = {middle.max() / middle.min():.3f}")
     print(f"trim_step_max_pct = {steps.max():.2f}")
     print(f"trim_step_min_pct = {steps.min():.2f}")

@@ -108,7 +108,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
 # as the trim reads it. The bias runs before the fit use icp_code's first value.
 TRIM_TARGET = 0.085
-PUMP_UNIT = 8e-6
+PUMP_UNIT = loop_model.ICP_UNIT
 PUMP_STEP = 1.15
 FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.loop import ICP_UNIT
+
 ROOT = Path(__file__).resolve().parents[1]
 TOPLEVEL = "edge_top"
 
@@ -62,7 +64,7 @@ class Parameters:
     dtc_intrinsic: float = 40e-12
 
     # Detector and pump, with pump_mismatch = (Iup - Idn) / Icp
-    pump_unit: float = 8e-6
+    pump_unit: float = ICP_UNIT
     pump_step: float = 1.15
     pump_scale: float = 1.0
     pump_mismatch: float = 0.0

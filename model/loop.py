@@ -12,7 +12,7 @@ CHANNELS = range(18, 29)
 RESISTOR = 3e3
 C_INTEGRAL = 50e-12
 C_RIPPLE = 4e-12
-ICP_UNIT = 8e-6
+ICP_UNIT = 6.4e-6
 ICP_STEP = 1.15
 ICP_CODES = 16
 
@@ -25,7 +25,7 @@ NOMINAL_VDD = 0.7
 # Trim and search counts, in reference cycles, and trim_target in 8.8 fixed point
 SEARCH_CYCLES = 128
 TRIM_CYCLES = 512
-TRIM_TARGET = 72
+TRIM_TARGET = 90
 
 FREQUENCY_GRID = np.logspace(3, 9.5, 6501)
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import bias, measure
+from model.loop import ICP_UNIT
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -97,19 +98,19 @@ def tuning_with_gain(kf, vdd=0.7, f_low=5e9):
     return np.array([0, 0, slope, f_low - slope * low])
 
 
-@pytest.mark.parametrize("kf,code", [(-1.4, 7), (-0.55, 13), (-3.0, 1)])
+@pytest.mark.parametrize("kf,code", [(-1.4, 8), (-0.55, 15), (-3.0, 3)])
 def test_trim_code_is_nearest_the_target(kf, code):
     found, product, gain = loop.trim_code(0.7, tuning_with_gain(kf))
     assert gain == pytest.approx(kf, rel=1e-6)
     assert found == code
-    assert product == pytest.approx(8e-6 * 1.15 ** code * 3e3 * abs(kf))
+    assert product == pytest.approx(ICP_UNIT * 1.15 ** code * 3e3 * abs(kf))
     assert abs(np.log(product / 0.085)) <= np.log(1.15) / 2 + 1e-9
 
 
 def test_trim_code_scales_the_pump_with_vdd():
     found, product, gain = loop.trim_code(0.665, tuning_with_gain(-1.4, vdd=0.665))
     assert gain == pytest.approx(-1.4, rel=1e-6)
-    assert product == pytest.approx(8e-6 * 1.15 ** found * 0.95 * 3e3 * 1.4)
+    assert product == pytest.approx(ICP_UNIT * 1.15 ** found * 0.95 * 3e3 * 1.4)
 
 
 def test_noise_densities_are_squares_interpolated_on_log_scales():

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from model.loop import ICP_UNIT
 from model.loop import (FREF, Channel, Filter, Loop, LoopError, RingCurves, divider_count, kvco, lock_channel,
                         end_band_miss, pump_current, search, search_band, trim_code, worst)
 
@@ -65,18 +66,19 @@ def test_ring_gain_sign_and_units():
 
 
 def test_pump_current_codes():
-    assert pump_current(0) == pytest.approx(8e-6)
-    assert pump_current(15) == pytest.approx(8e-6 * 1.15 ** 15)
+    assert pump_current(0) == pytest.approx(ICP_UNIT)
+    assert ICP_UNIT == pytest.approx(6.4e-6)
+    assert pump_current(15) == pytest.approx(ICP_UNIT * 1.15 ** 15)
     assert pump_current(15) / pump_current(0) > 8
     assert pump_current(3, vdd=0.665, res_scale=1.2) * 3e3 * 1.2 == pytest.approx(
         pump_current(3) * 3e3 * 0.665 / 0.7)
 
 
 def test_trim_code_by_hand():
-    # D = 20, Cmean = 520: K Cmean / D = 0.28125 x 26 = 7.3125 = 1.15^14.24
-    assert trim_code(530, 510) == 14
-    # D = 100, Cmean = 500: 1.40625 = 1.15^2.44
-    assert trim_code(550, 450) == 2
+    # D = 25, Cmean = 517.5: K Cmean / D = 0.3515625 x 20.7 = 7.277 = 1.15^14.20
+    assert trim_code(530, 505) == 14
+    # D = 100, Cmean = 500: 1.758 = 1.15^4.04
+    assert trim_code(550, 450) == 4
 
 
 def test_trim_code_limits_and_no_gain():

@@ -1,4 +1,4 @@
-* cp compliance: UP and DN current against out, tt
+* cp compliance: UP and DN current against out at icp 0, tt
 .include kit_models.sp
 .include ../circuits/cp.sp
 .temp 25
@@ -11,17 +11,17 @@ vmid vmid 0 0.335
 vout vout 0 0.335
 
 * UP held on
-iup 0 ibiasup 10u
+iup 0 ibiasup 1.6u $ ibias of icp 0, the smallest trimmed current
 vup vout outup 0
 xup high 0 0 high ibiasup preset vmid outup vdd 0 cp
 
 * DN held on
-idn 0 ibiasdn 10u
+idn 0 ibiasdn 1.6u
 vdn vout outdn 0
 xdn 0 high high 0 ibiasdn preset vmid outdn vdd 0 cp
 
 * both on, the net is the mismatch
-iboth 0 ibiasboth 10u
+iboth 0 ibiasboth 1.6u
 vboth vout outboth 0
 xboth high 0 high 0 ibiasboth preset vmid outboth vdd 0 cp
 

@@ -82,7 +82,7 @@ Nlo01sp glo0 icpb1 glo01 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 p
 Nlo01off glo01 icp1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 
 * pump scaling, icp2 and icp3
-* NMOS legs on nscale into pscale, weighted 19 : 15 : 42 : 34 for 1, 1.79, 3.21 and 5.79. Both stages aim
+* NMOS legs on nscale into pscale, weighted 19 : 15 : 42 : 33 for 1, 1.79, 3.21 and 5.74. Both stages aim
 * at 1.157 a step rather than 1.15, which makes up the 4% that the bias and pump mirrors lose over the
 * codes at ss and keeps 8:1 there. Bottoms are l=100n and tops slvt with four times the fins, so pscale's
 * 0.15 V swing moves a ratio by under 1%.
@@ -100,8 +100,8 @@ Nhi3c pscale ghi3 hi3mid vss nmos_slvt l=20n nfin=168 asej=1.225e-13 adej=1.225e
 Nhi3sn nscale icp3 ghi3 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi3sp nscale icpb3 ghi3 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi3off ghi3 icpb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
-Nhi23 hi23mid ghi23 vss vss nmos_lvt l=100n nfin=34 asej=2.479e-14 adej=2.479e-14 psej=1.836e-06 pdej=1.836e-06 $ 34 fins
-Nhi23c pscale ghi23 hi23mid vss nmos_slvt l=20n nfin=136 asej=9.914e-14 adej=9.914e-14 psej=7.344e-06 pdej=7.344e-06
+Nhi23 hi23mid ghi23 vss vss nmos_lvt l=100n nfin=33 asej=2.406e-14 adej=2.406e-14 psej=1.782e-06 pdej=1.782e-06 $ 33 fins, code 11 to 12 runs 0.3% over its design step at ss
+Nhi23c pscale ghi23 hi23mid vss nmos_slvt l=20n nfin=132 asej=9.623e-14 adej=9.623e-14 psej=7.128e-06 pdej=7.128e-06
 Nhi23sn ghi2 icp3 ghi23 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi23sp ghi2 icpb3 ghi23 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 Nhi23off ghi23 icpb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08

@@ -107,7 +107,7 @@ Nhi23sp ghi2 icpb3 ghi23 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 p
 Nhi23off ghi23 icpb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
 
 * pump reference out
-Npscale psmid pscale vdd vdd pmos_lvt l=100n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.16e-06 pdej=2.16e-06 $ 40 fins set icp 0 at 6.4 uA
+Npscale psmid pscale vdd vdd pmos_lvt l=100n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.16e-06 pdej=2.16e-06 $ 40 fins put icp 0 at 6.4 uA, low enough for band 0 stepped down at ff
 Npscalec pscale pscale psmid vdd pmos_slvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06
 Nibias ibmid pscale vdd vdd pmos_lvt l=100n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ 9/40 of pscale, 1.6 uA at code 0
 Nibiasc ibias pscale ibmid vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06

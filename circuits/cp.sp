@@ -10,13 +10,13 @@ Npref pref pbias vdd vdd pmos_lvt l=60n nfin=12 asej=8.748e-15 adej=8.748e-15 ps
 Nprefc pbias pbias pref vdd pmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ self-cascode, twice the fins
 
 * up leg sinks from out
-Nsrc nsrc ibias vss vss nmos_lvt l=60n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ 4x reference, 40 uA
+Nsrc nsrc ibias vss vss nmos_lvt l=60n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ 4x reference, 6.4 to 55 uA over the codes at tt
 Ncas ncom ibias nsrc vss nmos_lvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06 $ 4x
 Nupout out upgate ncom vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ 12 fins, drop under 40 mV at 40 uA
 Nupidle idle upbgate ncom vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ matches Nupout
 
 * dn leg sources into out
-Npsrc psrc pbias vdd vdd pmos_lvt l=60n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06 $ 4x reference, 40 uA
+Npsrc psrc pbias vdd vdd pmos_lvt l=60n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06 $ 4x reference, 6.4 to 55 uA over the codes at tt
 Npcas pcom pbias psrc vdd pmos_lvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ 4x
 Ndnout out dnbgate pcom vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ 16 fins, drop under 50 mV at ss
 Ndnidle idle dngate pcom vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ matches Ndnout

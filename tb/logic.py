@@ -28,6 +28,14 @@ ACQUIRE = 20e-6
 # Each learned stage within the DTC nonlinearity's budget of the ideal delay
 WEIGHT_ERROR = 0.6e-12
 
+# Control window, the pump's compliance at ss
+WINDOW = (0.25, 0.42)
+
+# Ring frequency against the programmed ratio over 256-cycle windows in lock. Lock's 20 ps at
+# both ends of a window moves it by 2 x 20 ps / 255 reference periods, 39 ppm.
+LOCK_WINDOW = 256
+FREQUENCY_ERROR = 40e-6
+
 
 def ring(corner, offset=False):
     """A stored ring case; offset takes the end-band case's ring with 15 mV on every pair that carries ivco."""
@@ -145,6 +153,33 @@ def reads_between(record, address, start, end):
     return values[(times >= start) & (times < end)]
 
 
+def locked_frequency_error(record, window=LOCK_WINDOW, stride=64):
+    """The ring's frequency against the programmed ratio over every window of reference cycles that
+    lies wholly in lock: the relative error of largest size (signed, positive when fast) and the
+    number of windows. A window in which the ratio is written is skipped, since the loop must
+    follow the write first."""
+    cycles, ratios, lock = (np.asarray(getattr(record, name), dtype=float) for name in ("cycles", "ratio", "lock"))
+    if not cycles.shape == ratios.shape == lock.shape or cycles.ndim != 1:
+        raise edge.EdgeError(f"{record.name}: cycles, ratio and lock differ in length")
+    if not (np.all(np.isfinite(cycles)) and np.all(np.isfinite(ratios)) and np.all(ratios > 0)):
+        raise edge.EdgeError(f"{record.name}: the ring's phase or the ratio holds non-finite or non-positive values")
+    if np.any(np.diff(cycles) < 0):
+        raise edge.EdgeError(f"{record.name}: the ring's phase runs backwards")
+    starts = list(range(0, cycles.size - window + 1, stride))
+    if cycles.size >= window:
+        starts.append(cycles.size - window)
+    worst, windows = 0.0, 0
+    for start in sorted(set(starts)):
+        end = start + window - 1
+        if not np.all(lock[start:end + 1] > 0) or np.ptp(ratios[start:end + 1]) != 0:
+            continue
+        error = (cycles[end] - cycles[start]) / (window - 1) / ratios[start] - 1
+        if abs(error) > abs(worst):
+            worst = error
+        windows += 1
+    return float(worst), windows
+
+
 # Cases. Each returns a list of (name, passed, figure).
 
 def seen_flags(record):
@@ -197,18 +232,30 @@ def acquisition(corner, n_int, frac):
 
 
 def end_band(corner, n_int, frac, band, step, label):
-    """A channel that only the coarse step reaches on the offset ring: locks with the step, within 15 us."""
+    """A channel that only the coarse step reaches on the offset ring: locks with the step within 15 us,
+    search_fail and trim_fail never read, the last status read locked, and the ring on the programmed
+    frequency whenever lock is asserted, with ctrl inside the window."""
     def case(folder, runner):
         parameters = ring(corner, offset=True)
-        unstepped = edge.Ring.of(parameters)
-        reach = sorted(unstepped.frequency(band, control)[0] for control in (0.25, 0.42))
+        model = edge.Ring.of(parameters)
+        reach = {choice: sorted(model.frequency(band, control, choice)[0] for control in WINDOW)
+                 for choice in (0, step)}
+        target = ratio(n_int, frac) * FREF
         scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"end_band_{corner}_{n_int}_{frac}")
         record = edge.run(parameters, scenario, folder, runner)
         passed, figure = locks_on_choice(parameters, record, n_int, frac)
+
+        status = record.last(edge.STATUS)
         choice = settings_choice(record.last(edge.SETTINGS))
         lock = edge.lock_time_us(record)
-        passed = passed and choice == (band, step) and lock < 15
-        figure += f"; band {band} without the step spans {reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz"
+        error, windows = locked_frequency_error(record)
+        control = float(np.mean(record.ctrl[-LOCK_WINDOW:]))
+        passed = (passed and choice == (band, step) and lock < 15 and not status & edge.SEARCH_FAIL
+                  and windows > 0 and abs(error) < FREQUENCY_ERROR and WINDOW[0] <= control <= WINDOW[1])
+        figure += (f"; frequency in lock {error * 1e6:+.1f} ppm at worst over {windows} windows of "
+                   f"{LOCK_WINDOW} cycles, ctrl {control:.3f} V; want {target / 1e9:.4f} GHz, band {band} spans "
+                   f"{reach[0][0] / 1e9:.3f} to {reach[0][1] / 1e9:.3f} GHz without the step and "
+                   f"{reach[step][0] / 1e9:.3f} to {reach[step][1] / 1e9:.3f} GHz with it")
         return [(case.name, passed, figure)]
     case.name = f"R42 {label} on the offset ring locks with step {step:+d}"
     return case

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -341,3 +342,47 @@ def test_bench_reason_keeps_the_cause_and_drops_the_log():
     assert reason == ("acquire_tt_18_0: the cocotb run left no record "
                       "(model.edge.EdgeError: the ring case holds no curve of band 0 with step -1)")
     assert "=" not in reason
+
+
+def locked_record(ratio, running, lock=None, cycles=1024):
+    from model import edge
+
+    lock = np.ones(cycles) if lock is None else np.asarray(lock, dtype=float)
+    arrays = {"cycles": running * np.arange(cycles, dtype=float), "ratio": np.full(cycles, ratio), "lock": lock}
+    return edge.Record(arrays=arrays, reads=np.zeros((0, 3)), enable_time=0.0, name="synthetic")
+
+
+def test_frequency_in_lock_keeps_size_and_sign():
+    logic = bench()
+    error, windows = logic.locked_frequency_error(locked_record(28.5, 28.5 * (1 + 30e-6)))
+    assert error == pytest.approx(30e-6, rel=1e-3) and windows == 13
+    error, _ = logic.locked_frequency_error(locked_record(18.0, 18.0 * (1 - 12e-6)))
+    assert error == pytest.approx(-12e-6, rel=1e-3)
+    # a near-integer channel calibrated 1/16 away runs 2155 ppm slow
+    error, _ = logic.locked_frequency_error(locked_record(28 + 65535 / 65536, 28 + 61439 / 65536))
+    assert error == pytest.approx(-2155e-6, rel=1e-3)
+
+
+def test_frequency_in_lock_skips_cycles_out_of_lock():
+    logic = bench()
+    # 1% fast before lock, on the ratio once locked
+    record = locked_record(23.3, 23.3, lock=np.r_[np.zeros(512), np.ones(512)])
+    record.arrays["cycles"] = np.r_[0.0, np.cumsum(np.r_[np.full(300, 23.3 * 1.01), np.full(723, 23.3)])]
+    error, windows = logic.locked_frequency_error(record)
+    assert abs(error) < 1e-12 and windows == 5
+    assert logic.locked_frequency_error(locked_record(23.3, 23.3, lock=np.zeros(1024))) == (0.0, 0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short_lock", "backwards"])
+def test_frequency_in_lock_refuses_a_garbled_record(garble):
+    from model import edge
+
+    record = locked_record(23.3, 23.3)
+    if garble == "nan":
+        record.arrays["cycles"][500] = np.nan
+    elif garble == "short_lock":
+        record.arrays["lock"] = record.arrays["lock"][:-1]
+    else:
+        record.arrays["cycles"] = record.arrays["cycles"][::-1].copy()
+    with pytest.raises(edge.EdgeError):
+        bench().locked_frequency_error(record)

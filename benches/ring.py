@@ -101,7 +101,7 @@ def main():
     # ends (a stepped band's range lies between them), and with the nominal
     # feed the stepped end bands' outer ends with the offset each way and, at
     # tt, with each seed
-    feed = ring.condition(offset=offset, name="ring")
+    feed = ring.condition(offset=offset, name="ring", settled=True)
     jobs = ring.jobs_for(feed, ring.BANDS, controls, name="ring")
     jobs += ring.jobs_for(feed, [0], ends, -1, name="down") + ring.jobs_for(feed, [15], ends, 1, name="up")
     shifted = {}

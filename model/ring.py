@@ -261,8 +261,9 @@ def extra_source(extra_ivco):
 def settle_deck(vdd, netlist, shifts, extra_ivco, control, switched):
     """Bias block with the vco's header as its ivco load and the pump's diode at ibias.
 
-    switched is either a current into x, which the clocked run turns off at the first reference fall, or
-    a resistance from vdd to x that stands for the switched capacitors in an operating point."""
+    switched is a current into x, which the clocked run turns off at the first reference fall, or node
+    voltages that a clocked run starts from, or a resistance from vdd to x that stands for the switched
+    capacitors in an operating point."""
     lines = [f"* bias settle at {spice.corner()['name']}", f'.include "{spice.environment("SIGNOFF_HEADER")}"',
              f'.include "{netlist}"', f"Vsupply vdd 0 {vdd}", "Vss vss 0 0", *inputs(vdd),
              "Xbias en ref vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
@@ -273,6 +274,8 @@ def settle_deck(vdd, netlist, shifts, extra_ivco, control, switched):
     if switched[0] == "current":
         lines += [reference(vdd), f"Iinject vdd xbias.x pwl(0 {switched[1]:.9e} {PERIOD / 4:.6g} {switched[1]:.9e} "
                                   f"{PERIOD / 4 + REFERENCE_EDGE:.6g} 0)"]
+    elif switched[0] == "state":
+        lines += [reference(vdd), spice.initial_conditions(switched[1])]
     else:
         lines += [f"Vref ref_source 0 {vdd}\nRref ref_source ref {bias.REFERENCE_RESISTANCE}\nCref ref vss {{cwire}}",
                   f"Rswitched vdd xbias.x {switched[1]:.9e}"]
@@ -303,13 +306,14 @@ class Calibration:
 _calibrations = {}
 
 
-def clocked_state(vdd, netlist, injected, nodes):
-    """A clocked run of the nominal block from the operating point with injected into x, in windows of
-    CLOCKED_WINDOW reference periods until the gate's mean agrees with the window before. Returns the gate's
-    mean and every node at the end of that window, a whole number of periods after the start."""
+def clocked_state(vdd, netlist, start, nodes, shifts=None, name="ring_bias_clocked"):
+    """A clocked run of the block, in windows of CLOCKED_WINDOW reference periods until the gate's mean agrees
+    with the window before. start is ("current", amps into x) for a start from the operating point, or
+    ("state", {node: volts}) for a start from those nodes. Returns the gate's mean and every node at the end
+    of that window, a whole number of periods after the start."""
     window = bias.CLOCKED_WINDOW * PERIOD
     stop = bias.CLOCKED_WINDOWS * window + PERIOD
-    log = spice.run(settle_deck(vdd, netlist, {}, 0.0, [
+    log = spice.run(settle_deck(vdd, netlist, shifts or {}, 0.0, [
         "save xbias.gate " + " ".join(nodes),
         f"stop when time > {window:.6g}",
         f"tran {CLOCKED_STEP:g} {stop:.6g} 0 {CLOCKED_STEP:g}",
@@ -328,27 +332,27 @@ def clocked_state(vdd, netlist, injected, nodes):
 
         # The run stops one step past the window's end, so the last two points are kept for interpolation
         "let last = length(time) - 1", "let before = last - 1",
-        "print time[last] time[before] > clocked_times.txt",
-        *chunked_print(nodes, "last", "clocked_last.txt"), *chunked_print(nodes, "before", "clocked_before.txt")],
-        ("current", injected)), "ring_bias_clocked", minutes=15)
+        f"print time[last] time[before] > {name}_times.txt",
+        *chunked_print(nodes, "last", f"{name}_last.txt"), *chunked_print(nodes, "before", f"{name}_before.txt")],
+        start), name, minutes=15)
     if bias.value(log, "settled") != 1:
-        raise spice.SimulationFailed(f"ring_bias_clocked: the gate's mean still moved by {bias.SETTLED:g} V or more "
+        raise spice.SimulationFailed(f"{name}: the gate's mean still moved by {bias.SETTLED:g} V or more "
                                      f"after {bias.CLOCKED_WINDOWS * bias.CLOCKED_WINDOW} reference cycles")
     windows = bias.value(log, "windows")
-    print(f"* bias settled in {windows * bias.CLOCKED_WINDOW:.0f} reference cycles", flush=True)
+    print(f"* {name}: bias settled in {windows * bias.CLOCKED_WINDOW:.0f} reference cycles", flush=True)
     place = spice.folder()
-    times = printed(place / "clocked_times.txt")
+    times = printed(place / f"{name}_times.txt")
     late, early = times["time[last]"], times["time[before]"]
     target = windows * window
     if not early <= target <= late or late == early:
-        raise spice.SimulationFailed(f"ring_bias_clocked: the window's end {target:.6g} s lies outside its last step")
+        raise spice.SimulationFailed(f"{name}: the window's end {target:.6g} s lies outside its last step")
     share = (target - early) / (late - early)
-    last, before = printed(place / "clocked_last.txt"), printed(place / "clocked_before.txt")
+    last, before = printed(place / f"{name}_last.txt"), printed(place / f"{name}_before.txt")
     state = {}
     for node in nodes:
         key = f"v({node})"
         if f"{key}[last]" not in last or f"{key}[before]" not in before:
-            raise spice.SimulationFailed(f"ring_bias_clocked: {node} missing from the snapshot")
+            raise spice.SimulationFailed(f"{name}: {node} missing from the snapshot")
         state[node] = before[f"{key}[before]"] + share * (last[f"{key}[last]"] - before[f"{key}[before]"])
     return bias.value(log, "gate_mean"), state
 
@@ -387,7 +391,7 @@ def calibration():
     guesses = [vdd / 2 / nominal, vdd / 2 / nominal * 1.05]
     first = operating_point(vdd, netlist, {}, 0.0, guesses[0], "ring_bias_match")
     nodes = [node for node in first if node != "i(vring)" and not node.endswith("_source")]
-    gate, clocked = clocked_state(vdd, netlist, nominal, nodes)
+    gate, clocked = clocked_state(vdd, netlist, ("current", nominal), nodes)
 
     readings = []
     for attempt in range(8):
@@ -446,8 +450,19 @@ def start_state(clocked, nominal, moved):
     return state
 
 
-def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
-    """The bias block's start for a run with this offset, seed and extra ivco."""
+def free_nodes(state):
+    """The nodes of a bias settle that no source drives, which a clocked run can start from."""
+    return {node: value for node, value in state.items()
+            if node.startswith("xbias.") or node.endswith("_vco") or node in BIAS_NODES + ("ivcoload",)}
+
+
+def condition(offset=0, seed=None, extra_ivco=0.0, name="ring", settled=False):
+    """The bias block's start for a run with this offset, seed and extra ivco.
+
+    Without settled, the nominal clocked state is moved by what the offset moves the operating point. That
+    is close enough for a run of one band, but the resistor that stands for the switched capacitors does
+    not move x and the gate quite as they do, and over a sweep of every band ivco then drifted by 43 uV at
+    ff. With settled, a clocked run of the shifted block starts from that estimate and gives the state."""
     vdd = spice.corner()["vdd"]
     found = calibration()
     original = Path(spice.environment("SIGNOFF_NETLIST"))
@@ -461,8 +476,14 @@ def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
         moved = operating_point(vdd, netlist, shifts, extra_ivco, found.resistance, f"{name}_bias")
     else:
         moved = found.nominal
-    return Condition(offset, seed, extra_ivco, str(netlist), start_state(found.clocked, found.nominal, moved),
-                     moved["i(vring)"])
+    state = start_state(found.clocked, found.nominal, moved)
+    if settled and (shifts or extra_ivco):
+        if extra_ivco:
+            raise ValueError("the clocked settle takes no extra ivco")
+        _, own = clocked_state(vdd, netlist, ("state", free_nodes(state)), list(found.clocked), shifts,
+                               f"{name}_clocked")
+        state = start_state(own, moved, moved)
+    return Condition(offset, seed, extra_ivco, str(netlist), state, moved["i(vring)"])
 
 
 BIAS_NODES = ("ivco", "ibias", "vmid", "ref", "nref_pump")

@@ -217,6 +217,41 @@ def test_start_state_moves_the_clocked_state_by_what_the_operating_point_moved()
         ring.start_state({**clocked, "xbias.gate": 0.3}, nominal, moved)
 
 
+def test_a_clocked_settle_starts_from_the_free_nodes_alone(bench):
+    state = {"xbias.x": 0.35, "hold_vco": 0.38, "ivco": 0.381, "ivcoload": 0.381, "ref": 0.7, "en": 0.7,
+             "icp3": 0.7, "headerdrain": 0.448, "vdd": 0.7}
+    free = ring.free_nodes(state)
+    assert free == {"xbias.x": 0.35, "hold_vco": 0.38, "ivco": 0.381, "ivcoload": 0.381, "ref": 0.7}
+    deck = ring.settle_deck(0.7, bench, {}, 0.0, ["tran 5p 20n"], ("state", free))
+    assert "Iinject" not in deck and "Rswitched" not in deck and "pulse(0.7 0 1e-09" in deck
+    assert ".ic v(xbias.x)=0.35 v(hold_vco)=0.38 v(ivco)=0.381 v(ivcoload)=0.381 v(ref)=0.7" in deck
+
+
+def test_a_settled_condition_takes_the_clocked_run_of_the_shifted_block(bench, monkeypatch):
+    nominal = {"xbias.x": 0.340, "xbias.gate": 0.300, "ivco": 0.380, "hold_vco": 0.3800, "i(vring)": 50e-6}
+    moved = {"xbias.x": 0.330, "xbias.gate": 0.310, "ivco": 0.390, "hold_vco": 0.3700, "i(vring)": 55e-6}
+    clocked = {"xbias.x": 0.345, "xbias.gate": 0.302, "ivco": 0.381, "hold_vco": 0.3799}
+    own = {"xbias.x": 0.336, "xbias.gate": 0.313, "ivco": 0.3905, "hold_vco": 0.3702}
+    runs = []
+    monkeypatch.setattr(ring, "calibration", lambda: ring.Calibration(10e3, 0.3, nominal, clocked))
+    monkeypatch.setattr(ring, "shifts_for", lambda text, offset, seed: {("vco", "Nd"): 0.015 * offset} if offset else {})
+    monkeypatch.setattr(ring, "with_shifts", lambda text, shifts: text)
+    monkeypatch.setattr(ring, "operating_point", lambda *arguments: moved)
+    monkeypatch.setattr(ring, "clocked_state", lambda vdd, netlist, start, nodes, shifts, name:
+                        runs.append((start, sorted(nodes), name)) or (0.313, own))
+
+    estimate = ring.condition(offset=1, name="edge")
+    assert runs == [] and estimate.state["xbias.x"] == pytest.approx(0.335)
+    settled = ring.condition(offset=1, name="edge", settled=True)
+    (kind, start), nodes, name = runs[0][0], runs[0][1], runs[0][2]
+    assert kind == "state" and start["xbias.x"] == pytest.approx(0.335) and name == "edge_clocked"
+    assert nodes == sorted(clocked)
+    assert settled.state["xbias.x"] == pytest.approx(0.336) and settled.state["ivco"] == pytest.approx(0.3905)
+    assert settled.state["hold_vco"] == 0.3700 and settled.ivco == 55e-6
+    assert ring.condition(name="plain", settled=True).state == pytest.approx(clocked | {"hold_vco": 0.3800})
+    assert len(runs) == 1
+
+
 def test_bias_conditions_name_the_header_inside_the_vco():
     values = ring.bias_conditions({"xbias.x": 0.35, "hold_vco": 0.38, "timer_vco": 0.68, "ivco": 0.38,
                                    "icp0": 0.0, "headerdrain": 0.45}, 1e-4)
@@ -443,7 +478,7 @@ def fake_runs(monkeypatch, corner="tt"):
     window's top, 5% lower stepped down and higher stepped up, and 10% higher with the offset +1."""
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
 
-    def condition(offset=0, seed=None, extra_ivco=0.0, name="ring"):
+    def condition(offset=0, seed=None, extra_ivco=0.0, name="ring", settled=False):
         ivco = 50e-6 * (1 + 0.1 * offset) + extra_ivco
         return ring.Condition(offset=offset, seed=seed, extra_ivco=extra_ivco, netlist="cells.spice",
                               state={"hold_vco": 0.38 - 0.05 * extra_ivco / 50e-6}, ivco=ivco)
@@ -497,8 +532,8 @@ def test_bench_runs_no_seeds_away_from_tt(bench, monkeypatch, capsys):
 def test_bench_fails_when_an_offset_moves_the_wrong_way(bench, monkeypatch, capsys):
     fake_runs(monkeypatch)
     original = ring.condition
-    def swapped(offset=0, seed=None, extra_ivco=0.0, name="ring"):
-        return original(-offset, seed, extra_ivco, name)
+    def swapped(offset=0, seed=None, extra_ivco=0.0, name="ring", settled=False):
+        return original(-offset, seed, extra_ivco, name, settled)
 
     monkeypatch.setattr(ring, "condition", swapped)
     with pytest.raises(spice.SimulationFailed, match="out of order"):

@@ -652,12 +652,11 @@ KNOWN_MISSES = {
         "band 0 stepped down at ff (kf about -3.7 /V) measures more gain than icp 0 serves, so the trim clamps "
         "to icp 0 and raises trim_fail before the loop locks; the pump's lowest current is a matter for the "
         "pump and ring, and the loop-gain product is the model bench's to judge",
-    "R42 ff N = 18 on the offset ring locks with step -1":
-        "tests/cases/ring_ff_offset.json is not generated, because the ring bench under PORTEM_RING_OFFSET=+1 "
-        "at ff stops on its drift check (hold or ivco moved by 473 ppm of ring current over the reads)",
     "R42 ss N = 28 + 65535/65536 on the offset ring locks with step +1":
-        "tests/cases/ring_ss_offset.json is not generated, because the ring bench under PORTEM_RING_OFFSET=-1 "
-        "at ss stops on its drift check (hold or ivco moved by 104 ppm of ring current over the reads)",
+        "the search keeps band 15 stepped up and the loop locks, but the channel lies within 2^-6 of an "
+        "integer, so fraction_offset runs the modulator 4096/65536 below it through the LMS state and lock "
+        "is asserted at 28.9375 x fref, 2156 ppm slow; the fix of R45 (the output never at another fraction "
+        "while locked, a foreground DTC gain for channels the LMS cannot follow) is not built",
 }
 
 

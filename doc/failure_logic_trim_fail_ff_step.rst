@@ -26,7 +26,16 @@ known misses for this reason.
 Fix
 ---
 
-Not made yet. Either the pump's lowest code must go lower, or the step down
-must be smaller at ff so that band 0 stepped down is less steep. The model
-bench's loop-gain product at ff N = 18 tells whether the clamped code is
-acceptable in the meantime.
+The pump's unit current went down by a factor of 1.25 (icp 0 at 6.4 uA at tt,
+one shared constant ``ICP_UNIT`` in ``model/loop.py``), which adds about 1.6
+codes below the old icp 0. trim_target went from 72 to 90 with it, so that
+the trimmed product still aims at about 0.085 V, and its reset value in
+``rtl/regs.sv`` and ``rtl/portem_logic.sv`` follows ``model/loop.py``'s
+``TRIM_TARGET`` (``test_trim_target_reset_follows_the_model``).
+
+With both changes the logic bench (``signoff sim signoff/portem.toml logic``,
+model) runs ``acquire ff N = 18 + 0`` on band 0 stepped down at icp 0 with
+trim_fail never read, and it locks in 10.71 us. The case has left the list of
+known misses. Note that icp 0 is still the code chosen, so the channel sits
+at the bottom of the trim's range at ff. On the ff offset ring the same
+channel takes icp 2.

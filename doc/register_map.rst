@@ -137,7 +137,7 @@ reserved for the phase monitor (they read as 0 and ignore writes).
      - trim_target
      - rw
      - [15:0] K of the trim, 8 fraction bits
-     - 72 (0.281)
+     - 90 (0.352)
    * - 16
      - status
      - ro
@@ -310,13 +310,15 @@ the kept band for 16 cycles and counts the divider over 512 reference cycles
 (count C0). It then steps vstep high, waits trim_wait cycles for ctrl to
 follow, and counts again (C1). The ring slows as ctrl rises, so D = C0 - C1 is
 positive. The trim picks the icp whose 1.15^icp x D is nearest K x (C0 + C1)/2
-on a geometric scale, with K = trim_target/256. It compares D against the 17
-thresholds 1.15^(j - 1/2) for j = 0 to 16, one a cycle, and icp is the number
-of thresholds at or below the wanted product less one. trim_fail is raised
-when that needs an icp below 0 or above 15, and icp is then clamped (D of 0 or
-less always gives 15 and trim_fail). The loop is released from vmid high in
-the next cycle. The lock point lies anywhere in the window, so a return to
-vmid low would only cost another trim_wait.
+on a geometric scale, with K = trim_target/256. The reset value of 90 goes
+with the pump's unit of 6.4 uA (icp 0 at tt) and aims Icp R |kf| at about
+0.085 V. A change of the unit needs K changed in proportion. It compares D
+against the 17 thresholds 1.15^(j - 1/2) for j = 0 to 16, one a cycle, and icp
+is the number of thresholds at or below the wanted product less one. trim_fail
+is raised when that needs an icp below 0 or above 15, and icp is then clamped
+(D of 0 or less always gives 15 and trim_fail). The loop is released from vmid
+high in the next cycle. The lock point lies anywhere in the window, so a
+return to vmid low would only cost another trim_wait.
 
 search_fail uses the same counts. Extended linearly to the control window's
 edges, the kept band reaches counts from C0 - 1.5 D to C0 + 0.625 D, and the

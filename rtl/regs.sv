@@ -20,7 +20,7 @@ module regs #(
     parameter logic [15:0] MON_LENGTH_RESET  = 16'd4096,
     parameter logic [19:0] MON_LOW_RESET     = 20'd4094,
     parameter logic [19:0] MON_HIGH_RESET    = 20'd4098,
-    parameter logic [15:0] TRIM_TARGET_RESET = 16'd72
+    parameter logic [15:0] TRIM_TARGET_RESET = 16'd90
 ) (
     input  logic         bus_clk,
     input  logic         bus_rst_n,

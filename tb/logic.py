@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import edge  # noqa: E402
+from model import edge, loop  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREF = 250e6
@@ -102,10 +102,9 @@ def bands_for(parameters, n_int, frac):
     return kept
 
 
-def trim_codes(parameters, n_int, band, trim_target=72, step=0):
-    """icp codes that the trim rule gives on the band's two counts, each taken one count either way."""
-    model = edge.Ring.of(parameters)
-    counts = [512 * model.frequency(band, parameters.vmid(vstep), step)[0] / (n_int * FREF) for vstep in (0, 1)]
+def rounded_codes(counts, pump_step, trim_target=loop.TRIM_TARGET):
+    """icp codes that the trim rule gives on two counts (at vmid low and high), each taken one count
+    either way, since the trim counts whole divider edges."""
     k = trim_target / 256
     codes = set()
     for low in (math.floor(counts[0]), math.ceil(counts[0])):
@@ -113,9 +112,16 @@ def trim_codes(parameters, n_int, band, trim_target=72, step=0):
             difference, mean = low - high, (low + high) / 2
             if difference <= 0:
                 continue
-            wanted = math.log(k * mean / difference) / math.log(parameters.pump_step)
+            wanted = math.log(k * mean / difference) / math.log(pump_step)
             codes.add(min(max(round(wanted), 0), 15))
     return codes
+
+
+def trim_codes(parameters, n_int, band, trim_target=loop.TRIM_TARGET, step=0):
+    """icp codes that the trim rule gives on the band's two settled counts."""
+    model = edge.Ring.of(parameters)
+    counts = [512 * model.frequency(band, parameters.vmid(vstep), step)[0] / (n_int * FREF) for vstep in (0, 1)]
+    return rounded_codes(counts, parameters.pump_step, trim_target)
 
 
 def weights(record):
@@ -521,7 +527,7 @@ def gain_out_of_range(folder, runner):
              f"status seen {status_flags(seen)}, icp {record.last(edge.SETTINGS) >> 4 & 15}")]
 
 
-def wanted_code(parameters, n_int, band, trim_target=72):
+def wanted_code(parameters, n_int, band, trim_target=loop.TRIM_TARGET):
     """The trim rule's icp before rounding, on the band's settled counts."""
     low, high = 4 * band_counts(parameters, n_int, 0, 0)[0][band], 4 * band_counts(parameters, n_int, 0, 1)[0][band]
     return math.log(trim_target / 256 * (low + high) / 2 / (low - high)) / math.log(parameters.pump_step)
@@ -531,7 +537,9 @@ def trim_wait(folder, runner):
     # With the 3 kOhm vmid source of the review's case, ctrl covers only R / (R + Rs) of a vmid
     # step at once and the rest with (R + Rs) C1, near 400 ns at ss. A count that starts 4 cycles
     # after the step then reads D about 9% short and icp more than half a code high, so the
-    # channel is the integer one whose settled code lies just under a rounding step.
+    # channel is the integer one whose settled code lies just under a rounding step. A count
+    # may read one edge either way, so channels whose codes stay apart over every rounding of
+    # the counts come first.
     parameters = replace(ring("ss"), preset_resistance=3e3)
     resistance = parameters.filter_resistance * parameters.res_scale
     tau = (resistance + parameters.preset_resistance) * parameters.filter_c1 * parameters.cap_scale
@@ -543,9 +551,12 @@ def trim_wait(folder, runner):
         band, step = min(bands_for(parameters, n_int, 0))
         if step:
             continue
+        low, high = (4 * band_counts(parameters, n_int, 0, vstep)[0][band] for vstep in (0, 1))
+        apart = (min(rounded_codes((low, high + short * (low - high)), parameters.pump_step))
+                 > max(rounded_codes((low, high), parameters.pump_step)))
         code = wanted_code(parameters, n_int, band)
-        choices.append((abs((code - math.floor(code)) - (0.5 - shift / 2)), n_int, band))
-    _, n_int, band = min(choices)
+        choices.append((not apart, abs((code - math.floor(code)) - (0.5 - shift / 2)), n_int, band))
+    _, _, n_int, band = min(choices)
     wanted = trim_codes(parameters, n_int, band)
     settled = [4 * band_counts(parameters, n_int, 0, vstep)[0][band] for vstep in (0, 1)]
 
@@ -648,10 +659,6 @@ CASE_LIST += [end_band("ff", 18, 0, 0, -1, "ff N = 18"), end_band("ss", 28, 6553
 # Cases that fail today, each with its reason. A listed case that fails prints as a miss and
 # is not counted in failures; every other failing case is.
 KNOWN_MISSES = {
-    "acquire ff N = 18 + 0":
-        "band 0 stepped down at ff (kf about -3.7 /V) measures more gain than icp 0 serves, so the trim clamps "
-        "to icp 0 and raises trim_fail before the loop locks; the pump's lowest current is a matter for the "
-        "pump and ring, and the loop-gain product is the model bench's to judge",
     "R42 ss N = 28 + 65535/65536 on the offset ring locks with step +1":
         "the search keeps band 15 stepped up and the loop locks, but the channel lies within 2^-6 of an "
         "integer, so fraction_offset runs the modulator 4096/65536 below it through the LMS state and lock "

@@ -1,6 +1,7 @@
 """portem_logic in Icarus: start-up sequence against a behavioural ring, and the LMS against a DTC model."""
 
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -386,3 +387,22 @@ def test_frequency_in_lock_refuses_a_garbled_record(garble):
         record.arrays["cycles"] = record.arrays["cycles"][::-1].copy()
     with pytest.raises(edge.EdgeError):
         bench().locked_frequency_error(record)
+
+
+def test_trim_target_reset_follows_the_model():
+    from model import loop
+
+    for name in ("portem_logic.sv", "regs.sv"):
+        found = re.findall(r"TRIM_TARGET_RESET = 16'd(\d+)", (ROOT / "rtl" / name).read_text())
+        assert found == [str(loop.TRIM_TARGET)], name
+
+
+def test_rounded_codes_of_the_trim_rule():
+    logic = bench()
+    # 90/256 x 498 / 28 = 6.25 = 1.15^13.1
+    assert logic.rounded_codes((512.0, 484.0), 1.15, 90) == {13}
+    # either count one edge off moves D to 27 or 29, and the code by a quarter either way
+    assert logic.rounded_codes((511.5, 484.0), 1.15, 90) == {13}
+    assert logic.rounded_codes((512.0, 484.0), 1.15, 72) == {12}
+    # a ring that does not slow as ctrl rises has no code
+    assert logic.rounded_codes((484.0, 512.0), 1.15, 90) == set()

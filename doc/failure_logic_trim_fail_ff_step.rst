@@ -15,9 +15,10 @@ band 0 (``signoff sim signoff/portem.toml ring --corner ff``, schematic, run
 through ``make edge_rings``). With that gain even icp 0 gives more than the
 trim's target product, so the trim clamps to icp 0 and raises trim_fail. In
 the logic bench (``signoff sim signoff/portem.toml logic``, model) the loop
-still locks, in 10.54 us with no settled error, and lock clears the flag. By hand, icp 0 at ff (8 uA x 1.05 / 0.8) into 2.4 kOhm gives 25 mV,
-and with 3.73 /V a product near 0.094 V, inside the 0.066 to 0.11 V window
-but above the target (estimate).
+still locks, in 10.54 us with no settled error, and lock clears the flag. By
+hand, icp 0 at ff (8 uA x 1.05 / 0.8) into 2.4 kOhm gives 25 mV, and with 3.73
+/V a product near 0.094 V, inside the 0.066 to 0.11 V window but above the
+target (estimate).
 
 The logic bench's case ``acquire ff N = 18 + 0`` requires that neither
 search_fail nor trim_fail is ever read, and it stands in the bench's list of

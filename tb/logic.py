@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import edge  # noqa: E402
+from model import edge, loop  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREF = 250e6
@@ -27,6 +27,14 @@ ACQUIRE = 20e-6
 
 # Each learned stage within the DTC nonlinearity's budget of the ideal delay
 WEIGHT_ERROR = 0.6e-12
+
+# Control window, the pump's compliance at ss
+WINDOW = (0.25, 0.42)
+
+# Ring frequency against the programmed ratio over 256-cycle windows in lock. Lock's 20 ps at
+# both ends of a window moves it by 2 x 20 ps / 255 reference periods, 39 ppm.
+LOCK_WINDOW = 256
+FREQUENCY_ERROR = 40e-6
 
 
 def ring(corner, offset=False):
@@ -94,10 +102,9 @@ def bands_for(parameters, n_int, frac):
     return kept
 
 
-def trim_codes(parameters, n_int, band, trim_target=72, step=0):
-    """icp codes that the trim rule gives on the band's two counts, each taken one count either way."""
-    model = edge.Ring.of(parameters)
-    counts = [512 * model.frequency(band, parameters.vmid(vstep), step)[0] / (n_int * FREF) for vstep in (0, 1)]
+def rounded_codes(counts, pump_step, trim_target=loop.TRIM_TARGET):
+    """icp codes that the trim rule gives on two counts (at vmid low and high), each taken one count
+    either way, since the trim counts whole divider edges."""
     k = trim_target / 256
     codes = set()
     for low in (math.floor(counts[0]), math.ceil(counts[0])):
@@ -105,9 +112,16 @@ def trim_codes(parameters, n_int, band, trim_target=72, step=0):
             difference, mean = low - high, (low + high) / 2
             if difference <= 0:
                 continue
-            wanted = math.log(k * mean / difference) / math.log(parameters.pump_step)
+            wanted = math.log(k * mean / difference) / math.log(pump_step)
             codes.add(min(max(round(wanted), 0), 15))
     return codes
+
+
+def trim_codes(parameters, n_int, band, trim_target=loop.TRIM_TARGET, step=0):
+    """icp codes that the trim rule gives on the band's two settled counts."""
+    model = edge.Ring.of(parameters)
+    counts = [512 * model.frequency(band, parameters.vmid(vstep), step)[0] / (n_int * FREF) for vstep in (0, 1)]
+    return rounded_codes(counts, parameters.pump_step, trim_target)
 
 
 def weights(record):
@@ -143,6 +157,33 @@ def status_flags(value):
 def reads_between(record, address, start, end):
     times, values = record.read_values(address)
     return values[(times >= start) & (times < end)]
+
+
+def locked_frequency_error(record, window=LOCK_WINDOW, stride=64):
+    """The ring's frequency against the programmed ratio over every window of reference cycles that
+    lies wholly in lock: the relative error of largest size (signed, positive when fast) and the
+    number of windows. A window in which the ratio is written is skipped, since the loop must
+    follow the write first."""
+    cycles, ratios, lock = (np.asarray(getattr(record, name), dtype=float) for name in ("cycles", "ratio", "lock"))
+    if not cycles.shape == ratios.shape == lock.shape or cycles.ndim != 1:
+        raise edge.EdgeError(f"{record.name}: cycles, ratio and lock differ in length")
+    if not (np.all(np.isfinite(cycles)) and np.all(np.isfinite(ratios)) and np.all(ratios > 0)):
+        raise edge.EdgeError(f"{record.name}: the ring's phase or the ratio holds non-finite or non-positive values")
+    if np.any(np.diff(cycles) < 0):
+        raise edge.EdgeError(f"{record.name}: the ring's phase runs backwards")
+    starts = list(range(0, cycles.size - window + 1, stride))
+    if cycles.size >= window:
+        starts.append(cycles.size - window)
+    worst, windows = 0.0, 0
+    for start in sorted(set(starts)):
+        end = start + window - 1
+        if not np.all(lock[start:end + 1] > 0) or np.ptp(ratios[start:end + 1]) != 0:
+            continue
+        error = (cycles[end] - cycles[start]) / (window - 1) / ratios[start] - 1
+        if abs(error) > abs(worst):
+            worst = error
+        windows += 1
+    return float(worst), windows
 
 
 # Cases. Each returns a list of (name, passed, figure).
@@ -197,18 +238,30 @@ def acquisition(corner, n_int, frac):
 
 
 def end_band(corner, n_int, frac, band, step, label):
-    """A channel that only the coarse step reaches on the offset ring: locks with the step, within 15 us."""
+    """A channel that only the coarse step reaches on the offset ring: locks with the step within 15 us,
+    search_fail and trim_fail never read, the last status read locked, and the ring on the programmed
+    frequency whenever lock is asserted, with ctrl inside the window."""
     def case(folder, runner):
         parameters = ring(corner, offset=True)
-        unstepped = edge.Ring.of(parameters)
-        reach = sorted(unstepped.frequency(band, control)[0] for control in (0.25, 0.42))
+        model = edge.Ring.of(parameters)
+        reach = {choice: sorted(model.frequency(band, control, choice)[0] for control in WINDOW)
+                 for choice in (0, step)}
+        target = ratio(n_int, frac) * FREF
         scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"end_band_{corner}_{n_int}_{frac}")
         record = edge.run(parameters, scenario, folder, runner)
         passed, figure = locks_on_choice(parameters, record, n_int, frac)
+
+        status = record.last(edge.STATUS)
         choice = settings_choice(record.last(edge.SETTINGS))
         lock = edge.lock_time_us(record)
-        passed = passed and choice == (band, step) and lock < 15
-        figure += f"; band {band} without the step spans {reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz"
+        error, windows = locked_frequency_error(record)
+        control = float(np.mean(record.ctrl[-LOCK_WINDOW:]))
+        passed = (passed and choice == (band, step) and lock < 15 and not status & edge.SEARCH_FAIL
+                  and windows > 0 and abs(error) < FREQUENCY_ERROR and WINDOW[0] <= control <= WINDOW[1])
+        figure += (f"; frequency in lock {error * 1e6:+.1f} ppm at worst over {windows} windows of "
+                   f"{LOCK_WINDOW} cycles, ctrl {control:.3f} V; want {target / 1e9:.4f} GHz, band {band} spans "
+                   f"{reach[0][0] / 1e9:.3f} to {reach[0][1] / 1e9:.3f} GHz without the step and "
+                   f"{reach[step][0] / 1e9:.3f} to {reach[step][1] / 1e9:.3f} GHz with it")
         return [(case.name, passed, figure)]
     case.name = f"R42 {label} on the offset ring locks with step {step:+d}"
     return case
@@ -474,7 +527,7 @@ def gain_out_of_range(folder, runner):
              f"status seen {status_flags(seen)}, icp {record.last(edge.SETTINGS) >> 4 & 15}")]
 
 
-def wanted_code(parameters, n_int, band, trim_target=72):
+def wanted_code(parameters, n_int, band, trim_target=loop.TRIM_TARGET):
     """The trim rule's icp before rounding, on the band's settled counts."""
     low, high = 4 * band_counts(parameters, n_int, 0, 0)[0][band], 4 * band_counts(parameters, n_int, 0, 1)[0][band]
     return math.log(trim_target / 256 * (low + high) / 2 / (low - high)) / math.log(parameters.pump_step)
@@ -484,7 +537,9 @@ def trim_wait(folder, runner):
     # With the 3 kOhm vmid source of the review's case, ctrl covers only R / (R + Rs) of a vmid
     # step at once and the rest with (R + Rs) C1, near 400 ns at ss. A count that starts 4 cycles
     # after the step then reads D about 9% short and icp more than half a code high, so the
-    # channel is the integer one whose settled code lies just under a rounding step.
+    # channel is the integer one whose settled code lies just under a rounding step. A count
+    # may read one edge either way, so channels whose codes stay apart over every rounding of
+    # the counts come first.
     parameters = replace(ring("ss"), preset_resistance=3e3)
     resistance = parameters.filter_resistance * parameters.res_scale
     tau = (resistance + parameters.preset_resistance) * parameters.filter_c1 * parameters.cap_scale
@@ -496,9 +551,12 @@ def trim_wait(folder, runner):
         band, step = min(bands_for(parameters, n_int, 0))
         if step:
             continue
+        low, high = (4 * band_counts(parameters, n_int, 0, vstep)[0][band] for vstep in (0, 1))
+        apart = (min(rounded_codes((low, high + short * (low - high)), parameters.pump_step))
+                 > max(rounded_codes((low, high), parameters.pump_step)))
         code = wanted_code(parameters, n_int, band)
-        choices.append((abs((code - math.floor(code)) - (0.5 - shift / 2)), n_int, band))
-    _, n_int, band = min(choices)
+        choices.append((not apart, abs((code - math.floor(code)) - (0.5 - shift / 2)), n_int, band))
+    _, _, n_int, band = min(choices)
     wanted = trim_codes(parameters, n_int, band)
     settled = [4 * band_counts(parameters, n_int, 0, vstep)[0][band] for vstep in (0, 1)]
 
@@ -601,16 +659,11 @@ CASE_LIST += [end_band("ff", 18, 0, 0, -1, "ff N = 18"), end_band("ss", 28, 6553
 # Cases that fail today, each with its reason. A listed case that fails prints as a miss and
 # is not counted in failures; every other failing case is.
 KNOWN_MISSES = {
-    "acquire ff N = 18 + 0":
-        "band 0 stepped down at ff (kf about -3.7 /V) measures more gain than icp 0 serves, so the trim clamps "
-        "to icp 0 and raises trim_fail before the loop locks; the pump's lowest current is a matter for the "
-        "pump and ring, and the loop-gain product is the model bench's to judge",
-    "R42 ff N = 18 on the offset ring locks with step -1":
-        "tests/cases/ring_ff_offset.json is not generated, because the ring bench under PORTEM_RING_OFFSET=+1 "
-        "at ff stops on its drift check (hold or ivco moved by 473 ppm of ring current over the reads)",
     "R42 ss N = 28 + 65535/65536 on the offset ring locks with step +1":
-        "tests/cases/ring_ss_offset.json is not generated, because the ring bench under PORTEM_RING_OFFSET=-1 "
-        "at ss stops on its drift check (hold or ivco moved by 104 ppm of ring current over the reads)",
+        "the search keeps band 15 stepped up and the loop locks, but the channel lies within 2^-6 of an "
+        "integer, so fraction_offset runs the modulator 4096/65536 below it through the LMS state and lock "
+        "is asserted at 28.9375 x fref, 2156 ppm slow; the fix of R45 (the output never at another fraction "
+        "while locked, a foreground DTC gain for channels the LMS cannot follow) is not built",
 }
 
 

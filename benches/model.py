@@ -47,6 +47,16 @@ CHANNEL_RUN = 14e-6
 # The ivco step that gives the ring's current sensitivity, as a share of the bias block's ivco
 IVCO_STEP = 0.05
 
+# The sweep takes the bands in a Gray code from band 15, so every change of band turns over one bit and
+# settles in two cycles, and the probe starts on the shortest cycle. Against bands 0 to 15 in turn this
+# cuts the main runs by a fifth and the probes by more than a quarter.
+SWEEP_ORDER = [band ^ (band >> 1) ^ 15 for band in range(16)]
+
+# An end band is swept with its coarse step when the search model keeps a band this close to it on some
+# channel. The logic counts a stepped band only after keeping the end band itself, and the edge model stops
+# with an error on a stepped band that has no curve.
+END_REACH = 1
+
 # Sweep names and printed suffixes of the coarse step's settings
 STEP_NAMES = {-1: "ring_down", +1: "ring_up"}
 STEP_SUFFIX = {-1: "_down", 0: "", +1: "_up"}
@@ -65,16 +75,28 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def ring_tuning():
-    """Every band over the window from model/ring.py, fed by the bias block, with its supply current, and the
-    end bands that the search steps (band 0 down, band 15 up), each as {(band, step): row}."""
+def ring_tuning(vdd):
+    """Every band over the window from model/ring.py, fed by the bias block, with its supply current, and
+    the end bands with the coarse step that a channel's search can count, each as {(band, step): row}."""
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
-    frequency, current = ring.sweep(ring.BANDS, controls)
+    rows, row_currents = ring.sweep(SWEEP_ORDER, controls)
+    frequency, current = np.empty_like(rows), np.empty_like(row_currents)
+    frequency[SWEEP_ORDER], current[SWEEP_ORDER] = rows, row_currents
     stepped, stepped_current = {}, {}
-    for band, step in loop.END_STEPS.items():
+    for band, step in end_steps(controls, frequency, vdd).items():
         rows = ring.sweep([band], controls, step=step, name=STEP_NAMES[step])
         stepped[band, step], stepped_current[band, step] = rows[0][0], rows[1][0]
     return controls, frequency, current, stepped, stepped_current
+
+
+def end_steps(controls, frequency, vdd):
+    """{band: step} of the end bands within END_REACH of a band that the search model keeps at vmid low on
+    some channel."""
+    curves = loop.RingCurves(controls, frequency)
+    low = loop.V_LOW * vdd / loop.NOMINAL_VDD
+    kept = [loop.search_band(curves, n, low) for n in loop.CHANNELS]
+    return {band: step for band, step in loop.END_STEPS.items()
+            if any(abs(band - entry) <= END_REACH for entry in kept)}
 
 
 def current_sensitivity(controls, readings, points, ivco):
@@ -158,6 +180,11 @@ def pump(bench):
     cp_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cp_bench)
 
+    # Newton from the netlist's start fails on the first point of each of the 48 sweeps and spends itl1's
+    # 500 iterations before gmin stepping finds it, so this copy of the deck goes to gmin stepping at once
+    deck = cp_bench.pump_deck
+    cp_bench.pump_deck = lambda *args: deck(*args).replace(spice.BIAS_NEWTON, f"{spice.BIAS_NEWTON} noopiter", 1)
+
     # The pump bench sweeps in 5 mV steps to hit its own five voltages. We sweep five evenly spaced points
     # of the same window instead, a seventh of the DC points.
     cp_bench.SWEEP_STEP = (PUMP_VOLTAGES[-1] - PUMP_VOLTAGES[0]) / (len(PUMP_VOLTAGES) - 1)
@@ -199,8 +226,8 @@ def edge_model(bench, curves, measured):
     values = dict(corner=bench["name"], vdd=bench["vdd"], res_scale=bench["res_scale"], cap_scale=bench["cap_scale"],
                   ring_controls=[float(value) for value in curves.controls],
                   ring_frequency=curves.frequency.tolist(),
-                  ring_step_down=[float(value) for value in curves.stepped[0, -1]],
-                  ring_step_up=[float(value) for value in curves.stepped[15, 1]])
+                  ring_step_down=[float(value) for value in curves.stepped.get((0, -1), ())],
+                  ring_step_up=[float(value) for value in curves.stepped.get((15, 1), ())])
     for name, key in (("dtc_table", "dtc_delay"), ("dtc_delay0", "dtc_intrinsic"), ("reset_pulse", "reset_pulse"),
                       ("dead_zone", "dead_zone"), ("sampler_offset", "sampler_offset"),
                       ("pump_mismatch", "pump_mismatch"), ("pump_scale", "pump_scale")):
@@ -312,13 +339,18 @@ def main():
             return None
 
     # Ring tuning
-    controls, frequency, current_rows, stepped, stepped_current = ring_tuning()
+    controls, frequency, current_rows, stepped, stepped_current = ring_tuning(vdd)
     curves = loop.RingCurves(controls, frequency, stepped)
     readings = {**{(band, 0): row for band, row in enumerate(frequency)}, **stepped}
     ring_current = {**{(band, 0): row for band, row in enumerate(current_rows)}, **stepped_current}
     for band, row in enumerate(frequency):
         report(f"kf_b{band:02d}", measure.fractional_gain(controls, row))
-    for (band, step), row in stepped.items():
+    for band, step in loop.END_STEPS.items():
+        if (band, step) not in stepped:
+            print(f"band {band} step {step:+d}: not swept, no channel's search keeps a band within {END_REACH} "
+                  "of it", flush=True)
+            continue
+        row = stepped[band, step]
         report(f"kf_b{band:02d}{STEP_SUFFIX[step]}", measure.fractional_gain(controls, row))
         print(f"band {band} step {step:+d}: {row[-1] / 1e9:.4f} to {row[0] / 1e9:.4f} GHz over the window", flush=True)
 

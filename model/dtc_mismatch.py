@@ -21,8 +21,8 @@ STAGES = ((0, 1, 2), (3, 4, 5), (6, 7))
 FULL = 2 ** BITS - 1
 PERIOD = 1 / 4.5e9
 BUDGET = 0.6e-12
-STEP = 1e-12
-SETTLE = 1e-9
+STEP = 2e-12
+SETTLE = 0.5e-9
 
 # Every seed first runs code 0 and the eight bits alone, and the seed whose
 # bits give the largest fundamental then runs the rest of its stage codes. A
@@ -79,9 +79,10 @@ def seed_delays(seed, codes, sigma=None):
 
     # The bench reads the netlist from the environment, so the seed's copy
     # stands in for it while its runs go. The runs are made shorter than the
-    # bench's own: a 1 ps step limit moved code 128's delay by 0.06 ps against
-    # 0.5 ps, and 0.75 ns of settling moved code 192's by 0.002 ps against
-    # 1.5 ns, both at tt, so these runs take 1 ps and 1 ns.
+    # bench's own. Against 1 ps and 1 ns of settling, 2 ps and 0.5 ns moved
+    # seed 2's delays over code 0 by 0.14 ps at most (code 255) and its
+    # fundamental from 0.260 to 0.258 ps at tt, and the fundamental from 0.481
+    # to 0.489 ps at ff, for half the CPU time.
     os.environ["SIGNOFF_NETLIST"] = str(path)
     kept = dtc_bench.STEP, dtc_bench.SETTLE
     dtc_bench.STEP, dtc_bench.SETTLE = STEP, SETTLE

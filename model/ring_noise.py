@@ -12,13 +12,15 @@ BAND = 8
 CONTROL = 0.335
 
 # Kicks into a ring node and into the ring's supply node vring, each a 2 ps
-# triangle three cycles apart. Kick k lands at phase k x 0.618 of a
-# cycle (modulo 1), so any number of kicks covers the cycle evenly.
+# triangle two cycles apart. Kick k lands at phase k x 0.618 of a
+# cycle (modulo 1), so any number of kicks covers the cycle evenly. Against
+# three cycles apart, two moved L(1 MHz) by 0.007 dB and gamma_dc from 0.635
+# to 0.629 at tt and cut the kick run by about 30%.
 RING_KICKS = 20
 SUPPLY_KICKS = 12
 CHARGE = 5e-15
 KICK_WIDTH = 2e-12
-CYCLES_BETWEEN = 3
+CYCLES_BETWEEN = 2
 GOLDEN = 0.618034
 
 # The run goes on for this many cycles after the last kick, so that every edge series has its
@@ -373,7 +375,10 @@ def noise_deck(vdd, band, control, netlist, points, state, point, header):
     # divider's dynamic latch left Newton without an operating point at some
     # bias points. Newton also found none at ff from its own start (singular
     # at the ivco diode), so the ring's free nodes start from the settled ring.
-    lines += fixture(vdd, band, control, netlist, point, loaded=False)
+    # Newton fails from the nodesets at every bias point and goes on to gmin stepping, which finds the point,
+    # so the deck skips Newton's 500 iterations and starts with gmin stepping
+    lines += [f"{line} noopiter" if line == spice.BIAS_NEWTON else line
+              for line in fixture(vdd, band, control, netlist, point, loaded=False)]
     free = {node: value for node, value in state.items()
             if node.lower() not in held and (node.lower().startswith(("xvco.", "xbias.")) or node.lower() == "ivco")}
     lines += [line.replace(".ic ", ".nodeset ", 1) for line in spice.initial_conditions(free).splitlines()]

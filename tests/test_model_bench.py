@@ -62,12 +62,38 @@ def test_sensitivity_without_an_ivco_fails(raised_runs):
     assert raised_runs == []
 
 
-def test_ring_tuning_sweeps_the_stepped_end_bands(raised_runs):
-    controls, frequency, current, stepped, stepped_current = bench.ring_tuning()
+def test_ring_tuning_sweeps_the_bands_one_bit_a_step_from_band_15(raised_runs):
+    controls, frequency, current, stepped, stepped_current = bench.ring_tuning(0.7)
+    bands = raised_runs[0][0]
+    assert bands[0] == 15 and sorted(bands) == list(range(16))
+    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands, bands[1:]))
     assert frequency.shape == (16, ring.POINTS)
+    assert frequency[:, 0] == pytest.approx([5e9 * 1.01 ** band for band in range(16)])
+
+
+def test_ring_tuning_sweeps_the_stepped_end_bands_that_channels_reach(raised_runs):
+    controls, frequency, current, stepped, stepped_current = bench.ring_tuning(0.7)
     assert set(stepped) == {(0, -1), (15, 1)}
     assert stepped[0, -1] == pytest.approx(frequency[0] * 0.9)
     assert stepped[15, 1] == pytest.approx(frequency[15] * 1.1)
-    assert [(bands, step) for bands, _, step, _ in raised_runs] == [(list(range(16)), 0), ([0], -1), ([15], 1)]
+    assert [(bands, step) for bands, _, step, _ in raised_runs[1:]] == [([0], -1), ([15], 1)]
     assert stepped_current[0, -1].shape == (ring.POINTS,)
 
+
+def flat_ring(lowest, spacing):
+    controls = np.linspace(*ring.WINDOW, ring.POINTS)
+    return controls, np.array([[lowest + spacing * band] * ring.POINTS for band in range(16)])
+
+
+def test_end_steps_follow_the_kept_bands():
+    # Channels from 4.5 to 7 GHz keep bands 4 to 12 on the first ring, 0 or 1 to 10 on the second
+    assert bench.end_steps(*flat_ring(3.2e9, 0.3e9), 0.7) == {}
+    assert bench.end_steps(*flat_ring(4.45e9, 0.25e9), 0.7) == {0: -1}
+    assert bench.end_steps(*flat_ring(2.0e9, 0.35e9), 0.7) == {15: 1}
+
+
+def test_end_steps_refuse_a_garbled_table():
+    controls, frequency = flat_ring(3.2e9, 0.3e9)
+    frequency[7, 2] = np.nan
+    with pytest.raises(bench.loop.LoopError):
+        bench.end_steps(controls, frequency, 0.7)

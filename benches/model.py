@@ -47,11 +47,6 @@ CHANNEL_RUN = 14e-6
 # The ivco step that gives the ring's current sensitivity, as a share of the bias block's ivco
 IVCO_STEP = 0.05
 
-# The sweep takes the bands in a Gray code from band 15, so every change of band turns over one bit and
-# settles in two cycles, and the probe starts on the shortest cycle. Against bands 0 to 15 in turn this
-# cuts the main runs by a fifth and the probes by more than a quarter.
-SWEEP_ORDER = [band ^ (band >> 1) ^ 15 for band in range(16)]
-
 # An end band is swept with its coarse step when the search model keeps a band this close to it on some
 # channel. The logic counts a stepped band only after keeping the end band itself, and the edge model stops
 # with an error on a stepped band that has no curve.
@@ -79,9 +74,7 @@ def ring_tuning(vdd):
     """Every band over the window from model/ring.py, fed by the bias block, with its supply current, and
     the end bands with the coarse step that a channel's search can count, each as {(band, step): row}."""
     controls = np.linspace(*ring.WINDOW, ring.POINTS)
-    rows, row_currents = ring.sweep(SWEEP_ORDER, controls)
-    frequency, current = np.empty_like(rows), np.empty_like(row_currents)
-    frequency[SWEEP_ORDER], current[SWEEP_ORDER] = rows, row_currents
+    frequency, current = ring.sweep(ring.BANDS, controls)
     stepped, stepped_current = {}, {}
     for band, step in end_steps(controls, frequency, vdd).items():
         rows = ring.sweep([band], controls, step=step, name=STEP_NAMES[step])

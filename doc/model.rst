@@ -52,9 +52,11 @@ Loop-gain trim on the measured curves
 Each band's frequency against ctrl is a cubic through the four points of
 model/ring.py's sweep in the window (0.25 to 0.42 V). The sweep feeds the
 ring from the bias block, as the IP does, so ivco is C V fref at the
-corner's supply. Two more sweeps give the end bands with the coarse step
-set, band 0 stepped down and band 15 stepped up, over the same four
-points. For every integer channel N = 18 to 28 the model does what the
+corner's supply. Two more sweeps can give the end bands with the coarse
+step set, band 0 stepped down and band 15 stepped up, over the same four
+points. Each runs only when the search below keeps a band within one of
+its end band on some channel (see Block measurements). For every integer
+channel N = 18 to 28 the model does what the
 logic does:
 
 1. A binary search of the band at v_low (0.30 V x vdd / 0.7), counting the
@@ -354,8 +356,18 @@ that its reading needs.
 
 The ring sweep is model/ring.py's, which runs one transient for each of the
 four controls with the bias block feeding the ring, and steps through the 16
-bands, reading each over its last two cycles. The two stepped end bands run
-the same way with one band each. The current sensitivity is read at two
+bands, reading each over its last two cycles.
+
+A stepped end band runs the same way with one band. The logic counts band 0
+stepped down only after its search has kept band 0, and band 15 stepped up
+only after keeping band 15, so the bench runs the search model of
+model/loop.py on the unstepped curves at v_low for every channel and sweeps
+a stepped end band only when some channel keeps a band within one of it.
+The edge model has no curve for a stepped band that was not swept, and a
+search that reaches one stops the bench with an error. In the CI run's
+cold starts the stepped bands that the logic counted were band 0 down at tt
+and ff and band 15 up at ss, the same ones that this rule picks, and the
+bench prints a line for the one it left out. The current sensitivity is read at two
 points, near the lowest and the highest channel's lock point, on the curve
 (band and step) that the channel locks on. Each of them runs alone with 5%
 of the bias block's ivco added at ivco's node, right after the start,
@@ -366,7 +378,11 @@ The pump's currents come from the pump bench's DC deck, swept over five
 evenly spaced points of the window (0.25 to 0.42 V in steps of 42.5 mV)
 rather than its own 5 mV steps, which is a seventh of the DC points. The
 model only interpolates the current at the lock point's ctrl and takes the
-mismatch at 0.335 V, which is one of the points.
+mismatch at 0.335 V, which is one of the points. The deck's 48 sweeps each
+start from a fresh operating point, where Newton fails and gmin stepping
+finds the point, so the bench's copy of the deck sets noopiter. By hand at
+tt the deck took 34.8 CPU seconds against 42.9, with the same currents to
+2 pA.
 
 The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental
@@ -377,7 +393,12 @@ estimated from its own bits plus that seed's excess. On the seeds checked
 over the fundamental of the whole tables. A seed whose estimate reaches 80%
 of the worst whole-table fundamental runs its stage codes as well, and the
 worst seed is picked on whole tables alone. Its table feeds the edge model,
-and it also runs code 255 to check that the stages add.
+and it also runs code 255 to check that the stages add. Each code's run
+settles for 0.5 ns and steps by 2 ps at most, against 1.5 ns and 0.5 ps in
+the DTC bench. Against 1 ns and 1 ps, seed 2's delays over code 0 moved by
+0.14 ps at most (code 255) and its fundamental from 0.260 to 0.258 ps at
+tt, and the fundamental from 0.481 to 0.489 ps at ff, at half the CPU time
+(schematic, runs by hand on the CI run's netlists).
 
 .. list-table:: DTC seeds in the model bench runs of this branch
    :header-rows: 1

@@ -41,7 +41,7 @@ nodes, it makes three ngspice runs.
    first header.
 2. The kick run starts from those voltages through an operating point with
    the nodes held. After three clean cycles it injects 20 kicks of 5 fC into
-   n1 and then 12 into vring, each a 2 ps triangle, three cycles
+   n1 and then 12 into vring, each a 2 ps triangle, two cycles
    apart. Kick k lands k x 0.618 of a cycle after a rising edge of n1, so
    the kicks cover the cycle evenly. The filter node is free in this run,
    and its mean over the last three cycles must lie within 100 uV of its
@@ -55,12 +55,20 @@ nodes, it makes three ngspice runs.
    reaches the held nodes and the divider's dynamic latch left Newton
    without an operating point at some points. The free nodes, the bias
    block's among them, start from the settled ring's voltages (.nodeset).
+   Newton fails from there at every point, so the deck sets noopiter and
+   goes straight to gmin stepping, which finds the same points. At ff this
+   took the noise run from 43.7 to 27.4 CPU seconds with every density
+   within 1 ppm (the CI run's deck, run by hand both ways).
 
 The edge shift of every kick comes from one least-squares fit of all
 crossings of n1, n2 and n3 in both directions. Each crossing is its series'
 offset plus n times the period, a slow cubic drift, and the sum of the
 shifts of the kicks before it. Crossings within 1.3 cycles after a kick are
-left out. A shift dt from a charge dq gives the sensitivity
+left out, so the kicks are spaced two cycles apart rather than more. At
+tt, three cycles apart gave L(1 MHz) of -94.890 dBc/Hz, gamma_rms 1.160
+and gamma_dc 0.635, and two cycles apart gave -94.897 dBc/Hz, 1.160 and
+0.629 with a fit residual of 5.7 fs against 4.2 fs (estimate, the CI run's
+model bench against build/hand/nz_tt_cb2). A shift dt from a charge dq gives the sensitivity
 h = -2 pi dt / (T dq), which is Gamma / q_max. A Fourier series of five
 harmonics through the kicks gives h at the noise points.
 

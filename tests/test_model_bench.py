@@ -62,21 +62,12 @@ def test_sensitivity_without_an_ivco_fails(raised_runs):
     assert raised_runs == []
 
 
-def test_ring_tuning_sweeps_the_bands_one_bit_a_step_from_band_15(raised_runs):
-    controls, frequency, current, stepped, stepped_current = bench.ring_tuning(0.7)
-    bands = raised_runs[0][0]
-    assert bands[0] == 15 and sorted(bands) == list(range(16))
-    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands, bands[1:]))
-    assert frequency.shape == (16, ring.POINTS)
-    assert frequency[:, 0] == pytest.approx([5e9 * 1.01 ** band for band in range(16)])
-
-
 def test_ring_tuning_sweeps_the_stepped_end_bands_that_channels_reach(raised_runs):
     controls, frequency, current, stepped, stepped_current = bench.ring_tuning(0.7)
     assert set(stepped) == {(0, -1), (15, 1)}
     assert stepped[0, -1] == pytest.approx(frequency[0] * 0.9)
     assert stepped[15, 1] == pytest.approx(frequency[15] * 1.1)
-    assert [(bands, step) for bands, _, step, _ in raised_runs[1:]] == [([0], -1), ([15], 1)]
+    assert [(bands, step) for bands, _, step, _ in raised_runs] == [(list(range(16)), 0), ([0], -1), ([15], 1)]
     assert stepped_current[0, -1].shape == (ring.POINTS,)
 
 

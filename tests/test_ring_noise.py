@@ -183,3 +183,13 @@ def test_hold_drift_outside_the_run_fails():
 def test_kick_run_tail_leaves_every_series_its_recovery():
     # The last edge of a series can fall up to one cycle before the run's end
     assert ring_noise.TAIL_CYCLES - 1 >= ring_noise.RECOVERY + 2
+
+
+def test_kick_steps_recovers_kicks_at_the_bench_spacing():
+    kicks = ring_noise.kick_times(12, 1e-9, PERIOD)
+    steps = np.array([0.3, -0.2, 0.1, 0.25, -0.05, 0.15, 0.2, -0.1, 0.05, 0.3, -0.25, 0.1]) * 1e-12
+    stop = kicks[-1] + ring_noise.TAIL_CYCLES * PERIOD
+    series = [ring_edges(kicks, steps, stop, index * PERIOD / 6) for index in range(6)]
+    found, residual = ring_noise.kick_steps(series, kicks, PERIOD)
+    assert found == approx(steps, abs=2e-16)
+    assert residual < 1e-16

@@ -1,0 +1,111 @@
+Model bench over its CPU budget
+===============================
+
+The model bench may take 10 CPU minutes a corner, and we aim at 8 to leave
+room for the benches still to come. In the CI run of main at 27c7473 it
+took 18.7, 18.7 and 19.2 CPU minutes at tt, ss and ff by its own count,
+with eight benches sharing the machine. The ngspice runs print their wall
+time, and at tt they split as follows (CI run, wall seconds).
+
+================================================  ========
+Runs                                              Wall (s)
+================================================  ========
+ring sweep, 16 bands at four controls             406
+ring probes, plain and stepped, and coupling      201
+ring sweeps of the stepped end bands              39
+bias block's clocked run and matching points      94
+DTC mismatch seeds, 46 runs                       285
+ring noise: settle, kicks, .noise                 17, 191, 44
+pump DC deck                                      84
+detector, coarse and fine                         39, 23
+current sensitivity, two points                   42
+bias .noise                                       5
+================================================  ========
+
+The edge model's cold start and eleven channel runs add about 60 s of
+Python and Icarus.
+
+Cause
+-----
+
+Most of the time goes to runs of model/ring.py, which this bench calls
+but does not own. In the bench's own runs, four things cost more than
+their readings need:
+
+* Both stepped end bands were swept at every corner, although the logic
+  counts a stepped band only after its search has kept that end band. In
+  the CI run's cold starts the logic counted band 0 stepped down at tt and
+  ff and band 15 stepped up at ss, and never the other one.
+* The DTC seed runs stepped by 1 ps at most after 1 ns of settling.
+* The ring noise estimate spaced its kicks three cycles apart, where the
+  fit leaves out only 1.3 cycles after each kick.
+* The .noise run and the pump's DC deck start every operating point from
+  scratch. Newton fails there every time, and itl1=500 lets it spend 500
+  iterations before gmin stepping finds the point.
+
+Fix
+---
+
+Each change was run side by side with the old setting at the corner named,
+and none moved a judged figure by more than a small share of its margin.
+
+* A stepped end band is swept only when the search model of model/loop.py,
+  run on the unstepped curves at v_low, keeps a band within one of it on
+  some channel. The rule picks band 0 down at tt and ff and band 15 up at
+  ss, the same as the logic's choices in the CI run. A search that reaches
+  a stepped band without a curve stops the edge model with an error, so a
+  wrong pick cannot pass.
+* The DTC seed runs step by 2 ps and settle for 0.5 ns. Seed 2's
+  fundamental moved from 0.260 to 0.258 ps at tt and from 0.481 to 0.489 ps
+  at ff, and its delays over code 0 by 0.14 ps at most, at half the CPU
+  time (schematic, runs by hand on the CI run's netlists).
+* The kicks are two cycles apart. At tt L(1 MHz) moved from -94.890 to
+  -94.897 dBc/Hz, FoM_osc from -161.195 to -161.202 dB and gamma_dc from
+  0.635 to 0.629 (estimate), and the kick run is about 30% shorter.
+* The noise deck and the bench's copy of the pump's DC deck set noopiter.
+  The ff noise deck took 27.4 CPU seconds against 43.7, every density
+  within 1 ppm, and the tt pump deck 34.8 against 42.9, every current
+  within 2 pA.
+
+The fix comes to these runs (``signoff sim signoff/portem.toml model``,
+CPU minutes from the bench's own line; "other ngspice" is the number of
+other workers' ngspice runs sampled while it ran).
+
+.. list-table:: Model bench after the fix
+   :header-rows: 1
+
+   * - corner
+     - run
+     - CPU minutes
+     - other ngspice
+     - figures against the CI run
+   * - tt
+     - build/dev/model2_tt
+     - 9.10
+     - 3 to 6
+     - spur -54.40 dBc (-53.64), LMS error 0.176% (0.152%), FoM_osc
+       -161.20 dB (-161.19), the rest unchanged
+
+The count depends on the machine's load. The same four main ring runs took
+91 to 112 s each in the CI run and 30 to 36 s each in the tt run above.
+
+Looked at and left
+------------------
+
+* Bands in a Gray code from band 15. Every step then turns over one bit,
+  which cuts the main ring runs by a fifth, and the probe starts on the
+  shortest cycle. But a one-bit step can be a jump of eight bands (11 to
+  3), and model/ring.py gives each flipped bit two cycles to settle. At tt
+  kf of band 3 came out 2.7% off and band 9's 0.4% off, and the main runs
+  took 44 to 58 s each (the load was not recorded), so the sweep keeps
+  bands 0 to 15 in turn.
+* Sweeping only the bands that the searches visit. The cold starts of the
+  CI run visited bands 0 to 12 at tt, 4 to 15 at ss and 0 to 6 and 8 at
+  ff. The bench cannot know them before it has the curves, and the edge
+  model needs a curve for all 16 bands.
+* The pump's DC deck as one nested sweep over a code source (89 s by hand
+  at tt) or with .nodeset from a first operating point (59 s). Both took
+  longer than the 48 sweeps.
+* Fewer DTC codes. A stage's codes exceed the sum of its bits by up to
+  2.5 ps, and at ff the bits alone give a fundamental of 0.20 ps against
+  0.49 ps from the whole tables, so every stage code stays.

@@ -82,9 +82,28 @@ other workers' ngspice runs sampled while it ran).
    * - tt
      - build/dev/model2_tt
      - 9.10
-     - 3 to 6
+     - 1 to 5
      - spur -54.40 dBc (-53.64), LMS error 0.176% (0.152%), FoM_osc
        -161.20 dB (-161.19), the rest unchanged
+   * - ss
+     - build/dev/model2_ss
+     - 9.16
+     - 1 to 5
+     - jitter 1.131 ps (1.132), spur -49.40 dBc (-49.87), LMS error
+       0.166% (0.115%), FoM_osc -163.39 dB (-163.33), the rest unchanged
+   * - ff
+     - build/dev/model2_ff
+     - 9.16
+     - 1 to 5
+     - spur -50.25 dBc (-50.87), LMS error 0.626% (0.618%), FoM_osc
+       -158.33 dB (-158.32), the rest unchanged
+
+The CI run's figures are in parentheses. Every channel kept the band, step
+and icp that it had in the CI run, and the bandwidths, phase margins,
+products and lock times are the same to the printed digit. The bench is now
+under its budget of 10 but not under 8 at any corner. Of what is left,
+model/ring.py's runs take 275 to 291 s a corner and the edge model 38 to
+58 s.
 
 The count depends on the machine's load. The same four main ring runs took
 91 to 112 s each in the CI run and 30 to 36 s each in the tt run above.
@@ -106,6 +125,15 @@ Looked at and left
 * The pump's DC deck as one nested sweep over a code source (89 s by hand
   at tt) or with .nodeset from a first operating point (59 s). Both took
   longer than the 48 sweeps.
+* Fewer kicks. With 14 kicks into n1 in place of 20, L(1 MHz) moved by
+  0.15 dB at tt and the kick run took no less time in that spell, so the
+  20 kicks stay.
+* KLU for the pump's DC deck. By hand at tt it took 164 s and stopped
+  before code 12.
+* noopiter in model/ring.py's decks. By hand, the CI run's ring_0_probe at
+  tt took 4.2 CPU seconds against 5.3 with the same waves, which would save
+  about 13 s over the eleven probes of a corner. That file is not the
+  model bench's, so the change is left to its owner.
 * Fewer DTC codes. A stage's codes exceed the sum of its bits by up to
   2.5 ps, and at ff the bits alone give a fundamental of 0.20 ps against
   0.49 ps from the whole tables, so every stage code stays.

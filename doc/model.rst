@@ -400,7 +400,7 @@ the DTC bench. Against 1 ns and 1 ps, seed 2's delays over code 0 moved by
 tt, and the fundamental from 0.481 to 0.489 ps at ff, at half the CPU time
 (schematic, runs by hand on the CI run's netlists).
 
-.. list-table:: DTC seeds in the model bench runs of this branch
+.. list-table:: DTC seeds in the model bench runs build/dev/model2_tt, _ss and _ff (schematic)
    :header-rows: 1
 
    * - corner
@@ -409,20 +409,24 @@ tt, and the fundamental from 0.481 to 0.489 ps at ff, at half the CPU time
      - worst seed
      - DTC runs (of 55)
    * - tt
-     - seeds 2 and 1
-     - seed 3, 0.194 ps
-     - 2, 0.260 ps
-     - 46
+     - seed 2
+     - seeds 1 and 3, 0.197 and 0.186 ps
+     - 2, 0.258 ps
+     - 37
    * - ss
      - seed 2
-     - seeds 1 and 3, 0.190 and 0.206 ps
-     - 2, 0.343 ps
+     - seeds 1 and 3, 0.197 and 0.202 ps
+     - 2, 0.346 ps
      - 37
    * - ff
      - seeds 3, 2 and 1
      - none
-     - 2, 0.481 ps
+     - 2, 0.489 ps
      - 55
+
+In the CI run of main, with 1 ps steps, seed 1's estimate at tt reached 80%
+of seed 2 and it ran its whole table too (0.206 ps), so that run took 46
+DTC runs. The worst seed is the same at every corner.
 
 The bias block's .noise needs the operating point at which the switched
 capacitors' mean current holds the ring loop's gate. model/ring.py finds it
@@ -441,11 +445,11 @@ Run time
 --------
 
 The bench prints its own count of CPU minutes, its ngspice runs and its
-Python and Icarus processes together. On this branch it is over its budget
-of 10 at every corner we ran, because the ring sweeps now start the bias
-block and the ring's filter from their settled state and carry the bias
-block in every transient. The runs had the machine shared with other work but no second model
-bench.
+Python and Icarus processes together. Its budget is 10 a corner, and we aim
+at 8. The count depends on the load, since the machine's cores are shared:
+in the CI run of main at 27c7473, with eight benches running, it was 18.7,
+18.7 and 19.2 at tt, ss and ff. After the cuts in the failure note on the
+bench's CPU time it is under 10 but not yet under 8.
 
 .. list-table:: CPU minutes of the model bench by its own count
    :header-rows: 1
@@ -453,34 +457,33 @@ bench.
    * - corner
      - run
      - CPU minutes
+     - ngspice and edge model, s
    * - tt
-     - build/dev/model_tt
-     - 16.6
+     - build/dev/model2_tt
+     - 9.10
+     - 477 and 58
    * - ss
-     - build/dev/model_ss
-     - 14.2
+     - build/dev/model2_ss
+     - 9.16
+     - 506 and 46
    * - ff
-     - build/dev/model_ff
-     - 14.8
+     - build/dev/model2_ff
+     - 9.16
+     - 508 and 38
 
-At ff the ngspice runs took, in wall seconds summed over runs with the
-machine shared by other work: the ring sweeps 275 for the sixteen bands,
-50 and 50 for the two stepped end bands, 24 for the two current
-sensitivity points and 73 for the bias block's clocked run with its
-matching operating points, so about 470 s in all, which model/ring.py
-sets. The DTC's mismatch seeds took 140 s, the ring noise estimate 162 s
-(settle 17, kicks 64, noise 81), the pump's DC deck 73 s, the detector
-41 s and the bias .noise 7 s, and the edge model about 50 s of Python and
-Icarus.
+Other workers had 1 to 5 ngspice runs going on the machine's 8 cores while
+these ran, mostly 2 to 4. Of the ngspice time, model/ring.py's runs take
+275 to 291 s: the sweep of the 16 bands 135 to 165 s, its probes 20 to
+31 s, the bias block's clocked run and its matching points 50 to 64 s, the
+stepped end band 17 to 50 s and the current sensitivity 15 to 24 s. The
+DTC seeds take 63 to 96 s, the ring noise estimate 74 to 90 s (the kicks 41
+to 71 s), the pump's DC deck 18 to 40 s and the detector 24 to 27 s.
 
-Three cuts were made in this bench's own runs. The pump's DC deck sweeps
-five points instead of 35, the bias block's clocked run is the ring
-sweep's own, and the ring noise estimate settles for 4 ns at steps of up
-to 2 ps, spaces its kicks three cycles apart and runs .noise at 12 points of
-the cycle. At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed
-group by under 0.01 dB against a run with four cycles between kicks and 24
-points. The pump's DC deck took 73 s against 101 s in that run, so its
-operating points rather than the sweep's points take its time.
+The pump's DC deck sweeps five points instead of 35, the bias block's
+clocked run is the ring sweep's own, and the ring noise estimate settles
+for 4 ns at steps of up to 2 ps and runs .noise at 12 points of the cycle.
+At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed group by
+under 0.01 dB against a run with four cycles between kicks and 24 points.
 
 Phase step against the loop bench
 ---------------------------------

@@ -88,3 +88,13 @@ def test_end_steps_refuse_a_garbled_table():
     frequency[7, 2] = np.nan
     with pytest.raises(bench.loop.LoopError):
         bench.end_steps(controls, frequency, 0.7)
+
+
+def test_a_stepped_band_left_unswept_stops_the_edge_model():
+    from model import edge
+
+    controls, frequency = flat_ring(4.45e9, 0.25e9)
+    curves = edge.Ring(controls, frequency, step_down=frequency[0] * 0.9)
+    assert curves.frequency(0, 0.3, -1)[0] == pytest.approx(4.45e9 * 0.9)
+    with pytest.raises(edge.EdgeError):
+        curves.frequency(15, 0.3, 1)

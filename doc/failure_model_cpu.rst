@@ -125,6 +125,9 @@ Looked at and left
 * The pump's DC deck as one nested sweep over a code source (89 s by hand
   at tt) or with .nodeset from a first operating point (59 s). Both took
   longer than the 48 sweeps.
+* Shorter DTC settling. With 0.25 ns the runs took half the time again,
+  but seed 2's fundamental rose to 0.319 ps at tt and 0.514 ps at ff, so
+  the runs keep 0.5 ns.
 * Fewer kicks. With 14 kicks into n1 in place of 20, L(1 MHz) moved by
   0.15 dB at tt and the kick run took no less time in that spell, so the
   20 kicks stay.

@@ -15,7 +15,7 @@ ring probes, plain and stepped, and coupling      201
 ring sweeps of the stepped end bands              39
 bias block's clocked run and matching points      94
 DTC mismatch seeds, 46 runs                       285
-ring noise: settle, kicks, .noise                 17, 191, 44
+ring noise settle, kicks and .noise               17, 191, 44
 pump DC deck                                      84
 detector, coarse and fine                         39, 23
 current sensitivity, two points                   42

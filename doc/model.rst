@@ -52,9 +52,11 @@ Loop-gain trim on the measured curves
 Each band's frequency against ctrl is a cubic through the four points of
 model/ring.py's sweep in the window (0.25 to 0.42 V). The sweep feeds the
 ring from the bias block, as the IP does, so ivco is C V fref at the
-corner's supply. Two more sweeps give the end bands with the coarse step
-set, band 0 stepped down and band 15 stepped up, over the same four
-points. For every integer channel N = 18 to 28 the model does what the
+corner's supply. Two more sweeps can give the end bands with the coarse
+step set, band 0 stepped down and band 15 stepped up, over the same four
+points. Each runs only when the search below keeps a band within one of
+its end band on some channel (see Block measurements). For every integer
+channel N = 18 to 28 the model does what the
 logic does:
 
 1. A binary search of the band at v_low (0.30 V x vdd / 0.7), counting the
@@ -354,8 +356,18 @@ that its reading needs.
 
 The ring sweep is model/ring.py's, which runs one transient for each of the
 four controls with the bias block feeding the ring, and steps through the 16
-bands, reading each over its last two cycles. The two stepped end bands run
-the same way with one band each. The current sensitivity is read at two
+bands, reading each over its last two cycles.
+
+A stepped end band runs the same way with one band. The logic counts band 0
+stepped down only after its search has kept band 0, and band 15 stepped up
+only after keeping band 15, so the bench runs the search model of
+model/loop.py on the unstepped curves at v_low for every channel and sweeps
+a stepped end band only when some channel keeps a band within one of it.
+The edge model has no curve for a stepped band that was not swept, and a
+search that reaches one stops the bench with an error. In the CI run's
+cold starts the stepped bands that the logic counted were band 0 down at tt
+and ff and band 15 up at ss, the same ones that this rule picks, and the
+bench prints a line for the one it left out. The current sensitivity is read at two
 points, near the lowest and the highest channel's lock point, on the curve
 (band and step) that the channel locks on. Each of them runs alone with 5%
 of the bias block's ivco added at ivco's node, right after the start,
@@ -366,7 +378,11 @@ The pump's currents come from the pump bench's DC deck, swept over five
 evenly spaced points of the window (0.25 to 0.42 V in steps of 42.5 mV)
 rather than its own 5 mV steps, which is a seventh of the DC points. The
 model only interpolates the current at the lock point's ctrl and takes the
-mismatch at 0.335 V, which is one of the points.
+mismatch at 0.335 V, which is one of the points. The deck's 48 sweeps each
+start from a fresh operating point, where Newton fails and gmin stepping
+finds the point, so the bench's copy of the deck sets noopiter. By hand at
+tt the deck took 34.8 CPU seconds against 42.9, with the same currents to
+2 pA.
 
 The DTC table comes from three mismatch seeds. Every seed runs code 0 and
 its eight bits alone, and the seed whose bits give the largest fundamental
@@ -377,9 +393,14 @@ estimated from its own bits plus that seed's excess. On the seeds checked
 over the fundamental of the whole tables. A seed whose estimate reaches 80%
 of the worst whole-table fundamental runs its stage codes as well, and the
 worst seed is picked on whole tables alone. Its table feeds the edge model,
-and it also runs code 255 to check that the stages add.
+and it also runs code 255 to check that the stages add. Each code's run
+settles for 0.5 ns and steps by 2 ps at most, against 1.5 ns and 0.5 ps in
+the DTC bench. Against 1 ns and 1 ps, seed 2's delays over code 0 moved by
+0.14 ps at most (code 255) and its fundamental from 0.260 to 0.258 ps at
+tt, and the fundamental from 0.481 to 0.489 ps at ff, at half the CPU time
+(schematic, runs by hand on the CI run's netlists).
 
-.. list-table:: DTC seeds in the model bench runs of this branch
+.. list-table:: DTC seeds in the model bench runs build/dev/model2_tt, _ss and _ff (schematic)
    :header-rows: 1
 
    * - corner
@@ -388,20 +409,24 @@ and it also runs code 255 to check that the stages add.
      - worst seed
      - DTC runs (of 55)
    * - tt
-     - seeds 2 and 1
-     - seed 3, 0.194 ps
-     - 2, 0.260 ps
-     - 46
+     - seed 2
+     - seeds 1 and 3, 0.197 and 0.186 ps
+     - 2, 0.258 ps
+     - 37
    * - ss
      - seed 2
-     - seeds 1 and 3, 0.190 and 0.206 ps
-     - 2, 0.343 ps
+     - seeds 1 and 3, 0.197 and 0.202 ps
+     - 2, 0.346 ps
      - 37
    * - ff
      - seeds 3, 2 and 1
      - none
-     - 2, 0.481 ps
+     - 2, 0.489 ps
      - 55
+
+In the CI run of main, with 1 ps steps, seed 1's estimate at tt reached 80%
+of seed 2 and it ran its whole table too (0.206 ps), so that run took 46
+DTC runs. The worst seed is the same at every corner.
 
 The bias block's .noise needs the operating point at which the switched
 capacitors' mean current holds the ring loop's gate. model/ring.py finds it
@@ -420,11 +445,11 @@ Run time
 --------
 
 The bench prints its own count of CPU minutes, its ngspice runs and its
-Python and Icarus processes together. On this branch it is over its budget
-of 10 at every corner we ran, because the ring sweeps now start the bias
-block and the ring's filter from their settled state and carry the bias
-block in every transient. The runs had the machine shared with other work but no second model
-bench.
+Python and Icarus processes together. Its budget is 10 a corner, and we aim
+at 8. The count depends on the load, since the machine's cores are shared:
+in the CI run of main at 27c7473, with eight benches running, it was 18.7,
+18.7 and 19.2 at tt, ss and ff. After the cuts in the failure note on the
+bench's CPU time it is under 10 but not yet under 8.
 
 .. list-table:: CPU minutes of the model bench by its own count
    :header-rows: 1
@@ -432,34 +457,33 @@ bench.
    * - corner
      - run
      - CPU minutes
+     - ngspice and edge model, s
    * - tt
-     - build/dev/model_tt
-     - 16.6
+     - build/dev/model2_tt
+     - 9.10
+     - 477 and 58
    * - ss
-     - build/dev/model_ss
-     - 14.2
+     - build/dev/model2_ss
+     - 9.16
+     - 506 and 46
    * - ff
-     - build/dev/model_ff
-     - 14.8
+     - build/dev/model2_ff
+     - 9.16
+     - 508 and 38
 
-At ff the ngspice runs took, in wall seconds summed over runs with the
-machine shared by other work: the ring sweeps 275 for the sixteen bands,
-50 and 50 for the two stepped end bands, 24 for the two current
-sensitivity points and 73 for the bias block's clocked run with its
-matching operating points, so about 470 s in all, which model/ring.py
-sets. The DTC's mismatch seeds took 140 s, the ring noise estimate 162 s
-(settle 17, kicks 64, noise 81), the pump's DC deck 73 s, the detector
-41 s and the bias .noise 7 s, and the edge model about 50 s of Python and
-Icarus.
+Other workers had 1 to 5 ngspice runs going on the machine's 8 cores while
+these ran, mostly 2 to 4. Of the ngspice time, model/ring.py's runs take
+275 to 291 s: the sweep of the 16 bands 135 to 165 s, its probes 20 to
+31 s, the bias block's clocked run and its matching points 50 to 64 s, the
+stepped end band 17 to 50 s and the current sensitivity 15 to 24 s. The
+DTC seeds take 63 to 96 s, the ring noise estimate 74 to 90 s (the kicks 41
+to 71 s), the pump's DC deck 18 to 40 s and the detector 24 to 27 s.
 
-Three cuts were made in this bench's own runs. The pump's DC deck sweeps
-five points instead of 35, the bias block's clocked run is the ring
-sweep's own, and the ring noise estimate settles for 4 ns at steps of up
-to 2 ps, spaces its kicks three cycles apart and runs .noise at 12 points of
-the cycle. At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed
-group by under 0.01 dB against a run with four cycles between kicks and 24
-points. The pump's DC deck took 73 s against 101 s in that run, so its
-operating points rather than the sweep's points take its time.
+The pump's DC deck sweeps five points instead of 35, the bias block's
+clocked run is the ring sweep's own, and the ring noise estimate settles
+for 4 ns at steps of up to 2 ps and runs .noise at 12 points of the cycle.
+At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed group by
+under 0.01 dB against a run with four cycles between kicks and 24 points.
 
 Phase step against the loop bench
 ---------------------------------

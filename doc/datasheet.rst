@@ -36,7 +36,7 @@ kit inverters.
      - vmid level, low 0.30 V and high 0.38 V at 0.7 V (both scale with vdd)
    * - icp0 to icp3
      - in
-     - pump current code, 8 uA x 1.15^icp at 0.7 V (8.0 to 65 uA)
+     - pump current code, 6.4 uA x 1.15^icp at 0.7 V (6.4 to 55 uA)
    * - p0 to p3
      - in
      - divider ratio 16 + p, from the modulator
@@ -128,7 +128,7 @@ Known limits
   and rises again within about 4 us, the timer has not cleared and the
   filter can take a few us to settle.
 * The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
-  high code lies up to 6% above 8 uA x 1.15^icp (pump bench).
+  high code lies up to 6% above 6.4 uA x 1.15^icp (pump bench).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff
   (dtc bench), so it is not strictly monotonic there. At tt and ss it is.
 * The ring draws its fixed current from the bias block's switched-capacitor

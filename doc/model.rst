@@ -44,7 +44,7 @@ pulse, tens of ps) is kept as a pure delay, and costs well under 0.1 degree.
    * - zero, pole
      - 1.06 MHz, 14.3 MHz
    * - Icp(icp)
-     - 8 uA x 1.15^icp x (vdd / 0.7) / res_scale
+     - 6.4 uA x 1.15^icp x (vdd / 0.7) / res_scale
 
 Loop-gain trim on the measured curves
 -------------------------------------
@@ -68,7 +68,7 @@ logic does:
    0.7), floored to whole divider edges. D is their difference and Cmean
    their mean, and one count is 1/D of the measured gain.
 3. The icp code whose 1.15^icp x D is nearest K x Cmean on a log scale, with
-   K = trim_target / 256 = 0.28125. This aims at Icp R abs(kf) = 0.085 V.
+   K = trim_target / 256 = 0.3515625. This aims at Icp R abs(kf) = 0.085 V.
 4. The ctrl where the band runs at N fref, and the local kf there, which
    sets the loop's real gain.
 

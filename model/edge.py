@@ -105,7 +105,7 @@ class Parameters:
         return cls(**values)
 
     def pump_current(self, icp):
-        """Icp(icp) = 8 uA x 1.15^icp, from vdd/2 over an ideal resistor, so Icp R holds over res_scale."""
+        """Icp(icp) = 6.4 uA x 1.15^icp, from vdd/2 over an ideal resistor, so Icp R holds over res_scale."""
         return self.pump_unit * self.pump_step ** icp * (self.vdd / 0.7) / self.res_scale * self.pump_scale
 
     def vmid(self, vstep):

@@ -22,8 +22,13 @@ EDGE = 12e-12
 STEP = 0.5e-12
 FB_LAG = 0.3e-9
 
-# Every run stops as soon as out is high (code 255 on its second edge), so WINDOW only
-# bounds a run whose out never rises.
+# Code 255 runs a second time over a whole period for the reset and power figures, at
+# PERIOD_STEP. Against 0.5 ps over that period at tt it moved the second edge's shift from
+# the first by 0.004 ps and the power by 0.015%, in a fifth of the time.
+PERIOD_STEP = 2e-12
+
+# Every run stops as soon as out is high (the whole-period run on its second edge), so
+# WINDOW only bounds a run whose out never rises.
 WINDOW = {"tt": 1.0e-9, "ss": 1.6e-9, "ff": 0.8e-9}
 HIGH = 0.9
 
@@ -65,7 +70,7 @@ def settle_line():
     return f"optran 0 0 0 {SETTLE_STEP:g} {SETTLE:g} 0"
 
 
-def deck(vdd, code, table, window, whole, netlist):
+def deck(vdd, code, table, window, whole, netlist, step=STEP):
     clock = f"pulse(0 {vdd} {{start:g}} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
     lines = [f"* dtc delay at code {code}", spice.preamble().rstrip(), ""]
     lines += ["* supplies, the dtc on its own",
@@ -99,17 +104,19 @@ def deck(vdd, code, table, window, whole, netlist):
               "save in out i(vdtc) up dn",
               settle_line(),
               second if whole else first,
-              f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+              f"tran {step:g} {stop:g} 0 {step:g}",
               f"wrdata {table} v(in) v(out) i(vdtc) v(up) v(dn)", "quit", ".endc"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(vdd, code, window, whole=False):
     """One ngspice run, over a whole period if asked; returns the columns t, in, out, idd."""
-    name = f"dtc_code_{code:03d}"
+    name = f"dtc_code_{code:03d}" + ("_period" if whole else "")
     table = spice.folder() / f"{name}.txt"
     table.unlink(missing_ok=True)
-    log = spice.run(deck(vdd, code, table.name, window, whole, Path(os.environ["SIGNOFF_NETLIST"])), name)
+    text = deck(vdd, code, table.name, window, whole, Path(os.environ["SIGNOFF_NETLIST"]),
+                PERIOD_STEP if whole else STEP)
+    log = spice.run(text, name)
     if "Transient op finished successfully" not in log:
         raise spice.SimulationFailed(f"{name}: the settling ahead of the run did not finish")
     time_, (vin, vout, idd, up, dn) = spice.read_table(table, 5)
@@ -209,13 +216,13 @@ def main():
     vdd = corner["vdd"]
     began = time.monotonic()
 
-    # code 255 runs over a whole period for the reset and power figures
     codes = sweep_codes()
     window = WINDOW[corner["name"]]
-    parts = {code: simulate(vdd, code, window, whole=code == CODES - 1) for code in codes}
+    parts = {code: simulate(vdd, code, window) for code in codes}
     delays = np.array([delay(parts[code], vdd, code) for code in codes])
     sweep_s = time.monotonic() - began
-    zero, full = parts[0], parts[CODES - 1]
+    zero, top = parts[0], parts[CODES - 1]
+    full = simulate(vdd, CODES - 1, window, whole=True)
 
     result = figures(codes, delays)
     print(f"codes_measured = {result['codes_measured']}")
@@ -225,16 +232,18 @@ def main():
     print(f"dnl_max_lsb = {result['dnl_max_lsb']:.4f}")
     print(f"inl_max_lsb = {result['inl_max_lsb']:.4f}")
     print(f"monotonic = {result['monotonic']}")
-    print(f"out_rise_ps = {max(slew(zero, vdd), slew(full, vdd)) * 1e12:.2f}")
+    print(f"out_rise_ps = {max(slew(zero, vdd), slew(top, vdd)) * 1e12:.2f}")
     for bit in range(BITS):
         print(f"bit{bit}_ps = {result[f'bit{bit}_ps']:.3f}")
 
     # Both figures below come from code 255 alone: it switches the most capacitance and leaves
     # the most to reset, and code 0 gave a quarter of its power and no shift at any corner.
+    # The shift compares the two edges of the same run, so both carry its step.
     print(f"power_uw = {power(full, vdd) * 1e6:.2f}")
-    shift = delay(full, vdd, CODES - 1, RISE + PERIOD) - delays[-1]
+    shift = delay(full, vdd, CODES - 1, RISE + PERIOD) - delay(full, vdd, CODES - 1)
     print(f"second_edge_shift_ps = {abs(shift) * 1e12:.3f}")
     print(f"sweep_s = {sweep_s:.0f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
     if os.environ.get("PORTEM_PLOTS"):
         Path(os.environ["PORTEM_PLOTS"]).mkdir(parents=True, exist_ok=True)

@@ -105,6 +105,12 @@ def test_stop_conditions(netlist):
     assert float(tran.split()[2]) == pytest.approx(dtc.RISE + dtc.PERIOD + 1e-9)
 
 
+def test_the_whole_period_takes_its_own_step(netlist):
+    whole = control(dtc.deck(VDD, 255, "table.txt", 1e-9, True, netlist, dtc.PERIOD_STEP))
+    tran = next(entry for entry in whole if entry.startswith("tran ")).split()
+    assert float(tran[1]) == float(tran[4]) == dtc.PERIOD_STEP
+
+
 def test_every_input_through_a_kit_inverter(netlist):
     text = dtc.deck(VDD, 0b10100101, "table.txt", 1e-9, False, netlist)
     for bit in range(dtc.BITS):

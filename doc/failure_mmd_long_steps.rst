@@ -131,6 +131,44 @@ by at most 1.8 ps against the time at which p is written (tt 18.5 to 20.3
 ps, ss 19.9 to 20.3 ps, ff 17.1 to 16.3 ps), because out's rise and p's edges
 are read on a coarser grid.
 
+Why the longer steps abort
+--------------------------
+
+We reran the bottom walk at tt (the CI deck of commit 27c7473, 2.552 GHz)
+with a longest step of 8 ps and read the waveforms up to the abort. With trap
+integration the cells' outputs ring after every transition at half the step
+rate: div1 and div2 read 0.730, 0.681, 0.710, 0.694 and 0.703 V on
+successive points after settling high, and the ringing was still there when
+out rose at 18.97 ns, where the run stopped. ngspice gave "timestep too
+small ... cause unrecorded", which it prints when the step was cut by the
+truncation-error test and no Newton failure named a node. Trap is not
+damped for nodes whose time constant is far below the step, and the kit
+cells' extracted networks are full of them, so the history that the error
+test reads carries the ringing and the step collapses when the next fast
+edge arrives. At 4 ps the ringing stays small enough.
+
+.. list-table:: Bottom walk at tt, longest step 8 ps (hand runs)
+   :header-rows: 1
+
+   * - setting
+     - result
+   * - trap
+     - abort at 18.97 ns as out rises (third rise), 1.8 times fewer points
+       than at 4 ps up to there
+   * - trap, xtrtol 7
+     - abort at 18.97 ns, the same points
+   * - gear
+     - abort at 5.93 ns as div1 falls
+   * - gear, KLU
+     - abort at 6.79 ns
+
+Gear removes the ringing but stopped earlier, also on the error test. A
+breakpoint on each input edge would not help, because the pulse source
+already puts one on every corner of the clock, and the aborts came 50 to
+160 ps after an edge, as the count ripples through the cells. The walks
+therefore stay at 4 ps, and they remain about three quarters of the bench's
+time points (92.6k of 123k at tt).
+
 KLU and the fmax probe
 ----------------------
 

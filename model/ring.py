@@ -35,11 +35,18 @@ ICP = 8
 PROBE = 0.7e-9
 SETTLE = 0.3e-9
 
-# Against 1 ps, a 2 ps step reads every band 0.02 to 0.05% low at tt (the
-# top band most) and halves the run time, which the budget needs. KLU gives
-# the same figures about 8% faster.
-STEP = 2e-12
+# Against 1 ps, a 2 ps step read every band 0.02 to 0.05% low at tt (the
+# top band most) and halved the run time. 3 ps reads a further 0.03 to 0.09%
+# low at tt and up to 0.16% in the top bands at ff, and takes a quarter less
+# time at tt (a ninth at ff), which the budget needs. KLU gives the same
+# figures about 8% faster.
+STEP = 3e-12
 CLOCKED_STEP = 5e-12
+
+# The probe only sizes the main run's windows and hands the ring's state on,
+# so it takes a longer step. The ring bench's figures moved by 200 ppm at
+# most against 2 ps at tt.
+PROBE_STEP = 4e-12
 
 # A band is read over its last two cycles. Before them it gets two cycles to
 # settle for every bit that the step turns over (the step from band 7 to 8,
@@ -629,7 +636,7 @@ def probe_deck(job, vdd, hold_shift, nodes):
         spice.initial_conditions(starts),
         f".ic v(xvco.vring)={0.7 * vdd:.4f} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)={0.7 * vdd:.4f} v(out)=0",
         ".control", f"save out xvco.vring xvco.hold {' '.join(nodes)}",
-        f"tran {STEP:g} {job.probe_length:.6e} 0 {STEP:g}",
+        f"tran {PROBE_STEP:g} {job.probe_length:.6e} 0 {PROBE_STEP:g}",
         f"wrdata {job.name}_probe_waves.txt v(out) v(xvco.vring) v(xvco.hold)",
         *spice.snapshot_lines(nodes, f"{job.name}_probe.txt"), "quit", ".endc", ".end"]
     return "\n".join(text) + "\n"

@@ -169,6 +169,14 @@ already puts one on every corner of the clock, and the aborts came 50 to
 therefore stay at 4 ps, and they remain about three quarters of the bench's
 time points (92.6k of 123k at tt).
 
+KLU did not make the walks cheaper either. The bottom walk at tt gave the
+same time points under KLU (44301 against 44292) and the same out edges
+within 1e-5 ps, and the first 20 ns of it took 16.0 s of CPU against 16.2 s
+with the default solver when the two ran side by side. The divider bench
+took 7.8 CPU minutes at tt with the machine lightly loaded (two to three
+ngspice runs, ``build/dev/ring2_mmd_tt``), against 18.2 in the CI run, whose
+machine ran eight benches at once.
+
 KLU and the fmax probe
 ----------------------
 

@@ -61,6 +61,12 @@ uW at ff), and the shift stayed under 0.005 ps. No row reads either of them.
      - 1.9
      - about 10
 
+Run side by side at tt with at most two other ngspice runs on the machine,
+the bench of commit 27c7473 (``build/dev/ring2_base_dtc_tt``) spent 137 s in
+its ngspice runs, 38 s of them on code 255, and the new one
+(``build/dev/ring2_dtc_tt2``) 119 s, 18 s of them on the two runs of code
+255 (2.0 CPU minutes).
+
 The bench now prints its own ``cpu_minutes``. Most of what is left is the 28
 runs at 0.5 ps, about 1.9 s of settling and setup each and 5.7 ms a time
 point, which the linearity figures need.

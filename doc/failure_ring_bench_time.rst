@@ -126,15 +126,26 @@ eight benches side by side.
    * - tt, probe step only
      - 7.7
      - 12 ngspice runs, load average 9, early in the run
-   * - tt
+   * - tt, commit 27c7473 (``build/dev/ring2_base_ring_tt``)
+     - 4.9
+     - up to 2 other ngspice runs
+   * - tt (``build/dev/ring2_ring_tt3``)
      - 4.4
      - 2 ngspice runs, load average 2.4, at its end
+   * - tt (``build/dev/ring2_ring_tt4``, just after the run of 27c7473)
+     - 3.8
+     - up to 2 other ngspice runs
    * - ss
      - 4.0
      - not recorded
    * - ff
      - 4.4
      - not recorded
+
+Run back to back on a quiet machine, the bench at tt went from 4.9 to 3.8
+CPU minutes. The main sweeps went from 23 to 29 s each to 18 to 21 s, and
+the clocked settle of the bias block (about 50 s) is now the largest single
+run.
 
 What we tried and left
 ----------------------

@@ -5,9 +5,9 @@ The logic bench's end-band cases (design review R42) take the ring tuning
 from a full ring bench run with 15 mV on every pair that carries ivco, in
 the direction that hurts at that corner (``PORTEM_RING_OFFSET=+1`` at ff and
 ``-1`` at ss). Both runs stopped on the bench's drift check. Over the
-sweep's 21 ns main runs ivco moved by 43 uV at ff and 16 uV at ss, which
-the header's gm/ID turns into 473 and 104 ppm of ring current against the
-limit of 100 ppm. Hold moved by under 1.5 uV in both.
+sweep's main runs (11 ns at ff, 24 ns at ss) ivco moved by 43 uV at ff and
+16 uV at ss, which the header's gm/ID turns into 473 and 104 ppm of ring
+current against the limit of 100 ppm. Hold moved by under 1.5 uV in both.
 
 Cause
 -----
@@ -63,9 +63,16 @@ nothing in the nominal bench. The limit is unchanged.
      - 27.3 ppm
      - 2.4266 and 7.5846 GHz
 
-The new rows come from ``PORTEM_RING_OFFSET=+1 signoff sim signoff/portem.toml
-ring --corner ff --out build/edge_ring_ff_1`` and the same with ``-1`` at ss
-(``build/edge_ring_ss_-1``), the folders that ``make edge_rings`` reads. The
-failing rows are runs of the same commands on commit 27c7473. The frequencies did
-not move in the fourth digit, so the tuning tables that the logic bench
-reads are the same either way, and only the check now passes.
+The rows with the own clocked run come from ``PORTEM_RING_OFFSET=+1 signoff
+sim signoff/portem.toml ring --corner ff --out build/edge_ring_ff_1`` and the
+same with ``-1`` at ss (``build/edge_ring_ss_-1``), the folders that ``make
+edge_rings`` reads. The failing rows are runs of the same commands on commit
+27c7473. The frequencies did not move in the fourth digit, so the tuning
+tables that the logic bench reads are the same either way, and only the
+check now passes.
+
+With the later steps of 4 ps in the probes and 3 ps in the main runs
+(failure note on the ring bench's CPU share), the same sweeps gave 40.8 ppm
+at ff (fmin 4.1422 GHz, fmax 14.7918 GHz, ``build/dev/ring2_edge_ff_1``) and
+21.1 ppm at ss (fmin 2.4264 GHz, fmax 7.5796 GHz,
+``build/dev/ring2_edge_ss_-1``).

@@ -50,16 +50,16 @@ uW at ff), and the shift stayed under 0.005 ps. No row reads either of them.
 
    * - corner
      - cpu_minutes
-     - other ngspice runs on the machine
+     - load on the machine
    * - tt
      - 3.8
-     - about 10
+     - 12 ngspice runs, load average 9, during the run
    * - ss
      - 2.9
-     - about 10
+     - not recorded
    * - ff
      - 1.9
-     - about 10
+     - not recorded
 
 Run side by side at tt with at most two other ngspice runs on the machine,
 the bench of commit 27c7473 (``build/dev/ring2_base_dtc_tt``) spent 137 s in

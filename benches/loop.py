@@ -24,11 +24,12 @@ FIT_CONTROLS = np.linspace(0.21, 0.46, 5)
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
-# The settling run's step grows to 10 ps between edges. The default chgtol
-# (1e-14 C) is above every charge in these circuits, which left the step at its
-# maximum through every edge, so the run sets 1e-17 C. Its trtol of 4 instead
-# of 7 keeps the step near 2 ps inside the divider guard below.
-SETTLE_STEP = 10e-12
+# The default chgtol (1e-14 C) is above every charge in these circuits, which
+# left the step at its maximum through every edge, so the settling run sets
+# 1e-17 C. Its trtol of 4 instead of 7 keeps the step near 2 ps inside the
+# divider guard below. Between the reference's edges nothing switches and the
+# error test sets the step, up to SETTLE_STEP.
+SETTLE_STEP = 100e-12
 SETTLE_TRTOL = 4
 SETTLE_CHGTOL = 1e-17
 
@@ -39,6 +40,19 @@ SETTLE_CHGTOL = 1e-17
 GUARD_PERIOD = 14e-12
 GUARD_HALF_WIDTH = 70e-12
 GUARD_DELAY = 30e-12
+
+# A long step that ran into a reference edge stopped the run (timestep too
+# small). A second guard holds the step to about 5 ps from the start of each
+# reference edge's ramp, rising and falling, through the DTC, detector, pump
+# and the bias block's switches. Its window is wide because the guard is weak
+# in its outer quarters.
+REFERENCE_GUARD_PERIOD = 28e-12
+REFERENCE_GUARD_BEFORE = 200e-12
+REFERENCE_GUARD_AFTER = 500e-12
+
+# The pump transfer run is short and keeps the step that it was checked with
+TRANSFER_STEP = 10e-12
+
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLE = 6
 LEAD = 20e-12
@@ -189,8 +203,9 @@ def step_inputs(step, vdd):
             + control_input("stepdown", [(0, vdd if step < 0 else 0)]))
 
 
-def logic(vvp, trtol=7):
-    """Co-simulated logic; kit inverters restore its inverted bridge outputs."""
+def logic(vvp, trtol=7, band=True):
+    """Co-simulated logic; kit inverters restore its inverted bridge outputs (without band, only p and the DTC
+    code, for a deck whose ring is behavioural)."""
     # A relative path: ngspice lowers the case of sim_args
     lines = [cosim.cards(vvp).replace(str(Path(vvp).resolve()), "./" + Path(vvp).name)]
 
@@ -198,11 +213,14 @@ def logic(vvp, trtol=7):
     # whole deck, which shrinks every analog step; restore it. KLU solves these
     # decks about a fifth faster than the default solver.
     lines.append(f".option xtrtol={trtol} klu")
-    nets = [f"p{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(8)] + [f"b{bit}" for bit in range(4)]
+    nets = [f"p{bit}" for bit in range(4)] + [f"c{bit}" for bit in range(8)]
+    if band:
+        nets += [f"b{bit}" for bit in range(4)]
     for net in nets:
         lines.append(f"xrestore_{net} vss vdd_logic {net[0]}b{net[1:]} {net} {INVERTER}")
-    for net in ("stepup", "stepdown"):
-        lines.append(f"xrestore_{net} vss vdd_logic {net}b {net} {INVERTER}")
+    if band:
+        for net in ("stepup", "stepdown"):
+            lines.append(f"xrestore_{net} vss vdd_logic {net}b {net} {INVERTER}")
     return "\n".join(lines) + "\n"
 
 
@@ -673,7 +691,7 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench):
         f".option chgtol={SETTLE_CHGTOL:g} trtol={SETTLE_TRTOL} klu",
         f".save v(ref_d) v(div_clk) v(ctrl) v(xlf.{node}) v(up) v(dn)",
         ".control",
-        f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",
+        f"tran 1p {stop:.6e} 0 {TRANSFER_STEP:.3e}",
         f"wrdata pump_transfer.txt v(ref_d) v(div_clk) v(ctrl) v(xlf.{node}) v(up) v(dn)",
         "quit", ".endc"]
     spice.run("\n".join(deck), "loop_pump_transfer", minutes=20)
@@ -729,6 +747,16 @@ def guard():
             "Cguard guard vss {10e-15*cap_scale}")
 
 
+def reference_guard():
+    """A guard on the reference's own time grid, swinging from REFERENCE_GUARD_BEFORE ahead of each of its edges
+    (rising and falling) to REFERENCE_GUARD_AFTER past it."""
+    centre = (REFERENCE_GUARD_AFTER - REFERENCE_GUARD_BEFORE) / 2 * FREF
+    half = (REFERENCE_GUARD_AFTER + REFERENCE_GUARD_BEFORE) / 2 * FREF
+    return (f"Brefguard refguard vss V={{max(0, 1 - (sin(6.283185307179586*({FREF:g}*time - {REF_START * FREF:g} - "
+            f"{centre:.6f}))/{np.sin(2 * np.pi * half):.6f})^2)^3 * sin(6.283185307179586*time/{REFERENCE_GUARD_PERIOD:g})}}\n"
+            "Crefguard refguard vss {10e-15*cap_scale}")
+
+
 def edge_source(tuning, epsilon0):
     """Ring and divider as one edge source at the divided rate, fitted to the bias-fed ring at this corner."""
     a3, a2, a1, a0 = tuning
@@ -769,7 +797,8 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
         control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
-        logic(vvp, SETTLE_TRTOL), f".option chgtol={SETTLE_CHGTOL:g}", edge_source(tuning, epsilon0),
+        logic(vvp, SETTLE_TRTOL, band=False), f".option chgtol={SETTLE_CHGTOL:g}", reference_guard(),
+        edge_source(tuning, epsilon0),
         *REFERENCE_PATH,
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in

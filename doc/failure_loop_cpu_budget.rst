@@ -68,3 +68,91 @@ Looked at and left
 
 The pump transfer run that the model now takes its pump from costs about
 1.1 CPU minutes and runs beside the settling run.
+
+Longer steps between the reference's edges
+==========================================
+
+Symptom
+-------
+
+The last CI run of main took 41.4, 39.3 and 43.1 CPU minutes at tt, ss and ff
+while eight benches shared the machine, against 30 allowed and an aim of 22.
+At tt the settling run took 1421 s of wall time, the ten cycles on
+transistors 913 s, the pre-roll 186 s, and the bias, ring and DTC runs about
+600 s together.
+
+Where the settling run's points go
+----------------------------------
+
+The settling run writes every time point, so CI's tables give its step
+profile. Most points fall within 500 ps of a reference edge, rising or
+falling, where chgtol holds the step at 0.3 to 2 ps. Between those windows
+the step sat at its 10 ps limit.
+
+=======  ===============  ========================  =====================
+Corner   Points a cycle   Within 500 ps of an edge  Rest of the cycle
+=======  ===============  ========================  =====================
+tt       795              510                       285
+ss       741              444                       296
+ff       852              568                       284
+=======  ===============  ========================  =====================
+
+Only the ring and divider may be behavioural in this run, so the reference
+buffer, DTC (166 devices), detector, pump, filter and bias block (117
+devices) stay on transistors. The six kit inverters that restore the logic's
+band and step outputs are bench parts, and the behavioural ring does not read
+them.
+
+Changes and runs
+----------------
+
+Each change below was first tried on CI's settling deck of that corner by
+hand (full length, 80 cycles, in build/hand), and its phase errors were
+compared cycle by cycle with CI's own table of the same deck.
+
+* Longest step of 100 ps, with a guard on the reference's edges (note on the
+  loop's transistor runs, "Steps above 10 ps in the settling run"). The
+  settling deck also drops the six restoring inverters on band and step,
+  which nothing reads when the ring is behavioural. The hand runs below used
+  a first guard window, 40 ps before to 400 ps after each reference edge, and
+  the runs at ff went side by side, so their CPU times compare.
+
+  ======  =======  ========  ========  ==========  ========  ==============  =============  ===========
+  Corner  Longest  Accepted  Rejected  Iterations  CPU (s)   settle_error    Largest gap,   ctrl gap
+          step     points    points                          (ps, CI / new)  last 64 (ps)   (mV)
+  ======  =======  ========  ========  ==========  ========  ==============  =============  ===========
+  ff      40 ps    56477     21759     245467      894       4.700 / 4.678   0.22           0.005
+  ff      100 ps   52642     21789     235964      806       4.700 / 4.725   0.30           0.004
+  ss      100 ps   45135     16557     190654      655       4.503 / 4.499   0.38           0.008
+  ======  =======  ========  ========  ==========  ========  ==============  =============  ===========
+
+  About 270 points a cycle are rejected at every longest step, and the saved
+  points all lie in the quiet part, so the run's CPU time falls by less than
+  its accepted points (25% fewer). We did not run CI's deck beside these, so
+  that saving in CPU time was not measured directly. The whole bench at tt with
+  this deck (build/dev/loop2_tt) gave settle_error_ps 3.468 against CI's
+  3.457, with every cycle's error within 0.45 ps of CI's over the last 64
+  cycles and ctrl within 0.012 mV. Its settling run took 654 s on a machine
+  about twice as fast as CI's, judged by the runs that did not change.
+
+* A first bias run at 10 ps instead of 5 ps, always followed by 16 periods at
+  5 ps for the settled test. At tt the state after the 5 ps periods lay
+  within 4 uV of CI's on every node (ivco within 0.4 uV), and the two runs
+  took 55 and 38 s against CI's 155 and 68 s. At ff the 10 ps run stopped
+  at the first reference edge (1.215 ns, "timestep too small", node ref_in),
+  as a 20 ps run had at tt, so the bias runs keep 5 ps.
+
+* The ten cycles started one reference cycle earlier, taking the pre-roll's
+  last divider edge as the first one, which would save 3.9 of the run's
+  48.4 ns. At tt the run left lock (largest error 112.9 ps, correction sign
+  -1). The reference takes a new phase when the ten cycles start, and the
+  DTC gave a stray ref_d edge 0.09 ns after the start, which the detector
+  paired with the next divider edge at 3.61 ns. In the plan as it was,
+  preset still holds ctrl until that edge. Released at 2.05 ns, it let the
+  pump move ctrl by 6.6 mV before the first counted cycle. The plan was
+  left as it was.
+
+* The pre-roll's own table shows the ring's period still moving by 0.03% at
+  ff between the segment's middle and its end (167.52 against 167.57 ps), so
+  a 4 ns pre-roll would set the ten cycles' fraction from a period that far
+  off. It keeps its 8 ns.

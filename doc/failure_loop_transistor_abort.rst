@@ -364,3 +364,45 @@ rest must come from, and neither took a longer step here without an abort or
 a loss of accuracy. The ten cycles at 3 ps, run from loop_ff3's own block
 runs beside its 2 ps run, had used as much CPU time (7.2 against 7.1
 minutes) when we stopped them, so the 3 ps step was not kept.
+
+Steps above 10 ps in the settling run
+-------------------------------------
+
+Symptom
+~~~~~~~
+
+With its longest step raised from 10 to 20 ps, the settling run at ff stopped
+with "timestep too small" at 77.19 ns, 19 ps into the 60 ps ramp of a
+reference edge (build/dev/loop_ff2, in the section above).
+
+Cause
+~~~~~
+
+This is the unrecovered Newton failure described above, met at a reference
+edge instead of a divider edge. The reference source's corners are
+breakpoints, and ngspice cuts the step to a tenth of the last one at each of
+them, but then doubles it at every accepted point. The ramp itself is linear
+and the reference buffer's input is an RC of 0.5 ps, so the error test
+passes every step until the buffer switches halfway up the ramp, by which
+time the step can be back at 8 to 16 ps. With 10 ps as the longest step this
+never went wrong in any run. The same holds for the DTC, detector, pump and
+the bias block's switches, which act within about 400 ps of each reference
+edge, rising and falling. The bridges play no part in it. Their delays are
+all set (adc_bridge 1 ps, d_cosim 20 ps, dac_bridge ramps of 15 ps), and we
+did not rerun the bridge experiments.
+
+Fix
+~~~
+
+A second guard node, like the divider's, swings a 28 ps sine into 10 fF in a
+window from 200 ps before each reference edge to 500 ps after it, rising and
+falling. It is tied to the reference's own time grid, not to the edge
+source. The window's outer quarters are weak, so the window is wider than
+the activity it covers. The settling run takes 100 ps as its longest step,
+and the pump transfer run, which is short, keeps its 10 ps.
+
+In the whole loop bench at ff with this deck (build/dev/loop2_ff), the
+longest step from the start of each reference ramp to 400 ps after it was
+5.8 ps, and 99% of the steps there were under 4.1 ps. Between the windows
+the step reached 100 ps. The run went to its end at tt, ss and ff, and its
+figures are in the note on the loop bench's CPU budget.

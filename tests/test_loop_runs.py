@@ -116,7 +116,7 @@ def test_settling_deck_takes_its_own_step_options(monkeypatch, tmp_path):
     assert [line for line in options if "xtrtol" in line] == [f".option xtrtol={loop.SETTLE_TRTOL} klu"]
     assert f".option chgtol={loop.SETTLE_CHGTOL:g}" in options
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[-1]) == pytest.approx(10e-12)
+    assert float(tran.split()[-1]) == pytest.approx(loop.SETTLE_STEP)
 
 
 def test_settling_deck_saves_what_it_writes(monkeypatch, tmp_path):
@@ -285,3 +285,29 @@ def test_ring_deck_holds_no_internal_node(monkeypatch, tmp_path):
     assert not any(line.split()[0].lower().startswith("v") and "xvco." in line
                    for line in deck.splitlines() if line.split())
     assert "v(xvco.hold)=0.4117" in deck and "v(xvco.vring)=0.4500" in deck
+
+
+def test_reference_guard_swings_only_near_the_reference_edges(monkeypatch, tmp_path):
+    deck = settling_deck(monkeypatch, tmp_path)
+    guard = next(line for line in deck.splitlines() if line.startswith("Brefguard"))
+    window = guard.split("V={")[1].split(" * sin(")[0]
+    time = np.linspace(0, 2 * loop.PERIOD, 80001)
+    values = eval(window.replace("^", "**"), {"max": np.maximum, "sin": np.sin, "time": time})
+
+    # time from the last reference edge, rising or falling
+    since = (time - loop.REF_START) % (loop.PERIOD / 2)
+    since = np.where(since > loop.PERIOD / 4, since - loop.PERIOD / 2, since)
+    inside = (since > -loop.REFERENCE_GUARD_BEFORE * 1.0001) & (since < loop.REFERENCE_GUARD_AFTER * 1.0001)
+    assert np.all(values[~inside] == 0)
+    assert np.all(values[(since > -30e-12) & (since < 300e-12)] > 0.3)
+    assert np.all(values[(since > 550e-12) & (since < 1.5e-9)] == 0)
+    assert np.all(values[(since < -250e-12) & (since > -1.5e-9)] == 0)
+
+
+def test_settling_deck_restores_only_what_the_edge_source_reads(monkeypatch, tmp_path):
+    deck = settling_deck(monkeypatch, tmp_path)
+    restored = sorted(line.split()[0] for line in deck.splitlines() if line.startswith("xrestore_"))
+    assert restored == sorted([f"xrestore_p{bit}" for bit in range(4)] + [f"xrestore_c{bit}" for bit in range(8)])
+    full = loop.logic(tmp_path / "portem.vvp")
+    assert full.count("xrestore_") == 18
+

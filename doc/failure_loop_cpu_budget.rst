@@ -126,25 +126,35 @@ compared cycle by cycle with CI's own table of the same deck.
   ss      100 ps   45135     16557     190654      655       4.503 / 4.499   0.38           0.008
   ======  =======  ========  ========  ==========  ========  ==============  =============  ===========
 
-  About 270 points a cycle are rejected at every longest step, and the saved
-  points all lie in the quiet part, so the run's CPU time falls by less than
-  its accepted points (25% fewer). We did not run CI's deck beside these, so
-  that saving in CPU time was not measured directly. The whole bench at tt with
-  this deck (build/dev/loop2_tt) gave settle_error_ps 3.468 against CI's
-  3.457, with every cycle's error within 0.45 ps of CI's over the last 64
-  cycles and ctrl within 0.012 mV. Its settling run took 654 s on a machine
-  about twice as fast as CI's, judged by the runs that did not change.
+  About 270 points a cycle are rejected at 40 and 100 ps, against 220 at
+  10 ps, and the saved points all lie in the quiet part, so the run's CPU time falls by much less
+  than its accepted points. The wider guard window of the final deck (200 ps
+  before to 500 ps after each edge) adds some 4000 points back. CI's ff deck
+  and the final ff deck, run side by side by hand on the same machine, gave:
+
+  ==============  =========  =========
+  ff settling     CI deck    final deck
+  ==============  =========  =========
+  accepted        68146      56677
+  rejected        17795      22960
+  iterations      261607     251875
+  CPU (s)         591        549
+  ==============  =========  =========
+
+  So the settling run saves 7% of its CPU time. The rerun of CI's deck gave
+  CI's table again exactly, so the comparisons with CI's tables above hold.
 
 * A first bias run at 10 ps instead of 5 ps, always followed by 16 periods at
   5 ps for the settled test. At tt the state after the 5 ps periods lay
   within 4 uV of CI's on every node (ivco within 0.4 uV), and the two runs
-  took 55 and 38 s against CI's 155 and 68 s. At ff the 10 ps run stopped
+  took 55 and 38 s of wall time (CI's 5 ps runs, on a busier machine, 155
+  and 68 s). At ff the 10 ps run stopped
   at the first reference edge (1.215 ns, "timestep too small", node ref_in),
   as a 20 ps run had at tt, so the bias runs keep 5 ps.
 
 * The ten cycles started one reference cycle earlier, taking the pre-roll's
   last divider edge as the first one, which would save 3.9 of the run's
-  48.4 ns. At tt the run left lock (largest error 112.9 ps, correction sign
+  48.4 ns. At tt the run (build/dev/loop2_tt) left lock (largest error 112.9 ps, correction sign
   -1). The reference takes a new phase when the ten cycles start, and the
   DTC gave a stray ref_d edge 0.09 ns after the start, which the detector
   paired with the next divider edge at 3.61 ns. In the plan as it was,
@@ -152,7 +162,41 @@ compared cycle by cycle with CI's own table of the same deck.
   pump move ctrl by 6.6 mV before the first counted cycle. The plan was
   left as it was.
 
-* The pre-roll's own table shows the ring's period still moving by 0.03% at
+* CI's pre-roll table shows the ring's period still moving by 0.03% at
   ff between the segment's middle and its end (167.52 against 167.57 ps), so
   a 4 ns pre-roll would set the ten cycles' fraction from a period that far
   off. It keeps its 8 ns.
+
+Results
+-------
+
+The whole bench ran once at each corner with the final deck, one corner at a
+time, on a machine whose load average stayed at 1 to 3.5 from other
+workers' runs (build/dev/loop2_ff, loop2_ss and loop2_tt2). Every row was
+met. The runs on transistors are unchanged and gave CI's figures exactly.
+
+=========================  ==============  ==============  ==============
+figure                     tt (CI / new)   ss (CI / new)   ff (CI / new)
+=========================  ==============  ==============  ==============
+settle_error_ps            3.457 / 3.466   4.503 / 4.483   4.700 / 4.712
+settle_mean_ps             2.155 / 2.124   4.372 / 4.312   2.927 / 2.919
+step_error_pct             5.33 / 4.87     4.38 / 5.01     3.64 / 3.48
+largest gap, last 64 (ps)  0.48            0.44            0.30
+lock_error_transistors_ps  4.17 / 4.17     4.22 / 4.22     4.11 / 4.11
+count_error                0 / 0           0 / 0           0 / 0
+correction_sign            1 / 1           1 / 1           1 / 1
+power_mw                   9.353 / 9.353   7.771 / 7.771   10.505 / 10.505
+cpu_minutes                41.4 / 18.8     39.3 / 17.2     43.1 / 18.8
+=========================  ==============  ==============  ==============
+
+The CPU minutes of the new runs are low mostly because the machine was
+quiet. The runs that did not change (ring, DTC, pre-roll, ten cycles) took
+about a third of their CI wall time. Scaled by the settling run's measured
+7% (it is about 45% of the bench), the bench would still take about 38 to 42
+CPU minutes a corner under CI's load (estimate), well over the 30 allowed.
+The settling run's time lies in the points within 500 ps of each reference
+edge, where chgtol sets a step of 0.3 to 2 ps, and the ten cycles (about 30%
+of the bench) take a fixed 2 ps step with the whole IP on transistors.
+We found no further cut that kept the figures. The shorter lead-in lost
+lock, and a shorter pre-roll would start the ten cycles from a less settled
+period.

@@ -432,4 +432,4 @@ and the flow take them up.
        count whose miss is smaller once weighted by the band's reach on its
        side of vmid low (the fifth count too). search_fail is raised only
        with the step used, and held until lock or enable is cleared.
-     - logic bench end-band cases, the request beyond the stepped range read on its last status, and the model bench's channels at ff, which lock N = 18 to 21 on band 0 stepped down
+     - logic bench end-band cases, ff N = 18 on the ring with the offset that raises ivco (locks on band 0 stepped down, frequency checked whenever lock is asserted) and ss N = 28 + 65535/65536 on the ring with the offset that lowers it (locks on band 15 stepped up, a listed miss while R45 runs it 2156 ppm off), the request beyond the stepped range read on its last status, and the model bench's channels at ff, which lock N = 18 to 21 on band 0 stepped down

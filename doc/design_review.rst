@@ -258,8 +258,10 @@ still open and stands in ``signoff/pending``.
      - breaks the CI limit
      - Settling run and runs on transistors side by side, xtrtol=7 in the
        co-simulated decks, KLU, starts from stored states instead of
-       settling from rest, shorter ring, dtc and mmd benches.
-     - CPU minutes of each bench in the README's run-time table
+       settling from rest, shorter ring, dtc and mmd benches, and the
+       settling run's step up to 100 ps between guarded edges.
+     - CPU minutes of each bench in the README's run-time table (about 132
+       in all in this landing's CI run, loop 19 to 21 a corner)
    * - R17
      - The ring current's ripple filter puts about 33 ps rms on the output
        at ss (bias .noise, estimate).

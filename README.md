@@ -45,7 +45,7 @@ band 0 stepped down near the middle of the window, and the range holds with
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
 on each local net) and from the CI run of this landing (`.ci/run` in a fresh
-clone of commit 2d7c368, the last before these documents, which runs
+clone of commit 53c3155, the last before these documents, which runs
 `signoff run signoff/portem.toml` whole, exit 0 and SIGNOFF OPEN). Every ring
 figure is of the ring fed by the bias block, as in the IP. Model rows come
 from the model bench on the blocks measured at that corner, and rows marked
@@ -53,37 +53,37 @@ estimate from simulated sensitivities and device noise.
 
 | row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
-| range_low, lowest frequency with the step (at most 4.5 GHz) | 3.042 GHz | 3.283 GHz | 3.389 GHz | ring, schematic |
-| range_high, highest frequency with the step (at least 7.0 GHz) | 10.50 GHz | 7.89 GHz | 13.46 GHz | ring, schematic |
-| band_overlap, sixteen bands (at least 3%) | 19.12% | 5.53% | 41.46% | ring, schematic |
-| range_low_offset, band 0 stepped down with the offset that raises ivco (at most 4.5 GHz, own row) | 3.507 GHz | 2.852 GHz | 4.143 GHz | ring, schematic |
-| range_high_offset, band 15 stepped up with the offset that lowers ivco (at least 7.0 GHz, own row) | 9.556 GHz | 7.585 GHz | 12.10 GHz | ring, schematic |
+| range_low, lowest frequency with the step (at most 4.5 GHz) | 3.042 GHz | 3.282 GHz | 3.388 GHz | ring, schematic |
+| range_high, highest frequency with the step (at least 7.0 GHz) | 10.49 GHz | 7.89 GHz | 13.43 GHz | ring, schematic |
+| band_overlap, sixteen bands (at least 3%) | 19.10% | 5.53% | 41.38% | ring, schematic |
+| range_low_offset, band 0 stepped down with the offset that raises ivco (at most 4.5 GHz, own row) | 3.506 GHz | 2.852 GHz | 4.142 GHz | ring, schematic |
+| range_high_offset, band 15 stepped up with the offset that lowers ivco (at least 7.0 GHz, own row) | 9.549 GHz | 7.581 GHz | 12.08 GHz | ring, schematic |
 | dtc_range (at least 222 ps) | 394.8 ps | 600.9 ps | 258.7 ps | dtc, schematic |
 | DTC LSB | 1.548 ps | 2.356 ps | 1.015 ps | dtc, schematic |
 | divider_speed, margin over 1.1 x the ring's top with step and offset (at least 0%) | 37.5% | 37.5% | 25.0% | mmd, schematic |
 | divider_low, miscounts at the ring's bottom with step and offset (0) | 0 | 0 | 0 | mmd, schematic |
-| trim_ratio, icp 15 over icp 0 (at least 8) | 8.63 | 8.26 | 8.66 | cp, schematic |
-| trim_step_max and trim_step_min (13.5 to 16.5%) | 15.10 to 15.95% | 13.97 to 16.30% | 15.19 to 15.94% | cp, schematic |
-| pump_mismatch, largest over 0.25 to 0.42 V (at most 10%) | 4.43% | 5.13% | 4.83% | cp, schematic |
+| trim_ratio, icp 15 over icp 0 (at least 8) | 8.59 | 8.28 | 8.61 | cp, schematic |
+| trim_step_max and trim_step_min (13.5 to 16.5%) | 14.96 to 15.65% | 14.55 to 16.00% | 14.94 to 15.68% | cp, schematic |
+| pump_mismatch, largest over 0.25 to 0.42 V (at most 10%) | 4.68% | 5.50% | 5.09% | cp, schematic |
 | vstep_settle (at most 1000 ns) | 323 ns | 505 ns | 186 ns | cp, schematic |
-| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.46 ps | 4.50 ps | 4.70 ps | loop, settling run |
+| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.58 ps | 4.26 ps | 4.70 ps | loop, settling run |
 | count_typical and count_corners, count error (0) | 0 | 0 | 0 | loop, ten cycles on transistors |
 | correction_typical and correction_corners, correction sign (+1) | +1 | +1 | +1 | loop, ten cycles on transistors |
-| power, power_mw (at most 32 mW, held at tt) | 9.35 mW | 7.77 mW | 10.51 mW | loop, ten cycles on transistors |
-| phase error on transistors, largest (bench fails above 20 ps) | 4.17 ps | 4.22 ps | 4.11 ps | loop, ten cycles on transistors |
-| model_agreement, step_error_pct (at most 20%) | 5.33% | 4.38% | 3.64% | loop, model against the settling run |
-| jitter, worst channel (at most 5 ps) | 1.51 ps | 1.13 ps | 2.38 ps | model, estimate |
-| bandwidth_low (at least 3.5 MHz) | 4.96 MHz | 4.72 MHz | 5.72 MHz | model |
-| bandwidth_high (at most 7 MHz) | 5.81 MHz | 5.49 MHz | 6.43 MHz | model |
-| phase_margin (at least 50 deg) | 59.0 deg | 58.8 deg | 56.6 deg | model |
-| fractional_spur (at most -35 dBc) | -53.6 dBc | -49.9 dBc | -50.9 dBc | model |
+| power, power_mw (at most 32 mW, held at tt) | 9.36 mW | 7.77 mW | 10.51 mW | loop, ten cycles on transistors |
+| phase error on transistors, largest (bench fails above 20 ps) | 4.01 ps | 4.43 ps | 4.17 ps | loop, ten cycles on transistors |
+| model_agreement, step_error_pct (at most 20%) | 4.65% | 4.77% | 3.31% | loop, model against the settling run |
+| jitter, worst channel (at most 5 ps) | 1.48 ps | 1.15 ps | 2.65 ps | model, estimate |
+| bandwidth_low (at least 3.5 MHz) | 5.27 MHz | 4.74 MHz | 5.15 MHz | model |
+| bandwidth_high (at most 7 MHz) | 5.48 MHz | 5.46 MHz | 5.44 MHz | model |
+| phase_margin (at least 50 deg) | 59.2 deg | 58.8 deg | 55.3 deg | model |
+| fractional_spur (at most -35 dBc) | -57.0 dBc | -49.8 dBc | -51.9 dBc | model |
 | lock_time (at most 15 us) | 10.0 us | 12.9 us | 10.7 us | model |
-| lms_convergence (at most 1%) | 0.15% | 0.11% | 0.62% | model |
+| lms_convergence (at most 1%) | 0.16% | 0.01% | 0.51% | model |
 | monitor_accuracy (at most 0.05%) | 0% | 0% | 0% | model |
 | monitor_false_flags (0) | 0 | 0 | 0 | model |
-| trim_product_low and trim_product_high, Icp R abs(kf) (0.066 to 0.11 V) | 0.085 to 0.100 V | 0.082 to 0.096 V | 0.094 to 0.108 V | model |
-| fom_osc, the vco as drawn with its header filter (stretch, -150 dB or better) | -161.2 dB | -163.3 dB | -158.3 dB | estimate |
-| fom_pll | -225.6 dB | -228.8 dB | -222.4 dB | model, estimate |
+| trim_product_low and trim_product_high, Icp R abs(kf) (0.066 to 0.11 V) | 0.090 to 0.094 V | 0.082 to 0.095 V | 0.084 to 0.089 V | model |
+| fom_osc, the vco as drawn with its header filter (stretch, -150 dB or better) | -161.2 dB | -163.4 dB | -158.3 dB | estimate |
+| fom_pll | -225.8 dB | -228.6 dB | -221.5 dB | model, estimate |
 | logic_bench, failed checks (0) | 0 | | | logic, no corners |
 | logic_cases, cases run (at least 8) | 37 | | | logic, no corners |
 | logic_reset, unknown outputs after reset (0) | 0 | | | logic, no corners (Icarus) |
@@ -95,29 +95,31 @@ rows of the monitor bench and of the flow are not built yet and stand in
 ### The ring's fixed current
 
 The ring bench prints the range ends in four ways (ring bench, schematic).
-Without the step the sixteen bands run from 3.934 to 9.692 GHz at tt, 3.283
-to 7.404 GHz at ss and 4.403 to 12.62 GHz at ff. The step extends band 0 down
-to 3.042, 2.668 and 3.389 GHz, and band 15 up to 10.50, 7.894 and 13.46 GHz.
+Without the step the sixteen bands run from 3.933 to 9.685 GHz at tt, 3.282
+to 7.399 GHz at ss and 4.401 to 12.61 GHz at ff. The step extends band 0 down
+to 3.042, 2.668 and 3.388 GHz, and band 15 up to 10.49, 7.887 and 13.43 GHz.
 Band 0 stepped down overlaps band 0 by 12.1% at tt and 38.9% at ff, but at
-ss it leaves a gap of 0.87% below band 0, so fmin at ss is band 0's own
+ss it leaves a gap of 0.86% below band 0, so fmin at ss is band 0's own
 bottom. That gap lies under 4.5 GHz, where no channel is asked for. With
 15 mV in the hurting direction on the bias block's amplifier pair, its
 Nsink and Nivco mirror and the vco's diode with its legs, band 0 stepped
-down still reaches 3.507, 2.852 and 4.143 GHz, and band 15 stepped up 9.556,
-7.585 and 12.10 GHz. The other direction of each end gives the divider's
-extremes, 2.552 to 11.26 GHz at tt, 2.427 to 8.093 GHz at ss and 2.647 to
-14.81 GHz at ff, which the mmd bench runs at. Four fixed seeds at tt
+down still reaches 3.506, 2.852 and 4.142 GHz, and band 15 stepped up 9.549,
+7.581 and 12.08 GHz. The other direction of each end gives the divider's
+extremes, 2.552 to 11.25 GHz at tt, 2.427 to 8.085 GHz at ss and 2.647 to
+14.79 GHz at ff, which the mmd bench runs at. Four fixed seeds at tt
 (DELVTRAND on every device of the bias block and the vco, sigma 15 mV) put
-band 0 stepped down at 2.893 to 3.441 GHz (sigma 7.6%) and band 15 stepped
-up at 10.19 to 11.15 GHz (sigma 4.2%).
+band 0 stepped down at 2.892 to 3.440 GHz (sigma 7.6%) and band 15 stepped
+up at 10.18 to 11.14 GHz (sigma 4.2%). The ring runs step by 3 ps at most and
+their probes by 4 ps, which reads the range ends up to 0.15% lower than
+2 ps did (failure note on the ring bench's time).
 
 The bias block gives 193, 204 and 167 uA into ivco at tt, ss and ff. The
 header's degenerated gm/ID is 8.5, 6.3 and 12.1. The ring draws 10.2, 7.8
 and 13.3 mW with band 15 at ctrl 0.25 V (11.5, 8.6 and 14.6 mW stepped up),
 and the bias block's own supply is 0.11, 0.09 and 0.15 mW (model bench).
 The ring's fractional gain is -1.46 to -1.59 /V at tt, -0.67 to -0.75 /V at
-ss and -2.77 to -2.97 /V at ff over its sixteen bands, and band 0 stepped
-down reaches -2.20, -1.16 and -3.73 /V.
+ss and -2.76 to -2.97 /V at ff over its sixteen bands, and band 0 stepped
+down reaches -2.20, -1.16 and -3.72 /V.
 
 The header does not stay saturated at ss: with band 15 at ctrl 0.25 V it has
 0.17 V, its degeneration takes 64 mV of that, and Nf sits about 0.09 V under
@@ -135,7 +137,9 @@ of `benches/bias_settle.sp` at tt, ss and ff). No run holds the filter's
 gate with a source. The ring sweep starts it at its settled level from a
 clocked run of the bias block with the vco's header as its load, and each
 bench prints how far it moved over its reads (under 1.5 uV in the ring
-bench, 0.1 to 0.14 uV in the loop bench).
+bench, 0.10 to 0.14 uV in the loop bench). A sweep under the offset settles
+the bias block with the offset in place before its ring runs, so it meets
+the same drift limit (failure note on the offset sweep's drift).
 
 ### Loop
 
@@ -146,7 +150,12 @@ and ctrl with the divider edge 100 ps behind the delayed reference, and runs
 to the ring fed by the bias block at that corner; every other block is
 transistors and the modulator is co-simulated. The divider alone would leave
 a sawtooth of one ring period, so the small errors above show the DTC
-cancelling it. The second run is ten reference cycles on transistors alone,
+cancelling it. Its step may grow to 100 ps between edges. A guard node holds
+it near 2 ps from 40 ps before each divider edge to 100 ps after it, and a
+second one holds it near 5 ps from 200 ps before each reference edge to
+500 ps after it, because a long step that runs into the reference's ramp
+stopped the run
+(failure notes on the loop's transistor runs and its CPU time). The second run is ten reference cycles on transistors alone,
 started in lock, with the logic's step outputs driving the IP's step inputs
 through restoring inverters. The IP starts from node voltages of its
 blocks' own runs, a pre-roll with preset held runs until the ring's period
@@ -188,26 +197,36 @@ N = 23 + 19661/65536 with 200 us of LMS in the edge-by-edge loop with the
 logic under cocotb. Bandwidth and phase margin use the band, step and icp
 that the logic chose in each channel's own cold start.
 
-At tt the logic chose bands 0 to 10 without the step and icp 5 or 6; at ss
-bands 6 to 15 without the step and icp 11 or 12; at ff band 0 stepped down
-with icp 0 for N = 18 to 21, and band 0 to 5 without the step with icp 1
-for N = 22 to 28. The product Icp R abs(kf) at the lock point lies between
-0.085 and 0.100 V at tt, 0.082 and 0.096 V at ss, and 0.094 and 0.108 V at
-ff. At ff N = 18 now locks at 0.344 V on band 0 stepped down, where it
-locked at 0.408 V on band 0 before the step. The trim is at icp 0 there, so
-the lowest pump current is what keeps those channels under 0.11 V, and the
-logic raises trim_fail on them (a known miss of the logic bench, below).
+The pump's scale was moved down by about 1.6 codes (icp 0 at 6.4 uA at tt)
+and the trim's K raised from 72 to 90 with it, so the trim still aims at
+0.085 V, because ff used codes below 0 while ss left three codes unused
+(failure note on the pump's range at ff). At tt the logic chose bands 0 to
+10 without the step and icp 7; at ss bands 6 to 15 without the step and
+icp 12 or 13; at ff band 0 stepped down with icp 0 for N = 18 to 21, and
+bands 0 to 5 without the step with icp 2 for N = 22 to 28. The product
+Icp R abs(kf) at the lock point lies between 0.090 and 0.094 V at tt, 0.082
+and 0.095 V at ss, and 0.084 and 0.089 V at ff, where it was 0.094 to
+0.108 V at icp 0 before. ff N = 18 locks at 0.344 V on band 0 stepped down,
+and the trim no longer raises trim_fail there.
 
-The worst corner for jitter is ff, at N = 18 (2.38 ps). There it splits
-into the loop filter's resistor 2.30 ps, the pump's reference 0.43 ps, the
-ring current 0.31 ps (0.29 ps of the vco's header and filter, 0.09 ps of
-the bias block), the ring 0.22 ps, the pump 0.20 ps, the DTC's
-requantisation 0.12 ps, and under 0.03 ps each from the DTC and the
+The model bench sweeps a stepped end band only where the search model of
+`model/loop.py` can keep that end band on some channel (band 0 stepped down
+at tt and ff, band 15 stepped up at ss), and the edge model stops with an
+error if a search reaches a stepped band that was not swept (failure note
+on the model bench's CPU time).
+
+The worst corner for jitter is ff, at N = 18 (2.65 ps). There it splits
+into the loop filter's resistor 2.57 ps, the pump's reference 0.41 ps, the
+ring current 0.36 ps (0.34 ps of the vco's header and filter, 0.12 ps of
+the bias block), the ring 0.25 ps, the pump 0.21 ps, the DTC's
+requantisation 0.11 ps, and under 0.03 ps each from the DTC and the
 reference path. The ring current's line, 3.55 ps at ff before the header was
-rebuilt, is 0.32, 0.26 and 0.31 ps at tt, ss and ff against its 0.8 ps
+rebuilt, is 0.31, 0.27 and 0.36 ps at tt, ss and ff against its 0.8 ps
 budget line. The filter resistor's line is over its 0.7 ps budget line at
 ff, because kf of band 0 stepped down reaches about -4.3 /V at the lock
-point, and stands in `signoff/pending`; the whole row is met. FoM_osc is
+point, and stands in `signoff/pending`; the whole row is met. The lower
+product at ff narrowed its bandwidth from 6.2 to 6.4 MHz to 5.2 to 5.3 MHz
+on those channels, which raised that line from 2.30 ps. FoM_osc is
 the vco as drawn, with its diode, filter and header in, fed by the bias
 block, whose own noise stays on its own line. FoM_PLL takes the ring's
 supply current at the worst channel's lock point, the bias block's measured
@@ -220,8 +239,9 @@ What is not built or not met stands in `signoff/pending` with its figure
 and reason, and CI prints it: the monitor bench, the flow, the phase-error
 monitor, the second circuit fault and the layout fault, the pump mismatch
 seeds, the crossings, the rerun with wires doubled, the datasheet's rows,
-the CPU budget, the header's saturation at ss, the loop filter resistor's
-line at ff and the logic bench's three known misses.
+the header's saturation at ss, the loop filter resistor's line at ff, the
+logic bench's one known miss and the monitor flag that the logic bench
+reads after lock.
 
 ## Using it
 
@@ -262,14 +282,25 @@ bench ends with `failures`, `cases` and `reset_unknowns` (from
 `make reset_test`). The sampler cases add 2.6 ps rms of jitter to the early
 decision from a fixed seed, and the other cases carry none.
 
-In the CI run of this landing 34 of the 37 cases pass and 3 are known
-misses, each listed in the bench with its reason and in `signoff/pending`:
+In the CI run of this landing 36 of the 37 cases pass and one is a known
+miss, listed in the bench with its reason and in `signoff/pending`:
 
 | case | what it shows |
 |---|---|
-| acquire ff N = 18 + 0 | band 0 stepped down measures more gain than icp 0 serves, so the trim raises trim_fail, though the loop locks in 10.54 us |
-| R42 ff N = 18 on the offset ring | no offset ring yet: the ring bench's sweep of every band under the offset stops on its drift check (473 ppm at ff) |
-| R42 ss N = 28 + 65535/65536 on the offset ring | the same at ss (104 ppm) |
+| R42 ss N = 28 + 65535/65536 on the offset ring | the search keeps band 15 stepped up and the loop locks in 10.81 us, but the channel lies within 2^-6 of an integer, so lock is asserted while the output runs 2156 ppm slow (design review R45, not built yet) |
+
+The end-band cases run on rings of the ring bench under the offset that
+hurts at their corner (`tests/cases/ring_ff_offset.json` and
+`ring_ss_offset.json`, made by `make edge_rings`). ff N = 18 on the ring
+whose offset raises ivco locks on band 0 stepped down. Both cases check the
+ring's frequency against the programmed ratio in every window of 256
+reference cycles while lock is asserted, within 40 ppm, ctrl at lock inside
+the window, and search_fail on the last status read. The acquisition cases
+at N = 28 + 65535/65536, sampler_offset and near_integer_cold run 2156 to
+3125 ppm off in lock in the same way as the listed miss, and pass only
+because they check no frequency; the near-integer work of R45 adds that
+check to them. Every acquisition case that locks reads mon_flag on its
+last status, which is not looked into yet.
 
 The cases added with the step are the end-band choice, a request beyond the
 stepped range whose search_fail must hold on the last status read, and band
@@ -301,34 +332,40 @@ runs, the mmd bench's walks at the ring's bottom, the loop bench's settling
 run beside the runs on transistors), so their CPU minutes can exceed their
 wall minutes. CPU minutes are the benches' own count of their ngspice runs
 and, for the logic and model benches, of their Python and Icarus processes.
-The dtc bench prints no count and runs its ngspice runs one after another,
-so its CPU minutes are taken equal to its wall minutes. Every bench prints a
+Every bench prints a
 line as each ngspice run starts and ends. Wall minutes run from the bench's
 start to its last line.
 
 | bench (budget, CPU minutes) | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring (10) | 9.4 / 11.0 | 7.6 / 8.9 | 7.1 / 8.0 |
-| dtc (10) | 7.4 / 7.4 | 8.7 / 8.7 | 6.5 / 6.5 |
-| mmd (10) | 18.3 / 18.2 | 17.5 / 18.6 | 13.9 / 15.4 |
-| cp (10) | 2.6 / 1.5 | 1.8 / 1.3 | 2.3 / 1.6 |
-| loop (30) | 32.4 / 41.4 | 31.0 / 39.3 | 33.7 / 43.1 |
-| model (10) | 21.2 / 18.7 | 20.8 / 18.7 | 23.0 / 19.2 |
-| logic (10, no corners) | 4.1 / 6.3 |  |  |
-| fault band_search_no_fifth_count (logic) | 2.5 / 5.0 |  |  |
-| fault icp3_leg_weight (cp) | 1.1 / 1.1 | 0.9 / 0.9 | 1.5 / 1.5 |
+| ring (10) | 3.3 / 3.8 | 2.5 / 2.8 | 2.4 / 2.8 |
+| dtc (10) | 2.3 / 1.8 | 2.9 / 2.2 | 1.9 / 1.5 |
+| mmd (10) | 8.2 / 8.6 | 8.4 / 9.1 | 6.9 / 7.7 |
+| cp (10) | 0.8 / 0.6 | 0.9 / 0.5 | 1.5 / 0.9 |
+| loop (30) | 14.6 / 20.0 | 14.0 / 19.2 | 15.8 / 21.3 |
+| model (10) | 6.6 / 6.1 | 7.0 / 6.3 | 8.1 / 6.8 |
+| logic (10, no corners) | 2.3 / 3.6 |  |  |
+| fault band_search_no_fifth_count (logic) | 1.9 / 3.8 |  |  |
+| fault icp3_leg_weight (cp) | 0.7 / 0.7 | 0.7 / 0.7 | 0.9 / 0.9 |
 
-The whole `signoff run` took about 302 CPU minutes by this count and
-CI 47 minutes of wall time, against 180 CPU minutes. Every bench but
-dtc, cp and logic is over its budget. Feeding the ring from the bias block
-added a clocked bias run and two runs for each ring reading to the ring,
-mmd and model benches, and the mmd bench's walks at the ring's new bottom
-(2.4 to 2.6 GHz with step and offset) take longer. The loop bench was at 27 to 30.5
-CPU minutes a corner before this change and is at 39 to 43 now. Its ring
-runs now start the header filter free and learn vring's start from two
-short runs, and its bias run goes on until it has settled. How much of the
-rise comes from the host's load was not measured. The budget
-stands in `signoff/pending`.
+The whole `signoff run` took about 132 CPU minutes by this count, against
+180, and CI about 22 minutes of wall time. That leaves about 48 CPU minutes
+for the monitor (15 at tt), phase-error monitor and flow benches still to
+come. The previous landing's CI run counted 302, and the cuts are these
+(failure notes on each bench's time): the ring runs step by 3 ps and their
+probes by 4 ps, and a sweep under an offset settles its own bias state; the
+dtc bench reads code 255 like every other code and takes power from one
+run over the whole period; the model bench sweeps only the stepped end band
+that a search can reach, runs its DTC seeds at 2 ps after 0.5 ns of
+settling, spaces its ring kicks two cycles apart and starts its .noise and
+pump decks straight at gmin stepping; the loop's settling run lets its step
+grow to 100 ps between guarded edges. The mmd bench is near its budget,
+because its walks at the ring's bottom cannot take steps longer than 4 ps
+(failure note on the divider's long steps). The host's load during the
+previous run was not recorded, so how much of the drop it explains is not
+known. On this machine the same ring deck took 22 CPU seconds alone and 23
+with twelve copies side by side (hand runs, `ngspice -b`), so a busy host
+alone adds little to the count.
 
 ## Layout of the project
 

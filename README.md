@@ -175,14 +175,13 @@ starts from the settling run's preset, its first phase error and its ctrl at
 the first divider edge (failure note on the model against the settling run).
 
 ![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
-![settling run at tt, loop bench of the previous landing's CI run, schematic with a behavioural ring and divider](doc/loop_settling.png)
+![settling run at tt, loop bench, schematic with a behavioural ring and divider](doc/loop_settling.png)
 
-The ring plot was drawn by the ring bench's own plot function on a run of
-this landing's blocks (`signoff sim signoff/portem.toml ring --corner tt`
-with PORTEM_PLOTS set, as `make plots` does); its dashed lines are band 0
-stepped down and band 15 stepped up. The settling plot is from the previous
-landing's CI run, before the ring's fixed-current path was rebuilt, and was
-not redrawn, because the loop bench at tt takes about 40 CPU minutes.
+Both plots were drawn by the benches' own plot functions on runs of this
+landing's commit d363032 at tt (`make plots`, which runs
+`signoff sim signoff/portem.toml ring --corner tt` and `loop --corner tt`
+with PORTEM_PLOTS set). The ring plot's dashed lines are band 0 stepped down
+and band 15 stepped up.
 
 ### Model
 

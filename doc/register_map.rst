@@ -343,7 +343,11 @@ period over gain_init/256, so a stage 7 weight of 121.0 with gain_init at
 The LMS runs in states 6 and 7 when lms_enable is set. It reads ``early`` on
 the falling edge of ``div_clk`` and pairs it with the code written two rising
 edges earlier, which is the code that served that reference edge. Updates
-pause while frac is within 1024 of a multiple of 65536.
+pause while frac is within 1024 of a multiple of 65536, and while ref_lost is
+set. ``div_clk`` keeps running when the reference stops, but ``early`` is
+frozen, so without the pause the mean of early turns one-sided after 80 to
+110 us and cal_fail is set. The logic bench's 120 us outage relocks with
+cal_fail clear.
 
 The sampler does not decide at the loop's own zero. Its offset and the static
 phase error that the pump's mismatch leaves (mismatch times the reset pulse)
@@ -424,6 +428,82 @@ microseconds.
 The frequency monitor runs in every state but 0. It counts divider edges
 over mon_length reference cycles and raises mon_flag when the count lies
 outside mon_low to mon_high. In lock the count is mon_length within one.
+
+The window runs from the start of the search, so the first reading after a
+cold start covers the search and the trim and is flagged, and the flag is held
+until the end of the next window. With the default 4096 cycles, a channel that
+locks at 10 us therefore reads mon_flag until about 33 us. The first reading
+taken wholly in lock is clear. Software should wait two windows after lock
+before it reads mon_flag.
+
+Clocks
+------
+
+The flow constrains each clock at its highest frequency in each mode in which
+its logic acts. ``ref_clk`` is 250 MHz in every mode and ``bus_clk`` is the
+system's. ``div_clk`` is the ring divided by the modulus (16 to 31) and has
+three modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 10 10 10 22
+
+   * - Mode (states)
+     - Logic that acts on div_clk
+     - tt
+     - ss
+     - ff
+     - Source
+   * - reset (0)
+     - synchronisers, the watchdog and the divider's edge count; the
+       modulator and the LMS load constants
+     - 703 MHz
+     - 505 MHz
+     - 924 MHz
+     - ring's top over 16
+   * - bias wait, search and trim (1 to 3)
+     - as in reset; the accumulator, the code path, fraction_offset's gain
+       and the LMS hold
+     - 703 MHz
+     - 505 MHz
+     - 924 MHz
+     - ring's top over 16
+   * - loop closed (4 to 7)
+     - everything
+     - 264 MHz
+     - 264 MHz
+     - 264 MHz
+     - reference rate, shortest cycle
+
+The ring's top is band 15 stepped up at ctrl 0.25 V with the 15 mV offset
+that raises ivco, from the ring bench's offset rows (fmax_offset_raised_ghz
+at 11.25, 8.09 and 14.79 GHz for tt, ss and ff). The modulus can be 16 when
+n_int is written below the specification's 18, so the table divides by 16.
+When the loop is closed the divider follows the reference, and its shortest
+cycle is N periods of the ring at a ratio of N + 1 less one LSB, 3.79 ns at
+N = 18. The table rounds that to 264 MHz. The acquire state starts from a
+band and icp that the search and trim chose for the channel, with ctrl at
+vmid, so the ring starts near the programmed frequency. The model's
+acquisition cases show no cycle far from it, but no run bounds the acquire
+transient, and the flow should keep some margin on this row.
+
+The modulator's accumulator and code path (the 16 x 17 multiply and the eight
+stage compares), fraction_offset's gain scaling and the LMS update only while
+the fraction runs (``fraction_run`` and ``lms_run`` on ``div_clk``). Outside it
+they hold or load constants. In the reset and search modes the SDC therefore
+sets case analysis to 0 on the outputs of the ``fraction_sync`` and
+``lms_sync`` synchronisers (and to 1 on ``active_sync`` in the search mode),
+which leaves those paths untimed there. p[3:0] is n_int - 16 while the
+fraction stops, since the carry is cleared.
+
+``div_clk``'s waveform is not 50%. The mmd's output is high for a fixed
+number of ring periods plus the chain's delay, so its high time is shortest
+at the ring's top: 1.02, 1.43 and 0.78 ns at tt, ss and ff (mmd bench,
+high_ns). In the loop-closed mode at N = 18 the high time is about 12 ring
+periods of 222 ps and the low time about 6, 1.33 ns. The LMS takes ``early``
+on the falling edge, so the path from that flop to the weights has the low
+time, not a whole period, and the SDC must declare the waveform with the high
+time of each mode rather than a 50% duty cycle.
 
 Co-simulation wrapper
 ---------------------

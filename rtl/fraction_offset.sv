@@ -17,6 +17,7 @@ module fraction_offset #(
     input  logic        div_clk,
     input  logic        div_rst_n,
     input  logic        clear,
+    input  logic        run,
     input  logic        offset,
     input  logic        learning,
     input  logic [4:0]  n_int,
@@ -77,7 +78,13 @@ module fraction_offset #(
             gain_used <= GAIN_RESET;
         end else begin
             frac_used <= !(offset && near && !top) ? frac : low ? frac + 16'd4096 : frac - 16'd4096;
-            if (!(calibrated && near) || offset || top)
+
+            // Held while the fraction stops, so the multiply is timed only at the loop's rate
+            if (clear)
+                gain_used <= gain_init;
+            else if (!run)
+                gain_used <= gain_used;
+            else if (!(calibrated && near) || offset || top)
                 gain_used <= gain_init;
             else if (low)
                 gain_used <= gain_init + 16'(correction >> 20);

@@ -17,6 +17,7 @@ module lms (
     input  logic         div_rst_n,
     input  logic         clear,
     input  logic         run,
+    input  logic         ref_lost,
     input  logic [15:0]  frac,
     input  logic [3:0]   mu,
     input  logic         early,
@@ -111,8 +112,10 @@ module lms (
     logic [7:0]         warm;
     logic               warmed;
 
-    // No updates within 2^-6 of an integer fraction, where the residue hardly moves
-    assign paused   = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f;
+    // No updates within 2^-6 of an integer fraction, where the residue hardly moves, and none
+    // while the reference is lost. div_clk keeps running then and early is frozen, so the
+    // mean would drift one-sided and raise cal_fail after about 100 us.
+    assign paused   = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f || ref_lost;
     assign update   = run && !paused && useful;
     assign warmed   = warm == 8'(WARM_UPDATES);
     assign learning = update && warmed;

@@ -118,6 +118,9 @@ module modulator #(
         saturated_next = code_next == 8'hff && remaining >= lowest_weight;
     end
 
+    // The accumulator and the code path act only while the fraction runs. Outside it they
+    // load constants (not active) or hold (the search and trim), so the flow times the
+    // multiply and the stage compares at the loop's rate rather than the search's.
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             acc   <= ACC_PRESET;
@@ -129,22 +132,27 @@ module modulator #(
             code_high      <= 1'b0;
             code_low       <= 1'b0;
             toss           <= 1'b0;
+        end else if (!active) begin
+            acc   <= ACC_PRESET;
+            carry <= 1'b0;
+            lfsr  <= DITHER_SEED;
+            code  <= RESET_CODE;
+            code_saturated <= 1'b0;
+            code_upper     <= !ACC_PRESET[15];
+            code_high      <= 1'b0;
+            code_low       <= 1'b0;
+            toss           <= 1'b0;
+        end else if (!run) begin
+            carry <= 1'b0;
         end else begin
-            lfsr <= lfsr_next;
+            lfsr           <= lfsr_next;
             toss           <= toss_next;
             code_high      <= high_next;
             code_low       <= low_next;
-            code <= code_next;
+            code           <= code_next;
             code_saturated <= saturated_next;
             code_upper     <= !residue[15];
-            if (!active) begin
-                acc   <= ACC_PRESET;
-                carry <= 1'b0;
-            end else if (run) begin
-                {carry, acc} <= sum;
-            end else begin
-                carry <= 1'b0;
-            end
+            {carry, acc}   <= sum;
         end
     end
 

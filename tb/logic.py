@@ -186,6 +186,28 @@ def locked_frequency_error(record, window=LOCK_WINDOW, stride=64):
     return float(worst), windows
 
 
+# A 512-cycle monitor window (2 us) lets a 20 us acquisition run end with a whole window in
+# lock. In lock the divider gives one edge a reference cycle, so the count is 512, one either way
+# for where the window starts.
+SHORT_MONITOR = {edge.MON_LENGTH: 512, edge.MON_LOW: 511, edge.MON_HIGH: 513}
+
+
+def monitor_after_lock(record, mon_length):
+    """(passed, figure): mon_flag clear on every status read whose reading lies wholly in lock,
+    that is from two windows and two polls after lock is first asserted, and at least one such read."""
+    locked = np.flatnonzero(record.lock > 0)
+    if locked.size == 0:
+        return False, "mon_flag not judged, lock never asserted"
+    first = record.time[locked[0]] + 2 * mon_length * edge.REFERENCE_PERIOD + 2 * record.scenario["poll_interval"]
+    times, status = record.read_values(edge.STATUS)
+    after = status[times >= first]
+    flagged = times[status & edge.MON_FLAG > 0]
+    last = f"{(flagged[-1] - record.enable_time) * 1e6:.1f} us" if flagged.size else "never"
+    passed = after.size > 0 and not np.any(after & edge.MON_FLAG)
+    return passed, (f"mon_flag clear on {int(np.sum(after & edge.MON_FLAG == 0))} of {after.size} reads "
+                    f"wholly in lock ({mon_length}-cycle window), last read set {last} after enable")
+
+
 # Cases. Each returns a list of (name, passed, figure).
 
 def seen_flags(record):
@@ -193,9 +215,9 @@ def seen_flags(record):
     return int(np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf)))
 
 
-def locks_on_choice(parameters, record, n_int, frac):
+def locks_on_choice(parameters, record, n_int, frac, mon_length=SHORT_MONITOR[edge.MON_LENGTH]):
     """(passed, figure) of a cold start that must lock on the search's choice and the trim's icp,
-    with search_fail and trim_fail never read."""
+    with search_fail and trim_fail never read and mon_flag clear once a whole window lies in lock."""
     status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
     choice = settings_choice(settings)
     icp = settings >> 4 & 15
@@ -203,12 +225,13 @@ def locks_on_choice(parameters, record, n_int, frac):
     wanted_icp = trim_codes(parameters, n_int, choice[0], step=choice[1])
     seen = seen_flags(record)
     error = settled_error(record)
+    monitor_clear, monitor = monitor_after_lock(record, mon_length)
     passed = (bool(status & edge.LOCK) and not status & edge.CAL_FAIL and not seen & (edge.SEARCH_FAIL | edge.TRIM_FAIL)
-              and choice in wanted_choice and icp in wanted_icp and error < edge.SETTLED_ERROR)
+              and choice in wanted_choice and icp in wanted_icp and error < edge.SETTLED_ERROR and monitor_clear)
     figure = (f"band {choice[0]} step {choice[1]:+d} (want {sorted(wanted_choice)}), icp {icp} "
               f"(want {sorted(wanted_icp)}), settled error {error * 1e12:.2f} ps, "
               f"lock time {edge.lock_time_us(record):.2f} us, status {status_flags(status)}, "
-              f"seen {status_flags(seen)}")
+              f"seen {status_flags(seen)}, {monitor}")
     return passed, figure
 
 
@@ -216,10 +239,13 @@ def acquisition(corner, n_int, frac):
     def case(folder, runner):
         parameters = ring(corner)
         # The typical middle channel runs on until the monitor has a reading wholly in lock
-        duration = 60e-6 if (corner, n_int) == ("tt", 23) else ACQUIRE
-        scenario = edge.cold_start_scenario(n_int, frac, duration, name=f"acquire_{corner}_{n_int}_{frac}")
+        typical = (corner, n_int) == ("tt", 23)
+        duration = 60e-6 if typical else ACQUIRE
+        registers = {} if typical else SHORT_MONITOR
+        scenario = edge.cold_start_scenario(n_int, frac, duration, name=f"acquire_{corner}_{n_int}_{frac}",
+                                            registers=registers)
         record = edge.run(parameters, scenario, folder, runner)
-        passed, figure = locks_on_choice(parameters, record, n_int, frac)
+        passed, figure = locks_on_choice(parameters, record, n_int, frac, 4096 if typical else 512)
         results = [(case.name, passed, figure)]
         if corner == "ff" and n_int == 18 and frac == 0:
             # Lock clears search_fail, so the reach test is judged on every read
@@ -247,7 +273,8 @@ def end_band(corner, n_int, frac, band, step, label):
         reach = {choice: sorted(model.frequency(band, control, choice)[0] for control in WINDOW)
                  for choice in (0, step)}
         target = ratio(n_int, frac) * FREF
-        scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"end_band_{corner}_{n_int}_{frac}")
+        scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"end_band_{corner}_{n_int}_{frac}",
+                                            registers=SHORT_MONITOR)
         record = edge.run(parameters, scenario, folder, runner)
         passed, figure = locks_on_choice(parameters, record, n_int, frac)
 
@@ -314,11 +341,11 @@ def outside_every_band(folder, runner):
     parameters = scaled(parameters, scale)
     scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name="outside_every_band")
     record = edge.run(parameters, scenario, folder, runner)
-    flagged = seen_flags(record)
+    status = record.last(edge.STATUS)
     locked = bool(np.any(record.lock))
-    return [("R14 request outside every band (search_fail)", bool(flagged & edge.SEARCH_FAIL) and not locked,
-             f"N = {n_int} + {frac}, ring x {scale:.3f}, status seen {status_flags(flagged)}, "
-             f"lock {'seen' if locked else 'never'}")]
+    return [("R14 request outside every band: search_fail on the last read", bool(status & edge.SEARCH_FAIL) and not locked,
+             f"N = {n_int} + {frac}, ring x {scale:.3f}, last status {status_flags(status)}, "
+             f"seen {status_flags(seen_flags(record))}, lock {'seen' if locked else 'never'}")]
 
 
 def uncalibratable_dtc(folder, runner):
@@ -340,11 +367,11 @@ def channel_gain(n_int, frac, lsb=1.55e-12):
 JITTER = 2.6e-12
 
 
-def sampler_offset(n_int, frac, label):
+def sampler_offset(n_int, frac, label, offset=4e-12):
     # A few ps of offset against the jitter makes early one-sided without holding it constant,
     # and gain_init is written for the channel, as the register map asks
     def case(folder, runner):
-        parameters = replace(ring("tt"), sampler_offset=4e-12, sampler_jitter=JITTER)
+        parameters = replace(ring("tt"), sampler_offset=offset, sampler_jitter=JITTER)
         scenario = edge.cold_start_scenario(n_int, frac, 100e-6, name=f"sampler_offset_{n_int}_{frac}",
                                             registers={edge.GAIN_INIT: channel_gain(n_int, frac)})
         record = edge.run(parameters, scenario, folder, runner)
@@ -356,22 +383,23 @@ def sampler_offset(n_int, frac, label):
             gain = f"gain error {edge.lms_error_pct(record, parameters):+.2f}% at the running ratio"
         except edge.EdgeError:
             gain = "no gain fit, the residue stands still"
-        return [(f"R8 sampler offset 4 ps, jitter 2.6 ps rms, at {label}", passed,
+        return [(f"R8 sampler offset {offset * 1e12:.0f} ps, jitter 2.6 ps rms, at {label}", passed,
                  f"largest weight drift from the start {drift.max() * 100:.2f}%, {gain}, "
                  f"status {status_flags(status)}")]
     return case
 
 
 def static_offset(folder, runner):
-    # A 12 ps offset against a residual error of a few ps and 2.6 ps of jitter: early hardly
-    # ever changes until the lift takes up the offset, and the gain must either calibrate or
-    # raise cal_fail
+    # A 12 ps offset against a residual error of a few ps and 2.6 ps of jitter. early hardly
+    # ever changes until the lift takes up the offset, and 12 ps lies inside the lift's reach,
+    # so the gain must calibrate.
     parameters = replace(ring("tt"), sampler_offset=12e-12, sampler_jitter=JITTER)
     record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 100e-6, name="static_offset"), folder, runner)
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
-    return [("S1 static offset of 12 ps, jitter 2.6 ps rms: calibrates or raises cal_fail",
-             abs(error) < 1 or bool(status & edge.CAL_FAIL), f"gain error {error:+.2f}%, status {status_flags(status)}")]
+    return [("S1 static offset of 12 ps, jitter 2.6 ps rms: gain within 1%, no cal_fail",
+             abs(error) < 1 and not status & edge.CAL_FAIL and bool(status & edge.LOCK),
+             f"gain error {error:+.2f}%, status {status_flags(status)}")]
 
 
 def offset_and_mismatch(folder, runner):
@@ -477,16 +505,56 @@ def short_lsb(folder, runner):
              f"gain error {error:+.2f}%, weights {np.round(weights(record), 2).tolist()}, status {status_flags(status)}")]
 
 
+def binary_ends(parameters, n_int, frac):
+    """Bands that the four binary steps alone can end on, each count taken one edge either way."""
+    counts, target = band_counts(parameters, n_int, frac)
+    ends = set()
+    for rounding in range(16):
+        band = 8
+        for step in range(4):
+            count = (math.ceil if rounding >> step & 1 else math.floor)(counts[band])
+            too_fast = count > target
+            if step < 3:
+                band = (band & ~(8 >> step) if too_fast else band) | (4 >> step)
+            else:
+                band = band & 14 if too_fast else band
+        ends.add(band)
+    return ends
+
+
+def fifth_count_channel(parameters):
+    """A channel away from the end bands on which every rounding of the binary search ends one band
+    off the band wanted, so only the fifth count gets it right: the one whose wanted band's count
+    lies nearest the target."""
+    found = []
+    for n_int in range(19, 28):
+        for frac in range(0, 65536, 2048):
+            wanted = bands_for(parameters, n_int, frac)
+            bands = {band for band, _ in wanted}
+            if len(wanted) != 1 or bands & {0, 15}:
+                continue
+            ends = binary_ends(parameters, n_int, frac)
+            if ends & bands or any(abs(end - band) != 1 for end in ends for band in bands):
+                continue
+            counts, target = band_counts(parameters, n_int, frac)
+            found.append((abs(counts[min(bands)] - target), n_int, frac, ends))
+    if not found:
+        raise ValueError("no channel on the ring where the binary search alone ends one band off")
+    return min(found)[1:]
+
+
 def fifth_count(folder, runner):
-    # ss at N = 26.4, where the binary search alone stops one band off
+    # A channel where the binary search alone stops one band off, so a search without the
+    # fifth count fails here
     parameters = ring("ss")
-    frac = round(0.4 * 65536)
-    record = edge.run(parameters, edge.cold_start_scenario(26, frac, ACQUIRE, name="fifth_count"), folder, runner)
+    n_int, frac, ends = fifth_count_channel(parameters)
+    record = edge.run(parameters, edge.cold_start_scenario(n_int, frac, ACQUIRE, name="fifth_count"), folder, runner)
     status, settings = record.last(edge.STATUS), record.last(edge.SETTINGS)
-    wanted = bands_for(parameters, 26, frac)
+    wanted = bands_for(parameters, n_int, frac)
     choice = settings_choice(settings)
-    return [("R7 fifth count at ss N = 26.4", choice in wanted and bool(status & edge.LOCK),
-             f"band {choice[0]} step {choice[1]:+d} (want {sorted(wanted)}), status {status_flags(status)}")]
+    return [(f"R7 fifth count at ss N = {n_int} + {frac}", choice in wanted and bool(status & edge.LOCK),
+             f"band {choice[0]} step {choice[1]:+d} (want {sorted(wanted)}, the binary steps alone end on "
+             f"{sorted(ends)}), status {status_flags(status)}")]
 
 
 def off_frequency(folder, runner):
@@ -522,9 +590,15 @@ def gain_out_of_range(folder, runner):
         squeezed.append([middle + (f - middle) * 0.1 for f in row])
     parameters.ring_frequency = squeezed
     record = edge.run(parameters, edge.cold_start_scenario(23, 19661, 15e-6, name="trim_fail"), folder, runner)
-    seen = np.bitwise_or.reduce(reads_between(record, edge.STATUS, 0, math.inf))
-    return [("trim_fail on a ring gain beyond the trim", bool(seen & edge.TRIM_FAIL),
-             f"status seen {status_flags(seen)}, icp {record.last(edge.SETTINGS) >> 4 & 15}")]
+
+    # Lock clears trim_fail, so the read judged is the last one before lock is first read
+    times, status = record.read_values(edge.STATUS)
+    locked = np.flatnonzero(status & edge.LOCK)
+    before = status[:locked[0]] if locked.size else status
+    last = int(before[-1]) if before.size else 0
+    return [("trim_fail on a ring gain beyond the trim, on the last read before lock", bool(last & edge.TRIM_FAIL),
+             f"last status before lock {status_flags(last)}, seen {status_flags(seen_flags(record))}, "
+             f"icp {record.last(edge.SETTINGS) >> 4 & 15}")]
 
 
 def wanted_code(parameters, n_int, band, trim_target=loop.TRIM_TARGET):
@@ -594,12 +668,13 @@ def forced_from_lock(folder, runner):
     forced = setting_times[(settings & 15 == 15) & (setting_times > moment)]
     flagged = times[(status & edge.MON_FLAG > 0) & (times > moment)]
     locked_clean = before.size > 0 and bool(np.all(before & edge.LOCK)) and not np.any(before & edge.MON_FLAG)
-    passed = locked_clean and forced.size > 0 and flagged.size > 0 and after.size > 0
+    last = int(status[-1]) if status.size else 0
+    passed = locked_clean and forced.size > 0 and flagged.size > 0 and after.size > 0 and bool(last & edge.MON_FLAG)
     delay = f"{(forced[0] - moment) * 1e9:.0f} ns" if forced.size else "never"
     flag = f"{(flagged[0] - moment) * 1e9:.0f} ns" if flagged.size else "never"
     return [("R44 band 15 forced from lock at tt N = 18 raises mon_flag", passed,
              f"lock without mon_flag before the write {locked_clean}, band 15 read {delay} and mon_flag "
-             f"{flag} after it")]
+             f"{flag} after it, last status {status_flags(last)}")]
 
 
 def reference_loss(folder, runner):
@@ -610,12 +685,12 @@ def reference_loss(folder, runner):
     record = edge.run(parameters, scenario, folder, runner)
     during = reads_between(record, edge.STATUS, stop[0] + 1e-6, stop[1])
     before = reads_between(record, edge.STATUS, stop[0] - 2e-6, stop[0])
-    flagged = np.bitwise_or.reduce(during) if during.size else 0
+    flagged = int(during[-1]) if during.size else 0
     status = record.last(edge.STATUS)
     results = [
         ("R22 loss_of_lock and ref_lost while the reference is stopped",
          bool(during.size) and bool(flagged & edge.LOSS_OF_LOCK) and bool(flagged & edge.REF_LOST),
-         f"{during.size} status reads while stopped, flags {status_flags(flagged)}"),
+         f"{during.size} status reads while stopped, last {status_flags(flagged)}"),
         ("R22 registers readable on bus_clk while the reference is stopped",
          during.size >= 4 and bool(before.size) and bool(before[-1] & edge.LOCK),
          f"{during.size} reads while stopped, lock before the stop {bool(before.size and before[-1] & edge.LOCK)}"),
@@ -624,6 +699,25 @@ def reference_loss(folder, runner):
          f"status {status_flags(status)}, settled error {settled_error(record) * 1e12:.2f} ps"),
     ]
     return results
+
+
+def long_outage(folder, runner):
+    # Without the LMS pause on ref_lost, early freezes during the outage, the mean turns
+    # one-sided after 80 to 110 us and cal_fail stays set after relock
+    parameters = ring("tt")
+    scenario = edge.cold_start_scenario(23, 19661, 165e-6, name="long_outage", registers=SHORT_MONITOR)
+    stop = (scenario.enable_at + 20e-6, scenario.enable_at + 140e-6)
+    scenario.reference_stops = [stop]
+    record = edge.run(parameters, scenario, folder, runner)
+    during = reads_between(record, edge.STATUS, stop[0] + 1e-6, stop[1])
+    status = record.last(edge.STATUS)
+    error = settled_error(record)
+    lost = int(during[-1]) if during.size else 0
+    passed = (bool(lost & edge.REF_LOST) and bool(status & edge.LOCK) and not status & edge.CAL_FAIL
+              and error < edge.SETTLED_ERROR)
+    return [("R34 reference outage of 120 us: relock and no cal_fail", passed,
+             f"last status while stopped {status_flags(lost)}, last status {status_flags(status)}, "
+             f"settled error {error * 1e12:.2f} ps")]
 
 
 def new_channel(folder, runner):
@@ -649,9 +743,11 @@ def new_channel(folder, runner):
 CASE_LIST = [acquisition(corner, n_int, frac)
              for corner in ("ss", "tt", "ff") for n_int, frac in ((18, 0), (23, 19661), (28, 65535))]
 CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N = 23, an integer"),
-              sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"), half_plus, stage_mismatch,
+              sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer"),
+              sampler_offset(28, 65535, "N = 28 + 65535/65536, near an integer", 12e-12), half_plus, stage_mismatch,
               short_lsb, fifth_count,
-              off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, new_channel, static_offset,
+              off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, long_outage, new_channel,
+              static_offset,
               near_integer_cold, offset_and_mismatch, offset_beyond_reach]
 CASE_LIST += [end_band("ff", 18, 0, 0, -1, "ff N = 18"), end_band("ss", 28, 65535, 15, 1, "ss N = 28 + 65535/65536"),
               beyond_stepped_range, forced_from_lock]

@@ -406,3 +406,67 @@ def test_rounded_codes_of_the_trim_rule():
     assert logic.rounded_codes((512.0, 484.0), 1.15, 72) == {12}
     # a ring that does not slow as ctrl rises has no code
     assert logic.rounded_codes((484.0, 512.0), 1.15, 90) == set()
+
+
+def flat_case(spacing=0.05):
+    """Bands flat in ctrl, band b at 18 fref x (1 + spacing (b - 8)), so the search counts are known."""
+    from model import edge
+
+    controls = [0.25, 0.30, 0.38, 0.42]
+    frequency = [[18 * FREF * (1 + spacing * (band - 8))] * len(controls) for band in range(16)]
+    return edge.Parameters(ring_controls=controls, ring_frequency=frequency,
+                           ring_step_down=[0.8 * f for f in frequency[0]],
+                           ring_step_up=[1.25 * f for f in frequency[15]])
+
+
+def test_binary_search_alone_ends_one_band_low():
+    logic = bench()
+    # 18.8 asks for 133.7 counts: band 9 counts 134.4 and reads too fast, so the four steps end on 8
+    # (128), while band 9's miss, weighted 5 above, is far smaller than band 8's, weighted 12 below
+    parameters = flat_case()
+    assert logic.binary_ends(parameters, 18, 52429) == {8}
+    assert logic.bands_for(parameters, 18, 52429) == {(9, 0)}
+    # on a band's own count the search ends on that band
+    assert logic.binary_ends(parameters, 18, 0) == {8}
+    assert logic.bands_for(parameters, 18, 0) == {(8, 0)}
+
+
+def test_fifth_count_channel_is_one_band_off():
+    logic = bench()
+    parameters = flat_case()
+    n_int, frac, ends = logic.fifth_count_channel(parameters)
+    wanted = logic.bands_for(parameters, n_int, frac)
+    assert len(wanted) == 1 and all(abs(end - band) == 1 for end in ends for band, _ in wanted)
+
+
+def test_fifth_count_channel_refuses_a_ring_without_one():
+    # sixteen equal bands leave no single band wanted
+    with pytest.raises(ValueError):
+        bench().fifth_count_channel(flat_case(0.0))
+
+
+def monitor_record(flags, lock_at=10e-6, poll=256e-9, span=20e-6):
+    from model import edge
+
+    times = np.arange(0.0, span, poll)
+    status = np.where(times >= lock_at, edge.LOCK, 0) | np.where(flags(times), edge.MON_FLAG, 0)
+    reads = np.column_stack([times, np.full(times.size, edge.STATUS), status])
+    arrays = {"time": times, "lock": (times >= lock_at).astype(float)}
+    return edge.Record(arrays=arrays, reads=reads, enable_time=0.0, name="synthetic",
+                       scenario={"poll_interval": poll})
+
+
+def test_monitor_clear_once_a_window_lies_in_lock():
+    logic = bench()
+    # 512 cycles are 2.048 us, so reads from 10 + 4.096 + 0.512 us on are judged
+    passed, figure = logic.monitor_after_lock(monitor_record(lambda t: t < 12.3e-6), 512)
+    assert passed and "last read set 12.3 us" in figure
+    # a flag held past the first whole window, and a flag stuck at 1, both fail
+    assert not logic.monitor_after_lock(monitor_record(lambda t: t < 15e-6), 512)[0]
+    assert not logic.monitor_after_lock(monitor_record(lambda t: t >= 0), 512)[0]
+    # a 4096-cycle window does not fit in 10 us of lock, so nothing is judged and the check fails
+    assert not logic.monitor_after_lock(monitor_record(lambda t: t < 0), 4096)[0]
+
+
+def test_monitor_check_fails_without_lock():
+    assert not bench().monitor_after_lock(monitor_record(lambda t: t < 0, lock_at=1.0), 512)[0]

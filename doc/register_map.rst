@@ -470,30 +470,37 @@ three modes.
      - ring's top over 16
    * - loop closed (4 to 7)
      - everything
-     - 264 MHz
-     - 264 MHz
-     - 264 MHz
-     - reference rate, shortest cycle
+     - 300 MHz
+     - 300 MHz
+     - 300 MHz
+     - acquisition in the logic bench
 
 The ring's top is band 15 stepped up at ctrl 0.25 V with the 15 mV offset
 that raises ivco, from the ring bench's offset rows (fmax_offset_raised_ghz
 at 11.25, 8.09 and 14.79 GHz for tt, ss and ff). The modulus can be 16 when
 n_int is written below the specification's 18, so the table divides by 16.
-When the loop is closed the divider follows the reference, and its shortest
-cycle is N periods of the ring at a ratio of N + 1 less one LSB, 3.79 ns at
-N = 18. The table rounds that to 264 MHz. The acquire state starts from a
-band and icp that the search and trim chose for the channel, with ctrl at
-vmid, so the ring starts near the programmed frequency. The model's
-acquisition cases show no cycle far from it, but no run bounds the acquire
-transient, and the flow should keep some margin on this row.
+In lock the divider follows the reference, and its shortest cycle is N ring
+periods at a ratio just under N + 1, 3.79 ns (264 MHz) at N = 18. The acquire
+state starts from the band and icp that the search and trim chose, so the
+ring starts near the programmed frequency, but the loop overshoots on its way
+in. The logic bench measures the fastest divider cycle with preset low in
+every acquisition case and requires it under 300 MHz. The highest so far is
+292 MHz, on the offset ring at ff N = 18 with the step.
+
+One case falls outside the table. When band_force moves the ring from lock,
+as in the monitor's production test, the fraction keeps running until the
+lock detector reports the loss, which takes up to one 64-cycle window. Band 15 at
+tt N = 18 gives about 475 MHz over that window in the logic bench. The codes
+and LMS updates of that window are not timed, so software must clear enable
+after such a test, which also resets the weights.
 
 The modulator's accumulator and code path (the 16 x 17 multiply and the eight
 stage compares), fraction_offset's gain scaling and the LMS update only while
 the fraction runs (``fraction_run`` and ``lms_run`` on ``div_clk``). Outside it
 they hold or load constants. In the reset and search modes the SDC therefore
 sets case analysis to 0 on the outputs of the ``fraction_sync`` and
-``lms_sync`` synchronisers (and to 1 on ``active_sync`` in the search mode),
-which leaves those paths untimed there. p[3:0] is n_int - 16 while the
+``lms_sync`` synchronisers, and on ``active_sync`` to 0 in the reset mode and
+1 in the search mode, which leaves those paths untimed there. p[3:0] is n_int - 16 while the
 fraction stops, since the carry is cleared.
 
 ``div_clk``'s waveform is not 50%. The mmd's output is high for a fixed

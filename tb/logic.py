@@ -31,6 +31,10 @@ WEIGHT_ERROR = 0.6e-12
 # Control window, the pump's compliance at ss
 WINDOW = (0.25, 0.42)
 
+# div_clk's highest frequency while the loop is closed, the loop-closed mode of the register map's
+# clock table, in which the flow times the modulator's code path and the LMS
+CLOSED_LOOP_DIVIDER = 300e6
+
 # Ring frequency against the programmed ratio over 256-cycle windows in lock. Lock's 20 ps at
 # both ends of a window moves it by 2 x 20 ps / 255 reference periods, 39 ppm.
 LOCK_WINDOW = 256
@@ -208,6 +212,27 @@ def monitor_after_lock(record, mon_length):
                     f"wholly in lock ({mon_length}-cycle window), last read set {last} after enable")
 
 
+def closed_loop_divider(record):
+    """Highest divider frequency over the reference cycles with preset low: the ring's mean frequency
+    over each cycle, from its phase, over the smaller modulus at the cycle's two ends. nan when the
+    loop never closes."""
+    time, cycles, p, preset = (np.asarray(getattr(record, name), dtype=float)
+                               for name in ("time", "cycles", "p", "preset"))
+    if not time.shape == cycles.shape == p.shape == preset.shape or time.ndim != 1:
+        raise edge.EdgeError(f"{record.name}: time, cycles, p and preset differ in length")
+    if not np.all(np.isfinite(np.concatenate([time, cycles, p, preset]))):
+        raise edge.EdgeError(f"{record.name}: the record holds non-finite values")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(cycles) < 0):
+        raise edge.EdgeError(f"{record.name}: time or the ring's phase runs backwards")
+    if np.any((p < 0) | (p > 15)):
+        raise edge.EdgeError(f"{record.name}: p outside 0 to 15")
+    closed = (preset[:-1] == 0) & (preset[1:] == 0)
+    if not np.any(closed):
+        return math.nan
+    frequency = np.diff(cycles) / np.diff(time) / (16 + np.minimum(p[:-1], p[1:]))
+    return float(frequency[closed].max())
+
+
 # Cases. Each returns a list of (name, passed, figure).
 
 def seen_flags(record):
@@ -226,12 +251,15 @@ def locks_on_choice(parameters, record, n_int, frac, mon_length=SHORT_MONITOR[ed
     seen = seen_flags(record)
     error = settled_error(record)
     monitor_clear, monitor = monitor_after_lock(record, mon_length)
+    divider = closed_loop_divider(record)
     passed = (bool(status & edge.LOCK) and not status & edge.CAL_FAIL and not seen & (edge.SEARCH_FAIL | edge.TRIM_FAIL)
-              and choice in wanted_choice and icp in wanted_icp and error < edge.SETTLED_ERROR and monitor_clear)
+              and choice in wanted_choice and icp in wanted_icp and error < edge.SETTLED_ERROR and monitor_clear
+              and divider < CLOSED_LOOP_DIVIDER)
     figure = (f"band {choice[0]} step {choice[1]:+d} (want {sorted(wanted_choice)}), icp {icp} "
               f"(want {sorted(wanted_icp)}), settled error {error * 1e12:.2f} ps, "
               f"lock time {edge.lock_time_us(record):.2f} us, status {status_flags(status)}, "
-              f"seen {status_flags(seen)}, {monitor}")
+              f"seen {status_flags(seen)}, {monitor}, div_clk at most {divider / 1e6:.1f} MHz with the loop "
+              f"closed (SDC {CLOSED_LOOP_DIVIDER / 1e6:.0f})")
     return passed, figure
 
 

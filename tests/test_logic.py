@@ -470,3 +470,43 @@ def test_monitor_clear_once_a_window_lies_in_lock():
 
 def test_monitor_check_fails_without_lock():
     assert not bench().monitor_after_lock(monitor_record(lambda t: t < 0, lock_at=1.0), 512)[0]
+
+
+def divider_record(ring, p, preset, cycles=64):
+    from model import edge
+
+    time = np.arange(cycles) * 4e-9
+    arrays = {"time": time, "cycles": np.cumsum(np.r_[0.0, np.diff(time) * ring]), "p": np.full(cycles, float(p)),
+              "preset": np.asarray(preset, dtype=float)}
+    return edge.Record(arrays=arrays, reads=np.zeros((0, 3)), enable_time=0.0, name="synthetic")
+
+
+def test_closed_loop_divider_frequency():
+    logic = bench()
+    # 5.4 GHz over 18 is 300 MHz; the cycles with preset high are left out
+    record = divider_record(5.4e9, 2, np.r_[np.ones(32), np.zeros(32)])
+    assert logic.closed_loop_divider(record) == pytest.approx(300e6)
+    # twice as fast while preset is high
+    steps = np.r_[np.full(32, 2 * 5.4e9 * 4e-9), np.full(31, 5.4e9 * 4e-9)]
+    record.arrays["cycles"] = np.cumsum(np.r_[0.0, steps])
+    assert logic.closed_loop_divider(record) == pytest.approx(300e6)
+    # p = 7 divides by 23, and a loop that never closes gives nan
+    assert logic.closed_loop_divider(divider_record(5.75e9, 7, np.zeros(64))) == pytest.approx(250e6)
+    assert math.isnan(logic.closed_loop_divider(divider_record(5.4e9, 2, np.ones(64))))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards", "p"])
+def test_closed_loop_divider_refuses_a_garbled_record(garble):
+    from model import edge
+
+    record = divider_record(5.4e9, 2, np.zeros(64))
+    if garble == "nan":
+        record.arrays["cycles"][10] = np.nan
+    elif garble == "short":
+        record.arrays["p"] = record.arrays["p"][:-1]
+    elif garble == "backwards":
+        record.arrays["time"] = record.arrays["time"][::-1].copy()
+    else:
+        record.arrays["p"][5] = 16
+    with pytest.raises(edge.EdgeError):
+        bench().closed_loop_divider(record)

@@ -484,13 +484,14 @@ periods at a ratio just under N + 1, 3.79 ns (264 MHz) at N = 18. The acquire
 state starts from the band and icp that the search and trim chose, so the
 ring starts near the programmed frequency, but the loop overshoots on its way
 in. The logic bench measures the fastest divider cycle with preset low in
-every acquisition case and requires it under 300 MHz. The highest so far is
-292 MHz, on the offset ring at ff N = 18 with the step.
+every acquisition case and requires it under 300 MHz. The highest is
+271 MHz, on the offset ring at ff N = 18 with the step (logic bench run
+``build/dev/l14_logic``, edge model).
 
 One case falls outside the table. When band_force moves the ring from lock,
 as in the monitor's production test, the fraction keeps running until the
-lock detector reports the loss, which takes up to one 64-cycle window. Band 15 at
-tt N = 18 gives about 475 MHz over that window in the logic bench. The codes
+lock detector reports the loss, which takes up to one 64-cycle window. Band
+15 at tt N = 18 gives 475 MHz over that window in the same run. The codes
 and LMS updates of that window are not timed, so software must clear enable
 after such a test, which also resets the weights.
 

@@ -114,7 +114,7 @@ module lms (
 
     // No updates within 2^-6 of an integer fraction, where the residue hardly moves, and none
     // while the reference is lost. div_clk keeps running then and early is frozen, so the
-    // mean would drift one-sided and raise cal_fail after about 100 us.
+    // mean would drift one-sided and raise cal_fail after about 80 us.
     assign paused   = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f || ref_lost;
     assign update   = run && !paused && useful;
     assign warmed   = warm == 8'(WARM_UPDATES);

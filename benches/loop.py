@@ -56,6 +56,8 @@ TRANSFER_STEP = 10e-12
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLE = 6
 LEAD = 20e-12
+LEAD_SHARE = 0.5
+LEAD_SPREADS = 4
 LOCK_LIMIT = 20e-12
 TRANSISTOR_STEP = 2e-12
 INVERTER = "INVx1_ASAP7_75t_L"
@@ -1052,11 +1054,9 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, bias, dtc_st
         raise spice.SimulationFailed(f"{fb_edges.size - 1} divider cycles after the release, need {TRANSISTOR_CYCLES}")
     fb_edges = fb_edges[:TRANSISTOR_CYCLES + 1]
     vco_edges = measure.edges(t, vco, vdd / 2)
-    count_error = 0
-    for begin, end in zip(fb_edges[:-1], fb_edges[1:]):
-        middle = (begin + end) / 2
-        modulus = 16 + sum(int(np.interp(middle, t, bit) > vdd / 2) << index for index, bit in enumerate(bits))
-        count_error += abs(np.count_nonzero((vco_edges > begin) & (vco_edges <= end)) - modulus)
+    moduli = [16 + sum(int(np.interp((begin + end) / 2, t, bit) > vdd / 2) << index for index, bit in enumerate(bits))
+              for begin, end in zip(fb_edges[:-1], fb_edges[1:])]
+    count_error = measure.count_error(fb_edges, vco_edges, moduli)
 
     # Phase error of each reference edge after the release
     ref_d_edges = measure.edges(t, ref_d, vdd / 2)
@@ -1064,17 +1064,18 @@ def ten_cycles(vdd, bench, band, gain_vco, delay0, lsb, ring_state, bias, dtc_st
     errors = measure.phase_errors(ref_d_edges, fb_edges)
     lead_position = int(np.searchsorted(ref_d_edges, references[lead_index]))
 
-    # Correction: net charge into the filter in the cycle of the planted lead, against the cycles before it
+    # Correction: net charge into the filter in the cycle of the planted lead, against the cycles before it.
+    # A sign counts only above a share of the charge that the trimmed pump moves in the lead, taken from
+    # the code rather than the pump transfer run, so that a dead pump reads 0 and not a coin toss.
     resistor, c2 = filter_values(bench)
     charges = cycle_charges(t, ctrl, inner, ref_d_edges, resistor, c2, period_vco)
-    baseline = float(np.median(charges[1:lead_position]))
-    correction = charges[lead_position] - baseline
-    correction_sign = 1 if correction < 0 else -1
+    least = LEAD_SHARE * loop_model.pump_current(icp_code, vdd, bench["res_scale"]) * LEAD
+    correction_sign, correction, spread = measure.correction_sign(charges, lead_position, least, LEAD_SPREADS)
 
     locked = np.delete(errors, lead_position)
     power = measure.mean_power(t, supply, vdd, fb_edges[0], fb_edges[-1])
     return {"count_error": count_error, "correction_sign": correction_sign, "correction": correction,
-            "charge_spread": float(np.std(charges[1:lead_position])), "power": power,
+            "charge_spread": spread, "least_charge": least, "power": power,
             "lock_error": float(np.max(np.abs(locked))), "lead_error": float(errors[lead_position]),
             "mean_error": float(np.mean(locked))}
 
@@ -1201,6 +1202,7 @@ def main():
     print(f"count_error = {result['count_error']}")
     print(f"lead_charge_fc = {result['correction'] * 1e15:.3f}")
     print(f"charge_spread_fc = {result['charge_spread'] * 1e15:.3f}")
+    print(f"least_lead_charge_fc = {result['least_charge'] * 1e15:.3f}")
     print(f"correction_sign = {result['correction_sign']}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"pump_gain_ua = {pump['gain'] * 1e6:.3f}")

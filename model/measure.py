@@ -176,3 +176,44 @@ def rms_jitter(edge_times, period):
         raise MeasureError("two edges fall in one slot of the grid")
     deviation = times - slots * period
     return float(np.sqrt(np.mean((deviation - deviation.mean()) ** 2)))
+
+
+def count_error(divider_edges, ring_edges, moduli):
+    """Sum over divider cycles of the gap between the ring edges counted in the cycle and its modulus."""
+    divider = _edge_train("divider edges", divider_edges)
+    ring = _edge_train("ring edges", ring_edges)
+    moduli = _finite("moduli", moduli)
+    if divider.size < 2:
+        raise MeasureError(f"{divider.size} divider edges, need 2")
+    if moduli.size != divider.size - 1:
+        raise MeasureError(f"{divider.size - 1} divider cycles but {moduli.size} moduli")
+    if np.any(moduli < 1) or np.any(moduli != np.round(moduli)):
+        raise MeasureError("a modulus is not a positive whole number")
+
+    counts = np.searchsorted(ring, divider[1:], side="right") - np.searchsorted(ring, divider[:-1], side="right")
+    return int(np.sum(np.abs(counts - moduli)))
+
+
+def correction_sign(charges, lead_position, least_charge, spread_factor=4.0):
+    """Sign of the lead cycle's charge against the cycles before it, and that charge and their spread.
+
+    +1 means charge drawn out of the filter, as the pump must do when the
+    reference leads, since the ring's gain is negative. The charge counts
+    only when it exceeds spread_factor times the spread of the cycles before
+    it and least_charge, otherwise the sign is 0. The first cycle is left out
+    of the baseline because the release of preset falls in it.
+    """
+    charges = _finite("charges", charges)
+    if not (np.isfinite(least_charge) and least_charge > 0):
+        raise MeasureError(f"least charge must be positive, got {least_charge}")
+    if not (np.isfinite(spread_factor) and spread_factor > 0):
+        raise MeasureError(f"spread factor must be positive, got {spread_factor}")
+    if lead_position != int(lead_position) or not 4 <= lead_position < charges.size:
+        raise MeasureError(f"lead at cycle {lead_position} of {charges.size}, need 3 cycles before it after the first")
+
+    before = charges[1:int(lead_position)]
+    charge = float(charges[int(lead_position)] - np.median(before))
+    spread = float(np.std(before))
+    if abs(charge) <= max(spread_factor * spread, least_charge):
+        return 0, charge, spread
+    return (1 if charge < 0 else -1), charge, spread

@@ -149,6 +149,24 @@ def test_cycle_charge_ignores_the_ring_ripple_on_ctrl():
     assert np.max(np.abs(charges)) < 0.01e-15
 
 
+
+# icp code, supply, res_scale, lead charge and spread at tt, ss and ff in the CI run of d363032
+CI_LEADS = [(7, 0.7, 1.0, -0.374e-15, 0.025e-15), (13, 0.665, 1.2, -0.738e-15, 0.087e-15),
+            (2, 0.735, 0.8, -0.217e-15, 0.007e-15)]
+
+
+@pytest.mark.parametrize("code, vdd, res_scale, lead, spread", CI_LEADS)
+def test_lead_thresholds_leave_the_real_charge_a_margin(code, vdd, res_scale, lead, spread):
+    least = loop.LEAD_SHARE * loop.loop_model.pump_current(code, vdd, res_scale) * loop.LEAD
+    assert abs(lead) > 1.8 * max(least, loop.LEAD_SPREADS * spread)
+
+    # the same cycles with the lead's charge gone, as from a dead pump
+    charges = 0.1e-15 + spread * np.array([2.0, 1, -1, 1, -1, 0, 1, -1, 1, -1])
+    assert measure.correction_sign(charges, 5, least, loop.LEAD_SPREADS)[0] == 0
+    charges[5] += lead
+    assert measure.correction_sign(charges, 5, least, loop.LEAD_SPREADS)[0] == 1
+
+
 def test_filter_parts_at_a_corner():
     parts = loop.filter_parts({"res_scale": 1.2, "cap_scale": 0.8})
     assert parts == pytest.approx({"r": 3.6e3, "c1": 40e-12, "c2": 3.2e-12})

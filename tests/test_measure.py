@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, band_overlap_pct, edges, frequency, mean_abs_error,
-                           mean_power, phase_errors, fractional_gain, rms_jitter)
+from model.measure import (MeasureError, band_overlap_pct, correction_sign, count_error, edges, frequency,
+                           mean_abs_error, mean_power, phase_errors, fractional_gain, rms_jitter)
 
 PERIOD = 200e-12
 
@@ -302,6 +302,128 @@ def test_jitter_of_clean_grid_is_zero_and_survives_missing_edge():
 def test_rms_jitter_rejects_bad_edges(times, period):
     with pytest.raises(MeasureError):
         rms_jitter(times, period)
+
+
+# divider count
+
+RING = 170e-12
+
+
+def divider_cycles(moduli, start=13e-12):
+    """Ring edges and the divider edges that close each cycle after its modulus of ring periods."""
+    ring = start + RING * np.arange(sum(moduli) + 5)
+    return ring[np.concatenate(([0], np.cumsum(moduli)))], ring
+
+
+def test_count_error_of_a_true_divider_is_zero():
+    moduli = [23, 24, 23, 23, 24, 23]
+    divider, ring = divider_cycles(moduli)
+    assert count_error(divider, ring, moduli) == 0
+
+
+def test_count_error_counts_each_miscounted_cycle():
+    moduli = [23, 24, 23, 23, 24, 23]
+    divider, ring = divider_cycles(moduli)
+
+    # the third cycle stops one ring edge late, so the fourth is one short
+    late = divider.copy()
+    late[3] += RING
+    assert count_error(late, ring, moduli) == 2
+
+    # the divider swallows one edge too many in the last cycle
+    assert count_error(divider, ring, moduli[:-1] + [24]) == 1
+    assert count_error(divider, ring, [modulus - 2 for modulus in moduli]) == 12
+
+
+def test_count_error_sees_a_missing_ring_edge():
+    moduli = [23, 24, 23]
+    divider, ring = divider_cycles(moduli)
+    assert count_error(divider, np.delete(ring, 30), moduli) == 1
+
+
+@pytest.mark.parametrize("divider, ring, moduli", [
+    ([0.0], [0.5, 1.5], []),
+    ([0.0, 2.0, 4.0], [0.5, 1.5], [2]),
+    ([0.0, 2.0], [1.5, 0.5], [2]),
+    ([0.0, 2.0], [0.5, np.nan], [2]),
+    ([0.0, 2.0], [0.5, 1.5], [2.5]),
+    ([0.0, 2.0], [0.5, 1.5], [0]),
+    ([0.0, 2.0], [0.5, 1.5], ["two"]),
+])
+def test_count_error_rejects_garbled_input(divider, ring, moduli):
+    with pytest.raises(MeasureError):
+        count_error(divider, ring, moduli)
+
+
+# correction sign
+
+LEAST = 0.15e-15
+
+
+def lead_charges(lead, spread=0.0, lead_position=5):
+    """Cycle charges around 0.05 fC with a given spread and the lead cycle's extra charge."""
+    charges = 0.05e-15 + spread * np.array([3.0, 1, -1, 1, -1, 0, 1, -1, 1, -1])
+    charges[lead_position] += lead
+    return charges, lead_position
+
+
+def test_correction_sign_of_a_pump_that_draws_charge_on_a_lead():
+    sign, charge, spread = correction_sign(*lead_charges(-0.37e-15, spread=0.02e-15), LEAST)
+    assert sign == 1
+    assert charge == approx(-0.37e-15)
+    assert spread == approx(0.02e-15)
+
+
+def test_correction_sign_of_a_pump_with_the_wrong_sign():
+    sign, charge, _ = correction_sign(*lead_charges(0.37e-15, spread=0.02e-15), LEAST)
+    assert sign == -1
+    assert charge == approx(0.37e-15)
+
+
+@pytest.mark.parametrize("spread", [0.0, 0.01e-15])
+def test_correction_sign_of_a_dead_pump_is_zero(spread):
+    charges, lead_position = lead_charges(0.0, spread=spread)
+    charges[lead_position] -= 0.004e-15
+    assert correction_sign(charges, lead_position, LEAST)[0] == 0
+
+
+def test_correction_sign_needs_the_least_charge():
+    # half the least charge would pass a threshold set at half its value
+    assert correction_sign(*lead_charges(-0.16e-15), LEAST)[0] == 1
+    assert correction_sign(*lead_charges(-0.14e-15), LEAST)[0] == 0
+    assert correction_sign(*lead_charges(-0.14e-15), LEAST / 2)[0] == 1
+
+
+def test_correction_sign_needs_several_spreads():
+    # spread 0.05 fC, so four spreads are 0.2 fC
+    assert correction_sign(*lead_charges(-0.21e-15, spread=0.05e-15), LEAST)[0] == 1
+    assert correction_sign(*lead_charges(-0.19e-15, spread=0.05e-15), LEAST)[0] == 0
+    assert correction_sign(*lead_charges(0.19e-15, spread=0.05e-15), LEAST)[0] == 0
+    assert correction_sign(*lead_charges(-0.19e-15, spread=0.05e-15), LEAST, spread_factor=2)[0] == 1
+
+
+def test_correction_baseline_leaves_out_the_first_cycle():
+    charges, lead_position = lead_charges(-0.3e-15)
+    charges[0] += 5e-15
+    sign, charge, spread = correction_sign(charges, lead_position, LEAST)
+    assert sign == 1
+    assert spread == approx(0, abs=1e-21)
+    assert charge == approx(-0.3e-15)
+
+
+@pytest.mark.parametrize("charges, lead_position, least", [
+    ([0.0] * 10, 3, LEAST),
+    ([0.0] * 10, 10, LEAST),
+    ([0.0] * 10, 6.5, LEAST),
+    ([0.0] * 5 + [np.nan] + [-1e-15] * 4, 6, LEAST),
+    ([0.0] * 10, 6, 0.0),
+    ([0.0] * 10, 6, np.nan),
+    ([0.0] * 10, 6, -LEAST),
+    ("garbled", 6, LEAST),
+])
+def test_correction_sign_rejects_garbled_input(charges, lead_position, least):
+    with pytest.raises(MeasureError):
+        correction_sign(charges, lead_position, least)
 
 
 def test_table_drops_a_time_printed_twice(tmp_path):

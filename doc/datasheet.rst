@@ -6,9 +6,14 @@ Portem synthesises 4.5 to 7.0 GHz from a 250 MHz reference on ASAP7 at
 N from 18 to 28. A first-order accumulator sets the divider's ratio to N or
 N + 1 each cycle, and the DTC delays each reference edge by the accumulator's
 residue times the DTC gain, so the detector sees almost none of the divider's
-quantisation error. So far the datasheet covers the first closed loop: every
-analog block exists as a transistor circuit and the modulator exists as
-logic. Calibration, the monitor and the register block do not exist yet.
+quantisation error.
+
+Every analog block is a transistor circuit. The logic (``rtl/``, top
+``portem_logic``) holds the modulator, the sequencer with its band search,
+coarse step and pump trim, the LMS, the lock detector, the frequency monitor,
+the reference watchdog and the register block (``doc/register_map.rst``).
+The phase-error monitor, the layout and the calibration of channels near an
+integer are not built yet, and the last section lists what else is missing.
 
 Top level
 ---------
@@ -46,6 +51,10 @@ kit inverters.
    * - b0 to b3
      - in
      - ring band, a larger code gives a higher frequency
+   * - stepup, stepdown
+     - in
+     - coarse step of the ring's fixed current, stepup adds 24% and stepdown
+       takes 32% (never both high)
    * - ref_clk
      - out
      - buffered reference, the logic's reference clock
@@ -76,18 +85,21 @@ Blocks
      - three falling-edge stages loaded by identical switched-capacitor
        cells (bits 0 to 2, 3 to 5, 6 and 7), LSB 1.55 ps at tt
    * - pfd
-     - TSPC tristate detector with a four-inverter reset delay (56 ps reset
-       pulse at tt), and two kit flip-flops on ref that sample and resolve fb
+     - TSPC tristate detector with a four-inverter reset delay (reset pulse
+       of 54, 75 and 40 ps at tt, ss and ff, loop bench), and two kit flip-flops on ref
+       that sample and resolve fb
    * - cp
-     - self-cascoded current-steering pump, four times ibias (8 to 69 uA over
-       the icp codes at tt), up sinks and dn sources because the ring's gain
-       is negative, replica amplifier on the idle node, 40-fin preset switch
-       to vmid
+     - self-cascoded current-steering pump, four times ibias (6.4 to 55 uA
+       over the icp codes at tt, 5.2 to 43 uA at ss, 8.4 to 72 uA at ff, cp bench), up
+       sinks and dn sources because the ring's gain is negative, replica
+       amplifier on the idle node, 40-fin preset switch to vmid
    * - lf
      - 3 kOhm in series with 50 pF, 4 pF across
    * - vco
-     - three inverter stages with a 4-bit bank of 58 fF units, split PMOS
-       header (200 x ivco fixed, one control PMOS on ctrl)
+     - three inverter stages with a 4-bit bank of 58 fF units, a PMOS header
+       of 50 times the diode that carries ivco (167 to 204 uA), each leg
+       degenerated, whose gate sits behind an 80 kOhm, 100 pF filter with a
+       self-timed bypass, and one control PMOS on ctrl
    * - mmd
      - four 2/3 cells, the first in TSPC, and an output latch of two kit NOR2
    * - bias
@@ -102,33 +114,116 @@ Blocks
      - 16-bit first-order accumulator, p = N - 16 + carry, DTC code
        gain x (1 - residue) with LFSR dither, code and p written on the same
        div_clk edge
+   * - other logic
+     - sequencer, band search of four binary steps and a fifth count with the
+       coarse step at the end bands, pump trim from two counts at two vmid
+       levels, sign-sign LMS with one gain for each DTC stage, lock detector,
+       frequency monitor and reference watchdog, and the register block on
+       bus_clk (``doc/register_map.rst``)
 
 Results
 -------
 
-The README holds the table of results, with the run that made each figure.
-Every figure comes from the schematic with junction areas and 0.15 fF of
-wire on each local net, unless it says estimate.
+The figures of this datasheet come from the CI run of commit 53c3155
+(``.ci/run`` in a fresh clone, ``signoff run signoff/portem.toml`` whole,
+verdict SIGNOFF OPEN), the tree that commit d363032 documents. Every built
+row of the specification is met at tt, ss and ff in that run. Each figure is
+of the schematic with junction areas and 0.15 fF of wire on each local net,
+and the table says which are model figures or estimates. The README holds
+every row with its bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - lowest frequency, band 0 stepped down
+     - 3.042 GHz
+     - 3.282 GHz
+     - 3.388 GHz
+     - ring bench
+   * - highest frequency, band 15 stepped up
+     - 10.49 GHz
+     - 7.89 GHz
+     - 13.43 GHz
+     - ring bench
+   * - closed-loop bandwidth over N = 18 to 28
+     - 5.27 to 5.48 MHz
+     - 4.74 to 5.46 MHz
+     - 5.15 to 5.44 MHz
+     - model bench
+   * - phase margin, lowest
+     - 59.2 deg
+     - 58.8 deg
+     - 55.3 deg
+     - model bench
+   * - jitter, worst channel
+     - 1.48 ps
+     - 1.15 ps
+     - 2.65 ps
+     - model bench, estimate
+   * - fractional spur, N = 23 + 19661/65536 only
+     - -57.0 dBc
+     - -49.8 dBc
+     - -51.9 dBc
+     - model bench
+   * - lock time
+     - 10.0 us
+     - 12.9 us
+     - 10.7 us
+     - model bench
+   * - settling error over the last 64 cycles
+     - 3.58 ps
+     - 4.26 ps
+     - 4.70 ps
+     - loop bench, settling run
+   * - power in lock
+     - 9.36 mW
+     - 7.77 mW
+     - 10.51 mW
+     - loop bench, ten cycles on transistors
+
+The spur is of one channel whose DTC fundamental the loop takes down by
+41 dB. Channels that stress it more, near an integer in particular, are not
+in this figure yet (design review R29).
 
 Known limits
 ------------
 
-* The ring's fractional gain spans -0.52 to -3.0 /V over the corners (ring
-  bench), so the pump current is trimmed against it through icp[3:0] by the
-  logic's pump_trim. The model's bandwidth and phase-margin rows judge it.
-* The ring current is filtered at Nf's gate (80 kOhm, 30 pF) behind the
-  vco's diode. Its line is an estimated 0.43, 0.18 and 0.70 ps at tt, ss
-  and ff behind a 5 MHz second-order high-pass (bias noise estimate), but
-  3.55 ps at ff in the model bench, whose loop passes more of the filter's
-  own noise between its corner and the loop's zero. It is the largest
-  line at ff, and the total there is 3.91 ps against the 5 ps limit. A timer
-  in the vco shorts the resistor for 0.72 to 0.78 us after en, and the ring
-  current is within 0.12% of its settled value at the end of the bias wait
-  (hand runs of the bias settle deck at tt, ss and ff, schematic). If en falls
-  and rises again within about 4 us, the timer has not cleared and the
-  filter can take a few us to settle.
-* The pump's steps aim at 1.157 rather than 1.15, so at tt the current of a
-  high code lies up to 6% above 6.4 uA x 1.15^icp (pump bench).
+* A channel within about 2^-6 of an integer calibrates at a fraction
+  4096/65536 away and runs off its programmed frequency while lock is
+  asserted. ss N = 28 + 65535/65536 runs 2156 ppm slow in the logic bench,
+  and ff N = 20 + 64/65536 runs 0.31% high until about 145 us in the edge
+  model (design review R45). Until that fix is built, such channels must not
+  be used.
+* The ring's fractional gain spans -0.67 /V (ss) to -2.97 /V (ff) over the
+  sixteen bands, and band 0 stepped down reaches -3.72 /V at ff (ring
+  bench). The logic's pump_trim sets icp[3:0] against it, and Icp R abs(kf)
+  at the lock point lies between 0.082 and 0.095 V on every integer channel
+  (model bench).
+* The worst jitter is 2.65 ps at ff, N = 18, where the loop filter's
+  resistor gives 2.57 ps against its 0.7 ps budget line, because N = 18 to
+  21 lock on band 0 stepped down with kf near -4.3 /V (model bench,
+  estimate). The jitter row is met, and the line stands in
+  ``signoff/pending``.
+* The ring current is filtered at Nf's gate (80 kOhm, 100 pF) behind the
+  vco's diode, and its line is 0.31, 0.27 and 0.36 ps at tt, ss and ff
+  (model bench, estimate). A timer in the vco shorts the resistor for 0.72
+  to 0.89 us after en, and the ring current is within 0.002% of its settled
+  value at the end of the bias wait (hand runs of the bias settle deck at
+  tt, ss and ff, schematic). If en falls and rises again within about 4 us,
+  the timer has not cleared and the filter can take a few us to settle.
+* The ring's header does not stay saturated at ss. With band 15 at ctrl
+  0.25 V, Nf gives 0.87 of its saturated current (hand runs of the header).
+  The ss range rows are met on it.
+* The pump's steps average 1.154 at tt rather than 1.15, so icp 15 gives
+  54.9 uA against 52.1 uA for 6.4 uA x 1.15^15 (cp bench). Its up and dn
+  currents differ by up to 5.5% over 0.25 to 0.42 V (ss), and its net
+  charge is zero at a phase error of 10.4 to 11.8 ps (loop bench, pump
+  transfer run).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff
   (dtc bench), so it is not strictly monotonic there. At tt and ss it is.
 * The ring draws its fixed current from the bias block's switched-capacitor
@@ -136,3 +231,18 @@ Known limits
   of 0.6 ns in the reference's phase moved the ring's period by 1% within
   14 ns (loop bench development run at tt, schematic), so a reference that
   jumps in phase will pull the loop.
+
+Not built yet
+-------------
+
+Each of these stands in ``signoff/pending`` with its reason:
+
+* the phase-error monitor (``circuits/pem.sp``, its logic and its bench)
+* the monitor bench, with band 15 forced at N = 18 from a locked state
+* the flow for the logic at slow and fast corners, with its setup, hold and
+  routing rows
+* the layout and the fault on it
+* calibration for channels near an integer (design review R45 to R49)
+* pump mismatch over fixed seeds, the crossings of slow and fast corners,
+  and the rerun of every margin with wire loads doubled
+* a datasheet row for every figure of the specification

@@ -363,10 +363,12 @@ Review of the logic and the model
 The logic, the model, the loop-gain trim and the loop bench at three corners
 were read as a design review reads them, by four reviewers who each took one
 part, with hand calculation, short Icarus runs of copies of the logic and
-short ngspice runs of the vco with its load at ff. The entries below are the
-ones on the ring's fixed current, built with the coarse step. R29 to R37,
-R39 and R43 to R49 stand in ``signoff/pending`` until the model, the monitor
-and the flow take them up.
+short ngspice runs of the vco with its load at ff. R26 to R28, R38 and R40
+to R42 were built with the ring's fixed current and its coarse step, and R29
+to R37 and R39 with the model, the logic and the loop bench after it. The
+monitor bench (R30, R44), the flow (R37, R43) and the calibration of channels
+near an integer (R45 to R49) are not built yet and stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +403,110 @@ and the flow take them up.
      - FoM_osc is the vco cell as drawn, filter and diode in, with only the
        bias block's own noise on its line.
      - model bench (fom_osc, stretch row), ring noise estimate fed by the bias block with no source on the filter node (ring phase-noise note)
+   * - R29
+     - The spur came from one channel, N = 23 + 19661/65536, whose DTC
+       fundamental lies at 75 MHz where the loop takes off 41 dB, and bins
+       under 244 kHz were dropped. A channel whose fraction times fref is under
+       about 4 MHz passes the fundamental unfiltered, about -40 dBc at 7 GHz
+       with the worst seed.
+     - wrong fractional_spur
+     - The spur row is the worst over the channels that stress it, resolved to
+       10 kHz.
+     - model bench at tt, ss and ff: fractional_spur as the worst of a fraction
+       near an integer inside the bandwidth, 1/2 + 1/256, N = 18 and 28 with a
+       full fraction and the LMS channel, each after LMS with the DTC's worst
+       seed, and the spur of each printed. Near-integer channels still run the
+       old near-integer rule (R45)
+   * - R30
+     - In lock the monitor's count and the true value are both 4096, so a
+       monitor that counted ref_clk, or a window one cycle short, read 0%
+       error. Nothing required mon_flag ever to rise, so a flag stuck at 0
+       passed.
+     - a check that cannot fail
+     - The accuracy is read with the loop open at several frequencies against
+       the model's own edges, and in lock. A logic bench case requires the
+       flag, and the monitor bench runs the logic on its real clocks.
+     - model bench at tt, ss and ff (monitor_accuracy from monitor_error_pct
+       with preset held and the band forced at three frequencies and in lock,
+       monitor_false_flags in lock), logic bench case with band 15 forced at
+       N = 18 and mon_length 4, which requires mon_flag. Not built yet: the
+       monitor bench
+   * - R31
+     - step_error_pct compared the settling run with a separate step model that
+       carried the pump's offset and delay, while the edge model that gives
+       lock time, LMS, spur and monitor had an ideal pump and missed the
+       transistors by 18.8 to 22.5%.
+     - model_agreement judges a model that gives no row
+     - One model. The edge model carries the pump transfer run's gain,
+       zero-charge offset and delay, and its own phase step is compared with
+       the settling run.
+     - loop bench at tt, ss and ff (model_agreement, step_error_pct of the edge
+       model), and the failure note on the model against the settling run,
+       which explains why the settling run's mean error lies under the pump's
+       offset
+   * - R32
+     - correction_sign read +1 whenever the lead cycle's charge was below zero,
+       so a pump that delivers nothing passed about half the time, and
+       count_error and correction_sign had no test of their own.
+     - correction rows pass on a dead pump
+     - The sign counts only when the lead's charge exceeds four times the
+       spread of the cycles before it and half of Icp times the 20 ps lead,
+       with Icp taken from the trimmed code. Otherwise it reads 0.
+     - tests/test_measure.py (right sign, wrong sign, a dead pump, each
+       threshold, miscounted cycles, garbled input), tests/test_loop_runs.py
+       (the lead charges of the CI run of 53c3155, -0.22 to -0.74 fC, clear
+       both thresholds by 1.9 to 2.2 times at every corner and read 0 without
+       the lead), loop bench at ss (LOOP_SS), correction rows at every corner
+   * - R33
+     - Neither fault failed a row of the model. icp3_leg_weight failed
+       trim_step_min on the cp bench, and its effect on the model's bandwidth
+       at ss (about 3.5 MHz by hand) was not judged.
+     - short fault list
+     - A circuit fault whose named row is a model row.
+     - fault icp3_leg_fins, the icp3 leg of the pump scaling with 4 fins in
+       place of 42, which names bandwidth_low and reruns the model bench at
+       every corner. On a patched copy at ss the model bench took bandwidth_low
+       from 4.74 MHz (CI run of 53c3155) to 3.19 MHz at N = 19 with icp 12, and
+       trim_product_low to 0.054 V. The icp3_leg_weight patch took
+       bandwidth_low only to 3.64 MHz, which still meets the row
+   * - R34
+     - With the reference stopped, the LMS kept updating on a frozen early bit,
+       and after 80 to 110 us its running mean went one-sided and set cal_fail.
+       The bench's outage lasted 4 us.
+     - false cal_fail after an outage
+     - The LMS pauses while ref_lost is set.
+     - logic bench case with a reference outage of 120 us, which must relock
+       with no cal_fail
+   * - R35
+     - Each retry cleared search_fail and trim_fail when the trim started, so
+       for a request that no band reaches the flag read 0 on 21% of cycles, and
+       the bench ORed every status read.
+     - a failing search read as a pass
+     - Both flags stay set until enable is cleared (search_fail until lock,
+       R42), and the bench checks the last status read of each case.
+     - logic bench, every case on its last status read (request beyond the
+       stepped range)
+   * - R36
+     - The sampler-offset case at N = 28 + 65535/65536 failed at 12 ps and was
+       changed to 4 ps, S1 accepted cal_fail, and the fifth-count case kept the
+       same band with or without the fifth count.
+     - a miss hidden in the logic bench
+     - The 12 ps case returns and is listed as a miss while it fails, S1
+       requires the gain within 1%, and the fifth-count case moves to a channel
+       where the binary search alone ends one band off.
+     - logic bench cases, and the fault band_search_no_fifth_count caught by
+       the fifth-count case
+   * - R37
+     - The modulator's code path is 445 gate levels after a plain synthesis,
+       and div_clk runs at 250 MHz in lock but about 420 MHz during the search
+       at ff and 670 MHz with band 15 forced at N = 18.
+     - likely negative slack
+     - div_clk is constrained at its highest frequency in each mode in which
+       its logic acts. What acts only in lock (the modulator's code path and
+       the LMS) is held or clock-gated outside it.
+     - the logic's hold outside lock (logic bench, make rtl) and the clock
+       table of doc/register_map.rst. Not built yet: the flow bench's setup and
+       hold slack
    * - R38
      - The ring current's line was 3.55 ps of the 3.91 ps jitter at ff, and
        1.56 ps at tt, against its 0.8 ps budget line.
@@ -408,6 +514,15 @@ and the flow take them up.
      - The matching sizing of R27 serves the noise too, and the budget line
        stays 0.8 ps.
      - model bench jitter by source at every corner, ring current line (jitter_ring_current_ps) of the header and the bias block
+   * - R39
+     - The bias noise note, the ring phase-noise note, the datasheet and the
+       comments of cp.sp and lf.sp gave figures of earlier designs, such as a
+       40 uA pump and no calibration or registers.
+     - documents contradict the runs
+     - Each is rewritten from the runs that now stand.
+     - the datasheet and the sizing comments of cp.sp and lf.sp from the CI run
+       of 53c3155 (pump 6.4 to 55 uA at tt), and the bias noise and ring
+       phase-noise notes rewritten with the rebuilt header
    * - R40
      - 15 mV on the header pair alone left out the bias block's own mirror
        (gm/ID 18, about 27% more), and the header has only about 0.185 V at
@@ -435,3 +550,69 @@ and the flow take them up.
        side of vmid low (the fifth count too). search_fail is raised only
        with the step used, and held until lock or enable is cleared.
      - logic bench end-band cases, ff N = 18 on the ring with the offset that raises ivco (locks on band 0 stepped down, frequency checked whenever lock is asserted) and ss N = 28 + 65535/65536 on the ring with the offset that lowers it (locks on band 15 stepped up, a listed miss while R45 runs it 2156 ppm off), the request beyond the stepped range read on its last status, and the model bench's channels at ff, which lock N = 18 to 21 on band 0 stepped down
+   * - R43
+     - With the offset, div_clk reaches 790 to 910 MHz at ff, N = 18. The early
+       bit goes from div_clk's falling edge to its next rising edge, and the
+       mmd's output is high for about 12 ring periods, so that path has 1.33 ns
+       at N = 18 in lock.
+     - the flow can pass failing paths
+     - div_clk's highest frequency comes from the ring bench's offset rows, and
+       its real waveform is declared in the SDC for each mode.
+     - the clock table of doc/register_map.rst (ring bench offset rows, mmd
+       bench high time). Not built yet: the flow bench
+   * - R44
+     - The whole IP on transistors costs about 11 CPU seconds a nanosecond, so
+       a monitor bench that starts with a bus write and a band switch would
+       take some 52 CPU minutes.
+     - breaks the CI limit
+     - The monitor bench starts from the ten-cycle run's locked state,
+       band_force acts in any state, and mon_length is 4, about 15 CPU minutes
+       at tt.
+     - logic bench case on band 15 forced from lock with mon_length 4. Not
+       built yet: the monitor bench
+   * - R45
+     - At ff, N = 20 + 64/65536 locks at 11 us but runs at 20.0635 x fref
+       (0.31% high) until about 145 us with lock asserted, because the
+       near-integer rule calibrates 1/16 away from the programmed fraction.
+     - misses lock_time, lock asserted off frequency
+     - The output never runs at another fraction while lock is asserted, and
+       near-integer channels calibrate for their own fraction (R46 to R49).
+     - not built yet. The logic bench lists R42 ss N = 28 + 65535/65536 as a
+       known miss (2156 ppm off in lock), which stands in signoff/pending
+   * - R46
+     - The DTC's error sits in the reference path, so inside the bandwidth,
+       where every near-integer tone lies, a gain error e gives about 20
+       log10(e) dBc. A gain 10% off gives -20 dBc.
+     - misses fractional_spur by 15 dB
+     - A channel that the LMS cannot follow takes its gain, within about 1.5%,
+       from a foreground measurement of the DTC's delay against the reference
+       (the DTC closed into a ring at two codes and counted by the frequency
+       monitor), scaled to the programmed period.
+     - not built yet: the model's spur over near-integer channels and a logic
+       bench near-integer case
+   * - R47
+     - Near an integer the early bit shows the gain error only for about 25
+       cycles after each wrap, so the LMS's coarse phase sees half a wrap at
+       2^-13 and its steps random-walk about 6%.
+     - misses lms_convergence with cal_fail clear
+     - The LMS pauses only within about 2^-8 of an integer, where R46's gain
+       serves.
+     - not built yet: the model's LMS error over near-integer channels
+   * - R48
+     - A dither on the accumulator's input also moves the divider's edges, so
+       the DTC would have to span 1 + D output periods (444 ps against 259 ps
+       at ff for a full dither), and the ratio would span 17 to 30.
+     - needs more DTC range than there is
+     - The accumulator takes no dither, and R46's measurement serves instead.
+     - the modulator dithers only the DTC code (rtl/modulator.sv), so dtc_range
+       holds. R46 is not built yet
+   * - R49
+     - At 1 - 2^-16 the edge model's gain fit raised, the residue helper
+       rejected a modulus of N - 1, and the spur window started at 244 kHz, so
+       a 30.5 kHz tone was never measured.
+     - built checks blind to near-integer channels
+     - The gain comes from the stage weights, the spur window is at least 100
+       us, and the model runs fractions from 2^-7 to 1 - 2^-16 at N = 18 and
+       28.
+     - not built yet: the gain from the stage weights, the modulus of N - 1 and
+       the channel set. The spur window of at least 100 us comes with R29

@@ -456,7 +456,8 @@ near an integer (R45 to R49) are not built yet and stand in
        threshold, miscounted cycles, garbled input), tests/test_loop_runs.py
        (the lead charges of the CI run of 53c3155, -0.22 to -0.74 fC, clear
        both thresholds by 1.9 to 2.2 times at every corner and read 0 without
-       the lead), loop bench at ss (LOOP_SS), correction rows at every corner
+       the lead), loop bench at ss (the lead's -0.738 fC against a threshold of
+       0.348 fC, sign +1), correction rows at every corner
    * - R33
      - Neither fault failed a row of the model. icp3_leg_weight failed
        trim_step_min on the cp bench, and its effect on the model's bandwidth

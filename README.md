@@ -162,10 +162,13 @@ blocks' own runs, a pre-roll with preset held runs until the ring's period
 settles within 0.1%, and the ten cycles run on the channel on which the
 loop locks with ctrl at vmid, with ref_d placed on the divider's edges. A
 reference edge planted 20 ps early makes the pump pull ctrl down by
-0.41 fC at tt (0.69 fC at ss, 0.24 fC at ff), which with the ring's
+0.37 fC at tt (0.74 fC at ss, 0.22 fC at ff), which with the ring's
 negative gain raises the frequency. ctrl is averaged over one ring period
 at each end of the charge window (failure note on the lead-cycle charge of
-the wrong sign). The failure notes on the loop's transistor runs and on the
+the wrong sign). The correction counts as +1 or -1 only when the lead
+cycle's charge exceeds four times the spread of the cycles before it and
+half of Icp times the 20 ps lead, with Icp from the trimmed code, and as 0
+otherwise, so a dead pump fails the correction rows (design review R32). The failure notes on the loop's transistor runs and on the
 ring runs with the filter free tell how these runs start.
 
 A third run, of the detector and pump alone with the settling run's edges,
@@ -319,7 +322,8 @@ copy of the project, and the row it names must go from pass to fail.
 | fault | patch | caught by |
 |---|---|---|
 | band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic_bench (acquisition cases miss) |
-| icp3_leg_weight | the icp3 leg of the pump scaling gets the 15 fins of the icp2 leg | trim_step_min (cp bench); it also moves the model's bandwidth at ss |
+| icp3_leg_weight | the icp3 leg of the pump scaling gets the 15 fins of the icp2 leg | trim_step_min (cp bench); at ss the model's bandwidth falls to 3.64 MHz, still inside its row |
+| icp3_leg_fins | the icp3 leg of the pump scaling drawn with 4 fins where its comment says 42, its cascode with 16 | bandwidth_low (model bench): 3.19 MHz at ss N = 19 on a copy with the patch (hand run of the model bench) |
 
 ## Run times
 

@@ -284,7 +284,7 @@ bench ends with `failures`, `cases` and `reset_unknowns` (from
 `make reset_test`). The sampler cases add 2.6 ps rms of jitter to the early
 decision from a fixed seed, and the other cases carry none.
 
-In the CI run of this landing 36 of the 37 cases pass and one is a known
+In the CI run of this landing 38 of the 39 cases pass and one is a known
 miss, listed in the bench with its reason and in `signoff/pending`:
 
 | case | what it shows |
@@ -301,15 +301,29 @@ the window, and search_fail on the last status read. The acquisition cases
 at N = 28 + 65535/65536, sampler_offset and near_integer_cold run 2156 to
 3125 ppm off in lock in the same way as the listed miss, and pass only
 because they check no frequency; the near-integer work of R45 adds that
-check to them. Every acquisition case that locks reads mon_flag on its
-last status, which is not looked into yet.
+check to them.
+
+Every case is judged on its last status read. The monitor's first window
+starts with the search, so it spans the acquisition and its flag holds to
+the end of the next window; the acquisition cases require mon_flag clear on
+every read whose window lies wholly in lock, so a flag stuck at 1 fails
+them, and band 15 forced from lock at N = 18 with mon_length 4 must raise
+it, so a flag stuck at 0 fails that case. The acquisition cases also
+require the fastest divider cycle with the loop closed under 300 MHz, the
+figure that the clock table of `doc/register_map.rst` gives the flow. A
+reference outage of 120 us must relock with no cal_fail, because the LMS
+pauses while ref_lost is set (failure note on the LMS through a reference
+outage). The fifth-count case runs at ss N = 21 + 63488/65536, where the
+binary search alone ends on band 9 and band 10 is wanted, so the
+band_search_no_fifth_count fault fails it.
 
 The cases added with the step are the end-band choice, a request beyond the
 stepped range whose search_fail must hold on the last status read, and band
 15 forced from lock at tt N = 18, which must reach the ring and raise
 mon_flag. The LMS takes up a sampler offset by lifting the DTC code on
-random edges (failure note on the one-sided early bit): a 12 ps offset (S1)
-and the ss case with a -6 ps offset and -1.8% of pump mismatch calibrate,
+random edges (failure note on the one-sided early bit): a 12 ps offset (S1,
+gain within 1% required) and the same offset at N = 28 + 65535/65536, and
+the ss case with a -6 ps offset and -1.8% of pump mismatch calibrate,
 and a 40 ps offset, beyond the lift's 16 LSB, raises cal_fail. 1000
 reference cycles of the loop take about 0.5 CPU seconds with the logic in
 Icarus.
@@ -321,7 +335,7 @@ copy of the project, and the row it names must go from pass to fail.
 
 | fault | patch | caught by |
 |---|---|---|
-| band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic_bench (acquisition cases miss) |
+| band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic_bench (the fifth-count case at ss N = 21 + 63488/65536 and acquisition cases miss) |
 | icp3_leg_weight | the icp3 leg of the pump scaling gets the 15 fins of the icp2 leg | trim_step_min (cp bench); at ss the model's bandwidth falls to 3.64 MHz, still inside its row |
 | icp3_leg_fins | the icp3 leg of the pump scaling drawn with 4 fins where its comment says 42, its cascode with 16 | bandwidth_low (model bench): 3.19 MHz at ss N = 19 on a copy with the patch (hand run of the model bench) |
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dtc as dtc_bench  # noqa: E402
 from model import bias as bias_model, cosim, measure, spice  # noqa: E402
-from model import loop as loop_model, settling  # noqa: E402
+from model import edge, loop as loop_model  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -1114,11 +1114,12 @@ def trim_code(vdd, tuning):
 
 
 def model_step_error(bench, tuning, control, pump, gain, delay0, lsb, errors, t, ctrl):
-    """The model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
+    """The edge model's settling from the same preset and step, and its largest gap to the run, as a share of the step.
 
-    The model uses the run's fitted ring, the filter of circuits/lf.sp at this
-    corner, the gain, offset and delay of the pump transfer run and an ideal
-    modulator.
+    The edge model takes the run's fitted ring, the filter of circuits/lf.sp at
+    this corner, the pump transfer run's gain, offset, delay and reset pulse,
+    and an ideal modulator with integer DTC codes. The transfer run's offset
+    already holds the legs' mismatch over the reset pulse, so none is added.
     """
     # The run's first error starts the model and serves as the step, because the run's first edges
     # do not land exactly where the preset planned them (65 to 72 ps at tt against PHASE_STEP).
@@ -1126,15 +1127,17 @@ def model_step_error(bench, tuning, control, pump, gain, delay0, lsb, errors, t,
 
     # ctrl also starts from the run's own value at the first divider edge. The run's blocks pull ctrl
     # about 6 mV below the preset within its first 2 ns at tt, which sets the first cycles' frequency.
-    first_divider_edge = REF_START + delay0 + gain * lsb + step
+    first_divider_edge = REF_START + delay0 + round(gain) * lsb + step
     parts = filter_parts(bench)
-    preset = settling.Preset(tuning=np.asarray(tuning), control=control, icp=pump["gain"],
-                             filter=loop_model.Filter(parts["r"], parts["c1"], parts["c2"]),
-                             delay0=delay0, lsb=lsb, gain=gain, n_int=N_INT, frac=FRAC, step=step,
-                             first_reference=REF_START, ripple=float(np.interp(first_divider_edge, t, ctrl)),
-                             offset=pump["offset"], delay=pump["delay"])
-    predicted = settling.settle(preset, errors.size)
-    return settling.step_error_pct(predicted, errors, step), predicted
+    frequency = np.polyval(tuning, FIT_CONTROLS)
+    parameters = edge.Parameters(
+        ring_controls=[float(value) for value in FIT_CONTROLS],
+        ring_frequency=[[float(value) for value in frequency]] * 16, dtc_intrinsic=delay0, dtc_lsb=lsb,
+        filter_resistance=parts["r"], filter_c1=parts["c1"], filter_c2=parts["c2"])
+    parameters = parameters.with_pump(icp_code, pump["gain"], pump["offset"], pump["delay"], pump["reset_pulse"])
+    predicted = edge.phase_step(parameters, N_INT, FRAC, 0, icp_code, gain, step, errors.size, control,
+                                ripple=float(np.interp(first_divider_edge, t, ctrl)))
+    return edge.step_error_pct(predicted, errors, step), predicted
 
 
 def main():
@@ -1236,6 +1239,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed, settling.SettlingError) as error:
+    except (spice.SimulationFailed, measure.MeasureError, cosim.CosimFailed, edge.EdgeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -71,6 +71,11 @@ class Parameters:
     reset_pulse: float = 50e-12
     dead_zone: float = 0.0
 
+    # The pump transfer run's zero-charge offset (the fb lag at which the net charge is zero) and delay
+    # (from the later input edge to the later leg turning on). The reset pulse counts from the later leg.
+    pump_offset: float = 0.0
+    pump_delay: float = 0.0
+
     # The pump holds its current only inside its compliance (0.23 to 0.43 V at ss)
     compliance_low: float = 0.23
     compliance_high: float = 0.43
@@ -103,6 +108,15 @@ class Parameters:
         if unknown:
             raise EdgeError(f"unknown parameters: {sorted(unknown)}")
         return cls(**values)
+
+    def with_pump(self, icp, gain, offset, delay, reset_pulse):
+        """A copy whose pump gives gain (A) at code icp, with the pump transfer run's offset, delay and pulse."""
+        nominal = self.pump_unit * self.pump_step ** icp * (self.vdd / 0.7) / self.res_scale
+        if not (gain > 0 and reset_pulse > 0 and delay >= 0):
+            raise EdgeError(f"pump gain {gain}, delay {delay} and reset pulse {reset_pulse} must be positive")
+        values = asdict(self)
+        values.update(pump_scale=gain / nominal, pump_offset=offset, pump_delay=delay, reset_pulse=reset_pulse)
+        return Parameters(**values)
 
     def pump_current(self, icp):
         """Icp(icp) = 6.4 uA x 1.15^icp, from vdd/2 over an ideal resistor, so Icp R holds over res_scale."""
@@ -282,6 +296,11 @@ class Scenario:
     poll_addresses: list = field(default_factory=lambda: [STATUS, SETTINGS])
     start_control: float = 0.0
 
+    # ctrl alone (C2) may start apart from the C1 node, and the divider's first rising edge may be
+    # placed at a set time, from which the ring counts on
+    start_ripple: float = None
+    first_divider: float = None
+
     @classmethod
     def from_dict(cls, values):
         values = dict(values)
@@ -345,6 +364,8 @@ class Loop:
         # Analog state
         self.now = 0.0
         self.v1 = self.v2 = scenario.start_control
+        if scenario.start_ripple is not None:
+            self.v2 = scenario.start_ripple
         self.phase = 0.0
         self.cycles = 0.0
         self.outputs = {"p": 7, "code": 0, "band": 0, "step_up": 0, "step_down": 0, "icp": 0, "preset": 0,
@@ -376,6 +397,8 @@ class Loop:
 
         # Internal events: name -> time
         self.events = {"ref_rise": self._reference_after(0.0), "reset_release": scenario.reset_release}
+        if scenario.first_divider is not None:
+            self.events["first_divider"] = scenario.first_divider
         self.changes = sorted(scenario.changes)
 
         # Bus
@@ -530,17 +553,20 @@ class Loop:
             self.up, self.up_set = True, self.now
         else:
             self.dn, self.dn_set = True, self.now
-        dead = self.parameters.dead_zone
+        p = self.parameters
+
+        # The offset holds back the leg that would otherwise give the charge at zero error
+        lag = p.dead_zone + p.pump_delay + max(p.pump_offset if up_edge else -p.pump_offset, 0.0)
         name = "up_on" if up_edge else "dn_on"
-        if dead > 0:
-            self.events[name] = self.now + dead
+        if lag > 0:
+            self.events[name] = self.now + lag
         elif up_edge:
             self.up_on = True
         else:
             self.dn_on = True
         if self.up and self.dn:
             self.resetting = True
-            self.events["pfd_reset"] = self.now + self.parameters.reset_pulse
+            self.events["pfd_reset"] = self.now + p.pump_delay + p.reset_pulse
             if self.pair_cycle is not None:
                 self.record["phase_error"][self.pair_cycle] = self.dn_set - self.up_set
 
@@ -580,7 +606,7 @@ class Loop:
             name, moment = "poll", self.next_poll
         if self.changes and self.changes[0][0] < moment:
             name, moment = "change", self.changes[0][0]
-        if self.frequency > 0.0:
+        if self.frequency > 0.0 and "first_divider" not in self.events:
             target = (self.parameters.divider_high if self.div_level else self.modulus) - self.phase
             crossing = self.now + self._crossing(max(target, 0.0))
             if crossing < moment:
@@ -601,6 +627,12 @@ class Loop:
                 self._new_segment()
                 self._set(Stimulus.DIV, 1)
             return self._visible()
+
+        if name == "first_divider":
+            del self.events["first_divider"]
+            self.div_level = 0
+            self.phase = self.modulus = 16 + self.outputs["p"]
+            return self._handle("divider")
 
         if name == "ref_rise":
             self._reference_rise()
@@ -929,6 +961,45 @@ class IdealLogic:
             self.outputs = dict(self.outputs, p=self.n_int - 16 + self.carry, code=self._code())
         self.previous = div
         return dict(self.outputs)
+
+
+def phase_step(parameters, n_int, frac, band, icp, gain, step, cycles, control, ripple=None):
+    """Phase error fb - ref_d of each of cycles reference cycles after fb starts step late, in closed loop
+    with an ideal modulator (IdealLogic), the loop started with both filter nodes at control or ctrl at ripple.
+
+    The reference's first edge is held back by a period, so that the first divider edge pairs with it.
+    """
+    if cycles < 2:
+        raise EdgeError(f"a phase step needs at least 2 cycles, got {cycles}")
+    if not math.isfinite(step):
+        raise EdgeError(f"phase step {step} is not finite")
+    period = parameters.reference_period
+    logic = IdealLogic(n_int, frac, band, icp, gain)
+    first = period + parameters.dtc(logic.outputs["code"]) + step
+    scenario = Scenario(name="phase_step", duration=(cycles + 0.5) * period, reset_release=period / 4,
+                        control=0, enable_at=math.inf, poll_interval=0.0, reference_stops=[(0.0, period / 2)],
+                        start_control=control, start_ripple=ripple, first_divider=first)
+    record = run_python(parameters, scenario, logic)
+    errors = record.phase_error[:cycles]
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise EdgeError(f"the phase step paired {int(np.sum(np.isfinite(errors)))} of {cycles} cycles")
+    return errors
+
+
+def step_error_pct(model_errors, measured_errors, step):
+    """Largest gap between two phase-error trajectories over the model's length, as a share of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.size < 2:
+        raise EdgeError(f"model trajectory of {model_errors.size} cycles")
+    if measured_errors.size < model_errors.size:
+        raise EdgeError(f"measured trajectory of {measured_errors.size} cycles, the model's has {model_errors.size}")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured_errors))):
+        raise EdgeError("a trajectory holds non-finite values")
+    if not step:
+        raise EdgeError("the step is zero")
+    gap = np.abs(model_errors - measured_errors[:model_errors.size])
+    return float(np.max(gap) / abs(step) * 100)
 
 
 # Figures of a record

@@ -52,6 +52,10 @@ IVCO_STEP = 0.05
 # with an error on a stepped band that has no curve.
 END_REACH = 1
 
+# Open-loop monitor reads: the lowest, a middle and the highest band at one ratio, preset holding ctrl
+MONITOR_BANDS = (0, 8, 15)
+MONITOR_N = 23
+
 # Sweep names and printed suffixes of the coarse step's settings
 STEP_NAMES = {-1: "ring_down", +1: "ring_up"}
 STEP_SUFFIX = {-1: "_down", 0: "", +1: "_up"}
@@ -236,7 +240,20 @@ def edge_model(bench, curves, measured):
     report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
     if figures["unknowns"]:
         raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
-    result = {name: figures[name] for name in ("lock_time_us", "spur_dbc", "monitor_error_pct", "monitor_false_flags")}
+    result = {name: figures[name] for name in ("lock_time_us", "spur_dbc", "monitor_false_flags")}
+
+    # In lock the count is 4096 whatever the monitor counts, so it is also read with the loop open
+    report("monitor_lock_error_pct", float(figures["monitor_error_pct"]), 4)
+    errors = [figures["monitor_error_pct"]]
+    for band in MONITOR_BANDS:
+        reading = edge.open_monitor(parameters, MONITOR_N, band, folder=place, runner=runner)
+        if reading["unknowns"]:
+            raise Missing(f"the logic showed {reading['unknowns']} unknown outputs with band {band} forced")
+        print(f"monitor_open_band_{band}: true count {reading['true_count']:.2f}, "
+              f"{reading['polls']} polls, {reading['cpu_seconds']:.1f} CPU s", flush=True)
+        report(f"monitor_open_band_{band}_pct", float(reading["monitor_error_pct"]), 4)
+        errors.append(reading["monitor_error_pct"])
+    result["monitor_error_pct"] = float(max(errors))
 
     # The edge model gives the gain error with its sign, and the row bounds its size
     result["lms_error_pct"] = abs(figures["lms_error_pct"])

@@ -423,7 +423,7 @@ class Loop:
 
         # Record, one row a reference cycle
         self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "step", "icp", "code", "p", "lock",
-                                             "preset", "status", "cycles", "ratio")}
+                                             "preset", "vstep", "status", "cycles", "ratio")}
         self.unknowns = 0
         self._new_segment()
 
@@ -750,6 +750,7 @@ class Loop:
         record["p"].append(self.outputs["p"])
         record["lock"].append(self.outputs["lock"])
         record["preset"].append(self.outputs["preset"])
+        record["vstep"].append(self.outputs["vstep"])
         record["status"].append(self.status)
         record["cycles"].append(self.cycles)
         record["ratio"].append(self.ratio)
@@ -1168,6 +1169,39 @@ def monitor_figures(record, mon_length=4096):
     return error, flags, readings
 
 
+def open_monitor_error(record, mon_length=4096, settled=1e-4):
+    """monitor_error_pct and the number of readings with the loop open: preset holding ctrl at vmid high
+    and the band forced, against the divider's rate over that stretch from the ring's own phase.
+
+    A poll shows the last window that ended, which may have begun up to two windows before it, so
+    only polls at least two windows after ctrl has settled (within settled volts of its last value in
+    the stretch) are kept. Returns the error, the true count and the number of polls kept.
+    """
+    held = (record.preset > 0) & (record.vstep > 0)
+    if not held.any():
+        raise EdgeError(f"{record.name}: preset never held ctrl at vmid high")
+    last = np.flatnonzero(held)[-1]
+    first = last
+    while first > 0 and held[first - 1]:
+        first -= 1
+    final = record.ctrl[last]
+    steady = np.flatnonzero(np.abs(record.ctrl[first:last + 1] - final) > settled)
+    begin = first + (steady[-1] + 1 if steady.size else 0)
+    if last - begin < mon_length:
+        raise EdgeError(f"{record.name}: ctrl held still for {last - begin} cycles, less than one window")
+    moduli = 16 + record.p[begin:last + 1]
+    if np.ptp(moduli) != 0 or np.ptp(record.band[begin:last + 1]) != 0:
+        raise EdgeError(f"{record.name}: the modulus or band changed with the loop open")
+    true = mon_length * (record.cycles[last] - record.cycles[begin]) / moduli[0] / (last - begin)
+
+    reference = record.parameters.get("reference_period", REFERENCE_PERIOD)
+    times, counts = record.read_values(MON_COUNT)
+    keep = (times - 2 * mon_length * reference >= record.time[begin]) & (times <= record.time[last])
+    if not keep.any():
+        raise EdgeError(f"{record.name}: no monitor reading fell wholly in the held stretch")
+    return float(np.max(np.abs(counts[keep] - true)) / true * 100), float(true), int(keep.sum())
+
+
 # Plans the model bench calls
 
 def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None):
@@ -1182,6 +1216,26 @@ def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None
     final = scenario.duration - 0.4e-6
     scenario.reads = [(final, address) for address in (TRIM_COUNTS, GAINS, GAINS + 1, GAINS + 2, GAINS + 3)]
     return scenario
+
+
+def open_monitor_scenario(n_int, band, name=None):
+    """Band forced and the trim held at vmid high for three monitor windows, with mon_count polled."""
+    settings = {N_INT: n_int, FRAC: 0, FORCE: band, TRIM_WAIT: 3 * 4096 + 512,
+                MON_LENGTH: 4096, MON_LOW: 0, MON_HIGH: 0xFFFFF}
+    scenario = Scenario(name=name or f"monitor_open_{band}", registers=settings, control=ENABLE | BAND_FORCE,
+                        poll_addresses=[STATUS, MON_COUNT])
+
+    # Bias wait, the trim's settling and count at vmid low, then the held stretch
+    scenario.duration = scenario.enable_at + (256 + 16 + 512 + 3 * 4096 + 256) * REFERENCE_PERIOD
+    return scenario
+
+
+def open_monitor(parameters, n_int, band, folder=None, runner=None):
+    """Open-loop monitor error (%) at one forced band, with the ring's divided rate over 4096 cycles."""
+    record = run(parameters, open_monitor_scenario(n_int, band), folder, runner)
+    error, true, polls = open_monitor_error(record)
+    return {"monitor_error_pct": error, "true_count": true, "polls": polls, "cpu_seconds": float(record.cpu_seconds),
+            "unknowns": int(record.unknowns)}
 
 
 def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, registers=None):

@@ -217,7 +217,8 @@ def bias_noise(code):
 
 
 def edge_model(bench, curves, measured):
-    """The edge-by-edge loop with the logic under cocotb: one cold start with 200 us of LMS, then every channel."""
+    """The edge-by-edge loop with the logic under cocotb: a cold start with LMS, the monitor with the loop open,
+    the spur's channels, then every channel's lock."""
     from model import edge
 
     values = dict(corner=bench["name"], vdd=bench["vdd"], res_scale=bench["res_scale"], cap_scale=bench["cap_scale"],
@@ -240,7 +241,26 @@ def edge_model(bench, curves, measured):
     report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
     if figures["unknowns"]:
         raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
-    result = {name: figures[name] for name in ("lock_time_us", "spur_dbc", "monitor_false_flags")}
+    result = {name: figures[name] for name in ("lock_time_us", "monitor_false_flags")}
+
+    # The spur is the worst of the LMS channel and the channels that stress it, each with the worst DTC seed
+    report("spur_lms_channel_dbc", float(figures["spur_dbc"]), 2)
+    # A channel that gives no spur leaves the row without a figure, while the other figures stand
+    spurs, failed = [figures["spur_dbc"]], []
+    for name, (n, frac) in edge.SPUR_CHANNELS.items():
+        try:
+            channel = edge.channel_spur(parameters, n, frac, folder=place, runner=runner)
+            if channel["unknowns"]:
+                raise edge.EdgeError(f"the logic showed {channel['unknowns']} unknown outputs")
+        except edge.EdgeError as error:
+            print(f"spur_{name}: N = {n} + {frac}/65536 gave no spur: {error}", flush=True)
+            failed.append(name)
+            continue
+        print(f"spur_{name}: N = {n} + {frac}/65536, {channel['cpu_seconds']:.1f} CPU s", flush=True)
+        report(f"spur_{name}_dbc", float(channel["spur_dbc"]), 2)
+        spurs.append(channel["spur_dbc"])
+    if not failed:
+        result["spur_dbc"] = float(max(spurs))
 
     # In lock the count is 4096 whatever the monitor counts, so it is also read with the loop open
     report("monitor_lock_error_pct", float(figures["monitor_error_pct"]), 4)

@@ -22,6 +22,16 @@ REFERENCE_PERIOD = 4e-9
 SETTLED_ERROR = 20e-12
 SETTLED_CYCLES = 64
 
+# Spur window of 102.4 us, for bins of 9.8 kHz
+SPUR_CYCLES = 25600
+
+# Channels that stress the spur, besides the LMS channel: a fundamental inside the loop bandwidth
+# (2^-7 of fref is 1.95 MHz), 1/2 + 1/256, and the lowest and highest ratios with every fraction bit set
+SPUR_CHANNELS = {"near_integer": (23, 512), "half": (23, 33024), "lowest": (18, 65535), "highest": (28, 65535)}
+
+# Lock, the LMS state's 32768 cycles, after which a near-integer channel moves to its own fraction, and the window
+SPUR_RUN = 12e-6 + 32768 * REFERENCE_PERIOD + SPUR_CYCLES * REFERENCE_PERIOD + 10e-6
+
 # Register addresses
 CONTROL, N_INT, FRAC, FORCE, TRIM_WAIT, GAIN_INIT, MU = 0, 1, 2, 3, 4, 5, 6
 MON_LENGTH, MON_LOW, MON_HIGH, TRIM_TARGET = 7, 8, 9, 10
@@ -1128,8 +1138,13 @@ def output_time_error(record, cycles):
     return -drift / f0, f0
 
 
-def record_spur_dbc(record, cycles=8192):
-    """Worst fractional spur of the output over the last `cycles` reference cycles."""
+def record_spur_dbc(record, cycles=SPUR_CYCLES):
+    """Worst fractional spur of the output over the last `cycles` reference cycles, once the loop runs the
+    programmed ratio there (a near-integer channel is first calibrated at a fraction nearby)."""
+    ratio = running_ratio(record, cycles)
+    if ratio != record.ratio[-1]:
+        raise EdgeError(f"{record.name}: the ring ran {ratio:.5f} in the spur window, not the programmed "
+                        f"{record.ratio[-1]:.5f}")
     error, f0 = output_time_error(record, cycles)
     return spur_dbc(error, f0)
 
@@ -1239,11 +1254,11 @@ def open_monitor(parameters, n_int, band, folder=None, runner=None):
 
 
 def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, registers=None):
-    """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds.
+    """One cold start with LMS through the spur window: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds.
 
     registers ({address: value}) are written before enable, e.g. {GAIN_INIT: ...} for a corner's DTC.
     """
-    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6, registers=registers), folder, runner)
+    record = run(parameters, cold_start_scenario(n_int, frac, SPUR_RUN, registers=registers), folder, runner)
     error, flags, readings = monitor_figures(record)
     return {"lock_time_us": float(lock_time_us(record)),
             "lms_error_pct": float(lms_error_pct(record, parameters)),
@@ -1252,6 +1267,16 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, register
             "monitor_false_flags": int(flags),
             "monitor_readings": int(readings),
             "cpu_seconds": float(record.cpu_seconds),
+            "unknowns": int(record.unknowns)}
+
+
+def channel_spur(parameters, n_int, frac, folder=None, runner=None, registers=None):
+    """Spur (dBc) of one channel after a cold start with LMS, and the run's CPU seconds."""
+    scenario = cold_start_scenario(n_int, frac, SPUR_RUN, name=f"spur_{n_int}_{frac}", registers=registers)
+    record = run(parameters, scenario, folder, runner)
+    if not record.lock[-1]:
+        raise EdgeError(f"{record.name}: no lock at the end of the run")
+    return {"spur_dbc": float(record_spur_dbc(record)), "cpu_seconds": float(record.cpu_seconds),
             "unknowns": int(record.unknowns)}
 
 

@@ -76,3 +76,4 @@ def test_open_monitor_refuses_records_it_cannot_judge():
     never.arrays["vstep"][:] = 0
     with pytest.raises(edge.EdgeError):
         edge.open_monitor_error(never)
+

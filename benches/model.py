@@ -241,7 +241,8 @@ def edge_model(bench, curves, measured):
     report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
     if figures["unknowns"]:
         raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
-    result = {name: figures[name] for name in ("lock_time_us", "monitor_false_flags")}
+    result = {name: figures[name] for name in ("lock_time_us", "monitor_false_flags", "residue_rms")}
+    report("residue_time_error_ps", float(figures["residue_rms"]) * 1e12, 3)
 
     # The spur is the worst of the LMS channel and the channels that stress it, each with the worst DTC seed
     report("spur_lms_channel_dbc", float(figures["spur_dbc"]), 2)
@@ -333,7 +334,8 @@ def jitter(bench, readings, ring_current, controls, channels, measured, computed
             ring_current_sensitivity=sensitivity,
             ibias_density=bias["ibias_density"], ibias_current=bias["ibias_current"],
             pump_density=pump, pump_duty=measured["pump_duty"], temperature=temperature,
-            dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"])
+            dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"],
+            residue_rms=measured.get("residue_rms", 0.0))
         total, by_source = noise.channel_jitter(channel_loop, channel.n * loop.FREF, sources)
         results.append((total, channel, by_source))
         report(f"jitter_n{channel.n}_ps", total * 1e12, 3)

@@ -1093,6 +1093,18 @@ def dtc_gain(record, parameters, cycles=4096):
     return np.polyfit(wanted, delay, 1)[0]
 
 
+def residue_time_error(record, parameters, cycles=4096):
+    """Each cycle's DTC delay less the straight line that dtc_gain fits (s): the time error that the
+    requantisation's dither and the LMS's lift add on purpose, with the codes' rounding and the table's bends."""
+    if record.time.size < cycles + 1:
+        raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} of the residue window")
+    ratio = running_ratio(record, cycles)
+    period = parameters.reference_period / ratio
+    delay = np.array([parameters.dtc(code) for code in record.code[-cycles:].astype(int)])
+    wanted = (1 - residues(record.p[-cycles:], np.full(cycles, ratio))) * period
+    return delay - np.polyval(np.polyfit(wanted, delay, 1), wanted)
+
+
 def lms_error_pct(record, parameters, cycles=4096):
     """DTC gain error against the ideal at the end of the record, in percent."""
     return (dtc_gain(record, parameters, cycles) - 1) * 100
@@ -1263,6 +1275,7 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, register
     return {"lock_time_us": float(lock_time_us(record)),
             "lms_error_pct": float(lms_error_pct(record, parameters)),
             "spur_dbc": float(record_spur_dbc(record)),
+            "residue_rms": float(np.std(residue_time_error(record, parameters))),
             "monitor_error_pct": float(error),
             "monitor_false_flags": int(flags),
             "monitor_readings": int(readings),

@@ -106,6 +106,7 @@ class Sources:
     reference_jitter: float
     dtc_lsb: float
     ring_header_ssb_db: callable = None
+    residue_rms: float = 0.0
     notes: dict = field(default_factory=dict)
 
 
@@ -124,8 +125,9 @@ def ssb_by_source(loop, carrier, sources, frequency):
     # branch for the pulse width, which ignores the cancellation between up and dn and overstates it.
     mirrored = np.asarray(sources.ibias_density(frequency), dtype=float) * (loop.icp / sources.ibias_current) ** 2
 
-    # Dithered requantisation of the DTC code leaves LSB^2/12 of quantisation and as much of dither
-    residue = sources.dtc_lsb / math.sqrt(6)
+    # Dithered requantisation of the DTC code leaves LSB^2/12 of quantisation and as much of dither. The
+    # edge model's own codes add the LMS's lift, so the larger of the two serves, taken as white.
+    residue = max(sources.dtc_lsb / math.sqrt(6), sources.residue_rms)
     return {
         "ring": ring_ssb(loop, frequency, np.clip(ring_free - header_free, 0, None)),
         "ring_header": ring_ssb(loop, frequency, header_free),

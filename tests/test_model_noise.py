@@ -134,3 +134,13 @@ def test_header_part_larger_than_the_ring_fails():
                             ring_header_ssb_db=lambda f: np.full_like(f, -110.0))
     with pytest.raises(ValueError):
         channel_jitter(loop, 23 * FREF, sources)
+
+
+def test_residue_line_takes_the_larger_of_the_dither_and_the_edge_model():
+    loop = nominal_loop()
+    lsb = 1.55e-12
+    _, plain = channel_jitter(loop, 23 * FREF, quiet_sources(dtc_lsb=lsb))
+    _, lifted = channel_jitter(loop, 23 * FREF, quiet_sources(dtc_lsb=lsb, residue_rms=2 * lsb / math.sqrt(6)))
+    _, small = channel_jitter(loop, 23 * FREF, quiet_sources(dtc_lsb=lsb, residue_rms=0.1e-12))
+    assert lifted["residue"] == pytest.approx(2 * plain["residue"], rel=1e-9)
+    assert small["residue"] == pytest.approx(plain["residue"], rel=1e-9)

@@ -1150,7 +1150,7 @@ def output_time_error(record, cycles):
     return -drift / f0, f0
 
 
-def record_spur_dbc(record, cycles=SPUR_CYCLES):
+def record_spur_dbc(record, cycles=8192):
     """Worst fractional spur of the output over the last `cycles` reference cycles, once the loop runs the
     programmed ratio there (a near-integer channel is first calibrated at a fraction nearby)."""
     ratio = running_ratio(record, cycles)
@@ -1274,7 +1274,7 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, register
     error, flags, readings = monitor_figures(record)
     return {"lock_time_us": float(lock_time_us(record)),
             "lms_error_pct": float(lms_error_pct(record, parameters)),
-            "spur_dbc": float(record_spur_dbc(record)),
+            "spur_dbc": float(record_spur_dbc(record, SPUR_CYCLES)),
             "residue_rms": float(np.std(residue_time_error(record, parameters))),
             "monitor_error_pct": float(error),
             "monitor_false_flags": int(flags),
@@ -1289,7 +1289,7 @@ def channel_spur(parameters, n_int, frac, folder=None, runner=None, registers=No
     record = run(parameters, scenario, folder, runner)
     if not record.lock[-1]:
         raise EdgeError(f"{record.name}: no lock at the end of the run")
-    return {"spur_dbc": float(record_spur_dbc(record)), "cpu_seconds": float(record.cpu_seconds),
+    return {"spur_dbc": float(record_spur_dbc(record, SPUR_CYCLES)), "cpu_seconds": float(record.cpu_seconds),
             "unknowns": int(record.unknowns)}
 
 

@@ -23,7 +23,7 @@ def spur_record(running, programmed, amplitude=1e-12, tone=2e6, cycles=edge.SPUR
 
 def test_spur_window_of_a_known_tone_at_the_programmed_ratio():
     expected = 20 * np.log10(np.pi * 23.5 / PERIOD * 1e-12)
-    assert edge.record_spur_dbc(spur_record(23.5, 23.5)) == pytest.approx(expected, abs=0.05)
+    assert edge.record_spur_dbc(spur_record(23.5, 23.5), edge.SPUR_CYCLES) == pytest.approx(expected, abs=0.05)
 
 
 def test_spur_window_resolves_10_khz():
@@ -33,7 +33,7 @@ def test_spur_window_resolves_10_khz():
 
 def test_spur_refuses_a_channel_that_runs_another_fraction():
     with pytest.raises(edge.EdgeError):
-        edge.record_spur_dbc(spur_record(23.5 + 1 / 16, 23.5))
+        edge.record_spur_dbc(spur_record(23.5 + 1 / 16, 23.5), edge.SPUR_CYCLES)
 
 
 # Residue time error: what the dither and the lift add to each DTC delay

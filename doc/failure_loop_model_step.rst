@@ -1,9 +1,11 @@
 Model against the settling run: the pump's static offset
 =========================================================
 
-The loop bench compares its settling run with the edge-by-edge model of
-model/settling.py, started from the same preset, the run's first phase error
-and the run's ctrl at the first divider edge. step_error_pct is the largest
+The loop bench compares its settling run with an edge-by-edge model started
+from the same preset, the run's first phase error and the run's ctrl at the
+first divider edge. Until this landing that was a separate step model
+(model/settling.py, now removed), and the sections below up to "One model"
+were written about it. step_error_pct is the largest
 gap between the two trajectories as a share of the step, and the
 specification allows 20% (model_agreement). With an ideal pump at its
 nominal current the bench printed:
@@ -87,7 +89,7 @@ later input edge to the later of up and dn, and the reset pulse. It costs
 1.2 to 1.4 CPU minutes and runs beside the settling run, after the ten
 cycles on transistors.
 
-model/settling.py takes the gain as Icp, the offset (the pump's charge is
+The step model took the gain as Icp, the offset (the pump's charge is
 -Icp times the error less the offset) and the delay (the charge lands that
 long after the later edge). The filter is read from circuits/lf.sp at the
 corner, which gives the same values as before. The ring is the fitted cubic
@@ -133,3 +135,94 @@ The last column is the same run's waves replayed with the nominal pump, no
 offset and no delay. The settling run and the runs on transistors gave the
 same figures as before within their noise (count error 0, correction sign
 +1 at every corner).
+
+One model
+---------
+
+The step model served the comparison and nothing else, while lock time,
+LMS, spur and monitor came from model/edge.py with an ideal pump. Now the
+edge model carries the pump transfer run's figures itself
+(Parameters.with_pump), and the loop bench's step_error_pct comes from the
+edge model's own phase step (edge.phase_step), with an ideal modulator in
+place of the logic so that the DTC codes are whole numbers as in the run.
+
+.. list-table:: Pump figures in the edge model
+   :header-rows: 1
+
+   * - parameter
+     - from the pump transfer run
+     - how the model uses it
+   * - pump_scale
+     - pump_gain_ua
+     - scales Icp so that the trimmed code gives the measured gain
+   * - pump_offset
+     - pump_offset_ps
+     - holds back the up leg (or the dn leg if negative) by the offset
+   * - pump_delay
+     - pump_delay_ps
+     - both legs turn on this long after their input edges
+   * - reset_pulse
+     - reset_pulse_ps
+     - both legs turn off this long after the later leg turned on
+
+A cycle's net charge is then -Icp times the error less the offset, as in the
+transfer run. The transfer run's offset already holds the legs' mismatch
+over the reset pulse, so the loop bench sets no pump_mismatch on top. The
+model bench has no transfer run of its own, so there the offset and delay
+stay at zero and the mismatch comes from its pump sweep, as before.
+
+Replayed on the settling waves of main's last CI run (loop bench folders
+at tt, ss and ff, with the figures that each run printed), the edge model
+gives:
+
+======  =======================  ======================  ===================  ==================
+Corner  step_error_pct, edge     step_error_pct, CI run  Model, last 64 (ps)  Run, last 64 (ps)
+======  =======================  ======================  ===================  ==================
+tt      4.33                     4.65                    2.39                 2.19
+ss      6.04                     4.77                    4.24                 4.11
+ff      3.36                     3.31                    3.25                 2.94
+======  =======================  ======================  ===================  ==================
+
+The CI column is the step model's figure on the same run. At ss the edge
+model's largest gap, 4.6 ps at cycle 16, is 1.0 ps more than the step
+model's. The two models differ in the whole DTC codes and in the ring's
+frequency, which the edge model takes as linear about ctrl at each event.
+
+Why the settled error sits below the offset
+-------------------------------------------
+
+The settling run's mean error over its last 64 cycles (settle_mean_ps,
+2.2, 4.1 and 2.9 ps in the CI run) is far below the pump's zero-charge
+offset of 10.4 to 11.8 ps, although a type-II loop must settle where the
+pump's net charge is zero. The run is not settled. After a 70 ps step the
+loop undershoots and comes back through the filter's zero, which takes 160
+cycles at tt and ff and 320 at ss, and the 80-cycle run ends inside that
+tail. Its own
+settle_drift_ps (2.7, 0.5 and 6.3 ps between the halves of the last 64
+cycles) shows it still moving up.
+
+The edge model shows this on the same preset when it runs on. It gives the
+mean of the 64 cycles that end at each count below (replayed on the CI run's
+figures, model):
+
+======  ==========================  =====  =====  =====  =====  =====
+Corner  Pump                        80     160    320    640    4000
+======  ==========================  =====  =====  =====  =====  =====
+tt      as measured                 2.54   9.98   10.45  10.46  10.45
+tt      offset set to zero          -9.21  -0.54  0.01   0.02   0.00
+ss      as measured                 4.46   10.18  11.71  11.78  11.75
+ss      offset set to zero          -8.64  -1.89  -0.08  0.00   -0.03
+ff      as measured                 3.29   11.84  11.49  11.50  11.52
+ff      offset set to zero          -9.81  0.39   -0.02  -0.01  0.01
+======  ==========================  =====  =====  =====  =====  =====
+
+With no offset, cycles 17 to 80 lie about 9 ps below zero on average, and
+the offset lifts that tail to 2 to 4 ps. From cycle 160 on the error stands
+at the offset within 0.5 ps (320 at ss). So settle_mean_ps measures the
+step's tail, not the pump, and the 20 ps lock criterion does lose half its
+room to the offset once the loop has settled.
+
+A settling run of 160 cycles on the CI run's tt deck was started to show
+the same on the schematic, and was stopped after 6 minutes so that the loop
+and model benches could run within the two ngspice runs allowed. It gave no
+figure.

@@ -2,11 +2,12 @@ Loop model
 ==========
 
 The model turns block measurements at one corner into the loop's bandwidth,
-phase margin and jitter. The linear part is in model/loop.py, the noise in
-model/noise.py, and a small edge-by-edge loop for the phase step in
-model/settling.py. The model bench (benches/model.py) measures the blocks,
+phase margin and jitter. The linear part is in model/loop.py and the noise
+in model/noise.py. The model bench (benches/model.py) measures the blocks,
 runs these at its corner, and runs the edge-by-edge loop with the logic
-under cocotb (model/edge.py) for lock time, LMS, spur and monitor.
+under cocotb (model/edge.py) for lock time, LMS, spur and monitor. The loop
+bench runs the same edge-by-edge loop, with an ideal modulator, for its
+phase step.
 
 Linear loop
 -----------
@@ -167,8 +168,8 @@ channels at ss lie between 0.080 and 0.096 V.
 Cold start, lock time and LMS
 -----------------------------
 
-model/edge.py runs one cold start at N = 23 + 19661/65536 for 200 us after
-enable, with portem_logic in Icarus and the ring, DTC table, detector and
+model/edge.py runs one cold start at N = 23 + 19661/65536 for 256 us after
+enable (the spur's run below), with portem_logic in Icarus and the ring, DTC table, detector and
 pump measured at the bench's corner. The DTC table is that of the worst of
 three mismatch seeds, and the detector's sampler offset and the pump's
 up/dn mismatch are carried.
@@ -259,7 +260,10 @@ and the worst channel gives jitter_ps.
      - white timing noise on each reference edge
      - H, L = (2 pi f0)^2 sigma^2 H^2 / fref
    * - residue
-     - the DTC code's dithered requantisation, LSB^2 / 6
+     - the larger of the DTC code's dithered requantisation (LSB^2 / 6) and
+       the spread of the edge model's own DTC delays about the line that
+       the LMS fit draws, which holds the dither, the LMS's lift and the
+       codes' rounding (residue_time_error_ps)
      - as dtc
 
 The mirrored ibias noise is counted in one pump branch, which ignores the
@@ -485,42 +489,99 @@ for 4 ns at steps of up to 2 ps and runs .noise at 12 points of the cycle.
 At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed group by
 under 0.01 dB against a run with four cycles between kicks and 24 points.
 
+Spur channels
+-------------
+
+A channel whose DTC fundamental (the fraction times fref) lies inside the
+loop bandwidth passes the DTC's mismatch tone unfiltered, so the spur row is
+the worst over the LMS channel and four channels that stress it. Each runs a
+cold start with the logic, the worst DTC seed and LMS, and the spur is read
+over the last 25600 reference cycles (102.4 us, bins of 9.8 kHz) of a run of
+256 us. That window begins after the LMS state's 32768 cycles, when a
+near-integer channel has moved from its calibration fraction to its own,
+and the bench refuses a window in which the ring runs another ratio than the
+programmed one.
+
+.. list-table:: Spur channels
+   :header-rows: 1
+
+   * - name
+     - channel
+     - why
+   * - lms channel
+     - 23 + 19661/65536
+     - the cold start's channel
+   * - near_integer
+     - 23 + 512/65536
+     - fundamental at 1.95 MHz, inside the bandwidth
+   * - half
+     - 23 + 33024/65536
+     - 1/2 + 1/256
+   * - lowest, highest
+     - 18 and 28 + 65535/65536
+     - the range's ends with every fraction bit set
+
+Near-integer channels still use the logic's calibration 1/16 away (design
+review R45). A spur of one of them above the row's limit is a true figure
+and is printed as such.
+
+Frequency monitor
+-----------------
+
+In lock the loop holds the divider on the reference, so the monitor reads
+4096 whatever it counts. The bench therefore also reads the monitor with
+the loop open: the band forced (0, 8 and 15 at N = 23), the trim held at
+vmid high by a trim_wait of 12800 cycles with preset on, and mon_count
+polled. The true count is 4096 times the ring's divided rate over the held
+stretch, from the model's own ring phase. Only polls at least two windows
+after ctrl has settled are judged. monitor_error_pct is the worst of these
+three and the reading in lock, and monitor_false_flags counts flags in lock.
+
+A monitor that counted ref_clk reads 4096 at every band and misses by 9 to
+28% with the loop open. A window one cycle short reads 1/4096 (0.024%) low,
+which stays under the row's 0.05% with the count's own quantisation, so
+the row cannot catch it. tests/test_edge_monitor.py shows both.
+
 Phase step against the loop bench
 ---------------------------------
 
-model/settling.py steps the loop from the loop bench's preset: the fitted
-ring cubic, the filter of circuits/lf.sp at the corner, the DTC's delay and
-LSB with an ideal modulator, and the run's first phase error and its ctrl
-at the first divider edge. The pump comes from the loop bench's pump
-transfer run, an open-loop run of the reference buffer, DTC, detector, pump,
-bias block and filter with fb from the edge source's buffer, at the preset
-ctrl. It gives three figures:
+The loop bench steps the edge model from its own preset: the fitted ring
+cubic on every band, the filter of circuits/lf.sp at the corner, the DTC's
+delay and LSB with whole codes from an ideal modulator, and the run's first
+phase error and its ctrl at the first divider edge. The pump comes from the
+loop bench's pump transfer run, an open-loop run of the reference buffer,
+DTC, detector, pump, bias block and filter with fb from the edge source's
+buffer, at the preset ctrl. It gives four figures, which the edge model
+takes through Parameters.with_pump:
 
-.. list-table:: Pump transfer figures
+.. list-table:: Pump transfer figures (main's last CI run, loop bench, schematic)
    :header-rows: 1
 
    * - figure
      - meaning
      - tt, ss, ff
-   * - gain
+   * - pump_gain_ua
      - charge per second of phase error, which the model takes as Icp
-     - 18.9, 35.8, 12.2 uA
-   * - offset
+     - 17.5, 32.9, 11.3 uA
+   * - pump_offset_ps
      - the error at which the net charge of a cycle is zero
-     - 10.4, 11.8, 10.8 ps
-   * - delay
+     - 10.4, 11.8, 11.5 ps
+   * - pump_delay_ps
      - from the later input edge to the later of up and dn
      - 33, 41, 28 ps
+   * - reset_pulse_ps
+     - from the later of up and dn rising to the first falling
+     - 54, 75, 40 ps
 
-In each reference cycle the pump's charge is -Icp times the error less the
-offset, and it lands on C2 the delay after the later of the two edges. The
-filter is solved exactly between kicks while the ring's phase is
-integrated. The loop bench prints step_error_pct, the largest gap between
-this trajectory and the settling run's, as a share of the step.
+The up leg turns on the offset later than the dn leg would, so a cycle's
+charge is -Icp times the error less the offset. The loop bench prints
+step_error_pct, the largest gap between the model's trajectory and the
+settling run's, as a share of the step.
 
 The offset matters most. A loop with an ideal pump settles at zero error,
 while the detector and pump settle the real loop some 11 ps late. Of that,
 about 3 ps is the detector's own offset and 1.2 to 1.7 ps the pump's up and
 down mismatch over the reset pulse, and the rest is charge that the switches
-move as they swap. The failure note on the model against the settling run
-has the runs.
+move as they swap. The settling run's 80 cycles end before the loop reaches
+the offset, which is why settle_mean_ps reads 2 to 4 ps. The failure note on
+the model against the settling run has the runs.

@@ -183,7 +183,12 @@ ss      6.04                     4.77                    4.24                 4.
 ff      3.36                     3.31                    3.25                 2.94
 ======  =======================  ======================  ===================  ==================
 
-The CI column is the step model's figure on the same run. At ss the edge
+The CI column is the step model's figure on the same run. The loop bench
+itself ran once with the edge model, at ss where the figure is tightest
+(`signoff sim signoff/portem.toml loop --corner ss`, folder
+build/dev/m14_loop_ss). Its transistor and settling runs repeated the CI
+run's figures exactly, step_error_pct came to 6.04, and the bench took 18.8
+CPU minutes. At ss the edge
 model's largest gap, 4.6 ps at cycle 16, is 1.0 ps more than the step
 model's. The two models differ in the whole DTC codes and in the ring's
 frequency, which the edge model takes as linear about ctrl at each event.

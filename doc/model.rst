@@ -327,6 +327,13 @@ budget gives 0.8 ps.
      - 1.132
      - 2.382
 
+The table above predates the edge model's residue line. With it the
+residue line at tt rises from 0.16 to 0.86 ps, because the edge model's own
+DTC delays spread by 3.47 ps rms about the LMS fit (residue_time_error_ps),
+mostly the LMS's lift, and jitter_ps rises from 1.48 to 1.70 ps (model
+bench, build/dev/m14_model_tt). The lift is a first difference and mostly
+lies outside the loop's bandwidth, so taking it as white overstates it.
+
 ff is the worst corner. Its largest line is now the loop filter's
 resistor, 2.30 ps against the 0.7 ps that the budget gives it. N = 18 to
 21 lock on band 0 stepped down, whose kf of -4.3 /V at the lock point is
@@ -489,6 +496,12 @@ for 4 ns at steps of up to 2 ps and runs .noise at 12 points of the cycle.
 At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed group by
 under 0.01 dB against a run with four cycles between kicks and 24 points.
 
+The four spur channels (about 26 CPU s each), the longer cold start and
+the three open-loop monitor reads (4 to 6 s each) add some 2 CPU minutes.
+The model bench at tt took 8.27 CPU minutes with them
+(build/dev/m14_model_tt), against 6.1 to 6.8 a corner in main's last CI
+run.
+
 Spur channels
 -------------
 
@@ -525,6 +538,25 @@ Near-integer channels still use the logic's calibration 1/16 away (design
 review R45). A spur of one of them above the row's limit is a true figure
 and is printed as such.
 
+.. list-table:: Spur of each channel (model bench, tt, build/dev/m14_model_tt, model)
+   :header-rows: 1
+
+   * - channel
+     - spur (dBc)
+   * - lms channel
+     - -52.5
+   * - near_integer
+     - -51.2
+   * - half
+     - -47.7
+   * - lowest
+     - -53.6
+   * - highest
+     - -42.8
+
+The highest ratio gives the row at tt, -42.8 dBc against -35. Each channel
+costs about 26 CPU seconds.
+
 Frequency monitor
 -----------------
 
@@ -537,8 +569,10 @@ stretch, from the model's own ring phase. Only polls at least two windows
 after ctrl has settled are judged. monitor_error_pct is the worst of these
 three and the reading in lock, and monitor_false_flags counts flags in lock.
 
-A monitor that counted ref_clk reads 4096 at every band and misses by 9 to
-28% with the loop open. A window one cycle short reads 1/4096 (0.024%) low,
+At tt the three open-loop reads were 0.008, 0.005 and 0.016% off a true
+count of 2934, 3961 and 5633, and the reading in lock was exact (model
+bench, build/dev/m14_model_tt). A monitor that counted ref_clk would read
+4096 at every band and miss by 40, 3.4 and 27%. A window one cycle short reads 1/4096 (0.024%) low,
 which stays under the row's 0.05% with the count's own quantisation, so
 the row cannot catch it. tests/test_edge_monitor.py shows both.
 

@@ -330,7 +330,7 @@ budget gives 0.8 ps.
 The table above predates the edge model's residue line. With it the
 residue line at tt rises from 0.16 to 0.86 ps, because the edge model's own
 DTC delays spread by 3.47 ps rms about the LMS fit (residue_time_error_ps),
-mostly the LMS's lift, and jitter_ps rises from 1.48 to 1.70 ps (model
+against 0.63 ps for the dither and rounding alone, and jitter_ps rises from 1.48 to 1.70 ps (model
 bench, build/dev/m14_model_tt). The lift is a first difference and mostly
 lies outside the loop's bandwidth, so taking it as white overstates it.
 

@@ -183,15 +183,16 @@ ss      6.04                     4.77                    4.24                 4.
 ff      3.36                     3.31                    3.25                 2.94
 ======  =======================  ======================  ===================  ==================
 
-The CI column is the step model's figure on the same run. The loop bench
-itself ran once with the edge model, at ss where the figure is tightest
-(`signoff sim signoff/portem.toml loop --corner ss`, folder
-build/dev/m14_loop_ss). Its transistor and settling runs repeated the CI
-run's figures exactly, step_error_pct came to 6.04, and the bench took 18.8
-CPU minutes. At ss the edge
+The CI column is the step model's figure on the same run. At ss the edge
 model's largest gap, 4.6 ps at cycle 16, is 1.0 ps more than the step
 model's. The two models differ in the whole DTC codes and in the ring's
 frequency, which the edge model takes as linear about ctrl at each event.
+
+The loop bench itself ran once with the edge model, at ss where the figure
+is tightest (`signoff sim signoff/portem.toml loop --corner ss`, folder
+build/dev/m14_loop_ss). Its transistor and settling runs repeated the CI
+run's figures exactly, step_error_pct came to 6.04, and the bench took 18.8
+CPU minutes.
 
 Why the settled error sits below the offset
 -------------------------------------------
@@ -202,9 +203,8 @@ offset of 10.4 to 11.8 ps, although a type-II loop must settle where the
 pump's net charge is zero. The run is not settled. After a 70 ps step the
 loop undershoots and comes back through the filter's zero, which takes 160
 cycles at tt and ff and 320 at ss, and the 80-cycle run ends inside that
-tail. Its own
-settle_drift_ps (2.7, 0.5 and 6.3 ps between the halves of the last 64
-cycles) shows it still moving up.
+tail. Its own settle_drift_ps (2.7, 0.5 and 6.3 ps between the halves of
+the last 64 cycles) shows it still moving up.
 
 The edge model shows this on the same preset when it runs on. It gives the
 mean of the 64 cycles that end at each count below (replayed on the CI run's

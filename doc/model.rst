@@ -209,16 +209,17 @@ tens of microseconds.
      - 10.7
    * - lms_error_pct (at most 1)
      - 0.012
-     - 0.13
+     - 0.72
      - 0.21
    * - spur_dbc (at most -35), this channel alone
      - -52.5
-     - -51.5
+     - -54.1
      - -53.0
 
-tt and ff are from build/dev/m14_model_tt and m14_model_ff, with the gain
-read at the end of the 256 us run. ss is from an earlier run of this branch
-at 200 us and was not rerun.
+These are from build/dev/m14_model_tt, _ss and _ff, with the gain read at
+the end of the 256 us run. At 200 us the gain error read 0.16, 0.13 and
+0.62% in earlier runs, so at ss it moves by some 0.6% between the two
+windows while the LMS runs on.
 
 Noise
 -----
@@ -337,8 +338,9 @@ DTC delays spread by 3.47 ps rms about the LMS fit (residue_time_error_ps),
 against 0.63 ps for the dither and rounding alone, and jitter_ps rises
 from 1.48 to 1.70 ps. At ff the spread is 2.66 ps, the residue line 0.68
 ps, and jitter_ps at N = 18 rises from 2.65 to 2.73 ps, the resistor's 2.57
-ps still the largest line (model bench, build/dev/m14_model_tt and
-m14_model_ff). The lift is a first difference and mostly
+ps still the largest line. At ss the spread is 5.64 ps and the residue line
+1.35 ps becomes the largest, with jitter_ps at 1.75 ps against 1.15 ps
+(model bench, build/dev/m14_model_tt, _ss and _ff). The lift is a first difference and mostly
 lies outside the loop's bandwidth, so taking it as white overstates it.
 
 ff is the worst corner. Its largest line is now the loop filter's
@@ -505,9 +507,9 @@ under 0.01 dB against a run with four cycles between kicks and 24 points.
 
 The four spur channels (about 26 CPU s each), the longer cold start and
 the three open-loop monitor reads (4 to 6 s each) add some 2 CPU minutes.
-The model bench took 8.27 CPU minutes at tt and 8.84 at ff with them
-(build/dev/m14_model_tt and m14_model_ff), against 6.1 to 6.8 a corner in
-main's last CI run. ss was not run.
+The model bench took 8.27, 8.03 and 8.84 CPU minutes at tt, ss and ff
+with them (build/dev/m14_model_tt, _ss and _ff), against 6.1 to 6.8 a
+corner in main's last CI run.
 
 Spur channels
 -------------
@@ -545,31 +547,37 @@ Near-integer channels still use the logic's calibration 1/16 away (design
 review R45). A spur of one of them above the row's limit is a true figure
 and is printed as such.
 
-.. list-table:: Spur of each channel in dBc (model bench, build/dev/m14_model_tt and m14_model_ff, model)
+.. list-table:: Spur of each channel in dBc (model bench, build/dev/m14_model_tt, _ss and _ff, model)
    :header-rows: 1
 
    * - channel
      - tt
+     - ss
      - ff
    * - lms channel
      - -52.5
+     - -54.1
      - -53.0
    * - near_integer
      - -51.2
+     - -51.9
      - -57.2
    * - half
      - -47.7
+     - -36.8
      - -51.9
    * - lowest
      - -53.6
+     - -49.3
      - -63.4
    * - highest
      - -42.8
+     - -44.3
      - -61.1
 
-The row is -42.8 dBc at tt (the highest ratio) and -51.9 dBc at ff (1/2 +
-1/256), against -35. ss was not run with these channels. Each channel costs
-about 26 CPU seconds.
+The row is -42.8 dBc at tt (the highest ratio), -36.8 dBc at ss and -51.9
+dBc at ff (both 1/2 + 1/256), against -35. At ss 1/2 + 1/256 has 1.8 dB to
+spare. Each channel costs about 26 CPU seconds.
 
 Frequency monitor
 -----------------
@@ -584,9 +592,10 @@ after ctrl has settled are judged. monitor_error_pct is the worst of these
 three and the reading in lock, and monitor_false_flags counts flags in lock.
 
 At tt the three open-loop reads were 0.008, 0.005 and 0.016% off a true
-count of 2934, 3961 and 5633, and at ff 0.029, 0.018 and 0.009% off 3275,
-4298 and 5878. The readings in lock were exact (model bench,
-build/dev/m14_model_tt and m14_model_ff). A monitor that counted ref_clk would read
+count of 2934, 3961 and 5633, at ss 0.011, 0.001 and 0.011% off 2430,
+3352 and 4874, and at ff 0.029, 0.018 and 0.009% off 3275, 4298 and 5878.
+The readings in lock were exact (model bench, build/dev/m14_model_tt, _ss
+and _ff). A monitor that counted ref_clk would read
 4096 at every band and miss by 40, 3.4 and 27%. A window one cycle short reads 1/4096 (0.024%) low,
 which stays under the row's 0.05% with the count's own quantisation, so
 the row cannot catch it. tests/test_edge_monitor.py shows both.

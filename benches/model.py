@@ -52,6 +52,10 @@ IVCO_STEP = 0.05
 # with an error on a stepped band that has no curve.
 END_REACH = 1
 
+# Open-loop monitor reads: the lowest, a middle and the highest band at one ratio, preset holding ctrl
+MONITOR_BANDS = (0, 8, 15)
+MONITOR_N = 23
+
 # Sweep names and printed suffixes of the coarse step's settings
 STEP_NAMES = {-1: "ring_down", +1: "ring_up"}
 STEP_SUFFIX = {-1: "_down", 0: "", +1: "_up"}
@@ -213,7 +217,8 @@ def bias_noise(code):
 
 
 def edge_model(bench, curves, measured):
-    """The edge-by-edge loop with the logic under cocotb: one cold start with 200 us of LMS, then every channel."""
+    """The edge-by-edge loop with the logic under cocotb: a cold start with LMS, the monitor with the loop open,
+    the spur's channels, then every channel's lock."""
     from model import edge
 
     values = dict(corner=bench["name"], vdd=bench["vdd"], res_scale=bench["res_scale"], cap_scale=bench["cap_scale"],
@@ -236,7 +241,40 @@ def edge_model(bench, curves, measured):
     report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
     if figures["unknowns"]:
         raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
-    result = {name: figures[name] for name in ("lock_time_us", "spur_dbc", "monitor_error_pct", "monitor_false_flags")}
+    result = {name: figures[name] for name in ("lock_time_us", "monitor_false_flags", "residue_rms")}
+    report("residue_time_error_ps", float(figures["residue_rms"]) * 1e12, 3)
+
+    # The spur is the worst of the LMS channel and the channels that stress it, each with the worst DTC seed
+    report("spur_lms_channel_dbc", float(figures["spur_dbc"]), 2)
+    # A channel that gives no spur leaves the row without a figure, while the other figures stand
+    spurs, failed = [figures["spur_dbc"]], []
+    for name, (n, frac) in edge.SPUR_CHANNELS.items():
+        try:
+            channel = edge.channel_spur(parameters, n, frac, folder=place, runner=runner)
+            if channel["unknowns"]:
+                raise edge.EdgeError(f"the logic showed {channel['unknowns']} unknown outputs")
+        except edge.EdgeError as error:
+            print(f"spur_{name}: N = {n} + {frac}/65536 gave no spur: {error}", flush=True)
+            failed.append(name)
+            continue
+        print(f"spur_{name}: N = {n} + {frac}/65536, {channel['cpu_seconds']:.1f} CPU s", flush=True)
+        report(f"spur_{name}_dbc", float(channel["spur_dbc"]), 2)
+        spurs.append(channel["spur_dbc"])
+    if not failed:
+        result["spur_dbc"] = float(max(spurs))
+
+    # In lock the count is 4096 whatever the monitor counts, so it is also read with the loop open
+    report("monitor_lock_error_pct", float(figures["monitor_error_pct"]), 4)
+    errors = [figures["monitor_error_pct"]]
+    for band in MONITOR_BANDS:
+        reading = edge.open_monitor(parameters, MONITOR_N, band, folder=place, runner=runner)
+        if reading["unknowns"]:
+            raise Missing(f"the logic showed {reading['unknowns']} unknown outputs with band {band} forced")
+        print(f"monitor_open_band_{band}: true count {reading['true_count']:.2f}, "
+              f"{reading['polls']} polls, {reading['cpu_seconds']:.1f} CPU s", flush=True)
+        report(f"monitor_open_band_{band}_pct", float(reading["monitor_error_pct"]), 4)
+        errors.append(reading["monitor_error_pct"])
+    result["monitor_error_pct"] = float(max(errors))
 
     # The edge model gives the gain error with its sign, and the row bounds its size
     result["lms_error_pct"] = abs(figures["lms_error_pct"])
@@ -296,7 +334,8 @@ def jitter(bench, readings, ring_current, controls, channels, measured, computed
             ring_current_sensitivity=sensitivity,
             ibias_density=bias["ibias_density"], ibias_current=bias["ibias_current"],
             pump_density=pump, pump_duty=measured["pump_duty"], temperature=temperature,
-            dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"])
+            dtc_jitter=dtc_sigma, reference_jitter=reference_sigma, dtc_lsb=delays["lsb"],
+            residue_rms=measured.get("residue_rms", 0.0))
         total, by_source = noise.channel_jitter(channel_loop, channel.n * loop.FREF, sources)
         results.append((total, channel, by_source))
         report(f"jitter_n{channel.n}_ps", total * 1e12, 3)

@@ -22,6 +22,16 @@ REFERENCE_PERIOD = 4e-9
 SETTLED_ERROR = 20e-12
 SETTLED_CYCLES = 64
 
+# Spur window of 102.4 us, for bins of 9.8 kHz
+SPUR_CYCLES = 25600
+
+# Channels that stress the spur, besides the LMS channel: a fundamental inside the loop bandwidth
+# (2^-7 of fref is 1.95 MHz), 1/2 + 1/256, and the lowest and highest ratios with every fraction bit set
+SPUR_CHANNELS = {"near_integer": (23, 512), "half": (23, 33024), "lowest": (18, 65535), "highest": (28, 65535)}
+
+# Lock, the LMS state's 32768 cycles, after which a near-integer channel moves to its own fraction, and the window
+SPUR_RUN = 12e-6 + 32768 * REFERENCE_PERIOD + SPUR_CYCLES * REFERENCE_PERIOD + 10e-6
+
 # Register addresses
 CONTROL, N_INT, FRAC, FORCE, TRIM_WAIT, GAIN_INIT, MU = 0, 1, 2, 3, 4, 5, 6
 MON_LENGTH, MON_LOW, MON_HIGH, TRIM_TARGET = 7, 8, 9, 10
@@ -71,6 +81,11 @@ class Parameters:
     reset_pulse: float = 50e-12
     dead_zone: float = 0.0
 
+    # The pump transfer run's zero-charge offset (the fb lag at which the net charge is zero) and delay
+    # (from the later input edge to the later leg turning on). The reset pulse counts from the later leg.
+    pump_offset: float = 0.0
+    pump_delay: float = 0.0
+
     # The pump holds its current only inside its compliance (0.23 to 0.43 V at ss)
     compliance_low: float = 0.23
     compliance_high: float = 0.43
@@ -103,6 +118,15 @@ class Parameters:
         if unknown:
             raise EdgeError(f"unknown parameters: {sorted(unknown)}")
         return cls(**values)
+
+    def with_pump(self, icp, gain, offset, delay, reset_pulse):
+        """A copy whose pump gives gain (A) at code icp, with the pump transfer run's offset, delay and pulse."""
+        nominal = self.pump_unit * self.pump_step ** icp * (self.vdd / 0.7) / self.res_scale
+        if not (gain > 0 and reset_pulse > 0 and delay >= 0):
+            raise EdgeError(f"pump gain {gain}, delay {delay} and reset pulse {reset_pulse} must be positive")
+        values = asdict(self)
+        values.update(pump_scale=gain / nominal, pump_offset=offset, pump_delay=delay, reset_pulse=reset_pulse)
+        return Parameters(**values)
 
     def pump_current(self, icp):
         """Icp(icp) = 6.4 uA x 1.15^icp, from vdd/2 over an ideal resistor, so Icp R holds over res_scale."""
@@ -282,6 +306,11 @@ class Scenario:
     poll_addresses: list = field(default_factory=lambda: [STATUS, SETTINGS])
     start_control: float = 0.0
 
+    # ctrl alone (C2) may start apart from the C1 node, and the divider's first rising edge may be
+    # placed at a set time, from which the ring counts on
+    start_ripple: float = None
+    first_divider: float = None
+
     @classmethod
     def from_dict(cls, values):
         values = dict(values)
@@ -345,6 +374,8 @@ class Loop:
         # Analog state
         self.now = 0.0
         self.v1 = self.v2 = scenario.start_control
+        if scenario.start_ripple is not None:
+            self.v2 = scenario.start_ripple
         self.phase = 0.0
         self.cycles = 0.0
         self.outputs = {"p": 7, "code": 0, "band": 0, "step_up": 0, "step_down": 0, "icp": 0, "preset": 0,
@@ -376,6 +407,8 @@ class Loop:
 
         # Internal events: name -> time
         self.events = {"ref_rise": self._reference_after(0.0), "reset_release": scenario.reset_release}
+        if scenario.first_divider is not None:
+            self.events["first_divider"] = scenario.first_divider
         self.changes = sorted(scenario.changes)
 
         # Bus
@@ -400,7 +433,7 @@ class Loop:
 
         # Record, one row a reference cycle
         self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "step", "icp", "code", "p", "lock",
-                                             "preset", "status", "cycles", "ratio")}
+                                             "preset", "vstep", "status", "cycles", "ratio")}
         self.unknowns = 0
         self._new_segment()
 
@@ -530,17 +563,20 @@ class Loop:
             self.up, self.up_set = True, self.now
         else:
             self.dn, self.dn_set = True, self.now
-        dead = self.parameters.dead_zone
+        p = self.parameters
+
+        # The offset holds back the leg that would otherwise give the charge at zero error
+        lag = p.dead_zone + p.pump_delay + max(p.pump_offset if up_edge else -p.pump_offset, 0.0)
         name = "up_on" if up_edge else "dn_on"
-        if dead > 0:
-            self.events[name] = self.now + dead
+        if lag > 0:
+            self.events[name] = self.now + lag
         elif up_edge:
             self.up_on = True
         else:
             self.dn_on = True
         if self.up and self.dn:
             self.resetting = True
-            self.events["pfd_reset"] = self.now + self.parameters.reset_pulse
+            self.events["pfd_reset"] = self.now + p.pump_delay + p.reset_pulse
             if self.pair_cycle is not None:
                 self.record["phase_error"][self.pair_cycle] = self.dn_set - self.up_set
 
@@ -580,7 +616,7 @@ class Loop:
             name, moment = "poll", self.next_poll
         if self.changes and self.changes[0][0] < moment:
             name, moment = "change", self.changes[0][0]
-        if self.frequency > 0.0:
+        if self.frequency > 0.0 and "first_divider" not in self.events:
             target = (self.parameters.divider_high if self.div_level else self.modulus) - self.phase
             crossing = self.now + self._crossing(max(target, 0.0))
             if crossing < moment:
@@ -601,6 +637,12 @@ class Loop:
                 self._new_segment()
                 self._set(Stimulus.DIV, 1)
             return self._visible()
+
+        if name == "first_divider":
+            del self.events["first_divider"]
+            self.div_level = 0
+            self.phase = self.modulus = 16 + self.outputs["p"]
+            return self._handle("divider")
 
         if name == "ref_rise":
             self._reference_rise()
@@ -718,6 +760,7 @@ class Loop:
         record["p"].append(self.outputs["p"])
         record["lock"].append(self.outputs["lock"])
         record["preset"].append(self.outputs["preset"])
+        record["vstep"].append(self.outputs["vstep"])
         record["status"].append(self.status)
         record["cycles"].append(self.cycles)
         record["ratio"].append(self.ratio)
@@ -931,6 +974,45 @@ class IdealLogic:
         return dict(self.outputs)
 
 
+def phase_step(parameters, n_int, frac, band, icp, gain, step, cycles, control, ripple=None):
+    """Phase error fb - ref_d of each of cycles reference cycles after fb starts step late, in closed loop
+    with an ideal modulator (IdealLogic), the loop started with both filter nodes at control or ctrl at ripple.
+
+    The reference's first edge is held back by a period, so that the first divider edge pairs with it.
+    """
+    if cycles < 2:
+        raise EdgeError(f"a phase step needs at least 2 cycles, got {cycles}")
+    if not math.isfinite(step):
+        raise EdgeError(f"phase step {step} is not finite")
+    period = parameters.reference_period
+    logic = IdealLogic(n_int, frac, band, icp, gain)
+    first = period + parameters.dtc(logic.outputs["code"]) + step
+    scenario = Scenario(name="phase_step", duration=(cycles + 0.5) * period, reset_release=period / 4,
+                        control=0, enable_at=math.inf, poll_interval=0.0, reference_stops=[(0.0, period / 2)],
+                        start_control=control, start_ripple=ripple, first_divider=first)
+    record = run_python(parameters, scenario, logic)
+    errors = record.phase_error[:cycles]
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise EdgeError(f"the phase step paired {int(np.sum(np.isfinite(errors)))} of {cycles} cycles")
+    return errors
+
+
+def step_error_pct(model_errors, measured_errors, step):
+    """Largest gap between two phase-error trajectories over the model's length, as a share of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.size < 2:
+        raise EdgeError(f"model trajectory of {model_errors.size} cycles")
+    if measured_errors.size < model_errors.size:
+        raise EdgeError(f"measured trajectory of {measured_errors.size} cycles, the model's has {model_errors.size}")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured_errors))):
+        raise EdgeError("a trajectory holds non-finite values")
+    if not step:
+        raise EdgeError("the step is zero")
+    gap = np.abs(model_errors - measured_errors[:model_errors.size])
+    return float(np.max(gap) / abs(step) * 100)
+
+
 # Figures of a record
 
 def settled_windows(error, cycles=SETTLED_CYCLES):
@@ -1011,6 +1093,18 @@ def dtc_gain(record, parameters, cycles=4096):
     return np.polyfit(wanted, delay, 1)[0]
 
 
+def residue_time_error(record, parameters, cycles=4096):
+    """Each cycle's DTC delay less the straight line that dtc_gain fits (s): the time error that the
+    requantisation's dither and the LMS's lift add on purpose, with the codes' rounding and the table's bends."""
+    if record.time.size < cycles + 1:
+        raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} of the residue window")
+    ratio = running_ratio(record, cycles)
+    period = parameters.reference_period / ratio
+    delay = np.array([parameters.dtc(code) for code in record.code[-cycles:].astype(int)])
+    wanted = (1 - residues(record.p[-cycles:], np.full(cycles, ratio))) * period
+    return delay - np.polyval(np.polyfit(wanted, delay, 1), wanted)
+
+
 def lms_error_pct(record, parameters, cycles=4096):
     """DTC gain error against the ideal at the end of the record, in percent."""
     return (dtc_gain(record, parameters, cycles) - 1) * 100
@@ -1057,7 +1151,12 @@ def output_time_error(record, cycles):
 
 
 def record_spur_dbc(record, cycles=8192):
-    """Worst fractional spur of the output over the last `cycles` reference cycles."""
+    """Worst fractional spur of the output over the last `cycles` reference cycles, once the loop runs the
+    programmed ratio there (a near-integer channel is first calibrated at a fraction nearby)."""
+    ratio = running_ratio(record, cycles)
+    if ratio != record.ratio[-1]:
+        raise EdgeError(f"{record.name}: the ring ran {ratio:.5f} in the spur window, not the programmed "
+                        f"{record.ratio[-1]:.5f}")
     error, f0 = output_time_error(record, cycles)
     return spur_dbc(error, f0)
 
@@ -1097,6 +1196,39 @@ def monitor_figures(record, mon_length=4096):
     return error, flags, readings
 
 
+def open_monitor_error(record, mon_length=4096, settled=1e-4):
+    """monitor_error_pct and the number of readings with the loop open: preset holding ctrl at vmid high
+    and the band forced, against the divider's rate over that stretch from the ring's own phase.
+
+    A poll shows the last window that ended, which may have begun up to two windows before it, so
+    only polls at least two windows after ctrl has settled (within settled volts of its last value in
+    the stretch) are kept. Returns the error, the true count and the number of polls kept.
+    """
+    held = (record.preset > 0) & (record.vstep > 0)
+    if not held.any():
+        raise EdgeError(f"{record.name}: preset never held ctrl at vmid high")
+    last = np.flatnonzero(held)[-1]
+    first = last
+    while first > 0 and held[first - 1]:
+        first -= 1
+    final = record.ctrl[last]
+    steady = np.flatnonzero(np.abs(record.ctrl[first:last + 1] - final) > settled)
+    begin = first + (steady[-1] + 1 if steady.size else 0)
+    if last - begin < mon_length:
+        raise EdgeError(f"{record.name}: ctrl held still for {last - begin} cycles, less than one window")
+    moduli = 16 + record.p[begin:last + 1]
+    if np.ptp(moduli) != 0 or np.ptp(record.band[begin:last + 1]) != 0:
+        raise EdgeError(f"{record.name}: the modulus or band changed with the loop open")
+    true = mon_length * (record.cycles[last] - record.cycles[begin]) / moduli[0] / (last - begin)
+
+    reference = record.parameters.get("reference_period", REFERENCE_PERIOD)
+    times, counts = record.read_values(MON_COUNT)
+    keep = (times - 2 * mon_length * reference >= record.time[begin]) & (times <= record.time[last])
+    if not keep.any():
+        raise EdgeError(f"{record.name}: no monitor reading fell wholly in the held stretch")
+    return float(np.max(np.abs(counts[keep] - true)) / true * 100), float(true), int(keep.sum())
+
+
 # Plans the model bench calls
 
 def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None):
@@ -1113,20 +1245,51 @@ def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None
     return scenario
 
 
+def open_monitor_scenario(n_int, band, name=None):
+    """Band forced and the trim held at vmid high for three monitor windows, with mon_count polled."""
+    settings = {N_INT: n_int, FRAC: 0, FORCE: band, TRIM_WAIT: 3 * 4096 + 512,
+                MON_LENGTH: 4096, MON_LOW: 0, MON_HIGH: 0xFFFFF}
+    scenario = Scenario(name=name or f"monitor_open_{band}", registers=settings, control=ENABLE | BAND_FORCE,
+                        poll_addresses=[STATUS, MON_COUNT])
+
+    # Bias wait, the trim's settling and count at vmid low, then the held stretch
+    scenario.duration = scenario.enable_at + (256 + 16 + 512 + 3 * 4096 + 256) * REFERENCE_PERIOD
+    return scenario
+
+
+def open_monitor(parameters, n_int, band, folder=None, runner=None):
+    """Open-loop monitor error (%) at one forced band, with the ring's divided rate over 4096 cycles."""
+    record = run(parameters, open_monitor_scenario(n_int, band), folder, runner)
+    error, true, polls = open_monitor_error(record)
+    return {"monitor_error_pct": error, "true_count": true, "polls": polls, "cpu_seconds": float(record.cpu_seconds),
+            "unknowns": int(record.unknowns)}
+
+
 def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, registers=None):
-    """One cold start with 200 us of LMS: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds.
+    """One cold start with LMS through the spur window: lock_time_us, lms_error_pct, spur_dbc, monitor figures, CPU seconds.
 
     registers ({address: value}) are written before enable, e.g. {GAIN_INIT: ...} for a corner's DTC.
     """
-    record = run(parameters, cold_start_scenario(n_int, frac, 200e-6, registers=registers), folder, runner)
+    record = run(parameters, cold_start_scenario(n_int, frac, SPUR_RUN, registers=registers), folder, runner)
     error, flags, readings = monitor_figures(record)
     return {"lock_time_us": float(lock_time_us(record)),
             "lms_error_pct": float(lms_error_pct(record, parameters)),
-            "spur_dbc": float(record_spur_dbc(record)),
+            "spur_dbc": float(record_spur_dbc(record, SPUR_CYCLES)),
+            "residue_rms": float(np.std(residue_time_error(record, parameters))),
             "monitor_error_pct": float(error),
             "monitor_false_flags": int(flags),
             "monitor_readings": int(readings),
             "cpu_seconds": float(record.cpu_seconds),
+            "unknowns": int(record.unknowns)}
+
+
+def channel_spur(parameters, n_int, frac, folder=None, runner=None, registers=None):
+    """Spur (dBc) of one channel after a cold start with LMS, and the run's CPU seconds."""
+    scenario = cold_start_scenario(n_int, frac, SPUR_RUN, name=f"spur_{n_int}_{frac}", registers=registers)
+    record = run(parameters, scenario, folder, runner)
+    if not record.lock[-1]:
+        raise EdgeError(f"{record.name}: no lock at the end of the run")
+    return {"spur_dbc": float(record_spur_dbc(record, SPUR_CYCLES)), "cpu_seconds": float(record.cpu_seconds),
             "unknowns": int(record.unknowns)}
 
 

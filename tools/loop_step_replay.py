@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 from model import measure  # noqa: E402
 
-CORNERS = {"tt": (0.7, 1.0), "ss": (0.665, 1.2), "ff": (0.735, 0.8)}
+CORNERS = {"tt": (0.7, 1.0, 25), "ss": (0.665, 1.2, 125), "ff": (0.735, 0.8, -40)}
 
 
 def printed(text, name):
@@ -32,8 +32,9 @@ def main():
     parser.add_argument("--delay", type=float, help="pump delay in ps, else the run's pump_delay_ps")
     parser.add_argument("--nominal", action="store_true", help="the nominal pump, no offset and no delay")
     args = parser.parse_args()
-    os.environ["SIGNOFF_DIR"] = str(args.folder)
-    vdd, scale = CORNERS[args.corner]
+    vdd, scale, temp = CORNERS[args.corner]
+    os.environ.update({"SIGNOFF_DIR": str(args.folder), "SIGNOFF_CORNER": args.corner, "SIGNOFF_VDD": str(vdd),
+                       "SIGNOFF_TEMP": str(temp), "SIGNOFF_RES_SCALE": str(scale), "SIGNOFF_CAP_SCALE": str(scale)})
     bench = {"res_scale": scale, "cap_scale": scale}
     log = (args.folder / "command.log").read_text()
 
@@ -55,14 +56,15 @@ def main():
     gain = 1 / (loop.NF * loop.FREF) / lsb
 
     # Pump figures: the nominal pump, the run's own transfer, or what the command line gives
+    loop.icp_code = int(printed(log, "icp_code"))
     if args.nominal:
-        pump = {"gain": loop.loop_model.pump_current(int(printed(log, "icp_code")), vdd, scale),
-                "offset": 0.0, "delay": 0.0}
+        pump = {"gain": loop.loop_model.pump_current(loop.icp_code, vdd, scale),
+                "offset": 0.0, "delay": 0.0, "reset_pulse": printed(log, "reset_pulse_ps") * 1e-12}
     else:
         pump = {}
         for key, name, unit in (("gain", "pump_gain_ua", 1e-6), ("offset", "pump_offset_ps", 1e-12),
-                                ("delay", "pump_delay_ps", 1e-12)):
-            value = getattr(args, key)
+                                ("delay", "pump_delay_ps", 1e-12), ("reset_pulse", "reset_pulse_ps", 1e-12)):
+            value = getattr(args, key, None)
             value = printed(log, name) if value is None else value
             if value is None:
                 parser.error(f"{args.folder} printed no {name}; give --{key}")

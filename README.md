@@ -173,9 +173,16 @@ ring runs with the filter free tell how these runs start.
 
 A third run, of the detector and pump alone with the settling run's edges,
 measures the pump's gain, the phase error at which its net charge is zero
-and its delay. The model's phase step (`model/settling.py`) takes these and
-starts from the settling run's preset, its first phase error and its ctrl at
-the first divider edge (failure note on the model against the settling run).
+and its delay. The edge model of `model/edge.py`, the same model that gives
+lock time, LMS, spur and monitor figures, takes these with the reset pulse,
+and its own phase step starts from the settling run's preset, its first
+phase error and its ctrl at the first divider edge; step_error_pct is its
+largest gap to the run as a share of the step (design review R31). The
+run's mean error over its last 64 cycles (2 to 4 ps) sits below the pump's
+10 to 12 ps zero-charge offset because 80 cycles end inside the slow return
+through the filter's zero: the edge model replayed on the CI run's settling
+runs reaches the offset after about 160 cycles at tt and ff and 320 at ss
+(failure note on the model against the settling run).
 
 ![ring tuning at tt, ring bench, schematic](doc/ring_tuning.png)
 ![settling run at tt, loop bench, schematic with a behavioural ring and divider](doc/loop_settling.png)

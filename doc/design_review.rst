@@ -429,8 +429,9 @@ near an integer (R45 to R49) are not built yet and stand in
      - model bench at tt, ss and ff (monitor_accuracy from monitor_error_pct
        with preset held and the band forced at three frequencies and in lock,
        monitor_false_flags in lock), logic bench case with band 15 forced at
-       N = 18 and mon_length 4, which requires mon_flag. Not built yet: the
-       monitor bench
+       N = 18 and mon_length 4, which requires mon_flag. A window one cycle
+       short reads 0.024%, inside the row's 0.05%, so nothing catches it
+       yet (signoff/pending). Not built yet: the monitor bench
    * - R31
      - step_error_pct compared the settling run with a separate step model that
        carried the pump's offset and delay, while the edge model that gives

@@ -45,7 +45,7 @@ band 0 stepped down near the middle of the window, and the range holds with
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
 on each local net) and from the CI run of this landing (`.ci/run` in a fresh
-clone of commit 53c3155, the last before these documents, which runs
+clone of commit 9bfbd0e, the last before these documents but for open items and the design review, which runs
 `signoff run signoff/portem.toml` whole, exit 0 and SIGNOFF OPEN). Every ring
 figure is of the ring fed by the bias block, as in the IP. Model rows come
 from the model bench on the blocks measured at that corner, and rows marked
@@ -71,21 +71,21 @@ estimate from simulated sensitivities and device noise.
 | correction_typical and correction_corners, correction sign (+1) | +1 | +1 | +1 | loop, ten cycles on transistors |
 | power, power_mw (at most 32 mW, held at tt) | 9.36 mW | 7.77 mW | 10.51 mW | loop, ten cycles on transistors |
 | phase error on transistors, largest (bench fails above 20 ps) | 4.01 ps | 4.43 ps | 4.17 ps | loop, ten cycles on transistors |
-| model_agreement, step_error_pct (at most 20%) | 4.65% | 4.77% | 3.31% | loop, model against the settling run |
-| jitter, worst channel (at most 5 ps) | 1.48 ps | 1.15 ps | 2.65 ps | model, estimate |
+| model_agreement, step_error_pct (at most 20%) | 4.33% | 6.04% | 3.35% | loop, edge model against the settling run |
+| jitter, worst channel (at most 5 ps) | 1.71 ps | 1.75 ps | 2.73 ps | model, estimate |
 | bandwidth_low (at least 3.5 MHz) | 5.27 MHz | 4.74 MHz | 5.15 MHz | model |
 | bandwidth_high (at most 7 MHz) | 5.48 MHz | 5.46 MHz | 5.44 MHz | model |
 | phase_margin (at least 50 deg) | 59.2 deg | 58.8 deg | 55.3 deg | model |
-| fractional_spur (at most -35 dBc) | -57.0 dBc | -49.8 dBc | -51.9 dBc | model |
-| lock_time (at most 15 us) | 10.0 us | 12.9 us | 10.7 us | model |
-| lms_convergence (at most 1%) | 0.16% | 0.01% | 0.51% | model |
-| monitor_accuracy (at most 0.05%) | 0% | 0% | 0% | model |
+| fractional_spur, worst of five channels (at most -35 dBc) | -43.0 dBc | -40.3 dBc | -50.2 dBc | model |
+| lock_time (at most 15 us) | 10.0 us | 12.8 us | 10.7 us | model |
+| lms_convergence (at most 1%) | 0.09% | 0.57% | 0.35% | model |
+| monitor_accuracy, worst of three open-loop reads and lock (at most 0.05%) | 0.016% | 0.011% | 0.029% | model |
 | monitor_false_flags (0) | 0 | 0 | 0 | model |
 | trim_product_low and trim_product_high, Icp R abs(kf) (0.066 to 0.11 V) | 0.090 to 0.094 V | 0.082 to 0.095 V | 0.084 to 0.089 V | model |
 | fom_osc, the vco as drawn with its header filter (stretch, -150 dB or better) | -161.2 dB | -163.4 dB | -158.3 dB | estimate |
 | fom_pll | -225.8 dB | -228.6 dB | -221.5 dB | model, estimate |
 | logic_bench, failed checks (0) | 0 | | | logic, no corners |
-| logic_cases, cases run (at least 8) | 37 | | | logic, no corners |
+| logic_cases, cases run (at least 8) | 39 | | | logic, no corners |
 | logic_reset, unknown outputs after reset (0) | 0 | | | logic, no corners (Icarus) |
 
 Every row of the specification that is built is met at every corner. The
@@ -224,12 +224,15 @@ at tt and ff, band 15 stepped up at ss), and the edge model stops with an
 error if a search reaches a stepped band that was not swept (failure note
 on the model bench's CPU time).
 
-The worst corner for jitter is ff, at N = 18 (2.65 ps). There it splits
-into the loop filter's resistor 2.57 ps, the pump's reference 0.41 ps, the
-ring current 0.36 ps (0.34 ps of the vco's header and filter, 0.12 ps of
-the bias block), the ring 0.25 ps, the pump 0.21 ps, the DTC's
-requantisation 0.11 ps, and under 0.03 ps each from the DTC and the
-reference path. The ring current's line, 3.55 ps at ff before the header was
+The worst corner for jitter is ff, at N = 18 (2.73 ps). There it splits
+into the loop filter's resistor 2.57 ps, the DTC's residue 0.68 ps, the
+pump's reference 0.41 ps, the ring current 0.36 ps (0.34 ps of the vco's
+header and filter, 0.12 ps of the bias block), the ring 0.25 ps, the pump
+0.21 ps, and under 0.03 ps each from the DTC and the reference path. The
+residue line takes the edge model's own spread of the DTC's delays about the
+LMS fit (3.5, 5.6 and 2.7 ps rms at tt, ss and ff, mostly the LMS's lift
+and the requantisation dither) where it exceeds the dither's estimate, as
+white noise, which overstates it; at ss it is the largest line, 1.35 ps. The ring current's line, 3.55 ps at ff before the header was
 rebuilt, is 0.31, 0.27 and 0.36 ps at tt, ss and ff against its 0.8 ps
 budget line. The filter resistor's line is over its 0.7 ps budget line at
 ff, because kf of band 0 stepped down reaches about -4.3 /V at the lock
@@ -239,10 +242,29 @@ on those channels, which raised that line from 2.30 ps. FoM_osc is
 the vco as drawn, with its diode, filter and header in, fed by the bias
 block, whose own noise stays on its own line. FoM_PLL takes the ring's
 supply current at the worst channel's lock point, the bias block's measured
-supply and 2.8 mW of budget for the other blocks. The lift that the LMS
-puts on the DTC code to take up the sampler's offset adds 0.26 to 0.39 ps
-rms of time error in the noise-free edge model (failure note on the
-one-sided early bit), which the jitter estimate does not carry yet.
+supply and 2.8 mW of budget for the other blocks.
+
+The spur row is the worst over five channels, each read over 102.4 us
+(10 kHz bins) after the LMS with the DTC's worst seed: the LMS channel
+N = 23 + 19661/65536, a near-integer fraction 23 + 512/65536, 1/2 + 1/256,
+and N = 18 and 28 with the fraction 65535/65536 (design review R29).
+
+| spur channel (dBc) | tt | ss | ff |
+|---|---|---|---|
+| 23 + 19661/65536 (LMS channel) | -51.0 | -52.4 | -55.1 |
+| 23 + 512/65536 | -51.8 | -51.2 | -55.4 |
+| 23 + 33024/65536 (1/2 + 1/256) | -48.3 | -40.3 | -50.2 |
+| 18 + 65535/65536 | -51.2 | -47.1 | -64.9 |
+| 28 + 65535/65536 | -43.0 | -45.7 | -61.7 |
+
+The near-integer channels still calibrate by the old rule, 4096/65536 away
+with lock asserted (R45, not built yet). The monitor's accuracy is read with
+the loop open (preset held, band forced) on bands 0, 8 and 15, against the
+divided ring frequency from the model's own edges, and in lock (R30): 0.008,
+0.005 and 0.016% at tt, 0.011, 0.001 and 0.011% at ss, 0.029, 0.018 and
+0.009% at ff, and 0 in lock. A monitor that counted ref_clk fails the row; a
+window one cycle short (0.024%) does not yet, and stands in
+`signoff/pending`.
 
 What is not built or not met stands in `signoff/pending` with its figure
 and reason, and CI prints it: the monitor bench, the flow, the phase-error
@@ -344,7 +366,7 @@ copy of the project, and the row it names must go from pass to fail.
 |---|---|---|
 | band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic_bench (the fifth-count case at ss N = 21 + 63488/65536 and acquisition cases miss) |
 | icp3_leg_weight | the icp3 leg of the pump scaling gets the 15 fins of the icp2 leg | trim_step_min (cp bench); at ss the model's bandwidth falls to 3.64 MHz, still inside its row |
-| icp3_leg_fins | the icp3 leg of the pump scaling drawn with 4 fins where its comment says 42, its cascode with 16 | bandwidth_low (model bench): 3.19 MHz at ss N = 19 on a copy with the patch (hand run of the model bench) |
+| icp3_leg_fins | the icp3 leg of the pump scaling drawn with 4 fins where its comment says 42, its cascode with 16 | bandwidth_low (model bench): 3.19 MHz at ss under the patch in CI's fault run, against 4.74 MHz without it |
 
 ## Run times
 
@@ -362,34 +384,36 @@ start to its last line.
 
 | bench (budget, CPU minutes) | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring (10) | 3.3 / 3.8 | 2.5 / 2.8 | 2.4 / 2.8 |
-| dtc (10) | 2.3 / 1.8 | 2.9 / 2.2 | 1.9 / 1.5 |
-| mmd (10) | 8.2 / 8.6 | 8.4 / 9.1 | 6.9 / 7.7 |
-| cp (10) | 0.8 / 0.6 | 0.9 / 0.5 | 1.5 / 0.9 |
-| loop (30) | 14.6 / 20.0 | 14.0 / 19.2 | 15.8 / 21.3 |
-| model (10) | 6.6 / 6.1 | 7.0 / 6.3 | 8.1 / 6.8 |
-| logic (10, no corners) | 2.3 / 3.6 |  |  |
-| fault band_search_no_fifth_count (logic) | 1.9 / 3.8 |  |  |
-| fault icp3_leg_weight (cp) | 0.7 / 0.7 | 0.7 / 0.7 | 0.9 / 0.9 |
+| ring (10) | 3.0 / 3.6 | 2.4 / 2.7 | 2.4 / 2.7 |
+| dtc (10) | 2.2 / 1.8 | 2.8 / 2.2 | 2.0 / 1.5 |
+| mmd (10) | 8.2 / 8.1 | 8.4 / 8.8 | 6.1 / 7.4 |
+| cp (10) | 0.9 / 0.6 | 0.9 / 0.5 | 1.1 / 0.8 |
+| loop (30) | 14.4 / 19.1 | 13.5 / 17.8 | 15.2 / 20.0 |
+| model (10) | 9.6 / 8.0 | 10.2 / 8.2 | 11.1 / 8.6 |
+| logic (10, no corners) | 2.4 / 3.7 |  |  |
+| fault band_search_no_fifth_count (logic) | 1.8 / 3.7 |  |  |
+| fault icp3_leg_weight (cp) | 0.6 / 0.6 | 0.5 / 0.5 | 0.8 / 0.8 |
+| fault icp3_leg_fins (model) | 6.9 / 7.7 | 7.0 / 7.9 | 7.6 / 8.4 |
 
-The whole `signoff run` took about 132 CPU minutes by this count, against
-180, and CI about 22 minutes of wall time. That leaves about 48 CPU minutes
-for the monitor (15 at tt), phase-error monitor and flow benches still to
-come. The previous landing's CI run counted 302, and the cuts are these
-(failure notes on each bench's time): the ring runs step by 3 ps and their
-probes by 4 ps, and a sweep under an offset settles its own bias state; the
-dtc bench reads code 255 like every other code and takes power from one
-run over the whole period; the model bench sweeps only the stepped end band
-that a search can reach, runs its DTC seeds at 2 ps after 0.5 ns of
-settling, spaces its ring kicks two cycles apart and starts its .noise and
-pump decks straight at gmin stepping; the loop's settling run lets its step
-grow to 100 ps between guarded edges. The mmd bench is near its budget,
-because its walks at the ring's bottom cannot take steps longer than 4 ps
-(failure note on the divider's long steps). The host's load during the
-previous run was not recorded, so how much of the drop it explains is not
-known. On this machine the same ring deck took 22 CPU seconds alone and 23
-with twelve copies side by side (hand runs, `ngspice -b`), so a busy host
-alone adds little to the count.
+The whole `signoff run` took about 156 CPU minutes by this count, against
+180, and CI about 34 minutes of wall time. The fault on a model row reruns
+the model bench at every corner (24 CPU minutes), which leaves about 24 for
+the monitor (15 at tt), phase-error monitor and flow benches still to come.
+The CI run before the ring's fixed-current path was made fast counted 302,
+and the cuts are these (failure notes on each bench's time): the ring runs
+step by 3 ps and their probes by 4 ps, and a sweep under an offset settles
+its own bias state; the dtc bench reads code 255 like every other code and
+takes power from one run over the whole period; the model bench sweeps only
+the stepped end band that a search can reach, runs its DTC seeds at 2 ps
+after 0.5 ns of settling, spaces its ring kicks two cycles apart and starts
+its .noise and pump decks straight at gmin stepping; the loop's settling run
+lets its step grow to 100 ps between guarded edges. The mmd bench is near
+its budget, because its walks at the ring's bottom cannot take steps longer
+than 4 ps (failure note on the divider's long steps). The host's load
+during the run of 302 was not recorded, so how much of the drop it explains
+is not known. On this machine the same ring deck took 22 CPU seconds alone
+and 23 with twelve copies side by side (hand runs, `ngspice -b`), so a busy
+host alone adds little to the count.
 
 ## Layout of the project
 

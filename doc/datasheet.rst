@@ -124,10 +124,10 @@ Blocks
 Results
 -------
 
-The figures of this datasheet come from the CI run of commit 53c3155
+The figures of this datasheet come from the CI run of commit 9bfbd0e
 (``.ci/run`` in a fresh clone, ``signoff run signoff/portem.toml`` whole,
-verdict SIGNOFF OPEN), the tree that commit d363032 documents. Every built
-row of the specification is met at tt, ss and ff in that run. Each figure is
+verdict SIGNOFF OPEN). Every built row of the specification is met at tt,
+ss and ff in that run. Each figure is
 of the schematic with junction areas and 0.15 fF of wire on each local net,
 and the table says which are model figures or estimates. The README holds
 every row with its bench.
@@ -161,18 +161,18 @@ every row with its bench.
      - 55.3 deg
      - model bench
    * - jitter, worst channel
-     - 1.48 ps
-     - 1.15 ps
-     - 2.65 ps
+     - 1.71 ps
+     - 1.75 ps
+     - 2.73 ps
      - model bench, estimate
-   * - fractional spur, N = 23 + 19661/65536 only
-     - -57.0 dBc
-     - -49.8 dBc
-     - -51.9 dBc
+   * - fractional spur, worst of five channels
+     - -43.0 dBc
+     - -40.3 dBc
+     - -50.2 dBc
      - model bench
    * - lock time
      - 10.0 us
-     - 12.9 us
+     - 12.8 us
      - 10.7 us
      - model bench
    * - settling error over the last 64 cycles
@@ -186,9 +186,11 @@ every row with its bench.
      - 10.51 mW
      - loop bench, ten cycles on transistors
 
-The spur is of one channel whose DTC fundamental the loop takes down by
-41 dB. Channels that stress it more, near an integer in particular, are not
-in this figure yet (design review R29).
+The spur is the worst of the LMS channel N = 23 + 19661/65536, a fraction
+near an integer (23 + 512/65536), 1/2 + 1/256, and N = 18 and 28 with the
+fraction 65535/65536, each read over 102.4 us after the LMS with the DTC's
+worst seed (design review R29). Near-integer channels still calibrate by the
+old rule below, so their figures will move when that is fixed.
 
 Known limits
 ------------
@@ -204,7 +206,7 @@ Known limits
   bench). The logic's pump_trim sets icp[3:0] against it, and Icp R abs(kf)
   at the lock point lies between 0.082 and 0.095 V on every integer channel
   (model bench).
-* The worst jitter is 2.65 ps at ff, N = 18, where the loop filter's
+* The worst jitter is 2.73 ps at ff, N = 18, where the loop filter's
   resistor gives 2.57 ps against its 0.7 ps budget line, because N = 18 to
   21 lock on band 0 stepped down with kf near -4.3 /V (model bench,
   estimate). The jitter row is met, and the line stands in

@@ -1078,8 +1078,8 @@ def running_ratio(record, cycles):
     return ratio
 
 
-def dtc_gain(record, parameters, cycles=4096):
-    """Least-squares slope of the DTC's delay against the delay that cancels the residue, (1 - r) Tvco."""
+def gain_window(record, parameters, cycles=4096):
+    """The DTC's delay of each of the last cycles and the delay that cancels its residue, (1 - r) Tvco."""
     if record.time.size < cycles + 1:
         raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} that the gain is fitted on")
     if np.ptp(record.ratio[-cycles:]) != 0:
@@ -1090,18 +1090,19 @@ def dtc_gain(record, parameters, cycles=4096):
     wanted = (1 - residues(record.p[-cycles:], np.full(cycles, ratio))) * period
     if np.ptp(wanted) < 0.25 * period:
         raise EdgeError(f"{record.name}: the residue spans too little of a period to fit a gain")
+    return wanted, delay
+
+
+def dtc_gain(record, parameters, cycles=4096):
+    """Least-squares slope of the DTC's delay against the delay that cancels the residue."""
+    wanted, delay = gain_window(record, parameters, cycles)
     return np.polyfit(wanted, delay, 1)[0]
 
 
 def residue_time_error(record, parameters, cycles=4096):
     """Each cycle's DTC delay less the straight line that dtc_gain fits (s): the time error that the
     requantisation's dither and the LMS's lift add on purpose, with the codes' rounding and the table's bends."""
-    if record.time.size < cycles + 1:
-        raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} of the residue window")
-    ratio = running_ratio(record, cycles)
-    period = parameters.reference_period / ratio
-    delay = np.array([parameters.dtc(code) for code in record.code[-cycles:].astype(int)])
-    wanted = (1 - residues(record.p[-cycles:], np.full(cycles, ratio))) * period
+    wanted, delay = gain_window(record, parameters, cycles)
     return delay - np.polyval(np.polyfit(wanted, delay, 1), wanted)
 
 

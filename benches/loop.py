@@ -124,9 +124,6 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
 # as the trim reads it. The bias runs before the fit use icp_code's first value.
 TRIM_TARGET = 0.085
-PUMP_UNIT = loop_model.ICP_UNIT
-PUMP_STEP = 1.15
-FILTER_R = 3e3
 VMID_LEVELS = (0.30, 0.38)
 icp_code = 8
 
@@ -1109,7 +1106,7 @@ def trim_code(vdd, tuning):
     low, high = (level * vdd / 0.7 for level in VMID_LEVELS)
     f_low, f_high = np.polyval(tuning, [low, high])
     kf = (f_high - f_low) / ((f_high + f_low) / 2 * (high - low))
-    products = PUMP_UNIT * PUMP_STEP ** np.arange(16) * vdd / 0.7 * FILTER_R * abs(kf)
+    products = loop_model.pump_current(np.arange(loop_model.ICP_CODES), vdd) * loop_model.RESISTOR * abs(kf)
     code = int(np.argmin(np.abs(np.log(products / TRIM_TARGET))))
     return code, float(products[code]), float(kf)
 

@@ -83,7 +83,7 @@ estimate from simulated sensitivities and device noise.
 | monitor_false_flags (0) | 0 | 0 | 0 | model |
 | trim_product_low and trim_product_high, Icp R abs(kf) (0.066 to 0.11 V) | 0.090 to 0.094 V | 0.082 to 0.095 V | 0.084 to 0.089 V | model |
 | fom_osc, the vco as drawn with its header filter (stretch, -150 dB or better) | -161.2 dB | -163.4 dB | -158.3 dB | estimate |
-| fom_pll | -225.8 dB | -228.6 dB | -221.5 dB | model, estimate |
+| fom_pll | -224.5 dB | -225.0 dB | -221.2 dB | model, estimate |
 | logic_bench, failed checks (0) | 0 | | | logic, no corners |
 | logic_cases, cases run (at least 8) | 39 | | | logic, no corners |
 | logic_reset, unknown outputs after reset (0) | 0 | | | logic, no corners (Icarus) |

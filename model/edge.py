@@ -36,6 +36,10 @@ SPUR_RUN = 12e-6 + 32768 * REFERENCE_PERIOD + SPUR_CYCLES * REFERENCE_PERIOD + 1
 CONTROL, N_INT, FRAC, FORCE, TRIM_WAIT, GAIN_INIT, MU = 0, 1, 2, 3, 4, 5, 6
 MON_LENGTH, MON_LOW, MON_HIGH, TRIM_TARGET = 7, 8, 9, 10
 STATUS, SETTINGS, TRIM_COUNTS, MON_COUNT, GAINS = 16, 17, 18, 19, 20
+CAL_GAIN, CAL_COUNTS = 24, 25
+
+# CAL_GAIN: the measured gain in its low 16 bits, and bit 16 set when the modulator uses it
+CAL_VALID = 1 << 16
 
 # Control and status bits
 ENABLE, BAND_FORCE, ICP_FORCE, LMS_ENABLE = 1, 2, 4, 8
@@ -111,6 +115,12 @@ class Parameters:
     # Must match BUS_HALF_PERIOD of edge_top
     bus_period: float = 10e-9
 
+    # The DTC closed into its ring: period cal_fixed + cal_scale dtc(code), divided by cal_divide
+    # into cal_clk. A cal_divide of 0 is a divider that never toggles, so cal_clk stays low.
+    cal_fixed: float = 0.5e-9
+    cal_scale: float = 1.0
+    cal_divide: int = 4
+
     @classmethod
     def from_dict(cls, values):
         known = {item.name for item in fields(cls)}
@@ -139,6 +149,18 @@ class Parameters:
         if self.dtc_delay:
             return self.dtc_intrinsic + self.dtc_delay[code]
         return self.dtc_intrinsic + self.dtc_lsb * code
+
+    def cal_period(self, code):
+        """cal_clk's period (s) with the DTC in its ring at code, or inf when cal_clk is stopped."""
+        if not (math.isfinite(self.cal_fixed) and self.cal_fixed >= 0 and math.isfinite(self.cal_scale)
+                and self.cal_scale > 0):
+            raise EdgeError(f"cal_fixed {self.cal_fixed} and cal_scale {self.cal_scale} must be finite, "
+                            "the scale positive")
+        if int(self.cal_divide) != self.cal_divide or self.cal_divide < 0:
+            raise EdgeError(f"cal_divide {self.cal_divide} must be a whole number, 0 or more")
+        if self.cal_divide == 0:
+            return math.inf
+        return self.cal_divide * (self.cal_fixed + self.cal_scale * self.dtc(code))
 
 
 def ring_case(path):
@@ -323,11 +345,16 @@ class Stimulus:
 
     REF, DIV, EARLY, RESET_N, SELECT, WRITE = 0, 1, 2, 3, 4, 5
     ADDRESS, DATA = 6, 11
-    WIDTH = 43
+    CAL = 43
+    WIDTH = 44
+
+    # Bits that a bus step drives
+    BUS = (1 << (DATA + 32)) - (1 << SELECT)
 
 
 def observed(word):
-    """Fields of edge_top's observe vector: {step_down, step_up, lock, bias_enable, vstep, preset, icp, band, code, p}."""
+    """Fields of edge_top's observe vector: {dtc_ring, step_down, step_up, lock, bias_enable, vstep, preset, icp,
+    band, code, p}."""
     return {
         "p": word & 15,
         "code": word >> 4 & 255,
@@ -339,6 +366,7 @@ def observed(word):
         "lock": word >> 23 & 1,
         "step_up": word >> 24 & 1,
         "step_down": word >> 25 & 1,
+        "dtc_ring": word >> 26 & 1,
     }
 
 
@@ -379,7 +407,8 @@ class Loop:
         self.phase = 0.0
         self.cycles = 0.0
         self.outputs = {"p": 7, "code": 0, "band": 0, "step_up": 0, "step_down": 0, "icp": 0, "preset": 0,
-                        "vstep": 0, "bias_enable": 0, "lock": 0}
+                        "vstep": 0, "bias_enable": 0, "lock": 0, "dtc_ring": 0}
+        parameters.cal_period(0)
         self.pump_current = 0.0
         self.segment_start = 0.0
         self.path = None
@@ -433,7 +462,7 @@ class Loop:
 
         # Record, one row a reference cycle
         self.record = {name: [] for name in ("time", "phase_error", "ctrl", "band", "step", "icp", "code", "p", "lock",
-                                             "preset", "vstep", "status", "cycles", "ratio")}
+                                             "preset", "vstep", "status", "cycles", "ratio", "dtc_ring")}
         self.unknowns = 0
         self._new_segment()
 
@@ -592,6 +621,13 @@ class Loop:
                 self.modulus = 16 + self.outputs["p"]
             if any(outputs[key] != previous[key] for key in ANALOG_OUTPUTS):
                 self._new_segment()
+            # A stand-in logic may leave dtc_ring out
+            ring, was_ring = self.outputs.get("dtc_ring", 0), previous.get("dtc_ring", 0)
+            if ring and not was_ring:
+                self._cal_edge_after(self.now)
+            if was_ring and not ring:
+                self.events.pop("cal_edge", None)
+                self._set(Stimulus.CAL, 0)
 
         while True:
             self._schedule_bus()
@@ -697,6 +733,12 @@ class Loop:
             self._new_segment()
             return None
 
+        if name == "cal_edge":
+            level = not self.stimulus >> Stimulus.CAL & 1
+            self._set(Stimulus.CAL, level)
+            self._cal_edge_after(self.now)
+            return self._visible()
+
         if name == "bus_due":
             return None
 
@@ -720,8 +762,7 @@ class Loop:
         if name == "bus":
             moment, stimulus, action = self.bus_steps.pop(0)
             if stimulus is not None:
-                mask = (1 << Stimulus.WIDTH) - (1 << Stimulus.SELECT)
-                self.stimulus = (self.stimulus & ~mask) | stimulus
+                self.stimulus = (self.stimulus & ~Stimulus.BUS) | stimulus
             if isinstance(action, tuple):
                 _, address, value, enable = action
                 self.registers[address] = value
@@ -743,11 +784,13 @@ class Loop:
         following = self._reference_after(self.now + self.period * 0.999)
         self.events["ref_rise"] = following
 
+        # The DTC passes no reference edge while it is closed into its ring
         code = self.outputs["code"]
-        delay = p.dtc(code)
-        self.events["ref_d"] = self.now + delay
-        jitter = self.noise.gauss(0.0, p.sampler_jitter) if p.sampler_jitter > 0 else 0.0
-        self.events["sample"] = self.now + delay + p.sampler_offset + jitter
+        if not self.outputs.get("dtc_ring", 0):
+            delay = p.dtc(code)
+            self.events["ref_d"] = self.now + delay
+            jitter = self.noise.gauss(0.0, p.sampler_jitter) if p.sampler_jitter > 0 else 0.0
+            self.events["sample"] = self.now + delay + p.sampler_offset + jitter
 
         record = self.record
         record["time"].append(self.now)
@@ -764,6 +807,15 @@ class Loop:
         record["status"].append(self.status)
         record["cycles"].append(self.cycles)
         record["ratio"].append(self.ratio)
+        record["dtc_ring"].append(self.outputs.get("dtc_ring", 0))
+
+    def _cal_edge_after(self, moment):
+        """The next edge of cal_clk, half a period of the ring at the code now on the DTC."""
+        half = self.parameters.cal_period(self.outputs["code"]) / 2
+        if math.isfinite(half):
+            self.events["cal_edge"] = moment + half
+        else:
+            self.events.pop("cal_edge", None)
 
     def _set(self, bit, level):
         if level:
@@ -1242,7 +1294,8 @@ def cold_start_scenario(n_int, frac, duration, name="cold_start", registers=None
     scenario = Scenario(name=name, registers=settings, poll_addresses=[STATUS, SETTINGS, MON_COUNT])
     scenario.duration = scenario.enable_at + duration
     final = scenario.duration - 0.4e-6
-    scenario.reads = [(final, address) for address in (TRIM_COUNTS, GAINS, GAINS + 1, GAINS + 2, GAINS + 3)]
+    scenario.reads = [(final, address) for address in (TRIM_COUNTS, GAINS, GAINS + 1, GAINS + 2, GAINS + 3,
+                                                       CAL_GAIN, CAL_COUNTS)]
     return scenario
 
 

@@ -29,8 +29,7 @@ module lms (
     output logic [191:0] weights,
     output logic [21:0]  lift,
     output logic [127:0] gains,
-    output logic         cal_fail,
-    output logic         learning
+    output logic         cal_fail
 );
 
     // Weight limits: a quarter of the binary weight and four times it, within
@@ -108,14 +107,15 @@ module lms (
     logic        [15:0] mean;
     logic signed [17:0] error;
     logic signed [33:0] step;
-    logic               paused, update;
+    logic               paused, update, learning;
     logic [7:0]         warm;
     logic               warmed;
 
-    // No updates within 2^-6 of an integer fraction, where the residue hardly moves, and none
-    // while the reference is lost. div_clk keeps running then and early is frozen, so the
-    // mean would drift one-sided and raise cal_fail after about 80 us.
-    assign paused   = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f || ref_lost;
+    // No updates within 2^-8 of an integer, where the residue sweeps too slowly for the early
+    // bit to show the gain error, and the foreground gain serves alone. None while the reference
+    // is lost either: div_clk keeps running then and early is frozen, so the mean would drift
+    // one-sided and raise cal_fail after about 80 us.
+    assign paused   = frac[15:8] == 8'd0 || frac[15:8] == 8'hff || ref_lost;
     assign update   = run && !paused && useful;
     assign warmed   = warm == 8'(WARM_UPDATES);
     assign learning = update && warmed;

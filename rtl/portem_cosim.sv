@@ -29,6 +29,7 @@ module portem_cosim #(
     logic [3:0]  icp, band, p;
     logic        step_up, step_down;
     logic [7:0]  code;
+    logic        dtc_ring;
 
     // enable, band_force and icp_force set, lms_enable clear
     portem_logic #(
@@ -45,6 +46,7 @@ module portem_cosim #(
         .ref_clk        (1'b0),
         .div_clk        (d_in[2]),
         .bus_clk        (1'b0),
+        .cal_clk        (1'b0),
         .rst_n          (d_in[1]),
         .early          (d_in[0]),
         .bus_select     (1'b0),
@@ -61,6 +63,7 @@ module portem_cosim #(
         .step_down      (step_down),
         .p              (p),
         .code           (code),
+        .dtc_ring       (dtc_ring),
         .lock           (lock)
     );
 

@@ -2,9 +2,10 @@
 //
 // Settings live in a register block on bus_clk and are copied to the ref_clk and
 // div_clk domains through handshakes. The sequencer on ref_clk runs the bias wait,
-// band search and loop-gain trim with preset held, then releases the loop and lets
-// the modulator and the LMS run on div_clk. Status returns to bus_clk through
-// synchronisers and handshakes, so it stays readable when the reference stops.
+// band search and loop-gain trim with preset held, while the DTC, closed into a ring,
+// is counted by the frequency monitor for its gain. The loop is then released and the
+// modulator and the LMS run on div_clk. Status returns to bus_clk through synchronisers
+// and handshakes, so it stays readable when the reference stops.
 
 `timescale 1ps / 1ps
 
@@ -26,6 +27,13 @@ module portem_logic #(
     parameter logic [15:0] ACC_PRESET  = 16'd0,
     parameter int          P_LATENCY   = 0,
 
+    // Foreground DTC gain: the ring's two codes, the reference cycles of each count and the
+    // circuit's divider between the ring and cal_clk
+    parameter logic [7:0]  CAL_CODE_LOW  = 8'd0,
+    parameter logic [7:0]  CAL_CODE_HIGH = 8'd255,
+    parameter int          CAL_WINDOW    = 1024,
+    parameter int          CAL_DIVIDE    = 4,
+
     // RESET_STAGES = 0 releases rst_n asynchronously in every domain, and
     // PRESET_LOOP = 1 leaves reset in lock wait with the loop running on the
     // forced band and icp and the preset gain. Both serve the co-simulation,
@@ -36,6 +44,7 @@ module portem_logic #(
     input  logic        ref_clk,
     input  logic        div_clk,
     input  logic        bus_clk,
+    input  logic        cal_clk,
     input  logic        rst_n,
     input  logic        early,
 
@@ -54,15 +63,17 @@ module portem_logic #(
     output logic        step_down,
     output logic [3:0]  p,
     output logic [7:0]  code,
+    output logic        dtc_ring,
     output logic        lock
 );
 
     // Reset release in each domain
-    logic bus_rst_n, ref_rst_n, div_rst_n;
+    logic bus_rst_n, ref_rst_n, div_rst_n, cal_rst_n;
 
     reset_sync #(.STAGES(RESET_STAGES)) bus_reset (.clk(bus_clk), .rst_n(rst_n), .rst_n_out(bus_rst_n));
     reset_sync #(.STAGES(RESET_STAGES)) ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_out(ref_rst_n));
     reset_sync #(.STAGES(RESET_STAGES)) div_reset (.clk(div_clk), .rst_n(rst_n), .rst_n_out(div_rst_n));
+    reset_sync #(.STAGES(RESET_STAGES)) cal_reset (.clk(cal_clk), .rst_n(rst_n), .rst_n_out(cal_rst_n));
 
     // Settings as seen in the ref_clk and div_clk domains
     logic        enable, band_force, icp_force, lms_enable;
@@ -83,6 +94,9 @@ module portem_logic #(
     logic [11:0]  trim_count_low, trim_count_high;
     logic [19:0]  mon_count;
     logic [127:0] gains;
+    logic [11:0]  cal_count_low, cal_count_high;
+    logic [15:0]  cal_gain;
+    logic         cal_gain_valid, cal_gain_fail;
 
     regs #(
         .CONTROL_RESET    (CONTROL_RESET),
@@ -132,6 +146,7 @@ module portem_logic #(
         .loss_of_lock   (loss_of_lock),
         .ref_lost       (ref_lost),
         .cal_fail       (cal_fail),
+        .gain_fail      (cal_gain_fail),
         .search_fail    (search_fail),
         .trim_fail      (trim_fail),
         .mon_flag       (mon_flag),
@@ -142,7 +157,11 @@ module portem_logic #(
         .trim_count_low (trim_count_low),
         .trim_count_high(trim_count_high),
         .mon_count      (mon_count),
-        .gains          (gains)
+        .gains          (gains),
+        .cal_gain       (cal_gain),
+        .cal_gain_valid (cal_gain_valid),
+        .cal_count_low  (cal_count_low),
+        .cal_count_high (cal_count_high)
     );
 
     // Divider edges counted on ref_clk
@@ -154,6 +173,17 @@ module portem_logic #(
         .ref_clk  (ref_clk),
         .ref_rst_n(ref_rst_n),
         .div_edges(div_edges)
+    );
+
+    // The DTC's ring, divided in the circuit, counted the same way
+    logic [7:0] cal_edges;
+
+    divider_count cal_count (
+        .div_clk  (cal_clk),
+        .div_rst_n(cal_rst_n),
+        .ref_clk  (ref_clk),
+        .ref_rst_n(ref_rst_n),
+        .div_edges(cal_edges)
     );
 
     // Reference watchdog
@@ -173,8 +203,8 @@ module portem_logic #(
     synchroniser ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_seen));
 
     // Start-up sequence
-    logic       active, fraction_run, lms_run, offset_run;
-    logic       search_start, search_done, trim_start, trim_done;
+    logic       active, fraction_run, lms_run;
+    logic       search_start, search_done, trim_start, trim_done, cal_start, cal_done;
     logic       detect_run, lock_lost;
     logic [3:0] search_band, trim_icp;
     logic       search_step_up, search_step_down;
@@ -202,6 +232,8 @@ module portem_logic #(
         .trim_done    (trim_done),
         .trim_vstep   (trim_vstep),
         .trim_icp     (trim_icp),
+        .cal_start    (cal_start),
+        .cal_done     (cal_done),
         .detect_run   (detect_run),
         .lock_found   (lock_found),
         .lock_lost    (lock_lost),
@@ -216,7 +248,6 @@ module portem_logic #(
         .icp          (icp),
         .fraction_run (fraction_run),
         .lms_run      (lms_run),
-        .offset_run   (offset_run),
         .loss_of_lock (loss_of_lock)
     );
 
@@ -266,7 +297,11 @@ module portem_logic #(
         .lost      (lock_lost)
     );
 
-    freq_monitor freq_monitor (
+    logic        calibrate, cal_counted;
+    logic [19:0] cal_count_now;
+    logic [7:0]  cal_code;
+
+    freq_monitor #(.CAL_WINDOW(CAL_WINDOW)) freq_monitor (
         .ref_clk    (ref_clk),
         .ref_rst_n  (ref_rst_n),
         .run        (active),
@@ -275,11 +310,40 @@ module portem_logic #(
         .mon_high   (mon_high),
         .div_edges  (div_edges),
         .mon_count  (mon_count),
-        .mon_flag   (mon_flag)
+        .mon_flag   (mon_flag),
+        .calibrate  (calibrate),
+        .cal_edges  (cal_edges),
+        .cal_count  (cal_count_now),
+        .cal_counted(cal_counted)
+    );
+
+    dtc_cal #(
+        .CAL_CODE_LOW (CAL_CODE_LOW),
+        .CAL_CODE_HIGH(CAL_CODE_HIGH),
+        .CAL_WINDOW   (CAL_WINDOW),
+        .CAL_DIVIDE   (CAL_DIVIDE)
+    ) dtc_cal (
+        .ref_clk    (ref_clk),
+        .ref_rst_n  (ref_rst_n),
+        .start      (cal_start),
+        .clear      (!enable),
+        .n_int      (ref_n_int),
+        .frac       (ref_frac),
+        .calibrate  (calibrate),
+        .counted    (cal_counted),
+        .count      (cal_count_now),
+        .dtc_ring   (dtc_ring),
+        .cal_code   (cal_code),
+        .count_low  (cal_count_low),
+        .count_high (cal_count_high),
+        .gain       (cal_gain),
+        .gain_valid (cal_gain_valid),
+        .gain_fail  (cal_gain_fail),
+        .done       (cal_done)
     );
 
     // Sequencer levels on div_clk
-    logic div_active, div_fraction_run, div_lms_run, div_offset_run;
+    logic div_active, div_fraction_run, div_lms_run;
 
     synchroniser #(.RESET_VALUE(PRESET_LOOP)) active_sync (
         .clk(div_clk), .rst_n(div_rst_n), .d(active), .q(div_active));
@@ -287,33 +351,22 @@ module portem_logic #(
         .clk(div_clk), .rst_n(div_rst_n), .d(fraction_run), .q(div_fraction_run));
     synchroniser lms_sync (
         .clk(div_clk), .rst_n(div_rst_n), .d(lms_run), .q(div_lms_run));
-    synchroniser offset_sync (
-        .clk(div_clk), .rst_n(div_rst_n), .d(offset_run), .q(div_offset_run));
 
-    // Fraction and gain in use, 1/16 away on near-integer channels while they calibrate
-    logic [15:0] frac_used, gain_used;
-    logic        learning;
+    // Gain in use: the measured one, or gain_init when a count was out of range. The ref_clk
+    // words are taken only while the fraction is stopped. They stand still from the end of
+    // the measurement, one reference cycle or more before the fraction starts, and that start
+    // reaches div_clk through two flops, so the last word taken is a settled one. Held while
+    // the fraction runs, so the multiply is timed only at the loop's rate.
+    logic [15:0] gain_used;
 
-    fraction_offset #(
-        .FRAC_RESET(FRAC_RESET),
-        .GAIN_RESET(GAIN_INIT_RESET)
-    ) fraction_offset (
-        .div_clk  (div_clk),
-        .div_rst_n(div_rst_n),
-        .clear    (~div_active),
-        .run      (div_fraction_run),
-        .offset   (div_offset_run),
-        .learning (learning),
-        .n_int    (div_n_int),
-        .frac     (div_frac),
-        .gain_init(gain_init),
-        .frac_used(frac_used),
-        .gain_used(gain_used)
-    );
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n)             gain_used <= GAIN_INIT_RESET;
+        else if (!div_fraction_run) gain_used <= cal_gain_valid ? cal_gain : gain_init;
 
     // DTC stage weights and the modulator
     logic [191:0] weights;
     logic [21:0]  lift;
+    logic [7:0]   loop_code;
     logic         code_saturated, code_upper, code_high, code_low;
 
     lms lms (
@@ -322,10 +375,10 @@ module portem_logic #(
         .clear         (~div_active),
         .run           (div_lms_run),
         .ref_lost      (ref_lost),
-        .frac          (frac_used),
+        .frac          (div_frac),
         .mu            (mu),
         .early         (early),
-        .code          (code),
+        .code          (loop_code),
         .code_saturated(code_saturated),
         .code_upper    (code_upper),
         .code_high     (code_high),
@@ -333,8 +386,7 @@ module portem_logic #(
         .weights       (weights),
         .lift          (lift),
         .gains         (gains),
-        .cal_fail      (cal_fail),
-        .learning      (learning)
+        .cal_fail      (cal_fail)
     );
 
     modulator #(
@@ -347,18 +399,20 @@ module portem_logic #(
         .active        (div_active),
         .run           (div_fraction_run),
         .n_int         (div_n_int),
-        .frac          (frac_used),
+        .frac          (div_frac),
         .gain          (gain_used),
         .weights       (weights),
         .lift          (lift),
         .p             (p),
-        .code          (code),
+        .code          (loop_code),
         .code_saturated(code_saturated),
         .code_upper    (code_upper),
         .code_high     (code_high),
         .code_low      (code_low)
     );
 
+    // The cal code reaches the DTC only while it is closed into its ring
+    assign code = dtc_ring ? cal_code : loop_code;
     assign lock = lock_found & ~ref_lost;
 
 endmodule

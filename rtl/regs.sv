@@ -68,6 +68,11 @@ module regs #(
     input  logic [11:0]  trim_count_low,
     input  logic [11:0]  trim_count_high,
     input  logic [19:0]  mon_count,
+    input  logic         gain_fail,
+    input  logic [15:0]  cal_gain,
+    input  logic         cal_gain_valid,
+    input  logic [11:0]  cal_count_low,
+    input  logic [11:0]  cal_count_high,
 
     // Status from div_clk
     input  logic         ref_lost,
@@ -162,7 +167,7 @@ module regs #(
 
     // Status flags
     logic lock_seen, loss_seen, ref_lost_seen, cal_fail_seen;
-    logic search_fail_seen, trim_fail_seen, mon_flag_seen;
+    logic search_fail_seen, trim_fail_seen, mon_flag_seen, gain_fail_seen;
 
     synchroniser lock_sync        (.clk(bus_clk), .rst_n(bus_rst_n), .d(lock),         .q(lock_seen));
     synchroniser loss_sync        (.clk(bus_clk), .rst_n(bus_rst_n), .d(loss_of_lock), .q(loss_seen));
@@ -171,6 +176,7 @@ module regs #(
     synchroniser search_fail_sync (.clk(bus_clk), .rst_n(bus_rst_n), .d(search_fail),  .q(search_fail_seen));
     synchroniser trim_fail_sync   (.clk(bus_clk), .rst_n(bus_rst_n), .d(trim_fail),    .q(trim_fail_seen));
     synchroniser mon_flag_sync    (.clk(bus_clk), .rst_n(bus_rst_n), .d(mon_flag),     .q(mon_flag_seen));
+    synchroniser gain_fail_sync   (.clk(bus_clk), .rst_n(bus_rst_n), .d(gain_fail),    .q(gain_fail_seen));
 
     // Status words
     logic [3:0]   state_seen, band_seen, icp_seen;
@@ -178,18 +184,21 @@ module regs #(
     logic [11:0]  count_low_seen, count_high_seen;
     logic [19:0]  mon_count_seen;
     logic [127:0] gains_seen;
+    logic [15:0]  cal_gain_seen;
+    logic         cal_gain_valid_seen;
+    logic [11:0]  cal_low_seen, cal_high_seen;
 
     // The step goes as a signed field: 2'b01 up, 2'b11 down
-    handshake #(.WIDTH(58)) ref_status (
+    handshake #(.WIDTH(99)) ref_status (
         .source_clk       (ref_clk),
         .source_rst_n     (ref_rst_n),
         .update           (1'b1),
         .source_data      ({state, band, step_down, step_up | step_down, icp, trim_count_low, trim_count_high,
-                            mon_count}),
+                            mon_count, cal_gain_valid, cal_gain, cal_count_high, cal_count_low}),
         .destination_clk  (bus_clk),
         .destination_rst_n(bus_rst_n),
         .destination_data ({state_seen, band_seen, step_seen, icp_seen, count_low_seen, count_high_seen,
-                            mon_count_seen})
+                            mon_count_seen, cal_gain_valid_seen, cal_gain_seen, cal_high_seen, cal_low_seen})
     );
 
     handshake #(.WIDTH(128)) div_status (
@@ -225,7 +234,7 @@ module regs #(
             5'd9:    read_word = {12'd0, mon_high_word};
             5'd10:   read_word = {16'd0, trim_target_word};
             5'd16:   read_word = {20'd0, state_seen, 1'b0, mon_flag_seen, trim_fail_seen, search_fail_seen,
-                                  cal_fail_seen, ref_lost_seen, loss_seen | ref_lost_seen,
+                                  cal_fail_seen | gain_fail_seen, ref_lost_seen, loss_seen | ref_lost_seen,
                                   lock_seen & ~ref_lost_seen};
             5'd17:   read_word = {22'd0, step_seen, icp_seen, band_seen};
             5'd18:   read_word = {4'd0, count_high_seen, 4'd0, count_low_seen};
@@ -234,6 +243,8 @@ module regs #(
             5'd21:   read_word = gains_word[1];
             5'd22:   read_word = gains_word[2];
             5'd23:   read_word = gains_word[3];
+            5'd24:   read_word = {15'd0, cal_gain_valid_seen, cal_gain_seen};
+            5'd25:   read_word = {4'd0, cal_high_seen, 4'd0, cal_low_seen};
             default: read_word = 32'd0;
         endcase
     end

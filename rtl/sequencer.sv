@@ -1,9 +1,9 @@
 // Start-up sequencer on ref_clk.
 //
 // After reset the bias gets 256 reference cycles, then the band search and the
-// loop-gain trim run with preset holding ctrl at vmid. The loop is then released
-// with the modulator running, and the lock detector decides when the LMS may
-// start. Loss of lock or of the reference sends the sequence back to the search,
+// loop-gain trim run with preset holding ctrl at vmid, and the DTC's gain is measured
+// beside them. The loop is released with the modulator running once both are done,
+// and the lock detector decides when the LMS may start. Loss of lock or of the reference sends the sequence back to the search,
 // and enable = 0 holds it in reset with the bias off. band_force puts the forced
 // band and step on the ring in every state, so a forced band can be set from lock.
 
@@ -30,6 +30,8 @@ module sequencer #(
     input  logic        search_step_down,
     output logic        trim_start,
     input  logic        trim_done,
+    output logic        cal_start,
+    input  logic        cal_done,
     input  logic        trim_vstep,
     input  logic [3:0]  trim_icp,
 
@@ -48,7 +50,6 @@ module sequencer #(
     output logic [3:0]  icp,
     output logic        fraction_run,
     output logic        lms_run,
-    output logic        offset_run,
     output logic        loss_of_lock
 );
 
@@ -72,7 +73,7 @@ module sequencer #(
 
     state_type   current;
     logic [16:0] timer;
-    logic        running;
+    logic        running, trimmed;
 
     assign state = current;
 
@@ -81,6 +82,7 @@ module sequencer #(
             current      <= START;
             timer        <= '0;
             running      <= 1'b0;
+            trimmed      <= 1'b0;
             band         <= FORCE_RESET[3:0];
             step_up      <= FORCE_RESET[9:8] == 2'b01;
             step_down    <= FORCE_RESET[9:8] == 2'b11;
@@ -91,6 +93,7 @@ module sequencer #(
                 current      <= RESET;
                 timer        <= '0;
                 running      <= 1'b0;
+                trimmed      <= 1'b0;
                 loss_of_lock <= 1'b0;
             end else begin
                 timer <= timer + 17'd1;
@@ -107,7 +110,8 @@ module sequencer #(
                             running <= 1'b0;
                         end
 
-                    SEARCH:
+                    SEARCH: begin
+                        trimmed <= 1'b0;
                         if (band_force) begin
                             current <= TRIM;
                             running <= 1'b0;
@@ -122,19 +126,25 @@ module sequencer #(
                                 running <= 1'b0;
                             end
                         end
+                    end
 
+                    // The DTC's count may end a few cycles after the trim on a short search
                     TRIM:
-                        if (icp_force) begin
+                        if (trimmed) begin
+                            if (cal_done) begin
+                                current <= ACQUIRE;
+                                timer   <= '0;
+                                trimmed <= 1'b0;
+                            end
+                        end else if (icp_force) begin
                             icp     <= force_codes[7:4];
-                            current <= ACQUIRE;
-                            timer   <= '0;
+                            trimmed <= 1'b1;
                         end else if (!running) begin
                             running <= 1'b1;
                         end else if (trim_done) begin
                             icp     <= trim_icp;
-                            current <= ACQUIRE;
                             running <= 1'b0;
-                            timer   <= '0;
+                            trimmed <= 1'b1;
                         end
 
                     ACQUIRE:
@@ -187,14 +197,10 @@ module sequencer #(
     assign preset       = current == RESET || current == BIAS_WAIT || current == SEARCH || current == TRIM;
     assign vstep        = current == TRIM && trim_vstep;
     assign search_start = current == SEARCH && !band_force && !running;
-    assign trim_start   = current == TRIM && !icp_force && !running;
+    assign trim_start   = current == TRIM && !icp_force && !running && !trimmed;
+    assign cal_start    = current == SEARCH && !running;
     assign detect_run   = current == LOCK_WAIT || current == LMS || current == LOCKED;
     assign fraction_run = current == ACQUIRE || detect_run;
     assign lms_run      = lms_enable && (current == LMS || current == LOCKED);
-
-    // A channel within 2^-6 of an integer, but not on it, is locked and
-    // calibrated 1/16 away, then moved to its own fraction when the LMS state ends
-    assign offset_run = lms_enable && (frac[15:10] == 6'd0 || frac[15:10] == 6'h3f) && frac != 16'd0
-                        && (current == ACQUIRE || current == LOCK_WAIT || current == LMS);
 
 endmodule

@@ -5,8 +5,8 @@
 module edge_top #(
     parameter int BUS_HALF_PERIOD = 5000
 ) (
-    input  logic [42:0] stimulus,
-    output logic [25:0] observe,
+    input  logic [43:0] stimulus,
+    output logic [26:0] observe,
     output logic [31:0] bus_read_data
 );
 
@@ -14,7 +14,7 @@ module edge_top #(
     logic bus_clk = 1'b0;
     always #(BUS_HALF_PERIOD) bus_clk = ~bus_clk;
 
-    logic       bias_enable, preset, vstep, lock;
+    logic       bias_enable, preset, vstep, lock, dtc_ring;
     logic [3:0] icp, band, p;
     logic       step_up, step_down;
     logic [7:0] code;
@@ -23,6 +23,7 @@ module edge_top #(
         .ref_clk        (stimulus[0]),
         .div_clk        (stimulus[1]),
         .bus_clk        (bus_clk),
+        .cal_clk        (stimulus[43]),
         .rst_n          (stimulus[3]),
         .early          (stimulus[2]),
         .bus_select     (stimulus[4]),
@@ -39,9 +40,10 @@ module edge_top #(
         .step_down      (step_down),
         .p              (p),
         .code           (code),
+        .dtc_ring       (dtc_ring),
         .lock           (lock)
     );
 
-    assign observe = {step_down, step_up, lock, bias_enable, vstep, preset, icp, band, code, p};
+    assign observe = {dtc_ring, step_down, step_up, lock, bias_enable, vstep, preset, icp, band, code, p};
 
 endmodule

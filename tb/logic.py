@@ -40,6 +40,13 @@ CLOSED_LOOP_DIVIDER = 300e6
 LOCK_WINDOW = 256
 FREQUENCY_ERROR = 40e-6
 
+# The foreground gain against the one that cancels the residue with the DTC's mean step, for a
+# near-integer spur at -35 dBc or under
+GAIN_ERROR = 0.015
+
+# An open-loop monitor read may miss the divided ring's count over its window by one edge
+MONITOR_TOLERANCE = 1.0
+
 
 def ring(corner, offset=False):
     """A stored ring case; offset takes the end-band case's ring with 15 mV on every pair that carries ivco."""
@@ -142,6 +149,38 @@ def ideal_weights(parameters, n_int, frac, gain_init=29696):
     period = 1 / (ratio(n_int, frac) * FREF)
     scale = gain_init / 256 / period
     return np.array([(parameters.dtc(1 << stage) - parameters.dtc(0)) * scale for stage in range(8)])
+
+
+def ideal_gain(parameters, n_int, frac):
+    """The modulator's gain (8 fraction bits) that spans one ring period with the DTC's mean step
+    from code 0 to code 255."""
+    step = (parameters.dtc(255) - parameters.dtc(0)) / 255
+    if not step > 0:
+        raise edge.EdgeError(f"the DTC's delay does not rise from code 0 to code 255 ({step * 255:.3g} s)")
+    return 256 * edge.REFERENCE_PERIOD / ratio(n_int, frac) / step
+
+
+def measured_gain(record):
+    """(gain with 8 fraction bits, whether the modulator uses it) from the last read of the
+    foreground gain register."""
+    word = record.last(edge.CAL_GAIN)
+    if word < 0 or word >> 17:
+        raise edge.EdgeError(f"{record.name}: foreground gain word {word:#x} has bits that the logic never sets")
+    return word & 0xFFFF, bool(word & edge.CAL_VALID)
+
+
+def gain_error(record, parameters, n_int, frac):
+    """Relative error of the foreground gain against ideal_gain, and whether the modulator uses it."""
+    gain, valid = measured_gain(record)
+    return gain / ideal_gain(parameters, n_int, frac) - 1, valid
+
+
+def frequency_in_lock(record):
+    """(passed, figure): the ring within FREQUENCY_ERROR of the programmed ratio over every
+    256-cycle window in lock, and at least one such window."""
+    error, windows = locked_frequency_error(record)
+    passed = windows > 0 and abs(error) < FREQUENCY_ERROR
+    return passed, f"frequency in lock {error * 1e6:+.1f} ppm at worst over {windows} windows of {LOCK_WINDOW} cycles"
 
 
 def settled_error(record):
@@ -274,6 +313,10 @@ def acquisition(corner, n_int, frac):
                                             registers=registers)
         record = edge.run(parameters, scenario, folder, runner)
         passed, figure = locks_on_choice(parameters, record, n_int, frac, 4096 if typical else 512)
+        in_lock, frequency = frequency_in_lock(record)
+        error, valid = gain_error(record, parameters, n_int, frac)
+        passed = passed and in_lock and valid and abs(error) < GAIN_ERROR
+        figure += f"; {frequency}, foreground gain {error * 100:+.2f}% {'in use' if valid else 'not used'}"
         results = [(case.name, passed, figure)]
         if corner == "ff" and n_int == 18 and frac == 0:
             # Lock clears search_fail, so the reach test is judged on every read
@@ -406,13 +449,14 @@ def sampler_offset(n_int, frac, label, offset=4e-12):
         status = record.last(edge.STATUS)
         start = 2.0 ** np.arange(8)
         drift = np.abs(weights(record) - start) / start
-        passed = not status & edge.CAL_FAIL and bool(status & edge.LOCK) and drift.max() < 0.05
+        in_lock, frequency = frequency_in_lock(record)
+        passed = not status & edge.CAL_FAIL and bool(status & edge.LOCK) and drift.max() < 0.05 and in_lock
         try:
             gain = f"gain error {edge.lms_error_pct(record, parameters):+.2f}% at the running ratio"
         except edge.EdgeError:
             gain = "no gain fit, the residue stands still"
         return [(f"R8 sampler offset {offset * 1e12:.0f} ps, jitter 2.6 ps rms, at {label}", passed,
-                 f"largest weight drift from the start {drift.max() * 100:.2f}%, {gain}, "
+                 f"largest weight drift from the start {drift.max() * 100:.2f}%, {gain}, {frequency}, "
                  f"status {status_flags(status)}")]
     return case
 
@@ -461,8 +505,100 @@ def near_integer_cold(folder, runner):
     record = edge.run(parameters, edge.cold_start_scenario(20, 512, 200e-6, name="near_integer_cold"), folder, runner)
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
-    return [("S2 near-integer channel N = 20 + 2^-7 calibrated by 200 us", abs(error) < 1,
-             f"gain error {error:+.2f}%, status {status_flags(status)}")]
+    in_lock, frequency = frequency_in_lock(record)
+    return [("S2 near-integer channel N = 20 + 2^-7 calibrated by 200 us", abs(error) < 1 and in_lock,
+             f"gain error {error:+.2f}%, {frequency}, status {status_flags(status)}")]
+
+
+def near_integer(corner, n_int, frac, label):
+    """A cold start close to an integer: lock within 15 us on the programmed ratio in every window
+    while lock is asserted, from a foreground gain within GAIN_ERROR of the ideal."""
+    def case(folder, runner):
+        parameters = ring(corner)
+        scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"near_integer_{corner}_{n_int}_{frac}",
+                                            registers=SHORT_MONITOR)
+        record = edge.run(parameters, scenario, folder, runner)
+        status = record.last(edge.STATUS)
+        in_lock, frequency = frequency_in_lock(record)
+        error, valid = gain_error(record, parameters, n_int, frac)
+        lock = edge.lock_time_us(record)
+        passed = (in_lock and valid and abs(error) < GAIN_ERROR and lock < 15 and bool(status & edge.LOCK)
+                  and not status & edge.CAL_FAIL)
+        return [(case.name, passed,
+                 f"foreground gain {error * 100:+.2f}% {'in use' if valid else 'not used'}, {frequency}, "
+                 f"lock time {lock:.2f} us, status {status_flags(status)}")]
+    case.name = f"R45 near-integer {corner} N = {n_int} + {frac} ({label}): on frequency in lock, gain measured"
+    return case
+
+
+def long_lsb(folder, runner):
+    # The DTC's step 10% over the 1.55 ps that gain_init is written for, on a channel inside the
+    # LMS pause, where the foreground gain serves alone
+    n_int, frac = 20, 100
+    parameters = replace(ring("tt"), dtc_lsb=1.1 * 1.55e-12)
+    written = channel_gain(n_int, frac)
+    scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name="long_lsb",
+                                        registers={**SHORT_MONITOR, edge.GAIN_INIT: written})
+    record = edge.run(parameters, scenario, folder, runner)
+    status = record.last(edge.STATUS)
+    error, valid = gain_error(record, parameters, n_int, frac)
+    gain, _ = measured_gain(record)
+    in_lock, frequency = frequency_in_lock(record)
+    passed = (valid and abs(error) < GAIN_ERROR and bool(status & edge.LOCK) and not status & edge.CAL_FAIL
+              and in_lock)
+    return [("DTC step 10% over gain_init's at N = 20 + 100: foreground gain calibrates", passed,
+             f"foreground gain {error * 100:+.2f}% of the ideal {'in use' if valid else 'not used'}, "
+             f"{(gain / written - 1) * 100:+.2f}% from gain_init, {frequency}, status {status_flags(status)}")]
+
+
+def dead_cal_clk(folder, runner):
+    # cal_clk never toggles, so both counts are 0: cal_fail, and the loop runs on gain_init
+    parameters = replace(ring("tt"), cal_divide=0)
+    scenario = edge.cold_start_scenario(23, 19661, ACQUIRE, name="dead_cal_clk", registers=SHORT_MONITOR)
+    record = edge.run(parameters, scenario, folder, runner)
+    status = record.last(edge.STATUS)
+    gain, valid = measured_gain(record)
+    counts = record.last(edge.CAL_COUNTS)
+    lock = edge.lock_time_us(record)
+    passed = bool(status & edge.CAL_FAIL) and not valid and bool(status & edge.LOCK) and lock < 15
+    return [("dead cal_clk: cal_fail, gain_init in use, and lock", passed,
+             f"counts {counts & 0xFFF} and {counts >> 16 & 0xFFF}, foreground gain word {gain} "
+             f"{'in use' if valid else 'not used'}, lock time {lock:.2f} us, status {status_flags(status)}")]
+
+
+# div_clk at 2.5 or more times ref_clk, so that a window one reference cycle short misses by
+# more than MONITOR_TOLERANCE: band 15 stepped up on the ff ring with the offset that raises
+# ivco, at N = 17
+MONITOR_CHANNEL = ("ff", 17, 15, 1)
+MONITOR_LENGTH = 1024
+MONITOR_RATE = 2.5
+
+
+def monitor_window_scenario(n_int, band, step, mon_length=MONITOR_LENGTH):
+    """The band forced with the loop open and the trim holding ctrl at vmid high for four windows."""
+    hold = 4 * mon_length + 512
+    scenario = edge.open_monitor_scenario(n_int, band, name=f"monitor_window_{band}_{step:+d}")
+    scenario.registers.update({edge.FORCE: (step & 3) << 8 | band, edge.TRIM_WAIT: hold, edge.MON_LENGTH: mon_length})
+    scenario.duration = scenario.enable_at + (256 + 16 + 512 + hold + 256) * edge.REFERENCE_PERIOD
+    return scenario
+
+
+def monitor_miss(record, mon_length=MONITOR_LENGTH):
+    """(largest miss of a mon_count read in edges, the true count, reads) with the loop open."""
+    error, true, reads = edge.open_monitor_error(record, mon_length)
+    return error / 100 * true, true, reads
+
+
+def monitor_window(folder, runner):
+    corner, n_int, band, step = MONITOR_CHANNEL
+    parameters = ring(corner, offset=True)
+    record = edge.run(parameters, monitor_window_scenario(n_int, band, step), folder, runner)
+    miss, true, reads = monitor_miss(record)
+    rate = true / MONITOR_LENGTH
+    passed = miss <= MONITOR_TOLERANCE and rate >= MONITOR_RATE and reads > 0
+    return [(f"R30 open-loop mon_count against the divided ring, {corner} N = {n_int} band {band} step {step:+d}",
+             passed, f"largest miss {miss:.2f} edges over {reads} reads (tolerance {MONITOR_TOLERANCE:.0f}), "
+                     f"true count {true:.2f} in {MONITOR_LENGTH} cycles, div_clk at {rate:.3f} x ref_clk")]
 
 
 def weight_errors(record, parameters, n_int, frac):
@@ -777,18 +913,16 @@ CASE_LIST += [outside_every_band, uncalibratable_dtc, sampler_offset(23, 0, "N =
               off_frequency, dead_pump, gain_out_of_range, trim_wait, reference_loss, long_outage, new_channel,
               static_offset,
               near_integer_cold, offset_and_mismatch, offset_beyond_reach]
+CASE_LIST += [near_integer(corner, n_int, frac, label) for corner, n_int, frac, label in (
+    ("tt", 18, 512, "2^-7 above"), ("tt", 28, 1, "2^-16 above"), ("ss", 18, 65535, "2^-16 below"),
+    ("ss", 28, 64, "2^-10 above"), ("ff", 18, 8, "2^-13 above"), ("ff", 28, 65024, "2^-7 below"))]
+CASE_LIST += [long_lsb, dead_cal_clk, monitor_window]
 CASE_LIST += [end_band("ff", 18, 0, 0, -1, "ff N = 18"), end_band("ss", 28, 65535, 15, 1, "ss N = 28 + 65535/65536"),
               beyond_stepped_range, forced_from_lock]
 
 # Cases that fail today, each with its reason. A listed case that fails prints as a miss and
 # is not counted in failures; every other failing case is.
-KNOWN_MISSES = {
-    "R42 ss N = 28 + 65535/65536 on the offset ring locks with step +1":
-        "the search keeps band 15 stepped up and the loop locks, but the channel lies within 2^-6 of an "
-        "integer, so fraction_offset runs the modulator 4096/65536 below it through the LMS state and lock "
-        "is asserted at 28.9375 x fref, 2156 ppm slow; the fix of R45 (the output never at another fraction "
-        "while locked, a foreground DTC gain for channels the LMS cannot follow) is not built",
-}
+KNOWN_MISSES = {}
 
 
 def reset_test():

@@ -7,6 +7,7 @@ module reset_test;
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
     logic        bus_clk = 1'b0;
+    logic        cal_clk = 1'b0;
     logic        rst_n   = 1'b0;
     logic        early   = 1'b0;
     logic        bus_select = 1'b0;
@@ -17,23 +18,24 @@ module reset_test;
     logic [31:0] bus_read_data;
     logic        bias_enable, preset, vstep, lock;
     logic [3:0]  icp, band, p;
-    logic        step_up, step_down;
+    logic        step_up, step_down, dtc_ring;
     logic [7:0]  code;
 
     portem_logic dut (.*);
 
-    // Unrelated clocks: 250 MHz reference, a divider near it, a 100 MHz bus
+    // Unrelated clocks: 250 MHz reference, a divider near it, a 100 MHz bus and the DTC's ring
     always #2000 ref_clk = ~ref_clk;
     always #2087 div_clk = ~div_clk;
     always #5000 bus_clk = ~bus_clk;
+    always #1100 cal_clk = ~cal_clk;
     always @(negedge div_clk) early = ~early;
 
-    logic [57:0] outputs, unknown;
+    logic [58:0] outputs, unknown;
 
-    assign outputs = {bus_read_data, bias_enable, preset, vstep, lock, icp, band, step_up, step_down, p, code};
+    assign outputs = {dtc_ring, bus_read_data, bias_enable, preset, vstep, lock, icp, band, step_up, step_down, p, code};
 
     task automatic check();
-        for (int bit_index = 0; bit_index < 58; bit_index++)
+        for (int bit_index = 0; bit_index < 59; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown[bit_index] = 1'b1;
     endtask
 

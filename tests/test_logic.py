@@ -29,7 +29,7 @@ def run(folder, top, sources, settings):
 
 
 def start_up(folder, **settings):
-    """Registers 16 to 23, the cycle at which lock rose, and the outputs at the end."""
+    """Registers 16 to 25, the cycle at which lock rose, and the outputs at the end."""
     text = run(folder, "logic_tb", [CASES / "logic_tb.sv"] + LOGIC, settings)
     result = {"registers": {}}
     for line in text.splitlines():
@@ -42,8 +42,8 @@ def start_up(folder, **settings):
             result["stopped"] = int(fields[1], 16)
         elif fields[0] == "outputs":
             result["outputs"] = fields[1:]
-        elif fields[0] in ("calibrating", "fraction"):
-            result[fields[0]] = (int(fields[1]), int(fields[2]))
+        elif fields[0] == "gain_used":
+            result["gain_used"] = int(fields[1])
         elif fields[0] == "late_state":
             result["late_state"] = int(fields[1])
         elif fields[0] == "late_outputs":
@@ -164,19 +164,40 @@ def test_dead_pump_never_locks(folder, offset):
     assert result["lock_cycle"] < 0
 
 
-@pytest.mark.parametrize("n, frac, cal_frac", [(20, 512, 4608), (26, 65000, 60904)])
-def test_near_integer_calibrates_away(folder, n, frac, cal_frac):
-    # the LMS state runs 32768 cycles 1/16 away, then the channel returns with the gain scaled by (N + f_cal) / (N + f)
-    result = start_up(folder, N=n, FRAC=frac, CYCLES=40000)
-    assert result["calibrating"] == (cal_frac, 29696)
-    assert result["fraction"][0] == frac
-    assert result["status"]["lock"] and result["state"] == 7
-    assert abs(29696 * (n + cal_frac / 65536) / (n + frac / 65536) - result["fraction"][1]) < 1.5
+def measured_gain(n, frac, fixed=540.0, lsb=1.55):
+    """The foreground gain that logic_tb's ring should give, x 256, from its counts over 1024 cycles.
+    The testbench places the ring's edges on whole ps, which moves the gain by up to 0.2%."""
+    counts = [math.floor(1024 * 4000 / (4 * (fixed + lsb * code))) for code in (0, 255)]
+    return 256 * 4000 / (n + frac / 65536) / (4000 * 1024 / 4 * (1 / counts[1] - 1 / counts[0]) / 255)
+
+
+@pytest.mark.parametrize("n, frac", [(20, 512), (26, 65500), (23, 19661)])
+def test_every_channel_runs_its_own_fraction_from_the_measured_gain(folder, n, frac):
+    result = start_up(folder, N=n, FRAC=frac, CYCLES=5000)
+    word = result["registers"][24]
+    assert word >> 16 & 1 and not result["status"]["cal_fail"]
+    assert abs((word & 0xFFFF) / measured_gain(n, frac) - 1) < 0.003
+    assert result["gain_used"] == word & 0xFFFF
+    assert result["status"]["lock"] and result["state"] == 6
+
+
+def test_a_short_lsb_gives_a_larger_gain(folder):
+    # 10% under the nominal step, so the gain is 10% over the nominal one
+    result = start_up(folder, N=20, FRAC=100, CYCLES=5000, DTC_LSB=1.395)
+    assert abs((result["registers"][24] & 0xFFFF) / measured_gain(20, 100, lsb=1.395) - 1) < 0.003
+    assert (result["registers"][24] & 0xFFFF) > 1.08 * measured_gain(20, 100)
+
+
+def test_dead_ring_falls_back_on_gain_init_and_locks(folder):
+    result = start_up(folder, N=20, FRAC=100, CYCLES=5000, CAL_DEAD=1)
+    assert result["registers"][24] == 0 and result["registers"][25] == 0
+    assert result["status"]["cal_fail"] and result["status"]["lock"]
+    assert result["gain_used"] == 29696
 
 
 def test_integer_channel_stays(folder):
     result = start_up(folder, N=20, FRAC=0, CYCLES=5000)
-    assert result["calibrating"] == (0, 29696) and result["state"] == 6
+    assert result["gain_used"] == result["registers"][24] & 0xFFFF and result["state"] == 6
 
 
 def test_forced_band_and_icp(folder):
@@ -246,7 +267,7 @@ def test_lms_pairing_at_half_plus(folder):
 
 
 def test_lms_pauses_near_an_integer(folder):
-    weights, _, cal_fail = lms(folder, LSB=1.35, FRAC=500, OFFSET=8.0, CYCLES=30000)
+    weights, _, cal_fail = lms(folder, LSB=1.35, FRAC=200, OFFSET=8.0, CYCLES=30000)
     assert weights == [2.0 ** stage for stage in range(8)] and not cal_fail
 
 

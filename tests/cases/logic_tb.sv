@@ -20,10 +20,14 @@ module logic_tb;
     parameter bit  DEAD_PUMP   = 1'b0;
     parameter int  LATE_AT     = 0;
     parameter int  LATE_FORCE  = 0;
+    parameter real CAL_FIXED   = 540.0;
+    parameter real DTC_LSB     = 1.55;
+    parameter bit  CAL_DEAD    = 1'b0;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
     logic        bus_clk = 1'b0;
+    logic        cal_clk = 1'b0;
     logic        rst_n;
     logic        early   = 1'b0;
     logic        bus_select = 1'b0;
@@ -36,6 +40,7 @@ module logic_tb;
     logic [3:0]  icp, band, p;
     logic        step_up, step_down;
     logic [7:0]  code;
+    logic        dtc_ring;
 
     portem_logic dut (.*);
 
@@ -52,6 +57,12 @@ module logic_tb;
 
     always #5000 bus_clk = ~bus_clk;
 
+    // The DTC closed into its ring, divided by 4: CAL_FIXED ps plus the code's delay
+    always begin
+        wait (dtc_ring && !CAL_DEAD);
+        #(2.0 * (CAL_FIXED + DTC_LSB * code)) cal_clk = ~cal_clk;
+    end
+
     // Ring: vmid held by preset, else an ideal loop on the fraction in use clamped to the control window,
     // or ctrl left at vmid low by a dead pump
     function automatic real ring_frequency(input logic [3:0] band_code, input logic up, input logic down,
@@ -62,23 +73,30 @@ module logic_tb;
     endfunction
 
     real frequency, fastest, slowest;
+    logic reached;
 
     always @* begin
         fastest = ring_frequency(band, step_up, step_down, 0.25);
         slowest = ring_frequency(band, step_up, step_down, 0.42);
+        reached = 1'b0;
         if (preset || DEAD_PUMP)
             frequency = ring_frequency(band, step_up, step_down, vstep ? 0.38 : 0.30);
         else begin
-            frequency = 250.0e6 * (N + dut.frac_used / 65536.0);
+            frequency = 250.0e6 * (N + FRAC / 65536.0);
+            reached = frequency <= fastest && frequency >= slowest;
             if (frequency > fastest) frequency = fastest;
             if (frequency < slowest) frequency = slowest;
         end
     end
 
     // Divider: 16 + p ring periods, p taken at each rising edge. Edges are
-    // placed on absolute times, so rounding to 1 ps does not add up.
+    // placed on absolute times, so rounding to 1 ps does not add up. With the
+    // loop closed on a ratio that the band reaches, each edge is pulled a fifth
+    // of the way towards 500 ps after the reference's rising edge, as the loop's
+    // phase lock would, so that the count sampled on the reference's falling
+    // edge never straddles an edge.
     initial begin
-        real period, rise;
+        real period, rise, lag;
         rise = 1000.0;
         #1000;
         forever begin
@@ -86,6 +104,10 @@ module logic_tb;
             div_clk = 1'b1;
             #(rise + period / 2 - $realtime) div_clk = 1'b0;
             rise += period;
+            if (reached) begin
+                lag = rise - 2500.0 - 4000.0 * $floor((rise - 500.0) / 4000.0);
+                rise -= 0.2 * lag;
+            end
             #(rise - $realtime);
         end
     end
@@ -110,11 +132,11 @@ module logic_tb;
 
     always @(posedge ref_clk) if (lock && lock_cycle < 0) lock_cycle = ref_cycles;
 
-    // Fraction in use while the LMS state runs
+    // Gain in use while the LMS state runs
     initial begin
         wait (dut.state == 4'd6);
         repeat (1000) @(posedge ref_clk);
-        $display("calibrating %0d %0d", dut.frac_used, dut.gain_used);
+        $display("gain_used %0d", dut.gain_used);
     end
 
     // Forced band and step written late, from lock when LATE_AT lies after it
@@ -149,12 +171,12 @@ module logic_tb;
         repeat (CYCLES) @(posedge ref_clk);
         repeat (20) @(posedge bus_clk);
 
-        for (int address = 16; address < 24; address++) begin
+        for (int address = 16; address < 26; address++) begin
             read(5'(address), word);
             $display("register %0d %h", address, word);
         end
         $display("lock_cycle %0d", lock_cycle);
-        $display("fraction %0d %0d", dut.frac_used, dut.gain_used);
+        $display("gain_used %0d", dut.gain_used);
         $display("outputs %b %b %b %0d %0d %b %b", bias_enable, preset, lock, band, icp, step_up, step_down);
         $finish(0);
     end

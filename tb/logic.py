@@ -44,6 +44,9 @@ FREQUENCY_ERROR = 40e-6
 # near-integer spur at -35 dBc or under
 GAIN_ERROR = 0.015
 
+# The dtc bench's mean step at each corner (schematic), for the near-integer cases
+DTC_STEP = {"tt": 1.548e-12, "ss": 2.356e-12, "ff": 1.015e-12}
+
 # An open-loop monitor read may miss the divided ring's count over its window by one edge
 MONITOR_TOLERANCE = 1.0
 
@@ -512,9 +515,10 @@ def near_integer_cold(folder, runner):
 
 def near_integer(corner, n_int, frac, label):
     """A cold start close to an integer: lock within 15 us on the programmed ratio in every window
-    while lock is asserted, from a foreground gain within GAIN_ERROR of the ideal."""
+    while lock is asserted, from a foreground gain within GAIN_ERROR of the ideal, on the corner's
+    DTC step."""
     def case(folder, runner):
-        parameters = ring(corner)
+        parameters = replace(ring(corner), dtc_lsb=DTC_STEP[corner])
         scenario = edge.cold_start_scenario(n_int, frac, ACQUIRE, name=f"near_integer_{corner}_{n_int}_{frac}",
                                             registers=SHORT_MONITOR)
         record = edge.run(parameters, scenario, folder, runner)
@@ -583,10 +587,50 @@ def monitor_window_scenario(n_int, band, step, mon_length=MONITOR_LENGTH):
     return scenario
 
 
-def monitor_miss(record, mon_length=MONITOR_LENGTH):
-    """(largest miss of a mon_count read in edges, the true count, reads) with the loop open."""
-    error, true, reads = edge.open_monitor_error(record, mon_length)
-    return error / 100 * true, true, reads
+def monitor_miss(record, mon_length=MONITOR_LENGTH, settled=1e-4):
+    """(largest miss of a mon_count read in edges, the true count, reads) with the loop open: preset
+    holding ctrl at vmid high and the band forced, against mon_length times the divider's rate over
+    that stretch from the ring's own phase.
+
+    The monitor counts the DTC's ring while dtc_ring is high and starts afresh when it falls, so the
+    stretch begins once ctrl has settled (within settled volts of its last value) and the DTC's ring
+    has ended. A read shows the last window that ended, which began at most two windows before it,
+    so only reads two windows or more into the stretch are kept.
+    """
+    names = ("time", "cycles", "ctrl", "p", "band", "preset", "vstep", "dtc_ring")
+    time, cycles, control, p, band, preset, vstep, dtc_ring = (np.asarray(getattr(record, name), dtype=float)
+                                                                for name in names)
+    if len({array.shape for array in (time, cycles, control, p, band, preset, vstep, dtc_ring)}) != 1 or time.ndim != 1:
+        raise edge.EdgeError(f"{record.name}: the record's columns differ in length")
+    if not np.all(np.isfinite(np.concatenate([time, cycles, control]))):
+        raise edge.EdgeError(f"{record.name}: the record holds non-finite values")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(cycles) < 0):
+        raise edge.EdgeError(f"{record.name}: time or the ring's phase runs backwards")
+    held = (preset > 0) & (vstep > 0)
+    if not held.any():
+        raise edge.EdgeError(f"{record.name}: preset never held ctrl at vmid high")
+    last = int(np.flatnonzero(held)[-1])
+    first = last
+    while first > 0 and held[first - 1]:
+        first -= 1
+    moving = np.flatnonzero(np.abs(control[first:last + 1] - control[last]) > settled)
+    begin = first + (int(moving[-1]) + 1 if moving.size else 0)
+    ring = np.flatnonzero(dtc_ring[:last + 1] > 0)
+    if ring.size:
+        begin = max(begin, int(ring[-1]) + 1)
+    if last - begin < mon_length:
+        raise edge.EdgeError(f"{record.name}: the loop stood open and still for {last - begin} cycles, "
+                             f"less than one window of {mon_length}")
+    if np.ptp(p[begin:last + 1]) != 0 or np.ptp(band[begin:last + 1]) != 0:
+        raise edge.EdgeError(f"{record.name}: the modulus or band changed with the loop open")
+    modulus = 16 + p[begin]
+    true = mon_length * (cycles[last] - cycles[begin]) / modulus / (last - begin)
+
+    times, counts = record.read_values(edge.MON_COUNT)
+    keep = (times - 2 * mon_length * edge.REFERENCE_PERIOD >= time[begin]) & (times <= time[last])
+    if not keep.any():
+        raise edge.EdgeError(f"{record.name}: no mon_count read fell wholly in the open stretch")
+    return float(np.max(np.abs(counts[keep] - true))), float(true), int(keep.sum())
 
 
 def monitor_window(folder, runner):

@@ -17,6 +17,7 @@ module lms (
     input  logic         div_rst_n,
     input  logic         clear,
     input  logic         run,
+    input  logic         measured,
     input  logic         ref_lost,
     input  logic [15:0]  frac,
     input  logic [3:0]   mu,
@@ -111,11 +112,12 @@ module lms (
     logic [7:0]         warm;
     logic               warmed;
 
-    // No updates within 2^-8 of an integer, where the residue sweeps too slowly for the early
-    // bit to show the gain error, and the foreground gain serves alone. None while the reference
+    // No updates within 2^-6 of an integer, where the residue sweeps too slowly for the early
+    // bit to show the gain error, and the foreground gain serves alone. At 2^-7 the updates walked
+    // a right gain 6% off in 200 us, at 2^-6 they held it within 0.5%. None while the reference
     // is lost either: div_clk keeps running then and early is frozen, so the mean would drift
     // one-sided and raise cal_fail after about 80 us.
-    assign paused   = frac[15:8] == 8'd0 || frac[15:8] == 8'hff || ref_lost;
+    assign paused   = frac[15:10] == 6'd0 || frac[15:10] == 6'h3f || ref_lost;
     assign update   = run && !paused && useful;
     assign warmed   = warm == 8'(WARM_UPDATES);
     assign learning = update && warmed;
@@ -166,7 +168,11 @@ module lms (
     logic               coarse;
     logic signed [47:0] widened;
 
-    assign coarse  = !scaled[10];
+    // The foreground gain already puts the LSB within a fraction of a percent, so a channel that
+    // starts from it skips the scale. Near an integer the scale's steps otherwise walk the gain
+    // tens of percent off, because the loop tracks the slow residue and early shows the error
+    // only for a few cycles after each wrap.
+    assign coarse  = !scaled[10] && !measured;
     assign widened = 48'(error) <<< 12;
 
     function automatic logic signed [34:0] scale_step(input logic signed [47:0] value, input int stage,

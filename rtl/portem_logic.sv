@@ -358,10 +358,16 @@ module portem_logic #(
     // reaches div_clk through two flops, so the last word taken is a settled one. Held while
     // the fraction runs, so the multiply is timed only at the loop's rate.
     logic [15:0] gain_used;
+    logic        gain_measured;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
-        if (!div_rst_n)             gain_used <= GAIN_INIT_RESET;
-        else if (!div_fraction_run) gain_used <= cal_gain_valid ? cal_gain : gain_init;
+        if (!div_rst_n) begin
+            gain_used     <= GAIN_INIT_RESET;
+            gain_measured <= 1'b0;
+        end else if (!div_fraction_run) begin
+            gain_used     <= cal_gain_valid ? cal_gain : gain_init;
+            gain_measured <= cal_gain_valid;
+        end
 
     // DTC stage weights and the modulator
     logic [191:0] weights;
@@ -374,6 +380,7 @@ module portem_logic #(
         .div_rst_n     (div_rst_n),
         .clear         (~div_active),
         .run           (div_lms_run),
+        .measured      (gain_measured),
         .ref_lost      (ref_lost),
         .frac          (div_frac),
         .mu            (mu),

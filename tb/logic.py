@@ -147,10 +147,10 @@ def weights(record):
     return np.array(values)
 
 
-def ideal_weights(parameters, n_int, frac, gain_init=29696):
-    """Stage weights that cancel the residue exactly: each stage's delay scaled by gain_init over Tvco."""
+def ideal_weights(parameters, n_int, frac, gain=29696):
+    """Stage weights that cancel the residue exactly: each stage's delay scaled by the gain in use over Tvco."""
     period = 1 / (ratio(n_int, frac) * FREF)
-    scale = gain_init / 256 / period
+    scale = gain / 256 / period
     return np.array([(parameters.dtc(1 << stage) - parameters.dtc(0)) * scale for stage in range(8)])
 
 
@@ -645,14 +645,21 @@ def monitor_window(folder, runner):
                      f"true count {true:.2f} in {MONITOR_LENGTH} cycles, div_clk at {rate:.3f} x ref_clk")]
 
 
+def gain_in_use(record, gain_init=29696):
+    """The modulator's gain: the foreground one, or gain_init when the logic fell back on it."""
+    gain, valid = measured_gain(record)
+    return gain if valid else gain_init
+
+
 def weight_errors(record, parameters, n_int, frac):
     """Delay error of each stage weight against the ideal (s), and the stages that the codes use.
 
     A stage whose bit never changes cannot be learned, and the code never needs it.
     """
     period = edge.REFERENCE_PERIOD / ratio(n_int, frac)
-    unit = period / (29696 / 256)
-    return np.abs(weights(record) - ideal_weights(parameters, n_int, frac)) * unit, exercised(record)
+    gain = gain_in_use(record)
+    unit = period / (gain / 256)
+    return np.abs(weights(record) - ideal_weights(parameters, n_int, frac, gain)) * unit, exercised(record)
 
 
 def exercised(record, cycles=4096):
@@ -708,7 +715,7 @@ def short_lsb(folder, runner):
     record = edge.run(parameters, scenario, folder, runner)
     status = record.last(edge.STATUS)
     error = edge.lms_error_pct(record, parameters)
-    return [("LMS on the ff DTC (1.015 ps LSB) from gain_init for the nominal 1.55 ps",
+    return [("LMS on the ff DTC (1.015 ps LSB) with gain_init written for the nominal 1.55 ps",
              bool(abs(error) < 1) and not status & edge.CAL_FAIL,
              f"gain error {error:+.2f}%, weights {np.round(weights(record), 2).tolist()}, status {status_flags(status)}")]
 

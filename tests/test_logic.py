@@ -271,6 +271,17 @@ def test_lms_pauses_near_an_integer(folder):
     assert weights == [2.0 ** stage for stage in range(8)] and not cal_fail
 
 
+def test_lms_from_a_measured_gain_skips_the_scale(folder):
+    # A gain that is right from the start: the per-stage steps alone keep the sum within 1%,
+    # while the scale would have moved every stage together
+    weights, ideal, cal_fail = lms(folder, LSB=1.474138, GAIN=29696, FRAC=40000, MEASURED=1, CYCLES=60000)
+    assert not cal_fail
+    assert abs(sum(weights[:7]) - sum(ideal[:7])) < 0.01 * sum(ideal[:7])
+    short, _, _ = lms(folder, LSB=0.966, MEASURED=1, CYCLES=20000)
+    scaled, _, _ = lms(folder, LSB=0.966, MEASURED=0, CYCLES=20000)
+    assert abs(short[7] / 128 - 1) < abs(scaled[7] / 128 - 1)
+
+
 def test_lms_cal_fail_on_a_dead_stage(folder):
     _, _, cal_fail = lms(folder, LSB=1.474138, STAGE_ERROR_3=-1.0, CYCLES=60000)
     assert cal_fail

@@ -16,6 +16,7 @@ module lms_tb;
     parameter real OFFSET   = 0.0;
     parameter real NOISE    = 1.0;
     parameter int  CYCLES   = 100000;
+    parameter bit  MEASURED = 1'b0;
 
     logic         div_clk = 1'b0;
     logic         rst_n;
@@ -29,7 +30,7 @@ module lms_tb;
     logic         cal_fail;
 
     lms lms (
-        .div_clk(div_clk), .div_rst_n(rst_n), .clear(1'b0), .run(1'b1), .ref_lost(1'b0), .frac(16'(FRAC)), .mu(4'd8),
+        .div_clk(div_clk), .div_rst_n(rst_n), .clear(1'b0), .run(1'b1), .measured(MEASURED), .ref_lost(1'b0), .frac(16'(FRAC)), .mu(4'd8),
         .early(early), .code(code), .code_saturated(code_saturated), .code_upper(code_upper),
         .code_high(code_high), .code_low(code_low), .weights(weights), .lift(lift), .gains(gains),
         .cal_fail(cal_fail));

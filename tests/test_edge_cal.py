@@ -1,0 +1,225 @@
+"""The edge model's DTC ring and cal_clk, and the logic bench's foreground gain and open-loop monitor checks."""
+
+import importlib.util
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import edge
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "tb" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def flat_ring(parameters):
+    return replace(parameters, ring_frequency=[[5e9] * 4 for _ in range(16)])
+
+
+class RingLogic:
+    """Holds the DTC in its ring at a code, with the ring's bias off, and notes every rising cal_clk edge."""
+
+    def __init__(self, code, changes=()):
+        self.code = code
+        self.changes = list(changes)
+        self.rises = []
+        self.previous = 0
+        self.read_data = 0
+        self.outputs = {"p": 7, "code": code, "band": 0, "step_up": 0, "step_down": 0, "icp": 0, "preset": 1,
+                        "vstep": 0, "bias_enable": 0, "lock": 0, "dtc_ring": 1}
+
+    def edge(self, moment, word):
+        level = word >> edge.Stimulus.CAL & 1
+        if level and not self.previous:
+            self.rises.append(moment)
+        self.previous = level
+        while self.changes and moment >= self.changes[0][0]:
+            _, key, value = self.changes.pop(0)
+            self.outputs = dict(self.outputs, **{key: value})
+        return dict(self.outputs)
+
+
+def ring_edges(parameters, code, duration=200e-9, changes=()):
+    logic = RingLogic(code, changes)
+    scenario = edge.Scenario(name="cal_ring", duration=duration, control=0, enable_at=math.inf, poll_interval=0.0)
+    edge.run_python(flat_ring(parameters), scenario, logic)
+    return np.array(logic.rises)
+
+
+# cal_clk from the DTC's ring
+
+def test_cal_period_of_an_ideal_dtc():
+    # 4 x (0.5 ns + 40 ps + 100 x 1.55 ps) = 2.78 ns
+    rises = ring_edges(edge.Parameters(), 100)
+    assert rises.size > 50
+    assert np.allclose(np.diff(rises), 2.78e-9, rtol=0, atol=1e-15)
+
+
+def test_cal_period_doubles_with_the_divider():
+    four = np.diff(ring_edges(edge.Parameters(cal_divide=4), 200)).mean()
+    eight = np.diff(ring_edges(edge.Parameters(cal_divide=8), 200)).mean()
+    assert math.isclose(eight, 2 * four, rel_tol=1e-9)
+    assert math.isclose(four, 4 * (0.5e-9 + 40e-12 + 200 * 1.55e-12), rel_tol=1e-9)
+
+
+def test_cal_period_follows_the_scale_and_the_table():
+    parameters = edge.Parameters(cal_fixed=0.3e-9, cal_scale=0.9, dtc_delay=[2e-12 * code for code in range(256)])
+    period = np.diff(ring_edges(parameters, 255)).mean()
+    assert math.isclose(period, 4 * (0.3e-9 + 0.9 * (40e-12 + 510e-12)), rel_tol=1e-9)
+
+
+def test_cal_period_follows_the_code():
+    rises = ring_edges(edge.Parameters(), 0, 400e-9, changes=[(200e-9, "code", 255)])
+    periods = np.diff(rises)
+    assert math.isclose(periods[0], 4 * (0.5e-9 + 40e-12), rel_tol=1e-9)
+    assert math.isclose(periods[-1], 4 * (0.5e-9 + 40e-12 + 255 * 1.55e-12), rel_tol=1e-9)
+
+
+def test_dead_cal_clk_never_rises():
+    assert ring_edges(edge.Parameters(cal_divide=0), 100).size == 0
+
+
+def test_cal_clk_stops_with_the_ring():
+    rises = ring_edges(edge.Parameters(), 100, 400e-9, changes=[(100e-9, "dtc_ring", 0)])
+    assert rises.size > 10 and rises.max() <= 100e-9 + 2.78e-9
+
+
+def test_no_reference_edge_through_the_dtc_in_its_ring():
+    logic = RingLogic(100)
+    loop = edge.Loop(flat_ring(edge.Parameters()), edge.Scenario(duration=100e-9, control=0, enable_at=math.inf,
+                                                                  poll_interval=0.0))
+    outputs = dict(logic.outputs)
+    while (step := loop.step(outputs)) is not None:
+        assert "ref_d" not in loop.events and "sample" not in loop.events
+        outputs = logic.edge(step[0], step[1])
+
+
+def test_bus_steps_leave_cal_clk_alone():
+    assert not edge.Stimulus.BUS >> edge.Stimulus.CAL & 1
+    assert edge.Stimulus.BUS >> edge.Stimulus.SELECT & 1 and edge.Stimulus.BUS >> (edge.Stimulus.DATA + 31) & 1
+    assert edge.observed(1 << 26)["dtc_ring"] == 1 and edge.observed((1 << 26) - 1)["dtc_ring"] == 0
+
+
+@pytest.mark.parametrize("garble", [{"cal_scale": -1.0}, {"cal_fixed": math.nan}, {"cal_divide": 2.5},
+                                    {"cal_divide": -4}, {"cal_scale": math.inf}])
+def test_garbled_ring_parameters_are_refused(garble):
+    with pytest.raises(edge.EdgeError):
+        edge.Loop(flat_ring(edge.Parameters(**garble)), edge.Scenario())
+
+
+# The bench's foreground gain
+
+def test_ideal_gain_of_a_linear_dtc():
+    logic = bench()
+    parameters = edge.Parameters(dtc_lsb=1.55e-12)
+    # One ring period at 23 + 19661/65536 in 1.55 ps steps, 8 fraction bits
+    assert math.isclose(logic.ideal_gain(parameters, 23, 19661), 256 * 4e-9 / (23 + 19661 / 65536) / 1.55e-12)
+    doubled = logic.ideal_gain(replace(parameters, dtc_lsb=3.1e-12), 23, 19661)
+    assert math.isclose(doubled, logic.ideal_gain(parameters, 23, 19661) / 2)
+
+
+def test_ideal_gain_refuses_a_falling_dtc():
+    with pytest.raises(edge.EdgeError):
+        bench().ideal_gain(edge.Parameters(dtc_delay=[-1e-12 * code for code in range(256)]), 23, 0)
+
+
+def record_with(arrays, reads, name="synthetic"):
+    rows = np.array(reads, dtype=float).reshape(-1, 3)
+    return edge.Record(arrays={key: np.asarray(value, dtype=float) for key, value in arrays.items()}, reads=rows,
+                       enable_time=0.0, scenario={"poll_interval": 256e-9}, name=name)
+
+
+def test_measured_gain_word():
+    logic = bench()
+    record = record_with({}, [(1e-6, edge.CAL_GAIN, 12345), (2e-6, edge.CAL_GAIN, edge.CAL_VALID | 28366)])
+    assert logic.measured_gain(record) == (28366, True)
+    assert logic.measured_gain(record_with({}, [(1e-6, edge.CAL_GAIN, 0)])) == (0, False)
+    parameters = edge.Parameters(dtc_lsb=1.55e-12)
+    error, valid = logic.gain_error(record, parameters, 23, 19661)
+    assert valid and math.isclose(error, 28366 / logic.ideal_gain(parameters, 23, 19661) - 1)
+    # Twice the gain is 100% off, far outside 1.5%
+    doubled = record_with({}, [(1e-6, edge.CAL_GAIN, edge.CAL_VALID | 2 * 28366 & 0xFFFF)])
+    assert abs(logic.gain_error(doubled, parameters, 23, 19661)[0]) > 0.5
+
+
+@pytest.mark.parametrize("word", [1 << 17, -1])
+def test_measured_gain_refuses_a_garbled_word(word):
+    with pytest.raises(edge.EdgeError):
+        bench().measured_gain(record_with({}, [(1e-6, edge.CAL_GAIN, word)]))
+
+
+def test_measured_gain_needs_a_read():
+    with pytest.raises(edge.EdgeError):
+        bench().measured_gain(record_with({}, []))
+
+
+# The bench's open-loop monitor read
+
+def open_loop_record(counts, rate=2.65, cycles=6000, ring_end=2000, settle=900):
+    """Preset holding ctrl at vmid high from cycle 500 to the end, settled from cycle settle, the DTC's ring
+    counted until ring_end, modulus 17, and mon_count reads of 1024-cycle windows at the given times."""
+    k = np.arange(cycles)
+    period = edge.REFERENCE_PERIOD
+    control = np.where(k < settle, 0.38 - 0.01 * np.exp(-(k - 500).clip(0) / 50), 0.38)
+    arrays = {"time": k * period, "cycles": rate * 17 * k, "ctrl": control, "p": np.ones(cycles),
+              "band": np.full(cycles, 15.0), "preset": np.ones(cycles), "vstep": (k >= 500).astype(float),
+              "dtc_ring": ((k > 300) & (k < ring_end)).astype(float)}
+    return record_with(arrays, [(cycle * period, edge.MON_COUNT, count) for cycle, count in counts])
+
+
+def test_monitor_miss_of_a_right_count():
+    # 2.65 divider edges a cycle: 2713.6 in a window of 1024
+    logic = bench()
+    miss, true, reads = logic.monitor_miss(open_loop_record([(4200, 2713), (5000, 2714), (5900, 2713)]), 1024)
+    assert math.isclose(true, 2.65 * 1024) and reads == 3
+    assert math.isclose(miss, 0.6, abs_tol=1e-9) and miss <= logic.MONITOR_TOLERANCE
+
+
+def test_monitor_miss_of_a_window_one_cycle_short():
+    logic = bench()
+    miss, _, _ = logic.monitor_miss(open_loop_record([(4200, 2711), (5000, 2711)]), 1024)
+    assert miss > logic.MONITOR_TOLERANCE
+
+
+def test_monitor_miss_skips_reads_from_the_dtc_ring_and_before_two_windows():
+    # A read of 0 while the monitor counts the DTC's ring, and one only a window after it ends
+    logic = bench()
+    miss, _, reads = logic.monitor_miss(open_loop_record([(1500, 0), (3100, 1), (4200, 2713)]), 1024)
+    assert reads == 1 and miss < 1
+
+
+def test_monitor_miss_needs_a_read_in_the_stretch():
+    with pytest.raises(edge.EdgeError):
+        bench().monitor_miss(open_loop_record([(1500, 0)]), 1024)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "length", "band"])
+def test_monitor_miss_refuses_a_garbled_record(garble):
+    record = open_loop_record([(4200, 2713)])
+    arrays = dict(record.arrays)
+    if garble == "nan":
+        arrays["cycles"] = arrays["cycles"].copy()
+        arrays["cycles"][3000] = math.nan
+    elif garble == "backwards":
+        arrays["cycles"] = arrays["cycles"][::-1].copy()
+    elif garble == "length":
+        arrays["ctrl"] = arrays["ctrl"][:-1]
+    else:
+        arrays["band"] = arrays["band"].copy()
+        arrays["band"][4000] = 14
+    with pytest.raises(edge.EdgeError):
+        bench().monitor_miss(record_with(arrays, record.reads.tolist()), 1024)
+
+
+def test_gain_in_use_falls_back_on_gain_init():
+    logic = bench()
+    assert logic.gain_in_use(record_with({}, [(1e-6, edge.CAL_GAIN, edge.CAL_VALID | 28366)])) == 28366
+    assert logic.gain_in_use(record_with({}, [(1e-6, edge.CAL_GAIN, 0)])) == 29696

@@ -1,12 +1,13 @@
 Portem logic and register map
 =============================
 
-The logic (``rtl/``, top ``portem_logic``) runs in three clock domains. The
+The logic (``rtl/``, top ``portem_logic``) runs in four clock domains. The
 register block sits on the system's ``bus_clk``, so status stays readable when
-the reference stops. The sequencer, band search, pump trim, lock detector and
-frequency monitor run on ``ref_clk``. The modulator and the LMS run on
-``div_clk``, because the DTC code for reference edge k + 1 must be written on
-divider edge k. Settings reach ``ref_clk`` and ``div_clk`` through toggle
+the reference stops. The sequencer, band search, pump trim, DTC gain
+measurement, lock detector and frequency monitor run on ``ref_clk``. The
+modulator and the LMS run on ``div_clk``, because the DTC code for reference
+edge k + 1 must be written on divider edge k. ``cal_clk`` is the DTC closed
+into a ring and divided in the circuit, and only a Gray counter runs on it. Settings reach ``ref_clk`` and ``div_clk`` through toggle
 handshakes, and each domain's copy resets to the register's reset value, so
 the logic can run on reset settings without a single bus access. Status flags
 return through two-flop synchronisers and the wider status words through
@@ -48,7 +49,12 @@ Outputs
      - divider modulus less 16
    * - code[7:0]
      - div_clk
-     - DTC code for the next reference edge
+     - DTC code for the next reference edge, or the cal code (ref_clk) while
+       dtc_ring is high
+   * - dtc_ring
+     - ref_clk
+     - closes the DTC into its ring for the gain measurement, high only
+       during the search and trim
    * - lock
      - ref_clk
      - lock flag gated by ref_lost
@@ -166,6 +172,18 @@ reserved for the phase monitor (they read as 0 and ignore writes).
      - stage weights, 8 fraction bits, two a word, stage 0 in word 20
        bits 15:0 and stage 7 in word 23 bits 31:16
      - 2^i
+   * - 24
+     - cal_gain
+     - ro
+     - [15:0] measured DTC gain, ring periods in LSB with 8 fraction bits
+       (0 when a count was out of range, 0xffff past 255.996), [16] set when
+       the modulator uses it
+     - 0
+   * - 25
+     - cal_counts
+     - ro
+     - [11:0] ring count at CAL_CODE_LOW, [27:16] at CAL_CODE_HIGH
+     - 0
 
 The status flags behave as follows.
 
@@ -186,7 +204,9 @@ The status flags behave as follows.
        64 divider cycles after it returns
    * - cal_fail
      - set on a weight limit, a DTC short of a period or a one-sided early
-       (see Modulator and LMS), cleared when enable is cleared
+       (see Modulator and LMS), cleared when enable is cleared, and also set
+       when the DTC gain measurement finds a count or the gain out of range,
+       cleared when the next measurement starts
    * - search_fail, trim_fail
      - set at the end of a trim that finds the request out of reach or the
        gain outside the code's range, held through every retry, cleared
@@ -231,7 +251,8 @@ from any state. Durations are in reference cycles.
    * - 3
      - trim
      - vstep from the trim (icp_force: icp from the force register)
-     - trim_wait + 1060 (icp_force: 1)
+     - trim_wait + 1060, and until the DTC gain measurement ends
+       (icp_force: the measurement alone)
      - 4
    * - 4
      - acquire
@@ -254,9 +275,12 @@ from any state. Durations are in reference cycles.
      - until loss of lock
      - 2 on loss of lock
 
-With the reset settings, lock is reported about 2730 cycles (10.9 us) after
-enable, of which 1310 are the trim, and 144 cycles (0.58 us) later when the
-search ends on an end band. A lost reference sends every state from 2 on back
+The DTC gain measurement starts with the search and takes about 2090 cycles.
+With the reset settings the search and trim take 2030 cycles, so the trim
+state waits about 60 cycles (0.24 us) for it, and not at all when the search
+ends on an end band (2174 cycles). In the logic bench the settling-based lock
+time at tt N = 23 + 19661/65536 moved from 10.03 to 10.09 us with it, and every
+channel run there locks within 10.9 us (see Foreground DTC gain). A lost reference sends every state from 2 on back
 to the search once ``ref_clk`` runs again. search_fail and trim_fail do not
 stop the sequence, so a request that no band reaches keeps cycling through the
 lock wait and the search, and the monitor goes on reading.
@@ -333,18 +357,20 @@ Modulator and LMS
 -----------------
 
 The accumulator adds frac on each divider edge from the acquire state on, and
-p = n_int - 16 + carry. The wanted delay is gain_init x (1 - residue) DTC LSB
-plus a dither below the LSB, plus the lift described below. The code is built
-MSB first from the stage weights: a bit is set when its weight fits in what is
-left of the wanted delay. Weights are in units of the nominal LSB, one ring
-period over gain_init/256, so a stage 7 weight of 121.0 with gain_init at
-116.0 says that stage 7 delays by 121/116 of a ring period.
+p = n_int - 16 + carry. The wanted delay is gain x (1 - residue) DTC LSB plus
+a dither below the LSB, plus the lift described below, where gain is the
+measured one (cal_gain) or, when the measurement failed, gain_init. The code
+is built MSB first from the stage weights: a bit is set when its weight fits
+in what is left of the wanted delay. Weights are in units of the nominal LSB,
+one ring period over gain/256, so a stage 7 weight of 121.0 with a gain of
+116.0 says that stage 7 delays by 121/116 of a ring period. Every channel runs
+its own programmed fraction from the acquire state on.
 
 The LMS runs in states 6 and 7 when lms_enable is set. It reads ``early`` on
 the falling edge of ``div_clk`` and pairs it with the code written two rising
 edges earlier, which is the code that served that reference edge. Updates
-pause while frac is within 1024 of a multiple of 65536, and while ref_lost is
-set. ``div_clk`` keeps running when the reference stops, but ``early`` is
+pause while frac is within 1024 (2^-6) of a multiple of 65536, where the
+measured gain serves alone, and while ref_lost is set. ``div_clk`` keeps running when the reference stops, but ``early`` is
 frozen, so without the pause the mean of early turns one-sided after 80 to
 110 us and cal_fail is set. The logic bench's 120 us outage relocks with
 cal_fail clear.
@@ -367,8 +393,10 @@ cannot line up with the residue's own pattern. A lift on every other edge did,
 and at a fraction of 0.3 it left the LMS only five of the ten residues (see
 the failure note on the LMS's one-sided early bit).
 
-The first 64 updates learn only O and the running mean of early. The next 1024
-updates learn the DTC's LSB as a single scale. Every weight moves by
+The first 64 updates learn only O and the running mean of early. When the
+modulator runs on gain_init because the measurement failed, the next 1024
+updates learn the DTC's LSB as a single scale. A measured gain is already
+within a fraction of a percent, so the scale step is skipped then. Every weight moves by
 2^-mu of its binary value times (early less its mean), upwards when the
 code's wanted delay lay in the upper half of its span (residue below 1/2) and
 downwards otherwise. We need this step because the DTC's LSB runs from 1.015 ps
@@ -398,14 +426,15 @@ is also raised in two other cases.
   than early itself, because sampler jitter flips early now and then, and each
   flip moves the mean by only 1/256.
 
-A channel within 2^-6 of an integer, but not on one, would keep gain_init
-because its updates pause. For such a channel (for example N = 20 +
-512/65536) the modulator runs 4096/65536 towards the middle of the interval
-from the acquire state to the end of the LMS state, so the loop locks and
-calibrates there (at 20 + 4608/65536). The channel then returns to its own
-fraction, and the wanted delay is scaled by (N + f_cal)/(N + f), here
-1.0031, because the weights hold delays in units of the calibration period.
-An exact integer has no residue to cancel and stays where it is.
+Close to an integer the residue sweeps so slowly that the loop follows it,
+and early shows the gain error only for a few cycles after each wrap. There
+the updates do more harm than good. In the edge model at tt N = 20 +
+512/65536 (2^-7) the LMS walked a measured gain that started 0.06% off to
+-5.8% in 200 us, and to -28.8% with the scale step, while at 2^-6 it held it
+at -0.44%. The pause therefore covers 2^-6 on both sides of an integer, and
+those channels keep the measured gain with binary weights. A gain error e
+gives a near-integer spur of about 20 log10(e) dBc, so the measurement must
+stay within about 1.5% for the -35 dBc row.
 
 At a fraction with a short period, such as 1/2, only a few codes are used.
 The weights then satisfy those codes but can wander apart from each other,
@@ -429,12 +458,81 @@ The frequency monitor runs in every state but 0. It counts divider edges
 over mon_length reference cycles and raises mon_flag when the count lies
 outside mon_low to mon_high. In lock the count is mon_length within one.
 
-The window runs from the start of the search, so the first reading after a
-cold start covers the search and the trim and is flagged, and the flag is held
-until the end of the next window. With the default 4096 cycles, a channel that
-locks at 10 us therefore reads mon_flag until about 33 us. The first reading
-taken wholly in lock is clear. Software should wait two windows after lock
-before it reads mon_flag.
+During the DTC gain measurement the monitor's counter counts the DTC's ring
+instead (see Foreground DTC gain). mon_count and mon_flag then keep their last
+values, and a fresh window starts whenever the counter changes over, so the
+first divider reading after a cold start ends mon_length cycles after the
+measurement, about 2090 cycles into the search. That reading covers the trim
+and the acquisition and may be flagged, and the flag is held until the end of
+the next window. The first reading taken wholly in lock is clear. Software
+should wait two windows after lock before it reads mon_flag.
+
+Foreground DTC gain
+-------------------
+
+The DTC's error sits in the reference path, so the loop passes it unchanged
+inside its bandwidth, and a channel whose fractional tone falls there needs
+its gain right before the loop closes. We measure it beside the search and
+trim. dtc_ring closes the DTC into a ring through a fixed delay T_fixed, and
+the circuit divides the ring by CAL_DIVIDE into ``cal_clk``. The code output
+carries CAL_CODE_LOW (0) for one count and CAL_CODE_HIGH (255) for the other,
+with 8 settling cycles before each. The frequency monitor's counter counts
+``cal_clk`` over CAL_WINDOW (1024) reference cycles at each code, giving
+n_low and n_high.
+
+A count n means a ring period of CAL_WINDOW Tref / (CAL_DIVIDE n), so the
+DTC's mean step from code 0 to 255 is
+
+    LSB = CAL_WINDOW Tref (1/n_high - 1/n_low) / (255 CAL_DIVIDE)
+
+and the gain for the programmed ratio N + f is one ring period in that step,
+with Tref cancelled:
+
+    gain = 255 CAL_DIVIDE n_low n_high / ((N + f) CAL_WINDOW (n_low - n_high))
+
+A restoring divider on ``ref_clk`` works this out with 8 fraction bits,
+rounded, in 17 cycles after the second count. For example, with T_fixed =
+0.5 ns, CAL_DIVIDE = 4 and an ideal DTC of 40 ps plus 1.55 ps a code, the
+counts are 1896 and 1095, and at N = 23 + 19661/65536 the gain is 28366
+(110.8 LSB), 0.04% over the ideal 28354 (edge model, logic bench). The count's
+quantisation is worth about 0.2% at the ff DTC's 1.015 ps step.
+
+The measurement fails, raising cal_fail and leaving the modulator on
+gain_init, when n_high is under 256 (a stopped or far too slow ring), n_low
+reaches 4095, n_low is not above n_high, or the gain comes out at 256 LSB or
+more (the DTC cannot span a ring period) or under 32 LSB. A stopped
+``cal_clk`` gives counts of 0, and the logic bench's case with it locks on
+gain_init with cal_fail set.
+
+The measured gain crosses to ``div_clk`` without a handshake. It stands still
+from the end of the measurement until the next search, at least one reference
+cycle before the acquire state starts the fraction, and the gain register on
+``div_clk`` loads only while the fraction is stopped. The fraction's start
+reaches ``div_clk`` through the two flops of ``fraction_sync``, so the last
+word loaded is a settled one.
+
+The logic bench checks the measured gain against the ideal, 256 Tvco over
+(d(255) - d(0))/255, within 1.5% on every acquisition and near-integer case,
+and checks the ring's frequency over every 256-cycle window while lock is
+asserted within 40 ppm of the programmed ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Parameter of portem_logic
+     - Default
+     - Meaning
+   * - CAL_CODE_LOW, CAL_CODE_HIGH
+     - 0, 255
+     - the ring's two codes
+   * - CAL_WINDOW
+     - 1024
+     - reference cycles of each count
+   * - CAL_DIVIDE
+     - 4
+     - the circuit's divider between the ring and ``cal_clk``, to be set
+       from the circuit
 
 Clocks
 ------
@@ -462,8 +560,8 @@ three modes.
      - 924 MHz
      - ring's top over 16
    * - bias wait, search and trim (1 to 3)
-     - as in reset; the accumulator, the code path, fraction_offset's gain
-       and the LMS hold
+     - as in reset; the accumulator, the code path, the gain register's
+       multiply and the LMS hold
      - 703 MHz
      - 505 MHz
      - 924 MHz
@@ -496,13 +594,25 @@ and LMS updates of that window are not timed, so software must clear enable
 after such a test, which also resets the weights.
 
 The modulator's accumulator and code path (the 16 x 17 multiply and the eight
-stage compares), fraction_offset's gain scaling and the LMS update only while
-the fraction runs (``fraction_run`` and ``lms_run`` on ``div_clk``). Outside it
+stage compares) and the LMS update only while the fraction runs (``fraction_run`` and ``lms_run`` on ``div_clk``). Outside it
 they hold or load constants. In the reset and search modes the SDC therefore
 sets case analysis to 0 on the outputs of the ``fraction_sync`` and
 ``lms_sync`` synchronisers, and on ``active_sync`` to 0 in the reset mode and
 1 in the search mode, which leaves those paths untimed there. p[3:0] is n_int - 16 while the
 fraction stops, since the carry is cleared.
+
+``cal_clk`` runs only while dtc_ring is high. Its highest frequency is that of
+the ring at code 0 over CAL_DIVIDE, and the flow constrains it at 800 MHz, the
+bound set for the circuit's ring and divider at every corner (the edge model's
+default ring of 0.5 ns plus 40 ps gives 463 MHz). Only the 8-bit Gray counter of
+``divider_count`` and its reset synchroniser run on it. The count crosses to
+``ref_clk`` as ``div_clk``'s does, sampled on the falling edge of ``ref_clk``
+and again on the rising one, and a Gray count sampled mid-change is off by one
+edge that the next cycle's difference restores. The measurement's own
+arithmetic runs on ``ref_clk`` at 250 MHz. Its longest paths are the 64-bit
+compare and subtract of each divider step and, in the cycle before the
+divider, the two products n_low n_high 255 CAL_DIVIDE (12 by 12 bits times a
+constant) and (N + f)(n_low - n_high) CAL_WINDOW (21 by 12 bits, shifted).
 
 ``div_clk``'s waveform is not 50%. The mmd's output is high for a fixed
 number of ring periods plus the chain's delay, so its high time is shortest
@@ -523,6 +633,8 @@ Its parameters N, FRAC, BAND, STEP (-1, 0 or +1), GAIN, ACC_PRESET and
 P_LATENCY become the register reset values. ``model/cosim.py`` bridges the two
 step bits to the nets stepupb and stepdownb, inverted like every other output,
 so a deck restores them with kit inverters onto stepup and stepdown.
+``cal_clk`` is tied low and dtc_ring is left open, since the preset loop never
+runs the gain measurement and the modulator uses GAIN.
 The deck has no ``ref_clk`` or ``bus_clk``, so the wrapper sets
 PRESET_LOOP, which starts the logic in the lock wait with the loop running on
 the forced band and icp, and sets RESET_STAGES to 0, so that the first

@@ -279,9 +279,12 @@ The DTC gain measurement starts with the search and takes about 2090 cycles.
 With the reset settings the search and trim take 2030 cycles, so the trim
 state waits about 60 cycles (0.24 us) for it, and not at all when the search
 ends on an end band (2174 cycles). In the logic bench the settling-based lock
-time at tt N = 23 + 19661/65536 moved from 10.03 to 10.09 us with it, and every
-channel run there locks within 10.9 us (see Foreground DTC gain). A lost reference sends every state from 2 on back
-to the search once ``ref_clk`` runs again. search_fail and trim_fail do not
+time at tt N = 23 + 19661/65536 moved from 10.03 to 10.09 us with it, and the
+longest over its cold starts is 10.81 us (ss N = 28 + 65535/65536 on the
+offset ring, ``build/dev/l15_logic2``, edge model).
+
+A lost reference sends every state from 2 on back to the search once
+``ref_clk`` runs again. search_fail and trim_fail do not
 stop the sequence, so a request that no band reaches keeps cycling through the
 lock wait and the search, and the monitor goes on reading.
 
@@ -583,13 +586,14 @@ state starts from the band and icp that the search and trim chose, so the
 ring starts near the programmed frequency, but the loop overshoots on its way
 in. The logic bench measures the fastest divider cycle with preset low in
 every acquisition case and requires it under 300 MHz. The highest is
-271 MHz, on the offset ring at ff N = 18 with the step (logic bench run
-``build/dev/l14_logic``, edge model).
+269 MHz, on the offset ring at ff N = 18 with the step (logic bench run
+``build/dev/l15_logic2``, edge model).
 
 One case falls outside the table. When band_force moves the ring from lock,
 as in the monitor's production test, the fraction keeps running until the
 lock detector reports the loss, which takes up to one 64-cycle window. Band
-15 at tt N = 18 gives 475 MHz over that window in the same run. The codes
+15 at tt N = 18 gave 475 MHz over that window in the logic bench run
+``build/dev/l14_logic``. The codes
 and LMS updates of that window are not timed, so software must clear enable
 after such a test, which also resets the weights.
 

@@ -408,7 +408,10 @@ class Loop:
         self.cycles = 0.0
         self.outputs = {"p": 7, "code": 0, "band": 0, "step_up": 0, "step_down": 0, "icp": 0, "preset": 0,
                         "vstep": 0, "bias_enable": 0, "lock": 0, "dtc_ring": 0}
+
+        # A garbled DTC ring stops the run here rather than at its first edge
         parameters.cal_period(0)
+
         self.pump_current = 0.0
         self.segment_start = 0.0
         self.path = None

@@ -541,9 +541,30 @@ Clocks
 ------
 
 The flow constrains each clock at its highest frequency in each mode in which
-its logic acts. ``ref_clk`` is 250 MHz in every mode and ``bus_clk`` is the
-system's. ``div_clk`` is the ring divided by the modulus (16 to 31) and has
-three modes.
+its logic acts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Clock
+     - Highest frequency
+     - Runs
+   * - ref_clk
+     - 250 MHz
+     - in every mode
+   * - bus_clk
+     - the system's
+     - in every mode
+   * - div_clk
+     - by mode, below
+     - whenever the ring runs
+   * - cal_clk
+     - 800 MHz
+     - in the search and trim, while dtc_ring is high
+
+``div_clk`` is the ring divided by the modulus (16 to 31) and has three
+modes.
 
 .. list-table::
    :header-rows: 1

@@ -391,7 +391,7 @@ def test_frequency_in_lock_keeps_size_and_sign():
     assert error == pytest.approx(30e-6, rel=1e-3) and windows == 13
     error, _ = logic.locked_frequency_error(locked_record(18.0, 18.0 * (1 - 12e-6)))
     assert error == pytest.approx(-12e-6, rel=1e-3)
-    # a near-integer channel calibrated 1/16 away runs 2155 ppm slow
+    # a channel run 4096/65536 under its programmed fraction reads 2155 ppm slow
     error, _ = logic.locked_frequency_error(locked_record(28 + 65535 / 65536, 28 + 61439 / 65536))
     assert error == pytest.approx(-2155e-6, rel=1e-3)
 

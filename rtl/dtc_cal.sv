@@ -64,7 +64,7 @@ module dtc_cal #(
     assign numerator   = (60'(count_low) * 60'(count_high) * 60'(255 * CAL_DIVIDE)) << 24;
     assign denominator = 46'({n_int, frac}) * 46'(difference) * 46'(CAL_WINDOW);
 
-    // A stopped or far too slow ring, a count past the field, or no step between the two codes
+    // Out of range: a stopped or far too slow ring, a count past the field, or no step between the codes
     assign in_range = count_high >= 12'd256 && count_low > count_high && count_low != 12'hfff;
 
     logic [63:0] remainder, divisor;

@@ -1,8 +1,8 @@
 // Start-up sequencer on ref_clk.
 //
 // After reset the bias gets 256 reference cycles, then the band search and the
-// loop-gain trim run with preset holding ctrl at vmid, and the DTC's gain is measured
-// beside them. The loop is released with the modulator running once both are done,
+// loop-gain trim run with preset holding ctrl at vmid. The DTC's gain is measured
+// beside them, from the start of the bias wait, since the DTC needs no bias. The loop is released with the modulator running once both are done,
 // and the lock detector decides when the LMS may start. Loss of lock or of the reference sends the sequence back to the search,
 // and enable = 0 holds it in reset with the bias off. band_force puts the forced
 // band and step on the ring in every state, so a forced band can be set from lock.
@@ -73,7 +73,7 @@ module sequencer #(
 
     state_type   current;
     logic [16:0] timer;
-    logic        running, trimmed;
+    logic        running, trimmed, measuring;
 
     assign state = current;
 
@@ -83,6 +83,7 @@ module sequencer #(
             timer        <= '0;
             running      <= 1'b0;
             trimmed      <= 1'b0;
+            measuring    <= 1'b0;
             band         <= FORCE_RESET[3:0];
             step_up      <= FORCE_RESET[9:8] == 2'b01;
             step_down    <= FORCE_RESET[9:8] == 2'b11;
@@ -94,14 +95,16 @@ module sequencer #(
                 timer        <= '0;
                 running      <= 1'b0;
                 trimmed      <= 1'b0;
+                measuring    <= 1'b0;
                 loss_of_lock <= 1'b0;
             end else begin
                 timer <= timer + 17'd1;
 
                 case (current)
                     RESET: begin
-                        current <= BIAS_WAIT;
-                        timer   <= '0;
+                        current   <= BIAS_WAIT;
+                        timer     <= '0;
+                        measuring <= 1'b1;
                     end
 
                     BIAS_WAIT:
@@ -111,7 +114,8 @@ module sequencer #(
                         end
 
                     SEARCH: begin
-                        trimmed <= 1'b0;
+                        trimmed   <= 1'b0;
+                        measuring <= 1'b0;
                         if (band_force) begin
                             current <= TRIM;
                             running <= 1'b0;
@@ -198,7 +202,8 @@ module sequencer #(
     assign vstep        = current == TRIM && trim_vstep;
     assign search_start = current == SEARCH && !band_force && !running;
     assign trim_start   = current == TRIM && !icp_force && !running && !trimmed;
-    assign cal_start    = current == SEARCH && !running;
+    // The first measurement starts with the bias wait, and every later search starts another
+    assign cal_start    = current == RESET && enable || current == SEARCH && !running && !measuring;
     assign detect_run   = current == LOCK_WAIT || current == LMS || current == LOCKED;
     assign fraction_run = current == ACQUIRE || detect_run;
     assign lms_run      = lms_enable && (current == LMS || current == LOCKED);

@@ -29,5 +29,5 @@ The LMS pauses within 2^-6 of an integer (frac[15:10] all 0 or all 1), where
 the measured gain serves alone with binary weights, and it skips the scale
 step whenever the modulator runs on a measured gain. The scale step is kept
 for the fallback on gain_init, which may be 35% off at ff. The S2 case then
-ends at +0.06% with every 256-cycle window in lock within 1 ppm of the
-programmed ratio (logic bench, ``build/dev/l15_logic2``, edge model).
+ends at +0.05% with every 256-cycle window in lock within 1 ppm of the
+programmed ratio (logic bench, ``build/dev/l15_logic4``, edge model).

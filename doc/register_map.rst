@@ -54,7 +54,7 @@ Outputs
    * - dtc_ring
      - ref_clk
      - closes the DTC into its ring for the gain measurement, high only
-       during the search and trim
+       during the bias wait, search and trim
    * - lock
      - ref_clk
      - lock flag gated by ref_lost
@@ -275,13 +275,15 @@ from any state. Durations are in reference cycles.
      - until loss of lock
      - 2 on loss of lock
 
-The DTC gain measurement starts with the search and takes about 2090 cycles.
-With the reset settings the search and trim take 2030 cycles, so the trim
-state waits about 60 cycles (0.24 us) for it, and not at all when the search
-ends on an end band (2174 cycles). In the logic bench the settling-based lock
-time at tt N = 23 + 19661/65536 moved from 10.03 to 10.09 us with it, and the
-longest over its cold starts is 10.81 us (ss N = 28 + 65535/65536 on the
-offset ring, ``build/dev/l15_logic2``, edge model).
+The first DTC gain measurement starts with the bias wait, because the DTC
+needs no bias, and takes about 2090 cycles. It ends about 1830 cycles into
+the search, inside the shortest search and trim (2030 cycles with the reset
+settings). A search after a loss of lock or a timeout starts a measurement of
+its own, which ends about 60 cycles (0.24 us) after a 720-cycle search and
+trim, and the trim state waits for it. In the logic bench the settling-based
+lock time at tt N = 23 + 19661/65536 is 10.04 us (10.03 us before the
+measurement), and the longest over its cold starts is 10.81 us (ss N = 28 +
+65535/65536 on the offset ring, ``build/dev/l15_logic4``, edge model).
 
 A lost reference sends every state from 2 on back to the search once
 ``ref_clk`` runs again. search_fail and trim_fail do not
@@ -465,7 +467,7 @@ During the DTC gain measurement the monitor's counter counts the DTC's ring
 instead (see Foreground DTC gain). mon_count and mon_flag then keep their last
 values, and a fresh window starts whenever the counter changes over, so the
 first divider reading after a cold start ends mon_length cycles after the
-measurement, about 2090 cycles into the search. That reading covers the trim
+measurement, about 1830 cycles into the search. That reading covers the trim
 and the acquisition and may be flagged, and the flag is held until the end of
 the next window. The first reading taken wholly in lock is clear. Software
 should wait two windows after lock before it reads mon_flag.
@@ -475,8 +477,8 @@ Foreground DTC gain
 
 The DTC's error sits in the reference path, so the loop passes it unchanged
 inside its bandwidth, and a channel whose fractional tone falls there needs
-its gain right before the loop closes. We measure it beside the search and
-trim. dtc_ring closes the DTC into a ring through a fixed delay T_fixed, and
+its gain right before the loop closes. We measure it beside the bias wait,
+search and trim. dtc_ring closes the DTC into a ring through a fixed delay T_fixed, and
 the circuit divides the ring by CAL_DIVIDE into ``cal_clk``. The code output
 carries CAL_CODE_LOW (0) for one count and CAL_CODE_HIGH (255) for the other,
 with 8 settling cycles before each. The frequency monitor's counter counts
@@ -561,7 +563,7 @@ its logic acts.
      - whenever the ring runs
    * - cal_clk
      - 800 MHz
-     - in the search and trim, while dtc_ring is high
+     - in the bias wait, search and trim, while dtc_ring is high
 
 ``div_clk`` is the ring divided by the modulus (16 to 31) and has three
 modes.
@@ -608,7 +610,7 @@ ring starts near the programmed frequency, but the loop overshoots on its way
 in. The logic bench measures the fastest divider cycle with preset low in
 every acquisition case and requires it under 300 MHz. The highest is
 269 MHz, on the offset ring at ff N = 18 with the step (logic bench run
-``build/dev/l15_logic2``, edge model).
+``build/dev/l15_logic4``, edge model).
 
 One case falls outside the table. When band_force moves the ring from lock,
 as in the monitor's production test, the fraction keeps running until the

@@ -3,7 +3,8 @@ Foreground DTC gain off by the divider squared
 
 The first build of ``dtc_cal`` read a gain of 1773 at tt N = 23 +
 19661/65536 against an ideal of 28354, 1/16 of it, with the right counts
-(1896 at code 0 and 1095 at code 255, edge model).
+(1896 at code 0 and 1095 at code 255). That was a single cold start of the
+edge model with the logic bench's tt ring, run by hand and not kept.
 
 Cause
 -----
@@ -18,6 +19,7 @@ Fix
 ---
 
 The gain is 255 CAL_DIVIDE n_low n_high / ((N + f) CAL_WINDOW (n_low - n_high)).
-The same run then read 28366, 0.04% over the ideal. The logic bench checks the
+The logic bench's acquisition case at that channel then reads 0.04% over the
+ideal (``build/dev/l15_logic4``, edge model). The logic bench checks the
 measured gain within 1.5% of the ideal on every acquisition and near-integer
 case, so a divider of 2 against the model's 4 fails it by a factor of 4.

@@ -499,7 +499,8 @@ A restoring divider on ``ref_clk`` works this out with 8 fraction bits,
 rounded, in 17 cycles after the second count. For example, with T_fixed =
 0.5 ns, CAL_DIVIDE = 4 and an ideal DTC of 40 ps plus 1.55 ps a code, the
 counts are 1896 and 1095, and at N = 23 + 19661/65536 the gain is 28366
-(110.8 LSB), 0.04% over the ideal 28354 (edge model, logic bench). The count's
+(110.8 LSB), 0.04% over the ideal 28354 (logic bench, ``build/dev/l15_logic4``,
+edge model). The count's
 quantisation is worth about 0.2% at the ff DTC's 1.015 ps step.
 
 The measurement fails, raising cal_fail and leaving the modulator on

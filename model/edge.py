@@ -22,15 +22,21 @@ REFERENCE_PERIOD = 4e-9
 SETTLED_ERROR = 20e-12
 SETTLED_CYCLES = 64
 
-# Spur window of 102.4 us, for bins of 9.8 kHz
+# Spur window of 102.4 us, for bins of 9.8 kHz. The window's first two bins hold what is left of the
+# removed trend, and a channel 2^-13 from an integer puts its tone in bin 3.
 SPUR_CYCLES = 25600
+SPUR_LOWEST_BIN = 2
+SPUR_PADDING = 8
 
-# Channels that stress the spur, besides the LMS channel: a fundamental inside the loop bandwidth
-# (2^-7 of fref is 1.95 MHz), 1/2 + 1/256, and the lowest and highest ratios with every fraction bit set
-SPUR_CHANNELS = {"near_integer": (23, 512), "half": (23, 33024), "lowest": (18, 65535), "highest": (28, 65535)}
+# Channels that stress the spur, besides the LMS channel: 1/2 + 1/256, and fractions from 2^-7 to 1 - 2^-16
+# from an integer at the lowest and highest ratios. 2^-7 of fref (1.95 MHz) lies inside the loop bandwidth.
+SPUR_CHANNELS = ((23, 33024), (18, 512), (28, 512), (18, 8), (28, 8), (18, 65535), (28, 65535))
 
 # Lock, the LMS state's 32768 cycles, after which a near-integer channel moves to its own fraction, and the window
 SPUR_RUN = 12e-6 + 32768 * REFERENCE_PERIOD + SPUR_CYCLES * REFERENCE_PERIOD + 10e-6
+
+# A channel on which the LMS pauses waits for lock alone
+SPUR_PAUSED_RUN = 14e-6 + SPUR_CYCLES * REFERENCE_PERIOD + 2e-6
 
 # Register addresses
 CONTROL, N_INT, FRAC, FORCE, TRIM_WAIT, GAIN_INIT, MU = 0, 1, 2, 3, 4, 5, 6
@@ -1015,6 +1021,30 @@ def step_error_pct(model_errors, measured_errors, step):
 
 # Figures of a record
 
+# A 64-cycle window whose ring gains more than RATIO_SLIP cycles more or less than the programmed ratio
+# asks for does not count towards lock. The ring's phase over 4096 cycles reads the ratio to about
+# 5/65536 with the phase error's own wander, so RATIO_TOLERANCE sits well above that and far below
+# the 4096/65536 of a channel calibrated away from its fraction.
+RATIO_SLIP = 1.0
+RATIO_TOLERANCE = 16 / 65536
+
+# The gain is fitted where the residue spans at least this share of a period, else read from the weights
+GAIN_SPAN = 0.25
+
+# The modulator scales the residue by this register's word (LSB per period, 8 fraction bits). The logic's
+# foreground measurement of the DTC will give a read-only register of its own, which takes its place.
+GAIN_WORD = GAIN_INIT
+
+# The LMS keeps each stage weight between a quarter and four times its binary weight
+WEIGHT_LIMITS = (0.25, 4.0)
+DITHER_STEPS = 16
+RESIDUE_STEPS = 1024
+
+
+class NarrowResidue(EdgeError):
+    pass
+
+
 def settled_windows(error, cycles=SETTLED_CYCLES):
     """Mean abs phase error of every run of `cycles` consecutive cycles, NaN where a cycle has no pair."""
     error = np.asarray(error, dtype=float)
@@ -1025,9 +1055,10 @@ def settled_windows(error, cycles=SETTLED_CYCLES):
     return sums / cycles
 
 
-def lock_time(time_s, error, start, released, limit=SETTLED_ERROR, cycles=SETTLED_CYCLES):
+def lock_time(time_s, error, start, released, limit=SETTLED_ERROR, cycles=SETTLED_CYCLES, on_ratio=None):
     """Time from start to the end of the first window of `cycles` cycles after preset release
-    whose mean abs phase error is under limit, or NaN if none is."""
+    whose mean abs phase error is under limit, or NaN if none is. on_ratio, when given, marks the
+    windows in which the ring ran the programmed ratio, and only those count."""
     time_s = np.asarray(time_s, dtype=float)
     error = np.asarray(error, dtype=float)
     released = np.asarray(released, dtype=bool)
@@ -1037,40 +1068,71 @@ def lock_time(time_s, error, start, released, limit=SETTLED_ERROR, cycles=SETTLE
         raise EdgeError("reference times are not increasing")
     means = settled_windows(error, cycles)
     window_released = np.convolve(released.astype(float), np.ones(cycles), mode="valid") == cycles
-    good = np.flatnonzero((means < limit) & window_released & (time_s[:means.size] >= start))
+    if on_ratio is None:
+        on_ratio = np.ones(means.size, dtype=bool)
+    on_ratio = np.asarray(on_ratio, dtype=bool)
+    if on_ratio.shape != means.shape:
+        raise EdgeError(f"{on_ratio.size} ratio flags against {means.size} windows")
+    good = np.flatnonzero((means < limit) & window_released & on_ratio & (time_s[:means.size] >= start))
     if good.size == 0:
         return math.nan
     return time_s[good[0] + cycles - 1] - start
 
 
+def ratio_windows(record, cycles=SETTLED_CYCLES, slip=RATIO_SLIP):
+    """For each window of `cycles` cycles, whether the ring gained the programmed ratio's cycles in it to
+    within slip ring cycles. A channel run 4096/65536 away slips 3.9 cycles in 64."""
+    phase = np.asarray(record.cycles, dtype=float)
+    ratio = np.asarray(record.ratio, dtype=float)
+    if phase.shape != ratio.shape or phase.size < cycles:
+        raise EdgeError(f"{record.name}: {phase.size} cycles of phase against {ratio.size} ratios")
+    wanted = np.concatenate(([0.0], np.cumsum(ratio[:-1])))
+    gained = phase[cycles - 1:] - phase[:phase.size - cycles + 1]
+    expected = wanted[cycles - 1:] - wanted[:wanted.size - cycles + 1]
+    return np.abs(gained - expected) < slip
+
+
 def lock_time_us(record):
-    """Cold start: enable to a 64-cycle mean abs phase error under 20 ps, search and trim included."""
+    """Cold start: enable to a 64-cycle mean abs phase error under 20 ps with the ring on the programmed
+    ratio, search and trim included."""
     if not math.isfinite(record.enable_time):
         raise EdgeError(f"{record.name}: the enable write never happened")
-    return lock_time(record.time, record.phase_error, record.enable_time, record.preset == 0) * 1e6
+    return lock_time(record.time, record.phase_error, record.enable_time, record.preset == 0,
+                     on_ratio=ratio_windows(record)) * 1e6
 
 
 def residues(p, ratio):
-    """Accumulator residue of each cycle, rebuilt from the carries in p."""
+    """Accumulator residue of each cycle, rebuilt from the carries in p.
+
+    A ratio just under an integer can be given as that integer, so the moduli may be n_int - 1 and
+    n_int. Any two neighbouring moduli from n_int - 1 to n_int + 1 give the same drift.
+    """
     p = np.asarray(p, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
     n_int = np.floor(ratio)
     fraction = ratio - n_int
     carries = p + 16 - n_int
-    if np.any((carries != 0) & (carries != 1)):
-        raise EdgeError("p holds moduli other than n_int and n_int + 1")
+    if np.any((carries != -1) & (carries != 0) & (carries != 1)) or np.ptp(carries) > 1:
+        raise EdgeError("p holds moduli other than two neighbours from n_int - 1 to n_int + 1")
     drift = np.cumsum(fraction - carries)
     return drift - np.floor(drift.min() * 65536) / 65536
 
 
 def running_ratio(record, cycles):
-    """The ratio that the divider ran over the last cycles, from the ring's phase, to 1/65536.
+    """The ratio that the divider ran over the last cycles, from the ring's phase.
 
     It differs from the written one while the logic calibrates a near-integer channel at a
-    fraction nearby, and it must agree with the carries in p.
+    fraction nearby, and it must agree with the carries in p. The phase reads the ratio to a few
+    parts in 65536, so a reading within RATIO_TOLERANCE of the written ratio is taken as that ratio.
+    Otherwise it is rounded to 1/65536.
     """
     phase = record.cycles[-cycles:]
-    ratio = round((phase[-1] - phase[0]) / (cycles - 1) * 65536) / 65536
+    measured = (phase[-1] - phase[0]) / (cycles - 1)
+    programmed = float(record.ratio[-1])
+    if abs(measured - programmed) <= RATIO_TOLERANCE:
+        ratio = programmed
+    else:
+        ratio = round(measured * 65536) / 65536
     carries = record.p[-cycles:] + 16 - math.floor(ratio)
     if abs(carries.mean() - (ratio - math.floor(ratio))) > 2 / cycles:
         raise EdgeError(f"{record.name}: the ring's ratio {ratio:.5f} and the carries in p disagree, "
@@ -1088,15 +1150,75 @@ def gain_window(record, parameters, cycles=4096):
     period = parameters.reference_period / ratio
     delay = np.array([parameters.dtc(code) for code in record.code[-cycles:].astype(int)])
     wanted = (1 - residues(record.p[-cycles:], np.full(cycles, ratio))) * period
-    if np.ptp(wanted) < 0.25 * period:
-        raise EdgeError(f"{record.name}: the residue spans too little of a period to fit a gain")
+    if np.ptp(wanted) < GAIN_SPAN * period:
+        raise NarrowResidue(f"{record.name}: the residue spans {np.ptp(wanted) / period:.3f} of a period, "
+                            f"too little to fit a gain")
     return wanted, delay
 
 
 def dtc_gain(record, parameters, cycles=4096):
-    """Least-squares slope of the DTC's delay against the delay that cancels the residue."""
-    wanted, delay = gain_window(record, parameters, cycles)
+    """Least-squares slope of the DTC's delay against the delay that cancels the residue. Where the
+    residue spans too little of a period, the slope comes from the stage weights instead."""
+    try:
+        wanted, delay = gain_window(record, parameters, cycles)
+    except NarrowResidue:
+        return record_weights_gain(record, parameters, cycles)
     return np.polyfit(wanted, delay, 1)[0]
+
+
+def gain_source(record, parameters, cycles=4096):
+    """'fit' where dtc_gain fits the record's own codes, 'weights' where it reads the stage weights."""
+    try:
+        gain_window(record, parameters, cycles)
+    except NarrowResidue:
+        return "weights"
+    return "fit"
+
+
+def stage_weights(record):
+    """The DTC stage weights in nominal LSB from the last read of the gains registers, stage 0 first."""
+    weights = []
+    for address in range(GAINS, GAINS + 4):
+        word = record.last(address)
+        weights += [(word & 0xFFFF) / 256, (word >> 16 & 0xFFFF) / 256]
+    low, high = WEIGHT_LIMITS
+    for stage, weight in enumerate(weights):
+        if not low * 2 ** stage <= weight <= high * 2 ** stage:
+            raise EdgeError(f"{record.name}: stage {stage} weight {weight:g} LSB lies outside the LMS's limits")
+    return weights
+
+
+def weights_gain(parameters, weights, word, ratio):
+    """DTC gain against the ideal that the modulator's codes give with these stage weights and gain word.
+
+    The residue is swept over a whole period and the dither over one LSB, each code is built MSB first
+    as the modulator builds it, and the slope of its delay against (1 - r) Tvco is returned. The lift
+    moves every code by the same amount on average and is left out.
+    """
+    if len(weights) != 8 or not all(weight > 0 for weight in weights):
+        raise EdgeError(f"stage weights {weights} are not eight positive values")
+    if not 0 < word < 65536:
+        raise EdgeError(f"gain word {word} is outside its 16 bits")
+    period = parameters.reference_period / ratio
+    residue = (np.arange(RESIDUE_STEPS) + 0.5) / RESIDUE_STEPS
+    delay = np.zeros(RESIDUE_STEPS)
+    for dither in (np.arange(DITHER_STEPS) + 0.5) / DITHER_STEPS:
+        remaining = word / 256 * (1 - residue) + dither
+        code = np.zeros(RESIDUE_STEPS, dtype=int)
+        for stage in range(7, -1, -1):
+            taken = remaining >= weights[stage]
+            code |= taken.astype(int) << stage
+            remaining = np.where(taken, remaining - weights[stage], remaining)
+        delay += np.array([parameters.dtc(int(value)) for value in code]) / DITHER_STEPS
+    return float(np.polyfit((1 - residue) * period, delay, 1)[0])
+
+
+def record_weights_gain(record, parameters, cycles=4096):
+    """weights_gain from a record's last reads of the gains registers and of the gain word, at the ratio
+    that the ring ran over its last cycles."""
+    if record.time.size < cycles + 1:
+        raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} the ratio is read on")
+    return weights_gain(parameters, stage_weights(record), record.last(GAIN_WORD), running_ratio(record, cycles))
 
 
 def residue_time_error(record, parameters, cycles=4096):
@@ -1111,13 +1233,25 @@ def lms_error_pct(record, parameters, cycles=4096):
     return (dtc_gain(record, parameters, cycles) - 1) * 100
 
 
+def paused(frac):
+    """Whether the LMS pauses on a fraction: within 2^-8 of an integer, but not on it."""
+    return frac != 0 and (frac >> 8 == 0 or frac >> 8 == 0xFF)
+
+
+def fundamental_hz(frac, reference_period=REFERENCE_PERIOD):
+    """Frequency of a fraction's first spur: its distance from the nearest integer times fref."""
+    return min(frac, 65536 - frac) / 65536 / reference_period
+
+
 def spur_dbc(time_error, f0, lowest_bin=8):
     """Worst tone of a time-error sequence sampled once a reference cycle, in dBc at the carrier f0.
 
     A sinusoidal time error of amplitude A phase-modulates the carrier by beta = 2 pi f0 A, and each
-    sideband then stands at beta / 2 against it: spur_dbc = 20 log10(2 pi f0 A / 2). A flat-top window
-    keeps A within 0.01 dB wherever the tone falls between bins. Bins below lowest_bin hold the
-    window's own leakage from the removed mean and trend and are left out.
+    sideband then stands at beta / 2 against it: spur_dbc = 20 log10(2 pi f0 A / 2). A Hann window,
+    read on a grid SPUR_PADDING times finer than the bins, keeps A within about 0.05 dB wherever the
+    tone falls. Its main lobe is four bins wide, so the harmonics of a sawtooth three bins apart still
+    read apart, which a flat-top window's ten did not. Bins below lowest_bin hold what is left of
+    the removed mean and trend and are left out.
     """
     x = np.asarray(time_error, dtype=float)
     if x.ndim != 1 or x.size < 1024:
@@ -1128,11 +1262,9 @@ def spur_dbc(time_error, f0, lowest_bin=8):
         raise EdgeError(f"carrier frequency {f0} is not positive")
     n = np.arange(x.size)
     x = x - np.polyval(np.polyfit(n, x, 1), n)
-    a = [0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368]
-    phase = 2 * np.pi * n / (x.size - 1)
-    window = sum((-1) ** k * a[k] * np.cos(k * phase) for k in range(5))
-    spectrum = np.abs(np.fft.rfft(x * window)) * 2 / window.sum()
-    amplitude = spectrum[lowest_bin:].max()
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * n / x.size)
+    spectrum = np.abs(np.fft.rfft(x * window, SPUR_PADDING * x.size)) * 2 / window.sum()
+    amplitude = spectrum[lowest_bin * SPUR_PADDING:].max()
     if amplitude <= 0:
         return -math.inf
     return 20 * math.log10(math.pi * f0 * amplitude)
@@ -1151,7 +1283,7 @@ def output_time_error(record, cycles):
     return -drift / f0, f0
 
 
-def record_spur_dbc(record, cycles=8192):
+def record_spur_dbc(record, cycles=8192, lowest_bin=SPUR_LOWEST_BIN):
     """Worst fractional spur of the output over the last `cycles` reference cycles, once the loop runs the
     programmed ratio there (a near-integer channel is first calibrated at a fraction nearby)."""
     ratio = running_ratio(record, cycles)
@@ -1159,7 +1291,7 @@ def record_spur_dbc(record, cycles=8192):
         raise EdgeError(f"{record.name}: the ring ran {ratio:.5f} in the spur window, not the programmed "
                         f"{record.ratio[-1]:.5f}")
     error, f0 = output_time_error(record, cycles)
-    return spur_dbc(error, f0)
+    return spur_dbc(error, f0, lowest_bin)
 
 
 def monitor_figures(record, mon_length=4096):
@@ -1284,14 +1416,33 @@ def figures(parameters, n_int=23, frac=19661, folder=None, runner=None, register
             "unknowns": int(record.unknowns)}
 
 
-def channel_spur(parameters, n_int, frac, folder=None, runner=None, registers=None):
-    """Spur (dBc) of one channel after a cold start with LMS, and the run's CPU seconds."""
-    scenario = cold_start_scenario(n_int, frac, SPUR_RUN, name=f"spur_{n_int}_{frac}", registers=registers)
+def channel_figures(parameters, n_int, frac, folder=None, runner=None, registers=None, duration=None):
+    """Cold start on one channel of the spur set, through its spur window: lock time, the DTC gain's error
+    against the ideal and where it was read (fit or weights), the spur, and the run's CPU seconds.
+
+    A channel on which the LMS pauses runs only to lock and one window. The first tone of a fraction
+    under the window's lowest bin (1 - 2^-16 puts it at 3.8 kHz) cannot be read there, so for such a
+    channel the sawtooth that its gain error e leaves, 20 log10(e) dBc, stands in where it is larger.
+    """
+    if duration is None:
+        duration = SPUR_PAUSED_RUN if paused(frac) else SPUR_RUN
+    scenario = cold_start_scenario(n_int, frac, duration, name=f"spur_{n_int}_{frac}", registers=registers)
+    scenario.reads.append((scenario.duration - 0.4e-6, GAIN_WORD))
     record = run(parameters, scenario, folder, runner)
-    if not record.lock[-1]:
-        raise EdgeError(f"{record.name}: no lock at the end of the run")
-    return {"spur_dbc": float(record_spur_dbc(record, SPUR_CYCLES)), "cpu_seconds": float(record.cpu_seconds),
-            "unknowns": int(record.unknowns)}
+    if not np.all(record.lock[-SPUR_CYCLES:] > 0):
+        raise EdgeError(f"{record.name}: lock is not asserted through the spur window")
+
+    gain = dtc_gain(record, parameters)
+    measured = record_spur_dbc(record, SPUR_CYCLES)
+    period = parameters.reference_period
+    resolved = fundamental_hz(frac, period) * SPUR_CYCLES * period >= SPUR_LOWEST_BIN
+    spur = measured
+    if not resolved and gain != 1:
+        spur = max(measured, 20 * math.log10(abs(gain - 1)))
+    return {"lock_time_us": float(lock_time_us(record)), "gain_error_pct": float((gain - 1) * 100),
+            "gain_source": gain_source(record, parameters), "paused": paused(frac),
+            "spur_dbc": float(spur), "spur_window_dbc": float(measured), "resolved": bool(resolved),
+            "cpu_seconds": float(record.cpu_seconds), "unknowns": int(record.unknowns)}
 
 
 def channel_lock(parameters, n_int, frac=0, folder=None, runner=None, duration=25e-6, registers=None):

@@ -121,6 +121,7 @@ def blocks(bench, curves, attempt):
     attempt("detector", lambda: measured.update(detector()))
     attempt("pump", lambda: measured.update(pump(bench)))
     attempt("dtc", lambda: measured.update(dtc_spread()))
+    attempt("dtc ring", lambda: measured.update(dtc_ring_calibration(measured)))
     attempt("edge model", lambda: measured.update(edge_model(bench, curves, measured)))
     return measured
 
@@ -164,9 +165,29 @@ def dtc_spread():
     seed = next(entry for entry in result["seeds"] if entry["seed"] == result["worst_seed"])
     table = np.asarray(seed["transfer"], dtype=float)
     lsb = float(table[-1] / 255)
-    return {"dtc_table": [float(value) for value in table], "dtc_delay0": float(seed["delay0"]),
+    return {"dtc_seed": int(result["worst_seed"]),
+            "dtc_table": [float(value) for value in table], "dtc_delay0": float(seed["delay0"]),
             "dtc_delays": {"lsb": lsb, "reference_delay": float(seed["delay0"]),
                            "mean_code_delay": float(table[-1]) / 2}}
+
+
+def dtc_ring_calibration(measured):
+    """The DTC closed into its ring, with the worst seed, for the edge model's cal_fixed, cal_scale and
+    cal_divide. Without model/dtc_ring.py in the tree the edge model keeps its own defaults."""
+    try:
+        from model import dtc_ring
+    except ModuleNotFoundError as error:
+        if error.name != "model.dtc_ring":
+            raise
+        print("dtc_ring: model/dtc_ring.py is not in this tree, so the edge model's DTC ring keeps its "
+              "default cal_fixed, cal_scale and cal_divide", flush=True)
+        return {}
+    if "dtc_seed" not in measured:
+        raise Missing("the DTC ring needs the dtc spread's worst seed")
+    calibration = dtc_ring.characterise(seed=measured["dtc_seed"])
+    for name in ("cal_fixed", "cal_scale", "cal_divide"):
+        report(f"dtc_ring_{name}", float(calibration[name]), 4 if name != "cal_fixed" else 15)
+    return {name: calibration[name] for name in ("cal_fixed", "cal_scale", "cal_divide")}
 
 
 def pump(bench):
@@ -228,7 +249,8 @@ def edge_model(bench, curves, measured):
                   ring_step_up=[float(value) for value in curves.stepped.get((15, 1), ())])
     for name, key in (("dtc_table", "dtc_delay"), ("dtc_delay0", "dtc_intrinsic"), ("reset_pulse", "reset_pulse"),
                       ("dead_zone", "dead_zone"), ("sampler_offset", "sampler_offset"),
-                      ("pump_mismatch", "pump_mismatch"), ("pump_scale", "pump_scale")):
+                      ("pump_mismatch", "pump_mismatch"), ("pump_scale", "pump_scale"),
+                      ("cal_fixed", "cal_fixed"), ("cal_scale", "cal_scale"), ("cal_divide", "cal_divide")):
         if name in measured:
             values[key] = measured[name]
     if "dtc_table" in measured:
@@ -241,27 +263,9 @@ def edge_model(bench, curves, measured):
     report("edge_cold_start_cpu_s", float(figures["cpu_seconds"]), 1)
     if figures["unknowns"]:
         raise Missing(f"the logic showed {figures['unknowns']} unknown outputs in the cold start")
-    result = {name: figures[name] for name in ("lock_time_us", "monitor_false_flags", "residue_rms")}
+    result = {name: figures[name] for name in ("monitor_false_flags", "residue_rms")}
     report("residue_time_error_ps", float(figures["residue_rms"]) * 1e12, 3)
-
-    # The spur is the worst of the LMS channel and the channels that stress it, each with the worst DTC seed
-    report("spur_lms_channel_dbc", float(figures["spur_dbc"]), 2)
-    # A channel that gives no spur leaves the row without a figure, while the other figures stand
-    spurs, failed = [figures["spur_dbc"]], []
-    for name, (n, frac) in edge.SPUR_CHANNELS.items():
-        try:
-            channel = edge.channel_spur(parameters, n, frac, folder=place, runner=runner)
-            if channel["unknowns"]:
-                raise edge.EdgeError(f"the logic showed {channel['unknowns']} unknown outputs")
-        except edge.EdgeError as error:
-            print(f"spur_{name}: N = {n} + {frac}/65536 gave no spur: {error}", flush=True)
-            failed.append(name)
-            continue
-        print(f"spur_{name}: N = {n} + {frac}/65536, {channel['cpu_seconds']:.1f} CPU s", flush=True)
-        report(f"spur_{name}_dbc", float(channel["spur_dbc"]), 2)
-        spurs.append(channel["spur_dbc"])
-    if not failed:
-        result["spur_dbc"] = float(max(spurs))
+    result.update(channel_set(parameters, figures, place, runner))
 
     # In lock the count is 4096 whatever the monitor counts, so it is also read with the loop open
     report("monitor_lock_error_pct", float(figures["monitor_error_pct"]), 4)
@@ -276,9 +280,6 @@ def edge_model(bench, curves, measured):
         errors.append(reading["monitor_error_pct"])
     result["monitor_error_pct"] = float(max(errors))
 
-    # The edge model gives the gain error with its sign, and the row bounds its size
-    result["lms_error_pct"] = abs(figures["lms_error_pct"])
-
     chosen = {}
     for n in loop.CHANNELS:
         channel = edge.channel_lock(parameters, n, folder=place, runner=runner, duration=CHANNEL_RUN)
@@ -288,6 +289,71 @@ def edge_model(bench, curves, measured):
         if channel["lock"]:
             chosen[n] = (channel["band"], channel["icp"], channel["step"])
     result["cold_starts"] = chosen
+    return result
+
+
+def channel_set(parameters, figures, place, runner):
+    """Lock time, DTC gain error and spur of the LMS channel and of every channel in edge.SPUR_CHANNELS, each
+    a cold start with the worst DTC seed, and the worst of each. lms_error_pct counts the channels on which
+    the LMS runs. A paused channel's gain error prints on its own line."""
+    from model import edge
+
+    if edge.GAIN_WORD == edge.GAIN_INIT:
+        word = "gain_init, because the logic has no foreground measurement of the DTC yet"
+    else:
+        word = "the foreground measurement's gain"
+    sources = {"fit": "fitted to its own codes", "weights": f"from the stage weights and {word}"}
+    print(f"channel 23 + 19661/65536: lock {figures['lock_time_us']:.2f} us, "
+          f"{figures['lms_error_pct']:+.3f}% LMS error (fit), spur {figures['spur_dbc']:.2f} dBc, "
+          f"{figures['cpu_seconds']:.1f} CPU s", flush=True)
+    report("lock_time_23_19661_us", float(figures["lock_time_us"]), 2)
+    report("gain_error_23_19661_pct", float(figures["lms_error_pct"]), 3)
+    report("spur_23_19661_dbc", float(figures["spur_dbc"]), 2)
+    locks, lms_errors, paused_errors = [figures["lock_time_us"]], [figures["lms_error_pct"]], []
+    spurs, failed = [figures["spur_dbc"]], []
+    for n, frac in edge.SPUR_CHANNELS:
+        name = f"{n}_{frac}"
+        try:
+            channel = edge.channel_figures(parameters, n, frac, folder=place, runner=runner)
+            if channel["unknowns"]:
+                raise edge.EdgeError(f"the logic showed {channel['unknowns']} unknown outputs")
+        except edge.EdgeError as error:
+            print(f"channel {n} + {frac}/65536 gave no figures: {error}", flush=True)
+            failed.append(name)
+            continue
+
+        if channel["paused"]:
+            gain = (f"LMS paused, DTC gain error {channel['gain_error_pct']:+.3f}% "
+                    f"{sources[channel['gain_source']]}")
+            paused_errors.append(channel["gain_error_pct"])
+        else:
+            gain = f"{channel['gain_error_pct']:+.3f}% LMS error ({sources[channel['gain_source']]})"
+            lms_errors.append(channel["gain_error_pct"])
+        spur = f"spur {channel['spur_dbc']:.2f} dBc"
+        if not channel["resolved"]:
+            spur += (f" (its first tone at {edge.fundamental_hz(frac) / 1e3:.1f} kHz lies under the window's "
+                     f"lowest bin, which reads {channel['spur_window_dbc']:.2f} dBc, so 20 log10 of the gain error "
+                     "stands in where larger)")
+        print(f"channel {n} + {frac}/65536: lock {channel['lock_time_us']:.2f} us, {gain}, {spur}, "
+              f"{channel['cpu_seconds']:.1f} CPU s", flush=True)
+        report(f"lock_time_{name}_us", float(channel["lock_time_us"]), 2)
+        report(f"gain_error_{name}_pct", float(channel["gain_error_pct"]), 3)
+        report(f"spur_{name}_dbc", float(channel["spur_dbc"]), 2)
+        locks.append(channel["lock_time_us"])
+        spurs.append(channel["spur_dbc"])
+
+    # A channel without figures, or one that never settles on its own ratio, leaves the rows without one
+    result = {"lms_error_pct": float(max(abs(value) for value in lms_errors))}
+    if paused_errors:
+        report("paused_gain_error_pct", float(max(abs(value) for value in paused_errors)), 3)
+    if failed:
+        print(f"spur_dbc and lock_time_us: no figure, channels {' '.join(failed)} gave none", flush=True)
+        return result
+    if all(math.isfinite(value) for value in locks):
+        result["lock_time_us"] = float(max(locks))
+    else:
+        print("lock_time_us: no figure, a channel never settled on its programmed ratio", flush=True)
+    result["spur_dbc"] = float(max(spurs))
     return result
 
 

@@ -246,3 +246,48 @@ def test_spur_figure_of_a_channel_under_the_window_floor(monkeypatch):
     assert not figures["resolved"]
     assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.1)
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.1)
+
+
+# The model bench's worst over the channel set
+
+def load_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("model_bench", edge.ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def canned(lock=10.0, error=0.2, spur=-45.0, frac=512, resolved=True):
+    return {"lock_time_us": lock, "gain_error_pct": error, "gain_source": "fit", "paused": edge.paused(frac),
+            "spur_dbc": spur, "spur_window_dbc": spur, "resolved": resolved, "cpu_seconds": 1.0, "unknowns": 0}
+
+
+LMS_CHANNEL = {"lock_time_us": 10.0, "lms_error_pct": -0.1, "spur_dbc": -50.0, "cpu_seconds": 1.0}
+
+
+def test_channel_set_takes_the_worst_and_keeps_paused_gains_apart(monkeypatch, capsys):
+    bench = load_bench()
+    answers = {(18, 512): canned(lock=12.5, error=-0.6), (18, 8): canned(error=3.0, spur=-31.0, frac=8)}
+    monkeypatch.setattr(edge, "channel_figures",
+                        lambda parameters, n, frac, **kwargs: answers.get((n, frac), canned(frac=frac)))
+    result = bench.channel_set(None, LMS_CHANNEL, None, None)
+    assert result == {"lms_error_pct": pytest.approx(0.6), "lock_time_us": pytest.approx(12.5),
+                      "spur_dbc": pytest.approx(-31.0)}
+    assert "paused_gain_error_pct = 3.000" in capsys.readouterr().out
+
+
+def test_channel_set_without_a_channel_or_off_its_ratio_gives_no_figure(monkeypatch):
+    bench = load_bench()
+
+    def failing(parameters, n, frac, **kwargs):
+        if (n, frac) == (28, 65535):
+            raise edge.EdgeError("the ring ran 28.06250 in the spur window")
+        return canned(frac=frac)
+
+    monkeypatch.setattr(edge, "channel_figures", failing)
+    assert set(bench.channel_set(None, LMS_CHANNEL, None, None)) == {"lms_error_pct"}
+    monkeypatch.setattr(edge, "channel_figures", lambda parameters, n, frac, **kwargs: canned(
+        lock=math.nan if frac == 8 else 10.0, frac=frac))
+    assert set(bench.channel_set(None, LMS_CHANNEL, None, None)) == {"lms_error_pct", "spur_dbc"}

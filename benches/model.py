@@ -1,5 +1,7 @@
 """Model bench: the blocks measured at this corner, then the loop model over every integer channel."""
 
+import importlib
+import importlib.util
 import math
 import resource
 import sys
@@ -174,26 +176,22 @@ def dtc_spread():
 def dtc_ring_calibration(measured):
     """The DTC closed into its ring, with the worst seed, for the edge model's cal_fixed, cal_scale and
     cal_divide. Without model/dtc_ring.py in the tree the edge model keeps its own defaults."""
-    try:
-        from model import dtc_ring
-    except ModuleNotFoundError as error:
-        if error.name != "model.dtc_ring":
-            raise
+    if importlib.util.find_spec("model.dtc_ring") is None:
         print("dtc_ring: model/dtc_ring.py is not in this tree, so the edge model's DTC ring keeps its "
               "default cal_fixed, cal_scale and cal_divide", flush=True)
         return {}
+    dtc_ring = importlib.import_module("model.dtc_ring")
     if "dtc_seed" not in measured:
         raise Missing("the DTC ring needs the dtc spread's worst seed")
     calibration = dtc_ring.characterise(seed=measured["dtc_seed"])
-    for name in ("cal_fixed", "cal_scale", "cal_divide"):
-        report(f"dtc_ring_{name}", float(calibration[name]), 4 if name != "cal_fixed" else 15)
+    report("dtc_ring_cal_fixed_ns", float(calibration["cal_fixed"]) * 1e9, 4)
+    report("dtc_ring_cal_scale", float(calibration["cal_scale"]), 4)
+    report("dtc_ring_cal_divide", int(calibration["cal_divide"]))
     return {name: calibration[name] for name in ("cal_fixed", "cal_scale", "cal_divide")}
 
 
 def pump(bench):
     """Pump current against icp code and output voltage and its up/dn mismatch, from the pump bench's functions."""
-    import importlib.util
-
     spec = importlib.util.spec_from_file_location("cp_bench", ROOT / "benches" / "cp.py")
     cp_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cp_bench)

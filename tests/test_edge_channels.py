@@ -291,3 +291,25 @@ def test_channel_set_without_a_channel_or_off_its_ratio_gives_no_figure(monkeypa
     monkeypatch.setattr(edge, "channel_figures", lambda parameters, n, frac, **kwargs: canned(
         lock=math.nan if frac == 8 else 10.0, frac=frac))
     assert set(bench.channel_set(None, LMS_CHANNEL, None, None)) == {"lms_error_pct", "spur_dbc"}
+
+
+def test_dtc_ring_parameters_wait_for_the_ring_model(monkeypatch, capsys):
+    import importlib.machinery
+    import sys
+    import types
+
+    bench = load_bench()
+    monkeypatch.setattr(bench.importlib.util, "find_spec", lambda name: None)
+    assert bench.dtc_ring_calibration({"dtc_seed": 2}) == {}
+    assert "keeps its default" in capsys.readouterr().out
+
+    fake = types.ModuleType("model.dtc_ring")
+    fake.__spec__ = importlib.machinery.ModuleSpec("model.dtc_ring", None)
+    seeds = []
+    fake.characterise = lambda seed: seeds.append(seed) or {"cal_fixed": 0.5e-9, "cal_scale": 1.01, "cal_divide": 4}
+    monkeypatch.setitem(sys.modules, "model.dtc_ring", fake)
+    monkeypatch.setattr(bench.importlib.util, "find_spec", lambda name: fake.__spec__)
+    assert bench.dtc_ring_calibration({"dtc_seed": 2}) == {"cal_fixed": 0.5e-9, "cal_scale": 1.01, "cal_divide": 4}
+    assert seeds == [2]
+    with pytest.raises(bench.Missing):
+        bench.dtc_ring_calibration({})

@@ -169,57 +169,71 @@ Cold start, lock time and LMS
 -----------------------------
 
 model/edge.py runs one cold start at N = 23 + 19661/65536 for 256 us after
-enable (the spur's run below), with portem_logic in Icarus and the ring, DTC table, detector and
+enable (the LMS channel), with portem_logic in Icarus and the ring, DTC table, detector and
 pump measured at the bench's corner. The DTC table is that of the worst of
 three mismatch seeds, and the detector's sampler offset and the pump's
-up/dn mismatch are carried.
+up/dn mismatch are carried. The same cold start then runs on every channel
+of the channel set below, and lock_time_us, lms_error_pct and spur_dbc are
+the worst over all of them.
 
 lock_time_us is the time from the enable write to the end of the first 64
 reference cycles after preset release whose mean abs phase error is under
-20 ps. At ss this is set by the LMS rather than by the loop: the DTC's LSB is
+20 ps, and in which the ring gained the programmed ratio's cycles to within
+one ring cycle. The second condition is there for near-integer channels.
+A channel that calibrates 4096/65536 away from its fraction settles its
+phase error just as well, but gains 3.9 cycles too many or too few in 64,
+so its lock time is counted from when it reaches its own ratio. At ss the
+LMS channel's lock time is set by the LMS rather than by the loop: the DTC's LSB is
 2.39 ps against the nominal 1.55 ps that gain_init assumes, and the phase
 error stays near 27 ps until the LMS's scale step has cut the gain error to
 about a third.
 
-lms_error_pct is the DTC's gain error at the end of the run. It is the
-least-squares slope of the delay that each code gave (the measured table)
-against the delay that cancels that cycle's residue, (1 - r) Tvco
+The DTC gain's error against the ideal is read at the end of each run. It
+is the least-squares slope of the delay that each code gave (the measured
+table) against the delay that cancels that cycle's residue, (1 - r) Tvco
 with Tvco from the ring's own phase, over the last 4096 cycles, less one.
 The residues come from the carries in p, so code and residue pair by cycle.
 On the ss run a shift of one cycle between them gives a slope of -0.29
 instead of 1.003. The dither and the LMS's lift (register map, Modulator and
 LMS) do not depend on the residue, and they only scatter the fit.
+lms_error_pct is this error on the channels where the LMS runs.
 
-This fraction makes a hard case for the LMS. Ten times 19661 is 3 x 65536 + 2,
+The LMS channel makes a hard case for the LMS. Ten times 19661 is 3 x 65536 + 2,
 so the residue visits ten values at a time, which move by 2/65536 every ten
 cycles and take 131 us to sweep the gaps between them. At ss these ten values
 lie 7.2 codes apart, so the low bits of all ten codes are nearly the same for
 tens of microseconds.
 
-.. list-table:: Cold start in the model bench runs of this branch
-   :header-rows: 1
+Gain from the stage weights
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - figure
-     - tt
-     - ss
-     - ff
-   * - lock_time_us (at most 15)
-     - 10.0
-     - 12.9
-     - 10.7
-   * - lms_error_pct (at most 1)
-     - 0.012
-     - 0.72
-     - 0.21
-   * - spur_dbc (at most -35), this channel alone
-     - -52.5
-     - -54.1
-     - -53.0
+The fit needs the residue to span at least a quarter of a period in its
+4096 cycles. At 1 - 2^-16 it spans 1/16, so there the gain is read from the
+logic's registers instead: the eight stage weights (gains, addresses 20 to
+23) and the gain word that the modulator scales the residue by. The model
+builds each code from those weights as the modulator does, MSB first with
+the dither swept over one LSB, for residues over a whole period, and fits
+the measured table's delay of those codes against (1 - r) Tvco. The lift
+shifts every code alike and is left out.
 
-These are from build/dev/m14_model_tt, _ss and _ff, with the gain read at
-the end of the 256 us run. At 200 us the gain error read 0.16, 0.13 and
-0.62% in earlier runs, so at ss it moves by some 0.6% between the two
-windows while the LMS runs on.
+The gain word is gain_init (address 5) for now. Once the logic has the
+foreground measurement of the DTC, its read-only register takes that place
+(edge.GAIN_WORD), and a paused channel's gain error then comes from that
+measurement.
+
+The two readings agree where both can be made. On the records of the CI
+run of bb3afff (the LMS channel, with the weights that the LMS learned) the
+weights give 0.9994, 0.9935 and 1.0049 at tt, ss and ff against the fit's
+0.9991, 0.9943 and 1.0035. On a run at ff of 18 + 8/65536 with the LMS
+disabled and gain_init written as the table's mean LSB would ask, they
+give 1.0029 against 1.0024, and with gain_init 3% high 1.0325 against
+1.0320 (model, runs by hand from that CI run's saved parameters). The
+residue at 2^-13 spans half a period, so the fit serves there.
+
+The residue helper also takes the moduli N - 1 and N. The ratio that the
+divider ran is read from the ring's phase to a few parts in 65536, which
+can round 18 + 65535/65536 up to 19, so a reading within 16/65536 of the
+written ratio is taken as the written ratio.
 
 Noise
 -----
@@ -511,73 +525,99 @@ The model bench took 8.27, 8.03 and 8.84 CPU minutes at tt, ss and ff
 with them (build/dev/m14_model_tt, _ss and _ff), against 6.1 to 6.8 a
 corner in main's last CI run.
 
-Spur channels
--------------
+Channel set
+-----------
 
-A channel whose DTC fundamental (the fraction times fref) lies inside the
-loop bandwidth passes the DTC's mismatch tone unfiltered, so the spur row is
-the worst over the LMS channel and four channels that stress it. Each runs a
-cold start with the logic, the worst DTC seed and LMS, and the spur is read
-over the last 25600 reference cycles (102.4 us, bins of 9.8 kHz) of a run of
-256 us. That window begins after the LMS state's 32768 cycles, when a
-near-integer channel has moved from its calibration fraction to its own,
-and the bench refuses a window in which the ring runs another ratio than the
-programmed one.
+The DTC's error sits in the reference path, so inside the loop bandwidth
+the loop passes its tone unchanged. A channel whose fraction lies near an
+integer puts that tone at a low offset, and a gain error e leaves a sawtooth
+whose spur is about 20 log10(e) dBc. So the spur, lock time and LMS rows are
+the worst over a set of channels that stress them. Each runs the same cold
+start with the logic and the worst DTC seed.
 
-.. list-table:: Spur channels
+.. list-table:: Channels of the set
    :header-rows: 1
 
-   * - name
-     - channel
-     - why
-   * - lms channel
-     - 23 + 19661/65536
-     - the cold start's channel
-   * - near_integer
-     - 23 + 512/65536
-     - fundamental at 1.95 MHz, inside the bandwidth
-   * - half
-     - 23 + 33024/65536
-     - 1/2 + 1/256
-   * - lowest, highest
-     - 18 and 28 + 65535/65536
-     - the range's ends with every fraction bit set
+   * - channel
+     - first tone
+     - LMS
+     - run
+   * - 23 + 19661/65536 (LMS channel)
+     - 75 MHz
+     - runs
+     - 256 us
+   * - 23 + 33024/65536 (1/2 + 1/256)
+     - 126 MHz
+     - runs
+     - 256 us
+   * - 18 and 28 + 512/65536 (2^-7)
+     - 1.95 MHz
+     - runs
+     - 256 us
+   * - 18 and 28 + 8/65536 (2^-13)
+     - 30.5 kHz
+     - paused
+     - 118 us
+   * - 18 and 28 + 65535/65536 (1 - 2^-16)
+     - 3.8 kHz
+     - paused
+     - 118 us
 
-Near-integer channels still use the logic's calibration 1/16 away (design
-review R45). A spur of one of them above the row's limit is a true figure
-and is printed as such.
+The LMS pauses on a fraction within 2^-8 of an integer (frac[15:8] is 0 or
+0xff, frac not 0), where its steps cannot follow the slow sweep of the
+residue. A paused channel has no LMS to wait for, so its run stops after
+lock and one spur window. A channel with the LMS runs on for the LMS state's
+32768 cycles before its window.
 
-.. list-table:: Spur of each channel in dBc (model bench, build/dev/m14_model_tt, _ss and _ff, model)
+The spur is read over the last 25600 reference cycles (102.4 us, bins of
+9.8 kHz). The time error is detrended, weighted by a Hann window and read on
+a grid eight times finer than the bins, which keeps a tone's amplitude
+within 0.05 dB. Bins 0 and 1 hold what is left of the trend, so tones from
+19.5 kHz up count. A flat-top window was used before, but its main lobe is
+ten bins wide, and at 2^-13 the sawtooth's harmonics, three bins apart,
+read 1.7 dB high. The tone at 1 - 2^-16 lies at 3.8 kHz, under the window's
+lowest bin, so for such a channel the bench takes 20 log10(e) from the
+channel's gain error where that is larger than what the window reads.
+
+The bench refuses a window in which the ring runs another ratio than the
+programmed one, and one in which lock drops. A channel that gives no
+figure leaves spur_dbc and lock_time_us without one, and so does a channel
+that never settles on its own ratio.
+
+The logic of main still calibrates a channel within 2^-6 of an integer at
+4096/65536 away (design review R45). The runs below show it. At 2^-7 the
+ring reaches its own ratio only about 142 us after enable, though lock is
+asserted at about 10 us. The paused channels' runs end while the ring still
+runs 1/16 away (18.06262 against 18.00012 at 18 + 8/65536), so they give no
+figures, and the bench gives no spur_dbc or lock_time_us.
+
+.. list-table:: Each channel: lock time in us, DTC gain error in %, spur in dBc (model bench on main's logic, build/dev/m15_tt, _ss and _ff, model)
    :header-rows: 1
 
    * - channel
      - tt
      - ss
      - ff
-   * - lms channel
-     - -52.5
-     - -54.1
-     - -53.0
-   * - near_integer
-     - -51.2
-     - -51.9
-     - -57.2
-   * - half
-     - -47.7
-     - -36.8
-     - -51.9
-   * - lowest
-     - -53.6
-     - -49.3
-     - -63.4
-   * - highest
-     - -42.8
-     - -44.3
-     - -61.1
-
-The row is -42.8 dBc at tt (the highest ratio), -36.8 dBc at ss and -51.9
-dBc at ff (both 1/2 + 1/256), against -35. At ss 1/2 + 1/256 has 1.8 dB to
-spare. Each channel costs about 26 CPU seconds.
+   * - 23 + 19661/65536
+     - 10.02, -0.094, -43.12
+     - SS_LMS
+     - FF_LMS
+   * - 23 + 33024/65536
+     - 10.03, +0.198, -48.85
+     - SS_HALF
+     - FF_HALF
+   * - 18 + 512/65536
+     - 142.85, -0.034, -49.31
+     - SS_18_512
+     - FF_18_512
+   * - 28 + 512/65536
+     - 142.24, -0.168, -48.04
+     - SS_28_512
+     - FF_28_512
+   * - 18 and 28 + 8/65536, 18 and 28 + 65535/65536
+     - no figures, the ring runs 1/16 away in the window
+     - no figures, as at tt
+     - no figures, as at tt
 
 Frequency monitor
 -----------------

@@ -683,3 +683,23 @@ down mismatch over the reset pulse, and the rest is charge that the switches
 move as they swap. The settling run's 80 cycles end before the loop reaches
 the offset, which is why settle_mean_ps reads 2 to 4 ps. The failure note on
 the model against the settling run has the runs.
+
+The model bench's own edge model does not carry these figures yet. It takes
+the pump's DC currents and mismatch from the pump bench's deck and the
+detector's reset pulse from the pfd cell, because it has no transfer run of
+its own (signoff/pending, model-pump-transfer). The loop bench's transfer
+run starts from a clocked run of the reference buffer, bias block and pump
+of 40 to 56 reference periods, and at tt the two took 94 and 34 s in the CI
+run of bb3afff. Together they would add about 2 CPU minutes a corner to a
+bench that stands near 9.
+
+DTC ring
+--------
+
+The foreground measurement closes the DTC into a ring at two codes and
+counts it with the frequency monitor. The edge model drives cal_clk from
+Parameters.cal_fixed, cal_scale and cal_divide. Once model/dtc_ring.py is
+in the tree, the bench runs it with the worst DTC seed
+(dtc_ring.characterise(seed)) and prints the three as dtc_ring_cal_fixed_ns,
+dtc_ring_cal_scale and dtc_ring_cal_divide. Until then it prints that the
+edge model keeps its defaults.

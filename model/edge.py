@@ -1104,8 +1104,8 @@ def lock_time_us(record):
 def residues(p, ratio):
     """Accumulator residue of each cycle, rebuilt from the carries in p.
 
-    A ratio just under an integer can be given as that integer, so the moduli may be n_int - 1 and
-    n_int. Any two neighbouring moduli from n_int - 1 to n_int + 1 give the same drift.
+    A ratio just under an integer can arrive as that integer, so the moduli n_int - 1 and n_int are
+    taken as well as n_int and n_int + 1.
     """
     p = np.asarray(p, dtype=float)
     ratio = np.asarray(ratio, dtype=float)

@@ -40,6 +40,11 @@ Fix
   error at 2^-13 now reads -40.0 dBc within 0.1 dB wherever it starts
   (tests/test_edge_channels.py).
 
+With the floor at bin 2, the LMS channel's slow wander, which lies mostly
+under 20 kHz and moves with the window, leaked into bin 2 and read -37.6
+dBc at ff against -55.1 dBc before. Only peaks of the spectrum are counted
+now, so a flank from below the floor is not read as a tone.
+
 The tone of 1 - 2^-16 lies at 3.8 kHz and needs a window of 262 us to be
 read. The bench instead takes 20 log10(e) of that channel's gain error
 where it is larger than what the window reads.

@@ -573,9 +573,17 @@ The spur is read over the last 25600 reference cycles (102.4 us, bins of
 9.8 kHz). The time error is detrended, weighted by a Hann window and read on
 a grid eight times finer than the bins, which keeps a tone's amplitude
 within 0.05 dB. Bins 0 and 1 hold what is left of the trend, so tones from
-19.5 kHz up count. A flat-top window was used before, but its main lobe is
-ten bins wide, and at 2^-13 the sawtooth's harmonics, three bins apart,
-read 1.7 dB high. The tone at 1 - 2^-16 lies at 3.8 kHz, under the window's
+19.5 kHz up count, and only peaks of the spectrum count as tones. A
+flat-top window was used before, but its main lobe is ten bins wide, and at
+2^-13 the sawtooth's harmonics, three bins apart, read 1.7 dB high.
+
+The peak rule matters on the LMS channel. While its LMS runs, its time
+error wanders by about 4 ps peak to peak over the window, with most of it
+under 20 kHz. This wander is no tone: its highest point lay at 12.2 kHz
+over the last 25600 cycles of the ff run and at 17.6 kHz over the last
+40960. Its flank reads -37.6 dBc in bin 2 at ff (-43.1 at tt, -40.4 at
+ss), where the channel's highest peak is -56.8 dBc (build/dev/m15_tt, _ss
+and _ff, model). The flank is not counted. The tone at 1 - 2^-16 lies at 3.8 kHz, under the window's
 lowest bin, so for such a channel the bench takes 20 log10(e) from the
 channel's gain error where that is larger than what the window reads.
 

@@ -1250,7 +1250,7 @@ def spur_dbc(time_error, f0, lowest_bin=8):
     sideband then stands at beta / 2 against it: spur_dbc = 20 log10(2 pi f0 A / 2). A Hann window,
     read on a grid SPUR_PADDING times finer than the bins, keeps A within about 0.05 dB wherever the
     tone falls. Its main lobe is four bins wide, so the harmonics of a sawtooth three bins apart still
-    read apart, which a flat-top window's ten did not. Bins below lowest_bin hold what is left of
+    read apart, which a flat-top window's ten did not. Peaks below lowest_bin hold what is left of
     the removed mean and trend and are left out.
     """
     x = np.asarray(time_error, dtype=float)
@@ -1264,9 +1264,14 @@ def spur_dbc(time_error, f0, lowest_bin=8):
     x = x - np.polyval(np.polyfit(n, x, 1), n)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * n / x.size)
     spectrum = np.abs(np.fft.rfft(x * window, SPUR_PADDING * x.size)) * 2 / window.sum()
-    amplitude = spectrum[lowest_bin * SPUR_PADDING:].max()
-    if amplitude <= 0:
+
+    # Only peaks count. A wander under the lowest bin leaks into it as a falling flank, which is no tone.
+    index = np.arange(max(lowest_bin * SPUR_PADDING, 1), spectrum.size)
+    after = np.append(spectrum[index[:-1] + 1], 0.0)
+    peaks = index[(spectrum[index] >= spectrum[index - 1]) & (spectrum[index] >= after)]
+    if peaks.size == 0 or spectrum[peaks].max() <= 0:
         return -math.inf
+    amplitude = spectrum[peaks].max()
     return 20 * math.log10(math.pi * f0 * amplitude)
 
 

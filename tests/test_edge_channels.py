@@ -313,3 +313,19 @@ def test_dtc_ring_parameters_wait_for_the_ring_model(monkeypatch, capsys):
     assert seeds == [2]
     with pytest.raises(bench.Missing):
         bench.dtc_ring_calibration({})
+
+
+def test_spur_reads_tones_and_not_a_wander_under_the_floor():
+    # A 6 kHz wander of 1 ps leaks into the lowest bins as a falling flank, and the 0.05 ps tone at
+    # 200 kHz is the window's only tone
+    n = np.arange(edge.SPUR_CYCLES)
+    f0 = 23.3 / PERIOD
+    wander = 1e-12 * np.sin(2 * np.pi * 6e3 * n * PERIOD + 0.4)
+    small = 0.05e-12 * np.sin(2 * np.pi * 200e3 * n * PERIOD)
+    expected = 20 * math.log10(math.pi * f0 * 0.05e-12)
+    assert edge.spur_dbc(wander + small, f0, edge.SPUR_LOWEST_BIN) == pytest.approx(expected, abs=0.3)
+
+    # The same wander at 30.5 kHz is a tone in the window and reads in full
+    tone = 1e-12 * np.sin(2 * np.pi * 30.5e3 * n * PERIOD + 0.4)
+    expected = 20 * math.log10(math.pi * f0 * 1e-12)
+    assert edge.spur_dbc(tone + small, f0, edge.SPUR_LOWEST_BIN) == pytest.approx(expected, abs=0.1)

@@ -519,11 +519,21 @@ for 4 ns at steps of up to 2 ps and runs .noise at 12 points of the cycle.
 At ff these moved FoM_osc by 0.08 dB and L(1 MHz) of the fixed group by
 under 0.01 dB against a run with four cycles between kicks and 24 points.
 
-The four spur channels (about 26 CPU s each), the longer cold start and
-the three open-loop monitor reads (4 to 6 s each) add some 2 CPU minutes.
-The model bench took 8.27, 8.03 and 8.84 CPU minutes at tt, ss and ff
-with them (build/dev/m14_model_tt, _ss and _ff), against 6.1 to 6.8 a
-corner in main's last CI run.
+The channel set has seven channels besides the LMS channel: three with
+the LMS (256 us, 26 to 35 CPU s each) and four paused ones that stop after
+lock and one window (118 us, 12 to 15 CPU s each). Against the four spur
+channels before, this adds about 20 to 40 CPU s a corner. The count moves
+with the machine's load by more than that. In the CI run of bb3afff main's
+bench took 7.95, 7.98 and 8.53 CPU minutes at tt, ss and ff. On this
+machine, with other workers' runs beside it, main took 9.94 at ff and this
+branch 10.19 (build/dev/main_ff and build/dev/m15_ff), with 191 and 209 CPU
+s in the edge model and about the same ngspice time. From the CI figures
+that puts this branch near 8.3, 8.3 and 8.8 at tt, ss and ff, under the 9
+that the model-row fault needs, though not by much at ff. The final runs of
+this branch read 10.26, 9.96 and 10.37 at tt, ss and ff under a heavier load
+(build/dev/m15_tt_final, _ss_final and _ff_final), and an earlier run at ss
+of the same channel set read 8.83 (build/dev/m15_ss), so only a CI run can
+settle the count.
 
 Channel set
 -----------
@@ -599,7 +609,7 @@ asserted at about 10 us. The paused channels' runs end while the ring still
 runs 1/16 away (18.06262 against 18.00012 at 18 + 8/65536), so they give no
 figures, and the bench gives no spur_dbc or lock_time_us.
 
-.. list-table:: Each channel: lock time in us, DTC gain error in %, spur in dBc (model bench on main's logic, build/dev/m15_tt, _ss and _ff, model)
+.. list-table:: Each channel: lock time in us, DTC gain error in %, spur in dBc (model bench on main's logic, build/dev/m15_tt_final, _ss_final and _ff_final, model)
    :header-rows: 1
 
    * - channel
@@ -607,21 +617,21 @@ figures, and the bench gives no spur_dbc or lock_time_us.
      - ss
      - ff
    * - 23 + 19661/65536
-     - 10.02, -0.094, -43.12
-     - SS_LMS
-     - FF_LMS
+     - 10.02, -0.094, -48.52
+     - 12.80, -0.570, -55.27
+     - 10.74, +0.351, -56.82
    * - 23 + 33024/65536
      - 10.03, +0.198, -48.85
-     - SS_HALF
-     - FF_HALF
+     - 12.79, +0.017, -40.63
+     - 10.73, +0.015, -50.75
    * - 18 + 512/65536
      - 142.85, -0.034, -49.31
-     - SS_18_512
-     - FF_18_512
+     - 142.38, -0.067, -57.73
+     - 142.79, -0.089, -41.51
    * - 28 + 512/65536
      - 142.24, -0.168, -48.04
-     - SS_28_512
-     - FF_28_512
+     - 142.91, +0.008, -45.38
+     - 142.18, -0.051, -52.20
    * - 18 and 28 + 8/65536, 18 and 28 + 65535/65536
      - no figures, the ring runs 1/16 away in the window
      - no figures, as at tt

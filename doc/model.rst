@@ -557,7 +557,7 @@ start with the logic and the worst DTC seed.
      - runs
      - 256 us
    * - 23 + 33024/65536 (1/2 + 1/256)
-     - 126 MHz
+     - 124 MHz
      - runs
      - 256 us
    * - 18 and 28 + 512/65536 (2^-7)
@@ -593,9 +593,11 @@ under 20 kHz. This wander is no tone: its highest point lay at 12.2 kHz
 over the last 25600 cycles of the ff run and at 17.6 kHz over the last
 40960. Its flank reads -37.6 dBc in bin 2 at ff (-43.1 at tt, -40.4 at
 ss), where the channel's highest peak is -56.8 dBc (build/dev/m15_tt, _ss
-and _ff, model). The flank is not counted. The tone at 1 - 2^-16 lies at 3.8 kHz, under the window's
-lowest bin, so for such a channel the bench takes 20 log10(e) from the
-channel's gain error where that is larger than what the window reads.
+and _ff, model). The flank is not counted.
+
+The tone at 1 - 2^-16 lies at 3.8 kHz, under the window's lowest bin, so
+for such a channel the bench takes 20 log10(e) from the channel's gain
+error where that is larger than what the window reads.
 
 The bench refuses a window in which the ring runs another ratio than the
 programmed one, and one in which lock drops. A channel that gives no

@@ -496,12 +496,52 @@ with Tref cancelled:
     gain = 255 CAL_DIVIDE n_low n_high / ((N + f) CAL_WINDOW (n_low - n_high))
 
 A restoring divider on ``ref_clk`` works this out with 8 fraction bits,
-rounded, in 17 cycles after the second count. For example, with T_fixed =
-0.5 ns, CAL_DIVIDE = 4 and an ideal DTC of 40 ps plus 1.55 ps a code, the
-counts are 1896 and 1095, and at N = 23 + 19661/65536 the gain is 28366
-(110.8 LSB), 0.04% over the ideal 28354 (logic bench, ``build/dev/l15_logic4``,
-edge model). The count's
-quantisation is worth about 0.2% at the ff DTC's 1.015 ps step.
+rounded, in 17 cycles after the second count. The circuit's ring divides by
+CAL_DIVIDE = 2. Its period at code c is T_fixed + cal_scale d(c), where d(c)
+is the DTC's delay as the dtc bench measures it (148 ps at code 0 at tt). The
+dtc bench gave the figures below on the schematic (runs ``c15_fin_tt``,
+``c15_fin_ss`` and ``c15_fin_ff``), and the logic bench's rings use them. The
+counts are those of each corner's own DTC step over 1024 cycles, and the
+quantisation is the gain error from one count either way in each count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 14 14 14 14 16
+
+   * - Corner
+     - T_fixed
+     - cal_scale
+     - DTC step
+     - n_low
+     - n_high
+     - Quantisation
+   * - tt
+     - 1002.6 ps
+     - 0.99987
+     - 1.548 ps
+     - 1779
+     - 1325
+     - 0.459%
+   * - ss
+     - 1708.4 ps
+     - 1.00025
+     - 2.356 ps
+     - 1067
+     - 812
+     - 0.815%
+   * - ff
+     - 595.4 ps
+     - 0.99960
+     - 1.015 ps
+     - 2927
+     - 2137
+     - 0.266%
+
+For example, at tt with a 1.55 ps step the counts are 1779 and 1324, and at
+N = 23 + 19661/65536 the logic's gain is 28327 (110.65 LSB), 0.09% under the
+ideal 28354 (estimate from the formula). Every count lies well inside the
+range check below. n_low reaches at most 2927 (ff) against the field's 4095,
+and n_high falls to 812 at the least (ss) against the floor of 256.
 
 The measurement fails, raising cal_fail and leaving the modulator on
 gain_init, when n_high is under 256 (a stopped or far too slow ring), n_low
@@ -536,9 +576,8 @@ asserted within 40 ppm of the programmed ratio.
      - 1024
      - reference cycles of each count
    * - CAL_DIVIDE
-     - 4
-     - the circuit's divider between the ring and ``cal_clk``, to be set
-       from the circuit
+     - 2
+     - the circuit's divider between the ring and ``cal_clk``
 
 Clocks
 ------
@@ -563,7 +602,7 @@ its logic acts.
      - by mode, below
      - whenever the ring runs
    * - cal_clk
-     - 800 MHz
+     - 714.7 MHz
      - in the bias wait, search and trim, while dtc_ring is high
 
 ``div_clk`` is the ring divided by the modulus (16 to 31) and has three
@@ -630,9 +669,9 @@ sets case analysis to 0 on the outputs of the ``fraction_sync`` and
 fraction stops, since the carry is cleared.
 
 ``cal_clk`` runs only while dtc_ring is high. Its highest frequency is that of
-the ring at code 0 over CAL_DIVIDE, and the flow constrains it at 800 MHz, the
-bound set for the circuit's ring and divider at every corner (the edge model's
-default ring of 0.5 ns plus 40 ps gives 463 MHz). Only the 8-bit Gray counter of
+the ring at code 0 over CAL_DIVIDE, 434.5, 260.5 and 714.7 MHz at tt, ss and
+ff (dtc bench runs ``c15_fin_tt``, ``_ss`` and ``_ff``, schematic), and the
+flow constrains it at 714.7 MHz. Only the 8-bit Gray counter of
 ``divider_count`` and its reset synchroniser run on it. The count crosses to
 ``ref_clk`` as ``div_clk``'s does, sampled on the falling edge of ``ref_clk``
 and again on the rising one, and a Gray count sampled mid-change is off by one

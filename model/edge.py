@@ -122,10 +122,11 @@ class Parameters:
     bus_period: float = 10e-9
 
     # The DTC closed into its ring: period cal_fixed + cal_scale dtc(code), divided by cal_divide
-    # into cal_clk. A cal_divide of 0 is a divider that never toggles, so cal_clk stays low.
-    cal_fixed: float = 0.5e-9
+    # into cal_clk. A cal_divide of 0 is a divider that never toggles, so cal_clk stays low. The
+    # defaults are near the circuit's ring at tt (T_fixed about 1 ns, divided by 2).
+    cal_fixed: float = 1.0e-9
     cal_scale: float = 1.0
-    cal_divide: int = 4
+    cal_divide: int = 2
 
     @classmethod
     def from_dict(cls, values):

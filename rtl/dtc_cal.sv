@@ -12,7 +12,7 @@ module dtc_cal #(
     parameter logic [7:0] CAL_CODE_LOW  = 8'd0,
     parameter logic [7:0] CAL_CODE_HIGH = 8'd255,
     parameter int         CAL_WINDOW    = 1024,
-    parameter int         CAL_DIVIDE    = 4,
+    parameter int         CAL_DIVIDE    = 2,
     parameter int         CAL_SETTLE    = 8
 ) (
     input  logic        ref_clk,

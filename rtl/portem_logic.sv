@@ -32,7 +32,7 @@ module portem_logic #(
     parameter logic [7:0]  CAL_CODE_LOW  = 8'd0,
     parameter logic [7:0]  CAL_CODE_HIGH = 8'd255,
     parameter int          CAL_WINDOW    = 1024,
-    parameter int          CAL_DIVIDE    = 4,
+    parameter int          CAL_DIVIDE    = 2,
 
     // RESET_STAGES = 0 releases rst_n asynchronously in every domain, and
     // PRESET_LOOP = 1 leaves reset in lock wait with the loop running on the

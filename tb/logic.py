@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: portem_logic closed around the edge-by-edge loop, one self-checking case a line."""
 
+import argparse
 import math
 import re
 import resource
@@ -51,9 +52,50 @@ DTC_STEP = {"tt": 1.548e-12, "ss": 2.356e-12, "ff": 1.015e-12}
 MONITOR_TOLERANCE = 1.0
 
 
+# The DTC's calibration ring at each corner, dtc bench on the schematic (runs c15_fin_tt, _ss and
+# _ff): T_fixed (s), cal_scale, and the DTC's delay at code 0 (s) that T_fixed was taken against
+CAL_DIVIDE = 2
+CAL_RING = {"tt": (1002.6e-12, 0.99987, 148.17e-12),
+            "ss": (1708.4e-12, 1.00025, 210.82e-12),
+            "ff": (595.4e-12, 0.99960, 104.16e-12)}
+
+
+def cal_ring(parameters, corner):
+    """The corner's calibration ring on a ring case. The circuit's T_fixed stands beside a DTC
+    whose code 0 takes delay0, and the model's DTC starts at dtc_intrinsic, so the difference
+    moves into cal_fixed to give cal_clk the circuit's period at every code."""
+    fixed, scale, delay0 = CAL_RING[corner]
+    return replace(parameters, cal_fixed=fixed + scale * (delay0 - parameters.dtc_intrinsic), cal_scale=scale,
+                   cal_divide=CAL_DIVIDE)
+
+
 def ring(corner, offset=False):
-    """A stored ring case; offset takes the end-band case's ring with 15 mV on every pair that carries ivco."""
-    return edge.ring_case(CASES / (f"ring_{corner}_offset.json" if offset else f"ring_{corner}.json"))
+    """A stored ring case with the corner's calibration ring; offset takes the end-band case's ring
+    with 15 mV on every pair that carries ivco."""
+    parameters = edge.ring_case(CASES / (f"ring_{corner}_offset.json" if offset else f"ring_{corner}.json"))
+    return cal_ring(parameters, corner)
+
+
+# The count field is 12 bits and the logic refuses n_high under 256 or n_low at 4095
+COUNT_FIELD = 4095
+COUNT_FLOOR = 256
+
+
+def cal_counts(parameters, window=1024):
+    """The two foreground counts (n_low at code 0, n_high at code 255) that the ring gives over
+    window reference cycles, before rounding to whole edges."""
+    low, high = (window * edge.REFERENCE_PERIOD / parameters.cal_period(code) for code in (0, 255))
+    if not low > high > 0:
+        raise edge.EdgeError(f"the ring's counts ({low:.1f} at code 0, {high:.1f} at code 255) must be "
+                             "positive and fall with the code")
+    return low, high
+
+
+def count_quantisation(parameters, window=1024):
+    """Largest relative gain error from one count either way in each count, as the gain goes as
+    n_low n_high / (n_low - n_high)."""
+    low, high = cal_counts(parameters, window)
+    return 2 / (low - high) + 1 / high - 1 / low
 
 
 def ratio(n_int, frac):
@@ -334,6 +376,7 @@ def acquisition(corner, n_int, frac):
                             f"error {mon_error:.4f}%, {flags} flags over {readings} readings"))
         return results
     case.name = f"acquire {corner} N = {n_int} + {frac}"
+    case.key = f"acquire_{corner}_{n_int}_{frac}"
     return case
 
 
@@ -365,6 +408,7 @@ def end_band(corner, n_int, frac, band, step, label):
                    f"{reach[step][0] / 1e9:.3f} to {reach[step][1] / 1e9:.3f} GHz with it")
         return [(case.name, passed, figure)]
     case.name = f"R42 {label} on the offset ring locks with step {step:+d}"
+    case.key = f"end_band_{corner}_{n_int}_{frac}"
     return case
 
 
@@ -461,6 +505,7 @@ def sampler_offset(n_int, frac, label, offset=4e-12):
         return [(f"R8 sampler offset {offset * 1e12:.0f} ps, jitter 2.6 ps rms, at {label}", passed,
                  f"largest weight drift from the start {drift.max() * 100:.2f}%, {gain}, {frequency}, "
                  f"status {status_flags(status)}")]
+    case.key = f"sampler_offset_{n_int}_{frac}_{offset * 1e12:.0f}ps"
     return case
 
 
@@ -526,12 +571,15 @@ def near_integer(corner, n_int, frac, label):
         in_lock, frequency = frequency_in_lock(record)
         error, valid = gain_error(record, parameters, n_int, frac)
         lock = edge.lock_time_us(record)
+        counts = record.last(edge.CAL_COUNTS)
         passed = (in_lock and valid and abs(error) < GAIN_ERROR and lock < 15 and bool(status & edge.LOCK)
                   and not status & edge.CAL_FAIL)
         return [(case.name, passed,
-                 f"foreground gain {error * 100:+.2f}% {'in use' if valid else 'not used'}, {frequency}, "
-                 f"lock time {lock:.2f} us, status {status_flags(status)}")]
+                 f"foreground gain {error * 100:+.2f}% {'in use' if valid else 'not used'} from counts "
+                 f"{counts & 0xFFF} and {counts >> 16 & 0xFFF}, {frequency}, lock time {lock:.2f} us, "
+                 f"status {status_flags(status)}")]
     case.name = f"R45 near-integer {corner} N = {n_int} + {frac} ({label}): on frequency in lock, gain measured"
+    case.key = f"near_integer_{corner}_{n_int}_{frac}"
     return case
 
 
@@ -994,7 +1042,29 @@ def reason(error):
     return (lines[0] if lines else repr(error)) + (f" ({causes[-1]})" if causes else "")
 
 
-def main():
+def case_key(case):
+    """The name that --case takes: the case function's own, or the key its builder gave it."""
+    return getattr(case, "key", case.__name__)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="The logic bench, every case or one.")
+    parser.add_argument("--case", help="run only this case (see --list); exits non-zero unless it passes")
+    parser.add_argument("--list", action="store_true", help="print the case names and stop")
+    options = parser.parse_args(arguments)
+    keys = [case_key(case) for case in CASE_LIST]
+    if len(set(keys)) != len(keys):
+        raise SystemExit("logic: two cases share a name")
+    if options.list:
+        print("\n".join(keys))
+        return 0
+    chosen = CASE_LIST
+    if options.case is not None:
+        if options.case not in keys:
+            print(f"logic: no case {options.case!r} (--list names them)", file=sys.stderr)
+            return 2
+        chosen = [CASE_LIST[keys.index(options.case)]]
+
     began = time.process_time()
     folder = edge._simulation_folder(None) / "logic"
     try:
@@ -1012,7 +1082,7 @@ def main():
 
     failures = cases = misses = 0
     with ThreadPoolExecutor(WORKERS) as pool:
-        for results in pool.map(attempt, CASE_LIST):
+        for results in pool.map(attempt, chosen):
             for name, passed, figure in results:
                 cases += 1
                 if passed:
@@ -1023,6 +1093,14 @@ def main():
                 else:
                     failures += 1
                     print(f"FAIL  {name}: {figure}", flush=True)
+
+    # One case stands alone, so a listed miss counts against it too
+    if options.case is not None:
+        print(f"failures = {failures + misses}")
+        print(f"cases = {cases}")
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"* CPU {time.process_time() - began + children.ru_utime + children.ru_stime:.1f} s")
+        return 0 if cases and not failures + misses else 1
 
     unknowns = reset_test()
     print(f"* known misses {misses} of {len(KNOWN_MISSES)} listed")

@@ -57,30 +57,30 @@ def ring_edges(parameters, code, duration=200e-9, changes=()):
 # cal_clk from the DTC's ring
 
 def test_cal_period_of_an_ideal_dtc():
-    # 4 x (0.5 ns + 40 ps + 100 x 1.55 ps) = 2.78 ns
+    # 2 x (1 ns + 40 ps + 100 x 1.55 ps) = 2.39 ns
     rises = ring_edges(edge.Parameters(), 100)
     assert rises.size > 50
-    assert np.allclose(np.diff(rises), 2.78e-9, rtol=0, atol=1e-15)
+    assert np.allclose(np.diff(rises), 2.39e-9, rtol=0, atol=1e-15)
 
 
 def test_cal_period_doubles_with_the_divider():
     four = np.diff(ring_edges(edge.Parameters(cal_divide=4), 200)).mean()
     eight = np.diff(ring_edges(edge.Parameters(cal_divide=8), 200)).mean()
     assert math.isclose(eight, 2 * four, rel_tol=1e-9)
-    assert math.isclose(four, 4 * (0.5e-9 + 40e-12 + 200 * 1.55e-12), rel_tol=1e-9)
+    assert math.isclose(four, 4 * (1e-9 + 40e-12 + 200 * 1.55e-12), rel_tol=1e-9)
 
 
 def test_cal_period_follows_the_scale_and_the_table():
     parameters = edge.Parameters(cal_fixed=0.3e-9, cal_scale=0.9, dtc_delay=[2e-12 * code for code in range(256)])
     period = np.diff(ring_edges(parameters, 255)).mean()
-    assert math.isclose(period, 4 * (0.3e-9 + 0.9 * (40e-12 + 510e-12)), rel_tol=1e-9)
+    assert math.isclose(period, 2 * (0.3e-9 + 0.9 * (40e-12 + 510e-12)), rel_tol=1e-9)
 
 
 def test_cal_period_follows_the_code():
     rises = ring_edges(edge.Parameters(), 0, 400e-9, changes=[(200e-9, "code", 255)])
     periods = np.diff(rises)
-    assert math.isclose(periods[0], 4 * (0.5e-9 + 40e-12), rel_tol=1e-9)
-    assert math.isclose(periods[-1], 4 * (0.5e-9 + 40e-12 + 255 * 1.55e-12), rel_tol=1e-9)
+    assert math.isclose(periods[0], 2 * (1e-9 + 40e-12), rel_tol=1e-9)
+    assert math.isclose(periods[-1], 2 * (1e-9 + 40e-12 + 255 * 1.55e-12), rel_tol=1e-9)
 
 
 def test_dead_cal_clk_never_rises():
@@ -89,7 +89,7 @@ def test_dead_cal_clk_never_rises():
 
 def test_cal_clk_stops_with_the_ring():
     rises = ring_edges(edge.Parameters(), 100, 400e-9, changes=[(100e-9, "dtc_ring", 0)])
-    assert rises.size > 10 and rises.max() <= 100e-9 + 2.78e-9
+    assert rises.size > 10 and rises.max() <= 100e-9 + 2.39e-9
 
 
 def test_no_reference_edge_through_the_dtc_in_its_ring():
@@ -223,3 +223,82 @@ def test_gain_in_use_falls_back_on_gain_init():
     logic = bench()
     assert logic.gain_in_use(record_with({}, [(1e-6, edge.CAL_GAIN, edge.CAL_VALID | 28366)])) == 28366
     assert logic.gain_in_use(record_with({}, [(1e-6, edge.CAL_GAIN, 0)])) == 29696
+
+
+# The corners' calibration rings in the bench
+
+def test_cal_counts_of_the_tt_ring():
+    # 1024 x 4 ns over 2 x (1002.6 ps + 0.99987 x 148.17 ps) at code 0, and 255 x 1.55 ps more at code 255
+    logic = bench()
+    low, high = logic.cal_counts(logic.ring("tt"))
+    assert math.isclose(low, 4096e-9 / (2 * (1002.6e-12 + 0.99987 * 148.17e-12)), rel_tol=1e-9)
+    assert math.isclose(high, 4096e-9 / (2 * (1002.6e-12 + 0.99987 * (148.17e-12 + 255 * 1.55e-12))), rel_tol=1e-9)
+    assert 1779 < low < 1781 and 1324 < high < 1326
+
+
+def test_cal_ring_gives_the_circuit_period_at_code_0():
+    # cal_clk at its fastest, the register map's 434.5, 260.5 and 714.7 MHz
+    logic = bench()
+    for corner, fastest in (("tt", 434.5e6), ("ss", 260.5e6), ("ff", 714.7e6)):
+        assert math.isclose(1 / logic.ring(corner).cal_period(0), fastest, rel_tol=5e-4)
+        assert logic.ring(corner).cal_divide == 2
+
+
+def test_cal_quantisation_matches_the_dtc_bench():
+    # One count either way in each count: 0.459, 0.815 and 0.266% on the corners' own DTC steps
+    logic = bench()
+    for corner, expected in (("tt", 0.459), ("ss", 0.815), ("ff", 0.266)):
+        parameters = replace(logic.ring(corner), dtc_lsb=logic.DTC_STEP[corner])
+        assert math.isclose(logic.count_quantisation(parameters) * 100, expected, abs_tol=0.005)
+
+
+def bench_rings():
+    """Every ring and DTC step that a bench case calibrates on and expects a gain from."""
+    logic = bench()
+    for corner in ("tt", "ss", "ff"):
+        for offset in (False, True) if corner != "tt" else (False,):
+            for lsb in (1.55e-12, logic.DTC_STEP[corner], 1.1 * 1.55e-12, 2.37e-12, 1.015e-12):
+                yield corner, offset, lsb, replace(logic.ring(corner, offset), dtc_lsb=lsb)
+
+
+def test_every_count_fits_with_margin():
+    # A fifth of the field above n_low and twice the floor below n_high
+    logic = bench()
+    for corner, offset, lsb, parameters in bench_rings():
+        low, high = logic.cal_counts(parameters)
+        assert low + 1 < logic.COUNT_FIELD / 1.2, (corner, offset, lsb, low)
+        assert high - 1 > 2 * logic.COUNT_FLOOR, (corner, offset, lsb, high)
+
+
+def test_quantisation_inside_the_gain_budget_on_every_near_integer_ring():
+    logic = bench()
+    for corner in ("tt", "ss", "ff"):
+        parameters = replace(logic.ring(corner), dtc_lsb=logic.DTC_STEP[corner])
+        assert logic.count_quantisation(parameters) < logic.GAIN_ERROR / 1.5
+
+
+def test_a_doubled_divider_halves_the_counts():
+    logic = bench()
+    parameters = logic.ring("ff")
+    low, high = logic.cal_counts(parameters)
+    halved = logic.cal_counts(replace(parameters, cal_divide=4))
+    assert math.isclose(halved[0], low / 2) and math.isclose(halved[1], high / 2)
+
+
+@pytest.mark.parametrize("garble", [{"cal_divide": 0}, {"dtc_delay": [-1e-12 * code for code in range(256)]}])
+def test_cal_counts_refuse_a_dead_or_falling_ring(garble):
+    with pytest.raises(edge.EdgeError):
+        bench().cal_counts(replace(bench().ring("tt"), **garble))
+
+
+# One case at a time
+
+def test_case_names_are_unique_and_name_the_fault_cases(capsys):
+    assert bench().main(["--list"]) == 0
+    names = capsys.readouterr().out.split()
+    assert len(names) == len(set(names)) == len(bench().CASE_LIST)
+    assert {"fifth_count", "monitor_window", "near_integer_ss_28_64"} <= set(names)
+
+
+def test_an_unknown_case_is_refused():
+    assert bench().main(["--case", "no_such_case"]) == 2

@@ -164,11 +164,11 @@ def test_dead_pump_never_locks(folder, offset):
     assert result["lock_cycle"] < 0
 
 
-def measured_gain(n, frac, fixed=540.0, lsb=1.55):
+def measured_gain(n, frac, fixed=1151.0, lsb=1.55):
     """The foreground gain that logic_tb's ring should give, x 256, from its counts over 1024 cycles.
-    The testbench places the ring's edges on whole ps, which moves the gain by up to 0.2%."""
-    counts = [math.floor(1024 * 4000 / (4 * (fixed + lsb * code))) for code in (0, 255)]
-    return 256 * 4000 / (n + frac / 65536) / (4000 * 1024 / 4 * (1 / counts[1] - 1 / counts[0]) / 255)
+    The testbench places the ring's edges on whole ps, and so does this."""
+    counts = [math.floor(1024 * 4000 / (2 * round(fixed + lsb * code))) for code in (0, 255)]
+    return 256 * 4000 / (n + frac / 65536) / (4000 * 1024 / 2 * (1 / counts[1] - 1 / counts[0]) / 255)
 
 
 @pytest.mark.parametrize("n, frac", [(20, 512), (26, 65500), (23, 19661)])

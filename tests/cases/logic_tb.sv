@@ -20,7 +20,7 @@ module logic_tb;
     parameter bit  DEAD_PUMP   = 1'b0;
     parameter int  LATE_AT     = 0;
     parameter int  LATE_FORCE  = 0;
-    parameter real CAL_FIXED   = 540.0;
+    parameter real CAL_FIXED   = 1151.0;
     parameter real DTC_LSB     = 1.55;
     parameter bit  CAL_DEAD    = 1'b0;
 
@@ -57,10 +57,11 @@ module logic_tb;
 
     always #5000 bus_clk = ~bus_clk;
 
-    // The DTC closed into its ring, divided by 4: CAL_FIXED ps plus the code's delay
+    // The DTC closed into its ring, divided by 2, so each half of cal_clk is one ring period of
+    // CAL_FIXED ps (the tt ring's T_fixed and the DTC's delay at code 0) plus the code's delay
     always begin
         wait (dtc_ring && !CAL_DEAD);
-        #(2.0 * (CAL_FIXED + DTC_LSB * code)) cal_clk = ~cal_clk;
+        #(CAL_FIXED + DTC_LSB * code) cal_clk = ~cal_clk;
     end
 
     // Ring: vmid held by preset, else an ideal loop on the fraction in use clamped to the control window,

@@ -283,7 +283,7 @@ its own, which ends about 60 cycles (0.24 us) after a 720-cycle search and
 trim, and the trim state waits for it. In the logic bench the settling-based
 lock time at tt N = 23 + 19661/65536 is 10.04 us (10.03 us before the
 measurement), and the longest over its cold starts is 10.81 us (ss N = 28 +
-65535/65536 on the offset ring, ``build/dev/l15_logic4``, edge model).
+65535/65536 on the offset ring, ``build/dev/l16_logic``, edge model).
 
 A lost reference sends every state from 2 on back to the search once
 ``ref_clk`` runs again. search_fail and trim_fail do not
@@ -499,10 +499,12 @@ A restoring divider on ``ref_clk`` works this out with 8 fraction bits,
 rounded, in 17 cycles after the second count. The circuit's ring divides by
 CAL_DIVIDE = 2. Its period at code c is T_fixed + cal_scale d(c), where d(c)
 is the DTC's delay as the dtc bench measures it (148 ps at code 0 at tt). The
-dtc bench gave the figures below on the schematic (runs ``c15_fin_tt``,
-``c15_fin_ss`` and ``c15_fin_ff``), and the logic bench's rings use them. The
-counts are those of each corner's own DTC step over 1024 cycles, and the
-quantisation is the gain error from one count either way in each count.
+dtc bench gave T_fixed, cal_scale, the step and the quantisation below on the
+schematic (runs ``c15_fin_tt``, ``c15_fin_ss`` and ``c15_fin_ff``), and the
+logic bench's rings use them. The counts are those of the logic bench's
+near-integer cases, which run each corner's own DTC step (run
+``build/dev/l16_logic``, edge model). The quantisation is the gain error from
+one count either way in each count.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +521,7 @@ quantisation is the gain error from one count either way in each count.
      - 1002.6 ps
      - 0.99987
      - 1.548 ps
-     - 1779
+     - 1780
      - 1325
      - 0.459%
    * - ss
@@ -537,11 +539,10 @@ quantisation is the gain error from one count either way in each count.
      - 2137
      - 0.266%
 
-For example, at tt with a 1.55 ps step the counts are 1779 and 1324, and at
-N = 23 + 19661/65536 the logic's gain is 28327 (110.65 LSB), 0.09% under the
-ideal 28354 (estimate from the formula). Every count lies well inside the
-range check below. n_low reaches at most 2927 (ff) against the field's 4095,
-and n_high falls to 812 at the least (ss) against the floor of 256.
+Every count the bench can see lies well inside the range check below. n_low
+reaches at most 2927 (ff) against the field's 4095, and n_high stays above 800
+(ss) against the floor of 256, with every DTC step that a logic bench case
+uses (tests/test_edge_cal.py).
 
 The measurement fails, raising cal_fail and leaving the modulator on
 gain_init, when n_high is under 256 (a stopped or far too slow ring), n_low
@@ -560,7 +561,48 @@ word loaded is a settled one.
 The logic bench checks the measured gain against the ideal, 256 Tvco over
 (d(255) - d(0))/255, within 1.5% on every acquisition and near-integer case,
 and checks the ring's frequency over every 256-cycle window while lock is
-asserted within 40 ppm of the programmed ratio.
+asserted within 40 ppm of the programmed ratio. The near-integer cases gave
+the figures below (run ``build/dev/l16_logic``, edge model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 18 18 18
+
+   * - Corner
+     - Channel
+     - Gain error
+     - Lock time
+     - Frequency in lock
+   * - tt
+     - 18 + 512/65536 (2^-7 above)
+     - -0.09%
+     - 10.48 us
+     - +0.6 ppm
+   * - tt
+     - 28 + 1/65536 (2^-16 above)
+     - -0.09%
+     - 10.00 us
+     - +0.7 ppm
+   * - ss
+     - 18 + 65535/65536 (2^-16 below)
+     - -0.33%
+     - 10.24 us
+     - +1.0 ppm
+   * - ss
+     - 28 + 64/65536 (2^-10 above)
+     - -0.33%
+     - 10.64 us
+     - -0.8 ppm
+   * - ff
+     - 18 + 8/65536 (2^-13 above)
+     - +0.06%
+     - 10.68 us
+     - -0.3 ppm
+   * - ff
+     - 28 + 65024/65536 (2^-7 below)
+     - +0.06%
+     - 10.20 us
+     - -0.3 ppm
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +692,7 @@ ring starts near the programmed frequency, but the loop overshoots on its way
 in. The logic bench measures the fastest divider cycle with preset low in
 every acquisition case and requires it under 300 MHz. The highest is
 269 MHz, on the offset ring at ff N = 18 with the step (logic bench run
-``build/dev/l15_logic4``, edge model).
+``build/dev/l16_logic``, edge model).
 
 One case falls outside the table. When band_force moves the ring from lock,
 as in the monitor's production test, the fraction keeps running until the

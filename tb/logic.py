@@ -731,12 +731,19 @@ def half_plus(folder, runner):
              f"off by {off[worst] * 1e12:.2f} ps, status {status_flags(status)}")]
 
 
-def stage_mismatch(folder, runner):
-    # Stage delays off their binary weights by a few percent, as 15 mV of threshold mismatch gives
-    parameters = ring("tt")
-    errors = [0.06, -0.06, 0.04, -0.05, 0.03, -0.04, 0.06, -0.03]
+# Stage delays off their binary weights by a few percent, as 15 mV of threshold mismatch gives
+STAGE_ERRORS = [0.06, -0.06, 0.04, -0.05, 0.03, -0.04, 0.06, -0.03]
+
+
+def mismatched(parameters, errors=STAGE_ERRORS):
+    """The ring case with each DTC stage's delay off its binary weight by its error."""
     stages = [parameters.dtc_lsb * (1 << stage) * (1 + error) for stage, error in enumerate(errors)]
-    parameters.dtc_delay = [sum(delay for stage, delay in enumerate(stages) if code >> stage & 1) for code in range(256)]
+    delays = [sum(delay for stage, delay in enumerate(stages) if code >> stage & 1) for code in range(256)]
+    return replace(parameters, dtc_delay=delays)
+
+
+def stage_mismatch(folder, runner):
+    parameters = mismatched(ring("tt"))
     frac = 19661
     record = edge.run(parameters, edge.cold_start_scenario(23, frac, 100e-6, name="stage_mismatch"), folder, runner)
     status = record.last(edge.STATUS)

@@ -253,12 +253,14 @@ def test_cal_quantisation_matches_the_dtc_bench():
 
 
 def bench_rings():
-    """Every ring and DTC step that a bench case calibrates on and expects a gain from."""
+    """Every ring and DTC step that a bench case runs, each also with the stage mismatch case's DTC."""
     logic = bench()
     for corner in ("tt", "ss", "ff"):
         for offset in (False, True) if corner != "tt" else (False,):
-            for lsb in (1.55e-12, logic.DTC_STEP[corner], 1.1 * 1.55e-12, 2.37e-12, 1.015e-12):
-                yield corner, offset, lsb, replace(logic.ring(corner, offset), dtc_lsb=lsb)
+            for lsb in (0.5e-12, 1.55e-12, logic.DTC_STEP[corner], 1.1 * 1.55e-12, 2.37e-12, 1.015e-12):
+                parameters = replace(logic.ring(corner, offset), dtc_lsb=lsb)
+                yield corner, offset, lsb, parameters
+                yield corner, offset, lsb, logic.mismatched(parameters)
 
 
 def test_every_count_fits_with_margin():
@@ -302,3 +304,18 @@ def test_case_names_are_unique_and_name_the_fault_cases(capsys):
 
 def test_an_unknown_case_is_refused():
     assert bench().main(["--case", "no_such_case"]) == 2
+
+
+def test_an_undivided_ring_overflows_the_count_at_ff():
+    # The ring itself, not divided by 2, counts 5855 at code 0 over 1024 cycles
+    logic = bench()
+    low, _ = logic.cal_counts(replace(logic.ring("ff"), cal_divide=1))
+    assert low > logic.COUNT_FIELD and math.isclose(low, 5855, abs_tol=1)
+
+
+def test_mismatched_stages_keep_their_errors():
+    logic = bench()
+    parameters = logic.mismatched(edge.Parameters(dtc_lsb=1e-12))
+    assert math.isclose(parameters.dtc_delay[1], 1.06e-12) and math.isclose(parameters.dtc_delay[128], 128 * 0.97e-12)
+    assert math.isclose(parameters.dtc_delay[255], sum((1 << stage) * (1 + error) * 1e-12
+                                                      for stage, error in enumerate(logic.STAGE_ERRORS)))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dtc bench: rising-edge delay against code over every major carry, at the corner signoff passes in."""
+"""dtc bench: rising-edge delay against code over every major carry, and the DTC closed into its calibration ring."""
 
 import os
 import re
@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import measure, spice  # noqa: E402
+from model import dtc_ring, measure, spice  # noqa: E402
 
 BITS = 8
 CODES = 2 ** BITS
@@ -195,6 +195,26 @@ def figures(codes, delays):
     return result
 
 
+def ring_figures(corner, delays):
+    """The ring's figures at the two cal codes, with d(c) the sweep's delays."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    timings = {code: dtc_ring.run(corner["vdd"], corner["name"], code, header, netlist) for code in delays}
+    return ring_summary(timings, delays)
+
+
+def ring_summary(timings, delays):
+    periods = {code: timing["period"] for code, timing in timings.items()}
+    result = dtc_ring.calibration(periods, delays)
+    fastest = min(periods.values())
+    return {"cal_scale": result["cal_scale"],
+            "cal_scale_error_pct": 100 * abs(result["cal_scale"] - 1),
+            "cal_fixed_ps": result["cal_fixed"] * 1e12,
+            "cal_clk_mhz": 1e-6 / (dtc_ring.CAL_DIVIDE * fastest),
+            "cal_quantisation_pct": 100 * dtc_ring.quantisation(periods),
+            "pass_delay_ps": max(timing["pass_delay"] for timing in timings.values()) * 1e12,
+            "in_rise_ps": max(timing["in_rise"] for timing in timings.values()) * 1e12}
+
+
 def plot(codes, delays, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -243,6 +263,17 @@ def main():
     shift = delay(full, vdd, CODES - 1, RISE + PERIOD) - delay(full, vdd, CODES - 1)
     print(f"second_edge_shift_ps = {abs(shift) * 1e12:.3f}")
     print(f"sweep_s = {sweep_s:.0f}")
+
+    # ring at the two cal codes, against this sweep's own delays
+    ring = ring_figures(corner, {code: delays[codes.index(code)] for code in (0, CODES - 1)})
+    print(f"cal_scale = {ring['cal_scale']:.5f}")
+    print(f"cal_scale_error_pct = {ring['cal_scale_error_pct']:.3f}")
+    print(f"cal_fixed_ps = {ring['cal_fixed_ps']:.2f}")
+    print(f"cal_clk_mhz = {ring['cal_clk_mhz']:.1f}")
+    print(f"cal_quantisation_pct = {ring['cal_quantisation_pct']:.3f}")
+    print(f"cal_divide = {dtc_ring.CAL_DIVIDE}")
+    print(f"ring_pass_delay_ps = {ring['pass_delay_ps']:.2f}")
+    print(f"ring_in_rise_ps = {ring['in_rise_ps']:.2f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
     if os.environ.get("PORTEM_PLOTS"):

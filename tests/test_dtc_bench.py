@@ -165,3 +165,105 @@ def test_no_edge_is_an_error():
     wave[:, 2] = 0
     with pytest.raises(dtc.measure.MeasureError):
         dtc.delay(wave, VDD, 7)
+
+
+# the calibration ring
+
+from model import dtc_ring  # noqa: E402
+
+
+def ring_waves(delay=150e-12, period=1000e-12, divide=2, cycles=3, pass_delay=10e-12):
+    """ref, dtc_in, dtc_out and cal_clk of an ideal ring; dtc_in is high until dtc_out rises."""
+    t = np.arange(0, dtc_ring.CAL_RISE + 4 * period, 0.25e-12)
+    ref = ramp(t, dtc_ring.REFERENCE_RISE)
+    first = dtc_ring.REFERENCE_RISE + pass_delay
+    rises = [first + cycle * period for cycle in range(cycles)]
+    dtc_in = sum(ramp(t, rise, fall_at=rise + delay + 30e-12) for rise in rises)
+    dtc_out = sum(ramp(t, rise + delay, fall_at=rise + delay + 100e-12) for rise in rises)
+    toggles = [rise + delay + 40e-12 for rise in rises][::divide // 2]
+    cal_clk = sum(ramp(t, at) * (-1) ** index for index, at in enumerate(toggles))
+    return t, ref, dtc_in, dtc_out, cal_clk
+
+
+def test_ring_timing_of_an_ideal_ring():
+    timing = dtc_ring.ring_timing(*ring_waves(), VDD)
+    assert timing["delay"] == pytest.approx(150e-12, abs=1e-15)
+    assert timing["period"] == pytest.approx(1000e-12, abs=1e-15)
+    assert timing["divide"] == pytest.approx(2, abs=1e-6)
+    assert timing["pass_delay"] == pytest.approx(10e-12, abs=1e-15)
+    assert timing["in_rise"] == pytest.approx(6e-12, abs=1e-15)
+
+
+def test_ring_timing_sees_a_divider_of_four():
+    timing = dtc_ring.ring_timing(*ring_waves(divide=4), VDD)
+    assert timing["divide"] == pytest.approx(4, abs=1e-6)
+
+
+def test_a_dead_ring_fails():
+    t, ref, dtc_in, dtc_out, cal_clk = ring_waves(cycles=1)
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.ring_timing(t, ref, dtc_in, dtc_out, cal_clk, VDD)
+
+
+def test_a_garbled_ring_table_fails():
+    t, ref, dtc_in, dtc_out, cal_clk = ring_waves()
+    dtc_in = dtc_in.astype(object)
+    dtc_in[5] = "nan?"
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.ring_timing(t, ref, dtc_in, dtc_out, cal_clk, VDD)
+
+
+def test_calibration_of_a_ring_that_follows_the_dtc():
+    result = dtc_ring.calibration({0: 1000e-12, 255: 1400e-12}, {0: 150e-12, 255: 550e-12})
+    assert result["cal_scale"] == pytest.approx(1, abs=1e-12)
+    assert result["cal_fixed"] == pytest.approx(850e-12, abs=1e-18)
+    assert result["cal_divide"] == dtc_ring.CAL_DIVIDE
+
+
+def test_calibration_sees_a_ring_half_a_percent_steep():
+    result = dtc_ring.calibration({0: 1000e-12, 255: 1402e-12}, {0: 150e-12, 255: 550e-12})
+    assert result["cal_scale"] == pytest.approx(1.005, abs=1e-12)
+    assert result["cal_fixed"] == pytest.approx(1000e-12 - 1.005 * 150e-12, abs=1e-18)
+
+
+def test_calibration_rejects_swapped_codes_and_missing_values():
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.calibration({0: 1000e-12, 255: 1400e-12}, {0: 550e-12, 255: 150e-12})
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.calibration({0: 1000e-12}, {0: 150e-12, 255: 550e-12})
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.calibration({0: float("nan"), 255: 1400e-12}, {0: 150e-12, 255: 550e-12})
+
+
+def test_quantisation_of_one_count_in_each():
+    # 1024 cycles of 4 ns over 2 ns and 2.8 ns give 2048 and 1462.86 counts
+    error = dtc_ring.quantisation({0: 1e-9, 255: 1.4e-9}, divide=2)
+    assert error == pytest.approx(2 / (2048 - 4096 / 2.8) + 2.8 / 4096 - 1 / 2048, rel=1e-12)
+    assert dtc_ring.quantisation({0: 1e-9, 255: 1.4e-9}, divide=4) == pytest.approx(2 * error, rel=0.02)
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.quantisation({0: 1.4e-9, 255: 1e-9})
+
+
+def test_ring_summary_of_the_bench():
+    timings = {0: {"period": 1000e-12, "pass_delay": 9e-12, "in_rise": 7e-12},
+               255: {"period": 1398e-12, "pass_delay": 10e-12, "in_rise": 6e-12}}
+    result = dtc.ring_summary(timings, {0: 150e-12, 255: 550e-12})
+    assert result["cal_scale"] == pytest.approx(0.995, abs=1e-12)
+    assert result["cal_scale_error_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert result["cal_clk_mhz"] == pytest.approx(1e3 / dtc_ring.CAL_DIVIDE, rel=1e-12)
+    assert result["pass_delay_ps"] == pytest.approx(10, abs=1e-9)
+    assert result["in_rise_ps"] == pytest.approx(7, abs=1e-9)
+
+
+def test_ring_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dtc in out c0 c1 c2 c3 c4 c5 c6 c7 vdd vss\nNc7_3 y7_3 cb7 vss vss nmos_lvt\n.ends dtc\n")
+    text = dtc_ring.deck(VDD, "tt", 255, "ring.txt", tmp_path / "header.spice", netlist)
+    assert f'.include "{dtc_ring.RING}"' in text
+    assert re.search(r"(?m)^Xring ref cal out dtc_in cal_clk vdd 0 dtc_ring$", text)
+    assert re.search(r"(?m)^Rcal cal_source cal 1000$", text)
+    period, delay = dtc_ring.guess("tt", 255)
+    look_from = dtc_ring.CAL_RISE + delay + 1.5 * period
+    assert f"stop when time > {look_from:g} when v(out) > {dtc_ring.HIGH * VDD:g}" in control(text)
+    levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"(?m)^\.ic .*$", text).group(0)))
+    assert float(levels["xdut.y7_3"]) == VDD and float(levels["cal"]) == 0

@@ -858,13 +858,20 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
     """The IP on transistors with the co-simulated logic; controls holds the en, preset and rst_n levels."""
     return "\n".join([
         "* loop on transistors", spice.preamble(),
-        f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
+        f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/dtc_ring.sp"',
+        f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
         *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
+
+        # The DTC's calibration ring stays open here. The co-simulated logic's own dtc_ring output
+        # is wired in later, and until then a source holds it low through the bench's 1 kOhm.
+        control_input("dtc_ring", [(0, 0)]),
         "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 stepup stepdown "
-        "ref_clk div_clk "
+        "ref_clk div_clk dtc_ring cal_clk "
         "early out vdd vss portem",
-        "Cload out vss 20f"])
+        "Cload out vss 20f",
+        "xcal_clk_load vss vdd_logic cal_clk cal_clk_load INVx1_ASAP7_75t_L $ stands for the counter's clock input",
+        "Ccal_clk cal_clk vss {cwire}"])
 
 
 def transistor_run(netlist, start, stop, name, nodes=None):

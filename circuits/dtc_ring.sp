@@ -2,84 +2,192 @@
 .subckt dtc_ring ref cal dtc_out dtc_in cal_clk vdd vss
 
 * cal complement
-Xcalb vss vdd cal calb INVx1_ASAP7_75t_L $ smallest inverter, drives three gate inputs
+Ncalbn calb cal vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins, drives three gate pairs
+Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 
 * reference path, held while cal is high
-Xrefn vss vdd ref cal refn NOR2x1_ASAP7_75t_L $ x1, a light load on refbuf and a 3-fin pull-down for a sharp fall
-Xpass vss vdd refn qb dtc_in NOR2x1_ASAP7_75t_L $ x1 gives rise and fall under 15 ps into the DTC's 2-fin input
+Nrefnpa refn_m cal vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ cal at the supply end, so ref sees no floating stack node
+Nrefnpb refn ref refn_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nrefnna refn cal vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins like a kit x1 NOR, a light load on refbuf
+Nrefnnb refn ref vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Npasspa pass_m qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ qb at the supply end: in normal operation qb is low and the stack node sits at vdd
+Npasspb dtc_in refn pass_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Npassna dtc_in qb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins give rise and fall under 15 ps into the DTC's 2-fin input
+Npassnb dtc_in refn vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
 * timed edge back from the DTC, gated by cal
-Xoutn vss vdd dtc_out calb outn NOR2x1_ASAP7_75t_L $ one x1 input is all that ref_d gains as load
-Xfire vss vdd outn calb fire NOR2x1_ASAP7_75t_L $ smallest NOR, drives the latch and the divider's clock
+Noutnpa outn_m calb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ calb at the supply end, on while cal is high
+Noutnpb outn dtc_out outn_m vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Noutnna outn calb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins, all the load that ref_d gains
+Noutnnb outn dtc_out vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nfirepa fire_m calb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as outn
+Nfirepb fire outn fire_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nfirena fire calb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins drive the latch and the divider's clock
+Nfirenb fire outn vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
 * Latch: fire clears q (dtc_in falls), set raises it again. While cal is low, set is held
 * high, so q stays high and dtc_in follows ref.
-Xq vss vdd fire qb q NOR2x1_ASAP7_75t_L $ smallest NOR
-Xqb vss vdd set q qb NOR2x1_ASAP7_75t_L $ smallest NOR, also the pass gate's input
+Nqpa q_m qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ qb at the supply end: low when fire rises, so the stack node is at vdd
+Nqpb q fire q_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nqna q qb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins, like a kit x1 NOR
+Nqnb q fire vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nqbpa qb_m set vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ set at the supply end: low when q falls
+Nqbpb qb q qb_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nqbna qb set vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins, like a kit x1 NOR
+Nqbnb qb q vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
 * Off-time chain. q high clears every stage at once through the NOR pull-downs, so the
 * chain is at rest again before the next fire, even at code 0 at ff. Stages 2 to 16 hang on
 * qd rather than q. A falling NOR input charges the floating node of its pull-up stack by an
 * amount that depends on how long it was high, and on q that made the period depend on the
 * code (doc/failure_dtc_ring_history.rst). qd only has to be low before b1 falls.
-Xa1 vss vdd q q a1 NOR2x1_ASAP7_75t_L $ x1, its series pull-up charges the stage load slowly
-Ca1 a1 vss {12f*cap_scale} $ 12 fF, small enough to clear at code 0 at ff, and b1 still falls well after qd
-Xb1 vss vdd a1 b1 INVx1_ASAP7_75t_L $ smallest inverter, restores the slow edge
-Xqn vss vdd q qn INVx1_ASAP7_75t_L $ smallest inverter, buffers q for the stages
-Xqd vss vdd qn qd INVx1_ASAP7_75t_L $ two x1 in parallel pull fifteen stage inputs fully low before b1 falls
-Xqd2 vss vdd qn qd INVx1_ASAP7_75t_L $ the second of the pair
-Xa2 vss vdd qd b1 a2 NOR2x1_ASAP7_75t_L $ as a1
-Ca2 a2 vss {10f*cap_scale} $ 10 fF a stage: sixteen stages reset the DTC at code 255 and hold cal_clk under 800 MHz at ff, and the NOR's pull-down clears each within the shortest DTC delay
-Xb2 vss vdd a2 b2 INVx1_ASAP7_75t_L $ as b1
-Xa3 vss vdd qd b2 a3 NOR2x1_ASAP7_75t_L $ as a1
-Ca3 a3 vss {10f*cap_scale} $ as a2
-Xb3 vss vdd a3 b3 INVx1_ASAP7_75t_L $ as b1
-Xa4 vss vdd qd b3 a4 NOR2x1_ASAP7_75t_L $ as a1
-Ca4 a4 vss {10f*cap_scale} $ as a2
-Xb4 vss vdd a4 b4 INVx1_ASAP7_75t_L $ as b1
-Xa5 vss vdd qd b4 a5 NOR2x1_ASAP7_75t_L $ as a1
-Ca5 a5 vss {10f*cap_scale} $ as a2
-Xb5 vss vdd a5 b5 INVx1_ASAP7_75t_L $ as b1
-Xa6 vss vdd qd b5 a6 NOR2x1_ASAP7_75t_L $ as a1
-Ca6 a6 vss {10f*cap_scale} $ as a2
-Xb6 vss vdd a6 b6 INVx1_ASAP7_75t_L $ as b1
-Xa7 vss vdd qd b6 a7 NOR2x1_ASAP7_75t_L $ as a1
-Ca7 a7 vss {10f*cap_scale} $ as a2
-Xb7 vss vdd a7 b7 INVx1_ASAP7_75t_L $ as b1
-Xa8 vss vdd qd b7 a8 NOR2x1_ASAP7_75t_L $ as a1
-Ca8 a8 vss {10f*cap_scale} $ as a2
-Xb8 vss vdd a8 b8 INVx1_ASAP7_75t_L $ as b1
-Xa9 vss vdd qd b8 a9 NOR2x1_ASAP7_75t_L $ as a1
-Ca9 a9 vss {10f*cap_scale} $ as a2
-Xb9 vss vdd a9 b9 INVx1_ASAP7_75t_L $ as b1
-Xa10 vss vdd qd b9 a10 NOR2x1_ASAP7_75t_L $ as a1
-Ca10 a10 vss {10f*cap_scale} $ as a2
-Xb10 vss vdd a10 b10 INVx1_ASAP7_75t_L $ as b1
-Xa11 vss vdd qd b10 a11 NOR2x1_ASAP7_75t_L $ as a1
-Ca11 a11 vss {10f*cap_scale} $ as a2
-Xb11 vss vdd a11 b11 INVx1_ASAP7_75t_L $ as b1
-Xa12 vss vdd qd b11 a12 NOR2x1_ASAP7_75t_L $ as a1
-Ca12 a12 vss {10f*cap_scale} $ as a2
-Xb12 vss vdd a12 b12 INVx1_ASAP7_75t_L $ as b1
-Xa13 vss vdd qd b12 a13 NOR2x1_ASAP7_75t_L $ as a1
-Ca13 a13 vss {10f*cap_scale} $ as a2
-Xb13 vss vdd a13 b13 INVx1_ASAP7_75t_L $ as b1
-Xa14 vss vdd qd b13 a14 NOR2x1_ASAP7_75t_L $ as a1
-Ca14 a14 vss {10f*cap_scale} $ as a2
-Xb14 vss vdd a14 b14 INVx1_ASAP7_75t_L $ as b1
-Xa15 vss vdd qd b14 a15 NOR2x1_ASAP7_75t_L $ as a1
-Ca15 a15 vss {10f*cap_scale} $ as a2
-Xb15 vss vdd a15 b15 INVx1_ASAP7_75t_L $ as b1
-Xa16 vss vdd qd b15 a16 NOR2x1_ASAP7_75t_L $ as a1
-Ca16 a16 vss {10f*cap_scale} $ as a2
+Na1pa a1_m q vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na1pb a1 q a1_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na1na a1 q vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins, its series pull-up charges the stage load slowly
+Na1nb a1 q vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca1 a1 vss {9f*cap_scale} $ 9 fF, small enough to clear at code 0 at ff, with b1 still falling well after qd
+Nb1n b1 a1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins restore the slow edge
+Nb1p b1 a1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nqnn qn q vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins, buffers q for the stages
+Nqnp qn q vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nqdn qd qn vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ 6 fins pull fifteen stage inputs fully low before b1 falls
+Nqdp qd qn vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07
+Na2pa a2_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ qd at the supply end, so the stack node is at vdd before b falls
+Na2pb a2 b1 a2_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na2na a2 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a1
+Na2nb a2 b1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca2 a2 vss {6.5f*cap_scale} $ 6.5 fF a stage: sixteen stages reset the DTC at code 255 and hold cal_clk under 800 MHz at ff, and each clears within the shortest DTC delay
+Nb2n b2 a2 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb2p b2 a2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na3pa a3_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na3pb a3 b2 a3_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na3na a3 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na3nb a3 b2 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca3 a3 vss {6.5f*cap_scale} $ as a2
+Nb3n b3 a3 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb3p b3 a3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na4pa a4_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na4pb a4 b3 a4_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na4na a4 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na4nb a4 b3 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca4 a4 vss {6.5f*cap_scale} $ as a2
+Nb4n b4 a4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb4p b4 a4 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na5pa a5_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na5pb a5 b4 a5_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na5na a5 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na5nb a5 b4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca5 a5 vss {6.5f*cap_scale} $ as a2
+Nb5n b5 a5 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb5p b5 a5 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na6pa a6_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na6pb a6 b5 a6_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na6na a6 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na6nb a6 b5 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca6 a6 vss {6.5f*cap_scale} $ as a2
+Nb6n b6 a6 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb6p b6 a6 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na7pa a7_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na7pb a7 b6 a7_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na7na a7 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na7nb a7 b6 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca7 a7 vss {6.5f*cap_scale} $ as a2
+Nb7n b7 a7 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb7p b7 a7 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na8pa a8_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na8pb a8 b7 a8_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na8na a8 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na8nb a8 b7 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca8 a8 vss {6.5f*cap_scale} $ as a2
+Nb8n b8 a8 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb8p b8 a8 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na9pa a9_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na9pb a9 b8 a9_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na9na a9 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na9nb a9 b8 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca9 a9 vss {6.5f*cap_scale} $ as a2
+Nb9n b9 a9 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb9p b9 a9 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na10pa a10_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na10pb a10 b9 a10_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na10na a10 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na10nb a10 b9 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca10 a10 vss {6.5f*cap_scale} $ as a2
+Nb10n b10 a10 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb10p b10 a10 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na11pa a11_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na11pb a11 b10 a11_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na11na a11 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na11nb a11 b10 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca11 a11 vss {6.5f*cap_scale} $ as a2
+Nb11n b11 a11 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb11p b11 a11 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na12pa a12_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na12pb a12 b11 a12_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na12na a12 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na12nb a12 b11 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca12 a12 vss {6.5f*cap_scale} $ as a2
+Nb12n b12 a12 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb12p b12 a12 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na13pa a13_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na13pb a13 b12 a13_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na13na a13 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na13nb a13 b12 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca13 a13 vss {6.5f*cap_scale} $ as a2
+Nb13n b13 a13 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb13p b13 a13 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na14pa a14_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na14pb a14 b13 a14_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na14na a14 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na14nb a14 b13 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca14 a14 vss {6.5f*cap_scale} $ as a2
+Nb14n b14 a14 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb14p b14 a14 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na15pa a15_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na15pb a15 b14 a15_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na15na a15 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na15nb a15 b14 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca15 a15 vss {6.5f*cap_scale} $ as a2
+Nb15n b15 a15 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as b1
+Nb15p b15 a15 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na16pa a16_m qd vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na16pb a16 b15 a16_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Na16na a16 qd vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ as a2
+Na16nb a16 b15 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Ca16 a16 vss {6.5f*cap_scale} $ as a2
 
 * set, forced high while cal is low
-Xsetb vss vdd a16 calb setb NOR2x1_ASAP7_75t_L $ smallest NOR
-Xset vss vdd setb set INVx1_ASAP7_75t_L $ smallest inverter
+Nsetbpa setb_m calb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nsetbpb setb a16 setb_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nsetbna setb calb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins, like a kit x1 NOR
+Nsetbnb setb a16 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nsetn set setb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins, like a kit x1 inverter
+Nsetp set setb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
-* divide by 2 (CAL_DIVIDE), static while cal is low
-Xdivide vss vdd fire half half DFFHQNx1_ASAP7_75t_L $ smallest flop of the kit, the one the pfd uses
-Xcal_clk vss vdd half cal_clk INVx1_ASAP7_75t_L $ x1 drives the logic's counter clock input
+* Divide by 2 (CAL_DIVIDE), a static master-slave toggle clocked by fire. It holds its
+* state and draws only leakage while cal is low.
+Nfirebn fireb fire vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ 1 fin: fire sees one small gate pair whatever the flop holds, so its edge does not alternate
+Nfirebp fireb fire vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nclkn clk fireb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins drive four switch gates
+Nclkp clk fireb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nmastern half fireb m1 vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ transmission gate, 2 fins, open while fire is low
+Nmasterp half clk m1 vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nm2n m2 m1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins drive the slave switch and the keeper
+Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nm3n m3 m2 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ 1 fin, a weak keeper for m1 while fire is high
+Nm3p m3 m2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nmholdn m3 clk m1 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ 1 fin, the keeper switch
+Nmholdp m3 fireb m1 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nslaven m2 clk half vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ transmission gate, 2 fins, open while fire is high
+Nslavep m2 fireb half vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ns2n s2 half vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins drive the output inverter and the keeper
+Ns2p s2 half vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ns3n s3 s2 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ 1 fin, a weak keeper for half while fire is low
+Ns3p s3 s2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Nsholdn s3 fireb half vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ 1 fin, the keeper switch
+Nsholdp s3 clk half vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08
+Noutn cal_clk s2 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins drive the counter's clock input and its wire
+Noutp cal_clk s2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
 * wire load
 Ccalb calb vss {cwire}
@@ -107,6 +215,14 @@ Cb14 b14 vss {cwire}
 Cb15 b15 vss {cwire}
 Csetb setb vss {cwire}
 Cset set vss {cwire}
+Cfireb fireb vss {cwire}
+Cclk clk vss {cwire}
+Cm1 m1 vss {cwire}
+Cm2 m2 vss {cwire}
+Cm3 m3 vss {cwire}
 Chalf half vss {cwire}
+Cs2 s2 vss {cwire}
+Cs3 s3 vss {cwire}
 
 .ends dtc_ring
+

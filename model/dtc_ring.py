@@ -15,25 +15,27 @@ CAL_CODE_LOW = 0
 CAL_CODE_HIGH = 255
 BITS = 8
 
-STEP = 1e-12
-SETTLE = 1.5e-9
+# Against 1 ps at tt, 2 ps moved P(255) - P(0) by 0.08 ps (0.02%) and took 40% less time
+STEP = 2e-12
+# settling ahead of each run, as long as the DTC mismatch runs take
+SETTLE = 0.5e-9
 SETTLE_STEP = 5e-12
 HIGH = 0.9
 
-# ref rises first and passes to the DTC as in normal operation; cal rises while that edge
-# is still inside the DTC, so the ring takes it over as its first edge
+# ref rises first and passes to the DTC as in normal operation. cal rises while that edge is
+# still inside the DTC, and the ring takes it over as its first edge.
 REFERENCE_PERIOD = 4e-9
 REFERENCE_RISE = 0.05e-9
 EDGE = 12e-12
 CAL_RISE = 0.1e-9
 CAL_EDGE = 20e-12
 
-# T_fixed and the DTC's delays at codes 0 and 255 from hand runs of the schematic. They only
-# place the run's end: the run stops at the third rise of dtc_out, looked for from 1.5
-# periods on, which holds for a period within a third of the guess.
-GUESS = {"tt": (0.96e-9, 0.15e-9, 0.55e-9),
-         "ss": (1.62e-9, 0.22e-9, 0.82e-9),
-         "ff": (0.57e-9, 0.11e-9, 0.37e-9)}
+# T_fixed and the DTC's delays at codes 0 and 255 from runs of the schematic. They only place
+# the run's end: the run stops at the third rise of dtc_in, looked for from 1.5 periods on,
+# which holds for a period within a third of the guess.
+GUESS = {"tt": (1.0e-9, 0.15e-9, 0.55e-9),
+         "ss": (1.7e-9, 0.22e-9, 0.82e-9),
+         "ff": (0.59e-9, 0.11e-9, 0.37e-9)}
 
 
 def guess(corner, code):
@@ -62,9 +64,9 @@ def rest_levels(vdd, code, netlist_text):
 
 def deck(vdd, corner, code, table, header, netlist, step=STEP):
     """The DTC closed into the ring at one code, loaded by the pfd as in the IP."""
-    period, delay = guess(corner, code)
-    look_from = CAL_RISE + delay + 1.5 * period
-    stop = CAL_RISE + delay + 4 * period
+    period, _ = guess(corner, code)
+    look_from = REFERENCE_RISE + 1.5 * period
+    stop = REFERENCE_RISE + 4 * period
     clock = (f"pulse(0 {vdd} {REFERENCE_RISE - EDGE / 2:g} {EDGE:g} {EDGE:g} "
              f"{REFERENCE_PERIOD / 2 - EDGE:g} {REFERENCE_PERIOD:g})")
     lines = [f"* dtc ring at code {code}", f'.include "{header}"', f'.include "{netlist}"',
@@ -94,7 +96,7 @@ def deck(vdd, corner, code, table, header, netlist, step=STEP):
     lines += [".control",
               "save ref dtc_in out cal_clk",
               f"optran 0 0 0 {SETTLE_STEP:g} {SETTLE:g} 0",
-              f"stop when time > {look_from:g} when v(out) > {HIGH * vdd:g}",
+              f"stop when time > {look_from:g} when v(dtc_in) > {HIGH * vdd:g}",
               f"tran {step:g} {stop:g} 0 {step:g}",
               f"wrdata {table} v(ref) v(dtc_in) v(out) v(cal_clk)", "quit", ".endc"]
     return "\n".join(lines) + "\n"
@@ -118,9 +120,9 @@ def ring_timing(t, ref, dtc_in, out, cal_clk, vdd):
     if ins[0] < refs[0] or ins[0] - refs[0] > 0.05e-9:
         raise measure.MeasureError("dtc_in's first rise does not follow ref")
     outs = outs[outs > ins[0]]
-    if outs.size < 3:
+    if outs.size < 2:
         raise measure.MeasureError(f"dtc_out rose {outs.size} times after dtc_in")
-    if not (ins[0] < outs[0] < ins[1] < outs[1] < ins[2] < outs[2]):
+    if not (ins[0] < outs[0] < ins[1] < outs[1] < ins[2]):
         raise measure.MeasureError("dtc_in and dtc_out do not alternate")
     periods = np.diff(ins[:3])
 
@@ -170,28 +172,31 @@ def quantisation(periods, window=1024, reference_period=4e-9, divide=CAL_DIVIDE)
     return 2 / (low - high) + 1 / high - 1 / low
 
 
-def run(vdd, corner, code, header, netlist, name=None):
+def run(vdd, corner, code, header, netlist, name="dtc_ring"):
     """One ring run in the bench folder; returns its timing (ring_timing)."""
-    name = name or f"dtc_ring_{code:03d}"
+    name = f"{name}_{code:03d}"
     table = spice.folder() / f"{name}.txt"
     table.unlink(missing_ok=True)
     log = spice.run(deck(vdd, corner, code, table.name, header, netlist), name)
     if "Transient op finished successfully" not in log:
         raise spice.SimulationFailed(f"{name}: the settling ahead of the run did not finish")
     t, (ref, dtc_in, out, cal_clk) = spice.read_table(table, 4)
-    timing = ring_timing(t, ref, dtc_in, out, cal_clk, vdd)
+    return check_divide(ring_timing(t, ref, dtc_in, out, cal_clk, vdd), name)
+
+
+def check_divide(timing, name="ring"):
     if abs(timing["divide"] - CAL_DIVIDE) > 0.1 * CAL_DIVIDE:
         raise measure.MeasureError(f"{name}: cal_clk divides the ring by {timing['divide']:.2f}, not {CAL_DIVIDE}")
     return timing
 
 
-def ring_calibration(netlist, header, corner):
+def ring_calibration(netlist, header, corner, name="dtc_ring"):
     """cal_fixed (s), cal_scale and cal_divide of the ring around the DTC in `netlist`.
 
     corner is spice.corner()'s dict (name and vdd). The DTC's delays are the first edge of
     each run, which meets the DTC at rest as the dtc bench's edges do.
     """
-    timings = {code: run(corner["vdd"], corner["name"], code, header, netlist)
+    timings = {code: run(corner["vdd"], corner["name"], code, header, netlist, name)
                for code in (CAL_CODE_LOW, CAL_CODE_HIGH)}
     result = calibration({code: value["period"] for code, value in timings.items()},
                          {code: value["delay"] for code, value in timings.items()})

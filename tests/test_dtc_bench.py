@@ -197,6 +197,9 @@ def test_ring_timing_of_an_ideal_ring():
 def test_ring_timing_sees_a_divider_of_four():
     timing = dtc_ring.ring_timing(*ring_waves(divide=4), VDD)
     assert timing["divide"] == pytest.approx(4, abs=1e-6)
+    with pytest.raises(dtc.measure.MeasureError):
+        dtc_ring.check_divide(timing)
+    assert dtc_ring.check_divide(dtc_ring.ring_timing(*ring_waves(), VDD))["divide"] == pytest.approx(2, abs=1e-6)
 
 
 def test_a_dead_ring_fails():
@@ -224,6 +227,15 @@ def test_calibration_sees_a_ring_half_a_percent_steep():
     result = dtc_ring.calibration({0: 1000e-12, 255: 1402e-12}, {0: 150e-12, 255: 550e-12})
     assert result["cal_scale"] == pytest.approx(1.005, abs=1e-12)
     assert result["cal_fixed"] == pytest.approx(1000e-12 - 1.005 * 150e-12, abs=1e-18)
+
+
+def test_a_dtc_left_unreset_fails_the_row():
+    # later edges at code 255 come 110 ps early, as with the first, short chain
+    timings = {0: {"period": 1000e-12, "pass_delay": 9e-12, "in_rise": 7e-12},
+               255: {"period": 1290e-12, "pass_delay": 9e-12, "in_rise": 7e-12}}
+    result = dtc.ring_summary(timings, {0: 150e-12, 255: 550e-12})
+    assert result["cal_scale"] == pytest.approx(0.725, abs=1e-12)
+    assert result["cal_scale_error_pct"] > 0.5
 
 
 def test_calibration_rejects_swapped_codes_and_missing_values():
@@ -262,8 +274,8 @@ def test_ring_deck(tmp_path):
     assert f'.include "{dtc_ring.RING}"' in text
     assert re.search(r"(?m)^Xring ref cal out dtc_in cal_clk vdd 0 dtc_ring$", text)
     assert re.search(r"(?m)^Rcal cal_source cal 1000$", text)
-    period, delay = dtc_ring.guess("tt", 255)
-    look_from = dtc_ring.CAL_RISE + delay + 1.5 * period
-    assert f"stop when time > {look_from:g} when v(out) > {dtc_ring.HIGH * VDD:g}" in control(text)
+    period, _ = dtc_ring.guess("tt", 255)
+    look_from = dtc_ring.REFERENCE_RISE + 1.5 * period
+    assert f"stop when time > {look_from:g} when v(dtc_in) > {dtc_ring.HIGH * VDD:g}" in control(text)
     levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"(?m)^\.ic .*$", text).group(0)))
     assert float(levels["xdut.y7_3"]) == VDD and float(levels["cal"]) == 0

@@ -190,14 +190,17 @@ def check_divide(timing, name="ring"):
     return timing
 
 
-def ring_calibration(netlist, header, corner, name="dtc_ring"):
+def ring_calibration(netlist, header, corner, delays=None, name="dtc_ring"):
     """cal_fixed (s), cal_scale and cal_divide of the ring around the DTC in `netlist`.
 
-    corner is spice.corner()'s dict (name and vdd). The DTC's delays are the first edge of
-    each run, which meets the DTC at rest as the dtc bench's edges do.
+    corner is spice.corner()'s dict (name and vdd). d(c) is taken from `delays` ({0: s, 255: s})
+    when given, so that cal_fixed matches the delays the caller models. Otherwise it is each
+    run's first edge, which meets the DTC at rest as the dtc bench's edges do, but comes through
+    the ring's pass gate rather than the bench's inverter (about 2 ps later at tt).
     """
     timings = {code: run(corner["vdd"], corner["name"], code, header, netlist, name)
                for code in (CAL_CODE_LOW, CAL_CODE_HIGH)}
-    result = calibration({code: value["period"] for code, value in timings.items()},
-                         {code: value["delay"] for code, value in timings.items()})
-    return result
+    periods = {code: timing["period"] for code, timing in timings.items()}
+    if delays is None:
+        delays = {code: timing["delay"] for code, timing in timings.items()}
+    return calibration(periods, delays)

@@ -279,3 +279,22 @@ def test_ring_deck(tmp_path):
     assert f"stop when time > {look_from:g} when v(dtc_in) > {dtc_ring.HIGH * VDD:g}" in control(text)
     levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", re.search(r"(?m)^\.ic .*$", text).group(0)))
     assert float(levels["xdut.y7_3"]) == VDD and float(levels["cal"]) == 0
+
+
+def test_ring_calibration_takes_given_delays_or_the_first_edges(monkeypatch):
+    runs = []
+
+    def fake_run(vdd, corner, code, header, netlist, name):
+        runs.append((corner, code, name))
+        return {"period": {0: 1000e-12, 255: 1400e-12}[code], "delay": {0: 152e-12, 255: 552e-12}[code]}
+
+    monkeypatch.setattr(dtc_ring, "run", fake_run)
+    corner = {"name": "ss", "vdd": 0.665}
+    own = dtc_ring.ring_calibration("cells.spice", "header.spice", corner)
+    assert own["cal_scale"] == pytest.approx(1, abs=1e-12)
+    assert own["cal_fixed"] == pytest.approx(848e-12, abs=1e-18)
+    given = dtc_ring.ring_calibration("cells.spice", "header.spice", corner, {0: 150e-12, 255: 548e-12})
+    assert given["cal_scale"] == pytest.approx(400 / 398, rel=1e-12)
+    assert given["cal_fixed"] == pytest.approx(1000e-12 - 400 / 398 * 150e-12, abs=1e-18)
+    assert given["cal_divide"] == dtc_ring.CAL_DIVIDE
+    assert runs[:2] == [("ss", 0, "dtc_ring"), ("ss", 255, "dtc_ring")]

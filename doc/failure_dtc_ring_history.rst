@@ -58,4 +58,24 @@ Result
 ------
 
 The dtc bench runs the ring at codes 0 and 255 at every corner and holds
-``cal_scale_error_pct`` under 0.5% (row ``dtc_ring_scale``).
+``cal_scale_error_pct`` under 0.5% (row ``dtc_ring_scale``). The figures below
+come from ``signoff sim signoff/portem.toml dtc`` at each corner on the
+schematic (runs ``build/dev/c15_fin_tt``, ``_ss`` and ``_ff``). The
+quantisation is the gain's largest error from one count in each of the two
+counts, over 1024 reference cycles with CAL_DIVIDE = 2.
+
+======  =========  ============  ===========  ==============  ===========
+corner  cal_scale  T_fixed (ps)  cal_clk max  quantisation    CPU minutes
+======  =========  ============  ===========  ==============  ===========
+tt      0.99989    999.9         435.5 MHz    0.457%          3.3
+ss      1.00020    1704.6        261.0 MHz    0.813%          2.9
+ff      0.99950    593.4         716.9 MHz    0.264%          2.2
+======  =========  ============  ===========  ==============  ===========
+
+With cal low the pass gates add 9.6 ps (tt), 12.9 ps (ss) and 7.5 ps (ff)
+between ref and ``dtc_in``, and ``dtc_in`` rises in 6.1, 8.7 and 4.5 ps (20 to
+80%). A hand run at tt that drops cal in the middle of a ring cycle shows the
+ring stopping without a further edge, ``dtc_in`` following ref from the next
+reference edge and ``cal_clk`` holding its level. The ring's supply then
+carries 20 nA with ref at rest and 0.3 uA with ref running, which is the pass
+gates' own switching.

@@ -2,18 +2,18 @@
 .subckt dtc_ring ref cal dtc_out dtc_in cal_clk vdd vss
 
 * cal complement
-Ncalbn calb cal vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins, drives three gate pairs
+Ncalbn calb cal vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 2 fins, drives three gate pairs and two switch gates
 Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 
-* reference path, held while cal is high
-Nrefnpa refn_m cal vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ cal at the supply end, so ref sees no floating stack node
-Nrefnpb refn ref refn_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
-Nrefnna refn cal vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins like a kit x1 NOR, a light load on refbuf
-Nrefnnb refn ref vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
-Npasspa pass_m qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ qb at the supply end: in normal operation qb is low and the stack node sits at vdd
-Npasspb dtc_in refn pass_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
-Npassna dtc_in qb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins give rise and fall under 15 ps into the DTC's 2-fin input
-Npassnb dtc_in refn vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+* reference path, open while cal is low
+Npassn ref calb dtc_in vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ transmission gate, 4 fins add about 2 ps to refbuf's edge into the DTC's 2-fin input
+Npassp ref cal dtc_in vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+
+* ring drive, open while cal is high
+Nringinn ringin qb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins give an edge under 15 ps through the switch
+Nringinp ringin qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
+Nringn ringin cal dtc_in vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ transmission gate, 3 fins
+Nringp ringin calb dtc_in vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
 * timed edge back from the DTC, gated by cal
 Noutnpa outn_m calb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ calb at the supply end, on while cal is high
@@ -26,7 +26,7 @@ Nfirena fire calb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 ps
 Nfirenb fire outn vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 
 * Latch: fire clears q (dtc_in falls), set raises it again. While cal is low, set is held
-* high, so q stays high and dtc_in follows ref.
+* high, so q stays high and the ring drive stands high behind its open switch.
 Nqpa q_m qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ qb at the supply end: low when fire rises, so the stack node is at vdd
 Nqpb q fire q_m vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07
 Nqna q qb vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ 3 fins, like a kit x1 NOR
@@ -191,7 +191,7 @@ Noutp cal_clk s2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 pse
 
 * wire load
 Ccalb calb vss {cwire}
-Crefn refn vss {cwire}
+Cringin ringin vss {cwire}
 Coutn outn vss {cwire}
 Cfire fire vss {cwire}
 Cq q vss {cwire}

@@ -54,28 +54,44 @@ pre-roll on transistors at tt took 465 s where it had taken 109 s. The ring is
 now drawn in our own devices, sized like the kit's x1 gates, and adds about 200
 nodes.
 
+Two gates in the reference path moved the loop's edges
+-------------------------------------------------------
+
+The first reference path was two NOR gates (ref and cal, then that and the
+ring's drive), which added 9.6 ps between refbuf and the DTC at tt. The loop
+bench places its reference edges from a DTC run without the ring, so in its
+run on transistors at tt (``build/dev/c15_loop_tt``, schematic) ref_d came
+about 9 ps late: the largest phase error rose from 4.01 to 14.84 ps, the mean
+from 1.16 to -8.04 ps, and the planted 20 ps lead read 12.73 ps. The reference
+now passes through a 4-fin transmission gate that opens while cal is low, and
+the ring drives ``dtc_in`` through a second one that opens while cal is high.
+
 Result
 ------
 
 The dtc bench runs the ring at codes 0 and 255 at every corner and holds
 ``cal_scale_error_pct`` under 0.5% (row ``dtc_ring_scale``). The figures below
 come from ``signoff sim signoff/portem.toml dtc`` at each corner on the
-schematic (runs ``build/dev/c15_fin_tt``, ``_ss`` and ``_ff``). The
+schematic (runs ``build/dev/c15_tg_tt``, ``_ss`` and ``_ff``). The
 quantisation is the gain's largest error from one count in each of the two
 counts, over 1024 reference cycles with CAL_DIVIDE = 2.
 
-======  =========  ============  ===========  ==============  ===========
-corner  cal_scale  T_fixed (ps)  cal_clk max  quantisation    CPU minutes
-======  =========  ============  ===========  ==============  ===========
-tt      0.99989    999.9         435.5 MHz    0.457%          3.3
-ss      1.00020    1704.6        261.0 MHz    0.813%          2.9
-ff      0.99950    593.4         716.9 MHz    0.264%          2.2
-======  =========  ============  ===========  ==============  ===========
+======  =========  ============  ===========  ============  ===========
+corner  cal_scale  T_fixed (ps)  cal_clk max  quantisation  CPU minutes
+======  =========  ============  ===========  ============  ===========
+tt      0.99987    1002.6        434.5 MHz    0.459%        3.0
+ss      1.00025    1708.4        260.5 MHz    0.815%        4.5
+ff      0.99960    595.4         714.7 MHz    0.266%        2.9
+======  =========  ============  ===========  ============  ===========
 
-With cal low the pass gates add 9.6 ps (tt), 12.9 ps (ss) and 7.5 ps (ff)
-between ref and ``dtc_in``, and ``dtc_in`` rises in 6.1, 8.7 and 4.5 ps (20 to
-80%). A hand run at tt that drops cal in the middle of a ring cycle shows the
-ring stopping without a further edge, ``dtc_in`` following ref from the next
-reference edge and ``cal_clk`` holding its level. The ring's supply then
-carries 20 nA with ref at rest and 0.3 uA with ref running, which is the pass
-gates' own switching.
+The machine was loaded during these runs, and the same bench took 3.3, 2.9
+and 2.2 CPU minutes in the runs just before the transmission gates went in
+(``build/dev/c15_fin_*``), whose ring figures were within 0.04% of these.
+
+With cal low the transmission gate adds 1.5 ps (tt), 2.0 ps (ss) and 1.1 ps
+(ff) between ref and ``dtc_in``, and ``dtc_in`` rises in 6.7, 9.4 and 5.0 ps
+(20 to 80%) behind the bench's kit inverter. A hand run at tt of the earlier
+NOR reference path, which dropped cal in the middle of a ring cycle, showed
+the ring stopping without a further edge, ``dtc_in`` following ref from the
+next reference edge and ``cal_clk`` holding its level. The ring's supply then
+carried 20 nA with ref at rest.

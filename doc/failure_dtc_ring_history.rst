@@ -90,8 +90,19 @@ and 2.2 CPU minutes in the runs just before the transmission gates went in
 
 With cal low the transmission gate adds 1.5 ps (tt), 2.0 ps (ss) and 1.1 ps
 (ff) between ref and ``dtc_in``, and ``dtc_in`` rises in 6.7, 9.4 and 5.0 ps
-(20 to 80%) behind the bench's kit inverter. A hand run at tt of the earlier
-NOR reference path, which dropped cal in the middle of a ring cycle, showed
-the ring stopping without a further edge, ``dtc_in`` following ref from the
-next reference edge and ``cal_clk`` holding its level. The ring's supply then
-carried 20 nA with ref at rest.
+(20 to 80%) behind the bench's kit inverter.
+
+Hand runs that drop cal in the middle of the ring (tt and ff at code 0, ss at
+code 255, schematic) show the ring stopping without a further edge, ``dtc_in``
+following ref from the next reference edge and ``cal_clk`` holding its level.
+At ss cal fell while a ring edge was inside the DTC, and that edge died inside
+the DTC without reaching its output. The ring's supply carried 92 uA while it
+ran at tt, and with cal low 20 nA at tt, 6 nA at ff and 0.44 uA at ss (125 C),
+all of it leakage.
+
+In the loop bench's run on transistors at tt with the ring in the IP (run
+``build/dev/c15_loop_tg``, schematic) the largest phase error is 6.10 ps
+(4.01 ps in the last CI run), the mean -1.37 ps (1.16 ps), the planted lead
+reads 18.65 ps (20.74 ps), the count error is 0, the correction sign +1 and
+the power 9.355 mW (9.356 mW). The remaining shift of about 2.5 ps is the
+transmission gate and its load, which the bench's DTC run does not yet hold.

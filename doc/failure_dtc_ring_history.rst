@@ -6,7 +6,7 @@ ring. The DTC's rising output clears a latch, which drops ``dtc_in``, and a
 chain of NOR stages that starts on that edge raises ``dtc_in`` again after a
 fixed off time. So the period is T_fixed + d(c), and the DTC's reset edge stays
 out of it as long as every stage of the DTC and of the chain is back at rest
-before the next timed edge. Three things went wrong on the way there. The runs
+before the next timed edge. Four things went wrong on the way there. The runs
 below are hand runs and dtc bench runs of the schematic.
 
 The DTC was not reset
@@ -36,8 +36,8 @@ gave about 1.1 ps each:
   high the node between the two PMOS floats, and the charge that q's fall has
   to supply depends on how long it floated. Sixteen stages on q made it 3.1 ps.
 
-The stages now have 6.5 fF each and are twice as many, so each clears within
-the shortest DTC delay. Only the first stage (a NOR with both inputs on q) and
+There are now sixteen stages of 6.5 fF (9 fF for the first), so each clears
+within the shortest DTC delay. Only the first stage (a NOR with both inputs on q) and
 the latch load q. Stages 2 to 16 take their clearing input from qd, a buffer
 behind q, whose own timing does not matter because it has settled before b1
 falls. A first stage of 25 fF, tried to give qd more room, did not clear in
@@ -45,14 +45,14 @@ time at code 0 and cost 0.6 ps. The divider's flop toggles on fire, and its
 switch gates made fire's edge alternate by 0.8 ps from one cycle to the next,
 so the flop now takes its clock through a 1-fin inverter.
 
-Kit cells made the loop bench four times slower
------------------------------------------------
+Kit cells made the loop's pre-roll four times slower
+----------------------------------------------------
 
 The first ring was built from kit cells (NOR2x1, INVx1, DFFHQNx1). Their
 extracted netlists brought about 3,500 nodes into the IP, and the loop bench's
 pre-roll on transistors at tt took 465 s where it had taken 109 s. The ring is
-now drawn in our own devices, sized like the kit's x1 gates, and adds about 200
-nodes.
+now drawn in our own devices, sized like the kit's x1 gates, and the loop
+bench lists 2,129 nodes against 2,016 without it. The pre-roll took 122 s.
 
 Two gates in the reference path moved the loop's edges
 -------------------------------------------------------

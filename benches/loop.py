@@ -25,13 +25,18 @@ PHASE_STEP = 100e-12
 SETTLE_CYCLES = 80
 LAST_CYCLES = 64
 # The default chgtol (1e-14 C) is above every charge in these circuits, which
-# left the step at its maximum through every edge, so the settling run sets
-# 1e-17 C. Its trtol of 4 instead of 7 keeps the step near 2 ps inside the
+# left the step at its maximum through every edge, so the settling runs set
+# their own. Its trtol of 4 instead of 7 keeps the step near 2 ps inside the
 # divider guard below. Between the reference's edges nothing switches and the
 # error test sets the step, up to SETTLE_STEP.
 SETTLE_STEP = 100e-12
 SETTLE_TRTOL = 4
 SETTLE_CHGTOL = 1e-17
+
+# The settling run itself takes 3e-17 C, which saves a sixth of its time points at ff and moved its phase
+# errors by under 0.2 ps. At 1e-16 C it stopped at ff (timestep too small). The pump transfer run keeps
+# SETTLE_CHGTOL, the value it was checked with.
+SETTLE_RUN_CHGTOL = 3e-17
 
 # The error test cannot see a divider edge coming, because the edge source's
 # inverters switch late on a slow input. A guard node that swings only near
@@ -88,6 +93,12 @@ RING_RUN = PERIOD
 # scatter of its later period after 0.5 ns, so the measured runs stop after 2.4 ns and read the second
 # half, which holds four rising edges down to 3.3 GHz
 RING_MEASURE_RUN = 2.4e-9
+
+# The measured ring runs take 2 ps, which is 50 steps a period at the fastest of them (10 GHz) and read each
+# ring 0.008 to 0.047 % slower than at 1 ps at ff. The fit is the settling run's own ring, so that offset
+# only moves the preset by 0.05 mV. The snapshot run, which starts the runs on transistors, keeps 1 ps.
+RING_MEASURE_STEP = 2e-12
+RING_STEP = 1e-12
 PREROLL = 2 * PERIOD
 PREROLL_SEGMENTS = 4
 SETTLED = 1e-3
@@ -118,7 +129,7 @@ CONTROL_EDGE = 20e-12
 HOLD_DRIFT_LIMIT = 1e-4
 
 # Ring runs side by side, within the bench's share of the machine
-RING_PARALLEL = 3
+RING_PARALLEL = 2
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 # Loop-gain trim: the code whose Icp R abs(kf) is nearest the target, with kf read between the two vmid levels
@@ -478,8 +489,8 @@ def vring_start(control, vdd, step=0):
 def ring_deck(vdd, state, band, control, name, hold, step, snapshot):
     netlist = ring_netlist(vdd, state, band, control, hold, vring_start(control, vdd, step), step,
                            divider=snapshot)
-    stop = RING_RUN if snapshot else RING_MEASURE_RUN
-    lines = [netlist, ".control", f"tran 1p {stop:.6e} 0 1p{' uic' if snapshot else ''}",
+    stop, step = (RING_RUN, RING_STEP) if snapshot else (RING_MEASURE_RUN, RING_MEASURE_STEP)
+    lines = [netlist, ".control", f"tran 1p {stop:.6e} 0 {step:.3g}{' uic' if snapshot else ''}",
              f"wrdata {name}.txt v(vco_out) v(xvco.hold) v(xvco.vring)"]
     nodes = None
     if snapshot:
@@ -796,7 +807,7 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         "* settling run", spice.preamble(), supplies(vdd, reference_edges(stop)),
         control_input("en", [(0, vdd)]), control_input("preset", [(0, 0)]),
         control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
-        logic(vvp, SETTLE_TRTOL, band=False), f".option chgtol={SETTLE_CHGTOL:g}", reference_guard(),
+        logic(vvp, SETTLE_TRTOL, band=False), f".option chgtol={SETTLE_RUN_CHGTOL:g}", reference_guard(),
         edge_source(tuning, epsilon0),
         *REFERENCE_PATH,
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",

@@ -41,6 +41,11 @@ COUNT_STEP = 4e-12
 # its first cycle, set as 16, about 19 input periods later at every corner.
 START = 8
 
+# The vectors that a run keeps, in the order of its table (supply from i(vdut)). Without .save ngspice keeps
+# every node of every time point, some 440 MB for a walk at the ring's bottom.
+SAVED = ["v(in)", "v(out)", "v(xmmd.div0)", "v(xmmd.div1)", "v(xmmd.div2)", "v(xmmd.div3)", "i(vdut)",
+         "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+
 
 def states(values):
     """d_state table that steps through the values on each rising edge of out, wrapping round.
@@ -90,11 +95,11 @@ def deck(name, frequency, stop, values, hold, vdd, step):
               # decks keep the default solver: under KLU the fmax probe at 13.35 GHz
               # at ss stopped with "timestep too small" at 4.27 ns, and ran clean
               # without it.
+              f".save {' '.join(SAVED)}",
               ".control",
               f"tran {step / 2:.3g} {stop:.6e} 0 {step:.3g} uic",
               "let supply = -i(vdut)",
-              f"wrdata {name}.txt v(in) v(out) v(xmmd.div0) v(xmmd.div1) v(xmmd.div2) v(xmmd.div3) supply "
-              "v(p0) v(p1) v(p2) v(p3)",
+              f"wrdata {name}.txt {' '.join(SAVED[:6])} supply {' '.join(SAVED[7:])}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

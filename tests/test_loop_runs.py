@@ -114,7 +114,7 @@ def test_settling_deck_takes_its_own_step_options(monkeypatch, tmp_path):
     deck = settling_deck(monkeypatch, tmp_path)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
     assert [line for line in options if "xtrtol" in line] == [f".option xtrtol={loop.SETTLE_TRTOL} klu"]
-    assert f".option chgtol={loop.SETTLE_CHGTOL:g}" in options
+    assert f".option chgtol={loop.SETTLE_RUN_CHGTOL:g}" in options
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert float(tran.split()[-1]) == pytest.approx(loop.SETTLE_STEP)
 
@@ -303,6 +303,21 @@ def test_ring_deck_holds_no_internal_node(monkeypatch, tmp_path):
     assert not any(line.split()[0].lower().startswith("v") and "xvco." in line
                    for line in deck.splitlines() if line.split())
     assert "v(xvco.hold)=0.4117" in deck and "v(xvco.vring)=0.4500" in deck
+
+
+def test_measured_ring_runs_take_the_longer_step(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    state = {"ivco": 0.41, "vmid": 0.335, "ref_clk": 0.0, "xbias.x": 0.2}
+    deck, nodes = loop.ring_deck(0.7, state, 7, 0.335, "ring_fit_0", 0.4117, 0, False)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    assert nodes is None and tran[-1] != "uic"
+    assert float(tran[2]) == pytest.approx(loop.RING_MEASURE_RUN)
+    assert float(tran[-1]) == pytest.approx(loop.RING_MEASURE_STEP)
+
+    # 50 steps a period at 10 GHz, the fastest ring run, and the snapshot run no coarser than 1 ps
+    assert loop.RING_MEASURE_STEP <= 0.1e-9 / 50
+    assert loop.RING_STEP <= 1e-12
 
 
 def test_reference_guard_swings_only_near_the_reference_edges(monkeypatch, tmp_path):

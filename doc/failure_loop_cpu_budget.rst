@@ -200,3 +200,80 @@ of the bench) take a fixed 2 ps step with the whole IP on transistors.
 We found no further cut that kept the figures. The shorter lead-in lost
 lock, and a shorter pre-roll would start the ten cycles from a less settled
 period.
+
+Room for the monitor bench
+==========================
+
+Symptom
+-------
+
+The whole signoff run must leave room for the monitor bench (15 CPU minutes
+at tt), the pem bench and the flow bench within its 180 minutes. In the CI
+run of bb3afff the loop bench took 18.5, 17.6 and 19.6 CPU minutes at tt, ss
+and ff (its folder's logs), against an aim of 15 a corner. The settling run
+and the ten cycles on transistors are about three quarters of it.
+
+Where the time goes
+-------------------
+
+We reran CI's own decks of that run by hand at ff (build/hand/loop_ff, on
+this machine with other workers' runs beside them, load average 4 to 5).
+ngspice's ``rusage`` gives the counts below.
+
+======================================  =========  ========  ==========  =======
+run (ff, CI deck)                       accepted   rejected  iterations  CPU (s)
+======================================  =========  ========  ==========  =======
+settling run, chgtol 1e-17              56781      23067     251933      659
+ten cycles on transistors, 2 ps         24268      4         87362       330
+======================================  =========  ========  ==========  =======
+
+The settling run's rerun wrote CI's table again exactly. In both runs about
+85% of the CPU time is the devices' load, so the cost follows the Newton
+iterations. The ten cycles sit at their 2 ps limit all along (3.6 iterations
+a point), and the settling run spends 640 of its 701 points a cycle within
+400 ps of a reference edge, rising or falling, at steps of 1 to 2 ps.
+
+Changes
+-------
+
+* The settling run takes chgtol 3e-17 C instead of 1e-17 C. Side by side with
+  CI's table at ff it took 47739 accepted points, 17910 rejected, 212140
+  iterations and 500 s of CPU, 24% less than the old deck. Its phase errors
+  moved by at most 0.195 ps in any cycle (0.094 ps rms over the last 64) and
+  ctrl by at most 0.022 mV. At 1e-16 C the same deck stopped at 63.4 ns with
+  "timestep too small", so we stayed well below that. The pump transfer run
+  keeps 1e-17 C.
+
+  ================  ==============  ==============
+  figure (ff)       chgtol 1e-17    chgtol 3e-17
+  ================  ==============  ==============
+  initial_error_ps  70.61           70.55
+  settle_error_ps   4.702           4.735
+  settle_mean_ps    2.940           2.992
+  settle_spread_ps  4.796           4.834
+  settle_drift_ps   6.314           6.338
+  ================  ==============  ==============
+
+* The measured ring runs (vring levels, band search, fit) take 2 ps instead
+  of 1 ps. That is still 50 steps a period at the fastest of them (10.04 GHz,
+  band 7 at ctrl 0.21 V at ff). Against CI's 1 ps tables at ff, every one of
+  the twelve read its ring 0.008% to 0.047% slower, the fit's preset moved
+  from 0.32170 to 0.32165 V and its slope by 0.02%, and the band stayed 0.
+  One run took 4.5 s of CPU against 8.2 s. The fit is the settling run's own
+  ring, so the offset does not reach the settling error. The run that starts
+  the ring and divider for the runs on transistors keeps 1 ps.
+
+* Two ring runs go side by side instead of three. This changes wall time
+  only.
+
+Looked at and left
+------------------
+
+* ``.save`` of the ten cycles' probes. The run then held 37 MB instead of
+  694 MB, but took 330.5 s of CPU against 329.7 s.
+* A longer step in the ten cycles or the pre-roll. The ring switches all the
+  time there, and the earlier runs in this note and in the note on the
+  loop's transistor runs found no step above 2 ps that kept the ring's period.
+* A shorter lead-in to the ten cycles. The pre-roll and the lead-in together
+  run until the first divider edge after the pre-roll's length, so moving
+  the pre-roll's stop only moves time from one run to the other.

@@ -187,3 +187,49 @@ too small" at 4.27 ns, so the bench gave no figure at ss. The same deck with
 the default solver ran to its end in 12 s (hand run of the saved deck). The
 divider's decks keep the default solver, and the ring sweep, whose runs
 were checked under KLU at every corner, keeps KLU.
+
+Room in the CPU budget
+----------------------
+
+The divider bench should take 6 CPU minutes a corner or less, so that the
+monitor, pem and flow benches fit in the signoff run. In the CI run of
+bb3afff it took 8.1, 8.5 and 7.4 minutes at tt, ss and ff. We reran its walks
+at the ring's bottom by hand from CI's decks (build/hand/mmd_ss and mmd_ff).
+
+The bottom walk at ss took 160 s of CPU for 49026 time points. 87% of that
+is the devices' load, at 3.0 Newton iterations a point. At ff its 42673
+points over 152 ns average 3.56 ps, so nine points in ten sit at the 4 ps
+limit. A walk's cost is therefore its length over 4 ps, and the two walks
+are about 5.6 of the bench's minutes at ss. The row asks for every ratio 16
+to 31 at the ring's bottom and at 0.9 times it, which is 376 input periods a
+walk plus 29 for the start from rest.
+
+.. list-table:: Walks and the top run by hand, CI's decks
+   :header-rows: 1
+
+   * - change
+     - run
+     - result
+   * - longest step 6 ps
+     - bottom walk, ff
+     - abort at 15.19 ns ("timestep too small ... cause unrecorded"), as
+       in the table above before the ring was fed by the bias block
+   * - ``.option xtrtol=7`` at 4 ps
+     - bottom walk, ff
+     - 42674 points against 42673 and the same CPU time, since the step
+       sits at its limit
+   * - ``.save`` of the eleven vectors that the table holds
+     - bottom walk, ss
+     - the same table byte for byte, 155 s of CPU against 160 s side by
+       side, 28 MB instead of 442 MB
+   * - top run at 2 ps instead of 1 ps
+     - ss
+     - 22.5 s against 25.7 s of CPU, delays 0.2 ps longer
+
+The bench now saves only the vectors that it writes. The top run keeps 1 ps,
+since 3 s are not worth its delay and high time. We found no way to the 6
+minutes that keeps every ratio at both frequencies at a step that runs at
+every corner. The bench ran at ss with this change (build/dev/p15_mmd_ss)
+and gave CI's figures exactly. It took 10.2 CPU minutes there, on a machine
+shared with other workers' runs at a load average of about 5, where the
+bottom walks took 201 s each against 160 s by hand.

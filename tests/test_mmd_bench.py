@@ -116,6 +116,15 @@ def test_deck_takes_the_step_it_is_given(signoff_files):
     assert re.search(r"(?m)^tran 2e-12 4\.000000e-08 0 4e-12 uic$", text)
 
 
+def test_deck_saves_what_its_table_holds(signoff_files):
+    text = mmd.deck("walk", 10e9, 40e-9, mmd.WALK, 1e-9, VDD, 4e-12)
+    saved = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
+    written = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert len(written) == 11 and written[6] == "supply"
+    assert saved == written[:6] + ["i(vdut)"] + written[7:]
+    assert re.search(r"(?m)^let supply = -i\(vdut\)$", text)
+
+
 def test_counting_runs_stay_within_the_step_that_holds():
     # 6 ps and more abort at ff (doc/failure_mmd_long_steps.rst)
     assert mmd.STEP <= mmd.COUNT_STEP <= 4e-12

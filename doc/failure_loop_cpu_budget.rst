@@ -274,6 +274,56 @@ Looked at and left
 * A longer step in the ten cycles or the pre-roll. The ring switches all the
   time there, and the earlier runs in this note and in the note on the
   loop's transistor runs found no step above 2 ps that kept the ring's period.
+* The bias run with the settling run's step control (chgtol 1e-17 C, trtol 4,
+  the reference guard and a longest step of 100 ps) instead of a fixed 5 ps.
+  CI's deck at ff took 55.1 s of CPU against 55.6 s, since the edges hold
+  the step at a few picoseconds for most of each reference period. With the
+  guard, a 20 ps limit and the default chgtol it stopped at 41.2 ns at a
+  reference edge ("timestep too small", node ref_in).
 * A shorter lead-in to the ten cycles. The pre-roll and the lead-in together
   run until the first divider edge after the pre-roll's length, so moving
   the pre-roll's stop only moves time from one run to the other.
+
+Results
+-------
+
+The bench ran once at each corner with both changes, one corner at a time
+(build/dev/p15_loop_tt, p15_loop_ss and p15_loop_ff, schematic). Every row
+was met. The runs on transistors and the pre-roll gave CI's figures exactly,
+since the band, the trim and the DTC did not move.
+
+=========================  ===============  ===============  ===============
+figure                     tt (CI / new)    ss (CI / new)    ff (CI / new)
+=========================  ===============  ===============  ===============
+initial_error_ps           72.54 / 72.24    76.33 / 76.62    70.61 / 70.52
+settle_error_ps            3.580 / 3.604    4.261 / 4.264    4.702 / 4.720
+settle_mean_ps             2.194 / 2.134    4.105 / 4.087    2.940 / 2.986
+settle_spread_ps           3.984 / 4.069    4.288 / 4.358    4.796 / 4.825
+settle_drift_ps            2.728 / 2.614    0.463 / 0.416    6.314 / 6.361
+step_error_pct             4.33 / 4.79      6.04 / 6.17      3.35 / 3.21
+preset_ctrl_v              0.3016 / 0.3015  0.2768 / 0.2765  0.3217 / 0.3217
+pump_offset_ps             10.442 / 10.447  11.779 / 11.798  11.511 / 11.517
+lock_error_transistors_ps  4.01 / 4.01      4.43 / 4.43      4.17 / 4.17
+count_error                0 / 0            0 / 0            0 / 0
+correction_sign            1 / 1            1 / 1            1 / 1
+power_mw                   9.356 / 9.356    7.774 / 7.774    10.509 / 10.509
+cpu_minutes                18.5 / 21.7      17.6 / 21.0      19.6 / 21.0
+=========================  ===============  ===============  ===============
+
+The settling error moved by at most 0.024 ps against a margin of about 15 ps,
+and step_error_pct by at most 0.46 against a margin of about 14. The pump
+transfer run's figures move a little because it starts ctrl at the preset.
+
+The CPU minutes of these runs are higher than CI's, and yet the runs did
+less work. This machine ran every deck more slowly per CPU second than CI
+did. The ten cycles on transistors, the same deck with the same table, took
+330 s of CPU by hand and 403 to 415 s of wall time in these runs (CPU time
+about equal to wall time), while CI gave about 0.76 CPU seconds per wall
+second over the whole bench. So only runs side by side compare. By those,
+the settling run saves 24% of its CPU at ff and each measured ring run 45%.
+Together that is 3.4 CPU minutes at ff, about a sixth of the bench, whose old
+decks would take some 20.6 minutes at the speed of the hand runs (estimate,
+from the new bench's 21.0 minutes scaled by the ten cycles' 330 s against
+403 s). Scaled by the same sixth from CI's figures, the bench would take
+about 15.4, 14.7 and 16.4 CPU minutes at tt, ss and ff in CI (estimate), so
+ff and most likely tt stay above the aim of 15.

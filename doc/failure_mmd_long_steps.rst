@@ -227,9 +227,11 @@ walk plus 29 for the start from rest.
      - 22.5 s against 25.7 s of CPU, delays 0.2 ps longer
 
 The bench now saves only the vectors that it writes. The top run keeps 1 ps,
-since 3 s are not worth its delay and high time. We found no way to the 6
-minutes that keeps every ratio at both frequencies at a step that runs at
-every corner. The bench ran at ss with this change (build/dev/p15_mmd_ss)
+since 3 s are not worth its delay and high time. A 5 ps step, which no run
+has tried, would save at most a fifth of the walks and still leave the bench
+near 7 minutes, so we kept the step that has run at every corner since 6 ps
+stopped at ff. We found no way to the 6 minutes that keeps every ratio at
+both frequencies. The bench ran at ss with this change (build/dev/p15_mmd_ss)
 and gave CI's figures exactly. It took 10.2 CPU minutes there, on a machine
 shared with other workers' runs at a load average of about 5, where the
 bottom walks took 201 s each against 160 s by hand.

@@ -231,7 +231,30 @@ since 3 s are not worth its delay and high time. A 5 ps step, which no run
 has tried, would save at most a fifth of the walks and still leave the bench
 near 7 minutes, so we kept the step that has run at every corner since 6 ps
 stopped at ff. We found no way to the 6 minutes that keeps every ratio at
-both frequencies. The bench ran at ss with this change (build/dev/p15_mmd_ss)
-and gave CI's figures exactly. It took 10.2 CPU minutes there, on a machine
-shared with other workers' runs at a load average of about 5, where the
-bottom walks took 201 s each against 160 s by hand.
+both frequencies.
+
+The bench ran once at each corner with this change (build/dev/p15_mmd_tt,
+p15_mmd_ss and p15_mmd_ff, schematic) and gave CI's figures exactly.
+
+======================  ===============  ===============  ===============
+figure                  tt               ss               ff
+======================  ===============  ===============  ===============
+ring_fmax_ghz           11.2498          8.0851           14.7868
+ring_fmin_ghz           2.5518           2.4270           2.6467
+fmax_ghz                17.0154          12.2287          20.3318
+speed_margin_pct        37.50            37.50            25.00
+high_ns                 1.0249           1.4277           0.7798
+delay_ps                138.30           187.25           105.80
+delay_spread_ps         0.321            0.236            0.374
+p_window_ns             1.0111           1.4071           0.7716
+power_mw                0.0415           0.0268           0.0639
+low_errors              0                0                0
+cpu_minutes (CI / new)  8.0 / 10.0       8.5 / 10.2       7.3 / 7.9
+======================  ===============  ===============  ===============
+
+Every figure but the CPU time is the same in CI's run and ours. The CPU
+minutes rose although the runs did less work, because this machine ran the
+same decks more slowly per CPU second than CI did. The bottom walk at ss took
+160 s of CPU by hand and 201 s in the bench run, while CI's processes got
+only about 0.7 CPU seconds per second of their wall time. Note that at this
+speed the bench is at or just over its budget of 10 minutes at tt and ss.

@@ -255,6 +255,7 @@ cpu_minutes (CI / new)  8.0 / 10.0       8.5 / 10.2       7.3 / 7.9
 Every figure but the CPU time is the same in CI's run and ours. The CPU
 minutes rose although the runs did less work, because this machine ran the
 same decks more slowly per CPU second than CI did. The bottom walk at ss took
-160 s of CPU by hand and 201 s in the bench run, while CI's processes got
-only about 0.7 CPU seconds per second of their wall time. Note that at this
+160 s of CPU by hand and 201 s in the bench run, whose CPU and wall times
+agree within 3%, while CI's processes got only about 0.7 CPU seconds per
+second of their wall time. Note that at this
 speed the bench is at or just over its budget of 10 minutes at tt and ss.

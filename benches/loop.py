@@ -33,9 +33,9 @@ SETTLE_STEP = 100e-12
 SETTLE_TRTOL = 4
 SETTLE_CHGTOL = 1e-17
 
-# The settling run itself takes 3e-17 C, which saves a sixth of its time points at ff and moved its phase
-# errors by under 0.2 ps. At 1e-16 C it stopped at ff (timestep too small). The pump transfer run keeps
-# SETTLE_CHGTOL, the value it was checked with.
+# The settling run itself takes 3e-17 C, which saves 16% of its time points at ff and 9% at ss and moved its
+# phase errors by at most 0.32 ps. At 1e-16 C it stopped at ff (timestep too small). The pump transfer run
+# keeps SETTLE_CHGTOL, the value it was checked with.
 SETTLE_RUN_CHGTOL = 3e-17
 
 # The error test cannot see a divider edge coming, because the edge source's

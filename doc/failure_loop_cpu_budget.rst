@@ -236,8 +236,8 @@ a point), and the settling run spends 640 of its 701 points a cycle within
 Changes
 -------
 
-* The settling run takes chgtol 3e-17 C instead of 1e-17 C. Side by side with
-  CI's table at ff it took 47739 accepted points, 17910 rejected, 212140
+* The settling run takes chgtol 3e-17 C instead of 1e-17 C. Run by hand
+  minutes after CI's deck at ff (whose table it gave again exactly), it took 47739 accepted points, 17910 rejected, 212140
   iterations and 500 s of CPU, 24% less than the old deck. Its phase errors
   moved by at most 0.195 ps in any cycle (0.094 ps rms over the last 64) and
   ctrl by at most 0.022 mV. At 1e-16 C the same deck stopped at 63.4 ns with
@@ -253,6 +253,13 @@ Changes
   settle_spread_ps  4.796           4.834
   settle_drift_ps   6.314           6.338
   ================  ==============  ==============
+
+  At ss, the corner with the largest settling error, CI's deck side by side
+  with the same deck at 3e-17 C took 501.6 and 480.6 s of CPU, only 4% less
+  (42247 accepted points against 46454, 179791 iterations against 194345).
+  The phase errors moved by at most 0.32 ps in any cycle (0.093 ps rms over
+  the last 64), ctrl by at most 0.019 mV, settle_error_ps from 4.261 to 4.251
+  and settle_mean_ps from 4.105 to 4.067.
 
 * The measured ring runs (vring levels, band search, fit) take 2 ps instead
   of 1 ps. That is still 50 steps a period at the fastest of them (10.04 GHz,
@@ -320,10 +327,8 @@ did. The ten cycles on transistors, the same deck with the same table, took
 330 s of CPU by hand and 403 to 415 s of wall time in these runs (CPU time
 about equal to wall time), while CI gave about 0.76 CPU seconds per wall
 second over the whole bench. So only runs side by side compare. By those,
-the settling run saves 24% of its CPU at ff and each measured ring run 45%.
-Together that is 3.4 CPU minutes at ff, about a sixth of the bench, whose old
-decks would take some 20.6 minutes at the speed of the hand runs (estimate,
-from the new bench's 21.0 minutes scaled by the ten cycles' 330 s against
-403 s). Scaled by the same sixth from CI's figures, the bench would take
-about 15.4, 14.7 and 16.4 CPU minutes at tt, ss and ff in CI (estimate), so
-ff and most likely tt stay above the aim of 15.
+the settling run saves 24% of its CPU at ff but only 4% at ss, and each
+measured ring run 45%. That is about 3.4 CPU minutes at ff and 1.1 at ss.
+Taken off CI's figures, the bench would take about 16.2 minutes at ff and
+16.5 at ss in CI, and somewhere near 17 at tt (estimates), so it stays above
+the aim of 15 at every corner, though well inside its budget of 30.

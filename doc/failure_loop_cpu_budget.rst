@@ -237,12 +237,13 @@ Changes
 -------
 
 * The settling run takes chgtol 3e-17 C instead of 1e-17 C. Run by hand at
-  ff within minutes of CI's deck (which gave CI's table again exactly), it took 47739 accepted points, 17910 rejected, 212140
-  iterations and 500 s of CPU, 24% less than the old deck. Its phase errors
+  ff within minutes of CI's deck (which gave CI's table again exactly), it
+  took 47739 accepted points, 17910 rejected, 212140 iterations and 500 s of
+  CPU, 24% less than the old deck. Its phase errors
   moved by at most 0.195 ps in any cycle (0.094 ps rms over the last 64) and
   ctrl by at most 0.022 mV. At 1e-16 C the same deck stopped at 63.4 ns with
   "timestep too small", so we stayed well below that. The pump transfer run
-  keeps 1e-17 C.
+  keeps 1e-17 C. Both decks below differ in chgtol alone.
 
   ================  ==============  ==============
   figure (ff)       chgtol 1e-17    chgtol 3e-17
@@ -255,7 +256,7 @@ Changes
   ================  ==============  ==============
 
   At ss, the corner with the largest settling error, CI's deck side by side
-  with the same deck at 3e-17 C took 501.6 and 480.6 s of CPU, only 4% less
+  with the same deck at 3e-17 C took 501.6 and 480.6 s of CPU, 4% less
   (42247 accepted points against 46454, 179791 iterations against 194345).
   The phase errors moved by at most 0.32 ps in any cycle (0.093 ps rms over
   the last 64), ctrl by at most 0.019 mV, settle_error_ps from 4.261 to 4.251

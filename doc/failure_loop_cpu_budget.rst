@@ -236,14 +236,14 @@ a point), and the settling run spends 640 of its 701 points a cycle within
 Changes
 -------
 
-* The settling run takes chgtol 3e-17 C instead of 1e-17 C. Run by hand at
-  ff within minutes of CI's deck (which gave CI's table again exactly), it
-  took 47739 accepted points, 17910 rejected, 212140 iterations and 500 s of
-  CPU, 24% less than the old deck. Its phase errors
-  moved by at most 0.195 ps in any cycle (0.094 ps rms over the last 64) and
-  ctrl by at most 0.022 mV. At 1e-16 C the same deck stopped at 63.4 ns with
-  "timestep too small", so we stayed well below that. The pump transfer run
-  keeps 1e-17 C. Both decks below differ in chgtol alone.
+* The settling run takes chgtol 3e-17 C instead of 1e-17 C. Run by hand at ff
+  within minutes of CI's deck (which gave CI's table again exactly), it took
+  47739 accepted points, 17910 rejected, 212140 iterations and 500 s of CPU,
+  24% less than the old deck. Its phase errors moved by at most 0.195 ps in
+  any cycle (0.094 ps rms over the last 64) and ctrl by at most 0.022 mV. At
+  1e-16 C the same deck stopped at 63.4 ns with "timestep too small", so we
+  stayed well below that. The pump transfer run keeps 1e-17 C. Both decks
+  below differ in chgtol alone.
 
   ================  ==============  ==============
   figure (ff)       chgtol 1e-17    chgtol 3e-17

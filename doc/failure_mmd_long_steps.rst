@@ -214,6 +214,9 @@ walk plus 29 for the start from rest.
      - bottom walk, ff
      - abort at 15.19 ns ("timestep too small ... cause unrecorded"), as
        in the table above before the ring was fed by the bias block
+   * - longest step 5 ps
+     - both walks, ff
+     - abort at 88.0 ns and 13.9 ns, the same message
    * - ``.option xtrtol=7`` at 4 ps
      - bottom walk, ff
      - 42674 points against 42673 and the same CPU time, since the step
@@ -227,11 +230,11 @@ walk plus 29 for the start from rest.
      - 22.5 s against 25.7 s of CPU, delays 0.2 ps longer
 
 The bench now saves only the vectors that it writes. The top run keeps 1 ps,
-since 3 s are not worth its delay and high time. A 5 ps step, which no run
-has tried, would save at most a fifth of the walks and still leave the bench
-near 7 minutes, so we kept the step that has run at every corner since 6 ps
-stopped at ff. We found no way to the 6 minutes that keeps every ratio at
-both frequencies.
+since 3 s are not worth its delay and high time. A 5 ps step would have
+saved at most a fifth of the walks, and it stopped at ff as well, the bottom
+walk at 88.0 ns and the walk at 0.9 times it at 13.9 ns ("timestep too small
+... cause unrecorded"). We found no way to the 6 minutes that keeps every
+ratio at both frequencies.
 
 The bench ran once at each corner with this change (build/dev/p15_mmd_tt,
 p15_mmd_ss and p15_mmd_ff, schematic) and gave CI's figures exactly.

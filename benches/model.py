@@ -1,6 +1,5 @@
 """Model bench: the blocks measured at this corner, then the loop model over every integer channel."""
 
-import importlib
 import importlib.util
 import math
 import resource
@@ -174,16 +173,21 @@ def dtc_spread():
 
 
 def dtc_ring_calibration(measured):
-    """The DTC closed into its ring, with the worst seed, for the edge model's cal_fixed, cal_scale and
-    cal_divide. Without model/dtc_ring.py in the tree the edge model keeps its own defaults."""
-    if importlib.util.find_spec("model.dtc_ring") is None:
-        print("dtc_ring: model/dtc_ring.py is not in this tree, so the edge model's DTC ring keeps its "
-              "default cal_fixed, cal_scale and cal_divide", flush=True)
-        return {}
-    dtc_ring = importlib.import_module("model.dtc_ring")
-    if "dtc_seed" not in measured:
-        raise Missing("the DTC ring needs the dtc spread's worst seed")
-    calibration = dtc_ring.characterise(seed=measured["dtc_seed"])
+    """The DTC closed into its ring with the worst seed's netlist, for the edge model's cal_fixed, cal_scale
+    and cal_divide. The ring's periods are fitted against the seed's delays as the edge model takes them."""
+    from model import dtc_mismatch, dtc_ring
+
+    missing = [name for name in ("dtc_seed", "dtc_table", "dtc_delay0") if name not in measured]
+    if missing:
+        raise Missing(f"the DTC ring needs the dtc spread's {', '.join(missing)}")
+    seed = measured["dtc_seed"]
+    delays = {dtc_ring.CAL_CODE_LOW: measured["dtc_delay0"] + measured["dtc_table"][dtc_ring.CAL_CODE_LOW],
+              dtc_ring.CAL_CODE_HIGH: measured["dtc_delay0"] + measured["dtc_table"][dtc_ring.CAL_CODE_HIGH]}
+    corner = spice.corner()
+    calibration = dtc_ring.ring_calibration(str(dtc_mismatch.seed_netlist(seed)), spice.environment("SIGNOFF_HEADER"),
+                                            corner, delays=delays, name=f"dtc_ring_seed{seed}")
+    for code, delay in delays.items():
+        report(f"dtc_ring_delay_{code:03d}_ps", float(delay) * 1e12, 3)
     report("dtc_ring_cal_fixed_ns", float(calibration["cal_fixed"]) * 1e9, 4)
     report("dtc_ring_cal_scale", float(calibration["cal_scale"]), 4)
     report("dtc_ring_cal_divide", int(calibration["cal_divide"]))
@@ -296,11 +300,8 @@ def channel_set(parameters, figures, place, runner):
     the LMS runs. A paused channel's gain error prints on its own line."""
     from model import edge
 
-    if edge.GAIN_WORD == edge.GAIN_INIT:
-        word = "gain_init, because the logic has no foreground measurement of the DTC yet"
-    else:
-        word = "the foreground measurement's gain"
-    sources = {"fit": "fitted to its own codes", "weights": f"from the stage weights and {word}"}
+    sources = {"fit": "fitted to its own codes", "weights": "from the stage weights and the gain in use"}
+    words = {True: "the foreground measurement", False: "gain_init, as a count was out of range"}
     print(f"channel 23 + 19661/65536: lock {figures['lock_time_us']:.2f} us, "
           f"{figures['lms_error_pct']:+.3f}% LMS error (fit), spur {figures['spur_dbc']:.2f} dBc, "
           f"{figures['cpu_seconds']:.1f} CPU s", flush=True)
@@ -322,7 +323,8 @@ def channel_set(parameters, figures, place, runner):
 
         if channel["paused"]:
             gain = (f"LMS paused, DTC gain error {channel['gain_error_pct']:+.3f}% "
-                    f"{sources[channel['gain_source']]}")
+                    f"{sources[channel['gain_source']]}, word {channel['gain_word']} from "
+                    f"{words[channel['gain_measured']]}")
             paused_errors.append(channel["gain_error_pct"])
         else:
             gain = f"{channel['gain_error_pct']:+.3f}% LMS error ({sources[channel['gain_source']]})"

@@ -66,6 +66,11 @@ def mismatch_sigma():
 
 # One seed on transistors
 
+def seed_netlist(seed):
+    """Where a seed's mismatched netlist is written in the bench folder."""
+    return spice.folder() / f"netlist_seed{seed}.spice"
+
+
 def seed_delays(seed, codes, sigma=None):
     """First-edge delay (s) of each code with the seed's mismatch, through the dtc bench's own runs."""
     bench = spice.corner()
@@ -73,7 +78,7 @@ def seed_delays(seed, codes, sigma=None):
     sigma = mismatch_sigma() if sigma is None else sigma
     original = os.environ["SIGNOFF_NETLIST"]
     text, draws = mismatched_netlist(Path(original).read_text(), seed, sigma)
-    path = spice.folder() / f"netlist_seed{seed}.spice"
+    path = seed_netlist(seed)
     path.write_text(text)
     window = dtc_bench.WINDOW[bench["name"]]
 

@@ -28,11 +28,12 @@ SPUR_CYCLES = 25600
 SPUR_LOWEST_BIN = 2
 SPUR_PADDING = 8
 
-# Channels that stress the spur, besides the LMS channel: 1/2 + 1/256, and fractions from 2^-7 to 1 - 2^-16
-# from an integer at the lowest and highest ratios. 2^-7 of fref (1.95 MHz) lies inside the loop bandwidth.
-SPUR_CHANNELS = ((23, 33024), (18, 512), (28, 512), (18, 8), (28, 8), (18, 65535), (28, 65535))
+# Channels that stress the spur, besides the LMS channel: 1/2 + 1/256, fractions from 2^-7 to 1 - 2^-16
+# from an integer at the lowest and highest ratios, and 2^-5, the nearest LMS channel outside the pause.
+# 2^-7 of fref (1.95 MHz) lies inside the loop bandwidth.
+SPUR_CHANNELS = ((23, 33024), (28, 2048), (18, 512), (28, 512), (18, 8), (28, 8), (18, 65535), (28, 65535))
 
-# Lock, the LMS state's 32768 cycles, after which a near-integer channel moves to its own fraction, and the window
+# Lock, the LMS's own 32768 cycles to settle, and the window
 SPUR_RUN = 12e-6 + 32768 * REFERENCE_PERIOD + SPUR_CYCLES * REFERENCE_PERIOD + 10e-6
 
 # A channel on which the LMS pauses waits for lock alone
@@ -1087,9 +1088,9 @@ RATIO_TOLERANCE = 16 / 65536
 # The gain is fitted where the residue spans at least this share of a period, else read from the weights
 GAIN_SPAN = 0.25
 
-# The modulator scales the residue by this register's word (LSB per period, 8 fraction bits). The logic's
-# foreground measurement of the DTC will give a read-only register of its own, which takes its place.
-GAIN_WORD = GAIN_INIT
+# The modulator scales the residue by the gain in use (LSB per period, 8 fraction bits): CAL_GAIN's
+# measured gain when its bit 16 is set, else gain_init, which the logic falls back on
+GAIN_WORD = CAL_GAIN
 
 # The LMS keeps each stage weight between a quarter and four times its binary weight
 WEIGHT_LIMITS = (0.25, 4.0)
@@ -1269,12 +1270,27 @@ def weights_gain(parameters, weights, word, ratio):
     return float(np.polyfit((1 - residue) * period, delay, 1)[0])
 
 
+def gain_in_use(record):
+    """The modulator's gain word from the last reads of CAL_GAIN and, when bit 16 is clear, of GAIN_INIT."""
+    word = record.last(GAIN_WORD)
+    if word >> 17:
+        raise EdgeError(f"{record.name}: CAL_GAIN reads {word:#x}, with bits above 16 set")
+    if word & CAL_VALID:
+        return word & 0xFFFF
+    return record.last(GAIN_INIT) & 0xFFFF
+
+
+def gain_measured(record):
+    """Whether the modulator uses the foreground measurement rather than gain_init."""
+    return bool(record.last(GAIN_WORD) & CAL_VALID)
+
+
 def record_weights_gain(record, parameters, cycles=4096):
-    """weights_gain from a record's last reads of the gains registers and of the gain word, at the ratio
+    """weights_gain from a record's last reads of the gains registers and of the gain in use, at the ratio
     that the ring ran over its last cycles."""
     if record.time.size < cycles + 1:
         raise EdgeError(f"{record.name}: {record.time.size} cycles, fewer than the {cycles} the ratio is read on")
-    return weights_gain(parameters, stage_weights(record), record.last(GAIN_WORD), running_ratio(record, cycles))
+    return weights_gain(parameters, stage_weights(record), gain_in_use(record), running_ratio(record, cycles))
 
 
 def residue_time_error(record, parameters, cycles=4096):
@@ -1290,8 +1306,8 @@ def lms_error_pct(record, parameters, cycles=4096):
 
 
 def paused(frac):
-    """Whether the LMS pauses on a fraction: within 2^-8 of an integer, but not on it."""
-    return frac != 0 and (frac >> 8 == 0 or frac >> 8 == 0xFF)
+    """Whether the LMS pauses on a fraction as the logic does: frac[15:10] all 0 or all 1, frac not 0."""
+    return frac != 0 and (frac >> 10 == 0 or frac >> 10 == 0x3F)
 
 
 def fundamental_hz(frac, reference_period=REFERENCE_PERIOD):
@@ -1489,7 +1505,7 @@ def channel_figures(parameters, n_int, frac, folder=None, runner=None, registers
     if duration is None:
         duration = SPUR_PAUSED_RUN if paused(frac) else SPUR_RUN
     scenario = cold_start_scenario(n_int, frac, duration, name=f"spur_{n_int}_{frac}", registers=registers)
-    scenario.reads.append((scenario.duration - 0.4e-6, GAIN_WORD))
+    scenario.reads.append((scenario.duration - 0.4e-6, GAIN_INIT))
     record = run(parameters, scenario, folder, runner)
     if not np.all(record.lock[-SPUR_CYCLES:] > 0):
         raise EdgeError(f"{record.name}: lock is not asserted through the spur window")
@@ -1503,6 +1519,7 @@ def channel_figures(parameters, n_int, frac, folder=None, runner=None, registers
         spur = max(measured, 20 * math.log10(abs(gain - 1)))
     return {"lock_time_us": float(lock_time_us(record)), "gain_error_pct": float((gain - 1) * 100),
             "gain_source": gain_source(record, parameters), "paused": paused(frac),
+            "gain_measured": gain_measured(record), "gain_word": gain_in_use(record),
             "spur_dbc": float(spur), "spur_window_dbc": float(measured), "resolved": bool(resolved),
             "cpu_seconds": float(record.cpu_seconds), "unknowns": int(record.unknowns)}
 

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -21,8 +22,11 @@ def ideal_word(ratio, lsb=LSB):
     return round(PERIOD / ratio / lsb * 256)
 
 
-def gains_reads(weights, word, moment=1e-6):
-    reads = [(moment, edge.GAIN_WORD, word)]
+def gains_reads(weights, word, moment=1e-6, measured=True, fallback=29696):
+    if measured:
+        reads = [(moment, edge.CAL_GAIN, word | edge.CAL_VALID), (moment, edge.GAIN_INIT, fallback)]
+    else:
+        reads = [(moment, edge.CAL_GAIN, fallback // 2), (moment, edge.GAIN_INIT, word)]
     for index in range(4):
         low, high = (round(weight * 256) for weight in weights[2 * index:2 * index + 2])
         reads.append((moment, edge.GAINS + index, low | high << 16))
@@ -158,11 +162,51 @@ def test_channel_set_spans_2_7_to_1_less_2_16_at_both_ends():
     assert (23, 33024) in edge.SPUR_CHANNELS
 
 
-@pytest.mark.parametrize("frac, expected", [(8, True), (255, True), (65535, True), (65281, True),
-                                            (65280, True), (256, False), (512, False), (65279, False), (0, False),
+@pytest.mark.parametrize("frac, expected", [(8, True), (512, True), (1023, True), (65535, True), (64512, True),
+                                            (1024, False), (2048, False), (64511, False), (0, False),
                                             (33024, False)])
-def test_lms_pauses_within_2_8_of_an_integer(frac, expected):
+def test_lms_pauses_within_2_6_of_an_integer(frac, expected):
     assert edge.paused(frac) is expected
+
+
+def test_channel_set_holds_an_lms_channel_just_outside_the_pause():
+    outside = [(n_int, frac) for n_int, frac in edge.SPUR_CHANNELS if n_int in (18, 28) and not edge.paused(frac)]
+    assert (28, 2048) in outside
+
+
+# The gain in use
+
+def test_gain_in_use_is_the_measurement_when_bit_16_is_set():
+    reads = gains_reads(BINARY, 12345, fallback=29696)
+    record = edge.Record(arrays={"time": np.zeros(1)}, reads=reads, enable_time=0.0, name="measured")
+    assert edge.gain_in_use(record) == 12345 and edge.gain_measured(record)
+
+
+def test_gain_in_use_falls_back_on_gain_init_when_bit_16_is_clear():
+    reads = gains_reads(BINARY, 20000, measured=False, fallback=29696)
+    record = edge.Record(arrays={"time": np.zeros(1)}, reads=reads, enable_time=0.0, name="fallback")
+    assert edge.gain_in_use(record) == 20000 and not edge.gain_measured(record)
+
+
+def test_gain_in_use_refuses_a_garbled_cal_gain():
+    reads = np.array([(1e-6, edge.CAL_GAIN, 3 << 17 | 12345), (1e-6, edge.GAIN_INIT, 29696)], dtype=float)
+    record = edge.Record(arrays={"time": np.zeros(1)}, reads=reads, enable_time=0.0, name="garbled")
+    with pytest.raises(edge.EdgeError):
+        edge.gain_in_use(record)
+    unread = edge.Record(arrays={"time": np.zeros(1)}, reads=np.zeros((0, 3)), enable_time=0.0, name="unread")
+    with pytest.raises(edge.EdgeError):
+        edge.gain_in_use(unread)
+
+
+def test_weights_gain_of_a_record_reads_the_fallback_word():
+    # The same record with gain_init in use at half the measured word reads half the gain
+    ratio = 18 + 8 / 65536
+    record, parameters = channel_record(18, 8)
+    halved, _ = channel_record(18, 8)
+    halved.reads = gains_reads(BINARY, ideal_word(ratio) // 2, measured=False, fallback=ideal_word(ratio))
+    full = edge.record_weights_gain(record, parameters)
+    assert full == pytest.approx(1.0, abs=2e-3)
+    assert edge.record_weights_gain(halved, parameters) == pytest.approx(full / 2, rel=3e-3)
 
 
 def test_paused_run_holds_lock_and_one_window():
@@ -261,6 +305,7 @@ def load_bench():
 
 def canned(lock=10.0, error=0.2, spur=-45.0, frac=512, resolved=True):
     return {"lock_time_us": lock, "gain_error_pct": error, "gain_source": "fit", "paused": edge.paused(frac),
+            "gain_measured": True, "gain_word": 20000,
             "spur_dbc": spur, "spur_window_dbc": spur, "resolved": resolved, "cpu_seconds": 1.0, "unknowns": 0}
 
 
@@ -269,7 +314,7 @@ LMS_CHANNEL = {"lock_time_us": 10.0, "lms_error_pct": -0.1, "spur_dbc": -50.0, "
 
 def test_channel_set_takes_the_worst_and_keeps_paused_gains_apart(monkeypatch, capsys):
     bench = load_bench()
-    answers = {(18, 512): canned(lock=12.5, error=-0.6), (18, 8): canned(error=3.0, spur=-31.0, frac=8)}
+    answers = {(28, 2048): canned(lock=12.5, error=-0.6, frac=2048), (18, 8): canned(error=3.0, spur=-31.0, frac=8)}
     monkeypatch.setattr(edge, "channel_figures",
                         lambda parameters, n, frac, **kwargs: answers.get((n, frac), canned(frac=frac)))
     result = bench.channel_set(None, LMS_CHANNEL, None, None)
@@ -293,26 +338,36 @@ def test_channel_set_without_a_channel_or_off_its_ratio_gives_no_figure(monkeypa
     assert set(bench.channel_set(None, LMS_CHANNEL, None, None)) == {"lms_error_pct", "spur_dbc"}
 
 
-def test_dtc_ring_parameters_wait_for_the_ring_model(monkeypatch, capsys):
-    import importlib.machinery
-    import sys
-    import types
+def test_dtc_ring_takes_the_worst_seed_and_its_own_delays(monkeypatch, capsys, tmp_path):
+    from model import dtc_ring, spice
 
     bench = load_bench()
-    monkeypatch.setattr(bench.importlib.util, "find_spec", lambda name: None)
-    assert bench.dtc_ring_calibration({"dtc_seed": 2}) == {}
-    assert "keeps its default" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setattr(spice, "corner", lambda: {"name": "tt", "vdd": 0.7})
+    calls = []
 
-    fake = types.ModuleType("model.dtc_ring")
-    fake.__spec__ = importlib.machinery.ModuleSpec("model.dtc_ring", None)
-    seeds = []
-    fake.characterise = lambda seed: seeds.append(seed) or {"cal_fixed": 0.5e-9, "cal_scale": 1.01, "cal_divide": 4}
-    monkeypatch.setitem(sys.modules, "model.dtc_ring", fake)
-    monkeypatch.setattr(bench.importlib.util, "find_spec", lambda name: fake.__spec__)
-    assert bench.dtc_ring_calibration({"dtc_seed": 2}) == {"cal_fixed": 0.5e-9, "cal_scale": 1.01, "cal_divide": 4}
-    assert seeds == [2]
+    # Periods of a ring with T_fixed 1 ns and a scale of 1.02 against these delays
+    def fake_run(vdd, corner, code, header, netlist, name):
+        calls.append((code, Path(netlist).name, Path(header).name))
+        delay = {0: 150e-12, 255: 550e-12}[code]
+        return {"period": 1e-9 + 1.02 * delay}
+
+    monkeypatch.setattr(dtc_ring, "run", fake_run)
+    table = [400e-12 * code / 255 for code in range(256)]
+    measured = {"dtc_seed": 2, "dtc_table": table, "dtc_delay0": 150e-12}
+    result = bench.dtc_ring_calibration(measured)
+    assert result["cal_scale"] == pytest.approx(1.02)
+    assert result["cal_fixed"] == pytest.approx(1e-9)
+    assert result["cal_divide"] == dtc_ring.CAL_DIVIDE
+    assert sorted(calls) == [(0, "netlist_seed2.spice", "header.spice"), (255, "netlist_seed2.spice", "header.spice")]
+    assert "dtc_ring_cal_scale = 1.0200" in capsys.readouterr().out
+
+    # Delays twice the ones the ring ran on halve the scale
+    doubled = {**measured, "dtc_table": [2 * value for value in table], "dtc_delay0": 2 * 150e-12}
+    assert bench.dtc_ring_calibration(doubled)["cal_scale"] == pytest.approx(0.51)
     with pytest.raises(bench.Missing):
-        bench.dtc_ring_calibration({})
+        bench.dtc_ring_calibration({"dtc_seed": 2})
 
 
 def test_spur_reads_tones_and_not_a_wander_under_the_floor():

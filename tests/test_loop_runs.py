@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import measure, spice
+from model import pump_transfer as transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
@@ -133,10 +134,10 @@ def test_guard_swings_only_near_the_divider_edges(monkeypatch, tmp_path):
     phase = np.linspace(0, 1, 40001)
     values = eval(window.replace("^", "**").replace("v(phase)", "phase"),
                   {"max": np.maximum, "sin": np.sin, "phase": phase})
-    delay = (phase - loop.GUARD_DELAY * loop.FREF + 0.25) % 0.5 - 0.25
-    inside = np.abs(delay) < loop.GUARD_HALF_WIDTH * loop.FREF * 1.0001
+    delay = (phase - transfer.GUARD_DELAY * loop.FREF + 0.25) % 0.5 - 0.25
+    inside = np.abs(delay) < transfer.GUARD_HALF_WIDTH * loop.FREF * 1.0001
     assert np.all(values[~inside] == 0)
-    assert np.all(values[np.abs(delay) < 0.5 * loop.GUARD_HALF_WIDTH * loop.FREF] > 0.4)
+    assert np.all(values[np.abs(delay) < 0.5 * transfer.GUARD_HALF_WIDTH * loop.FREF] > 0.4)
 
 
 def test_cycle_charge_ignores_the_ring_ripple_on_ctrl():
@@ -175,10 +176,10 @@ def test_filter_parts_at_a_corner():
 
 def test_transfer_pattern_steps_between_edges():
     # fb moves at least a quarter period away from every edge, and the line has errors on both sides
-    assert loop.TRANSFER_PATTERN[:loop.TRANSFER_WARM_UP] == (0,) * loop.TRANSFER_WARM_UP
-    used = np.array(loop.TRANSFER_PATTERN[loop.TRANSFER_WARM_UP:])
+    assert transfer.TRANSFER_PATTERN[:transfer.TRANSFER_WARM_UP] == (0,) * transfer.TRANSFER_WARM_UP
+    used = np.array(transfer.TRANSFER_PATTERN[transfer.TRANSFER_WARM_UP:])
     assert np.min(used) < 0 < np.max(used) and np.count_nonzero(used == 0) >= 1
-    assert np.max(np.abs(used)) + loop.TRANSFER_CENTRE < loop.PERIOD / 4 - 50e-12
+    assert np.max(np.abs(used)) + transfer.TRANSFER_CENTRE < loop.PERIOD / 4 - 50e-12
 
 
 def test_bias_run_reads_back_the_state_at_each_phase():

@@ -57,6 +57,13 @@ END_REACH = 1
 MONITOR_BANDS = (0, 8, 15)
 MONITOR_N = 23
 
+# The pump transfer runs on the LMS channel's ratio. Its bias state starts from the ring calibration's
+# clocked state of the bias block, whose reference is high from 0 and rises again at PUMP_START_RISE, and
+# goes on for PUMP_SETTLE periods with the trim's icp code, which moves only the pump's share of the block.
+PUMP_N = 23 + 19661 / 65536
+PUMP_START_RISE = 3.03e-9
+PUMP_SETTLE = 8
+
 # Sweep names and printed suffixes of the coarse step's settings
 STEP_NAMES = {-1: "ring_down", +1: "ring_up"}
 STEP_SUFFIX = {-1: "_down", 0: "", +1: "_up"}
@@ -123,6 +130,7 @@ def blocks(bench, curves, attempt):
     attempt("pump", lambda: measured.update(pump(bench)))
     attempt("dtc", lambda: measured.update(dtc_spread()))
     attempt("dtc ring", lambda: measured.update(dtc_ring_calibration(measured)))
+    attempt("pump transfer", lambda: measured.update(pump_transfer(bench, curves, measured)))
     attempt("edge model", lambda: measured.update(edge_model(bench, curves, measured)))
     return measured
 
@@ -224,6 +232,77 @@ def pump(bench):
             "pump_mismatch": float(np.mean(mismatch[:, int(np.argmin(np.abs(voltages - cp_bench.MIDDLE)))]))}
 
 
+def pump_bias_state(vdd, icp):
+    """Bias block, reference buffer and pump with the reference running, started from the ring calibration's
+    clocked bias nodes and read where the next reference rise is the pump transfer's REF_START away."""
+    from model import pump_transfer as transfer
+    from model import ring
+
+    clocked = ring.calibration().clocked
+    start = {node: value for node, value in clocked.items()
+             if node.startswith("xbias.") or node in ("ibias", "ivco", "vmid")}
+    if not any(node.startswith("xbias.") for node in start) or "ivco" not in start:
+        raise Missing("the ring calibration's clocked state holds no bias block nodes")
+
+    period = transfer.PERIOD
+    first = PUMP_START_RISE - period
+    read = PUMP_START_RISE + PUMP_SETTLE * period - transfer.REF_START
+    stop = read + period / 4
+    nodes = list(start)
+    probes = [f"v({node})" for node in nodes]
+    name = "pump_bias"
+    deck = ["* bias and pump from the ring's clocked bias state", spice.preamble(),
+            transfer.supplies(vdd, transfer.reference_edges(stop + period, first=first)),
+            transfer.control_input("en", [(0, vdd)]), transfer.control_input("preset", [(0, vdd)]),
+            transfer.control_input("up", [(0, 0)]), transfer.control_input("upb", [(0, vdd)]),
+            transfer.control_input("dn", [(0, 0)]), transfer.control_input("dnb", [(0, vdd)]),
+            transfer.bias_inputs(vdd, icp),
+            "xrefbuf ref_in ref_clk vdd vss refbuf",
+            "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+            transfer.ring_mirror(),
+            "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
+            "Cpump pump vss 4p", spice.BIAS_NEWTON, spice.initial_conditions(start),
+            ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+    spice.run("\n".join(deck), name, minutes=20)
+    t, columns = transfer.waves(name, probes)
+    if t[-1] < read:
+        raise spice.SimulationFailed(f"{name}: the run ended at {t[-1] * 1e9:.3f} ns, before its read")
+    state = {node: float(np.interp(read, t, column)) for node, column in zip(nodes, columns)}
+
+    # How far ivco moved over the last period against the clocked state's own level
+    earlier = float(np.interp(read - period, t, columns[nodes.index("ivco")]))
+    report("pump_bias_ivco_step_uv", (state["ivco"] - earlier) * 1e6, 3)
+    return state
+
+
+def pump_transfer(bench, curves, measured):
+    """The pump transfer run of model/pump_transfer.py on the LMS channel, with its trim rule's icp code
+    and ctrl, from the bench's own bias state: gain, zero-charge offset, delay and reset pulse."""
+    from model import pump_transfer as transfer
+
+    missing = [name for name in ("pump_current", "dtc_delays") if name not in measured]
+    if missing:
+        raise Missing(f"the pump transfer needs the {', '.join(missing)}")
+    vdd = bench["vdd"]
+    channel, _ = loop.lock_channel(curves, round(PUMP_N), vdd, bench["res_scale"], bench["cap_scale"],
+                                   measured["pump_current"], None, measured.get("loop_delay", 0.0))
+    delays = measured["dtc_delays"]
+    period = 1 / (PUMP_N * loop.FREF)
+    code = int(round(period / delays["lsb"] / 2))
+    state = pump_bias_state(vdd, channel.icp)
+    result = transfer.pump_transfer(vdd, state, channel.control, code, delays["reference_delay"], delays["lsb"],
+                                    bench, channel.icp, period)
+    report("pump_transfer_icp", channel.icp)
+    report("pump_transfer_ctrl_v", float(channel.control), 4)
+    report("pump_gain_ua", result["gain"] * 1e6, 3)
+    report("pump_offset_ps", result["offset"] * 1e12, 3)
+    report("pump_delay_ps", result["delay"] * 1e12, 2)
+    report("pump_reset_pulse_ps", result["reset_pulse"] * 1e12, 2)
+    report("pump_transfer_residual_fc", result["residual"] * 1e15, 3)
+    return {"pump_transfer": {"icp": channel.icp, **{name: result[name] for name in
+                                                      ("gain", "offset", "delay", "reset_pulse")}}}
+
+
 def bias_noise(code):
     """Noise of ivco and ibias from the bias block's .noise at its settled operating point, at one icp code."""
     from model import bias
@@ -258,6 +337,11 @@ def edge_model(bench, curves, measured):
     if "dtc_table" in measured:
         values["dtc_lsb"] = measured["dtc_delays"]["lsb"]
     parameters = edge.Parameters(**values)
+    if "pump_transfer" in measured:
+        pump = measured["pump_transfer"]
+        parameters = parameters.with_pump(pump["icp"], pump["gain"], pump["offset"], pump["delay"], pump["reset_pulse"])
+    else:
+        raise Missing("the edge model needs the pump transfer run's gain, offset, delay and reset pulse")
     place = spice.folder() / "edge"
     runner = edge.build(place)
 

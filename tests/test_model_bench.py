@@ -98,3 +98,69 @@ def test_a_stepped_band_left_unswept_stops_the_edge_model():
     assert curves.frequency(0, 0.3, -1)[0] == pytest.approx(4.45e9 * 0.9)
     with pytest.raises(edge.EdgeError):
         curves.frequency(15, 0.3, 1)
+
+
+# Pump transfer into the edge model
+
+class Channel:
+    icp, control = 7, 0.31
+
+
+def transfer_inputs(monkeypatch, gain=17.5e-6):
+    from model import loop, pump_transfer
+
+    calls = []
+    monkeypatch.setattr(loop, "lock_channel", lambda *args: (Channel(), None))
+    monkeypatch.setattr(bench, "pump_bias_state", lambda vdd, icp: calls.append(("bias", icp)) or {"ivco": 0.4})
+
+    def fake(vdd, state, control, code, delay0, lsb, corner, icp, period):
+        calls.append(("transfer", icp, control, code, period))
+        return {"gain": gain, "offset": 10e-12, "delay": 33e-12, "reset_pulse": 54e-12, "residual": 1e-16}
+
+    monkeypatch.setattr(pump_transfer, "pump_transfer", fake)
+    measured = {"pump_current": lambda code, control: 1e-5,
+                "dtc_delays": {"lsb": 1.5e-12, "reference_delay": 150e-12}}
+    corner = {"name": "tt", "vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0}
+    return calls, measured, corner
+
+
+def test_pump_transfer_runs_at_the_trim_code_and_mid_range(monkeypatch, capsys):
+    calls, measured, corner = transfer_inputs(monkeypatch)
+    result = bench.pump_transfer(corner, None, measured)["pump_transfer"]
+    assert result == {"icp": 7, "gain": 17.5e-6, "offset": 10e-12, "delay": 33e-12, "reset_pulse": 54e-12}
+    period = 1 / (bench.PUMP_N * 250e6)
+    assert calls == [("bias", 7), ("transfer", 7, 0.31, round(period / 1.5e-12 / 2), pytest.approx(period))]
+    assert "pump_gain_ua = 17.500" in capsys.readouterr().out
+
+
+def test_pump_transfer_without_the_pump_or_dtc_fails(monkeypatch):
+    calls, measured, corner = transfer_inputs(monkeypatch)
+    for name in ("pump_current", "dtc_delays"):
+        with pytest.raises(bench.Missing):
+            bench.pump_transfer(corner, None, {key: value for key, value in measured.items() if key != name})
+    assert calls == []
+
+
+def test_edge_model_takes_the_transfer_gain_and_refuses_to_run_without_it(monkeypatch):
+    from model import edge
+
+    taken = []
+    monkeypatch.setattr(edge, "build", lambda place: None)
+
+    def stop(parameters, **kwargs):
+        taken.append(parameters)
+        raise RuntimeError("stop after the parameters")
+
+    monkeypatch.setattr(edge, "figures", stop)
+    monkeypatch.setattr(bench.spice, "folder", lambda: Path("/nonexistent"))
+    controls, frequency = flat_ring(6e9, 0.1e9)
+    curves = type("Curves", (), {"controls": np.array(controls), "frequency": np.array(frequency), "stepped": {}})()
+    corner = {"name": "tt", "vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0}
+    with pytest.raises(bench.Missing):
+        bench.edge_model(corner, curves, {})
+    pump = {"icp": 7, "gain": 2 * edge.Parameters().pump_current(7), "offset": 10e-12, "delay": 33e-12,
+            "reset_pulse": 54e-12}
+    with pytest.raises(RuntimeError):
+        bench.edge_model(corner, curves, {"pump_transfer": pump})
+    assert taken[0].pump_scale == pytest.approx(2.0)
+    assert taken[0].pump_offset == pytest.approx(10e-12) and taken[0].reset_pulse == pytest.approx(54e-12)

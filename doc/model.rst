@@ -216,10 +216,13 @@ the dither swept over one LSB, for residues over a whole period, and fits
 the measured table's delay of those codes against (1 - r) Tvco. The lift
 shifts every code alike and is left out.
 
-The gain word is gain_init (address 5) for now. Once the logic has the
-foreground measurement of the DTC, its read-only register takes that place
-(edge.GAIN_WORD), and a paused channel's gain error then comes from that
-measurement.
+The gain word is the one the modulator uses. The model reads CAL_GAIN
+(address 24, edge.GAIN_WORD) at the end of the run, and takes its low 16
+bits when bit 16 is set, which means the foreground measurement is in use.
+With bit 16 clear a count was out of range, and the logic falls back on
+gain_init (address 5), which the model then reads instead. A paused
+channel's gain error is therefore the foreground measurement's own error,
+and the bench prints the word and where it came from beside each channel.
 
 The two readings agree where both can be made. On the records of the CI
 run of bb3afff (the LMS channel, with the weights that the LMS learned) the
@@ -560,10 +563,14 @@ start with the logic and the worst DTC seed.
      - 124 MHz
      - runs
      - 256 us
-   * - 18 and 28 + 512/65536 (2^-7)
-     - 1.95 MHz
+   * - 28 + 2048/65536 (2^-5)
+     - 7.8 MHz
      - runs
      - 256 us
+   * - 18 and 28 + 512/65536 (2^-7)
+     - 1.95 MHz
+     - paused
+     - 118 us
    * - 18 and 28 + 8/65536 (2^-13)
      - 30.5 kHz
      - paused
@@ -573,9 +580,10 @@ start with the logic and the worst DTC seed.
      - paused
      - 118 us
 
-The LMS pauses on a fraction within 2^-8 of an integer (frac[15:8] is 0 or
-0xff, frac not 0), where its steps cannot follow the slow sweep of the
-residue. A paused channel has no LMS to wait for, so its run stops after
+The LMS pauses on a fraction within 2^-6 of an integer (frac[15:10] all 0
+or all 1, frac not 0), as rtl/lms.sv does, where its steps cannot follow the
+slow sweep of the residue. 28 + 2^-5 is the nearest channel outside the
+pause, so the LMS is checked where its residue sweeps slowest. A paused channel has no LMS to wait for, so its run stops after
 lock and one spur window. A channel with the LMS runs on for the LMS state's
 32768 cycles before its window.
 
@@ -704,22 +712,65 @@ move as they swap. The settling run's 80 cycles end before the loop reaches
 the offset, which is why settle_mean_ps reads 2 to 4 ps. The failure note on
 the model against the settling run has the runs.
 
-The model bench's own edge model does not carry these figures yet. It takes
-the pump's DC currents and mismatch from the pump bench's deck and the
-detector's reset pulse from the pfd cell, because it has no transfer run of
-its own (signoff/pending, model-pump-transfer). The loop bench's transfer
-run starts from a clocked run of the reference buffer, bias block and pump
-of 40 to 56 reference periods, and at tt the two took 94 and 34 s in the CI
-run of bb3afff. Together they would add about 2 CPU minutes a corner to a
-bench that stands near 9.
+The model bench's edge model carries the same four figures from its own
+run of model/pump_transfer.py, on the LMS channel at the icp code and ctrl
+that the trim rule gives there, with the worst DTC seed's delays. The pump's
+up/dn mismatch still comes from the pump bench's DC deck. The loop bench
+starts its transfer run from a clocked run of the reference buffer, bias
+block and pump of 40 to 56 reference periods, which took 94 s at tt in the
+CI run of bb3afff and does not fit in the model bench. The model bench
+starts from the clocked state of the bias block that model/ring.py's
+calibration already holds, and runs only 8 reference periods with the
+trim's icp code, which moves the pump's share of the block alone. Its
+reference is high at the start and rises 3.03 ns later, as in the ring's
+clocked run, and the state is read where the next rise is the transfer
+run's 1.2 ns away.
+
+At ss the start was run by hand beside one of 24 periods, both with the
+loop bench's icp code 13 and preset ctrl of 0.2768 V (build/dev/m16_pt_ss,
+schematic).
+
+.. list-table:: Pump transfer at ss from the two starts against the loop bench
+   :header-rows: 1
+
+   * - figure
+     - 8 periods
+     - 24 periods
+     - loop bench (CI run of bb3afff)
+   * - pump_gain_ua
+     - 33.688
+     - 33.694
+     - 32.883
+   * - pump_offset_ps
+     - 11.515
+     - 11.530
+     - 11.779
+   * - pump_delay_ps
+     - 43.27
+     - 43.28
+     - 41.31
+   * - reset_pulse_ps
+     - 75.32
+     - 75.30
+     - 74.74
+
+The 8 periods are enough. ivco still moved by 8.3 uV over the last period
+of the short start and by 0.1 uV in the long one, and the figures moved by
+0.02% at most. Against the loop bench the gain reads 2.4% high and the
+delay 2 ps long, while the offset and the reset pulse agree within 0.3 and
+0.6 ps. The circuits of the pump, detector, DTC and bias block are the same
+as at bb3afff. The gap is in the bias state itself, since both of our
+starts agree. We have not found which node of it accounts for the gain.
 
 DTC ring
 --------
 
 The foreground measurement closes the DTC into a ring at two codes and
 counts it with the frequency monitor. The edge model drives cal_clk from
-Parameters.cal_fixed, cal_scale and cal_divide. Once model/dtc_ring.py is
-in the tree, the bench runs it with the worst DTC seed
-(dtc_ring.characterise(seed)) and prints the three as dtc_ring_cal_fixed_ns,
-dtc_ring_cal_scale and dtc_ring_cal_divide. Until then it prints that the
-edge model keeps its defaults.
+Parameters.cal_fixed, cal_scale and cal_divide. The bench runs
+model/dtc_ring.py's ring_calibration on the worst DTC seed's netlist, at
+codes 0 and 255, and fits the two ring periods against that seed's delays
+as the edge model takes them (its code 0 delay, and that plus the table's
+code 255). The ring's period is then exact at both codes in the model. The
+bench prints the two delays and the three figures as dtc_ring_cal_fixed_ns,
+dtc_ring_cal_scale and dtc_ring_cal_divide.

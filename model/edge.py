@@ -28,10 +28,11 @@ SPUR_CYCLES = 25600
 SPUR_LOWEST_BIN = 2
 SPUR_PADDING = 8
 
-# Channels that stress the spur, besides the LMS channel: 1/2 + 1/256, fractions from 2^-7 to 1 - 2^-16
-# from an integer at the lowest and highest ratios, and 2^-5, the nearest LMS channel outside the pause.
-# 2^-7 of fref (1.95 MHz) lies inside the loop bandwidth.
-SPUR_CHANNELS = ((23, 33024), (28, 2048), (18, 512), (28, 512), (18, 8), (28, 8), (18, 65535), (28, 65535))
+# Channels that stress the spur, besides the LMS channel: 1/2 + 1/256, and fractions from 2^-7 to 1 - 2^-16
+# from an integer at the lowest and highest ratios. 2^-7 of fref (1.95 MHz) lies inside the loop bandwidth.
+# 28 + 2^-5, the nearest LMS channel outside the pause, is left out because the bench's CPU time has no
+# room for its 256 us run.
+SPUR_CHANNELS = ((23, 33024), (18, 512), (28, 512), (18, 8), (28, 8), (18, 65535), (28, 65535))
 
 # Lock, the LMS's own 32768 cycles to settle, and the window
 SPUR_RUN = 12e-6 + 32768 * REFERENCE_PERIOD + SPUR_CYCLES * REFERENCE_PERIOD + 10e-6

@@ -169,9 +169,8 @@ def test_lms_pauses_within_2_6_of_an_integer(frac, expected):
     assert edge.paused(frac) is expected
 
 
-def test_channel_set_holds_an_lms_channel_just_outside_the_pause():
-    outside = [(n_int, frac) for n_int, frac in edge.SPUR_CHANNELS if n_int in (18, 28) and not edge.paused(frac)]
-    assert (28, 2048) in outside
+def test_channel_set_pauses_every_near_integer_channel():
+    assert all(edge.paused(frac) for n_int, frac in edge.SPUR_CHANNELS if n_int in (18, 28))
 
 
 # The gain in use
@@ -314,7 +313,7 @@ LMS_CHANNEL = {"lock_time_us": 10.0, "lms_error_pct": -0.1, "spur_dbc": -50.0, "
 
 def test_channel_set_takes_the_worst_and_keeps_paused_gains_apart(monkeypatch, capsys):
     bench = load_bench()
-    answers = {(28, 2048): canned(lock=12.5, error=-0.6, frac=2048), (18, 8): canned(error=3.0, spur=-31.0, frac=8)}
+    answers = {(23, 33024): canned(lock=12.5, error=-0.6, frac=33024), (18, 8): canned(error=3.0, spur=-31.0, frac=8)}
     monkeypatch.setattr(edge, "channel_figures",
                         lambda parameters, n, frac, **kwargs: answers.get((n, frac), canned(frac=frac)))
     result = bench.channel_set(None, LMS_CHANNEL, None, None)

@@ -140,3 +140,56 @@ Looked at and left
 * Fewer DTC codes. A stage's codes exceed the sum of its bits by up to
   2.5 ps, and at ff the bits alone give a fundamental of 0.20 ps against
   0.49 ps from the whole tables, so every stage code stays.
+
+The pump transfer and the DTC ring
+----------------------------------
+
+This round adds three kinds of ngspice run to every corner: the DTC closed
+into its ring at codes 0 and 255 on the worst seed's netlist, a start for
+the pump's bias state, and the pump transfer run of model/pump_transfer.py.
+At ff they took 7 and 9 s, 12 s and 41 s of wall time (build/dev/m16b_ff).
+
+The pump's start is the one change we could size. The loop bench settles
+the reference buffer, bias block and pump for 40 to 56 reference periods
+from an operating point (94 s at tt in the CI run of bb3afff). We start
+instead from the bias block's clocked state that model/ring.py's
+calibration has already run, and go on for 8 periods with the trim's icp
+code. Beside a start of 24 periods at ss, the pump gain moved by 0.02% and
+the offset, delay and reset pulse by 0.02 ps at most, for 14 s of wall time
+against 40 s (build/dev/m16_pt_ss, schematic). The model document gives
+both against the loop bench.
+
+The ring runs and the transfer run keep the step and length of their own
+files (model/dtc_ring.py and model/pump_transfer.py, which this bench does
+not own), and no shorter setting was run side by side with them.
+
+.. list-table:: Model bench with the pump transfer and the DTC ring (``signoff sim signoff/portem.toml model``)
+   :header-rows: 1
+
+   * - corner
+     - run
+     - CPU minutes
+     - ngspice wall and edge model CPU, s
+   * - ss
+     - build/dev/m16_ss (no pump transfer)
+     - 10.87
+     - 423 and 187
+   * - ss
+     - build/dev/m16b_ss
+     - 11.83
+     - 464 and 207
+   * - ff
+     - build/dev/m16b_ff
+     - 13.26
+     - 508 and 271
+
+These runs had 28 + 2^-5 in the channel set (31 to 44 CPU s each), and
+two to four other ngspice runs of other workers beside them. The bench is
+over its budget of 10 in all of them, and over the 9 that the model-row
+fault needs. The channel at 2^-5 has since been left out again, which
+saves about half a minute, and that is not enough. Last round's channel
+set was put near 8.3 to 8.8 in CI, and the new runs add about 70 s of
+ngspice, so the bench would land near 9.5 to 10 there, which a CI run must
+confirm. What is left to cut lies in the ring
+sweep, the kicks and the DTC seeds, which need side-by-side runs that this
+round did not have time for.

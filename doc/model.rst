@@ -360,6 +360,17 @@ ps still the largest line. At ss the spread is 5.64 ps and the residue line
 (model bench, build/dev/m14_model_tt, _ss and _ff). The lift is a first difference and mostly
 lies outside the loop's bandwidth, so taking it as white overstates it.
 
+With the pump transfer in the edge model the residue line grows again. The
+pump's zero-charge offset of 10.7 to 11.2 ps holds the loop that much late,
+and the LMS learns an offset of about that size, by which the modulator
+lifts each code 0, 1 or 2 times at random. That lift alone spreads the
+delays by about 0.7 times the offset. residue_time_error_ps went from 5.76
+to 13.11 ps at ss (build/dev/m16_ss without the transfer, build/dev/m16b_ss
+with it) and reads 10.22 ps at ff (build/dev/m16b_ff), and jitter_ps rose
+from 1.77 to 3.34 ps at ss and reads 3.72 ps at ff, where the resistor's
+2.57 ps and the residue's 2.62 ps are the largest lines (model bench,
+estimate). The jitter row's 5 ps is met.
+
 ff is the worst corner. Its largest line is now the loop filter's
 resistor, 2.30 ps against the 0.7 ps that the budget gives it. N = 18 to
 21 lock on band 0 stepped down, whose kf of -4.3 /V at the lock point is
@@ -537,6 +548,11 @@ this branch read 10.26, 9.96 and 10.37 at tt, ss and ff under a heavier load
 (build/dev/m15_tt_final, _ss_final and _ff_final), and an earlier run at ss
 of the same channel set read 8.83 (build/dev/m15_ss), so only a CI run can
 settle the count.
+
+The pump transfer and the DTC ring add about 70 s of ngspice a corner. With
+them the bench read 11.83 and 13.26 CPU minutes at ss and ff, and TTCPU at
+tt, on a loaded machine (build/dev/m16b_ss, _ff and _tt). That is over the
+budget, and the failure note on the bench's CPU time has the split.
 
 Channel set
 -----------
@@ -781,6 +797,43 @@ delay 2 ps long, while the offset and the reset pulse agree within 0.3 and
 0.6 ps. The circuits of the pump, detector, DTC and bias block are the same
 as at bb3afff. The gap is in the bias state itself, since both of our
 starts agree. We have not found which node of it accounts for the gain.
+
+In the bench the run is made at the LMS channel's own icp code and lock
+point, which differs from the loop bench's preset ctrl by 7 to 16 mV. The
+offset moves with ctrl, by 0.8 ps at ss between the two.
+
+.. list-table:: The model bench's pump transfer against the loop bench's (build/dev/m16b_tt, _ss and _ff against the CI run of bb3afff, schematic)
+   :header-rows: 1
+
+   * - corner
+     - icp, ctrl
+     - gain, uA
+     - offset, ps
+     - delay, ps
+     - reset pulse, ps
+   * - tt
+     - 7, 0.3083 V (loop 7, 0.3016 V)
+     - 17.959 (17.549)
+     - 9.99 (10.44)
+     - 33.97 (32.81)
+     - 54.04 (53.89)
+   * - ss
+     - 13, 0.2924 V (loop 13, 0.2768 V)
+     - 33.616 (32.883)
+     - 10.68 (11.78)
+     - 42.78 (41.31)
+     - 75.26 (74.74)
+   * - ff
+     - 2, 0.3250 V (loop 2, 0.3217 V)
+     - 11.594 (11.311)
+     - 11.19 (11.51)
+     - 28.46 (27.50)
+     - 40.18 (40.44)
+
+The gain reads 2.3 to 2.5% high at every corner and the delay 1 to 1.5 ps
+long. Against the edge model's 20% miss with an ideal pump (design review
+R31) this is small. It is nearly the same at every corner, so it comes from
+the bias state rather than from the run.
 
 DTC ring
 --------

@@ -182,8 +182,12 @@ not own), and no shorter setting was run side by side with them.
      - build/dev/m16b_ff
      - 13.26
      - 508 and 271
+   * - tt
+     - build/dev/m16b_tt (without 28 + 2^-5)
+     - 11.16
+     - 446 and 173
 
-These runs had 28 + 2^-5 in the channel set (31 to 44 CPU s each), and
+The ss and ff runs had 28 + 2^-5 in the channel set (31 to 44 CPU s each), and
 two to four other ngspice runs of other workers beside them. The bench is
 over its budget of 10 in all of them, and over the 9 that the model-row
 fault needs. The channel at 2^-5 has since been left out again, which

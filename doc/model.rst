@@ -550,7 +550,7 @@ of the same channel set read 8.83 (build/dev/m15_ss), so only a CI run can
 settle the count.
 
 The pump transfer and the DTC ring add about 70 s of ngspice a corner. With
-them the bench read 11.83 and 13.26 CPU minutes at ss and ff, and TTCPU at
+them the bench read 11.83 and 13.26 CPU minutes at ss and ff, and 11.16 at
 tt, on a loaded machine (build/dev/m16b_ss, _ff and _tt). That is over the
 budget, and the failure note on the bench's CPU time has the split.
 
@@ -636,52 +636,54 @@ runs, so the paused channels' gain errors below are that measurement's.
      - ss
      - ff
    * - 23 + 19661/65536 (LMS)
-     - TT1
+     - 10.02, +0.253, -46.17
      - 10.34, +0.576, -50.78
      - 10.69, +0.139, -56.36
    * - 23 + 33024/65536
-     - TT2
+     - 10.10, +0.346, -51.09
      - 10.19, +0.267, -46.85
      - 10.72, +0.407, -57.95
    * - 28 + 2048/65536 (LMS)
-     - TT3
+     - not run
      - 10.73, -0.275, -54.15
      - 10.17, -0.098, -60.31
    * - 18 + 512/65536
-     - TT4
+     - 10.51, +1.364, -33.51
      - 10.27, +0.976, -33.75
      - 10.67, +0.757, -36.92
    * - 28 + 512/65536
-     - TT5
+     - 10.07, +1.495, -29.74
      - 10.72, -0.519, -41.48
      - 10.18, +1.384, -32.36
    * - 18 + 8/65536
-     - TT6
+     - 10.51, +1.049, -35.35
      - 10.28, +0.743, -35.26
      - 10.67, +0.684, -39.41
    * - 28 + 8/65536
-     - TT7
+     - 10.07, +1.314, -31.57
      - 10.72, -1.055, -38.29
      - 10.18, +1.072, -34.81
    * - 18 + 65535/65536
-     - TT8
+     - 10.66, +1.285, -37.82
      - 10.42, +0.986, -38.66
      - 10.77, +0.844, -41.48
    * - 28 + 65535/65536
-     - TT9
+     - 10.03, +1.436, -36.85
      - 10.91, -0.514, -35.87
      - 10.18, +1.340, -37.46
 
-The LMS channels lie between -46.9 and -60.3 dBc. The paused channels read
--32.4 to -41.5 dBc at ss and ff, 3 to 10 dB above the 20 log10(e) of their
-own gain errors, so spur_dbc misses the -35 dBc row at ss (-33.75 dBc at
-18 + 2^-7) and at ff (-32.36 dBc at 28 + 2^-7). The failure note on the
-paused channels' spur has the figures. Before the pause was widened to
-2^-6, the LMS ran at 2^-7 and read -41.5 to -57.7 dBc there.
+The LMS channels lie between -46.2 and -60.3 dBc. The paused channels read
+-29.7 to -41.5 dBc, 3 to 10 dB above the 20 log10(e) of their own gain
+errors, so spur_dbc misses the -35 dBc row at every corner: -29.74 dBc at
+tt and -32.36 dBc at ff (28 + 2^-7), and -33.75 dBc at ss (18 + 2^-7). The
+failure note on the paused channels' spur has the figures. Before the
+pause was widened to 2^-6, the LMS ran at 2^-7 and read -41.5 to -57.7 dBc
+there. At tt every paused channel's gain error lies between +1.05 and
++1.50%, at the edge of the measurement's 1.5%.
 
-28 + 2^-5 ran in these runs as the nearest LMS channel outside the pause.
+28 + 2^-5 ran at ss and ff as the nearest LMS channel outside the pause.
 Its LMS settles within 0.3% and its spur is the lowest of the set, so it
-was left out again to save its half minute of CPU time.
+was left out again before the tt run to save its half minute of CPU time.
 
 Frequency monitor
 -----------------

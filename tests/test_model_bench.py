@@ -164,3 +164,32 @@ def test_edge_model_takes_the_transfer_gain_and_refuses_to_run_without_it(monkey
         bench.edge_model(corner, curves, {"pump_transfer": pump})
     assert taken[0].pump_scale == pytest.approx(2.0)
     assert taken[0].pump_offset == pytest.approx(10e-12) and taken[0].reset_pulse == pytest.approx(54e-12)
+
+
+def test_pump_bias_state_reads_where_the_next_rise_is_the_transfer_start(monkeypatch):
+    from model import pump_transfer, spice
+
+    clocked = {"xbias.gate": 0.3, "xbias.x": 0.5, "ivco": 0.4, "ibias": 0.2, "vmid": 0.3, "ref": 0.7}
+    monkeypatch.setattr(ring, "calibration", lambda: type("Found", (), {"clocked": clocked})())
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda deck, name, minutes=30: decks.append(deck) or "")
+    monkeypatch.setattr(spice, "preamble", lambda: "")
+
+    # Every node a ramp of 1 V/ns, so the value read is the read time in ns
+    def ramps(name, probes):
+        t = np.linspace(0, 40e-9, 4001)
+        return t, [t * 1e9 for _ in probes]
+
+    monkeypatch.setattr(pump_transfer, "waves", ramps)
+    monkeypatch.setattr(pump_transfer, "ring_mirror", lambda: "")
+    state = bench.pump_bias_state(0.7, 7)
+    read = bench.PUMP_START_RISE + bench.PUMP_SETTLE * pump_transfer.PERIOD - pump_transfer.REF_START
+    assert state["ivco"] == pytest.approx(read * 1e9, abs=1e-6)
+    assert set(state) == {"xbias.gate", "xbias.x", "ivco", "ibias", "vmid"}
+    assert "v(xbias.x)=0.5" in decks[0] and "icp0" in decks[0]
+
+
+def test_pump_bias_state_refuses_a_clocked_state_without_the_bias_block(monkeypatch):
+    monkeypatch.setattr(ring, "calibration", lambda: type("Found", (), {"clocked": {"vring": 0.4}})())
+    with pytest.raises(bench.Missing):
+        bench.pump_bias_state(0.7, 7)

@@ -171,8 +171,9 @@ Cold start, lock time and LMS
 model/edge.py runs one cold start at N = 23 + 19661/65536 for 256 us after
 enable (the LMS channel), with portem_logic in Icarus and the ring, DTC table, detector and
 pump measured at the bench's corner. The DTC table is that of the worst of
-three mismatch seeds, and the detector's sampler offset and the pump's
-up/dn mismatch are carried. The same cold start then runs on every channel
+three mismatch seeds, and the detector's sampler offset, the pump's up/dn
+mismatch and the pump transfer run's gain, offset, delay and reset pulse
+(see Phase step against the loop bench) are carried. The same cold start then runs on every channel
 of the channel set below, and lock_time_us, lms_error_pct and spur_dbc are
 the worst over all of them.
 

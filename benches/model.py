@@ -1,6 +1,5 @@
 """Model bench: the blocks measured at this corner, then the loop model over every integer channel."""
 
-import importlib
 import importlib.util
 import math
 import resource
@@ -57,6 +56,13 @@ END_REACH = 1
 # Open-loop monitor reads: the lowest, a middle and the highest band at one ratio, preset holding ctrl
 MONITOR_BANDS = (0, 8, 15)
 MONITOR_N = 23
+
+# The pump transfer runs on the LMS channel's ratio. Its bias state starts from the ring calibration's
+# clocked state of the bias block, whose reference is high from 0 and rises again at PUMP_START_RISE, and
+# goes on for PUMP_SETTLE periods with the trim's icp code, which moves only the pump's share of the block.
+PUMP_N = 23 + 19661 / 65536
+PUMP_START_RISE = 3.03e-9
+PUMP_SETTLE = 8
 
 # Sweep names and printed suffixes of the coarse step's settings
 STEP_NAMES = {-1: "ring_down", +1: "ring_up"}
@@ -124,6 +130,7 @@ def blocks(bench, curves, attempt):
     attempt("pump", lambda: measured.update(pump(bench)))
     attempt("dtc", lambda: measured.update(dtc_spread()))
     attempt("dtc ring", lambda: measured.update(dtc_ring_calibration(measured)))
+    attempt("pump transfer", lambda: measured.update(pump_transfer(bench, curves, measured)))
     attempt("edge model", lambda: measured.update(edge_model(bench, curves, measured)))
     return measured
 
@@ -174,16 +181,21 @@ def dtc_spread():
 
 
 def dtc_ring_calibration(measured):
-    """The DTC closed into its ring, with the worst seed, for the edge model's cal_fixed, cal_scale and
-    cal_divide. Without model/dtc_ring.py in the tree the edge model keeps its own defaults."""
-    if importlib.util.find_spec("model.dtc_ring") is None:
-        print("dtc_ring: model/dtc_ring.py is not in this tree, so the edge model's DTC ring keeps its "
-              "default cal_fixed, cal_scale and cal_divide", flush=True)
-        return {}
-    dtc_ring = importlib.import_module("model.dtc_ring")
-    if "dtc_seed" not in measured:
-        raise Missing("the DTC ring needs the dtc spread's worst seed")
-    calibration = dtc_ring.characterise(seed=measured["dtc_seed"])
+    """The DTC closed into its ring with the worst seed's netlist, for the edge model's cal_fixed, cal_scale
+    and cal_divide. The ring's periods are fitted against the seed's delays as the edge model takes them."""
+    from model import dtc_mismatch, dtc_ring
+
+    missing = [name for name in ("dtc_seed", "dtc_table", "dtc_delay0") if name not in measured]
+    if missing:
+        raise Missing(f"the DTC ring needs the dtc spread's {', '.join(missing)}")
+    seed = measured["dtc_seed"]
+    delays = {dtc_ring.CAL_CODE_LOW: measured["dtc_delay0"] + measured["dtc_table"][dtc_ring.CAL_CODE_LOW],
+              dtc_ring.CAL_CODE_HIGH: measured["dtc_delay0"] + measured["dtc_table"][dtc_ring.CAL_CODE_HIGH]}
+    corner = spice.corner()
+    calibration = dtc_ring.ring_calibration(str(dtc_mismatch.seed_netlist(seed)), spice.environment("SIGNOFF_HEADER"),
+                                            corner, delays=delays, name=f"dtc_ring_seed{seed}")
+    for code, delay in delays.items():
+        report(f"dtc_ring_delay_{code:03d}_ps", float(delay) * 1e12, 3)
     report("dtc_ring_cal_fixed_ns", float(calibration["cal_fixed"]) * 1e9, 4)
     report("dtc_ring_cal_scale", float(calibration["cal_scale"]), 4)
     report("dtc_ring_cal_divide", int(calibration["cal_divide"]))
@@ -220,6 +232,77 @@ def pump(bench):
             "pump_mismatch": float(np.mean(mismatch[:, int(np.argmin(np.abs(voltages - cp_bench.MIDDLE)))]))}
 
 
+def pump_bias_state(vdd, icp):
+    """Bias block, reference buffer and pump with the reference running, started from the ring calibration's
+    clocked bias nodes and read where the next reference rise is the pump transfer's REF_START away."""
+    from model import pump_transfer as transfer
+    from model import ring
+
+    clocked = ring.calibration().clocked
+    start = {node: value for node, value in clocked.items()
+             if node.startswith("xbias.") or node in ("ibias", "ivco", "vmid")}
+    if not any(node.startswith("xbias.") for node in start) or "ivco" not in start:
+        raise Missing("the ring calibration's clocked state holds no bias block nodes")
+
+    period = transfer.PERIOD
+    first = PUMP_START_RISE - period
+    read = PUMP_START_RISE + PUMP_SETTLE * period - transfer.REF_START
+    stop = read + period / 4
+    nodes = list(start)
+    probes = [f"v({node})" for node in nodes]
+    name = "pump_bias"
+    deck = ["* bias and pump from the ring's clocked bias state", spice.preamble(),
+            transfer.supplies(vdd, transfer.reference_edges(stop + period, first=first)),
+            transfer.control_input("en", [(0, vdd)]), transfer.control_input("preset", [(0, vdd)]),
+            transfer.control_input("up", [(0, 0)]), transfer.control_input("upb", [(0, vdd)]),
+            transfer.control_input("dn", [(0, 0)]), transfer.control_input("dnb", [(0, vdd)]),
+            transfer.bias_inputs(vdd, icp),
+            "xrefbuf ref_in ref_clk vdd vss refbuf",
+            "xbias en ref_clk vstep icp0 icp1 icp2 icp3 ibias ivco vmid vdd vss bias",
+            transfer.ring_mirror(),
+            "xcp up upb dn dnb ibias preset vmid pump vdd vss cp",
+            "Cpump pump vss 4p", spice.BIAS_NEWTON, spice.initial_conditions(start),
+            ".control", f"tran 1p {stop:.6e} 0 5p", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+    spice.run("\n".join(deck), name, minutes=20)
+    t, columns = transfer.waves(name, probes)
+    if t[-1] < read:
+        raise spice.SimulationFailed(f"{name}: the run ended at {t[-1] * 1e9:.3f} ns, before its read")
+    state = {node: float(np.interp(read, t, column)) for node, column in zip(nodes, columns)}
+
+    # How far ivco moved over the last period against the clocked state's own level
+    earlier = float(np.interp(read - period, t, columns[nodes.index("ivco")]))
+    report("pump_bias_ivco_step_uv", (state["ivco"] - earlier) * 1e6, 3)
+    return state
+
+
+def pump_transfer(bench, curves, measured):
+    """The pump transfer run of model/pump_transfer.py on the LMS channel, with its trim rule's icp code
+    and ctrl, from the bench's own bias state: gain, zero-charge offset, delay and reset pulse."""
+    from model import pump_transfer as transfer
+
+    missing = [name for name in ("pump_current", "dtc_delays") if name not in measured]
+    if missing:
+        raise Missing(f"the pump transfer needs the {', '.join(missing)}")
+    vdd = bench["vdd"]
+    channel, _ = loop.lock_channel(curves, round(PUMP_N), vdd, bench["res_scale"], bench["cap_scale"],
+                                   measured["pump_current"], None, measured.get("loop_delay", 0.0))
+    delays = measured["dtc_delays"]
+    period = 1 / (PUMP_N * loop.FREF)
+    code = int(round(period / delays["lsb"] / 2))
+    state = pump_bias_state(vdd, channel.icp)
+    result = transfer.pump_transfer(vdd, state, channel.control, code, delays["reference_delay"], delays["lsb"],
+                                    bench, channel.icp, period)
+    report("pump_transfer_icp", channel.icp)
+    report("pump_transfer_ctrl_v", float(channel.control), 4)
+    report("pump_gain_ua", result["gain"] * 1e6, 3)
+    report("pump_offset_ps", result["offset"] * 1e12, 3)
+    report("pump_delay_ps", result["delay"] * 1e12, 2)
+    report("pump_reset_pulse_ps", result["reset_pulse"] * 1e12, 2)
+    report("pump_transfer_residual_fc", result["residual"] * 1e15, 3)
+    return {"pump_transfer": {"icp": channel.icp, **{name: result[name] for name in
+                                                      ("gain", "offset", "delay", "reset_pulse")}}}
+
+
 def bias_noise(code):
     """Noise of ivco and ibias from the bias block's .noise at its settled operating point, at one icp code."""
     from model import bias
@@ -254,6 +337,11 @@ def edge_model(bench, curves, measured):
     if "dtc_table" in measured:
         values["dtc_lsb"] = measured["dtc_delays"]["lsb"]
     parameters = edge.Parameters(**values)
+    if "pump_transfer" in measured:
+        pump = measured["pump_transfer"]
+        parameters = parameters.with_pump(pump["icp"], pump["gain"], pump["offset"], pump["delay"], pump["reset_pulse"])
+    else:
+        raise Missing("the edge model needs the pump transfer run's gain, offset, delay and reset pulse")
     place = spice.folder() / "edge"
     runner = edge.build(place)
 
@@ -296,11 +384,8 @@ def channel_set(parameters, figures, place, runner):
     the LMS runs. A paused channel's gain error prints on its own line."""
     from model import edge
 
-    if edge.GAIN_WORD == edge.GAIN_INIT:
-        word = "gain_init, because the logic has no foreground measurement of the DTC yet"
-    else:
-        word = "the foreground measurement's gain"
-    sources = {"fit": "fitted to its own codes", "weights": f"from the stage weights and {word}"}
+    sources = {"fit": "fitted to its own codes", "weights": "from the stage weights and the gain in use"}
+    words = {True: "the foreground measurement", False: "gain_init, as a count was out of range"}
     print(f"channel 23 + 19661/65536: lock {figures['lock_time_us']:.2f} us, "
           f"{figures['lms_error_pct']:+.3f}% LMS error (fit), spur {figures['spur_dbc']:.2f} dBc, "
           f"{figures['cpu_seconds']:.1f} CPU s", flush=True)
@@ -322,7 +407,8 @@ def channel_set(parameters, figures, place, runner):
 
         if channel["paused"]:
             gain = (f"LMS paused, DTC gain error {channel['gain_error_pct']:+.3f}% "
-                    f"{sources[channel['gain_source']]}")
+                    f"{sources[channel['gain_source']]}, word {channel['gain_word']} from "
+                    f"{words[channel['gain_measured']]}")
             paused_errors.append(channel["gain_error_pct"])
         else:
             gain = f"{channel['gain_error_pct']:+.3f}% LMS error ({sources[channel['gain_source']]})"

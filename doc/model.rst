@@ -171,8 +171,9 @@ Cold start, lock time and LMS
 model/edge.py runs one cold start at N = 23 + 19661/65536 for 256 us after
 enable (the LMS channel), with portem_logic in Icarus and the ring, DTC table, detector and
 pump measured at the bench's corner. The DTC table is that of the worst of
-three mismatch seeds, and the detector's sampler offset and the pump's
-up/dn mismatch are carried. The same cold start then runs on every channel
+three mismatch seeds, and the detector's sampler offset, the pump's up/dn
+mismatch and the pump transfer run's gain, offset, delay and reset pulse
+(see Phase step against the loop bench) are carried. The same cold start then runs on every channel
 of the channel set below, and lock_time_us, lms_error_pct and spur_dbc are
 the worst over all of them.
 
@@ -216,10 +217,13 @@ the dither swept over one LSB, for residues over a whole period, and fits
 the measured table's delay of those codes against (1 - r) Tvco. The lift
 shifts every code alike and is left out.
 
-The gain word is gain_init (address 5) for now. Once the logic has the
-foreground measurement of the DTC, its read-only register takes that place
-(edge.GAIN_WORD), and a paused channel's gain error then comes from that
-measurement.
+The gain word is the one the modulator uses. The model reads CAL_GAIN
+(address 24, edge.GAIN_WORD) at the end of the run, and takes its low 16
+bits when bit 16 is set, which means the foreground measurement is in use.
+With bit 16 clear a count was out of range, and the logic falls back on
+gain_init (address 5), which the model then reads instead. A paused
+channel's gain error is therefore the foreground measurement's own error,
+and the bench prints the word and where it came from beside each channel.
 
 The two readings agree where both can be made. On the records of the CI
 run of bb3afff (the LMS channel, with the weights that the LMS learned) the
@@ -356,6 +360,17 @@ ps still the largest line. At ss the spread is 5.64 ps and the residue line
 1.35 ps becomes the largest, with jitter_ps at 1.75 ps against 1.15 ps
 (model bench, build/dev/m14_model_tt, _ss and _ff). The lift is a first difference and mostly
 lies outside the loop's bandwidth, so taking it as white overstates it.
+
+With the pump transfer in the edge model the residue line grows again. The
+pump's zero-charge offset of 10.7 to 11.2 ps holds the loop that much late,
+and the LMS learns an offset of about that size, by which the modulator
+lifts each code 0, 1 or 2 times at random. That lift alone spreads the
+delays by about 0.7 times the offset. residue_time_error_ps went from 5.76
+to 13.11 ps at ss (build/dev/m16_ss without the transfer, build/dev/m16b_ss
+with it) and reads 10.22 ps at ff (build/dev/m16b_ff), and jitter_ps rose
+from 1.77 to 3.34 ps at ss and reads 3.72 ps at ff, where the resistor's
+2.57 ps and the residue's 2.62 ps are the largest lines (model bench,
+estimate). The jitter row's 5 ps is met.
 
 ff is the worst corner. Its largest line is now the loop filter's
 resistor, 2.30 ps against the 0.7 ps that the budget gives it. N = 18 to
@@ -535,6 +550,11 @@ this branch read 10.26, 9.96 and 10.37 at tt, ss and ff under a heavier load
 of the same channel set read 8.83 (build/dev/m15_ss), so only a CI run can
 settle the count.
 
+The pump transfer and the DTC ring add about 70 s of ngspice a corner. With
+them the bench read 11.83 and 13.26 CPU minutes at ss and ff, and 11.16 at
+tt, on a loaded machine (build/dev/m16b_ss, _ff and _tt). That is over the
+budget, and the failure note on the bench's CPU time has the split.
+
 Channel set
 -----------
 
@@ -562,8 +582,8 @@ start with the logic and the worst DTC seed.
      - 256 us
    * - 18 and 28 + 512/65536 (2^-7)
      - 1.95 MHz
-     - runs
-     - 256 us
+     - paused
+     - 118 us
    * - 18 and 28 + 8/65536 (2^-13)
      - 30.5 kHz
      - paused
@@ -573,9 +593,9 @@ start with the logic and the worst DTC seed.
      - paused
      - 118 us
 
-The LMS pauses on a fraction within 2^-8 of an integer (frac[15:8] is 0 or
-0xff, frac not 0), where its steps cannot follow the slow sweep of the
-residue. A paused channel has no LMS to wait for, so its run stops after
+The LMS pauses on a fraction within 2^-6 of an integer (frac[15:10] all 0
+or all 1, frac not 0), as rtl/lms.sv does, where its steps cannot follow the
+slow sweep of the residue. A paused channel has no LMS to wait for, so its run stops after
 lock and one spur window. A channel with the LMS runs on for the LMS state's
 32768 cycles before its window.
 
@@ -604,40 +624,67 @@ programmed one, and one in which lock drops. A channel that gives no
 figure leaves spur_dbc and lock_time_us without one, and so does a channel
 that never settles on its own ratio.
 
-The logic of main still calibrates a channel within 2^-6 of an integer at
-4096/65536 away (design review R45). The runs below show it. At 2^-7 the
-ring reaches its own ratio only about 142 us after enable, though lock is
-asserted at about 10 us. The paused channels' runs end while the ring still
-runs 1/16 away (18.06262 against 18.00012 at 18 + 8/65536), so they give no
-figures, and the bench gives no spur_dbc or lock_time_us.
+With the offset calibration gone, every channel runs its own fraction from
+lock on, and every channel of the set has figures. The logic used the
+foreground measurement (CAL_GAIN bit 16 set) on every channel of these
+runs, so the paused channels' gain errors below are that measurement's.
 
-.. list-table:: Each channel: lock time in us, DTC gain error in %, spur in dBc (model bench on main's logic, build/dev/m15_tt_final, _ss_final and _ff_final, model)
+.. list-table:: Each channel: lock time in us, DTC gain error in %, spur in dBc (model bench with the pump transfer, build/dev/m16b_tt, _ss and _ff, model)
    :header-rows: 1
 
    * - channel
      - tt
      - ss
      - ff
-   * - 23 + 19661/65536
-     - 10.02, -0.094, -48.52
-     - 12.80, -0.570, -55.27
-     - 10.74, +0.351, -56.82
+   * - 23 + 19661/65536 (LMS)
+     - 10.02, +0.253, -46.17
+     - 10.34, +0.576, -50.78
+     - 10.69, +0.139, -56.36
    * - 23 + 33024/65536
-     - 10.03, +0.198, -48.85
-     - 12.79, +0.017, -40.63
-     - 10.73, +0.015, -50.75
+     - 10.10, +0.346, -51.09
+     - 10.19, +0.267, -46.85
+     - 10.72, +0.407, -57.95
+   * - 28 + 2048/65536 (LMS)
+     - not run
+     - 10.73, -0.275, -54.15
+     - 10.17, -0.098, -60.31
    * - 18 + 512/65536
-     - 142.85, -0.034, -49.31
-     - 142.38, -0.067, -57.73
-     - 142.79, -0.089, -41.51
+     - 10.51, +1.364, -33.51
+     - 10.27, +0.976, -33.75
+     - 10.67, +0.757, -36.92
    * - 28 + 512/65536
-     - 142.24, -0.168, -48.04
-     - 142.91, +0.008, -45.38
-     - 142.18, -0.051, -52.20
-   * - 18 and 28 + 8/65536, 18 and 28 + 65535/65536
-     - no figures, the ring runs 1/16 away in the window
-     - no figures, as at tt
-     - no figures, as at tt
+     - 10.07, +1.495, -29.74
+     - 10.72, -0.519, -41.48
+     - 10.18, +1.384, -32.36
+   * - 18 + 8/65536
+     - 10.51, +1.049, -35.35
+     - 10.28, +0.743, -35.26
+     - 10.67, +0.684, -39.41
+   * - 28 + 8/65536
+     - 10.07, +1.314, -31.57
+     - 10.72, -1.055, -38.29
+     - 10.18, +1.072, -34.81
+   * - 18 + 65535/65536
+     - 10.66, +1.285, -37.82
+     - 10.42, +0.986, -38.66
+     - 10.77, +0.844, -41.48
+   * - 28 + 65535/65536
+     - 10.03, +1.436, -36.85
+     - 10.91, -0.514, -35.87
+     - 10.18, +1.340, -37.46
+
+The LMS channels lie between -46.2 and -60.3 dBc. The paused channels read
+-29.7 to -41.5 dBc, 3 to 10 dB above the 20 log10(e) of their own gain
+errors, so spur_dbc misses the -35 dBc row at every corner: -29.74 dBc at
+tt and -32.36 dBc at ff (28 + 2^-7), and -33.75 dBc at ss (18 + 2^-7). The
+failure note on the paused channels' spur has the figures. Before the
+pause was widened to 2^-6, the LMS ran at 2^-7 and read -41.5 to -57.7 dBc
+there. At tt every paused channel's gain error lies between +1.05 and
++1.50%, at the edge of the measurement's 1.5%.
+
+28 + 2^-5 ran at ss and ff as the nearest LMS channel outside the pause.
+Its LMS settles within 0.3% and its spur is the lowest of the set, so it
+was left out again before the tt run to save its half minute of CPU time.
 
 Frequency monitor
 -----------------
@@ -704,22 +751,102 @@ move as they swap. The settling run's 80 cycles end before the loop reaches
 the offset, which is why settle_mean_ps reads 2 to 4 ps. The failure note on
 the model against the settling run has the runs.
 
-The model bench's own edge model does not carry these figures yet. It takes
-the pump's DC currents and mismatch from the pump bench's deck and the
-detector's reset pulse from the pfd cell, because it has no transfer run of
-its own (signoff/pending, model-pump-transfer). The loop bench's transfer
-run starts from a clocked run of the reference buffer, bias block and pump
-of 40 to 56 reference periods, and at tt the two took 94 and 34 s in the CI
-run of bb3afff. Together they would add about 2 CPU minutes a corner to a
-bench that stands near 9.
+The model bench's edge model carries the same four figures from its own
+run of model/pump_transfer.py, on the LMS channel at the icp code and ctrl
+that the trim rule gives there, with the worst DTC seed's delays. The pump's
+up/dn mismatch still comes from the pump bench's DC deck. The loop bench
+starts its transfer run from a clocked run of the reference buffer, bias
+block and pump of 40 to 56 reference periods, which took 94 s at tt in the
+CI run of bb3afff and does not fit in the model bench. The model bench
+starts from the clocked state of the bias block that model/ring.py's
+calibration already holds, and runs only 8 reference periods with the
+trim's icp code, which moves the pump's share of the block alone. Its
+reference is high at the start and rises 3.03 ns later, as in the ring's
+clocked run, and the state is read where the next rise is the transfer
+run's 1.2 ns away.
+
+At ss the start was run by hand beside one of 24 periods, both with the
+loop bench's icp code 13 and preset ctrl of 0.2768 V (build/dev/m16_pt_ss,
+schematic).
+
+.. list-table:: Pump transfer at ss from the two starts against the loop bench
+   :header-rows: 1
+
+   * - figure
+     - 8 periods
+     - 24 periods
+     - loop bench (CI run of bb3afff)
+   * - pump_gain_ua
+     - 33.688
+     - 33.694
+     - 32.883
+   * - pump_offset_ps
+     - 11.515
+     - 11.530
+     - 11.779
+   * - pump_delay_ps
+     - 43.27
+     - 43.28
+     - 41.31
+   * - reset_pulse_ps
+     - 75.32
+     - 75.30
+     - 74.74
+
+The 8 periods are enough. ivco still moved by 8.3 uV over the last period
+of the short start and by 0.1 uV in the long one, and the figures moved by
+0.02% at most. Against the loop bench the gain reads 2.4% high and the
+delay 2 ps long, while the offset and the reset pulse agree within 0.3 and
+0.6 ps. The circuits of the pump, detector, DTC and bias block are the same
+as at bb3afff. The gap is in the bias state itself, since both of our
+starts agree. We have not found which node of it accounts for the gain.
+
+In the bench the run is made at the LMS channel's own icp code and lock
+point, which differs from the loop bench's preset ctrl by 7 to 16 mV. The
+offset moves with ctrl, by 0.8 ps at ss between the two.
+
+.. list-table:: The model bench's pump transfer against the loop bench's (build/dev/m16b_tt, _ss and _ff against the CI run of bb3afff, schematic)
+   :header-rows: 1
+
+   * - corner
+     - icp, ctrl
+     - gain, uA
+     - offset, ps
+     - delay, ps
+     - reset pulse, ps
+   * - tt
+     - 7, 0.3083 V (loop 7, 0.3016 V)
+     - 17.959 (17.549)
+     - 9.99 (10.44)
+     - 33.97 (32.81)
+     - 54.04 (53.89)
+   * - ss
+     - 13, 0.2924 V (loop 13, 0.2768 V)
+     - 33.616 (32.883)
+     - 10.68 (11.78)
+     - 42.78 (41.31)
+     - 75.26 (74.74)
+   * - ff
+     - 2, 0.3250 V (loop 2, 0.3217 V)
+     - 11.594 (11.311)
+     - 11.19 (11.51)
+     - 28.46 (27.50)
+     - 40.18 (40.44)
+
+The gain reads 2.3 to 2.5% high at every corner and the delay 1 to 1.5 ps
+long. Against the edge model's 20% miss with an ideal pump (design review
+R31) this is small. It is nearly the same at every corner, so it comes from
+the bias state rather than from the run.
 
 DTC ring
 --------
 
 The foreground measurement closes the DTC into a ring at two codes and
 counts it with the frequency monitor. The edge model drives cal_clk from
-Parameters.cal_fixed, cal_scale and cal_divide. Once model/dtc_ring.py is
-in the tree, the bench runs it with the worst DTC seed
-(dtc_ring.characterise(seed)) and prints the three as dtc_ring_cal_fixed_ns,
-dtc_ring_cal_scale and dtc_ring_cal_divide. Until then it prints that the
-edge model keeps its defaults.
+Parameters.cal_fixed, cal_scale and cal_divide. The bench runs
+model/dtc_ring.py's ring_calibration on the worst DTC seed's netlist, at
+codes 0 and 255, and fits the two ring periods against that seed's delays
+as the edge model takes them (its code 0 delay, and that plus the table's
+code 255). The ring's period is then exact at both codes in the model. The
+bench prints the two delays and the three figures as dtc_ring_cal_fixed_ns,
+dtc_ring_cal_scale and dtc_ring_cal_divide.

@@ -159,11 +159,13 @@ every fix below but S1's trimmable delay, and S3's filter is still open.
        fundamental gives about -20 dBc at 1.95 MHz. About 3% of all
        fractions behave so, and a model bench at any other fraction passes.
      - misses fractional_spur
-     - For such channels the sequencer calibrates first at a fraction
-       about 1/16 away, scales the gain to the target period, then moves
-       to the target fraction and holds the gain.
-     - logic bench case S2: near-integer channels lock and calibrate 1/16
-       away, then return with the gain scaled to their own period
+     - Replaced by R46 and R47: before the loop closes, the DTC is closed
+       into a ring at codes 0 and 255 and counted by the frequency monitor,
+       the gain is worked out for the programmed period, and the LMS pauses
+       within 2^-6 of an integer.
+     - logic bench case S2 (N = 20 + 2^-7 from a gain 10% off, gain within
+       1% at 200 us, every 256-cycle window in lock within 40 ppm of the
+       programmed ratio) and the near-integer cases
    * - S3
      - The ring's frequency follows the fixed current from ivco, yet the
        model takes noise only from the ring, DTC, detector and pump. One
@@ -551,7 +553,7 @@ near an integer (R45 to R49) are not built yet and stand in
        count whose miss is smaller once weighted by the band's reach on its
        side of vmid low (the fifth count too). search_fail is raised only
        with the step used, and held until lock or enable is cleared.
-     - logic bench end-band cases, ff N = 18 on the ring with the offset that raises ivco (locks on band 0 stepped down, frequency checked whenever lock is asserted) and ss N = 28 + 65535/65536 on the ring with the offset that lowers it (locks on band 15 stepped up, a listed miss while R45 runs it 2156 ppm off), the request beyond the stepped range read on its last status, and the model bench's channels at ff, which lock N = 18 to 21 on band 0 stepped down
+     - logic bench end-band cases, ff N = 18 on the ring with the offset that raises ivco (locks on band 0 stepped down, frequency checked whenever lock is asserted) and ss N = 28 + 65535/65536 on the ring with the offset that lowers it (locks on band 15 stepped up, frequency checked whenever lock is asserted), the request beyond the stepped range read on its last status, and the model bench's channels at ff, which lock N = 18 to 21 on band 0 stepped down
    * - R43
      - With the offset, div_clk reaches 790 to 910 MHz at ff, N = 18. The early
        bit goes from div_clk's falling edge to its next rising edge, and the
@@ -579,8 +581,11 @@ near an integer (R45 to R49) are not built yet and stand in
      - misses lock_time, lock asserted off frequency
      - The output never runs at another fraction while lock is asserted, and
        near-integer channels calibrate for their own fraction (R46 to R49).
-     - not built yet. The logic bench lists R42 ss N = 28 + 65535/65536 as a
-       known miss (2156 ppm off in lock), which stands in signoff/pending
+     - rtl/fraction_offset.sv is gone, so the modulator always runs the
+       programmed fraction. Every acquisition, end-band and near-integer case
+       of the logic bench checks the output frequency in every 256-cycle
+       window while lock is asserted (40 ppm); R42 ss N = 28 + 65535/65536,
+       the listed miss before, passes
    * - R46
      - The DTC's error sits in the reference path, so inside the bandwidth,
        where every near-integer tone lies, a gain error e gives about 20

@@ -368,9 +368,9 @@ part, with hand calculation, short Icarus runs of copies of the logic and
 short ngspice runs of the vco with its load at ff. R26 to R28, R38 and R40
 to R42 were built with the ring's fixed current and its coarse step, and R29
 to R37 and R39 with the model, the logic and the loop bench after it. The
-monitor bench (R30, R44), the flow (R37, R43) and the calibration of channels
-near an integer (R45 to R49) are not built yet and stand in
-``signoff/pending``.
+monitor bench (R30, R44) and the flow (R37, R43) are not built yet and stand
+in ``signoff/pending``. R45 to R49 are built, and the spur of the channels
+where the LMS pauses stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -417,8 +417,9 @@ near an integer (R45 to R49) are not built yet and stand in
      - model bench at tt, ss and ff: fractional_spur as the worst of a fraction
        near an integer inside the bandwidth, 1/2 + 1/256, N = 18 and 28 with a
        full fraction and the LMS channel, each after LMS with the DTC's worst
-       seed, and the spur of each printed. Near-integer channels still run the
-       old near-integer rule (R45)
+       seed, and the spur of each printed. The set holds 2^-7, 2^-13 and
+       1 - 2^-16 at N = 18 and 28 (R49); its paused channels miss the row
+       (signoff/pending, failure note on the paused channels' spur)
    * - R30
      - In lock the monitor's count and the true value are both 4096, so a
        monitor that counted ref_clk, or a window one cycle short, read 0%
@@ -446,7 +447,9 @@ near an integer (R45 to R49) are not built yet and stand in
      - loop bench at tt, ss and ff (model_agreement, step_error_pct of the edge
        model), and the failure note on the model against the settling run,
        which explains why the settling run's mean error lies under the pump's
-       offset
+       offset. The model bench runs the same pump transfer (model/pump_transfer.py)
+       from its own settled bias state, so its lock time, LMS, spur and
+       monitor come from that pump too
    * - R32
      - correction_sign read +1 whenever the lead cycle's charge was below zero,
        so a pump that delivers nothing passed about half the time, and
@@ -595,8 +598,14 @@ near an integer (R45 to R49) are not built yet and stand in
        from a foreground measurement of the DTC's delay against the reference
        (the DTC closed into a ring at two codes and counted by the frequency
        monitor), scaled to the programmed period.
-     - not built yet: the model's spur over near-integer channels and a logic
-       bench near-integer case
+     - rtl/dtc_cal.sv and circuits/dtc_ring.sp: the DTC closed into a pulse
+       ring at codes 0 and 255, divided by 2 and counted over 1024 reference
+       cycles each during the bias wait, search and trim (dtc bench row
+       dtc_ring_scale, the ring's delay per code within 0.5% of the loop's).
+       Logic bench near-integer cases at tt, ss and ff (gain within 1.5%,
+       frequency in lock). The model bench reads the measured gain within
+       1.5% on every paused channel, but their spur misses the row, because
+       binary stage weights leave the DTC's stage mismatch (signoff/pending)
    * - R47
      - Near an integer the early bit shows the gain error only for about 25
        cycles after each wrap, so the LMS's coarse phase sees half a wrap at
@@ -604,7 +613,10 @@ near an integer (R45 to R49) are not built yet and stand in
      - misses lms_convergence with cal_fail clear
      - The LMS pauses only within about 2^-8 of an integer, where R46's gain
        serves.
-     - not built yet: the model's LMS error over near-integer channels
+     - built with the pause within 2^-6: at N = 20 + 2^-7 the LMS walked a
+       measured gain 5.8% off even without its scale step (failure note on
+       the LMS's near-integer walk). Logic bench case S2; the model bench's
+       LMS error over the channels where it runs
    * - R48
      - A dither on the accumulator's input also moves the divider's edges, so
        the DTC would have to span 1 + D output periods (444 ps against 259 ps
@@ -612,7 +624,7 @@ near an integer (R45 to R49) are not built yet and stand in
      - needs more DTC range than there is
      - The accumulator takes no dither, and R46's measurement serves instead.
      - the modulator dithers only the DTC code (rtl/modulator.sv), so dtc_range
-       holds. R46 is not built yet
+       holds
    * - R49
      - At 1 - 2^-16 the edge model's gain fit raised, the residue helper
        rejected a modulus of N - 1, and the spur window started at 244 kHz, so
@@ -621,5 +633,7 @@ near an integer (R45 to R49) are not built yet and stand in
      - The gain comes from the stage weights, the spur window is at least 100
        us, and the model runs fractions from 2^-7 to 1 - 2^-16 at N = 18 and
        28.
-     - not built yet: the gain from the stage weights, the modulus of N - 1 and
-       the channel set. The spur window of at least 100 us comes with R29
+     - model/edge.py reads the gain from the stage weights and the gain in use
+       where the residue spans under a quarter period, takes a modulus of N - 1,
+       and reads the spur over 102.4 us from 19.5 kHz. Tests in
+       tests/test_edge_channels.py; the model bench's channel set

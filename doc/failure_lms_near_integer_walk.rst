@@ -31,3 +31,17 @@ step whenever the modulator runs on a measured gain. The scale step is kept
 for the fallback on gain_init, which may be 35% off at ff. The S2 case then
 ends at +0.05% with every 256-cycle window in lock within 1 ppm of the
 programmed ratio (logic bench, ``build/dev/l15_logic4``, edge model).
+
+Relative learning inside the pause
+----------------------------------
+
+A later attempt, tried on a side branch and not kept, let the stages learn
+against each other inside the pause,
+with every update's change of the full-scale sum taken back from the stages
+in proportion to their binary weight, so that the common gain stays at the
+measured one. The sum then held at 255.0 LSB, but the stages themselves
+walked. In the S2 case (edge model, ideal DTC, 200 us) stage 6 ended at
+65.08 and stage 7 at 126.84 LSB, which bends the slope over the 129 codes
+that the channel uses by -1.28%, and the case failed. With the step divided
+by 4 the same case ended at -0.59%. The failure note on the paused
+channels' spur gives the spur figures of both.

@@ -8,15 +8,16 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# The root goes first, since benches/model.py would hide the model package
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 from model import bias as bias_model, cosim, measure, spice  # noqa: E402
 from model import edge, loop as loop_model  # noqa: E402
 from model import pump_transfer as transfer  # noqa: E402
 from model.pump_transfer import (  # noqa: E402
-    FREF, PERIOD, REF_START, STOP_OFFSET, INVERTER, EDGE_BUFFER, REFERENCE_PATH, reference_edges, supplies,
-    control_input, static_bits, ring_mirror, filter_node, waves, dtc_rest, guard, filter_parts, cycle_charges)
+    FREF, PERIOD, REF_START, STOP_OFFSET, INVERTER, EDGE_BUFFER, REFERENCE_PATH, ring_open, reference_edges,
+    supplies, control_input, static_bits, ring_mirror, filter_node, waves, dtc_rest, guard, filter_parts, cycle_charges)
 
 N_INT = 23
 FRAC = 19661
@@ -473,8 +474,8 @@ def fit_ring(vdd, state, hold):
 
 
 def dtc_transfer(vdd):
-    """Delay from ref_in to ref_d at codes 0 and 255, through the reference buffer and the DTC loaded by the
-    detector, and every node at the end, which starts the DTC and detector in the runs on transistors.
+    """Delay from ref_in to ref_d at codes 0 and 255, through the reference buffer, the calibration ring's pass
+    gate (cal low) and the DTC loaded by the detector, and every node at the end, which starts the DTC and detector in the runs on transistors.
 
     Newton finds no operating point for the DTC and detector at ff, and a
     settled start (optran) ran for minutes at ff, so each run starts from the
@@ -484,9 +485,9 @@ def dtc_transfer(vdd):
     decks, nodes = {}, None
     for code in (0, 255):
         deck = ["* dtc transfer for the loop preset", spice.preamble(), supplies(vdd, [REF_START]),
-                "xrefbuf ref_in ref_clk vdd vss refbuf",
-                "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
-                "xpfd ref_d vss up upb dn dnb early vdd vss pfd"]
+                *REFERENCE_PATH[:3], ring_open(),
+                "xpfd ref_d vss up upb dn dnb early vdd vss pfd",
+                "Cwire_dtc_in dtc_in vss {cwire}"]
         deck.append(static_bits("c", code, 8, vdd))
         netlist = "\n".join(deck)
         if nodes is None:
@@ -565,10 +566,10 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
         control_input("rst_n", [(0, 0), (1e-9, vdd)]), bias_inputs(vdd),
         logic(vvp, SETTLE_TRTOL, band=False), f".option chgtol={SETTLE_RUN_CHGTOL:g}", reference_guard(),
         edge_source(tuning, epsilon0),
-        *REFERENCE_PATH,
+        *REFERENCE_PATH, ring_open(),
         "xring ctrl p0 p1 p2 p3 ivco div_clk vdd vss ring_divider",
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
-          ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
+          ("ref_clk", "dtc_in", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in state.items() if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
         ".save v(ref_d) v(div_clk) v(ctrl)",
@@ -601,20 +602,17 @@ def transistor_netlist(vdd, vvp, ref_edges, controls):
     """The IP on transistors with the co-simulated logic; controls holds the en, preset and rst_n levels."""
     return "\n".join([
         "* loop on transistors", spice.preamble(),
-        f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/dtc_ring.sp"',
-        f'.include "{ROOT}/circuits/portem.sp"',
+        f'.include "{ROOT}/circuits/mmd.sp"', f'.include "{ROOT}/circuits/portem.sp"',
         supplies(vdd, ref_edges), logic(vvp),
         *(control_input(name, levels) for name, levels in controls.items()), bias_inputs(vdd),
 
-        # The DTC's calibration ring stays open here. The co-simulated logic's own dtc_ring output
-        # is wired in later, and until then a source holds it low through the bench's 1 kOhm.
-        control_input("dtc_ring", [(0, 0)]),
+        # cal stays low through the bench's 1 kOhm. portem_cosim's one output vector has no bit for dtc_ring,
+        # and widening it changes the d_cosim cards that every co-simulated deck shares.
+        ring_open(),
         "xip ref_in en preset vstep icp0 icp1 icp2 icp3 p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 b3 stepup stepdown "
         "ref_clk div_clk dtc_ring cal_clk "
         "early out vdd vss portem",
-        "Cload out vss 20f",
-        "xcal_clk_load vss vdd_logic cal_clk cal_clk_load INVx1_ASAP7_75t_L $ stands for the counter's clock input",
-        "Ccal_clk cal_clk vss {cwire}"])
+        "Cload out vss 20f"])
 
 
 def transistor_run(netlist, start, stop, name, nodes=None):
@@ -707,12 +705,15 @@ def ten_cycle_plan(period_vco, last_edge, n_int, frac, gain, delay0, lsb):
 
 
 def start_state(state, ring_state, dtc_state):
-    """Node voltages of the IP deck from the blocks' own runs: bias and pump, ring and divider, DTC and detector.
+    """Node voltages of the IP deck from the blocks' own runs: bias and pump, ring and divider, the calibration
+    ring (cal low), DTC and detector.
 
     ctrl and the filter start at vmid, where preset holds them.
     """
     blocks = [(state, {"xbias", "xcp", "xrefbuf", "ibias", "ivco", "vmid"}, {"ref_clk", "ref_in", "ref_source"}),
-              (dtc_state, {"xdtc", "xpfd", "ref_d", "up", "upb", "dn", "dnb"}, {"early", "c", "cb", "xrestore_c"}),
+              (dtc_state, {"xdtc", "xdtc_ring", "xpfd", "dtc_in", "ref_d", "up", "upb", "dn", "dnb"},
+               {"early", "c", "cb", "xrestore_c", "dtc_ring", "dtc_ring_source", "cal_clk", "cal_clk_load",
+                "xcal_clk_load"}),
               (ring_state, {"xvco", "xoutbuf", "xmmd", "vco_out"},
                {"div_clk", "out", "p", "pb", "xrestore_p", "b", "bb", "xrestore_b"})]
     start = {}

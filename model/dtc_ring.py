@@ -8,7 +8,6 @@ import numpy as np
 from model import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-RING = ROOT / "circuits" / "dtc_ring.sp"
 
 CAL_DIVIDE = 2
 CAL_CODE_LOW = 0
@@ -69,8 +68,7 @@ def deck(vdd, corner, code, table, header, netlist, step=STEP):
     stop = REFERENCE_RISE + 4 * period
     clock = (f"pulse(0 {vdd} {REFERENCE_RISE - EDGE / 2:g} {EDGE:g} {EDGE:g} "
              f"{REFERENCE_PERIOD / 2 - EDGE:g} {REFERENCE_PERIOD:g})")
-    lines = [f"* dtc ring at code {code}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{RING}"', "",
+    lines = [f"* dtc ring at code {code}", f'.include "{header}"', f'.include "{netlist}"', "",
              "* supplies", f"Vdd vdd 0 {vdd}", f"Vdtc vdtc 0 {vdd}", "",
              "* reference clock through kit inverters",
              f"Vclk clk 0 {clock}",

@@ -147,13 +147,27 @@ def bias_inputs(vdd, icp_code):
         control_input(f"icp{bit}", [(0, vdd if icp_code >> bit & 1 else 0)]) for bit in range(4))
 
 
+# The calibration ring at rest with cal low, as a share of vdd. Its divider holds either state and is left out.
+RING_REST = {"dtc_ring": 0, "calb": 1, "ringin": 1, "outn": 0, "fire": 0, "q": 1, "qb": 0, "set": 1,
+             "setb": 0, "qn": 0, "qd": 1, "a1": 0, "b1": 1, "fireb": 1, "clk": 0}
+RING_REST |= {f"a{stage}": 0 for stage in range(2, 17)} | {f"b{stage}": 1 for stage in range(2, 16)}
+
+
+def ring_open():
+    """cal held low through the bench's 1 kOhm, and cal_clk loaded by the counter's clock input."""
+    return (control_input("dtc_ring", [(0, 0)])
+            + f"xcal_clk_load vss vdd_logic cal_clk cal_clk_load {INVERTER}\n"
+            + "Ccal_clk cal_clk vss {cwire}\n")
+
+
 def dtc_rest(vdd, code):
     """The dtc bench's rest levels for a code, named as in the loop's decks, the detector at rest."""
-    names = {"in": "ref_clk", "out": "ref_d"}
+    names = {"in": ("ref_clk", "dtc_in"), "out": ("ref_d",)}
     levels = {"up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
+    levels |= {name if name == "dtc_ring" else "xdtc_ring." + name: vdd * high for name, high in RING_REST.items()}
     for name, level in dtc_bench.rest_levels(vdd, code, Path(spice.environment("SIGNOFF_NETLIST"))).items():
         if name in names:
-            levels[names[name]] = level
+            levels |= dict.fromkeys(names[name], level)
         elif name.startswith("xdut."):
             levels["xdtc." + name[len("xdut."):]] = level
         elif re.fullmatch(r"k\d", name):
@@ -163,10 +177,12 @@ def dtc_rest(vdd, code):
     return levels
 
 
-# The IP's blocks from the reference to ctrl, with the bias block, as the settling and pump transfer runs hold them
+# The IP's blocks from the reference to ctrl, with the bias block, as the settling and pump transfer runs hold them.
+# The calibration ring passes the reference to the DTC, so its pass gate is in every path that places ref_d.
 REFERENCE_PATH = (
     "xrefbuf ref_in ref_clk vdd vss refbuf",
-    "xdtc ref_clk ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
+    "xdtc_ring ref_clk dtc_ring ref_d dtc_in cal_clk vdd vss dtc_ring",
+    "xdtc dtc_in ref_d c0 c1 c2 c3 c4 c5 c6 c7 vdd vss dtc",
     "xpfd ref_d div_clk up upb dn dnb early vdd vss pfd",
     "xcp up upb dn dnb ibias preset vmid ctrl vdd vss cp",
     "xlf ctrl vss lf",
@@ -176,7 +192,8 @@ REFERENCE_PATH = (
 
 def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench, icp_code, ring_period):
     """Charge that the detector and pump put into the filter in each reference cycle against the phase error,
-    with the settling run's own edges: ref_d from the reference buffer and DTC, fb from the edge source's
+    with the settling run's own edges: ref_d from the reference buffer, the calibration ring's pass gate
+    and the DTC, fb from the edge source's
     output buffer.
 
     fb runs open loop at the reference rate and moves by TRANSFER_PATTERN
@@ -215,15 +232,16 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench, icp_code, 
         guard(), EDGE_BUFFER,
         ".ends fb_source",
         "xfb div_clk vdd vss fb_source",
-        *REFERENCE_PATH,
+        *REFERENCE_PATH, ring_open(),
         ring_mirror(),
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
-          ("ref_clk", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
+          ("ref_clk", "dtc_in", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in bias_state.items() if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
         # Newton's operating point for the DTC and detector at ff came and went with a shift of fb's phase
         # by 0.003 of a cycle, so both are held at rest while ngspice finds it
-        spice.initial_conditions({k: v for k, v in dtc_rest(vdd, code).items() if k.startswith("xdtc.") or k == "ref_d"}),
+        spice.initial_conditions({k: v for k, v in dtc_rest(vdd, code).items()
+                                    if k.startswith(("xdtc.", "xdtc_ring.")) or k in ("ref_d", "dtc_in", "dtc_ring")}),
         f".ic v(up)=0 v(dn)=0 v(upb)={vdd:g} v(dnb)={vdd:g} v(div_clk)=0",
         f".option chgtol={TRANSFER_CHGTOL:g} trtol={TRANSFER_TRTOL} klu",
         f".save v(ref_d) v(div_clk) v(ctrl) v(xlf.{node}) v(up) v(dn)",

@@ -271,7 +271,7 @@ def test_ring_deck(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dtc in out c0 c1 c2 c3 c4 c5 c6 c7 vdd vss\nNc7_3 y7_3 cb7 vss vss nmos_lvt\n.ends dtc\n")
     text = dtc_ring.deck(VDD, "tt", 255, "ring.txt", tmp_path / "header.spice", netlist)
-    assert f'.include "{dtc_ring.RING}"' in text
+    assert "dtc_ring.sp" not in text and f'.include "{netlist}"' in text
     assert re.search(r"(?m)^Xring ref cal out dtc_in cal_clk vdd 0 dtc_ring$", text)
     assert re.search(r"(?m)^Rcal cal_source cal 1000$", text)
     period, _ = dtc_ring.guess("tt", 255)

@@ -345,3 +345,36 @@ def test_settling_deck_restores_only_what_the_edge_source_reads(monkeypatch, tmp
     full = loop.logic(tmp_path / "portem.vvp")
     assert full.count("xrestore_") == 18
 
+
+
+def test_reference_path_passes_the_ring_ahead_of_the_dtc():
+    ring = next(line for line in transfer.REFERENCE_PATH if line.startswith("xdtc_ring "))
+    dtc = next(line for line in transfer.REFERENCE_PATH if line.startswith("xdtc "))
+    assert ring.split()[1:6] == ["ref_clk", "dtc_ring", "ref_d", "dtc_in", "cal_clk"]
+    assert dtc.split()[1:3] == ["dtc_in", "ref_d"]
+    assert transfer.REFERENCE_PATH.index(ring) < transfer.REFERENCE_PATH.index(dtc)
+
+
+def test_ring_held_open():
+    text = transfer.ring_open()
+    assert "Vdtc_ring dtc_ring_source 0 pwl(0 0)" in text
+    assert "Rdtc_ring dtc_ring_source dtc_ring 1000" in text
+    assert "cal_clk" in text.split("xcal_clk_load")[1].split("\n")[0]
+
+
+def test_ring_rest_levels_name_nodes_of_the_ring():
+    nodes = set()
+    for line in (ROOT / "circuits" / "dtc_ring.sp").read_text().splitlines():
+        words = line.split(" $")[0].split()
+        if words and words[0][0] in "NnCc":
+            nodes |= set(words[1:5 if words[0][0] in "Nn" else 3])
+    assert set(transfer.RING_REST) - {"dtc_ring"} <= nodes
+    assert transfer.RING_REST["q"] == 1 and transfer.RING_REST["calb"] == 1 and transfer.RING_REST["dtc_ring"] == 0
+
+
+def test_start_state_takes_the_ring_inside_the_ip():
+    dtc_state = {"xdtc_ring.q": 0.7, "xdtc.a1": 0.7, "dtc_in": 0.0, "dtc_ring": 0.0, "cal_clk": 0.7,
+                 "xcal_clk_load.MM0:d": 0.1, "xpfd.x": 0.3}
+    start = loop.start_state({}, {}, dtc_state)
+    assert start["xip.xdtc_ring.q"] == 0.7 and start["xip.dtc_in"] == 0.0 and start["xip.xdtc.a1"] == 0.7
+    assert start["dtc_ring"] == 0.0 and start["cal_clk"] == 0.7 and "xip.cal_clk" not in start

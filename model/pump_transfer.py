@@ -208,7 +208,8 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench, icp_code, 
     with this icp_code. Any such state will do. The pump's own nodes are left
     to the operating point. control is where ctrl and the filter start,
     delay0 and lsb place ref_d for the code, and ring_period is the ring's
-    period over which ctrl's ripple is averaged.
+    period over which ctrl's ripple is averaged. The bench's cells must hold
+    dtc_ring as well as the blocks of REFERENCE_PATH.
     """
     cycles = len(TRANSFER_PATTERN)
     stop = REF_START + cycles * PERIOD + STOP_OFFSET

@@ -16,8 +16,9 @@ from model import bias as bias_model, cosim, measure, spice  # noqa: E402
 from model import edge, loop as loop_model  # noqa: E402
 from model import pump_transfer as transfer  # noqa: E402
 from model.pump_transfer import (  # noqa: E402
-    FREF, PERIOD, REF_START, STOP_OFFSET, INVERTER, EDGE_BUFFER, REFERENCE_PATH, ring_open, reference_edges,
-    supplies, control_input, static_bits, ring_mirror, filter_node, waves, dtc_rest, guard, filter_parts, cycle_charges)
+    FREF, PERIOD, REF_START, STOP_OFFSET, INVERTER, EDGE_BUFFER, REFERENCE_PATH, ring_open, ring_rest,
+    reference_edges, supplies, control_input, static_bits, ring_mirror, filter_node, waves, dtc_rest, guard,
+    filter_parts, cycle_charges)
 
 N_INT = 23
 FRAC = 19661
@@ -572,6 +573,9 @@ def settling_deck(vdd, tuning, control, gain, delay0, lsb, vvp, state):
           ("ref_clk", "dtc_in", "ref_d", "up", "upb", "dn", "dnb", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
         spice.initial_conditions({k: v for k, v in state.items() if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
+
+        # Without these the operating point at ff failed in every method (singular at xdtc_ring.fireb)
+        spice.initial_conditions(ring_rest(vdd)),
         ".save v(ref_d) v(div_clk) v(ctrl)",
         ".control",
         f"tran 1p {stop:.6e} 0 {SETTLE_STEP:.3e}",

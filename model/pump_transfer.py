@@ -147,10 +147,12 @@ def bias_inputs(vdd, icp_code):
         control_input(f"icp{bit}", [(0, vdd if icp_code >> bit & 1 else 0)]) for bit in range(4))
 
 
-# The calibration ring at rest with cal low, as a share of vdd. Its divider holds either state and is left out.
+# The calibration ring at rest with cal low, as a share of vdd. The divider holds either state, and we take the
+# one with cal_clk low.
 RING_REST = {"dtc_ring": 0, "calb": 1, "ringin": 1, "outn": 0, "fire": 0, "q": 1, "qb": 0, "set": 1,
              "setb": 0, "qn": 0, "qd": 1, "a1": 0, "b1": 1, "fireb": 1, "clk": 0}
 RING_REST |= {f"a{stage}": 0 for stage in range(2, 17)} | {f"b{stage}": 1 for stage in range(2, 16)}
+RING_REST |= {"half": 0, "m1": 0, "m2": 1, "m3": 0, "s2": 1, "s3": 0}
 
 
 def ring_open():
@@ -160,11 +162,17 @@ def ring_open():
             + "Ccal_clk cal_clk vss {cwire}\n")
 
 
+def ring_rest(vdd):
+    """RING_REST in volts, named as in the loop's decks, with the DTC's input low."""
+    levels = {name if name == "dtc_ring" else "xdtc_ring." + name: vdd * high for name, high in RING_REST.items()}
+    return levels | {"dtc_in": 0}
+
+
 def dtc_rest(vdd, code):
     """The dtc bench's rest levels for a code, named as in the loop's decks, the detector at rest."""
     names = {"in": ("ref_clk", "dtc_in"), "out": ("ref_d",)}
     levels = {"up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
-    levels |= {name if name == "dtc_ring" else "xdtc_ring." + name: vdd * high for name, high in RING_REST.items()}
+    levels |= ring_rest(vdd)
     for name, level in dtc_bench.rest_levels(vdd, code, Path(spice.environment("SIGNOFF_NETLIST"))).items():
         if name in names:
             levels |= dict.fromkeys(names[name], level)

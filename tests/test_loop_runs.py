@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -378,3 +379,12 @@ def test_start_state_takes_the_ring_inside_the_ip():
     start = loop.start_state({}, {}, dtc_state)
     assert start["xip.xdtc_ring.q"] == 0.7 and start["xip.dtc_in"] == 0.0 and start["xip.xdtc.a1"] == 0.7
     assert start["dtc_ring"] == 0.0 and start["cal_clk"] == 0.7 and "xip.cal_clk" not in start
+
+
+def test_settling_deck_holds_the_ring_at_rest(monkeypatch, tmp_path):
+    deck = settling_deck(monkeypatch, tmp_path)
+    assert "xdtc_ring ref_clk dtc_ring ref_d dtc_in cal_clk vdd vss dtc_ring" in deck
+    held = dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(line for line in deck.splitlines() if line.startswith(".ic"))))
+    assert float(held["xdtc_ring.calb"]) == pytest.approx(0.7) and float(held["xdtc_ring.q"]) == pytest.approx(0.7)
+    assert float(held["xdtc_ring.fireb"]) == pytest.approx(0.7) and float(held["dtc_ring"]) == 0
+    assert float(held["dtc_in"]) == 0 and float(held["xdtc_ring.half"]) == 0

@@ -105,4 +105,68 @@ In the loop bench's run on transistors at tt with the ring in the IP (run
 (4.01 ps in the last CI run), the mean -1.37 ps (1.16 ps), the planted lead
 reads 18.65 ps (20.74 ps), the count error is 0, the correction sign +1 and
 the power 9.355 mW (9.356 mW). The remaining shift of about 2.5 ps is the
-transmission gate and its load, which the bench's DTC run does not yet hold.
+transmission gate and its load, which the bench's DTC run did not yet hold.
+
+The loop bench's edges now pass the ring
+----------------------------------------
+
+The loop bench places its reference edges from its own DTC run, and that run
+now holds the ring ahead of the DTC with cal low, as do the settling run, the
+pump transfer run and the start state of the runs on transistors. The ring's
+nodes start at rest, taken from the DTC run. ``dtc_ring`` is a cell of the
+dtc, loop and model benches, so signoff supplies it and no deck includes
+``circuits/dtc_ring.sp`` itself.
+
+In the runs on transistors the co-simulated logic does not drive
+``dtc_ring``. ``rtl/portem_cosim.sv`` passes its outputs in one vector whose
+width the d_cosim and bridge cards in ``model/cosim.py`` and
+``benches/cosim_smoke.sp`` repeat, so a bit for ``dtc_ring`` needs those cards
+widened at the same time. Until then a source holds cal low through the
+bench's 1 kOhm, which gives the same static level as the restoring inverter
+would.
+
+With the ring in its deck, the settling run at ff found no operating point
+(run ``build/dev/c16_loop_ff``). Dynamic gmin stepping stopped at a singular
+matrix at ``xdtc_ring.fireb``, true gmin and source stepping failed, and the
+transient operating point ended with "timestep too small" after 738 s of
+wall time. The ring's latch and divider can rest in either state, and
+nothing in that deck chose one. The settling run now holds the ring at rest
+(cal low, the divider with ``cal_clk`` low) while ngspice finds the operating
+point, as the pump transfer run already did.
+
+The figures below come from ``signoff sim signoff/portem.toml loop`` on the
+schematic (runs ``build/dev/c16_loop_tt`` and ``c16_loop_ff2``), against the
+last CI run.
+
+=========================  ===================  ===================
+figure                     tt (CI / new)        ff (CI / new)
+=========================  ===================  ===================
+lock_error_transistors_ps  4.01 / 4.51          4.17 / 4.06
+mean_error_transistors_ps  1.16 / 1.35          -2.60 / -2.38
+lead_error_ps              20.74 / 21.03        17.58 / 17.85
+count_error                0 / 0                0 / 0
+correction_sign            1 / 1                1 / 1
+lead_charge_fc             -0.374 / -0.378      -0.217 / -0.225
+power_mw                   9.356 / 9.356        10.509 / 10.509
+dtc_lsb_ps                 1.5482 / 1.5483      1.0143 / 1.0143
+pump_gain_ua               17.549 / 17.562      11.311 / 11.322
+pump_offset_ps             10.442 / 11.197      11.511 / 12.176
+pump_delay_ps              32.81 / 32.98        27.50 / 27.65
+reset_pulse_ps             53.89 / 53.93        40.44 / 40.47
+initial_error_ps           72.54 / 72.18        70.61 / 70.49
+settle_error_ps            3.580 / 3.755        4.702 / 4.898
+settle_mean_ps             2.194 / 2.977        2.940 / 3.705
+settle_spread_ps           3.984 / 3.956        4.796 / 4.769
+settle_drift_ps            2.728 / 2.617        6.314 / 6.190
+step_error_pct             4.33 / 4.42          3.35 / 3.48
+cpu_minutes                18.5 / 28.0          19.6 / 27.0
+=========================  ===================  ===================
+
+Every row of the loop bench was met at both corners. The lead now reads
+within 0.3 ps of CI's and the largest phase error within 0.5 ps. The pump's
+zero-charge offset rose by 0.7 ps and the settling run's mean by 0.8 ps,
+since ref_d's edge now comes through the pass gate. The tt run was made
+before the settling run held the ring at rest, and it found its operating
+point without that. The dtc and model benches were not rerun with dtc_ring
+as a listed cell.
+

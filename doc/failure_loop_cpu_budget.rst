@@ -327,3 +327,76 @@ from the new bench's 21.0 minutes scaled by the ten cycles' 330 s against
 403 s). Scaled by the same sixth from CI's figures, the bench would take
 about 15.4, 14.7 and 16.4 CPU minutes at tt, ss and ff in CI (estimate), so
 ff and most likely tt stay above the aim of 15.
+
+The calibration ring's share
+============================
+
+Symptom
+-------
+
+With the calibration ring in the IP the runs on transistors took about a
+tenth longer at tt (pre-roll 122 s against 109 s, ten cycles 518 s against
+425 s, run ``build/dev/c15_loop_tg`` against the last CI run). Now that the
+ring also sits in the settling run, the pump transfer run and the DTC runs,
+the loop bench at tt took 28.0 CPU minutes (run ``build/dev/c16_loop_tt``,
+schematic) against CI's 18.5, close to its budget of 30.
+
+Cause
+-----
+
+While cal is low the ring's chain, latch and divider do not switch, so we
+first looked at the time step. It is not the step. Each run with the ring
+wrote the same number of time points as CI's (pre-roll 4056, ten cycles
+24411 against 24412, pump transfer 4135 against 4121), and the settling run
+wrote fewer (44033 against 50880). The cost is in each time point.
+
+To separate that from the load on the machine, the ten cycles' deck of the
+CI run and of ``c16_loop_tt`` were cut to their first 16 ns and run one after
+the other by hand on the same machine (``/tmp/c16_exp``, single-threaded).
+Both wrote 8081 or 8082 points. Without the ring the run took 124.0 s of
+CPU, and with it 148.1 s, 19% more. The ring brings 150 devices into a deck
+of 717 (the IP's 679 and 19 kit inverters), 21% more, so the time follows the
+device count.
+Every BSIM-CMG device is evaluated at every Newton iteration whether its
+nodes move or not, and we found no ngspice option that skips a quiet OSDI
+device.
+
+What was changed
+----------------
+
+The ring's nodes now start at rest in every run, held while ngspice finds
+the operating point and taken from the DTC run for the runs on transistors.
+In ``c15_loop_tg`` 111 of its nodes came from the operating point. The
+pre-roll took 107 s against c15's 122 s and CI's 109 s, but the machine's
+load moved these wall times by as much, so we do not count it as a saving.
+
+Considered and not run
+----------------------
+
+* A bench copy of the ring without its static chain and divider. signoff
+  drops a deck's own copy of a listed cell, and a ring of another name
+  would no longer be the IP.
+* A shunt conductance on every node (``rshunt``) or a larger gmin. Both
+  change every block's currents, and neither removes a device evaluation.
+
+Results
+-------
+
+The loop bench with the ring in every deck, against the last CI run
+(runs ``build/dev/c16_loop_tt`` and ``c16_loop_ff2``, schematic, wall seconds
+of each run and the bench's CPU minutes). The machine was shared with other
+runs throughout.
+
+=========================  ==============  ==============
+run                        tt (CI / new)   ff (CI / new)
+=========================  ==============  ==============
+pre-roll                   109 / 107       81 / 93
+ten cycles on transistors  425 / 520       454 / 495
+pump transfer              34 / 93         37 / 68
+settling run               619 / 749       695 / 739
+cpu_minutes                18.5 / 28.0     19.6 / 27.0
+=========================  ==============  ==============
+
+Both corners stay within the budget of 30, but with less room than before.
+By the hand pair above about a fifth of the rise is the ring itself, and
+the rest is the machine's load, which this note cannot separate further.

@@ -398,5 +398,6 @@ cpu_minutes                18.5 / 28.0     19.6 / 27.0
 =========================  ==============  ==============
 
 Both corners stay within the budget of 30, but with less room than before.
-By the hand pair above about a fifth of the rise is the ring itself, and
-the rest is the machine's load, which this note cannot separate further.
+By the hand pair above the ring adds about a fifth to each run on
+transistors. We could not separate the rest of the rise, the pump transfer
+run's in particular, from the machine's load with these runs.

@@ -155,6 +155,13 @@ RING_REST |= {f"a{stage}": 0 for stage in range(2, 17)} | {f"b{stage}": 1 for st
 RING_REST |= {"half": 0, "m1": 0, "m2": 1, "m3": 0, "s2": 1, "s3": 0}
 
 
+def reference_rest(vdd):
+    """The reference and its buffer at rest before the first edge, for a bias state that does not hold them.
+    Without them the operating point of the model bench's transfer run at ff failed (singular at xpfd.db)."""
+    return {"ref_source": 0, "ref_in": 0, "xrefbuf.stage1": vdd, "xrefbuf.stage2": 0, "xrefbuf.stage3": vdd,
+            "ref_clk": 0}
+
+
 def ring_open():
     """cal held low through the bench's 1 kOhm, and cal_clk loaded by the counter's clock input."""
     return (control_input("dtc_ring", [(0, 0)])
@@ -245,7 +252,8 @@ def pump_transfer(vdd, bias_state, control, code, delay0, lsb, bench, icp_code, 
         ring_mirror(),
         *(f"Cwire_{net} {net} vss {{cwire}}" for net in
           ("ref_clk", "dtc_in", "ref_d", "up", "upb", "dn", "dnb", "early", "ibias", "ivco", "vmid", "ctrl", "div_clk")),
-        spice.initial_conditions({k: v for k, v in bias_state.items() if not k.startswith("xcp.")}),
+        spice.initial_conditions({k: v for k, v in (reference_rest(vdd) | bias_state).items()
+                                    if not k.startswith("xcp.")}),
         f".ic v(ctrl)={control:.6f} v(xlf.{node})={control:.6f}",
         # Newton's operating point for the DTC and detector at ff came and went with a shift of fb's phase
         # by 0.003 of a cycle, so both are held at rest while ngspice finds it

@@ -12,8 +12,10 @@ Every analog block is a transistor circuit. The logic (``rtl/``, top
 ``portem_logic``) holds the modulator, the sequencer with its band search,
 coarse step and pump trim, the LMS, the lock detector, the frequency monitor,
 the reference watchdog and the register block (``doc/register_map.rst``).
-The phase-error monitor, the layout and the calibration of channels near an
-integer are not built yet, and the last section lists what else is missing.
+Before the loop closes, the DTC is closed into a ring at codes 0 and 255 and
+counted by the frequency monitor, which gives its gain for the programmed
+period. The phase-error monitor and the layout are not built yet, and the
+last section lists what else is missing.
 
 Top level
 ---------
@@ -61,6 +63,14 @@ kit inverters.
    * - div_clk
      - out
      - divider output, the modulator's clock, high for 12 ring periods
+   * - dtc_ring
+     - in
+     - closes the DTC into its calibration ring (high) or passes ref_clk to it
+       (low)
+   * - cal_clk
+     - out
+     - the calibration ring divided by 2, counted by the frequency monitor
+       (435, 261 and 715 MHz at code 0 at tt, ss and ff, dtc bench)
    * - early
      - out
      - bang-bang sampler, high when the divider edge came first
@@ -84,6 +94,11 @@ Blocks
    * - dtc
      - three falling-edge stages loaded by identical switched-capacitor
        cells (bits 0 to 2, 3 to 5, 6 and 7), LSB 1.55 ps at tt
+   * - dtc_ring
+     - transmission gate from ref_clk to the DTC (1.1 to 2.0 ps), and with
+       dtc_ring high a self-resetting pulse ring through the DTC whose period
+       is T_fixed + d(code) (T_fixed 1.0, 1.7 and 0.60 ns at tt, ss and ff),
+       divided by 2 in a static toggle flop
    * - pfd
      - TSPC tristate detector with a four-inverter reset delay (reset pulse
        of 54, 75 and 40 ps at tt, ss and ff, loop bench), and two kit flip-flops on ref
@@ -117,7 +132,9 @@ Blocks
    * - other logic
      - sequencer, band search of four binary steps and a fifth count with the
        coarse step at the end bands, pump trim from two counts at two vmid
-       levels, sign-sign LMS with one gain for each DTC stage, lock detector,
+       levels, the DTC's foreground gain from two counts of its ring, sign-sign
+       LMS with one gain for each DTC stage (paused within 2^-6 of an
+       integer), lock detector,
        frequency monitor and reference watchdog, and the register block on
        bus_clk (``doc/register_map.rst``)
 
@@ -195,12 +212,11 @@ old rule below, so their figures will move when that is fixed.
 Known limits
 ------------
 
-* A channel within about 2^-6 of an integer calibrates at a fraction
-  4096/65536 away and runs off its programmed frequency while lock is
-  asserted. ss N = 28 + 65535/65536 runs 2156 ppm slow in the logic bench,
-  and ff N = 20 + 64/65536 runs 0.31% high until about 145 us in the edge
-  model (design review R45). Until that fix is built, such channels must not
-  be used.
+* A channel within 2^-6 of an integer keeps the foreground gain with binary
+  stage weights, and with the worst DTC seed its spur reads -29.7, -33.8 and -32.4 dBc at
+  tt, ss and ff (model bench), over the -35 dBc row, because the stages'
+  mismatch stays in its codes. Such channels lock at their programmed
+  frequency within 10.9 us. The row stands in ``signoff/pending``.
 * The ring's fractional gain spans -0.67 /V (ss) to -2.97 /V (ff) over the
   sixteen bands, and band 0 stepped down reaches -3.72 /V at ff (ring
   bench). The logic's pump_trim sets icp[3:0] against it, and Icp R abs(kf)
@@ -244,7 +260,6 @@ Each of these stands in ``signoff/pending`` with its reason:
 * the flow for the logic at slow and fast corners, with its setup, hold and
   routing rows
 * the layout and the fault on it
-* calibration for channels near an integer (design review R45 to R49)
 * pump mismatch over fixed seeds, the crossings of slow and fast corners,
   and the rerun of every margin with wire loads doubled
 * a datasheet row for every figure of the specification

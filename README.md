@@ -7,18 +7,22 @@ signed coarse step of its fixed current is divided
 by a multi-modulus divider that a first-order accumulator dithers between N
 and N + 1. A digital-to-time converter (DTC) in the reference path delays
 each reference edge by the accumulator's residue, so the phase detector sees
-almost none of the divider's quantisation error. Sign-sign LMS trims one
-weight for each DTC stage, and a frequency monitor and a lock detector serve
-production test.
+almost none of the divider's quantisation error. Before the loop closes, the
+DTC is closed into a ring at two codes and the frequency monitor counts it
+against the reference, which gives the DTC's gain for the programmed period.
+Sign-sign LMS then trims one weight for each DTC stage, except within 2^-6
+of an integer, where the residue sweeps too slowly for it and the measured
+gain serves alone. A frequency monitor and a lock detector serve production
+test.
 
 ```
- ref_in -> refbuf --+--> dtc --ref_d--> pfd --up/dn--> cp --ctrl--+--> vco --+--> outbuf -> out (20 fF)
-                    |     ^ code         ^ fb    early |  ^ preset lf        |  ^ band[3:0], stepup, stepdown
-                    |     |              |             v  |                  |
-                    +--> logic (ref_clk, div_clk) <----+--+------------------+
-                          | p[3:0]       |
-                          v              |
-                          mmd <----------+---- vco out        bias -> ibias, ivco, vmid (icp[3:0], vstep from logic)
+ ref_in -> refbuf --+--> dtc_ring --> dtc --ref_d--> pfd --up/dn--> cp --ctrl--+--> vco --+--> outbuf -> out (20 fF)
+                    |      ^   |       ^ code         ^ fb    early |  ^ preset lf        |  ^ band[3:0], stepup, stepdown
+                    |      |   v       |              |             v  |                  |
+                    +--> logic (ref_clk, div_clk, cal_clk) <--------+--+------------------+
+                          | p[3:0]                    |
+                          v                           |
+                          mmd <-----------------------+---- vco out        bias -> ibias, ivco, vmid (icp[3:0], vstep from logic)
 ```
 
 The ring's gain is negative (frequency falls as ctrl rises), so the pump
@@ -45,7 +49,7 @@ band 0 stepped down near the middle of the window, and the range holds with
 
 Every figure comes from the schematic (junction areas set, 0.15 fF of wire
 on each local net) and from the CI run of this landing (`.ci/run` in a fresh
-clone of commit 9bfbd0e, the last before these documents but for open items and the design review, which runs
+clone of commit 3c73940, the last before these documents, which runs
 `signoff run signoff/portem.toml` whole, exit 0 and SIGNOFF OPEN). Every ring
 figure is of the ring fed by the bias block, as in the IP. Model rows come
 from the model bench on the blocks measured at that corner, and rows marked
@@ -60,37 +64,40 @@ estimate from simulated sensitivities and device noise.
 | range_high_offset, band 15 stepped up with the offset that lowers ivco (at least 7.0 GHz, own row) | 9.549 GHz | 7.581 GHz | 12.08 GHz | ring, schematic |
 | dtc_range (at least 222 ps) | 394.8 ps | 600.9 ps | 258.7 ps | dtc, schematic |
 | DTC LSB | 1.548 ps | 2.356 ps | 1.015 ps | dtc, schematic |
+| dtc_ring_scale, calibration ring's delay per code against the loop's, off 1 (at most 0.5%, own row) | 0.013% | 0.025% | 0.040% | dtc, schematic |
 | divider_speed, margin over 1.1 x the ring's top with step and offset (at least 0%) | 37.5% | 37.5% | 25.0% | mmd, schematic |
 | divider_low, miscounts at the ring's bottom with step and offset (0) | 0 | 0 | 0 | mmd, schematic |
 | trim_ratio, icp 15 over icp 0 (at least 8) | 8.59 | 8.28 | 8.61 | cp, schematic |
 | trim_step_max and trim_step_min (13.5 to 16.5%) | 14.96 to 15.65% | 14.55 to 16.00% | 14.94 to 15.68% | cp, schematic |
 | pump_mismatch, largest over 0.25 to 0.42 V (at most 10%) | 4.68% | 5.50% | 5.09% | cp, schematic |
 | vstep_settle (at most 1000 ns) | 323 ns | 505 ns | 186 ns | cp, schematic |
-| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.58 ps | 4.26 ps | 4.70 ps | loop, settling run |
+| lock_typical and lock_corners, settling error over the last 64 cycles (at most 20 ps) | 3.79 ps | 5.08 ps | 4.90 ps | loop, settling run |
 | count_typical and count_corners, count error (0) | 0 | 0 | 0 | loop, ten cycles on transistors |
 | correction_typical and correction_corners, correction sign (+1) | +1 | +1 | +1 | loop, ten cycles on transistors |
 | power, power_mw (at most 32 mW, held at tt) | 9.36 mW | 7.77 mW | 10.51 mW | loop, ten cycles on transistors |
-| phase error on transistors, largest (bench fails above 20 ps) | 4.01 ps | 4.43 ps | 4.17 ps | loop, ten cycles on transistors |
-| model_agreement, step_error_pct (at most 20%) | 4.33% | 6.04% | 3.35% | loop, edge model against the settling run |
-| jitter, worst channel (at most 5 ps) | 1.71 ps | 1.75 ps | 2.73 ps | model, estimate |
+| phase error on transistors, largest (bench fails above 20 ps) | 4.51 ps | 4.86 ps | 4.06 ps | loop, ten cycles on transistors |
+| model_agreement, step_error_pct (at most 20%) | 4.45% | 6.30% | 3.48% | loop, edge model against the settling run |
+| jitter, worst channel (at most 5 ps) | 2.97 ps | 3.46 ps | 3.80 ps | model, estimate |
 | bandwidth_low (at least 3.5 MHz) | 5.27 MHz | 4.74 MHz | 5.15 MHz | model |
 | bandwidth_high (at most 7 MHz) | 5.48 MHz | 5.46 MHz | 5.44 MHz | model |
 | phase_margin (at least 50 deg) | 59.2 deg | 58.8 deg | 55.3 deg | model |
-| fractional_spur, worst of five channels (at most -35 dBc) | -43.0 dBc | -40.3 dBc | -50.2 dBc | model |
-| lock_time (at most 15 us) | 10.0 us | 12.8 us | 10.7 us | model |
-| lms_convergence (at most 1%) | 0.09% | 0.57% | 0.35% | model |
-| monitor_accuracy, worst of three open-loop reads and lock (at most 0.05%) | 0.016% | 0.011% | 0.029% | model |
+| fractional_spur, worst of nine channels (at most -35 dBc) | **-29.7 dBc, missed** | **-33.8 dBc, missed** | **-32.4 dBc, missed** | model |
+| lock_time, worst of nine channels (at most 15 us) | 10.7 us | 10.9 us | 10.8 us | model |
+| lms_convergence, worst of the channels where the LMS runs (at most 1%) | 0.41% | 0.99% | 0.42% | model |
+| monitor_accuracy, worst of three open-loop reads and lock (at most 0.05%) | 0.020% | 0.030% | 0.009% | model |
 | monitor_false_flags (0) | 0 | 0 | 0 | model |
 | trim_product_low and trim_product_high, Icp R abs(kf) (0.066 to 0.11 V) | 0.090 to 0.094 V | 0.082 to 0.095 V | 0.084 to 0.089 V | model |
 | fom_osc, the vco as drawn with its header filter (stretch, -150 dB or better) | -161.2 dB | -163.4 dB | -158.3 dB | estimate |
-| fom_pll | -224.5 dB | -225.0 dB | -221.2 dB | model, estimate |
+| fom_pll | -219.7 dB | -219.1 dB | -218.4 dB | model, estimate |
 | logic_bench, failed checks (0) | 0 | | | logic, no corners |
-| logic_cases, cases run (at least 8) | 39 | | | logic, no corners |
+| logic_cases, cases run (at least 8) | 48 | | | logic, no corners |
 | logic_reset, unknown outputs after reset (0) | 0 | | | logic, no corners (Icarus) |
 
-Every row of the specification that is built is met at every corner. The
-rows of the monitor bench and of the flow are not built yet and stand in
-`signoff/pending`.
+Every row of the specification that is built is met at every corner but
+fractional_spur, which the channels within 2^-6 of an integer miss (see
+Model below), and which stands in `signoff/pending` with its three recorded
+attempts. The rows of the monitor bench and of the flow are not built yet
+and stand in `signoff/pending`.
 
 ### The ring's fixed current
 
@@ -162,7 +169,7 @@ blocks' own runs, a pre-roll with preset held runs until the ring's period
 settles within 0.1%, and the ten cycles run on the channel on which the
 loop locks with ctrl at vmid, with ref_d placed on the divider's edges. A
 reference edge planted 20 ps early makes the pump pull ctrl down by
-0.37 fC at tt (0.74 fC at ss, 0.22 fC at ff), which with the ring's
+0.38 fC at tt (0.74 fC at ss, 0.23 fC at ff), which with the ring's
 negative gain raises the frequency. ctrl is averaged over one ring period
 at each end of the charge window (failure note on the lead-cycle charge of
 the wrong sign). The correction counts as +1 or -1 only when the lead
@@ -171,6 +178,12 @@ half of Icp times the 20 ps lead, with Icp from the trimmed code, and as 0
 otherwise, so a dead pump fails the correction rows (design review R32). The failure notes on the loop's transistor runs and on the
 ring runs with the filter free tell how these runs start.
 
+The calibration ring sits ahead of the DTC in every deck of the loop bench,
+with its cal input held low through 1 kOhm rather than by the co-simulated
+logic's dtc_ring output, whose bit the co-simulation's shared output vector
+does not carry yet. Its 150 devices make the runs on transistors about a
+fifth slower (failure note on the loop's CPU time).
+
 A third run, of the detector and pump alone with the settling run's edges,
 measures the pump's gain, the phase error at which its net charge is zero
 and its delay. The edge model of `model/edge.py`, the same model that gives
@@ -178,8 +191,8 @@ lock time, LMS, spur and monitor figures, takes these with the reset pulse,
 and its own phase step starts from the settling run's preset, its first
 phase error and its ctrl at the first divider edge; step_error_pct is its
 largest gap to the run as a share of the step (design review R31). The
-run's mean error over its last 64 cycles (2 to 4 ps) sits below the pump's
-10 to 12 ps zero-charge offset because 80 cycles end inside the slow return
+run's mean error over its last 64 cycles (3 to 5 ps) sits below the pump's
+11 to 13 ps zero-charge offset because 80 cycles end inside the slow return
 through the filter's zero: the edge model replayed on the CI run's settling
 runs reaches the offset after about 160 cycles at tt and ff and 320 at ss
 (failure note on the model against the settling run).
@@ -188,7 +201,7 @@ runs reaches the offset after about 160 cycles at tt and ff and 320 at ss
 ![settling run at tt, loop bench, schematic with a behavioural ring and divider](doc/loop_settling.png)
 
 Both plots were drawn by the benches' own plot functions on runs of this
-landing's commit d363032 at tt (`make plots`, which runs
+earlier landing's commit d363032 at tt (`make plots`, which runs
 `signoff sim signoff/portem.toml ring --corner tt` and `loop --corner tt`
 with PORTEM_PLOTS set). The ring plot's dashed lines are band 0 stepped down
 and band 15 stepped up.
@@ -201,10 +214,15 @@ and method in `doc/model.rst`). Its inputs are the ring sweep of
 `model/ring.py` fed by the bias block, with band 0 stepped down and band 15
 stepped up, the ring noise estimate, the detector, the DTC over three
 mismatch seeds, the pump bench's currents and the bias block's .noise.
-Lock time, LMS, spur and monitor come from one cold start at
-N = 23 + 19661/65536 with 200 us of LMS in the edge-by-edge loop with the
-logic under cocotb. Bandwidth and phase margin use the band, step and icp
-that the logic chose in each channel's own cold start.
+Lock time, LMS and spur come from cold starts over a set of channels in the
+edge-by-edge loop with the logic under cocotb, and the monitor from reads
+with the loop open and in lock. The loop's pump carries the gain, the
+zero-charge offset, the delay and the reset pulse of a pump transfer run that
+the bench makes at its own corner (`model/pump_transfer.py`, the loop bench's
+run, started from the bench's settled bias state), and its calibration ring
+takes T_fixed and cal_scale from a run of the DTC's ring on the worst DTC
+seed. Bandwidth and phase margin use the band, step and icp that the logic
+chose in each channel's own cold start.
 
 The pump's scale was moved down by about 1.6 codes (icp 0 at 6.4 uA at tt)
 and the trim's K raised from 72 to 90 with it, so the trim still aims at
@@ -224,55 +242,74 @@ at tt and ff, band 15 stepped up at ss), and the edge model stops with an
 error if a search reaches a stepped band that was not swept (failure note
 on the model bench's CPU time).
 
-The worst corner for jitter is ff, at N = 18 (2.73 ps). There it splits
-into the loop filter's resistor 2.57 ps, the DTC's residue 0.68 ps, the
-pump's reference 0.41 ps, the ring current 0.36 ps (0.34 ps of the vco's
-header and filter, 0.12 ps of the bias block), the ring 0.25 ps, the pump
-0.21 ps, and under 0.03 ps each from the DTC and the reference path. The
-residue line takes the edge model's own spread of the DTC's delays about the
-LMS fit (3.5, 5.6 and 2.7 ps rms at tt, ss and ff, mostly the LMS's lift
-and the requantisation dither) where it exceeds the dither's estimate, as
-white noise, which overstates it; at ss it is the largest line, 1.35 ps. The ring current's line, 3.55 ps at ff before the header was
-rebuilt, is 0.31, 0.27 and 0.36 ps at tt, ss and ff against its 0.8 ps
-budget line. The filter resistor's line is over its 0.7 ps budget line at
-ff, because kf of band 0 stepped down reaches about -4.3 /V at the lock
-point, and stands in `signoff/pending`; the whole row is met. The lower
-product at ff narrowed its bandwidth from 6.2 to 6.4 MHz to 5.2 to 5.3 MHz
-on those channels, which raised that line from 2.30 ps. FoM_osc is
+The worst corner for jitter is ff, at N = 18 (3.80 ps, row at most 5). There
+it splits into the DTC's residue 2.73 ps, the loop filter's resistor
+2.57 ps, the pump's reference 0.41 ps, the ring current 0.36 ps (0.34 ps of
+the vco's header and filter, 0.12 ps of the bias block), the ring 0.25 ps,
+the pump 0.21 ps, and under 0.03 ps each from the DTC and the reference
+path. The residue line takes the edge model's own spread of the DTC's
+delays about the LMS fit (10.4, 13.6 and 10.6 ps rms at tt, ss and ff) as
+white noise, which overstates it. It rose from 0.68 ps at ff when the model
+bench's pump took the transfer run's zero-charge offset of 11 ps, and we
+think that is because the LMS then learns a lift of about that size, which
+the modulator adds to the code at random; this has not been checked. It is
+2.58, 3.28 and 2.73 ps at tt, ss and ff against its 0.3 ps budget line, and
+stands in `signoff/pending` with the filter resistor's line, which is over
+its 0.7 ps budget line at ff because kf of band 0 stepped down reaches about
+-4.3 /V at the lock point. The whole row is met. The ring current's line,
+3.55 ps at ff before the header was rebuilt, is 0.31, 0.25 and 0.36 ps at
+tt, ss and ff against its 0.8 ps budget line. FoM_osc is
 the vco as drawn, with its diode, filter and header in, fed by the bias
 block, whose own noise stays on its own line. FoM_PLL takes the ring's
 supply current at the worst channel's lock point, the bias block's measured
 supply and 2.8 mW of budget for the other blocks.
 
-The spur row is the worst over five channels, each read over 102.4 us
-(10 kHz bins) after the LMS with the DTC's worst seed: the LMS channel
-N = 23 + 19661/65536, a near-integer fraction 23 + 512/65536, 1/2 + 1/256,
-and N = 18 and 28 with the fraction 65535/65536 (design review R29).
+The channel set holds the LMS channel N = 23 + 19661/65536, 1/2 + 1/256
+(23 + 33024/65536), and 2^-7, 2^-13 and 1 - 2^-16 from an integer at N = 18
+and 28 (design review R29, R45 to R49). lock_time, lms_convergence and
+fractional_spur are the worst over it, each read after the LMS (or its pause)
+with the DTC's worst seed, the spur over 102.4 us from 19.5 kHz. The LMS
+pauses on the six near-integer channels, which run the gain of the
+foreground measurement with binary stage weights, so their error below is
+that measurement's against the gain that cancels the residue over the codes
+the channel sweeps, and lms_convergence counts only the channels where the
+LMS runs. The tone of 1 - 2^-16 (3.8 kHz) lies under the window, so there
+20 log10 of the gain error stands in where it is larger.
 
-| spur channel (dBc) | tt | ss | ff |
+| channel (lock, gain error, spur) | tt | ss | ff |
 |---|---|---|---|
-| 23 + 19661/65536 (LMS channel) | -51.0 | -52.4 | -55.1 |
-| 23 + 512/65536 | -51.8 | -51.2 | -55.4 |
-| 23 + 33024/65536 (1/2 + 1/256) | -48.3 | -40.3 | -50.2 |
-| 18 + 65535/65536 | -51.2 | -47.1 | -64.9 |
-| 28 + 65535/65536 | -43.0 | -45.7 | -61.7 |
+| 23 + 19661/65536 (LMS) | 10.03 us, +0.211%, -49.52 dBc | 10.36 us, +0.993%, -49.84 dBc | 10.69 us, +0.077%, -56.80 dBc |
+| 23 + 33024/65536 (LMS) | 10.10 us, +0.405%, -49.91 dBc | 10.21 us, +0.432%, -47.27 dBc | 10.72 us, +0.422%, -57.21 dBc |
+| 18 + 512/65536 (paused) | 10.52 us, +1.364%, -33.51 dBc | 10.29 us, +0.976%, -33.75 dBc | 10.67 us, +0.757%, -36.92 dBc |
+| 28 + 512/65536 (paused) | 10.08 us, +1.495%, -29.74 dBc | 10.74 us, -0.519%, -41.47 dBc | 10.18 us, +1.384%, -32.37 dBc |
+| 18 + 8/65536 (paused) | 10.52 us, +1.049%, -35.35 dBc | 10.29 us, +0.743%, -35.26 dBc | 10.67 us, +0.684%, -39.41 dBc |
+| 28 + 8/65536 (paused) | 10.08 us, +1.314%, -31.57 dBc | 10.74 us, -1.055%, -38.29 dBc | 10.18 us, +1.072%, -34.81 dBc |
+| 18 + 65535/65536 (paused) | 10.67 us, +1.285%, -37.82 dBc | 10.44 us, +0.986%, -38.66 dBc | 10.77 us, +0.844%, -41.48 dBc |
+| 28 + 65535/65536 (paused) | 10.04 us, +1.436%, -36.85 dBc | 10.93 us, -0.514%, -35.87 dBc | 10.18 us, +1.340%, -37.46 dBc |
 
-The near-integer channels still calibrate by the old rule, 4096/65536 away
-with lock asserted (R45, not built yet). The monitor's accuracy is read with
-the loop open (preset held, band forced) on bands 0, 8 and 15, against the
-divided ring frequency from the model's own edges, and in lock (R30): 0.008,
-0.005 and 0.016% at tt, 0.011, 0.001 and 0.011% at ss, 0.029, 0.018 and
-0.009% at ff, and 0 in lock. A monitor that counted ref_clk fails the row; a
-window one cycle short (0.024%) does not yet, and stands in
-`signoff/pending`.
+Every channel locks within 10.9 us and the LMS channels read 0.08 to 0.99%
+of gain error, but the paused channels miss the spur row at every corner,
+-29.7, -33.8 and -32.4 dBc at tt, ss and ff. The measured gain is right for the DTC's
+ends: a replay of the worst channel with a straight DTC of the same end
+points reads -58 dBc, so the tone comes from the worst seed's stage
+mismatch, which binary weights leave in the codes. The LMS within 2^-8 of an
+integer walked off, and stages learning against each other inside the pause
+missed too (failure notes on the LMS's near-integer walk and on the paused
+channels' spur), so the row stands in `signoff/pending` with its three
+attempts.
+
+The monitor's accuracy is read with the loop open (preset held, band forced)
+on bands 0, 8 and 15, against the divided ring frequency from the model's
+own edges, and in lock (R30): 0.008, 0.020 and 0.002% on bands 0, 8 and 15 at tt, 0.030, 0.001 and 0.011% at ss, 0.002, 0.006 and 0.009% at ff, and 0 in lock. A monitor that counted ref_clk
+fails the row, and the logic bench's open-loop case catches a window one
+cycle short.
 
 What is not built or not met stands in `signoff/pending` with its figure
 and reason, and CI prints it: the monitor bench, the flow, the phase-error
 monitor, the second circuit fault and the layout fault, the pump mismatch
 seeds, the crossings, the rerun with wires doubled, the datasheet's rows,
-the header's saturation at ss, the loop filter resistor's line at ff, the
-logic bench's one known miss and the monitor flag that the logic bench
-reads after lock.
+the header's saturation at ss, the loop filter resistor's line at ff and
+the spur of the channels where the LMS pauses.
 
 ## Using it
 
@@ -313,24 +350,32 @@ bench ends with `failures`, `cases` and `reset_unknowns` (from
 `make reset_test`). The sampler cases add 2.6 ps rms of jitter to the early
 decision from a fixed seed, and the other cases carry none.
 
-In the CI run of this landing 38 of the 39 cases pass and one is a known
-miss, listed in the bench with its reason and in `signoff/pending`:
+In the CI run of this landing all 48 cases pass and none is listed as a
+known miss.
 
-| case | what it shows |
-|---|---|
-| R42 ss N = 28 + 65535/65536 on the offset ring | the search keeps band 15 stepped up and the loop locks in 10.81 us, but the channel lies within 2^-6 of an integer, so lock is asserted while the output runs 2156 ppm slow (design review R45, not built yet) |
+Every acquisition, end-band and near-integer case checks the ring's
+frequency against the programmed ratio in every window of 256 reference
+cycles while lock is asserted, within 40 ppm, so a channel that ran another
+fraction in lock (design review R45) fails them. The near-integer cases run
+fractions from 2^-7 to 2^-16 from an integer at N = 18 and 28, two at each
+corner (18 + 512 and 28 + 1 at tt, 18 + 65535 and 28 + 64 at ss, 18 + 8 and
+28 + 65024 at ff, over 65536),
+each on its corner's calibration ring (the dtc bench's T_fixed and
+cal_scale), and require the foreground gain within 1.5% of the gain that
+cancels the residue. A DTC whose LSB is 10% long must still calibrate, and a
+dead cal_clk must raise cal_fail, fall back on gain_init and still lock. The
+open-loop monitor case reads mon_count with preset held and band 15 stepped
+up at N = 17 on the ff ring with the offset, where div_clk runs at 2.6 times
+ref_clk, against the model's own count of the divided ring, within one
+count, so a window one cycle short misses by about 2.5 counts and fails.
 
 The end-band cases run on rings of the ring bench under the offset that
 hurts at their corner (`tests/cases/ring_ff_offset.json` and
 `ring_ss_offset.json`, made by `make edge_rings`). ff N = 18 on the ring
-whose offset raises ivco locks on band 0 stepped down. Both cases check the
-ring's frequency against the programmed ratio in every window of 256
-reference cycles while lock is asserted, within 40 ppm, ctrl at lock inside
-the window, and search_fail on the last status read. The acquisition cases
-at N = 28 + 65535/65536, sampler_offset and near_integer_cold run 2156 to
-3125 ppm off in lock in the same way as the listed miss, and pass only
-because they check no frequency; the near-integer work of R45 adds that
-check to them.
+whose offset raises ivco locks on band 0 stepped down, and ss
+N = 28 + 65535/65536 on the ring whose offset lowers it locks on band 15
+stepped up. Both also check ctrl at lock inside the window and search_fail
+on the last status read.
 
 Every case is judged on its last status read. The monitor's first window
 starts with the search, so it spans the acquisition and its flag holds to
@@ -360,11 +405,15 @@ Icarus.
 ## Faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a
-copy of the project, and the row it names must go from pass to fail.
+copy of the project. Either the row it names must go from pass to fail, or
+the logic bench's one case that it names (`python3 tb/logic.py --case NAME`)
+must pass on a clean copy and fail on the patched one, printing its FAIL
+line.
 
 | fault | patch | caught by |
 |---|---|---|
-| band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic_bench (the fifth-count case at ss N = 21 + 63488/65536 and acquisition cases miss) |
+| band_search_no_fifth_count | the band search keeps the band its four binary steps end on, without the fifth count of the neighbour (design review R7) | logic bench case fifth_count (ss N = 21 + 63488/65536, band 9 and search_fail where band 10 is wanted); the acquisition cases miss too |
+| monitor_window_short | the frequency monitor's window is one reference cycle short (design review R30) | logic bench case monitor_window (open-loop mon_count 2.5 counts off against a tolerance of 1) |
 | icp3_leg_weight | the icp3 leg of the pump scaling gets the 15 fins of the icp2 leg | trim_step_min (cp bench); at ss the model's bandwidth falls to 3.64 MHz, still inside its row |
 | icp3_leg_fins | the icp3 leg of the pump scaling drawn with 4 fins where its comment says 42, its cascode with 16 | bandwidth_low (model bench): 3.19 MHz at ss under the patch in CI's fault run, against 4.74 MHz without it |
 
@@ -384,36 +433,45 @@ start to its last line.
 
 | bench (budget, CPU minutes) | tt wall / CPU | ss wall / CPU | ff wall / CPU |
 |---|---|---|---|
-| ring (10) | 3.0 / 3.6 | 2.4 / 2.7 | 2.4 / 2.7 |
-| dtc (10) | 2.2 / 1.8 | 2.8 / 2.2 | 2.0 / 1.5 |
-| mmd (10) | 8.2 / 8.1 | 8.4 / 8.8 | 6.1 / 7.4 |
-| cp (10) | 0.9 / 0.6 | 0.9 / 0.5 | 1.1 / 0.8 |
-| loop (30) | 14.4 / 19.1 | 13.5 / 17.8 | 15.2 / 20.0 |
-| model (10) | 9.6 / 8.0 | 10.2 / 8.2 | 11.1 / 8.6 |
-| logic (10, no corners) | 2.4 / 3.7 |  |  |
-| fault band_search_no_fifth_count (logic) | 1.8 / 3.7 |  |  |
-| fault icp3_leg_weight (cp) | 0.6 / 0.6 | 0.5 / 0.5 | 0.8 / 0.8 |
-| fault icp3_leg_fins (model) | 6.9 / 7.7 | 7.0 / 7.9 | 7.6 / 8.4 |
+| ring (10) | 4.0 / 4.2 | 2.9 / 3.1 | 2.8 / 3.0 |
+| dtc (10) | 3.6 / 2.6 | 4.5 / 3.2 | 3.1 / 2.2 |
+| mmd (10) | 9.4 / 9.2 | 10.5 / 9.8 | 7.0 / 8.3 |
+| cp (10) | 1.0 / 0.7 | 0.8 / 0.6 | 1.2 / 0.9 |
+| loop (30) | 20.7 / 27.0 | 20.0 / 25.8 | 21.2 / 28.0 |
+| model (10) | 15.6 / **11.5** | 15.4 / **11.6** | 15.8 / **12.0** |
+| logic (10, no corners) | 3.5 / 5.1 |  |  |
+| fault band_search_no_fifth_count (logic case fifth_count, clean and patched) | 0.3 / 0.3 |  |  |
+| fault monitor_window_short (logic case monitor_window, clean and patched) | 0.2 / 0.2 |  |  |
+| fault icp3_leg_weight (cp) | 0.7 / 0.7 | 0.7 / 0.7 | 1.3 / 1.3 |
+| fault icp3_leg_fins (model) | 12.2 / 13.5 | 12.7 / 14.0 | 11.4 / 12.3 |
 
-The whole `signoff run` took about 156 CPU minutes by this count, against
-180, and CI about 34 minutes of wall time. The fault on a model row reruns
-the model bench at every corner (24 CPU minutes), which leaves about 24 for
-the monitor (15 at tt), phase-error monitor and flow benches still to come.
-The CI run before the ring's fixed-current path was made fast counted 302,
-and the cuts are these (failure notes on each bench's time): the ring runs
-step by 3 ps and their probes by 4 ps, and a sweep under an offset settles
-its own bias state; the dtc bench reads code 255 like every other code and
-takes power from one run over the whole period; the model bench sweeps only
-the stepped end band that a search can reach, runs its DTC seeds at 2 ps
-after 0.5 ns of settling, spaces its ring kicks two cycles apart and starts
-its .noise and pump decks straight at gmin stepping; the loop's settling run
-lets its step grow to 100 ps between guarded edges. The mmd bench is near
-its budget, because its walks at the ring's bottom cannot take steps longer
-than 4 ps (failure note on the divider's long steps). The host's load
-during the run of 302 was not recorded, so how much of the drop it explains
-is not known. On this machine the same ring deck took 22 CPU seconds alone
-and 23 with twelve copies side by side (hand runs, `ngspice -b`), so a busy
-host alone adds little to the count.
+The whole `signoff run` took about 212 CPU minutes by this count, over the
+180 of the budget, and CI 50 minutes of wall time, while a hand run of the
+model bench shared the machine for its first 22 minutes. The model bench is
+over its 10 at every corner and the loop bench has grown by a third, so
+there is no room yet for the monitor (15 at tt), phase-error monitor and
+flow benches, and the item stands in `signoff/pending`. The growth since the
+last landing (156) comes from three things. The calibration ring adds 150
+static devices to every deck of the loop bench, which costs about a fifth of
+each run on transistors, because every device is evaluated at every time
+point (failure note on the loop's CPU time). The model bench now runs nine
+channels, a pump transfer run and the DTC's ring on the worst seed, and the
+fault on a model row reruns it at every corner (failure note on the model
+bench's CPU time). The logic bench's faults now run only the case that
+catches each, which saved about 4 CPU minutes. The cuts of this landing
+(the settling run's charge tolerance of 3e-17 C, the loop's measured ring
+runs at 2 ps, the mmd decks saving only what they write) are recorded in
+the failure notes on the loop's CPU time and on the divider's long steps.
+The earlier cuts are these: the ring runs step by 3 ps and their probes by
+4 ps, and a sweep under an offset settles its own bias state; the dtc bench
+reads code 255 like every other code and takes power from one run over the
+whole period; the model bench sweeps only the stepped end band that a search
+can reach, runs its DTC seeds at 2 ps after 0.5 ns of settling, spaces its
+ring kicks two cycles apart and starts its .noise and pump decks straight at
+gmin stepping; the loop's settling run lets its step grow to 100 ps between
+guarded edges. The mmd bench is near its budget, because its walks at the
+ring's bottom cannot take steps longer than 4 ps (failure note on the
+divider's long steps).
 
 ## Layout of the project
 

@@ -141,10 +141,11 @@ Blocks
 Results
 -------
 
-The figures of this datasheet come from the CI run of commit 9bfbd0e
+The figures of this datasheet come from the CI run of commit 3c73940
 (``.ci/run`` in a fresh clone, ``signoff run signoff/portem.toml`` whole,
 verdict SIGNOFF OPEN). Every built row of the specification is met at tt,
-ss and ff in that run. Each figure is
+ss and ff in that run but the fractional spur, which the channels within
+2^-6 of an integer miss (Known limits). Each figure is
 of the schematic with junction areas and 0.15 fF of wire on each local net,
 and the table says which are model figures or estimates. The README holds
 every row with its bench.
@@ -178,24 +179,24 @@ every row with its bench.
      - 55.3 deg
      - model bench
    * - jitter, worst channel
-     - 1.71 ps
-     - 1.75 ps
-     - 2.73 ps
+     - 2.97 ps
+     - 3.46 ps
+     - 3.80 ps
      - model bench, estimate
-   * - fractional spur, worst of five channels
-     - -43.0 dBc
-     - -40.3 dBc
-     - -50.2 dBc
+   * - fractional spur, worst of nine channels (row at most -35 dBc)
+     - -29.7 dBc
+     - -33.8 dBc
+     - -32.4 dBc
      - model bench
-   * - lock time
-     - 10.0 us
-     - 12.8 us
+   * - lock time, worst of nine channels
      - 10.7 us
+     - 10.9 us
+     - 10.8 us
      - model bench
    * - settling error over the last 64 cycles
-     - 3.58 ps
-     - 4.26 ps
-     - 4.70 ps
+     - 3.79 ps
+     - 5.08 ps
+     - 4.90 ps
      - loop bench, settling run
    * - power in lock
      - 9.36 mW
@@ -203,11 +204,11 @@ every row with its bench.
      - 10.51 mW
      - loop bench, ten cycles on transistors
 
-The spur is the worst of the LMS channel N = 23 + 19661/65536, a fraction
-near an integer (23 + 512/65536), 1/2 + 1/256, and N = 18 and 28 with the
-fraction 65535/65536, each read over 102.4 us after the LMS with the DTC's
-worst seed (design review R29). Near-integer channels still calibrate by the
-old rule below, so their figures will move when that is fixed.
+The spur and lock time are the worst of nine channels: the LMS channel
+N = 23 + 19661/65536, 1/2 + 1/256, and 2^-7, 2^-13 and 1 - 2^-16 from an
+integer at N = 18 and 28, each read over 102.4 us after the LMS (or its
+pause) with the DTC's worst seed (design review R29, R45 to R49). The LMS
+channels read -47.3 to -57.2 dBc and the LMS error at most 0.99%.
 
 Known limits
 ------------
@@ -222,14 +223,14 @@ Known limits
   bench). The logic's pump_trim sets icp[3:0] against it, and Icp R abs(kf)
   at the lock point lies between 0.082 and 0.095 V on every integer channel
   (model bench).
-* The worst jitter is 2.73 ps at ff, N = 18, where the loop filter's
-  resistor gives 2.57 ps against its 0.7 ps budget line, because N = 18 to
-  21 lock on band 0 stepped down with kf near -4.3 /V (model bench,
-  estimate). The jitter row is met, and the line stands in
-  ``signoff/pending``.
+* The worst jitter is 3.80 ps at ff, N = 18, where the DTC's residue gives
+  2.73 ps against its 0.3 ps budget line and the loop filter's resistor
+  2.57 ps against its 0.7 ps line, because N = 18 to 21 lock on band 0
+  stepped down with kf near -4.3 /V (model bench, estimate). The jitter row
+  is met, and both lines stand in ``signoff/pending``.
 * The ring current is filtered at Nf's gate (80 kOhm, 100 pF) behind the
   vco's diode, and its line is 0.31, 0.27 and 0.36 ps at tt, ss and ff
-  (model bench, estimate). A timer in the vco shorts the resistor for 0.72
+  (model bench, estimate, 0.25 ps at ss in the run above). A timer in the vco shorts the resistor for 0.72
   to 0.89 us after en, and the ring current is within 0.002% of its settled
   value at the end of the bias wait (hand runs of the bias settle deck at
   tt, ss and ff, schematic). If en falls and rises again within about 4 us,
@@ -240,8 +241,8 @@ Known limits
 * The pump's steps average 1.154 at tt rather than 1.15, so icp 15 gives
   54.9 uA against 52.1 uA for 6.4 uA x 1.15^15 (cp bench). Its up and dn
   currents differ by up to 5.5% over 0.25 to 0.42 V (ss), and its net
-  charge is zero at a phase error of 10.4 to 11.8 ps (loop bench, pump
-  transfer run).
+  charge is zero at a phase error of 11.2 to 12.7 ps with the calibration
+  ring's pass gate in the reference path (loop bench, pump transfer run).
 * The DTC steps back by 0.0065 LSB (6.6 fs) at the 191 to 192 carry at ff
   (dtc bench), so it is not strictly monotonic there. At tt and ss it is.
 * The ring draws its fixed current from the bias block's switched-capacitor

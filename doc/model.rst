@@ -181,13 +181,14 @@ lock_time_us is the time from the enable write to the end of the first 64
 reference cycles after preset release whose mean abs phase error is under
 20 ps, and in which the ring gained the programmed ratio's cycles to within
 one ring cycle. The second condition is there for near-integer channels.
-A channel that calibrates 4096/65536 away from its fraction settles its
-phase error just as well, but gains 3.9 cycles too many or too few in 64,
-so its lock time is counted from when it reaches its own ratio. At ss the
-LMS channel's lock time is set by the LMS rather than by the loop: the DTC's LSB is
-2.39 ps against the nominal 1.55 ps that gain_init assumes, and the phase
-error stays near 27 ps until the LMS's scale step has cut the gain error to
-about a third.
+A channel run at another fraction, as the old near-integer rule ran one
+4096/65536 away (design review R45), settles its phase error just as well,
+but gains 3.9 cycles too many or too few in 64, so its lock time would be
+counted only from when it reaches its own ratio. Before the foreground measurement, the LMS channel's lock time at ss was
+set by the LMS rather than by the loop, because the DTC's LSB there is
+2.39 ps against the nominal 1.55 ps that gain_init assumes. Every channel
+now starts from the measured gain, and the LMS channel locks at ss in
+10.4 us (CI run of 3c73940).
 
 The DTC gain's error against the ideal is read at the end of each run. It
 is the least-squares slope of the delay that each code gave (the measured

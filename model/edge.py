@@ -1082,7 +1082,7 @@ def step_error_pct(model_errors, measured_errors, step):
 # A 64-cycle window whose ring gains more than RATIO_SLIP cycles more or less than the programmed ratio
 # asks for does not count towards lock. The ring's phase over 4096 cycles reads the ratio to about
 # 5/65536 with the phase error's own wander, so RATIO_TOLERANCE sits well above that and far below
-# the 4096/65536 of a channel calibrated away from its fraction.
+# the 4096/65536 of a channel run at another fraction, as the old near-integer rule did.
 RATIO_SLIP = 1.0
 RATIO_TOLERANCE = 16 / 65536
 

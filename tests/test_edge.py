@@ -133,7 +133,7 @@ def test_lms_error_of_a_known_gain(scale):
 
 
 def test_lms_error_follows_the_fraction_that_the_divider_runs():
-    # A near-integer channel calibrates 1/16 away, so the written ratio is not the one that runs
+    # The ratio that runs is the one read, not the one written, as for a channel run 1/16 away
     record, parameters = modulated_record(1.02, frac=4096)
     record.arrays["ratio"][:] = 23 + 1 / 65536
     assert edge.lms_error_pct(record, parameters) == pytest.approx(2.0, abs=0.25)

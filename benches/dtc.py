@@ -2,7 +2,6 @@
 """dtc bench: rising-edge delay against code over every major carry, and the DTC closed into its calibration ring."""
 
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -40,24 +39,7 @@ SETTLE_STEP = 5e-12
 
 def rest_levels(vdd, code, netlist):
     """Every dtc node at rest (in low) for one code, where the settling starts."""
-    text = netlist.read_text()
-    levels = {"in": 0, "clkb": vdd, "out": 0}
-    chain = ("a1", "a2", "x1", "r1", "x2", "r2", "x3", "r3a", "r3b")
-    for index, node in enumerate(chain):
-        levels[f"xdut.{node}"] = vdd * (1 - index % 2)
-    units = set(re.findall(r"(?i)\by(\d)_(\d+)\b", text))
-    for bit in range(BITS):
-        on = code >> bit & 1
-        levels[f"k{bit}"] = vdd * (1 - on)
-        levels[f"c{bit}"] = vdd * on
-        levels[f"xdut.cb{bit}"] = vdd * (1 - on)
-        if re.search(rf"(?i)\bcp{bit}\b", text):
-            levels[f"xdut.cp{bit}"] = vdd * on
-
-    # a unit in use follows its stage node (high at rest); an unused one is clamped to vss
-    for bit, unit in units:
-        levels[f"xdut.y{bit}_{unit}"] = vdd * (code >> int(bit) & 1)
-    return levels
+    return {"in": 0, "clkb": vdd, "out": 0} | dtc_ring.rest_levels(vdd, code, netlist.read_text())
 
 
 def settle_line():
